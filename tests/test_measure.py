@@ -1,0 +1,173 @@
+# ==============================================================================
+# test_measure.py -- known-answer tests of the measurement code
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scivane import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Signals with known answers
+# ------------------------------------------------------------------------------
+
+def clock(frequency, duration, step=2e-12, phase=None, swing=1.8, edge=30e-12):
+    """A rounded square wave whose rising zero-phase points are known."""
+    t = np.arange(0.0, duration, step)
+    theta = 2 * np.pi * frequency * t if phase is None else 2 * np.pi * frequency * t + phase(t)
+    sharpness = 1.0 / (2 * np.pi * frequency * edge)
+    return t, swing / 2 * (1 + np.tanh(sharpness * np.sin(theta)))
+
+
+def test_crossings_of_a_ramp_are_exact():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75, 3.75])
+
+
+def test_crossings_period_of_a_clock():
+    t, v = clock(800e6, 20e-9)
+    rising = measure.crossings(t, v, 0.9, "rise")
+    assert np.diff(rising) == pytest.approx(1.25e-9, rel=1e-4)
+    assert rising[0] == pytest.approx(1.25e-9, abs=2e-12)
+    falling = measure.crossings(t, v, 0.9, "fall")
+    assert falling[0] == pytest.approx(0.625e-9, abs=2e-12)
+
+
+def test_hysteresis_drops_ringing():
+    t = np.arange(10.0)
+    v = np.array([0, 1, 0.45, 0.55, 1, 1, 0, 0, 1, 1], dtype=float)
+    assert len(measure.crossings(t, v, 0.5, "rise")) == 3
+    assert len(measure.crossings(t, v, 0.5, "rise", hysteresis=0.2)) == 2
+
+
+def test_edge_errors_sign_fb_late_is_positive():
+    ref = np.arange(10) * 20e-9
+    _, late = measure.edge_errors(ref, ref + 1e-9)
+    _, early = measure.edge_errors(ref, ref - 1e-9)
+    assert late == pytest.approx(np.full(10, 1e-9))
+    assert early == pytest.approx(np.full(10, -1e-9))
+
+
+# ------------------------------------------------------------------------------
+# Lock, settling and peak error
+# ------------------------------------------------------------------------------
+
+def damped_error(t_step=0.0, amplitude=1e-9, tau=200e-9, period=20e-9, cycles=200, offset=0.0):
+    """An error that starts at amplitude and rings down: e(t) = A cos(wt) exp(-t/tau) + offset."""
+    times = t_step + period * np.arange(cycles)
+    omega = 2 * np.pi / (8 * tau)
+    errors = amplitude * np.cos(omega * (times - t_step)) * np.exp(-(times - t_step) / tau) + offset
+    return times, errors
+
+
+def test_settling_time_of_an_exponential():
+    times = 20e-9 * np.arange(300)
+    errors = 1e-9 * np.exp(-times / 300e-9) + 10e-12
+    # 1 ns * exp(-t / 300 ns) = 50 ps at t = 300 ns * ln(20)
+    expected = 300e-9 * math.log(20)
+    assert measure.settling_time(times, errors, 0.0) == pytest.approx(expected, rel=0.02)
+    twice = 1e-9 * np.exp(-times / 600e-9) + 10e-12
+    assert measure.settling_time(times, twice, 0.0) == pytest.approx(2 * expected, rel=0.02)
+
+
+def test_settling_time_not_settled_is_infinite():
+    times = 20e-9 * np.arange(100)
+    errors = 1e-9 * np.cos(times / 40e-9)
+    assert measure.settling_time(times, errors, 0.0) == math.inf
+
+
+def test_peak_error_opposite_to_the_step():
+    times, errors = damped_error(offset=20e-12)
+    t = times - times[0]
+    omega = 2 * np.pi / (8 * 200e-9)
+    samples = 1e-9 * np.cos(omega * t) * np.exp(-t / 200e-9)
+    assert measure.peak_error(times, errors, +1) == pytest.approx(-samples.min(), rel=0.01)
+    assert measure.peak_error(times, errors, -1) == pytest.approx(1e-9, rel=0.01)
+    # a step of the other sign mirrors the answer
+    assert measure.peak_error(times, -errors, -1) == pytest.approx(-samples.min(), rel=0.01)
+
+
+def test_locked_and_unlocked():
+    times = 20e-9 * np.arange(40)
+    assert measure.locked(times, np.full(40, 90e-12), 20e-9) == 1
+    assert measure.locked(times, np.full(40, -110e-12), 20e-9) == 0
+    errors = np.full(40, 10e-12)
+    errors[-5] = 150e-12
+    assert measure.locked(times, errors, 20e-9) == 0
+    fb = times + 10e-12
+    assert measure.locked(times, np.full(40, 10e-12), 20e-9, t_fb=fb) == 1
+    doubled = np.sort(np.concatenate([fb, [times[-3] + 6e-9]]))
+    assert measure.locked(times, np.full(40, 10e-12), 20e-9, t_fb=doubled) == 0
+
+
+# ------------------------------------------------------------------------------
+# Spur and power
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("beta, expected", [(0.02, -40.0), (0.04, -33.98)])
+def test_spur_of_phase_modulation(beta, expected):
+    # a phase modulation of beta radians gives sidebands of beta / 2 on the fundamental
+    f0, fm = 800e6, 50e6
+    t, v = clock(f0, 441e-9, phase=lambda t: beta * np.sin(2 * np.pi * fm * t))
+    spur, carrier = measure.spur_dbc(t, v, fm, 40e-9, 440e-9)
+    assert spur == pytest.approx(expected, abs=0.3)
+    assert carrier == pytest.approx(f0, rel=0.005)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.01, 0.003), (0.003, 0.01)])
+def test_spur_takes_the_larger_sideband(lower, upper):
+    f0, fm = 800e6, 50e6
+    t = np.arange(0.0, 441e-9, 2e-12)
+    v = np.cos(2 * np.pi * f0 * t) + lower * np.cos(2 * np.pi * (f0 - fm) * t) + upper * np.cos(2 * np.pi * (f0 + fm) * t)
+    spur, _ = measure.spur_dbc(t, v, fm, 40e-9, 440e-9)
+    assert spur == pytest.approx(-40.0, abs=0.2)
+
+
+def test_spur_without_a_carrier_fails():
+    t = np.arange(0.0, 441e-9, 2e-12)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, np.zeros_like(t), 50e6, 40e-9, 440e-9)
+
+
+def test_mean_value_on_an_uneven_grid():
+    t = np.sort(np.concatenate([np.linspace(0, 1e-6, 3001), np.random.default_rng(1).uniform(0, 1e-6, 500)]))
+    y = 5e-3 + 2e-3 * np.sin(2 * np.pi * 20e6 * t)
+    assert measure.mean_value(t, y, 0.0, 1e-6) == pytest.approx(5e-3, rel=1e-3)
+    assert measure.mean_value(t, 2 * y, 0.0, 1e-6) == pytest.approx(10e-3, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata_case():
+    data = measure.read_wrdata(CASES / "wrdata_good.txt")
+    assert list(data) == ["time", "v(ref)", "v(fb)"]
+    assert data["v(fb)"][2] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_no_header.txt", "wrdata_missing.txt"])
+def test_read_wrdata_refuses(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_refuses_bad_arrays():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5, "rise")
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+    with pytest.raises(ValueError):
+        measure.edge_errors([], [1.0])
+    with pytest.raises(ValueError):
+        measure.settling_time(np.arange(5.0), np.zeros(5), 0.0)
+    with pytest.raises(ValueError):
+        measure.mean_value([0.0, 1.0], [1.0, float("nan")], 0.0, 1.0)
