@@ -28,9 +28,10 @@ FINE_MID   = 6             # f0..f5 on
 PBOT       = 0.2
 LOCK_TOL   = 100e-12
 TAIL       = 20            # locked reference cycles judged and kept after settling
-SETTLE_MAX = 2.4e-6        # longest settling the run leaves room for
-TMAX       = 20e-12        # 1/60 of the 800 MHz period
+SETTLE_MAX = 1.25e-6       # longest settling the run leaves room for
+TMAX       = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
 TILE_LOAD  = "200f"        # clk_out load of the tile's clock tree, estimate
+SETTLE_OSC = 12e-9         # ring start-up and replica settling before counting
 
 NONLEAF = ["ring", "coarsearray", "finearray", "ringcore", "scivane"]
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
@@ -68,7 +69,7 @@ def preamble(title):
              f".include {ENV['SIGNOFF_NETLIST']}",
              f".include {KIT_CELLS}"]
     lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
-    lines += [".option method=trap", ""]
+    lines += [".option method=trap noinit", ""]
     return lines
 
 
@@ -113,7 +114,7 @@ def spiceinit():
 # Oscillator alone: band for 800 MHz and the control voltage in it
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(name, band, vctrl_points, segment=40e-9):
+def oscillator_deck(name, band, vctrl_points, segment=32e-9):
     """Bias, ringbias and ring core loaded by d2s, div2 and cgate, vctrl stepped."""
     lines = preamble(f"{name}: ring core at band {band}")
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
@@ -131,24 +132,19 @@ def oscillator_deck(name, band, vctrl_points, segment=40e-9):
     lines.append(f"vctl vctrl 0 pwl({' '.join(pwl)})")
     lines += code_sources(band, FINE_MID, 8)
     lines += [".ic v(o1p)={0} v(o1n)={1}".format(VDD, VDD - 0.5),
+              ".save v(ck)",
               f".tran 10p {len(vctrl_points) * segment:.4e} 0 {TMAX:.1e}",
-              ".control", "run"]
-    for index in range(len(vctrl_points)):
-        start, stop = index * segment + 15e-9, (index + 1) * segment - 1e-9
-        lines += [f"meas tran ta{index} when v(ck)={VDD / 2} rise=1 td={start:.4e}",
-                  f"meas tran tb{index} when v(ck)={VDD / 2} rise=21 td={start:.4e}",
-                  f"echo \"freq{index} = $&tb{index} $&ta{index}\""]
-    lines += ["quit", ".endc"]
-    text = ngspice(name, lines)
+              ".control", "run", f"wrdata {name}.txt v(ck)", "quit", ".endc"]
+    ngspice(name, lines)
+    data = measure.read_wrdata(RUN / f"{name}.txt")
+    edges = measure.crossings(data["time"], data["v(ck)"], VDD / 2, "rise", hysteresis=0.2)
     frequencies = []
     for index in range(len(vctrl_points)):
-        match = re.search(rf"^freq{index} = (\S+) (\S+)", text, re.M)
-        if not match:
-            raise BenchError(f"{name}: no frequency measured at point {index}")
-        t_b, t_a = float(match.group(1)), float(match.group(2))
-        if not (t_b > t_a > 0) or t_b > (index + 1) * segment:
-            raise BenchError(f"{name}: ck did not give 20 periods at point {index}")
-        frequencies.append(20.0 / (t_b - t_a))
+        start, stop = index * segment + SETTLE_OSC, (index + 1) * segment
+        inside = edges[(edges > start) & (edges < stop)]
+        if inside.size < 6:
+            raise BenchError(f"{name}: ck gave {inside.size} edges at point {index}, too few to measure")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     return frequencies
 
 
@@ -211,8 +207,10 @@ def loop_deck(name, band, vctrl, t_ref, tstop):
               f"cload clk_out 0 {TILE_LOAD}",
               "chi hi 0 2f", "clo lo 0 2f"]
     lines += code_sources(band, FINE_MID, N // 2)
+    # pump idle at the start: both phase detector flip-flops reset (ub, db high)
     lines += [f".ic v(xdut.vctrl)={vctrl:.4f} v(xdut.vzero)={vctrl:.4f} "
-              f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}",
+              f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5} "
+              f"v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD}",
               ".save v(ref) v(fb) v(clk_out) v(xdut.vctrl) i(vdd)",
               f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
               ".control", "run",

@@ -1,0 +1,186 @@
+bias testbench: currents, compliance, window voltages, start-up, supply ripple
+* ==============================================================================
+* bias.sp -- testbench of the bias block
+* ==============================================================================
+
+.option num_threads=1
+.options method=trap
+
+* ------------------------------------------------------------------------------
+* Block under test, each output into a consumer-like diode
+* ------------------------------------------------------------------------------
+
+* The supply ramps from 0 in 1 us for the start-up run. The dc value serves
+* the operating point and the ac run.
+vdd1     vdd1  0 dc {vdd} pwl(0 0 1u {vdd}) ac 1
+xdut     vdd1  0 cp1 ring1 swing1 comp1 buf1 vl1 vmid1 vh1 bias
+
+* Diode widths scale with current, so every load sits near 0.87 V.
+vscp1    cp1    dcp1    0
+vsring1  ring1  dring1  0
+vsswing1 swing1 dswing1 0
+vscomp1  comp1  dcomp1  0
+vsbuf1   buf1   dbuf1   0
+xdcp     dcp1    dcp1    0 0 sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xdring   dring1  dring1  0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdswing  dswing1 dswing1 0 0 sky130_fd_pr__nfet_01v8 w=5  l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdcomp   dcomp1  dcomp1  0 0 sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xdbuf    dbuf1   dbuf1   0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------------
+* Loop step copy
+* ------------------------------------------------------------------------------
+
+* At 12 us a 0.5 uA step is drawn from the master's resistor node, so the loop
+* must cut every output by 5%. The outputs sit at 0.8 V.
+vdd4     vdd4  0 {vdd}
+xstep    vdd4  0 cp4 ring4 swing4 comp4 buf4 vl4 vmid4 vh4 bias
+vscp4    cp4    0 0.8
+vsring4  ring4  0 0.8
+vsswing4 swing4 0 0.8
+vscomp4  comp4  0 0.8
+vsbuf4   buf4   0 0.8
+istep    0 xstep.vrref pulse(0 0.5u 12u 2n 2n 1 2)
+
+* ------------------------------------------------------------------------------
+* Compliance copies, outputs held at 0.4 V and 1.0 V
+* ------------------------------------------------------------------------------
+
+* The low copy also draws 1 uA from vmid to read its source impedance.
+vdd2     vdd2  0 {vdd}
+xlow     vdd2  0 cp2 ring2 swing2 comp2 buf2 vl2 vmid2 vh2 bias
+vlcp2    cp2    0 0.4
+vlring2  ring2  0 0.4
+vlswing2 swing2 0 0.4
+vlcomp2  comp2  0 0.4
+vlbuf2   buf2   0 0.4
+iload2   vmid2  0 1u
+
+vdd3     vdd3  0 {vdd}
+xhigh    vdd3  0 cp3 ring3 swing3 comp3 buf3 vl3 vmid3 vh3 bias
+vhcp3    cp3    0 1.0
+vhring3  ring3  0 1.0
+vhswing3 swing3 0 1.0
+vhcomp3  comp3  0 1.0
+vhbuf3   buf3   0 1.0
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+op
+let icp    = i(vscp1)
+let iring  = i(vsring1)
+let iswing = i(vsswing1)
+let icomp  = i(vscomp1)
+let ibuf   = i(vsbuf1)
+let vsupply = v(vdd1)
+
+let bias_i_cp_ua        = icp*1e6
+let bias_i_ring_ua      = iring*1e6
+let bias_i_swing_ua     = iswing*1e6
+let bias_i_comp_ua      = icomp*1e6
+let bias_i_buf_ua       = ibuf*1e6
+let bias_icp_over_iring = icp/iring
+let bias_vl             = v(vl1)
+let bias_vmid           = v(vmid1)
+let bias_vh             = v(vh1)
+let bias_vmid_zout_kohm = (v(vmid1) - v(vmid2))/1e-6/1e3
+let bias_power_uw       = -i(vdd1)*vsupply*1e6
+let bias_power_own_uw   = (-i(vdd1) - icp - iring - iswing - icomp - ibuf)*vsupply*1e6
+let bias_v_load_cp      = v(dcp1)
+let bias_v_load_ring    = v(dring1)
+print bias_i_cp_ua bias_i_ring_ua bias_i_swing_ua bias_i_comp_ua bias_i_buf_ua
+print bias_icp_over_iring bias_vl bias_vmid bias_vh bias_vmid_zout_kohm
+print bias_power_uw bias_power_own_uw bias_v_load_cp bias_v_load_ring
+let bias_pgate_v      = v(xdut.pgate)
+let bias_vcas_v       = v(xdut.vcas)
+let bias_mirror_vsd_v = vsupply - v(xdut.xring)
+let bias_vrref_v      = v(xdut.vrref)
+let bias_optail_v     = v(xdut.tail)
+let bias_kick_v       = v(xdut.kick)
+print bias_pgate_v bias_vcas_v bias_mirror_vsd_v bias_vrref_v bias_optail_v bias_kick_v
+
+* compliance against the diode-loaded value
+let bias_cp_at_0v4_pct    = (i(vlcp2)/icp - 1)*100
+let bias_ring_at_0v4_pct  = (i(vlring2)/iring - 1)*100
+let bias_swing_at_0v4_pct = (i(vlswing2)/iswing - 1)*100
+let bias_comp_at_0v4_pct  = (i(vlcomp2)/icomp - 1)*100
+let bias_buf_at_0v4_pct   = (i(vlbuf2)/ibuf - 1)*100
+let bias_cp_at_1v0_pct    = (i(vhcp3)/icp - 1)*100
+let bias_ring_at_1v0_pct  = (i(vhring3)/iring - 1)*100
+let bias_swing_at_1v0_pct = (i(vhswing3)/iswing - 1)*100
+let bias_comp_at_1v0_pct  = (i(vhcomp3)/icomp - 1)*100
+let bias_buf_at_1v0_pct   = (i(vhbuf3)/ibuf - 1)*100
+print bias_cp_at_0v4_pct bias_ring_at_0v4_pct bias_swing_at_0v4_pct bias_comp_at_0v4_pct bias_buf_at_0v4_pct
+print bias_cp_at_1v0_pct bias_ring_at_1v0_pct bias_swing_at_1v0_pct bias_comp_at_1v0_pct bias_buf_at_1v0_pct
+
+* highest ib_ring output voltage within 1% of the diode-loaded current
+dc vhring3 0.4 1.6 0.02
+let within = abs(i(vhring3)/op1.iring - 1) le 0.01
+let bias_ring_vmax_v = vecmax(v(ring3)*within)
+print bias_ring_vmax_v
+
+* ------------------------------------------------------------------------------
+* Supply ripple
+* ------------------------------------------------------------------------------
+
+* Relative current change per volt of supply ripple, at 25 MHz
+ac lin 1 25meg 25meg
+let bias_ripple_per_v        = mag(i(vsring1))/op1.iring
+let bias_ripple_swing_per_v  = mag(i(vsswing1))/op1.iswing
+let bias_ripple_cp_per_v     = mag(i(vscp1))/op1.icp
+let bias_ripple_buf_per_v    = mag(i(vsbuf1))/op1.ibuf
+let bias_vmid_ripple_v_per_v = mag(v(vmid1))
+print bias_ripple_per_v bias_ripple_swing_per_v bias_ripple_cp_per_v bias_ripple_buf_per_v
+print bias_vmid_ripple_v_per_v
+
+* A peak above the low-frequency value would show a poorly damped loop.
+ac dec 20 1k 200meg
+let relative = mag(i(vsring1))/op1.iring
+let bias_ripple_dc_per_v   = relative[0]
+let bias_ripple_peak_per_v = vecmax(relative)
+print bias_ripple_dc_per_v bias_ripple_peak_per_v
+
+* ------------------------------------------------------------------------------
+* Start-up from a 1 us supply ramp
+* ------------------------------------------------------------------------------
+
+* Settled means every current within 1% of its operating-point value.
+tran 10n 20u 0 10n
+let outside = (abs(i(vscp1)/op1.icp - 1) gt 0.01) + (abs(i(vsring1)/op1.iring - 1) gt 0.01)
+let outside = outside + (abs(i(vsswing1)/op1.iswing - 1) gt 0.01)
+let outside = outside + (abs(i(vscomp1)/op1.icomp - 1) gt 0.01)
+let outside = outside + (abs(i(vsbuf1)/op1.ibuf - 1) gt 0.01)
+let last = length(time) - 1
+let bias_startup_us = (vecmax(time*(outside gt 0)) - 1u)*1e6
+let bias_startup_settled = 1 - (outside[last] gt 0)
+let bias_startup_peak_ring_ua = vecmax(i(vsring1))*1e6
+print bias_startup_us bias_startup_settled bias_startup_peak_ring_ua
+
+* loop step: final change, overshoot beyond it and 1% settling
+let after   = time gt 12u
+let before  = op1.i(vsring4)
+let final   = i(vsring4)[last]
+let change  = final - before
+let bias_step_change_pct    = change/before*100
+let bias_step_overshoot_pct = (final - vecmin(i(vsring4) + (1 - after)))/abs(change)*100
+let away = after*(abs(i(vsring4) - final) gt 0.01*abs(change))
+let bias_step_settle_ns = (vecmax(time*away) - 12u)*1e9
+print bias_step_change_pct bias_step_overshoot_pct bias_step_settle_ns
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* ngspice expands dollar signs and braces and drops the spaces around an
+* equals sign, so a short Python line free of all three reads the CPU time.
+* It walks up to the ngspice process and sums its user and system time.
+rusage
+shell python3 -c '"import os; pid = os.getppid(); s = open(\"/proc/%d/stat\" % pid).read(); pid = pid if \"ngspice\" in s.split()[1] else int(s.split(\")\")[1].split()[1]); t = open(\"/proc/%d/stat\" % pid).read().split(\")\")[1].split(); print(\"bias_cpu_s\", chr(61), \"%.2f\" % ((int(t[11]) + int(t[12])) / os.sysconf(\"SC_CLK_TCK\")))"'
+.endc
+
+.end
