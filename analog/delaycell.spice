@@ -1,0 +1,51 @@
+* ==============================================================================
+* delaycell.spice -- differential ring stage
+* ==============================================================================
+
+.subckt delaycell vdd vss inp inn outp outn vbn vbp
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+* Low-threshold, minimum length, 4 um fingers: gm/Id sets the stage gain, and
+* the gate is most of the fixed node load.
+xm1 outn inp  tail  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xm2 outp inn  tail  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pair
+* ------------------------------------------------------------------------------
+* A triode-load pair gains only (gm/Id)(Vsw/2), below 3 at any width that keeps
+* the node load near 60 fF. This pair takes 4/18 of the tail current and adds a
+* negative conductance of about half the load's, so the stage reaches its gain
+* without a wider input pair. Fully switched it carries no current from the high
+* side, so the replica's on side still sees the whole tail current.
+xm3 outn outp tailx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm4 outp outn tailx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* ------------------------------------------------------------------------------
+* Triode loads
+* ------------------------------------------------------------------------------
+* Nine 1.4 um fingers so that the replica load in ringbias is one finger (1/9).
+* Minimum length: at 0.3 um the drain load doubles and the band ratio falls short.
+xm5 outn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=9 ad=2.03 as=2.03 pd=16.9 ps=16.9
+xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=9 ad=2.03 as=2.03 pd=16.9 ps=16.9
+
+* ------------------------------------------------------------------------------
+* Tails
+* ------------------------------------------------------------------------------
+* 3 um / 0.3 um unit fingers at 50 uA each, matched to the vbn diode in ringbias:
+* 14 units for the input pair and 4 for the cross pair (0.9 mA at vmid).
+xm7 tail  vbn vss   vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 nf=14 ad=6.09 as=6.96 pd=46.1 ps=52.6
+xm8 tailx vbn vss   vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
+
+* ------------------------------------------------------------------------------
+* Wire load (estimates)
+* ------------------------------------------------------------------------------
+* Output nets include the route to the next stage and to the array taps.
+cw1 outp  vss 10f
+cw2 outn  vss 10f
+cw3 tail  vss 3f
+cw4 tailx vss 2f
+
+.ends

@@ -1,0 +1,163 @@
+ring bench -- ringbias and ring core in band 8, vctrl stepped vl, vmid, vh
+* ==============================================================================
+* ring.sp -- ring frequency, gain, swing and power at three vctrl
+* ==============================================================================
+
+.include analog/ring.spice
+.include analog/coarsearray.spice
+.include analog/finearray.spice
+.include analog/ringcore.spice
+.option num_threads=1
+.options method=trap
+
+* ------------------------------------------------------------------------------
+* Supply, bias currents and window voltages
+* ------------------------------------------------------------------------------
+* The ideal current sources stand in for the PMOS mirror outputs of bias, on
+* their own supply so that vdd carries only ringbias and the ring.
+vdd  vdd  0 {vdd}
+vddb vddb 0 {vdd}
+iring  vddb ib_ring  100u
+iswing vddb ib_swing 50u
+
+* vmid through the 10 kohm source impedance of bias
+vmids vmid_src 0 {0.5*vdd}
+rmid  vmid_src vmid 10k
+
+* vctrl steps vl -> vmid -> vh with 100 ps edges, through a filter-like 1 kohm
+vctl vctrl_src 0 pwl(0 {0.65/1.8*vdd} 36n {0.65/1.8*vdd} 36.1n {0.5*vdd}
++                    64n {0.5*vdd} 64.1n {1.15/1.8*vdd})
+rctl vctrl_src vctrl 1k
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
+xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11
++ o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
+
+* band 8, the band nearest 800 MHz at vmid, with the fine array at mid code
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 {vdd}
+vc4 c4 0 0
+vf0  f0  0 {vdd}
+vf1  f1  0 {vdd}
+vf2  f2  0 {vdd}
+vf3  f3  0 {vdd}
+vf4  f4  0 {vdd}
+vf5  f5  0 {vdd}
+vf6  f6  0 0
+vf7  f7  0 0
+vf8  f8  0 0
+vf9  f9  0 0
+vf10 f10 0 0
+vf11 f11 0 0
+
+* ring load: d2s, its clock into div2, cgate and wire (estimate)
+vddo vddo 0 {vdd}
+ibuf vddb ib_buf 100u
+xd2s vddo 0 o3p o3n ib_buf ck d2s
+cck  ck 0 25f
+
+* ------------------------------------------------------------------------------
+* Stage gain test: one more stage on its own bias copy and supply
+* ------------------------------------------------------------------------------
+* Its inputs sit at the ring's balanced DC level (copied from o1p); the small
+* signal gain there is the largest slope of the stage's transfer curve.
+vdd2  vdd2  0 {vdd}
+iring2  vddb ib_ring2  100u
+iswing2 vddb ib_swing2 50u
+vctl2 vctrl2 0 {0.5*vdd}
+xbias2 vdd2 0 vctrl2 vmid ib_ring2 ib_swing2 vbn2 vbp2 ringbias
+ecm  gcm 0 o1p 0 1
+vgd  ginp gcm dc 0 ac 0.5
+egn  ginn gcm ginp gcm -1
+xgain vdd2 0 ginp ginn goutp goutn vbn2 vbp2 delaycell
+
+* Start from an unbalanced first stage so the ring runs at once
+.ic v(o1p)={vdd} v(o1n)={vdd-0.5}
+
+* ------------------------------------------------------------------------------
+* Run and measurements
+* ------------------------------------------------------------------------------
+.control
+save v(o3p) v(o3n) i(vdd) v(goutp) v(goutn) v(vdd)
+tran 10p 92n 0 20p
+
+let vd = v(o3p) - v(o3n)
+let vsup = v(vdd)[0]
+
+* eight periods at the end of each vctrl segment
+meas tran tl1 when vd=0 rise=1 td=20n
+meas tran tl9 when vd=0 rise=9 td=20n
+meas tran tm1 when vd=0 rise=1 td=48n
+meas tran tm9 when vd=0 rise=9 td=48n
+meas tran th1 when vd=0 rise=1 td=76n
+meas tran th9 when vd=0 rise=9 td=76n
+
+* a window that runs into the next segment voids the run
+if tl9 > 36e-9
+  let window_overrun_vl = no_such_vector
+end
+if tm9 > 64e-9
+  let window_overrun_vmid = no_such_vector
+end
+if th9 > 92e-9
+  let window_overrun_vh = no_such_vector
+end
+
+let ring_f_vl_mhz   = 8 / (tl9 - tl1) / 1e6
+let ring_f_vmid_mhz = 8 / (tm9 - tm1) / 1e6
+let ring_f_vh_mhz   = 8 / (th9 - th1) / 1e6
+let ring_kvco_rel_per_v = (ring_f_vh_mhz - ring_f_vl_mhz) / ring_f_vmid_mhz / (0.5 / 1.8 * vsup)
+
+meas tran vmax max v(o3p) from=48n to=64n
+meas tran vmin min v(o3p) from=48n to=64n
+let ring_swing_v     = vmax - vmin
+let ring_low_level_v = vmin
+
+meas tran idd avg i(vdd) from=48n to=64n
+let ring_power_mw = -idd * vsup * 1e3
+
+echo "ring_f_vl_mhz = $&ring_f_vl_mhz"
+echo "ring_f_vmid_mhz = $&ring_f_vmid_mhz"
+echo "ring_f_vh_mhz = $&ring_f_vh_mhz"
+echo "ring_kvco_rel_per_v = $&ring_kvco_rel_per_v"
+echo "ring_swing_v = $&ring_swing_v"
+echo "ring_low_level_v = $&ring_low_level_v"
+echo "ring_power_mw = $&ring_power_mw"
+
+* stage gain at 1 kHz at vl, vmid and vh; the smallest is printed. Each ac
+* run opens a new plot, so values are carried in variables.
+let vwin_0 = 0.65 / 1.8 * vsup
+let vwin_1 = 0.90 / 1.8 * vsup
+let vwin_2 = 1.15 / 1.8 * vsup
+set vwin_0 = $&vwin_0
+set vwin_1 = $&vwin_1
+set vwin_2 = $&vwin_2
+alter vctl2 dc = $vwin_0
+ac lin 1 1k 1k
+let gain = mag(v(goutp) - v(goutn))
+set gain_0 = $&gain
+alter vctl2 dc = $vwin_1
+ac lin 1 1k 1k
+let gain = mag(v(goutp) - v(goutn))
+set gain_1 = $&gain
+alter vctl2 dc = $vwin_2
+ac lin 1 1k 1k
+let gain = mag(v(goutp) - v(goutn))
+set gain_2 = $&gain
+let gains = vector(3)
+let gains[0] = $gain_0
+let gains[1] = $gain_1
+let gains[2] = $gain_2
+let ring_stage_gain = vecmin(gains)
+echo "ring_stage_gain = $&ring_stage_gain"
+
+* CPU time of this ngspice process (utime + stime of the parent of the shell)
+shell python3 -c "import os;s=open('/proc/'+str(os.getppid())+'/stat').read().split();s=s if 'ngspice' in s[1] else open('/proc/'+s[3]+'/stat').read().split();print('ring_cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),2))"
+.endc
+
+.end
