@@ -10,7 +10,7 @@ CORNER  ?= tt
 BLOCKS  := bias pfd cp ring kvco_step finecap d2s cgate div2 divn wcomp
 STAMP   := build/.requirements
 
-.PHONY: all requirements tools loop check test signoff pending benches tuning behave clean
+.PHONY: all requirements tools loop check test signoff pending benches tuning behave plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: the closed transistor loop at the typical corner
@@ -69,3 +69,10 @@ behave: $(STAMP)
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Plots (generated, committed with their generators)
+# ------------------------------------------------------------------------------
+
+plots: $(STAMP)
+	$(PYTHON) benches/plot_lock.py

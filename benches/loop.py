@@ -28,10 +28,11 @@ FINE_MID   = 6             # f0..f5 on
 PBOT       = 0.2
 LOCK_TOL   = 100e-12
 TAIL       = 20            # locked reference cycles judged and kept after settling
-SETTLE_MAX = 1.25e-6       # longest settling the run leaves room for
+SETTLE_MAX = 0.5e-6        # longest settling the run leaves room for (CPU: about 1 s an ns)
 TMAX       = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
+REF_DELAY  = 35e-12        # the two kit buffers of the reference, tt
 TILE_LOAD  = "200f"        # clk_out load of the tile's clock tree, estimate
-SETTLE_OSC = 12e-9         # ring start-up and replica settling before counting
+SETTLE_OSC = 10e-9         # ring start-up and replica settling before counting
 
 NONLEAF = ["ring", "coarsearray", "finearray", "ringcore", "scivane"]
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
@@ -114,7 +115,7 @@ def spiceinit():
 # Oscillator alone: band for 800 MHz and the control voltage in it
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(name, band, vctrl_points, segment=32e-9):
+def oscillator_deck(name, band, vctrl_points, segment=28e-9):
     """Bias, ringbias and ring core loaded by d2s, div2 and cgate, vctrl stepped."""
     lines = preamble(f"{name}: ring core at band {band}")
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
@@ -190,6 +191,19 @@ def find_band():
 # Closed loop
 # ------------------------------------------------------------------------------
 
+def initial_states():
+    """Phase detector reset and divider in state 8, so no fb edge precedes the first reference edge.
+
+    These name nets inside pfd and divn: the phase detector's set nodes ub and db
+    (high is reset) and the divider's state s3..s0 with its complements, the slave
+    node of each state flip-flop and the retiming flip-flop (fb low)."""
+    divider = {"s3": VDD, "s2": 0, "s1": 0, "s0": 0, "sn3": 0, "sn2": VDD, "sn1": VDD, "sn0": VDD,
+               "fbn": VDD, "fbq": 0, "xf3.s": VDD, "xf2.s": 0, "xf1.s": 0, "xf0.s": 0, "xff.s": 0}
+    nodes = [f"v(xdut.xpfd.ub)={VDD}", f"v(xdut.xpfd.db)={VDD}"]
+    nodes += [f"v(xdut.xdivn.{node})={value}" for node, value in divider.items()]
+    return [".ic " + " ".join(nodes)]
+
+
 def loop_deck(name, band, vctrl, t_ref, tstop):
     """The whole analog top with the reference starting at t_ref (none if t_ref is None)."""
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}")
@@ -207,10 +221,10 @@ def loop_deck(name, band, vctrl, t_ref, tstop):
               f"cload clk_out 0 {TILE_LOAD}",
               "chi hi 0 2f", "clo lo 0 2f"]
     lines += code_sources(band, FINE_MID, N // 2)
-    # pump idle at the start: both phase detector flip-flops reset (ub, db high)
     lines += [f".ic v(xdut.vctrl)={vctrl:.4f} v(xdut.vzero)={vctrl:.4f} "
-              f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5} "
-              f"v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD}",
+              f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}"]
+    lines += initial_states()
+    lines += [
               ".save v(ref) v(fb) v(clk_out) v(xdut.vctrl) i(vdd)",
               f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
               ".control", "run",
@@ -221,11 +235,12 @@ def loop_deck(name, band, vctrl, t_ref, tstop):
 
 
 def first_fb_edge(band, vctrl):
-    data = loop_deck("prerun", band, vctrl, None, 45e-9)
+    data = loop_deck("prerun", band, vctrl, None, 55e-9)
     edges = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
-    edges = edges[edges > 2e-9]
     if edges.size == 0:
-        raise BenchError("fb gave no edge in the first 45 ns")
+        raise BenchError("fb gave no edge in the first 55 ns")
+    if edges[0] < 2e-9:
+        raise BenchError(f"fb rose at {edges[0] * 1e9:.2f} ns, before a reference edge can lead it")
     return float(edges[0])
 
 
@@ -236,7 +251,7 @@ def main():
     print(f"vctrl_preset = {vctrl:.4f}")
 
     t_fb = first_fb_edge(band, vctrl)
-    t_ref = t_fb - STEP - 0.08e-9          # 80 ps for the two reference buffers
+    t_ref = t_fb - STEP - REF_DELAY
     tstop = t_ref + SETTLE_MAX + (TAIL + 2) / FREF
     data = loop_deck("loop", band, vctrl, t_ref, tstop)
     t = data["time"]
