@@ -30,7 +30,7 @@ LOCK_TOL   = 100e-12
 TAIL       = 20            # locked reference cycles judged and kept after settling
 SETTLE_MAX = 0.5e-6        # longest settling the run leaves room for (CPU: about 1 s an ns)
 TMAX       = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
-REF_DELAY  = 35e-12        # the two kit buffers of the reference, tt
+REF_LOAD   = "10f"         # pfd and wcomp reference inputs and wire, estimate
 TILE_LOAD  = "200f"        # clk_out load of the tile's clock tree, estimate
 SETTLE_OSC = 10e-9         # ring start-up and replica settling before counting
 
@@ -208,8 +208,16 @@ def loop_deck(name, band, vctrl, t_ref, tstop):
     """The whole analog top with the reference starting at t_ref (none if t_ref is None)."""
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}")
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}"]
+    vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
     if t_ref is None:
-        lines.append("vrefsrc ref_src 0 0")
+        vectors.append("v(probe)")
+    if t_ref is None:
+        lines += ["vrefsrc ref_src 0 0",
+                  "* copy of the reference buffers, for their delay at this corner",
+                  f"vprobe probe_src 0 pulse(0 {VDD} 5n 100p 100p 10n 20n)",
+                  "xprobea probe_src 0 0 vddb vddb probe_n sky130_fd_sc_hd__inv_2",
+                  "xprobeb probe_n 0 0 vddb vddb probe sky130_fd_sc_hd__inv_4",
+                  f"cprobe probe 0 {REF_LOAD}"]
     else:
         high = 0.5 / FREF - 0.1e-9
         lines.append(f"vrefsrc ref_src 0 pulse(0 {VDD} {t_ref:.5e} 100p 100p {high:.4e} {1 / FREF:.4e})")
@@ -225,23 +233,27 @@ def loop_deck(name, band, vctrl, t_ref, tstop):
               f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}"]
     lines += initial_states()
     lines += [
-              ".save v(ref) v(fb) v(clk_out) v(xdut.vctrl) i(vdd)",
+              f".save {' '.join(vectors)}",
               f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
               ".control", "run",
-              f"wrdata {name}.txt v(ref) v(fb) v(clk_out) v(xdut.vctrl) i(vdd)",
+              f"wrdata {name}.txt {' '.join(vectors)}",
               "quit", ".endc"]
     ngspice(name, lines)
     return measure.read_wrdata(RUN / f"{name}.txt")
 
 
-def first_fb_edge(band, vctrl):
+def alignment(band, vctrl):
+    """First fb edge with the reference held low, and the reference buffers' delay."""
     data = loop_deck("prerun", band, vctrl, None, 55e-9)
     edges = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
     if edges.size == 0:
         raise BenchError("fb gave no edge in the first 55 ns")
     if edges[0] < 2e-9:
         raise BenchError(f"fb rose at {edges[0] * 1e9:.2f} ns, before a reference edge can lead it")
-    return float(edges[0])
+    probe = measure.crossings(data["time"], data["v(probe)"], VDD / 2, "rise")
+    if probe.size == 0:
+        raise BenchError("the reference buffer copy gave no edge")
+    return float(edges[0]), float(probe[0] - 5e-9)
 
 
 def main():
@@ -250,8 +262,8 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_preset = {vctrl:.4f}")
 
-    t_fb = first_fb_edge(band, vctrl)
-    t_ref = t_fb - STEP - REF_DELAY
+    t_fb, delay = alignment(band, vctrl)
+    t_ref = t_fb - STEP - delay
     tstop = t_ref + SETTLE_MAX + (TAIL + 2) / FREF
     data = loop_deck("loop", band, vctrl, t_ref, tstop)
     t = data["time"]
@@ -276,6 +288,7 @@ def main():
     cpu = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
+    print(f"ref_delay_ps = {delay * 1e12:.1f}")
     print(f"step_ps = {errors[0] * 1e12:.1f}")
     print(f"settling_ns = {settling * 1e9:.1f}")
     print(f"peak_error_ps = {peak * 1e12:.1f}")
