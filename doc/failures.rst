@@ -1,0 +1,525 @@
+===========================================
+Scivane clock generator: design failures
+===========================================
+
+.. sectnum::
+
+Each failure met while the blocks and benches were designed is kept below with
+its cause and its fix. Every run was on the schematic at tt unless a note says
+otherwise.
+
+
+Closed-loop bench failures
+==========================
+
+The failures met while the ``loop`` bench was built are listed below, each
+found in ``signoff sim signoff/scivane.toml loop --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The band search stopped with a failed measure in band 15.
+     - The bench measured 20 periods in a 24 ns window, which holds only 19
+       at 800 MHz.
+     - The edges of ck are taken from the waveform and every edge in the
+       window is counted, with at least six required.
+   * - In the alignment run fb rose at 1.1 ns and then stayed low for 45 ns,
+       while vctrl fell by 0.25 V.
+     - The DC operating point left the divider's retiming flip-flop set and
+       its counter in an unused state. The early fb edge set the detector's
+       down output, which stayed on until the first reference edge.
+     - The bench presets the phase detector to reset and the divider to
+       state 8 with ``.ic`` on their nets, so fb's first edge comes at
+       44 ns, after the ring has started.
+   * - The bench had not finished after 30 minutes.
+     - A run of 2.9 us at a 20 ps time step, on about 1,000 transistors at
+       about 1 s of CPU a simulated nanosecond. Loosened tolerances, the KLU
+       solver, gear and device bypass did not cut the Newton iterations
+       (about five a time point).
+     - A 40 ps time step (0.25% on frequency against 20 ps, half the CPU)
+       and a run of 0.5 us after the step plus 22 reference cycles, which the
+       behavioural loop showed to be enough for a settling read at this run
+       length.
+   * - The first locked run showed a step of 953 ps, not 1 ns.
+     - The bench allowed a fixed 80 ps for the two reference buffers, which
+       take about 125 ps at tt with the source's edge.
+     - The alignment run measures the delay of a copy of the buffers at the
+       corner, and the bench prints it (``ref_delay_ps``) and the step it
+       saw (``step_ps``).
+   * - At ss the loop holds 800 MHz but the last 20 edge errors average
+       102 to 109 ps over two runs, over the 100 ps of the lock figure (open).
+     - Not found yet. At tt and ff the same figure is -10 and -33 ps. The
+       pump, the detector's input paths and leakage at 125 C are the places
+       to look.
+     - None yet; ``lock`` at every corner stays pending.
+
+
+Behavioural loop failures
+=========================
+
+The failures met while building the behavioural loop are listed below with their cause and fix.
+
+Clock nodes loaded by the delay lines
+-------------------------------------
+
+The first transient held ref and fb at 86 mV instead of 1.8 V, and the detector never saw an edge. The 50 ohm lines
+that delay each clock for the latch set pulse hung directly on the clock nodes, which sit behind 1 kohm. A unity
+voltage buffer now drives each line.
+
+Edge error too coarse at the default tolerance
+----------------------------------------------
+
+At the default ``reltol`` of 1e-3 the first edge error read 991.7 ps for a 1 ns step, and the settling read 848.9 ns
+against 924.4 ns. The error is the simulator's own at that tolerance, because the same deck at 1e-4 and at 1e-5
+agrees within 1.2 ns. The deck now sets ``reltol=1e-4``.
+
+No pi in parameter expressions
+------------------------------
+
+ngspice refused ``2*pi`` in ``.param`` and element expressions (undefined parameter pi). Both decks now define
+``pi`` as a parameter.
+
+A failed transient exits cleanly
+--------------------------------
+
+With n = 0 the transient's operating point failed, but ngspice still ended with exit status 0 and wrote no waveform.
+A waveform left by an earlier run would then have been read as this run's. The driver now deletes the waveform before
+each run and fails when it is missing.
+
+Half-period delay and the step response
+---------------------------------------
+
+This is a disagreement, not a fixed fault. The linear model with the half-period sampling delay puts the peak error
+9 to 44% above the transient, while the settling agrees within 0.6%. The delay-free model matches the peak error
+within 0.7%. The sampling delay has been kept in the AC deck and in the linear model's defaults, because the
+architecture's loop targets include it, and the difference is reported beside the figures.
+
+
+Bias design failures
+====================
+
+The failures met while the bias block was designed are listed below with
+their cause and fix. Each was found in the run
+``signoff sim signoff/scivane.toml bias --corner tt`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ib_ring changed by 0.074 /V of 25 MHz supply ripple, against the
+       0.04 /V budget.
+     - The cascode gate was a diode with a resistor to vss, so at 25 MHz it
+       sat 6.5% of the ripple off vdd and the mirror drains moved with it.
+     - The diode is fed by an NMOS sink. The figure stayed at 0.076 /V, and
+       the gate was still 4% off vdd, because the sink copies the op-amp
+       tail resistor's current, which follows vdd.
+   * - ib_ring still changed by 0.076 /V at 25 MHz.
+     - Cascode units of W/L 10/0.5 gave ib_ring about 60 fF of drain junction
+       and overlap to vdd. Their displacement current at 25 MHz is about 10%
+       of 100 uA per volt of ripple.
+     - Cascode unit W/L 1/0.5, which brought the figure to 0.058 /V.
+   * - ib_ring changed by 0.058 /V, and the mirror drains sat only 0.2 V
+       under vdd (compliance error 0.6% at 0.4 V).
+     - A narrow cascode needs 1.36 V of gate-source voltage at 10 uA. The
+       master's own displacement current moved vrref, and the fast op-amp
+       (W/L 4/1 pair, about 70 uS) fed it back as 3 mV/V of gate-source
+       ripple on every mirror. The cascode gate was still 3.5% off vdd.
+     - Cascode length 0.15 um (about 1.0 V gate-source), an op-amp pair of
+       long devices (about 20 uS), 1 pF on the sink's gate node to vss and
+       2 pF from the cascode gate to vdd. The figure fell to 0.018 /V.
+   * - Start-up took 6.9 us after the op-amp gm was lowered.
+     - At power-up the 8 pF gate capacitor holds the mirror gate at vdd,
+       and the op-amp tail slews it down by 1.27 V. With a W/L 1/4 pair the
+       tail sat at 0.09 V, deep in triode, which cut its current further.
+     - Input pair W/L 4/4, and a start-up device that pulls the gate down
+       while vrref is low and is held off by a sense device once the master
+       conducts.
+   * - The first start-up device (W/L 1/1) drove ib_ring to 345 uA, 3.5
+       times its value, for about 0.5 us.
+     - It pulled the gate down at an estimated 40 V/us, faster than its own
+       release, so the gate overshot and the op-amp had to slew it back.
+     - Kick device W/L 0.42/8 (about 1 V/us). Start-up takes 2.48 us after
+       the ramp, and ib_ring never exceeds 100.03 uA.
+
+One weakness remains. The op-amp tail sits near the edge of saturation
+(0.19 V on its drain), because the input pair needs about 0.71 V of
+gate-source voltage at a 0.9 V input. It works at tt, and the slow corner
+has not been run.
+
+
+Phase detector, charge pump and loop filter design failures
+===========================================================
+
+The failures met while the pfd, cp and lpf blocks were designed are listed
+below with their cause and fix. Each was found on the schematic at tt, in the
+run ``signoff sim signoff/scivane.toml pfd --corner tt`` or
+``signoff sim signoff/scivane.toml cp --corner tt`` as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pfd: up and dn were both high for 884 ps at zero offset, against
+       about 250 ps (pfd run).
+     - The reset was an AND of the two states followed by three inverters
+       0.5 um long, and the state nodes themselves were slow.
+     - Minimum-length delay inverters, which gave 561 ps.
+   * - pfd: 561 ps of overlap (pfd run).
+     - The state inverter output took 120 ps because it drove a keeper 1 um
+       long, the reset gate and a 3 um output driver. The recharge of ub took
+       140 ps against the keeper and the ref stack that was still on.
+     - State inverter 2/1 um, ub pull-up 2 um, keeper 0.5 um long,
+       transmission gate 1 um, and two of the three delay inverters removed.
+       With a weaker cross-coupled output pair (0.3 um long) the overlap was
+       297 ps.
+   * - pfd: 297 ps of overlap (pfd run).
+     - The reset waited for the state inverter, an AND gate and its
+       inverter.
+     - Reset taken as a NOR of the set nodes ub and db, which gave 235 ps
+       (237.5 ps with the final pump load) and 5 ps of output skew.
+   * - cp: with up held on at vl, the dummy node sat 609 mV under vctrl, at
+       about 0.04 V, and the sink's drain collapsed (cp run).
+     - The only follower had an nfet input pair. At 0.65 V its tail had about
+       0.1 V and could not supply the 20 uA that the sink draws from the
+       dummy node.
+     - A pfet-input follower in parallel on the same output, each tail one
+       unit of 20 uA. The dummy node then sat 181 mV under vctrl, and the
+       sink stays saturated.
+   * - cp: net charge of 1.06 fC a cycle at zero offset (cp run).
+     - The nfet steering switches were half the width of the pfet switches,
+       so the charge injected at turn-off did not cancel.
+     - nfet switches 2/0.15 um like the pfet switches, which gave 0.85 fC,
+       and 0.70 fC after the mirror change below. The remainder is listed as
+       open in the datasheet section (35 ps of static phase offset).
+   * - cp: up current 1.7% low at vmid, and a worst mismatch of 2.7% from vl
+       to vh with the wider nfet switches (cp run).
+     - The pfet diode sits at 1.21 V source-gate, the source at about
+       0.7 V source-drain, and the nfet that feeds the pfet diode at 0.59 V
+       against 0.76 V in the ib diode. Devices 2 um long turned these
+       differences into current.
+     - Every mirror device 4 um long with twice the width, which gave a
+       worst mismatch of 1.66% from vl to vh.
+   * - cp: hold took 3.0 us to bring vzero within 10 mV of vmid (cp run).
+     - The transmission gates (2/0.5 and 4/0.5 um) added about 5 kohm (estimated from the
+       settling time) to the 10 kohm vmid source.
+     - Gates of 4/0.5 and 8/0.5 um, which gave 2.5 us. The rest is the
+       10 kohm source and the 61.5 pF filter.
+
+
+Ring oscillator and its bias: design failures
+=============================================
+
+Each failure met while the ring, its bias and their benches were designed is
+listed below with its cause and its fix. All runs were at tt on the schematic.
+Figures marked design-time come from exploratory runs that no bench keeps.
+
+Stage gain short of 3
+---------------------
+
+An input pair with triode loads alone gained 1.3 to 2.9 at the balanced point
+for pair widths of 8 to 32 um (design-time DC sweeps, 0.9 mA tail). The gain of
+such a pair is about (gm/Id)(Vsw/2), so 3 needs gm/Id near 11, and the 32 um
+pair already loaded each node with 80 fF. A cross-coupled NMOS pair on its own
+tail (4 of the 18 tail units) now adds a negative conductance of about half
+the loads'. The stage gains 3.68 with the pair at 16 um (``ring`` bench). With
+the cross pair removed, the ring core did not oscillate in band 0
+(design-time).
+
+Double-length loads cost range
+------------------------------
+
+Loads of 0.3 um length needed 24 to 32 um of width, and the fixed node load
+rose from 58 to 81-93 fF (design-time, lumped ring). The ratio of the
+frequencies at 258 and 1002 fF of load fell from 3.36 to 3.12, below the 3.39
+that the span targets need. The loads stay at 0.15 um, and only the tails use
+twice the minimum length.
+
+Relative gain below target and compressed at vh
+-----------------------------------------------
+
+With Rdeg + 2/gm = 1.667 V / I0 (Rdeg 64 kohm) an earlier ``ring`` bench, with
+a lumped band 8 load, read 0.476 /V, and the upper half of the window gave only
+0.42 /V. The tail current rose 0.67 /V below vmid and 0.59 /V above
+(design-time DC sweep). The ring's frequency
+rises only about 0.75 times as fast as its tail current, because over the
+ring's partial swing the triode loads' resistance falls more slowly than 1/I.
+Rdeg was cut to 42.2 kohm, set from the measured frequency, which gives
+0.60 /V averaged over the bands at ``pbot`` 0.2 (``tuning`` bench).
+
+The relative gain depends on the band (open)
+--------------------------------------------
+
+The ``tuning`` bench reads 0.656 /V in band 31 and 0.525 /V in band 0 at
+``pbot`` 0.2, and 0.501 /V in band 0 at 0.05. A light node load makes the
+frequency less sensitive to the tail current, so the gain is the same in every
+band only to within +-13%. It is not fixed. Loads deeper in triode (narrower,
+with vbp nearer VSS) should flatten it, at the cost of headroom at ss.
+
+Offset and current error in the V-to-I
+--------------------------------------
+
+The halves of the degenerated pair differed by 10 mV at vctrl = vmid, because
+M4's drain sat at VDD and M3's at 0.8 V (DIBL). A dummy diode now loads M4 like
+M3. The 4:1 split of ib_ring gave 23.5 uA instead of 25 uA at L = 0.5 um,
+because the copies see half the diode's Vds. At L = 1 um it gives 24.2 uA
+(design-time operating points).
+
+Replica loop slewed
+-------------------
+
+The first load amplifier ran 10 uA a side into 1 pF. Its small-signal loop was
+fine (50 MHz, 79 degrees, design-time), but a 0.25 V vctrl step moved vbp at
+only 9 mV/ns. After the step the frequency first fell 4% and took about 15 ns
+to settle within 0.1% (design-time). The amplifier now runs 25 uA a side with its input pair near
+strong inversion, into 0.5 pF: 126 MHz and 70 degrees (``kvco_step`` bench),
+and the frequency is within 0.1% 10 ns after a 0.25 V step (design-time).
+
+Bench windows past their segment
+--------------------------------
+
+The first ``ring`` run read eight periods at vl from 19 ns and ran past the
+step at 32 ns, so the run was voided by the bench's own check. The segments
+are now 36, 28 and 28 ns long.
+
+Loop-gain normalisation divided by zero
+---------------------------------------
+
+In ``kvco_step`` the closed-loop response normalised to its own first point
+gave G = 1 there, and T = G/(1-G) divided by zero. The normalisation now takes
+the loop gain at 1 kHz as 1e6.
+
+Tuning bench too slow (open)
+----------------------------
+
+The first ``tuning`` version took 130 s a band, because it saved every node
+and its run lengths used a loose frequency estimate. It now saves only o3p
+and o3n, takes its run lengths from a fit of earlier runs and measures three
+periods a segment. The whole bench still takes 1499 s of CPU at tt, against
+the 10 minutes of DR10. The arrays' 500 transistors set the cost of a time
+step, and the 10 ns after each vctrl step set most of the simulated time. A
+copy of only the ``d2s`` input stage gave the same frequencies within 0.01%
+and saved no measurable time (design-time), so the whole ``d2s`` stays. It is not fixed.
+
+Node swing at speed (open)
+--------------------------
+
+The replica holds the DC low level at VDD - 0.55 V, but the ring's nodes
+settle only part of the way at speed, and swing 0.22 V peak to peak in band 8
+(``ring`` bench). Moving cross-pair current from 4 to 6 of 18 units raised the
+swing from 0.31 to 0.37 V but cut the frequency by 23% (design-time, lumped
+load), which the highest band cannot spare. It is not fixed.
+
+
+Capacitor arrays: design failures
+=================================
+
+Each failure met while the arrays were designed is listed below with its cause
+and its fix. All runs were at tt on the schematic.
+
+Keeper capacitance on the off plate
+-----------------------------------
+
+With a 4 um switch, a keeper of 0.42/4 um left an off unit with 9.7 fF at
+1.3 GHz (q = 0.32 at pbot 0.2, j = 0.27). The keeper's inverted channel, gated by the grounded
+enable, hangs on the off bottom plate. At 1 GHz it is a long distributed RC, so
+its loss hardly depends on L while its capacitance grows with L. The keeper
+was shortened to L = 1, which gives j = 0.135 with the 3 um switch. A keeper
+of L = 0.15 is no better (j = 0.27 with the 4 um switch), because its low
+resistance grounds the plate.
+
+Off capacitance read at 100 MHz
+-------------------------------
+
+A first measurement at 100 MHz read an off unit as 19.5 fF, against 7.5 fF at
+1 GHz. The keeper's channel resistance, tens of kilohms, is comparable to the
+bottom plate's reactance at 100 MHz and shunts it toward VDD. The bench now
+measures at 1 GHz, within the ring's range.
+
+Slow driver too slow to reach the window
+----------------------------------------
+
+A plain RC cannot give a 1 us capacitance change within 3 us, because the
+window (0.70 to 0.90 V) is narrow and far from the rails. A single kick
+capacitor from a buffered code node then gave 10-90% times of 1.01 and 1.06 us
+but 2.65 us from the code edge to 90% on the falling side, since the falling
+kick landed at 1.25 V, well above the window. A capacitor across each of the
+two split resistors now kicks the gate on its own edge only, to 0.52 V rising
+and 1.03 V falling. The 10-90% times are 1.16 and 1.20 us and the worst delay
+is 2.28 us.
+
+Bench too slow with two whole arrays
+------------------------------------
+
+The first ``finecap`` deck simulated two whole fine arrays and four static
+units at a 20 ps step for 6 us. It had used more than 10 minutes of CPU
+without finishing and was stopped. The deck now simulates one unit and driver
+for each direction, wired as in ``finearray``, and takes the settled values
+from the small-signal admittance (89 s of CPU).
+
+Range ratio short at pbot 0.2 (open)
+------------------------------------
+
+With q = 0.251 at pbot 0.2 the array node capacitance is 317 fF in the highest
+band and 1010 fF in the lowest. With a 60 fF fixed load the ratio is 2.84,
+short of the 3.4 that the range plan needs at pbot 0.2. Even with no fixed
+load the ratio cannot pass 3.2 at this q. The cause is the off share itself.
+It needs j of about 0.04 at pbot 0.2, which this switch and keeper cannot
+reach. It is not fixed. A keeper whose gate sits only just past threshold
+when the unit is off, a narrower switch at a lower Q, or a bottom-plate
+estimate from the drawn plate (nearer 0.05) could each move it.
+
+
+Clock buffer and output gate design failures
+============================================
+
+Each failure below was seen in a tt run of the block's testbench on the
+schematic.
+
+d2s stopped toggling at 2.4 GHz
+-------------------------------
+
+With minimum self-biased inverters (0.42/0.84 um) ck toggled up to 2.0 GHz only.
+At 2.4 GHz the first inverter's output swing fell to 0.7 V, the second
+inverters no longer crossed over, and the weak cross-coupled pair held sharp_b
+low, so ck stayed high. A longer cross-coupled pair (0.3 um) changed nothing.
+Doubling the first inverters to 0.84/1.68 um raised the limit to 2.4 GHz for
+19 uW more at 800 MHz, and the longer cross-coupled pair was dropped.
+
+clk_out duty below that of ck
+-----------------------------
+
+The first cgate gave 48.2% at 800 MHz from a ck of 50.8%, because the rising
+edge of clk_out came about 33 ps late through the NAND2's stacked NMOS and the
+8 um output PMOS. Widening the NAND2 NMOS to 1.4 um and the output PMOS to
+11 um overshot to 53.0%. With the output PMOS at 9.6 um the duty is 51.4% at
+800 MHz and 50.6% at 400 MHz.
+
+Testbench measurements
+----------------------
+
+The first toggle search in the d2s testbench used ``meas`` crossings, which
+fail at a frequency where ck no longer toggles, and the sign-off run reports
+every failed ``meas`` as a missing figure. The search now counts threshold crossings of the
+stored waveform, which gives 0 at such a frequency. In the cgate testbench the
+figures computed before ``linearize`` were lost with the transient plot, so
+they are now held in control variables before the runt count.
+
+
+Feedback dividers: design failures
+==================================
+
+Each entry gives what failed, its cause and its fix. All runs are of the
+schematic at tt with the div2 and divn testbenches. Both circuits divided
+correctly in their first runs, and every failure so far was in a testbench.
+
+divn testbench too slow to finish
+---------------------------------
+
+The first divn testbench ran eleven copies of divn (five ratios at 400 MHz,
+five at 800 MHz and the change of M) side by side in one 260 ns transient with
+a 25 ps step limit, and kept every node. It used 2.3 GB and had not finished
+after 14 minutes of CPU time, so it was stopped. The step limit that the
+800 MHz copies need was applied to the 400 MHz copies as well, and every
+internal node was stored. The testbench now saves only the clocks, fb, the
+supplies and the measured current, and runs six copies twice, at 400 MHz for
+220 ns with a 50 ps limit and at 800 MHz for 120 ns with a 25 ps limit
+(alterparam on the clock period). The div2 testbench was changed the same way,
+from six copies side by side (313 s of CPU time) to one copy run once a
+frequency with a step limit of 1/50 of its own period (30 s for the six
+cases of that version).
+
+Edge loop ended by a failing measurement
+----------------------------------------
+
+The loops that collect the fb and q edge times stopped at the first ``meas``
+that found no edge. The run then reported that measure as failed, with every
+figure resting on it. The edges after the start time are now counted on the
+sampled waveform first, and the loop takes one edge fewer than that count, so
+an edge that straddles the start time cannot make the last ``meas`` fail.
+
+Exact ratios reported as inexact
+--------------------------------
+
+With every ratio at 4 to 8 exact, divn_ok_0g4 read 0, and with every
+frequency passing, div2_toggle_ghz read 0. The edge counts were formed as the
+mean of a 0/1 vector times its length, which is not an exact integer, so the
+equality tests failed. The counts are now rounded to the nearest integer
+before they are compared.
+
+Too few q periods at 800 MHz
+----------------------------
+
+After the loop change of entry 2, the 800 MHz case of div2 had 7 whole q
+periods in the 26 ns transient, one fewer than the 16 ck cycles the figure
+requires, and it failed although every period was correct. Each case now runs
+for 24 clock cycles after the start time, which gives 10 whole q periods.
+
+
+Window comparator: design failures
+==================================
+
+Each entry gives what failed, its cause and its fix. All runs are of the
+schematic at tt with the wcomp testbench.
+
+Hysteresis in the high-side comparator
+--------------------------------------
+
+The first full run put the high-side trip at 1.1557 V on the rising ramp and
+1.1443 V on the falling one, a hysteresis of 11.3 mV about vh, while the
+low-side comparator showed none. The StrongARM outputs drove the NAND
+set-reset latch directly. The input capacitance of a NAND gate depends on the
+state it holds, because the series NMOS below the input is either conducting
+or not, so the previous decision loaded one latch output more than the other.
+An inverter now buffers each StrongARM output. Its load is the same on both
+sides in every held state. The set-reset latch types were swapped (NOR on the
+high side, NAND on the low side) to keep the polarities. The next run put all
+four trips within 0.17 mV of the references, inside the 0.5 mV ramp step.
+
+Voltage kick on the control node not resolvable
+-----------------------------------------------
+
+The kickback was first also taken as the voltage step on the 1.5 pF node. The
+expected step is about 20 nV, while the node still settles by about 0.1 mV
+from the preceding hold step, so the figure measured the settling and not the
+kick. It was dropped. The kickback is taken as the charge through a 0 V source
+in series with the vctrl pin, and a 0.1 fF capacitor driven by the 1.8 V
+logic clock into a copy of the node checks that measurement (0.18 fC expected).
+
+Hold check read zero for every signal
+-------------------------------------
+
+The hold check differentiates the digital value of hi and lo and looks for a
+change outside the 3 ns after each falling reference edge. Its known-answer
+case, the logic flip-flop output that changes on rising edges, was not caught.
+An ngspice comparison (gt) returns a vector with no time scale, and deriv of
+such a vector is zero. The digital vectors are now given the time scale with
+setscale, and the known answer is caught.
+
+Bench parameters not visible in the control section
+---------------------------------------------------
+
+The decision-delay and hold measures used the netlist parameter for the
+reference period, and the preamplifier sweeps used the threshold parameters.
+The control section cannot read netlist parameters, so those measures failed
+and the run was void. The control section now uses the period as a number and
+takes the sweep limits from the reference source nodes after an operating
+point.
+
+Trip moved with the charge tolerance
+------------------------------------
+
+A run with ngspice's default charge tolerance (chgtol 1e-14) gave a trip error
+of 0.67 mV, against 0.17 mV with chgtol 1e-16 (abstol at its default or at
+1e-13), so one trip moved by a whole 0.5 mV ramp step. The decision rests on a
+latch input of about 1 mV, which the looser tolerance does not resolve. The
+testbench keeps chgtol at 1e-16, which costs about three times the CPU time.

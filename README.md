@@ -35,7 +35,31 @@ inverters.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the figures of this version. Schematic figures are from
+transistor netlists with junction areas and estimated wire loads (nothing is
+extracted yet); model figures are from the behavioural loop. The
+[datasheet](doc/datasheet.rst) gives every block's figures and the runs that
+made them, [doc/design_review.rst](doc/design_review.rst) the review of the
+plan, and [doc/failures.rst](doc/failures.rst) the design failures.
+
+| Figure | Value | Limit | Source and run |
+|---|---|---|---|
+| closed loop locked after a 1 ns step, N = 16 | 1 at tt, 1 at ff, 0 at ss | 1 | schematic, `signoff run signoff/scivane.toml` (bench `loop`) |
+| reference spur at 800 MHz | -54.4 dBc at tt (-58.7 ss, -61.2 ff) | -32 dBc | schematic, same run |
+| power at 800 MHz | 7.437 mW at tt | 12 mW | schematic, same run |
+| settling to 50 ps after the step | 282.2 ns at tt | model agreement pending | schematic, same run |
+| CPU time of the loop bench | 559 s at tt | 25 min | same run |
+| lowest and highest band | 286.6 MHz at vl, 1415 MHz at vh, tt | 400, 800 MHz | schematic, `signoff sim signoff/scivane.toml tuning --corner tt` |
+| smallest band overlap | 60.8 % at tt | 10 % | schematic, same run |
+| replica loop bandwidth | 126 MHz, 70 deg at tt | 20 MHz, 60 deg | schematic, `signoff sim signoff/scivane.toml kvco_step --corner tt` |
+| closed-loop bandwidth, peaking (Kvco +-15%) | 2.09 to 3.18 MHz, 1.08 dB | 1 to 4 MHz, 2 dB | model, `python3 benches/behave.py` |
+| output duty at 400 and 800 MHz | 50.6 %, 51.4 % at tt, no mismatch | 45 to 55 % | schematic, `signoff sim signoff/scivane.toml cgate --corner tt` |
+
+The sign-off run ends in SIGNOFF OPEN: every row that fails is on
+`signoff/pending` with its reason. The rows met are `lock_typical`,
+`ref_spur` and `power`. The logic, the phase-domain model, the supply,
+duty and oscillator benches at every corner, the faults and the ring-core
+layout are not built yet.
 
 ## Layout of the repository
 
