@@ -35,8 +35,9 @@ TILE_LOAD  = "200f"        # clk_out load of the tile's clock tree, estimate
 SETTLE_OSC = 10e-9         # ring start-up and replica settling before counting
 
 NONLEAF = ["ring", "coarsearray", "finearray", "ringcore", "scivane"]
+# an .ic on a renamed net is only a warning in ngspice, so it fails here too
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
-                      r"could not find|unknown subckt|aborted).*$")
+                      r"could not find|unknown subckt|aborted|non-existent node).*$")
 
 
 class BenchError(Exception):
@@ -211,7 +212,6 @@ def loop_deck(name, band, vctrl, t_ref, tstop):
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
     if t_ref is None:
         vectors.append("v(probe)")
-    if t_ref is None:
         lines += ["vrefsrc ref_src 0 0",
                   "* copy of the reference buffers, for their delay at this corner",
                   f"vprobe probe_src 0 pulse(0 {VDD} 5n 100p 100p 10n 20n)",
@@ -258,7 +258,7 @@ def alignment(band, vctrl):
 
 def main():
     spiceinit()
-    band, vctrl, tuning = find_band()
+    band, vctrl, _ = find_band()
     print(f"band = {band}")
     print(f"vctrl_preset = {vctrl:.4f}")
 

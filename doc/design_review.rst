@@ -10,7 +10,10 @@ cases through it at the worst corner and recomputing its budgets. Each finding
 below was fixed in the plan, and no requirement was eased. The table gives the
 failing case, its severity, the fix and the test or run that covers it. Where
 the covering part is not built yet, the table says so, and the item stands in
-``signoff/pending``.
+``signoff/pending``. Every bench figure in the tables is from the schematic
+(junction areas and estimated wire loads, nothing extracted), made by
+``signoff sim signoff/scivane.toml BENCH --corner tt`` or by the sign-off run,
+and figures marked model come from ``python3 benches/behave.py``.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +108,10 @@ the covering part is not built yet, the table says so, and the item stands in
      - One start-up per band, each bench simulates only what its figures
        need, the loop run starts in lock, and every bench prints its CPU
        time.
-     - ``loop.cpu_s`` printed by the loop bench at tt. The bench at ss is
-       run by sign-off but is not yet timed within the limit.
+     - ``loop.cpu_s`` from the sign-off run: 578 s at tt, 559 s at ss and
+       1033 s at ff, inside the 25 minutes at tt. The ``tuning`` bench took
+       1499 s at tt, over the 8 minutes planned for the osc bench (pending
+       ``tuning_cpu``).
 
 2. Findings of the second review
 ================================
