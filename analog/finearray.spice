@@ -40,7 +40,7 @@ cwg   g   vss  2f
 * ------------------------------------------------------------------------------
 * Unit i sits on pair (i mod 3) + 1, so one fine step is a third of a coarse
 * unit step.
-.subckt finearray vdd vss o1p o1n o2p o2n o3p o3n f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 pbot=0.2
+.subckt finearray vdd vss o1p o1n o2p o2n o3p o3n f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 fast pbot=0.2
 xdrv0   vdd  vss  f0   g0   finedriver
 xu0     vdd  vss  o1p  o1n  g0   capunit  pbot={pbot}
 xdrv1   vdd  vss  f1   g1   finedriver

@@ -33,7 +33,7 @@ rctl vctrl_src vctrl 1k
 * Device under test
 * ------------------------------------------------------------------------------
 xbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
-xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11
+xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
 + o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
 
 * band 8, the band nearest 800 MHz at vmid, with the fine array at mid code
