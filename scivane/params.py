@@ -1,0 +1,116 @@
+# ==============================================================================
+# params.py -- loop parameters of one corner and the ring's tuning law
+# ==============================================================================
+
+import json
+import math
+import numbers
+from pathlib import Path
+
+import numpy as np
+
+FINE_MID   = 6
+FINE_UNITS = 12
+BANDS      = 32
+
+# key: (meaning, unit)
+KEYS = {
+    "corner":             ("corner name", ""),
+    "vdd":                ("supply", "V"),
+    "fref_hz":            ("reference frequency", "Hz"),
+    "vl":                 ("window low edge", "V"),
+    "vmid":               ("window centre and hold level", "V"),
+    "vh":                 ("window high edge", "V"),
+    "bands_hz":           ("ck frequency of each band at vl, vmid, vh, fine at mid code", "Hz"),
+    "fine_step_rel":      ("relative frequency change for one more fine unit on, each band", ""),
+    "fine_slow_s":        ("fine code edge to 90% of the change, shaped drive", "s"),
+    "fine_fast_s":        ("fine code edge to 90% of the change, hold bypass", "s"),
+    "kvco_pole_hz":       ("pole of the oscillator gain (replica loop)", "Hz"),
+    "icp_up_a":           ("pump up current at vl, vmid, vh", "A"),
+    "icp_dn_a":           ("pump down current at vl, vmid, vh", "A"),
+    "r_ohm":              ("filter resistor", "ohm"),
+    "c1_f":               ("filter series capacitor", "F"),
+    "c2_f":               ("filter shunt capacitor", "F"),
+    "div_delay_s":        ("ck edge to fb edge", "s"),
+    "hold_settle_s":      ("hold asserted to vctrl within 10 mV of vmid", "s"),
+    "bias_start_s":       ("supply up to bias within 1%", "s"),
+}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check(params):
+    """Raise on a missing, extra or malformed entry; return params."""
+    missing = sorted(set(KEYS) - set(params))
+    extra = sorted(set(params) - set(KEYS))
+    if missing or extra:
+        raise ParameterError(f"parameters: missing {missing}, unknown {extra}")
+    if not isinstance(params["corner"], str) or not params["corner"]:
+        raise ParameterError("corner must be a name")
+
+    for key in KEYS:
+        if key in ("corner", "bands_hz", "fine_step_rel", "icp_up_a", "icp_dn_a"):
+            continue
+        value = params[key]
+        if not _number(value) or value <= 0:
+            raise ParameterError(f"{key} must be a positive number, got {value!r}")
+    if not params["vl"] < params["vmid"] < params["vh"] < params["vdd"]:
+        raise ParameterError("window must satisfy vl < vmid < vh < vdd")
+
+    bands = np.asarray(params["bands_hz"], dtype=float)
+    if bands.shape != (BANDS, 3) or not np.all(np.isfinite(bands)) or np.any(bands <= 0):
+        raise ParameterError(f"bands_hz must be {BANDS} rows of three positive frequencies")
+    steps = np.asarray(params["fine_step_rel"], dtype=float)
+    if steps.shape != (BANDS,) or not np.all(np.isfinite(steps)) or np.any(np.abs(steps) >= 0.5):
+        raise ParameterError(f"fine_step_rel must be {BANDS} relative steps under 0.5")
+    for key in ("icp_up_a", "icp_dn_a"):
+        currents = np.asarray(params[key], dtype=float)
+        if currents.shape != (3,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+            raise ParameterError(f"{key} must be three positive currents")
+    return params
+
+
+def load(path):
+    path = Path(path)
+    try:
+        params = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as failure:
+        raise ParameterError(f"{path}: {failure}") from None
+    return check(params)
+
+
+def save(params, path):
+    check(params)
+    Path(path).write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Tuning law
+# ------------------------------------------------------------------------------
+
+def frequency(params, band, fine, vctrl):
+    """ck frequency: the band's quadratic through vl, vmid, vh, scaled per fine unit.
+
+    vctrl is not clipped, so the quadratic is an extrapolation outside the window."""
+    if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
+        raise ParameterError(f"band {band} or fine code {fine} out of range")
+    volts = [params["vl"], params["vmid"], params["vh"]]
+    fit = np.polyfit(volts, params["bands_hz"][band], 2)
+    scale = (1.0 + params["fine_step_rel"][band]) ** (fine - FINE_MID)
+    return float(np.polyval(fit, vctrl)) * scale
+
+
+def gain(params, band, fine, vctrl, dv=1e-3):
+    """Oscillator gain in Hz/V at ck."""
+    return (frequency(params, band, fine, vctrl + dv) - frequency(params, band, fine, vctrl - dv)) / (2 * dv)
+
+
+def pump_current(params, key, vctrl):
+    volts = [params["vl"], params["vmid"], params["vh"]]
+    return float(np.interp(vctrl, volts, params[key]))
