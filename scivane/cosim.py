@@ -1,0 +1,112 @@
+# ==============================================================================
+# cosim.py -- the logic in the loop: Icarus builds, relock runs
+# ==============================================================================
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parents[1]
+RTL     = ROOT / "rtl"
+WRAPPER = ROOT / "benches" / "cosim" / "scivane_cosim.sv"
+DECK    = ROOT / "benches" / "cosim" / "check.sp"
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def rtl_sources():
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources:
+        raise CosimError(f"no SystemVerilog under {RTL}")
+    return sources
+
+
+# ------------------------------------------------------------------------------
+# d_cosim build
+# ------------------------------------------------------------------------------
+
+def cosim_command(output, n=16, band=8, fine=6, preset=True):
+    """The iverilog command that builds the .vvp for ngspice's ivlng."""
+    if n not in (8, 10, 12, 14, 16) or not 0 <= band <= 31 or not 0 <= fine <= 12:
+        raise CosimError(f"preset N {n}, band {band} or fine code {fine} out of range")
+    return ["iverilog", "-g2012", "-o", str(output), "-s", "scivane_cosim",
+            f"-Pscivane_cosim.PRESET={int(bool(preset))}",
+            f"-Pscivane_cosim.PRESET_N={n}",
+            f"-Pscivane_cosim.PRESET_BAND={band}",
+            f"-Pscivane_cosim.PRESET_FINE={fine}",
+            str(WRAPPER)] + [str(path) for path in rtl_sources()]
+
+
+def build_cosim(output, n=16, band=8, fine=6, preset=True):
+    if shutil.which("iverilog") is None:
+        raise CosimError("iverilog not on PATH")
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(cosim_command(output, n, band, fine, preset),
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not output.is_file():
+        raise CosimError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return output
+
+
+def check_cosim(workdir):
+    """Run the d_cosim check deck; return its measures as a dict."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    build_cosim(workdir / "scivane_cosim.vvp", n=16, band=8, fine=6)
+    shutil.copy(DECK, workdir / "check.sp")
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=workdir,
+                            capture_output=True, text=True, timeout=300)
+    (workdir / "check.log").write_text(result.stdout + result.stderr)
+    measures = {}
+    for line in result.stdout.splitlines():
+        found = re.match(r"^\s*(\w+)\s+=\s+([-+0-9.eE]+)", line)
+        if found:
+            measures[found.group(1)] = float(found.group(2))
+    expected = {"band_b4": 0, "band_b3": 1.8, "band_b0": 0, "fine_f5": 1.8, "fine_f6": 0,
+                "m_m3": 1.8, "m_m0": 0, "hold_locked": 0, "gate_locked": 1.8,
+                "lock_locked": 1.8, "gate_lost": 0, "lock_lost": 0}
+    if result.returncode != 0 or set(expected) - set(measures):
+        raise CosimError(f"check deck failed, see {workdir / 'check.log'}")
+    wrong = {name: measures[name] for name, value in expected.items()
+             if abs(measures[name] - value) > 0.1}
+    if wrong:
+        raise CosimError(f"check deck read {wrong}")
+    return measures
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="scivane_ctrl for ngspice d_cosim")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="compile the .vvp for ivlng")
+    build.add_argument("output")
+    build.add_argument("--n", type=int, default=16)
+    build.add_argument("--band", type=int, default=8)
+    build.add_argument("--fine", type=int, default=6)
+    build.add_argument("--no-preset", action="store_true")
+    check = commands.add_parser("check", help="run the d_cosim check deck")
+    check.add_argument("--workdir", default=str(ROOT / "build" / "cosim"))
+    args = parser.parse_args(argv)
+
+    if args.command == "build":
+        build_cosim(args.output, args.n, args.band, args.fine, not args.no_preset)
+        print(" ".join(cosim_command(args.output, args.n, args.band, args.fine, not args.no_preset)))
+    else:
+        for name, value in check_cosim(args.workdir).items():
+            print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
