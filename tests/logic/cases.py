@@ -203,6 +203,21 @@ async def case_late_ring(dut, params):
     return result, loop
 
 
+async def case_divider_start(dut, params):
+    """The divider starts in a state outside its count: the first fb edge comes
+    late and off the reference grid, and the start-up still locks."""
+    result = Result("divider_unused_state")
+    loop = Loop(dut, params, band=16, fine=6, hold=True)
+    loop.plant.fb_theta = 2.7 * loop.plant.n_now
+    await loop.reset()
+    record = await loop.run_until(lambda c: c.lock == 1, COLD_WAIT)
+    if result.check(record is not None, "no lock"):
+        await loop.run(AFTER_LOCK)
+        good, worst = final_errors_ok(loop)
+        result.check(good, f"phase error {worst * 1e12:.0f} ps after lock")
+    return result, loop
+
+
 async def case_illegal(dut, params):
     """Writes of 0, 7, 9, 17 and 255 are refused, flagged, and change nothing."""
     result = Result("illegal_writes")
@@ -368,9 +383,17 @@ class capture_monitor:
 
 
 async def case_dr2(dut, params, n):
-    """A slow drift from -40 to 125 C: the fine array follows, lock holds."""
+    """A flag on two compares moves nothing; a slow drift from -40 to 125 C is
+    followed by the fine array one step at a time, and lock holds."""
     result = Result(f"dr2_drift_n{n}")
     loop = await locked_loop(dut, params, n, vctrl_start=params["vh"] - 0.05)
+
+    # a flag on two compares only is noise, not drift
+    before = loop.cycles[-1].fine
+    loop.glitch_hi = 2
+    await loop.run(10)
+    result.check(loop.cycles[-1].fine == before, "fine code moved on a flag of two compares")
+
     cold = loop.plant.scale
     hot = cold * (1 + TEMPCO * (125 - 27)) / (1 + TEMPCO * (-40 - 27))
     start = loop.k
@@ -537,6 +560,7 @@ def all_cases():
         ("no_band", case_no_band, ()),
         ("ring_never_starts", case_silent_ring, ()),
         ("ring_starts_late", case_late_ring, ()),
+        ("divider_unused_state", case_divider_start, ()),
         ("illegal_writes", case_illegal, ()),
         ("write_during_search", case_write_in_search, ()),
         ("write_during_acquisition", case_write_in_acquisition, ()),

@@ -72,6 +72,7 @@ class Loop:
         self.forced = None
         self.read_only = False
         self.next_rise_ps = None
+        self.glitch_hi = 0
 
     # --------------------------------------------------------------------------
     # Events
@@ -170,6 +171,9 @@ class Loop:
         if self.on_cycle is not None:
             self.on_cycle(self, record)
         fb_edges, hi, lo = self.plant.cycle(t_rise * 1e-12, band, fine, m, hold, gate, t_next * 1e-12)
+        if self.glitch_hi:
+            # wcomp flags hi on this compare whatever vctrl is
+            hi, self.glitch_hi = True, self.glitch_hi - 1
 
         for t in fb_edges:
             t_ps = round(t * 1e12) + self.skew_ps
