@@ -13,8 +13,11 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
 RTL     = ROOT / "rtl"
+BENCH   = ROOT / "tests" / "logic"
 WRAPPER = ROOT / "benches" / "cosim" / "scivane_cosim.sv"
 DECK    = ROOT / "benches" / "cosim" / "check.sp"
+N_VALUES  = (8, 10, 12, 14, 16)
+END_CODES = (0, 12)
 
 
 class CosimError(RuntimeError):
@@ -80,6 +83,96 @@ def check_cosim(workdir):
     if wrong:
         raise CosimError(f"check deck read {wrong}")
     return measures
+
+
+# ------------------------------------------------------------------------------
+# The logic bench in Icarus under cocotb
+# ------------------------------------------------------------------------------
+
+def run_logic_bench(folder, params_path, cases=()):
+    """Build and run the cocotb bench around the plant; return (cases, unknown outputs)."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise CosimError(f"{tool} not on PATH")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as failure:
+        raise CosimError(f"cocotb is not installed: {failure}") from None
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.json"
+    if results.exists():
+        results.unlink()
+    sources = rtl_sources() + [BENCH / "ctrl_tb.sv"]
+
+    # the runner hands sys.path to the simulator's Python
+    for path in (str(ROOT), str(BENCH)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    os.environ["LOGIC_PARAMS"] = str(Path(params_path).resolve())
+    os.environ["LOGIC_RESULTS"] = str(results.resolve())
+    os.environ["LOGIC_CASES"] = ",".join(cases)
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel="ctrl_tb", build_dir=folder / "sim_build",
+                     always=True, timescale=("1ns", "1ps"), build_args=["-g2012"],
+                     log_file=folder / "build.log")
+        runner.test(test_module="bench_logic", hdl_toplevel="ctrl_tb",
+                    build_dir=folder / "sim_build", test_dir=folder, log_file=folder / "sim.log")
+    except (SystemExit, Exception) as failure:
+        raise CosimError(f"simulation failed ({failure!r}), see {folder}") from None
+    return read_results(results, cases)
+
+
+def read_results(path, expected=()):
+    try:
+        data = json.loads(Path(path).read_text())
+        rows = data["cases"]
+        unknown = int(data["unknown_outputs"])
+        for row in rows:
+            if not isinstance(row["name"], str) or not isinstance(row["passed"], bool) \
+                    or not isinstance(row["misses"], list) or not isinstance(row["figures"], dict):
+                raise ValueError(f"malformed case {row!r}")
+    except (OSError, ValueError, KeyError, TypeError) as failure:
+        raise CosimError(f"results unreadable: {failure}") from None
+    if not rows:
+        raise CosimError("no case ran")
+    missing = (set(expected) | set(data.get("selected", ()))) - {row["name"] for row in rows}
+    if missing:
+        raise CosimError(f"cases missing from the results: {sorted(missing)}")
+    return rows, unknown
+
+
+def change_cases():
+    return [(a, b, fine) for fine in END_CODES for a in N_VALUES for b in N_VALUES if a != b]
+
+
+def relock_times(params, workdir):
+    """The 20 changes of N from fine codes 0 and 12, with the logic in the loop.
+
+    relock_s runs from the write of N to the later of the first clk_out edge
+    after the gate opens and the phase error's last entry into 100 ps; it is
+    None when the loop did not relock. failed is set for any miss of the
+    case's checks, the relock over 10 us among them."""
+    from scivane import params as loop_params
+
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    params_path = workdir / "relock_params.json"
+    loop_params.save(params, params_path)
+    names = [f"n_{a}_to_{b}_fine_{fine}" for a, b, fine in change_cases()]
+    rows, _ = run_logic_bench(workdir / "relock", params_path, names)
+    by_name = {row["name"]: row for row in rows}
+    cases = []
+    for (a, b, fine), name in zip(change_cases(), names):
+        row = by_name[name]
+        relock_us = row["figures"].get("relock_us")
+        cases.append({"n_from": a, "n_to": b, "fine_start": fine,
+                      "relock_s": None if relock_us is None else relock_us * 1e-6,
+                      "failed": not row["passed"], "misses": row["misses"]})
+    return cases
 
 
 # ------------------------------------------------------------------------------

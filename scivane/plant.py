@@ -255,3 +255,29 @@ class Plant:
 
     def ck_frequency(self):
         return self.f_eff
+
+
+# ------------------------------------------------------------------------------
+# Relock
+# ------------------------------------------------------------------------------
+
+def relock_time(t_write, t_open, clk_edges, ref_times, errors, bound=100e-12):
+    """From the write of N to the later of the first clk_out edge after the gate
+    opens and the phase error's last entry into the bound; inf if either never
+    comes. errors[k] belongs to the reference edge ref_times[k]."""
+    if len(ref_times) != len(errors):
+        raise PlantError("one phase error is needed for each reference edge")
+    if t_open is None:
+        return math.inf
+    first = next((t for t in clk_edges if t >= t_open), None)
+    entry, inside = None, False
+    for t_ref, error in zip(ref_times, errors):
+        if t_ref <= t_write:
+            continue
+        now_inside = abs(error) <= bound
+        if now_inside and not inside:
+            entry = t_ref
+        inside = now_inside
+    if first is None or entry is None or not inside:
+        return math.inf
+    return max(first, entry) - t_write

@@ -34,7 +34,8 @@ async def logic_bench(dut):
     params = loop_params.load(os.environ["LOGIC_PARAMS"])
     output = Path(os.environ["LOGIC_RESULTS"])
     rows, unknown = [], 0
-    for name, function, arguments in selected(all_cases()):
+    chosen = selected(all_cases())
+    for name, function, arguments in chosen:
         started = time.process_time()
         try:
             result, loop = await function(dut, params, *arguments)
@@ -49,4 +50,5 @@ async def logic_bench(dut):
                      "figures": result.figures, "cpu_s": round(time.process_time() - started, 2)})
         dut._log.info(f"{name}: {'pass' if not result.misses else 'MISS ' + '; '.join(result.misses)} "
                       f"{result.figures}")
-    output.write_text(json.dumps({"cases": rows, "unknown_outputs": unknown}, indent=1) + "\n")
+    output.write_text(json.dumps({"selected": [case[0] for case in chosen], "cases": rows,
+                                  "unknown_outputs": unknown}, indent=1) + "\n")

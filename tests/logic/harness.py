@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from scivane import params as loop_params
-from scivane.plant import Plant
+from scivane.plant import Plant, relock_time
 
 OUTPUTS = ("reg_rdata", "band", "fine", "m", "hold", "gate_en", "lock")
 
@@ -26,7 +26,6 @@ STATUS_LOCK, STATUS_LOSS, STATUS_FAIL, STATUS_REFUSED, STATUS_BUSY = (1 << k for
 # logic timing (scivane_ctrl parameters), in reference cycles
 SETTLE_CYCLES = 220
 RELOCK_LIMIT_S = 10e-6
-PHASE_BOUND_S = 100e-12
 
 
 class Cycle:
@@ -240,28 +239,10 @@ class Loop:
     def phase_errors(self):
         return self.plant.phase_errors()
 
-    def relock_time(self, t_write, t_after=None):
-        """From the write to the later of the first clk_out edge after the gate
-        opens and the phase error's last entry into 100 ps."""
+    def relock_time(self, t_write):
         opened = next((c for c in self.cycles if c.t > t_write and c.gate_en == 1), None)
-        if opened is None:
-            return math.inf
-        first = [t for t in self.plant.clk_first if t >= opened.t]
-        if not first:
-            return math.inf
-        refs = self.plant.ref_times
-        errors = self.plant.phase_errors()
-        entry = None
-        for k in range(1, len(refs)):
-            if refs[k] <= t_write:
-                continue
-            if abs(errors[k]) <= PHASE_BOUND_S and (abs(errors[k - 1]) > PHASE_BOUND_S or refs[k - 1] <= t_write):
-                entry = refs[k]
-            elif abs(errors[k]) > PHASE_BOUND_S:
-                entry = None
-        if entry is None:
-            return math.inf
-        return max(first[0], entry) - t_write
+        return relock_time(t_write, None if opened is None else opened.t, self.plant.clk_first,
+                           self.plant.ref_times, self.plant.phase_errors())
 
 
 def locked_vctrl(params, band, fine, n, scale=1.0):
