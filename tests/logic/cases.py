@@ -4,8 +4,13 @@
 
 import math
 
-from harness import (ADDR_N, ADDR_STATUS, RELOCK_LIMIT_S, SETTLE_CYCLES, STATUS_FAIL,
-                     STATUS_LOCK, STATUS_LOSS, STATUS_REFUSED, Loop, locked_vctrl, nearest_band)
+import cocotb
+from cocotb.triggers import Edge
+from cocotb.utils import get_sim_time
+
+from harness import (ADDR_BAND, ADDR_CTRL, ADDR_FINE, ADDR_N, ADDR_STATUS, RELOCK_LIMIT_S,
+                     SETTLE_CYCLES, STATUS_BUSY, STATUS_FAIL, STATUS_LOCK, STATUS_LOSS,
+                     STATUS_REFUSED, Loop, locked_vctrl, nearest_band)
 from scivane import params as loop_params
 
 N_VALUES     = (8, 10, 12, 14, 16)
@@ -218,6 +223,42 @@ async def case_divider_start(dut, params):
     return result, loop
 
 
+async def case_override(dut, params):
+    """Codes from the registers with no search: the right codes lock, a wrong band
+    ends in a flagged failure with the gate closed, never a silent hang."""
+    result = Result("override_codes")
+    loop = await locked_loop(dut, params, 16)
+    band, fine = loop.cycles[-1].band, loop.cycles[-1].fine
+    start = loop.k
+    loop.write(ADDR_CTRL, 1)
+    loop.write(ADDR_BAND, band)
+    loop.write(ADDR_FINE, fine)
+    await loop.run(3)
+    record = await loop.run_until(lambda c: c.lock == 1, RELOCK_WAIT)
+    if result.check(record is not None, "no lock with the register codes"):
+        after = [c for c in loop.cycles if c.index >= start]
+        result.check(all(c.band == band for c in after), "band moved from the register code")
+        result.check(await loop.read(ADDR_BAND) == band, "BAND does not read back")
+        result.check(await loop.read(ADDR_FINE) == fine, "FINE does not read back")
+        status = await loop.read(ADDR_STATUS)
+        result.check(status & STATUS_LOCK and not status & STATUS_BUSY, f"status {status:#x} in lock")
+
+    # a band 8 steps slow of the target cannot lock
+    start = loop.k
+    loop.write(ADDR_BAND, min(31, band + 8))
+    await loop.run(3)
+    await loop.run(1500)
+    after = [c for c in loop.cycles if c.index >= start + 2]
+    result.check(all(c.gate_en == 0 and c.lock == 0 for c in after), "gate opened on a wrong band")
+    status = await loop.read(ADDR_STATUS)
+    result.check(bool(status & STATUS_FAIL), "no search failure on a wrong band")
+    loop.write(ADDR_CTRL, 0)
+    await loop.run(3)
+    t_write, index = await write_n(loop, 16)
+    await relock(loop, result, 16, t_write, index)
+    return result, loop
+
+
 async def case_illegal(dut, params):
     """Writes of 0, 7, 9, 17 and 255 are refused, flagged, and change nothing."""
     result = Result("illegal_writes")
@@ -301,7 +342,7 @@ async def case_dr1(dut, params):
     top-band fine step raise no loss of lock; a slip of several cycles does."""
     result = Result("dr1_reference_step")
     loop = await locked_loop(dut, params, 16)
-    margins = capture_monitor(dut, loop)
+    margins = CaptureMonitor(dut)
     start = loop.k
     for skew in (-1000, 0, 1500, 3000, 0):
         loop.skew_ps = skew
@@ -332,18 +373,16 @@ async def case_dr1(dut, params):
     return result, loop
 
 
-class capture_monitor:
+class CaptureMonitor:
     """Time from each capture of the Gray count to the nearest change of it."""
 
-    def __init__(self, dut, loop):
-        import cocotb
-        from cocotb.triggers import Edge
-        from cocotb.utils import get_sim_time
+    def __init__(self, dut):
         self.values = []
         self.running = True
         gray = dut.u_ctrl.u_count.gray_fb
         captured = dut.u_ctrl.u_count.gray_capture
         self.changes = []
+        self.pending = []
 
         async def watch_gray():
             while self.running:
@@ -357,8 +396,6 @@ class capture_monitor:
                 before = [c for c in self.changes[-4:] if c <= t]
                 if before:
                     self.pending.append((t, before[-1]))
-
-        self.pending = []
 
         async def settle():
             while self.running:
@@ -562,6 +599,7 @@ def all_cases():
         ("ring_starts_late", case_late_ring, ()),
         ("divider_unused_state", case_divider_start, ()),
         ("illegal_writes", case_illegal, ()),
+        ("override_codes", case_override, ()),
         ("write_during_search", case_write_in_search, ()),
         ("write_during_acquisition", case_write_in_acquisition, ()),
         ("two_writes_one_cycle_apart", case_two_writes, ()),
