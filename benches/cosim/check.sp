@@ -1,7 +1,10 @@
-* scivane_ctrl through d_cosim: preset lock held, then lost when fb stops
+cosim check: scivane_ctrl under d_cosim, preset lock held, then lost when fb stops
+* ==============================================================================
+* check.sp -- d_cosim wrapper of the logic in a small deck
+* ==============================================================================
 
-* Built by `python3 -m scivane.cosim check`, which compiles scivane_cosim.vvp
-* into the run folder with the preset N = 16, band 8, fine code 6.
+* `python3 -m scivane.cosim check` compiles scivane_cosim.vvp into the run
+* folder with the preset N = 16, band 8, fine code 6, then runs this deck.
 
 .model ctrl  d_cosim simulation="ivlng" sim_args=["scivane_cosim.vvp"]
 .model toDig adc_bridge in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p
