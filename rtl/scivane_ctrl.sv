@@ -45,7 +45,7 @@ module scivane_ctrl #(
     logic       win_done;
     logic [7:0] win_count;
 
-    logic [4:0] n_value;
+    logic [3:0] n_half;
     logic       n_write;
     logic       override;
     logic       restart;
@@ -138,7 +138,7 @@ module scivane_ctrl #(
         .busy           (busy),
         .band           (band),
         .fine           (fine_code),
-        .n_value        (n_value),
+        .n_half         (n_half),
         .n_write        (n_write),
         .override       (override),
         .restart        (restart),
@@ -214,7 +214,7 @@ module scivane_ctrl #(
     ) u_seq (
         .clk             (clk),
         .rst_n           (rst_ref_n),
-        .n_value         (n_value),
+        .n_half          (n_half),
         .n_write         (n_write),
         .restart         (restart),
         .override        (override),

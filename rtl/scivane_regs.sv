@@ -21,7 +21,7 @@ module scivane_regs #(
     input  logic [4:0] band,
     input  logic [3:0] fine,
 
-    output logic [4:0] n_value,
+    output logic [3:0] n_half,
     output logic       n_write,
     output logic       override,
     output logic       restart,
@@ -36,12 +36,13 @@ module scivane_regs #(
     localparam logic [2:0] ADDR_FINE   = 3'd3;
     localparam logic [2:0] ADDR_STATUS = 3'd4;
 
-    logic loss_sticky;
-    logic refused_sticky;
-    logic refused;
-    logic n_legal;
-    logic ctrl_legal;
-    logic status_read;
+    logic [4:0] n_value;
+    logic       loss_sticky;
+    logic       refused_sticky;
+    logic       refused;
+    logic       n_legal;
+    logic       ctrl_legal;
+    logic       status_read;
 
     // ------------------------------------------------------------------------
     // Write decode
@@ -109,6 +110,8 @@ module scivane_regs #(
             refused_sticky <= (refused_sticky && !status_read) || refused;
         end
     end
+
+    assign n_half = n_value[4:1];
 
     // ------------------------------------------------------------------------
     // Read data

@@ -36,7 +36,6 @@ module scivane_search #(
     logic       zero_check;
     logic [3:0] timer;
     logic       too_fast;
-    logic [4:0] trial;
 
     // ------------------------------------------------------------------------
     // Decision on one window
@@ -46,8 +45,6 @@ module scivane_search #(
     // falls when the search moves to a faster band is taken as too fast.
     assign too_fast = win_count >= 8'(W)
                    || (have_last && band < last_band && win_count < last_count);
-
-    assign trial = code | (5'd1 << bit_index);
 
     // ------------------------------------------------------------------------
     // Fine units for the count at vmid

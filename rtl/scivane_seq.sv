@@ -17,7 +17,7 @@ module scivane_seq #(
     input  logic       clk,
     input  logic       rst_n,
 
-    input  logic [4:0] n_value,
+    input  logic [3:0] n_half,
     input  logic       n_write,
     input  logic       restart,
     input  logic       override,
@@ -158,7 +158,7 @@ module scivane_seq #(
                 S_GATE: begin
                     hold  <= 1'b1;
                     fine  <= 4'd6;
-                    m     <= n_value[4:1];
+                    m     <= n_half;
                     timer <= '0;
                     state <= S_PRESET;
                 end
