@@ -56,6 +56,7 @@ class Plant:
         # disturbances set by a bench
         self.scale = scale
         self.pump_on = True
+        self.divider_max_hz = math.inf
 
         # state
         vctrl = self.vmid if vctrl is None else vctrl
@@ -186,7 +187,9 @@ class Plant:
             self.t, self.charge, self.vdiff, self.f_eff, self.fine_eff, self.theta = state
             self._step(h * share, running)
             self.theta = target
-            self.fb_theta = target + self.n_next
+            # a divider clocked past its reach drops every other edge
+            drop = 2 if self.f_eff > self.divider_max_hz else 1
+            self.fb_theta = target + drop * self.n_next
             self.n_now = self.n_next
             t_pfd = self.t + self.div_delay
             self.fb_times.append(t_pfd)

@@ -107,6 +107,8 @@ async def relock(loop, result, n_to, t_write, write_index):
     result.check(gate_closed_first(loop, write_index), "a code moved while the gate was open")
     good, worst = final_errors_ok(loop)
     result.check(good, f"phase error {worst * 1e12:.0f} ps over the last 20 cycles")
+    ck = loop.plant.f_eff / (n_to * loop.params["fref_hz"])
+    result.check(abs(ck - 1) < 0.002, f"clk_out at {ck:.4f} of N fref")
     time = loop.relock_time(t_write)
     result.figures["relock_us"] = round(time * 1e6, 3) if math.isfinite(time) else None
     result.figures["band"] = opened.band
@@ -419,11 +421,12 @@ class CaptureMonitor:
             task.cancel()
 
 
-async def case_dr2(dut, params, n):
+async def case_dr2(dut, params, n, warming=True):
     """A flag on two compares moves nothing; a slow drift from -40 to 125 C is
     followed by the fine array one step at a time, and lock holds."""
-    result = Result(f"dr2_drift_n{n}")
-    loop = await locked_loop(dut, params, n, vctrl_start=params["vh"] - 0.05)
+    result = Result(f"dr2_drift_n{n}" + ("" if warming else "_cooling"))
+    start_v = params["vh"] - 0.05 if warming else params["vl"] + 0.05
+    loop = await locked_loop(dut, params, n, vctrl_start=start_v)
 
     # a flag on two compares only is noise, not drift
     before = loop.cycles[-1].fine
@@ -431,8 +434,9 @@ async def case_dr2(dut, params, n):
     await loop.run(10)
     result.check(loop.cycles[-1].fine == before, "fine code moved on a flag of two compares")
 
+    ratio = (1 + TEMPCO * (125 - 27)) / (1 + TEMPCO * (-40 - 27))
     cold = loop.plant.scale
-    hot = cold * (1 + TEMPCO * (125 - 27)) / (1 + TEMPCO * (-40 - 27))
+    hot = cold * (ratio if warming else 1 / ratio)
     start = loop.k
     cycles = 7500
     t0 = loop.cycles[-1].t
@@ -447,7 +451,8 @@ async def case_dr2(dut, params, n):
     result.figures["fine_start"] = codes[0]
     result.figures["fine_end"] = codes[-1]
     result.check(len(moves) >= 1, "fine code never moved")
-    result.check(all(move == -1 for move in moves), f"fine moves {moves} not single steps toward fewer units")
+    toward = -1 if warming else 1
+    result.check(all(move == toward for move in moves), f"fine moves {moves} not single steps of {toward:+d}")
     steps = [c.index for a, c in zip(held, held[1:]) if c.fine != a.fine]
     result.check(all(b - a >= 200 for a, b in zip(steps, steps[1:])), "two fine steps within 4 us")
     good, worst = final_errors_ok(loop)
@@ -471,6 +476,41 @@ async def case_dr4(dut, params, corner):
         result.check(opened.band == end, f"locked in band {opened.band}, not the end band {end}")
         toward = opened.fine < 6 if corner == "slow" else opened.fine > 6
         result.check(toward, f"fine code {opened.fine} not moved toward the target")
+    return result, loop
+
+
+async def case_rail_in_acquisition(dut, params):
+    """The ring moves at the hold release so that the loop settles just past vh:
+    the counts match with hi flagged, the fine array steps once toward fewer
+    units, and lock follows with no search rerun."""
+    result = Result("rail_in_acquisition")
+    loop = await locked_loop(dut, params, 8)
+    t_write, index = await write_n(loop, 16)
+    await loop.run_until(lambda c: c.hold == 1, 10)
+    release = await loop.run_until(lambda c: c.hold == 0, 600)
+    base = loop.plant.frequency(release.band, release.fine, params["vh"] + 0.02) / loop.plant.scale
+    loop.plant.scale = 16 * params["fref_hz"] / base
+    record = await loop.run_until(lambda c: c.lock == 1, 800)
+    if result.check(record is not None, "no lock"):
+        after = [c for c in loop.cycles if c.index > release.index]
+        result.check(not any(c.hold for c in after), "search rerun")
+        result.check(record.fine == release.fine - 1, f"fine {release.fine} to {record.fine}, not one unit down")
+        await loop.run(AFTER_LOCK)
+        result.check(loop.plant.vctrl() < params["vh"], "vctrl above vh in lock")
+        result.figures["lock_after_release_us"] = round((record.index - release.index) * 0.02, 2)
+    return result, loop
+
+
+async def case_divider_drops(dut, params):
+    """A divider that drops edges above 900 MHz reads a band past the target as
+    slow: the search takes the falling count as too fast and locks at 800 MHz."""
+    result = Result("divider_drops_edges")
+    loop = await locked_loop(dut, params, 8, scale=0.95)
+    loop.plant.divider_max_hz = 900e6
+    t_write, index = await write_n(loop, 16)
+    opened = await relock(loop, result, 16, t_write, index)
+    if opened is not None:
+        result.check(opened.band in (7, 8), f"locked in band {opened.band}")
     return result, loop
 
 
@@ -607,6 +647,9 @@ def all_cases():
         ("dr1_reference_step", case_dr1, ()),
         ("dr2_drift_n16", case_dr2, (16,)),
         ("dr2_drift_n8", case_dr2, (8,)),
+        ("dr2_drift_n16_cooling", case_dr2, (16, False)),
+        ("rail_in_acquisition", case_rail_in_acquisition, ()),
+        ("divider_drops_edges", case_divider_drops, ()),
         ("dr4_end_band_slow", case_dr4, ("slow",)),
         ("dr4_end_band_fast", case_dr4, ("fast",)),
         ("r1_loss_gate", case_r1, ()),
