@@ -1,0 +1,501 @@
+# ==============================================================================
+# blocks.py -- block decks that measure the loop model's parameters
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from scivane import measure  # noqa: E402
+
+PBOT       = 0.2            # bottom-plate fraction of the loop runs
+FINE_MID   = 6
+KICK_STEP  = 0.05           # vctrl step of the Kvco pole deck (V)
+CK_LOAD    = "25f"          # div2 clock input, cgate and wire (estimate)
+FB_LOAD    = "10f"          # pfd and logic inputs on fb (estimate)
+GATE_LOAD  = "10f"          # one kit gate driving its next stage (estimate)
+
+NONLEAF = ("ring", "coarsearray", "finearray", "ringcore")
+
+# ngspice prints a failed measure, a missing net or a solver failure on lines like these
+FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|could not find|"
+                      r"unknown subckt|aborted|non-existent|failed|no such vector).*$")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner and ngspice
+# ------------------------------------------------------------------------------
+
+def corner():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockError("missing " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BlockError(f"{name} names no file: {os.environ[name]}")
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]), "name": os.environ["SIGNOFF_CORNER"]}
+
+
+def kit_cells():
+    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise BlockError(f"kit cells not found at {path} (is PDK_ROOT set?)")
+    return path
+
+
+def preamble(title, cells=False, oscillator=False):
+    env = corner()
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
+    if cells:
+        lines.append(f".include {kit_cells()}")
+    if oscillator:
+        lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
+    return lines
+
+
+def simulate(run, name, lines):
+    """Write one deck into the run folder, run it with one thread, and return its log."""
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    init = run / ".spiceinit"
+    if not init.is_file():
+        init.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                        "set wr_singlescale\nset wr_vecnames\n")
+    deck = run / f"{name}.sp"
+    deck.write_text("\n".join(lines + [".end", ""]))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True,
+                                text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"{name}: ngspice timed out") from None
+    text = result.stdout + result.stderr
+    (run / f"{name}.log").write_text(text)
+    failing = [match.group(0).strip() for match in FAILURES.finditer(text)
+               if not match.group(0).lstrip().startswith("Circuit:")]
+    if result.returncode != 0 or failing:
+        detail = failing[0] if failing else f"exit {result.returncode}"
+        raise BlockError(f"{name}: ngspice failed ({detail}); see {run / (name + '.log')}")
+    return text
+
+
+def table(path):
+    """Columns of a wrdata file (any scale), by header name; raises on a garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no such data file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BlockError(f"{path}: no data rows")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BlockError(f"{path}: unparsed data row") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: rows do not match the header {names}")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def echoed(text, names):
+    """Values printed as 'name = number'; raises when one is missing."""
+    values = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise BlockError(f"values not printed: {missing}")
+    return {name: values[name] for name in names}
+
+
+def bias_outputs(instance, supply, used):
+    """Bias block instance; the outputs no deck uses sink into 0.8 V sources."""
+    ports = ["ib_cp", "ib_ring", "ib_swing", "ib_comp", "ib_buf"]
+    nets = {port: (used[port] if port in used else f"{instance}_{port}") for port in ports}
+    lines = [f"{instance} {supply} 0 " + " ".join(nets[port] for port in ports)
+             + f" {used.get('vl', instance + '_vl')} {used.get('vmid', instance + '_vmid')}"
+             + f" {used.get('vh', instance + '_vh')} bias"]
+    for port in ports:
+        if port not in used:
+            lines.append(f"v{instance}_{port} {instance}_{port} 0 0.8")
+    return lines
+
+
+def last_entry(t, y, target, band):
+    """Time after which |y - target| stays within band; raises if it never gets there."""
+    outside = np.nonzero(np.abs(y - target) > band)[0]
+    if outside.size == 0:
+        return float(t[0])
+    i = outside[-1]
+    if i == t.size - 1:
+        raise BlockError("signal never settles within its band")
+    level = target + math.copysign(band, y[i] - target)
+    return float(t[i] + (t[i + 1] - t[i]) * (y[i] - level) / (y[i] - y[i + 1]))
+
+
+# ------------------------------------------------------------------------------
+# Bias: window voltages and start-up
+# ------------------------------------------------------------------------------
+
+def bias(run):
+    """vl, vmid, vh at the operating point, and the time from the end of a 1 us supply
+    ramp until every output current stays within 1% of its final value."""
+    vdd = corner()["vdd"]
+    lines = preamble("bias: window voltages and start-up")
+    lines += [f"vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})",
+              "xbias vdd 0 cp ring swing comp buf vl vmid vh bias"]
+    # consumer-like diodes, so every output sits near its working voltage
+    widths = {"cp": 2, "ring": 10, "swing": 5, "comp": 2, "buf": 10}
+    for port, width in widths.items():
+        lines += [f"vs{port} {port} d{port} 0",
+                  f"xd{port} d{port} d{port} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1"]
+    currents = " ".join(f"i(vs{port})" for port in widths)
+    lines += [".options method=trap", ".control", "set num_threads=1",
+              "op",
+              'echo "vl = $&v(vl)"', 'echo "vmid = $&v(vmid)"', 'echo "vh = $&v(vh)"']
+    lines += [f'echo "i_{port} = $&i(vs{port})"' for port in widths]
+    lines += ["tran 5n 25u 0 20n",
+              f"wrdata bias_start.txt {currents}",
+              ".endc"]
+    text = simulate(run, "bias", lines)
+    values = echoed(text, ["vl", "vmid", "vh"] + [f"i_{port}" for port in widths])
+    data = table(Path(run) / "bias_start.txt")
+
+    settled = 0.0
+    for port in widths:
+        final = values[f"i_{port}"]
+        wave = data[f"i(vs{port})"]
+        if abs(wave[-1] - final) > 0.002 * abs(final):
+            raise BlockError(f"bias: {port} current not settled after 25 us")
+        settled = max(settled, last_entry(data["time"], wave, final, 0.01 * abs(final)))
+    if not values["vl"] < values["vmid"] < values["vh"]:
+        raise BlockError("bias: window voltages out of order")
+    return {"vl": values["vl"], "vmid": values["vmid"], "vh": values["vh"],
+            "bias_start_s": max(settled - 1e-6, 0.0),
+            "currents_a": {port: values[f"i_{port}"] for port in widths}}
+
+
+# ------------------------------------------------------------------------------
+# Pump and filter
+# ------------------------------------------------------------------------------
+
+def pump(run):
+    """Up and down currents of the pump against vctrl at the window edges and centre.
+
+    Each pump takes ib_cp from its own bias block, so a slip in either mirror shows."""
+    vdd = corner()["vdd"]
+    lines = preamble("pump: static up and down currents", cells=True)
+    lines += [f"vdd vdd 0 {vdd}", f"vsw sw 0 {vdd / 2}"]
+    # up on: up high, dn low; down on: the reverse; hold low in both
+    for tag, up, dn in (("u", 1, 0), ("d", 0, 1)):
+        lines += bias_outputs(f"xb{tag}", "vdd", {"ib_cp": f"ib{tag}", "vl": f"vl{tag}",
+                                                  "vmid": f"mid{tag}", "vh": f"vh{tag}"})
+        for pin, bit in (("up", up), ("dn", dn), ("hold", 0)):
+            lines += [f"vs{pin}{tag} s{pin}{tag} 0 {0 if bit else vdd}",
+                      f"xi{pin}{tag} s{pin}{tag} 0 0 vdd vdd {pin}{tag} sky130_fd_sc_hd__inv_1",
+                      f"xj{pin}{tag} {pin}{tag} 0 0 vdd vdd {pin}b{tag} sky130_fd_sc_hd__inv_1"]
+        lines += [f"xcp{tag} vdd 0 up{tag} upb{tag} dn{tag} dnb{tag} hold{tag} ib{tag} mid{tag} "
+                  f"c{tag} vz{tag} cp",
+                  f"xlpf{tag} c{tag} vz{tag} 0 lpf"]
+    # ammeters: positive for current into the filter (up) and out of it (down)
+    lines += ["vmu cu sw 0", "vmd sw cd 0",
+              ".control", "set num_threads=1",
+              f"dc vsw 0.3 {vdd - 0.3:.3f} 0.005",
+              "wrdata pump.txt i(vmu) i(vmd) v(vlu) v(midu) v(vhu)",
+              ".endc"]
+    simulate(run, "pump", lines)
+    data = table(Path(run) / "pump.txt")
+    sweep = data[list(data)[0]]
+    window = [float(np.mean(data[key])) for key in ("v(vlu)", "v(midu)", "v(vhu)")]
+    up = [float(np.interp(v, sweep, data["i(vmu)"])) for v in window]
+    down = [float(np.interp(v, sweep, data["i(vmd)"])) for v in window]
+    if min(up + down) <= 0:
+        raise BlockError(f"pump: a current has the wrong sign (up {up}, down {down})")
+    return {"icp_up_a": up, "icp_dn_a": down, "window_v": window}
+
+
+def filter(run):  # noqa: A001 -- the name the loop bench imports
+    """R, C1 and C2 of the filter from its impedance; the fit must hold over the sweep."""
+    lines = preamble("filter: impedance at vctrl")
+    lines += ["xlpf zn vz 0 lpf", "iz 0 zn dc 0 ac 1", "rz zn 0 1e12",
+              ".control", "set num_threads=1",
+              "ac dec 20 1e3 1e9",
+              "let zr = real(v(zn))", "let zi = imag(v(zn))",
+              "wrdata filter.txt zr zi", ".endc"]
+    simulate(run, "filter", lines)
+    data = table(Path(run) / "filter.txt")
+    f = data[list(data)[0]]
+    z = data["zr"] + 1j * data["zi"]
+    return fit_filter(f, z)
+
+
+def fit_filter(f, z):
+    """C2 from the admittance at the top of the sweep, then R and C1 from the R-C1 branch at
+    about 1 MHz; every point of the sweep must match the fitted network within 2%."""
+    f = np.asarray(f, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if f.size < 5 or f.shape != z.shape or np.any(np.diff(f) <= 0):
+        raise BlockError("filter: impedance sweep too short or out of order")
+    w = 2 * math.pi * f
+    admittance = 1 / z
+    c2 = admittance[-1].imag / w[-1]
+    k = int(np.argmin(np.abs(f - 1e6)))
+    branch = 1 / (admittance[k] - 1j * w[k] * c2)
+    r = branch.real
+    c1 = -1 / (w[k] * branch.imag)
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise BlockError(f"filter: fit gives R {r}, C1 {c1}, C2 {c2}")
+    s = 1j * w
+    model = 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+    error = float(np.max(np.abs(model / z - 1)))
+    if error > 0.02:
+        raise BlockError(f"filter: R, C1, C2 miss the impedance by {100 * error:.1f}%")
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "fit_error": error}
+
+
+# ------------------------------------------------------------------------------
+# Hold settling
+# ------------------------------------------------------------------------------
+
+def hold_settle(run):
+    """Hold asserted to both filter nodes within 10 mV of vmid, from vl and from vh."""
+    vdd = corner()["vdd"]
+    start = {"l": 0.65 / 1.8 * vdd, "h": 1.15 / 1.8 * vdd}
+    lines = preamble("hold: filter nodes pulled to vmid", cells=True)
+    lines += [f"vdd vdd 0 {vdd}",
+              f"vhs hs 0 pulse({vdd} 0 100n 100p 100p 20u 40u)",
+              "xih hs 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1",
+              f"vup upb 0 {vdd}", "vupn up 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    ic = []
+    for tag, level in start.items():
+        lines += bias_outputs(f"xb{tag}", "vdd", {"ib_cp": f"ib{tag}", "vmid": f"vm{tag}"})
+        lines += [f"xcp{tag} vdd 0 up upb dn dnb hold ib{tag} vm{tag} c{tag} vz{tag} cp",
+                  f"xlpf{tag} c{tag} vz{tag} 0 lpf"]
+        ic += [f"v(c{tag})={level:.4f}", f"v(vz{tag})={level:.4f}"]
+    lines += [".ic " + " ".join(ic), ".options method=trap",
+              ".control", "set num_threads=1",
+              "tran 2n 8u 0 5n",
+              "wrdata hold.txt v(hold) v(cl) v(vzl) v(vml) v(ch) v(vzh) v(vmh)",
+              ".endc"]
+    simulate(run, "hold", lines)
+    data = table(Path(run) / "hold.txt")
+    t = data["time"]
+    edges = measure.crossings(t, data["v(hold)"], vdd / 2, "rise")
+    if edges.size != 1:
+        raise BlockError(f"hold: {edges.size} hold edges, expected one")
+    settle = 0.0
+    for tag in start:
+        target = float(data[f"v(vm{tag})"][-1])
+        for node in (f"v(c{tag})", f"v(vz{tag})"):
+            settle = max(settle, last_entry(t, data[node], target, 0.010) - edges[0])
+    return {"hold_settle_s": settle}
+
+
+# ------------------------------------------------------------------------------
+# Divider delay and detector reset
+# ------------------------------------------------------------------------------
+
+def divider_delay(run, m=8, f_ck=800e6):
+    """ck rising edge to fb rising edge through div2 and divn, traced through q."""
+    vdd = corner()["vdd"]
+    period = 1 / f_ck
+    lines = preamble(f"divider: ck to fb at M = {m}", cells=True)
+    lines += [f"vdd vdd 0 {vdd}",
+              f"vck cks 0 pulse(0 {vdd} 1n 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
+              "xcka cks 0 0 vdd vdd ckn sky130_fd_sc_hd__inv_2",
+              "xckb ckn 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2",
+              "xdiv2 vdd 0 ck q div2",
+              "xdivn vdd 0 q m0 m1 m2 m3 fb divn",
+              f"cfb fb 0 {FB_LOAD}"]
+    lines += [f"vm{bit} m{bit} 0 {vdd if (m >> bit) & 1 else 0}" for bit in range(4)]
+    stop = 1e-9 + 4 * 2 * m * period
+    lines += [".options method=trap", ".control", "set num_threads=1",
+              f"tran 10p {stop:.4e} 0 20p",
+              "wrdata divider.txt v(ck) v(q) v(fb)", ".endc"]
+    simulate(run, "divider", lines)
+    data = table(Path(run) / "divider.txt")
+    return {"div_delay_s": trace_delay(data["time"], data["v(ck)"], data["v(q)"], data["v(fb)"],
+                                       vdd, 2 * m)}
+
+
+def trace_delay(t, ck, q, fb, vdd, ratio):
+    """Delay of the last fb rising edge from the ck edge that made it, through q."""
+    ck_edges = measure.crossings(t, ck, vdd / 2, "rise")
+    q_edges = np.sort(np.concatenate([measure.crossings(t, q, vdd / 2, "rise"),
+                                      measure.crossings(t, q, vdd / 2, "fall")]))
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    if fb_edges.size < 3:
+        raise BlockError(f"divider: {fb_edges.size} fb edges, too few")
+    spacing = np.diff(fb_edges[-3:])
+    period = np.median(np.diff(ck_edges))
+    if np.any(np.abs(spacing / period - ratio) > 0.05):
+        raise BlockError(f"divider: fb period is {spacing / period} ck periods, not {ratio}")
+    last = fb_edges[-1]
+    q_edge = q_edges[q_edges < last][-1]
+    ck_edge = ck_edges[ck_edges < q_edge][-1]
+    return float(last - ck_edge)
+
+
+def pfd_reset(run):
+    """Width of the up and down pulses when ref and fb rise together (the reset overlap)."""
+    vdd = corner()["vdd"]
+    lines = preamble("pfd: reset pulse, edges aligned", cells=True)
+    lines += [f"vdd vdd 0 {vdd}",
+              f"vclk cs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)",
+              "xra cs 0 0 vdd vdd rn sky130_fd_sc_hd__inv_1",
+              "xrb rn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1",
+              "xfa cs 0 0 vdd vdd fn sky130_fd_sc_hd__inv_1",
+              "xfb fn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1",
+              "xpfd vdd 0 ref fb up upb dn dnb pfd"]
+    lines += bias_outputs("xb", "vdd", {"ib_cp": "ib", "vmid": "vm"})
+    lines += ["xcp vdd 0 up upb dn dnb 0 ib vm c vz cp", "xlpf c vz 0 lpf",
+              ".options method=trap", ".control", "set num_threads=1",
+              "tran 2p 33n 0 5p",
+              "wrdata pfd.txt v(up) v(dn)", ".endc"]
+    simulate(run, "pfd", lines)
+    data = table(Path(run) / "pfd.txt")
+    widths = []
+    for node in ("v(up)", "v(dn)"):
+        rise = measure.crossings(data["time"], data[node], vdd / 2, "rise")
+        fall = measure.crossings(data["time"], data[node], vdd / 2, "fall")
+        rise = rise[rise > 20e-9]
+        if rise.size == 0 or not np.any(fall > rise[0]):
+            raise BlockError(f"pfd: no complete {node} pulse in the third cycle")
+        widths.append(float(fall[fall > rise[0]][0] - rise[0]))
+    return {"pfd_reset_s": max(widths)}
+
+
+# ------------------------------------------------------------------------------
+# Oscillator decks
+# ------------------------------------------------------------------------------
+
+def oscillator(band, fine, vctrl_source):
+    """Bias, ring bias and ring core loaded by d2s, with vctrl from the given source lines."""
+    vdd = corner()["vdd"]
+    lines = [f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}"]
+    lines += bias_outputs("xbias", "vddb", {"ib_ring": "ib_ring", "ib_swing": "ib_swing",
+                                            "ib_buf": "ib_buf", "vmid": "vmid"})
+    lines += vctrl_source
+    lines += ["xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
+              "xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
+              + f" 0 o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
+              "xd2s vdd 0 o3p o3n ib_buf ck d2s",
+              f"cck ck 0 {CK_LOAD}"]
+    lines += [f"vc{bit} c{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
+    lines += [f"vf{unit} f{unit} 0 {vdd if unit < fine else 0}" for unit in range(12)]
+    lines += [f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}", ".options method=trap"]
+    return lines
+
+
+def guess_frequency(band):
+    """Rough ck frequency of a band at vmid, for run lengths and time steps only."""
+    speed = {"ss": 0.75, "ff": 1.3}.get(os.environ.get("SIGNOFF_PROCESS", "tt"), 1.0)
+    return speed / (0.83e-9 + 0.070e-9 * band)
+
+
+def periods(t, vd, start):
+    """Rising zero crossings of the differential output after start, and their mean frequency."""
+    edges = measure.crossings(t, vd, 0.0, "rise", hysteresis=0.05)
+    edges = edges[edges > start]
+    if edges.size < 5:
+        raise BlockError(f"ring gave {edges.size} edges after {start * 1e9:.1f} ns, too few")
+    return edges, (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
+    """ck frequency of one band at each vctrl level, each from its own operating point.
+
+    The run is one deck with one transient a level; the first 5 ns are start-up, and the
+    period must not drift by more than 0.3% between the two halves of the window."""
+    vdd = corner()["vdd"]
+    guess = frequency or guess_frequency(band)
+    slowest = 0.75 * guess
+    stop = 5e-9 + 7 / slowest
+    tmax = 1 / (40 * 1.3 * guess)
+    name = tag or f"ring_b{band:02d}_f{fine:02d}"
+    lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
+    lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
+    lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)"]
+    for index, level in enumerate(levels):
+        lines += [f"alter vctl dc = {level:.5f}",
+                  f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+                  "let vd = v(o3p) - v(o3n)",
+                  f"wrdata {name}_{index}.txt vd"]
+    lines.append(".endc")
+    simulate(run, name, lines)
+    result = []
+    for index, level in enumerate(levels):
+        data = table(Path(run) / f"{name}_{index}.txt")
+        edges, freq = periods(data["time"], data["vd"], 5e-9)
+        half = edges.size // 2
+        first = (half - 1) / (edges[half - 1] - edges[0]) if half > 1 else freq
+        second = (edges.size - half - 1) / (edges[-1] - edges[half]) if edges.size - half > 1 else freq
+        if abs(first / second - 1) > 0.003:
+            raise BlockError(f"{name}: frequency still moving at vctrl {level:.3f} "
+                             f"({first / 1e6:.1f} then {second / 1e6:.1f} MHz)")
+        swing = float(np.max(data["vd"][data["time"] > 5e-9]))
+        if swing < 0.05:
+            raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
+        result.append(float(freq))
+    return result
+
+
+def kvco_step(run, band, vctrl, fine=FINE_MID, frequency=None):
+    """Gain and pole of the oscillator from a +50 mV vctrl step at vctrl.
+
+    The pole is the inverse Elmore delay of the normalised frequency step, each period's
+    frequency placed at the period's middle; the gain is the settled change over 50 mV."""
+    vdd = corner()["vdd"]
+    guess = frequency or guess_frequency(band)
+    tmax = 1 / (40 * 1.3 * guess)
+    t_step, stop = 14e-9, 36e-9
+    name = f"kvco_b{band:02d}"
+    lines = preamble(f"{name}: vctrl step in band {band}", oscillator=True)
+    source = [f"vctls vsrc 0 pwl(0 {vctrl:.5f} {t_step:.4e} {vctrl:.5f} "
+              f"{t_step + 100e-12:.4e} {vctrl + KICK_STEP:.5f})",
+              "rctl vsrc vctrl 50"]
+    lines += oscillator(band, fine, source)
+    lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)",
+              f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+              "let vd = v(o3p) - v(o3n)",
+              f"wrdata {name}.txt vd", ".endc"]
+    simulate(run, name, lines)
+    data = table(Path(run) / f"{name}.txt")
+    edges, _ = periods(data["time"], data["vd"], 4e-9)
+    return step_figures(edges, t_step + 50e-12, (6e-9, t_step - 0.5e-9), (t_step + 12e-9, stop),
+                        KICK_STEP)
+
+
+def step_figures(edges, t_step, before, after, dv):
+    """Frequency before the step, gain and Elmore pole from the rising edge times."""
+    edges = np.asarray(edges, dtype=float)
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    freq = 1 / np.diff(edges)
+    early = (middle > before[0]) & (middle < before[1])
+    late = (middle > after[0]) & (middle < after[1])
+    if early.sum() < 3 or late.sum() < 3:
+        raise BlockError("vctrl step: too few periods before or after the step")
+    f0, f1 = float(np.mean(freq[early])), float(np.mean(freq[late]))
+    if abs(f1 - f0) < 1e-4 * f0:
+        raise BlockError("vctrl step: the frequency did not move")
+    y = (freq - f0) / (f1 - f0)
+    keep = middle > t_step - 2e-9
+    tm, ym = middle[keep], y[keep]
+    # integral of (1 - y) from the step, the first sample's share taken from the step on
+    tau = float(np.sum(0.5 * ((1 - ym[1:]) + (1 - ym[:-1])) * np.diff(tm)))
+    tau += (1 - ym[0]) * (tm[0] - t_step)
+    if tau <= 0:
+        raise BlockError(f"vctrl step: delay {tau} is not positive")
+    return {"f_hz": f0, "gain_hz_per_v": (f1 - f0) / dv, "pole_hz": 1 / (2 * math.pi * tau)}
