@@ -499,3 +499,345 @@ def step_figures(edges, t_step, before, after, dv):
     if tau <= 0:
         raise BlockError(f"vctrl step: delay {tau} is not positive")
     return {"f_hz": f0, "gain_hz_per_v": (f1 - f0) / dv, "pole_hz": 1 / (2 * math.pi * tau)}
+
+
+# ------------------------------------------------------------------------------
+# Fine array: capacitance against switch gate, and the slew of a code change
+# ------------------------------------------------------------------------------
+
+def unit_capacitance(run, points=25):
+    """Capacitance of one unit at 1 GHz against its switch gate voltage (fF-level table).
+
+    The gate moves over microseconds, so the unit's capacitance follows it quasi-statically;
+    a 1 GHz probe is needed because the off unit's keeper shorts its bottom plate at low
+    frequency."""
+    vdd = corner()["vdd"]
+    node = vdd - 0.2
+    lines = preamble("unit capacitance against gate voltage")
+    lines += [f"vdd vdd 0 {vdd}",
+              f"vp p 0 dc {node:.4f} ac 1", f"vn n 0 {node:.4f}", "ven en 0 0",
+              f"xunit vdd 0 p n en capunit pbot={PBOT}",
+              ".control", "set num_threads=1"]
+    for k in range(points):
+        gate = vdd * k / (points - 1)
+        lines += [f"alter ven dc = {gate:.5f}",
+                  "ac lin 1 1e9 1e9",
+                  "let cap = -imag(i(vp)) / (2 * pi * 1e9)",
+                  f'echo "cap_{k} = $&cap"']
+    lines.append(".endc")
+    text = simulate(run, "unitcap", lines)
+    values = echoed(text, [f"cap_{k}" for k in range(points)])
+    gates = np.linspace(0, vdd, points)
+    caps = np.array([values[f"cap_{k}"] for k in range(points)])
+    if not caps[-1] > 2 * caps[0] > 0:
+        raise BlockError(f"unit capacitance: on {caps[-1]:.3e} F against off {caps[0]:.3e} F")
+    return gates, caps
+
+
+def fine_slew(run):
+    """Code edge to 90% of a unit's capacitance change, shaped drive and hold bypass.
+
+    Units 6 (on) and 5 (off) move from mid code with fast low; units 7 and 4 move
+    after fast is raised. The worst of each pair is the figure."""
+    vdd = corner()["vdd"]
+    gates, caps = unit_capacitance(run)
+    t_slow, t_fast, t_bypass, stop = 0.2e-6, 6.2e-6, 6.0e-6, 12e-6
+    node = vdd - 0.2
+    lines = preamble("fine array: code edges, shaped and bypassed", cells=True, oscillator=True)
+    lines += [f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}"]
+    lines += [f"v{pin} {pin} 0 {node:.4f}" for pin in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")]
+    edges = {6: (t_slow, 1), 5: (t_slow, 0), 7: (t_fast, 1), 4: (t_fast, 0), "fast": (t_bypass, 1)}
+    for unit in list(range(12)) + ["fast"]:
+        pin = f"f{unit}" if unit != "fast" else "fast"
+        start = 1 if (unit != "fast" and unit < FINE_MID) else 0
+        if unit in edges:
+            when, final = edges[unit]
+            source = f"pwl(0 {0 if start else vdd} {when:.4e} {0 if start else vdd} " \
+                     f"{when + 100e-12:.4e} {0 if final else vdd})"
+        else:
+            source = f"{0 if start else vdd}"
+        # code pins come from the logic's flip-flops: a kit inverter, fed inverted
+        lines += [f"vs{pin} s{pin} 0 {source}",
+                  f"xi{pin} s{pin} 0 0 vddb vddb {pin} sky130_fd_sc_hd__inv_1"]
+    lines += ["xfa vdd 0 o1p o1n o2p o2n o3p o3n " + " ".join(f"f{k}" for k in range(12))
+              + f" fast finearray pbot={PBOT}",
+              ".options method=trap", ".control", "set num_threads=1",
+              f"tran 2n {stop:.4e} 0 10n",
+              "wrdata fine.txt v(xfa.g4) v(xfa.g5) v(xfa.g6) v(xfa.g7)", ".endc"]
+    simulate(run, "fine", lines)
+    data = table(Path(run) / "fine.txt")
+    t = data["time"]
+    result = {}
+    for key, units, edge in (("fine_slow_s", (6, 5), t_slow), ("fine_fast_s", (7, 4), t_fast)):
+        worst = 0.0
+        for unit in units:
+            cap = np.interp(data[f"v(xfa.g{unit})"], gates, caps)
+            worst = max(worst, settle_fraction(t, cap, edge, 0.9))
+        result[key] = worst
+    return result
+
+
+def settle_fraction(t, y, t_edge, fraction):
+    """Time from t_edge until y last crosses the given fraction of its change."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    before = y[t <= t_edge]
+    if before.size == 0:
+        raise BlockError("no samples before the edge")
+    start, final = before[-1], y[-1]
+    change = final - start
+    if abs(change) < 1e-3 * max(abs(start), abs(final)):
+        raise BlockError("the signal did not change after the edge")
+    progress = (y - start) / change
+    short = np.nonzero((progress < fraction) & (t > t_edge))[0]
+    if short.size == 0:
+        return 0.0
+    i = short[-1]
+    if i == t.size - 1:
+        raise BlockError("the change never reaches its share before the run ends")
+    crossing = t[i] + (t[i + 1] - t[i]) * (fraction - progress[i]) / (progress[i + 1] - progress[i])
+    return float(crossing - t_edge)
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity of the ring
+# ------------------------------------------------------------------------------
+
+def kicks(run, band, vctrl, frequency, count=24, spacing=3, charge=5e-15, points=12):
+    """Phase shift per unit charge of small differential kicks into the first node pair.
+
+    One transient holds `count` kicks, `spacing` periods apart, each 1/count of a period
+    later in the cycle than the last. Each shift is read from the o1 edges just before the
+    next kick against the line through the edges before the first. Also returns the
+    first stage's terminal voltages at `points` phases of an unkicked cycle."""
+    period = 1 / frequency
+    tmax = period / 50
+    width = 20e-12
+    t_first = 5e-9 + 10 * period
+    times = [t_first + k * (spacing + 1 / count) * period for k in range(count)]
+    stop = times[-1] + (spacing + 0.5) * period
+    pulses = ["0 0"]
+    peak = 2 * charge / width
+    for when in times:
+        pulses += [f"{when:.5e} 0", f"{when + width / 2:.5e} {peak:.4e}", f"{when + width:.5e} 0"]
+    name = f"kicks_b{band:02d}"
+    lines = preamble(f"{name}: charge kicks into o1p and out of o1n", oscillator=True)
+    lines += oscillator(band, FINE_MID, [f"vctl vctrl 0 {vctrl:.5f}"])
+    lines += [f"ikick o1n o1p pwl({' '.join(pulses)})",
+              ".control", "set num_threads=1", "save v(o1p) v(o1n) v(o3p) v(o3n)",
+              f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+              f"wrdata {name}.txt v(o1p) v(o1n) v(o3p) v(o3n)", ".endc"]
+    simulate(run, name, lines)
+    data = table(Path(run) / f"{name}.txt")
+    t = data["time"]
+    edges = measure.crossings(t, data["v(o1p)"] - data["v(o1n)"], 0.0, "rise", hysteresis=0.05)
+    phases, shifts, floor = impulse_response(edges, times, 5e-9, t_first)
+    sensitivity = -2 * math.pi * shifts / (charge * period_of(edges, 5e-9, t_first))
+
+    # stage 1 (inputs o3n, o3p; outputs o1p, o1n) over the last unkicked cycle
+    pre = edges[(edges > 5e-9) & (edges < t_first)]
+    start, end = pre[-2], pre[-1]
+    grid = start + (end - start) * np.arange(points) / points
+    terminals = {pin: np.interp(grid, t, data[f"v({pin})"]) for pin in ("o3n", "o3p", "o1p", "o1n")}
+    bias_points = [(terminals["o3n"][j], terminals["o3p"][j], terminals["o1p"][j], terminals["o1n"][j])
+                   for j in range(points)]
+    return {"phase": phases, "isf_rad_per_c": sensitivity, "floor_s": floor,
+            "bias_phase": np.arange(points) / points, "bias_points": bias_points,
+            "period_s": period_of(edges, 5e-9, t_first), "charge_c": charge}
+
+
+def period_of(edges, start, stop):
+    pre = edges[(edges > start) & (edges < stop)]
+    if pre.size < 4:
+        raise BlockError("too few edges before the first kick")
+    return float(np.polyfit(np.arange(pre.size), pre, 1)[0])
+
+
+def impulse_response(edges, kick_times, start, t_first):
+    """Kick phases (0 to 1, from the o1 rising edge) and the settled edge shift each causes.
+
+    floor is the largest drift between the last two edges before a kick, against which the
+    shifts must stand out."""
+    edges = np.asarray(edges, dtype=float)
+    pre = edges[(edges > start) & (edges < t_first)]
+    if pre.size < 4:
+        raise BlockError("too few edges before the first kick")
+    slope, offset = np.polyfit(np.arange(pre.size), pre, 1)
+    first = np.nonzero(edges == pre[0])[0][0]
+    index = np.arange(edges.size) - first
+    residual = edges - (offset + slope * index)
+
+    phases, shifts = [], []
+    floor = 0.0
+    level = 0.0
+    bounds = list(kick_times[1:]) + [edges[-1] + 1e-15]
+    for when, following in zip(kick_times, bounds):
+        before = edges[edges < when]
+        after = np.nonzero((edges > when + 1.5 * slope) & (edges < following))[0]
+        if before.size == 0 or after.size == 0:
+            raise BlockError("no settled edge after a kick")
+        phases.append(((when - before[-1]) / slope) % 1.0)
+        settled = residual[after[-1]]
+        if after.size > 1:
+            floor = max(floor, abs(settled - residual[after[-2]]))
+        shifts.append(settled - level)
+        level = settled
+    return np.array(phases), np.array(shifts), floor
+
+
+# ------------------------------------------------------------------------------
+# Noise at the bias points (the default solver: KLU has no noise analysis)
+# ------------------------------------------------------------------------------
+
+NOISE_SWEEP = "dec 10 1e3 1e9"
+
+
+def noise_table(run, name):
+    data = table(Path(run) / f"{name}.txt")
+    f = data[list(data)[0]]
+    return f, data[[key for key in data if key != list(data)[0]][0]] ** 2
+
+
+def ring_noise(run, vctrl, bias_points):
+    """Differential short-circuit noise current (A^2/Hz) of one stage at each bias point.
+
+    The stage's vbn and vbp are held at their operating values, so the ring bias's own
+    noise is left to the frequency-modulation deck."""
+    vdd = corner()["vdd"]
+    lines = preamble("ring stage noise at the cycle's bias points")
+    lines += [f"vdd vdd 0 {vdd}"]
+    lines += bias_outputs("xbias", "vdd", {"ib_ring": "ib_ring", "ib_swing": "ib_swing", "vmid": "vmid"})
+    lines += [f"vctl vctrl 0 {vctrl:.5f}",
+              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
+              "vbns cbn 0 0.5", "vbps cbp 0 0.5",
+              "vip inp 0 dc 1.5 ac 1", "vin inn 0 1.5", "vop outp 0 1.5", "von outn 0 1.5",
+              "xcell vdd 0 inp inn outp outn cbn cbp delaycell",
+              "* differential current (ip - in) / 2 as a voltage",
+              "hdp ndp 0 vop 0.5", "hdm ndm ndp von -0.5",
+              ".options sparse", ".control", "set num_threads=1",
+              "op", "let bn = v(vbn)", "let bp = v(vbp)",
+              "alter vbns dc = $&bn", "alter vbps dc = $&bp"]
+    for j, (vinp, vinn, voutp, voutn) in enumerate(bias_points):
+        lines += [f"alter vip dc = {vinp:.5f}", f"alter vin dc = {vinn:.5f}",
+                  f"alter vop dc = {voutp:.5f}", f"alter von dc = {voutn:.5f}",
+                  f"noise v(ndm) vip {NOISE_SWEEP}",
+                  "setplot noise1" if j == 0 else f"setplot noise{2 * j + 1}",
+                  f"wrdata ringnoise_{j}.txt onoise_spectrum"]
+    lines.append(".endc")
+    simulate(run, "ringnoise", lines)
+    f = None
+    spectra = []
+    for j in range(len(bias_points)):
+        f, density = noise_table(run, f"ringnoise_{j}")
+        spectra.append(density)
+    return f, np.array(spectra)
+
+
+def fm_noise(run, vctrl, common_in, common_out):
+    """Noise of the ring bias referred to vctrl (V^2/Hz), read as the noise of one stage's load
+    current with the stage balanced at the ring's common-mode levels.
+
+    The replica holds the swing, so a stage's delay goes with its load resistance, and a load
+    current at fixed voltage moves the frequency as vctrl does through the same path."""
+    vdd = corner()["vdd"]
+    lines = preamble("ring bias noise referred to vctrl")
+    lines += [f"vdd vdd 0 {vdd}", f"vddc vddc 0 {vdd}"]
+    lines += bias_outputs("xbias", "vdd", {"ib_ring": "ib_ring", "ib_swing": "ib_swing", "vmid": "vmid"})
+    lines += [f"vctl vctrl 0 dc {vctrl:.5f} ac 1",
+              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
+              f"vip inp 0 {common_in:.5f}", f"vin inn 0 {common_in:.5f}",
+              f"vop outp 0 {common_out:.5f}", f"von outn 0 {common_out:.5f}",
+              "xcell vddc 0 inp inn outp outn vbn vbp delaycell",
+              "hload nload 0 vddc 1",
+              ".options sparse", ".control", "set num_threads=1",
+              f"noise v(nload) vctl {NOISE_SWEEP}",
+              "setplot noise1", "wrdata fmnoise.txt inoise_spectrum", ".endc"]
+    simulate(run, "fmnoise", lines)
+    return noise_table(run, "fmnoise")
+
+
+def pump_noise(run, vmid):
+    """Output noise current (A^2/Hz) of the pump with up and down both on at vmid, its
+    ib_cp from the bias block."""
+    vdd = corner()["vdd"]
+    lines = preamble("pump noise, both sources on", cells=True)
+    lines += [f"vdd vdd 0 {vdd}"]
+    lines += bias_outputs("xbias", "vdd", {"ib_cp": "ib", "vmid": "mid"})
+    for pin, bit in (("up", 1), ("dn", 1), ("hold", 0)):
+        lines += [f"vs{pin} s{pin} 0 {0 if bit else vdd}",
+                  f"xi{pin} s{pin} 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_1",
+                  f"xj{pin} {pin} 0 0 vdd vdd {pin}b sky130_fd_sc_hd__inv_1"]
+    lines += ["xcp vdd 0 up upb dn dnb hold ib mid c vz cp", "xlpf c vz 0 lpf",
+              f"vc c 0 dc {vmid:.5f} ac 1", "hout nout 0 vc 1",
+              ".options sparse", ".control", "set num_threads=1",
+              f"noise v(nout) vc {NOISE_SWEEP}",
+              "setplot noise1", "wrdata pumpnoise.txt onoise_spectrum", ".endc"]
+    simulate(run, "pumpnoise", lines)
+    return noise_table(run, "pumpnoise")
+
+
+def filter_noise(run):
+    """Open-circuit noise voltage of the filter at vctrl (V^2/Hz), from its resistor."""
+    lines = preamble("filter noise at vctrl")
+    lines += ["xlpf zn vz 0 lpf", "iz 0 zn dc 0 ac 1", "rz zn 0 1e15",
+              ".options sparse", ".control", "set num_threads=1",
+              f"noise v(zn) iz {NOISE_SWEEP}",
+              "setplot noise1", "wrdata filternoise.txt onoise_spectrum", ".endc"]
+    simulate(run, "filternoise", lines)
+    return noise_table(run, "filternoise")
+
+
+def gate_jitter(run):
+    """Timing noise of one kit gate edge (s rms): its output noise at the trip point over
+    its output slope, both with the gate driving GATE_LOAD."""
+    vdd = corner()["vdd"]
+    lines = preamble("gate edge noise", cells=True)
+    lines += [f"vdd vdd 0 {vdd}",
+              f"vin a 0 dc {vdd / 2} ac 1",
+              "xg a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1", f"cy y 0 {GATE_LOAD}",
+              f"vclk cs 0 pulse(0 {vdd} 1n 60p 60p 2n 4n)",
+              "xd cs 0 0 vdd vdd d sky130_fd_sc_hd__inv_1",
+              "xe d 0 0 vdd vdd e sky130_fd_sc_hd__inv_1", f"ce e 0 {GATE_LOAD}",
+              ".options sparse", ".control", "set num_threads=1",
+              f"dc vin 0 {vdd} 0.0005",
+              "wrdata gatedc.txt v(y)",
+              "tran 1p 6n 0 2p",
+              "wrdata gatetran.txt v(e)",
+              ".endc"]
+    simulate(run, "gate", lines)
+    dc = table(Path(run) / "gatedc.txt")
+    sweep = dc[list(dc)[0]]
+    difference = dc["v(y)"] - sweep
+    k = np.nonzero(np.diff(np.sign(difference)))[0]
+    if k.size != 1:
+        raise BlockError("gate: no single trip point")
+    k = k[0]
+    trip = sweep[k] + (sweep[k + 1] - sweep[k]) * difference[k] / (difference[k] - difference[k + 1])
+
+    lines = preamble("gate edge noise at the trip point", cells=True)
+    lines += [f"vdd vdd 0 {vdd}", f"vin a 0 dc {trip:.6f} ac 1",
+              "xg a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1", f"cy y 0 {GATE_LOAD}",
+              ".options sparse", ".control", "set num_threads=1",
+              "noise v(y) vin dec 20 1e6 1e12",
+              "setplot noise1", "wrdata gatenoise.txt onoise_spectrum", ".endc"]
+    simulate(run, "gatenoise", lines)
+    f, density = noise_table(run, "gatenoise")
+
+    tran = table(Path(run) / "gatetran.txt")
+    t, v = tran["time"], tran["v(e)"]
+    slopes = []
+    for edge in ("rise", "fall"):
+        for when in measure.crossings(t, v, vdd / 2, edge):
+            i = np.searchsorted(t, when)
+            window = slice(max(i - 3, 0), min(i + 3, t.size))
+            slopes.append(float(np.max(np.abs(np.gradient(v[window], t[window])))))
+    if len(slopes) < 2:
+        raise BlockError("gate: no edges in the slope run")
+
+    # An edge crosses the high-gain region in about vdd / slope, so only noise above
+    # half the inverse of that time moves it; the held trip point would count far more.
+    slope = min(slopes)
+    edge = vdd / slope
+    band = f >= 0.5 / edge
+    total = math.sqrt(float(np.trapezoid(density[band], f[band])))
+    return {"gate_jitter_s": total / slope, "gate_noise_v": total, "gate_slope_v_per_s": slope}

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize, signal
 
-from . import measure
+from . import measure, params as parameters
 
 
 @dataclass(frozen=True)
@@ -88,6 +88,18 @@ def closed_loop(loop, f):
 def error_transfer(loop, f):
     """E = 1 / (1 + G), phase error over reference phase."""
     return 1 / (1 + open_loop(loop, f))
+
+
+def vctrl_noise_transfer(loop, f):
+    """Output phase per volt of noise at vctrl: Kvco(s) / (1 + G)."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return vco_gain(loop, s) / (1 + open_loop(loop, f))
+
+
+def pump_noise_transfer(loop, f):
+    """Output phase per ampere of pump noise current: Z(s) Kvco(s) / (1 + G)."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return filter_impedance(loop, s) * vco_gain(loop, s) / (1 + open_loop(loop, f))
 
 
 def open_loop_phase_deg(loop, f):
@@ -245,3 +257,47 @@ def bench_step_figures(loop, run, step=1e-9, band=50e-12, tail_cycles=20):
         raise ValueError("error has not settled within the run")
     peak = measure.peak_error(times, errors, 1 if step > 0 else -1, tail_cycles=tail_cycles, t_step=0.0)
     return settling, peak
+
+
+# ------------------------------------------------------------------------------
+# The loop of a corner
+# ------------------------------------------------------------------------------
+
+N_VALUES = (8, 10, 12, 14, 16)
+
+
+def loop_at(params, n, band, vctrl, fine=parameters.FINE_MID):
+    """Loop values of a corner at one N, band and vctrl.
+
+    The pump current is the mean of up and down at vctrl, and the detector's half-period
+    sampling delay carries the divider's delay on top."""
+    icp = 0.5 * (parameters.pump_current(params, "icp_up_a", vctrl)
+                 + parameters.pump_current(params, "icp_dn_a", vctrl))
+    return Loop(icp=icp, r=params["r_ohm"], c1=params["c1_f"], c2=params["c2_f"],
+                kvco=parameters.gain(params, band, fine, vctrl), n=n, fref=params["fref_hz"],
+                fpole=params["kvco_pole_hz"], delay=0.5 / params["fref_hz"] + params["div_delay_s"])
+
+
+def bandwidth_rows(params, n_values=N_VALUES):
+    """Bandwidth and peaking at each N with the band it selects and vctrl at vl and vh."""
+    rows = []
+    for n in n_values:
+        band = parameters.select_band(params, n)
+        for edge in ("vl", "vh"):
+            loop = loop_at(params, n, band, params[edge])
+            if loop.kvco <= 0:
+                raise ValueError(f"N {n}, band {band}: gain {loop.kvco:.3g} Hz/V at {edge} is not positive")
+            rows.append({"n": n, "band": band, "vctrl": params[edge], "edge": edge,
+                         "kvco_hz_per_v": loop.kvco, "icp_a": loop.icp,
+                         "bw_hz": bandwidth_hz(loop), "peaking_db": peaking_db(loop),
+                         "pm_deg": phase_margin_deg(loop)})
+    return rows
+
+
+def bandwidth_figures(rows):
+    """Smallest and largest bandwidth (MHz) and largest peaking (dB) over the rows."""
+    if not rows:
+        raise ValueError("no loop rows")
+    return {"bw_min_mhz": min(row["bw_hz"] for row in rows) / 1e6,
+            "bw_max_mhz": max(row["bw_hz"] for row in rows) / 1e6,
+            "peaking_max_db": max(row["peaking_db"] for row in rows)}

@@ -114,3 +114,63 @@ def gain(params, band, fine, vctrl, dv=1e-3):
 def pump_current(params, key, vctrl):
     volts = [params["vl"], params["vmid"], params["vh"]]
     return float(np.interp(vctrl, volts, params[key]))
+
+
+def select_band(params, n, fine=FINE_MID):
+    """The band a search keeps for N: the one whose frequency at vmid is nearest N fref."""
+    target = n * params["fref_hz"]
+    return min(range(BANDS), key=lambda band: abs(frequency(params, band, fine, params["vmid"]) - target))
+
+
+# ------------------------------------------------------------------------------
+# Tuning law fitted to a few measured bands
+# ------------------------------------------------------------------------------
+
+def fit_tuning(measured, fine_band=None, fine_measured=None, weight=1 / 3):
+    """Fit the ring's period at each window level as a quadratic in the units switched on.
+
+    A band holds `band` coarse units on each pair and a fine unit weighs w of one, so
+    x = band + w (fine - 6) and the period is T(x) = a + b x + c x^2: the node capacitance
+    grows with x, and the swing at speed grows with the period. measured maps a band to its
+    frequencies at vl, vmid, vh (fine at mid code); fine_measured maps other fine codes of
+    fine_band to their frequency at vmid. Returns the 32 bands, the fine steps, w and the
+    largest residual of the fit on the measured periods."""
+    bands = sorted(measured)
+    if len(bands) < 4:
+        raise ParameterError("the tuning fit needs at least four measured bands")
+    try:
+        rows = np.array([measured[band] for band in bands], dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError("each measured band needs three frequencies") from None
+    if rows.shape != (len(bands), 3) or not np.all(np.isfinite(rows)) or np.any(rows <= 0):
+        raise ParameterError("each measured band needs three positive frequencies")
+    periods = 1 / rows
+    x = np.array(bands, dtype=float)
+    fits = [np.polyfit(x, periods[:, level], 2) for level in range(3)]
+    residual = max(float(np.max(np.abs(np.polyval(fits[level], x) / periods[:, level] - 1)))
+                   for level in range(3))
+
+    weights = []
+    for fine, freq in (fine_measured or {}).items():
+        if fine == FINE_MID:
+            continue
+        a, b, c = fits[1]
+        roots = np.roots([a, b, c - 1 / freq])
+        roots = [r.real for r in roots if abs(r.imag) < 1e-12 and -10 < r.real < BANDS + 10]
+        if len(roots) != 1:
+            raise ParameterError(f"fine code {fine}: no single unit count for {freq:.4g} Hz")
+        weights.append((roots[0] - fine_band) / (fine - FINE_MID))
+    if weights:
+        weight = float(np.mean(weights))
+    if min(weights + [weight]) <= 0:
+        raise ParameterError(f"fine unit weight must be positive, got {weights or weight}")
+
+    span = np.linspace(-FINE_MID * weight, BANDS - 1 + FINE_MID * weight, 200)
+    for fit in fits:
+        if np.any(np.polyval(np.polyder(fit), span) <= 0):
+            raise ParameterError("the fitted period does not rise with every unit switched on")
+    codes = np.arange(BANDS, dtype=float)
+    bands_hz = np.column_stack([1 / np.polyval(fit, codes) for fit in fits])
+    steps = np.polyval(fits[1], codes) / np.polyval(fits[1], codes + weight) - 1
+    return {"bands_hz": bands_hz.tolist(), "fine_step_rel": steps.tolist(), "fine_weight": weight,
+            "fine_weights": weights, "residual": residual, "period_fits": [fit.tolist() for fit in fits]}

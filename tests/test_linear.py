@@ -181,3 +181,65 @@ def test_garbled_loop_raises(values):
 def test_zero_band_raises():
     with pytest.raises(ValueError):
         linear.settling_time(linear.Loop(), 1e-9, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Noise transfers
+# ------------------------------------------------------------------------------
+
+def test_noise_transfers_at_their_limits():
+    loop = linear.Loop(fpole=math.inf)
+    low, high = np.array([1e3]), np.array([300e6])
+    # vctrl noise: free oscillator above the loop, held down below it
+    assert abs(linear.vctrl_noise_transfer(loop, high)[0]) == pytest.approx(loop.kvco / 300e6, rel=0.02)
+    held = 2 * math.pi * loop.n * 2 * math.pi * 1e3 * (loop.c1 + loop.c2) / loop.icp
+    assert abs(linear.vctrl_noise_transfer(loop, low)[0]) == pytest.approx(held, rel=1e-2)
+    # pump noise: input-referred current 2 pi N / Icp in band
+    assert abs(linear.pump_noise_transfer(loop, low)[0]) == pytest.approx(2 * math.pi * loop.n / loop.icp, rel=1e-3)
+    assert abs(linear.pump_noise_transfer(loop, high)[0]) < 1e-2 * 2 * math.pi * loop.n / loop.icp
+
+
+# ------------------------------------------------------------------------------
+# Loop of a corner
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from test_params import sample_params  # noqa: E402
+
+
+def test_loop_at_takes_the_corner_values():
+    values = sample_params()
+    loop = linear.loop_at(values, 16, 8, values["vh"])
+    assert loop.icp == pytest.approx(0.5 * (19.7e-6 + 20.1e-6))
+    assert loop.delay == pytest.approx(10e-9 + 350e-12)
+    assert loop.fpole == 80e6 and loop.n == 16
+    assert loop.kvco == pytest.approx(linear.parameters.gain(values, 8, 6, values["vh"]))
+
+
+def test_bandwidth_rows_cover_every_n_at_both_edges():
+    rows = linear.bandwidth_rows(sample_params())
+    assert sorted({row["n"] for row in rows}) == [8, 10, 12, 14, 16]
+    assert len(rows) == 10 and {row["edge"] for row in rows} == {"vl", "vh"}
+    figures = linear.bandwidth_figures(rows)
+    assert figures["bw_min_mhz"] * 1e6 == pytest.approx(min(row["bw_hz"] for row in rows))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bandwidth_figures_pick_the_worst_in_either_order(order):
+    rows = [{"bw_hz": 1.5e6, "peaking_db": 0.4}, {"bw_hz": 3.5e6, "peaking_db": 1.7},
+            {"bw_hz": 2.0e6, "peaking_db": 0.9}][::order]
+    figures = linear.bandwidth_figures(rows)
+    assert figures == {"bw_min_mhz": 1.5, "bw_max_mhz": 3.5, "peaking_max_db": 1.7}
+
+
+def test_a_larger_pump_current_widens_the_corner_loop():
+    values = sample_params()
+    wide = dict(values, icp_up_a=[2 * x for x in values["icp_up_a"]], icp_dn_a=[2 * x for x in values["icp_dn_a"]])
+    narrow = linear.bandwidth_figures(linear.bandwidth_rows(values))
+    widened = linear.bandwidth_figures(linear.bandwidth_rows(wide))
+    assert widened["bw_min_mhz"] > 1.5 * narrow["bw_min_mhz"]
+
+
+def test_empty_rows_raise():
+    with pytest.raises(ValueError):
+        linear.bandwidth_figures([])
