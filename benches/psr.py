@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# psr.py -- open-loop ring and buffer under 25 MHz supply ripple
+# ==============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+from scivane import measure, psr  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+TARGET       = 800e6
+TOLERANCE    = 0.01          # frequency of the run against TARGET
+TONE         = 25e6
+RIPPLE_PP    = 20e-3
+TONE_PERIODS = 4
+SETTLE       = 25e-9         # ring start-up, replica loop and buffer bias
+STEPS        = 200           # time steps a ring cycle in the ripple run
+SCAN_STEPS   = 50            # and in the band and vctrl runs
+FINE_MID     = 6
+M_CODE       = 8             # N = 16
+PBOT         = 0.2
+TILE_LOAD    = "200f"        # clk_out load of the tile's clock tree, estimate
+
+# bands visited at vmid before the one nearest TARGET is chosen
+SCAN_BANDS   = [0, 3, 6, 9, 12, 16, 20, 24]
+SCAN_SEGMENT = 9e-9
+SCAN_SETTLE  = 3e-9
+TUNE_SEGMENT = 14e-9
+TUNE_SETTLE  = 5e-9
+
+# supply domains; the contribution split puts the tone on one at a time
+DOMAINS = {"bias": "bias", "ringbias": "ring bias", "core": "ring core",
+           "buffer": "d2s, div2, divn and cgate"}
+
+NONLEAF = ["ring", "coarsearray", "finearray", "ringcore"]
+FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
+                      r"could not find|unknown subckt|aborted|non-existent node).*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.run = Path(env["SIGNOFF_DIR"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        (self.run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                             "set wr_singlescale\nset wr_vecnames\n")
+
+    def window(self):
+        return self.vdd * 0.65 / 1.8, self.vdd * 0.90 / 1.8, self.vdd * 1.15 / 1.8
+
+    def ngspice(self, name, lines):
+        """Write and run one deck in the run folder; raise on any failure."""
+        deck = self.run / f"{name}.sp"
+        deck.write_text("\n".join(lines + [".end", ""]))
+        start = cpu_seconds()
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run, capture_output=True,
+                                    text=True, timeout=1800)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice timed out") from None
+        text = result.stdout + result.stderr
+        log = self.run / f"{name}.log"
+        log.write_text(text)
+        failing = [match.group(0).strip() for match in FAILURES.finditer(text)]
+        if result.returncode != 0 or failing:
+            detail = failing[0] if failing else f"exit {result.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({detail}); see {log}")
+        print(f"# {name}: {cpu_seconds() - start:.0f} s of CPU", flush=True)
+        return measure.read_wrdata(self.run / f"{name}.txt")
+
+    # --------------------------------------------------------------------------
+    # Circuit
+    # --------------------------------------------------------------------------
+
+    def preamble(self, title):
+        lines = [f"* {title}",
+                 f".include {self.env['SIGNOFF_HEADER']}",
+                 f".include {self.env['SIGNOFF_NETLIST']}"]
+        lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
+        return lines + [".option method=trap klu", ""]
+
+    def codes(self, bands, segment):
+        """Band code (stepped through bands, one a segment), fine mid code and M.
+
+        Each comes from a bench source through 1 kohm, about a kit inverter's
+        output resistance; the codes are static while the tone runs."""
+        bits = {f"f{k}": [int(k < FINE_MID)] for k in range(12)}
+        bits.update({f"m{k}": [(M_CODE >> k) & 1] for k in range(4)})
+        bits.update({f"c{k}": [(band >> k) & 1 for band in bands] for k in range(5)})
+        bits.update({"gate_en": [1], "rst_n": [1]})
+        lines = ["* codes"]
+        for name, values in bits.items():
+            levels = [self.vdd if bit else 0.0 for bit in values]
+            if len(set(levels)) == 1:
+                source = f"{levels[0]:.4f}"
+            else:
+                points = [f"0 {levels[0]:.4f}"]
+                for index in range(1, len(levels)):
+                    edge = index * segment
+                    points += [f"{edge - 0.05e-9:.5e} {levels[index - 1]:.4f}",
+                               f"{edge + 0.05e-9:.5e} {levels[index]:.4f}"]
+                source = f"pwl({' '.join(points)})"
+            lines.append(f"vsrc_{name} {name}_src 0 {source}")
+            lines.append(f"rsrc_{name} {name}_src {name} 1k")
+        return lines
+
+    def supplies(self, rippled):
+        """One source a domain; those in rippled carry the tone."""
+        lines = []
+        for domain in DOMAINS:
+            if domain in rippled:
+                lines.append(f"vsup_{domain} vdd_{domain} 0 dc {self.vdd} "
+                             f"sin({self.vdd} {RIPPLE_PP / 2} {TONE:.6e} 0 0 0)")
+            else:
+                lines.append(f"vsup_{domain} vdd_{domain} 0 dc {self.vdd}")
+        return lines
+
+    def circuit(self):
+        """Bias, ring bias, ring core, d2s, div2, divn and cgate as the top wires them."""
+        return [
+            "xbias vdd_bias 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
+            "xrbias vdd_ringbias 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
+            "xcore vdd_core 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0 "
+            f"o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
+            "xd2s vdd_buffer 0 o3p o3n ib_buf ck d2s",
+            "xgate vdd_buffer 0 rst_n ck gate_en clk_out cgate",
+            "xdiv2 vdd_buffer 0 ck q div2",
+            "xdivn vdd_buffer 0 q m0 m1 m2 m3 fb divn",
+            f"cload clk_out 0 {TILE_LOAD}",
+            "* pump and comparator bias inputs (diodes sized as theirs)",
+            "xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xdcomp ib_comp ib_comp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "* wire loads between blocks, as in the analog top",
+            "cw_ibcp ib_cp 0 5f", "cw_ibring ib_ring 0 5f", "cw_ibswing ib_swing 0 5f",
+            "cw_ibcomp ib_comp 0 5f", "cw_ibbuf ib_buf 0 5f", "cw_vl vl 0 5f",
+            "cw_vmid vmid 0 10f", "cw_vh vh 0 5f", "cw_vctrl vctrl 0 10f",
+            "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f", "cw_o3p o3p 0 3f", "cw_o3n o3n 0 3f",
+            "cw_ck ck 0 8f", "cw_q q 0 3f", "cw_fb fb 0 5f",
+            f".ic v(o1p)={self.vdd} v(o1n)={self.vdd - 0.5}",
+        ]
+
+    # --------------------------------------------------------------------------
+    # Band and control voltage for TARGET
+    # --------------------------------------------------------------------------
+
+    def stepped(self, name, bands, vctrls, segment, settle):
+        """Quiet supply, vctrl from a source; one band and vctrl a segment."""
+        lines = self.preamble(f"{name}: ring frequency, quiet supply")
+        lines += self.supplies(())
+        lines += self.circuit()
+        points = []
+        for index, value in enumerate(vctrls):
+            points += [f"{index * segment:.5e} {value:.4f}", f"{(index + 1) * segment - 0.1e-9:.5e} {value:.4f}"]
+        # no filter here: its R-C1 branch would pull vctrl for a microsecond
+        # after each step
+        lines += [f"vctl vctrl_src 0 pwl({' '.join(points)})", "rctl vctrl_src vctrl 10"]
+        lines += self.codes(bands, segment)
+        count = len(vctrls)
+        lines += [".save v(ck)",
+                  f".tran 10p {count * segment:.5e} 0 {1 / (SCAN_STEPS * TARGET):.4e}",
+                  ".control", "run", f"wrdata {name}.txt v(ck)", "quit", ".endc"]
+        data = self.ngspice(name, lines)
+        edges = measure.crossings(data["time"], data["v(ck)"], self.vdd / 2, "rise", hysteresis=0.2)
+        frequencies = []
+        for index in range(count):
+            inside = edges[(edges > index * segment + settle) & (edges < (index + 1) * segment)]
+            if inside.size < 2:
+                raise BenchError(f"{name}: ck gave {inside.size} edges in segment {index}, too few")
+            frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        return frequencies
+
+    def band_and_vctrl(self):
+        vl, vmid, vh = self.window()
+        scan = self.stepped("scan", SCAN_BANDS, [vmid] * len(SCAN_BANDS), SCAN_SEGMENT, SCAN_SETTLE)
+        for band, frequency in zip(SCAN_BANDS, scan):
+            print(f"# band {band}: {frequency / 1e6:.1f} MHz at vmid", flush=True)
+
+        # the node load is linear in the band code, so the period nearly is
+        codes = np.arange(SCAN_BANDS[-1] + 1)
+        periods = np.interp(codes, SCAN_BANDS, 1 / np.array(scan))
+        band = int(codes[np.argmin(np.abs(1 / periods - TARGET))])
+
+        tried = set()
+        while band not in tried:
+            tried.add(band)
+            f_vl, f_vmid, f_vh = self.stepped(f"tune{band:02d}", [band], [vl, vmid, vh],
+                                              TUNE_SEGMENT, TUNE_SETTLE)
+            print(f"# band {band}: {f_vl / 1e6:.1f}, {f_vmid / 1e6:.1f}, {f_vh / 1e6:.1f} MHz "
+                  "at vl, vmid, vh", flush=True)
+            if TARGET < min(f_vl, f_vh):
+                band = min(band + 1, 31)
+            elif TARGET > max(f_vl, f_vh):
+                band = max(band - 1, 0)
+            else:
+                fit = np.polyfit([vl, vmid, vh], [f_vl, f_vmid, f_vh], 2)
+                roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET]))
+                         if abs(r.imag) < 1e-9 and vl - 1e-3 <= r.real <= vh + 1e-3]
+                if len(roots) != 1:
+                    raise BenchError(f"no single control voltage for {TARGET / 1e6:.0f} MHz in band {band}")
+                gain = np.polyval(np.polyder(fit), roots[0])
+                return band, roots[0], gain, (f_vl, f_vmid, f_vh)
+        raise BenchError(f"{TARGET / 1e6:.0f} MHz lies in no band's window")
+
+    # --------------------------------------------------------------------------
+    # Ripple run
+    # --------------------------------------------------------------------------
+
+    def ripple(self, name, band, vctrl, rippled):
+        """Supply tone on the rippled domains; vctrl from a quiet source through the filter."""
+        lines = self.preamble(f"{name}: supply tone on {', '.join(rippled) or 'nothing'}")
+        lines += self.supplies(rippled)
+        lines += self.circuit()
+        # 10 Mohm holds the DC level and is a thousand times the filter's
+        # impedance at the tone, so vctrl sees the filter alone there.
+        lines += [f"vquiet vquiet 0 {vctrl:.5f}", "rquiet vquiet vctrl 10meg",
+                  "xlpf vctrl vzero 0 lpf", "cw_vzero vzero 0 5f"]
+        lines += self.codes([band], 1.0)
+        tstop = SETTLE + TONE_PERIODS / TONE + 3 / TARGET
+        vectors = ["v(clk_out)", "v(vdd_buffer)", "v(o3p)", "v(o3n)", "v(vctrl)", "v(vbp)",
+                   "i(vsup_core)", "i(vsup_ringbias)"]
+        lines += [f".save {' '.join(vectors)}",
+                  f".tran 10p {tstop:.5e} 0 {1 / (STEPS * TARGET):.4e}",
+                  ".control", "run", f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc"]
+        data = self.ngspice(name, lines)
+
+        t = data["time"]
+        edges = psr.rising_edges(t, data["v(clk_out)"], data["v(vdd_buffer)"])
+        tie_pp, frequency, count = psr.tie_pp(edges, SETTLE, TONE, TONE_PERIODS)
+        t1 = SETTLE + TONE_PERIODS / TONE
+        inside = (t >= SETTLE) & (t <= t1)
+        swing = data["v(o3p)"][inside].max() - data["v(o3p)"][inside].min()
+        power = -self.vdd * (measure.mean_value(t, data["i(vsup_core)"], SETTLE, t1) +
+                             measure.mean_value(t, data["i(vsup_ringbias)"], SETTLE, t1))
+        vctrl_pp = np.ptp(data["v(vctrl)"][inside])
+        vbp_pp = np.ptp(data["v(vbp)"][inside])
+        return {"tie_pp": tie_pp, "frequency": frequency, "edges": count, "swing": swing,
+                "power": power, "vctrl_pp": vctrl_pp, "vbp_pp": vbp_pp}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+def main(split):
+    bench = Bench(environment())
+    band, vctrl, gain, _ = bench.band_and_vctrl()
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+
+    result = bench.ripple("ripple", band, vctrl, tuple(DOMAINS))
+    error = result["frequency"] / TARGET - 1
+    if abs(error) > TOLERANCE:
+        vctrl -= error * TARGET / gain
+        print(f"# {result['frequency'] / 1e6:.2f} MHz, vctrl moved to {vctrl:.4f} V", flush=True)
+        result = bench.ripple("ripple2", band, vctrl, tuple(DOMAINS))
+        error = result["frequency"] / TARGET - 1
+        if abs(error) > TOLERANCE:
+            raise BenchError(f"the ripple run runs at {result['frequency'] / 1e6:.2f} MHz, "
+                             f"outside {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz")
+
+    print(f"frequency_mhz = {result['frequency'] / 1e6:.2f}")
+    print(f"edges = {result['edges']}")
+    print(f"swing_v = {result['swing']:.3f}")
+    print(f"vctrl_ripple_mv = {result['vctrl_pp'] * 1e3:.3f}")
+    print(f"vbp_ripple_mv = {result['vbp_pp'] * 1e3:.2f}")
+    print(f"ring_power_mw = {result['power'] * 1e3:.3f}")
+    print(f"tie_pp_ps = {result['tie_pp'] * 1e12:.2f}")
+
+    if split:
+        for domain, label in DOMAINS.items():
+            share = bench.ripple(f"split_{domain}", band, vctrl, (domain,))
+            print(f"# tone on {label} alone: {share['tie_pp'] * 1e12:.2f} ps pp", flush=True)
+            print(f"split_{domain}_ps = {share['tie_pp'] * 1e12:.2f}")
+
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    split = "--split" in sys.argv[1:] or os.environ.get("PSR_SPLIT") == "1"
+    try:
+        main(split)
+    except (BenchError, ValueError) as failure:
+        print(f"psr bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
