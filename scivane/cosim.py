@@ -18,6 +18,8 @@ WRAPPER = ROOT / "benches" / "cosim" / "scivane_cosim.sv"
 DECK    = ROOT / "benches" / "cosim" / "check.sp"
 N_VALUES  = (8, 10, 12, 14, 16)
 END_CODES = (0, 12)
+# the logic bench's miss for a relock past the specification's 10 us
+RELOCK_MISS = "relock over 10 us:"
 
 
 class CosimError(RuntimeError):
@@ -154,8 +156,9 @@ def relock_times(params, workdir):
 
     relock_s runs from the write of N to the later of the first clk_out edge
     after the gate opens and the phase error's last entry into 100 ps; it is
-    None when the loop did not relock. failed is set for any miss of the
-    case's checks, the relock over 10 us among them."""
+    None when the loop did not relock. failed is set when the loop did not
+    relock or the sequence missed a check; a relock over 10 us alone is a
+    figure for the caller to judge, not a failure."""
     from scivane import params as loop_params
 
     workdir = Path(workdir)
@@ -169,9 +172,10 @@ def relock_times(params, workdir):
     for (a, b, fine), name in zip(change_cases(), names):
         row = by_name[name]
         relock_us = row["figures"].get("relock_us")
+        sequence = [miss for miss in row["misses"] if not miss.startswith(RELOCK_MISS)]
         cases.append({"n_from": a, "n_to": b, "fine_start": fine,
                       "relock_s": None if relock_us is None else relock_us * 1e-6,
-                      "failed": not row["passed"], "misses": row["misses"]})
+                      "failed": relock_us is None or bool(sequence), "misses": row["misses"]})
     return cases
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -45,3 +46,31 @@ def test_cosim_build_refuses_a_preset_out_of_range(tmp_path):
     for n, band, fine in ((9, 8, 6), (16, 32, 6), (16, 8, 13)):
         with pytest.raises(CosimError):
             cosim_command(tmp_path / "x.vvp", n, band, fine)
+
+
+def test_relock_over_10_us_is_a_figure_not_a_failure(tmp_path, monkeypatch):
+    import scivane.cosim as cosim
+    from scivane import params as loop_params
+
+    def fake_bench(folder, params_path, names):
+        rows = []
+        for k, name in enumerate(names):
+            figures, misses = {"relock_us": 9.0}, []
+            if k == 0:
+                figures, misses = {"relock_us": 10.4}, [f"{cosim.RELOCK_MISS} 10.40 us"]
+            elif k == 1:
+                misses = ["gate open before relock"]
+            elif k == 2:
+                figures, misses = {"relock_us": None}, ["no lock within 1250 cycles of the write"]
+            rows.append({"name": name, "passed": not misses, "misses": misses, "figures": figures})
+        return rows, 0
+
+    monkeypatch.setattr(cosim, "run_logic_bench", fake_bench)
+    tt = loop_params.load(Path(__file__).resolve().parent / "cases" / "params_tt.json")
+    cases = cosim.relock_times(tt, tmp_path)
+    assert len(cases) == 40
+    assert [case["failed"] for case in cases[:4]] == [False, True, True, False]
+    assert cases[0]["relock_s"] == pytest.approx(10.4e-6)
+    assert cases[2]["relock_s"] is None
+    assert {(c["n_from"], c["n_to"], c["fine_start"]) for c in cases} == \
+        {(a, b, f) for f in (0, 12) for a in (8, 10, 12, 14, 16) for b in (8, 10, 12, 14, 16) if a != b}

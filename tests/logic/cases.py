@@ -12,6 +12,7 @@ from harness import (ADDR_BAND, ADDR_CTRL, ADDR_FINE, ADDR_N, ADDR_STATUS, RELOC
                      SETTLE_CYCLES, STATUS_BUSY, STATUS_FAIL, STATUS_LOCK, STATUS_LOSS,
                      STATUS_REFUSED, Loop, locked_vctrl, nearest_band)
 from scivane import params as loop_params
+from scivane.cosim import RELOCK_MISS
 
 N_VALUES     = (8, 10, 12, 14, 16)
 END_CODES    = (0, 12)
@@ -113,7 +114,7 @@ async def relock(loop, result, n_to, t_write, write_index):
     result.figures["relock_us"] = round(time * 1e6, 3) if math.isfinite(time) else None
     result.figures["band"] = opened.band
     result.figures["fine"] = opened.fine
-    result.check(time <= RELOCK_LIMIT_S, f"relock {time * 1e6:.2f} us over 10 us")
+    result.check(time <= RELOCK_LIMIT_S, f"{RELOCK_MISS} {time * 1e6:.2f} us")
     return opened
 
 
