@@ -33,6 +33,9 @@ aout    [b4 b3 b2 b1 b0 f5 f6 m3 m0 dhold dgate dlock]
 .control
 set num_threads=1
 tran 1n 3u
+meas tran hold_start  find v(ahold) at=0
+meas tran gate_start  find v(agate) at=0
+meas tran band_start  find v(ab3) at=0
 meas tran band_b4 find v(ab4) at=100n
 meas tran band_b3 find v(ab3) at=100n
 meas tran band_b0 find v(ab0) at=100n

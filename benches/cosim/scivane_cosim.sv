@@ -19,7 +19,8 @@ module scivane_cosim #(
     logic        fb;
     logic        hi;
     logic        lo;
-    logic        release_n;
+    logic        release_n = 1'b1;
+    logic        live      = 1'b0;
     logic [7:0]  reg_rdata;
     logic [4:0]  band;
     logic [11:0] fine;
@@ -36,7 +37,18 @@ module scivane_cosim #(
     assign fb      = in_vec[2] === 1'b1;
     assign hi      = in_vec[1] === 1'b1;
     assign lo      = in_vec[0] === 1'b1;
-    assign out_vec = {band, fine, m, hold, gate_en, lock};
+    // The outputs hold their start values until the internal reset is
+    // released, so the operating point of the deck never sees x.
+    function automatic logic [11:0] thermometer(input int code);
+        for (int i = 0; i < 12; i++)
+            thermometer[i] = i < code;
+    endfunction
+
+    localparam logic [23:0] START = (PRESET != 0)
+        ? {5'(PRESET_BAND), thermometer(PRESET_FINE), 4'(PRESET_N / 2), 1'b0, 1'b1, 1'b1}
+        : {5'd16, thermometer(6), 4'd4, 1'b1, 1'b0, 1'b0};
+
+    assign out_vec = live ? {band, fine, m, hold, gate_en, lock} : START;
 
     // The register bus is idle in the loop run.
     scivane_ctrl u_ctrl (
@@ -61,11 +73,12 @@ module scivane_cosim #(
     // Preset in lock (bench only)
     // ------------------------------------------------------------------------
 
-    // A short internal reset clears every flop, then the sequencer is loaded
-    // as if it had just declared lock at PRESET_N, band and fine code. The
-    // deck must hold rst_n high from time 0. The count window is restarted
-    // once the capture pipeline holds fb edges of whole reference cycles, on
-    // the third reference edge, so the first window already counts W.
+    // A 1 ps internal reset clears every flop, then the sequencer is loaded
+    // as if it had just declared lock at PRESET_N, band and fine code, and
+    // 1 ps later the outputs leave their start values. The deck must hold
+    // rst_n high from time 0. The count window restarts on the fourth
+    // reference edge, once the capture pipeline holds whole reference cycles,
+    // so the first window already counts W.
     initial begin
         release_n = 1'b0;
         #0.001;
@@ -81,6 +94,10 @@ module scivane_cosim #(
             u_ctrl.u_seq.gate_en      = 1'b1;
             u_ctrl.u_seq.lock         = 1'b1;
             u_ctrl.u_seq.state        = u_ctrl.u_seq.S_LOCKED;
+        end
+        #0.001;
+        live = 1'b1;
+        if (PRESET != 0) begin
             repeat (3) @(posedge ref_clk);
             #1;
             u_ctrl.u_seq.win_restart = 1'b1;
