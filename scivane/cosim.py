@@ -75,7 +75,7 @@ def check_cosim(workdir):
         found = re.match(r"^\s*(\w+)\s+=\s+([-+0-9.eE]+)", line)
         if found:
             measures[found.group(1)] = float(found.group(2))
-    expected = {"hold_start": 0, "gate_start": 1.8, "band_start": 1.8, "band_b4": 0, "band_b3": 1.8, "band_b0": 0, "fine_f5": 1.8, "fine_f6": 0,
+    expected = {"gate_zero": 0, "gate_start": 1.8, "band_start": 1.8, "hold_start": 0, "band_b4": 0, "band_b3": 1.8, "band_b0": 0, "fine_f5": 1.8, "fine_f6": 0,
                 "m_m3": 1.8, "m_m0": 0, "hold_locked": 0, "gate_locked": 1.8,
                 "lock_locked": 1.8, "gate_lost": 0, "lock_lost": 0}
     if result.returncode != 0 or set(expected) - set(measures):

@@ -5,6 +5,8 @@ cosim check: scivane_ctrl under d_cosim, preset lock held, then lost when fb sto
 
 * `python3 -m scivane.cosim check` compiles scivane_cosim.vvp into the run
 * folder with the preset N = 16, band 8, fine code 6, then runs this deck.
+* d_cosim starts every output at 0 and sends the co-simulator's first values
+* after its delay parameter (1 ns by default), so the codes read 0 until then.
 
 .model ctrl  d_cosim simulation="ivlng" sim_args=["scivane_cosim.vvp"]
 .model toDig adc_bridge in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p
@@ -33,9 +35,10 @@ aout    [b4 b3 b2 b1 b0 f5 f6 m3 m0 dhold dgate dlock]
 .control
 set num_threads=1
 tran 1n 3u
-meas tran hold_start  find v(ahold) at=0
-meas tran gate_start  find v(agate) at=0
-meas tran band_start  find v(ab3) at=0
+meas tran gate_zero   find v(agate) at=0.5n
+meas tran gate_start  find v(agate) at=1.5n
+meas tran band_start  find v(ab3) at=1.5n
+meas tran hold_start  find v(ahold) at=1.5n
 meas tran band_b4 find v(ab4) at=100n
 meas tran band_b3 find v(ab3) at=100n
 meas tran band_b0 find v(ab0) at=100n
