@@ -175,15 +175,19 @@ code through bands 0, 8 and 31 and through the band 30 to 31 step of 2.62%
 that the fine range and fine ratio give. The band 0 to 1 step is then 6.37%
 (the datasheet gives 6.6%). Band 8 keeps its measured row.
 
-Tests (`tests/test_plant.py`, `tests/test_plant_cosim.py`, 23 of the 72 in
-`python3 -m pytest -q`): an open-loop count after a 5% frequency step, the
+Tests (`tests/test_plant.py`, `tests/test_plant_cosim.py`, 24 of the 138 in
+`python3 -m pytest -q` after merging main): an open-loop count after a 5% frequency step, the
 divider's ratio change at the terminal count, the tuning law against
 `params.frequency`, the hold and fine slew against their quoted times, a 1 ns
 reference step (sign of the first error, settling within 100 ps, final
 frequency), the pump's charge for a 2 ns lead, garbled parameters, codes out
 of range, time running back, the relock figure in both orders, the results
-reader on garbled and short input, and that `params_tt.json` equals its
-generator's output.
+reader on garbled and short input, the failed flag of `relock_times` (a relock
+over 10 us is a figure, a missing relock or a sequence miss is a failure), and
+that `params_tt.json` equals its generator's output.
+
+A divider clocked past `divider_max_hz` (infinite unless a case sets it) drops
+every other edge, so a band past its reach reads slow.
 
 ## 3. Datasheet text: logic bench
 
@@ -200,13 +204,13 @@ cycles) and `cpu_s`, and exits non-zero when Icarus or cocotb cannot run or the
 results cannot be read.
 
 Run `signoff sim signoff/scivane.toml logic` (model, tt parameters) gave
-failures = 0, cases = 60, unknown_outputs = 0, relock_max_us = 9.188 and
-cpu_s = 17.1. The cases and their results are listed below.
+failures = 0, cases = 63, unknown_outputs = 0, relock_max_us = 9.188 and
+cpu_s = 19.6. The cases and their results are listed below.
 
 | Case | Checks | Result |
 |---|---|---|
 | reset | outputs known from the first cycle with the logic's state unknown before reset; cold start locks at N = 8 | pass, lock 15.46 us after reset |
-| n_A_to_B_fine_F (40) | from lock at A with the fine code at F (0 or 12, the ring scaled so that the loop locked there), write B: gate closed on the next edge, hold and fine 6 on the one after, M = B/2 from then on, no gate before lock, no code move with the gate open, last 20 phase errors within 100 ps, relock within 10 us | pass, relock 9.183 to 9.188 us |
+| n_A_to_B_fine_F (40) | from lock at A with the fine code at F (0 or 12, the ring scaled so that the loop locked there), write B: gate closed on the next edge, hold and fine 6 on the one after, M = B/2 from then on, no gate before lock, no code move with the gate open, last 20 phase errors within 100 ps, ring within 0.2% of B fref, relock within 10 us | pass, relock 9.183 to 9.188 us |
 | no_band | ring scaled to 0.45 (band 0 at vmid 568 MHz, out of reach of 800 MHz), write 16: gate never opens, search failure; then a write of 8 relocks and clears it | pass |
 | ring_never_starts | no fb edge after reset: search failure, gate closed, no lock | pass |
 | ring_starts_late | ring silent for 3 us after reset, then locks | pass |
@@ -219,6 +223,9 @@ cpu_s = 17.1. The cases and their results are listed below.
 | reset_during_search | reset 80 cycles into a search: outputs known, a fresh start-up locks at N = 8 | pass |
 | dr1_reference_step | N = 16 in lock: fb at the logic skewed -1, 0, +1.5, +3 ns, a 1 ns reference step each way, one fine unit over 1.5 us: no loss of lock, Gray count captured at least 5 ns from any change of it; a slip of about four cycles (pump off, ring +25% for 15 cycles) raises loss of lock | pass, capture margin 7.0 ns |
 | dr2_drift_n16, dr2_drift_n8 | wcomp flagging hi on 2 compares moves nothing; locked with vctrl 50 mV under vh, the ring slows by 9.5% over 150 us (-40 to 125 C at an estimated -0.06%/K): lock holds, every fine move is one unit toward fewer units, at least 4 us apart | pass, fine 6 to 1 (N = 16), 6 to 0 (N = 8) |
+| dr2_drift_n16_cooling | as above from 50 mV over vl, the ring speeding up by the same ratio: every move one unit toward more units | pass, fine 6 to 10 |
+| rail_in_acquisition | 8 to 16, the ring moved at the hold release so that the loop settles 20 mV over vh: the counts match with hi flagged, the fine code steps once toward fewer units, lock with vctrl under vh and no search rerun | pass, lock 8.9 us after the release |
+| divider_drops_edges | ring at 0.95, divider dropping every other edge above 900 MHz, 8 to 16: the trial of band 4 reads fewer counts than band 8 and is taken as too fast, lock at 800 MHz in band 7 | pass, band 7, 9.183 us |
 | dr4_end_band_slow | every band scaled so that band 0 at vmid is 5% under 800 MHz; N from 8 to 16 locks in band 0 with the fine code below 6 | pass, band 0, fine 4, 9.183 us |
 | dr4_end_band_fast | band 31 at vmid 5% over 400 MHz; N from 16 to 8 locks in band 31 with the fine code above 6 | pass, band 31, fine 10, 9.188 us |
 | r1_loss_gate | slip in lock at N = 12: gate_en clears with every code and the hold unchanged, stays low until relock and opens with lock; loss of lock in STATUS, cleared on read | pass |
@@ -232,8 +239,10 @@ together with the gate's closing (r1_loss_gate missed), the acquisition
 time-out counted from the release (r4_l1_settling_wait missed: search rerun,
 lock 14.16 us after the release), no return to mid code (every change of N
 missed), no running total (r3 missed), no consecutive-flag rule and a 2-cycle
-drift hold-off (dr2 missed), and a missing reset of the fine register
-(reset: 317 unknown outputs).
+drift hold-off (dr2 missed), a missing reset of the fine register
+(reset: 317 unknown outputs), no falling-count rule in the search
+(divider_drops_edges: no lock) and the acquisition rail step in the wrong
+direction (rail_in_acquisition: no lock).
 
 ## 4. Datasheet text: the logic in the transistor loop
 
@@ -251,11 +260,20 @@ The register bus is tied idle. An adc_bridge passes through unknown between
 in_low and in_high, and Icarus counts 0 to x and x to 1 as two rising edges,
 so the wrapper takes only a known 1 as high.
 
+d_cosim starts every output at 0 and sends the co-simulator's values after its
+`delay` parameter (1 ns by default, at least 1 ps), and only on a change. The
+deck's operating point and its first `delay` therefore see every code at 0
+(band 0, fine 0, M = 0, hold 0, gate_en 0), whatever the preset. The loop deck
+should set `delay` on the d_cosim model and either start with `uic` and `.ic`
+on the code nets or hold the code nets at the preset until the first values
+arrive.
+
 With PRESET = 1 the wrapper starts the controller locked at PRESET_N,
 PRESET_BAND and PRESET_FINE: a 1 ps internal reset clears every flip-flop,
-then the sequencer is loaded as locked with gate_en high and hold low, and the
-count window restarts on the fourth reference edge so that the first window
-counts W. The deck must hold rst_n high from time 0. The .vvp is built by
+then the sequencer is loaded as locked with gate_en high and hold low, the
+outputs hold these values from time 0 (no x), and the count window restarts
+on the fourth reference edge so that the first window counts W. The deck must
+hold rst_n high from time 0. The .vvp is built by
 
     python3 -m scivane.cosim build OUT.vvp --n 16 --band 8 --fine 6
 
@@ -267,9 +285,10 @@ benches/cosim/scivane_cosim.sv rtl/*.sv` (the sources in sorted order;
 
 `python3 -m scivane.cosim check` builds it and runs `benches/cosim/check.sp`
 in build/cosim: a 50 MHz reference and fb pulses on the same grid for 2 us,
-then fb stops. It read band 01000, fine f5 on and f6 off (code 6), M = 8, hold
-0, gate_en 1 and lock 1 at 1.9 us, and gate_en 0 and lock 0 at 2.9 us (loss
-of lock once fb stopped). ngspice 45 ran it.
+then fb stops. It read gate_en 0 at 0.5 ns and 1 at 1.5 ns (d_cosim's 1 ns
+delay), band 01000, fine f5 on and f6 off (code 6), M = 8, hold 0, gate_en 1
+and lock 1 at 1.9 us, and gate_en 0 and lock 0 at 2.9 us (loss of lock once
+fb stopped). ngspice 45 ran it.
 
 ## 5. Fault
 
@@ -288,10 +307,10 @@ The rows below give the covering runs for doc/design_review.rst.
 | Case | Covered by |
 |---|---|
 | DR1 | logic bench dr1_reference_step: fb skew -1 to +3 ns, 1 ns reference steps each way and a fine unit raise no loss of lock, capture margin 7.0 ns, a slip of several cycles raises it (model, tt). The transistor loop with the logic is the loop helper's. |
-| DR2 | logic bench dr2_drift_n16 and dr2_drift_n8: a 2-compare flag moves nothing, drift followed one unit at a time at least 4 us apart, no loss of lock, top and lowest band used at tt. |
+| DR2 | logic bench dr2_drift_n16, dr2_drift_n8 and dr2_drift_n16_cooling: a 2-compare flag moves nothing, drift followed one unit at a time at least 4 us apart in both directions, no loss of lock, N = 16 and N = 8 (bands 8 and 30 at tt). |
 | DR4 | logic bench dr4_end_band_slow and dr4_end_band_fast (5% short of the end band at vmid: lock in the end band with the fine code moved toward the target) and no_band (target out of reach: search failure, clk_out held low). The 20% case of the review locks now, because the fine preset of L3 adds up to 14% of reach in band 0. |
-| DR5 | logic bench reset, ring_never_starts, ring_starts_late, divider_unused_state and override_codes (a wrong band ends in a flagged failure). Only one divider start state is modelled. |
-| DR6 | the 40 changes of N from fine codes 0 and 12 (fine back to mid under the hold before the search), and the rail rule in the settling wait and acquisition. |
+| DR5 | logic bench reset, ring_never_starts, ring_starts_late, divider_unused_state and override_codes (a wrong band ends in a flagged failure). Only one divider start state is modelled. divider_drops_edges covers the search's falling-count rule of architecture section 4. |
+| DR6 | the 40 changes of N from fine codes 0 and 12 (fine back to mid under the hold before the search), and rail_in_acquisition (the rail rule with matching counts). |
 | DR7 | windows of 28 cycles; no case with the target 10.5% from the nearest band, because at tt the largest band step is 6.4% and no target lies that far. |
 | R1 | logic bench r1_loss_gate and dr1_reference_step. |
 | R3 | logic bench r3_frequency_error: a lasting 2% error caught in 1.6 us by the running total. |
