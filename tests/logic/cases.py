@@ -110,6 +110,9 @@ async def relock(loop, result, n_to, t_write, write_index):
     result.check(good, f"phase error {worst * 1e12:.0f} ps over the last 20 cycles")
     ck = loop.plant.f_eff / (n_to * loop.params["fref_hz"])
     result.check(abs(ck - 1) < 0.002, f"clk_out at {ck:.4f} of N fref")
+    entry = last_entry(loop, t_write)
+    result.check(entry is not None and entry <= opened.t,
+                 "gate opened before the phase error last entered 100 ps")
     time = loop.relock_time(t_write)
     result.figures["relock_us"] = round(time * 1e6, 3) if math.isfinite(time) else None
     result.figures["band"] = opened.band
@@ -449,6 +452,7 @@ async def case_dr2(dut, params, n, warming=True):
     result.check(all(c.lock == 1 and c.gate_en == 1 for c in held), "loss of lock during the drift")
     codes = [c.fine for c in held]
     moves = [b - a for a, b in zip(codes, codes[1:]) if b != a]
+    result.figures["band"] = held[0].band
     result.figures["fine_start"] = codes[0]
     result.figures["fine_end"] = codes[-1]
     result.check(len(moves) >= 1, "fine code never moved")
@@ -569,9 +573,6 @@ async def case_r4_l1(dut, params):
         release = next(c for c in loop.cycles if c.index > index and c.hold == 0)
         result.check(opened.index - release.index >= SETTLE_CYCLES,
                      f"lock {opened.index - release.index} cycles after the release")
-        entry = last_entry(loop, t_write)
-        result.check(entry is not None and entry <= opened.t + 20e-9,
-                     "gate opened before the phase error last entered 100 ps")
 
     # a slip late in the wait: lock after the wait, within the time-out from its end
     t_write, index = await write_n(loop, 12)
