@@ -205,12 +205,12 @@ results cannot be read.
 
 Run `signoff sim signoff/scivane.toml logic` (model, tt parameters) gave
 failures = 0, cases = 63, unknown_outputs = 0, relock_max_us = 9.188 and
-cpu_s = 19.6. The cases and their results are listed below.
+cpu_s = 19.7. The cases and their results are listed below.
 
 | Case | Checks | Result |
 |---|---|---|
 | reset | outputs known from the first cycle with the logic's state unknown before reset; cold start locks at N = 8 | pass, lock 15.46 us after reset |
-| n_A_to_B_fine_F (40) | from lock at A with the fine code at F (0 or 12, the ring scaled so that the loop locked there), write B: gate closed on the next edge, hold and fine 6 on the one after, M = B/2 from then on, no gate before lock, no code move with the gate open, last 20 phase errors within 100 ps, ring within 0.2% of B fref, relock within 10 us | pass, relock 9.183 to 9.188 us |
+| n_A_to_B_fine_F (40) | from lock at A with the fine code at F (0 or 12, the ring scaled so that the loop locked there), write B: gate closed on the next edge, hold and fine 6 on the one after, M = B/2 from then on, no gate before lock, no code move with the gate open, gate opening after the phase error's last entry into 100 ps, last 20 phase errors within 100 ps, ring within 0.2% of B fref, relock within 10 us | pass, relock 9.183 to 9.188 us |
 | no_band | ring scaled to 0.45 (band 0 at vmid 568 MHz, out of reach of 800 MHz), write 16: gate never opens, search failure; then a write of 8 relocks and clears it | pass |
 | ring_never_starts | no fb edge after reset: search failure, gate closed, no lock | pass |
 | ring_starts_late | ring silent for 3 us after reset, then locks | pass |
@@ -307,14 +307,14 @@ The rows below give the covering runs for doc/design_review.rst.
 | Case | Covered by |
 |---|---|
 | DR1 | logic bench dr1_reference_step: fb skew -1 to +3 ns, 1 ns reference steps each way and a fine unit raise no loss of lock, capture margin 7.0 ns, a slip of several cycles raises it (model, tt). The transistor loop with the logic is the loop helper's. |
-| DR2 | logic bench dr2_drift_n16, dr2_drift_n8 and dr2_drift_n16_cooling: a 2-compare flag moves nothing, drift followed one unit at a time at least 4 us apart in both directions, no loss of lock, N = 16 and N = 8 (bands 8 and 30 at tt). |
+| DR2 | logic bench dr2_drift_n16, dr2_drift_n8 and dr2_drift_n16_cooling: a 2-compare flag moves nothing, drift followed one unit at a time at least 4 us apart in both directions, no loss of lock, N = 16 (band 8) and N = 8 (band 26), tt. |
 | DR4 | logic bench dr4_end_band_slow and dr4_end_band_fast (5% short of the end band at vmid: lock in the end band with the fine code moved toward the target) and no_band (target out of reach: search failure, clk_out held low). The 20% case of the review locks now, because the fine preset of L3 adds up to 14% of reach in band 0. |
 | DR5 | logic bench reset, ring_never_starts, ring_starts_late, divider_unused_state and override_codes (a wrong band ends in a flagged failure). Only one divider start state is modelled. divider_drops_edges covers the search's falling-count rule of architecture section 4. |
 | DR6 | the 40 changes of N from fine codes 0 and 12 (fine back to mid under the hold before the search), and rail_in_acquisition (the rail rule with matching counts). |
 | DR7 | windows of 28 cycles; no case with the target 10.5% from the nearest band, because at tt the largest band step is 6.4% and no target lies that far. |
 | R1 | logic bench r1_loss_gate and dr1_reference_step. |
 | R3 | logic bench r3_frequency_error: a lasting 2% error caught in 1.6 us by the running total. |
-| R4 | logic bench r4_l1_settling_wait (gate opens after the phase error's last entry into 100 ps); the relock of every change of N is measured by the R4 definition (`scivane.plant.relock_time`, used by `scivane.cosim.relock_times` for model.relock_us). |
+| R4 | logic bench r4_l1_settling_wait and every relock case (the gate opens after the phase error's last entry into 100 ps, at least 0.88 us after it in the 40 changes of N); the relock of every change of N is measured by the R4 definition (`scivane.plant.relock_time`, used by `scivane.cosim.relock_times` for model.relock_us). |
 | L1 | logic bench r4_l1_settling_wait: lock 5.54 us after the release with no rerun. |
 | L2 | hold wait 0.5 us and lock windows in the last 56 cycles of the wait in the RTL; relock 9.188 us at most (model, tt). The plant uses the datasheet's 2.5 us hold settling, and the search still finds the right band. |
 | L3 | the fine preset under the hold; dr4 cases at the slow and fast ends. |
