@@ -314,7 +314,7 @@ The rows below give the covering runs for doc/design_review.rst.
 | DR7 | windows of 28 cycles; no case with the target 10.5% from the nearest band, because at tt the largest band step is 6.4% and no target lies that far. |
 | R1 | logic bench r1_loss_gate and dr1_reference_step. |
 | R3 | logic bench r3_frequency_error: a lasting 2% error caught in 1.6 us by the running total. |
-| R4 | logic bench r4_l1_settling_wait and every relock case (the gate opens after the phase error's last entry into 100 ps, at least 0.88 us after it in the 40 changes of N); the relock of every change of N is measured by the R4 definition (`scivane.plant.relock_time`, used by `scivane.cosim.relock_times` for model.relock_us). |
+| R4 | logic bench r4_l1_settling_wait and every relock case (the gate opens after the phase error's last entry into 100 ps); the relock of every change of N is measured by the R4 definition (`scivane.plant.relock_time`, used by `scivane.cosim.relock_times` for model.relock_us). |
 | L1 | logic bench r4_l1_settling_wait: lock 5.54 us after the release with no rerun. |
 | L2 | hold wait 0.5 us and lock windows in the last 56 cycles of the wait in the RTL; relock 9.188 us at most (model, tt). The plant uses the datasheet's 2.5 us hold settling, and the search still finds the right band. |
 | L3 | the fine preset under the hold; dr4 cases at the slow and fast ends. |
