@@ -4,7 +4,10 @@
 # ==============================================================================
 
 import os
+import re
 import resource
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,6 +29,24 @@ def cpu_seconds():
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
+def synthesise(folder):
+    """Generic Yosys synthesis of scivane_ctrl; returns its cell count."""
+    if shutil.which("yosys") is None:
+        raise CosimError("yosys not on PATH")
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    script = (f"read_slang {sources} --top scivane_ctrl; "
+              "synth -top scivane_ctrl -flatten; check -assert; stat")
+    # ABC hangs where TMPDIR is long
+    env = dict(os.environ, TMPDIR="/tmp")
+    result = subprocess.run(["yosys", "-p", script], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=300)
+    (folder / "yosys.log").write_text(result.stdout + result.stderr)
+    cells = re.findall(r"^\s+(\d+) cells$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not cells:
+        raise CosimError(f"yosys failed, see {folder / 'yosys.log'}")
+    return int(cells[-1])
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -38,12 +59,14 @@ def main():
         state = "pass" if case["passed"] else "MISS " + "; ".join(case["misses"])
         print(f"# {case['name']}: {state} {case['figures'] or ''}".rstrip())
 
+    cells = synthesise(folder)
     relocks = [case["figures"].get("relock_us") for case in cases if case["name"].startswith("n_")]
     print(f"failures = {len(failures)}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {unknown}")
     if relocks and all(value is not None for value in relocks):
         print(f"relock_max_us = {max(relocks):.3f}")
+    print(f"synth_cells = {cells}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

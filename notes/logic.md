@@ -30,10 +30,12 @@ fb-domain Gray count is captured on the falling reference edge, half a period
 from any fb edge, and resolves for another half period before the rising-edge
 stage. A window matches when its count is within one of W.
 
-Synthesis: `yosys -p "read_slang rtl/*.sv --top scivane_ctrl; synth -top
-scivane_ctrl -flatten; check -assert; stat"` with TMPDIR=/tmp gave 1769 generic
-cells, 233 of them flip-flops, and no problem from `check`. The stock OpenROAD
-flow was not run (not part of this work).
+The logic bench also synthesises the RTL with Yosys (`read_slang rtl/*.sv
+--top scivane_ctrl; synth -top scivane_ctrl -flatten; check -assert; stat`,
+TMPDIR=/tmp) and fails if that fails. In the run of section 3 it gave 1800
+generic cells, 233 of them flip-flops, and no problem from `check`. Verilator
+`--lint-only -Wall` reports nothing. The stock OpenROAD flow was not run (not
+part of this work).
 
 ### 1.2 Ports
 
@@ -204,8 +206,8 @@ cycles) and `cpu_s`, and exits non-zero when Icarus or cocotb cannot run or the
 results cannot be read.
 
 Run `signoff sim signoff/scivane.toml logic` (model, tt parameters) gave
-failures = 0, cases = 63, unknown_outputs = 0, relock_max_us = 9.188 and
-cpu_s = 19.7. The cases and their results are listed below.
+failures = 0, cases = 63, unknown_outputs = 0, relock_max_us = 9.188,
+synth_cells = 1800 and cpu_s = 20.8. The cases and their results are listed below.
 
 | Case | Checks | Result |
 |---|---|---|
