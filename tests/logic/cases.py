@@ -132,6 +132,12 @@ async def slip(loop, cycles, factor):
     loop.plant.pump_on = True
 
 
+def failure_time(loop, since):
+    """Time from since to the search failure flag (the STATUS bit's source)."""
+    flagged = next((c for c in loop.cycles if c.t >= since and c.fail == 1), None)
+    return None if flagged is None else round((flagged.t - since) * 1e6, 2)
+
+
 async def write_n(loop, value):
     loop.write(ADDR_N, value)
     record = await loop.cycle()
@@ -176,6 +182,7 @@ async def case_no_band(dut, params):
     t_write, index = await write_n(loop, 16)
     failed = await loop.run_until(lambda c: c.gate_en == 1, 3000)
     result.check(failed is None, "gate opened with no band for the target")
+    result.figures["failure_us"] = failure_time(loop, t_write)
     status = await loop.read(ADDR_STATUS)
     result.check(bool(status & STATUS_FAIL), "search failure not flagged")
     result.check(not status & STATUS_LOCK, "lock flagged")
@@ -193,6 +200,7 @@ async def case_silent_ring(dut, params):
     result = Result("ring_never_starts")
     loop = await cold_loop(dut, params, start_s=math.inf)
     await loop.run(1200)
+    result.figures["failure_us"] = failure_time(loop, loop.cycles[0].t)
     status = await loop.read(ADDR_STATUS)
     result.check(bool(status & STATUS_FAIL), "search failure not flagged")
     result.check(all(c.gate_en == 0 for c in loop.cycles), "gate opened")

@@ -29,7 +29,7 @@ RELOCK_LIMIT_S = 10e-6
 
 
 class Cycle:
-    __slots__ = ("index", "t", "band", "fine", "m", "hold", "gate_en", "lock", "rdata", "known")
+    __slots__ = ("index", "t", "band", "fine", "m", "hold", "gate_en", "lock", "rdata", "known", "fail")
 
     def __init__(self, index, t, values, known):
         self.index, self.t, self.known = index, t, known
@@ -40,6 +40,7 @@ class Cycle:
         self.hold = values["hold"]
         self.gate_en = values["gate_en"]
         self.lock = values["lock"]
+        self.fail = values.get("fail")
 
 
 class Loop:
@@ -157,6 +158,9 @@ class Loop:
             if fine_bits != (1 << code) - 1:
                 self.bad_fine += 1
             values["fine"] = code
+        # search failure has no port of its own; STATUS bit 2 reads this flag
+        fail = str(self.dut.u_ctrl.search_fail.value)
+        values["fail"] = int(fail) if fail in ("0", "1") else None
         record = Cycle(self.k, t_rise * 1e-12, values, known)
         self.cycles.append(record)
 

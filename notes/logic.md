@@ -207,14 +207,14 @@ results cannot be read.
 
 Run `signoff sim signoff/scivane.toml logic` (model, tt parameters) gave
 failures = 0, cases = 63, unknown_outputs = 0, relock_max_us = 9.188,
-synth_cells = 1800 and cpu_s = 20.8. The cases and their results are listed below.
+synth_cells = 1800 and cpu_s = 22.8. The cases and their results are listed below.
 
 | Case | Checks | Result |
 |---|---|---|
 | reset | outputs known from the first cycle with the logic's state unknown before reset; cold start locks at N = 8 | pass, lock 15.46 us after reset |
 | n_A_to_B_fine_F (40) | from lock at A with the fine code at F (0 or 12, the ring scaled so that the loop locked there), write B: gate closed on the next edge, hold and fine 6 on the one after, M = B/2 from then on, no gate before lock, no code move with the gate open, gate opening after the phase error's last entry into 100 ps, last 20 phase errors within 100 ps, ring within 0.2% of B fref, relock within 10 us | pass, relock 9.183 to 9.188 us |
-| no_band | ring scaled to 0.45 (band 0 at vmid 568 MHz, out of reach of 800 MHz), write 16: gate never opens, search failure; then a write of 8 relocks and clears it | pass |
-| ring_never_starts | no fb edge after reset: search failure, gate closed, no lock | pass |
+| no_band | ring scaled to 0.45 (band 0 at vmid 568 MHz, out of reach of 800 MHz), write 16: gate never opens, search failure; then a write of 8 relocks and clears it | pass, failure 27.72 us after the write |
+| ring_never_starts | no fb edge after reset: search failure, gate closed, no lock | pass, failure 14.1 us after reset |
 | ring_starts_late | ring silent for 3 us after reset, then locks | pass |
 | divider_unused_state | first fb edge after 2.7 N ring cycles, off the grid; locks | pass |
 | illegal_writes | N = 12 in lock; writes of 0, 7, 9, 17, 255 each flagged, the flag cleared on read, N reads 12, lock, gate and codes unchanged | pass |
