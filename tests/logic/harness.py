@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import heapq
-import math
 import sys
 from pathlib import Path
 
@@ -23,8 +22,10 @@ OUTPUTS = ("reg_rdata", "band", "fine", "m", "hold", "gate_en", "lock")
 ADDR_N, ADDR_CTRL, ADDR_BAND, ADDR_FINE, ADDR_STATUS = range(5)
 STATUS_LOCK, STATUS_LOSS, STATUS_FAIL, STATUS_REFUSED, STATUS_BUSY = (1 << k for k in range(5))
 
-# logic timing (scivane_ctrl parameters), in reference cycles
-SETTLE_CYCLES = 220
+# settling wait of scivane_ctrl, in reference cycles
+SETTLE_CYCLES  = 220
+
+# relock limit of the specification
 RELOCK_LIMIT_S = 10e-6
 
 
