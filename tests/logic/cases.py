@@ -237,6 +237,22 @@ async def case_divider_start(dut, params):
     return result, loop
 
 
+async def case_restart(dut, params):
+    """CTRL restart relocks at the same N and reads back 0; an unknown CTRL bit is refused."""
+    result = Result("restart_bit")
+    loop = await locked_loop(dut, params, 12)
+    loop.write(ADDR_CTRL, 4)
+    await loop.run(3)
+    status = await loop.read(ADDR_STATUS)
+    result.check(bool(status & STATUS_REFUSED), "CTRL bit 2 not refused")
+    result.check(loop.cycles[-1].lock == 1, "lock dropped on a refused write")
+    loop.write(ADDR_CTRL, 2)
+    record = await loop.cycle()
+    await relock(loop, result, 12, record.t, record.index)
+    result.check(await loop.read(ADDR_CTRL) == 0, "CTRL does not read back 0 after a restart")
+    return result, loop
+
+
 async def case_override(dut, params):
     """Codes from the registers with no search: the right codes lock, a wrong band
     ends in a flagged failure with the gate closed, never a silent hang."""
@@ -649,6 +665,7 @@ def all_cases():
         ("ring_starts_late", case_late_ring, ()),
         ("divider_unused_state", case_divider_start, ()),
         ("illegal_writes", case_illegal, ()),
+        ("restart_bit", case_restart, ()),
         ("override_codes", case_override, ()),
         ("write_during_search", case_write_in_search, ()),
         ("write_during_acquisition", case_write_in_acquisition, ()),

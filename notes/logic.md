@@ -206,8 +206,8 @@ cycles) and `cpu_s`, and exits non-zero when Icarus or cocotb cannot run or the
 results cannot be read.
 
 Run `signoff sim signoff/scivane.toml logic` (model, tt parameters) gave
-failures = 0, cases = 63, unknown_outputs = 0, relock_max_us = 9.188,
-synth_cells = 1800 and cpu_s = 22.8. The cases and their results are listed below.
+failures = 0, cases = 64, unknown_outputs = 0, relock_max_us = 9.188,
+synth_cells = 1800 and cpu_s = 22.6. The cases and their results are listed below.
 
 | Case | Checks | Result |
 |---|---|---|
@@ -218,6 +218,7 @@ synth_cells = 1800 and cpu_s = 22.8. The cases and their results are listed belo
 | ring_starts_late | ring silent for 3 us after reset, then locks | pass |
 | divider_unused_state | first fb edge after 2.7 N ring cycles, off the grid; locks | pass |
 | illegal_writes | N = 12 in lock; writes of 0, 7, 9, 17, 255 each flagged, the flag cleared on read, N reads 12, lock, gate and codes unchanged | pass |
+| restart_bit | N = 12 in lock: a CTRL write with bit 2 is refused and changes nothing; a write of restart relocks at 12 and CTRL reads back 0 | pass, relock 9.185 us |
 | override_codes | register codes lock with no search, BAND and FINE read back, STATUS shows lock and not busy; a band 8 codes slow ends in search failure with the gate closed; override off and a write relock | pass |
 | write_during_search | write 14, 80 cycles into a search for 10 | pass, relock 9.185 us |
 | write_during_acquisition | write 8, 100 cycles into the settling wait of 16 | pass, relock 9.187 us |
