@@ -359,5 +359,17 @@ Still open:
 - hold_settle_s at tt is 2.5 us (cp bench), over the 0.5 us that L2 and the
   logic's hold wait assume (V4).
 
+For the integrator:
+
+- CI needs iverilog and vvp (Icarus 13), yosys with read_slang, cocotb 2.1.0
+  (pinned already) and, for the d_cosim check, ngspice with ivlng.
+- Suggested Makefile targets: `logic` (`signoff sim signoff/scivane.toml
+  logic`) and `cosim-check` (`python3 -m scivane.cosim check`).
+- If the model bench's measured tt parameters replace
+  `tests/cases/params_tt.json`, its generator `tests/logic/params_tt.py` and
+  `test_tt_parameters_match_their_generator` in `tests/test_plant.py` must go
+  with it, and the fine preset table in `rtl/scivane_search.sv` should be
+  rechecked against the new fine steps.
+
 Findings in files I do not own: none in analog files. The loop bench's d_cosim
 instance needs the wrapper's port order and the note on unknown levels above.
