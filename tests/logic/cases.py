@@ -489,14 +489,15 @@ async def case_dr2(dut, params, n, warming=True):
     return result, loop
 
 
-async def case_dr4(dut, params, corner):
-    """End bands: the target 5% beyond the end band at vmid still locks."""
-    result = Result(f"dr4_end_band_{corner}")
+async def case_dr4(dut, params, corner, short=0.05):
+    """End bands: a target beyond the end band at vmid that the fine array and
+    the window still reach locks in the end band."""
+    result = Result(f"dr4_end_band_{corner}" + ("" if short == 0.05 else f"_{round(short * 100)}"))
     if corner == "slow":
-        scale = 0.95 * 800e6 / loop_params.frequency(params, 0, 6, params["vmid"])
+        scale = (1 - short) * 800e6 / loop_params.frequency(params, 0, 6, params["vmid"])
         n_from, n_to, end = 8, 16, 0
     else:
-        scale = 1.05 * 400e6 / loop_params.frequency(params, 31, 6, params["vmid"])
+        scale = (1 + short) * 400e6 / loop_params.frequency(params, 31, 6, params["vmid"])
         n_from, n_to, end = 16, 8, 31
     loop = await locked_loop(dut, params, n_from, scale=scale)
     t_write, index = await write_n(loop, n_to)
@@ -679,6 +680,7 @@ def all_cases():
         ("divider_drops_edges", case_divider_drops, ()),
         ("dr4_end_band_slow", case_dr4, ("slow",)),
         ("dr4_end_band_fast", case_dr4, ("fast",)),
+        ("dr4_end_band_slow_20", case_dr4, ("slow", 0.20)),
         ("r1_loss_gate", case_r1, ()),
         ("r3_frequency_error", case_r3, ()),
         ("r4_l1_settling_wait", case_r4_l1, ()),

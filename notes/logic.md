@@ -93,6 +93,10 @@ reference cycles of 20 ns, and the values are parameters of scivane_ctrl.
 | 8 lock | | if both lock windows matched and wcomp flags neither rail, lock and gate_en are set |
 | 9 acquisition | up to 250 (5 us) | otherwise windows continue, and two matched windows with no rail flag give lock. The time-out counts from the end of the wait. |
 
+Architecture section 5 asks for two equal nonzero counts before the search. A
+ring whose count per window lies between two integers alternates between them,
+so two counts within one of each other are taken as equal.
+
 The search keeps a trial bit when the count is W or more, or when the count
 fell as the search moved to a faster band (a divider dropping edges reads a
 fast band as slow). Code k is then the last kept trial and k + 1 the last
@@ -206,8 +210,8 @@ cycles) and `cpu_s`, and exits non-zero when Icarus or cocotb cannot run or the
 results cannot be read.
 
 Run `signoff sim signoff/scivane.toml logic` (model, tt parameters) gave
-failures = 0, cases = 64, unknown_outputs = 0, relock_max_us = 9.188,
-synth_cells = 1800 and cpu_s = 22.6. The cases and their results are listed below.
+failures = 0, cases = 65, unknown_outputs = 0, relock_max_us = 9.188,
+synth_cells = 1800 and cpu_s = 22.5. The cases and their results are listed below.
 
 | Case | Checks | Result |
 |---|---|---|
@@ -231,6 +235,7 @@ synth_cells = 1800 and cpu_s = 22.6. The cases and their results are listed belo
 | divider_drops_edges | ring at 0.95, divider dropping every other edge above 900 MHz, 8 to 16: the trial of band 4 reads fewer counts than band 8 and is taken as too fast, lock at 800 MHz in band 7 | pass, band 7, 9.183 us |
 | dr4_end_band_slow | every band scaled so that band 0 at vmid is 5% under 800 MHz; N from 8 to 16 locks in band 0 with the fine code below 6 | pass, band 0, fine 4, 9.183 us |
 | dr4_end_band_fast | band 31 at vmid 5% over 400 MHz; N from 16 to 8 locks in band 31 with the fine code above 6 | pass, band 31, fine 10, 9.188 us |
+| dr4_end_band_slow_20 | as dr4_end_band_slow with band 0 20% under 800 MHz at vmid, still within reach of fine code 0 and the window | pass, band 0, fine 0, 9.183 us |
 | r1_loss_gate | slip in lock at N = 12: gate_en clears with every code and the hold unchanged, stays low until relock and opens with lock; loss of lock in STATUS, cleared on read | pass |
 | r3_frequency_error | pump off and ring +2%: caught by the running total (no window off by two) | pass, 1.6 us |
 | r4_l1_settling_wait | 8 to 16: lock at least 220 cycles after the release, gate opening after the phase error's last entry into 100 ps; then a slip 30 cycles before the end of the wait of a relock to 12: lock after the wait with no search rerun, more than 5 us after the release | pass, lock 5.54 us after the release |
@@ -311,7 +316,7 @@ The rows below give the covering runs for doc/design_review.rst.
 |---|---|
 | DR1 | logic bench dr1_reference_step: fb skew -1 to +3 ns, 1 ns reference steps each way and a fine unit raise no loss of lock, capture margin 7.0 ns, a slip of several cycles raises it (model, tt). The transistor loop with the logic is the loop helper's. |
 | DR2 | logic bench dr2_drift_n16, dr2_drift_n8 and dr2_drift_n16_cooling: a 2-compare flag moves nothing, drift followed one unit at a time at least 4 us apart in both directions, no loss of lock, N = 16 (band 8) and N = 8 (band 26), tt. |
-| DR4 | logic bench dr4_end_band_slow and dr4_end_band_fast (5% short of the end band at vmid: lock in the end band with the fine code moved toward the target) and no_band (target out of reach: search failure, clk_out held low). The 20% case of the review locks now, because the fine preset of L3 adds up to 14% of reach in band 0. |
+| DR4 | logic bench dr4_end_band_slow and dr4_end_band_fast (5% short of the end band at vmid: lock in the end band with the fine code moved toward the target) and no_band (target out of reach: search failure, clk_out held low). The review's 20% case (dr4_end_band_slow_20) now locks in band 0 at fine code 0, because the fine preset of L3 adds about 14% of reach there, so it is no longer a failing case. |
 | DR5 | logic bench reset, ring_never_starts, ring_starts_late, divider_unused_state and override_codes (a wrong band ends in a flagged failure). Only one divider start state is modelled. divider_drops_edges covers the search's falling-count rule of architecture section 4. |
 | DR6 | the 40 changes of N from fine codes 0 and 12 (fine back to mid under the hold before the search), and rail_in_acquisition (the rail rule with matching counts). |
 | DR7 | windows of 28 cycles; no case with the target 10.5% from the nearest band, because at tt the largest band step is 6.4% and no target lies that far. |
@@ -329,7 +334,7 @@ The rows below give the covering runs for doc/design_review.rst.
 |---|---|---|
 | In the d_cosim check deck the logic lost lock at once with fb exactly on the reference grid. | The adc_bridge outputs unknown between in_low and in_high, and Icarus counts 0 to x and x to 1 as two rising edges, so every fb pulse counted twice. | The wrapper takes only a known 1 as high. |
 | With the preset in lock the first count window read W - 1 and the running total started at -1. | The window's base was loaded before the capture pipeline held whole reference cycles. | The preset restarts the window through the sequencer on the fourth reference edge. |
-| The logic bench's CPU time grew with every case, to 2 minutes for 58 cases. | Each case's plant started at time 0 and integrated up to the case's first edge in 0.5 ns steps. | The plant starts at the case's first edge (t_start). The bench takes 17 s. |
+| The logic bench's CPU time grew with every case, to 2 minutes for 58 cases. | Each case's plant started at time 0 and integrated up to the case's first edge in 0.5 ns steps. | The plant starts at the case's first edge (t_start). The bench with 65 cases and the synthesis takes 22.5 s of CPU. |
 | A frequency excursion of 20% for 0.3 us in lock raised no loss of lock. | With the pump on, the proportional path (20 uA through 16 kohm, about 18% of frequency) cancels most of it, so fb never slipped. | The bench's forced slip opens the loop (pump off) while the ring runs 25% fast. |
 | The first R4/L1 case locked 4.42 us after the release and did not exercise the time-out's start. | A 5% step late in the wait was pulled in within the lock windows. | A slip late in the wait: lock comes 5.54 us after the release, after the wait. |
 
