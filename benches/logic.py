@@ -53,13 +53,13 @@ def synthesise(folder):
 
 def main():
     folder = run_folder()
+    cells = synthesise(folder)
     cases, unknown = run_logic_bench(folder, PARAMS)
     failures = [case for case in cases if not case["passed"]]
     for case in cases:
         state = "pass" if case["passed"] else "MISS " + "; ".join(case["misses"])
         print(f"# {case['name']}: {state} {case['figures'] or ''}".rstrip())
 
-    cells = synthesise(folder)
     relocks = [case["figures"].get("relock_us") for case in cases if case["name"].startswith("n_")]
     print(f"failures = {len(failures)}")
     print(f"cases = {len(cases)}")
