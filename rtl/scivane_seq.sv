@@ -64,7 +64,8 @@ module scivane_seq #(
         S_SETTLE, S_ACQUIRE, S_LOCKED, S_LOST, S_FAIL
     } state_t;
 
-    // the two lock windows end with the settling wait
+    // The two lock windows end with the settling wait. The 3 cycles cover the
+    // registered restart, window result and lock decision.
     localparam int LOCK_WINDOWS_AT = SETTLE_CYCLES - 2 * W - 3;
 
     state_t     state;
