@@ -20,19 +20,27 @@ from scivane import measure  # noqa: E402
 # Loop settings
 # ------------------------------------------------------------------------------
 
-FREF       = 50e6
-N          = 16
-TARGET     = N * FREF
-STEP       = 1e-9          # reference leads fb by this much from its first edge on
-FINE_MID   = 6             # f0..f5 on
-PBOT       = 0.2
-LOCK_TOL   = 100e-12
-TAIL       = 20            # locked reference cycles judged and kept after settling
-SETTLE_MAX = 0.5e-6        # longest settling the run leaves room for (CPU: about 1 s an ns)
-TMAX       = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
-REF_LOAD   = "10f"         # pfd and wcomp reference inputs and wire, estimate
-TILE_LOAD  = "200f"        # clk_out load of the tile's clock tree, estimate
-SETTLE_OSC = 10e-9         # ring start-up and replica settling before counting
+FREF        = 50e6
+N           = 16
+TARGET      = N * FREF
+STEP        = 1e-9          # reference edges come this much earlier from the step on
+FINE_MID    = 6             # f0..f5 on
+PBOT        = 0.2
+LOCK_TOL    = 100e-12
+DRIFT_TOL   = 10e-12        # change of the last 20 edge errors' fitted line
+TAIL        = 20            # locked reference cycles judged before the step
+STEP_CYCLES = 10            # transistor cycles after the step
+FREQ_TOL    = 2e-4          # preset frequency error of the whole top
+ALIGN_TRIES = 4
+TMAX        = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
+REF_LOAD    = "10f"         # pfd and wcomp reference inputs and wire, estimate
+TILE_LOAD   = "200f"        # clk_out load of the tile's clock tree, estimate
+SEGMENT     = 24e-9         # oscillator runs: one band or vctrl level each
+SETTLE_OSC  = 10e-9         # ring start-up and replica settling before counting
+SETTLE_TOP  = 12e-9         # ring start-up in the whole top before ck is counted
+MIN_COUNT   = 15e-9         # shortest idle stretch counted for the preset
+DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
+EDGE        = 100e-12       # bench source edges
 
 NONLEAF = ["ring", "coarsearray", "finearray", "ringcore", "scivane"]
 # an .ic on a renamed net is only a warning in ngspice, so it fails here too
@@ -59,6 +67,11 @@ PDK = os.environ.get("PDK_ROOT", "")
 KIT_CELLS = Path(PDK) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
@@ -75,14 +88,27 @@ def preamble(title):
     return lines
 
 
-def code_sources(band, fine, m, hold=0, gate_en=1, rst_n=1):
-    """Static codes from bench sources through kit inverters on the bench supply."""
-    bits = {f"c{k}": (band >> k) & 1 for k in range(5)}
-    bits.update({f"f{k}": int(k < fine) for k in range(12)})
-    bits.update({f"m{k}": (m >> k) & 1 for k in range(4)})
-    bits.update({"hold": hold, "gate_en": gate_en, "rst_n": rst_n})
-    lines = ["* codes: bench sources through kit inverters (no logic yet)"]
-    for name, bit in bits.items():
+def code_sources(bands, fine, m, hold=0, gate_en=1, rst_n=1):
+    """Codes from bench sources through kit inverters on the bench supply.
+
+    bands holds one band code per oscillator segment; a bit that changes
+    between segments steps 1 ns after the segment starts."""
+    lines = ["* codes: bench sources through kit inverters"]
+    static = {f"f{k}": int(k < fine) for k in range(12)}
+    static.update({f"m{k}": (m >> k) & 1 for k in range(4)})
+    static.update({"hold": hold, "gate_en": gate_en, "rst_n": rst_n})
+    for k in range(5):
+        levels = [0.0 if (band >> k) & 1 else VDD for band in bands]
+        if len(set(levels)) == 1:
+            lines.append(f"vsrc_c{k} c{k}_n 0 {levels[0]:.4f}")
+        else:
+            points = [f"0 {levels[0]:.4f}"]
+            for index in range(1, len(levels)):
+                start = index * SEGMENT + 1e-9
+                points += [f"{start:.4e} {levels[index - 1]:.4f}", f"{start + EDGE:.4e} {levels[index]:.4f}"]
+            lines.append(f"vsrc_c{k} c{k}_n 0 pwl({' '.join(points)})")
+        lines.append(f"xinv_c{k} c{k}_n 0 0 vddb vddb c{k} sky130_fd_sc_hd__inv_1")
+    for name, bit in static.items():
         lines.append(f"vsrc_{name} {name}_n 0 {0.0 if bit else VDD:.4f}")
         lines.append(f"xinv_{name} {name}_n 0 0 vddb vddb {name} sky130_fd_sc_hd__inv_1")
     return lines
@@ -112,13 +138,22 @@ def spiceinit():
                                     "set wr_singlescale\nset wr_vecnames\n")
 
 
+def rising(data, vector, hysteresis=0.2):
+    return measure.crossings(data["time"], data[vector], VDD / 2, "rise", hysteresis=hysteresis)
+
+
 # ------------------------------------------------------------------------------
 # Oscillator alone: band for 800 MHz and the control voltage in it
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(name, band, vctrl_points, segment=28e-9):
-    """Bias, ringbias and ring core loaded by d2s, div2 and cgate, vctrl stepped."""
-    lines = preamble(f"{name}: ring core at band {band}")
+def window():
+    return VDD * 0.65 / 1.8, VDD * 0.90 / 1.8, VDD * 1.15 / 1.8
+
+
+def oscillator(name, segments):
+    """Bias, ringbias and ring core loaded by d2s, div2 and cgate; one (band, vctrl) a segment."""
+    bands = [band for band, _ in segments]
+    lines = preamble(f"{name}: ring core, bands {bands}")
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "xbias vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
               "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
@@ -129,53 +164,55 @@ def oscillator_deck(name, band, vctrl_points, segment=28e-9):
               "xgate vdd 0 rst_n ck gate_en clk_out cgate",
               f"cload clk_out 0 {TILE_LOAD}"]
     pwl = []
-    for index, value in enumerate(vctrl_points):
-        pwl += [f"{index * segment:.4e} {value:.4f}", f"{(index + 1) * segment - 0.1e-9:.4e} {value:.4f}"]
+    for index, (_, value) in enumerate(segments):
+        pwl += [f"{index * SEGMENT:.4e} {value:.4f}", f"{(index + 1) * SEGMENT - EDGE:.4e} {value:.4f}"]
     lines.append(f"vctl vctrl 0 pwl({' '.join(pwl)})")
-    lines += code_sources(band, FINE_MID, 8)
+    lines += code_sources(bands, FINE_MID, 8)
     lines += [".ic v(o1p)={0} v(o1n)={1}".format(VDD, VDD - 0.5),
               ".save v(ck)",
-              f".tran 10p {len(vctrl_points) * segment:.4e} 0 {TMAX:.1e}",
+              f".tran 10p {len(segments) * SEGMENT:.4e} 0 {TMAX:.1e}",
               ".control", "run", f"wrdata {name}.txt v(ck)", "quit", ".endc"]
     ngspice(name, lines)
-    data = measure.read_wrdata(RUN / f"{name}.txt")
-    edges = measure.crossings(data["time"], data["v(ck)"], VDD / 2, "rise", hysteresis=0.2)
+    edges = rising(measure.read_wrdata(RUN / f"{name}.txt"), "v(ck)")
     frequencies = []
-    for index in range(len(vctrl_points)):
-        start, stop = index * segment + SETTLE_OSC, (index + 1) * segment
+    for index in range(len(segments)):
+        start, stop = index * SEGMENT + SETTLE_OSC, (index + 1) * SEGMENT
         inside = edges[(edges > start) & (edges < stop)]
         if inside.size < 6:
-            raise BenchError(f"{name}: ck gave {inside.size} edges at point {index}, too few to measure")
+            raise BenchError(f"{name}: ck gave {inside.size} edges in segment {index}, too few to measure")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     return frequencies
 
 
-def window():
-    return VDD * 0.65 / 1.8, VDD * 0.90 / 1.8, VDD * 1.15 / 1.8
-
-
 def find_band():
-    """Binary search on the band code at vmid; code 0 is the fastest band."""
+    """Band for 800 MHz at vmid, from 1/f linear in the band code, then its tuning at vl, vmid, vh.
+
+    The node capacitance grows by one unit a code step, so the period is
+    linear in the code; code 0 is the fastest band."""
     vl, vmid, vh = window()
+    low, high = oscillator("bands", [(8, vmid), (24, vmid)])
+    slope = (1 / high - 1 / low) / 16
+    guess = 8 + (1 / TARGET - 1 / low) / slope
+    print(f"# bands 8, 24: {low / 1e6:.1f}, {high / 1e6:.1f} MHz at vmid; 800 MHz near code {guess:.2f}",
+          flush=True)
+
     seen = {}
-
-    def frequency(band):
-        if band not in seen:
-            seen[band] = oscillator_deck(f"band{band:02d}", band, [vmid])[0]
-            print(f"# band {band}: {seen[band] / 1e6:.1f} MHz at vmid", flush=True)
-        return seen[band]
-
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high) // 2
-        if frequency(middle) > TARGET:
-            low = middle + 1
+    below = int(np.clip(np.floor(guess), 0, 30))
+    for _ in range(3):
+        f_fast, f_slow = oscillator(f"pair{below:02d}", [(below, vmid), (below + 1, vmid)])
+        seen[below], seen[below + 1] = f_fast, f_slow
+        if f_fast < TARGET and below > 0:
+            below -= 1
+        elif f_slow > TARGET and below < 30:
+            below += 1
         else:
-            high = middle
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 31]
-    band = min(candidates, key=lambda b: abs(frequency(b) - TARGET))
+            break
+    else:
+        raise BenchError("no pair of adjacent bands brackets 800 MHz at vmid")
+    band = min((below, below + 1), key=lambda b: abs(seen[b] - TARGET))
 
-    f_vl, f_vmid, f_vh = oscillator_deck(f"tune{band:02d}", band, [vl, vmid, vh])
+    f_vl, f_vh = oscillator(f"tune{band:02d}", [(band, vl), (band, vh)])
+    f_vmid = seen[band]
     print(f"# band {band}: {f_vl / 1e6:.1f}, {f_vmid / 1e6:.1f}, {f_vh / 1e6:.1f} MHz at vl, vmid, vh",
           flush=True)
     if not (min(f_vl, f_vh) <= TARGET <= max(f_vl, f_vh)):
@@ -185,54 +222,59 @@ def find_band():
     roots = [r for r in roots if vl - 1e-3 <= r <= vh + 1e-3]
     if len(roots) != 1:
         raise BenchError(f"no single control voltage for 800 MHz in band {band}")
-    return band, roots[0], (f_vl, f_vmid, f_vh)
+    return band, roots[0], fit
 
 
 # ------------------------------------------------------------------------------
-# Closed loop
+# Whole analog top
 # ------------------------------------------------------------------------------
 
-def initial_states():
-    """Phase detector reset and divider in state 8, so no fb edge precedes the first reference edge.
+def reference_pwl(edges, stop):
+    """Source rising at each of edges (ramp start), high for half a period or half the gap."""
+    kept = []
+    for start in edges:
+        start = max(float(start), 10e-12)
+        if not kept or start - kept[-1] > 4 * EDGE:
+            kept.append(start)
+    edges = kept
+    points = ["0 0"]
+    for index, start in enumerate(edges):
+        gap = (edges[index + 1] - start) if index + 1 < len(edges) else 1 / FREF
+        fall = start + min(0.5 / FREF, 0.5 * gap) - EDGE
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {VDD}",
+                   f"{fall:.6e} {VDD}", f"{fall + EDGE:.6e} 0"]
+    if float(points[-1].split()[0]) < stop:
+        points.append(f"{stop:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
 
-    These name nets inside pfd and divn: the phase detector's set nodes ub and db
-    (high is reset) and the divider's state s3..s0 with its complements, the slave
-    node of each state flip-flop and the retiming flip-flop (fb low)."""
-    divider = {"s3": VDD, "s2": 0, "s1": 0, "s0": 0, "sn3": 0, "sn2": VDD, "sn1": VDD, "sn0": VDD,
-               "fbn": VDD, "fbq": 0, "xf3.s": VDD, "xf2.s": 0, "xf1.s": 0, "xf0.s": 0, "xff.s": 0}
-    nodes = [f"v(xdut.xpfd.ub)={VDD}", f"v(xdut.xpfd.db)={VDD}"]
-    nodes += [f"v(xdut.xdivn.{node})={value}" for node, value in divider.items()]
-    return [".ic " + " ".join(nodes)]
 
-
-def loop_deck(name, band, vctrl, t_ref, tstop):
-    """The whole analog top with the reference starting at t_ref (none if t_ref is None)."""
+def top_deck(name, band, vctrl, reference, tstop, vectors):
+    """The whole analog top, with the reference source rising at each of the times in reference."""
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}")
-    lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}"]
-    vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
-    if t_ref is None:
-        vectors.append("v(probe)")
-        lines += ["vrefsrc ref_src 0 0",
-                  "* copy of the reference buffers, for their delay at this corner",
-                  f"vprobe probe_src 0 pulse(0 {VDD} 5n 100p 100p 10n 20n)",
-                  "xprobea probe_src 0 0 vddb vddb probe_n sky130_fd_sc_hd__inv_2",
-                  "xprobeb probe_n 0 0 vddb vddb probe sky130_fd_sc_hd__inv_4",
-                  f"cprobe probe 0 {REF_LOAD}"]
-    else:
-        high = 0.5 / FREF - 0.1e-9
-        lines.append(f"vrefsrc ref_src 0 pulse(0 {VDD} {t_ref:.5e} 100p 100p {high:.4e} {1 / FREF:.4e})")
+    lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
+              "* copy of the reference buffers, for their delay at this corner",
+              f"vprobe probe_src 0 pulse(0 {VDD} 5n {EDGE:.0e} {EDGE:.0e} 10n 20n)",
+              "xprobea probe_src 0 0 vddb vddb probe_n sky130_fd_sc_hd__inv_2",
+              "xprobeb probe_n 0 0 vddb vddb probe sky130_fd_sc_hd__inv_4",
+              f"cprobe probe 0 {REF_LOAD}"]
     lines += ["* reference through kit buffers, real edges and source impedance",
+              f"vrefsrc ref_src 0 {reference_pwl(reference, tstop)}",
               "xrefa ref_src 0 0 vddb vddb ref_n sky130_fd_sc_hd__inv_2",
               "xrefb ref_n 0 0 vddb vddb ref sky130_fd_sc_hd__inv_4",
-              "xdut vdd 0 ref rst_n clk_out fb hi lo hold gate_en c0 c1 c2 c3 c4 "
-              "f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 m0 m1 m2 m3 scivane pbot={}".format(PBOT),
+              "* logic input on fb",
+              "xfba fb 0 0 vddb vddb fb_n sky130_fd_sc_hd__inv_2",
+              "xfbb fb_n 0 0 vddb vddb fb_copy sky130_fd_sc_hd__inv_4",
+              f"cfb fb_copy 0 {REF_LOAD}"]
+    lines += ["xdut vdd 0 ref rst_n clk_out fb hi lo hold gate_en c0 c1 c2 c3 c4 "
+              f"f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 m0 m1 m2 m3 scivane pbot={PBOT}",
               f"cload clk_out 0 {TILE_LOAD}",
               "chi hi 0 2f", "clo lo 0 2f"]
-    lines += code_sources(band, FINE_MID, N // 2)
-    lines += [f".ic v(xdut.vctrl)={vctrl:.4f} v(xdut.vzero)={vctrl:.4f} "
-              f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}"]
-    lines += initial_states()
-    lines += [
+    lines += code_sources([band], FINE_MID, N // 2)
+    # Only the filter, the ring kick and the detector are preset; the dividers start
+    # from whatever state the operating point gives them.
+    lines += [f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vzero)={vctrl:.5f} "
+              f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}",
+              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD}",
               f".save {' '.join(vectors)}",
               f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
               ".control", "run",
@@ -242,62 +284,144 @@ def loop_deck(name, band, vctrl, t_ref, tstop):
     return measure.read_wrdata(RUN / f"{name}.txt")
 
 
-def alignment(band, vctrl):
-    """First fb edge with the reference held low, and the reference buffers' delay."""
-    data = loop_deck("prerun", band, vctrl, None, 55e-9)
-    edges = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
-    if edges.size == 0:
-        raise BenchError("fb gave no edge in the first 55 ns")
-    if edges[0] < 2e-9:
-        raise BenchError(f"fb rose at {edges[0] * 1e9:.2f} ns, before a reference edge can lead it")
-    probe = measure.crossings(data["time"], data["v(probe)"], VDD / 2, "rise")
-    if probe.size == 0:
-        raise BenchError("the reference buffer copy gave no edge")
-    return float(edges[0]), float(probe[0] - 5e-9)
+# ------------------------------------------------------------------------------
+# Alignment: the whole top's own frequency and fb edges
+# ------------------------------------------------------------------------------
+
+def counted_frequency(ck, t0, t1):
+    """ck frequency from t0 to t1 over an even number of periods (div2 loads alternate edges)."""
+    inside = ck[(ck >= t0) & (ck <= t1)]
+    if inside.size % 2 == 0:
+        inside = inside[:-1]
+    return measure.carrier_from_edges(inside, t0, t1)
+
+
+def reveal(band, vctrl, attempt, delay):
+    """fb edges of the whole top at this preset, and its own frequency with the pump idle.
+
+    The dividers start from whatever state the operating point leaves them in,
+    and any change to the deck, the preset included, can change that state. So
+    each preset gets its own runs, which differ only in the reference's edges: a
+    run holds the reference low until the first fb edge it has not yet seen, and
+    the next run puts a reference edge on that fb edge. ck is counted from the
+    ring's settling to the first unanswered fb edge, while the detector is idle."""
+    vectors = ["v(fb)", "v(xdut.ck)", "v(probe)"]
+    known, used = [], delay
+    for step in range(4):
+        name = f"align{attempt}{'abcd'[step]}"
+        # an unused divider state can count down for up to 2 N ck edges before the first fb edge
+        tstop = (known[-1] if known else 0.0) + 3.6 / FREF
+        data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors)
+        fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
+        ck = rising(data, "v(xdut.ck)")
+        probe = rising(data, "v(probe)")
+        if probe.size == 0 or ck.size < 2 * N:
+            raise BenchError(f"{name}: the reference buffer copy or ck gave too few edges")
+        delay = float(probe[0] - 5e-9)
+        if known and abs(delay - used) > 1e-12:
+            raise BenchError(f"{name}: the reference buffers changed their delay between runs")
+        used = delay
+        new = fb[fb > (known[-1] + 1e-9 if known else 0.0)]
+        if new.size == 0:
+            raise BenchError(f"{name}: no fb edge in {tstop * 1e9:.0f} ns")
+        edge = float(new[0])
+        start = max(SETTLE_TOP, known[-1] if known else 0.0)
+        counted = np.count_nonzero(ck < edge) > 0
+        if counted and edge - start >= MIN_COUNT:
+            frequency = counted_frequency(ck, start, edge)
+            return frequency, np.array(known + [edge]), delay
+        known.append(edge)
+    raise BenchError(f"align{attempt}: no idle stretch of {MIN_COUNT * 1e9:.0f} ns before an fb edge")
+
+
+def alignment(band, vctrl, kvco):
+    """Preset vctrl until the whole top runs within FREQ_TOL of 800 MHz."""
+    error, delay = None, DELAY_GUESS
+    for attempt in range(ALIGN_TRIES):
+        frequency, edges, delay = reveal(band, vctrl, attempt, delay)
+        error = frequency / TARGET - 1
+        print(f"# align{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e6:.4f} MHz ({error * 100:+.4f}%), "
+              f"fb edges {np.round(edges * 1e9, 3).tolist()} ns", flush=True)
+        if abs(error) <= FREQ_TOL:
+            return vctrl, error, edges, delay
+        vctrl += (TARGET - frequency) / kvco
+    raise BenchError(f"the whole top is still {error * 100:+.4f}% off 800 MHz after {ALIGN_TRIES} presets")
+
+
+# ------------------------------------------------------------------------------
+# Closed loop on transistors: started in lock, then the step
+# ------------------------------------------------------------------------------
+
+def reference_grid(edges, delay):
+    """Reference edges (source times): one on each fb edge up to the first counted one, the grid
+    from there, and the step after TAIL + 1 locked cycles."""
+    anchor = edges[-1]
+    start = list(edges[:-1] - delay)
+    locked = [anchor - delay + k / FREF for k in range(0, TAIL + 2)]
+    stepped = [anchor - delay - STEP + k / FREF for k in range(TAIL + 2, TAIL + 2 + STEP_CYCLES)]
+    return start + locked + stepped, anchor - delay + (TAIL + 2) / FREF - STEP
+
+
+def transistor_run(band, vctrl, edges, delay):
+    reference, t_step = reference_grid(edges, delay)
+    tstop = reference[-1] + 0.5 / FREF
+    vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
+    data = top_deck("loop", band, vctrl, reference, tstop, vectors)
+    t = data["time"]
+
+    ref_edges = rising(data, "v(ref)")
+    fb_edges = rising(data, "v(fb)")
+    times, errors = measure.edge_errors(ref_edges, fb_edges)
+    np.savetxt(RUN / "edge_errors.txt", np.column_stack([times, errors]), header="t_ref error")
+
+    before = times < t_step
+    if np.count_nonzero(before) < TAIL + 1 or np.count_nonzero(~before) < STEP_CYCLES - 1:
+        raise BenchError("the run holds too few reference edges around the step")
+    lock_times, lock_errors = times[before], errors[before]
+    locked = measure.locked(lock_times, lock_errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges)
+    drift = measure.drift(lock_errors, TAIL)
+    if abs(drift) > DRIFT_TOL:
+        locked = 0
+
+    # the detector must answer the step with up pulses that pull fb back in
+    after = errors[~before]
+    correcting = int(after[0] > 0.5 * STEP and np.all(np.diff(after[:STEP_CYCLES - 1]) < 0))
+
+    t1 = lock_times[-1]
+    t0 = t1 - TAIL / FREF
+    clk_edges = rising(data, "v(clk_out)")
+    carrier = measure.carrier_from_edges(clk_edges, t0, t1)
+    spur = measure.spur_dbc(t, data["v(clk_out)"], FREF, carrier, t0, t1)
+    power = -VDD * measure.mean_value(t, data["i(vdd)"], t0, t1)
+    return {
+        "locked": locked,
+        "drift_ps": drift * 1e12,
+        "final_error_ps": measure.final_mean(lock_errors, TAIL) * 1e12,
+        "start_error_ps": lock_errors[0] * 1e12,
+        "step_ps": after[0] * 1e12,
+        "step_correction": correcting,
+        "carrier_mhz": carrier / 1e6,
+        "spur_dbc": spur,
+        "power_mw": power * 1e3,
+    }
 
 
 def main():
     spiceinit()
-    band, vctrl, _ = find_band()
+    band, vctrl, fit = find_band()
+    kvco = float(np.polyval(np.polyder(fit), vctrl))
     print(f"band = {band}")
-    print(f"vctrl_preset = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
-    t_fb, delay = alignment(band, vctrl)
-    t_ref = t_fb - STEP - delay
-    tstop = t_ref + SETTLE_MAX + (TAIL + 2) / FREF
-    data = loop_deck("loop", band, vctrl, t_ref, tstop)
-    t = data["time"]
-
-    ref_edges = measure.crossings(t, data["v(ref)"], VDD / 2, "rise", hysteresis=0.2)
-    fb_edges = measure.crossings(t, data["v(fb)"], VDD / 2, "rise", hysteresis=0.2)
-    ref_edges = ref_edges[ref_edges < t[-1] - 0.5 / FREF]
-    times, errors = measure.edge_errors(ref_edges, fb_edges)
-    np.savetxt(RUN / "edge_errors.txt", np.column_stack([times, errors]), header="t_ref error")
-
-    locked = measure.locked(times, errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges)
-    settling = measure.settling_time(times, errors, times[0], band=50e-12, tail_cycles=TAIL)
-    step_sign = 1 if errors[0] > 0 else -1
-    peak = measure.peak_error(times, errors, step_sign, tail_cycles=TAIL)
-    if settling > times[-1] - times[0] - TAIL / FREF:
-        locked = 0
-
-    t1 = times[-1]
-    t0 = t1 - TAIL / FREF
-    spur, carrier = measure.spur_dbc(t, data["v(clk_out)"], FREF, t0, t1)
-    power = -VDD * measure.mean_value(t, data["i(vdd)"], t0, t1)
-    cpu = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-              for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-
+    vctrl, error, edges, delay = alignment(band, vctrl, kvco)
+    print(f"vctrl_preset = {vctrl:.5f}")
+    print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
-    print(f"step_ps = {errors[0] * 1e12:.1f}")
-    print(f"settling_ns = {settling * 1e9:.1f}")
-    print(f"peak_error_ps = {peak * 1e12:.1f}")
-    print(f"final_error_ps = {measure.final_mean(errors, TAIL) * 1e12:.1f}")
-    print(f"carrier_mhz = {carrier / 1e6:.2f}")
-    print(f"locked = {locked}")
-    print(f"spur_dbc = {spur:.1f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {cpu:.0f}")
+
+    figures = transistor_run(band, vctrl, edges, delay)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -138,6 +138,16 @@ def final_mean(errors, tail_cycles=20):
     return float(np.mean(errors[-tail_cycles:]))
 
 
+def drift(errors, cycles=20):
+    """Change of the least-squares line through the last cycles errors, from its first point to its last."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles < 3 or errors.size < cycles:
+        raise ValueError(f"need at least {max(cycles, 3)} errors")
+    tail = errors[-cycles:]
+    slope = np.polyfit(np.arange(cycles), tail, 1)[0]
+    return float(slope * (cycles - 1))
+
+
 def settling_time(times, errors, t_step, band=50e-12, tail_cycles=20):
     """Time from t_step until the error last leaves band about its final mean.
 
@@ -189,31 +199,45 @@ def uniform(t, v, t0, t1, step):
     return grid, np.interp(grid, t, v)
 
 
-def spur_dbc(t, v, f_ref, t0, t1, step=2e-12):
-    """Larger reference sideband against the carrier, from a Blackman-Harris windowed FFT."""
-    if f_ref <= 0 or step <= 0:
-        raise ValueError("reference frequency and step must be positive")
+def carrier_from_edges(edges, t0, t1):
+    """Mean frequency of the rising edges that lie from t0 to t1: edge count less one over their span."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} edges from {t0:g} to {t1:g} s, too few for a frequency")
+    if np.any(np.diff(inside) <= 0):
+        raise ValueError("edge times must rise strictly")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def tone_amplitude(t, v, frequency, t0, t1, step=2e-12):
+    """Amplitude of one frequency in v from t0 to t1, through a Blackman-Harris window.
+
+    The transform is taken at the frequency itself rather than at the nearest
+    bin, so the answer does not depend on how the window falls on the grid."""
+    if frequency <= 0 or step <= 0:
+        raise ValueError("frequency and step must be positive")
     grid, samples = uniform(t, v, t0, t1, step)
+    window = windows.blackmanharris(samples.size, sym=False)
     samples = samples - samples.mean()
-    spectrum = np.abs(np.fft.rfft(samples * windows.blackmanharris(samples.size)))
-    bin_hz = 1.0 / (samples.size * step)
+    phasor = np.sum(window * samples * np.exp(-2j * np.pi * frequency * (grid - t0)))
+    return float(2 * abs(phasor) / window.sum())
 
-    lowest = int(math.ceil(1.5 * f_ref / bin_hz))
-    if lowest >= spectrum.size or spectrum[lowest:].max() <= 0:
-        raise ValueError("no carrier above 1.5 times the reference frequency")
-    carrier = lowest + int(np.argmax(spectrum[lowest:]))
-    offset = f_ref / bin_hz
-    if offset < 6:
+
+def spur_dbc(t, v, f_ref, carrier, t0, t1, step=2e-12):
+    """Larger reference sideband against the carrier, both taken at their exact frequencies."""
+    if f_ref <= 0 or carrier <= 0:
+        raise ValueError("reference and carrier frequencies must be positive")
+    if carrier <= 1.5 * f_ref:
+        raise ValueError("carrier must lie above 1.5 times the reference frequency")
+    if (t1 - t0) * f_ref < 6:
         raise ValueError("window too short to resolve the reference sidebands")
-
-    def sideband(centre):
-        low, high = int(math.floor(centre - 2)), int(math.ceil(centre + 2)) + 1
-        if low < 1 or high > spectrum.size:
-            raise ValueError("a reference sideband lies outside the spectrum")
-        return spectrum[low:high].max()
-
-    larger = max(sideband(carrier - offset), sideband(carrier + offset))
-    return float(20.0 * math.log10(max(larger, 1e-300) / spectrum[carrier])), float(carrier * bin_hz)
+    main = tone_amplitude(t, v, carrier, t0, t1, step)
+    if main <= 0:
+        raise ValueError("no carrier in the window")
+    larger = max(tone_amplitude(t, v, carrier - f_ref, t0, t1, step),
+                 tone_amplitude(t, v, carrier + f_ref, t0, t1, step))
+    return float(20.0 * math.log10(max(larger, 1e-300) / main))
 
 
 def mean_value(t, y, t0, t1):

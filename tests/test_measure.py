@@ -117,9 +117,8 @@ def test_spur_of_phase_modulation(beta, expected):
     # a phase modulation of beta radians gives sidebands of beta / 2 on the fundamental
     f0, fm = 800e6, 50e6
     t, v = clock(f0, 441e-9, phase=lambda t: beta * np.sin(2 * np.pi * fm * t))
-    spur, carrier = measure.spur_dbc(t, v, fm, 40e-9, 440e-9)
+    spur = measure.spur_dbc(t, v, fm, f0, 40e-9, 440e-9)
     assert spur == pytest.approx(expected, abs=0.3)
-    assert carrier == pytest.approx(f0, rel=0.005)
 
 
 @pytest.mark.parametrize("lower, upper", [(0.01, 0.003), (0.003, 0.01)])
@@ -127,14 +126,43 @@ def test_spur_takes_the_larger_sideband(lower, upper):
     f0, fm = 800e6, 50e6
     t = np.arange(0.0, 441e-9, 2e-12)
     v = np.cos(2 * np.pi * f0 * t) + lower * np.cos(2 * np.pi * (f0 - fm) * t) + upper * np.cos(2 * np.pi * (f0 + fm) * t)
-    spur, _ = measure.spur_dbc(t, v, fm, 40e-9, 440e-9)
-    assert spur == pytest.approx(-40.0, abs=0.2)
+    assert measure.spur_dbc(t, v, fm, f0, 40e-9, 440e-9) == pytest.approx(-40.0, abs=0.2)
+
+
+def test_spur_off_the_bin_grid():
+    # 801.3 MHz over a 400 ns window falls between FFT bins; the exact transform still reads -40 dBc
+    f0, fm = 801.3e6, 50e6
+    t = np.arange(0.0, 441e-9, 2e-12)
+    v = np.cos(2 * np.pi * f0 * t) + 0.01 * np.cos(2 * np.pi * (f0 + fm) * t)
+    assert measure.spur_dbc(t, v, fm, f0, 40e-9, 440e-9) == pytest.approx(-40.0, abs=0.2)
 
 
 def test_spur_without_a_carrier_fails():
     t = np.arange(0.0, 441e-9, 2e-12)
     with pytest.raises(ValueError):
-        measure.spur_dbc(t, np.zeros_like(t), 50e6, 40e-9, 440e-9)
+        measure.spur_dbc(t, np.zeros_like(t), 50e6, 800e6, 40e-9, 440e-9)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, np.ones_like(t), 50e6, 60e6, 40e-9, 440e-9)
+
+
+def test_carrier_from_edge_counts():
+    t, v = clock(801.3e6, 420e-9)
+    rising = measure.crossings(t, v, 0.9, "rise")
+    assert measure.carrier_from_edges(rising, 10e-9, 410e-9) == pytest.approx(801.3e6, rel=1e-5)
+    t, v = clock(400.0e6, 420e-9)
+    rising = measure.crossings(t, v, 0.9, "rise")
+    assert measure.carrier_from_edges(rising, 10e-9, 410e-9) == pytest.approx(400e6, rel=1e-5)
+    with pytest.raises(ValueError):
+        measure.carrier_from_edges(rising, 10e-9, 12e-9)
+
+
+def test_drift_of_a_ramp_and_its_sign():
+    errors = np.concatenate([np.full(30, 50e-12), 2e-12 * np.arange(20)])
+    assert measure.drift(errors, 20) == pytest.approx(38e-12, rel=1e-6)
+    assert measure.drift(-errors, 20) == pytest.approx(-38e-12, rel=1e-6)
+    assert measure.drift(np.full(25, -70e-12), 20) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(ValueError):
+        measure.drift(np.zeros(10), 20)
 
 
 def test_mean_value_on_an_uneven_grid():
