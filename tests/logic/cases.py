@@ -4,9 +4,15 @@
 
 import math
 
-from harness import (ADDR_N, ADDR_STATUS, RELOCK_LIMIT_S, SETTLE_CYCLES, STATUS_FAIL,
-                     STATUS_LOCK, STATUS_LOSS, STATUS_REFUSED, Loop, locked_vctrl, nearest_band)
+import cocotb
+from cocotb.triggers import Edge
+from cocotb.utils import get_sim_time
+
+from harness import (ADDR_BAND, ADDR_CTRL, ADDR_FINE, ADDR_N, ADDR_STATUS, RELOCK_LIMIT_S,
+                     SETTLE_CYCLES, STATUS_BUSY, STATUS_FAIL, STATUS_LOCK, STATUS_LOSS,
+                     STATUS_REFUSED, Loop, locked_vctrl, nearest_band)
 from scivane import params as loop_params
+from scivane.cosim import RELOCK_MISS
 
 N_VALUES     = (8, 10, 12, 14, 16)
 END_CODES    = (0, 12)
@@ -102,11 +108,16 @@ async def relock(loop, result, n_to, t_write, write_index):
     result.check(gate_closed_first(loop, write_index), "a code moved while the gate was open")
     good, worst = final_errors_ok(loop)
     result.check(good, f"phase error {worst * 1e12:.0f} ps over the last 20 cycles")
+    ck = loop.plant.f_eff / (n_to * loop.params["fref_hz"])
+    result.check(abs(ck - 1) < 0.002, f"clk_out at {ck:.4f} of N fref")
+    entry = last_entry(loop, t_write)
+    result.check(entry is not None and entry <= opened.t,
+                 "gate opened before the phase error last entered 100 ps")
     time = loop.relock_time(t_write)
     result.figures["relock_us"] = round(time * 1e6, 3) if math.isfinite(time) else None
     result.figures["band"] = opened.band
     result.figures["fine"] = opened.fine
-    result.check(time <= RELOCK_LIMIT_S, f"relock {time * 1e6:.2f} us over 10 us")
+    result.check(time <= RELOCK_LIMIT_S, f"{RELOCK_MISS} {time * 1e6:.2f} us")
     return opened
 
 
@@ -119,6 +130,12 @@ async def slip(loop, cycles, factor):
     await loop.run(cycles)
     loop.plant.scale = base
     loop.plant.pump_on = True
+
+
+def failure_time(loop, since):
+    """Time from since to the search failure flag (the STATUS bit's source)."""
+    flagged = next((c for c in loop.cycles if c.t >= since and c.fail == 1), None)
+    return None if flagged is None else round((flagged.t - since) * 1e6, 2)
 
 
 async def write_n(loop, value):
@@ -165,6 +182,7 @@ async def case_no_band(dut, params):
     t_write, index = await write_n(loop, 16)
     failed = await loop.run_until(lambda c: c.gate_en == 1, 3000)
     result.check(failed is None, "gate opened with no band for the target")
+    result.figures["failure_us"] = failure_time(loop, t_write)
     status = await loop.read(ADDR_STATUS)
     result.check(bool(status & STATUS_FAIL), "search failure not flagged")
     result.check(not status & STATUS_LOCK, "lock flagged")
@@ -182,6 +200,7 @@ async def case_silent_ring(dut, params):
     result = Result("ring_never_starts")
     loop = await cold_loop(dut, params, start_s=math.inf)
     await loop.run(1200)
+    result.figures["failure_us"] = failure_time(loop, loop.cycles[0].t)
     status = await loop.read(ADDR_STATUS)
     result.check(bool(status & STATUS_FAIL), "search failure not flagged")
     result.check(all(c.gate_en == 0 for c in loop.cycles), "gate opened")
@@ -215,6 +234,58 @@ async def case_divider_start(dut, params):
         await loop.run(AFTER_LOCK)
         good, worst = final_errors_ok(loop)
         result.check(good, f"phase error {worst * 1e12:.0f} ps after lock")
+    return result, loop
+
+
+async def case_restart(dut, params):
+    """CTRL restart relocks at the same N and reads back 0; an unknown CTRL bit is refused."""
+    result = Result("restart_bit")
+    loop = await locked_loop(dut, params, 12)
+    loop.write(ADDR_CTRL, 4)
+    await loop.run(3)
+    status = await loop.read(ADDR_STATUS)
+    result.check(bool(status & STATUS_REFUSED), "CTRL bit 2 not refused")
+    result.check(loop.cycles[-1].lock == 1, "lock dropped on a refused write")
+    loop.write(ADDR_CTRL, 2)
+    record = await loop.cycle()
+    await relock(loop, result, 12, record.t, record.index)
+    result.check(await loop.read(ADDR_CTRL) == 0, "CTRL does not read back 0 after a restart")
+    return result, loop
+
+
+async def case_override(dut, params):
+    """Codes from the registers with no search: the right codes lock, a wrong band
+    ends in a flagged failure with the gate closed, never a silent hang."""
+    result = Result("override_codes")
+    loop = await locked_loop(dut, params, 16)
+    band, fine = loop.cycles[-1].band, loop.cycles[-1].fine
+    start = loop.k
+    loop.write(ADDR_CTRL, 1)
+    loop.write(ADDR_BAND, band)
+    loop.write(ADDR_FINE, fine)
+    await loop.run(3)
+    record = await loop.run_until(lambda c: c.lock == 1, RELOCK_WAIT)
+    if result.check(record is not None, "no lock with the register codes"):
+        after = [c for c in loop.cycles if c.index >= start]
+        result.check(all(c.band == band for c in after), "band moved from the register code")
+        result.check(await loop.read(ADDR_BAND) == band, "BAND does not read back")
+        result.check(await loop.read(ADDR_FINE) == fine, "FINE does not read back")
+        status = await loop.read(ADDR_STATUS)
+        result.check(status & STATUS_LOCK and not status & STATUS_BUSY, f"status {status:#x} in lock")
+
+    # a band 8 steps slow of the target cannot lock
+    start = loop.k
+    loop.write(ADDR_BAND, min(31, band + 8))
+    await loop.run(3)
+    await loop.run(1500)
+    after = [c for c in loop.cycles if c.index >= start + 2]
+    result.check(all(c.gate_en == 0 and c.lock == 0 for c in after), "gate opened on a wrong band")
+    status = await loop.read(ADDR_STATUS)
+    result.check(bool(status & STATUS_FAIL), "no search failure on a wrong band")
+    loop.write(ADDR_CTRL, 0)
+    await loop.run(3)
+    t_write, index = await write_n(loop, 16)
+    await relock(loop, result, 16, t_write, index)
     return result, loop
 
 
@@ -301,7 +372,7 @@ async def case_dr1(dut, params):
     top-band fine step raise no loss of lock; a slip of several cycles does."""
     result = Result("dr1_reference_step")
     loop = await locked_loop(dut, params, 16)
-    margins = capture_monitor(dut, loop)
+    margins = CaptureMonitor(dut)
     start = loop.k
     for skew in (-1000, 0, 1500, 3000, 0):
         loop.skew_ps = skew
@@ -332,18 +403,16 @@ async def case_dr1(dut, params):
     return result, loop
 
 
-class capture_monitor:
+class CaptureMonitor:
     """Time from each capture of the Gray count to the nearest change of it."""
 
-    def __init__(self, dut, loop):
-        import cocotb
-        from cocotb.triggers import Edge
-        from cocotb.utils import get_sim_time
+    def __init__(self, dut):
         self.values = []
         self.running = True
         gray = dut.u_ctrl.u_count.gray_fb
         captured = dut.u_ctrl.u_count.gray_capture
         self.changes = []
+        self.pending = []
 
         async def watch_gray():
             while self.running:
@@ -357,8 +426,6 @@ class capture_monitor:
                 before = [c for c in self.changes[-4:] if c <= t]
                 if before:
                     self.pending.append((t, before[-1]))
-
-        self.pending = []
 
         async def settle():
             while self.running:
@@ -382,11 +449,12 @@ class capture_monitor:
             task.cancel()
 
 
-async def case_dr2(dut, params, n):
+async def case_dr2(dut, params, n, warming=True):
     """A flag on two compares moves nothing; a slow drift from -40 to 125 C is
     followed by the fine array one step at a time, and lock holds."""
-    result = Result(f"dr2_drift_n{n}")
-    loop = await locked_loop(dut, params, n, vctrl_start=params["vh"] - 0.05)
+    result = Result(f"dr2_drift_n{n}" + ("" if warming else "_cooling"))
+    start_v = params["vh"] - 0.05 if warming else params["vl"] + 0.05
+    loop = await locked_loop(dut, params, n, vctrl_start=start_v)
 
     # a flag on two compares only is noise, not drift
     before = loop.cycles[-1].fine
@@ -394,8 +462,9 @@ async def case_dr2(dut, params, n):
     await loop.run(10)
     result.check(loop.cycles[-1].fine == before, "fine code moved on a flag of two compares")
 
+    ratio = (1 + TEMPCO * (125 - 27)) / (1 + TEMPCO * (-40 - 27))
     cold = loop.plant.scale
-    hot = cold * (1 + TEMPCO * (125 - 27)) / (1 + TEMPCO * (-40 - 27))
+    hot = cold * (ratio if warming else 1 / ratio)
     start = loop.k
     cycles = 7500
     t0 = loop.cycles[-1].t
@@ -407,10 +476,12 @@ async def case_dr2(dut, params, n):
     result.check(all(c.lock == 1 and c.gate_en == 1 for c in held), "loss of lock during the drift")
     codes = [c.fine for c in held]
     moves = [b - a for a, b in zip(codes, codes[1:]) if b != a]
+    result.figures["band"] = held[0].band
     result.figures["fine_start"] = codes[0]
     result.figures["fine_end"] = codes[-1]
     result.check(len(moves) >= 1, "fine code never moved")
-    result.check(all(move == -1 for move in moves), f"fine moves {moves} not single steps toward fewer units")
+    toward = -1 if warming else 1
+    result.check(all(move == toward for move in moves), f"fine moves {moves} not single steps of {toward:+d}")
     steps = [c.index for a, c in zip(held, held[1:]) if c.fine != a.fine]
     result.check(all(b - a >= 200 for a, b in zip(steps, steps[1:])), "two fine steps within 4 us")
     good, worst = final_errors_ok(loop)
@@ -418,14 +489,15 @@ async def case_dr2(dut, params, n):
     return result, loop
 
 
-async def case_dr4(dut, params, corner):
-    """End bands: the target 5% beyond the end band at vmid still locks."""
-    result = Result(f"dr4_end_band_{corner}")
+async def case_dr4(dut, params, corner, short=0.05):
+    """End bands: a target beyond the end band at vmid that the fine array and
+    the window still reach locks in the end band."""
+    result = Result(f"dr4_end_band_{corner}" + ("" if short == 0.05 else f"_{round(short * 100)}"))
     if corner == "slow":
-        scale = 0.95 * 800e6 / loop_params.frequency(params, 0, 6, params["vmid"])
+        scale = (1 - short) * 800e6 / loop_params.frequency(params, 0, 6, params["vmid"])
         n_from, n_to, end = 8, 16, 0
     else:
-        scale = 1.05 * 400e6 / loop_params.frequency(params, 31, 6, params["vmid"])
+        scale = (1 + short) * 400e6 / loop_params.frequency(params, 31, 6, params["vmid"])
         n_from, n_to, end = 16, 8, 31
     loop = await locked_loop(dut, params, n_from, scale=scale)
     t_write, index = await write_n(loop, n_to)
@@ -434,6 +506,41 @@ async def case_dr4(dut, params, corner):
         result.check(opened.band == end, f"locked in band {opened.band}, not the end band {end}")
         toward = opened.fine < 6 if corner == "slow" else opened.fine > 6
         result.check(toward, f"fine code {opened.fine} not moved toward the target")
+    return result, loop
+
+
+async def case_rail_in_acquisition(dut, params):
+    """The ring moves at the hold release so that the loop settles just past vh:
+    the counts match with hi flagged, the fine array steps once toward fewer
+    units, and lock follows with no search rerun."""
+    result = Result("rail_in_acquisition")
+    loop = await locked_loop(dut, params, 8)
+    t_write, index = await write_n(loop, 16)
+    await loop.run_until(lambda c: c.hold == 1, 10)
+    release = await loop.run_until(lambda c: c.hold == 0, 600)
+    base = loop.plant.frequency(release.band, release.fine, params["vh"] + 0.02) / loop.plant.scale
+    loop.plant.scale = 16 * params["fref_hz"] / base
+    record = await loop.run_until(lambda c: c.lock == 1, 800)
+    if result.check(record is not None, "no lock"):
+        after = [c for c in loop.cycles if c.index > release.index]
+        result.check(not any(c.hold for c in after), "search rerun")
+        result.check(record.fine == release.fine - 1, f"fine {release.fine} to {record.fine}, not one unit down")
+        await loop.run(AFTER_LOCK)
+        result.check(loop.plant.vctrl() < params["vh"], "vctrl above vh in lock")
+        result.figures["lock_after_release_us"] = round((record.index - release.index) * 0.02, 2)
+    return result, loop
+
+
+async def case_divider_drops(dut, params):
+    """A divider that drops edges above 900 MHz reads a band past the target as
+    slow: the search takes the falling count as too fast and locks at 800 MHz."""
+    result = Result("divider_drops_edges")
+    loop = await locked_loop(dut, params, 8, scale=0.95)
+    loop.plant.divider_max_hz = 900e6
+    t_write, index = await write_n(loop, 16)
+    opened = await relock(loop, result, 16, t_write, index)
+    if opened is not None:
+        result.check(opened.band in (7, 8), f"locked in band {opened.band}")
     return result, loop
 
 
@@ -491,9 +598,6 @@ async def case_r4_l1(dut, params):
         release = next(c for c in loop.cycles if c.index > index and c.hold == 0)
         result.check(opened.index - release.index >= SETTLE_CYCLES,
                      f"lock {opened.index - release.index} cycles after the release")
-        entry = last_entry(loop, t_write)
-        result.check(entry is not None and entry <= opened.t + 20e-9,
-                     "gate opened before the phase error last entered 100 ps")
 
     # a slip late in the wait: lock after the wait, within the time-out from its end
     t_write, index = await write_n(loop, 12)
@@ -562,6 +666,8 @@ def all_cases():
         ("ring_starts_late", case_late_ring, ()),
         ("divider_unused_state", case_divider_start, ()),
         ("illegal_writes", case_illegal, ()),
+        ("restart_bit", case_restart, ()),
+        ("override_codes", case_override, ()),
         ("write_during_search", case_write_in_search, ()),
         ("write_during_acquisition", case_write_in_acquisition, ()),
         ("two_writes_one_cycle_apart", case_two_writes, ()),
@@ -569,8 +675,12 @@ def all_cases():
         ("dr1_reference_step", case_dr1, ()),
         ("dr2_drift_n16", case_dr2, (16,)),
         ("dr2_drift_n8", case_dr2, (8,)),
+        ("dr2_drift_n16_cooling", case_dr2, (16, False)),
+        ("rail_in_acquisition", case_rail_in_acquisition, ()),
+        ("divider_drops_edges", case_divider_drops, ()),
         ("dr4_end_band_slow", case_dr4, ("slow",)),
         ("dr4_end_band_fast", case_dr4, ("fast",)),
+        ("dr4_end_band_slow_20", case_dr4, ("slow", 0.20)),
         ("r1_loss_gate", case_r1, ()),
         ("r3_frequency_error", case_r3, ()),
         ("r4_l1_settling_wait", case_r4_l1, ()),
