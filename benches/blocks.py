@@ -83,8 +83,10 @@ def simulate(run, name, lines):
         raise BlockError(f"{name}: ngspice timed out") from None
     text = result.stdout + result.stderr
     (run / f"{name}.log").write_text(text)
+    # A failed gmin stepping is followed by the next method; only its own failure counts.
     failing = [match.group(0).strip() for match in FAILURES.finditer(text)
-               if not match.group(0).lstrip().startswith("Circuit:")]
+               if not match.group(0).lstrip().startswith("Circuit:")
+               and not re.search(r"(?i)warning: dynamic gmin stepping failed", match.group(0))]
     if result.returncode != 0 or failing:
         detail = failing[0] if failing else f"exit {result.returncode}"
         raise BlockError(f"{name}: ngspice failed ({detail}); see {run / (name + '.log')}")
@@ -417,12 +419,12 @@ def periods(t, vd, start):
 def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     """ck frequency of one band at each vctrl level, each from its own operating point.
 
-    The run is one deck with one transient a level; the first 5 ns are start-up, and the
-    period must not drift by more than 0.3% between the two halves of the window."""
-    vdd = corner()["vdd"]
+    The run is one deck with one transient a level. The frequency is the mean of the last
+    six periods, and the last three may differ from the three before by at most 0.2%, so
+    a ring still settling from its start fails the run."""
     guess = frequency or guess_frequency(band)
-    slowest = 0.75 * guess
-    stop = 5e-9 + 7 / slowest
+    slowest = 0.8 * guess
+    stop = 3e-9 + 12 / slowest
     tmax = 1 / (40 * 1.3 * guess)
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
     lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
@@ -438,18 +440,26 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     result = []
     for index, level in enumerate(levels):
         data = table(Path(run) / f"{name}_{index}.txt")
-        edges, freq = periods(data["time"], data["vd"], 5e-9)
-        half = edges.size // 2
-        first = (half - 1) / (edges[half - 1] - edges[0]) if half > 1 else freq
-        second = (edges.size - half - 1) / (edges[-1] - edges[half]) if edges.size - half > 1 else freq
-        if abs(first / second - 1) > 0.003:
-            raise BlockError(f"{name}: frequency still moving at vctrl {level:.3f} "
-                             f"({first / 1e6:.1f} then {second / 1e6:.1f} MHz)")
-        swing = float(np.max(data["vd"][data["time"] > 5e-9]))
-        if swing < 0.05:
+        edges, _ = periods(data["time"], data["vd"], 2e-9)
+        result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}"))
+        if float(np.max(data["vd"][data["time"] > 2e-9])) < 0.05:
             raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
-        result.append(float(freq))
     return result
+
+
+def settled_frequency(edges, what, count=6, drift=0.002):
+    """Mean frequency of the last `count` periods; the later half may not differ from the
+    earlier half by more than `drift`."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < count + 1:
+        raise BlockError(f"{what}: {edges.size} edges, fewer than {count + 1}")
+    last = edges[-count - 1:]
+    half = count // 2
+    early = half / (last[half] - last[0])
+    late = (count - half) / (last[-1] - last[half])
+    if abs(late / early - 1) > drift:
+        raise BlockError(f"{what}: frequency still moving ({early / 1e6:.1f} then {late / 1e6:.1f} MHz)")
+    return float(count / (last[-1] - last[0]))
 
 
 def kvco_step(run, band, vctrl, fine=FINE_MID, frequency=None):
@@ -460,7 +470,7 @@ def kvco_step(run, band, vctrl, fine=FINE_MID, frequency=None):
     vdd = corner()["vdd"]
     guess = frequency or guess_frequency(band)
     tmax = 1 / (40 * 1.3 * guess)
-    t_step, stop = 14e-9, 36e-9
+    t_step, stop = 18e-9, 40e-9
     name = f"kvco_b{band:02d}"
     lines = preamble(f"{name}: vctrl step in band {band}", oscillator=True)
     source = [f"vctls vsrc 0 pwl(0 {vctrl:.5f} {t_step:.4e} {vctrl:.5f} "
@@ -474,7 +484,7 @@ def kvco_step(run, band, vctrl, fine=FINE_MID, frequency=None):
     simulate(run, name, lines)
     data = table(Path(run) / f"{name}.txt")
     edges, _ = periods(data["time"], data["vd"], 4e-9)
-    return step_figures(edges, t_step + 50e-12, (6e-9, t_step - 0.5e-9), (t_step + 12e-9, stop),
+    return step_figures(edges, t_step + 50e-12, (10e-9, t_step - 0.5e-9), (t_step + 12e-9, stop),
                         KICK_STEP)
 
 
@@ -603,7 +613,7 @@ def settle_fraction(t, y, t_edge, fraction):
 # Impulse sensitivity of the ring
 # ------------------------------------------------------------------------------
 
-def kicks(run, band, vctrl, frequency, count=24, spacing=3, charge=5e-15, points=12):
+def kicks(run, band, vctrl, frequency, count=20, spacing=5, charge=5e-15, points=12):
     """Phase shift per unit charge of small differential kicks into the first node pair.
 
     One transient holds `count` kicks, `spacing` periods apart, each 1/count of a period
@@ -613,7 +623,8 @@ def kicks(run, band, vctrl, frequency, count=24, spacing=3, charge=5e-15, points
     period = 1 / frequency
     tmax = period / 50
     width = 20e-12
-    t_first = 5e-9 + 10 * period
+    t_first = 6e-9 + 12 * period
+    t_fit = t_first - 6.5 * period
     times = [t_first + k * (spacing + 1 / count) * period for k in range(count)]
     stop = times[-1] + (spacing + 0.5) * period
     pulses = ["0 0"]
@@ -631,11 +642,12 @@ def kicks(run, band, vctrl, frequency, count=24, spacing=3, charge=5e-15, points
     data = table(Path(run) / f"{name}.txt")
     t = data["time"]
     edges = measure.crossings(t, data["v(o1p)"] - data["v(o1n)"], 0.0, "rise", hysteresis=0.05)
-    phases, shifts, floor = impulse_response(edges, times, 5e-9, t_first)
-    sensitivity = -2 * math.pi * shifts / (charge * period_of(edges, 5e-9, t_first))
+    phases, shifts, floor = impulse_response(edges, times, t_fit, t_first)
+    measured_period = period_of(edges, t_fit, t_first)
+    sensitivity = -2 * math.pi * shifts / (charge * measured_period)
 
     # stage 1 (inputs o3n, o3p; outputs o1p, o1n) over the last unkicked cycle
-    pre = edges[(edges > 5e-9) & (edges < t_first)]
+    pre = edges[(edges > t_fit) & (edges < t_first)]
     start, end = pre[-2], pre[-1]
     grid = start + (end - start) * np.arange(points) / points
     terminals = {pin: np.interp(grid, t, data[f"v({pin})"]) for pin in ("o3n", "o3p", "o1p", "o1n")}
@@ -643,7 +655,7 @@ def kicks(run, band, vctrl, frequency, count=24, spacing=3, charge=5e-15, points
                    for j in range(points)]
     return {"phase": phases, "isf_rad_per_c": sensitivity, "floor_s": floor,
             "bias_phase": np.arange(points) / points, "bias_points": bias_points,
-            "period_s": period_of(edges, 5e-9, t_first), "charge_c": charge}
+            "period_s": measured_period, "charge_c": charge}
 
 
 def period_of(edges, start, stop):

@@ -185,3 +185,13 @@ def test_table_and_echoed(tmp_path):
     assert blocks.echoed("vl = 0.65\nvh = 1.15\n", ["vl", "vh"]) == {"vl": 0.65, "vh": 1.15}
     with pytest.raises(blocks.BlockError):
         blocks.echoed("vl = 0.65\n", ["vl", "vh"])
+
+
+def test_settled_frequency_of_a_steady_and_a_drifting_ring():
+    steady = np.arange(20) * 1.25e-9
+    assert blocks.settled_frequency(steady, "steady") == pytest.approx(800e6, rel=1e-9)
+    drifting = np.cumsum(1.25e-9 * (1 + 0.002 * np.arange(20)))
+    with pytest.raises(blocks.BlockError):
+        blocks.settled_frequency(drifting, "drifting")
+    with pytest.raises(blocks.BlockError):
+        blocks.settled_frequency(steady[:5], "short")
