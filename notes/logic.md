@@ -181,7 +181,7 @@ code through bands 0, 8 and 31 and through the band 30 to 31 step of 2.62%
 that the fine range and fine ratio give. The band 0 to 1 step is then 6.37%
 (the datasheet gives 6.6%). Band 8 keeps its measured row.
 
-Tests (`tests/test_plant.py`, `tests/test_plant_cosim.py`, 24 of the 138 in
+Tests (`tests/test_plant.py`, `tests/test_plant_cosim.py`, 24 of the 142 in
 `python3 -m pytest -q` after merging main): an open-loop count after a 5% frequency step, the
 divider's ratio change at the terminal count, the tuning law against
 `params.frequency`, the hold and fine slew against their quoted times, a 1 ns
@@ -211,7 +211,7 @@ results cannot be read.
 
 Run `signoff sim signoff/scivane.toml logic` (model, tt parameters) gave
 failures = 0, cases = 65, unknown_outputs = 0, relock_max_us = 9.188,
-synth_cells = 1800 and cpu_s = 23.6. The cases and their results are listed below.
+synth_cells = 1800 and cpu_s = 22.0. The cases and their results are listed below.
 
 | Case | Checks | Result |
 |---|---|---|
@@ -334,7 +334,7 @@ The rows below give the covering runs for doc/design_review.rst.
 |---|---|---|
 | In the d_cosim check deck the logic lost lock at once with fb exactly on the reference grid. | The adc_bridge outputs unknown between in_low and in_high, and Icarus counts 0 to x and x to 1 as two rising edges, so every fb pulse counted twice. | The wrapper takes only a known 1 as high. |
 | With the preset in lock the first count window read W - 1 and the running total started at -1. | The window's base was loaded before the capture pipeline held whole reference cycles. | The preset restarts the window through the sequencer on the fourth reference edge. |
-| The logic bench's CPU time grew with every case, to 2 minutes for 58 cases. | Each case's plant started at time 0 and integrated up to the case's first edge in 0.5 ns steps. | The plant starts at the case's first edge (t_start). The bench with 65 cases and the synthesis takes 23.6 s of CPU. |
+| The logic bench's CPU time grew with every case, to 2 minutes for 58 cases. | Each case's plant started at time 0 and integrated up to the case's first edge in 0.5 ns steps. | The plant starts at the case's first edge (t_start). The bench with 65 cases and the synthesis takes 22.0 s of CPU. |
 | A frequency excursion of 20% for 0.3 us in lock raised no loss of lock. | With the pump on, the proportional path (20 uA through 16 kohm, about 18% of frequency) cancels most of it, so fb never slipped. | The bench's forced slip opens the loop (pump off) while the ring runs 25% fast. |
 | The first R4/L1 case locked 4.42 us after the release and did not exercise the time-out's start. | A 5% step late in the wait was pulled in within the lock windows. | A slip late in the wait: lock comes 5.54 us after the release, after the wait. |
 
