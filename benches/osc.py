@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# osc.py -- band range, overlap and gain of the loaded ring core
+# ==============================================================================
+
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+from scivane import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+BANDS      = 32
+GROUPS     = ((0, 5), (5, 11), (11, 20), (20, 32))   # one start-up each, sized by its fastest band
+FINE_MID   = 6
+FINE_BANDS = (31, 0)            # bands run again at fine codes 0 and 12
+TOP_BANDS  = 4                  # bands run again at the low bottom-plate fraction
+LEVELS     = ("vl", "vmid", "vh")
+WINDOW     = {"vl": 0.65, "vmid": 0.90, "vh": 1.15}   # at 1.8 V, ratiometric
+TILE_LOAD  = "200f"             # clk_out load of the tile's clock tree, estimate
+
+START      = 12e-9              # ring start-up and bias settling
+SETTLE_V   = 12e-9              # after a vctrl step (replica loop near 100 MHz)
+SETTLE_B   = 4e-9               # after a band step (driver edge)
+SETTLE_OFF = 2.5e-9             # more for each doubling of the units switched off, at tt
+PERIODS    = 2                  # whole periods in every window
+SLACK      = 1.3                # window against the estimated period, first try
+RETRY      = 2.0                # window against the estimated period, second try
+STEPS      = 25                 # largest time step against the fastest period of a run
+DRIFT_MAX  = 0.015              # first to last period, unsettled above this
+FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
+
+# Estimated tt period (ns) at vmid against band code, a quadratic fitted to
+# an earlier run of this bench, with the frequency at vl and vh against vmid
+# and the speed of each corner. They set only the window lengths and the time
+# step. A window that holds too few edges is run once more, longer.
+PERIOD_NS  = {0.2: (0.787, 0.0540, 0.000435), 0.05: (0.542, 0.055, 0.0)}
+LEVEL_RATE = {"vl": 0.82, "vmid": 1.0, "vh": 1.12}
+SPEED      = {"tt": 1.0, "ss": 0.72, "ff": 1.35}
+
+NONLEAF = ["ring", "coarsearray", "finearray", "ringcore"]
+FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
+                      r"could not find|unknown subckt|aborted|non-existent node).*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+class ShortWindow(BenchError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Figures from the points
+# ------------------------------------------------------------------------------
+
+def band_span(point):
+    return point["vh"] - point["vl"]
+
+
+def overlap_pct(fast, slow):
+    """Shared range of two adjacent bands over the window, as a share of the
+    larger span; zero when they do not meet."""
+    for point in (fast, slow):
+        if band_span(point) <= 0:
+            raise ValueError("band with no positive span over the window")
+    shared = min(fast["vh"], slow["vh"]) - max(fast["vl"], slow["vl"])
+    return 100.0 * max(shared, 0.0) / max(band_span(fast), band_span(slow))
+
+
+def gain_rel(point, volts):
+    """Relative gain (f_vh - f_vl) / f_vmid / (vh - vl), per volt."""
+    return band_span(point) / point["vmid"] / (volts["vh"] - volts["vl"])
+
+
+def fine_step_rel(f_none, f_all, units=12):
+    """Relative frequency change for one more fine unit on (negative)."""
+    if not (f_none > 0 and f_all > 0):
+        raise ValueError("fine-code frequencies must be positive")
+    return (f_all / f_none) ** (1.0 / units) - 1.0
+
+
+def by_fraction(points):
+    """{(pbot, band): point} to {pbot: {band: point}}, each a run of bands from 0."""
+    runs = {}
+    for (pbot, band), point in points.items():
+        missing = [level for level in LEVELS if not np.isfinite(point.get(level, np.nan))]
+        if missing:
+            raise ValueError(f"pbot {pbot:g} band {band}: no frequency at {', '.join(missing)}")
+        runs.setdefault(pbot, {})[band] = point
+    for pbot, bands in runs.items():
+        codes = sorted(bands)
+        if len(codes) < 2 or codes != list(range(len(codes))):
+            raise ValueError(f"pbot {pbot:g}: bands {codes} are not a run from 0")
+    return runs
+
+
+def figures(points):
+    """Range and overlap of architecture section 8.
+
+    f_low is the lowest frequency of a run that holds every band, the worst
+    (highest) over such runs; f_high is the highest of a run that holds band
+    0, the worst (lowest) over the runs; overlap is the smallest over every
+    adjacent pair of every run."""
+    runs = by_fraction(points)
+    full = [bands for bands in runs.values() if len(bands) == BANDS]
+    if not full:
+        raise ValueError("no run holds all 32 bands")
+    lowest = [min(min(p["vl"], p["vh"]) for p in bands.values()) for bands in full]
+    highest = [max(max(p["vl"], p["vh"]) for p in bands.values()) for bands in runs.values()]
+    overlaps = [overlap_pct(bands[b], bands[b + 1]) for bands in runs.values()
+                for b in range(len(bands) - 1)]
+    return {"f_low_mhz": max(lowest) / 1e6,
+            "f_high_mhz": min(highest) / 1e6,
+            "overlap_min_pct": min(overlaps)}
+
+
+# ------------------------------------------------------------------------------
+# Windows and their frequencies
+# ------------------------------------------------------------------------------
+
+def units_off(before, after):
+    """Units a pair switched off by a band step. Their bottom plates rise
+    through the keepers over several ns, which the frequency follows."""
+    return sum(1 << bit for bit in range(5) if (before >> bit) & 1 and not (after >> bit) & 1)
+
+
+def period_estimate(band, pbot, level, speed):
+    offset, slope, curve = PERIOD_NS[pbot]
+    return (offset + slope * band + curve * band * band) * 1e-9 / (speed * LEVEL_RATE[level])
+
+
+def schedule(bands, levels, pbot, speed, slack=SLACK):
+    """Segments (band, level, start, measure from, end) of one start-up: the
+    bands are swept up at the first level, down at the next, and so on, so
+    vctrl steps only between levels."""
+    segments = []
+    t = 0.0
+    previous = None
+    for index, level in enumerate(levels):
+        order = bands if index % 2 == 0 else bands[::-1]
+        for position, band in enumerate(order):
+            if index == 0 and position == 0:
+                settle = START
+            elif position == 0:
+                settle = SETTLE_V
+            else:
+                settle = SETTLE_B + SETTLE_OFF * np.log2(1 + units_off(previous, band)) / speed
+            previous = band
+            window = slack * (PERIODS + 1) * period_estimate(band, pbot, level, speed)
+            segments.append((band, level, t, t + settle, t + settle + window))
+            t += settle + window
+    return segments
+
+
+def window_frequency(edges, t0, t1):
+    """Frequency over the whole periods between t0 and t1, and the change
+    from the first period to the last, as a share."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if inside.size < PERIODS + 1:
+        raise ShortWindow(f"{inside.size} edges from {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns, "
+                          f"{PERIODS + 1} needed")
+    periods = np.diff(inside)
+    if np.any(periods <= 0):
+        raise BenchError("edge times do not rise")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return float(frequency), float((periods[-1] - periods[0]) / periods.mean())
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def kit_cells():
+    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise BenchError(f"kit cells not found at {path} (is PDK_ROOT set?)")
+    return path
+
+
+def pwl_bits(segments, vdd):
+    """Inverted code bits as PWL sources (kit inverters restore them), 50 ps edges."""
+    lines = []
+    for bit in range(5):
+        points = []
+        last = None
+        for band, _, start, _, _ in segments:
+            value = 0.0 if (band >> bit) & 1 else vdd
+            if last is None:
+                points.append(f"0 {value:.4f}")
+            elif value != last:
+                points += [f"{start:.5e} {last:.4f}", f"{start + 50e-12:.5e} {value:.4f}"]
+            last = value
+        lines.append(f"vsrc_c{bit} c{bit}_n 0 pwl({' '.join(points)})")
+        lines.append(f"xinv_c{bit} c{bit}_n 0 0 vddb vddb c{bit} sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def deck(name, env, pbot, fine, segments, tmax):
+    vdd = float(env["SIGNOFF_VDD"])
+    volts = {level: WINDOW[level] * vdd / 1.8 for level in LEVELS}
+    lines = [f"* {name}: ring core over bands and vctrl, pbot {pbot:g}, fine {fine}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {kit_cells()}"]
+    lines += [f".include {ROOT / 'analog' / (cell + '.spice')}" for cell in NONLEAF]
+    lines += [".option method=trap noinit", "",
+              f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}",
+              "xbias vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
+              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
+              "xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
+              + f" 0 o1p o1n o2p o2n o3p o3n ringcore pbot={pbot}",
+              "xd2s vdd 0 o3p o3n ib_buf ck d2s",
+              "xdiv2 vdd 0 ck q div2",
+              "xgate vdd 0 rst_n ck gate_en clk_out cgate",
+              f"cload clk_out 0 {TILE_LOAD}"]
+
+    # vctrl steps between levels, 100 ps edges
+    points = []
+    last = None
+    for _, level, start, _, _ in segments:
+        value = volts[level]
+        if last is None:
+            points.append(f"0 {value:.4f}")
+        elif value != last:
+            points += [f"{start:.5e} {last:.4f}", f"{start + 100e-12:.5e} {value:.4f}"]
+        last = value
+    lines.append(f"vctl vctrl 0 pwl({' '.join(points)})")
+
+    lines += pwl_bits(segments, vdd)
+    lines.append("* fine code, rst_n and gate_en: static, through kit inverters")
+    statics = {f"f{k}": int(k < fine) for k in range(12)}
+    statics.update({"rst_n": 1, "gate_en": 1})
+    for net, bit in statics.items():
+        lines.append(f"vsrc_{net} {net}_n 0 {0.0 if bit else vdd:.4f}")
+        lines.append(f"xinv_{net} {net}_n 0 0 vddb vddb {net} sky130_fd_sc_hd__inv_1")
+
+    stop = segments[-1][4]
+    lines += [f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}",
+              ".save v(o3p) v(o3n) v(clk_out)",
+              f".tran 10p {stop:.5e} 0 {tmax:.3e}",
+              ".control", "run", f"wrdata {name}.txt v(o3p) v(o3n) v(clk_out)", "quit", ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def ngspice(run, name, text):
+    path = run / f"{name}.sp"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=run, capture_output=True,
+                                text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out") from None
+    output = result.stdout + result.stderr
+    (run / f"{name}.log").write_text(output)
+    failing = [match.group(0).strip() for match in FAILURES.finditer(output)]
+    if result.returncode != 0 or failing:
+        detail = failing[0] if failing else f"exit {result.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({detail}); see {run / (name + '.log')}")
+    return measure.read_wrdata(run / f"{name}.txt")
+
+
+def sweep(run, env, name, pbot, fine, bands, levels):
+    """One start-up over bands and levels; {(band, level): (frequency, drift)}."""
+    vdd = float(env["SIGNOFF_VDD"])
+    speed = SPEED.get(env["SIGNOFF_CORNER"], 1.0)
+    fastest = min(period_estimate(band, pbot, level, speed) for band in bands for level in levels)
+    try:
+        segments = schedule(list(bands), list(levels), pbot, speed)
+        data = ngspice(run, name, deck(name, env, pbot, fine, segments, fastest / STEPS))
+        return frequencies(data, segments, vdd, name)
+    except ShortWindow as error:
+        print(f"# {error}; run again with longer windows", flush=True)
+    segments = schedule(list(bands), list(levels), pbot, speed, RETRY)
+    data = ngspice(run, name, deck(name, env, pbot, fine, segments, fastest / STEPS))
+    return frequencies(data, segments, vdd, name)
+
+
+def frequencies(data, segments, vdd, name="run"):
+    """{(band, level): (frequency, drift)} from the ring's differential
+    crossings in each window, with clk_out held to the same frequency."""
+    missing = [key for key in ("time", "v(o3p)", "v(o3n)", "v(clk_out)") if key not in data]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)} in the waveform")
+    ring = measure.crossings(data["time"], data["v(o3p)"] - data["v(o3n)"], 0.0, "rise")
+    clock = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+    results = {}
+    for band, level, _, t0, t1 in segments:
+        try:
+            f_ring, drift = window_frequency(ring, t0, t1)
+            f_clock, _ = window_frequency(clock, t0, t1)
+        except BenchError as error:
+            raise type(error)(f"{name}, band {band} at {level}: {error}") from None
+        if abs(f_clock / f_ring - 1.0) > FOLLOW_MAX:
+            raise BenchError(f"{name}, band {band} at {level}: clk_out at {f_clock / 1e6:.1f} MHz "
+                             f"does not follow the ring at {f_ring / 1e6:.1f} MHz")
+        if abs(drift) > DRIFT_MAX:
+            raise BenchError(f"{name}, band {band} at {level}: period moved {100 * drift:.1f}% "
+                             "within its window (not settled)")
+        results[(band, level)] = (f_ring, drift)
+    return results
+
+
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    env = environment()
+    run = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    volts = {level: WINDOW[level] * vdd / 1.8 for level in LEVELS}
+    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                    "set wr_singlescale\nset wr_vecnames\n")
+
+    measured = {}
+    runs = [(0.2, f"p020_b{first:02d}", range(first, last)) for first, last in GROUPS]
+    runs.append((0.05, "p005_b00", range(TOP_BANDS)))
+    for pbot, name, bands in runs:
+        for (band, level), value in sweep(run, env, name, pbot, FINE_MID, bands, LEVELS).items():
+            measured[(pbot, band, FINE_MID, level)] = value
+    for fine in (0, 12):
+        for (band, level), value in sweep(run, env, f"fine{fine:02d}", 0.2, fine, FINE_BANDS,
+                                          ("vmid",)).items():
+            measured[(0.2, band, fine, level)] = value
+
+    points = {}
+    for (pbot, band, fine, level), (frequency, _) in measured.items():
+        if fine == FINE_MID:
+            points.setdefault((pbot, band), {})[level] = frequency
+    results = figures(points)
+    gains = {key: gain_rel(point, volts) for key, point in points.items()}
+    steps = {band: fine_step_rel(measured[(0.2, band, 0, "vmid")][0], measured[(0.2, band, 12, "vmid")][0])
+             for band in FINE_BANDS}
+
+    with open(run / "osc.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pbot", "band", "fine", "vctrl_v", "f_mhz", "drift_pct"])
+        for (pbot, band, fine, level), (frequency, drift) in sorted(measured.items()):
+            writer.writerow([pbot, band, fine, f"{volts[level]:.4f}", f"{frequency / 1e6:.4f}",
+                             f"{100 * drift:.3f}"])
+    with open(run / "osc_bands.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pbot", "band", "f_vl_mhz", "f_vmid_mhz", "f_vh_mhz", "gain_rel_per_v",
+                         "gain_mhz_per_v", "fine_step_rel"])
+        for (pbot, band), point in sorted(points.items()):
+            step = steps.get(band) if pbot == 0.2 else None
+            writer.writerow([pbot, band] + [f"{point[level] / 1e6:.4f}" for level in LEVELS]
+                            + [f"{gains[(pbot, band)]:.4f}",
+                               f"{band_span(point) / (volts['vh'] - volts['vl']) / 1e6:.2f}",
+                               "" if step is None else f"{step:.5f}"])
+
+    print(f"f_low_mhz = {results['f_low_mhz']:.2f}")
+    print(f"f_high_mhz = {results['f_high_mhz']:.2f}")
+    print(f"overlap_min_pct = {results['overlap_min_pct']:.2f}")
+    print(f"gain_rel_min_per_v = {min(gains.values()):.4f}")
+    print(f"gain_rel_max_per_v = {max(gains.values()):.4f}")
+    for band in FINE_BANDS:
+        print(f"fine_step_band{band}_pct = {100 * steps[band]:.3f}")
+    print(f"drift_max_pct = {100 * max(abs(drift) for _, drift in measured.values()):.3f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as failure:
+        print(f"osc bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

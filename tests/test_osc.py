@@ -1,0 +1,241 @@
+# ==============================================================================
+# test_osc.py -- known answers of the osc bench's figure code
+# ==============================================================================
+
+import importlib.util
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("osc_bench", ROOT / "benches" / "osc.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+osc = load()
+VOLTS = {"vl": 0.65, "vmid": 0.90, "vh": 1.15}
+
+
+def point(low, mid, high):
+    return {"vl": low, "vmid": mid, "vh": high}
+
+
+def ladder(top, ratio, count):
+    """count bands from top down, each ratio slower, spanning +-15% about vmid."""
+    return {band: point(0.85 * top * ratio ** band, top * ratio ** band, 1.15 * top * ratio ** band)
+            for band in range(count)}
+
+
+# ------------------------------------------------------------------------------
+# Overlap, gain and fine step
+# ------------------------------------------------------------------------------
+
+def test_overlap_is_shared_range_over_larger_span_in_both_orders():
+    fast, slow = point(110, 125, 140), point(100, 110, 120)
+    assert osc.overlap_pct(fast, slow) == pytest.approx(100 / 3)
+    assert osc.overlap_pct(slow, fast) == pytest.approx(100 / 3)
+
+
+def test_bands_that_do_not_meet_overlap_zero():
+    assert osc.overlap_pct(point(130, 140, 150), point(100, 110, 120)) == 0.0
+
+
+def test_band_with_reversed_span_fails():
+    with pytest.raises(ValueError):
+        osc.overlap_pct(point(120, 110, 100), point(100, 110, 120))
+
+
+def test_relative_gain_of_a_known_band():
+    # +-15% over 0.5 V is 0.6 /V, half of that over twice the window
+    assert osc.gain_rel(point(85, 100, 115), VOLTS) == pytest.approx(0.6)
+    assert osc.gain_rel(point(85, 100, 115), {"vl": 0.4, "vh": 1.4}) == pytest.approx(0.3)
+
+
+def test_fine_step_is_per_unit_and_negative_for_more_units():
+    assert osc.fine_step_rel(100.0, 100.0 * 0.98 ** 12) == pytest.approx(-0.02)
+    assert osc.fine_step_rel(100.0 * 0.98 ** 12, 100.0) == pytest.approx(1 / 0.98 - 1)
+    with pytest.raises(ValueError):
+        osc.fine_step_rel(0.0, 100.0)
+
+
+# ------------------------------------------------------------------------------
+# Range and overlap figures
+# ------------------------------------------------------------------------------
+
+def fractions(order):
+    runs = {0.2: ladder(1000e6, 0.95, 32), 0.05: ladder(1200e6, 0.93, 4)}
+    return {(pbot, band): p for pbot in order for band, p in runs[pbot].items()}
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.05), (0.05, 0.2)])
+def test_figures_pick_the_worst_in_either_order(order):
+    got = osc.figures(fractions(order))
+    assert got["f_high_mhz"] == pytest.approx(1150.0)            # the 0.2 run's top, not 0.05's
+    assert got["f_low_mhz"] == pytest.approx(850.0 * 0.95 ** 31)
+    # the 0.05 run overlaps least: (1.15 * 0.93 - 0.85) / (0.30) of the larger span
+    assert got["overlap_min_pct"] == pytest.approx(100 * (1.15 * 0.93 - 0.85) / 0.30)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lowest_is_the_worst_of_two_full_runs(order):
+    slow = {(0.2, b): p for b, p in ladder(1000e6, 0.95, 32).items()}
+    fast = {(0.1, b): p for b, p in ladder(1100e6, 0.95, 32).items()}
+    runs = [slow, fast]
+    points = {**runs[order[0]], **runs[order[1]]}
+    got = osc.figures(points)
+    assert got["f_low_mhz"] == pytest.approx(935.0 * 0.95 ** 31)
+    assert got["f_high_mhz"] == pytest.approx(1150.0)
+
+
+def test_missing_band_or_level_fails():
+    points = fractions((0.2, 0.05))
+    del points[(0.2, 17)]
+    with pytest.raises(ValueError):
+        osc.figures(points)
+    points = fractions((0.2, 0.05))
+    del points[(0.05, 2)]["vh"]
+    with pytest.raises(ValueError):
+        osc.figures(points)
+    points = fractions((0.2, 0.05))
+    points[(0.2, 3)]["vl"] = float("nan")
+    with pytest.raises(ValueError):
+        osc.figures(points)
+
+
+def test_no_full_run_fails():
+    points = {(0.05, b): p for b, p in ladder(1200e6, 0.93, 4).items()}
+    with pytest.raises(ValueError):
+        osc.figures(points)
+
+
+# ------------------------------------------------------------------------------
+# Windows and frequencies
+# ------------------------------------------------------------------------------
+
+def test_window_frequency_of_known_edges():
+    edges = np.arange(0.0, 20e-9, 1e-9)
+    frequency, drift = osc.window_frequency(edges, 4.5e-9, 9.5e-9)
+    assert frequency == pytest.approx(1e9)
+    assert drift == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_sign_follows_lengthening_periods():
+    edges = np.cumsum([1e-9, 1.0e-9, 1.1e-9, 1.2e-9])
+    _, drift = osc.window_frequency(edges, 0.0, 10e-9)
+    assert drift > 0.15
+
+
+def test_window_with_too_few_edges_fails():
+    with pytest.raises(osc.BenchError):
+        osc.window_frequency(np.array([1e-9, 2e-9]), 0.0, 3e-9)
+
+
+def test_schedule_alternates_and_steps_vctrl_only_between_levels():
+    segments = osc.schedule([0, 1, 2], list(osc.LEVELS), 0.2, 1.0)
+    assert [s[0] for s in segments] == [0, 1, 2, 2, 1, 0, 0, 1, 2]
+    assert [s[1] for s in segments] == ["vl"] * 3 + ["vmid"] * 3 + ["vh"] * 3
+    for before, after in zip(segments, segments[1:]):
+        assert after[2] == pytest.approx(before[4])
+    assert segments[0][3] - segments[0][2] == pytest.approx(osc.START)
+    assert segments[3][3] - segments[3][2] == pytest.approx(osc.SETTLE_V)
+    assert segments[1][3] - segments[1][2] == pytest.approx(osc.SETTLE_B)
+    assert segments[4][3] - segments[4][2] == pytest.approx(osc.SETTLE_B + osc.SETTLE_OFF * math.log2(3))
+
+
+def waveform(segments, frequencies, vdd=1.8, step=5e-12, drop=None):
+    """Ring pair and clk_out whose frequency in each segment is known; drop
+    removes clk_out's edges from one segment."""
+    t = np.arange(0.0, segments[-1][4], step)
+    rate = np.zeros_like(t)
+    for (band, level, start, _, end), frequency in zip(segments, frequencies):
+        rate[(t >= start) & (t < end)] = frequency
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(t))))
+    clock = vdd * (np.sin(phase - 0.3) > 0)
+    if drop is not None:
+        start, end = segments[drop][3], segments[drop][4]
+        clock[(t >= start) & (t < end)] = 0.0
+    return {"time": t, "v(o3p)": 1.6 + 0.1 * np.sin(phase), "v(o3n)": 1.6 - 0.1 * np.sin(phase),
+            "v(clk_out)": clock}
+
+
+def test_frequencies_of_a_known_waveform():
+    segments = osc.schedule([0, 1], ["vl", "vh"], 0.2, 1.0)
+    known = [1.0e9, 0.9e9, 1.2e9, 1.3e9]
+    got = osc.frequencies(waveform(segments, known), segments, 1.8)
+    for (band, level, *_), frequency in zip(segments, known):
+        assert got[(band, level)][0] == pytest.approx(frequency, rel=1e-3)
+
+
+def test_clock_that_stops_fails():
+    segments = osc.schedule([0, 1], ["vl", "vh"], 0.2, 1.0)
+    with pytest.raises(osc.BenchError):
+        osc.frequencies(waveform(segments, [1.0e9, 0.9e9, 1.2e9, 1.3e9], drop=2), segments, 1.8)
+
+
+def test_missing_vector_fails():
+    segments = osc.schedule([0], ["vl"], 0.2, 1.0)
+    data = waveform(segments, [1.0e9])
+    del data["v(clk_out)"]
+    with pytest.raises(osc.BenchError):
+        osc.frequencies(data, segments, 1.8)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "p020_b00.txt"
+    path.write_text("time v(o3p) v(o3n) v(clk_out)\n0 1.6 1.6 0\n1e-12 1.6 oops 0\n")
+    with pytest.raises(ValueError):
+        osc.measure.read_wrdata(path)
+
+
+def test_units_off_counts_only_bits_cleared():
+    assert osc.units_off(7, 8) == 7
+    assert osc.units_off(8, 7) == 8
+    assert osc.units_off(4, 5) == 0
+    assert osc.units_off(31, 0) == 31
+
+
+def test_band_steps_that_clear_units_wait_longer():
+    segments = osc.schedule([6, 7, 8], ["vl"], 0.2, 1.0)
+    waits = [s[3] - s[2] for s in segments]
+    assert waits[1] == pytest.approx(osc.SETTLE_B)
+    assert waits[2] == pytest.approx(osc.SETTLE_B + 3 * osc.SETTLE_OFF)
+
+
+def test_short_window_is_run_once_more_then_fails(monkeypatch, tmp_path):
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+    calls = []
+
+    def fake_ngspice(run, name, text):
+        calls.append(name)
+        slack = osc.SLACK if len(calls) == 1 else osc.RETRY
+        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, slack)
+        # twice the estimated period: too slow for the first windows only
+        periods = [2.0 * osc.period_estimate(band, 0.2, "vl", 1.0) for band, *_ in segments]
+        return waveform(segments, [1 / p for p in periods])
+
+    monkeypatch.setattr(osc, "ngspice", fake_ngspice)
+    monkeypatch.setattr(osc, "deck", lambda *args: "")
+    got = osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
+    assert len(calls) == 2
+    assert got[(1, "vl")][0] == pytest.approx(1 / (2.0 * osc.period_estimate(1, 0.2, "vl", 1.0)), rel=1e-3)
+
+    def slow_ngspice(run, name, text):
+        calls.append(name)
+        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, osc.SLACK)
+        return waveform(segments, [0.3e9, 0.3e9])
+
+    calls.clear()
+    monkeypatch.setattr(osc, "ngspice", slow_ngspice)
+    with pytest.raises(osc.ShortWindow):
+        osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
+    assert len(calls) == 2
