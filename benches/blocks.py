@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -29,8 +30,17 @@ FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|
                       r"unknown subckt|aborted|non-existent|failed|no such vector).*$")
 
 
+# CPU seconds of each deck's ngspice run, by deck name
+CPU = {}
+
+
 class BlockError(RuntimeError):
     pass
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------
@@ -76,11 +86,13 @@ def simulate(run, name, lines):
                         "set wr_singlescale\nset wr_vecnames\n")
     deck = run / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
+    started = _children_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True,
                                 text=True, timeout=1800)
     except subprocess.TimeoutExpired:
         raise BlockError(f"{name}: ngspice timed out") from None
+    CPU[name] = CPU.get(name, 0.0) + _children_cpu() - started
     text = result.stdout + result.stderr
     (run / f"{name}.log").write_text(text)
     # A failed gmin stepping is followed by the next method; only its own failure counts.
@@ -364,7 +376,7 @@ def pfd_reset(run):
     lines += bias_outputs("xb", "vdd", {"ib_cp": "ib", "vmid": "vm"})
     lines += ["xcp vdd 0 up upb dn dnb 0 ib vm c vz cp", "xlpf c vz 0 lpf",
               ".options method=trap", ".control", "set num_threads=1",
-              "tran 2p 33n 0 5p",
+              "tran 5p 33n 0 10p",
               "wrdata pfd.txt v(up) v(dn)", ".endc"]
     simulate(run, "pfd", lines)
     data = table(Path(run) / "pfd.txt")
@@ -422,10 +434,11 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     The run is one deck with one transient a level. The frequency is the mean of the last
     six periods, and the last three may differ from the three before by at most 0.2%, so
     a ring still settling from its start fails the run."""
+    # vh runs about 15% above vmid; a rough guess gets more margin than a measured hint
     guess = frequency or guess_frequency(band)
-    slowest = 0.8 * guess
-    stop = 3e-9 + 12 / slowest
-    tmax = 1 / (40 * 1.3 * guess)
+    margin = 1.15 if frequency else 1.3
+    stop = 8e-9 + 7 * margin / guess
+    tmax = 1 / (40 * margin * guess)
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
     lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
     lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
@@ -621,7 +634,7 @@ def kicks(run, band, vctrl, frequency, count=20, spacing=5, charge=5e-15, points
     next kick against the line through the edges before the first. Also returns the
     first stage's terminal voltages at `points` phases of an unkicked cycle."""
     period = 1 / frequency
-    tmax = period / 50
+    tmax = period / 40
     width = 20e-12
     t_first = 6e-9 + 12 * period
     t_fit = t_first - 6.5 * period
@@ -811,7 +824,7 @@ def gate_jitter(run):
               "xd cs 0 0 vdd vdd d sky130_fd_sc_hd__inv_1",
               "xe d 0 0 vdd vdd e sky130_fd_sc_hd__inv_1", f"ce e 0 {GATE_LOAD}",
               ".options sparse", ".control", "set num_threads=1",
-              f"dc vin 0 {vdd} 0.0005",
+              f"dc vin 0 {vdd} 0.002",
               "wrdata gatedc.txt v(y)",
               "tran 1p 6n 0 2p",
               "wrdata gatetran.txt v(e)",

@@ -6,6 +6,7 @@
 import json
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -169,18 +170,32 @@ def noise_estimate(run, values):
 # ------------------------------------------------------------------------------
 
 def relock(run, values):
-    """Largest relock (s) over the changes of N, or None while the co-simulation is absent."""
+    """Largest relock (s) over the changes of N with the logic in the loop, and the cases.
+
+    A case that never relocks has no time; its search window (the cosimulation's cycle
+    limit) is then the figure, a lower bound that fails the row. None while the
+    cosimulation is absent."""
     try:
         from scivane import cosim
     except ImportError:
         return None
+    started = cpu_seconds()
     cases = cosim.relock_times(values, Path(run) / "cosim")
-    if not cases:
-        raise ModelError("relock: the co-simulation returned no case")
-    failed = [case for case in cases if case.get("failed")]
-    if failed:
-        raise ModelError(f"relock: {len(failed)} of {len(cases)} changes of N failed, first {failed[0]}")
-    return max(float(case["relock_s"]) for case in cases), cases
+    blocks.CPU["relock"] = cpu_seconds() - started
+    if len(cases) < 20:
+        raise ModelError(f"relock: {len(cases)} cases, expected every change of N from both end codes")
+    times, bounds = [], []
+    for case in cases:
+        if case["relock_s"] is not None:
+            times.append(float(case["relock_s"]))
+            continue
+        limit = [re.search(r"within (\d+) cycles", miss) for miss in case.get("misses", [])]
+        limit = [match for match in limit if match]
+        if not limit:
+            raise ModelError(f"relock: case {case} has neither a time nor a search limit")
+        bounds.append(int(limit[0].group(1)) / FREF)
+    worst = max(times + bounds)
+    return worst, cases, len(bounds)
 
 
 # ------------------------------------------------------------------------------
@@ -213,11 +228,19 @@ def main():
         print("# relock: the co-simulation with the logic is not in the project yet; not printed")
     else:
         figures["relock_us"] = result[0] * 1e6
+        for case in result[1]:
+            shown = "none" if case["relock_s"] is None else f"{case['relock_s'] * 1e6:.3f} us"
+            print(f"# relock N {case['n_from']:2d} to {case['n_to']:2d}, fine {case['fine_start']:2d}: {shown}"
+                  + (f" ({'; '.join(case['misses'])})" if case["misses"] else ""))
+        if result[2]:
+            print(f"# relock: {result[2]} changes of N never relocked; the printed figure is their "
+                  "search limit, a lower bound")
 
     (run / "model.json").write_text(json.dumps(
         {"law": law, "loop_rows": rows, "noise": estimate,
          "relock_cases": None if result is None else result[1]}, indent=1, default=float) + "\n")
 
+    print("# cpu by deck: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in blocks.CPU.items()))
     print(f"bw_min_mhz = {figures['bw_min_mhz']:.4f}")
     print(f"bw_max_mhz = {figures['bw_max_mhz']:.4f}")
     print(f"peaking_max_db = {figures['peaking_max_db']:.4f}")
