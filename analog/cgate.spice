@@ -83,16 +83,16 @@ xlop   gated holdb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 * ck on the upper NMOS, next to the output, for the faster edge
 xnandn1 nand  ck    nmid vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xnandn2 nmid  gated vss  vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xnandp1 nand  ck    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xnandp2 nand  gated vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnandp1 nand  ck    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnandp2 nand  gated vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * taper into the 200 fF tile load, output PMOS widened to centre the duty
 xdrv1n  drive1 nand   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdrv1p  drive1 nand   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xdrv2n  drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdrv2p  drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xdrv3n  clk_out drive2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdrv3p  clk_out drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=4 ad=1.39 as=2.09 pd=10.8 ps=16.2
+xdrv2n  drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58 ps=7.16
+xdrv2p  drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
+xdrv3n  clk_out drive2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=12.9 ps=19.35
+xdrv3p  clk_out drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=2.61 as=3.19 pd=25.2 ps=30.8
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimates)

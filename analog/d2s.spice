@@ -28,29 +28,32 @@ xloadn vdd    amp_p  vss  sky130_fd_pr__res_high_po w=1 l=14
 * AC coupling into self-biased inverters
 * ------------------------------------------------------------------------------
 
-* Each first inverter is held at its own trip point by a 260 kohm feedback
-* resistor, so offsets of the pair and corner shifts of the trip point do not
-* reach the duty. The 53 fF coupling capacitor has its bottom plate on the
-* low-impedance amplifier side (c1). The first inverters are sized up from minimum
-* because at minimum size ck stopped toggling above 2.0 GHz.
+* Each first inverter is held at its own trip point by a 130 kohm feedback
+* resistor, so offsets of the pair do not reach the duty. With the 53 fF
+* coupling capacitor the duty settles within 10 ns of the ring starting;
+* 260 kohm took twice as long, and 65 kohm left the duty wandering by 0.4%.
+* The coupling capacitor has its bottom plate on the low-impedance amplifier
+* side (c1). Each first inverter's trip point sets its duty, so the first
+* and second inverters are twice the size that speed needs, which halves
+* their mismatch area penalty.
 xcoupa gate_a amp_p  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcoupb gate_b amp_n  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xfeeda gate_a edge_a vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xfeedb gate_b edge_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xfeeda gate_a edge_a vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xfeedb gate_b edge_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
 
-xfirstan edge_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfirstap edge_a gate_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xfirstbn edge_b gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfirstbp edge_b gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfirstan edge_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfirstap edge_a gate_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xfirstbn edge_b gate_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfirstbp edge_b gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * ------------------------------------------------------------------------------
 * Second inverters, cross-coupled
 * ------------------------------------------------------------------------------
 
-xsecondan sharp_a edge_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xsecondap sharp_a edge_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xsecondbn sharp_b edge_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xsecondbp sharp_b edge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsecondan sharp_a edge_a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsecondap sharp_a edge_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xsecondbn sharp_b edge_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsecondbp sharp_b edge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * weak pair that keeps the two chains complementary and averages their edges
 xcrossan sharp_b sharp_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

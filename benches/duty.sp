@@ -1,0 +1,195 @@
+duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
+* ==============================================================================
+* duty.sp -- output duty of d2s and cgate driven by the ring core
+* ==============================================================================
+
+.include analog/ring.spice
+.include analog/coarsearray.spice
+.include analog/finearray.spice
+.include analog/ringcore.spice
+.option num_threads=1
+.options method=trap
+
+* ------------------------------------------------------------------------------
+* Band and control voltage for each frequency
+* ------------------------------------------------------------------------------
+
+* The deck sees its corner only through the supply (1.71 V ss, 1.8 V tt,
+* 1.89 V ff). The bands come from this deck's own runs at vmid, and the
+* lowest band needs vl at ff to come down to 400 MHz. At tt vctrl sits a
+* little above vmid to bring bands 9 and 29 to the two frequencies.
+.param slow  = {vdd < 1.75}
+.param fast  = {vdd > 1.85}
+.param band_hi = {slow ? 3 : fast ? 16 : 9}
+.param band_lo = {slow ? 17 : fast ? 31 : 29}
+.param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.96}
+.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 1.0}
+
+* 800 MHz until the switch, then 400 MHz
+.param tswitch = 15n
+.param tstop   = 32n
+.param tmax    = 30p
+.csparam tswitch = {tswitch}
+.csparam tstop   = {tstop}
+.csparam tmax    = {tmax}
+
+* ------------------------------------------------------------------------------
+* Supplies: ring and bias, d2s, cgate
+* ------------------------------------------------------------------------------
+
+vdd   vdd   0 {vdd}
+vbuf  vdds  0 {vdd}
+vgate vddg  0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Oscillator as in the loop, fine array at mid code
+* ------------------------------------------------------------------------------
+
+xbias  vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias
+xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
+xcore  vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
++      o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
+
+* control voltage through 1 kohm, stepped with the band
+vctl  vctrl_src 0 pwl(0 {vc_hi} {tswitch} {vc_hi} {tswitch+0.1n} {vc_lo})
+rctl  vctrl_src vctrl 1k
+
+* band code bits, 100 ps edges at the switch
+.param hi0 = {floor(band_hi/1)%2}  lo0 = {floor(band_lo/1)%2}
+.param hi1 = {floor(band_hi/2)%2}  lo1 = {floor(band_lo/2)%2}
+.param hi2 = {floor(band_hi/4)%2}  lo2 = {floor(band_lo/4)%2}
+.param hi3 = {floor(band_hi/8)%2}  lo3 = {floor(band_lo/8)%2}
+.param hi4 = {floor(band_hi/16)%2} lo4 = {floor(band_lo/16)%2}
+vc0 c0 0 pwl(0 {vdd*hi0} {tswitch} {vdd*hi0} {tswitch+0.1n} {vdd*lo0})
+vc1 c1 0 pwl(0 {vdd*hi1} {tswitch} {vdd*hi1} {tswitch+0.1n} {vdd*lo1})
+vc2 c2 0 pwl(0 {vdd*hi2} {tswitch} {vdd*hi2} {tswitch+0.1n} {vdd*lo2})
+vc3 c3 0 pwl(0 {vdd*hi3} {tswitch} {vdd*hi3} {tswitch+0.1n} {vdd*lo3})
+vc4 c4 0 pwl(0 {vdd*hi4} {tswitch} {vdd*hi4} {tswitch+0.1n} {vdd*lo4})
+
+vf0  f0  0 {vdd}
+vf1  f1  0 {vdd}
+vf2  f2  0 {vdd}
+vf3  f3  0 {vdd}
+vf4  f4  0 {vdd}
+vf5  f5  0 {vdd}
+vf6  f6  0 0
+vf7  f7  0 0
+vf8  f8  0 0
+vf9  f9  0 0
+vf10 f10 0 0
+vf11 f11 0 0
+
+* ------------------------------------------------------------------------------
+* Buffer, gate and their loads as in the loop
+* ------------------------------------------------------------------------------
+
+xd2s  vdds 0 o3p o3n ib_buf ck d2s
+xdiv2 vdd  0 ck q div2
+xgate vddg 0 vdd ck vdd clk_out cgate
+
+* divn's clock input and the tile's clock tree (estimates)
+cdivn q       0 4f
+ctile clk_out 0 200f
+
+* wire loads of the analog top
+cw_o3p o3p    0 3f
+cw_o3n o3n    0 3f
+cw_ck  ck     0 8f
+cw_q   q      0 3f
+cw_buf ib_buf 0 5f
+
+.ic v(o1p)={vdd} v(o1n)={vdd-0.5}
+
+.control
+set num_threads=1
+save v(vdd) v(clk_out) i(vbuf) i(vgate)
+tran $&tmax $&tstop 0 $&tmax
+
+let half  = v(vdd)[0]/2
+let dmin  = 1e3
+let dmax  = -1e3
+
+* ------------------------------------------------------------------------------
+* Duty of every period in a window at each frequency
+* ------------------------------------------------------------------------------
+
+* The coupling into d2s settles within 0.3% in about 10 ns from start-up and
+* 5 ns after the band switch, so each window starts there.
+foreach seg 1 2
+  if $seg eq 1
+    let t0 = 10e-9
+    let count = 3
+  else
+    let t0 = tswitch + 5e-9
+    let count = 3
+  end
+  let k = 1
+  let first = -1
+  let last = -1
+  while k le count
+    let tup = -1
+    let tdown = -1
+    let tnext = -1
+    meas tran tup when v(clk_out)=$&half rise=$&k from=$&t0
+    meas tran tdown when v(clk_out)=$&half fall=1 from=$&tup
+    meas tran tnext when v(clk_out)=$&half rise=1 from=$&tdown
+    if (tup gt 0) & (tdown gt tup) & (tnext gt tdown)
+      let d = 100*(tdown - tup)/(tnext - tup)
+    else
+      let d = -1
+    end
+    if d lt dmin
+      let dmin = d
+    end
+    if d gt dmax
+      let dmax = d
+    end
+    if k eq 1
+      let first = tup
+    end
+    let last = tnext
+    let k = k + 1
+  end
+  let f = count/(last - first)/1e6
+  if $seg eq 1
+    let f_hi = f
+    let t_hi0 = first
+    let t_hi1 = last
+  else
+    let f_lo = f
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Supply power of d2s and cgate at 800 MHz
+* ------------------------------------------------------------------------------
+
+meas tran ibuf avg i(vbuf) from=$&t_hi0 to=$&t_hi1
+meas tran igate avg i(vgate) from=$&t_hi0 to=$&t_hi1
+let p_d2s  = -1e6*ibuf*v(vdd)[0]
+let p_gate = -1e6*igate*v(vdd)[0]
+
+* Mismatch in the bias moves the ring by up to 10%. A frequency more than 20%
+* from its target voids the run.
+if (f_hi lt 640) | (f_hi gt 960)
+  let frequency_800_off = no_such_vector
+end
+if (f_lo lt 320) | (f_lo gt 480)
+  let frequency_400_off = no_such_vector
+end
+
+echo "duty_min_pct = $&dmin"
+echo "duty_max_pct = $&dmax"
+echo "duty_f_high_mhz = $&f_hi"
+echo "duty_f_low_mhz = $&f_lo"
+echo "duty_d2s_power_uw = $&p_d2s"
+echo "duty_gate_power_uw = $&p_gate"
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+shell python3 -c "import os;s=open('/proc/'+str(os.getppid())+'/stat').read().split();s=s if 'ngspice' in s[1] else open('/proc/'+s[3]+'/stat').read().split();print('duty_cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),2))"
+.endc
+
+.end
