@@ -6,11 +6,14 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/scivane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SWEEPS  := sweeps/sweeps.toml
 CORNER  ?= tt
 BLOCKS  := bias pfd cp ring kvco_step finecap d2s cgate div2 divn wcomp
+CROSSED := ss_cold ff_hot_low ss_passive_low ff_passive_high
 STAMP   := build/.requirements
 
-.PHONY: all requirements tools loop check test signoff pending benches tuning behave plots clean
+.PHONY: all requirements tools loop check test signoff pending benches logic cosim-check \
+        tuning crossings behave plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: the closed transistor loop at the typical corner
@@ -25,7 +28,7 @@ $(STAMP): requirements.txt
 requirements: $(STAMP)
 
 tools:
-	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice iverilog vvp yosys $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
@@ -61,8 +64,26 @@ benches: $(STAMP) tools
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
+logic: $(STAMP) tools
+	$(SIGNOFF) sim $(CONFIG) logic
+
+cosim-check: $(STAMP) tools
+	$(PYTHON) -m scivane.cosim check
+
 tuning: $(STAMP) tools
-	$(SIGNOFF) sim $(CONFIG) tuning --corner $(CORNER)
+	$(SIGNOFF) sim $(SWEEPS) tuning --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the specification's ranges;
+# make -j8 crossings runs eight at a time
+CROSSING_LOGS := $(foreach corner,$(CROSSED),$(foreach bench,$(BLOCKS),build/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h -e "^[a-z_0-9]* [a-z_]*:" -e "^exit [1-9]" $^
+
+build/crossings/%.log: | $(STAMP) tools
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim $(SWEEPS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@.tmp 2>&1; \
+	  echo "exit $$?" >> $@.tmp; mv $@.tmp $@
 
 behave: $(STAMP)
 	$(PYTHON) benches/behave.py
