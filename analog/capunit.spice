@@ -5,15 +5,16 @@
 * pbot is the estimated bottom-plate parasitic as a fraction of the unit. The
 * kit MIM model has none, and "Lecture 130: Voltage-Controlled Oscillators"
 * (section Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the unit.
-.subckt capunit vdd vss p n en pbot=0.2
+.subckt capunit vdd vss p n en pbot=0.2 wsw=3
 
 * ------------------------------------------------------------------------------
 * Unit capacitors
 * ------------------------------------------------------------------------------
-* 3.72 um square: 2 fF/um2 * (3.72 + 0.15)^2 = 30.0 fF per node
-.param cu = {2e-15*(3.72+0.15)*(3.72+0.15)}
-xcp  p  botp  sky130_fd_pr__cap_mim_m3_1  w=3.72  l=3.72
-xcn  n  botn  sky130_fd_pr__cap_mim_m3_1  w=3.72  l=3.72
+* 3.95 um square: 2 fF/um2 * (3.95 + 0.15)^2 = 33.6 fF per node. The unit is
+* sized against the ring's fixed load for the band range at ss and ff.
+.param cu = {2e-15*(3.95+0.15)*(3.95+0.15)}
+xcp  p  botp  sky130_fd_pr__cap_mim_m3_1  w=3.95  l=3.95
+xcn  n  botn  sky130_fd_pr__cap_mim_m3_1  w=3.95  l=3.95
 
 * bottom-plate parasitic, estimated
 cbotp  botp  vss  {pbot*cu}
@@ -22,14 +23,16 @@ cbotn  botn  vss  {pbot*cu}
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* W = 3 um (Ron near 260 ohm) gives the on unit a Q of 15.5 at 1.3 GHz, held
-* above 10 to leave room for ss and 125 C. The off drain and the keeper add j = 0.13 of Cu
-* at 1 GHz, and an off unit keeps q = (p + j)/(1 + p + j) of Cu, 0.25 at
-* pbot = 0.2 and 0.16 at 0.05. W = 4 would give Q 21 and j 0.15.
-xswp  botp  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=3  nf=2
-+ ad=0.435  as=0.87  pd=3.58  ps=7.16
-xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=3  nf=2
-+ ad=0.435  as=0.87  pd=3.58  ps=7.16
+* Two fingers with a shared drain. W = 3 um gives the on unit a Q at 1.3 GHz of
+* 13.8 at tt, 7.7 at ss (125 C) and 23.6 at ff, and the off drain and keeper
+* add j = 0.07 (ss) to 0.19 (ff) of Cu at 1 GHz. An off unit keeps
+* q = (p + j)/(1 + p + j) of Cu, 0.24 at pbot = 0.2 and tt. A wider switch
+* buys Q at ss only with more j, which the range cannot spare. wsw is kept as
+* a parameter for the finecap bench's comparison.
+xswp  botp  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
++ ad={0.145*wsw}  as={0.29*wsw}  pd={wsw+0.58}  ps={2*wsw+1.16}
+xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
++ ad={0.145*wsw}  as={0.29*wsw}  pd={wsw+0.58}  ps={2*wsw+1.16}
 
 * ------------------------------------------------------------------------------
 * Off-state keepers

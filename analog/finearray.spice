@@ -5,13 +5,21 @@
 * ------------------------------------------------------------------------------
 * Slow driver
 * ------------------------------------------------------------------------------
-* The switch changes the unit's capacitance only while its gate crosses about
-* 0.70 to 0.90 V (tt, seen at 1 GHz), and a plain RC slow enough there takes
-* over 5 us to reach it. A capacitor across each resistor kicks the gate on
-* its own edge only, because the other side floats and follows the gate. The
-* rising kick lands near 0.52 V and the falling one near 1.03 V, just outside
-* the window, and the RC then crosses the window at about 0.2 V/us.
-.subckt finedriver vdd vss f g
+* The switch changes the unit's capacitance only while its gate crosses a
+* narrow window, 0.70 to 0.91 V at tt, 0.68 to 0.98 V at ss and 0.71 to
+* 0.86 V at ff (seen at 1 GHz). A capacitor across each path kicks the gate on
+* its own edge only, because the other side floats and follows the gate, and
+* the gate then ramps through the window.
+*
+* The poly and MIM make a plain RC 1.7 times slower at ss than at ff, while
+* the window is twice as wide at ss. Three parts take up the difference. A
+* diode in each path drops more when cold, so the gate slows at ff. The hold
+* capacitor is a PMOS gate, which holds less charge hot, so the rising kick
+* lands higher at ss (0.66 V) than at ff (0.59 V). The falling kick lands
+* where the PMOS inverts, near 1.06 V at ss and 1.27 V at ff. Each diode path
+* has a long resistor beside it that brings the gate to the rail in the end,
+* where the diode would leave it short.
+.subckt finedriver vdd vss f g fast fastb
 xna   fb  f   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xpa   fb  f   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 
@@ -19,20 +27,39 @@ xpa   fb  f   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.
 xpu   u   fb  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xnd   w   fb  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
-* 3.0 Mohm against 2.0 pF rising (tau 5.9 us), 1.9 Mohm against 2.5 pF falling
-xru   u   g   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=441
-xrd   w   g   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=282
+* rising path: diode and 0.90 Mohm, 17 Mohm beside them
+xdu   x   x   u    vdd  sky130_fd_pr__pfet_01v8  l=0.5   w=10    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xru   x   g   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=132
+xrfu  u   g   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=2500
 
-* kick capacitors 0.55 pF and 1.03 pF, hold capacitor 1.4 pF
-xcku  u   g    sky130_fd_pr__cap_mim_m3_1  w=16.43  l=16.43
-xckd  w   g    sky130_fd_pr__cap_mim_m3_1  w=22.54  l=22.54
-xcg   g   vss  sky130_fd_pr__cap_mim_m3_1  w=26.31  l=26.31
+* falling path: diode and 2.2 Mohm, 17 Mohm beside them
+xdd   y   y   w    vss  sky130_fd_pr__nfet_01v8  l=0.5   w=10    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xrd   y   g   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=328
+xrfd  w   g   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=2500
+
+* kick capacitors 0.81 pF and 0.32 pF, hold capacitor 1.7 pF of PMOS gate
+xcku  u   g    sky130_fd_pr__cap_mim_m3_1  w=20     l=20
+xckd  w   g    sky130_fd_pr__cap_mim_m3_1  w=12.5   l=12.5
+xcg1  vdd g    vdd  vdd  sky130_fd_pr__pfet_01v8  l=10  w=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xcg2  vdd g    vdd  vdd  sky130_fd_pr__pfet_01v8  l=10  w=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+
+* hold bypass: a tristate inverter from fb straight onto the gate, on while
+* fast is high, so the gate slews in well under 0.1 us and the kick and
+* resistors no longer matter
+xbpa  bp  fb     vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xbpb  g   fastb  bp   vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xbnb  g   fast   bn   vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xbna  bn  fb     vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * wire loads, estimated
 cwfb  fb  vss  0.5f
 cwu   u   vss  1f
 cww   w   vss  1f
 cwg   g   vss  2f
+cwx   x   vss  1f
+cwy   y   vss  1f
+cwbp  bp  vss  0.3f
+cwbn  bn  vss  0.3f
 .ends finedriver
 
 * ------------------------------------------------------------------------------
@@ -41,29 +68,36 @@ cwg   g   vss  2f
 * Unit i sits on pair (i mod 3) + 1, so one fine step is a third of a coarse
 * unit step.
 .subckt finearray vdd vss o1p o1n o2p o2n o3p o3n f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 fast pbot=0.2
-xdrv0   vdd  vss  f0   g0   finedriver
+
+* hold bypass enable, shared by the twelve drivers
+xfna  fastb  fast  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xfpa  fastb  fast  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
+cwfast   fast   vss  2f
+cwfastb  fastb  vss  6f
+
+xdrv0   vdd  vss  f0   g0  fast  fastb   finedriver
 xu0     vdd  vss  o1p  o1n  g0   capunit  pbot={pbot}
-xdrv1   vdd  vss  f1   g1   finedriver
+xdrv1   vdd  vss  f1   g1  fast  fastb   finedriver
 xu1     vdd  vss  o2p  o2n  g1   capunit  pbot={pbot}
-xdrv2   vdd  vss  f2   g2   finedriver
+xdrv2   vdd  vss  f2   g2  fast  fastb   finedriver
 xu2     vdd  vss  o3p  o3n  g2   capunit  pbot={pbot}
-xdrv3   vdd  vss  f3   g3   finedriver
+xdrv3   vdd  vss  f3   g3  fast  fastb   finedriver
 xu3     vdd  vss  o1p  o1n  g3   capunit  pbot={pbot}
-xdrv4   vdd  vss  f4   g4   finedriver
+xdrv4   vdd  vss  f4   g4  fast  fastb   finedriver
 xu4     vdd  vss  o2p  o2n  g4   capunit  pbot={pbot}
-xdrv5   vdd  vss  f5   g5   finedriver
+xdrv5   vdd  vss  f5   g5  fast  fastb   finedriver
 xu5     vdd  vss  o3p  o3n  g5   capunit  pbot={pbot}
-xdrv6   vdd  vss  f6   g6   finedriver
+xdrv6   vdd  vss  f6   g6  fast  fastb   finedriver
 xu6     vdd  vss  o1p  o1n  g6   capunit  pbot={pbot}
-xdrv7   vdd  vss  f7   g7   finedriver
+xdrv7   vdd  vss  f7   g7  fast  fastb   finedriver
 xu7     vdd  vss  o2p  o2n  g7   capunit  pbot={pbot}
-xdrv8   vdd  vss  f8   g8   finedriver
+xdrv8   vdd  vss  f8   g8  fast  fastb   finedriver
 xu8     vdd  vss  o3p  o3n  g8   capunit  pbot={pbot}
-xdrv9   vdd  vss  f9   g9   finedriver
+xdrv9   vdd  vss  f9   g9  fast  fastb   finedriver
 xu9     vdd  vss  o1p  o1n  g9   capunit  pbot={pbot}
-xdrv10  vdd  vss  f10  g10  finedriver
+xdrv10  vdd  vss  f10  g10  fast  fastb  finedriver
 xu10    vdd  vss  o2p  o2n  g10  capunit  pbot={pbot}
-xdrv11  vdd  vss  f11  g11  finedriver
+xdrv11  vdd  vss  f11  g11  fast  fastb  finedriver
 xu11    vdd  vss  o3p  o3n  g11  capunit  pbot={pbot}
 
 * array trunk on each ring node, estimated

@@ -10,6 +10,7 @@ finecap -- fine unit capacitance, off share and slew
 .param amp  = 0.02
 .param vcm  = 1.5
 .param pb   = 0.2
+.param ws   = 3
 
 vdd  vdd  0  {vdd}
 
@@ -25,11 +26,26 @@ xfdn    fup    0  0  vdd  vdd  fdn    sky130_fd_sc_hd__inv_1
 * Fine units under test, wired as in finearray
 * ------------------------------------------------------------------------------
 * One unit steps from 0 to 1 and the other from 1 to 0, both from the
-* operating point, so each edge starts from a settled gate.
-xdrvup  vdd  0  fup  gup  finedriver
-xunitup vdd  0  pup  ncm  gup  capunit  pbot={pb}
-xdrvdn  vdd  0  fdn  gdn  finedriver
-xunitdn vdd  0  pdn  ncm  gdn  capunit  pbot={pb}
+* operating point, so each edge starts from a settled gate. The first pair
+* has the hold bypass off (slow drive), the second has it on.
+xfastb   vdd  0    fastb_off  finefast
+xfastbh  vdd  vdd  fastb_on   finefast
+
+xdrvup  vdd  0  fup  gup  0    fastb_off  finedriver
+xunitup vdd  0  pup  ncm  gup  capunit  pbot={pb}  wsw={ws}
+xdrvdn  vdd  0  fdn  gdn  0    fastb_off  finedriver
+xunitdn vdd  0  pdn  ncm  gdn  capunit  pbot={pb}  wsw={ws}
+
+xdrvuph  vdd  0  fup  guph  vdd  fastb_on  finedriver
+xunituph vdd  0  puph ncm   guph capunit  pbot={pb}  wsw={ws}
+xdrvdnh  vdd  0  fdn  gdnh  vdd  fastb_on  finedriver
+xunitdnh vdd  0  pdnh ncm   gdnh capunit  pbot={pb}  wsw={ws}
+
+* the array's own bypass enable inverter
+.subckt finefast vdd fast fastb
+xfna  fastb  fast  0    0    sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xfpa  fastb  fast  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
+.ends finefast
 
 * ------------------------------------------------------------------------------
 * Ring-like nodes and the measuring sine
@@ -51,13 +67,15 @@ bcap  c   0  v = 2*v(l2)/(amp*2*pi*fm)*1e15
 
 xprobeup  pup  cup  probe  fm={fm}  amp={amp}  vcm={vcm}
 xprobedn  pdn  cdn  probe  fm={fm}  amp={amp}  vcm={vcm}
+xprobeuph puph cuph probe  fm={fm}  amp={amp}  vcm={vcm}
+xprobednh pdnh cdnh probe  fm={fm}  amp={amp}  vcm={vcm}
 
 * known 30 fF load, the probe's own check
 cref      pref  0     30f
 xproberef pref  cref  probe  fm={fm}  amp={amp}  vcm={vcm}
 
 .control
-save cup cdn cref fup fdn gup gdn v.xprobeup.vsen#branch v.xprobedn.vsen#branch v.xproberef.vsen#branch
+save cup cdn cuph cdnh cref fup fdn gup gdn guph gdnh v.xprobeup.vsen#branch v.xprobedn.vsen#branch v.xproberef.vsen#branch
 
 * settled unit, off (up unit) and on (down unit), from the admittance at fm
 op
@@ -87,7 +105,7 @@ let quality_off = imag(yoff)/real(yoff)
 echo "finecap_quality_on_1g3 = $&quality_on"
 echo "finecap_quality_off_1g3 = $&quality_off"
 
-tran 0.1n 6u 0 20p
+tran 0.1n 6u 0 40p
 
 * the 30 fF reference must read within 2%, or the run stops
 meas tran tran_ref  avg cref  from=5u  to=6u
@@ -137,6 +155,19 @@ echo "finecap_delay_up_us = $&delay_up_us"
 echo "finecap_delay_down_us = $&delay_dn_us"
 echo "finecap_delay_settle_us = $&delay_us"
 
+* the same edges with the hold bypass on
+meas tran tuph90    when v(cuph)=$&up90   rise=1
+meas tran tdnh90    when v(cdnh)=$&dn90   fall=1
+let fast_up_us = (tuph90 - tedge_up)*1e6
+let fast_dn_us = (tdnh90 - tedge_dn)*1e6
+let fast_us    = fast_up_us
+if fast_dn_us > fast_up_us
+  let fast_us = fast_dn_us
+end
+echo "finecap_fast_up_us = $&fast_up_us"
+echo "finecap_fast_down_us = $&fast_dn_us"
+echo "finecap_fast_settle_us = $&fast_us"
+
 * the same unit at the low bottom-plate fraction, settled on and off as a
 * coarse unit is
 alterparam pb = 0.05
@@ -149,6 +180,21 @@ let q5 = coff5/con5
 echo "finecap_cu_on_p005_ff = $&con5"
 echo "finecap_cu_off_p005_ff = $&coff5"
 echo "finecap_q_p005 = $&q5"
+
+* a 4 um switch, for the quality against the off share
+alterparam pb = 0.2
+alterparam ws = 4
+reset
+op
+ac lin 1 1e9 1e9
+let con4  = imag(i(v.xprobedn.vsen))/(2*pi*1e9)*1e15
+let coff4 = imag(i(v.xprobeup.vsen))/(2*pi*1e9)*1e15
+let q4 = coff4/con4
+echo "finecap_q_w4 = $&q4"
+ac lin 1 1.3e9 1.3e9
+let yon4 = i(v.xprobedn.vsen)
+let quality4 = imag(yon4)/real(yon4)
+echo "finecap_quality_on_1g3_w4 = $&quality4"
 
 * user and system clock ticks of this ngspice process, 100 a second
 set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
