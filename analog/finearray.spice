@@ -40,16 +40,13 @@ xrfd  w   g   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=2500
 * kick capacitors 0.81 pF and 0.32 pF, hold capacitor 1.7 pF of PMOS gate
 xcku  u   g    sky130_fd_pr__cap_mim_m3_1  w=20     l=20
 xckd  w   g    sky130_fd_pr__cap_mim_m3_1  w=12.5   l=12.5
-xcg1  vdd g    vdd  vdd  sky130_fd_pr__pfet_01v8  l=10  w=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
-xcg2  vdd g    vdd  vdd  sky130_fd_pr__pfet_01v8  l=10  w=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xcg   vdd g    vdd  vdd  sky130_fd_pr__pfet_01v8  l=10    w=20    nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16
 
-* hold bypass: a tristate inverter from fb straight onto the gate, on while
-* fast is high, so the gate slews in well under 0.1 us and the kick and
-* resistors no longer matter
-xbpa  bp  fb     vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
-xbpb  g   fastb  bp   vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
-xbnb  g   fast   bn   vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
-xbna  bn  fb     vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* hold bypass: while fast is high, u or w drives the gate straight through
+* a switch, so the gate slews in under 0.1 us and the shaping no longer
+* matters
+xbpu  g   fastb  u    vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xbpd  g   fast   w    vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * wire loads, estimated
 cwfb  fb  vss  0.5f
@@ -58,8 +55,6 @@ cww   w   vss  1f
 cwg   g   vss  2f
 cwx   x   vss  1f
 cwy   y   vss  1f
-cwbp  bp  vss  0.3f
-cwbn  bn  vss  0.3f
 .ends finedriver
 
 * ------------------------------------------------------------------------------

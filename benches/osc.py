@@ -30,28 +30,32 @@ LEVELS     = ("vl", "vmid", "vh")
 WINDOW     = {"vl": 0.65, "vmid": 0.90, "vh": 1.15}   # at 1.8 V, ratiometric
 TILE_LOAD  = "200f"             # clk_out load of the tile's clock tree, estimate
 
-START      = 12e-9              # ring start-up and bias settling
-SETTLE_V   = 12e-9              # after a vctrl step (replica loop near 100 MHz)
-SETTLE_B   = 4e-9               # after a band step (driver edge)
+START      = 10e-9              # ring start-up and bias settling
+SETTLE_V   = 10e-9              # after a vctrl step (replica loop near 100 MHz)
+SETTLE_B   = 2e-9               # after a band step (driver edge), and SETTLE_T periods
+SETTLE_T   = 1.2
 SETTLE_OFF = 2.5e-9             # more for each doubling of the units switched off, at tt
-PERIODS    = 2                  # whole periods in every window
+PERIODS    = 1                  # whole periods in every window
 SLACK      = 1.3                # window against the estimated period, first try
 RETRY      = 2.0                # window against the estimated period, second try
-STEPS      = 25                 # largest time step against the fastest period of a run
-DRIFT_MAX  = 0.015              # first to last period, unsettled above this
+STEPS      = 20                 # largest time step against the fastest period of a run
+DRIFT_MAX  = 0.015              # last period before a window against the window, unsettled above this
 FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
 
 # Estimated tt period (ns) at vmid against band code, a quadratic fitted to
 # an earlier run of this bench, with the frequency at vl and vh against vmid
 # and the speed of each corner. They set only the window lengths and the time
 # step. A window that holds too few edges is run once more, longer.
-PERIOD_NS  = {0.2: (0.787, 0.0540, 0.000435), 0.05: (0.542, 0.055, 0.0)}
+PERIOD_NS  = {0.2: (0.843, 0.0604, 0.00051), 0.05: (0.563, 0.0619, 0.0)}
 LEVEL_RATE = {"vl": 0.82, "vmid": 1.0, "vh": 1.12}
-SPEED      = {"tt": 1.0, "ss": 0.72, "ff": 1.35}
+SPEED      = {"tt": 1.0, "ss": 0.74, "ff": 1.38}
 
 NONLEAF = ["ring", "coarsearray", "finearray", "ringcore"]
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
                       r"could not find|unknown subckt|aborted|non-existent node).*$")
+
+
+POINTS = []                     # time points of every run, for the CPU figure
 
 
 class BenchError(Exception):
@@ -157,7 +161,8 @@ def schedule(bands, levels, pbot, speed, slack=SLACK):
             elif position == 0:
                 settle = SETTLE_V
             else:
-                settle = SETTLE_B + SETTLE_OFF * np.log2(1 + units_off(previous, band)) / speed
+                settle = (SETTLE_B + SETTLE_T * period_estimate(band, pbot, level, speed)
+                          + SETTLE_OFF * np.log2(1 + units_off(previous, band)) / speed)
             previous = band
             window = slack * (PERIODS + 1) * period_estimate(band, pbot, level, speed)
             segments.append((band, level, t, t + settle, t + settle + window))
@@ -166,16 +171,20 @@ def schedule(bands, levels, pbot, speed, slack=SLACK):
 
 
 def window_frequency(edges, t0, t1):
-    """Frequency over the whole periods between t0 and t1, and the change
-    from the first period to the last, as a share."""
+    """Frequency over the whole periods between t0 and t1, and the change of
+    the period from the one just before the window to the last in it, as a
+    share."""
     edges = np.asarray(edges, dtype=float)
+    if np.any(np.diff(edges) <= 0):
+        raise BenchError("edge times do not rise")
     inside = edges[(edges >= t0) & (edges <= t1)]
     if inside.size < PERIODS + 1:
         raise ShortWindow(f"{inside.size} edges from {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns, "
                           f"{PERIODS + 1} needed")
-    periods = np.diff(inside)
-    if np.any(periods <= 0):
-        raise BenchError("edge times do not rise")
+    before = edges[edges < t0]
+    if before.size == 0:
+        raise ShortWindow(f"no edge before {t0 * 1e9:.2f} ns to judge settling by")
+    periods = np.diff(np.concatenate((before[-1:], inside)))
     frequency = (inside.size - 1) / (inside[-1] - inside[0])
     return float(frequency), float((periods[-1] - periods[0]) / periods.mean())
 
@@ -225,7 +234,7 @@ def deck(name, env, pbot, fine, segments, tmax):
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {kit_cells()}"]
     lines += [f".include {ROOT / 'analog' / (cell + '.spice')}" for cell in NONLEAF]
-    lines += [".option method=trap noinit", "",
+    lines += [".option method=trap noinit klu", "",
               f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}",
               "xbias vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
               "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
@@ -279,7 +288,9 @@ def ngspice(run, name, text):
     if result.returncode != 0 or failing:
         detail = failing[0] if failing else f"exit {result.returncode}"
         raise BenchError(f"{name}: ngspice failed ({detail}); see {run / (name + '.log')}")
-    return measure.read_wrdata(run / f"{name}.txt")
+    data = measure.read_wrdata(run / f"{name}.txt")
+    POINTS.append(data["time"].size)
+    return data
 
 
 def sweep(run, env, name, pbot, fine, bands, levels):
@@ -385,6 +396,7 @@ def main():
     for band in FINE_BANDS:
         print(f"fine_step_band{band}_pct = {100 * steps[band]:.3f}")
     print(f"drift_max_pct = {100 * max(abs(drift) for _, drift in measured.values()):.3f}")
+    print(f"time_points = {sum(POINTS)}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 

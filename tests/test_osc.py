@@ -131,13 +131,25 @@ def test_window_frequency_of_known_edges():
 
 def test_drift_sign_follows_lengthening_periods():
     edges = np.cumsum([1e-9, 1.0e-9, 1.1e-9, 1.2e-9])
-    _, drift = osc.window_frequency(edges, 0.0, 10e-9)
-    assert drift > 0.15
+    _, drift = osc.window_frequency(edges, 1.5e-9, 10e-9)
+    assert drift == pytest.approx(0.2 / (3.3 / 3))
+    _, drift = osc.window_frequency(edges[::-1] * -1 + edges[-1], 1.0e-9, 10e-9)
+    assert drift < -0.15
 
 
 def test_window_with_too_few_edges_fails():
+    with pytest.raises(osc.ShortWindow):
+        osc.window_frequency(np.array([1e-9, 2e-9, 3e-9]), 2.5e-9, 3.5e-9)
+
+
+def test_window_with_no_edge_before_it_fails():
+    with pytest.raises(osc.ShortWindow):
+        osc.window_frequency(np.array([1e-9, 2e-9, 3e-9]), 0.5e-9, 3.5e-9)
+
+
+def test_edges_out_of_order_fail():
     with pytest.raises(osc.BenchError):
-        osc.window_frequency(np.array([1e-9, 2e-9]), 0.0, 3e-9)
+        osc.window_frequency(np.array([1e-9, 3e-9, 2e-9, 4e-9]), 1.5e-9, 5e-9)
 
 
 def test_schedule_alternates_and_steps_vctrl_only_between_levels():
@@ -148,8 +160,10 @@ def test_schedule_alternates_and_steps_vctrl_only_between_levels():
         assert after[2] == pytest.approx(before[4])
     assert segments[0][3] - segments[0][2] == pytest.approx(osc.START)
     assert segments[3][3] - segments[3][2] == pytest.approx(osc.SETTLE_V)
-    assert segments[1][3] - segments[1][2] == pytest.approx(osc.SETTLE_B)
-    assert segments[4][3] - segments[4][2] == pytest.approx(osc.SETTLE_B + osc.SETTLE_OFF * math.log2(3))
+    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, 0.2, "vl", 1.0)
+    assert segments[1][3] - segments[1][2] == pytest.approx(wait)
+    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, 0.2, "vmid", 1.0)
+    assert segments[4][3] - segments[4][2] == pytest.approx(wait + osc.SETTLE_OFF * math.log2(3))
 
 
 def waveform(segments, frequencies, vdd=1.8, step=5e-12, drop=None):
@@ -206,7 +220,7 @@ def test_units_off_counts_only_bits_cleared():
 
 def test_band_steps_that_clear_units_wait_longer():
     segments = osc.schedule([6, 7, 8], ["vl"], 0.2, 1.0)
-    waits = [s[3] - s[2] for s in segments]
+    waits = [s[3] - s[2] - osc.SETTLE_T * osc.period_estimate(s[0], 0.2, "vl", 1.0) for s in segments]
     assert waits[1] == pytest.approx(osc.SETTLE_B)
     assert waits[2] == pytest.approx(osc.SETTLE_B + 3 * osc.SETTLE_OFF)
 
