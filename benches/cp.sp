@@ -76,7 +76,7 @@ iibh    vdd    ibh    20u
 rvmh    vmsrc  vmh    10k
 
 * ------------------------------------------------------------------------------
-* Hold: both pumps off, filter starting at 0.65 V, hold rising at 100 ns
+* Hold: both pumps off, filters starting at vl and at vh, hold rising at 100 ns
 * ------------------------------------------------------------------------------
 vhold   hs     0      pulse({vdd} 0 100n 100p 100p 10u 20u)
 xih     hs   0 0 vdd vdd hold  sky130_fd_sc_hd__inv_1
@@ -85,7 +85,12 @@ xcpk    vdd 0 lo hi lo hi hold ibk vmk ck vzk  cp
 xlpfk   ck vzk 0  lpf
 iibk    vdd    ibk    20u
 rvmk    vmsrc  vmk    10k
-.ic v(ck)=0.65 v(vzk)=0.65
+
+xcpj    vdd 0 lo hi lo hi hold ibj vmj cj vzj  cp
+xlpfj   cj vzj 0  lpf
+iibj    vdd    ibj    20u
+rvmj    vmsrc  vmj    10k
+.ic v(ck)={vlow} v(vzk)={vlow} v(cj)={vhigh} v(vzj)={vhigh}
 
 * ------------------------------------------------------------------------------
 * Filter impedance
@@ -205,13 +210,23 @@ echo "cp_power_uw = $&pwr"
 * ------------------------------------------------------------------------------
 * Hold settling
 * ------------------------------------------------------------------------------
-tran 2n 4u 0 2n
-let target = nvm - 0.01
+* The later of the two filters' last exit from 10 mV about vmid, on either node.
+tran 2n 2u 0 2n
 let hmid = 0.5*vd
 meas tran thold when v(hold)=$&hmid rise=1
-meas tran tset when v(vzk)=$&target rise=1
+let dk1 = abs(v(ck) - nvm)
+let dk2 = abs(v(vzk) - nvm)
+let dj1 = abs(v(cj) - nvm)
+let dj2 = abs(v(vzj) - nvm)
+let dk = 0.5*(dk1 + dk2 + abs(dk1 - dk2))
+let dj = 0.5*(dj1 + dj2 + abs(dj1 - dj2))
+let dall = 0.5*(dk + dj + abs(dk - dj))
+meas tran tset when dall=0.01 fall=last
+meas tran hend find dall at=1.9u
 let settle = (tset - thold)*1e6
+let offset = hend*1e3
 echo "cp_hold_settle_us = $&settle"
+echo "cp_hold_offset_mv = $&offset"
 
 * ------------------------------------------------------------------------------
 * CPU time

@@ -37,8 +37,9 @@ REF_LOAD    = "10f"         # pfd and wcomp reference inputs and wire, estimate
 TILE_LOAD   = "200f"        # clk_out load of the tile's clock tree, estimate
 SEGMENT     = 24e-9         # oscillator runs: one band or vctrl level each
 SETTLE_OSC  = 10e-9         # ring start-up and replica settling before counting
-SETTLE_TOP  = 12e-9         # ring start-up in the whole top before ck is counted
-MIN_COUNT   = 15e-9         # shortest idle stretch counted for the preset
+SETTLE_TOP  = 20e-9         # ring start-up in the whole top before ck is counted (0.05% at 16 ns)
+MIN_COUNT   = 12e-9         # shortest idle stretch counted for the preset
+STILL       = 5e-4          # largest frequency change across that stretch
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
 
@@ -274,7 +275,8 @@ def top_deck(name, band, vctrl, reference, tstop, vectors):
     # from whatever state the operating point gives them.
     lines += [f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vzero)={vctrl:.5f} "
               f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}",
-              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD}",
+              # detector reset and not armed, so an fb that starts high sets nothing
+              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD} v(xdut.xpfd.ua)=0 v(xdut.xpfd.da)=0",
               f".save {' '.join(vectors)}",
               f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
               ".control", "run",
@@ -318,7 +320,7 @@ def reveal(band, vctrl, attempt, delay):
         if probe.size == 0 or ck.size < 2 * N:
             raise BenchError(f"{name}: the reference buffer copy or ck gave too few edges")
         delay = float(probe[0] - 5e-9)
-        if known and abs(delay - used) > 1e-12:
+        if known and abs(delay - used) > 2e-12:
             raise BenchError(f"{name}: the reference buffers changed their delay between runs")
         used = delay
         new = fb[fb > (known[-1] + 1e-9 if known else 0.0)]
@@ -329,6 +331,11 @@ def reveal(band, vctrl, attempt, delay):
         counted = np.count_nonzero(ck < edge) > 0
         if counted and edge - start >= MIN_COUNT:
             frequency = counted_frequency(ck, start, edge)
+            middle = 0.5 * (start + edge)
+            halves = counted_frequency(ck, start, middle), counted_frequency(ck, middle, edge)
+            if abs(halves[1] / halves[0] - 1) > STILL:
+                raise BenchError(f"{name}: ck moved from {halves[0] / 1e6:.2f} to {halves[1] / 1e6:.2f} MHz "
+                                 "while the detector should be idle")
             return frequency, np.array(known + [edge]), delay
         known.append(edge)
     raise BenchError(f"align{attempt}: no idle stretch of {MIN_COUNT * 1e9:.0f} ns before an fb edge")

@@ -54,6 +54,11 @@ xcp2    vdd 0 up2 upb2 dn2 dnb2 0 ib2 vmid vctrl vz2  cp
 xlpf2   vctrl vz2 0  lpf
 iib2    vdd    ib2    20u
 
+* Every detector starts reset. Left to the operating point, a latch could
+* settle half-set at ss and -40 C and hold its detector stuck.
+.ic v(xpfd1.ub)={vdd} v(xpfd1.db)={vdd} v(xpfd0.ub)={vdd} v(xpfd0.db)={vdd}
++   v(xpfd2.ub)={vdd} v(xpfd2.db)={vdd}
+
 .options method=trap
 
 .control
