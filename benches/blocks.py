@@ -226,7 +226,7 @@ def pump(run):
     # ammeters: positive for current into the filter (up) and out of it (down)
     lines += ["vmu cu sw 0", "vmd sw cd 0",
               ".control", "set num_threads=1",
-              f"dc vsw 0.3 {vdd - 0.3:.3f} 0.005",
+              f"dc vsw {0.3 * vdd:.3f} {0.72 * vdd:.3f} 0.01",
               "wrdata pump.txt i(vmu) i(vmd) v(vlu) v(midu) v(vhu)",
               ".endc"]
     simulate(run, "pump", lines)
@@ -438,7 +438,7 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     guess = frequency or guess_frequency(band)
     margin = 1.15 if frequency else 1.3
     stop = 8e-9 + 7 * margin / guess
-    tmax = 1 / (40 * margin * guess)
+    tmax = 1 / (36 * margin * guess)
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
     lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
     lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])

@@ -20,7 +20,7 @@ import blocks  # noqa: E402
 from scivane import linear, noise, params as parameters  # noqa: E402
 
 FREF          = 50e6
-MEASURED      = (0, 31, 8, 16, 24, 4)      # bands run on transistors; the law covers the rest
+MEASURED      = (0, 31, 8, 16, 24)         # bands run on transistors; the law covers the rest
 CARRIER_N     = 16                         # jitter at 800 MHz
 REF_EDGES     = 2                          # reference buffer gates ahead of the detector
 FEEDBACK_EDGES = 6                         # d2s output, div2, divn and detector gates on fb
@@ -56,7 +56,7 @@ def tuning(run, window):
     rough = parameters.fit_tuning(measured)
     near = min(range(parameters.BANDS), key=lambda b: abs(rough["bands_hz"][b][1] - CARRIER_N * FREF))
     fine = {}
-    for code in (0, 12):
+    for code in (0,):
         hint = rough["bands_hz"][near][1] * (1 + rough["fine_step_rel"][near]) ** (code - parameters.FINE_MID)
         fine[code] = blocks.ring(run, near, [window[1]], fine=code, frequency=hint)[0]
         print(f"# band {near}, fine {code}: {fine[code] / 1e6:.1f} MHz at vmid", flush=True)
