@@ -1,4 +1,4 @@
-div2 testbench -- toggle range from 0.8 to 2.8 GHz and power at 800 MHz
+div2 testbench -- toggle range from 0.8 to 3.6 GHz and power at 800 MHz
 * ==============================================================================
 * div2.sp -- divide-by-two toggle range and power
 * ==============================================================================
@@ -34,10 +34,10 @@ set okslow = 0
 set power = -1
 
 * ------------------------------------------------------------------------------
-* One run a case: 0.8, 1.6, 2.0, 2.4, 2.8 GHz, 1.6 GHz starting high, and
-* 250 MHz, below the lowest band, for the dynamic nodes
+* One run a case: 0.8, 1.6, 2.0, 2.4, 2.8, 3.2, 3.6 GHz, 1.6 GHz starting
+* high, and 250 MHz, below the lowest band, for the dynamic nodes
 * ------------------------------------------------------------------------------
-foreach n 1 2 3 4 5 6 7
+foreach n 1 2 3 4 5 6 7 8 9
   set fghz = 0.8
   set inv = 0
   if $n eq 2
@@ -53,10 +53,16 @@ foreach n 1 2 3 4 5 6 7
     set fghz = 2.8
   end
   if $n eq 6
+    set fghz = 3.2
+  end
+  if $n eq 7
+    set fghz = 3.6
+  end
+  if $n eq 8
     set fghz = 1.6
     set inv = 1
   end
-  if $n eq 7
+  if $n eq 9
     set fghz = 0.25
   end
   alterparam fck=$fghz
@@ -120,7 +126,7 @@ foreach n 1 2 3 4 5 6 7
   let ckstart = v(ck)[0]
   echo "div2 case $n at $fghz GHz, ck at start $&ckstart V: q periods $&nq, wrong $&bad, ck edges $&nck, q low $&qlow high $&qhigh, pass $&pass"
 
-  if $n le 5
+  if $n le 7
     let chained = $chain * pass
     set chain = "$&chained"
     if chained
@@ -130,10 +136,10 @@ foreach n 1 2 3 4 5 6 7
   if $n eq 2
     set ok16 = "$&pass"
   end
-  if $n eq 6
+  if $n eq 8
     set okinv = "$&pass"
   end
-  if $n eq 7
+  if $n eq 9
     set okslow = "$&pass"
   end
 

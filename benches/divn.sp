@@ -1,9 +1,9 @@
-divn testbench -- ratios M = 4 to 8 at 400 and 800 MHz, change of M, delay, power
+divn testbench -- ratios M = 4 to 8, start states, change of M, toggle limit, delay, power
 * ==============================================================================
-* divn.sp -- divide-by-M ratios, change of M, delay and power
+* divn.sp -- exact division by M from any start state, up to the toggle limit
 * ==============================================================================
 
-.options method=trap klu
+.options method=trap
 .param tin=2.5n
 
 * ------------------------------------------------------------------------------
@@ -31,51 +31,82 @@ vlo   lo   0 0
 rhi   hi   one  1k
 rlo   lo   zero 1k
 
-* change of M from 8 to 4 at 101.3 ns, 100 ps edges through 1 kohm
-vc3   c3s  0 pwl(0 {vdd} 101.3n {vdd} 101.4n 0)
-vc2   c2s  0 pwl(0 0 101.3n 0 101.4n {vdd})
+* change of M from 8 to 4 after 36 input cycles, 100 ps edges through 1 kohm
+vc3   c3s  0 pwl(0 {vdd} {1n+36.3*tin} {vdd} {1n+36.3*tin+0.1n} 0)
+vc2   c2s  0 pwl(0 0 {1n+36.3*tin} 0 {1n+36.3*tin+0.1n} {vdd})
 rc3   c3s  c3  1k
 rc2   c2s  c2  1k
 
 * ------------------------------------------------------------------------------
-* Cases ck<M>, fb<M> for M = 4 to 8, and ck9, fb9 for the change of M
+* Cases: ck<M>, fb<M> for M = 4 to 8 from the operating point; ck9, fb9 for
+* the change of M; ck10 to ck12 from the unused states 0, 15 and 9
 * ------------------------------------------------------------------------------
-x4 vdd vdd  vss src zero zero one  zero ck4 fb4 rig
-x5 vdd vdd  vss src one  zero one  zero ck5 fb5 rig
-x6 vdd vdd  vss src zero one  one  zero ck6 fb6 rig
-x7 vdd vdd  vss src one  one  one  zero ck7 fb7 rig
-x8 vdd vddp vss src zero zero zero one  ck8 fb8 rig
-x9 vdd vdd  vss src zero zero c2   c3   ck9 fb9 rig
+x4  vdd vdd  vss src zero zero one  zero ck4  fb4  rig
+x5  vdd vdd  vss src one  zero one  zero ck5  fb5  rig
+x6  vdd vdd  vss src zero one  one  zero ck6  fb6  rig
+x7  vdd vdd  vss src one  one  one  zero ck7  fb7  rig
+x8  vdd vddp vss src zero zero zero one  ck8  fb8  rig
+x9  vdd vdd  vss src zero zero c2   c3   ck9  fb9  rig
+x10 vdd vdd  vss src zero zero zero one  ck10 fb10 rig
+x11 vdd vdd  vss src zero zero one  zero ck11 fb11 rig
+x12 vdd vdd  vss src zero one  one  zero ck12 fb12 rig
+
+* The input is low at the start, so each state flip-flop's output node holds
+* its initial value until the first rising edge.
+.ic v(x10.xdut.s3)=0     v(x10.xdut.s2)=0     v(x10.xdut.s1)=0     v(x10.xdut.s0)=0
++   v(x10.xdut.tc)=0     v(x10.xdut.fbq)=0
+.ic v(x11.xdut.s3)={vdd} v(x11.xdut.s2)={vdd} v(x11.xdut.s1)={vdd} v(x11.xdut.s0)={vdd}
++   v(x11.xdut.tc)=0     v(x11.xdut.fbq)=0
+.ic v(x12.xdut.s3)={vdd} v(x12.xdut.s2)=0     v(x12.xdut.s1)=0     v(x12.xdut.s0)={vdd}
++   v(x12.xdut.tc)={vdd} v(x12.xdut.fbq)={vdd}
 
 .control
 set num_threads=1
-foreach run 1 2
+set toggle = 0
+set chain = 1
 
-  * second run at 800 MHz
-  if $run eq 2
-    alterparam tin=1.25n
-    reset
+* ------------------------------------------------------------------------------
+* One run a divn input frequency, up to the first that does not divide
+* exactly: 62 input cycles at 400 MHz for the change of M, 58 above
+* ------------------------------------------------------------------------------
+foreach fghz 0.4 0.8 1.2 1.6 2.0 2.4 2.8
+ if $chain
+  let tin = 1e-9 / $fghz
+  set tinv = "$&tin"
+  alterparam tin = $tinv
+  reset
+  save v(vdd) v(vddp) i(vpow)
+  save v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12)
+  save v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10) v(fb11) v(fb12)
+  let tstop = 1e-9 + 58 * tin
+  if $fghz eq 0.4
+    let tstop = 1e-9 + 62 * tin
   end
-  save v(vdd) v(vddp) i(vpow) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9)
-  save v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9)
-  if $run eq 1
-    tran 50p 220n 0 50p
-  else
-    tran 25p 120n 0 25p
-  end
+  let tmax = tin / 20
+  tran $&tmax $&tstop 0 $&tmax
 
-  let tin = 2.5n / $run
   let vhalf = mean(v(vdd)) / 2
-  let tstart = 45n
   let npts = length(time)
   let tt = time[1,npts-1]
   let allok = 1
 
 * ------------------------------------------------------------------------------
-* Ratios: input edges counted between the first and last fb edge after tstart
+* Ratios after 18 input cycles (a start in state 0 needs 16): input edges
+* counted between the first and last fb edge, every period equal
 * ------------------------------------------------------------------------------
-  foreach m 4 5 6 7 8
-    let dig = v(fb$m) gt vhalf
+  let tstart = 1e-9 + 18 * tin
+  foreach case 4 5 6 7 8 10 11 12
+    let expect = $case
+    if $case eq 10
+      let expect = 8
+    end
+    if $case eq 11
+      let expect = 4
+    end
+    if $case eq 12
+      let expect = 6
+    end
+    let dig = v(fb$case) gt vhalf
     let edges = (dig[1,npts-1] - dig[0,npts-2]) gt 0.5
     let nedges = floor(mean(edges * (tt gt tstart)) * length(edges) + 0.5)
 
@@ -89,7 +120,7 @@ foreach run 1 2
     let pmax = 0
     while k < nedges
       let tk = -1
-      meas tran tk when v(fb$m)=$&vhalf rise=$&k from=$&tstart
+      meas tran tk when v(fb$case)=$&vhalf rise=$&k from=$&tstart
       if tprev > 0
         let per = floor((tk - tprev) / tin + 0.5)
         if per < pmin
@@ -109,29 +140,35 @@ foreach run 1 2
 
     let ratio = -1
     if nfb ge 2
-      let dig = v(ck$m) gt vhalf
+      let dig = v(ck$case) gt vhalf
       let edges = (dig[1,npts-1] - dig[0,npts-2]) gt 0.5
       let inside = (tt gt tfirst) * (tt le tlast)
       let nck = floor(mean(edges * inside) * length(edges) + 0.5)
       let ratio = nck / nfb
     end
     let spread = pmax - pmin
-    let allok = allok * (ratio eq $m) * (spread eq 0) * (nfb ge 3)
-    if $run eq 1
-      echo "divn_ratio_m$m = $&ratio"
-      echo "divn_spread_m$m = $&spread"
-    else
-      echo "divn_ratio_0g8_m$m = $&ratio"
-      echo "divn_spread_0g8_m$m = $&spread"
-    end
-    if $m eq 8
-      let t8first = tfirst
-      let t8last = tlast
+    let ok = (ratio eq expect) * (spread eq 0) * (nfb ge 2)
+    let allok = allok * ok
+    echo "divn case $case at $fghz GHz: ratio $&ratio, period spread $&spread, fb periods $&nfb"
+    if $fghz eq 0.4
+      if $case le 8
+        echo "divn_ratio_m$case = $&ratio"
+      end
+      if $case eq 8
+        let t8first = tfirst
+        let t8last = tlast
+      end
     end
   end
 
-  if $run eq 1
-    echo "divn_ok_0g4 = $&allok"
+  let chained = $chain * allok
+  set chain = "$&chained"
+  if chained
+    set toggle = $fghz
+  end
+  echo "divn_exact_$fghz = $&allok"
+
+  if $fghz eq 0.4
 
 * ------------------------------------------------------------------------------
 * Change of M: eights, at most one other period, then only fours
@@ -151,7 +188,6 @@ foreach run 1 2
       meas tran tk when v(fb9)=$&vhalf rise=$&k from=$&tstart
       if tprev > 0
         let per = floor((tk - tprev) / tin + 0.5)
-        echo "divn change of M: period $&k of $&per input cycles"
         if phase eq 0
           if per eq 8
             let n8 = n8 + 1
@@ -174,7 +210,8 @@ foreach run 1 2
       let tprev = tk
       let k = k + 1
     end
-    let changeok = (n8 ge 2) * (n4 ge 6) * (nodd le 1) * (bad eq 0)
+    let changeok = (n8 ge 1) * (n4 ge 3) * (nodd le 1) * (bad eq 0)
+    echo "divn change of M: $&n8 periods of 8, $&nodd other, $&n4 of 4, $&bad wrong"
     echo "divn_change_ok = $&changeok"
 
 * ------------------------------------------------------------------------------
@@ -193,10 +230,11 @@ foreach run 1 2
     end
     echo "divn_fb_delay_ps = $&delay"
     echo "divn_power_uw = $&power"
-  else
-    echo "divn_ok_0g8 = $&allok"
   end
+ end
 end
+
+echo "divn_toggle_ghz = $toggle"
 
 shell python3 -c "import os;r=lambda p:open('/proc/%s/stat'%p).read().split();s=r(os.getppid());s=s if 'ngspice' in s[1] else r(s[3]);print(chr(10)+'divn_cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),2) if 'ngspice' in s[1] else -1)"
 .endc

@@ -102,88 +102,21 @@ cw_buf ib_buf 0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vdd) v(clk_out) i(vbuf) i(vgate)
 tran $&tmax $&tstop 0 $&tmax
 
-let half  = v(vdd)[0]/2
-let dmin  = 1e3
-let dmax  = -1e3
-
 * ------------------------------------------------------------------------------
-* Duty of every period in a window at each frequency
+* Waveforms and windows for benches/duty_measure.py
 * ------------------------------------------------------------------------------
 
 * The coupling into d2s settles within 0.3% in about 10 ns from start-up and
-* 5 ns after the band switch, so each window starts there.
-foreach seg 1 2
-  if $seg eq 1
-    let t0 = 10e-9
-    let count = 3
-  else
-    let t0 = tswitch + 5e-9
-    let count = 3
-  end
-  let k = 1
-  let first = -1
-  let last = -1
-  while k le count
-    let tup = -1
-    let tdown = -1
-    let tnext = -1
-    meas tran tup when v(clk_out)=$&half rise=$&k from=$&t0
-    meas tran tdown when v(clk_out)=$&half fall=1 from=$&tup
-    meas tran tnext when v(clk_out)=$&half rise=1 from=$&tdown
-    if (tup gt 0) & (tdown gt tup) & (tnext gt tdown)
-      let d = 100*(tdown - tup)/(tnext - tup)
-    else
-      let d = -1
-    end
-    if d lt dmin
-      let dmin = d
-    end
-    if d gt dmax
-      let dmax = d
-    end
-    if k eq 1
-      let first = tup
-    end
-    let last = tnext
-    let k = k + 1
-  end
-  let f = count/(last - first)/1e6
-  if $seg eq 1
-    let f_hi = f
-    let t_hi0 = first
-    let t_hi1 = last
-  else
-    let f_lo = f
-  end
-end
-
-* ------------------------------------------------------------------------------
-* Supply power of d2s and cgate at 800 MHz
-* ------------------------------------------------------------------------------
-
-meas tran ibuf avg i(vbuf) from=$&t_hi0 to=$&t_hi1
-meas tran igate avg i(vgate) from=$&t_hi0 to=$&t_hi1
-let p_d2s  = -1e6*ibuf*v(vdd)[0]
-let p_gate = -1e6*igate*v(vdd)[0]
-
-* Mismatch in the bias moves the ring by up to 10%. A frequency more than 20%
-* from its target voids the run.
-if (f_hi lt 640) | (f_hi gt 960)
-  let frequency_800_off = no_such_vector
-end
-if (f_lo lt 320) | (f_lo gt 480)
-  let frequency_400_off = no_such_vector
-end
-
-echo "duty_min_pct = $&dmin"
-echo "duty_max_pct = $&dmax"
-echo "duty_f_high_mhz = $&f_hi"
-echo "duty_f_low_mhz = $&f_lo"
-echo "duty_d2s_power_uw = $&p_d2s"
-echo "duty_gate_power_uw = $&p_gate"
+* 5 ns after the band switch, so each window of three periods starts there.
+wrdata duty.txt v(vdd) v(clk_out) i(vbuf) i(vgate)
+let t0 = tswitch + 5e-9
+echo "window 800e6 10e-9 3" > duty_windows.txt
+echo "window 400e6 $&t0 3" >> duty_windows.txt
 
 * ------------------------------------------------------------------------------
 * CPU time

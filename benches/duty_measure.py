@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# duty_measure.py -- clk_out duty and buffer power of the duty testbench
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from scivane import measure  # noqa: E402
+
+# A frequency further than this from its target means the deck picked the
+# wrong band, so the run fails rather than report a duty at another frequency.
+FREQUENCY_TOL = 0.20
+
+
+def period_duties(t, v, level, t0, periods):
+    """High time over period of each of the first periods after t0, and their mean frequency."""
+    hysteresis = 0.1 * level
+    rises = measure.crossings(t, v, level, "rise", hysteresis)
+    falls = measure.crossings(t, v, level, "fall", hysteresis)
+    rises = rises[rises >= t0]
+    if rises.size < periods + 1:
+        raise ValueError(f"{rises.size} rising edges after {t0:g} s, {periods + 1} needed")
+
+    duties = []
+    for start, end in zip(rises[:periods], rises[1:periods + 1]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the period from {start:g} s")
+        duties.append((inside[0] - start) / (end - start))
+    frequency = periods / (rises[periods] - rises[0])
+    return np.array(duties), float(frequency), float(rises[0]), float(rises[periods])
+
+
+def read_windows(path):
+    """Lines of 'window TARGET_HZ T0_S PERIODS' written by the deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no window file")
+    windows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 4 or fields[0] != "window":
+            raise ValueError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            windows.append((float(fields[1]), float(fields[2]), int(fields[3])))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed line {line!r}") from None
+    if not windows:
+        raise ValueError(f"{path}: no windows")
+    return windows
+
+
+def figures(data, windows):
+    """Smallest and largest duty in percent, each window's frequency, and d2s and cgate power in the first."""
+    t = data["time"]
+    vdd = float(np.mean(data["v(vdd)"]))
+    lowest, highest, results = 1e9, -1e9, {}
+    for index, (target, t0, periods) in enumerate(windows):
+        duties, frequency, start, end = period_duties(t, data["v(clk_out)"], vdd / 2, t0, periods)
+        if abs(frequency / target - 1) > FREQUENCY_TOL:
+            raise ValueError(f"{frequency / 1e6:.1f} MHz in the window for {target / 1e6:.0f} MHz")
+        lowest = min(lowest, 100 * duties.min())
+        highest = max(highest, 100 * duties.max())
+        results[f"duty_f_{target / 1e6:.0f}_mhz"] = frequency / 1e6
+        if index == 0:
+            for name, vector in (("d2s", "i(vbuf)"), ("gate", "i(vgate)")):
+                results[f"duty_{name}_power_uw"] = -1e6 * vdd * measure.mean_value(t, data[vector], start, end)
+    results["duty_min_pct"] = lowest
+    results["duty_max_pct"] = highest
+    return results
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    data = measure.read_wrdata(folder / "duty.txt")
+    for name in ("v(vdd)", "v(clk_out)", "i(vbuf)", "i(vgate)"):
+        if name not in data:
+            raise ValueError(f"duty.txt has no {name}")
+    for name, value in figures(data, read_windows(folder / "duty_windows.txt")).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,127 @@
+# ==============================================================================
+# test_duty.py -- known-answer tests of the duty measurement
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("duty_measure", ROOT / "benches" / "duty_measure.py")
+duty_measure = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(duty_measure)
+
+
+# ------------------------------------------------------------------------------
+# Signals with known answers
+# ------------------------------------------------------------------------------
+
+def pulses(segments, vdd=1.8, step=1e-12, edge=40e-12):
+    """Trapezoid clock from (frequency, duty, duration) segments, first rise at 100 ps.
+
+    Each edge is a linear ramp of the given 0 to 100% time, so the crossings at
+    vdd/2 lie exactly on the ideal edge times."""
+    times, start = [], 100e-12
+    for frequency, duty, duration in segments:
+        period = 1 / frequency
+        count = int(round(duration / period))
+        for k in range(count):
+            times.append((start + k * period, start + k * period + duty * period))
+        start += count * period
+    t = np.arange(0.0, start + 1e-9, step)
+    v = np.zeros_like(t)
+    for rise, fall in times:
+        up = np.clip((t - rise) / edge + 0.5, 0, 1)
+        down = np.clip((t - fall) / edge + 0.5, 0, 1)
+        v += up - down
+    return t, vdd * v
+
+
+def data(t, v, vdd=1.8, ibuf=-200e-6, igate=-400e-6):
+    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(clk_out)": v,
+            "i(vbuf)": np.full_like(t, ibuf), "i(vgate)": np.full_like(t, igate)}
+
+
+WINDOWS = [(800e6, 2e-9, 3), (400e6, 12.5e-9, 3)]
+
+
+def two_rates(high_duty, low_duty):
+    return pulses([(800e6, high_duty, 10e-9), (400e6, low_duty, 12.5e-9)])
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_duty_of_a_known_clock():
+    t, v = pulses([(800e6, 0.30, 10e-9)])
+    duties, frequency, start, end = duty_measure.period_duties(t, v, 0.9, 2e-9, 4)
+    assert duties == pytest.approx([0.30] * 4, abs=2e-4)
+    assert frequency == pytest.approx(800e6, rel=1e-4)
+    assert end - start == pytest.approx(4 / 800e6, rel=1e-4)
+
+
+def test_inverted_clock_reads_the_complement():
+    t, v = pulses([(800e6, 0.30, 10e-9)])
+    duties, _, _, _ = duty_measure.period_duties(t, 1.8 - v, 0.9, 2e-9, 4)
+    assert duties == pytest.approx([0.70] * 4, abs=2e-4)
+
+
+def test_smallest_and_largest_in_both_orders():
+    for high, low in ((0.46, 0.53), (0.53, 0.46)):
+        t, v = two_rates(high, low)
+        result = duty_measure.figures(data(t, v), WINDOWS)
+        assert result["duty_min_pct"] == pytest.approx(46.0, abs=0.05)
+        assert result["duty_max_pct"] == pytest.approx(53.0, abs=0.05)
+        assert result["duty_f_800_mhz"] == pytest.approx(800.0, rel=1e-3)
+        assert result["duty_f_400_mhz"] == pytest.approx(400.0, rel=1e-3)
+
+
+def test_power_from_the_supply_currents_of_the_first_window():
+    t, v = two_rates(0.5, 0.5)
+    result = duty_measure.figures(data(t, v, ibuf=-200e-6, igate=-400e-6), WINDOWS)
+    assert result["duty_d2s_power_uw"] == pytest.approx(360.0, rel=1e-6)
+    assert result["duty_gate_power_uw"] == pytest.approx(720.0, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+def test_too_few_periods_fail():
+    t, v = pulses([(800e6, 0.5, 3e-9)])
+    with pytest.raises(ValueError, match="rising edges"):
+        duty_measure.period_duties(t, v, 0.9, 0.0, 8)
+
+
+def test_a_stuck_output_fails():
+    t = np.arange(0.0, 30e-9, 1e-12)
+    with pytest.raises(ValueError, match="rising edges"):
+        duty_measure.figures(data(t, np.zeros_like(t)), WINDOWS)
+
+
+def test_wrong_frequency_fails():
+    t, v = pulses([(800e6, 0.5, 10e-9), (600e6, 0.5, 12.5e-9)])
+    with pytest.raises(ValueError, match="MHz in the window for 400 MHz"):
+        duty_measure.figures(data(t, v), WINDOWS)
+
+
+def test_missing_and_garbled_window_files_fail(tmp_path):
+    with pytest.raises(ValueError, match="no window file"):
+        duty_measure.read_windows(tmp_path / "none.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("window 800e6 10e-9\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        duty_measure.read_windows(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError, match="no windows"):
+        duty_measure.read_windows(empty)
+
+
+def test_window_file_as_the_deck_writes_it(tmp_path):
+    path = tmp_path / "duty_windows.txt"
+    path.write_text("window 800e6 10e-9 3\nwindow 400e6 2.0E-08 3\n")
+    assert duty_measure.read_windows(path) == [(800e6, 10e-9, 3), (400e6, 20e-9, 3)]
