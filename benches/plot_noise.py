@@ -36,7 +36,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for name, level in estimate["sources"].items():
         axes.semilogx(f, 10 * np.log10(np.asarray(level)), linewidth=1.0, label=name)
-    axes.semilogx(f, 10 * np.log10(np.asarray(estimate["total"])), color="black", linewidth=1.6,
+    axes.semilogx(f, 10 * np.log10(np.asarray(estimate["total"])), color="black", linewidth=1.2, linestyle="--",
                   label="total, %.1f ps rms" % (estimate["jitter_rms_s"] * 1e12))
     axes.set_xlabel("offset from %.0f MHz (Hz)" % (estimate["carrier_hz"] / 1e6))
     axes.set_ylabel("L(f) (dBc/Hz)")
