@@ -36,8 +36,23 @@ xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=9 ad=2.03 as=2.
 * ------------------------------------------------------------------------------
 * 3 um / 0.3 um unit fingers at 50 uA each, matched to the vbn diode in ringbias:
 * 14 units for the input pair and 4 for the cross pair (0.9 mA at vmid).
-xm7 tail  vbn vss   vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 nf=14 ad=6.09 as=6.96 pd=46.1 ps=52.6
-xm8 tailx vbn vss   vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
+xm7 tailc  vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 nf=14 ad=6.09 as=6.96 pd=46.1 ps=52.6
+xm8 tailxc vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
+
+* Cascodes: the pair's source follows the ring's common mode, which the loads
+* tie to vdd. Without them the tails' output conductance and their drain-gate
+* overlap put the supply ripple on the tail current and on vbn.
+xm9  tail  vbc tailc  vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14 ad=6.09 as=6.96 pd=46.1 ps=52.6
+xm10 tailx vbc tailxc vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
+
+* Cascode gate, local to the stage: a long PMOS on vbp and 0.35 Mohm from vdd
+* feed a long narrow diode, so vbc sits near 1.4 V referred to vss. The
+* resistor starts it: with vbp high and vbc at 0 the replica loop would hold
+* both there. The 0.5 pF keeps the tail-node ripple off vbc.
+xm11 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm12 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr1  vdd vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xc1  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ------------------------------------------------------------------------------
 * Wire load (estimates)
@@ -47,5 +62,8 @@ cw1 outp  vss 10f
 cw2 outn  vss 10f
 cw3 tail  vss 3f
 cw4 tailx vss 2f
+cw5 tailc  vss 2f
+cw6 tailxc vss 1f
+cw7 vbc    vss 2f
 
 .ends

@@ -34,11 +34,11 @@ PBOT         = 0.2
 TILE_LOAD    = "200f"        # clk_out load of the tile's clock tree, estimate
 
 # bands visited at vmid before the one nearest TARGET is chosen
-SCAN_BANDS   = [0, 3, 6, 9, 12, 16, 20, 24]
+SCAN_BANDS   = [0, 4, 8, 12, 17, 24]
 SCAN_SEGMENT = 9e-9
 SCAN_SETTLE  = 3e-9
-TUNE_SEGMENT = 14e-9
-TUNE_SETTLE  = 5e-9
+TUNE_SEGMENT = 26e-9         # the replica loop and the Kvco pole (17 MHz) settle
+TUNE_SETTLE  = 18e-9
 
 # supply domains; the contribution split puts the tone on one at a time
 DOMAINS = {"bias": "bias", "ringbias": "ring bias", "core": "ring core",
