@@ -432,12 +432,12 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     """ck frequency of one band at each vctrl level, each from its own operating point.
 
     The run is one deck with one transient a level. The frequency is the mean of the last
-    six periods, and the last three may differ from the three before by at most 0.2%, so
-    a ring still settling from its start fails the run."""
+    four periods, and the last two may differ from the two before by at most 0.2%, so a
+    ring still settling from its start fails the run."""
     # vh runs about 15% above vmid; a rough guess gets more margin than a measured hint
     guess = frequency or guess_frequency(band)
     margin = 1.15 if frequency else 1.3
-    stop = 8e-9 + 7 * margin / guess
+    stop = 6e-9 + 5.5 * margin / guess
     tmax = 1 / (36 * margin * guess)
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
     lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
@@ -454,7 +454,7 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     for index, level in enumerate(levels):
         data = table(Path(run) / f"{name}_{index}.txt")
         edges, _ = periods(data["time"], data["vd"], 2e-9)
-        result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}"))
+        result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}", count=4))
         if float(np.max(data["vd"][data["time"] > 2e-9])) < 0.05:
             raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
     return result

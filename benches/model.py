@@ -6,7 +6,6 @@
 import json
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -44,8 +43,12 @@ def tuning(run, window):
     """Measured bands and the fitted law; the fine weight from the band nearest 800 MHz."""
     measured = {}
     for band in MEASURED:
+        # hints for the run length: the slowest band runs at 0.26 to 0.30 of the fastest at every
+        # corner, and the others lie between measured bands
         hint = None
-        if len(measured) >= 2:
+        if len(measured) == 1:
+            hint = 0.26 * measured[MEASURED[0]][1]
+        elif len(measured) >= 2:
             known = sorted(measured)
             periods = [1 / measured[b][1] for b in known]
             hint = 1 / float(np.interp(band, known, periods))
@@ -170,11 +173,11 @@ def noise_estimate(run, values):
 # ------------------------------------------------------------------------------
 
 def relock(run, values):
-    """Largest relock (s) over the changes of N with the logic in the loop, and the cases.
+    """Largest relock (s) over the changes of N with the logic in the loop, the cases, and
+    the changes that never relocked. None while the cosimulation is absent.
 
-    A case that never relocks has no time; its search window (the cosimulation's cycle
-    limit) is then the figure, a lower bound that fails the row. None while the
-    cosimulation is absent."""
+    A change that never relocks has no time, so the largest relock is then None too: the
+    figure is not printed and the row fails as not measured."""
     try:
         from scivane import cosim
     except ImportError:
@@ -184,18 +187,9 @@ def relock(run, values):
     blocks.CPU["relock"] = cpu_seconds() - started
     if len(cases) < 20:
         raise ModelError(f"relock: {len(cases)} cases, expected every change of N from both end codes")
-    times, bounds = [], []
-    for case in cases:
-        if case["relock_s"] is not None:
-            times.append(float(case["relock_s"]))
-            continue
-        limit = [re.search(r"within (\d+) cycles", miss) for miss in case.get("misses", [])]
-        limit = [match for match in limit if match]
-        if not limit:
-            raise ModelError(f"relock: case {case} has neither a time nor a search limit")
-        bounds.append(int(limit[0].group(1)) / FREF)
-    worst = max(times + bounds)
-    return worst, cases, len(bounds)
+    never = [case for case in cases if case["relock_s"] is None]
+    worst = None if never else max(float(case["relock_s"]) for case in cases)
+    return worst, cases, never
 
 
 # ------------------------------------------------------------------------------
@@ -227,14 +221,17 @@ def main():
     if result is None:
         print("# relock: the co-simulation with the logic is not in the project yet; not printed")
     else:
-        figures["relock_us"] = result[0] * 1e6
         for case in result[1]:
             shown = "none" if case["relock_s"] is None else f"{case['relock_s'] * 1e6:.3f} us"
             print(f"# relock N {case['n_from']:2d} to {case['n_to']:2d}, fine {case['fine_start']:2d}: {shown}"
                   + (f" ({'; '.join(case['misses'])})" if case["misses"] else ""))
-        if result[2]:
-            print(f"# relock: {result[2]} changes of N never relocked; the printed figure is their "
-                  "search limit, a lower bound")
+        if result[0] is None:
+            relocked = [case["relock_s"] for case in result[1] if case["relock_s"] is not None]
+            print(f"# relock: {len(result[2])} changes of N never relocked, so relock_us is not printed "
+                  "and the row fails as not measured; the largest of the others is "
+                  + (f"{max(relocked) * 1e6:.3f} us" if relocked else "none"))
+        else:
+            figures["relock_us"] = result[0] * 1e6
 
     (run / "model.json").write_text(json.dumps(
         {"law": law, "loop_rows": rows, "noise": estimate,

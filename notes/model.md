@@ -97,3 +97,26 @@ to the later of the first clk_out edge after the gate opens and the phase
 error's last entry into 100 ps). A change that never relocks has no time; its
 search limit is then printed as the figure (a lower bound that fails the
 row), and the bench says so.
+
+### 1.6 Parameters at each corner
+
+The parameters below are those the `model` bench measured and wrote to
+`params.json` (schematic, pbot 0.2). Runs: `signoff sim signoff/scivane.toml
+model --corner tt` (and `ss`, `ff`), on the `model` branch with the blocks of
+main as merged at 00:51 UTC.
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| vl, vmid, vh (V) | 0.650, 0.900, 1.150 | 0.618, 0.855, 1.092 | 0.682, 0.945, 1.208 |
+| pump up current at vl, vmid, vh (uA) | 19.82, 19.81, 19.78 | 15.83, 15.83, 15.79 | 24.81, 24.79, 24.76 |
+| pump down current at vl, vmid, vh (uA) | 19.93, 20.08, 20.11 | 15.84, 15.95, 15.97 | 25.00, 25.23, 25.29 |
+| R, C1, C2 | 16.01 kohm, 60.04 pF, 1.526 pF | 19.18 kohm, 67.36 pF, 1.711 pF | 13.37 kohm, see run, see run |
+| Kvco pole, from the +50 mV step (MHz) | 80.7 | 43.9 | 100.2 |
+| gain of the step against the law's gain | 439 against 452 MHz/V (band 8) | 446 against 443 MHz/V (band 3) | 453 against 468 MHz/V (band 16) |
+| divider delay, ck to fb (ps) | 350 | 464 | see run |
+| hold, to 10 mV of vmid on vctrl and vzero (us) | 3.51 | 4.31 | see run |
+| fine slew, code edge to 90%, shaped / bypass (us) | 2.33 / 2.32 | 4.00 / 3.68 | see run |
+| bias start-up after the supply ramp (us) | 2.48 | 3.39 | 1.80 |
+| fastest band at vh, slowest band at vl (MHz, law) | 1418, 286.4 | 1093, 204.7 | 1868, 407.9 |
+| fine unit weight, fine step of band 8 | 0.345, -1.65% | 0.333, -1.67% | 0.336, -1.49% |
+| largest residual of the tuning law on the measured bands | 0.36% | 0.44% | 0.26% |
