@@ -5,8 +5,6 @@ d2s testbench -- duty behind the ring, toggle limit, power and input capacitance
 
 .include analog/ring.spice
 .include analog/coarsearray.spice
-.include analog/finearray.spice
-.include analog/ringcore.spice
 .option num_threads=1
 .options method=trap
 
@@ -16,8 +14,8 @@ d2s testbench -- duty behind the ring, toggle limit, power and input capacitance
 
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 3 : fast ? 16 : 9}
-.param band_lo = {slow ? 17 : fast ? 31 : 29}
+.param band_hi = {slow ? 2 : fast ? 15 : 8}
+.param band_lo = {slow ? 15 : fast ? 31 : 26}
 .param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.96}
 .param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 1.0}
 .param tswitch = 15n
@@ -39,8 +37,31 @@ vsweep vddw  0 {vdd}
 
 xbias  vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias
 xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
-xcore  vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
-+      o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
+xring  vdd 0 vbn vbp o1p o1n o2p o2n o3p o3n ring
+xcoarse vdd 0 o1p o1n o2p o2n o3p o3n c0 c1 c2 c3 c4 coarsearray pbot=0.2
+
+* The fine array at mid code, as its twelve units with their gates at the
+* levels that the drivers settle to (units 0 to 5 on). The drivers only hold
+* those gates, and they doubled the time of every Newton iteration, so they
+* are left out. The units sit on the pairs and trunk loads of finearray.
+xu0  vdd 0 o1p o1n vdd capunit pbot=0.2
+xu1  vdd 0 o2p o2n vdd capunit pbot=0.2
+xu2  vdd 0 o3p o3n vdd capunit pbot=0.2
+xu3  vdd 0 o1p o1n vdd capunit pbot=0.2
+xu4  vdd 0 o2p o2n vdd capunit pbot=0.2
+xu5  vdd 0 o3p o3n vdd capunit pbot=0.2
+xu6  vdd 0 o1p o1n 0   capunit pbot=0.2
+xu7  vdd 0 o2p o2n 0   capunit pbot=0.2
+xu8  vdd 0 o3p o3n 0   capunit pbot=0.2
+xu9  vdd 0 o1p o1n 0   capunit pbot=0.2
+xu10 vdd 0 o2p o2n 0   capunit pbot=0.2
+xu11 vdd 0 o3p o3n 0   capunit pbot=0.2
+cfo1p o1p 0 2f
+cfo1n o1n 0 2f
+cfo2p o2p 0 2f
+cfo2n o2n 0 2f
+cfo3p o3p 0 2f
+cfo3n o3n 0 2f
 
 vctl  vctrl_src 0 pwl(0 {vc_hi} {tswitch} {vc_hi} {tswitch+0.1n} {vc_lo})
 rctl  vctrl_src vctrl 1k
@@ -56,18 +77,6 @@ vc2 c2 0 pwl(0 {vdd*hi2} {tswitch} {vdd*hi2} {tswitch+0.1n} {vdd*lo2})
 vc3 c3 0 pwl(0 {vdd*hi3} {tswitch} {vdd*hi3} {tswitch+0.1n} {vdd*lo3})
 vc4 c4 0 pwl(0 {vdd*hi4} {tswitch} {vdd*hi4} {tswitch+0.1n} {vdd*lo4})
 
-vf0  f0  0 {vdd}
-vf1  f1  0 {vdd}
-vf2  f2  0 {vdd}
-vf3  f3  0 {vdd}
-vf4  f4  0 {vdd}
-vf5  f5  0 {vdd}
-vf6  f6  0 0
-vf7  f7  0 0
-vf8  f8  0 0
-vf9  f9  0 0
-vf10 f10 0 0
-vf11 f11 0 0
 
 * ------------------------------------------------------------------------------
 * d2s on o3p, o3n, loaded by div2 and an open cgate as in the loop
