@@ -112,7 +112,7 @@ cw_buf ib_buf 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk_out) i(vbuf) i(vgate)
+save v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
 tran $&tmax $&tstop 0 $&tmax
 
 * ------------------------------------------------------------------------------
@@ -121,7 +121,7 @@ tran $&tmax $&tstop 0 $&tmax
 
 * The coupling into d2s settles within 0.3% in about 10 ns from start-up and
 * 5 ns after the band switch, so each window of three periods starts there.
-wrdata duty.txt v(vdd) v(clk_out) i(vbuf) i(vgate)
+wrdata duty.txt v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
 let t0 = tswitch + 5e-9
 echo "window 800e6 10e-9 3" > duty_windows.txt
 echo "window 400e6 $&t0 3" >> duty_windows.txt

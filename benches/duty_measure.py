@@ -12,8 +12,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from scivane import measure  # noqa: E402
 
-# A frequency further than this from its target means the deck picked the
-# wrong band, so the run fails rather than report a duty at another frequency.
+# A ring frequency further than this from its target means the deck picked
+# the wrong band, so the run fails rather than report a duty at another
+# frequency. clk_out is not checked against it: a clk_out that drops pulses
+# must read as a wrong duty, not as a run that cannot be judged.
 FREQUENCY_TOL = 0.20
 
 
@@ -55,15 +57,26 @@ def read_windows(path):
     return windows
 
 
+def ring_frequency(t, differential, t0, periods):
+    """Mean frequency of the ring over periods from t0, from rising zero crossings of o3p - o3n."""
+    rises = measure.crossings(t, differential, 0.0, "rise", 0.02)
+    rises = rises[rises >= t0]
+    if rises.size < periods + 1:
+        raise ValueError(f"{rises.size} ring periods after {t0:g} s, {periods + 1} needed")
+    return float(periods / (rises[periods] - rises[0]))
+
+
 def figures(data, windows):
-    """Smallest and largest duty in percent, each window's frequency, and d2s and cgate power in the first."""
+    """Smallest and largest duty in percent, the ring's frequency in each window, and d2s and cgate power in the first."""
     t = data["time"]
     vdd = float(np.mean(data["v(vdd)"]))
+    differential = data["v(o3p)"] - data["v(o3n)"]
     lowest, highest, results = 1e9, -1e9, {}
     for index, (target, t0, periods) in enumerate(windows):
-        duties, frequency, start, end = period_duties(t, data["v(clk_out)"], vdd / 2, t0, periods)
+        frequency = ring_frequency(t, differential, t0, periods)
         if abs(frequency / target - 1) > FREQUENCY_TOL:
-            raise ValueError(f"{frequency / 1e6:.1f} MHz in the window for {target / 1e6:.0f} MHz")
+            raise ValueError(f"the ring runs at {frequency / 1e6:.1f} MHz in the window for {target / 1e6:.0f} MHz")
+        duties, _, start, end = period_duties(t, data["v(clk_out)"], vdd / 2, t0, periods)
         lowest = min(lowest, 100 * duties.min())
         highest = max(highest, 100 * duties.max())
         results[f"duty_f_{target / 1e6:.0f}_mhz"] = frequency / 1e6
@@ -78,7 +91,7 @@ def figures(data, windows):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     data = measure.read_wrdata(folder / "duty.txt")
-    for name in ("v(vdd)", "v(clk_out)", "i(vbuf)", "i(vgate)"):
+    for name in ("v(vdd)", "v(clk_out)", "v(o3p)", "v(o3n)", "i(vbuf)", "i(vgate)"):
         if name not in data:
             raise ValueError(f"duty.txt has no {name}")
     for name, value in figures(data, read_windows(folder / "duty_windows.txt")).items():

@@ -39,8 +39,11 @@ def pulses(segments, vdd=1.8, step=1e-12, edge=40e-12):
     return t, vdd * v
 
 
-def data(t, v, vdd=1.8, ibuf=-200e-6, igate=-400e-6):
+def data(t, v, ring=None, vdd=1.8, ibuf=-200e-6, igate=-400e-6):
+    """Bench vectors with the ring's o3p - o3n following clk_out unless given."""
+    ring = v if ring is None else ring
     return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(clk_out)": v,
+            "v(o3p)": vdd - 0.2 + 0.1 * (ring / vdd - 0.5), "v(o3n)": vdd - 0.2 - 0.1 * (ring / vdd - 0.5),
             "i(vbuf)": np.full_like(t, ibuf), "i(vgate)": np.full_like(t, igate)}
 
 
@@ -97,12 +100,21 @@ def test_too_few_periods_fail():
 
 
 def test_a_stuck_output_fails():
-    t = np.arange(0.0, 30e-9, 1e-12)
+    t, ring = two_rates(0.5, 0.5)
     with pytest.raises(ValueError, match="rising edges"):
-        duty_measure.figures(data(t, np.zeros_like(t)), WINDOWS)
+        duty_measure.figures(data(t, np.zeros_like(t), ring=ring), WINDOWS)
 
 
-def test_wrong_frequency_fails():
+def test_a_dropped_pulse_reads_as_a_low_duty():
+    t, ring = two_rates(0.5, 0.5)
+    t_half, v_half = pulses([(400e6, 0.25, 12.5e-9)])
+    halved = np.interp(t, t_half, v_half, right=0.0)
+    result = duty_measure.figures(data(t, halved, ring=ring), WINDOWS[:1])
+    assert result["duty_min_pct"] == pytest.approx(25.0, abs=0.05)
+    assert result["duty_f_800_mhz"] == pytest.approx(800.0, rel=1e-3)
+
+
+def test_wrong_ring_frequency_fails():
     t, v = pulses([(800e6, 0.5, 10e-9), (600e6, 0.5, 12.5e-9)])
     with pytest.raises(ValueError, match="MHz in the window for 400 MHz"):
         duty_measure.figures(data(t, v), WINDOWS)
