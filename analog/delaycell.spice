@@ -26,10 +26,12 @@ xm4 outp outn tailx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1
 * ------------------------------------------------------------------------------
 * Triode loads
 * ------------------------------------------------------------------------------
-* Nine 1.4 um fingers so that the replica load in ringbias is one finger (1/9).
-* Minimum length: at 0.3 um the drain load doubles and the band ratio falls short.
-xm5 outn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=9 ad=2.03 as=2.03 pd=16.9 ps=16.9
-xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=9 ad=2.03 as=2.03 pd=16.9 ps=16.9
+* Nine 1.8 um fingers so that the replica load in ringbias is one finger (1/9).
+* At 1.4 um the loads needed vbp below the amplifier's floor at vh at ss,
+* 1.71 V and -40 C. Minimum length: at 0.3 um the drain load doubles and the
+* band ratio falls short.
+xm5 outn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=9 ad=2.61 as=2.61 pd=21.7 ps=21.7
+xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=9 ad=2.61 as=2.61 pd=21.7 ps=21.7
 
 * ------------------------------------------------------------------------------
 * Tails

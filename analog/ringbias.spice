@@ -17,11 +17,13 @@ xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ------------------------------------------------------------------------------
 * I0 = 50 uA a side from the ib_swing diode. I(xm4) = I0 - (vctrl - vmid) /
 * (Rdeg + 2/gm). Wide low-threshold devices in weak inversion keep Vgs low, so
-* the sources clear the sinks' Vdsat at vl. The sinks run at low Vdsat (0.1 V).
-xm2 srca  ib_swing vss  vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.4
-xm5 srcb  ib_swing vss  vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.4
-xm3 ndum  vctrl    srca vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
-xm4 vbn   vmidf    srcb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
+* the sources stay above the sinks at vl (65 mV at ss, 1.71 V, -40 C). The
+* sinks run in weak inversion, 80/1 at 50 uA, so they saturate near 4 kT/q.
+* Rdeg (16.6 kohm) is set from the measured gain, 0.6 /V at tt.
+xm2 srca  ib_swing vss  vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=86 ps=107
+xm5 srcb  ib_swing vss  vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=86 ps=107
+xm3 ndum  vctrl    srca vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123 ps=144
+xm4 vbn   vmidf    srcb vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123 ps=144
 xr2 srca  srcb     vss  sky130_fd_pr__res_high_po w=0.69 l=34.2
 
 * Dummy drain load: an NMOS diode from vdd puts xm3's drain near vbn, so DIBL
@@ -50,18 +52,18 @@ vjoin ib_ring vbn 0
 * ib_swing (50 uA) mirrored 1:1 into 11 kohm returned to vdd, so the reference
 * follows the supply. A second 1:1 copy biases the amplifier. The 4 pF to vdd
 * holds vref on the supply at 25 MHz against the mirror's drain capacitance.
-xm9  ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.4
-xm10 vref     ib_swing vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.4
-xm11 otail    ib_swing vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.4
+xm9  ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=86 ps=107
+xm10 vref     ib_swing vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=86 ps=107
+xm11 otail    ib_swing vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=86 ps=107
 xr3 vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=22.24
 xc3 vref vdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 
 * ------------------------------------------------------------------------------
 * Replica half-cell (1/9 of a stage, on side)
 * ------------------------------------------------------------------------------
-* One load finger, the two on devices of a stage merged (20/9 um) with the gate
+* One load finger (1.8 um), the two on devices of a stage merged (20/9 um) with the gate
 * at vdd, and two cascoded tail fingers (100 uA).
-xm12 vrep vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm12 vrep vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xm13 vrep vdd rtail vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xm14 rtailc vbn vss  vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 xm24 rtail  vbc rtailc vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2

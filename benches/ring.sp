@@ -14,8 +14,9 @@ ring bench -- ringbias and ring core in band 8, vctrl stepped vl, vmid, vh
 * Supply, bias currents and window voltages
 * ------------------------------------------------------------------------------
 * The ideal current sources stand in for the PMOS mirror outputs of bias, on
-* their own supply so that vdd carries only ringbias and the ring.
+* their own supply so that vdd carries only ringbias and vddc the ring core.
 vdd  vdd  0 {vdd}
+vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 iring  vddb ib_ring  100u
 iswing vddb ib_swing 50u
@@ -24,16 +25,17 @@ iswing vddb ib_swing 50u
 vmids vmid_src 0 {0.5*vdd}
 rmid  vmid_src vmid 10k
 
-* vctrl steps vl -> vmid -> vh with 100 ps edges, through a filter-like 1 kohm
-vctl vctrl_src 0 pwl(0 {0.65/1.8*vdd} 36n {0.65/1.8*vdd} 36.1n {0.5*vdd}
-+                    64n {0.5*vdd} 64.1n {1.15/1.8*vdd})
+* vctrl steps vl -> vmid -> vh with 100 ps edges, through a filter-like 1 kohm.
+* Each level lasts 40 ns: the Kvco pole sits near 17 MHz.
+vctl vctrl_src 0 pwl(0 {0.65/1.8*vdd} 40n {0.65/1.8*vdd} 40.1n {0.5*vdd}
++                    80n {0.5*vdd} 80.1n {1.15/1.8*vdd})
 rctl vctrl_src vctrl 1k
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 xbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
-xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
+xcore vddc 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
 + o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
 
 * band 8, the band nearest 800 MHz at vmid, with the fine array at mid code
@@ -83,28 +85,28 @@ xgain vdd2 0 ginp ginn goutp goutn vbn2 vbp2 delaycell
 * Run and measurements
 * ------------------------------------------------------------------------------
 .control
-save v(o3p) v(o3n) i(vdd) v(goutp) v(goutn) v(vdd)
-tran 10p 92n 0 20p
+save v(o3p) v(o3n) i(vdd) i(vddc) v(goutp) v(goutn) v(vdd)
+tran 10p 120n 0 20p
 
 let vd = v(o3p) - v(o3n)
 let vsup = v(vdd)[0]
 
 * eight periods at the end of each vctrl segment
-meas tran tl1 when vd=0 rise=1 td=20n
-meas tran tl9 when vd=0 rise=9 td=20n
-meas tran tm1 when vd=0 rise=1 td=48n
-meas tran tm9 when vd=0 rise=9 td=48n
-meas tran th1 when vd=0 rise=1 td=76n
-meas tran th9 when vd=0 rise=9 td=76n
+meas tran tl1 when vd=0 rise=1 td=27n
+meas tran tl9 when vd=0 rise=9 td=27n
+meas tran tm1 when vd=0 rise=1 td=67n
+meas tran tm9 when vd=0 rise=9 td=67n
+meas tran th1 when vd=0 rise=1 td=107n
+meas tran th9 when vd=0 rise=9 td=107n
 
 * a window that runs into the next segment voids the run
-if tl9 > 36e-9
+if tl9 > 40e-9
   let window_overrun_vl = no_such_vector
 end
-if tm9 > 64e-9
+if tm9 > 80e-9
   let window_overrun_vmid = no_such_vector
 end
-if th9 > 92e-9
+if th9 > 120e-9
   let window_overrun_vh = no_such_vector
 end
 
@@ -113,18 +115,33 @@ let ring_f_vmid_mhz = 8 / (tm9 - tm1) / 1e6
 let ring_f_vh_mhz   = 8 / (th9 - th1) / 1e6
 let ring_kvco_rel_per_v = (ring_f_vh_mhz - ring_f_vl_mhz) / ring_f_vmid_mhz / (0.5 / 1.8 * vsup)
 
-meas tran vmax max v(o3p) from=48n to=64n
-meas tran vmin min v(o3p) from=48n to=64n
+* gain below and above vmid, of the frequency and of the ring core's current
+* (the tails, less about 1% of fixed bias)
+let ring_kvco_low_per_v  = (ring_f_vmid_mhz - ring_f_vl_mhz) / ring_f_vmid_mhz / (0.25 / 1.8 * vsup)
+let ring_kvco_high_per_v = (ring_f_vh_mhz - ring_f_vmid_mhz) / ring_f_vmid_mhz / (0.25 / 1.8 * vsup)
+meas tran icore_vl   avg i(vddc) from=27n to=40n
+meas tran icore_vmid avg i(vddc) from=67n to=80n
+meas tran icore_vh   avg i(vddc) from=107n to=120n
+let ring_itail_low_per_v  = (icore_vmid - icore_vl) / icore_vmid / (0.25 / 1.8 * vsup)
+let ring_itail_high_per_v = (icore_vh - icore_vmid) / icore_vmid / (0.25 / 1.8 * vsup)
+
+meas tran vmax max v(o3p) from=67n to=80n
+meas tran vmin min v(o3p) from=67n to=80n
 let ring_swing_v     = vmax - vmin
 let ring_low_level_v = vmin
 
-meas tran idd avg i(vdd) from=48n to=64n
-let ring_power_mw = -idd * vsup * 1e3
+meas tran idd avg i(vdd) from=67n to=80n
+meas tran iddc avg i(vddc) from=67n to=80n
+let ring_power_mw = -(idd + iddc) * vsup * 1e3
 
 echo "ring_f_vl_mhz = $&ring_f_vl_mhz"
 echo "ring_f_vmid_mhz = $&ring_f_vmid_mhz"
 echo "ring_f_vh_mhz = $&ring_f_vh_mhz"
 echo "ring_kvco_rel_per_v = $&ring_kvco_rel_per_v"
+echo "ring_kvco_low_per_v = $&ring_kvco_low_per_v"
+echo "ring_kvco_high_per_v = $&ring_kvco_high_per_v"
+echo "ring_itail_low_per_v = $&ring_itail_low_per_v"
+echo "ring_itail_high_per_v = $&ring_itail_high_per_v"
 echo "ring_swing_v = $&ring_swing_v"
 echo "ring_low_level_v = $&ring_low_level_v"
 echo "ring_power_mw = $&ring_power_mw"
