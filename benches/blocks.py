@@ -479,26 +479,37 @@ def kvco_step(run, band, vctrl, fine=FINE_MID, frequency=None):
     """Gain and pole of the oscillator from a +50 mV vctrl step at vctrl.
 
     The pole is the inverse Elmore delay of the normalised frequency step, each period's
-    frequency placed at the period's middle; the gain is the settled change over 50 mV."""
-    vdd = corner()["vdd"]
+    frequency placed at the period's middle; the gain is the settled change over 50 mV,
+    from the last 10 ns of the run. A step still moving there is run again four times as
+    long after the step, and fails if it still moves."""
     guess = frequency or guess_frequency(band)
-    tmax = 1 / (40 * 1.3 * guess)
-    t_step, stop = 18e-9, 40e-9
-    name = f"kvco_b{band:02d}"
-    lines = preamble(f"{name}: vctrl step in band {band}", oscillator=True)
-    source = [f"vctls vsrc 0 pwl(0 {vctrl:.5f} {t_step:.4e} {vctrl:.5f} "
-              f"{t_step + 100e-12:.4e} {vctrl + KICK_STEP:.5f})",
-              "rctl vsrc vctrl 50"]
-    lines += oscillator(band, fine, source)
-    lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)",
-              f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
-              "let vd = v(o3p) - v(o3n)",
-              f"wrdata {name}.txt vd", ".endc"]
-    simulate(run, name, lines)
-    data = table(Path(run) / f"{name}.txt")
-    edges, _ = periods(data["time"], data["vd"], 4e-9)
-    return step_figures(edges, t_step + 50e-12, (10e-9, t_step - 0.5e-9), (t_step + 12e-9, stop),
-                        KICK_STEP)
+    tmax = 1 / (36 * 1.3 * guess)
+    t_step = 18e-9
+    for after in (38e-9, 152e-9):
+        stop = t_step + after
+        name = f"kvco_b{band:02d}"
+        lines = preamble(f"{name}: vctrl step in band {band}", oscillator=True)
+        source = [f"vctls vsrc 0 pwl(0 {vctrl:.5f} {t_step:.4e} {vctrl:.5f} "
+                  f"{t_step + 100e-12:.4e} {vctrl + KICK_STEP:.5f})",
+                  "rctl vsrc vctrl 50"]
+        lines += oscillator(band, fine, source)
+        lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)",
+                  f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+                  "let vd = v(o3p) - v(o3n)",
+                  f"wrdata {name}.txt vd", ".endc"]
+        simulate(run, name, lines)
+        data = table(Path(run) / f"{name}.txt")
+        edges, _ = periods(data["time"], data["vd"], 4e-9)
+        try:
+            return step_figures(edges, t_step + 50e-12, (10e-9, t_step - 0.5e-9), (stop - 10e-9, stop),
+                                KICK_STEP)
+        except StepUnsettled:
+            continue
+    raise BlockError(f"{name}: frequency still moving {after * 1e9:.0f} ns after the vctrl step")
+
+
+class StepUnsettled(BlockError):
+    pass
 
 
 def step_figures(edges, t_step, before, after, dv):
@@ -513,6 +524,10 @@ def step_figures(edges, t_step, before, after, dv):
     f0, f1 = float(np.mean(freq[early])), float(np.mean(freq[late]))
     if abs(f1 - f0) < 1e-4 * f0:
         raise BlockError("vctrl step: the frequency did not move")
+    # the two halves of the settled window must agree within 3% of the step
+    halves = np.array_split(freq[late], 2)
+    if abs(np.mean(halves[1]) - np.mean(halves[0])) > 0.03 * abs(f1 - f0):
+        raise StepUnsettled("vctrl step: the frequency is still moving in the settled window")
     y = (freq - f0) / (f1 - f0)
     keep = middle > t_step - 2e-9
     tm, ym = middle[keep], y[keep]

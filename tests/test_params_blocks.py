@@ -195,3 +195,9 @@ def test_settled_frequency_of_a_steady_and_a_drifting_ring():
         blocks.settled_frequency(drifting, "drifting")
     with pytest.raises(blocks.BlockError):
         blocks.settled_frequency(steady[:5], "short")
+
+
+def test_step_still_moving_in_its_window_raises():
+    edges = stepped_edges(pole=10e6)
+    with pytest.raises(blocks.StepUnsettled):
+        blocks.step_figures(edges, 14e-9, (6e-9, 13.5e-9), (26e-9, 36e-9), 0.05)
