@@ -10,11 +10,11 @@
 * ------------------------------------------------------------------------------
 * Unit capacitors
 * ------------------------------------------------------------------------------
-* 3.95 um square: 2 fF/um2 * (3.95 + 0.15)^2 = 33.6 fF per node. The unit is
+* 4.1 um square: 2 fF/um2 * (4.1 + 0.15)^2 = 36.1 fF per node. The unit is
 * sized against the ring's fixed load for the band range at ss and ff.
-.param cu = {2e-15*(3.95+0.15)*(3.95+0.15)}
-xcp  p  botp  sky130_fd_pr__cap_mim_m3_1  w=3.95  l=3.95
-xcn  n  botn  sky130_fd_pr__cap_mim_m3_1  w=3.95  l=3.95
+.param cu = {2e-15*(4.1+0.15)*(4.1+0.15)}
+xcp  p  botp  sky130_fd_pr__cap_mim_m3_1  w=4.1  l=4.1
+xcn  n  botn  sky130_fd_pr__cap_mim_m3_1  w=4.1  l=4.1
 
 * bottom-plate parasitic, estimated
 cbotp  botp  vss  {pbot*cu}

@@ -46,7 +46,7 @@ FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
 # an earlier run of this bench, with the frequency at vl and vh against vmid
 # and the speed of each corner. They set only the window lengths and the time
 # step. A window that holds too few edges is run once more, longer.
-PERIOD_NS  = {0.2: (0.843, 0.0604, 0.00051), 0.05: (0.563, 0.0619, 0.0)}
+PERIOD_NS  = {0.2: (0.90, 0.0646, 0.00055), 0.05: (0.597, 0.0656, 0.0)}
 LEVEL_RATE = {"vl": 0.82, "vmid": 1.0, "vh": 1.12}
 SPEED      = {"tt": 1.0, "ss": 0.74, "ff": 1.38}
 

@@ -13,7 +13,7 @@ import time
 ROOT = os.getcwd()
 
 VL, VMID, VH = 0.65, 0.90, 1.15          # window at 1.8 V, scaled with vdd
-CU_FF = 33.6                             # array unit
+CU_FF = 36.1                             # array unit
 Q_OFF = {0.2: 0.24, 0.05: 0.14}          # share of an off unit that remains
 FINE_MID = 6
 
