@@ -19,7 +19,7 @@ xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * (Rdeg + 2/gm). Wide low-threshold devices in weak inversion keep Vgs low, so
 * the sources stay above the sinks at vl (65 mV at ss, 1.71 V, -40 C). The
 * sinks run in weak inversion, 80/1 at 50 uA, so they saturate near 4 kT/q.
-* Rdeg (16.6 kohm) is set from the measured gain, 0.6 /V at tt.
+* Rdeg (16.3 kohm) is set from the measured gain, 0.6 /V at tt.
 xm2 srca  ib_swing vss  vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=86 ps=107
 xm5 srcb  ib_swing vss  vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=86 ps=107
 xm3 ndum  vctrl    srca vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123 ps=144

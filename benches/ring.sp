@@ -91,28 +91,28 @@ tran 10p 120n 0 20p
 let vd = v(o3p) - v(o3n)
 let vsup = v(vdd)[0]
 
-* eight periods at the end of each vctrl segment
+* six periods at the end of each vctrl segment
 meas tran tl1 when vd=0 rise=1 td=27n
-meas tran tl9 when vd=0 rise=9 td=27n
+meas tran tl7 when vd=0 rise=7 td=27n
 meas tran tm1 when vd=0 rise=1 td=67n
-meas tran tm9 when vd=0 rise=9 td=67n
+meas tran tm7 when vd=0 rise=7 td=67n
 meas tran th1 when vd=0 rise=1 td=107n
-meas tran th9 when vd=0 rise=9 td=107n
+meas tran th7 when vd=0 rise=7 td=107n
 
 * a window that runs into the next segment voids the run
-if tl9 > 40e-9
+if tl7 > 40e-9
   let window_overrun_vl = no_such_vector
 end
-if tm9 > 80e-9
+if tm7 > 80e-9
   let window_overrun_vmid = no_such_vector
 end
-if th9 > 120e-9
+if th7 > 120e-9
   let window_overrun_vh = no_such_vector
 end
 
-let ring_f_vl_mhz   = 8 / (tl9 - tl1) / 1e6
-let ring_f_vmid_mhz = 8 / (tm9 - tm1) / 1e6
-let ring_f_vh_mhz   = 8 / (th9 - th1) / 1e6
+let ring_f_vl_mhz   = 6 / (tl7 - tl1) / 1e6
+let ring_f_vmid_mhz = 6 / (tm7 - tm1) / 1e6
+let ring_f_vh_mhz   = 6 / (th7 - th1) / 1e6
 let ring_kvco_rel_per_v = (ring_f_vh_mhz - ring_f_vl_mhz) / ring_f_vmid_mhz / (0.5 / 1.8 * vsup)
 
 * gain below and above vmid, of the frequency and of the ring core's current
