@@ -432,32 +432,41 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     """ck frequency of one band at each vctrl level, each from its own operating point.
 
     The run is one deck with one transient a level. The frequency is the mean of the last
-    four periods, and the last two may differ from the two before by at most 0.2%, so a
-    ring still settling from its start fails the run."""
+    four periods, and the last two may differ from the two before by at most 0.2%. A ring
+    still settling from its start is run again twice as long, and fails if it still moves."""
     # vh runs about 15% above vmid; a rough guess gets more margin than a measured hint
     guess = frequency or guess_frequency(band)
     margin = 1.15 if frequency else 1.3
-    stop = 6e-9 + 5.5 * margin / guess
     tmax = 1 / (36 * margin * guess)
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
-    lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
-    lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
-    lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)"]
-    for index, level in enumerate(levels):
-        lines += [f"alter vctl dc = {level:.5f}",
-                  f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
-                  "let vd = v(o3p) - v(o3n)",
-                  f"wrdata {name}_{index}.txt vd"]
-    lines.append(".endc")
-    simulate(run, name, lines)
-    result = []
-    for index, level in enumerate(levels):
-        data = table(Path(run) / f"{name}_{index}.txt")
-        edges, _ = periods(data["time"], data["vd"], 2e-9)
-        result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}", count=4))
-        if float(np.max(data["vd"][data["time"] > 2e-9])) < 0.05:
-            raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
-    return result
+    for length in (1, 2):
+        stop = length * (6e-9 + 5.5 * margin / guess)
+        lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
+        lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
+        lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)"]
+        for index, level in enumerate(levels):
+            lines += [f"alter vctl dc = {level:.5f}",
+                      f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+                      "let vd = v(o3p) - v(o3n)",
+                      f"wrdata {name}_{index}.txt vd"]
+        lines.append(".endc")
+        simulate(run, name, lines)
+        try:
+            result = []
+            for index, level in enumerate(levels):
+                data = table(Path(run) / f"{name}_{index}.txt")
+                if float(np.max(data["vd"][data["time"] > 2e-9])) < 0.05:
+                    raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
+                edges, _ = periods(data["time"], data["vd"], 2e-9)
+                result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}", count=4))
+            return result
+        except RingUnsettled:
+            if length == 2:
+                raise
+
+
+class RingUnsettled(BlockError):
+    pass
 
 
 def settled_frequency(edges, what, count=6, drift=0.002):
@@ -471,7 +480,7 @@ def settled_frequency(edges, what, count=6, drift=0.002):
     early = half / (last[half] - last[0])
     late = (count - half) / (last[-1] - last[half])
     if abs(late / early - 1) > drift:
-        raise BlockError(f"{what}: frequency still moving ({early / 1e6:.1f} then {late / 1e6:.1f} MHz)")
+        raise RingUnsettled(f"{what}: frequency still moving ({early / 1e6:.1f} then {late / 1e6:.1f} MHz)")
     return float(count / (last[-1] - last[0]))
 
 

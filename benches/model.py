@@ -18,12 +18,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 from scivane import linear, noise, params as parameters  # noqa: E402
 
-FREF          = 50e6
-MEASURED      = (0, 31, 8, 16, 24)         # bands run on transistors; the law covers the rest
-CARRIER_N     = 16                         # jitter at 800 MHz
-REF_EDGES     = 2                          # reference buffer gates ahead of the detector
+FREF           = 50e6
+MEASURED       = (0, 31, 8, 16, 24)        # bands run on transistors; the law covers the rest
+CARRIER_N      = 16                        # jitter at 800 MHz
+REF_EDGES      = 2                         # reference buffer gates ahead of the detector
 FEEDBACK_EDGES = 6                         # d2s output, div2, divn and detector gates on fb
-OFFSETS       = np.logspace(4, math.log10(25e6), 301)
+OFFSETS        = np.logspace(4, math.log10(25e6), 301)
 
 
 class ModelError(RuntimeError):
