@@ -22,13 +22,18 @@ band, Kvco / N = fref / (I0 Rdeg) does not depend on N, and the loop bandwidth
 fref (Icp / I0)(R / Rdeg) / (2 pi) is a mirror ratio times a ratio of two
 ``res_high_po`` resistors.
 
-Every block is a hand-written SPICE subcircuit in ``analog/``, and
-``analog/scivane.spice`` wires them. The control logic (band search, drift
-tracking, lock detection and registers) is not built yet. Until it is, the
-benches drive the band, fine and divider codes from sources through kit
-inverters.
+Every analog block is a hand-written SPICE subcircuit in ``analog/``, and
+``analog/scivane.spice`` wires them into the analog top. The control logic
+``scivane_ctrl`` (band search, drift tracking, lock and loss-of-lock detection
+and the registers) is synthesisable SystemVerilog in ``rtl/`` (section
+Control logic). It drives the analog top's band, fine and divider codes, the
+hold and the gate enable, and it reads fb and the window comparator's flags.
+In the loop bench it runs in Icarus through ngspice's d_cosim and drives the
+code pins through kit gates.
 
-The analog top has the ports listed below.
+The analog top has the ports listed below. The ring core has one more port,
+``fast``, which the top ties to ``hold``, so the fine drivers bypass their
+shaping while the hold is asserted.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +62,8 @@ The analog top has the ports listed below.
      - divide ratio M = N / 2, 4 to 8, binary
    * - hold
      - input
-     - drives vctrl and the filter zero node to vmid
+     - drives vctrl and the filter zero node to vmid, and the ring core's
+       ``fast`` port (bypass of the fine drivers' shaping)
    * - gate_en
      - input
      - opens the output clock gate (synchronised to the output clock)
@@ -71,104 +77,487 @@ The analog top has the ports listed below.
      - output
      - vctrl above vh or below vl, decided on the falling reference edge
 
-Results at the typical corner
-=============================
+Pins of the IP
+==============
 
-The figures below are from the schematic (junction areas and estimated wire
-loads, no extraction) at tt, 1.8 V and 27 C. Each names the run that made it.
-Figures of the behavioural loop come from the behavioural model. Nothing here
-has been run at ss or ff unless a section says so.
+The IP is the analog top and ``scivane_ctrl`` joined by the code, hold, gate
+and flag nets. Its own pins are listed below. The register bus is synchronous
+to the reference.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 18 16 30
+   :widths: 24 12 64
 
-   * - Figure
-     - Value
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply (1.71 to 1.89 V) and ground
+   * - ref
+     - input
+     - 50 MHz reference, CMOS; clocks the logic
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released to the logic through two
+       reference flip-flops
+   * - reg_addr[2:0]
+     - input
+     - register address, taken on the rising reference edge
+   * - reg_wdata[7:0]
+     - input
+     - write data, taken on the rising reference edge
+   * - reg_we
+     - input
+     - write enable, taken on the rising reference edge
+   * - reg_rdata[7:0]
+     - output
+     - read data, registered on the rising edge after the address
+   * - clk_out
+     - output
+     - gated output clock, 400 to 800 MHz, low until lock
+   * - lock
+     - output
+     - loop locked and output gate open
+
+The port ``ref`` is a SystemVerilog keyword, so the RTL names it as the
+escaped identifier ``\ref``.
+
+Registers
+=========
+
+The registers are listed below. A cycle in which reg_addr is 4 and reg_we is
+low is a read of STATUS. The sticky bits clear on the edge that returns them,
+so a bit set in that same cycle is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 18 60
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0
+     - N
+     - read, write
+     - divide ratio, even 8 to 16, 8 after reset. Any other value is refused,
+       flags a refused write and leaves N and the loop unchanged. A legal
+       write restarts the relock, even with the same value.
+   * - 1
+     - CTRL
+     - read, write
+     - bit 0 override (band and fine codes from registers 2 and 3, no
+       search), bit 1 restart (a write of 1 restarts the relock and reads
+       back 0). Other bits must be 0.
+   * - 2
+     - BAND
+     - read, write in override
+     - reads the band code in use. A write in override sets the coarse code,
+       0 to 31, and restarts the relock.
+   * - 3
+     - FINE
+     - read, write in override
+     - reads the fine code in use, 0 to 12. A write in override sets it and
+       restarts the relock.
+   * - 4
+     - STATUS
+     - read
+     - bit 0 lock, bit 1 loss of lock (sticky, cleared on read), bit 2 search
+       failure, bit 3 refused write (sticky, cleared on read), bit 4 busy
+
+A write to BAND or FINE outside override, a value out of range, and a write
+to STATUS or to addresses 5 to 7 are refused writes too.
+
+Control sequence
+================
+
+The sequence below runs after reset, and from its third step after every
+legal write of N, a restart, or a code written in override. Times are in
+reference cycles of 20 ns, and the values are parameters of ``scivane_ctrl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Step
+     - Cycles
+     - Action
+   * - 1 bias
+     - 250 (5 us)
+     - after reset only: hold asserted, gate closed, band 16, fine 6, N 8
+   * - 2 ring check
+     - windows of 28
+     - after reset only: two windows in a row with nonzero counts within one
+       of each other. After 16 windows without, search failure is raised.
+   * - 3 gate
+     - 1
+     - gate_en and lock cleared, codes unchanged
+   * - 4 preset
+     - 25 (0.5 us)
+     - hold asserted, fine code 6, M = N / 2
+   * - 5 search
+     - 6 or 7 windows of 30
+     - five trial windows from band 16, each 2 cycles after the code change
+       and 28 long; a window on band 0 when every trial was slow; the nearer
+       of bands k and k + 1, and a final window on it
+   * - 6 fine
+     - 15 (0.3 us)
+     - fine code set to 6 plus the units that the last count calls for,
+       under the hold
+   * - 7 settling wait
+     - 220 (4.4 us)
+     - hold released; the two lock windows end with the wait
+   * - 8 lock
+     -
+     - lock and gate_en are set if both lock windows matched and wcomp flags
+       neither rail
+   * - 9 acquisition
+     - up to 250 (5 us)
+     - otherwise windows continue, and two matched windows with no rail flag
+       give lock. The time-out counts from the end of the wait.
+
+The fb-domain count is Gray-coded and captured on the falling reference edge,
+half a period from any fb edge in lock, and a window of W = 28 cycles matches
+when its count is within one of W. The ring check takes two counts within one
+of each other as equal, because a ring whose count per window lies between
+two integers alternates between them.
+
+The search keeps a trial bit when the count is W or more, or when the count
+fell as the search moved to a faster band, because a divider that drops edges
+reads a fast band as slow. Code k is then the last kept trial and k + 1 the
+last rejected one, so both counts are known, unless every trial was slow and
+band 0 gets one window of its own. An end band is kept whatever the count
+says. The fine preset is 6 + round((count - W) u(band) / 16), within 0 to 12,
+where u(band) is the fine units per count in sixteenths from each band's fine
+step at tt (27 at band 0 to 67 at band 31).
+
+If two windows match while one rail is flagged, in the settling wait or in
+acquisition, the fine array steps one unit toward the centre (hi steps to
+fewer units) and nothing more is decided for 200 cycles (4 us).
+
+While locked, drift tracking acts on a rail flag present on 4 consecutive
+compares. The fine array then steps one unit toward the centre, with the
+shaped drive because the hold is low, and wcomp is ignored for 200 cycles. A
+step past code 0 or 12 is not made.
+
+Loss of lock is raised when a window is two or more from W, or when the
+running total of window errors since lock reaches two either way. Two
+mismatched windows in a row need no rule of their own, because a mismatch is
+already an error of two. On loss of lock, lock and gate_en clear on the same
+edge with every code and the hold unchanged, and acquisition restarts two
+cycles later. An acquisition time-out reruns the search once, and a second
+raises search failure. The gate then stays closed and the hold asserted until
+N is written or the IP is reset.
+
+Results at every corner
+=======================
+
+The table below gives every row of the specification against the typical,
+slow and fast corners (tt is 1.8 V and 27 C; ss is 1.71 V, 125 C, resistors
+and capacitors high; ff is 1.89 V, -40 C, resistors and capacitors low). The
+23 binding rows come first and the 2 stretch rows last. Every transistor
+figure is from the schematic with junction areas and estimated wire loads,
+nothing extracted. Model figures come from the phase-domain model, and the
+jitter is an estimate. A cell marked pending has no figure from a run of the
+design as it now stands, and the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 17 10 12 12 12 22
+
+   * - Row
+     - Figure
      - Limit
+     - tt
+     - ss
+     - ff
      - Run
-   * - closed loop locked after a 1 ns step (``loop.locked``)
-     - 1
-     - 1
-     - ``signoff sim signoff/scivane.toml loop --corner tt``
-   * - reference spur at 800 MHz (``loop.spur_dbc``)
-     - -54.4 dBc
-     - -32 dBc
-     - same run
-   * - power at 800 MHz (``loop.power_mw``)
-     - 7.437 mW
-     - 12 mW
-     - same run
-   * - settling to 50 ps, transistors
-     - 282.2 ns
-     - (model comparison pending)
-     - same run
-   * - CPU time of the loop bench
-     - 559 s
-     - 25 min
-     - same run
-   * - lowest band at vl, highest band at vh
-     - 286.6, 1415 MHz
-     - at most 400, at least 800 MHz
-     - ``signoff sim signoff/scivane.toml tuning --corner tt``
-   * - smallest band overlap
-     - 60.8 %
+   * - range_low
+     - osc.f_low_mhz
+     - at most 400 MHz
+     - pending
+     - pending
+     - pending
+     - ``osc`` at each corner (schematic)
+   * - range_high
+     - osc.f_high_mhz
+     - at least 800 MHz
+     - pending
+     - pending
+     - pending
+     - ``osc`` at each corner (schematic)
+   * - band_overlap
+     - osc.overlap_min_pct
      - at least 10 %
-     - same run
-   * - relative gain over the bands
-     - 0.501 to 0.656 /V
-     - 0.6 /V planned
-     - same run
-   * - replica loop bandwidth, phase margin
-     - 126 MHz, 70.2 deg
-     - at least 20 MHz, 60 deg
-     - ``signoff sim signoff/scivane.toml kvco_step --corner tt``
-   * - closed-loop bandwidth, peaking (behavioural, Kvco +-15%, 8 MHz pole)
-     - 2.09 to 3.18 MHz, 1.08 dB
-     - 1 to 4 MHz, 2 dB
-     - ``python3 benches/behave.py`` (model)
-   * - output duty at 400 and 800 MHz, no mismatch
-     - 50.6 %, 51.4 %
-     - 45 to 55 %
-     - ``signoff sim signoff/scivane.toml cgate --corner tt``
+     - pending
+     - pending
+     - pending
+     - ``osc`` at each corner (schematic)
+   * - supply_jitter
+     - psr.tie_pp_ps
+     - at most 25 ps pp
+     - pending
+     - pending
+     - pending
+     - ``psr`` at each corner (schematic)
+   * - jitter
+     - model.jitter_rms_ps
+     - at most 14 ps rms
+     - pending
+     - pending
+     - pending
+     - ``model`` at each corner (model estimate)
+   * - relock
+     - model.relock_us
+     - at most 10 us
+     - pending
+     - pending
+     - pending
+     - ``model`` at each corner (model)
+   * - bandwidth_low
+     - model.bw_min_mhz
+     - at least 1 MHz
+     - pending
+     - pending
+     - pending
+     - ``model`` at each corner (model)
+   * - bandwidth_high
+     - model.bw_max_mhz
+     - at most 4 MHz
+     - pending
+     - pending
+     - pending
+     - ``model`` at each corner (model)
+   * - peaking
+     - model.peaking_max_db
+     - at most 2 dB
+     - pending
+     - pending
+     - pending
+     - ``model`` at each corner (model)
+   * - duty_low
+     - duty.duty_min_pct
+     - at least 45 %
+     - pending
+     - pending
+     - pending
+     - ``duty --samples 20`` at each corner (schematic)
+   * - duty_high
+     - duty.duty_max_pct
+     - at most 55 %
+     - pending
+     - pending
+     - pending
+     - ``duty --samples 20`` at each corner (schematic)
+   * - lock_typical
+     - loop.locked
+     - 1
+     - pending
+     - not judged
+     - not judged
+     - ``loop`` at tt (schematic)
+   * - lock
+     - loop.locked
+     - 1
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (schematic)
+   * - ref_spur
+     - loop.spur_dbc
+     - at most -32 dBc
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (schematic)
+   * - power
+     - loop.power_mw
+     - at most 12 mW
+     - pending
+     - not judged
+     - not judged
+     - ``loop`` at tt (schematic)
+   * - model_settling
+     - loop.settling_error_pct
+     - at most 20 %
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (model against the settling run)
+   * - model_peak_phase
+     - loop.peak_error_pct
+     - at most 20 %
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (model against the settling run)
+   * - logic_bench
+     - logic.failures
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - ``logic`` (model plant, tt parameters)
+   * - logic_cases
+     - logic.cases
+     - at least 20
+     - 65
+     - no corner
+     - no corner
+     - ``logic`` (model plant, tt parameters)
+   * - logic_reset
+     - logic.unknown_outputs
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - ``logic`` (Icarus)
+   * - flow_slack_slow
+     - flow.slack_slow_ns
+     - at least 0 ns
+     - pending
+     - no corner
+     - no corner
+     - ``flow`` (stock OpenROAD flow)
+   * - flow_slack_fast
+     - flow.slack_fast_ns
+     - at least 0 ns
+     - pending
+     - no corner
+     - no corner
+     - ``flow`` (stock OpenROAD flow)
+   * - flow_routing
+     - flow.violations
+     - 0
+     - pending
+     - no corner
+     - no corner
+     - ``flow`` (stock OpenROAD flow)
+   * - supply_jitter_stretch
+     - psr.tie_pp_ps
+     - at most 15 ps pp (stretch)
+     - pending
+     - pending
+     - pending
+     - ``psr`` at each corner (schematic)
+   * - jitter_stretch
+     - model.jitter_rms_ps
+     - at most 10 ps rms (stretch)
+     - pending
+     - pending
+     - pending
+     - ``model`` at each corner (model estimate)
+
+Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
+logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
+no corners.
+
+Where a row is pending, the best figures so far come from runs of earlier
+states of the design and are given with their runs in the sections below:
+the closed loop of the first design (section Closed transistor loop), the
+model with the blocks as they stood at 00:51 UTC (section Phase-domain model)
+and the duty with no mismatch (section Clock buffer and output gate).
 
 Closed transistor loop
 ======================
 
 The ``loop`` bench (``benches/loop.py``) runs every analog block as
-transistors at the corner that sign-off gives it. It works in three steps.
+transistors, with the control logic in the loop through d_cosim, at the
+corner that sign-off gives it. A closed transistor loop that settles under
+the 10 ps drift bound needs about 1.9 us after the 1 ns step (model, with the
+filter as built), and the whole top costs 0.6 to 1.5 s of CPU a simulated
+nanosecond, so one run would take 20 to 50 minutes a corner. The bench
+therefore uses the specification's two-run form, and every figure it prints
+names its run. It works in the steps below.
 
-1. Band. Short runs of bias, ringbias and the ring core, loaded by d2s, div2
-   and cgate, with vctrl held at vmid, find by binary search the band whose
-   frequency at vmid is nearest 800 MHz. One more run of that band at vl, vmid
-   and vh gives the control voltage for exactly 800 MHz by a quadratic fit.
-2. Alignment. A 55 ns run of the whole analog top with the reference held low
-   gives the time of fb's first rising edge. The phase detector starts reset
-   and the divider in state 8 (set by ``.ic`` on their nets), so no fb edge
-   comes before it.
-3. Loop. The whole analog top at N = 16, the preset band, fine code 6 and the
-   preset vctrl, with the reference's first rising edge 1 ns ahead of that fb
-   edge and every edge after it on the same grid. The run lasts until 0.5 us
-   after the step plus 22 reference cycles.
+1. Band. Two oscillator runs (bias, ringbias and the ring core loaded by d2s,
+   div2 and cgate) give the ring frequency of bands 4 and 16 at vmid. The
+   period is linear in the band code, so they give the band for 800 MHz. One
+   more run checks that band and its neighbour at vmid, and one gives the
+   chosen band at vl and vh. A quadratic through the three points gives the
+   first preset of vctrl and the gain Kvco.
+2. Alignment. Whole-top runs that differ only in the times of the
+   reference's edges find the preset at which the whole top runs within
+   0.02% of 800 MHz. The dividers start from whatever state the operating
+   point leaves them in, and any change of the deck can change that state, so
+   each preset is run until its own fb edges are known. A run holds the
+   reference low until the first fb edge it has not yet seen, and the next
+   run puts a reference edge on it. ck is counted over one whole fb period
+   (16 ck periods, which repeats the dividers' load pattern) that ends on an
+   unanswered fb edge and starts at least 15 ns after the ring's start, while
+   the detector is idle. The preset is then moved by the frequency error over
+   the gain until the count is within 0.02%. Nothing is preset inside the
+   dividers. The detector starts reset and not armed (an ``.ic`` on its own
+   set and precharge nodes).
+3. Run 1, transistors. The whole top at N = 16 with the last preset. The
+   reference has one edge on each start-up fb edge, then the 50 MHz grid from
+   the first whole fb period for 21 cycles, then the grid 1 ns earlier for 10
+   cycles (the step). The logic, built by ``scivane.cosim.build_cosim`` and
+   started locked at N = 16, the band and fine code 6, drives every code pin,
+   hold and gate_en through kit gates. The 20 cycles before the step give
+   ``lock_run_locked`` (every edge error within 100 ps, one fb edge a cycle,
+   drift of the errors' fitted line at most 10 ps), the static offset
+   (``final_error_ps``), ``spur_dbc``, ``carrier_mhz`` (clk_out edge count)
+   and ``power_mw``. The 10 cycles after the step give ``step_correction``
+   (1 when the first error is over 0.5 ns and each of the next nine is
+   smaller). ``logic_lock`` and ``gate_open`` are 1 when the logic's lock and
+   the gate_en pin stay high through the run.
+4. Block runs for the model, in the same run folder (``benches/blocks.py``):
+   pump currents, filter R, C1 and C2, Kvco and its pole at the loop's band
+   and preset, and the divider delay.
+5. Run 2, settling. Transistor bias, detector, pump, filter and window
+   comparator, with the ring and dividers behavioural (f = 800 MHz + Kvco
+   (vp - vctrl0) behind the measured Kvco pole, divided by 16). It starts in
+   lock, the first reference edge comes 1 ns early, and it runs 2.4 us after
+   the step. It gives ``settling_ns``, ``peak_error_ps`` and
+   ``settle_drift_ps`` by the definitions of architecture section 8.
+6. Comparison. ``scivane/linear.py`` with the block runs' values and the same
+   1 ns step from lock, sampled at the reference edges over the same run
+   length and read by the same code, gives ``model_settling_ns`` and
+   ``model_peak_error_ps``. ``settling_error_pct`` and ``peak_error_pct`` are
+   their distances from run 2 as a share of run 2's.
 
-The reference comes from a pulse source with 100 ps edges through two kit
-inverters, and clk_out drives an estimated 200 fF tile clock load. The codes
-come from sources through kit inverters on a separate bench supply, so the
-power figure holds only the IP's own supply. The bench exits non-zero when
-any ngspice run fails or any figure cannot be measured, and prints the figures
-of architecture section 8: the reference-to-fb edge errors give ``locked``
-(every error of the last 20 cycles within 100 ps, one fb edge each cycle),
-``settling_ns`` and ``peak_error_ps``; a Blackman-Harris windowed FFT of
-clk_out over the last 20 cycles gives ``spur_dbc``; the mean supply current
-over the same cycles gives ``power_mw``. ``cpu_s`` is the CPU time of the
-bench and all its ngspice runs. The measurement code is ``scivane/measure.py``,
-with its tests in ``tests/test_measure.py``.
+``locked`` is 1 only when run 1's lock window, its step correction, the
+logic's lock and gate, and run 2's settling (within 100 ps, and 10 ps of drift
+in its last 20 cycles) all pass. ``cpu_s`` is the CPU time of the bench and
+all its ngspice runs.
 
-The whole sign-off run (``signoff run signoff/scivane.toml``, as CI runs it)
-gave the figures below at tt, ss and ff, in that order. The loop is designed
-for tt only so far. At ss it holds 800 MHz, but the last 20 edge errors
-average more than the 100 ps of the lock figure, a static phase offset whose
-cause is not yet found, so ``lock`` at every corner stays pending.
+The spur is the windowed transform of clk_out at the exact carrier, from the
+edge count, and at the carrier plus and minus 50 MHz, not the nearest FFT bin.
+The measurement code is ``scivane/measure.py`` (``carrier_from_edges``,
+``tone_amplitude``, ``spur_dbc``, ``drift``), with known-answer tests in
+``tests/test_measure.py``.
+
+The bench's figures at tt, ss and ff for the design as it stands are
+pending.
+
+The filter zero was left where it was (R 16 kohm, C1 60 pF, C2 1.5 pF).
+``scivane/linear.py`` with the measured Kvco (457 MHz/V at tt), its 80 MHz
+pole, Icp 20 uA and R 16 kohm shows that the bandwidth and peaking rows would
+allow C1 30 pF and C2 1 pF (bandwidth 1.88 to 2.64 MHz, peaking at most
+1.64 dB over Kvco +-15%, model), but the run does not shorten. After the
+1 ns step the error undershoots by about the zero-to-crossover ratio times
+the step and then decays with the zero's time constant, so a higher zero
+gives a shorter but larger tail. Settling to 50 ps goes from 1039 ns (C1
+60 pF) to 908 ns (30 pF), settling to 100 ps from 178 ns to 484 ns, and the
+time after which the last 20 errors stay within 100 ps and drift less than
+10 ps stays at 1.7 to 1.9 us (model). These figures come from one-off
+scripts over ``linear.settling_time``, ``linear.bandwidth_hz``,
+``linear.peaking_db`` and ``linear.step_error`` that the project does not
+keep.
+
+Earlier design
+--------------
+
+The figures below are those of the first transistor loop, before the
+detector, pump, ring bias, arrays and dividers were revised and before the
+logic was in the loop. They come from the whole sign-off run of that design
+(``signoff run signoff/scivane.toml``), at tt, ss and ff in that order, with
+vctrl preset from oscillator-alone runs, a run of 0.5 us after the step, and
+the carrier from an FFT bin. They no longer describe the design, and the
+first loop's review (design review, section Review of the first transistor
+loop) gives what was wrong with the bench that made them.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +575,6 @@ cause is not yet found, so ``lock`` at every corner stays pending.
    * - ``vctrl_preset (V)``
      - 0.8935 / 0.8747 / 0.9473
      - control voltage preset for 800 MHz
-   * - ``ref_delay_ps``
-     - 124.5 / 145.9 / 109.5
-     - reference buffers, measured in the alignment run
-   * - ``step_ps``
-     - 1003.1 / 1007.5 / 1000.3
-     - first edge error, fb late
    * - ``settling_ns``
      - 282.2 / 405.7 / 255.4
      - until the error last leaves 50 ps of its final mean
@@ -200,10 +583,7 @@ cause is not yet found, so ``lock`` at every corner stays pending.
      - largest excursion past the final mean, opposite to the step
    * - ``final_error_ps``
      - -10.3 / 102.3 / -32.8
-     - mean of the last 20 edge errors
-   * - ``carrier_mhz``
-     - 800.00 / 800.00 / 800.00
-     - clk_out carrier over the last 20 cycles
+     - mean of the last 20 edge errors, still drifting at ss
    * - ``spur_dbc``
      - -54.4 / -58.7 / -61.2
      - larger reference sideband of clk_out
@@ -216,29 +596,735 @@ cause is not yet found, so ``lock`` at every corner stays pending.
 
 .. image:: lock.png
 
-The transistor loop settles without the overshoot that the behavioural loop
-shows. With its oscillator fitted to the tt block benches (f0 802.9 MHz at
-vmid and Kvco 454 MHz/V from the loop bench's own tuning run, replica pole
-80 MHz from ``kvco_step``), the run ``python3 benches/behave.py --param
-f0=802.9Meg --param kvco=454Meg --param fpole=80Meg`` gives a closed-loop
-bandwidth of 2.23 MHz (1.83 to 2.84 MHz with Kvco +-15%), peaking of
-0.83 dB, 65.6 degrees of phase margin, and a peak error of 88.6 ps after the
-step, against 6.4 ps on transistors. The likely cause is the preset. The loop
-settles with vctrl about 3 mV above the value that the oscillator-alone runs
-give for 800 MHz (0.17% in frequency), so the transistor loop also answers a
-small frequency step whose ramp cancels most of the overshoot. The
-comparison of model and transistors (``loop.settling_error_pct`` and
-``loop.peak_error_pct``) waits for the model and for a preset taken from the
-whole top, and is pending.
+The plot shows the edge error of that earlier run at tt.
 
-The maximum time step is 40 ps, a 31st of the 800 MHz period. Against 20 ps it
-moved a ring-core frequency by 0.25% and halved the CPU time. The loop deck
-has about 1,000 transistors, and each simulated nanosecond costs about 1 s of
-CPU, so the bench is sized by its run length. The three corners run side by
-side. The run at ff is the longest, and it took between 16 and 28 minutes of
-CPU depending on what else the machine ran, so the bench's time-out is set to
-40 minutes.
+Control logic
+=============
 
+Design
+------
+
+The control logic ``scivane_ctrl`` is synthesisable SystemVerilog in
+``rtl/``, one module a file. Everything runs on the 50 MHz reference except
+the fb counter. The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Module
+     - File
+     - Function
+   * - scivane_ctrl
+     - rtl/scivane_ctrl.sv
+     - top: reset release, wcomp flag registers, thermometer fine code
+   * - scivane_fbcount
+     - rtl/scivane_fbcount.sv
+     - 8-bit Gray counter clocked by fb, captured on the falling reference
+       edge, then a rising-edge stage and Gray to binary
+   * - scivane_window
+     - rtl/scivane_window.sv
+     - fb edges counted over back-to-back windows of W = 28 reference cycles
+   * - scivane_regs
+     - rtl/scivane_regs.sv
+     - register bus, registers 0 to 4
+   * - scivane_seq
+     - rtl/scivane_seq.sv
+     - start-up and relock sequencer, acquisition time-out, retry and search
+       failure
+   * - scivane_search
+     - rtl/scivane_search.sv
+     - binary band search, choice of the nearer bracketing band, fine preset
+       from the count at vmid
+   * - scivane_lockdet
+     - rtl/scivane_lockdet.sv
+     - acquisition and lock detection: two matched windows, rail rule
+   * - scivane_lossdet
+     - rtl/scivane_lossdet.sv
+     - loss of lock from the window error and its running total
+   * - scivane_drift
+     - rtl/scivane_drift.sv
+     - drift tracking of the fine array while locked
+
+In lock fb's rising edges line up with the reference's rising edges, so the
+fb-domain Gray count is captured on the falling reference edge and resolves
+for another half period before the rising-edge stage. The registers and the
+sequence are given in sections Registers and Control sequence.
+
+The logic bench synthesises the RTL with Yosys (``read_slang rtl/*.sv --top
+scivane_ctrl; synth -top scivane_ctrl -flatten; check -assert; stat`` with
+TMPDIR=/tmp) and fails when that fails. In the run of the logic bench below it
+gave 1800 generic cells, 233 of them flip-flops, and ``check`` found nothing.
+Verilator ``--lint-only -Wall`` reports nothing. The stock OpenROAD flow has
+not been run on the logic, so the flow rows are pending.
+
+Ports
+-----
+
+The ports of ``scivane_ctrl`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - input
+     - 50 MHz reference, clocks the logic
+   * - rst_n
+     - input
+     - asynchronous reset, released to the logic through two reference
+       flip-flops
+   * - fb
+     - input
+     - divided clock, counted in its own domain
+   * - hi, lo
+     - input
+     - wcomp flags, decided on the falling reference edge, registered on the
+       rising edge
+   * - reg_addr[2:0], reg_wdata[7:0], reg_we
+     - input
+     - register bus, taken on the rising reference edge
+   * - reg_rdata[7:0]
+     - output
+     - read data, registered on the rising edge after the address
+   * - band[4:0]
+     - output
+     - coarse code, binary, 0 the fastest band
+   * - fine[11:0]
+     - output
+     - fine code, thermometer (code k turns f0 to f(k-1) on), mid code 6
+   * - m[3:0]
+     - output
+     - divider ratio M = N / 2
+   * - hold
+     - output
+     - drives vctrl and the filter zero node to vmid, and selects the fast
+       fine drive
+   * - gate_en
+     - output
+     - opens the output clock gate
+   * - lock
+     - output
+     - lock
+
+Relock
+------
+
+The plan's relock budget is 0.5 us of hold, 3.7 us of search, 0.3 us of fine
+move and 4.4 us of settling wait. The logic bench's 40 changes of N relock in
+9.183 to 9.188 us (model, tt parameters of the logic bench), within the 10 us
+of the specification. The relock at each corner with the corner's measured
+parameters is the model bench's (section Phase-domain model).
+
+Logic bench
+-----------
+
+The logic bench (``benches/logic.py``, bench ``logic``) runs scivane_ctrl in
+Icarus 13 under cocotb 2.1.0 (``tests/logic/ctrl_tb.sv``,
+``tests/logic/bench_logic.py``) with the event-driven loop as its plant
+(``tests/logic/harness.py``). Each reference cycle the bench drives ref,
+reads the logic's outputs, runs the plant for the period and delivers fb's
+edges and wcomp's flags at their times. Cases that start in lock load the
+sequencer through the testbench (``preset_req``) with the plant already
+locked at the same codes. Every case checks every output for x or z on every
+cycle after reset. The bench prints ``failures`` (cases with any miss),
+``cases``, ``unknown_outputs`` (output ports seen unknown, summed over
+cycles) and ``cpu_s``, and it exits non-zero when Icarus or cocotb cannot run
+or the results cannot be read.
+
+The run ``signoff sim signoff/scivane.toml logic`` (model plant, tt
+parameters) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - failures
+     - 0
+     - cases with any miss
+   * - cases
+     - 65
+     - the 40 changes of N count one case each
+   * - unknown_outputs
+     - 0
+     - every output, every cycle after reset
+   * - relock_max_us
+     - 9.188
+     - largest relock over the changes of N
+   * - synth_cells
+     - 1800
+     - Yosys generic cells
+   * - cpu_s
+     - 22.0
+     - bench with synthesis
+
+The cases and their results in that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Case
+     - Checks
+     - Result
+   * - reset
+     - outputs known from the first cycle with the logic's state unknown
+       before reset; a cold start locks at N = 8
+     - pass, lock 15.46 us after reset
+   * - n_A_to_B_fine_F (40)
+     - from lock at A with the fine code at F (0 or 12, the ring scaled so
+       that the loop locked there), write B. The gate closes on the next
+       edge, hold and fine 6 follow on the one after, and M = B / 2 from then
+       on. No gate before lock, no code move with the gate open, the gate
+       opens after the phase error's last entry into 100 ps, the last 20
+       phase errors lie within 100 ps, the ring is within 0.2% of B fref, and
+       the relock is within 10 us.
+     - pass, relock 9.183 to 9.188 us
+   * - no_band
+     - ring scaled to 0.45 (band 0 at vmid 568 MHz, out of reach of
+       800 MHz), write 16: the gate never opens and search failure is
+       raised; a write of 8 then relocks and clears it
+     - pass, failure 27.72 us after the write
+   * - ring_never_starts
+     - no fb edge after reset: search failure, gate closed, no lock
+     - pass, failure 14.1 us after reset
+   * - ring_starts_late
+     - ring silent for 3 us after reset, then lock
+     - pass
+   * - divider_unused_state
+     - first fb edge after 2.7 N ring cycles, off the grid; lock
+     - pass
+   * - illegal_writes
+     - N = 12 in lock; writes of 0, 7, 9, 17 and 255 each flagged, the flag
+       cleared on read, N reads 12, and lock, gate and codes unchanged
+     - pass
+   * - restart_bit
+     - N = 12 in lock: a CTRL write with bit 2 is refused and changes
+       nothing; a write of restart relocks at 12 and CTRL reads back 0
+     - pass, relock 9.185 us
+   * - override_codes
+     - register codes lock with no search, BAND and FINE read back, STATUS
+       shows lock and not busy; band 8 codes that are slow end in search
+       failure with the gate closed; override off and a write relock
+     - pass
+   * - write_during_search
+     - write 14, 80 cycles into a search for 10
+     - pass, relock 9.185 us
+   * - write_during_acquisition
+     - write 8, 100 cycles into the settling wait of 16
+     - pass, relock 9.187 us
+   * - two_writes_one_cycle_apart
+     - 12 then 16 on consecutive edges: one relock to 16
+     - pass, 9.203 us from the first write
+   * - reset_during_search
+     - reset 80 cycles into a search: outputs known, a fresh start-up locks
+       at N = 8
+     - pass
+   * - dr1_reference_step
+     - N = 16 in lock: fb at the logic skewed -1, 0, +1.5 and +3 ns, a 1 ns
+       reference step each way and one fine unit over 1.5 us raise no loss
+       of lock, and the Gray count is captured at least 5 ns from any change
+       of it; a slip of about four cycles (pump off, ring +25% for 15
+       cycles) raises loss of lock
+     - pass, capture margin 7.0 ns
+   * - dr2_drift_n16, dr2_drift_n8
+     - wcomp flagging hi on 2 compares moves nothing; locked with vctrl
+       50 mV under vh, the ring slows by 9.5% over 150 us (-40 to 125 C at an
+       estimated -0.06%/K): lock holds, and every fine move is one unit
+       toward fewer units, at least 4 us apart
+     - pass, fine 6 to 1 (N = 16), 6 to 0 (N = 8)
+   * - dr2_drift_n16_cooling
+     - as above from 50 mV over vl, the ring speeding up by the same ratio:
+       every move one unit toward more units
+     - pass, fine 6 to 10
+   * - rail_in_acquisition
+     - 8 to 16, the ring moved at the hold release so that the loop settles
+       20 mV over vh: the counts match with hi flagged, the fine code steps
+       once toward fewer units, and lock comes with vctrl under vh and no
+       search rerun
+     - pass, lock 8.9 us after the release
+   * - divider_drops_edges
+     - ring at 0.95, divider dropping every other edge above 900 MHz, 8 to
+       16: the trial of band 4 reads fewer counts than band 8 and is taken as
+       too fast, and the loop locks at 800 MHz in band 7
+     - pass, band 7, 9.183 us
+   * - dr4_end_band_slow
+     - every band scaled so that band 0 at vmid is 5% under 800 MHz; N from
+       8 to 16 locks in band 0 with the fine code below 6
+     - pass, band 0, fine 4, 9.183 us
+   * - dr4_end_band_fast
+     - band 31 at vmid 5% over 400 MHz; N from 16 to 8 locks in band 31 with
+       the fine code above 6
+     - pass, band 31, fine 10, 9.188 us
+   * - dr4_end_band_slow_20
+     - as dr4_end_band_slow with band 0 20% under 800 MHz at vmid, still
+       within reach of fine code 0 and the window
+     - pass, band 0, fine 0, 9.183 us
+   * - r1_loss_gate
+     - slip in lock at N = 12: gate_en clears with every code and the hold
+       unchanged, stays low until relock and opens with lock; loss of lock
+       in STATUS, cleared on read
+     - pass
+   * - r3_frequency_error
+     - pump off and ring +2%: caught by the running total, with no window
+       off by two
+     - pass, 1.6 us
+   * - r4_l1_settling_wait
+     - 8 to 16: lock at least 220 cycles after the release, the gate opening
+       after the phase error's last entry into 100 ps; then a slip 30 cycles
+       before the end of the wait of a relock to 12: lock after the wait
+       with no search rerun, more than 5 us after the release
+     - pass, lock 5.54 us after the release
+   * - l4_alternate_drift
+     - N alternates 16, 8 eight times while the ring slows 3% before each
+       write (22% in all): each write relocks from mid code under the hold
+     - pass, fine at lock 8, 6, 6, 6, 6, 6, 6, 3
+
+Only one divider start state is modelled. No case puts the target 10.5%
+from the nearest band (DR7), because at tt the largest band step is 6.4% and
+no target lies that far.
+
+The fault ``fault_logic`` (``tests/faults/logic_capture_edge.patch``)
+captures the Gray count on the rising reference edge. Applied to a scratch
+copy and run with ``python3 benches/logic.py``, it gave failures = 1
+(dr1_reference_step, count captured 0.00 ns from an fb edge) with every other
+case passing. It has not yet been run by ``signoff run``.
+
+The logic in the transistor loop
+--------------------------------
+
+``benches/cosim/scivane_cosim.sv`` wraps scivane_ctrl for ngspice's d_cosim
+with Icarus (``simulation="ivlng"``, timescale 1 ns / 1 ps), with one input
+vector in_vec[4:0] = {ref, rst_n, fb, hi, lo} and one output vector
+out_vec[23:0] = {band[4:0], fine[11:0], m[3:0], hold, gate_en, lock}. In the
+d_cosim instance the nodes are listed most significant bit first, as below.
+
+.. code-block:: text
+
+   actrl [dref drstn dfb dhi dlo]
+   +     [b4 b3 b2 b1 b0 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 m3 m2 m1 m0 dhold dgate dlock] ctrl
+   .model ctrl d_cosim simulation="ivlng" sim_args=["scivane_cosim.vvp"]
+
+The register bus is tied idle. An adc_bridge passes unknown between in_low
+and in_high, and Icarus counts 0 to x and x to 1 as two rising edges, so the
+wrapper takes only a known 1 as high.
+
+d_cosim starts every output at 0 and sends the co-simulator's values after
+its ``delay`` parameter (1 ns by default, at least 1 ps), and only on a
+change. The deck's operating point and its first ``delay`` therefore see
+every code at 0, whatever the preset. A deck must set ``delay`` on the
+d_cosim model and either start with ``uic`` and ``.ic`` on the code nets or
+hold the code nets at the preset until the first values arrive.
+
+With PRESET = 1 the wrapper starts the controller locked at PRESET_N,
+PRESET_BAND and PRESET_FINE. A 1 ps internal reset clears every flip-flop,
+the sequencer is loaded as locked with gate_en high and hold low, the outputs
+hold these values from time 0, and the count window restarts on the fourth
+reference edge, so the first window counts W. The deck must hold rst_n high
+from time 0. The .vvp is built by
+``python3 -m scivane.cosim build OUT.vvp --n 16 --band 8 --fine 6``, which
+prints and runs the iverilog command (``scivane.cosim.build_cosim()`` does the
+same from Python).
+
+``python3 -m scivane.cosim check`` builds it and runs
+``benches/cosim/check.sp`` in build/cosim: a 50 MHz reference and fb pulses on
+the same grid for 2 us, then fb stops. In ngspice 45 it read gate_en 0 at
+0.5 ns and 1 at 1.5 ns (d_cosim's 1 ns delay), band 01000, fine code 6, M = 8,
+hold 0, gate_en 1 and lock 1 at 1.9 us, and gate_en 0 and lock 0 at 2.9 us,
+after fb stopped.
+
+Event-driven loop model
+=======================
+
+``scivane/plant.py`` advances the charge-pump loop in reference-cycle events,
+and it is the plant of the logic bench and of the model's relock. At each
+rising reference edge it takes the logic's codes. Between detector events the
+pump current is constant and the filter (R, C1, C2) follows its exact
+solution. The ring phase advances in sub-steps of at most 0.5 ns through the
+Kvco pole (exact for the static frequency of the sub-step), and a sub-step
+that crosses an fb edge is integrated again to the crossing.
+
+The static frequency is ``params.frequency`` (the band's quadratic through
+vl, vmid and vh, scaled by (1 + fine_step_rel) a unit), and the pump currents
+are ``params.pump_current``, switched by a tri-state detector with no reset
+pulse. The pump gives no current past 0.45 or 1.35 V. fb comes every N ring
+cycles plus the divider delay, and a new N is loaded at the terminal count.
+The hold pulls vctrl and the zero node to vmid with one time constant,
+hold_settle_s / ln(25), because the quoted time runs from 0.25 V away to
+10 mV. The effective fine code follows the code with time constant
+fine_fast_s / ln 10 while the hold is asserted and fine_slow_s / ln 10
+otherwise, a first-order stand-in for the shaped driver that is right at
+90%. wcomp compares vctrl at the falling edge. The first clk_out edge comes on
+the third ring edge after gate_en rises (the gate's two flip-flops and
+latch). A divider clocked past ``divider_max_hz`` (infinite unless a case
+sets it) drops every other edge, so a band past its reach reads slow.
+
+The plant parameters of the logic bench are in ``tests/cases/params_tt.json``,
+generated by ``python3 tests/logic/params_tt.py`` from tt figures of the
+earlier design (schematic) typed in from this datasheet. They are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Entry
+     - Value
+     - Source
+   * - vdd, fref_hz, vl, vmid, vh
+     - 1.8 V, 50 MHz, 0.65, 0.90, 1.15 V
+     - architecture section 2
+   * - bands_hz, band 8
+     - 680.9, 804.6, 910.7 MHz
+     - ``ring`` bench, earlier ring
+   * - bands_hz, band 0 at vh
+     - 1415 MHz
+     - ``tuning`` bench, earlier ring
+   * - bands_hz, band 31 at vl
+     - 286.6 MHz
+     - ``tuning`` bench, earlier ring
+   * - bands_hz, other bands
+     - constructed (below)
+     -
+   * - fine_step_rel
+     - -0.328 times the step to the next band (band 31: -0.86%)
+     - ``tuning`` bench, fine step ratio and fine range
+   * - fine_slow_s
+     - 2.28 us
+     - ``finecap`` bench, earlier fine driver
+   * - fine_fast_s
+     - 0.3 us
+     - not measured: the bound of architecture section 3
+   * - kvco_pole_hz
+     - 80.2 MHz
+     - ``kvco_step`` bench, earlier ring bias
+   * - icp_up_a at vl, vmid, vh
+     - 19.806, 19.80, 19.744 uA
+     - ``cp`` bench, earlier pump, interpolated to vl and vh
+   * - icp_dn_a at vl, vmid, vh
+     - 19.881, 20.07, 20.092 uA
+     - same
+   * - r_ohm, c1_f, c2_f
+     - 16.01 kohm, 60.04 pF, 1.526 pF
+     - ``cp`` bench, loop filter
+   * - div_delay_s
+     - 278 ps
+     - ``divn`` bench, earlier divn alone (div2's delay not included)
+   * - hold_settle_s
+     - 2.50 us
+     - ``cp`` bench, earlier hold
+   * - bias_start_s
+     - 2.48 us
+     - ``bias`` bench
+
+Only three points of the band table were measured, so the other bands are
+constructed. The relative gain runs linearly from 0.525 /V (band 0) to
+0.656 /V (band 31), and every band has band 8's curvature relative to its
+gain. 1/f at vmid is a cubic in the band code through bands 0, 8 and 31 and
+through the band 30 to 31 step of 2.62% that the fine range and fine ratio
+give. The band 0 to 1 step is then 6.37%, against the 6.6% measured. The
+model bench's measured tt parameters (section Phase-domain model) can
+replace this file, and the fine preset table in ``rtl/scivane_search.sv``,
+taken from the same tt steps, must then be checked against the new fine
+steps.
+
+The tests of the plant (``tests/test_plant.py``, ``tests/test_plant_cosim.py``)
+cover an open-loop count after a 5% frequency step, the divider's ratio change
+at the terminal count, the tuning law against ``params.frequency``, the hold
+and fine slew against their quoted times, a 1 ns reference step (sign of the
+first error, settling within 100 ps, final frequency), the pump's charge for a
+2 ns lead, garbled parameters, codes out of range, time running back, the
+relock figure in both orders, the results reader on garbled and short input,
+the failed flag of ``relock_times``, and that ``params_tt.json`` equals its
+generator's output.
+
+Phase-domain model
+==================
+
+Model bench
+-----------
+
+The loop model of a corner is built by the ``model`` bench
+(``benches/model.py``, a command bench with every leaf block in ``cell``). It
+runs short ngspice decks of the blocks at the corner (``benches/blocks.py``),
+fits the ring's tuning law, writes the corner's parameters to
+``params.json`` in its run folder, and then evaluates the linear loop
+(``scivane/linear.py``), the noise estimate (``scivane/noise.py``) and the
+relock with the logic in the loop (``scivane/cosim.py`` around
+``scivane/plant.py``). Every deck runs with one thread, and the bench exits
+non-zero when any ngspice run reports an error or a failed measurement, or
+when a measurement cannot be made.
+
+The block decks are listed below. Each takes its bias currents and window
+voltages from its own instance of the bias block, so a slip in a bias mirror
+shows in every figure that depends on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Deck
+     - Blocks
+     - What it gives
+   * - bias
+     - bias, diode loads
+     - vl, vmid, vh at the operating point; start-up from a 1 us supply ramp
+       to every output current within 1%
+   * - pump
+     - bias, cp, lpf, kit inverters
+     - up and down currents from a DC sweep of vctrl, read at vl, vmid, vh
+   * - filter
+     - lpf
+     - impedance from 1 kHz to 1 GHz; C2 from the top of the sweep, R and C1
+       from the R-C1 branch at 1 MHz; the network must match the sweep within
+       2%
+   * - hold
+     - bias, cp, lpf
+     - hold asserted with vctrl and vzero starting at vl and at vh; the later
+       of the two nodes' last entry within 10 mV of vmid
+   * - divider
+     - div2, divn at M = 8
+     - ck rising edge to fb rising edge at 800 MHz, traced through q
+   * - unitcap, fine
+     - capunit, finearray
+     - the unit's 1 GHz capacitance against its switch gate, and the gates of
+       four units after code edges with fast low and then high; code edge to
+       90% of the capacitance change
+   * - ring_bNN_fFF
+     - bias, ringbias, ring core, d2s
+     - ck frequency of band NN at fine code FF and vctrl at vl, vmid, vh,
+       each from its own operating point; mean of the last periods, which
+       must agree within 0.2% between their halves
+   * - kvco_bNN
+     - as above
+     - +50 mV vctrl step: frequency before, gain, and the pole as the inverse
+       Elmore delay of the frequency step
+   * - kicks_bNN
+     - as above
+     - 20 charge kicks of 5 fC into o1p and out of o1n, five periods apart,
+       in one transient
+   * - ringnoise, fmnoise, pumpnoise, filternoise, gate, gatenoise, pfd
+     - see Noise estimate
+     - noise at the bias points, the detector's reset overlap
+
+Tuning law
+----------
+
+Bands 0, 4, 8, 16, 24 and 31 are run at vl, vmid and vh with the fine array
+at mid code, and the band nearest 800 MHz once more at fine codes 0 and 12 at
+vmid. A band holds ``band`` coarse units on each node pair, and one fine unit
+sits on one pair, so in units switched on the load is x = band + w (fine - 6)
+with w near a third. The ring's period at each window level is fitted as a
+quadratic in x, T(x) = a + b x + c x^2. The linear term is the node
+capacitance of f = I / (k Vsw C). The small quadratic term is there because
+the swing at speed grows with the period: a straight line leaves up to 5%
+between the measured bands, the quadratic under 0.6%. The fine weight w comes
+from the two fine runs, and each band's fine step is T(x) / T(x + w) - 1. The
+32 bands at vl, vmid and vh and the 32 fine steps are the ``bands_hz`` and
+``fine_step_rel`` entries of ``params.json``, and ``params.frequency``
+interpolates a band's quadratic in vctrl, so the gain of every band comes
+from its own three points.
+
+Linear loop
+-----------
+
+The open-loop gain is G(s) = (Icp / 2 pi) Z(s) Kvco(s) / N times the delay
+e^(-s Td). Z(s) is the filter (R in series with C1, C2 across both),
+Kvco(s) = 2 pi Kvco / (s (1 + s / wp)) with the pole wp from the vctrl step,
+and Td is half a reference period plus the divider's delay. The closed-loop
+phase transfer is N G / (1 + G). For every even N from 8 to 16 the bench
+takes the band that N selects (the band whose frequency at vmid with the fine
+array at mid code is nearest N x 50 MHz), and Kvco and the pump current (mean
+of up and down) at vl and at vh. ``model.bw_min_mhz`` and ``model.bw_max_mhz``
+are the smallest and largest -3 dB bandwidth of \|H\| / N over those ten
+loops, and ``model.peaking_max_db`` is the largest peaking.
+
+Noise estimate
+--------------
+
+The phase noise is an estimate at 800 MHz (N = 16, its band, vctrl for
+800 MHz), from ``.noise`` at bias points and the ring's impulse sensitivity.
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so no figure here is a measured or simulated jitter. The noise
+decks use the Sparse solver, because KLU has no noise analysis. The sources
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Source
+     - How it is estimated
+     - Shaped by
+   * - ring
+     - ``.noise`` of one delay cell held at 12 bias points of an unkicked
+       cycle (its vbn and vbp held at their operating values), the
+       differential short-circuit current (ip - in) / 2, and the impulse
+       sensitivity h from the kicks. L(f) = 3 [mean(h^2 S_white) +
+       mean(h sqrt(S - S_white))^2] / (2 (2 pi f)^2)
+     - 1 / (1 + G)
+   * - ring bias
+     - ``.noise`` of the ring bias with one stage balanced at the ring's
+       common-mode levels; the noise of the stage's load current, referred
+       to vctrl through the same path as vctrl
+     - Kvco(s) / (1 + G)
+   * - filter resistor
+     - ``.noise`` of the filter, open-circuit voltage at vctrl
+     - Kvco(s) / (1 + G)
+   * - pump
+     - ``.noise`` of the pump with up and down both on at vmid, ib_cp from
+       the bias block, times the detector's reset overlap over the reference
+       period
+     - Z(s) Kvco(s) / (1 + G)
+   * - dividers and detector
+     - six gate edges on fb, each a kit inverter's output noise at its trip
+       point, above half the inverse of its edge time, over its output slope
+     - N G / (1 + G)
+   * - reference
+     - the two reference buffer edges, as above; the external reference's own
+       noise is not included
+     - N G / (1 + G)
+
+``model.jitter_rms_ps`` is twice the single-sideband phase noise integrated
+from 10 kHz to 25 MHz, as time at 800 MHz. ``benches/plot_noise.py`` draws
+the phase noise by source from a run's ``model.json`` into
+``doc/phase_noise.png``.
+
+.. image:: phase_noise.png
+
+The plot is a model estimate, and it names on its face the run that made it.
+
+At tt the ring bias's noise referred to vctrl is 10.1 uV/rtHz at 1 kHz,
+1.47 uV/rtHz at 100 kHz and 0.33 uV/rtHz at 10 MHz (``fmnoise`` deck of the
+tt model run, on the ring bias of the earlier design), an estimate. Holding
+vbn or vbp in turn with a noiseless source showed that almost all of it
+reaches the stage through vbp. The replica's small short devices (tail
+6/0.3 um, load finger 1.4/0.15 um, switch 2.2/0.15 um) set the swing's
+flicker, and through the replica loop every stage's load resistance follows
+it. In a one-off copy of the deck, an ideal 100 uA sink in place of the
+replica tail cut that noise 3.7 times in amplitude, while a larger load
+amplifier changed it by under 1%. Larger and longer replica devices, with the
+ring tails matched to them, are the fix. The replica was sized at 1/9 of a
+stage for power.
+
+Relock
+------
+
+The bench calls ``relock_times(params, workdir)`` with the corner's
+parameters: the RTL in Icarus around the event-driven plant, the 20 changes
+of N from fine codes 0 and 12. The figure is the largest relock by the
+definition of architecture section 8 (write of N to the later of the first
+clk_out edge after the gate opens and the phase error's last entry into
+100 ps). A change that never relocks has no time. Its search limit is then
+printed as the figure, a lower bound that fails the row, and the bench says
+so.
+
+Parameters at each corner
+-------------------------
+
+The parameters below are those that the ``model`` bench measured and wrote to
+``params.json`` (schematic, pbot 0.2) in the runs
+``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``),
+made with the blocks as they stood at 00:51 UTC, before the revised pump,
+ring bias, delay cell, fine array and dividers. A cell marked pending has no
+figure in those runs' notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - vl, vmid, vh (V)
+     - 0.650, 0.900, 1.150
+     - 0.618, 0.855, 1.092
+     - 0.682, 0.945, 1.208
+   * - pump up current at vl, vmid, vh (uA)
+     - 19.82, 19.81, 19.78
+     - 15.83, 15.83, 15.79
+     - 24.81, 24.79, 24.76
+   * - pump down current at vl, vmid, vh (uA)
+     - 19.93, 20.08, 20.11
+     - 15.84, 15.95, 15.97
+     - 25.00, 25.23, 25.29
+   * - R, C1, C2
+     - 16.01 kohm, 60.04 pF, 1.526 pF
+     - 19.18 kohm, 67.36 pF, 1.711 pF
+     - 13.37 kohm; C1, C2 pending
+   * - Kvco pole, from the +50 mV step (MHz)
+     - 80.7
+     - 43.9
+     - 100.2
+   * - gain of the step against the law's gain (MHz/V)
+     - 439 against 452 (band 8)
+     - 446 against 443 (band 3)
+     - 453 against 468 (band 16)
+   * - divider delay, ck to fb (ps)
+     - 350
+     - 464
+     - pending
+   * - hold, to 10 mV of vmid on vctrl and vzero (us)
+     - 3.51
+     - 4.31
+     - pending
+   * - fine slew, code edge to 90%, shaped and bypass (us)
+     - 2.33, 2.32
+     - 4.00, 3.68
+     - pending
+   * - bias start-up after the supply ramp (us)
+     - 2.48
+     - 3.39
+     - 1.80
+   * - fastest band at vh, slowest band at vl (MHz, law)
+     - 1418, 286.4
+     - 1093, 204.7
+     - 1868, 407.9
+   * - fine unit weight, fine step of band 8
+     - 0.345, -1.65%
+     - 0.333, -1.67%
+     - 0.336, -1.49%
+   * - largest residual of the tuning law on the measured bands
+     - 0.36%
+     - 0.44%
+     - 0.26%
+
+In these runs the hold (3.51 and 4.31 us) and the fine slew (3.68 us with the
+bypass at ss) were those of the earlier pump and fine array. The fine array
+of that time had no working bypass, and the pump's hold follower was not yet
+in.
+
+Figures at each corner
+----------------------
+
+The model's figures of the rows at each corner are listed below. The jitter
+is an estimate.
+
+The model's figures of the rows at tt, ss and ff with the revised blocks are
+pending.
+
+With the parameters of the 00:51 UTC blocks the model bench found the cases
+below, which the revised blocks are meant to remove.
+
+* At ff the slowest band reaches only 407.9 MHz at vl with the fine array at
+  mid code, so N = 8 keeps band 31, whose gain at vl is 391 MHz/V, and that
+  loop has 4.52 MHz of bandwidth, over the 4 MHz row. The relative gain at vl
+  is 0.96 /V against 0.87 /V at N = 16. With the fine array at code 12, as
+  the logic would set it at that end band, the gain falls by about 6%, which
+  still leaves about 4.25 MHz.
+* At ss 15 of the 40 changes of N never relocked in the cosimulation (the
+  phase error ended 160 to 426 ps off), and the others took up to 11.14 us.
+  At ff the four changes to N = 8 from fine code 12 never locked, because
+  400 MHz lay below the slowest band's reach. Several changes that relock at
+  tt reported the sequence miss "gate opened before the phase error last
+  entered 100 ps".
 
 Behavioural loop
 ================
@@ -655,6 +1741,12 @@ filters vmid itself before its V-to-I.
 
 The bench took 4.9 s of CPU time (bias_cpu_s) in its last run.
 
+The model bench's own bias deck (section Phase-domain model) gave start-up
+times after a 1 us supply ramp of 2.48, 3.39 and 1.80 us at tt, ss and ff,
+and window voltages of 0.618, 0.855 and 1.092 V at ss and 0.682, 0.945 and
+1.208 V at ff, in the runs ``signoff sim signoff/scivane.toml model --corner
+tt|ss|ff``.
+
 
 Phase detector, charge pump and loop filter
 ===========================================
@@ -683,7 +1775,16 @@ switch together. up is driven from ub through an always-on transmission gate
 and one inverter, up_b from the state inverter's output uq through one
 inverter. The gate stands in for the delay of the state inverter, and a weak
 cross-coupled inverter pair between up and up_b pulls the remaining edges
-together (5 ps at tt).
+together.
+
+The ref and fb inputs each pass through two equal inverters (0.64/1.26 um,
+then 1.26/2.52 um, nfet/pfet), so the flip-flops see equal edges whatever
+drives the pins. The divider's fb edge is slower than a buffered reference,
+and the equal stages remove that difference. Each pump switch pair is driven
+make-before-break, because both switches of a pair sit near threshold where
+their gates cross. up and up_b (pfet gates) fall through a 2 um nfet and rise
+through a 1 um pfet, and dn and dn_b (nfet gates) rise through a 6 um pfet and
+fall through a 0.42 um nfet.
 
 .. code-block:: text
 
@@ -733,8 +1834,11 @@ The block has the ports listed below.
 1.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the schematic at the typical corner (tt, 1.8 V)
-in the run ``signoff sim signoff/scivane.toml pfd --corner tt``. Both clocks
+The figures below are those of the earlier detector, before the input
+buffers and the make-before-break drive, and they no longer hold. The revised
+detector's figures at tt, ss and ff are pending. The figures came from the
+schematic at the typical corner (tt, 1.8 V) in the run
+``signoff sim signoff/scivane.toml pfd --corner tt``. Both clocks
 are 50 MHz pulses through two kit inverters (sky130_fd_sc_hd__inv_1) each,
 and every detector drives a real pump and filter. Edges are read at half the
 supply in the fourth reference cycle. No other corner has been run, so the
@@ -797,11 +1901,18 @@ sink by dn and dn_b in the same way. While a side is off, its current flows
 through the dummy node, so the source and sink never leave saturation. Two
 followers in parallel hold the dummy node at vctrl. An nfet-input follower
 covers the top of the range and a pfet-input follower the bottom, where the
-nfet tail has no headroom. Each follower has a tail of one unit (20 uA). A
-1 pF MIM on the dummy node sets the dominant pole.
+nfet tail has no headroom. Near either rail only one follower works, and it
+must still carry the whole pump current that the dummy branch takes while only
+one side is on, so each follower's tail takes two units (40 uA). A 1 pF MIM on
+the dummy node sets the dominant pole.
 
-Two transmission gates connect vctrl and vzero to vmid while hold is high. They
-are 0.5 um long to cut the leakage onto the filter while hold is low.
+While hold is asserted a follower of vmid (eight units, 160 uA) drives vctrl
+and the R-C1 node through 16/0.15 um low-threshold nfet and 32/0.15 um pfet
+switches. Its tail is cut while hold is low, so it draws nothing in lock.
+vmid comes from a 10 kohm divider, which through the earlier switches held the
+hold settling to 2.5 us. Both switches sit near threshold with their sources
+at vmid, so they are wide and short, and the nfet is low-threshold for the
+slow and cold corner.
 
 .. code-block:: text
 
@@ -824,11 +1935,12 @@ are 0.5 um long to cut the leakage onto the filter while hold is low.
        vss                        vss
 
    followers   vctrl in, dmy out and fed back:
-               nfet pair 10/1, pfet mirror 8/1, nfet tail 16/4 (gate ib)
-               pfet pair 16/1, nfet mirror 4/1, pfet tail 64/4 (gate pg)
+               nfet pair 10/1, pfet mirror 8/1, nfet tail of two units
+               pfet pair 16/1, nfet mirror 4/1, pfet tail of two units
                1 pF MIM from dmy to vss
-   hold        vctrl -- TG (nfet 4/0.5, pfet 8/0.5) -- vmid
-               vzero -- TG (nfet 4/0.5, pfet 8/0.5) -- vmid
+   hold        vmid -- follower (eight units, on only while hold) -- vhb
+               vctrl -- TG (nfet lvt 16/0.15, pfet 32/0.15) -- vhb
+               vzero -- TG (nfet lvt 16/0.15, pfet 32/0.15) -- vhb
                hold_b from an inverter (pfet 1/0.15, nfet 0.5/0.15)
 
 The steering switches are 2/0.15 um on both sides, so the pfet and nfet carry
@@ -871,8 +1983,11 @@ The block has the ports listed below.
 2.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the schematic at the typical corner (tt, 1.8 V)
-in the run ``signoff sim signoff/scivane.toml cp --corner tt``. The static
+The figures below are those of the earlier pump, with one-unit followers,
+equal switch drive and the hold through transmission gates from vmid, and they
+no longer hold. The revised pump's figures at tt, ss and ff are pending. The figures came from the schematic at the typical corner
+(tt, 1.8 V) in the run ``signoff sim signoff/scivane.toml cp --corner tt``.
+The static
 currents come from a DC sweep of vctrl with up or dn held on by kit inverters,
 and the charge per cycle from a pfd, driven at zero offset by the same clocks
 as its bench, into a pump whose vctrl is held by a voltage source. vmid is
@@ -958,11 +2073,9 @@ the 1.8 V supply. The sink and its switch do not see vdd, so 0.45 V is the
 same case at either supply. The followers do see the supply, and this figure
 does not cover them.
 
-The net charge of 0.70 fC a cycle is worth a static phase offset of about
-35 ps at 20 uA. The dummy node follows vctrl within 8 mV whenever both sides
-are off, as they are in lock between reset pulses. With one side held on, the
-followers carry the full 20 uA and the dummy node moves by up to 0.3 V, but
-the source and sink stay saturated across the window.
+The earlier pump's net charge of 0.70 fC a cycle is worth a static phase
+offset of about 35 ps at 20 uA. Its dummy node followed vctrl within 8 mV
+whenever both sides were off, and moved by up to 0.3 V with one side held on.
 
 Loop filter (lpf)
 -----------------
@@ -1017,7 +2130,9 @@ The values below are fitted to the schematic's impedance at the typical corner
 in the run ``signoff sim signoff/scivane.toml cp --corner tt``. C2 is the
 shunt admittance at 1 GHz, and R and C1 are the rest of the impedance at
 100 kHz. C2 includes the 20 fF wire estimate and the resistor's parasitic
-capacitance at its vctrl end.
+capacitance at its vctrl end. The filter is unchanged, and the model bench's
+filter deck gives the same values at tt and 19.18 kohm, 67.36 pF and
+1.711 pF at ss (section Phase-domain model).
 
 .. list-table::
    :header-rows: 1
@@ -1051,18 +2166,10 @@ The following is not yet shown for these blocks.
 
    * - Item
      - State
-   * - reset pulse of 150 to 400 ps over corners
-     - only tt has been run (237.5 ps)
-   * - pump compliance at a 1.71 V supply
-     - only the source side is estimated, by the headroom figure at 1.8 V.
-       The followers at 1.71 V have not been run.
-   * - net charge a cycle at zero offset
-     - 0.70 fC at vmid, not trimmed
-   * - dummy node with one side held on
-     - moves by up to 0.3 V from vctrl at tt
+   * - revised detector and pump at tt, ss and ff
+     - pending
    * - mismatch samples
      - none run
-
 
 Ring oscillator and its bias
 ============================
@@ -1073,14 +2180,21 @@ of a stage, Vsw the swing that the replica bias holds and C the node load. The
 control voltage adds (vctrl - vmid) / Rdeg to a fixed current I0, and every
 stage tail is a fixed mirror ratio of that sum, so the relative gain
 (df/f)/dvctrl is set by I0 Rdeg, a ratio of two ``res_high_po`` resistors once
-the bias takes I0 from one. The band and fine arrays (``ringcore``) change C,
-and the gain stays within +-13% over the bands (section 5).
+the bias takes I0 from one. The band and fine arrays (``ringcore``) change C.
 
-Every figure below is from the schematic at the typical corner (tt, 1.8 V,
-27 C), made by the bench named beside it with
-``signoff sim signoff/scivane.toml BENCH --corner tt``, except section 7,
-which gives the ``ring`` and ``kvco_step`` benches at ss and ff. The
-``tuning`` bench has been run at tt only.
+The ring bias and the delay cell were revised for supply rejection (a folded
+V-to-I, cascoded tails and the load gate held to the supply) and for range at
+the slow and cold crossing (wider loads, and a wider V-to-I pair with sinks in
+weak inversion). The revised blocks' own description and figures are pending.
+
+The subsections below describe the earlier ring bias and delay cell, and
+their figures are those of the earlier design. They no longer hold for the
+design as it stands. Each was made on the schematic at the typical corner
+(tt, 1.8 V, 27 C) by the bench named beside it with
+``signoff sim signoff/scivane.toml BENCH --corner tt``, except the
+subsection Other corners, which gives the ``ring`` and ``kvco_step`` benches
+at ss and ff. The ``tuning`` bench was run at tt only, and it is now a make
+target outside CI, replaced in CI by the ``osc`` bench.
 
 Delay cell
 ----------
@@ -1168,7 +2282,7 @@ Rdeg was set from the measured frequency, not from I0 Rdeg = 1.667 V. Over the
 ring's partial swing the triode loads' resistance falls more slowly than 1/I,
 so the frequency rises only about 0.75 times as fast as the tail current
 (design-time estimate). Rdeg + 2/gm of about 46 kohm gives 0.60 /V averaged
-over the 32 bands at ``pbot`` 0.2 (section 5).
+over the 32 bands at ``pbot`` 0.2 (subsection Band tuning).
 
 The swing reference is ``ib_swing`` mirrored 1:1 into 11 kohm returned to VDD.
 The replica is one ninth of a stage's on side: one load finger, the two on
@@ -1332,12 +2446,9 @@ replica_pm_deg        69.2        70.2        73.9
 Open items
 ----------
 
-The tuning bench's CPU time (1499 s) is over the 10 minutes of DR10. The
-relative gain varies +-13% over the bands. The ring's node swing at speed is
-0.18 to 0.31 V, not 0.55 V. The ``tuning`` bench has been run at tt only, and
-the arrays, ``d2s`` and the bias currents are first versions or bench
-stand-ins.
-
+The earlier ring's node swing at speed was 0.18 to 0.31 V, not 0.55 V, and its
+relative gain varied +-13% over the bands. The revised ring's figures are
+pending, as above.
 
 Capacitor arrays
 ================
@@ -1349,10 +2460,17 @@ three node pairs for code bits c0 to c4. The fine array (``finearray``) holds
 coarse unit step. A code bit at 1 switches its units on, which adds
 capacitance and lowers the frequency.
 
-Every figure below is from the schematic at the typical corner (tt, 1.8 V,
-27 C), made by the ``finecap`` bench
-(``signoff sim signoff/scivane.toml finecap --corner tt``). No other corner has
-been run.
+The arrays were revised for the range at ss and ff and for the fine slew at
+every corner. The unit is now 33.6 fF, and the fine driver gained a bypass of
+its shaping, driven by the ring core's ``fast`` port while the hold is
+asserted, with diode paths and a PMOS hold capacitor. The ``finecap`` bench
+runs the bypass on and off and compares a 4 um switch. The revised arrays' figures are pending.
+
+The subsections below describe the earlier arrays (30 fF unit, fine driver
+with no bypass), and their figures are those of that design, from the
+schematic at the typical corner (tt, 1.8 V, 27 C) in the run
+``signoff sim signoff/scivane.toml finecap --corner tt``. They no longer hold
+for the design as it stands.
 
 Unit cell
 ---------
@@ -1517,8 +2635,45 @@ band capacitance is 2.84 at pbot 0.2 and 3.75 at pbot 0.05. The range plan
 needs at least 3.4 at pbot 0.2, so the range is not met at that end.
 
 
+Oscillator bench
+================
+
+The ``osc`` bench (``benches/osc.py``) replaces the ``tuning`` bench in CI,
+and the tuning plot stays a make target. It starts the loaded ring core
+(bias, ringbias, ring core, d2s, div2 and cgate, with clk_out loaded as in
+the loop) once for each group of bands, steps the band and vctrl from vl
+through vmid to vh with the fine array at mid code and a bottom-plate
+fraction of 0.2, and then runs the four highest bands again at 0.05 and the
+end bands at fine codes 0 and 12. It prints ``osc.f_low_mhz``,
+``osc.f_high_mhz`` and ``osc.overlap_min_pct`` by the definitions of
+architecture section 8, and its CPU time.
+
+The bench's figures at tt, ss and ff are pending.
+
+Supply rejection bench
+======================
+
+The ``psr`` bench (``benches/psr.py``) runs the open-loop ring and buffer at
+800 MHz within 1%, with the band nearest 800 MHz found at vmid and vctrl then
+tuned, and puts a 20 mV pp, 25 MHz sine on the supply of every block in the
+path, with vctrl from a quiet source through the loop filter's own
+impedance. It takes ``psr.tie_pp_ps`` over four tone periods at 200 time
+steps a ring cycle. A second set of runs puts the tone on one supply domain at
+a time (bias, ring bias, ring core, and the buffer with d2s, div2, divn and
+cgate), so that each contribution is shown.
+
+The bench's figures at tt, ss and ff, and the split by supply domain, are
+pending.
+
 Clock buffer and output gate
 ============================
+
+Every figure in this section is from the schematic (junction areas and
+estimated wire loads, nothing extracted). A corner is tt (1.8 V, 27 C), ss
+(1.71 V, 125 C, resistors and capacitors high) or ff (1.89 V, -40 C,
+resistors and capacitors low). CPU times were taken while other simulations
+shared the machine, so they vary by up to a factor of 1.5 between runs of the
+same deck.
 
 Clock buffer (d2s)
 ------------------
@@ -1526,17 +2681,23 @@ Clock buffer (d2s)
 1.1 Design
 ~~~~~~~~~~
 
-The d2s block turns the ring's last node pair (o3p, o3n) into the CMOS clock ck
-that feeds div2 and cgate. An NMOS pair with 4.9 kohm poly loads and a 100 uA
-tail amplifies the 0.55 V ring swing. The tail current is a 1:1 copy of ib_buf,
-which is taken into a diode-connected NMOS. Each amplifier output is coupled
-through a 53 fF MIM capacitor into an inverter that a 260 kohm feedback
-resistor holds at its own trip point. Because of this coupling the duty does
-not depend on the offset of the pair or on where the trip point sits at a given
-corner. Both outputs drive identical inverter chains, and a weak cross-coupled
-pair between the second inverters keeps the two chains complementary. The
-chain on the inverting side ends in the ck driver, and the other chain ends in
-a dummy of the same size, so both second inverters see the same load.
+The d2s block turns the ring's last node pair (o3p, o3n) into the CMOS clock
+ck that feeds div2 and cgate. An NMOS pair (2/0.15 um) with 4.9 kohm poly
+loads and a 100 uA tail, a 1:1 copy of ib_buf, amplifies the ring's swing.
+Each output is coupled through a 53 fF MIM capacitor into an inverter that a
+130 kohm feedback resistor (``res_xhigh_po``) holds at its own trip point, so
+the pair's offset never reaches the duty. The two chains end in identical
+second inverters joined by a weak cross-coupled pair. Chain b drives ck and
+chain a drives an equal dummy, so both second inverters see the same load.
+
+Two changes were made for the ring's real swing, which is 0.16 to 0.30 V at
+400 and 800 MHz rather than the 0.55 V of the plan. The feedback resistor was
+halved from 260 kohm, so the duty settles within 0.3% about 10 ns after the
+ring starts (260 kohm took twice as long, and 65 kohm left the duty wandering
+by 0.4%). The first and second inverters were doubled in width (first
+1.68/3.36 um, second 1.2/2.4 um, NMOS/PMOS), because each first inverter's
+trip point sets its chain's duty and its mismatch was the largest term of the
+duty spread.
 
 .. code-block:: text
 
@@ -1549,15 +2710,15 @@ a dummy of the same size, so both second inverters see the same load.
      inp ----| 2/0.15                  2/0.15 |---- inn
                   +-----------+------------+
                               |
-     ib_buf --+-- 4/0.5 diode  4/0.5 tail (100 uA)
+     ib_buf --+-- diode       tail (100 uA, 1:1 copy)
               |               |
              vss             vss
 
-     amp_p --||-- gate_a --[0.84/1.68]-- edge_a --[0.6/1.2]-- sharp_a --[1.2/2.4]-- dummy
-            53 fF    |______260 kohm______|                      |
-                                                        cross-coupled 0.42/0.42
-     amp_n --||-- gate_b --[0.84/1.68]-- edge_b --[0.6/1.2]-- sharp_b --[1.2/2.4]-- ck
-            53 fF    |______260 kohm______|
+     amp_p --||-- gate_a --[1.68/3.36]-- edge_a --[1.2/2.4]-- sharp_a --[driver]-- dummy
+            53 fF    |______130 kohm______|                    |
+                                                      cross-coupled pair
+     amp_n --||-- gate_b --[1.68/3.36]-- edge_b --[1.2/2.4]-- sharp_b --[driver]-- ck
+            53 fF    |______130 kohm______|
 
 Inverters are given as NMOS/PMOS width in um, all at 0.15 um length.
 
@@ -1571,7 +2732,7 @@ Port      Direction  Function
 ========  =========  ===============================================
 vdd       supply     1.8 V
 vss       supply     ground
-inp       input      ring node o3p, vdd - 0.55 V to vdd
+inp       input      ring node o3p
 inn       input      ring node o3n, complement of inp
 ib_buf    input      100 uA sourced into the pin by the bias block
 ck        output     CMOS clock, high while inp is above inn
@@ -1580,30 +2741,50 @@ ck        output     CMOS clock, high while inp is above inn
 1.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the d2s testbench run at tt (1.8 V, 27 C) on the
-schematic with estimated wire loads (``signoff sim signoff/scivane.toml d2s
---corner tt``). The testbench drives inp and inn with anti-phase trapezoids
-between 1.25 and 1.8 V through 1.5 kohm, with 100 fF on each input, and loads
-ck with 10 fF in place of div2 and with an open cgate driving 200 fF.
+The d2s testbench runs bias, ringbias, the ring and the coarse array, with
+the twelve fine units at mid code, into d2s, with div2 and an open cgate on
+ck and 200 fF on clk_out as in the loop. It reads the ck duty at 800 and
+400 MHz (bands as in the duty bench). The same deck drives a second d2s,
+loaded by its own div2 and cgate, with sines of the ring's swing in band 0 at
+vmid with pbot 0.05 (0.16 V pp at tt, 0.09 V at ss, 0.18 V at ff), centred
+0.2 V below vdd behind 500 ohm and stepped every 4 ns from 1.6 to 3.4 GHz.
+The toggle limit is the highest step up to which ck rises through 90% and
+falls through 10% of vdd once for every input period. The runs are
+``signoff sim signoff/scivane.toml d2s --corner tt|ss|ff``.
 
-=====================================  ========  ==========================================
-Figure                                 Value     Note
-=====================================  ========  ==========================================
-duty of ck at 200 MHz                  49.93 %   at vdd/2, mean of 20 periods
-duty of ck at 400 MHz                  50.08 %   at vdd/2, mean of 20 periods
-duty of ck at 800 MHz                  50.36 %   at vdd/2, mean of 20 periods
-highest toggling frequency             2.4 GHz   of 0.2, 0.4, 0.8, 1.6, 2.0, 2.4, 3.0 GHz
-input capacitance                      2.2 fF    at 800 MHz, inputs balanced at 1.525 V
-supply power at 800 MHz                372 uW    d2s vdd pin
-bias current power                     180 uW    vdd times the 100 uA of ib_buf, computed
-simulation CPU time                    68 s      whole testbench
-=====================================  ========  ==========================================
+The figures of this bench at tt, ss and ff for the design as it stands are
+pending.
 
-A frequency counts as toggling when ck rises through 90% and falls through 10%
-of vdd once for every input period over 20 periods, and the limit is the
-highest frequency up to which every tested one toggles. At 3.0 GHz ck stays
-high. The 200 MHz point checks that the AC coupling holds below the lowest
-band.
+A one-off deck of bias, ringbias, the ring core at band 0 and pbot 0.05,
+d2s, div2 and an open cgate (not kept in the project, vctrl at vmid for
+14 ns and then at vh) gave the fastest ring frequencies below. The
+requirement is 1.2 times the frequency at vmid, where the band search holds
+vctrl, and at least 1.6 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 24 20
+
+   * - Corner
+     - band 0 at vmid
+     - band 0 at vh
+     - o3p at vmid
+     - required toggle
+   * - tt
+     - 1837 MHz
+     - 2001 MHz
+     - 1.511 to 1.677 V
+     - 2.20 GHz
+   * - ss
+     - 1384 MHz
+     - 1455 MHz
+     - 1.462 to 1.552 V
+     - 1.66 GHz
+   * - ff
+     - 2434 MHz
+     - 2697 MHz
+     - 1.590 to 1.775 V
+     - 2.92 GHz
 
 Output clock gate (cgate)
 -------------------------
@@ -1611,8 +2792,8 @@ Output clock gate (cgate)
 2.1 Design
 ~~~~~~~~~~
 
-The cgate block holds clk_out low until the enable from the reference domain is
-high, and it opens and closes only on whole ck pulses. The enable is
+The cgate block holds clk_out low until the enable from the reference domain
+is high, and it opens and closes only on whole ck pulses. The enable is
 synchronised by two TSPC flip-flops that capture on the falling edge of ck
 through a local inverted clock (ckb). Their output then passes a static latch
 that is transparent while ck is low, and a NAND2 of the latch output and ck
@@ -1624,13 +2805,20 @@ on the inverted output node and an NMOS in its pull-down stack. The latch takes
 the 0 at the next low phase of ck, so a pulse that is already high when reset
 arrives is completed and never cut short.
 
+The output taper has a constant fanout of about 3.6 from the first inverter
+to the 200 fF tile load (0.84/1.68, 3/6, then 10/20 um), and the NAND2
+pull-ups are 1.5 um, so the NAND2's rise-to-fall skew matches that of the
+inverters. With the earlier taper (last stage at a fanout of about 9) and
+1.0 um pull-ups, clk_out ran 3.7% above ck at ss and 800 MHz. Now clk_out
+lies within 0.4% of ck at tt, ss and ff.
+
 .. code-block:: text
 
      en --->[TSPC]--->[TSPC]---> sqb --->[latch, open while ck low]---> gated --+
               ^  ^      ^  ^                  ^                                |
             ckb  rst_n ckb rst_n            ck, ckb                  ck --->[NAND2]
                                                                                |
-     ck --->[0.6/1.2]---> ckb                         clk_out <---[4/9.6]<---[2.5/5]<---[0.84/1.68]
+     ck --->[0.6/1.2]---> ckb                         clk_out <---[10/20]<---[3/6]<---[0.84/1.68]
 
 2.2 Ports
 ~~~~~~~~~
@@ -1651,38 +2839,86 @@ clk_out   output     gated clock, low while en or rst_n is low
 2.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the cgate testbench run at tt (1.8 V, 27 C) on the
-schematic with estimated wire loads (``signoff sim signoff/scivane.toml cgate
---corner tt``). In that testbench d2s, driven as in section 1.3, clocks cgate.
-The enable comes from a kit inverter, and after one long open window it toggles
-16 times at edges spaced 9.37 periods apart, so the edges fall at spread
-phases of ck. One rst_n pulse of 8.3 periods arrives while the gate is open.
+The cgate testbench drives d2s with 0.55 V trapezoids, and d2s clocks cgate.
+The enable comes from a kit inverter, and after one long open window it
+toggles 16 times at edges spaced 9.37 periods apart, so the edges fall at
+spread phases of ck. One rst_n pulse of 8.3 periods arrives while the gate is
+open. The run ``signoff sim signoff/scivane.toml cgate --corner tt`` gave the
+figures below.
 
-=====================================  ========  ==========================================
-Figure                                 Value     Note
-=====================================  ========  ==========================================
-duty of clk_out at 400 MHz             50.57 %   at vdd/2, mean of 20 periods
-duty of clk_out at 800 MHz             51.37 %   at vdd/2, mean of 20 periods
-runt pulses                            0         72 pulses at 400 MHz, 74 at 800 MHz
-latency, rising en to first clk_out    1.62 to   ck periods, over 9 rising edges at each
-                                       2.55      frequency
-low while in reset                     1         from 1.5 periods after rst_n falls
-supply power at 800 MHz                712 uW    cgate vdd pin with 200 fF load, open
-simulation CPU time                    49 s      whole testbench
-=====================================  ========  ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - clk_out duty at 800 and 400 MHz
+     - 48.86 %, 49.23 %
+   * - runt pulses
+     - 0 (75 pulses at 800 MHz, 72 at 400 MHz)
+   * - latency from rising en to the first clk_out edge
+     - 1.58 to 2.49 ck periods
+   * - low while in reset
+     - 1
+   * - supply power at 800 MHz, 200 fF load, open
+     - 802 uW
 
 A runt is any rise of clk_out through 10% of vdd that does not start a pulse
-staying above vdd/2 for 40% of a period. At 800 MHz d2s and cgate together
-draw 1.08 mW from their own supply pins, and 1.26 mW with the ib_buf current.
+staying above vdd/2 for 40% of a period.
 
-Verification status
--------------------
+Duty bench
+----------
 
-Only the typical corner has been simulated. The slow and fast corners, the
-supply range and mismatch samples have not been run for either block, and the
-duty at those conditions is not yet known. The div2 input is represented by a
-10 fF capacitor because div2 was not designed when these figures were taken.
+The duty testbench (``benches/duty.sp``, post script
+``benches/duty_measure.py``) runs bias, ringbias, the ring and the coarse
+array into d2s, div2 and an open cgate with 200 fF on clk_out. The twelve
+fine units are instanced with their gates at the levels that their drivers
+settle to (units 0 to 5 on), because the drivers hold those gates over
+microseconds and doubled the time of every Newton iteration. At tt with the
+bands of the time, the whole ring core gave 48.81 to 49.70% at 758.5 and
+365.5 MHz, and the settled units 48.75 to 49.72% at 758.4 and 365.4 MHz. One
+transient runs the high band from the operating point and switches the band
+code and control voltage to the low band at 15 ns. The post script takes each
+period's high time over period at vdd/2, for three periods from 10 ns and
+three from 20 ns, and fails the run when a window's frequency is more than
+20% from 800 or 400 MHz. Mismatch in the bias block's reference moves the
+ring by up to 10% between samples.
 
+A plain deck sees its corner only through the supply, so the bands are
+chosen by it. They were read from this deck's own runs and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 800 MHz window
+     - 400 MHz window
+   * - tt (1.8 V)
+     - band 8, vctrl 0.96 V
+     - band 26, vctrl 1.0 V
+   * - ss (1.71 V)
+     - band 2, vmid
+     - band 15, vmid
+   * - ff (1.89 V)
+     - band 15, vmid
+     - band 31, vl
+
+The figures over 20 fixed-seed mismatch samples
+(``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20``)
+are pending.
+
+With no mismatch the deck gives 48.98 to 50.35% at tt (794.7 and 399.6 MHz),
+50.23 to 51.84% at ss (806.2 and 396.6 MHz) and 47.95 to 48.76% at ff
+(787.4 and 415.9 MHz), in the runs
+``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 0``.
+
+The budget of d2s and cgate at 800 MHz and tt is 1.5 mW. The nominal tt run
+gives 475 uW for d2s and 799 uW for cgate at 795 MHz, and the bias block
+spends 180 uW on ib_buf, so the two blocks take 1.45 mW.
+
+The fault ``fault_d2s_duty`` (``tests/faults/d2s_driver_width.patch``) is a
+slip in the buffer that the duty rows must catch. Its result is pending.
 
 Feedback dividers (div2, divn)
 ==============================
@@ -1703,23 +2939,20 @@ low-threshold (sky130_fd_pr__nfet_01v8_lvt), because the slow corner needs the
 speed at 1.2 times the fastest band. The output inverter uses the standard
 NMOS.
 
-The divn block is a four-bit synchronous down counter of static master-slave
-flip-flops with transmission gates. It counts M, M-1 and so on down to 1, and
-in state 1 it loads the ratio word m3..m0 (m0 the LSB) at the next clock edge.
-The ratio word is therefore read only at the terminal count, and a change of M
-takes effect after the current count ends. The unused states (0 and 9 to 15)
-count down into the sequence, so there is no lock-up state, and state 1 is
-reached within 15 clock cycles from any state. The decrement and the load select are made of
-NOR2, NAND2 and AOI22 gates. Each flip-flop stores the complement of the next
-state, so the AOI22 that selects between the ratio word and the decrement
-needs no output inverter. The terminal count is retimed by a fifth flip-flop
-on the same clock and buffered onto fb. The rising edge of fb therefore
-follows a ck edge by a fixed clock-to-output delay, and fb stays high for one
-input cycle. A two-inverter clock buffer at the ck input drives the 20 clock
-gates, so div2 sees one inverter as its load.
-
-Static flip-flops were chosen for divn because they keep their state at any
-clock rate, including a silent ring, and they count correctly at 800 MHz.
+The divn block is a programmable counter of six TSPC flip-flops (the
+nine-transistor flip-flop of div2, with standard-threshold NMOS) and static
+gates, as the specification asks. It counts M, M-1 and so on down to 1 and
+loads m3..m0 (m0 the LSB) in state 1. Each flip-flop inverts, so the gate
+that forms the next state gives the flip-flop's input and the flip-flop's
+output is the true state bit. Because s - 1 is 0 in state 1, the next state
+is s - 1 with m added in the terminal state, one AOI222 level after the
+borrow. The terminal count is registered from state 2 in its own flip-flop,
+so it is ready at the start of state 1. A second flip-flop on the same input
+is the retimed output and drives fb through two inverters, so fb's load never
+slows the count. The ratio word is read only in state 1, so a change of M
+takes effect at the end of a count. The states 0 and 9 to 15 count down into
+the sequence, so from any state the counter reaches state 1 within 15 input
+cycles, and no preset is needed.
 
 The circuits are shown below.
 
@@ -1739,17 +2972,17 @@ The circuits are shown below.
           |              |                   |
          vss            vss                 vss
 
-   divn (down counter with load, retimed output)
+   divn (TSPC down counter with load, registered terminal count, retimed output)
 
-   ck --> inv --> inv --> ckp, ckb (to all flip-flops)
+   ck --> clock buffer (two inverters) --> all flip-flops
 
-   s3..s0 --+--> state = 1 ? ------------------ tc --+--> DFF --> inv --> fb
-            |                                        |
-            +--> s - 1 (NOR2, AOI22) --+             |
-                                       v             v
-              m3..m0 ----------> AOI22 select (tc: load m, else s - 1)
-                                       |
-                                       +--> DFF x4 --> s3..s0
+   s3..s0 --+--> s - 1 (NOR2, NOR3) --+
+            |                         v
+            |      m3..m0 ------> AOI222 (s - 1, plus m in state 1) --> TSPC x4 --> s3..s0
+            |
+            +--> state = 2 ? --+--> TSPC (terminal count) --> load select in state 1
+                               |
+                               +--> TSPC (retimed output) --> inv --> inv --> fb
 
 Ports
 -----
@@ -1827,18 +3060,27 @@ following table (W in um).
    * - div2 output inverter
      - 1.68 / 0.84
      - drives divn's clock buffer and the wire
-   * - divn transmission gates, master and slave inverters
-     - 0.42 to 1.26
-     - smallest devices, slave output inverter doubled to drive the logic
+   * - divn TSPC input PMOS pair, input NMOS
+     - 1.26, 0.42
+     - two in series charge the input node; one device
+   * - divn TSPC precharge PMOS, evaluating NMOS
+     - 0.84
+     - stacks of two
+   * - divn TSPC output stage
+     - 1.68 P, 1.26 N
+     - drives a state line into five gates
+   * - divn AOI222
+     - 2.52 P, 0.84 N
+     - three PMOS groups in series
+   * - divn NOR2, NOR3
+     - 1.68 / 2.52 P, 0.42 N
+     - series PMOS widened
    * - divn clock buffer
-     - 1.68 / 0.84, then 2.52 / 1.26
-     - 20 clock gates with a fanout near 4
-   * - divn NOR2, NAND2, AOI22
-     - 1.68 / 0.42, 0.84 / 0.84, 1.68 / 0.84
-     - series devices widened, no speed-up needed at 800 MHz
-   * - divn fb inverter
-     - 1.68 / 0.84
-     - about 10 fF of PFD and logic input
+     - 0.84/1.68, then 1.68/3.36
+     - 24 clock gates
+   * - divn fb inverters
+     - 0.42/0.84, then 0.84/1.68
+     - about 10 fF on fb
 
 Every device carries junction areas for 0.29 um of diffusion, and every
 internal net carries an estimated wire load of 0.1 to 3 fF.
@@ -1846,86 +3088,93 @@ internal net carries an estimated wire load of 0.1 to 3 fF.
 Measured performance
 --------------------
 
-The figures below are from the schematic at tt (1.8 V, 27 C), from the
-testbenches div2 and divn run with ``signoff sim signoff/scivane.toml BENCH
---corner tt``. The clocks come from a pulse source with 60 ps edges through
-two sky130_fd_sc_hd__inv_2 cells. In the div2 testbench, div2 drives divn
-set to M = 8. In both testbenches, fb carries 10 fF. No other corner has been
-run yet.
-
-The div2 figures are listed in the following table.
+The figures below are from the schematic. The divn testbench drives nine
+copies through two kit inverters with 10 fF on fb: M = 4 to 8 from the
+operating point, a change of M from 8 to 4 after 36 input cycles, and starts
+in the unused states 0 (M = 8) and 15 (M = 4) and in state 9 with both
+terminal flip-flops set (M = 6). Each input frequency gets one run, and the
+ratio is taken from 18 input cycles on as input edges between the first and
+last fb edge, with every period equal. The runs stop at the first frequency
+where a case does not divide exactly. The runs
+``signoff sim signoff/scivane.toml divn --corner tt|ss|ff`` gave the figures
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 46 18 18 18
 
    * - Figure
-     - Value
-     - Condition
+     - tt
+     - ss
+     - ff
+   * - every case exact up to (GHz at divn's input)
+     - 2.8, the highest tested
+     - 2.0 (a case failed at 2.4)
+     - 2.8, the highest tested
+   * - required, half of 1.2 times band 0 at vmid (GHz)
+     - 1.10
+     - 0.83
+     - 1.46
+   * - ratios M = 4 to 8, change of M, unused start states
+     - exact
+     - exact
+     - exact
+   * - fb delay from divn's ck edge (ps)
+     - 320
+     - 430
+     - 243
+   * - divn power, 400 MHz input, M = 8 (uW)
+     - 152.7
+     - 142.7
+     - 166.1
+   * - CPU (s)
+     - 516
+     - 359
+     - 667
+
+The div2 testbench steps to 3.6 GHz, with divn at M = 8 as its load. The
+runs ``signoff sim signoff/scivane.toml div2 --corner tt|ss|ff`` gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
    * - div2_toggle_ghz
-     - 2.8
-     - highest clock tested (0.8, 1.6, 2.0, 2.4 and 2.8 GHz), every q
-       period two ck periods over 20 ck cycles after start
-   * - div2_ok_1g6
-     - 1
-     - 1.6 GHz
-   * - div2_ok_start_high
-     - 1
-     - 1.6 GHz, clock high at the DC operating point
-   * - div2_ok_0g25
-     - 1
-     - 250 MHz, below the lowest band, so the dynamic nodes hold for 2 ns
-   * - div2_power_800_uw
-     - 31.8 uW
-     - ck at 800 MHz, div2 alone
-   * - div2_cpu_s
-     - 28 s
-     - seven transient runs
+     - 3.6, the highest tested
+     - 3.6
+     - 3.6
+   * - required, 1.2 times band 0 at vmid (GHz)
+     - 2.20
+     - 1.66
+     - 2.92
+   * - starts with ck high, and at 250 MHz
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - div2 power at 800 MHz (uW)
+     - 31.7
+     - 29.5
+     - 33.4
+   * - CPU (s)
+     - 23.6
+     - 23.8
+     - 25.8
 
-div2 starts toggling from the DC operating point with the clock held low and
-with it held high, and q swings from rail to rail at every tested frequency.
-
-The divn figures are listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Figure
-     - Value
-     - Condition
-   * - divn_ratio_m4 .. divn_ratio_m8
-     - 4, 5, 6, 7, 8
-     - 400 MHz input, input edges per fb edge between the first and last
-       fb edge after 45 ns, every single period equal
-   * - divn_ratio_0g8_m4 .. divn_ratio_0g8_m8
-     - 4, 5, 6, 7, 8
-     - 800 MHz input, as above after 45 ns
-   * - divn_ok_0g8
-     - 1
-     - 800 MHz input, all five ratios exact
-   * - divn_change_ok
-     - 1
-     - M from 8 to 4 at 101.3 ns, 400 MHz: periods 8, 8, 8, then 4 only,
-       with no odd period
-   * - divn_fb_delay_ps
-     - 278 ps
-     - divn's ck rising edge to fb rising edge, 400 MHz, M = 8
-   * - divn_power_uw
-     - 121 uW
-     - 400 MHz, M = 8, with the 10 fF load
-   * - divn_cpu_s
-     - 353 s
-     - two transient runs
+Both dividers toggle above the requirement at every corner. The dividers'
+budget at 800 MHz and tt is 1.2 mW, and div2 and divn take 184 uW (31.7 +
+152.7).
 
 Limitations
 -----------
 
-Only the typical corner has been run. The toggle range of divn above 800 MHz
-and the case of a ratio word that changes within a setup time of the loading
-edge have not been simulated. Such a change can load a mixed word and give
-one period of up to 16 input cycles before the new ratio holds.
-
+A ratio word that changes within a setup time of the loading edge has not
+been simulated. The logic changes m only under the hold, after the gate has
+closed.
 
 Window comparator (wcomp)
 =========================
@@ -2158,26 +3407,6 @@ the systematic offset of the schematic and does not include device mismatch.
 The decision delay near metastability at the slow corner is also not yet known.
 
 
-Control logic
-=============
-
-The logic ``scivane_ctrl`` is not built yet. When it is, it must keep the
-rules below, which come from the design review and are listed with their
-cases in the design review document.
-
-* Loss of lock clears lock and closes the output gate before the hold or any
-  code changes, and the gate reopens only after relock.
-* While locked, the difference between fb and reference edges is kept running
-  across windows instead of being restarted with each window, and loss of lock
-  is raised when it has moved by two. A lasting frequency error of 2% then
-  raises it.
-* Lock is declared, and the gate opened, only after the phase error has last
-  entered 100 ps. The relock time runs to the later of the first clk_out edge
-  and that entry.
-* The wait for the fine array's slew before a search is the measured longest
-  time from a code change to settled capacitance at the corner, not a fixed
-  1.2 us. The ``finecap`` bench measured 2.28 us at tt.
-
 SKY130 adaptation
 =================
 
@@ -2185,26 +3414,31 @@ The kit's MIM capacitor is a bare capacitor with no bottom-plate parasitic, so
 ``capunit`` adds one of pbot times the unit on each bottom plate, and every
 bench holds the range at pbot 0.2 and 0.05, the ends that "Lecture 130:
 Voltage-Controlled Oscillators" (section Capacitor Errors, Parasitics) gives.
-The switch is a 3/0.15 um nfet_01v8 (two fingers): its on-resistance of about
-260 ohm gives the on unit a Q of 15.5 at 1.3 GHz, and its drain junction and
-the keeper leave an off unit 0.251 of its capacitance at pbot 0.2 (0.157 at
-0.05), against the Q and parasitic trade-off of section Digitally Varied
-Capacitances of the same lecture. A wider switch raises Q but also the
-junction share. The weak keeper that holds an off bottom plate at VDD is a
-0.42/1 um pfet. Standard-threshold switches were chosen because the off
-junction, not the on-resistance, limits the band ratio. Low-threshold NMOS is
-used only in the ring pair, the V-to-I pair and div2.
+The switch is an nfet_01v8 whose on-resistance sets the on unit's Q and whose
+drain junction, with the keeper, sets the share of an off unit that remains,
+the Q and parasitic trade-off of section Digitally Varied Capacitances of the
+same lecture. A wider switch raises Q but also the junction share. The weak
+keeper holds an off bottom plate at VDD. Standard-threshold switches were
+chosen because the off junction, not the on-resistance, limits the band
+ratio.
 
-At pbot 0.2 the capacitance ratio of the lowest and highest band is 2.84 with
-the planned fixed load, short of the 3.4 that the slow and fast corners need
-(DR3). The typical corner covers 287 MHz to 1.42 GHz, but the range at ss and
-ff has not been run and is expected to fall short until the off share is
-reduced.
+In the earlier unit (30 fF, 3/0.15 um switch in two fingers, 0.42/1 um
+keeper) the switch's on-resistance of about 260 ohm gave the on unit a Q of
+15.5 at 1.3 GHz, and an off unit kept 0.251 of its capacitance at pbot 0.2
+(0.157 at 0.05), in the run ``signoff sim signoff/scivane.toml finecap
+--corner tt``. Its band capacitance ratio at pbot 0.2 was 2.84 with the
+planned fixed load, short of the 3.4 that the slow and fast corners need
+(DR3). The revised unit of 33.6 fF was sized for the range at ss and ff, and
+the ``finecap`` bench compares a 4 um switch. The revised arrays' figures are pending.
 
+Low-threshold NMOS is used only where the slow corner needs the speed: the
+ring pair, the V-to-I pair, div2 and the pump's hold switch.
 Sign-off status
 ===============
 
 ``signoff run signoff/scivane.toml`` judges every row of the specification at
-tt, ss and ff. The rows ``lock_typical`` and ``power`` are met at tt. Every
-other row, bench, cell and fault not yet built is listed with its reason in
-``signoff/pending``, and only ``SIGNOFF PASS`` is signed off.
+tt, ss and ff, and section Results at every corner gives each row's figures.
+Every row, bench, cell and fault not yet met or built is listed with its best
+figure and its reason in ``signoff/pending``, and only ``SIGNOFF PASS`` is
+signed off. The ring core is not drawn yet, so every figure in this datasheet
+is from the schematic or the model, and none is from an extracted layout.
