@@ -2,18 +2,25 @@
 Scivane clock generator: design review
 ======================================
 
-1. Findings on the plan
-=======================
+.. sectnum::
+
+Findings on the plan
+====================
 
 The plan was reviewed before any circuit was designed, by working concrete
 cases through it at the worst corner and recomputing its budgets. Each finding
 below was fixed in the plan, and no requirement was eased. The table gives the
 failing case, its severity, the fix and the test or run that covers it. Where
-the covering part is not built yet, the table says so, and the item stands in
-``signoff/pending``. Every bench figure in the tables is from the schematic
+the covering part is not built, not yet run on the design as it stands, or
+unmet, the table says so with the best figure, and the item stands in
+``signoff/pending``.
+
+Every bench figure in the tables of this document is from the schematic
 (junction areas and estimated wire loads, nothing extracted), made by
-``signoff sim signoff/scivane.toml BENCH --corner tt`` or by the sign-off run,
-and figures marked model come from ``python3 benches/behave.py``.
+``signoff sim signoff/scivane.toml BENCH --corner CORNER`` as named. Figures
+of the logic bench come from the event-driven loop model with the tt
+parameters of ``tests/cases/params_tt.json``, and figures marked model come
+from the phase-domain model.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +39,11 @@ and figures marked model come from ``python3 benches/behave.py``.
      - Capture the Gray count on the falling reference edge, match a window
        within one count, and raise loss of lock only on an error of two or
        two mismatched windows in a row.
-     - Not built yet: the logic and its bench (pending ``logic``). The loop
-       run at tt shows the transistor loop with no logic.
+     - ``logic`` bench case dr1_reference_step: fb skewed -1 to +3 ns, a
+       1 ns reference step each way and one fine unit raise no loss of lock,
+       with the count captured 7.0 ns from any change of it, and a slip of
+       several cycles raises it. The transistor loop with the logic through
+       d_cosim (``loop`` at tt, ss and ff) is pending.
    * - DR2
      - Drift tracking steps on every flagged compare while the fine switch
        gate is still below threshold, so the code runs away and the loop
@@ -42,9 +52,13 @@ and figures marked model come from ``python3 benches/behave.py``.
      - Act on a flag only when present on several consecutive compares, then
        ignore wcomp for 4 us; shape the fine drivers so that the capacitance
        takes at least 1 us from 10 to 90%.
-     - ``finecap`` bench at tt: the capacitance takes 1.16 us (rise) and
-       1.20 us (fall) from 10 to 90%. The logic case and the model run are
-       not built yet.
+     - ``logic`` bench cases dr2_drift_n16, dr2_drift_n8 and
+       dr2_drift_n16_cooling: a flag on 2 compares moves nothing, and a
+       9.5% drift over 150 us is followed one unit at a time, at least 4 us
+       apart, in both directions, with no loss of lock. The shaped fine
+       driver at every corner (``finecap``) is pending for the revised
+       array; the earlier driver took 1.16 and 1.20 us from 10 to 90% at tt.
+       No model run of the period shortening has been made.
    * - DR3
      - With the poly temperature coefficient the RC spread is +33% / -27%,
        and at a bottom-plate fraction of 0.2 the 3 mW ring cannot reach
@@ -52,75 +66,93 @@ and figures marked model come from ``python3 benches/behave.py``.
      - major
      - Window of +-15%, array sized from C_top and C_bot at p = 0.2
        (Cu about half of Cf), I0 about 0.9 mA a stage.
-     - ``tuning`` bench at tt, all 32 bands at p = 0.2 and the four highest
-       at 0.05: 286.6 MHz to 1415 MHz, smallest overlap 60.8%. The arrays'
-       band capacitance ratio at p = 0.2 is 2.84, short of 3.4, so ss and ff
-       are expected to miss. The osc bench at every corner is not built yet
-       (pending ``osc``).
+     - ``osc`` at tt, ss and ff: pending. With the blocks as they stood at
+       00:51 UTC the model bench's tuning law gave 286.4 to 1418 MHz at tt,
+       204.7 to 1093 MHz at ss and 407.9 to 1868 MHz at ff (model fit of
+       ring runs), so the slowest band missed 400 MHz at ff. The unit was
+       then raised to 33.6 fF for the range at ss and ff.
    * - DR4
      - The search holds vctrl at vmid, so at ss an end band that reaches
        800 MHz only at vh reads too slow and the search fails.
      - major
      - Keep an end band when the target is within the window's reach and
-       start acquisition with the fine code at its end.
-     - Not built yet: logic bench cases (pending ``logic``).
+       start acquisition with the fine code toward the target.
+     - ``logic`` bench cases dr4_end_band_slow and dr4_end_band_fast (5%
+       short: lock in the end band with the fine code moved toward the
+       target) and no_band (out of reach: search failure, clk_out held low).
+       The review's 20% case (dr4_end_band_slow_20) now locks in band 0 at
+       fine code 0, because the fine preset of L3 adds about 14% of reach.
    * - DR5
      - At power-on the search runs on a silent ring and acquisition has no
        exit.
      - major
      - Wait for the bias and two equal nonzero counts, time acquisition out
        after 5 us, rerun once, then flag search failure.
-     - Bias start-up time from the ``bias`` bench at tt. The logic cases and
-       the model cold start are not built yet.
+     - ``logic`` bench cases reset (cold start locks 15.46 us after reset),
+       ring_never_starts, ring_starts_late, divider_unused_state and
+       override_codes (a wrong band ends in a flagged failure). Only one
+       divider start state is modelled. The ``divn`` bench starts divn in the
+       unused states 0, 15 and 9 at tt, ss and ff and divides exactly. Bias
+       start-up 2.48, 3.39 and 1.80 us at tt, ss and ff (``model`` runs, bias
+       deck).
    * - DR6
      - The fine array is still slewing when the search starts after a write
        of N, so the search ends two bands off.
      - major
-     - Wait for the fine slew before the first count (1.2 us in the relock
-       budget); step the fine array toward the centre when a rail stays
-       flagged with matching counts.
-     - Not built yet: logic cases and model.relock_us from both end codes.
+     - Return the fine code to mid under the hold with the fast drive before
+       the search (L4); step the fine array toward the centre when a rail
+       stays flagged with matching counts.
+     - ``logic`` bench: the 40 changes of N from fine codes 0 and 12, and
+       rail_in_acquisition. ``model.relock_us`` from both end codes at every
+       corner is pending.
    * - DR7
      - Five decisions in 3 us leave 22-cycle windows and a kept band up to
        10% off, so vctrl settles past vh.
      - major
      - Windows of at least 24 cycles; relock budget restated.
-     - Not built yet: logic case and model.relock_us.
+     - Windows of 28 cycles in the RTL. No logic bench case puts the target
+       10.5% from the nearest band, because at tt the largest band step is
+       6.4% and no target lies that far. ``model.relock_us`` at every corner
+       is pending.
    * - DR8
      - The replica loop is a pole of Kvco(s) inside the PLL loop; below
        20 MHz it adds 2 to 2.5 dB of peaking.
      - major
      - Replica loop bandwidth at least 20 MHz with 60 degrees of margin;
        Kvco(s) from a vctrl step bench.
-     - ``kvco_step`` bench at tt: replica loop 126 MHz with 70 degrees of
-       margin, Kvco pole 80 MHz (also run at ss and ff, 104 and 122 MHz).
-       The model's peaking at vl and vh is not built yet.
+     - The ``model`` bench measures the Kvco pole at each corner and carries
+       it into the model: 80.7, 43.9 and 100.2 MHz at tt, ss and ff with the
+       blocks of 00:51 UTC. ``model.peaking_max_db`` with vctrl at vl and vh
+       at every corner is pending for the revised blocks. The earlier
+       ``kvco_step`` bench gave a replica loop of 126 MHz with 70.2 degrees
+       at tt.
    * - DR9
      - The bandwidth targets left out C2 and the sampling delay.
      - minor
      - Targets restated with both; C2 is C1/40.
-     - Behavioural AC deck and ``scivane.linear`` with C2, the half-period
-       delay and the replica pole: 2.09 to 3.18 MHz and at most 1.08 dB
-       with Kvco +-15% (model).
+     - The ``model`` bench's linear loop includes C2, the half-period delay
+       with the divider's delay, and the measured Kvco pole, over every N at
+       every corner: pending for the revised blocks. With the blocks of
+       00:51 UTC the loop at ff and N = 8 had 4.52 MHz of bandwidth, over
+       the 4 MHz row (model).
    * - DR10
      - The osc and loop benches' CPU time was under-estimated.
      - major
-     - One start-up per band, each bench simulates only what its figures
-       need, the loop run starts in lock, and every bench prints its CPU
-       time.
-     - ``loop.cpu_s`` from the sign-off run: 578 s at tt, 559 s at ss and
-       1033 s at ff, inside the 25 minutes at tt. The ``tuning`` bench took
-       1499 s at tt, over the 8 minutes planned for the osc bench (pending
-       ``tuning_cpu``).
+     - One start-up per band group, each bench simulates only what its
+       figures need, the loop run uses the two-run form and starts in lock,
+       and every bench prints its CPU time.
+     - ``logic`` 22.0 s; ``divn`` 516, 359 and 667 s and ``div2`` 23.6,
+       23.8 and 25.8 s at tt, ss and ff. The ``tuning`` bench (1499 s at tt)
+       is now a make target, replaced in CI by ``osc``. The CPU times of
+       ``osc``, ``psr``, ``duty``, ``model`` and ``loop`` at each corner are
+       pending.
 
-2. Findings of the second review
-================================
+Findings of the second review
+=============================
 
 A second reading of the plan and the specification, with no simulation,
-found the cases below. Each was checked against the design as it stands. The
-logic and the model are not built yet, so each case that bears on them is
-written into the rules that the logic must keep (datasheet, section Control
-logic) and stands in ``signoff/pending`` until its bench case exists.
+found the cases below. Each was checked against the design and fixed in the
+plan, and the logic keeps each rule (datasheet, section Control sequence).
 
 .. list-table::
    :header-rows: 1
@@ -138,20 +170,23 @@ logic) and stands in ``signoff/pending`` until its bench case exists.
      - major
      - Loss of lock clears lock and closes the gate before the hold or any
        code change; the gate reopens only after relock.
-     - Not built yet: a logic bench case of clk_out after loss of lock
-       (pending ``logic_loss_of_lock_gate``).
+     - ``logic`` bench cases r1_loss_gate (gate_en clears with every code and
+       the hold unchanged, and opens only with lock) and dr1_reference_step.
    * - R2
      - The search waits a fixed 1.2 us for a fine slew with no upper bound.
        A driver meeting the 1 us minimum can need about 3 us, so the search
        counts with the old capacitance and picks a band past the window.
      - major
      - Bound the time from a code change to settled capacitance at every
-       corner, measure it, and use the measured value in the model and in
-       the logic's wait.
-     - ``finecap`` bench at tt: 1.16 and 1.20 us from 10 to 90%, and
-       2.28 us from the code edge to 90% of the change, over the planned
-       1.2 us. Other corners, the model and the logic's wait are not built
-       yet (pending ``fine_slew_bound``).
+       corner, and move the fine code before a search only under the hold,
+       with the shaping bypassed.
+     - The logic moves the fine code to mid under the hold and starts the
+       search 0.5 us after the write, with no wait for a slow slew. The
+       bypass within 0.3 us and the shaped slew within 3 us at every corner
+       (``finecap``) are pending for the revised array. With the blocks of
+       00:51 UTC, whose fine array had no working bypass, the ``model``
+       bench's fine deck gave 2.33 us shaped and 2.32 us bypassed at tt, and
+       4.00 and 3.68 us at ss, unmet.
    * - R3
      - With the fine array used up and vctrl at a rail the output settles 2%
        fast. Counts of 24 and 25 in a 24-cycle window never differ by two
@@ -159,8 +194,8 @@ logic) and stands in ``signoff/pending`` until its bench case exists.
      - major
      - While locked, keep a running difference of fb and reference edges
        across windows and raise loss of lock when it has moved by two.
-     - Not built yet: a logic bench case with a lasting 2% error (pending
-       ``logic_frequency_error``).
+     - ``logic`` bench case r3_frequency_error: a lasting 2% error caught by
+       the running total in 1.6 us, with no window off by two.
    * - R4
      - The relock figure ends when the gate opens, which can come while
        2.5 ns of phase error remain, 2.7 us before the error is within
@@ -168,5 +203,191 @@ logic) and stands in ``signoff/pending`` until its bench case exists.
      - major
      - End relock at the later of the first clk_out edge and the error's
        last entry into 100 ps, and declare lock only after that entry.
-     - Not built yet: the model's relock run (pending
-       ``model_relock_end``).
+     - ``logic`` bench case r4_l1_settling_wait and every relock case (the
+       gate opens after the phase error's last entry into 100 ps). The
+       relock is measured by this definition (``scivane.plant.relock_time``,
+       used by ``scivane.cosim.relock_times`` for ``model.relock_us``), whose
+       figures at each corner are pending.
+
+Review of the revised logic
+===========================
+
+The logic of the plan was revised for R1 to R4 and reviewed again against
+the measured first build (fine slew 2.28 us from code edge to 90% at tt,
+bands 286.6 to 1415 MHz, gain 0.50 to 0.66 /V, bandwidth 2.1 to 3.2 MHz), by
+arithmetic and a small loop script. The cases below were found and the plan
+was fixed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - tt, N from 8 to 16. The settling wait of 3.9 to 4.4 us and two
+       28-cycle lock windows after it put lock 5.1 to 5.6 us after the
+       release, past the 5 us acquisition time-out, so every write of N ends
+       in search failure.
+     - critical
+     - The acquisition time-out starts when the settling wait ends.
+     - ``logic`` bench case r4_l1_settling_wait: with a slip late in the
+       wait, lock comes 5.54 us after the release with no search rerun. The
+       40 changes of N relock in 9.183 to 9.188 us (model, tt parameters).
+   * - L2
+     - The relock budget did not close: search 3.72 us, settling 4.4 us,
+       lock detection 1.18 us, and hold settling of C1 (2.5 us at tt) not
+       allocated.
+     - major
+     - Lock windows counted in the last 56 cycles of the settling wait; the
+       hold brings vctrl within 10 mV of vmid in at most 0.5 us at every
+       corner; budget 0.5 + 3.7 + 4.4 us with 1.4 us of margin.
+     - The RTL waits 0.5 us under the hold and counts the lock windows in the
+       last 56 cycles of the wait; relock 9.188 us at most (model, tt, with a
+       hold settling of 2.5 us in the plant). The hold within 10 mV in 0.5 us
+       at every corner (``cp`` at tt, ss and ff, with the new hold follower)
+       is pending. With the blocks of 00:51 UTC the ``model`` bench's hold
+       deck gave 3.51 us at tt and 4.31 us at ss, unmet.
+   * - L3
+     - ss, top band kept as an end band. Fine 6 to 0 after the hold release
+       puts the target 12.5% below vmid, vctrl settles at vl after 7.1 us,
+       and from fine 12 relock takes about 18 us.
+     - major
+     - While the hold is asserted the fine drivers bypass their shaping; at
+       an end band the fine code moves by the units that the count at vmid
+       calls for, under the hold, before release.
+     - The fine preset under the hold in the RTL, and ``logic`` bench cases
+       dr4_end_band_slow, dr4_end_band_fast and dr4_end_band_slow_20 (lock in
+       the end band at fine 4, 10 and 0). The ring core's ``fast`` port is
+       tied to hold in the analog top. ``finecap`` with the bypass on and off
+       at tt, ss and ff is pending.
+   * - L4
+     - ss, N alternating between 8 and 16 while the tile drifts by 3% walks
+       the kept fine code to 12, the top band then cannot reach 800 MHz, and
+       every later write of 16 fails until reset.
+     - critical
+     - After every write of N the fine code returns to mid under the hold,
+       with the fast drive.
+     - ``logic`` bench case l4_alternate_drift (N alternating 16 and 8 eight
+       times with 22% of drift, each relock from mid code, fine at lock 8,
+       6, 6, 6, 6, 6, 6, 3) and the 40 changes of N from both end codes.
+
+Review of the first transistor loop
+===================================
+
+The first transistor loop, locked at tt, was reviewed against its own runs
+at every corner. The cases below were found. Each gets the shortest run that
+shows its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The loop run was preset from oscillator-alone runs (the whole top
+       settles 2.5 to 5 mV higher), ran 0.94 us against a 0.84 us slow pole,
+       judged lock and settling against a drifting window and took the
+       carrier from a 2.5 MHz FFT bin. At ss the 102 ps read as a static
+       offset was unfinished acquisition.
+     - critical
+     - vctrl preset from the whole top's own counted frequency, repeated
+       until within 0.02%; lock needs the last 20 errors within 100 ps and
+       their fitted drift within 10 ps; carrier from clk_out edge counts and
+       spur at the exact sideband frequencies; settling from the
+       specification's two-run form, because the drift bound needs about
+       1.9 us after the step (model) and the whole top costs 0.6 to 1.5 s of
+       CPU a ns. The filter zero was not moved, because a higher zero gives a
+       shorter but larger tail and no shorter run (datasheet, section Closed
+       transistor loop).
+     - ``loop`` at tt, ss and ff (start frequency error, drift,
+       settle_drift_ps, carrier_mhz): pending.
+   * - V2
+     - Supply rejection about 2.5 times its limit: 62 ps pp at tt, a Kvdd of
+       about 394 MHz/V. The ring core alone gave 286 ps pp and the ring bias
+       alone 231 ps pp of nearly opposite phase, so the replica tracked the
+       supply at 25 MHz to about 80% where the row needs about 95%.
+     - critical
+     - vbp must follow the supply at the tone, and the ring's remaining
+       supply paths must shrink. The ring bias was revised (folded V-to-I,
+       cascoded tails, load gate held to the supply).
+     - ``psr`` at tt, ss and ff, with the split by supply domain: pending.
+   * - V3
+     - At ss, 1.71 V and -40 C the V-to-I sink sat at the edge of triode at
+       vl, the tail current's relative gain was 1.38 /V below vmid and
+       0.96 /V above, and vbp sat at the load amplifier's floor at vh.
+     - major
+     - Wider V-to-I pair with sinks in weak inversion, and wider ring loads
+       for range at the cold slow crossing; the ``ring`` bench prints the
+       gain below and above vmid.
+     - ``ring`` at the ss, 1.71 V and -40 C crossing: pending.
+   * - V4
+     - The fine change took 3.98 us rising and 2.57 us falling at ss, an on
+       unit's Q at 1.3 GHz was 8.6 at ss, and the hold took 2.5 us (tt) to
+       3.2 us (ss, -40 C) to bring vzero within 10 mV of vmid.
+     - major
+     - Hold: a follower of vmid, biased only while hold is asserted, drives
+       both filter nodes through wide, short switches (low-threshold nfet,
+       because both devices sit near threshold at vmid at ss and -40 C).
+       Fine drivers: a bypass of the shaping while hold is asserted, with
+       diode paths and a PMOS hold capacitor.
+     - ``cp`` at tt, ss and ff (hold from vl and vh, both nodes) and at ss,
+       1.71 V and -40 C outside CI: pending. ``finecap`` with the bypass on
+       and off at tt, ss and ff: pending.
+   * - V5
+     - The buffer was judged with 0.55 V trapezoids while the ring swings
+       0.16 to 0.30 V at 400 and 800 MHz and 0.09 V in band 0 at ss. On the
+       ring's own swing clk_out reached 54.9% at ss with no mismatch, and
+       54.23% in one of 20 mismatch samples.
+     - major
+     - The d2s and duty benches run the ring itself. d2s's feedback resistor
+       was halved and its inverters doubled, and cgate's taper was set to a
+       constant fanout with matched NAND2 pull-ups, so the duty holds at the
+       swing there is.
+     - ``duty`` at tt, ss and ff with 20 samples, and ``d2s`` at tt, ss and
+       ff: pending. With no mismatch the duty bench gives 48.98 to 50.35% at
+       tt, 50.23 to 51.84% at ss and 47.95 to 48.76% at ff
+       (``duty --samples 0``). The psr bench's drive from the ring is
+       pending with V2.
+   * - V6
+     - divn was built of static flip-flops, not the TSPC counter of the
+       specification, and its ``.ic`` preset was lost at once, so the first
+       fb edge of the alignment run was a matter of chance.
+     - major
+     - divn is a TSPC counter with the terminal count registered from state
+       2 and a retimed output, and every unused state counts into the
+       sequence. The loop bench presets nothing inside the dividers, and
+       finds each preset's own fb edges by runs that differ only in the
+       reference's edge times. The detector starts reset and not armed.
+     - ``divn`` at tt, ss and ff: M = 4 to 8 exact, the change of M, and
+       starts in states 0, 15 and 9, exact up to 2.8, 2.0 and 2.8 GHz
+       against 1.10, 0.83 and 1.46 GHz required. ``div2`` toggles at
+       3.6 GHz, the highest tested, at every corner. The loop bench's
+       alignment at each corner: pending.
+   * - V7
+     - ref and fb reached the detector with 58 and 99 ps edges; the pump put
+       +0.70 fC a cycle into the filter at zero offset (tt); the dummy node
+       sat 0.30 to 0.47 V below vctrl with up on at vh; the pfd bench could
+       start stuck at ss and -40 C.
+     - minor
+     - Equal two-inverter input buffers inside pfd; make-before-break drive
+       of both switch pairs (both switches of a pair were off for 35 to
+       55 ps on each edge); dummy buffer followers at two units; the pfd
+       bench starts every detector reset by ``.ic`` on its set nodes.
+     - ``cp`` and ``pfd`` at tt, ss and ff, and the loop bench's static
+       offset (``final_error_ps``) at each corner: pending.
+   * - V8
+     - The loop bench used up to 2,068 s of CPU against a 2,400 s time-out,
+       and on a busy machine the loop at ff passed its time-out.
+     - major
+     - The two-run form; a shorter band search (four oscillator runs); the
+       transistor run holds 31 reference cycles after its start-up; every
+       bench prints its CPU time.
+     - ``loop`` ``cpu_s`` at tt, ss and ff: pending.
