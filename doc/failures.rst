@@ -50,12 +50,41 @@ found in ``signoff sim signoff/scivane.toml loop --corner tt``.
      - The alignment run measures the delay of a copy of the buffers at the
        corner, and the bench prints it (``ref_delay_ps``) and the step it
        saw (``step_ps``).
-   * - At ss the loop holds 800 MHz but the last 20 edge errors average
-       102 to 109 ps over two runs, over the 100 ps of the lock figure (open).
-     - Not found yet. At tt and ff the same figure is -10 and -33 ps. The
-       pump, the detector's input paths and leakage at 125 C are the places
-       to look.
-     - None yet; ``lock`` at every corner stays pending.
+   * - At ss the loop held 800 MHz but the last 20 edge errors averaged
+       102 to 109 ps over two runs, over the 100 ps of the lock figure.
+     - Unfinished acquisition, not a static offset. The closed loop settles
+       about 5 mV above the oscillator-alone preset at ss, so the run also
+       answered a small frequency step, and the last 20 errors still fell by
+       2.45 ps a cycle when the 0.94 us run ended.
+     - The bench presets vctrl from the whole top's own counted frequency,
+       judges lock with a bound of 10 ps on the drift of the last 20 errors,
+       and takes settling from the specification's two-run form (design
+       review, V1).
+   * - Two whole-top alignment decks that differed only in the vctrl preset
+       started the dividers in different states (first fb edge from ck edge
+       29 in one, an extra fb edge at 1.1 ns in the other), so fb edges taken
+       from one run did not hold in the next.
+     - Any change of the deck can change the state that the operating point
+       leaves in the dividers.
+     - Every preset gets its own runs, which differ only in the reference's
+       edge times.
+   * - In an alignment run the ring slowed from 829 to 659 MHz in 40 ns
+       while the detector should have been idle, and a preset read -10.9%.
+     - With fb high at the operating point the down flip-flop's precharge
+       node was left high, and the first moment set dn.
+     - The detector starts reset and not armed (``.ic`` on its set and
+       precharge nodes), and the bench fails when the counted frequency
+       moves by more than 0.1% across the count.
+   * - Short counts of the whole top's frequency read up to 0.2% off.
+     - The ring reaches its frequency only about 20 ns after the kick (0.3%
+       high at 11 ns), and the dividers load ck in a pattern that repeats
+       every 16 ck edges.
+     - Count one whole fb period, starting at least 20 ns after the start.
+   * - Started at zero phase error, the first corrected loop drifted by
+       -24.6 ps over its 20 locked cycles.
+     - The pump's static offset: +0.68 fC a cycle is about -35 ps at 20 uA.
+     - The pump's net charge was cut (section Phase detector, charge pump and
+       loop filter design failures).
 
 
 Behavioural loop failures
@@ -214,6 +243,18 @@ run ``signoff sim signoff/scivane.toml pfd --corner tt`` or
        settling time) to the 10 kohm vmid source.
      - Gates of 4/0.5 and 8/0.5 um, which gave 2.5 us. The rest is the
        10 kohm source and the 61.5 pF filter.
+   * - cp: net charge of +0.28 to +0.92 fC a cycle at zero offset over vl
+       to vh (loop and cp runs at tt).
+     - Both switches of each steering pair were off for 35 to 55 ps on every
+       edge, because their gates cross near threshold, and the charge stored
+       on the current sources meanwhile went into the filter.
+     - Make-before-break drive of each switch pair.
+   * - cp: the hold still took 2.5 us (cp run at tt).
+     - The hold switches passed vmid's 10 kohm divider straight to C1, and
+       at 4/0.5 and 8/0.5 um both switches sat near threshold at vmid (11
+       and 1 uA with 0.18 V across at tt).
+     - A follower of vmid, biased only while hold is asserted, and
+       16/0.15 um low-threshold nfet and 32/0.15 um pfet switches.
 
 
 Ring oscillator and its bias: design failures
@@ -414,13 +455,57 @@ stored waveform, which gives 0 at such a frequency. In the cgate testbench the
 figures computed before ``linearize`` were lost with the transient plot, so
 they are now held in control variables before the runt count.
 
+Duty at ss near its limit
+-------------------------
+
+On the ring's own swing, clk_out reached 54.9% at ss and 800 MHz with no
+mismatch (duty bench). cgate's last stage drove 200 fF at a fanout of about
+9, and its NAND2 pull-ups were weaker than the inverters', so across cgate ss
+added 3.7% where tt added 1.0%. The taper now has a constant fanout and the
+NAND2 pull-ups are 1.5 um, which put clk_out within 0.4% of ck at every
+corner.
+
+Duty spread over mismatch
+-------------------------
+
+With 0.84/1.68 um first inverters the 20 samples of the duty bench had a
+standard deviation of 1.1% at tt and 1.3% at ss, and the largest at ss was
+54.23%. In the two extreme samples at tt the first inverters' outputs were
+2.2% apart, because each first inverter's trip point sets its chain's duty
+through the feedback resistor. Doubling the first and second inverters
+brought the ss samples to 49.26 to 52.70% (standard deviation 0.84%), before
+the revised ring bias and arrays were merged.
+
+Duty too slow to settle in a short run
+--------------------------------------
+
+With the 260 kohm feedback resistor and the 53 fF coupling capacitor the duty
+crept from 23% at the ring's first cycles to 50% over about 20 ns. At
+130 kohm it is within 0.3% after about 10 ns.
+
+Toggle sweep counted across window edges
+----------------------------------------
+
+The first swept d2s copy counted ck edges in a fixed window, which gave one
+edge more or fewer than input periods where ck did toggle. The count now runs
+from the first to the last input crossing in the window.
+
+Duty bench CPU after the merge of the fine drivers
+--------------------------------------------------
+
+The merged fine drivers doubled the time of each Newton iteration of the duty
+deck (24.3 s of matrix load against 11.9 s for the same 6400 iterations), and
+the operating point took about 1900 iterations against 670. The fine units
+are now instanced with their gates at the levels that their drivers settle
+to.
+
 
 Feedback dividers: design failures
 ==================================
 
 Each entry gives what failed, its cause and its fix. All runs are of the
-schematic at tt with the div2 and divn testbenches. Both circuits divided
-correctly in their first runs, and every failure so far was in a testbench.
+schematic with the div2 and divn testbenches. Every failure so far was in a
+testbench.
 
 divn testbench too slow to finish
 ---------------------------------
@@ -463,6 +548,15 @@ After the loop change of entry 2, the 800 MHz case of div2 had 7 whole q
 periods in the 26 ns transient, one fewer than the 16 ck cycles the figure
 requires, and it failed although every period was correct. Each case now runs
 for 24 clock cycles after the start time, which gives 10 whole q periods.
+
+TSPC divn bench too long
+------------------------
+
+Nine copies of the TSPC divn over 64 input cycles at 40 steps a cycle and nine
+frequencies took 825 s of CPU at tt. The runs now stop at the first failing
+frequency and use 20 steps a cycle and 58 cycles. A window of 44 cycles left
+M = 8 only one whole period and read as a failure at 0.8 GHz, so 58 is the
+shortest kept.
 
 
 Window comparator: design failures
@@ -523,3 +617,107 @@ of 0.67 mV, against 0.17 mV with chgtol 1e-16 (abstol at its default or at
 1e-13), so one trip moved by a whole 0.5 mV ramp step. The decision rests on a
 latch input of about 1 mV, which the looser tolerance does not resolve. The
 testbench keeps chgtol at 1e-16, which costs about three times the CPU time.
+
+
+Control logic and event-driven loop: design failures
+====================================================
+
+The failures met while the logic, its bench and its d_cosim wrapper were
+built are listed below, each found in ``signoff sim signoff/scivane.toml
+logic`` or in ``python3 -m scivane.cosim check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the d_cosim check deck the logic lost lock at once with fb exactly
+       on the reference grid.
+     - The adc_bridge outputs unknown between in_low and in_high, and Icarus
+       counts 0 to x and x to 1 as two rising edges, so every fb pulse
+       counted twice.
+     - The wrapper takes only a known 1 as high.
+   * - With the preset in lock the first count window read W - 1 and the
+       running total started at -1.
+     - The window's base was loaded before the capture pipeline held whole
+       reference cycles.
+     - The preset restarts the window through the sequencer on the fourth
+       reference edge.
+   * - The logic bench's CPU time grew with every case, to 2 minutes for 58
+       cases.
+     - Each case's plant started at time 0 and integrated up to the case's
+       first edge in 0.5 ns steps.
+     - The plant starts at the case's first edge. The bench with 65 cases
+       and the synthesis takes 22.0 s of CPU.
+   * - A frequency excursion of 20% for 0.3 us in lock raised no loss of
+       lock.
+     - With the pump on, the proportional path (20 uA through 16 kohm, about
+       18% of frequency) cancels most of it, so fb never slipped.
+     - The bench's forced slip opens the loop (pump off) while the ring runs
+       25% fast.
+   * - The first R4 and L1 case locked 4.42 us after the release and did not
+       exercise the start of the time-out.
+     - A 5% step late in the wait was pulled in within the lock windows.
+     - A slip late in the wait. Lock then comes 5.54 us after the release,
+       after the wait.
+
+
+Phase-domain model bench: design failures
+=========================================
+
+The failures met while the model bench was built are listed below, each found
+in ``signoff sim signoff/scivane.toml model`` at the corner named. Every
+jitter figure here is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first noise estimate of the ring bias was wrong in kind.
+     - It referred the ring bias through the stage's common-mode output
+       current with both outputs held. That current is the tail current
+       less the load current, two paths that move the frequency the same way
+       but enter with opposite signs.
+     - The stage gets its own supply, and the noise of its load current
+       alone is referred to vctrl.
+   * - The ring alone gave a jitter estimate of 19.4 ps at tt.
+     - The whole noise spectrum of the stage was converted through the mean
+       of h^2, as if every source were white. A slow source is summed over
+       the cycle before it moves the phase.
+     - The white floor goes through mean(h^2 S) and the rest through
+       mean(h sqrt(S))^2, which gave 8.6 ps at tt for the ring alone.
+   * - At ss the ring's frequency still rose by 0.47% between the halves of
+       a window that started 5 ns after the start (band 0 at vl).
+     - The run was too short for the ring to settle at ss.
+     - The frequency is the mean of the last four periods, which must agree
+       within 0.2% between their halves, and the run is 6 ns plus 5.5
+       periods long.
+   * - At ss the edges drifted by 2.3 ps between the last two edges before
+       the next kick, over 5% of the kicks' shifts.
+     - The kicks were read three periods apart while the amplitude took
+       longer to recover.
+     - Kicks five periods apart (0.75 ps of drift at ss, 2.5% of the
+       shifts). The bench still fails over 5%.
+   * - The deck check failed good runs.
+     - It matched the ngspice echo of a deck title that contained the word
+       "error", and at ff the divider's operating point reported a failed
+       dynamic gmin stepping that the true gmin stepping then completed.
+     - The title echo is skipped and only that warning is let through. Any
+       later failure still fails the deck.
+   * - The dividers' and detector's edge noise read 0.54 ps an edge.
+     - A kit inverter's output noise at its held trip point was integrated
+       down to 1 MHz, where the held node's high gain counts noise that an
+       edge crossing in tens of ps never sees.
+     - Only noise above half the inverse of the edge time counts (0.04 ps an
+       edge).
+   * - The bench took 350 s at ff, over the 300 s planned.
+     - Six bands, two fine runs and tight time steps.
+     - Five bands, one fine run, 36 steps a period at the highest level,
+       four measured periods and a coarser pump sweep. The CPU time moves
+       with the machine's load: the same tt run took 221 s with a load near
+       5 and 444 s with a load near 11 on the 8 cores.
