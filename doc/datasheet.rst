@@ -2182,30 +2182,23 @@ stage tail is a fixed mirror ratio of that sum, so the relative gain
 (df/f)/dvctrl is set by I0 Rdeg, a ratio of two ``res_high_po`` resistors once
 the bias takes I0 from one. The band and fine arrays (``ringcore``) change C.
 
-The ring bias and the delay cell were revised for supply rejection (a folded
-V-to-I, cascoded tails and the load gate held to the supply) and for range at
-the slow and cold crossing (wider loads, and a wider V-to-I pair with sinks in
-weak inversion). The revised blocks' own description and figures are pending.
-
-The subsections below describe the earlier ring bias and delay cell, and
-their figures are those of the earlier design. They no longer hold for the
-design as it stands. Each was made on the schematic at the typical corner
-(tt, 1.8 V, 27 C) by the bench named beside it with
-``signoff sim signoff/scivane.toml BENCH --corner tt``, except the
-subsection Other corners, which gives the ``ring`` and ``kvco_step`` benches
-at ss and ff. The ``tuning`` bench was run at tt only, and it is now a make
-target outside CI, replaced in CI by the ``osc`` bench.
+The ring bias and the delay cell were revised for supply rejection and for
+the slow and cold crossing (design review, V2 and V3). Every figure in this
+section is from the schematic, and each names its run. Figures marked
+estimate come from experiment decks at 50 time steps a ring cycle over one
+tone period, which the project does not keep, and only rank the paths.
 
 Delay cell
 ----------
 
-Each stage is an NMOS pair with PMOS triode loads (gate ``vbp``) and an NMOS
-tail (gate ``vbn``). A triode-load pair gains only about (gm/Id)(Vsw/2), which
-stays under 3 at any pair width that keeps the node load near 60 fF, so a
-cross-coupled NMOS pair with its own tail takes 4/18 of the stage current. Its
-negative conductance is about half the loads', so the stage gains 3.7 without
-latching. Fully switched, the cross pair carries no current from the high
-side, and the replica's on side sees the whole tail current.
+Each stage is an NMOS pair with PMOS triode loads (gate ``vbp``) and a
+cascoded NMOS tail (gate ``vbn``). A triode-load pair gains only about
+(gm/Id)(Vsw/2), which stays under 3 at any pair width that keeps the node load
+near 60 fF, so a cross-coupled NMOS pair with its own tail takes 4/18 of the
+stage current. Its negative conductance is about half the loads', so the stage
+gains more than 3 without latching. Fully switched, the cross pair carries no
+current from the high side, and the replica's on side sees the whole tail
+current.
 
 ::
 
@@ -2219,100 +2212,158 @@ side, and the replica's on side sees the whole tail current.
                 |      gate outp, gate outn  |
                 +-- tail       tailx --------+
                      |           |
+        vbc -------[M7c]       [M8c]-------- vbc     cascodes
+                     |           |
         vbn --------[M7]        [M8]-------- vbn
                      |           |
         vss ---------+-----------+
 
 M1 and M2 form the input pair (drains outn and outp). M3 (drain outn, gate
 outp) and M4 (drain outp, gate outn) form the cross-coupled pair on their own
-tail M8.
+tail M8. Each cell makes its own cascode gate vbc, as ringbias does (below).
+The cell ports are unchanged. The sizes and their reasons are listed below.
 
-The sizes and their reasons are listed below.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 54
 
-======  ============================  ==========================================
-Device  Size (W/L um, fingers)        Reason
-======  ============================  ==========================================
-M1, M2  nfet lvt 16/0.15, 4           gm/Id sets the gain; the gate is most of
-                                      the fixed node load
-M3, M4  nfet lvt 4/0.15, 2            negative conductance near half the loads'
-M5, M6  pfet 12.6/0.15, 9 x 1.4 um    1.4 um fingers, so the replica load is
-                                      one finger (1/9)
-M7      nfet 42/0.3, 14 x 3 um        14 tail units of 50 uA at vmid
-M8      nfet 12/0.3, 4 x 3 um         4 tail units for the cross pair
-======  ============================  ==========================================
+   * - Device
+     - Size (W/L um, fingers)
+     - Reason
+   * - M1, M2
+     - nfet lvt 16/0.15, 4
+     - gm/Id sets the gain; the gate is most of the fixed node load
+   * - M3, M4
+     - nfet lvt 4/0.15, 2
+     - negative conductance near half the loads'
+   * - M5, M6
+     - pfet 16.2/0.15, 9 x 1.8 um
+     - at 1.4 um a finger the loads needed vbp below the amplifier's floor at
+       vh at ss, 1.71 V and -40 C; the replica load is one finger
+   * - M7
+     - nfet 42/0.3, 14 x 3 um
+     - 14 tail units
+   * - M8
+     - nfet 12/0.3, 4 x 3 um
+     - 4 tail units for the cross pair
+   * - M7c, M8c
+     - nfet 42/0.15 and 12/0.15
+     - tail cascodes, against the tails' output resistance under the
+       VDD-referenced common mode and their overlap into vbn
 
-The tails use twice the minimum length. The loads do not: at 0.3 um they need
-twice the width for the same resistance. In design-time runs of a ring with
-lumped loads and ideal tails, which no bench keeps, the fixed node load rose
-from 58 to 81-93 fF and the ratio of the frequencies at 258 fF and 1002 fF of
-load fell from 3.36 to 3.12. Each output net carries a 10 fF wire estimate.
+The tails use twice the minimum length. The loads do not, because at 0.3 um
+they need twice the width for the same resistance. Each output net carries a
+10 fF wire estimate.
 
 Ring bias
 ---------
 
 ``ringbias`` holds the V-to-I, the tail gate ``vbn``, the swing reference and
-the replica loop that sets ``vbp``.
+the replica loop that sets ``vbp``. The supply ripple reached the ring's
+frequency through the paths listed below, found with a 25 MHz AC run of the
+bias chain and with ripple runs that put the tone on one block's supply or
+held one node ideal (estimates, band 8 at tt, with the earlier arrays and
+buffer).
 
-::
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
 
-   vmid -[215k]- vmidf (2 pF)           ib_swing (50 uA) -> M9 diode
-                                         M10: 50 uA through 11k from vdd
-   ib_ring (100 uA) -> M1 diode            -> vref = vdd - Vsw
-   M2, M5: I0 = 25 uA each               M11: 50 uA amplifier tail
+   * - Path
+     - Kvdd (estimate)
+     - Fix
+   * - vbp followed vdd to 0.776 at -9 degrees, so the loads' Vsg carried 24%
+       of the ripple
+     - ring core 1,806 and ring bias 1,458 MHz/V of nearly opposite phase,
+       about 400 MHz/V left
+     - replica tail cascoded, 2 pF vbp and 4 pF vref decoupling to vdd, long
+       wide amplifier sink
+   * - the earlier V-to-I's PMOS mirror: the supply's displacement current
+       into the 55 fF that its diode node carried to vss and to vbn,
+       mirrored 1:4
+     - vbn ripple 0.042 V/V, 129 MHz/V with vbp ideal
+     - V-to-I folded, no vdd-referenced node in the control path (vbn ripple
+       0.009 V/V)
+   * - tail output resistance against the vdd-referenced common mode (ring
+       and replica)
+     - vbp 0.905 with a real against 0.985 with an ideal replica tail
+     - tails cascoded (replica, vbn diode and every stage)
+   * - tail drain-gate overlap into vbn
+     - vbn ripple doubled when the tails were made 0.6 um long
+     - removed by the cascodes
+   * - core paths with vbp and the tails ideal (junctions, array keepers)
+     - 120 MHz/V, of which about 126 MHz/V of vector from the arrays'
+       keepers
+     - not in these blocks (section Capacitor arrays)
 
-   vctrl -|[M3]  srca -[Rdeg 42.2k]- srcb  [M4]|- vmidf
-           |                                 |
-          M6 diode (I)                      M23 dummy diode
-           |
-          M7 (x4) -> 100 uA -> M8 diode = vbn (0.5 pF to vss)
+The block is built as follows.
 
-   replica: M12 (1 load finger, gate vbp) - vrep - M13 (gate vdd) - M14 (vbn)
-   OTA M15..M22: vref, vrep in, vbp out (0.5 pF to vdd)
+* V-to-I. A source-degenerated pair of low-threshold NMOS (120/0.5 um) in weak
+  inversion, each source on a 50 uA sink mirrored from the ib_swing diode
+  (80/1 um, weak inversion, saturated near 4 kT/q), with Rdeg of 16.3 kohm.
+  The vctrl side drains into an NMOS diode from vdd, which holds its drain
+  near vbn and out of triode at vh at 1.71 V and -40 C.
+* Folded tail reference. ib_ring (100 uA, the cascoded source of bias) feeds
+  vbn, and the vmid side of the pair takes I0 - dI from it, so the vbn diode
+  (one cascoded tail unit) carries 50 uA + dI. Each stage tail has 18 units
+  (0.9 mA at vmid). vbn has 0.5 pF to vss. The port ib_ring is the vbn net
+  inside the block (joined by a 0 V source), so the bias block's ib_ring
+  output sits near 0.86 V, inside its 1.36 V compliance.
+* Cascodes. Every tail, the replica tail and the vbn diode have an NMOS
+  cascode at L = 0.15 um. Each stage, and ringbias, makes its own cascode gate
+  vbc (about 1.4 V at tt) from a long PMOS on vbp and 0.35 Mohm of
+  ``res_xhigh_po`` from vdd into a diode, with 0.5 pF to vss. The resistor
+  starts it, because with vbp high and vbc at 0 the replica loop would hold
+  both there.
+* Swing reference. ib_swing is mirrored 1:1 into 11 kohm from vdd, with 4 pF
+  to vdd, so vref follows vdd to 0.987 at 25 MHz (0.961 before).
+* Load amplifier. A current-mirror OTA drives ``vbp`` so that the replica's
+  low level equals vref. Its output sink is 16/1 um (Vdsat near 0.1 V), and
+  2 pF from vbp to vdd is the loop's dominant pole. The replica is one 1.8 um
+  load finger.
 
-The V-to-I is a source-degenerated pair of wide low-threshold NMOS in weak
-inversion, so that at vctrl = vl its sources sit only about 0.15 V above VSS
-and still leave room for the 25 uA sinks. A dummy diode gives M4 the drain
-voltage of M3, which removed a 10 mV offset from DIBL (design-time operating
-point). M3's drain current,
-I0 + (vctrl - vmid)/(Rdeg + 2/gm), is mirrored 1:4 into the ``vbn`` diode,
-which has two tail units, and every stage tail has 18 units. The vmid input is
-filtered by 215 kohm and 2 pF (corner near 370 kHz).
+The sizes and their reasons are listed below.
 
-Rdeg was set from the measured frequency, not from I0 Rdeg = 1.667 V. Over the
-ring's partial swing the triode loads' resistance falls more slowly than 1/I,
-so the frequency rises only about 0.75 times as fast as the tail current
-(design-time estimate). Rdeg + 2/gm of about 46 kohm gives 0.60 /V averaged
-over the 32 bands at ``pbot`` 0.2 (subsection Band tuning).
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
 
-The swing reference is ``ib_swing`` mirrored 1:1 into 11 kohm returned to VDD.
-The replica is one ninth of a stage's on side: one load finger, the two on
-devices merged (2.2 um) with the gate at VDD, and two tail units. A
-current-mirror OTA at 25 uA a side drives ``vbp`` so that the replica's low
-level equals ``vref``. Its output reaches within 0.15 V of VSS, which a
-five-transistor amplifier could not. The input pair runs near strong
-inversion, so the tail current buys slew rate (about 80 mV/ns) without pushing
-the loop past 130 MHz. ``vbp`` is decoupled to VDD and ``vbn`` to VSS by
-0.5 pF MIM each.
-
-======  ==================================  ====================================
-Device  Size                                Reason
-======  ==================================  ====================================
-M1      nfet 160/1, 4 x 40 um               ib_ring diode, weak inversion
-M2, M5  nfet 40/1                           I0 = 25 uA, Vdsat near 0.1 V
-M3, M4  nfet lvt 60/0.5, 6                  low Vgs for headroom, 2/gm 3.7 kohm
-Rdeg    res_high_po 0.69 x 88.48 um         42.2 kohm, set from the measured gain
-M6, 23  pfet 20/0.3, 4                      M3 load and its dummy
-M7      pfet 80/0.3, 16                     1:4 to 100 uA
-M8      nfet 6/0.3, 2 tail units            vbn diode
-M9-11   nfet 10/1, 5                        50 uA each
-Rsw     res_high_po 0.69 x 22.24 um         11 kohm, Vsw = 0.55 V
-M12     pfet 1.4/0.15                       one load finger
-M13     nfet lvt 2.2/0.15                   both on devices of a stage, /9
-M14     nfet 6/0.3, 2 tail units            100 uA, 1/9 of a stage
-M15,16  nfet 2/0.5                          OTA pair, near strong inversion
-M17-20  pfet 8/0.5, 2                       OTA mirrors
-M21,22  nfet 4/0.5, 2                       OTA output sink
-======  ==================================  ====================================
+   * - Device
+     - Size (W/L um, fingers)
+     - Reason
+   * - xm3, xm4 pair
+     - nfet lvt 120/0.5, 12
+     - weak inversion, low Vgs, so the sources clear the sinks at vl
+   * - xm2, xm5 sinks, xm9 to xm11
+     - nfet 80/1, 8
+     - 50 uA in weak inversion, saturated at 65 mV
+   * - xm23 dummy drain
+     - nfet lvt 10/0.5, diode from vdd
+     - drain of xm3 near vbn
+   * - Rdeg
+     - res_high_po 0.69 x 34.2
+     - 16.3 kohm, 0.6 /V at tt
+   * - xm8, xm8c vbn diode
+     - nfet 3/0.3 under 3/0.15
+     - one tail unit, cascoded like the tails
+   * - xm14, xm24 replica tail
+     - nfet 6/0.3 under 6/0.15
+     - two units, 100 uA
+   * - xm25, xm26, xr4 cascode gate
+     - pfet 0.42/0.5, nfet 0.42/3, 0.35 Mohm
+     - vbc near 1.4 V, 0.5 pF to vss
+   * - xm12 replica load
+     - pfet 1.8/0.15
+     - one load finger
+   * - xm21, xm22 amplifier sink
+     - nfet 16/1, 4
+     - Vdsat near 0.1 V, small output conductance
+   * - xc3
+     - MIM 44.5 x 44.5
+     - 4 pF, vref to vdd
+   * - xc4
+     - MIM 31.5 x 31.5
+     - 2 pF, vbp to vdd, the loop's dominant pole
 
 Ring and ring core
 ------------------
@@ -2324,6 +2375,50 @@ passes ``pbot`` (default 0.2) to both. Decks include ``ring.spice``,
 
 Ring at 800 MHz
 ---------------
+
+The ``ring`` bench runs ``ringbias`` and ``ringcore`` in band 8 with the fine
+array at mid code and ``pbot`` 0.2, loads o3p and o3n with ``d2s``, and holds
+vctrl at vl, vmid and vh for 40 ns each in one start-up, because the Kvco pole
+now sits near 17 MHz. It takes six periods at the end of each level, and it
+prints the gain below and above vmid of the frequency and of the ring core's
+supply current. The bias currents are the bench's own ideal sources.
+
+The bench's figures at tt, ss and ff for the revised blocks are pending.
+
+With the revised blocks, after the arrays of 33.6 fF and the new buffer were
+merged, band 8 runs at 806 MHz at vmid at tt (``ring`` bench), and ringbias
+and the ring core draw 5.62 mW there, over the 5.5 mW of the ring and replica
+budget because of the cascode gates, the folded V-to-I's dummy branch and the
+ring's own current. The relative gain in band 8 is 0.61 /V at tt, 0.49 /V at
+ss and 0.77 /V at ff with ideal bias currents. The 2 pF on vbp moved the Kvco
+pole from 68 to 80 MHz down to 16.7 to 23.5 MHz over the corners, and the
+replica loop to 43 to 61 MHz with 81 to 89 degrees of margin (``kvco_step``).
+The model takes the pole from its own step deck at each corner.
+
+At ss, 1.71 V and -40 C, with 1.4 um load fingers, vbp sat at 35 mV at vh and
+the frequency rose only 0.27 /V above vmid against 0.43 /V below. With 1.8 um
+fingers vbp sits at 148 mV at vh at that crossing (operating point of
+``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``).
+
+The ring's node swing at speed is 0.14 to 0.31 V, not the 0.55 V of the plan.
+It was not restored, and the jitter and supply rejection are measured at the
+swing there is (``psr`` bench, ``swing_v``).
+
+Earlier design
+--------------
+
+The subsections below give the figures of the earlier ring bias (PMOS-mirror
+V-to-I with Rdeg 42.2 kohm, uncascoded tails, 0.5 pF on vbp) and delay cell
+(1.4 um load fingers), with the earlier arrays. Each was made on the schematic
+at tt by the bench named beside it with
+``signoff sim signoff/scivane.toml BENCH --corner tt``, except the
+subsection Other corners, which gives the ``ring`` and ``kvco_step`` benches
+at ss and ff. The ``tuning`` bench was run at tt only, and it is now a make
+target outside CI, replaced in CI by the ``osc`` bench. These figures no
+longer hold.
+
+Ring at 800 MHz, earlier design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``ring`` bench runs ``ringbias`` and ``ringcore`` in band 8 with the fine
 array at mid code and ``pbot`` 0.2, loads o3p and o3n with ``d2s`` (its clock
@@ -2352,7 +2447,7 @@ work from that swing. The bias currents are the bench's own sources and are
 not in the power figure.
 
 Band tuning (DR3)
------------------
+~~~~~~~~~~~~~~~~~
 
 The ``tuning`` bench (``benches/tuning.py``) starts the ring core once for each
 band with vctrl stepped vl, vmid, vh, the fine array at mid code and ``d2s`` on
@@ -2394,7 +2489,7 @@ of the simulated time. The CPU figure was taken with other simulations running
 on the same machine.
 
 Kvco(s) and the replica loop (DR8)
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``kvco_step`` bench holds the ring core in band 8 at vmid, steps vctrl by
 50 mV with a 100 ps edge and measures the frequency of every period. The
@@ -2421,7 +2516,7 @@ of the ``tuning`` deck for band 8, the frequency was within 0.1% of its final
 value 10 ns after a 0.25 V step.
 
 Other corners
--------------
+~~~~~~~~~~~~~
 
 The ``ring`` and ``kvco_step`` benches were also run at ss (1.71 V, 125 C) and
 ff (1.89 V, -40 C), band 8 in both, with the results listed below. The benches
@@ -2443,13 +2538,6 @@ replica_bw_mhz        103.9       126.2       122.1
 replica_pm_deg        69.2        70.2        73.9
 ====================  ==========  ==========  ==========
 
-Open items
-----------
-
-The earlier ring's node swing at speed was 0.18 to 0.31 V, not 0.55 V, and its
-relative gain varied +-13% over the bands. The revised ring's figures are
-pending, as above.
-
 Capacitor arrays
 ================
 
@@ -2465,6 +2553,17 @@ every corner. The unit is now 33.6 fF, and the fine driver gained a bypass of
 its shaping, driven by the ring core's ``fast`` port while the hold is
 asserted, with diode paths and a PMOS hold capacitor. The ``finecap`` bench
 runs the bypass on and off and compares a 4 um switch. The revised arrays' figures are pending.
+
+An off unit's keeper (a 0.42/1 um PMOS with its source on vdd) ties the
+bottom plate to vdd through a resistance comparable to the plate's own
+impedance at the ring frequency, so the off units' capacitance, and the
+frequency, depend on the keeper's Vsg, which is vdd. In an experiment deck
+with the earlier arrays, moving the keepers to a quiet supply changed the
+ring core's remaining supply path by about 126 MHz/V of vector (estimate),
+more than the ring's whole 60 MHz/V budget, and a 0.42/10 um keeper moved
+band 8 from 809 to 562 MHz. A keeper much weaker than the plate's impedance,
+or one whose resistance does not follow vdd, would remove that path. The
+keeper has not been changed.
 
 The subsections below describe the earlier arrays (30 fF unit, fine driver
 with no bypass), and their figures are those of that design, from the
@@ -2653,17 +2752,127 @@ The bench's figures at tt, ss and ff are pending.
 Supply rejection bench
 ======================
 
-The ``psr`` bench (``benches/psr.py``) runs the open-loop ring and buffer at
-800 MHz within 1%, with the band nearest 800 MHz found at vmid and vctrl then
-tuned, and puts a 20 mV pp, 25 MHz sine on the supply of every block in the
-path, with vctrl from a quiet source through the loop filter's own
-impedance. It takes ``psr.tie_pp_ps`` over four tone periods at 200 time
-steps a ring cycle. A second set of runs puts the tone on one supply domain at
-a time (bias, ring bias, ring core, and the buffer with d2s, div2, divn and
-cgate), so that each contribution is shown.
+The ``psr`` bench (``benches/psr.py``, a command bench) runs bias, ringbias,
+the ring core, d2s, cgate, div2 and divn as the analog top wires them, with
+the top's wire loads, clk_out into 200 fF, and the pump's and comparator's
+bias inputs into diodes of their own size. It works in three steps.
+
+1. Band. One run at vmid steps the band code through bands 0, 4, 8, 12, 17
+   and 24 (9 ns each). The node load is linear in the code, so the period is
+   interpolated and the band nearest 800 MHz is chosen.
+2. Control voltage. One run of that band with vctrl at vl, vmid and vh (26 ns
+   each, 18 ns to settle, because the Kvco pole sits near 17 MHz) gives the
+   vctrl for 800 MHz by a quadratic fit. A band whose window misses 800 MHz
+   moves the choice by one band.
+3. Ripple. The same circuit with a 20 mV pp, 25 MHz sine on the supply of
+   every block, vctrl from a quiet source through 10 Mohm and the loop filter
+   itself (``lpf``, so vctrl sees the filter's impedance at the tone), at 200
+   time steps a ring cycle (6.25 ps), for 25 ns of settling and four tone
+   periods.
+
+The codes come from bench sources through 1 kohm. ``tie_pp_ps`` is the peak
+to peak of the clk_out rising-edge times, at half the instantaneous supply,
+less their least-squares line over exactly four tone periods, as architecture
+section 8 defines it. The run fails when its frequency is outside 1% of
+800 MHz. A first miss moves vctrl once by the measured error over the fitted
+gain and reruns. The bench exits non-zero when any run fails or any figure
+cannot be measured. The timing code is ``scivane/psr.py``, tested in
+``tests/test_psr.py`` with a cosine phase modulation of known amplitude, a
+modulation on the rising edges only, a rippled threshold, a frequency offset,
+a sine window whose line takes part of it, and missing, garbled, short and
+mismatched inputs, which must fail.
+
+``python3 benches/psr.py --split`` (or ``PSR_SPLIT=1``) runs the ripple step
+once more for each supply domain alone (bias, ring bias, ring core, and the
+buffer of d2s, div2, divn and cgate) and prints ``split_<domain>_ps``. It is
+not run in CI.
+
+The bench prints the figures listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - band, vctrl_v
+     - band and control voltage for 800 MHz
+   * - frequency_mhz
+     - clk_out frequency over the four tone periods
+   * - tie_pp_ps
+     - added time-interval error, peak to peak
+   * - swing_v
+     - o3p peak to peak over the same window
+   * - vctrl_ripple_mv, vbp_ripple_mv
+     - peak-to-peak ripple of vctrl and vbp
+   * - ring_power_mw
+     - mean supply power of ringbias and the ring core
+   * - cpu_s
+     - CPU time of the bench and all its ngspice runs
 
 The bench's figures at tt, ss and ff, and the split by supply domain, are
 pending.
+
+The attempts on supply rejection are listed below. Kvdd is the equivalent
+supply sensitivity, from a fit of the edge times to a line and a 25 MHz sine.
+Estimate rows come from experiment decks at 50 time steps a cycle over one
+tone period, band 8 or 9 at tt, with the earlier arrays and buffer. Bench rows
+come from ``signoff sim signoff/scivane.toml psr --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 0
+     - none (first-cut design)
+     - bench 75.29 ps at tt (68.92 ps with a 40 ns settling window);
+       estimate: ring core alone 1,806 MHz/V, ring bias alone 1,458 MHz/V of
+       opposite phase, buffer 65 MHz/V, bias 4 MHz/V
+   * - 1
+     - tails 0.6 um long, width doubled
+     - estimate 371 MHz/V for ring core and bias together, no change from
+       about 364
+   * - 2
+     - 2 pF from vbp to vdd, then also the amplifier sink 16/1 um
+     - estimate 355 and 360 MHz/V: vbp still followed vdd only to 0.77, so
+       the loop, not the decoupling, set it
+   * - 3
+     - V-to-I folded (no PMOS mirror), 2 pF on vref and on vbp, amplifier
+       sink 16/1 um
+     - estimate 211 MHz/V, vbn ripple 0.042 to 0.009 V/V, vbp following vdd
+       to 0.95
+   * - 4
+     - attempt 3 with 0.6 um tails; with 3 pF on vbn
+     - estimate 247 MHz/V (tail overlap into vbn doubled), 213 MHz/V
+   * - 5
+     - attempt 3, 4 pF on vref, every tail cascoded with a local gate bias
+     - estimate 147.5 MHz/V (the same as with ideal tails); bench 26.62 ps
+       at tt (band 9)
+   * - 6
+     - attempt 5 with a cascoded vref sink
+     - AC: vbp followed vdd to 0.961 against 0.975, dropped
+   * - 7
+     - attempt 5, loads 1.8 um a finger, pair 120/0.5 um, sinks 80/1 um (for
+       V3), with the arrays of 33.6 fF and the new d2s and cgate
+     - bench figure pending
+
+In the estimate split of attempt 5 (band 9, tt, Kvdd and phase of the edge
+error) every block together gave 133.6 MHz/V at 86 degrees, bias, ring bias
+and ring core together 132.2 at 58, the bias alone 11.0, the ring bias alone
+1,587 at -104, the ring core alone 1,698 at 75 (the load path, which the two
+cancel) and the buffer alone 71.8 at 160. With vbp held ideally on vdd the
+ring part is 97 MHz/V, so vbp's remaining error (it follows vdd to 0.973) is
+worth about 35 MHz/V. With vbp ideal and the ring core alone, 100 MHz/V
+remain. Moving the arrays' keepers to a quiet supply turns that vector into
+91 MHz/V at -32 degrees, a difference of about 126 MHz/V, so the off units'
+keepers are a path of their own. The buffer's 71.8 MHz/V is over its 30 MHz/V
+budget, and its phase (160 degrees) partly cancels the ring's (58 degrees) at
+tt, which need not hold at other corners or after extraction. These shares
+are estimates, and the ``--split`` mode has not yet been run at 200 steps a
+cycle.
 
 Clock buffer and output gate
 ============================

@@ -315,19 +315,28 @@ shows its repair.
        alone 231 ps pp of nearly opposite phase, so the replica tracked the
        supply at 25 MHz to about 80% where the row needs about 95%.
      - critical
-     - vbp must follow the supply at the tone, and the ring's remaining
-       supply paths must shrink. The ring bias was revised (folded V-to-I,
-       cascoded tails, load gate held to the supply).
-     - ``psr`` at tt, ss and ff, with the split by supply domain: pending.
+     - vbp held to the supply (replica and tails cascoded, vbp and vref
+       decoupled to vdd, long amplifier sink), and the V-to-I folded so that
+       no vdd-referenced node carries the control current. Seven attempts
+       are recorded in the datasheet (section Supply rejection bench).
+     - ``psr`` at tt, ss and ff, and ``python3 benches/psr.py --split``:
+       pending for the design as it stands. Before the V3 changes and the
+       merge of the revised arrays and buffer, the bench gave 26.62 ps at tt
+       (attempt 5, band 9), over the 25 ps row, from 75.29 ps for the first
+       design. The split has not been run at 200 steps a cycle.
    * - V3
      - At ss, 1.71 V and -40 C the V-to-I sink sat at the edge of triode at
        vl, the tail current's relative gain was 1.38 /V below vmid and
        0.96 /V above, and vbp sat at the load amplifier's floor at vh.
      - major
-     - Wider V-to-I pair with sinks in weak inversion, and wider ring loads
-       for range at the cold slow crossing; the ``ring`` bench prints the
-       gain below and above vmid.
-     - ``ring`` at the ss, 1.71 V and -40 C crossing: pending.
+     - Sinks in weak inversion (80/1 um), a wider pair (120/0.5 um), a
+       folded V-to-I with no PMOS diode in the control path, loads of 1.8 um
+       a finger, and an amplifier sink of 16/1 um. The ``ring`` bench prints
+       the gain below and above vmid.
+     - ``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``
+       and ``kvco_step`` at that crossing and at tt, ss and ff: figures
+       pending. With 1.8 um load fingers vbp sits at 148 mV at vh at that
+       crossing (operating point), against 35 mV with 1.4 um fingers.
    * - V4
      - The fine change took 3.98 us rising and 2.57 us falling at ss, an on
        unit's Q at 1.3 GHz was 8.6 at ss, and the hold took 2.5 us (tt) to
@@ -354,8 +363,9 @@ shows its repair.
      - ``duty`` at tt, ss and ff with 20 samples, and ``d2s`` at tt, ss and
        ff: pending. With no mismatch the duty bench gives 48.98 to 50.35% at
        tt, 50.23 to 51.84% at ss and 47.95 to 48.76% at ff
-       (``duty --samples 0``). The psr bench's drive from the ring is
-       pending with V2.
+       (``duty --samples 0``). The swing was not restored, so the jitter and
+       supply rejection are measured at the swing there is (``psr`` bench
+       ``swing_v``, pending with V2).
    * - V6
      - divn was built of static flip-flops, not the TSPC counter of the
        specification, and its ``.ic`` preset was lost at once, so the first

@@ -261,8 +261,9 @@ Ring oscillator and its bias: design failures
 =============================================
 
 Each failure met while the ring, its bias and their benches were designed is
-listed below with its cause and its fix. All runs were at tt on the schematic.
-Figures marked design-time come from exploratory runs that no bench keeps.
+listed below with its cause and its fix. All runs were on the schematic, at
+tt unless a note names another corner. Figures marked design-time or
+estimate come from exploratory runs that no bench keeps.
 
 Stage gain short of 3
 ---------------------
@@ -359,6 +360,69 @@ settle only part of the way at speed, and swing 0.22 V peak to peak in band 8
 (``ring`` bench). Moving cross-pair current from 4 to 6 of 18 units raised the
 swing from 0.31 to 0.37 V but cut the frequency by 23% (design-time, lumped
 load), which the highest band cannot spare. It is not fixed.
+
+Supply rejection about 2.5 times its limit
+------------------------------------------
+
+The first design gave 75.29 ps pp at tt in the ``psr`` bench, against 25 ps.
+vbp followed vdd only to 0.776 at 25 MHz, so the loads' Vsg carried 24% of
+the ripple, and the ring core and ring bias paths of 1,806 and 1,458 MHz/V
+cancelled only to about 400 MHz/V (estimates). Longer tails and more
+decoupling on vbp changed little, because the replica loop, not the
+decoupling, set vbp. The fix folded the V-to-I, cascoded every tail, and
+decoupled vref and vbp to vdd (datasheet, section Supply rejection bench,
+attempts 1 to 7). The bench gave 26.62 ps at tt after attempt 5.
+
+psr band scan with too few edges
+--------------------------------
+
+The first psr run scanned bands up to 31 in 9 ns segments, and band 31
+(about 350 MHz) gave two edges after the 3 ns settling, so the run failed.
+The scan stops at band 24 and takes the period from as few as two edges.
+
+psr ripple run 0.9% fast
+------------------------
+
+The vctrl runs of the first psr bench drove vctrl through 1 kohm into the
+loop filter, whose R-C1 branch pulled vctrl by about 15 mV for a microsecond
+after each step. The vctrl fitted for 800 MHz was off, and the ripple run ran
+at 807 MHz. The vctrl runs now drive vctrl through 10 ohm with no filter, and
+the filter is in the ripple run only.
+
+Cascode gate held at zero
+-------------------------
+
+With the cascode gate fed from a PMOS on vbp alone, the operating point
+settled with vbp at 1.70 V and every cascode gate at 0 V. With the tails off
+the replica's low level sits at vdd, so the amplifier drives vbp high, which
+keeps the PMOS off. A 0.35 Mohm ``res_xhigh_po`` from vdd now starts each
+cascode gate.
+
+psr tuning run not settled after the replica loop slowed
+--------------------------------------------------------
+
+With 2 pF on vbp the Kvco pole fell from about 80 to 17 MHz, and the 5 ns
+settling of the vctrl run left band 9 reading 758.6 MHz at vmid against
+808.2 MHz in the scan. The ripple run then ran at 853.6 MHz, the one
+correction overshot to 789.3 MHz, and the bench failed. The vctrl run now
+holds each level 26 ns and settles 18 ns.
+
+Ring bench window at ss
+-----------------------
+
+With 40 ns levels the eight-period window from 27 ns overran the vl level at
+125 C (about 560 MHz), and the ``ring`` run failed on its own overrun check.
+It now takes six periods.
+
+vbp at the amplifier's floor at the cold slow crossing
+------------------------------------------------------
+
+After the supply-rejection fix, ``ring`` at ss, 1.71 V and -40 C still put
+vbp at 35 mV at vh, with the replica's low level 67 mV above its reference,
+so the frequency rose only 0.27 /V above vmid against 0.43 /V below. The
+loads were 1.4 um a finger and needed more Vsg than 1.71 V gives at that
+corner. They are now 1.8 um a finger, and vbp sits at 148 mV at vh there
+(operating point).
 
 
 Capacitor arrays: design failures
