@@ -350,7 +350,9 @@ periods a segment. The whole bench still takes 1499 s of CPU at tt, against
 the 10 minutes of DR10. The arrays' 500 transistors set the cost of a time
 step, and the 10 ns after each vctrl step set most of the simulated time. A
 copy of only the ``d2s`` input stage gave the same frequencies within 0.01%
-and saved no measurable time (design-time), so the whole ``d2s`` stays. It is not fixed.
+and saved no measurable time (design-time), so the whole ``d2s`` stays. The
+``tuning`` bench is now a make target outside CI, and the ``osc`` bench,
+with one start-up for each group of bands, replaces it in CI.
 
 Node swing at speed (open)
 --------------------------
@@ -359,7 +361,9 @@ The replica holds the DC low level at VDD - 0.55 V, but the ring's nodes
 settle only part of the way at speed, and swing 0.22 V peak to peak in band 8
 (``ring`` bench). Moving cross-pair current from 4 to 6 of 18 units raised the
 swing from 0.31 to 0.37 V but cut the frequency by 23% (design-time, lumped
-load), which the highest band cannot spare. It is not fixed.
+load), which the highest band cannot spare. The swing was not restored. The
+buffer, duty and supply-rejection benches now run from the ring itself, so
+their figures hold at the swing there is.
 
 Supply rejection about 2.5 times its limit
 ------------------------------------------
