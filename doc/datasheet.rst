@@ -31,9 +31,9 @@ hold and the gate enable, and it reads fb and the window comparator's flags.
 In the loop bench it runs in Icarus through ngspice's d_cosim and drives the
 code pins through kit gates.
 
-The analog top has the ports listed below. The ring core has one more port,
-``fast``, which the top ties to ``hold``, so the fine drivers bypass their
-shaping while the hold is asserted.
+The ring core has one more port than the plan gives it, ``fast``, which the
+analog top ties to ``hold``, so the fine drivers bypass their shaping while
+the hold is asserted. The analog top has the ports listed below.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +81,8 @@ Pins of the IP
 ==============
 
 The IP is the analog top and ``scivane_ctrl`` joined by the code, hold, gate
-and flag nets. Its own pins are listed below. The register bus is synchronous
-to the reference.
+and flag nets, and its register bus is synchronous to the reference. The IP's
+own pins are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +126,7 @@ escaped identifier ``\ref``.
 Registers
 =========
 
-The registers are listed below. A cycle in which reg_addr is 4 and reg_we is
-low is a read of STATUS. The sticky bits clear on the edge that returns them,
-so a bit set in that same cycle is kept.
+The registers are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +165,9 @@ so a bit set in that same cycle is kept.
        failure, bit 3 refused write (sticky, cleared on read), bit 4 busy
 
 A write to BAND or FINE outside override, a value out of range, and a write
-to STATUS or to addresses 5 to 7 are refused writes too.
+to STATUS or to addresses 5 to 7 are refused writes too. A cycle in which
+reg_addr is 4 and reg_we is low is a read of STATUS. The sticky bits clear on
+the edge that returns them, so a bit set in that same cycle is kept.
 
 Control sequence
 ================
@@ -1061,9 +1061,9 @@ relock with the logic in the loop (``scivane/cosim.py`` around
 non-zero when any ngspice run reports an error or a failed measurement, or
 when a measurement cannot be made.
 
-The block decks are listed below. Each takes its bias currents and window
-voltages from its own instance of the bias block, so a slip in a bias mirror
-shows in every figure that depends on it.
+Each block deck takes its bias currents and window voltages from its own
+instance of the bias block, so a slip in a bias mirror shows in every figure
+that depends on it. The block decks are listed below.
 
 .. list-table::
    :header-rows: 1
