@@ -253,14 +253,15 @@ N is written or the IP is reset.
 Results at every corner
 =======================
 
-The table below gives every row of the specification against the typical,
-slow and fast corners (tt is 1.8 V and 27 C; ss is 1.71 V, 125 C, resistors
-and capacitors high; ff is 1.89 V, -40 C, resistors and capacitors low). The
-23 binding rows come first and the 2 stretch rows last. Every transistor
-figure is from the schematic with junction areas and estimated wire loads,
-nothing extracted. Model figures come from the phase-domain model, and the
-jitter is an estimate. A cell marked pending has no figure from a run of the
-design as it now stands, and the row stands in ``signoff/pending``.
+The table below gives every row of the specification at the typical, slow
+and fast corners. tt is 1.8 V and 27 C, ss is 1.71 V and 125 C with
+resistors and capacitors high, and ff is 1.89 V and -40 C with resistors and
+capacitors low. The 23 binding rows come first and the 2 stretch rows last.
+Every transistor figure is from the schematic with junction areas and
+estimated wire loads, nothing extracted. Model figures come from the
+phase-domain model, and the jitter is an estimate. A cell marked pending has
+no figure yet from a run of the design as it now stands, and a row that is
+pending or unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -304,37 +305,37 @@ design as it now stands, and the row stands in ``signoff/pending``.
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
+     - 70.78 (unmet)
      - pending
-     - pending
-     - pending
+     - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
    * - relock
      - model.relock_us
      - at most 10 us
+     - 9.188
      - pending
-     - pending
-     - pending
+     - 9.188
      - ``model`` at each corner (model)
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
+     - 2.461
      - pending
-     - pending
-     - pending
+     - 2.261
      - ``model`` at each corner (model)
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
+     - 3.015
      - pending
-     - pending
-     - pending
+     - 3.983
      - ``model`` at each corner (model)
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
+     - 0.880
      - pending
-     - pending
-     - pending
+     - 1.109
      - ``model`` at each corner (model)
    * - duty_low
      - duty.duty_min_pct
@@ -416,21 +417,21 @@ design as it now stands, and the row stands in ``signoff/pending``.
    * - flow_slack_slow
      - flow.slack_slow_ns
      - at least 0 ns
-     - pending
+     - not run
      - no corner
      - no corner
      - ``flow`` (stock OpenROAD flow)
    * - flow_slack_fast
      - flow.slack_fast_ns
      - at least 0 ns
-     - pending
+     - not run
      - no corner
      - no corner
      - ``flow`` (stock OpenROAD flow)
    * - flow_routing
      - flow.violations
      - 0
-     - pending
+     - not run
      - no corner
      - no corner
      - ``flow`` (stock OpenROAD flow)
@@ -444,9 +445,9 @@ design as it now stands, and the row stands in ``signoff/pending``.
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
+     - 70.78 (unmet)
      - pending
-     - pending
-     - pending
+     - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
 
 Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
@@ -456,8 +457,10 @@ no corners.
 Where a row is pending, the best figures so far come from runs of earlier
 states of the design and are given with their runs in the sections below:
 the closed loop of the first design (section Closed transistor loop), the
-model with the blocks as they stood at 00:51 UTC (section Phase-domain model)
-and the duty with no mismatch (section Clock buffer and output gate).
+supply rejection before the last ring changes (section Supply rejection
+bench) and the duty with no mismatch (section Clock buffer and output gate).
+The model figures are those of the blocks as merged at 01:47 UTC. The stock
+OpenROAD flow has not been run on the logic.
 
 Closed transistor loop
 ======================
@@ -1116,9 +1119,8 @@ that depends on it. The block decks are listed below.
 Tuning law
 ----------
 
-Bands 0, 4, 8, 16, 24 and 31 are run at vl, vmid and vh with the fine array
-at mid code, and the band nearest 800 MHz once more at fine codes 0 and 12 at
-vmid. A band holds ``band`` coarse units on each node pair, and one fine unit
+Bands 0, 8, 16, 24 and 31 are run at vl, vmid and vh with the fine array
+at mid code, and the band nearest 800 MHz once more at fine code 0 at vmid. A band holds ``band`` coarse units on each node pair, and one fine unit
 sits on one pair, so in units switched on the load is x = band + w (fine - 6)
 with w near a third. The ring's period at each window level is fitted as a
 quadratic in x, T(x) = a + b x + c x^2. The linear term is the node
@@ -1200,18 +1202,20 @@ the phase noise by source from a run's ``model.json`` into
 
 The plot is a model estimate, and it names on its face the run that made it.
 
-At tt the ring bias's noise referred to vctrl is 10.1 uV/rtHz at 1 kHz,
-1.47 uV/rtHz at 100 kHz and 0.33 uV/rtHz at 10 MHz (``fmnoise`` deck of the
-tt model run, on the ring bias of the earlier design), an estimate. Holding
-vbn or vbp in turn with a noiseless source showed that almost all of it
-reaches the stage through vbp. The replica's small short devices (tail
+The ring bias's noise referred to vctrl sets the jitter estimate. With the
+earlier ring bias the ``fmnoise`` deck of the tt model run gave 10.1 uV/rtHz
+at 1 kHz, 1.47 uV/rtHz at 100 kHz and 0.33 uV/rtHz at 10 MHz, an estimate.
+Holding vbn or vbp in turn with a noiseless source showed that almost all of
+it reaches the stage through vbp (the stage's load-current noise fell from
+7.9e-10 to 1.5e-11 A/rtHz at 100 kHz with vbp held). The replica's small short devices (tail
 6/0.3 um, load finger 1.4/0.15 um, switch 2.2/0.15 um) set the swing's
 flicker, and through the replica loop every stage's load resistance follows
 it. In a one-off copy of the deck, an ideal 100 uA sink in place of the
 replica tail cut that noise 3.7 times in amplitude, while a larger load
 amplifier changed it by under 1%. Larger and longer replica devices, with the
 ring tails matched to them, are the fix. The replica was sized at 1/9 of a
-stage for power.
+stage for power. The revised ring bias keeps the same replica, and its noise
+was not located again.
 
 Relock
 ------
@@ -1231,9 +1235,11 @@ Parameters at each corner
 The parameters below are those that the ``model`` bench measured and wrote to
 ``params.json`` (schematic, pbot 0.2) in the runs
 ``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``),
-made with the blocks as they stood at 00:51 UTC, before the revised pump,
-ring bias, delay cell, fine array and dividers. A cell marked pending has no
-figure in those runs' notes.
+with the blocks as merged at 01:47 UTC (revised pump with its hold buffer,
+ring bias, delay cell, fine array with its bypass, and the TSPC divider, with
+the arrays of 33.6 fF). A cell marked pending has no figure from those runs.
+``tests/cases/params_model_tt.json`` is the ``params.json`` of the tt run,
+copied unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -1249,82 +1255,209 @@ figure in those runs' notes.
      - 0.682, 0.945, 1.208
    * - pump up current at vl, vmid, vh (uA)
      - 19.82, 19.81, 19.78
-     - 15.83, 15.83, 15.79
+     - pending
      - 24.81, 24.79, 24.76
    * - pump down current at vl, vmid, vh (uA)
      - 19.93, 20.08, 20.11
-     - 15.84, 15.95, 15.97
+     - pending
      - 25.00, 25.23, 25.29
    * - R, C1, C2
      - 16.01 kohm, 60.04 pF, 1.526 pF
-     - 19.18 kohm, 67.36 pF, 1.711 pF
-     - 13.37 kohm; C1, C2 pending
+     - pending
+     - 13.37 kohm, 53.11 pF, 1.350 pF
    * - Kvco pole, from the +50 mV step (MHz)
-     - 80.7
-     - 43.9
-     - 100.2
+     - 17.5
+     - pending
+     - 24.4
    * - gain of the step against the law's gain (MHz/V)
-     - 439 against 452 (band 8)
-     - 446 against 443 (band 3)
-     - 453 against 468 (band 16)
+     - 476 against 472 (band 7)
+     - pending
+     - 460 against 459 (band 15)
    * - divider delay, ck to fb (ps)
-     - 350
-     - 464
+     - 381
      - pending
+     - 303
    * - hold, to 10 mV of vmid on vctrl and vzero (us)
-     - 3.51
-     - 4.31
+     - 0.207
      - pending
-   * - fine slew, code edge to 90%, shaped and bypass (us)
-     - 2.33, 2.32
-     - 4.00, 3.68
+     - 0.132
+   * - fine slew, code edge to 90%, shaped and bypassed (us)
+     - 2.55, 0.009
      - pending
+     - 2.34, 0.007
    * - bias start-up after the supply ramp (us)
      - 2.48
      - 3.39
      - 1.80
    * - fastest band at vh, slowest band at vl (MHz, law)
-     - 1418, 286.4
-     - 1093, 204.7
-     - 1868, 407.9
+     - 1393, 271.9
+     - pending
+     - 1826, 388.2
    * - fine unit weight, fine step of band 8
-     - 0.345, -1.65%
-     - 0.333, -1.67%
-     - 0.336, -1.49%
+     - 0.344, -1.69%
+     - pending
+     - 0.337, -1.53%
    * - largest residual of the tuning law on the measured bands
-     - 0.36%
-     - 0.44%
-     - 0.26%
+     - 0.35%
+     - pending
+     - 0.24%
 
-In these runs the hold (3.51 and 4.31 us) and the fine slew (3.68 us with the
-bypass at ss) were those of the earlier pump and fine array. The fine array
-of that time had no working bypass, and the pump's hold follower was not yet
-in.
+The measured bands at tt give the frequencies below (MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Band
+     - vl
+     - vmid
+     - vh
+   * - 0
+     - 1057.7
+     - 1226.4
+     - 1390.0
+   * - 8
+     - 654.7
+     - 769.3
+     - 881.5
+   * - 16
+     - 453.8
+     - 539.2
+     - 622.2
+   * - 24
+     - 337.9
+     - 405.0
+     - 470.2
+   * - 31
+     - 272.1
+     - 328.1
+     - 382.6
+   * - 7 at fine code 0
+     -
+     - 901.8
+     -
+
+The revised ring bias puts the Kvco pole at 17.5 MHz at tt and 24.4 MHz at
+ff (80.7 MHz at tt with the earlier ring bias), so at tt it is under the
+20 MHz that architecture section 2 asks of it.
 
 Figures at each corner
 ----------------------
 
-The model's figures of the rows at each corner are listed below. The jitter
-is an estimate.
+The model's figures of the rows at each corner, from the runs of the
+parameters above, are listed below. The jitter is an estimate. ``cpu_s`` is
+the CPU time of the bench and all its runs, and it moves with the machine's
+load.
 
-The model's figures of the rows at tt, ss and ff with the revised blocks are
-pending.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
 
-With the parameters of the 00:51 UTC blocks the model bench found the cases
-below, which the revised blocks are meant to remove.
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - model.bw_min_mhz
+     - 2.461
+     - pending
+     - 2.261
+     - at least 1 MHz
+   * - model.bw_max_mhz
+     - 3.015
+     - pending
+     - 3.983
+     - at most 4 MHz
+   * - model.peaking_max_db
+     - 0.880
+     - pending
+     - 1.109
+     - at most 2 dB
+   * - model.relock_us
+     - 9.188
+     - pending
+     - 9.188
+     - at most 10 us
+   * - model.jitter_rms_ps (estimate)
+     - 70.78
+     - pending
+     - 65.95
+     - at most 14 ps (stretch 10)
+   * - cpu_s
+     - 462
+     - pending
+     - 556
+     - 300 s planned
 
-* At ff the slowest band reaches only 407.9 MHz at vl with the fine array at
-  mid code, so N = 8 keeps band 31, whose gain at vl is 391 MHz/V, and that
-  loop has 4.52 MHz of bandwidth, over the 4 MHz row. The relative gain at vl
-  is 0.96 /V against 0.87 /V at N = 16. With the fine array at code 12, as
-  the logic would set it at that end band, the gain falls by about 6%, which
-  still leaves about 4.25 MHz.
-* At ss 15 of the 40 changes of N never relocked in the cosimulation (the
-  phase error ended 160 to 426 ps off), and the others took up to 11.14 us.
-  At ff the four changes to N = 8 from fine code 12 never locked, because
-  400 MHz lay below the slowest band's reach. Several changes that relock at
-  tt reported the sequence miss "gate opened before the phase error last
-  entered 100 ps".
+At tt the ten loops run from 2.460 MHz (N = 16, band 7, vh, Kvco 460 MHz/V)
+to 3.015 MHz (N = 8, band 24, vl, Kvco 272 MHz/V), with peaking of 0.810 to
+0.880 dB and phase margins of 59.1 to 61.6 degrees. At ff the widest loop is
+N = 8 on band 31 at vl (Kvco 334 MHz/V, Icp 24.9 uA), just inside the 4 MHz
+row. With the earlier ring bias and pump it was 4.52 MHz, over the row.
+
+Every change of N relocks at tt and ff, the longest in 9.188 us. With the
+earlier pump (hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never
+relocked at ss and four at ff, and many that relocked at tt reported the
+sequence miss "gate opened before the phase error last entered 100 ps". With
+the pump's hold buffer those misses are gone at tt and ff.
+
+The jitter estimate by source is listed below in ps rms. The sources add in
+power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - ring (impulse sensitivity)
+     - 8.44
+     - pending
+     - 5.83
+   * - ring bias (vctrl-referred)
+     - 70.24
+     - pending
+     - 65.67
+   * - filter resistor
+     - 1.73
+     - pending
+     - 1.34
+   * - pump
+     - 1.16
+     - pending
+     - 0.91
+   * - dividers and detector
+     - 0.036
+     - pending
+     - 0.035
+   * - reference buffer
+     - 0.021
+     - pending
+     - 0.020
+
+The open-loop ring alone, from the kicks and the 12 bias points, is
+-92.5 dBc/Hz at 1 MHz at tt and -95.3 dBc/Hz at ff (estimate, ss pending).
+
+The jitter row is missed by about five times. The ring bias's vctrl-referred
+noise gives 65.7 to 70.2 ps of it, and without that source the estimate would
+be about 8.7 ps at tt. The attempts so far were analysis on one-off copies of
+the earlier ring bias's noise deck, with no design change: the source was
+located in the vbp path; the load amplifier's devices enlarged 16 times in
+area changed it by under 1%; and an ideal sink in place of the replica tail
+cut it 3.7 times in amplitude, which would have brought the earlier ring
+bias's 66.2 ps to about 18 ps. In the full bench the estimate changed once,
+from 69.1 to 66.8 ps at tt on the earlier ring bias, when the ring's flicker
+conversion was corrected. The row stays open until the replica is resized.
+
+The fault ``fault_pump_ratio`` (``tests/faults/pump_mirror_ratio.patch``)
+draws the pump's sink mirror and its copy into the pfet diode at twice the
+diode's width, so both pump currents are twice the bias current. Applied to a
+scratch copy, ``signoff sim signoff/scivane.toml model --corner tt`` gave a
+pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
+and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
+peaking fail at tt. Only tt was run with the patch.
 
 Behavioural loop
 ================
@@ -2903,7 +3036,8 @@ Two changes were made for the ring's real swing, which is 0.16 to 0.30 V at
 400 and 800 MHz rather than the 0.55 V of the plan. The feedback resistor was
 halved from 260 kohm, so the duty settles within 0.3% about 10 ns after the
 ring starts (260 kohm took twice as long, and 65 kohm left the duty wandering
-by 0.4%). The first and second inverters were doubled in width (first
+by 0.4%, in one-off decks of the ring core in band 10 at tt, with the earlier
+ring bias and arrays). The first and second inverters were doubled in width (first
 1.68/3.36 um, second 1.2/2.4 um, NMOS/PMOS), because each first inverter's
 trip point sets its chain's duty and its mismatch was the largest term of the
 duty spread.
@@ -2961,8 +3095,56 @@ The toggle limit is the highest step up to which ck rises through 90% and
 falls through 10% of vdd once for every input period. The runs are
 ``signoff sim signoff/scivane.toml d2s --corner tt|ss|ff``.
 
-The figures of this bench at tt, ss and ff for the design as it stands are
-pending.
+The d2s figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring frequency, high and low window (MHz)
+     - 796.7, 399.7
+     - 808.3, 396.6
+     - 787.7, 416.2
+   * - ring swing at o3p, high and low window (V pp)
+     - 0.231, 0.304
+     - 0.159, 0.225
+     - 0.267, 0.303
+   * - ck duty, smallest to largest period (%)
+     - 49.27 to 50.53
+     - 50.25 to 51.75
+     - 48.57 to 49.09
+   * - toggle limit (GHz)
+     - 2.6
+     - 1.8
+     - 3.2
+   * - required toggle, 1.2 times band 0 at vmid (GHz)
+     - 2.20
+     - 1.66
+     - 2.92
+   * - d2s supply power at 800 MHz (uW)
+     - 474.7
+     - 417.7
+     - 611.2
+   * - ib_buf power, vdd times 100 uA (uW)
+     - 180
+     - 171
+     - 189
+   * - input capacitance at 800 MHz, inputs at vdd - 0.2 V (fF)
+     - 2.14
+     - 2.07
+     - 2.21
+   * - CPU (s)
+     - 82.4
+     - 63.4
+     - 92.9
+
+The toggle limit is met at every corner against band 0 at vmid. Against
+band 0 at vh (2.40, 1.75 and 3.24 GHz) it is met at tt and ss but not at ff,
+where the next step (3.4 GHz) failed.
 
 A one-off deck of bias, ringbias, the ring core at band 0 and pbot 0.05,
 d2s, div2 and an open cgate (not kept in the project, vctrl at vmid for
@@ -3019,7 +3201,8 @@ to the 200 fF tile load (0.84/1.68, 3/6, then 10/20 um), and the NAND2
 pull-ups are 1.5 um, so the NAND2's rise-to-fall skew matches that of the
 inverters. With the earlier taper (last stage at a fanout of about 9) and
 1.0 um pull-ups, clk_out ran 3.7% above ck at ss and 800 MHz. Now clk_out
-lies within 0.4% of ck at tt, ss and ff.
+lies within 0.4% of ck at tt, ss and ff (one-off decks of the ring core with
+d2s and cgate, with the earlier ring bias and arrays).
 
 .. code-block:: text
 
@@ -3048,7 +3231,8 @@ clk_out   output     gated clock, low while en or rst_n is low
 2.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The cgate testbench drives d2s with 0.55 V trapezoids, and d2s clocks cgate.
+The cgate testbench is unchanged. It drives d2s with 0.55 V trapezoids, and
+d2s clocks cgate.
 The enable comes from a kit inverter, and after one long open window it
 toggles 16 times at edges spaced 9.37 periods apart, so the edges fall at
 spread phases of ck. One rst_n pulse of 8.3 periods arrives while the gate is
