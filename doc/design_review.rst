@@ -66,11 +66,11 @@ from the phase-domain model.
      - major
      - Window of +-15%, array sized from C_top and C_bot at p = 0.2
        (Cu about half of Cf), I0 about 0.9 mA a stage.
-     - ``osc`` at tt, ss and ff: pending. With the blocks as they stood at
-       00:51 UTC the model bench's tuning law gave 286.4 to 1418 MHz at tt,
-       204.7 to 1093 MHz at ss and 407.9 to 1868 MHz at ff (model fit of
-       ring runs), so the slowest band missed 400 MHz at ff. The unit was
-       then raised to 33.6 fF for the range at ss and ff.
+     - ``osc`` at tt, ss and ff: pending. With the blocks as merged at
+       01:47 UTC (33.6 fF unit) the ``model`` bench's tuning law gave 271.9
+       to 1393 MHz at tt and 388.2 to 1826 MHz at ff (model fit of ring
+       runs), with ss pending. With the blocks of 00:51 UTC the slowest band
+       reached only 407.9 MHz at ff.
    * - DR4
      - The search holds vctrl at vmid, so at ss an end band that reaches
        800 MHz only at vh reads too slow and the search fails.
@@ -103,8 +103,8 @@ from the phase-domain model.
        the search (L4); step the fine array toward the centre when a rail
        stays flagged with matching counts.
      - ``logic`` bench: the 40 changes of N from fine codes 0 and 12, and
-       rail_in_acquisition. ``model.relock_us`` from both end codes at every
-       corner is pending.
+       rail_in_acquisition. ``model.relock_us`` from both end codes: 9.188 us
+       at tt and ff, ss pending.
    * - DR7
      - Five decisions in 3 us leave 22-cycle windows and a kept band up to
        10% off, so vctrl settles past vh.
@@ -112,8 +112,8 @@ from the phase-domain model.
      - Windows of at least 24 cycles; relock budget restated.
      - Windows of 28 cycles in the RTL. No logic bench case puts the target
        10.5% from the nearest band, because at tt the largest band step is
-       6.4% and no target lies that far. ``model.relock_us`` at every corner
-       is pending.
+       6.4% and no target lies that far. ``model.relock_us`` 9.188 us at tt
+       and ff, ss pending.
    * - DR8
      - The replica loop is a pole of Kvco(s) inside the PLL loop; below
        20 MHz it adds 2 to 2.5 dB of peaking.
@@ -121,31 +121,35 @@ from the phase-domain model.
      - Replica loop bandwidth at least 20 MHz with 60 degrees of margin;
        Kvco(s) from a vctrl step bench.
      - The ``model`` bench measures the Kvco pole at each corner and carries
-       it into the model: 80.7, 43.9 and 100.2 MHz at tt, ss and ff with the
-       blocks of 00:51 UTC. ``model.peaking_max_db`` with vctrl at vl and vh
-       at every corner is pending for the revised blocks. The earlier
-       ``kvco_step`` bench gave a replica loop of 126 MHz with 70.2 degrees
-       at tt.
+       it into the model: 17.5 MHz at tt and 24.4 MHz at ff with the revised
+       ring bias (ss pending), so at tt the pole is under the 20 MHz of the
+       plan. ``model.peaking_max_db`` with vctrl at vl and vh is 0.880 dB at
+       tt and 1.109 dB at ff (ss pending). The ``kvco_step`` bench gives a
+       replica loop of 43 to 61 MHz with 81 to 89 degrees over the corners
+       run.
    * - DR9
      - The bandwidth targets left out C2 and the sampling delay.
      - minor
      - Targets restated with both; C2 is C1/40.
      - The ``model`` bench's linear loop includes C2, the half-period delay
-       with the divider's delay, and the measured Kvco pole, over every N at
-       every corner: pending for the revised blocks. With the blocks of
-       00:51 UTC the loop at ff and N = 8 had 4.52 MHz of bandwidth, over
-       the 4 MHz row (model).
+       with the divider's delay, and the measured Kvco pole, over every N:
+       2.461 to 3.015 MHz at tt and 2.261 to 3.983 MHz at ff, peaking at
+       most 0.880 and 1.109 dB (model, ss pending). The widest loop is N = 8
+       on band 31 at vl at ff, just inside the 4 MHz row, where the earlier
+       ring bias and pump gave 4.52 MHz.
    * - DR10
      - The osc and loop benches' CPU time was under-estimated.
      - major
      - One start-up per band group, each bench simulates only what its
        figures need, the loop run uses the two-run form and starts in lock,
        and every bench prints its CPU time.
-     - ``logic`` 22.0 s; ``divn`` 516, 359 and 667 s and ``div2`` 23.6,
-       23.8 and 25.8 s at tt, ss and ff. The ``tuning`` bench (1499 s at tt)
-       is now a make target, replaced in CI by ``osc``. The CPU times of
-       ``osc``, ``psr``, ``duty``, ``model`` and ``loop`` at each corner are
-       pending.
+     - ``logic`` 22.0 s; ``divn`` 516, 359 and 667 s, ``div2`` 23.6, 23.8
+       and 25.8 s, and ``d2s`` 82.4, 63.4 and 92.9 s at tt, ss and ff;
+       ``model`` 462 s at tt and 556 s at ff, over the 300 s planned, on a
+       machine with a load of 4 to 11. ``psr`` took 698 s at tt with a load
+       near 5, over its 6 minutes. The ``tuning`` bench (1499 s at tt) is now
+       a make target, replaced in CI by ``osc``. The CPU times of ``osc``,
+       ``duty`` and ``loop`` at each corner are pending.
 
 Findings of the second review
 =============================
@@ -182,11 +186,11 @@ plan, and the logic keeps each rule (datasheet, section Control sequence).
        with the shaping bypassed.
      - The logic moves the fine code to mid under the hold and starts the
        search 0.5 us after the write, with no wait for a slow slew. The
-       bypass within 0.3 us and the shaped slew within 3 us at every corner
-       (``finecap``) are pending for the revised array. With the blocks of
-       00:51 UTC, whose fine array had no working bypass, the ``model``
-       bench's fine deck gave 2.33 us shaped and 2.32 us bypassed at tt, and
-       4.00 and 3.68 us at ss, unmet.
+       ``model`` bench's fine deck, from code edge to 90%, gives 2.55 us
+       shaped and 0.009 us bypassed at tt, and 2.34 and 0.007 us at ff, within
+       the 3 us and 0.3 us bounds (ss pending). With the earlier fine array,
+       which had no working bypass, it gave 4.00 us shaped at ss.
+       ``finecap`` at each corner is pending.
    * - R3
      - With the fine array used up and vctrl at a rail the output settles 2%
        fast. Counts of 24 and 25 in a 24-cycle window never differ by two
@@ -206,8 +210,8 @@ plan, and the logic keeps each rule (datasheet, section Control sequence).
      - ``logic`` bench case r4_l1_settling_wait and every relock case (the
        gate opens after the phase error's last entry into 100 ps). The
        relock is measured by this definition (``scivane.plant.relock_time``,
-       used by ``scivane.cosim.relock_times`` for ``model.relock_us``), whose
-       figures at each corner are pending.
+       used by ``scivane.cosim.relock_times`` for ``model.relock_us``): 9.188
+       us at tt and ff, ss pending.
 
 Review of the revised logic
 ===========================
@@ -247,10 +251,11 @@ was fixed. No requirement was eased.
        corner; budget 0.5 + 3.7 + 4.4 us with 1.4 us of margin.
      - The RTL waits 0.5 us under the hold and counts the lock windows in the
        last 56 cycles of the wait; relock 9.188 us at most (model, tt, with a
-       hold settling of 2.5 us in the plant). The hold within 10 mV in 0.5 us
-       at every corner (``cp`` at tt, ss and ff, with the new hold follower)
-       is pending. With the blocks of 00:51 UTC the ``model`` bench's hold
-       deck gave 3.51 us at tt and 4.31 us at ss, unmet.
+       hold settling of 2.5 us in the plant). With the pump's hold follower
+       the ``model`` bench's hold deck brings vctrl and vzero within 10 mV of
+       vmid in 0.207 us at tt and 0.132 us at ff (ss pending), against 3.51
+       and 4.31 us at tt and ss with the earlier hold. ``cp`` at each corner
+       is pending.
    * - L3
      - ss, top band kept as an end band. Fine 6 to 0 after the hold release
        puts the target 12.5% below vmid, vctrl settles at vl after 7.1 us,
@@ -262,8 +267,10 @@ was fixed. No requirement was eased.
      - The fine preset under the hold in the RTL, and ``logic`` bench cases
        dr4_end_band_slow, dr4_end_band_fast and dr4_end_band_slow_20 (lock in
        the end band at fine 4, 10 and 0). The ring core's ``fast`` port is
-       tied to hold in the analog top. ``finecap`` with the bypass on and off
-       at tt, ss and ff is pending.
+       tied to hold in the analog top. The ``model`` bench's fine deck gives
+       0.009 us bypassed against 2.55 us shaped at tt, and 0.007 against
+       2.34 us at ff (ss pending). ``finecap`` with the bypass on and off at
+       tt, ss and ff is pending.
    * - L4
      - ss, N alternating between 8 and 16 while the tile drifts by 3% walks
        the kept fine code to 12, the top band then cannot reach 800 MHz, and
@@ -349,7 +356,9 @@ shows its repair.
        diode paths and a PMOS hold capacitor.
      - ``cp`` at tt, ss and ff (hold from vl and vh, both nodes) and at ss,
        1.71 V and -40 C outside CI: pending. ``finecap`` with the bypass on
-       and off at tt, ss and ff: pending.
+       and off at tt, ss and ff: pending. The ``model`` bench's decks give a
+       hold of 0.207 and 0.132 us and a fine slew of 2.55 and 2.34 us shaped
+       and 0.009 and 0.007 us bypassed at tt and ff (ss pending).
    * - V5
      - The buffer was judged with 0.55 V trapezoids while the ring swings
        0.16 to 0.30 V at 400 and 800 MHz and 0.09 V in band 0 at ss. On the
