@@ -2946,6 +2946,12 @@ The bench prints the figures listed below.
 The bench's figures at tt, ss and ff, and the split by supply domain, are
 pending.
 
+The bench took 456 s of CPU at tt before the last merge of the arrays and
+buffer and 698 s after it, with the machine's load near 5, against the
+6 minutes planned. The ripple run alone took 213 s on a quieter machine and
+367 to 543 s loaded. The 200 steps a cycle over 25 ns and four tone periods
+fix its length.
+
 The attempts on supply rejection are listed below. Kvdd is the equivalent
 supply sensitivity, from a fit of the edge times to a line and a 25 MHz sine.
 Estimate rows come from experiment decks at 50 time steps a cycle over one
