@@ -306,35 +306,35 @@ pending or unmet stands in ``signoff/pending``.
      - model.jitter_rms_ps
      - at most 14 ps rms
      - 70.78 (unmet)
-     - pending
+     - 78.94 (unmet)
      - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
    * - relock
      - model.relock_us
      - at most 10 us
      - 9.188
-     - pending
+     - 9.187
      - 9.188
      - ``model`` at each corner (model)
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
      - 2.461
-     - pending
+     - 2.550
      - 2.261
      - ``model`` at each corner (model)
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
      - 3.015
-     - pending
+     - 2.982
      - 3.983
      - ``model`` at each corner (model)
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
      - 0.880
-     - pending
+     - 0.907
      - 1.109
      - ``model`` at each corner (model)
    * - duty_low
@@ -446,7 +446,7 @@ pending or unmet stands in ``signoff/pending``.
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
      - 70.78 (unmet)
-     - pending
+     - 78.94 (unmet)
      - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
 
@@ -1125,13 +1125,17 @@ sits on one pair, so in units switched on the load is x = band + w (fine - 6)
 with w near a third. The ring's period at each window level is fitted as a
 quadratic in x, T(x) = a + b x + c x^2. The linear term is the node
 capacitance of f = I / (k Vsw C). The small quadratic term is there because
-the swing at speed grows with the period: a straight line leaves up to 5%
-between the measured bands, the quadratic under 0.6%. The fine weight w comes
-from the two fine runs, and each band's fine step is T(x) / T(x + w) - 1. The
-32 bands at vl, vmid and vh and the 32 fine steps are the ``bands_hz`` and
-``fine_step_rel`` entries of ``params.json``, and ``params.frequency``
-interpolates a band's quadratic in vctrl, so the gain of every band comes
-from its own three points.
+the swing at speed grows with the period. With the earlier ring bias a
+straight line left up to 5% between six measured bands at tt, and the
+quadratic 0.45%. In the runs below the quadratic misses the five measured
+bands by at most 0.35% at tt, 0.48% at ss and 0.24% at ff, with two degrees
+of freedom left at each level. The gain of the Kvco step deck, run on a band
+that the law only interpolates, agrees with the law's gain within 1% at tt
+and ff and 2.1% at ss. The fine weight w comes from the fine run, and each
+band's fine step is T(x) / T(x + w) - 1. The 32 bands at vl, vmid and vh and
+the 32 fine steps are the ``bands_hz`` and ``fine_step_rel`` entries of
+``params.json``, and ``params.frequency`` takes a quadratic in vctrl through
+a band's three points, so every band has its own gain.
 
 Linear loop
 -----------
@@ -1139,7 +1143,9 @@ Linear loop
 The open-loop gain is G(s) = (Icp / 2 pi) Z(s) Kvco(s) / N times the delay
 e^(-s Td). Z(s) is the filter (R in series with C1, C2 across both),
 Kvco(s) = 2 pi Kvco / (s (1 + s / wp)) with the pole wp from the vctrl step,
-and Td is half a reference period plus the divider's delay. The closed-loop
+and Td is half a reference period plus the divider's delay. The step is run
+in the band that N = 16 selects, and its pole is used for every band,
+because the replica loop does not see the arrays. The closed-loop
 phase transfer is N G / (1 + G). For every even N from 8 to 16 the bench
 takes the band that N selects (the band whose frequency at vmid with the fine
 array at mid code is nearest N x 50 MHz), and Kvco and the pump current (mean
@@ -1194,7 +1200,13 @@ are listed below.
      - N G / (1 + G)
 
 ``model.jitter_rms_ps`` is twice the single-sideband phase noise integrated
-from 10 kHz to 25 MHz, as time at 800 MHz. ``benches/plot_noise.py`` draws
+from 10 kHz to 25 MHz, as time at 800 MHz. The ring bias deck counts one
+stage's own load noise as if all three stages shared it, which overstates
+that part threefold in power, but with the earlier ring bias the stage's own
+part was 1.9% of the deck's noise in amplitude at 100 kHz. The divider,
+detector and reference gates are represented by a kit inverter at its trip
+point, because their dynamic nodes have no operating point of their own.
+``benches/plot_noise.py`` draws
 the phase noise by source from a run's ``model.json`` into
 ``doc/phase_noise.png``.
 
@@ -1225,9 +1237,9 @@ parameters: the RTL in Icarus around the event-driven plant, the 20 changes
 of N from fine codes 0 and 12. The figure is the largest relock by the
 definition of architecture section 8 (write of N to the later of the first
 clk_out edge after the gate opens and the phase error's last entry into
-100 ps). A change that never relocks has no time. Its search limit is then
-printed as the figure, a lower bound that fails the row, and the bench says
-so.
+100 ps). A change that never relocks has no time, so the bench then prints
+no relock figure and the row fails as not measured. The bench prints every
+change's time or miss either way.
 
 Parameters at each corner
 -------------------------
@@ -1237,7 +1249,7 @@ The parameters below are those that the ``model`` bench measured and wrote to
 ``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``),
 with the blocks as merged at 01:47 UTC (revised pump with its hold buffer,
 ring bias, delay cell, fine array with its bypass, and the TSPC divider, with
-the arrays of 33.6 fF). A cell marked pending has no figure from those runs.
+the arrays of 33.6 fF).
 ``tests/cases/params_model_tt.json`` is the ``params.json`` of the tt run,
 copied unchanged.
 
@@ -1255,35 +1267,35 @@ copied unchanged.
      - 0.682, 0.945, 1.208
    * - pump up current at vl, vmid, vh (uA)
      - 19.82, 19.81, 19.78
-     - pending
+     - 15.83, 15.82, 15.79
      - 24.81, 24.79, 24.76
    * - pump down current at vl, vmid, vh (uA)
      - 19.93, 20.08, 20.11
-     - pending
+     - 15.84, 15.95, 15.97
      - 25.00, 25.23, 25.29
    * - R, C1, C2
      - 16.01 kohm, 60.04 pF, 1.526 pF
-     - pending
+     - 19.18 kohm, 67.36 pF, 1.711 pF
      - 13.37 kohm, 53.11 pF, 1.350 pF
    * - Kvco pole, from the +50 mV step (MHz)
      - 17.5
-     - pending
+     - 11.3
      - 24.4
    * - gain of the step against the law's gain (MHz/V)
      - 476 against 472 (band 7)
-     - pending
+     - 483 against 493 (band 2)
      - 460 against 459 (band 15)
    * - divider delay, ck to fb (ps)
      - 381
-     - pending
+     - 502
      - 303
    * - hold, to 10 mV of vmid on vctrl and vzero (us)
      - 0.207
-     - pending
+     - 0.330
      - 0.132
    * - fine slew, code edge to 90%, shaped and bypassed (us)
      - 2.55, 0.009
-     - pending
+     - 2.77, 0.014
      - 2.34, 0.007
    * - bias start-up after the supply ramp (us)
      - 2.48
@@ -1291,15 +1303,15 @@ copied unchanged.
      - 1.80
    * - fastest band at vh, slowest band at vl (MHz, law)
      - 1393, 271.9
-     - pending
+     - 1064, 190.4
      - 1826, 388.2
    * - fine unit weight, fine step of band 8
      - 0.344, -1.69%
-     - pending
+     - 0.322, -1.69%
      - 0.337, -1.53%
    * - largest residual of the tuning law on the measured bands
      - 0.35%
-     - pending
+     - 0.48%
      - 0.24%
 
 The measured bands at tt give the frequencies below (MHz).
@@ -1337,9 +1349,11 @@ The measured bands at tt give the frequencies below (MHz).
      - 901.8
      -
 
-The revised ring bias puts the Kvco pole at 17.5 MHz at tt and 24.4 MHz at
-ff (80.7 MHz at tt with the earlier ring bias), so at tt it is under the
-20 MHz that architecture section 2 asks of it.
+The revised ring bias puts the Kvco pole at 17.5 MHz at tt, 11.3 MHz at ss
+and 24.4 MHz at ff (80.7 MHz at tt with the earlier ring bias), so at tt and
+ss it is under the 20 MHz that architecture section 2 asks of it. The model
+carries the measured pole, and its bandwidth and peaking rows are met with
+it.
 
 Figures at each corner
 ----------------------
@@ -1360,32 +1374,32 @@ load.
      - Limit
    * - model.bw_min_mhz
      - 2.461
-     - pending
+     - 2.550
      - 2.261
      - at least 1 MHz
    * - model.bw_max_mhz
      - 3.015
-     - pending
+     - 2.982
      - 3.983
      - at most 4 MHz
    * - model.peaking_max_db
      - 0.880
-     - pending
+     - 0.907
      - 1.109
      - at most 2 dB
    * - model.relock_us
      - 9.188
-     - pending
+     - 9.187
      - 9.188
      - at most 10 us
    * - model.jitter_rms_ps (estimate)
      - 70.78
-     - pending
+     - 78.94
      - 65.95
      - at most 14 ps (stretch 10)
    * - cpu_s
      - 462
-     - pending
+     - 419
      - 556
      - 300 s planned
 
@@ -1393,9 +1407,11 @@ At tt the ten loops run from 2.460 MHz (N = 16, band 7, vh, Kvco 460 MHz/V)
 to 3.015 MHz (N = 8, band 24, vl, Kvco 272 MHz/V), with peaking of 0.810 to
 0.880 dB and phase margins of 59.1 to 61.6 degrees. At ff the widest loop is
 N = 8 on band 31 at vl (Kvco 334 MHz/V, Icp 24.9 uA), just inside the 4 MHz
-row. With the earlier ring bias and pump it was 4.52 MHz, over the row.
+row with 0.4% to spare. With the earlier ring bias and pump it was 4.52 MHz,
+over the row.
 
-Every change of N relocks at tt and ff, the longest in 9.188 us. With the
+Every change of N relocks at every corner, the longest in 9.188, 9.187 and
+9.188 us at tt, ss and ff. With the
 earlier pump (hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never
 relocked at ss and four at ff, and many that relocked at tt reported the
 sequence miss "gate opened before the phase error last entered 100 ps". With
@@ -1414,33 +1430,34 @@ power.
      - ff
    * - ring (impulse sensitivity)
      - 8.44
-     - pending
+     - 15.78
      - 5.83
    * - ring bias (vctrl-referred)
      - 70.24
-     - pending
+     - 77.30
      - 65.67
    * - filter resistor
      - 1.73
-     - pending
+     - 2.31
      - 1.34
    * - pump
      - 1.16
-     - pending
+     - 1.58
      - 0.91
    * - dividers and detector
      - 0.036
-     - pending
+     - 0.052
      - 0.035
    * - reference buffer
      - 0.021
-     - pending
+     - 0.030
      - 0.020
 
 The open-loop ring alone, from the kicks and the 12 bias points, is
--92.5 dBc/Hz at 1 MHz at tt and -95.3 dBc/Hz at ff (estimate, ss pending).
+-92.5 dBc/Hz at 1 MHz at tt, -87.6 dBc/Hz at ss and -95.3 dBc/Hz at ff
+(estimate).
 
-The jitter row is missed by about five times. The ring bias's vctrl-referred
+The jitter row is missed by about five times, worst at ss (78.94 ps). The ring bias's vctrl-referred
 noise gives 65.7 to 70.2 ps of it, and without that source the estimate would
 be about 8.7 ps at tt. The attempts so far were analysis on one-off copies of
 the earlier ring bias's noise deck, with no design change: the source was

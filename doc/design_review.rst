@@ -68,8 +68,10 @@ from the phase-domain model.
        (Cu about half of Cf), I0 about 0.9 mA a stage.
      - ``osc`` at tt, ss and ff: pending. With the blocks as merged at
        01:47 UTC (33.6 fF unit) the ``model`` bench's tuning law gave 271.9
-       to 1393 MHz at tt and 388.2 to 1826 MHz at ff (model fit of ring
-       runs), with ss pending. With the blocks of 00:51 UTC the slowest band
+       to 1393 MHz at tt, 190.4 to 1064 MHz at ss and 388.2 to 1826 MHz at ff
+       (model fit of ring runs). The osc helper's unit was then raised to
+       36.1 fF, because the lowest band at ff read 388 MHz, too close to
+       400 MHz. With the blocks of 00:51 UTC the slowest band
        reached only 407.9 MHz at ff.
    * - DR4
      - The search holds vctrl at vmid, so at ss an end band that reaches
@@ -103,8 +105,8 @@ from the phase-domain model.
        the search (L4); step the fine array toward the centre when a rail
        stays flagged with matching counts.
      - ``logic`` bench: the 40 changes of N from fine codes 0 and 12, and
-       rail_in_acquisition. ``model.relock_us`` from both end codes: 9.188 us
-       at tt and ff, ss pending.
+       rail_in_acquisition. ``model.relock_us`` from both end codes: 9.188,
+       9.187 and 9.188 us at tt, ss and ff.
    * - DR7
      - Five decisions in 3 us leave 22-cycle windows and a kept band up to
        10% off, so vctrl settles past vh.
@@ -112,8 +114,8 @@ from the phase-domain model.
      - Windows of at least 24 cycles; relock budget restated.
      - Windows of 28 cycles in the RTL. No logic bench case puts the target
        10.5% from the nearest band, because at tt the largest band step is
-       6.4% and no target lies that far. ``model.relock_us`` 9.188 us at tt
-       and ff, ss pending.
+       6.4% and no target lies that far. ``model.relock_us`` 9.188, 9.187 and
+       9.188 us at tt, ss and ff.
    * - DR8
      - The replica loop is a pole of Kvco(s) inside the PLL loop; below
        20 MHz it adds 2 to 2.5 dB of peaking.
@@ -121,10 +123,10 @@ from the phase-domain model.
      - Replica loop bandwidth at least 20 MHz with 60 degrees of margin;
        Kvco(s) from a vctrl step bench.
      - The ``model`` bench measures the Kvco pole at each corner and carries
-       it into the model: 17.5 MHz at tt and 24.4 MHz at ff with the revised
-       ring bias (ss pending), so at tt the pole is under the 20 MHz of the
-       plan. ``model.peaking_max_db`` with vctrl at vl and vh is 0.880 dB at
-       tt and 1.109 dB at ff (ss pending). The ``kvco_step`` bench gives a
+       it into the model: 17.5, 11.3 and 24.4 MHz at tt, ss and ff with the
+       revised ring bias, so at tt and ss the pole is under the 20 MHz of the
+       plan (unmet). ``model.peaking_max_db`` with vctrl at vl and vh, with
+       that pole, is 0.880, 0.907 and 1.109 dB at tt, ss and ff. The ``kvco_step`` bench gives a
        replica loop of 43 to 61 MHz with 81 to 89 degrees over the corners
        run.
    * - DR9
@@ -133,8 +135,8 @@ from the phase-domain model.
      - Targets restated with both; C2 is C1/40.
      - The ``model`` bench's linear loop includes C2, the half-period delay
        with the divider's delay, and the measured Kvco pole, over every N:
-       2.461 to 3.015 MHz at tt and 2.261 to 3.983 MHz at ff, peaking at
-       most 0.880 and 1.109 dB (model, ss pending). The widest loop is N = 8
+       2.461 to 3.015 MHz at tt, 2.550 to 2.982 MHz at ss and 2.261 to
+       3.983 MHz at ff, peaking at most 0.880, 0.907 and 1.109 dB (model). The widest loop is N = 8
        on band 31 at vl at ff, just inside the 4 MHz row, where the earlier
        ring bias and pump gave 4.52 MHz.
    * - DR10
@@ -145,7 +147,7 @@ from the phase-domain model.
        and every bench prints its CPU time.
      - ``logic`` 22.0 s; ``divn`` 516, 359 and 667 s, ``div2`` 23.6, 23.8
        and 25.8 s, and ``d2s`` 82.4, 63.4 and 92.9 s at tt, ss and ff;
-       ``model`` 462 s at tt and 556 s at ff, over the 300 s planned, on a
+       ``model`` 462, 419 and 556 s at tt, ss and ff, over the 300 s planned, on a
        machine with a load of 4 to 11. ``psr`` took 698 s at tt with a load
        near 5, over its 6 minutes. The ``tuning`` bench (1499 s at tt) is now
        a make target, replaced in CI by ``osc``. The CPU times of ``osc``,
@@ -187,8 +189,8 @@ plan, and the logic keeps each rule (datasheet, section Control sequence).
      - The logic moves the fine code to mid under the hold and starts the
        search 0.5 us after the write, with no wait for a slow slew. The
        ``model`` bench's fine deck, from code edge to 90%, gives 2.55 us
-       shaped and 0.009 us bypassed at tt, and 2.34 and 0.007 us at ff, within
-       the 3 us and 0.3 us bounds (ss pending). With the earlier fine array,
+       shaped and 0.009 us bypassed at tt, 2.77 and 0.014 us at ss, and 2.34
+       and 0.007 us at ff, within the 3 us and 0.3 us bounds. With the earlier fine array,
        which had no working bypass, it gave 4.00 us shaped at ss.
        ``finecap`` at each corner is pending.
    * - R3
@@ -210,8 +212,8 @@ plan, and the logic keeps each rule (datasheet, section Control sequence).
      - ``logic`` bench case r4_l1_settling_wait and every relock case (the
        gate opens after the phase error's last entry into 100 ps). The
        relock is measured by this definition (``scivane.plant.relock_time``,
-       used by ``scivane.cosim.relock_times`` for ``model.relock_us``): 9.188
-       us at tt and ff, ss pending.
+       used by ``scivane.cosim.relock_times`` for ``model.relock_us``): 9.188,
+       9.187 and 9.188 us at tt, ss and ff.
 
 Review of the revised logic
 ===========================
@@ -253,7 +255,7 @@ was fixed. No requirement was eased.
        last 56 cycles of the wait; relock 9.188 us at most (model, tt, with a
        hold settling of 2.5 us in the plant). With the pump's hold follower
        the ``model`` bench's hold deck brings vctrl and vzero within 10 mV of
-       vmid in 0.207 us at tt and 0.132 us at ff (ss pending), against 3.51
+       vmid in 0.207, 0.330 and 0.132 us at tt, ss and ff, against 3.51
        and 4.31 us at tt and ss with the earlier hold. ``cp`` at each corner
        is pending.
    * - L3
@@ -268,8 +270,8 @@ was fixed. No requirement was eased.
        dr4_end_band_slow, dr4_end_band_fast and dr4_end_band_slow_20 (lock in
        the end band at fine 4, 10 and 0). The ring core's ``fast`` port is
        tied to hold in the analog top. The ``model`` bench's fine deck gives
-       0.009 us bypassed against 2.55 us shaped at tt, and 0.007 against
-       2.34 us at ff (ss pending). ``finecap`` with the bypass on and off at
+       0.009 us bypassed against 2.55 us shaped at tt, 0.014 against 2.77 us
+       at ss, and 0.007 against 2.34 us at ff. ``finecap`` with the bypass on and off at
        tt, ss and ff is pending.
    * - L4
      - ss, N alternating between 8 and 16 while the tile drifts by 3% walks
@@ -357,8 +359,9 @@ shows its repair.
      - ``cp`` at tt, ss and ff (hold from vl and vh, both nodes) and at ss,
        1.71 V and -40 C outside CI: pending. ``finecap`` with the bypass on
        and off at tt, ss and ff: pending. The ``model`` bench's decks give a
-       hold of 0.207 and 0.132 us and a fine slew of 2.55 and 2.34 us shaped
-       and 0.009 and 0.007 us bypassed at tt and ff (ss pending).
+       hold of 0.207, 0.330 and 0.132 us and a fine slew of 2.55, 2.77 and
+       2.34 us shaped and 0.009, 0.014 and 0.007 us bypassed at tt, ss and
+       ff.
    * - V5
      - The buffer was judged with 0.55 V trapezoids while the ring swings
        0.16 to 0.30 V at 400 and 800 MHz and 0.09 V in band 0 at ss. On the
