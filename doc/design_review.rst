@@ -69,7 +69,7 @@ from the phase-domain model.
      - ``osc`` at tt, ss and ff: pending. With the blocks as merged at
        01:47 UTC (33.6 fF unit) the ``model`` bench's tuning law gave 271.9
        to 1393 MHz at tt, 190.4 to 1064 MHz at ss and 388.2 to 1826 MHz at ff
-       (model fit of ring runs). The osc helper's unit was then raised to
+       (model fit of ring runs). The unit was then raised to
        36.1 fF, because the lowest band at ff read 388 MHz, too close to
        400 MHz. With the blocks of 00:51 UTC the slowest band
        reached only 407.9 MHz at ff.
