@@ -526,6 +526,14 @@ logic's lock and gate, and run 2's settling (within 100 ps, and 10 ps of drift
 in its last 20 cycles) all pass. ``cpu_s`` is the CPU time of the bench and
 all its ngspice runs.
 
+The logic in the transistor loop is built (``python3 benches/loop.py
+--logic``, with kit-cell bridges and delays, and the preset pulse through kit
+or2 and and2 gates), but it has not run to the end. With d_cosim in the deck
+each whole-top run took about four times the CPU (the 72 ns alignment run
+took about 4 minutes against 1 minute at tt), so the 0.66 us run would take
+40 minutes or more. ``logic_lock`` and ``gate_open`` are therefore not
+printed, and the transistor loop's lock with the logic stays pending.
+
 The spur is the windowed transform of clk_out at the exact carrier, from the
 edge count, and at the carrier plus and minus 50 MHz, not the nearest FFT bin.
 The measurement code is ``scivane/measure.py`` (``carrier_from_edges``,
