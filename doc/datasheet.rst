@@ -340,16 +340,16 @@ pending or unmet stands in ``signoff/pending``.
    * - duty_low
      - duty.duty_min_pct
      - at least 45 %
-     - pending
-     - pending
-     - pending
+     - 47.45
+     - 48.64
+     - 46.77
      - ``duty --samples 20`` at each corner (schematic)
    * - duty_high
      - duty.duty_max_pct
      - at most 55 %
-     - pending
-     - pending
-     - pending
+     - 51.52
+     - 52.87
+     - 50.37
      - ``duty --samples 20`` at each corner (schematic)
    * - lock_typical
      - loop.locked
@@ -3328,9 +3328,59 @@ chosen by it. They were read from this deck's own runs and are listed below.
      - band 15, vmid
      - band 31, vl
 
-The figures over 20 fixed-seed mismatch samples
-(``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20``)
-are pending.
+The figures over 20 fixed-seed mismatch samples, from the runs
+``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20``, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - duty.duty_min_pct, smallest of 20 samples (%)
+     - 47.45
+     - 48.64
+     - 46.77
+   * - duty.duty_max_pct, largest of 20 samples (%)
+     - 51.52
+     - 52.87
+     - 50.37
+   * - duty_min_pct over the samples (%)
+     - 47.45 to 49.85
+     - 48.64 to 51.79
+     - 46.77 to 49.23
+   * - duty_max_pct over the samples (%)
+     - 48.13 to 51.52
+     - 49.62 to 52.87
+     - 47.46 to 50.37
+   * - ring frequency, 800 MHz window (MHz)
+     - 729.4 to 858.6
+     - 741.1 to 879.2
+     - 709.8 to 857.7
+   * - ring frequency, 400 MHz window (MHz)
+     - 365.5 to 433.2
+     - 362.9 to 432.2
+     - 341.7 to 462.7
+   * - d2s power at 800 MHz (uW)
+     - 447.1 to 497.9
+     - 391.3 to 443.3
+     - 577.9 to 641.3
+   * - cgate power at 800 MHz (uW)
+     - 732.7 to 864.2
+     - 681.9 to 811.2
+     - 782.5 to 944.0
+   * - CPU a sample (s)
+     - 18.2 to 31.0
+     - 16.5 to 42.2
+     - 20.9 to 26.6
+
+Both duty rows are met at every corner. The CPU times were taken with a load
+average of 4 to 11 on the eight cores, against the 10 s a sample aimed for.
+A nominal tt run on a quieter machine took 14.8 s, of which about 3.5 s went
+to reading and expanding the netlist and about 2 s to the operating point.
 
 With no mismatch the deck gives 48.98 to 50.35% at tt (794.7 and 399.6 MHz),
 50.23 to 51.84% at ss (806.2 and 396.6 MHz) and 47.95 to 48.76% at ff
@@ -3341,8 +3391,10 @@ The budget of d2s and cgate at 800 MHz and tt is 1.5 mW. The nominal tt run
 gives 475 uW for d2s and 799 uW for cgate at 795 MHz, and the bias block
 spends 180 uW on ib_buf, so the two blocks take 1.45 mW.
 
-The fault ``fault_d2s_duty`` (``tests/faults/d2s_driver_width.patch``) is a
-slip in the buffer that the duty rows must catch. Its result is pending.
+The fault ``fault_d2s_duty`` (``tests/faults/d2s_driver_width.patch``) puts
+the ck driver PMOS of d2s at 0.42 um in place of 2.4 um. Applied to a copy of
+the project, ``signoff sim signoff/scivane.toml duty --corner tt --samples 0``
+there gave 20.77 to 37.30%, so duty_low catches it.
 
 Feedback dividers (div2, divn)
 ==============================

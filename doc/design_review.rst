@@ -372,10 +372,10 @@ shows its repair.
        was halved and its inverters doubled, and cgate's taper was set to a
        constant fanout with matched NAND2 pull-ups, so the duty holds at the
        swing there is.
-     - ``duty`` at tt, ss and ff with 20 samples, and ``d2s`` at tt, ss and
-       ff: pending. With no mismatch the duty bench gives 48.98 to 50.35% at
-       tt, 50.23 to 51.84% at ss and 47.95 to 48.76% at ff
-       (``duty --samples 0``). The swing was not restored, so the jitter and
+     - ``duty`` at tt, ss and ff with 20 samples: 47.45 to 51.52%, 48.64 to
+       52.87% and 46.77 to 50.37%, both rows met. ``d2s`` at tt, ss and ff:
+       ck duty 49.27 to 50.53%, 50.25 to 51.75% and 48.57 to 49.09% on the
+       ring's own swing (0.159 to 0.304 V pp). The swing was not restored, so the jitter and
        supply rejection are measured at the swing there is (``psr`` bench
        ``swing_v``, pending with V2).
    * - V6
