@@ -456,11 +456,10 @@ no corners.
 
 Where a row is pending, the best figures so far come from runs of earlier
 states of the design and are given with their runs in the sections below:
-the closed loop of the first design (section Closed transistor loop), the
+the closed loop of the first design (section Closed transistor loop) and the
 supply rejection before the last ring changes (section Supply rejection
-bench) and the duty with no mismatch (section Clock buffer and output gate).
-The model figures are those of the blocks as merged at 01:47 UTC. The stock
-OpenROAD flow has not been run on the logic.
+bench). The model figures are those of the blocks as merged at 01:47 UTC. The
+stock OpenROAD flow has not been run on the logic.
 
 Closed transistor loop
 ======================

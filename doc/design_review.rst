@@ -150,8 +150,10 @@ from the phase-domain model.
        ``model`` 462, 419 and 556 s at tt, ss and ff, over the 300 s planned, on a
        machine with a load of 4 to 11. ``psr`` took 698 s at tt with a load
        near 5, over its 6 minutes. The ``tuning`` bench (1499 s at tt) is now
-       a make target, replaced in CI by ``osc``. The CPU times of ``osc``,
-       ``duty`` and ``loop`` at each corner are pending.
+       a make target, replaced in CI by ``osc``. ``duty`` took 16.5 to 42.2 s
+       a sample over the corners under load, against 10 s aimed for, and
+       14.8 s for a nominal tt run on a quieter machine. The CPU times of
+       ``osc`` and ``loop`` at each corner are pending.
 
 Findings of the second review
 =============================
