@@ -31,23 +31,27 @@ shows in every figure that depends on it.
 | `hold` | bias, cp, lpf | hold asserted with vctrl and vzero starting at vl and at vh; the later of the two nodes' last entry within 10 mV of vmid |
 | `divider` | div2, divn at M = 8 | ck rising edge to fb rising edge at 800 MHz, traced through q |
 | `unitcap`, `fine` | capunit, finearray | the unit's 1 GHz capacitance against its switch gate, and the gates of four units after code edges with fast low and then high; code edge to 90% of the capacitance change |
-| `ring_bNN_fFF` | bias, ringbias, ring core, d2s | ck frequency of band NN at fine code FF and vctrl at vl, vmid, vh, each from its own operating point; mean of the last six periods, the last three within 0.2% of the three before |
-| `kvco_bNN` | as above | +50 mV vctrl step: frequency before, gain, and the pole as the inverse Elmore delay of the frequency step |
+| `ring_bNN_fFF` | bias, ringbias, ring core, d2s | ck frequency of band NN at fine code FF and vctrl at vl, vmid, vh, each from its own operating point; mean of the last four periods, the last two within 0.2% of the two before, or the run is repeated twice as long |
+| `kvco_bNN` | as above | +50 mV vctrl step: frequency before, gain from the last 10 ns, and the pole as the inverse Elmore delay of the frequency step; a step still moving by 3% of itself there is run again four times as long |
 | `kicks_bNN` | as above | 20 charge kicks of 5 fC into o1p and out of o1n, five periods apart, one transient |
 | `ringnoise`, `fmnoise`, `pumpnoise`, `filternoise`, `gate`, `gatenoise`, `pfd` | see section 1.4 | noise at the bias points, the detector's reset overlap |
 
 ### 1.2 Tuning law
 
-Six bands (0, 4, 8, 16, 24 and 31) are run at vl, vmid and vh with the fine
-array at mid code, and the band nearest 800 MHz once more at fine codes 0 and
-12 at vmid. A band holds `band` coarse units on each node pair, and one fine
+Five bands (0, 8, 16, 24 and 31) are run at vl, vmid and vh with the fine
+array at mid code, and the band nearest 800 MHz once more at fine code 0 at
+vmid. A band holds `band` coarse units on each node pair, and one fine
 unit sits on one pair, so in units switched on the load is x = band + w (fine
 - 6) with w near a third. The ring's period at each window level is fitted as a
 quadratic in x, T(x) = a + b x + c x^2. The linear term is the node
 capacitance of f = I / (k Vsw C). The small quadratic term is there because
-the swing at speed grows with the period: a straight line leaves up to 5%
-between the measured bands, the quadratic under 0.6%. The fine weight w comes
-from the two fine runs, and each band's fine step is T(x) / T(x + w) - 1.
+the swing at speed grows with the period: a straight line left up to 5%
+between six measured bands at tt (first ring bias), the quadratic 0.45%. In
+the runs of section 1.6 the quadratic misses the five measured bands by at
+most 0.35% at tt, 0.48% at ss and 0.24% at ff (two degrees of freedom left
+at each level). The gain of the Kvco step deck, run on a band the law only
+interpolates, agrees with the law's gain within 1% at tt and ff and 2.1% at ss. The fine weight w comes
+from the fine run, and each band's fine step is T(x) / T(x + w) - 1.
 The 32 bands at vl, vmid and vh and the 32 fine steps are the `bands_hz` and
 `fine_step_rel` entries of `params.json`, and `params.frequency` interpolates
 a band's quadratic in vctrl, so the gain of every band comes from its own
@@ -100,23 +104,201 @@ row), and the bench says so.
 
 ### 1.6 Parameters at each corner
 
-The parameters below are those the `model` bench measured and wrote to
-`params.json` (schematic, pbot 0.2). Runs: `signoff sim signoff/scivane.toml
-model --corner tt` (and `ss`, `ff`), on the `model` branch with the blocks of
-main as merged at 00:51 UTC.
+The parameters below are those that the `model` bench measured and wrote to
+`params.json` (schematic, pbot 0.2), in the runs `signoff sim
+signoff/scivane.toml model --corner tt` (and `ss`, `ff`) on the `model`
+branch at commit c81fdb9 and its parent 4b5d6b5, with the blocks of main as
+merged at 01:47 UTC (revised pump with its hold buffer, ring bias, delay
+cell, fine array with its bypass, TSPC divider).
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
 | vl, vmid, vh (V) | 0.650, 0.900, 1.150 | 0.618, 0.855, 1.092 | 0.682, 0.945, 1.208 |
-| pump up current at vl, vmid, vh (uA) | 19.82, 19.81, 19.78 | 15.83, 15.83, 15.79 | 24.81, 24.79, 24.76 |
+| pump up current at vl, vmid, vh (uA) | 19.82, 19.81, 19.78 | 15.83, 15.82, 15.79 | 24.81, 24.79, 24.76 |
 | pump down current at vl, vmid, vh (uA) | 19.93, 20.08, 20.11 | 15.84, 15.95, 15.97 | 25.00, 25.23, 25.29 |
-| R, C1, C2 | 16.01 kohm, 60.04 pF, 1.526 pF | 19.18 kohm, 67.36 pF, 1.711 pF | 13.37 kohm, see run, see run |
-| Kvco pole, from the +50 mV step (MHz) | 80.7 | 43.9 | 100.2 |
-| gain of the step against the law's gain | 439 against 452 MHz/V (band 8) | 446 against 443 MHz/V (band 3) | 453 against 468 MHz/V (band 16) |
-| divider delay, ck to fb (ps) | 350 | 464 | see run |
-| hold, to 10 mV of vmid on vctrl and vzero (us) | 3.51 | 4.31 | see run |
-| fine slew, code edge to 90%, shaped / bypass (us) | 2.33 / 2.32 | 4.00 / 3.68 | see run |
+| R, C1, C2 | 16.01 kohm, 60.04 pF, 1.526 pF | 19.18 kohm, 67.36 pF, 1.711 pF | 13.37 kohm, 53.11 pF, 1.350 pF |
+| Kvco pole from the +50 mV step (MHz) | 17.5 | 11.3 | 24.4 |
+| gain of the step, against the tuning law's | 476 against 472 MHz/V (band 7) | 483 against 493 MHz/V (band 2) | 460 against 459 MHz/V (band 15) |
+| divider delay, ck to fb (ps) | 381 | 502 | 303 |
+| hold, to 10 mV of vmid on vctrl and vzero (us) | 0.207 | 0.330 | 0.132 |
+| fine slew, code edge to 90%, shaped and bypassed (us) | 2.55, 0.009 | 2.77, 0.014 | 2.34, 0.007 |
 | bias start-up after the supply ramp (us) | 2.48 | 3.39 | 1.80 |
-| fastest band at vh, slowest band at vl (MHz, law) | 1418, 286.4 | 1093, 204.7 | 1868, 407.9 |
-| fine unit weight, fine step of band 8 | 0.345, -1.65% | 0.333, -1.67% | 0.336, -1.49% |
-| largest residual of the tuning law on the measured bands | 0.36% | 0.44% | 0.26% |
+| fastest band at vh, slowest band at vl (MHz, law) | 1393, 271.9 | 1064, 190.4 | 1826, 388.2 |
+| fine unit weight, fine step of band 8 | 0.344, -1.69% | 0.322, -1.69% | 0.337, -1.53% |
+| largest residual of the tuning law on the measured bands | 0.35% | 0.48% | 0.24% |
+
+The measured bands at tt give the following frequencies at vl, vmid and vh
+(MHz): band 0 1057.7, 1226.4, 1390.0; band 8 654.7, 769.3, 881.5; band 16
+453.8, 539.2, 622.2; band 24 337.9, 405.0, 470.2; band 31 272.1, 328.1,
+382.6; band 7 at fine code 0 901.8 at vmid.
+
+### 1.7 Figures at each corner
+
+The model figures below come from the runs `signoff sim signoff/scivane.toml
+model --corner tt` (and `ss`, `ff`) of section 1.6. The jitter is an
+estimate. cpu_s is the CPU time of the bench and all its runs; it moves with
+the machine's load (section 3).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| model.bw_min_mhz | 2.461 | 2.550 | 2.261 | at least 1 |
+| model.bw_max_mhz | 3.015 | 2.982 | 3.983 | at most 4 |
+| model.peaking_max_db | 0.880 | 0.907 | 1.109 | at most 2 |
+| model.relock_us | 9.188 | 9.187 | 9.188 | at most 10 |
+| model.jitter_rms_ps (estimate) | 70.78 | 78.94 | 65.95 | at most 14 (stretch 10) |
+| cpu_s | 462 | 419 | 556 | 300 planned |
+
+The bench prints the loop at each N (lines `# N ...`). At tt the ten loops
+run from 2.460 MHz (N = 16, band 7, vh, Kvco 460 MHz/V) to 3.015 MHz (N = 8,
+band 24, vl, Kvco 272 MHz/V), with peaking of 0.810 to 0.880 dB and phase
+margins of 59.1 to 61.6 degrees. At ff the widest loop is N = 8 on band 31 at
+vl (Kvco 334 MHz/V, Icp 24.9 uA).
+
+The jitter estimate by source (lines `# jitter estimate from ...`) is given
+below in ps rms; the sources add in power.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| ring (impulse sensitivity) | 8.44 | 15.78 | 5.83 |
+| ring bias (vctrl-referred) | 70.24 | 77.30 | 65.67 |
+| filter resistor | 1.73 | 2.31 | 1.34 |
+| pump | 1.16 | 1.58 | 0.91 |
+| dividers and pfd | 0.036 | 0.052 | 0.035 |
+| reference buffer | 0.021 | 0.030 | 0.020 |
+
+The open-loop ring alone, from the kicks and the 12 bias points, is
+-92.5 dBc/Hz at 1 MHz at tt, -87.6 at ss and -95.3 at ff.
+
+![Phase noise by source at tt, model estimate](../doc/phase_noise.png)
+
+`doc/phase_noise.png` is drawn by `python3 benches/plot_noise.py --run
+<run folder>` from the tt run above, and names that run on its face.
+
+## 2. Findings for other blocks
+
+- Ring bias noise sets the jitter estimate (ringbias). In the runs of section
+  1.7 the ring bias's noise referred to vctrl gives 70.2 ps of the 70.8 ps at
+  tt. Before the merge of main at 01:47 (the first ringbias) the same deck gave
+  10.1 uV/rtHz at 1 kHz, 1.47 uV/rtHz at 100 kHz and 0.33 uV/rtHz at 10 MHz,
+  and one-off copies of that deck located it: with vbp held by a noiseless
+  source the stage's load-current noise fell from 7.9e-10 to 1.5e-11 A/rtHz at
+  100 kHz; with the replica tail (xm14, 6/0.3 um at 100 uA) replaced by an
+  ideal 100 uA sink it fell 3.7 times in amplitude; with the load amplifier's
+  input pair at 8/2 um, its pfet mirrors at 32/2 um or its nfet outputs at
+  16/2 um it moved by under 1%. The replica's small short devices (tail 6/0.3,
+  load finger 1.4/0.15, switch 2.2/0.15 um) set the swing's flicker, and
+  through the replica loop every stage's load resistance, and so the ring's
+  frequency, follows it. Larger and longer replica devices, with the ring tails
+  matched to them, are the fix. The revised ringbias keeps the same replica,
+  and its noise was not located again.
+- Kvco pole (ringbias). The revised ring bias puts the oscillator's pole at
+  17.5 MHz at tt (from 80.7 MHz before the merge), under the 20 MHz that
+  architecture section 2 asks; 24.4 MHz at ff, 11.3 MHz at ss.
+- Bandwidth at ff (osc, ringbias). At ff N = 8 keeps band 31, whose gain at vl
+  gives 3.983 MHz, just inside the 4 MHz row (before the merge, with the first
+  ring bias, it was 4.52 MHz and failed).
+- Relock (logic, cp). With the parameters of section 1.6 every change of N
+  relocks at tt and ff, the longest in 9.188 us. Before the merge (first pump,
+  hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never relocked at
+  ss and four at ff, and many that relocked at tt reported the sequence miss
+  "gate opened before the phase error last entered 100 ps"; with the merged
+  pump's hold buffer (hold 0.21 us at tt) those misses are gone at tt and ff.
+
+## 3. Failure notes (cause and fix)
+
+These are failures met while building the model bench; the design findings
+are in section 2.
+
+- The first noise estimate referred the ring bias through the stage's
+  common-mode output current with both outputs held. That current is the tail
+  current less the load current, two paths that move the frequency the same
+  way but enter with opposite signs. Fix: the stage gets its own supply, and
+  the noise of its load current alone is referred to vctrl.
+- The first ring estimate converted the whole noise spectrum of the stage
+  through the mean of h^2, as if every source were white, and gave 19.4 ps
+  at tt from the ring alone. A slow source is summed over the cycle before it
+  moves the phase. Fix: the white floor goes through mean(h^2 S) and the rest
+  through mean(h sqrt(S))^2 (8.6 ps at tt then).
+- At ss the ring's frequency was still rising 0.47% between the halves of a
+  window that started 5 ns after the start (ring_b00 at vl). Fix: the
+  frequency is the mean of the last four periods, which must agree within
+  0.2% between their halves, and the run is 6 ns plus 5.5 periods long.
+- At ss the kicks were read three periods apart while the amplitude took
+  longer to recover, and the drift between the last two edges before the next
+  kick was 2.3 ps, over 5% of the shifts. Fix: kicks five periods apart (0.75
+  ps at ss then, 2.5% of the shifts); the bench still fails over 5%.
+- The deck check matched the ngspice echo of a deck title that contained the
+  word "error", and at ff the divider's operating point reported a failed
+  dynamic gmin stepping that the true gmin stepping then completed. Fix: the
+  title echo is skipped, and only that warning is let through; any later
+  failure still fails the deck.
+- The first gate-edge noise integrated a kit inverter's output noise at its
+  held trip point down to 1 MHz (0.54 ps an edge), where the held node's high
+  gain counts noise that an edge crossing in tens of ps never sees. Fix: only
+  noise above half the inverse of the edge time counts (0.04 ps an edge).
+- CPU: the first bench with six bands, two fine runs and tighter steps took
+  350 s at ff, over the 300 s planned. Fix: five bands, one fine run, 36 steps
+  a period at the highest level, four measured periods, coarser pump sweep.
+  The CPU of a run moves with the machine's load: the same tt run took 221 s
+  with a load near 5 and 444 s with a load near 11 on the 8 cores, with equal
+  step counts.
+
+## 4. Pending rows (best figure, attempts)
+
+- `scivane:spec:jitter` (and `jitter_stretch`): model estimate 70.78 ps rms
+  at tt, 78.94 ps at ss and 65.95 ps at ff (worst 78.94 at ss ps) against 14
+  (stretch 10). The ring bias's vctrl-referred noise gives 65.7 to 70.2 ps of
+  it; without that source the estimate would be about 8.7 ps at tt. Attempts,
+  all analysis on one-off copies of the first ring bias's noise deck (no
+  design change, because ringbias is not this block): (1) the source located
+  in the vbp path by holding vbn and vbp in turn; (2) the load amplifier's
+  devices enlarged 16 times in area: under 1% change; (3) the replica
+  tail replaced by an ideal sink: 3.7 times less noise in amplitude, so the
+  first ring bias's 66.2 ps would have fallen to about 18 ps. In the full
+  bench the estimate changed once, from 69.1 to 66.8 ps at tt on the first
+  ring bias, when the ring's flicker conversion was corrected (section 3).
+  Open until the replica is resized.
+- `scivane:spec:bandwidth_low`, `bandwidth_high`, `peaking`: met at every corner in these runs (bandwidth 2.261 to 3.983 MHz, peaking at most 1.109 dB); the ff bandwidth has 0.4% to spare, so these rows stay close to their limit at ff.
+- `scivane:spec:relock`: met at every corner in these runs (9.188, 9.187 and 9.188 us at tt, ss and ff); it was not met before the merge of the revised pump (section 2).
+- Rows that can leave `signoff/pending` once this branch is merged: `model`
+  (the bench is built), `fault_pump_ratio` (built, section 5) and
+  `model_relock_end` (the relock figure now runs to the later of the first
+  clk_out edge and the phase error's last entry into 100 ps, as
+  `scivane/cosim.py` measures it).
+- CPU: the bench took 462 s at tt, 419 s at ss and 556 s at ff in these
+  runs, over the 300 s planned, with the machine's load between about 4 and
+  11. The same tt deck took 221 s at a load near 5 before the merge, with
+  equal step counts (section 3). On a quiet machine the bench stays near
+  200 to 300 s; under CI's three corners side by side it may not.
+
+## 5. Fault fault_pump_ratio
+
+`tests/faults/pump_mirror_ratio.patch` draws the pump's sink mirror and its
+copy into the pfet diode (xm2 and xm3 of `analog/cp.spice`) at 32/4 um in
+eight fingers where the diode has 16/4 um in four, so both pump currents are
+twice the bias current. Its [[fault]] entry `fault_pump_ratio` expects
+`spec:bandwidth_high`. The patch was applied with `patch -p1` to a copy of
+this branch (`git archive` of commit 4b5d6b5 into a scratch folder, the cp.spice
+of main as merged at 01:47), and `signoff sim signoff/scivane.toml model
+--corner tt` there gave a pump current of 39.6 uA (19.9 uA clean),
+bw_max_mhz 5.772 (3.015 clean, limit 4) and peaking_max_db 3.175 (0.880
+clean, limit 2): the rows bandwidth_high and peaking fail at tt, and
+bandwidth_low, relock and jitter do not change their verdict. Only tt was run
+with the patch.
+
+## 6. Generated files
+
+- `tests/cases/params_model_tt.json` is the `params.json` written by
+  `benches/model.py` in the tt run of section 1.6 (`signoff sim
+  signoff/scivane.toml model --corner tt`, commit 4b5d6b5, main merged at
+  01:47 UTC), copied unchanged.
+- `doc/phase_noise.png` is drawn by `python3 benches/plot_noise.py --run
+  <run folder>` from the same tt run, which the plot names.
+
+## 7. New files
+
+`scivane/noise.py`, `benches/blocks.py`, `benches/model.py`,
+`benches/plot_noise.py`, `tests/test_noise.py`, `tests/test_params.py`,
+`tests/test_params_blocks.py` (tests of the block measurements, named after
+the parameters they make), `tests/faults/pump_mirror_ratio.patch`,
+`tests/cases/params_model_tt.json`, `doc/phase_noise.png`.
