@@ -6,7 +6,11 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 .include analog/ring.spice
 .include analog/coarsearray.spice
 .option num_threads=1
-.options method=trap
+.options method=trap gminsteps=0
+
+* gminsteps=0 goes straight to source stepping. ck sits at mid-rail in the
+* operating point, with div2 and cgate in between states, and gmin stepping
+* took 1800 Newton iterations there against 770.
 
 * ------------------------------------------------------------------------------
 * Band and control voltage for each frequency

@@ -1,11 +1,14 @@
 # Buffer, output gate and dividers: text for the datasheet, review and pending list
 
 Every figure below is from the schematic (junction areas and estimated wire
-loads, nothing extracted), made in this worktree by the command named beside
-it. A corner is tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) or ff
-(1.89 V, -40 C, res and cap low). CPU times were taken while other
-simulations shared the machine, so they vary by up to a factor of 1.5 between
-runs.
+loads, nothing extracted), made in the buffer worktree by the command named
+beside it, after main was merged at 01:40 UTC (osc arrays with the 33.6 fF
+unit, the new fine drivers, the folded ring bias). A corner is tt (1.8 V,
+27 C), ss (1.71 V, 125 C, res and cap high) or ff (1.89 V, -40 C, res and cap
+low). The figures behind the design choices (sections 1.1, 1.2 and 3) come
+from one-off decks and bench runs before that merge, and say so. CPU times
+were taken while other simulations shared the machine, so they vary by up to
+a factor of 1.5 between runs of the same deck.
 
 ## 1. Datasheet text
 
@@ -17,58 +20,71 @@ amplifies the ring's swing. Each output is coupled through a 53 fF MIM
 capacitor into an inverter that a 130 kohm feedback resistor (xhigh poly)
 holds at its own trip point, so the pair's offset never reaches the duty.
 The two chains end in identical second inverters joined by a weak
-cross-coupled pair, and chain b drives ck while chain a drives an equal
-dummy.
+cross-coupled pair. Chain b drives ck and chain a drives an equal dummy.
 
 Two changes were made for the ring's real swing. The feedback resistor was
-halved from 260 kohm, so the duty settles within 0.3% in about 10 ns after the
+halved from 260 kohm, so the duty settles within 0.3% about 10 ns after the
 ring starts (260 kohm took twice as long, and 65 kohm left the duty wandering
-by 0.4%). The first and second inverters were doubled in width (first
+by 0.4%, in one-off decks of the ring core in band 10 at tt before the
+merge). The first and second inverters were doubled in width (first
 1.68/3.36 um, second 1.2/2.4 um, NMOS/PMOS), because each first inverter's
 trip point sets its chain's duty and its mismatch was the largest term of the
 duty spread (section 3).
 
-The ring swings far less than the 0.55 V that the first buffer was designed
-for. The figures below are from the d2s testbench, which runs bias, ringbias
-and the ring core (fine array at mid code, pbot 0.2) into d2s, with div2 and
-an open cgate on ck and 200 fF on clk_out, as in the loop. The band and
-control voltage for each frequency are set by the supply of the corner
-(section 1.4). The same deck drives a second d2s, loaded by its own div2 and
-cgate, with sines of the ring's swing in band 0 at vmid with pbot 0.05 at that
-corner (0.16 V pp at tt, 0.09 V at ss, 0.18 V at ff, from a ring-core run of
-band 0 at each corner), 0.2 V below vdd behind 500 ohm, stepped every 4 ns
-from 1.6 to 3.4 GHz. The toggle limit is the highest step up to which ck
-rises through 90% and falls through 10% of vdd once for every input period.
-Runs: `signoff sim signoff/scivane.toml d2s --corner tt|ss|ff`.
+The d2s testbench runs bias, ringbias, the ring and the coarse array, with
+the twelve fine units at mid code, into d2s, with div2 and an open cgate on
+ck and 200 fF on clk_out as in the loop. It reads the ck duty at 800 and
+400 MHz (bands in section 1.3). The same deck drives a second d2s, loaded by
+its own div2 and cgate, with sines of the ring's swing in band 0 at vmid with
+pbot 0.05 (0.16 V pp at tt, 0.09 V at ss, 0.18 V at ff), centred 0.2 V below
+vdd behind 500 ohm, stepped every 4 ns from 1.6 to 3.4 GHz. The toggle limit
+is the highest step up to which ck rises through 90% and falls through 10% of
+vdd once for every input period. Runs:
+`signoff sim signoff/scivane.toml d2s --corner tt|ss|ff`.
+
+The d2s figures are listed below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ring frequency, high and low window (MHz) | 791.4, 391.7 | 791.7, 395.1 | 799.7, 408.2 |
-| ring swing at o3p, 800 / 400 MHz (V pp) | 0.226, 0.298 | 0.157, 0.220 | 0.261, 0.301 |
-| ck duty, smallest to largest period (%) | 49.31 to 49.90 | 50.39 to 51.51 | 48.87 to 49.45 |
+| ring frequency, high and low window (MHz) | 796.7, 399.7 | 808.3, 396.6 | 787.7, 416.2 |
+| ring swing at o3p, high and low window (V pp) | 0.231, 0.304 | 0.159, 0.225 | 0.267, 0.303 |
+| ck duty, smallest to largest period (%) | 49.27 to 50.53 | 50.25 to 51.75 | 48.57 to 49.09 |
 | toggle limit (GHz) | 2.6 | 1.8 | 3.2 |
-| required toggle, 1.2 times band 0 at vmid (GHz) | 2.21 | 1.68 | 2.93 |
-| d2s supply power at 800 MHz (uW) | 474 | 415 | 617 |
+| required toggle, 1.2 times band 0 at vmid (GHz) | 2.20 | 1.66 | 2.92 |
+| d2s supply power at 800 MHz (uW) | 474.7 | 417.7 | 611.2 |
 | ib_buf power, vdd times 100 uA (uW) | 180 | 171 | 189 |
-| input capacitance at 800 MHz (fF) | 2.14 | 2.07 | 2.21 |
-| CPU (s) | 65.5 | 72.4 | 89.1 |
+| input capacitance at 800 MHz, inputs at vdd - 0.2 V (fF) | 2.14 | 2.07 | 2.21 |
+| CPU (s) | 82.4 | 63.4 | 92.9 |
 
-Band 0 at pbot 0.05 reached 1842 MHz at vmid and 2055 MHz at vh at tt, 1400 and
-1570 MHz at ss, and 2441 and 2722 MHz at ff (a one-off ring-core deck of bias,
-ringbias, the core, d2s, div2 and an open cgate, not kept in the project). The
-limit is met against vmid at every corner. Against vh it is met at tt
-(2.47 GHz needed) but not at ss (1.88 GHz) or ff (3.27 GHz).
+The toggle limit is met at every corner against band 0 at vmid. Against
+band 0 at vh (2.40, 1.75 and 3.24 GHz) it is met at tt and ss but not at ff,
+where the next step (3.4 GHz) failed.
+
+A one-off deck of bias, ringbias, the ring core at band 0 and pbot 0.05,
+d2s, div2 and an open cgate (not kept in the project, vctrl at vmid for
+14 ns and then at vh) gave the fastest ring frequencies below. The
+requirement is 1.2 times the frequency at vmid, where the band search holds
+vctrl, and at least 1.6 GHz.
+
+| Corner | band 0 at vmid | band 0 at vh | o3p at vmid | required toggle |
+|---|---|---|---|---|
+| tt | 1837 MHz | 2001 MHz | 1.511 to 1.677 V | 2.20 GHz |
+| ss | 1384 MHz | 1455 MHz | 1.462 to 1.552 V | 1.66 GHz |
+| ff | 2434 MHz | 2697 MHz | 1.590 to 1.775 V | 2.92 GHz |
 
 ### 1.2 Output gate (cgate)
 
 The gate's output taper now has a constant fanout of about 3.6 from the first
-inverter to the 200 fF tile load (0.84/1.68, 3/6, then 10/20 um), and the NAND2
-pull-ups are 1.5 um, so the rise-to-fall skew of the NAND2 matches that of the
-inverters. With the old taper (last stage at a fanout of about 9) and 1.0 um
-NAND2 pull-ups, clk_out ran 3.7% above ck at ss and 800 MHz, reaching 54.9%
-with no mismatch. Now clk_out lies within 0.4% of ck at tt, ss and ff.
+inverter to the 200 fF tile load (0.84/1.68, 3/6, then 10/20 um), and the
+NAND2 pull-ups are 1.5 um, so the NAND2's rise-to-fall skew matches that of
+the inverters. With the old taper (last stage at a fanout of about 9) and
+1.0 um pull-ups, clk_out ran 3.7% above ck at ss and 800 MHz. Now clk_out
+lies within 0.4% of ck at tt, ss and ff (one-off decks of the ring core with
+d2s and cgate before the merge, section 3).
+
 The cgate testbench (unchanged, d2s driven by 0.55 V trapezoids) gives the
-figures below at tt (`signoff sim signoff/scivane.toml cgate --corner tt`).
+figures below at tt (`signoff sim signoff/scivane.toml cgate --corner tt`,
+run before the merge of main, which touched neither block).
 
 | Figure | Value |
 |---|---|
@@ -81,66 +97,67 @@ figures below at tt (`signoff sim signoff/scivane.toml cgate --corner tt`).
 ### 1.3 Duty over mismatch (duty testbench)
 
 The duty testbench (`benches/duty.sp`, post script `benches/duty_measure.py`)
-runs bias, ringbias and the ring core into d2s, div2 and an open cgate with
-200 fF on clk_out. One transient runs the high band from the operating point
-and switches the band code and control voltage to the low band at 15 ns. The
-post script takes every period's high time over period at vdd/2 in three
-periods from 10 ns and three from 20 ns, and fails the run when a window's
-frequency is more than 20% from 800 or 400 MHz. Mismatch in the bias block's
-reference moves the ring by up to 10% between samples.
+runs bias, ringbias, the ring and the coarse array into d2s, div2 and an open
+cgate with 200 fF on clk_out. The twelve fine units are instanced with their
+gates at the levels their drivers settle to (units 0 to 5 on), because the
+drivers hold those gates over microseconds and doubled the time of every
+Newton iteration. At tt with the bands of the time, the whole ring core gave
+48.81 to 49.70% at 758.5 and 365.5 MHz, and the settled units 48.75 to
+49.72% at 758.4 and 365.4 MHz. One
+transient runs the high band from the operating point and switches the band
+code and control voltage to the low band at 15 ns. The post script takes
+each period's high time over period at vdd/2, for three periods from 10 ns
+and three from 20 ns, and fails the run when a window's frequency is more
+than 20% from 800 or 400 MHz. Mismatch in the bias block's reference moves
+the ring by up to 10% between samples.
 
-The bands come from the supply of the corner, because a plain deck sees
-nothing else of it. They were read from ring-core runs of this deck.
+A plain deck sees its corner only through the supply, so the bands are
+chosen by it. They were read from this deck's own runs.
 
 | Corner | 800 MHz window | 400 MHz window |
 |---|---|---|
-| tt (1.8 V) | band 9, vctrl 0.96 V | band 29, vctrl 1.0 V |
-| ss (1.71 V) | band 3, vmid | band 17, vmid |
-| ff (1.89 V) | band 16, vmid | band 31, vl |
+| tt (1.8 V) | band 8, vctrl 0.96 V | band 26, vctrl 1.0 V |
+| ss (1.71 V) | band 2, vmid | band 15, vmid |
+| ff (1.89 V) | band 15, vmid | band 31, vl |
 
 The figures over 20 fixed-seed mismatch samples are listed below. Runs:
 `signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20`.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| duty.duty_min_pct (%) | @TT_MIN | @SSX_MIN | @FFX_MIN |
-| duty.duty_max_pct (%) | @TT_MAX | @SSX_MAX | @FFX_MAX |
-| ring frequency, 800 MHz window (MHz) | @TT_F8 | @SSX_F8 | @FFX_F8 |
-| ring frequency, 400 MHz window (MHz) | @TT_F4 | @SSX_F4 | @FFX_F4 |
-| d2s power at 800 MHz (uW) | @TT_PD | @SSX_PD | @FFX_PD |
-| cgate power at 800 MHz (uW) | @TT_PG | @SSX_PG | @FFX_PG |
-| CPU a sample (s) | @TT_CPU | @SSX_CPU | @FFX_CPU |
+@DUTY_TABLE
 
-With no mismatch the deck gives 48.81 to 49.73% at tt (790.2 and 391.4 MHz,
-d2s 475 uW, cgate 794 uW, `--samples 0`).
+With no mismatch the deck gives 48.98 to 50.35% at tt (794.7 and 399.6 MHz),
+50.23 to 51.84% at ss (806.2, 396.6 MHz) and 47.95 to 48.76% at ff (787.4,
+415.9 MHz) (`--samples 0`).
 
-The d2s and cgate budget at 800 MHz and tt is 1.5 mW. The duty run gives
-475 uW for d2s and 794 uW for cgate at 790 MHz, and the bias block spends
-180 uW on ib_buf, so the two blocks take 1.45 mW.
+The budget of d2s and cgate at 800 MHz and tt is 1.5 mW. The nominal tt run
+gives 475 uW for d2s and 799 uW for cgate at 795 MHz, and the bias block
+spends 180 uW on ib_buf, so the two blocks take 1.45 mW.
 
 ### 1.4 Dividers
 
 The div2 block is unchanged. The divn block is now a programmable counter of
-six TSPC flip-flops (the nine-transistor true single-phase flip-flop of div2,
-with standard-threshold NMOS) and static gates. It counts M, M-1 ... 1 and
-loads m3..m0 in state 1. Each flip-flop inverts, so the AOI222 that forms the
-next state gives the flip-flop's input, and the flip-flop's output is the true
-state bit. Because s - 1 is 0 in state 1, the next state is simply s - 1 with
-m added in the terminal state, which takes one AOI222 level. The terminal
+six TSPC flip-flops (the nine-transistor flip-flop of div2, with
+standard-threshold NMOS) and static gates. It counts M, M-1 ... 1 and loads
+m3..m0 in state 1. Each flip-flop inverts, so the gate that forms the next
+state gives the flip-flop's input and the flip-flop's output is the true
+state bit. Because s - 1 is 0 in state 1, the next state is s - 1 with m
+added in the terminal state, one AOI222 level after the borrow. The terminal
 count is registered from state 2 in its own flip-flop, so it is ready at the
 start of state 1. A second flip-flop on the same input is the retimed output
 and drives fb through two inverters, so fb's load never slows the count. The
 ratio word is read only in state 1, so a change of M takes effect at the end
-of the count. The states 0 and 9 to 15 count down into the sequence, so from
+of a count. The states 0 and 9 to 15 count down into the sequence, so from
 any state the counter reaches state 1 within 15 input cycles, and no preset
 is needed.
+
+The sizes and their reasons are listed below (all L = 0.15 um).
 
 | Devices | W (um) | Reason |
 |---|---|---|
 | TSPC input PMOS pair | 1.26 | two in series charge the input node |
 | TSPC input NMOS | 0.42 | one device |
 | TSPC precharge PMOS, evaluating NMOS | 0.84 | stacks of two |
-| TSPC output stage | 1.68 P, 1.26 N | drives a state line to five gates |
+| TSPC output stage | 1.68 P, 1.26 N | drives a state line into five gates |
 | AOI222 | 2.52 P, 0.84 N | three PMOS groups in series |
 | NOR2, NOR3 | 1.68 / 2.52 P, 0.42 N | series PMOS widened |
 | clock buffer | 0.84/1.68, then 1.68/3.36 | 24 clock gates |
@@ -149,83 +166,84 @@ is needed.
 The divn testbench drives nine copies through two kit inverters with 10 fF
 on fb: M = 4 to 8 from the operating point, a change of M from 8 to 4 after
 36 input cycles, and starts in the unused states 0 (M = 8) and 15 (M = 4) and
-in state 9 with the terminal flip-flops set (M = 6). Each input frequency gets
-one run, and the ratio is taken after 18 input cycles as input edges between
-the first and last fb edge, with every period equal. The runs stop at the
-first frequency where a case does not divide exactly. Runs:
+in state 9 with both terminal flip-flops set (M = 6). Each input frequency
+gets one run, and the ratio is taken from 18 input cycles on as input edges
+between the first and last fb edge, with every period equal. The runs stop
+at the first frequency where a case does not divide exactly. Runs (before the
+merge of main, which touched neither divider):
 `signoff sim signoff/scivane.toml divn --corner tt|ss|ff`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| every case exact up to (GHz input) | 2.8 | 2.0 | 2.8 |
-| required, half of 1.2 times band 0 at vmid (GHz) | 1.11 | 0.84 | 1.46 |
-| change of M 8 to 4 (1 is met) | 1 | 1 | 1 |
+| every case exact up to (GHz at divn's input) | 2.8, the highest tested | 2.0 (a case failed at 2.4) | 2.8, the highest tested |
+| required, half of 1.2 times band 0 at vmid (GHz) | 1.10 | 0.83 | 1.46 |
+| ratios M = 4 to 8, change of M, unused start states | exact | exact | exact |
 | fb delay from divn's ck edge (ps) | 320 | 430 | 243 |
 | divn power, 400 MHz input, M = 8 (uW) | 152.7 | 142.7 | 166.1 |
 | CPU (s) | 516 | 359 | 667 |
 
-Every tested frequency divided exactly at tt and ff, so their limits lie
-above 2.8 GHz. At ss every case was exact at 2.0 GHz and at least one was not
-at 2.4 GHz.
-
-The div2 testbench now steps to 3.6 GHz, with divn at M = 8 as its load. Every
-tested frequency divided exactly at every corner, so its limits lie above
-3.6 GHz. Runs:
-`signoff sim signoff/scivane.toml div2 --corner tt|ss|ff`.
+The div2 testbench now steps to 3.6 GHz, with divn at M = 8 as its load. Runs:
+`signoff sim signoff/scivane.toml div2 --corner tt|ss|ff` (before the merge).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| div2_toggle_ghz | 3.6 | 3.6 | 3.6 |
-| required, 1.2 times band 0 at vmid (GHz) | 2.21 | 1.68 | 2.93 |
+| div2_toggle_ghz | 3.6, the highest tested | 3.6 | 3.6 |
+| required, 1.2 times band 0 at vmid (GHz) | 2.20 | 1.66 | 2.92 |
+| starts with ck high, 250 MHz | 1, 1 | 1, 1 | 1, 1 |
 | div2 power at 800 MHz (uW) | 31.7 | 29.5 | 33.4 |
+| CPU (s) | 23.6 | 23.8 | 25.8 |
 
-The dividers' budget at 800 MHz and tt is 1.2 mW; div2 and divn take
-184 (31.7 + 152.7) uW.
+The dividers' budget at 800 MHz and tt is 1.2 mW. div2 and divn take
+184 uW (31.7 + 152.7).
 
 ## 2. Design-review rows
 
 | Case | Failing case | Severity | Fix | Covered by |
 |---|---|---|---|---|
-| V5 (buffer part) | The d2s bench drove 0.55 V trapezoids, while the ring swings 0.16 to 0.30 V at speed and 0.09 V in band 0 at ss. | major | The d2s and duty benches run the ring core itself. d2s's feedback resistor was halved and its inverters doubled, and cgate's taper was set to a constant fanout with matched NAND2 pull-ups, so the duty holds from the swing there is. | `duty` at tt, ss and ff, 20 samples each (section 1.3); `d2s` at tt, ss and ff (section 1.1) |
-| V6 (divider part) | divn was built of static flip-flops, not the TSPC counter that the specification asks for, and its .ic preset was lost at once, so the first fb edge was a matter of chance. | major | divn is a TSPC counter with the terminal count registered from state 2 and a retimed output; every unused state counts into the sequence, so no preset is needed and the start state only delays the first fb edge by at most 15 input cycles. | `divn` at tt, ss and ff: M = 4 to 8 exact, change of M, starts in states 0, 15 and 9 (section 1.4) |
-| Toggle rule (section 4) | d2s and both dividers must toggle at 1.2 times the highest frequency the search can visit at each corner, at least 1.6 GHz. | major | d2s swept with the ring's own swing in band 0; divn and div2 swept to 2.8 and 3.6 GHz. | `d2s`, `div2`, `divn` at tt, ss and ff (sections 1.1 and 1.4) |
+| V5 (buffer part) | The d2s bench drove 0.55 V trapezoids, while the ring swings 0.16 to 0.30 V at 400 and 800 MHz and 0.09 V in band 0 at ss. On the ring's own swing clk_out reached 54.9% at ss with no mismatch, and 54.23% in one of 20 mismatch samples. | major | The d2s and duty benches run the ring itself. d2s's feedback resistor was halved and its inverters doubled, and cgate's taper was set to a constant fanout with matched NAND2 pull-ups, so the duty holds from the swing there is. | `duty` at tt, ss and ff, 20 samples each; `d2s` at tt, ss and ff |
+| V6 (divider part) | divn was built of static flip-flops, not the TSPC counter of the specification, and its preset was lost at once, so the first fb edge was a matter of chance. | major | divn is a TSPC counter with the terminal count registered from state 2 and a retimed output. Every unused state counts into the sequence, so the start state only delays the first fb edge, by at most 15 input cycles. | `divn` at tt, ss and ff: M = 4 to 8 exact, change of M, starts in states 0, 15 and 9 |
+| Toggle rule | d2s and both dividers must toggle at 1.2 times the highest frequency the search can visit at each corner, and at least 1.6 GHz; the divn bench stopped at 0.8 GHz. | major | d2s swept with the ring's own swing in band 0; divn swept to 2.8 GHz and div2 to 3.6 GHz at its input. | `d2s`, `div2`, `divn` at tt, ss and ff |
 
 ## 3. Failure notes
 
 **Duty at ss near its limit.** On the ring's own swing, clk_out reached
 54.9% at ss and 800 MHz with no mismatch, because cgate's last stage drove
-200 fF at a fanout of about 9 and the NAND2 pull-ups were weaker than the
-inverters'. ss adds 3.7% across cgate where tt adds 1.0%. The taper now has
-a constant fanout and the NAND2 pull-ups are 1.5 um (section 1.2), which put
-clk_out within 0.4% of ck at every corner.
+200 fF at a fanout of about 9 and its NAND2 pull-ups were weaker than the
+inverters'. Across cgate ss added 3.7% where tt added 1.0%. The taper now has
+a constant fanout and the NAND2 pull-ups are 1.5 um, which put clk_out within
+0.4% of ck at every corner.
 
 **Duty spread over mismatch.** With 0.84/1.68 um first inverters the 20
-samples spread with a standard deviation of 1.1 to 1.3%, and at ss the
-largest reached 54.23%. A look at the two extreme samples at tt showed the
-first inverters' outputs 2.2% apart, because each first inverter's trip
-point sets its chain's duty through the feedback resistor. Doubling the
-first and second inverters brought the ss spread to 49.26 to 52.70%
-(standard deviation 0.84%).
+samples had a standard deviation of 1.1% at tt and 1.3% at ss, and the largest
+at ss was 54.23%. In the two extreme samples at tt the first inverters' outputs
+were 2.2% apart, because each first inverter's trip point sets its chain's
+duty through the feedback resistor. Doubling the first and second inverters
+brought the ss samples to 49.26 to 52.70% (standard deviation 0.84%) before
+the merge of main.
 
-**Duty bench too slow to settle.** The 260 kohm feedback resistor and 53 fF
-coupling capacitor let the duty creep from 23% at the ring's first cycles to
-50% over about 20 ns, so a bench window had to start late. At 130 kohm the
-duty is within 0.3% after about 10 ns.
+**Duty too slow to settle in a short run.** With 260 kohm and 53 fF the duty
+crept from 23% at the ring's first cycles to 50% over about 20 ns. At
+130 kohm it is within 0.3% after about 10 ns.
 
 **Toggle sweep counted across window edges.** The first swept d2s copy
-counted ck edges in a fixed window, which gave one edge more or less than
-the input periods even where ck toggled. The count now runs from the first to
-the last input crossing in the window.
+counted ck edges in a fixed window, which gave one edge more or fewer than
+input periods where ck did toggle. The count now runs from the first to the
+last input crossing in the window.
 
 **divn bench too long.** Nine copies of divn over 64 input cycles at 40 steps
 a cycle and nine frequencies took 825 s of CPU at tt. The runs now stop at
-the first failing frequency, use 20 steps a cycle and 58 cycles. A window of
-44 cycles left M = 8 only one whole period and read as a failure at
+the first failing frequency and use 20 steps a cycle and 58 cycles. A window
+of 44 cycles left M = 8 only one whole period and read as a failure at
 0.8 GHz, so 58 is the shortest kept.
+
+**Duty bench CPU after the merge.** The merged fine drivers doubled the time
+of each Newton iteration of the duty deck (24.3 s of matrix load against
+11.9 s for the same 6400 iterations), and the operating point now takes about
+1900 iterations against 670. The fine units are now instanced with settled
+gates (section 1.3).
 
 ## 4. Pending rows
 
 | Key | Reason, best figure, attempts |
 |---|---|
-| duty_cpu | @DUTYCPU |
-| d2s_toggle_vh | @VH |
+@PENDING
