@@ -2705,77 +2705,127 @@ three node pairs for code bits c0 to c4. The fine array (``finearray``) holds
 coarse unit step. A code bit at 1 switches its units on, which adds
 capacitance and lowers the frequency.
 
-The arrays were revised for the range at ss and ff and for the fine slew at
-every corner. The unit is now 33.6 fF, and the fine driver gained a bypass of
-its shaping, driven by the ring core's ``fast`` port while the hold is
-asserted, with diode paths and a PMOS hold capacitor. The ``finecap`` bench
-runs the bypass on and off and compares a 4 um switch. The revised arrays' figures are pending.
-
-An off unit's keeper (a 0.42/1 um PMOS with its source on vdd) ties the
-bottom plate to vdd through a resistance comparable to the plate's own
-impedance at the ring frequency, so the off units' capacitance, and the
-frequency, depend on the keeper's Vsg, which is vdd. In an experiment deck
-with the earlier arrays, moving the keepers to a quiet supply changed the
-ring core's remaining supply path by about 126 MHz/V of vector (estimate),
-more than the ring's whole 60 MHz/V budget, and a 0.42/10 um keeper moved
-band 8 from 809 to 562 MHz. A keeper much weaker than the plate's impedance,
-or one whose resistance does not follow vdd, would remove that path. The
-keeper has not been changed.
-
-The subsections below describe the earlier arrays (30 fF unit, fine driver
-with no bypass), and their figures are those of that design, from the
-schematic at the typical corner (tt, 1.8 V, 27 C) in the run
-``signoff sim signoff/scivane.toml finecap --corner tt``. They no longer hold
-for the design as it stands.
+Every figure in this section is from the schematic, made by the command named
+beside it. CPU times were taken while five to eight other simulations shared
+the machine.
 
 Unit cell
 ---------
 
 Each node of a pair carries a MIM capacitor (``sky130_fd_pr__cap_mim_m3_1``,
-3.72 um square, 30.0 fF). The top plate is on the ring node and the bottom
-plate on an NMOS switch to VSS, gated by ``en``. A weak PMOS keeper, gated by
-the same ``en``, pulls an off bottom plate to VDD, so that the switch junction
-never forward-biases while the ring node swings.
+4.1 um square, 36.1 fF nominal) whose top plate is on the ring node and whose
+bottom plate goes through an NMOS switch (3/0.15 um, two fingers with a shared
+drain) to VSS. A PMOS keeper (0.42/1 um), gated by the same enable, pulls an
+off bottom plate to VDD, so the switch junction never forward-biases. The
+kit's MIM model has no bottom-plate parasitic, so the cell adds ``pbot`` times
+the unit from each bottom plate to VSS, an estimate within the 0.05 to 0.2 of
+the unit that "Lecture 130: Voltage-Controlled Oscillators" (section
+Capacitor Errors, Parasitics) gives. The arrays pass ``pbot`` down (default
+0.2).
 
-::
+An off unit keeps q = (p + j)/(1 + p + j) of its capacitance, where p is the
+bottom-plate fraction and j the share that the off switch's drain, its overlap
+and the keeper's channel add. The on unit's quality factor is set by the
+switch's on-resistance. The table below gives both for the chosen 3 um switch
+and for a 4 um switch, from the ``finecap`` bench (the unit at 1 GHz and
+1.3 GHz, ``wsw`` altered to 4 for the last three columns). The series
+resistance is 1/(2 pi f C Q) at 1.3 GHz. The rows marked 33.6 fF are from the
+runs before the last unit change, on a unit of 3.95 um.
 
-      p (ring node)                     n (ring node)
-        |                                 |
-      =====  MIM 30 fF                  =====  MIM 30 fF
-        |                                 |
-      botp --+-- keeper PMOS --- vdd    botn --+-- keeper PMOS --- vdd
-        |    |   0.42/1, gate en          |    |   0.42/1, gate en
-        |  pbot*Cu (estimate)             |  pbot*Cu (estimate)
-        |    |                            |    |
-      switch NMOS 3/0.15, gate en       switch NMOS 3/0.15, gate en
-        |                                 |
-       vss                               vss
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 9 10 9 9 9 12 10
 
-The kit's MIM model has no bottom-plate parasitic. The cell therefore adds a
-capacitor of ``pbot`` times the unit from each bottom plate to VSS, commented
-as an estimate. "Lecture 130: Voltage-Controlled Oscillators" (section
-Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the desired capacitance, and
-the arrays pass ``pbot`` down (default 0.2) so that both ends can be run.
+   * - Unit
+     - Corner
+     - Cu on, 1 GHz (fF)
+     - Q on, 1.3 GHz
+     - series R (ohm)
+     - q, pbot 0.2
+     - q, pbot 0.05
+     - Q on, 4 um
+     - series R, 4 um (ohm)
+     - q, 4 um, pbot 0.2
+   * - 36.1 fF
+     - ff
+     - 30.68
+     - 21.9
+     - 182
+     - 0.272
+     - 0.167
+     - 29.5
+     - 135
+     - 0.279
+   * - 36.1 fF
+     - ss
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - 33.6 fF
+     - tt
+     - 33.48
+     - 13.8
+     - 264
+     - 0.242
+     - 0.145
+     - 18.7
+     - 195
+     - 0.249
+   * - 33.6 fF
+     - ss
+     - 38.74
+     - 7.7
+     - 411
+     - 0.214
+     - 0.124
+     - 10.5
+     - 302
+     - 0.220
+   * - 33.6 fF
+     - ff
+     - 28.51
+     - 23.6
+     - 182
+     - 0.278
+     - 0.176
+     - 31.7
+     - 136
+     - 0.286
 
-The switch width sets the on unit's quality factor against the junction and
-overlap capacitance that it leaves on an off plate. An off unit keeps
-q = (p + j)/(1 + p + j) of the unit, where p is the bottom-plate fraction and
-j the fraction added by the off switch and keeper. The sizes were chosen as
-follows.
+The runs are ``signoff sim signoff/scivane.toml finecap --corner ff`` on the
+36.1 fF cell (finecap_cpu_s 156), the same command at ss on that cell
+(figures pending), and the same command at tt, ss and ff on the 33.6 fF cell
+(finecap_cpu_s 124, 128 and 125).
 
-========================  ================  ===================================
-Device                    Size (W/L, um)    Reason
-========================  ================  ===================================
-MIM                       3.72 x 3.72       Cu of 30 fF per node
-switch NMOS               3 / 0.15, nf 2    on-unit Q of 15.5 at 1.3 GHz, j 0.13
-keeper PMOS               0.42 / 1          smallest channel load, loss as an
-                                            on unit
-========================  ================  ===================================
+The 3 um switch is kept. A 4 um switch lifts the on unit's Q at ss above 10,
+but it raises q at every corner, which costs the highest band about 1% at ss.
+In design-time admittance runs that no bench keeps it also narrowed the fine
+unit's gate window at ff from 0.71-0.85 V to 0.68-0.80 V, which the fine
+driver's 1 us at ff cannot spare. A Q of 7 to 8 at ss is enough here, because
+the ring's own triode loads are far lossier than the unit's switch. The
+keeper's length trades its channel capacitance against loss. L = 0.5 and
+L = 2 um both gave a larger q at ff (0.308 and 0.307 against 0.278, 30 fF
+unit, design-time runs), so L = 1 um stays.
 
-A 4 um switch gives Q 21 and j 0.15 at 1.3 GHz, and a keeper of L = 4 raises j
-to 0.27, because its inverted channel hangs on the off plate. These two
-comparisons come from design-time admittance sweeps that the bench does not
-keep.
+The keeper makes j depend on temperature. It is weak when hot, so j is 0.07 at
+ss, and strong when cold, so j is 0.17 to 0.19 at ff. The highest band, which
+has the most off units, is therefore helped at ss, where its range is
+tightest.
+
+The keeper also ties an off bottom plate to vdd through a resistance
+comparable to the plate's own impedance at the ring frequency, so the off
+units' capacitance, and the frequency, depend on the keeper's Vsg, which is
+vdd. In an experiment deck with the earlier arrays, moving the keepers to a
+quiet supply changed the ring core's remaining supply path by about
+126 MHz/V of vector (estimate), more than the ring's whole 60 MHz/V budget,
+and a 0.42/10 um keeper moved band 8 from 809 to 562 MHz. A keeper much weaker
+than the plate's impedance, or one whose resistance does not follow vdd,
+would remove that path. The keeper is unchanged.
 
 Coarse array
 ------------
@@ -2799,110 +2849,201 @@ The coarse array also carries an estimated 8 fF of trunk wiring on each ring
 node, and the fine array 2 fF. These estimates cover the arrays' own wiring
 only.
 
-Fine array and its slow driver
-------------------------------
+Fine array drivers and the hold bypass
+--------------------------------------
 
 A fine unit's capacitance changes only while its switch gate crosses a narrow
-window, about 0.70 to 0.90 V at tt as seen at 1 GHz. The keeper and switch
-fight near 0.6 V, where the capacitance first dips by about 1 fF before it
-rises. Each fine unit therefore has its own driver (``finedriver``), and the
-driver is shaped so that the capacitance, not the gate voltage, takes at least
-1 us from 10 to 90% of its change.
+window, 0.70 to 0.91 V at tt, 0.68 to 0.98 V at ss and 0.71 to 0.86 V at ff,
+seen at 1 GHz. Each of the twelve units has its own driver (``finedriver``),
+shaped so that the capacitance, not the gate, takes at least 1 us from 10 to
+90% of its change, and so that the change reaches 90% within 3 us of the code
+edge at every corner.
 
-The driver splits the output inverter into a pull-up PMOS and a pull-down NMOS,
-each driving the gate through its own ``sky130_fd_pr__res_xhigh_po`` resistor.
-A MIM capacitor across each resistor kicks the gate on its own edge only,
-because the opposite side floats and follows the gate. The rising kick lands
-just below the window and the falling kick just above it, and the RC then
-crosses the window at about 0.2 V/us.
+The driver splits its output into a pull-up PMOS (node u) and a pull-down
+NMOS (node w). A MIM capacitor from each of u and w to the gate kicks the gate
+on its own edge only, because the other node floats and follows the gate. The
+gate then ramps through the window along a path of a diode and an xhigh-poly
+resistor. A plain RC cannot do this at every corner. The poly and MIM make it
+1.7 times slower at ss than at ff (both follow the corner's sheet value, and
+ngspice gave the xhigh poly no temperature change), while the window is about
+twice as wide at ss. Three parts take up the difference. The diode in each
+path drops more when cold, which slows the gate at ff. The hold capacitor is a
+PMOS gate (W 20, L 10 um, gate on the switch gate, body at VDD), which holds
+less charge when hot, so the rising kick lands higher at ss (0.67 V) than at
+ff (0.60 V). The falling kick lands near where the PMOS inverts, 1.06 V at ss
+and 1.25 V at ff, above the window in both. A 17 Mohm xhigh-poly resistor
+beside each diode path takes the gate to the rail in the end, where the diode
+alone would leave it a few hundred millivolts short and lower the on unit's Q.
 
-================  ===================  =================================
-Element           Value                Reason
-================  ===================  =================================
-pull-up resistor  3.0 Mohm (441 um)    rising tau 5.9 us with 2.0 pF
-pull-down         1.9 Mohm (282 um)    falling tau 4.7 us with 2.5 pF
-rising kick       0.55 pF              gate to 0.52 V after the edge
-falling kick      1.03 pF              gate to 1.03 V after the edge
-hold capacitor    1.4 pF               sets the RC with the kicks
-================  ===================  =================================
+The elements of the driver are listed below.
 
-A static code draws no current. The gate then rests on a rail through the
-resistor, where the switch is fully on or fully off and the capacitance hardly
-moves with the gate voltage.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
 
-Measured figures
-----------------
+   * - Element
+     - Value
+     - Reason
+   * - rising path
+     - PMOS diode 10/0.5 um and 0.90 Mohm
+     - ramp through the window, slower when cold
+   * - falling path
+     - NMOS diode 10/0.5 um and 2.2 Mohm
+     - as above, falling
+   * - final resistors
+     - 17 Mohm each (xhigh poly, 2500 um)
+     - gate to the rail after the ramp
+   * - rising kick
+     - 0.81 pF MIM
+     - gate to about 0.6 V, below the window
+   * - falling kick
+     - 0.32 pF MIM
+     - gate to 1.06 to 1.25 V, above the window
+   * - hold capacitor
+     - PMOS gate 20/10 um (about 1.7 pF inverted)
+     - charge falls when hot
+   * - bypass switches
+     - PMOS 0.84/0.15 from u, NMOS 0.42/0.15 from w
+     - gate straight to u or w while fast is high
 
-The ``finecap`` bench holds each measured node at 1.5 V with a 20 mV sine at
-1 GHz through a 0 V sense source. It reads the capacitance from the in-phase
-part of the current, low-passed by two 5 ns poles, and checks the probe on a
-known 30 fF capacitor (30.04 fF in transient, 30.00 fF small-signal). One unit
-steps from 0 to 1 and a second from 1 to 0, each wired as in ``finearray`` and
-each started from its settled operating point. The code edges come through
-``sky130_fd_sc_hd__inv_1``. The settled values come from the small-signal
-admittance at 1 GHz, the quality factors at 1.3 GHz. The unit at
-``pbot`` = 0.05 is the same cell after ``alterparam``.
+While ``fast`` is high (the analog top ties it to ``hold``), a PMOS switch from
+u and an NMOS switch from w drive the gate directly, so a fine move settles in
+under 0.05 us. One inverter in ``finearray`` makes ``fastb`` for all twelve
+drivers. A static code draws no current, because each path ends on the rail
+that its own side drives.
 
-The results of the run are listed below (tt, schematic, 89 s CPU).
+Fine driver figures
+-------------------
 
-=================================  ============  ===========================
-Figure                             Value         Note
-=================================  ============  ===========================
-finecap_cu_on_ff                   29.86 fF      unit on, pbot 0.2
-finecap_cu_off_ff                  7.48 fF       unit off, pbot 0.2
-finecap_q                          0.251         off share, pbot 0.2
-finecap_cu_off_p005_ff             4.68 fF       unit off, pbot 0.05
-finecap_q_p005                     0.157         off share, pbot 0.05
-finecap_quality_on_1g3             15.5          on unit
-finecap_quality_off_1g3            3.9           off unit (keeper loss)
-finecap_step_up_ff                 22.33 fF      at 5.5 to 6 us
-finecap_step_down_ff               22.66 fF      at 5.5 to 6 us
-finecap_gate_after_kick_up_v       0.52 V        100 ns after the edge
-finecap_gate_after_kick_down_v     1.03 V        100 ns after the edge
-finecap_rise_10_90_us              1.16 us       at least 1 us required
-finecap_fall_10_90_us              1.20 us       at least 1 us required
-finecap_delay_up_us                2.28 us       code edge to 90%
-finecap_delay_down_us              2.07 us       code edge to 90%
-finecap_delay_settle_us            2.28 us       worst direction, aim 3 us
-finecap_cpu_s                      89 s
-=================================  ============  ===========================
+The ``finecap`` bench holds each measured node at 1.5 V with a 20 mV, 1 GHz
+sine through a 0 V sense source and reads the capacitance from the in-phase
+current through two 5 ns low-pass poles, checked on a known 30 fF capacitor
+(within 2%). One unit steps on and one off at 0.2 us through kit inverters,
+once with the bypass off and once with it on. The runs are
+``signoff sim signoff/scivane.toml finecap --corner tt|ss|ff``.
 
-From q, the off switch and keeper add j = 0.135 of the unit at 1 GHz. The
-off capacitance rises at lower frequencies, because the keeper's channel
-resistance (tens of kilohms) then shunts the bottom plate toward VDD. At
-100 MHz an off unit reads about 19.5 fF, so the bench measures at 1 GHz.
+The table below gives the final driver (36.1 fF unit, two-switch bypass) at
+ff and ss, and the same driver on the 33.6 fF unit with the first,
+four-transistor bypass at tt, ss and ff. The slow paths were the same.
 
-Node capacitance of the arrays
-------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 22
 
-The array load on one ring node follows from the unit values above by
-arithmetic, with the fine array at mid code (two units on and two off a node)
-and the 10 fF trunk estimate. It has not been simulated as a whole array.
+   * - Figure
+     - ff, final
+     - ss, final
+     - tt, 33.6 fF
+     - ss, 33.6 fF
+     - ff, 33.6 fF
+     - Limit
+   * - slow drive, 10-90% of the change, rising (us)
+     - 1.09
+     - pending
+     - 1.58
+     - 2.32
+     - 1.04
+     - at least 1
+   * - slow drive, 10-90% of the change, falling (us)
+     - 1.07
+     - pending
+     - 1.48
+     - 2.18
+     - 1.05
+     - at least 1
+   * - slow drive, code edge to 90%, rising (us)
+     - 1.93
+     - pending
+     - 2.21
+     - 2.53
+     - 1.86
+     - at most 3
+   * - slow drive, code edge to 90%, falling (us)
+     - 2.26
+     - pending
+     - 2.41
+     - 2.63
+     - 2.28
+     - at most 3
+   * - bypass on, code edge to 90%, rising (us)
+     - 0.043
+     - pending
+     - 0.041
+     - 0.045
+     - 0.041
+     - at most 0.3
+   * - bypass on, code edge to 90%, falling (us)
+     - 0.035
+     - pending
+     - 0.034
+     - 0.036
+     - 0.033
+     - at most 0.3
+   * - gate after the rising kick (V)
+     - 0.599
+     - pending
+     - 0.623
+     - 0.669
+     - 0.599
+     - below the window
+   * - gate after the falling kick (V)
+     - 1.252
+     - pending
+     - 1.136
+     - 1.056
+     - 1.251
+     - above the window
+   * - 30 fF probe check in transient (fF)
+     - 30.16
+     - pending
+     - 30.16
+     - 30.16
+     - 30.16
+     - within 2%
 
-========================  ===============  ================
-Band                      pbot 0.2         pbot 0.05
-========================  ===============  ================
-highest (code 0)          317 fF           224 fF
-lowest (code 31)          1010 fF          1005 fF
-========================  ===============  ================
-
-With the planned fixed load of 60 fF a node, the ratio of lowest to highest
-band capacitance is 2.84 at pbot 0.2 and 3.75 at pbot 0.05. The range plan
-needs at least 3.4 at pbot 0.2, so the range is not met at that end.
-
+With the first plain-RC driver on the 30 fF unit the same bench gave 3.98 us
+(rising) and 2.57 us (falling) from code edge to 90% at ss, and with the RC
+shortened for ss, 0.90 and 0.94 us from 10 to 90% at ff.
 
 Oscillator bench
 ================
 
-The ``osc`` bench (``benches/osc.py``) replaces the ``tuning`` bench in CI,
-and the tuning plot stays a make target. It starts the loaded ring core
-(bias, ringbias, ring core, d2s, div2 and cgate, with clk_out loaded as in
-the loop) once for each group of bands, steps the band and vctrl from vl
-through vmid to vh with the fine array at mid code and a bottom-plate
-fraction of 0.2, and then runs the four highest bands again at 0.05 and the
-end bands at fine codes 0 and 12. It prints ``osc.f_low_mhz``,
-``osc.f_high_mhz`` and ``osc.overlap_min_pct`` by the definitions of
-architecture section 8, and its CPU time.
+The ``osc`` bench (``benches/osc.py``, a command bench) replaces the
+``tuning`` bench in CI, and the tuning sweep stays a make target. It runs
+bias, ringbias and the ring core loaded as in the loop: d2s on o3p and o3n,
+div2 and cgate on ck, and 200 fF on clk_out. Band codes come from sources
+through kit inverters, the fine array sits at mid code with ``fast`` low, and
+vctrl is a source stepped between vl, vmid and vh (0.65, 0.90 and 1.15 V at
+1.8 V, ratiometric to the supply as the bias block makes them).
+
+To keep to one start-up per group of bands, each deck sweeps its bands up at
+vl, down at vmid and up again at vh, so vctrl steps only twice. Four decks
+cover bands 0-4, 5-10, 11-19 and 20-31 at pbot 0.2, so each deck's time step
+(a twentieth of its fastest period) fits its own bands. A fifth deck runs
+bands 0 to 3 at pbot 0.05, and two short decks run bands 31 and 0 at vmid with
+the fine code at 0 and at 12. Each band step waits 2 ns and 1.2 periods, plus
+2.5 ns (scaled by the corner's speed) for each doubling of the units it
+switches off, because an off unit's bottom plate rises through its keeper over
+several nanoseconds and the frequency follows it. A vctrl step waits for the
+ring to settle after it.
+
+The frequency of each point is taken from the rising zero crossings of
+o3p - o3n over one whole period, and clk_out must give the same frequency
+within 3% over the same window, so a buffer that drops or adds edges fails the
+bench. The bench fails when a window holds too few edges after one rerun with
+longer windows, when the period just before a window and the one in it differ
+by more than 1.5% (not settled), or when any ngspice run or measurement fails.
+It writes ``osc.csv`` (every point) and ``osc_bands.csv`` (each band's
+frequencies, relative gain (f_vh - f_vl)/f_vmid/(vh - vl), gain in MHz/V, and
+the fine step (f12/f0)^(1/12) - 1 at bands 0 and 31) in its run folder. It
+prints the figures of architecture section 8 with the gain range, the fine
+steps, the largest settling drift, the time points of all runs and its CPU
+time. The figure code has known-answer tests in ``tests/test_osc.py``.
+
+The time step makes a frequency read up to 0.5% low at the fastest band of
+each deck (band 0 at vh read 1314.2 MHz at a twentieth of a period against
+1320.6 MHz at a fortieth, tt), which errs on the safe side for the highest
+frequency.
 
 The bench's figures at tt, ss and ff are pending.
 
@@ -3889,22 +4030,27 @@ The kit's MIM capacitor is a bare capacitor with no bottom-plate parasitic, so
 ``capunit`` adds one of pbot times the unit on each bottom plate, and every
 bench holds the range at pbot 0.2 and 0.05, the ends that "Lecture 130:
 Voltage-Controlled Oscillators" (section Capacitor Errors, Parasitics) gives.
-The switch is an nfet_01v8 whose on-resistance sets the on unit's Q and whose
-drain junction, with the keeper, sets the share of an off unit that remains,
-the Q and parasitic trade-off of section Digitally Varied Capacitances of the
-same lecture. A wider switch raises Q but also the junction share. The weak
-keeper holds an off bottom plate at VDD. Standard-threshold switches were
-chosen because the off junction, not the on-resistance, limits the band
-ratio.
 
-In the earlier unit (30 fF, 3/0.15 um switch in two fingers, 0.42/1 um
-keeper) the switch's on-resistance of about 260 ohm gave the on unit a Q of
-15.5 at 1.3 GHz, and an off unit kept 0.251 of its capacitance at pbot 0.2
-(0.157 at 0.05), in the run ``signoff sim signoff/scivane.toml finecap
---corner tt``. Its band capacitance ratio at pbot 0.2 was 2.84 with the
-planned fixed load, short of the 3.4 that the slow and fast corners need
-(DR3). The revised unit of 33.6 fF was sized for the range at ss and ff, and
-the ``finecap`` bench compares a 4 um switch. The revised arrays' figures are pending.
+The switch is a 3/0.15 um nfet_01v8 in two fingers. Its on-resistance sets
+the on unit's Q, and its drain junction, with the keeper, sets the share of
+an off unit that remains, the Q and parasitic trade-off of section Digitally
+Varied Capacitances of the same lecture. On the 36.1 fF unit at ff the switch
+gives a series resistance of 182 ohm and a Q of 21.9 at 1.3 GHz, and an off
+unit keeps 0.272 of its capacitance at pbot 0.2 and 0.167 at 0.05. On the
+33.6 fF unit the Q was 13.8 at tt and 7.7 at ss (``finecap`` runs, section
+Capacitor arrays). A 4 um switch lifts the Q at ss above 10 but raises the
+off share at every corner, which the range cannot spare. The off junction,
+not the on-resistance, limits the band ratio, so standard-threshold switches
+of 3 um were kept. The keeper is a 0.42/1 um pfet, whose
+channel makes the off share depend on temperature (j of 0.07 at ss and 0.17
+to 0.19 at ff).
+
+The kit's xhigh poly shows no temperature dependence in ngspice. An operating
+point at ss (125 C) gave exactly 1.15 times the tt resistance and at ff
+(-40 C) 0.85 times, although the model card lists a tc1 near -2.5e-3/K, so a
+design that counted on that coefficient would be wrong in simulation. The
+fine driver therefore takes up its corner spread with diodes and a PMOS hold
+capacitor instead.
 
 Low-threshold NMOS is used only where the slow corner needs the speed: the
 ring pair, the V-to-I pair, div2 and the pump's hold switch.
