@@ -55,10 +55,12 @@ from the phase-domain model.
      - ``logic`` bench cases dr2_drift_n16, dr2_drift_n8 and
        dr2_drift_n16_cooling: a flag on 2 compares moves nothing, and a
        9.5% drift over 150 us is followed one unit at a time, at least 4 us
-       apart, in both directions, with no loss of lock. The shaped fine
-       driver at every corner (``finecap``) is pending for the revised
-       array; the earlier driver took 1.16 and 1.20 us from 10 to 90% at tt.
-       No model run of the period shortening has been made.
+       apart, in both directions, with no loss of lock. ``finecap``: the
+       capacitance takes 1.09 us rising and 1.07 us falling from 10 to 90%
+       at ff on the final cell, and 1.58 and 1.48 us at tt and 2.32 and
+       2.18 us at ss on the 33.6 fF cell, so a step takes at least 1 us at
+       every corner run. No model run of the period shortening has been
+       made.
    * - DR3
      - With the poly temperature coefficient the RC spread is +33% / -27%,
        and at a bottom-plate fraction of 0.2 the 3 mW ring cannot reach
@@ -69,9 +71,11 @@ from the phase-domain model.
      - ``osc`` at tt, ss and ff: pending. With the blocks as merged at
        01:47 UTC (33.6 fF unit) the ``model`` bench's tuning law gave 271.9
        to 1393 MHz at tt, 190.4 to 1064 MHz at ss and 388.2 to 1826 MHz at ff
-       (model fit of ring runs). The unit was then raised to
-       36.1 fF, because the lowest band at ff read 388 MHz, too close to
-       400 MHz. With the blocks of 00:51 UTC the slowest band
+       (model fit of ring runs). The ``osc`` bench at ff gave 408.3 MHz for
+       the lowest band at vl on the first ring with a 30 fF unit, and
+       388.2 MHz with the 33.6 fF unit on the merged ring, too close to the
+       row, so the unit went to 36.1 fF (4.1 um square), which lowers the
+       lowest band more than the highest. With the blocks of 00:51 UTC the slowest band
        reached only 407.9 MHz at ff.
    * - DR4
      - The search holds vctrl at vmid, so at ss an end band that reaches
@@ -192,7 +196,9 @@ plan, and the logic keeps each rule (datasheet, section Control sequence).
        search 0.5 us after the write, with no wait for a slow slew. The
        ``model`` bench's fine deck, from code edge to 90%, gives 2.55 us
        shaped and 0.009 us bypassed at tt, 2.77 and 0.014 us at ss, and 2.34
-       and 0.007 us at ff, within the 3 us and 0.3 us bounds. With the earlier fine array,
+       and 0.007 us at ff, within the 3 us and 0.3 us bounds. ``finecap``
+       gives at most 2.63 us from code edge to 90% with the bypass off (ss,
+       33.6 fF cell) and at most 0.045 us with it on. With the earlier fine array,
        which had no working bypass, it gave 4.00 us shaped at ss.
        ``finecap`` at each corner is pending.
    * - R3
@@ -273,8 +279,8 @@ was fixed. No requirement was eased.
        the end band at fine 4, 10 and 0). The ring core's ``fast`` port is
        tied to hold in the analog top. The ``model`` bench's fine deck gives
        0.009 us bypassed against 2.55 us shaped at tt, 0.014 against 2.77 us
-       at ss, and 0.007 against 2.34 us at ff. ``finecap`` with the bypass on and off at
-       tt, ss and ff is pending.
+       at ss, and 0.007 against 2.34 us at ff. ``finecap`` gives at most 0.045 us with the bypass on
+       against at most 2.63 us off, over the corners run.
    * - L4
      - ss, N alternating between 8 and 16 while the tile drifts by 3% walks
        the kept fine code to 12, the top band then cannot reach 800 MHz, and
@@ -356,11 +362,16 @@ shows its repair.
      - Hold: a follower of vmid, biased only while hold is asserted, drives
        both filter nodes through wide, short switches (low-threshold nfet,
        because both devices sit near threshold at vmid at ss and -40 C).
-       Fine drivers: a bypass of the shaping while hold is asserted, with
-       diode paths and a PMOS hold capacitor.
+       Fine drivers: bypass switches from the kick nodes onto the gate while
+       fast is high, and diode paths and a PMOS hold capacitor for the slow
+       drive. The unit's Q is now given as measured (near 7.5 at ss, 14 at
+       tt and 22 at ff); a 4 um switch would reach 10.5 at ss but raises the
+       off share.
      - ``cp`` at tt, ss and ff (hold from vl and vh, both nodes) and at ss,
-       1.71 V and -40 C outside CI: pending. ``finecap`` with the bypass on
-       and off at tt, ss and ff: pending. The ``model`` bench's decks give a
+       1.71 V and -40 C outside CI: pending. ``finecap`` with the bypass off
+       and on: code edge to 90% at most 2.63 us (ss, 33.6 fF cell) and
+       2.26 us (ff, final cell) with the bypass off, at most 0.045 us with it
+       on, and the final cell at ss pending. The ``model`` bench's decks give a
        hold of 0.207, 0.330 and 0.132 us and a fine slew of 2.55, 2.77 and
        2.34 us shaped and 0.009, 0.014 and 0.007 us bypassed at tt, ss and
        ff.
