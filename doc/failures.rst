@@ -475,17 +475,56 @@ without finishing and was stopped. The deck now simulates one unit and driver
 for each direction, wired as in ``finearray``, and takes the settled values
 from the small-signal admittance (89 s of CPU).
 
-Range ratio short at pbot 0.2 (open)
-------------------------------------
+Range ratio short at pbot 0.2
+-----------------------------
 
-With q = 0.251 at pbot 0.2 the array node capacitance is 317 fF in the highest
-band and 1010 fF in the lowest. With a 60 fF fixed load the ratio is 2.84,
-short of the 3.4 that the range plan needs at pbot 0.2. Even with no fixed
-load the ratio cannot pass 3.2 at this q. The cause is the off share itself.
-It needs j of about 0.04 at pbot 0.2, which this switch and keeper cannot
-reach. It is not fixed. A keeper whose gate sits only just past threshold
-when the unit is off, a narrower switch at a lower Q, or a bottom-plate
-estimate from the drawn plate (nearer 0.05) could each move it.
+With q = 0.251 at pbot 0.2 the 30 fF unit gave an array node capacitance of
+317 fF in the highest band and 1010 fF in the lowest, a ratio of 2.84 with a
+60 fF fixed load, short of the 3.4 that the range plan needs. The first
+``osc`` run at ff (30 fF unit, first ring) then gave 408.3 MHz for the lowest
+band at vl, over the 400 MHz of the range row, while tt gave 286.5 MHz. The
+lowest band at ff runs 1.42 times its tt frequency, more than the 1.31 that
+band 8 showed in the ring bench, and the unit had been sized with no room at
+ff. The highest band at vh was 1083 MHz at ss (a partial run, from its first
+deck). The unit was enlarged to 33.6 fF, which lowered the lowest band by 10%
+and the highest by 7% at tt (257.2 and 1317.2 MHz). After the revised ring
+loads and V-to-I were merged, the lowest band at ff read 388.2 MHz (3% under
+the row) and the highest at ff 1789.9 MHz, so the unit went to 36.1 fF.
+
+Fine slew over 3 us at ss and under 1 us at ff
+----------------------------------------------
+
+With a plain RC after the kick, the ``finecap`` bench gave 3.98 us from code
+edge to 90% rising at ss and, once the RC was shortened for ss, 0.90 us
+(rise) and 0.94 us (fall) from 10 to 90% at ff. The xhigh poly and the MIM
+both follow the corner (ngspice showed the poly 15% high at ss and 15% low at
+ff, with no temperature change), so the RC is 1.7 times slower at ss, while
+the unit's gate window is 0.30 V wide at ss and 0.15 V at ff. A diode in each
+path (slower when cold) and a PMOS hold capacitor (less charge when hot) were
+added, and the kicks re-sized.
+
+Osc bench band steps read unsettled
+-----------------------------------
+
+The first ``osc`` runs stopped with "period moved 3.7% within its window" at
+tt (band 7 to 8) and 1.9% at ss (band 15 to 16). A band step that switches
+units off leaves their bottom plates at 0 V, and the keepers take several
+nanoseconds (more when hot) to lift them, so the frequency creeps for up to
+20 ns at ss. The wait after a band step now grows by 2.5 ns for each doubling
+of the units switched off, scaled by the corner's speed, plus 1.2 periods for
+the ring's own recovery.
+
+Osc bench over its CPU aim
+--------------------------
+
+The first ``osc`` version took 406 s of CPU at tt and 895 s at ff, and with
+the new fine drivers 958 s at tt, against the 6 minutes aimed at. Most of the
+time is waiting after steps, at a time step set by the fastest band of a
+deck. Windows of one period, judged against the period before, a time step of
+a twentieth of the fastest period, shorter fixed waits and a two-transistor
+bypass in place of a four-transistor tristate cut the time points. The CPU
+per time point moved between 10 and 28 ms with the load of the machine, so
+the bench prints its time points beside its CPU time.
 
 
 Clock buffer and output gate design failures
