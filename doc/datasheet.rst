@@ -2540,17 +2540,133 @@ now sits near 17 MHz. It takes six periods at the end of each level, and it
 prints the gain below and above vmid of the frequency and of the ring core's
 supply current. The bias currents are the bench's own ideal sources.
 
-The bench's figures at tt, ss and ff for the revised blocks are pending.
+The results are listed below, for band 8, fine mid code and pbot 0.2 with
+ideal bias currents, each from ``signoff sim signoff/scivane.toml ring
+--corner C`` (the crossing adds ``--at temp=-40``), with the arrays of
+33.6 fF. The low and high gains are taken over vl to vmid and vmid to vh.
 
-With the revised blocks, after the arrays of 33.6 fF and the new buffer were
-merged, band 8 runs at 806 MHz at vmid at tt (``ring`` bench), and ringbias
-and the ring core draw 5.62 mW there, over the 5.5 mW of the ring and replica
-budget because of the cascode gates, the folded V-to-I's dummy branch and the
-ring's own current. The relative gain in band 8 is 0.61 /V at tt, 0.49 /V at
-ss and 0.77 /V at ff with ideal bias currents. The 2 pF on vbp moved the Kvco
-pole from 68 to 80 MHz down to 16.7 to 23.5 MHz over the corners, and the
-replica loop to 43 to 61 MHz with 81 to 89 degrees of margin (``kvco_step``).
-The model takes the pole from its own step deck at each corner.
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - ring_f_vl_mhz
+     - 680.5
+     - pending
+     - 816.8
+     - 652.4
+   * - ring_f_vmid_mhz
+     - 806.4
+     - pending
+     - 1034.7
+     - 741.0
+   * - ring_f_vh_mhz
+     - 925.5
+     - pending
+     - 1233.2
+     - 824.4
+   * - ring_kvco_low_per_v
+     - 0.624
+     - pending
+     - 0.802
+     - 0.503
+   * - ring_kvco_high_per_v
+     - 0.591
+     - pending
+     - 0.731
+     - 0.474
+   * - ring_itail_low_per_v
+     - 0.888
+     - pending
+     - 1.055
+     - 0.777
+   * - ring_itail_high_per_v
+     - 0.897
+     - pending
+     - 1.070
+     - 0.801
+   * - ring_swing_v (o3p pp at vmid)
+     - 0.202
+     - pending
+     - 0.174
+     - 0.237
+   * - ring_power_mw (ringbias and core)
+     - 5.62
+     - pending
+     - 5.84
+     - 5.55
+   * - ring_stage_gain (smallest of vl, vmid, vh)
+     - 3.24
+     - pending
+     - 3.10
+     - 3.90
+   * - ring_cpu_s
+     - 151
+     - pending
+     - 148
+     - 147
+
+At the crossing the tail current's relative gain is now 0.78 /V below vmid
+and 0.80 /V above (the review found 1.38 and 0.96), and the frequency gain
+0.50 and 0.47 /V. An operating-point run of ringbias and the ring core at the
+crossing, which the project does not keep, put the V-to-I sources at 65 mV at
+vl (sinks in weak inversion, saturated) and vbp at 292, 219 and 148 mV at vl,
+vmid and vh, with the replica's low level 15 mV above its reference at all
+three, so the replica loop keeps control across the window.
+
+The ``kvco_step`` bench (band 8 at vmid, +50 mV step) gave the figures below
+with the earlier arrays of 30 fF, in the runs
+``signoff sim signoff/scivane.toml kvco_step --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - kvco_step_f_mhz
+     - 878.3
+     - 685.6
+     - 1125.9
+     - 809.1
+   * - kvco_step_rel_per_v
+     - 0.602
+     - 0.501
+     - 0.754
+     - 0.489
+   * - kvco_pole_mhz
+     - 20.2
+     - 16.7
+     - 22.5
+     - 23.5
+   * - replica_bw_mhz
+     - 46.3
+     - 43.0
+     - 45.8
+     - 61.4
+   * - replica_pm_deg
+     - 86.9
+     - 81.6
+     - 89.3
+     - 81.4
+
+The replica loop keeps at least 20 MHz and 60 degrees at every corner and at
+the crossing. Its bandwidth fell from 104 to 126 MHz to these values because
+the 2 pF on vbp now sets its pole, and the Kvco pole with it.
+
+Ringbias and the ring core draw 5.62 mW at tt, over the 5.5 mW of the ring
+and replica budget because of the cascode gates (4 x 7 uA), the folded
+V-to-I's 50 uA dummy branch and the ring's own current at 806 MHz. Supply
+rejection was put ahead of it, and the power row (12 mW) is not at risk. The
+model takes the Kvco pole from its own step deck at each corner (section
+Phase-domain model).
 
 At ss, 1.71 V and -40 C, with 1.4 um load fingers, vbp sat at 35 mV at vh and
 the frequency rose only 0.27 /V above vmid against 0.43 /V below. With 1.8 um

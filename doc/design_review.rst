@@ -350,10 +350,13 @@ shows its repair.
        folded V-to-I with no PMOS diode in the control path, loads of 1.8 um
        a finger, and an amplifier sink of 16/1 um. The ``ring`` bench prints
        the gain below and above vmid.
-     - ``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``
-       and ``kvco_step`` at that crossing and at tt, ss and ff: figures
-       pending. With 1.8 um load fingers vbp sits at 148 mV at vh at that
-       crossing (operating point), against 35 mV with 1.4 um fingers.
+     - ``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``:
+       the tail current's relative gain is 0.78 /V below vmid and 0.80 /V
+       above, and the frequency gain 0.50 and 0.47 /V. vbp sits at 292, 219
+       and 148 mV at vl, vmid and vh there (operating point), with the
+       replica 15 mV from its reference. ``kvco_step`` at tt, ss, ff and that
+       crossing: replica loop 43.0 to 61.4 MHz with 81.4 to 89.3 degrees
+       (earlier 30 fF arrays).
    * - V4
      - The fine change took 3.98 us rising and 2.57 us falling at ss, an on
        unit's Q at 1.3 GHz was 8.6 at ss, and the hold took 2.5 us (tt) to
