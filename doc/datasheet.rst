@@ -3374,7 +3374,8 @@ ck        output     CMOS clock, high while inp is above inn
 The d2s testbench runs bias, ringbias, the ring and the coarse array, with
 the twelve fine units at mid code, into d2s, with div2 and an open cgate on
 ck and 200 fF on clk_out as in the loop. It reads the ck duty at 800 and
-400 MHz (bands as in the duty bench). The same deck drives a second d2s,
+400 MHz (bands as in the duty bench, but bands 15 and 31 at ff for the runs
+below). The same deck drives a second d2s,
 loaded by its own div2 and cgate, with sines of the ring's swing in band 0 at
 vmid with pbot 0.05 (0.16 V pp at tt, 0.09 V at ss, 0.18 V at ff), centred
 0.2 V below vdd behind 500 ohm and stepped every 4 ns from 1.6 to 3.4 GHz.
@@ -3382,7 +3383,8 @@ The toggle limit is the highest step up to which ck rises through 90% and
 falls through 10% of vdd once for every input period. The runs are
 ``signoff sim signoff/scivane.toml d2s --corner tt|ss|ff``.
 
-The d2s figures are listed below.
+The d2s figures, from the design with the 33.6 fF array unit, on which the
+ring ran 3 to 5% faster than with the 36.1 fF unit, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -3549,7 +3551,8 @@ staying above vdd/2 for 40% of a period.
 Duty bench
 ----------
 
-The duty testbench (``benches/duty.sp``, post script
+The duty figures below are from the design with the 36.1 fF array unit. The
+duty testbench (``benches/duty.sp``, post script
 ``benches/duty_measure.py``) runs bias, ringbias, the ring and the coarse
 array into d2s, div2 and an open cgate with 200 fF on clk_out. The twelve
 fine units are instanced with their gates at the levels that their drivers
@@ -3581,8 +3584,8 @@ chosen by it. They were read from this deck's own runs and are listed below.
      - band 2, vmid
      - band 15, vmid
    * - ff (1.89 V)
-     - band 15, vmid
-     - band 31, vl
+     - band 14, vmid
+     - band 29, vl
 
 The figures over 20 fixed-seed mismatch samples, from the runs
 ``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20``, are
@@ -3638,19 +3641,20 @@ average of 4 to 11 on the eight cores, against the 10 s a sample aimed for.
 A nominal tt run on a quieter machine took 14.8 s, of which about 3.5 s went
 to reading and expanding the netlist and about 2 s to the operating point.
 
-With no mismatch the deck gives 48.98 to 50.35% at tt (794.7 and 399.6 MHz),
-50.23 to 51.84% at ss (806.2 and 396.6 MHz) and 47.95 to 48.76% at ff
-(787.4 and 415.9 MHz), in the runs
+With no mismatch the deck gives 48.91 to 49.86% at tt (787.8 and 395.5 MHz),
+50.57 to 51.73% at ss (800.5 and 391.4 MHz) and 48.23 to 48.92% at ff
+(798.5 and 413.5 MHz), in the runs
 ``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 0``.
 
 The budget of d2s and cgate at 800 MHz and tt is 1.5 mW. The nominal tt run
-gives 475 uW for d2s and 799 uW for cgate at 795 MHz, and the bias block
-spends 180 uW on ib_buf, so the two blocks take 1.45 mW.
+gives 479.6 uW for d2s and 796.2 uW for cgate at 787.8 MHz, and the bias
+block spends 180 uW on ib_buf, so the two blocks take 1.46 mW.
 
 The fault ``fault_d2s_duty`` (``tests/faults/d2s_driver_width.patch``) puts
 the ck driver PMOS of d2s at 0.42 um in place of 2.4 um. Applied to a copy of
 the project, ``signoff sim signoff/scivane.toml duty --corner tt --samples 0``
-there gave 20.77 to 37.30%, so duty_low catches it.
+there, with the 33.6 fF arrays, gave 20.77 to 37.30%, so duty_low catches
+it.
 
 Feedback dividers (div2, divn)
 ==============================
