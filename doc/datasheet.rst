@@ -305,7 +305,7 @@ pending or unmet stands in ``signoff/pending``.
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
-     - 70.78 (unmet)
+     - 67.70 (unmet)
      - 78.94 (unmet)
      - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
@@ -319,21 +319,21 @@ pending or unmet stands in ``signoff/pending``.
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
-     - 2.461
+     - 2.422
      - 2.550
      - 2.261
      - ``model`` at each corner (model)
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
-     - 3.015
+     - 3.118
      - 2.982
      - 3.983
      - ``model`` at each corner (model)
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
-     - 0.880
+     - 0.873
      - 0.907
      - 1.109
      - ``model`` at each corner (model)
@@ -445,7 +445,7 @@ pending or unmet stands in ``signoff/pending``.
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
-     - 70.78 (unmet)
+     - 67.70 (unmet)
      - 78.94 (unmet)
      - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
@@ -454,12 +454,15 @@ Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
 no corners.
 
-Where a row is pending, the best figures so far come from runs of earlier
-states of the design and are given with their runs in the sections below:
-the closed loop of the first design (section Closed transistor loop) and the
-supply rejection before the last ring changes (section Supply rejection
-bench). The model figures are those of the blocks as merged at 01:47 UTC. The
-stock OpenROAD flow has not been run on the logic.
+The model's tt figures are from the design as merged at 02:34 UTC, and its ss
+and ff figures from the blocks as merged at 01:47 UTC, before the last
+revision of the ring bias, delay cell and capacitor unit (section
+Phase-domain model). Where a row is pending, the best figures so far come
+from runs of earlier states of the design and are given with their runs in
+the sections below: the closed loop of the first design (section Closed
+transistor loop) and the supply rejection before the last ring changes
+(section Supply rejection bench). The stock OpenROAD flow has not been run on
+the logic.
 
 Closed transistor loop
 ======================
@@ -1256,9 +1259,8 @@ The parameters below are those that the ``model`` bench measured and wrote to
 ``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``),
 with the blocks as merged at 01:47 UTC (revised pump with its hold buffer,
 ring bias, delay cell, fine array with its bypass, and the TSPC divider, with
-the arrays of 33.6 fF).
-``tests/cases/params_model_tt.json`` is the ``params.json`` of the tt run,
-copied unchanged.
+the arrays of 33.6 fF). The tt corner on the design as merged later is given
+after the figures.
 
 .. list-table::
    :header-rows: 1
@@ -1418,7 +1420,8 @@ row with 0.4% to spare. With the earlier ring bias and pump it was 4.52 MHz,
 over the row.
 
 Every change of N relocks at every corner, the longest in 9.188, 9.187 and
-9.188 us at tt, ss and ff. With the
+9.188 us at tt, ss and ff, and no change of N reports a sequence miss at any
+corner. With the
 earlier pump (hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never
 relocked at ss and four at ff, and many that relocked at tt reported the
 sequence miss "gate opened before the phase error last entered 100 ps". With
@@ -1464,16 +1467,17 @@ The open-loop ring alone, from the kicks and the 12 bias points, is
 -92.5 dBc/Hz at 1 MHz at tt, -87.6 dBc/Hz at ss and -95.3 dBc/Hz at ff
 (estimate).
 
-The jitter row is missed by about five times, worst at ss (78.94 ps). The ring bias's vctrl-referred
-noise gives 65.7 to 70.2 ps of it, and without that source the estimate would
-be about 8.7 ps at tt. The attempts so far were analysis on one-off copies of
-the earlier ring bias's noise deck, with no design change: the source was
-located in the vbp path; the load amplifier's devices enlarged 16 times in
-area changed it by under 1%; and an ideal sink in place of the replica tail
-cut it 3.7 times in amplitude, which would have brought the earlier ring
-bias's 66.2 ps to about 18 ps. In the full bench the estimate changed once,
-from 69.1 to 66.8 ps at tt on the earlier ring bias, when the ring's flicker
-conversion was corrected. The row stays open until the replica is resized.
+The jitter row is missed by about five times, worst at ss (78.94 ps). The
+ring bias's vctrl-referred noise gives 65.7 to 77.3 ps of it, and without
+that source the estimate would be about 8.7 ps at tt. The attempts so far were
+analysis on one-off copies of the earlier ring bias's noise deck, with no
+design change. The source was located in the vbp path. The load amplifier's
+devices enlarged 16 times in area changed it by under 1%. An ideal sink in
+place of the replica tail cut it 3.7 times in amplitude, which would have
+brought the earlier ring bias's 66.2 ps to about 18 ps. In the full bench the
+estimate changed once, from 69.1 to 66.8 ps at tt on the earlier ring bias,
+when the ring's flicker conversion was corrected. The row stays open until
+the replica is resized.
 
 The fault ``fault_pump_ratio`` (``tests/faults/pump_mirror_ratio.patch``)
 draws the pump's sink mirror and its copy into the pfet diode at twice the
@@ -1482,6 +1486,52 @@ scratch copy, ``signoff sim signoff/scivane.toml model --corner tt`` gave a
 pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
 and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
 peaking fail at tt. Only tt was run with the patch.
+
+The tt corner on the latest design
+----------------------------------
+
+The design as merged at 02:34 UTC (ring bias, delay cell, capacitor unit of
+36.1 fF and fine array revised again) was run at tt only, with
+``signoff sim signoff/scivane.toml model --corner tt``. It gave the figures
+below. The ss and ff corners have not been rerun on this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - tt
+     - Limit
+   * - model.bw_min_mhz
+     - 2.422
+     - at least 1 MHz
+   * - model.bw_max_mhz
+     - 3.118
+     - at most 4 MHz
+   * - model.peaking_max_db
+     - 0.873
+     - at most 2 dB
+   * - model.relock_us
+     - 9.188
+     - at most 10 us
+   * - model.jitter_rms_ps (estimate; ring 9.44 ps, ring bias 67.01 ps)
+     - 67.70
+     - at most 14 ps (stretch 10)
+   * - Kvco pole (MHz)
+     - 20.1
+     - 20 MHz planned
+   * - step gain against the law's gain (band 7, MHz/V)
+     - 481 against 480
+     -
+   * - largest residual of the tuning law
+     - 0.35%
+     -
+   * - cpu_s
+     - 522
+     - 300 s planned
+
+``tests/cases/params_model_tt.json`` is the ``params.json`` of this run,
+copied unchanged, and ``doc/phase_noise.png`` is drawn from the same run.
 
 Behavioural loop
 ================
