@@ -1514,12 +1514,13 @@ below. The ss and ff corners have not been rerun on this design.
    * - model.relock_us
      - 9.188
      - at most 10 us
-   * - model.jitter_rms_ps (estimate; ring 9.44 ps, ring bias 67.01 ps)
+   * - model.jitter_rms_ps (estimate, of which ring 9.44 ps and ring bias
+       67.01 ps)
      - 67.70
      - at most 14 ps (stretch 10)
    * - Kvco pole (MHz)
      - 20.1
-     - 20 MHz planned
+     - at least 20 MHz
    * - step gain against the law's gain (band 7, MHz/V)
      - 481 against 480
      -

@@ -129,8 +129,11 @@ from the phase-domain model.
      - The ``model`` bench measures the Kvco pole at each corner and carries
        it into the model: 17.5, 11.3 and 24.4 MHz at tt, ss and ff with the
        revised ring bias, so at tt and ss the pole is under the 20 MHz of the
-       plan (unmet). ``model.peaking_max_db`` with vctrl at vl and vh, with
-       that pole, is 0.880, 0.907 and 1.109 dB at tt, ss and ff. The ``kvco_step`` bench gives a
+       plan (unmet), with the blocks as merged at 01:47 UTC. On the design
+       as merged at 02:34 UTC the pole is 20.1 MHz at tt, with ss and ff not
+       rerun. ``model.peaking_max_db`` with vctrl at vl and vh, with the
+       measured pole, is 0.880, 0.907 and 1.109 dB at tt, ss and ff, and
+       0.873 dB at tt on the later design. The ``kvco_step`` bench gives a
        replica loop of 43 to 61 MHz with 81 to 89 degrees over the corners
        run.
    * - DR9
