@@ -50,19 +50,20 @@ between six measured bands at tt (first ring bias), the quadratic 0.45%. In
 the runs of section 1.6 the quadratic misses the five measured bands by at
 most 0.35% at tt, 0.48% at ss and 0.24% at ff (two degrees of freedom left
 at each level). The gain of the Kvco step deck, run on a band the law only
-interpolates, agrees with the law's gain within 1% at tt and ff and 2.1% at ss. The fine weight w comes
-from the fine run, and each band's fine step is T(x) / T(x + w) - 1.
-The 32 bands at vl, vmid and vh and the 32 fine steps are the `bands_hz` and
-`fine_step_rel` entries of `params.json`, and `params.frequency` interpolates
-a band's quadratic in vctrl, so the gain of every band comes from its own
-three points.
+interpolates, agrees with the law's gain within 1% at tt and ff and 2.1% at
+ss. The fine weight w comes from the fine run, and each band's fine step is
+T(x) / T(x + w) - 1. The 32 bands at vl, vmid and vh and the 32 fine steps
+are the `bands_hz` and `fine_step_rel` entries of `params.json`, and
+`params.frequency` takes a quadratic in vctrl through a band's three points,
+so every band has its own gain.
 
 ### 1.3 Linear loop
 
 The open-loop gain is G(s) = (Icp / 2 pi) Z(s) Kvco(s) / N times the delay
 e^(-s Td), where Z(s) is the filter (R in series with C1, C2 across both),
-Kvco(s) = 2 pi Kvco / (s (1 + s / wp)) with the pole wp from the vctrl step,
-and Td is half a reference period plus the divider's delay. The closed-loop
+Kvco(s) = 2 pi Kvco / (s (1 + s / wp)) with the pole wp from the vctrl step
+(run in the band that N = 16 selects and used for every band, since the
+replica loop does not see the arrays), and Td is half a reference period plus the divider's delay. The closed-loop
 phase transfer is N G / (1 + G). For every N from 8 to 16 (even) the bench
 takes the band that N selects (the band whose frequency at vmid with the fine
 array at mid code is nearest N x 50 MHz), and Kvco and the pump current (mean
@@ -88,7 +89,12 @@ decks use the Sparse solver, because KLU has no noise analysis.
 | reference | the two reference buffer edges, as above; the external reference's own noise is not included | N G / (1 + G) |
 
 `model.jitter_rms_ps` is twice the single-sideband phase noise integrated from
-10 kHz to 25 MHz, as time at 800 MHz. `benches/plot_noise.py` draws the
+10 kHz to 25 MHz, as time at 800 MHz. The ring bias deck counts one stage's
+own load noise as if all three stages shared it, which overstates that part
+threefold in power, but the stage's own part was 1.9% of the deck's noise
+in amplitude at 100 kHz (first ring bias). The divider, detector and reference gates are
+represented by a kit inverter at its trip point, because their dynamic nodes
+have no operating point of their own. `benches/plot_noise.py` draws the
 phase noise by source from a run's `model.json` into `doc/phase_noise.png`.
 
 ### 1.5 Relock
@@ -98,9 +104,9 @@ workdir)` with the corner's parameters: the RTL in Icarus around the
 event-driven plant, the 20 changes of N from fine codes 0 and 12. The figure
 is the largest relock by the definition of architecture section 8 (write of N
 to the later of the first clk_out edge after the gate opens and the phase
-error's last entry into 100 ps). A change that never relocks has no time; its
-search limit is then printed as the figure (a lower bound that fails the
-row), and the bench says so.
+error's last entry into 100 ps). A change that never relocks has no time, so
+the bench then prints no relock figure and the row fails as not measured; it
+prints every change's time or misses either way.
 
 ### 1.6 Parameters at each corner
 
@@ -172,7 +178,17 @@ The open-loop ring alone, from the kicks and the 12 bias points, is
 ![Phase noise by source at tt, model estimate](../doc/phase_noise.png)
 
 `doc/phase_noise.png` is drawn by `python3 benches/plot_noise.py --run
-<run folder>` from the tt run above, and names that run on its face.
+<run folder>` from the tt run of section 1.8, and names that run on its face.
+
+### 1.8 The tt corner on the latest main
+
+A further merge of main at 02:34 UTC (ring bias, delay cell, capacitor unit
+and fine array revised again) was run at tt only: `signoff sim
+signoff/scivane.toml model --corner tt` at commit 229538a. It gave
+bw_min_mhz 2.422, bw_max_mhz 3.118, peaking_max_db 0.873, relock_us 9.188,
+jitter_rms_ps 67.70 (estimate; ring 9.44 ps, ring bias 67.01 ps) and cpu_s
+522, with a Kvco pole of 20.1 MHz, a step gain of 481 against the law's
+480 MHz/V (band 7) and a tuning-law residual of 0.35%. The ss and ff corners were not rerun on this merge.
 
 ## 2. Findings for other blocks
 
@@ -191,9 +207,10 @@ The open-loop ring alone, from the kicks and the 12 bias points, is
   frequency, follows it. Larger and longer replica devices, with the ring tails
   matched to them, are the fix. The revised ringbias keeps the same replica,
   and its noise was not located again.
-- Kvco pole (ringbias). The revised ring bias puts the oscillator's pole at
-  17.5 MHz at tt (from 80.7 MHz before the merge), under the 20 MHz that
-  architecture section 2 asks; 24.4 MHz at ff, 11.3 MHz at ss.
+- Kvco pole (ringbias). The ring bias merged at 01:47 put the oscillator's
+  pole at 17.5 MHz at tt (80.7 MHz before), 11.3 MHz at ss and 24.4 MHz at
+  ff, against the 20 MHz that architecture section 2 asks; the one merged at
+  02:34 gives 20.1 MHz at tt (ss and ff not rerun).
 - Bandwidth at ff (osc, ringbias). At ff N = 8 keeps band 31, whose gain at vl
   gives 3.983 MHz, just inside the 4 MHz row (before the merge, with the first
   ring bias, it was 4.52 MHz and failed).
@@ -289,9 +306,9 @@ with the patch.
 ## 6. Generated files
 
 - `tests/cases/params_model_tt.json` is the `params.json` written by
-  `benches/model.py` in the tt run of section 1.6 (`signoff sim
-  signoff/scivane.toml model --corner tt`, commit 4b5d6b5, main merged at
-  01:47 UTC), copied unchanged.
+  `benches/model.py` in the tt run of section 1.8 (`signoff sim
+  signoff/scivane.toml model --corner tt`, commit 229538a, main merged at
+  02:34 UTC), copied unchanged.
 - `doc/phase_noise.png` is drawn by `python3 benches/plot_noise.py --run
   <run folder>` from the same tt run, which the plot names.
 
