@@ -215,11 +215,12 @@ jitter_rms_ps 67.70 (estimate; ring 9.44 ps, ring bias 67.01 ps) and cpu_s
   gives 3.983 MHz, just inside the 4 MHz row (before the merge, with the first
   ring bias, it was 4.52 MHz and failed).
 - Relock (logic, cp). With the parameters of section 1.6 every change of N
-  relocks at tt and ff, the longest in 9.188 us. Before the merge (first pump,
+  relocks at tt, ss and ff, the longest in 9.188 us. Before the merge (first pump,
   hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never relocked at
   ss and four at ff, and many that relocked at tt reported the sequence miss
   "gate opened before the phase error last entered 100 ps"; with the merged
-  pump's hold buffer (hold 0.21 us at tt) those misses are gone at tt and ff.
+  pump's hold buffer (hold 0.21 us at tt) no change of N reports a miss at any
+  corner.
 
 ## 3. Failure notes (cause and fix)
 
@@ -256,15 +257,16 @@ are in section 2.
 - CPU: the first bench with six bands, two fine runs and tighter steps took
   350 s at ff, over the 300 s planned. Fix: five bands, one fine run, 36 steps
   a period at the highest level, four measured periods, coarser pump sweep.
-  The CPU of a run moves with the machine's load: the same tt run took 221 s
-  with a load near 5 and 444 s with a load near 11 on the 8 cores, with equal
-  step counts.
+  The CPU of a run moves with the machine's load: the tt ring and kick decks
+  took about twice the CPU at a load near 11 on the 8 cores as at a load
+  near 5, with equal step counts (the delay cell had gained its tail
+  cascodes in between, a few devices a stage).
 
 ## 4. Pending rows (best figure, attempts)
 
 - `scivane:spec:jitter` (and `jitter_stretch`): model estimate 70.78 ps rms
-  at tt, 78.94 ps at ss and 65.95 ps at ff (worst 78.94 at ss ps) against 14
-  (stretch 10). The ring bias's vctrl-referred noise gives 65.7 to 70.2 ps of
+  at tt, 78.94 ps at ss and 65.95 ps at ff (worst 78.94 ps at ss) against 14
+  (stretch 10). The ring bias's vctrl-referred noise gives 65.7 to 77.3 ps of
   it; without that source the estimate would be about 8.7 ps at tt. Attempts,
   all analysis on one-off copies of the first ring bias's noise deck (no
   design change, because ringbias is not this block): (1) the source located
@@ -284,9 +286,9 @@ are in section 2.
   `scivane/cosim.py` measures it).
 - CPU: the bench took 462 s at tt, 419 s at ss and 556 s at ff in these
   runs, over the 300 s planned, with the machine's load between about 4 and
-  11. The same tt deck took 221 s at a load near 5 before the merge, with
-  equal step counts (section 3). On a quiet machine the bench stays near
-  200 to 300 s; under CI's three corners side by side it may not.
+  11. Before the merge the bench took 221 s at tt, 196 s at ss and 296 s at
+  ff with the load near 5 (section 3). Under CI's three corners side by side
+  it may again exceed 300 s; the ring decks and the kicks are most of it.
 
 ## 5. Fault fault_pump_ratio
 
