@@ -286,8 +286,8 @@ are in section 2.
   `scivane/cosim.py` measures it).
 - CPU: the bench took 462 s at tt, 419 s at ss and 556 s at ff in these
   runs, over the 300 s planned, with the machine's load between about 4 and
-  11. Before the merge the bench took 221 s at tt, 196 s at ss and 296 s at
-  ff with the load near 5 (section 3). Under CI's three corners side by side
+  11. Before the merge of 01:47 the bench took 196 to 296 s a corner at a
+  load near 5 (section 3). Under CI's three corners side by side
   it may again exceed 300 s; the ring decks and the kicks are most of it.
 
 ## 5. Fault fault_pump_ratio
