@@ -14,8 +14,8 @@ d2s testbench -- duty behind the ring, toggle limit, power and input capacitance
 
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 2 : fast ? 15 : 8}
-.param band_lo = {slow ? 15 : fast ? 31 : 26}
+.param band_hi = {slow ? 2 : fast ? 14 : 8}
+.param band_lo = {slow ? 15 : fast ? 29 : 26}
 .param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.96}
 .param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 1.0}
 .param tswitch = 15n

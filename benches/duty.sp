@@ -22,8 +22,8 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * little above vmid to bring bands 8 and 26 to the two frequencies.
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 2 : fast ? 15 : 8}
-.param band_lo = {slow ? 15 : fast ? 31 : 26}
+.param band_hi = {slow ? 2 : fast ? 14 : 8}
+.param band_lo = {slow ? 15 : fast ? 29 : 26}
 .param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.96}
 .param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 1.0}
 

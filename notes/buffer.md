@@ -123,7 +123,30 @@ chosen by it. They were read from this deck's own runs.
 The figures over 20 fixed-seed mismatch samples are listed below. Runs:
 `signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20`.
 
-@DUTY_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty.duty_min_pct, smallest of 20 samples (%) | 47.45 | 48.64 | 46.77 |
+| duty.duty_max_pct, largest of 20 samples (%) | 51.52 | 52.87 | 50.37 |
+| duty_min_pct over the samples, from to (%) | 47.45 to 49.85 | 48.64 to 51.79 | 46.77 to 49.23 |
+| duty_max_pct over the samples, from to (%) | 48.13 to 51.52 | 49.62 to 52.87 | 47.46 to 50.37 |
+| ring frequency, 800 MHz window (MHz) | 729.4 to 858.6 | 741.1 to 879.2 | 709.8 to 857.7 |
+| ring frequency, 400 MHz window (MHz) | 365.5 to 433.2 | 362.9 to 432.2 | 341.7 to 462.7 |
+| d2s power at 800 MHz (uW) | 447.1 to 497.9 | 391.3 to 443.3 | 577.9 to 641.3 |
+| cgate power at 800 MHz (uW) | 732.7 to 864.2 | 681.9 to 811.2 | 782.5 to 944.0 |
+| CPU a sample (s) | 18.2 to 31.0 | 16.5 to 42.2 | 20.9 to 26.6 |
+
+Both rows are met at every corner. The CPU times were taken with a load
+average of 4 to 11 on the eight cores. A nominal tt run on a quieter machine
+took 14.8 s, of which ngspice's own accounting of earlier runs puts about
+3.5 s in reading and expanding the netlist and about 2 s in the operating
+point.
+
+The fault fault_d2s_duty (`tests/faults/d2s_driver_width.patch`, the ck
+driver PMOS of d2s at 0.42 um for 2.4 um) was applied to a copy of the
+project and the deck run there with no mismatch: 20.77 to 37.30% at tt
+(`signoff sim signoff/scivane.toml duty --corner tt --samples 0` in the
+copy), so duty_low catches it. An earlier version of the deck gave 22.2 to
+39.5% at ss, where clk_out dropped pulses.
 
 With no mismatch the deck gives 48.98 to 50.35% at tt (794.7 and 399.6 MHz),
 50.23 to 51.84% at ss (806.2, 396.6 MHz) and 47.95 to 48.76% at ff (787.4,
@@ -244,6 +267,12 @@ gates (section 1.3).
 
 ## 4. Pending rows
 
+The rows below are for signoff/pending. The rows scivane:spec:duty_low,
+scivane:spec:duty_high, duty, fault_d2s_duty and divn_toggle can be removed:
+the duty rows are met at tt, ss and ff over 20 samples, the bench and the
+fault are built, and divn divides exactly up to 2.8 GHz at tt (1.10 GHz
+needed).
+
 | Key | Reason, best figure, attempts |
 |---|---|
-@PENDING
+| duty_cpu | The duty bench aims at 10 s of CPU a sample for both frequencies, with 20 s as the ceiling. Best figure: 14.8 s at tt with no mismatch; the 20-sample runs gave 18 to 31 s at tt, 16 to 42 s at ss and 21 to 27 s at ff with other simulations on the machine. Attempts: (1) 50 ps steps in place of 30 ps, 10.0 s but one period's duty moved by 0.7%, so not kept; (2) windows of three periods, 32 ns in place of 38 ns, kept; (3) the fine array's drivers left out, units at their settled gates, which halved the time of each Newton iteration with the same figures, kept; (4) ngspice's bypass option, about 20% faster but the duty moved by 0.27%, not kept; (5) the operating point by source stepping (gminsteps=0), 770 Newton iterations in place of 1800 with the same figures within 0.3%, kept. |
