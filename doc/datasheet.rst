@@ -546,8 +546,8 @@ The bench's figures at tt, ss and ff for the design as it stands are
 pending.
 
 The filter zero was left where it was (R 16 kohm, C1 60 pF, C2 1.5 pF).
-``scivane/linear.py`` with the measured Kvco (457 MHz/V at tt), its 80 MHz
-pole, Icp 20 uA and R 16 kohm shows that the bandwidth and peaking rows would
+``scivane/linear.py`` with the Kvco measured on the earlier ring bias
+(457 MHz/V at tt, with an 80 MHz pole), Icp 20 uA and R 16 kohm shows that the bandwidth and peaking rows would
 allow C1 30 pF and C2 1 pF (bandwidth 1.88 to 2.64 MHz, peaking at most
 1.64 dB over Kvco +-15%, model), but the run does not shorten. After the
 1 ns step the error undershoots by about the zero-to-crossover ratio times
