@@ -43,7 +43,8 @@ from the phase-domain model.
        1 ns reference step each way and one fine unit raise no loss of lock,
        with the count captured 7.0 ns from any change of it, and a slip of
        several cycles raises it. The transistor loop with the logic through
-       d_cosim (``loop`` at tt, ss and ff) is pending.
+       d_cosim (``loop --logic``) is built but has not run to the end, so it
+       is pending.
    * - DR2
      - Drift tracking steps on every flagged compare while the fine switch
        gate is still below threshold, so the code runs away and the loop
@@ -160,7 +161,9 @@ from the phase-domain model.
        a make target, replaced in CI by ``osc``. ``duty`` took 16.5 to 42.2 s
        a sample over the corners under load, against 10 s aimed for, and
        14.8 s for a nominal tt run on a quieter machine. The CPU times of
-       ``osc`` and ``loop`` at each corner are pending.
+       ``loop`` took 1,883 s at tt under load (time-out raised to 100
+       minutes). The CPU times of ``osc`` and of ``loop`` at ss and ff are
+       pending.
 
 Findings of the second review
 =============================
@@ -265,10 +268,10 @@ was fixed. No requirement was eased.
      - The RTL waits 0.5 us under the hold and counts the lock windows in the
        last 56 cycles of the wait; relock 9.188 us at most (model, tt, with a
        hold settling of 2.5 us in the plant). With the pump's hold follower
-       the ``model`` bench's hold deck brings vctrl and vzero within 10 mV of
-       vmid in 0.207, 0.330 and 0.132 us at tt, ss and ff, against 3.51
-       and 4.31 us at tt and ss with the earlier hold. ``cp`` at each corner
-       is pending.
+       ``cp`` brings both filter nodes within 10 mV of vmid in 0.207, 0.295
+       and 0.155 us at tt, ss and ff and 0.337 us at ss, 1.71 V and -40 C,
+       and the ``model`` bench's hold deck gives 0.207, 0.330 and 0.132 us,
+       against 2.5 us (``cp``, tt) with the earlier hold.
    * - L3
      - ss, top band kept as an end band. Fine 6 to 0 after the hold release
        puts the target 12.5% below vmid, vctrl settles at vl after 7.1 us,
@@ -327,8 +330,9 @@ shows its repair.
        CPU a ns. The filter zero was not moved, because a higher zero gives a
        shorter but larger tail and no shorter run (datasheet, section Closed
        transistor loop).
-     - ``loop`` at tt, ss and ff (start frequency error, drift,
-       settle_drift_ps, carrier_mhz): pending.
+     - ``loop`` at tt: start frequency error -0.0144%, drift of the last 20
+       errors -3.42 ps, static offset -0.32 ps, carrier 800.011 MHz from edge
+       counts, settling run drift -1.26 ps, locked 1. ss and ff not run.
    * - V2
      - Supply rejection about 2.5 times its limit: 62 ps pp at tt, a Kvdd of
        about 394 MHz/V. The ring core alone gave 286 ps pp and the ring bias
@@ -373,8 +377,8 @@ shows its repair.
        drive. The unit's Q is now given as measured (near 7.5 at ss, 14 at
        tt and 22 at ff); a 4 um switch would reach 10.5 at ss but raises the
        off share.
-     - ``cp`` at tt, ss and ff (hold from vl and vh, both nodes) and at ss,
-       1.71 V and -40 C outside CI: pending. ``finecap`` with the bypass off
+     - ``cp`` (hold from vl and vh, both nodes): 0.207, 0.295 and 0.155 us
+       at tt, ss and ff, and 0.337 us at ss, 1.71 V and -40 C outside CI. ``finecap`` with the bypass off
        and on: code edge to 90% at most 2.63 us (ss, 33.6 fF cell) and
        2.26 us (ff, final cell) with the bypass off, at most 0.045 us with it
        on, and the final cell at ss pending. The ``model`` bench's decks give a
@@ -411,7 +415,8 @@ shows its repair.
        starts in states 0, 15 and 9, exact up to 2.8, 2.0 and 2.8 GHz
        against 1.10, 0.83 and 1.46 GHz required. ``div2`` toggles at
        3.6 GHz, the highest tested, at every corner. The loop bench's
-       alignment at each corner: pending.
+       alignment at tt reached -0.0144% in 2 presets and 4 whole-top runs,
+       with ss and ff not run.
    * - V7
      - ref and fb reached the detector with 58 and 99 ps edges; the pump put
        +0.70 fC a cycle into the filter at zero offset (tt); the dummy node
@@ -422,8 +427,11 @@ shows its repair.
        of both switch pairs (both switches of a pair were off for 35 to
        55 ps on each edge); dummy buffer followers at two units; the pfd
        bench starts every detector reset by ``.ic`` on its set nodes.
-     - ``cp`` and ``pfd`` at tt, ss and ff, and the loop bench's static
-       offset (``final_error_ps``) at each corner: pending.
+     - ``cp`` at tt, ss, ff and ss at -40 C: net charge at zero offset
+       within -0.291 to +0.338 fC over vl to vh, dummy node 78 to 250 mV
+       below vctrl with up on. ``pfd`` at tt and ss at -40 C: reset overlap
+       193.5 and 296.0 ps, the bench starting reset. ``loop`` at tt: static
+       offset -0.32 ps. pfd at ss and ff and the loop at ss and ff not run.
    * - V8
      - The loop bench used up to 2,068 s of CPU against a 2,400 s time-out,
        and on a busy machine the loop at ff passed its time-out.
@@ -431,4 +439,8 @@ shows its repair.
      - The two-run form; a shorter band search (four oscillator runs); the
        transistor run holds 31 reference cycles after its start-up; every
        bench prints its CPU time.
-     - ``loop`` ``cpu_s`` at tt, ss and ff: pending.
+     - ``loop`` ``cpu_s`` 1,883 s at tt under a load of 4 to 9, over the
+       10 minutes aimed for. The time-out was raised to 100 minutes to keep
+       the CPU under a third of it, which puts the loop over the 150 minutes
+       of CPU that the whole CI run should keep to on a small machine. ss and
+       ff not run.
