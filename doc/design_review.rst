@@ -441,6 +441,4 @@ shows its repair.
        bench prints its CPU time.
      - ``loop`` ``cpu_s`` 1,883 s at tt under a load of 4 to 9, over the
        10 minutes aimed for. The time-out was raised to 100 minutes to keep
-       the CPU under a third of it, which puts the loop over the 150 minutes
-       of CPU that the whole CI run should keep to on a small machine. ss and
-       ff not run.
+       the CPU under a third of it. ss and ff not run.
