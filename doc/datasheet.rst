@@ -299,9 +299,9 @@ run has no run at that corner, and a row that is pending or unmet stands in
    * - supply_jitter
      - psr.tie_pp_ps
      - at most 25 ps pp
-     - pending
-     - pending
-     - pending
+     - 21.13
+     - 23.35
+     - 13.72
      - ``psr`` at each corner (schematic)
    * - jitter
      - model.jitter_rms_ps
@@ -439,9 +439,9 @@ run has no run at that corner, and a row that is pending or unmet stands in
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
-     - pending
-     - pending
-     - pending
+     - 21.13 (unmet)
+     - 23.35 (unmet)
+     - 13.72
      - ``psr`` at each corner (schematic)
    * - jitter_stretch
      - model.jitter_rms_ps
@@ -2789,57 +2789,57 @@ ideal bias currents, each from ``signoff sim signoff/scivane.toml ring
      - ss, 1.71 V, -40 C
    * - ring_f_vl_mhz
      - 680.5
-     - pending
+     - 552.7
      - 816.8
      - 652.4
    * - ring_f_vmid_mhz
      - 806.4
-     - pending
+     - 628.3
      - 1034.7
      - 741.0
    * - ring_f_vh_mhz
      - 925.5
-     - pending
+     - 703.1
      - 1233.2
      - 824.4
    * - ring_kvco_low_per_v
      - 0.624
-     - pending
+     - 0.507
      - 0.802
      - 0.503
    * - ring_kvco_high_per_v
      - 0.591
-     - pending
+     - 0.502
      - 0.731
      - 0.474
    * - ring_itail_low_per_v
      - 0.888
-     - pending
+     - 0.734
      - 1.055
      - 0.777
    * - ring_itail_high_per_v
      - 0.897
-     - pending
+     - 0.739
      - 1.070
      - 0.801
    * - ring_swing_v (o3p pp at vmid)
      - 0.202
-     - pending
+     - 0.215
      - 0.174
      - 0.237
    * - ring_power_mw (ringbias and core)
      - 5.62
-     - pending
+     - 5.38
      - 5.84
      - 5.55
    * - ring_stage_gain (smallest of vl, vmid, vh)
      - 3.24
-     - pending
+     - 3.08
      - 3.10
      - 3.90
    * - ring_cpu_s
      - 151
-     - pending
+     - 132
      - 148
      - 147
 
@@ -2906,9 +2906,36 @@ the frequency rose only 0.27 /V above vmid against 0.43 /V below. With 1.8 um
 fingers vbp sits at 148 mV at vh at that crossing (operating point of
 ``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``).
 
-The ring's node swing at speed is 0.14 to 0.31 V, not the 0.55 V of the plan.
-It was not restored, and the jitter and supply rejection are measured at the
-swing there is (``psr`` bench, ``swing_v``).
+The ring's node swing at speed is not the 0.55 V of the plan. The replica
+holds the DC swing, and at speed the nodes settle only part of the way. The
+swing was not restored, and the supply rejection is measured at the swing
+there is. The table below gives the o3p swing (single-ended peak to peak, the
+differential swing into d2s being twice it) with vctrl at vmid in the band
+nearest each frequency. The 800 MHz figures are the ``psr`` bench's
+``swing_v`` in its ripple run, and the 400 MHz figures come from one-off decks
+of the same circuit with a quiet supply at 100 steps a cycle, which the
+project does not keep. At ff no band reaches 400 MHz at vmid, and band 31
+runs at 491 MHz there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 32
+
+   * - Corner
+     - about 400 MHz
+     - 800 MHz
+   * - tt
+     - 0.268 V (band 26, 398.6 MHz)
+     - 0.222 V (band 8)
+   * - ss
+     - 0.185 V (band 16, 404.1 MHz)
+     - 0.138 V (band 3)
+   * - ff
+     - 0.303 V (band 31, 491.2 MHz)
+     - 0.278 V (band 17)
+
+The phase noise at this swing is the model's estimate (section Phase-domain
+model).
 
 Earlier design
 --------------
@@ -3457,12 +3484,69 @@ The bench prints the figures listed below.
    * - cpu_s
      - CPU time of the bench and all its ngspice runs
 
-The bench's figures at tt, ss and ff, and the split by supply domain, are
-pending.
+The bench gave the figures below with the revised ring bias and delay cell,
+the arrays of 33.6 fF and the revised buffer, each from
+``signoff sim signoff/scivane.toml psr --corner C``. At ss the first ripple
+run ran at 811.1 MHz, because the vctrl runs take 50 steps a cycle against
+200 in the ripple run, so the bench moved vctrl once from 0.9034 to 0.8789 V
+and reran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band
+     - 8
+     - 3
+     - 17
+   * - vctrl_v
+     - 0.8928
+     - 0.8789 (after one correction)
+     - 1.0280
+   * - frequency_mhz
+     - 800.65
+     - 799.22
+     - 799.91
+   * - tie_pp_ps (limit 25, stretch 15)
+     - 21.13
+     - 23.35
+     - 13.72
+   * - swing_v (o3p pp)
+     - 0.222
+     - 0.138
+     - 0.278
+   * - vctrl_ripple_mv
+     - 0.360
+     - 0.312
+     - 0.420
+   * - vbp_ripple_mv (supply 20 mV pp)
+     - 20.01
+     - 20.04
+     - 19.78
+   * - ring_power_mw
+     - 5.582
+     - 4.383
+     - 7.816
+   * - cpu_s
+     - 698
+     - 1377 (two ripple runs)
+     - 835
+
+The row supply_jitter is met at every corner, and the stretch row of 15 ps
+only at ff. The margin for extraction is small at ss (1.65 ps) and tt
+(3.9 ps). An extracted ring runs slower, with more node capacitance to vss,
+so the figures must be run again on the extracted core. The buffer alone
+(about 72 MHz/V, estimate) and the arrays' keepers (about 126 MHz/V of vector,
+estimate) are each larger than what the stretch row leaves. The CPU times
+were taken with the machine's load average between 4 and 5.
 
 The bench took 456 s of CPU at tt before the last merge of the arrays and
 buffer and 698 s after it, with the machine's load near 5, against the
-6 minutes planned. The ripple run alone took 213 s on a quieter machine and
+6 minutes planned, and its time-out is 40 minutes. The ripple run alone took 213 s on a quieter machine and
 367 to 543 s loaded. The 200 steps a cycle over 25 ns and four tone periods
 fix its length.
 
@@ -3510,7 +3594,7 @@ come from ``signoff sim signoff/scivane.toml psr --corner tt``.
    * - 7
      - attempt 5, loads 1.8 um a finger, pair 120/0.5 um, sinks 80/1 um (for
        V3), with the arrays of 33.6 fF and the new d2s and cgate
-     - bench figure pending
+     - bench 21.13 ps at tt, 23.35 at ss and 13.72 at ff
 
 In the estimate split of attempt 5 (band 9, tt, Kvdd and phase of the edge
 error) every block together gave 133.6 MHz/V at 86 degrees, bias, ring bias
