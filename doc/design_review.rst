@@ -343,11 +343,11 @@ shows its repair.
        decoupled to vdd, long amplifier sink), and the V-to-I folded so that
        no vdd-referenced node carries the control current. Seven attempts
        are recorded in the datasheet (section Supply rejection bench).
-     - ``psr`` at tt, ss and ff, and ``python3 benches/psr.py --split``:
-       pending for the design as it stands. Before the V3 changes and the
-       merge of the revised arrays and buffer, the bench gave 26.62 ps at tt
-       (attempt 5, band 9), over the 25 ps row, from 75.29 ps for the first
-       design. The split has not been run at 200 steps a cycle.
+     - ``psr`` at tt, ss and ff: 21.13, 23.35 and 13.72 ps pp, met at every
+       corner (75.29 ps at tt for the first design), with 3.9 and 1.65 ps of
+       margin for extraction at tt and ss. The stretch row of 15 ps is met at
+       ff only. ``python3 benches/psr.py --split`` has not been run at 200
+       steps a cycle, and the shares by supply domain are estimates.
    * - V3
      - At ss, 1.71 V and -40 C the V-to-I sink sat at the edge of triode at
        vl, the tail current's relative gain was 1.38 /V below vmid and
@@ -394,13 +394,14 @@ shows its repair.
      - The d2s and duty benches run the ring itself. d2s's feedback resistor
        was halved and its inverters doubled, and cgate's taper was set to a
        constant fanout with matched NAND2 pull-ups, so the duty holds at the
-       swing there is.
+       swing there is. The swing was not restored, because the replica holds
+       the DC swing and at speed the nodes settle only part of the way.
      - ``duty`` at tt, ss and ff with 20 samples: 47.45 to 51.52%, 48.64 to
        52.87% and 46.77 to 50.37%, both rows met. ``d2s`` at tt, ss and ff:
        ck duty 49.27 to 50.53%, 50.25 to 51.75% and 48.57 to 49.09% on the
-       ring's own swing (0.159 to 0.304 V pp). The swing was not restored, so the jitter and
-       supply rejection are measured at the swing there is (``psr`` bench
-       ``swing_v``, pending with V2).
+       ring's own swing (0.159 to 0.304 V pp). ``psr`` measures the supply
+       rejection at the swing there is (``swing_v`` 0.222, 0.138 and
+       0.278 V pp at tt, ss and ff).
    * - V6
      - divn was built of static flip-flops, not the TSPC counter of the
        specification, and its ``.ic`` preset was lost at once, so the first
