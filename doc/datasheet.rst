@@ -341,16 +341,16 @@ run has no run at that corner, and a row that is pending or unmet stands in
    * - duty_low
      - duty.duty_min_pct
      - at least 45 %
-     - 47.45
-     - 48.64
-     - 46.77
+     - 47.52
+     - 48.78
+     - 46.70
      - ``duty --samples 20`` at each corner (schematic)
    * - duty_high
      - duty.duty_max_pct
      - at most 55 %
-     - 51.52
-     - 52.87
-     - 50.37
+     - 51.92
+     - 53.68
+     - 50.39
      - ``duty --samples 20`` at each corner (schematic)
    * - lock_typical
      - loop.locked
@@ -3917,46 +3917,48 @@ listed below.
      - ss
      - ff
    * - duty.duty_min_pct, smallest of 20 samples (%)
-     - 47.45
-     - 48.64
-     - 46.77
+     - 47.52
+     - 48.78
+     - 46.70
    * - duty.duty_max_pct, largest of 20 samples (%)
-     - 51.52
-     - 52.87
-     - 50.37
+     - 51.92
+     - 53.68
+     - 50.39
    * - duty_min_pct over the samples (%)
-     - 47.45 to 49.85
-     - 48.64 to 51.79
-     - 46.77 to 49.23
+     - 47.52 to 49.98
+     - 48.78 to 51.86
+     - 46.70 to 49.42
    * - duty_max_pct over the samples (%)
-     - 48.13 to 51.52
-     - 49.62 to 52.87
-     - 47.46 to 50.37
+     - 48.39 to 51.92
+     - 49.37 to 53.68
+     - 47.60 to 50.39
    * - ring frequency, 800 MHz window (MHz)
-     - 729.4 to 858.6
-     - 741.1 to 879.2
-     - 709.8 to 857.7
+     - 720.7 to 844.2
+     - 737.4 to 855.1
+     - 714.9 to 869.8
    * - ring frequency, 400 MHz window (MHz)
-     - 365.5 to 433.2
-     - 362.9 to 432.2
-     - 341.7 to 462.7
+     - 352.9 to 425.4
+     - 358.2 to 421.3
+     - 337.1 to 457.6
    * - d2s power at 800 MHz (uW)
-     - 447.1 to 497.9
-     - 391.3 to 443.3
-     - 577.9 to 641.3
+     - 447.7 to 501.0
+     - 394.9 to 501.7
+     - 582.2 to 653.0
    * - cgate power at 800 MHz (uW)
-     - 732.7 to 864.2
-     - 681.9 to 811.2
-     - 782.5 to 944.0
+     - 726.7 to 850.6
+     - 678.7 to 826.8
+     - 787.8 to 959.0
    * - CPU a sample (s)
-     - 18.2 to 31.0
-     - 16.5 to 42.2
-     - 20.9 to 26.6
+     - 17.24 to 27.13
+     - 18.55 to 37.09
+     - 22.52 to 29.62
 
 Both duty rows are met at every corner. The CPU times were taken with a load
-average of 4 to 11 on the eight cores, against the 10 s a sample aimed for.
-A nominal tt run on a quieter machine took 14.8 s, of which about 3.5 s went
-to reading and expanding the netlist and about 2 s to the operating point.
+average of 3 to 11 on the eight cores, against the 10 s a sample aimed for
+and the 20 s ceiling. Runs with no mismatch and a load average near 2 took
+14.3 s at tt, 13.1 s at ss and 18.7 s at ff. The duty rows and the duty
+fault's rerun of duty_low at three corners take about 120 samples, 30 to
+50 minutes of CI CPU at these figures.
 
 With no mismatch the deck gives 48.91 to 49.86% at tt (787.8 and 395.5 MHz),
 50.57 to 51.73% at ss (800.5 and 391.4 MHz) and 48.23 to 48.92% at ff

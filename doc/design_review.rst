@@ -158,9 +158,10 @@ from the phase-domain model.
        ``model`` 462, 419 and 556 s at tt, ss and ff, over the 300 s planned, on a
        machine with a load of 4 to 11. ``psr`` took 698 s at tt with a load
        near 5, over its 6 minutes. The ``tuning`` bench (1499 s at tt) is now
-       a make target, replaced in CI by ``osc``. ``duty`` took 16.5 to 42.2 s
-       a sample over the corners under load, against 10 s aimed for, and
-       14.8 s for a nominal tt run on a quieter machine. The CPU times of
+       a make target, replaced in CI by ``osc``. ``duty`` took 17.2 to 37.1 s
+       a sample over the corners under load, against 10 s aimed for and a
+       20 s ceiling, and 13.1 to 18.7 s with no mismatch on a quieter
+       machine. The CPU times of
        ``loop`` took 1,883 s at tt under load (time-out raised to 100
        minutes). The CPU times of ``osc`` and of ``loop`` at ss and ff are
        pending.
@@ -396,8 +397,8 @@ shows its repair.
        constant fanout with matched NAND2 pull-ups, so the duty holds at the
        swing there is. The swing was not restored, because the replica holds
        the DC swing and at speed the nodes settle only part of the way.
-     - ``duty`` at tt, ss and ff with 20 samples: 47.45 to 51.52%, 48.64 to
-       52.87% and 46.77 to 50.37%, both rows met. ``d2s`` at tt, ss and ff:
+     - ``duty`` at tt, ss and ff with 20 samples: 47.52 to 51.92%, 48.78 to
+       53.68% and 46.70 to 50.39%, both rows met. ``d2s`` at tt, ss and ff:
        ck duty 49.27 to 50.53%, 50.25 to 51.75% and 48.57 to 49.09% on the
        ring's own swing (0.159 to 0.304 V pp). ``psr`` measures the supply
        rejection at the swing there is (``swing_v`` 0.222, 0.138 and
