@@ -3754,7 +3754,8 @@ where the next step (3.4 GHz) failed.
 
 A one-off deck of bias, ringbias, the ring core at band 0 and pbot 0.05,
 d2s, div2 and an open cgate (not kept in the project, vctrl at vmid for
-14 ns and then at vh) gave the fastest ring frequencies below. The
+14 ns and then at vh, with the 33.6 fF unit) gave the fastest ring
+frequencies below. The
 requirement is 1.2 times the frequency at vmid, where the band search holds
 vctrl, and at least 1.6 GHz.
 
