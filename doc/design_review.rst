@@ -286,8 +286,9 @@ was fixed. No requirement was eased.
        the end band at fine 4, 10 and 0). The ring core's ``fast`` port is
        tied to hold in the analog top. The ``model`` bench's fine deck gives
        0.009 us bypassed against 2.55 us shaped at tt, 0.014 against 2.77 us
-       at ss, and 0.007 against 2.34 us at ff. ``finecap`` gives at most 0.045 us with the bypass on
-       against at most 2.63 us off, over the corners run.
+       at ss, and 0.007 against 2.34 us at ff. ``finecap`` gives at most
+       0.045 us with the bypass on against at most 2.63 us off, over the
+       corners run.
    * - L4
      - ss, N alternating between 8 and 16 while the tile drifts by 3% walks
        the kept fine code to 12, the top band then cannot reach 800 MHz, and
@@ -322,15 +323,15 @@ shows its repair.
        carrier from a 2.5 MHz FFT bin. At ss the 102 ps read as a static
        offset was unfinished acquisition.
      - critical
-     - vctrl preset from the whole top's own counted frequency, repeated
-       until within 0.02%; lock needs the last 20 errors within 100 ps and
-       their fitted drift within 10 ps; carrier from clk_out edge counts and
-       spur at the exact sideband frequencies; settling from the
-       specification's two-run form, because the drift bound needs about
-       1.9 us after the step (model) and the whole top costs 0.6 to 1.5 s of
-       CPU a ns. The filter zero was not moved, because a higher zero gives a
-       shorter but larger tail and no shorter run (datasheet, section Closed
-       transistor loop).
+     - vctrl is preset from the whole top's own counted frequency, repeated
+       until within 0.02%. Lock needs the last 20 errors within 100 ps and
+       their fitted drift within 10 ps. The carrier comes from clk_out edge
+       counts and the spur from the exact sideband frequencies. Settling
+       comes from the specification's two-run form, because the drift bound
+       needs about 1.9 us after the step (model) and the whole top costs 0.6
+       to 1.5 s of CPU a ns. The filter zero was not moved, because a higher
+       zero gives a shorter but larger tail and no shorter run (datasheet,
+       section Closed transistor loop).
      - ``loop`` at tt: start frequency error -0.0144%, drift of the last 20
        errors -3.42 ps, static offset -0.32 ps, carrier 800.011 MHz from edge
        counts, settling run drift -1.26 ps, locked 1. ss and ff not run.
