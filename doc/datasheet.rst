@@ -262,7 +262,8 @@ estimated wire loads, nothing extracted. Model figures come from the
 phase-domain model, and the jitter is an estimate. A cell marked pending has
 no figure yet from a run of the design as it now stands, a cell marked not
 run has no run at that corner, and a row that is pending or unmet stands in
-``signoff/pending``.
+``signoff/pending``. A cell marked earlier cell is from the 33.6 fF array
+unit on the first ring, because the final cell has not been run there.
 
 .. list-table::
    :header-rows: 1
@@ -278,23 +279,23 @@ run has no run at that corner, and a row that is pending or unmet stands in
    * - range_low
      - osc.f_low_mhz
      - at most 400 MHz
+     - 256.9 (earlier cell)
      - pending
-     - pending
-     - pending
+     - 362.3
      - ``osc`` at each corner (schematic)
    * - range_high
      - osc.f_high_mhz
      - at least 800 MHz
+     - 1313.7 (earlier cell)
      - pending
-     - pending
-     - pending
+     - 1733.2
      - ``osc`` at each corner (schematic)
    * - band_overlap
      - osc.overlap_min_pct
      - at least 10 %
+     - 58.0 (earlier cell)
      - pending
-     - pending
-     - pending
+     - 61.1
      - ``osc`` at each corner (schematic)
    * - supply_jitter
      - psr.tie_pp_ps
@@ -3132,16 +3133,6 @@ runs before the last unit change, on a unit of 3.95 um.
      - 29.5
      - 135
      - 0.279
-   * - 36.1 fF
-     - ss
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
    * - 33.6 fF
      - tt
      - 33.48
@@ -3174,9 +3165,9 @@ runs before the last unit change, on a unit of 3.95 um.
      - 0.286
 
 The runs are ``signoff sim signoff/scivane.toml finecap --corner ff`` on the
-36.1 fF cell (finecap_cpu_s 156), the same command at ss on that cell
-(figures pending), and the same command at tt, ss and ff on the 33.6 fF cell
-(finecap_cpu_s 124, 128 and 125).
+36.1 fF cell (finecap_cpu_s 156) and the same command at tt, ss and ff on the
+33.6 fF cell (finecap_cpu_s 124, 128 and 125). The final cell has not been run
+at tt and ss.
 
 The 3 um switch is kept. A 4 um switch lifts the on unit's Q at ss above 10,
 but it raises q at every corner, which costs the highest band about 1% at ss.
@@ -3299,79 +3290,70 @@ once with the bypass off and once with it on. The runs are
 ``signoff sim signoff/scivane.toml finecap --corner tt|ss|ff``.
 
 The table below gives the final driver (36.1 fF unit, two-switch bypass) at
-ff and ss, and the same driver on the 33.6 fF unit with the first,
-four-transistor bypass at tt, ss and ff. The slow paths were the same.
+ff, and the same driver on the 33.6 fF unit with the first, four-transistor
+bypass at tt, ss and ff. The slow paths were the same. The final cell has not
+been run at tt and ss, and its larger unit moved the ff figures by under 6%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 10 10 10 10 10 22
+   :widths: 36 12 12 12 12 16
 
    * - Figure
      - ff, final
-     - ss, final
      - tt, 33.6 fF
      - ss, 33.6 fF
      - ff, 33.6 fF
      - Limit
    * - slow drive, 10-90% of the change, rising (us)
      - 1.09
-     - pending
      - 1.58
      - 2.32
      - 1.04
      - at least 1
    * - slow drive, 10-90% of the change, falling (us)
      - 1.07
-     - pending
      - 1.48
      - 2.18
      - 1.05
      - at least 1
    * - slow drive, code edge to 90%, rising (us)
      - 1.93
-     - pending
      - 2.21
      - 2.53
      - 1.86
      - at most 3
    * - slow drive, code edge to 90%, falling (us)
      - 2.26
-     - pending
      - 2.41
      - 2.63
      - 2.28
      - at most 3
    * - bypass on, code edge to 90%, rising (us)
      - 0.043
-     - pending
      - 0.041
      - 0.045
      - 0.041
      - at most 0.3
    * - bypass on, code edge to 90%, falling (us)
      - 0.035
-     - pending
      - 0.034
      - 0.036
      - 0.033
      - at most 0.3
    * - gate after the rising kick (V)
      - 0.599
-     - pending
      - 0.623
      - 0.669
      - 0.599
      - below the window
    * - gate after the falling kick (V)
      - 1.252
-     - pending
      - 1.136
      - 1.056
      - 1.251
      - above the window
    * - 30 fF probe check in transient (fF)
      - 30.16
-     - pending
      - 30.16
      - 30.16
      - 30.16
@@ -3421,7 +3403,85 @@ each deck (band 0 at vh read 1314.2 MHz at a twentieth of a period against
 1320.6 MHz at a fortieth, tt), which errs on the safe side for the highest
 frequency.
 
-The bench's figures at tt, ss and ff are pending.
+The range on the final cell (36.1 fF unit, merged ring) is given below, from
+``signoff sim signoff/scivane.toml osc --corner ff`` and ``--corner ss``. The
+tt column is the 33.6 fF unit on the first ring, from the run
+``signoff sim signoff/scivane.toml osc --corner tt`` of an earlier version of
+the bench, because the final cell has not been run at tt. tt lies between ss
+and ff, so its rows are not the binding ones, but its figures will move with
+the cell and the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 18 10
+
+   * - Figure
+     - ff, final
+     - ss, final
+     - tt, 33.6 fF, first ring
+     - Limit
+   * - osc.f_low_mhz (lowest band at vl)
+     - 362.3
+     - pending
+     - 256.9
+     - at most 400
+   * - osc.f_high_mhz (highest band at vh, worst pbot)
+     - 1733.2
+     - pending
+     - 1313.7
+     - at least 800
+   * - osc.overlap_min_pct
+     - 61.1
+     - pending
+     - 58.0
+     - at least 10
+   * - band 0 at vh, pbot 0.05 (MHz)
+     - 2656.5
+     - pending
+     - 1969.2
+     -
+   * - relative gain over the bands (/V)
+     - 0.484 to 0.646
+     - pending
+     - 0.494 to 0.654
+     - 0.6 planned
+   * - fine step at band 0 and band 31 (%)
+     - -2.04, -0.90
+     - pending
+     - -2.22, -0.93
+     - a third of the coarse step
+   * - largest settling drift (%)
+     - 0.77
+     - pending
+     - 0.72
+     - under 1.5
+   * - time points of all runs
+     - 39,290
+     - pending
+     - 27,611
+     -
+   * - cpu_s
+     - 1278
+     - pending
+     - 771
+     - aim 360, at most 480
+
+At ff the smallest overlap is 61.1%, between bands 0 and 1 at pbot 0.05, and
+the largest coarse step at vmid is 6.2% at pbot 0.2 and 9.9% at 0.05. Band 0
+at pbot 0.05 reaches 2656 MHz at vh at ff, which the buffer and dividers must
+follow during a search only up to vmid (2373 MHz).
+
+The bench is over its CPU aim of 6 minutes (8 at most): 1278 s at ff on the
+final cell with five to eight other simulations on the machine, and 406 s at
+tt at best (first cell, 41,500 time points, a quieter machine). Four
+start-ups with their own time steps in place of one a band, windows of one
+period, a time step of a twentieth of the fastest period, shorter waits, KLU
+in place of the sparse solver and a two-transistor hold bypass cut the time
+points from 41,500 to 27,611 at tt. The 30 ns wait after each vctrl step,
+which the merged ring needs, added 20% back. After a 0.25 V vctrl step the
+merged ring takes about 20 ns to settle within 0.5% (band 20 at vh went from
+1.598 to 1.423 ns a period over 14 ns at ff), where the first ring needed
+10 ns. The time-out stays at 30 minutes.
 
 Supply rejection bench
 ======================
