@@ -69,15 +69,15 @@ from the phase-domain model.
      - major
      - Window of +-15%, array sized from C_top and C_bot at p = 0.2
        (Cu about half of Cf), I0 about 0.9 mA a stage.
-     - ``osc`` at tt, ss and ff: pending. With the blocks as merged at
-       01:47 UTC (33.6 fF unit) the ``model`` bench's tuning law gave 271.9
-       to 1393 MHz at tt, 190.4 to 1064 MHz at ss and 388.2 to 1826 MHz at ff
-       (model fit of ring runs). The ``osc`` bench at ff gave 408.3 MHz for
-       the lowest band at vl on the first ring with a 30 fF unit, and
-       388.2 MHz with the 33.6 fF unit on the merged ring, too close to the
-       row, so the unit went to 36.1 fF (4.1 um square), which lowers the
-       lowest band more than the highest. With the blocks of 00:51 UTC the slowest band
-       reached only 407.9 MHz at ff.
+     - ``osc`` on the final cell (36.1 fF unit): the lowest band at vl is
+       362.3 MHz at ff (9% under 400 MHz), the highest band at vh 1733.2 MHz
+       at ff, and the smallest overlap 61.1% at ff; ss pending. At tt the
+       33.6 fF unit on the first ring gave 256.9 to 1313.7 MHz and 58.0%,
+       and the final cell has not been run there. The ``osc`` bench at ff
+       gave 408.3 MHz for the lowest band on the first ring with a 30 fF
+       unit, and 388.2 MHz with the 33.6 fF unit on the merged ring, too
+       close to the row, so the unit went to 36.1 fF, which lowers the lowest
+       band more than the highest. The extracted ring core is not built.
    * - DR4
      - The search holds vctrl at vmid, so at ss an end band that reaches
        800 MHz only at vh reads too slow and the search fails.
