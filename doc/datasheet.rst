@@ -479,8 +479,9 @@ therefore uses the specification's two-run form, and every figure it prints
 names its run. It works in the steps below.
 
 1. Band. Two oscillator runs (bias, ringbias and the ring core loaded by d2s,
-   div2 and cgate) give the ring frequency of bands 4 and 16 at vmid. The
-   period is linear in the band code, so they give the band for 800 MHz. One
+   div2 and cgate) give the ring frequency of bands 2 and 12 at vmid, both
+   above 500 MHz at ss, so each count holds enough edges. The period is
+   linear in the band code, so they give the band for 800 MHz. One
    more run checks that band and its neighbour at vmid, and one gives the
    chosen band at vl and vh. A quadratic through the three points gives the
    first preset of vctrl and the gain Kvco.
@@ -547,11 +548,14 @@ The measurement code is ``scivane/measure.py`` (``carrier_from_edges``,
 ``tone_amplitude``, ``spur_dbc``, ``drift``), with known-answer tests in
 ``tests/test_measure.py``.
 
-The bench ran at tt (``signoff sim signoff/scivane.toml loop --corner tt``,
-schematic, with the design as merged at 02:00 UTC). It has not been run at ss
-or ff, because a corner takes about 30 minutes of CPU under the machine's
-load and only one ngspice run went at a time. Its figures are listed below,
-each with its run.
+The bench ran to the end at tt (``signoff sim signoff/scivane.toml loop
+--corner tt``, schematic, with the design as merged at 02:00 UTC and the band
+probes then at codes 4 and 16). Its one start at ss failed in the band step,
+and the band step alone, run again with the probes at codes 2 and 12, gave
+band 2 at ss (686.4, 801.5 and 859.3 MHz at vl, vmid and vh, first preset
+0.8509 V). ss and ff have not been run to the end, because a corner takes
+about 30 minutes of CPU under the machine's load and only one ngspice run went
+at a time. The figures at tt are listed below, each with its run.
 
 .. list-table::
    :header-rows: 1

@@ -85,6 +85,12 @@ found in ``signoff sim signoff/scivane.toml loop --corner tt``.
      - The pump's static offset: +0.68 fC a cycle is about -35 ps at 20 uA.
      - The pump's net charge was cut (section Phase detector, charge pump and
        loop filter design failures).
+   * - The loop bench's one start at ss failed in the band step (``bands: ck
+       gave 5 edges in segment 1``).
+     - Band 16, one of the two probe bands, runs near 400 MHz at ss, too slow
+       for the 14 ns count.
+     - The probes are at codes 2 and 12, both above 500 MHz at ss. The band
+       step alone then gave band 2 at ss.
 
 
 Behavioural loop failures
