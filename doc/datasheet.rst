@@ -309,7 +309,7 @@ unit on the first ring, because the final cell has not been run there.
      - at most 14 ps rms
      - 67.70 (unmet)
      - 78.94 (unmet)
-     - 65.95 (unmet)
+     - 64.07 (unmet)
      - ``model`` at each corner (model estimate)
    * - relock
      - model.relock_us
@@ -323,21 +323,21 @@ unit on the first ring, because the final cell has not been run there.
      - at least 1 MHz
      - 2.422
      - 2.550
-     - 2.261
+     - 2.556
      - ``model`` at each corner (model)
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
      - 3.118
      - 2.982
-     - 3.983
+     - 4.290 (unmet)
      - ``model`` at each corner (model)
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
      - 0.873
      - 0.907
-     - 1.109
+     - 1.031
      - ``model`` at each corner (model)
    * - duty_low
      - duty.duty_min_pct
@@ -449,15 +449,15 @@ unit on the first ring, because the final cell has not been run there.
      - at most 10 ps rms (stretch)
      - 67.70 (unmet)
      - 78.94 (unmet)
-     - 65.95 (unmet)
+     - 64.07 (unmet)
      - ``model`` at each corner (model estimate)
 
 Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
 no corners.
 
-The model's tt figures are from the design as merged at 02:34 UTC, and its ss
-and ff figures from the blocks as merged at 01:47 UTC, before the last
+The model's tt and ff figures are from the design as merged at 02:34 UTC, and
+its ss figures from the blocks as merged at 01:47 UTC, before the last
 revision of the ring bias, delay cell and capacitor unit (section
 Phase-domain model). Where a row is pending, the best figures so far come
 from runs of earlier states of the design and are given with their runs in
@@ -1585,51 +1585,83 @@ pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
 and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
 peaking fail at tt. Only tt was run with the patch.
 
-The tt corner on the latest design
-----------------------------------
+The latest design at tt and ff
+------------------------------
 
 The design as merged at 02:34 UTC (ring bias, delay cell, capacitor unit of
-36.1 fF and fine array revised again) was run at tt only, with
-``signoff sim signoff/scivane.toml model --corner tt``. It gave the figures
-below. The ss and ff corners have not been rerun on this design.
+36.1 fF and fine array revised again) was run at tt and ff with
+``signoff sim signoff/scivane.toml model --corner tt`` and ``--corner ff``.
+It gave the figures below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 46 18 18 18
 
    * - Figure
      - tt
+     - ff
      - Limit
    * - model.bw_min_mhz
      - 2.422
+     - 2.556
      - at least 1 MHz
    * - model.bw_max_mhz
      - 3.118
+     - 4.290
      - at most 4 MHz
    * - model.peaking_max_db
      - 0.873
+     - 1.031
      - at most 2 dB
    * - model.relock_us
      - 9.188
+     - 9.188
      - at most 10 us
-   * - model.jitter_rms_ps (estimate, of which ring 9.44 ps and ring bias
-       67.01 ps)
+   * - model.jitter_rms_ps (estimate)
      - 67.70
+     - 64.07
      - at most 14 ps (stretch 10)
+   * - of which ring bias (estimate, ps)
+     - 67.01
+     - 63.75
+     -
+   * - of which ring (estimate, ps)
+     - 9.44
+     - pending
+     -
    * - Kvco pole (MHz)
      - 20.1
+     - 27.7
      - at least 20 MHz
    * - step gain against the law's gain (band 7, MHz/V)
      - 481 against 480
      -
+     -
    * - largest residual of the tuning law
      - 0.35%
      -
+     -
    * - cpu_s
      - 522
+     - 479
      - 300 s planned
 
-``tests/cases/params_model_tt.json`` is the ``params.json`` of this run,
+The bandwidth row fails at ff on this design. N = 8 keeps band 31, which now
+reaches 368.0 MHz at vl, and its gain at vl (358 MHz/V, Icp 24.9 uA) gives
+4.290 MHz. The widest loop has been N = 8 on band 31 at vl at ff in every
+version: 4.52 MHz with the first ring bias (unmet), 3.983 MHz with the ring
+bias of 01:47 (met by 0.4%) and 4.290 MHz now. The relative gain at vl is
+higher there than in the N = 16 band, and the row has no margin for it. The
+model is not tuned to meet it, and the figure follows the ring bias's gain at
+vl and the slowest band's reach at ff.
+
+At ss on this design the first run failed its own kick check (edge drift
+4.235 ps, over 5% of the shifts). After each kick the period's deviation fell
+by only about a third a period, with the slow pole of the ring bias, so five
+periods did not settle it. The bench now kicks again ten periods apart when
+five fail. pending_LATEST
+
+``tests/cases/params_model_tt.json`` is the ``params.json`` of the tt run,
 copied unchanged, and ``doc/phase_noise.png`` is drawn from the same run.
 
 Behavioural loop

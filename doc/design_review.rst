@@ -131,10 +131,10 @@ from the phase-domain model.
        it into the model: 17.5, 11.3 and 24.4 MHz at tt, ss and ff with the
        revised ring bias, so at tt and ss the pole is under the 20 MHz of the
        plan (unmet), with the blocks as merged at 01:47 UTC. On the design
-       as merged at 02:34 UTC the pole is 20.1 MHz at tt, with ss and ff not
-       rerun. ``model.peaking_max_db`` with vctrl at vl and vh, with the
+       as merged at 02:34 UTC the pole is 20.1 MHz at tt and 27.7 MHz at ff,
+       with ss pending. ``model.peaking_max_db`` with vctrl at vl and vh, with the
        measured pole, is 0.880, 0.907 and 1.109 dB at tt, ss and ff, and
-       0.873 dB at tt on the later design. The ``kvco_step`` bench gives a
+       0.873 and 1.031 dB at tt and ff on the later design. The ``kvco_step`` bench gives a
        replica loop of 43 to 61 MHz with 81 to 89 degrees over the corners
        run.
    * - DR9
@@ -146,7 +146,9 @@ from the phase-domain model.
        2.461 to 3.015 MHz at tt, 2.550 to 2.982 MHz at ss and 2.261 to
        3.983 MHz at ff, peaking at most 0.880, 0.907 and 1.109 dB (model). The widest loop is N = 8
        on band 31 at vl at ff, just inside the 4 MHz row, where the earlier
-       ring bias and pump gave 4.52 MHz.
+       ring bias and pump gave 4.52 MHz. On the design as merged at
+       02:34 UTC the same loop gives 4.290 MHz at ff, unmet, and 2.422 to
+       3.118 MHz at tt (ss pending).
    * - DR10
      - The osc and loop benches' CPU time was under-estimated.
      - major
