@@ -277,8 +277,7 @@ def cpu_seconds():
 def main(split):
     bench = Bench(environment())
     band, vctrl, gain, _ = bench.band_and_vctrl()
-    print(f"band = {band}")
-    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"# band {band}, vctrl {vctrl:.4f} V from the fit", flush=True)
 
     result = bench.ripple("ripple", band, vctrl, tuple(DOMAINS))
     error = result["frequency"] / TARGET - 1
@@ -291,6 +290,8 @@ def main(split):
             raise BenchError(f"the ripple run runs at {result['frequency'] / 1e6:.2f} MHz, "
                              f"outside {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz")
 
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
     print(f"frequency_mhz = {result['frequency'] / 1e6:.2f}")
     print(f"edges = {result['edges']}")
     print(f"swing_v = {result['swing']:.3f}")
