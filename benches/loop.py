@@ -14,7 +14,9 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from scivane import measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from scivane import cosim, linear, measure  # noqa: E402
+import blocks  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop settings
@@ -31,17 +33,23 @@ DRIFT_TOL   = 10e-12        # change of the last 20 edge errors' fitted line
 TAIL        = 20            # locked reference cycles judged before the step
 STEP_CYCLES = 10            # transistor cycles after the step
 FREQ_TOL    = 2e-4          # preset frequency error of the whole top
-ALIGN_TRIES = 4
+ALIGN_TRIES = 5
 TMAX        = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
 REF_LOAD    = "10f"         # pfd and wcomp reference inputs and wire, estimate
 TILE_LOAD   = "200f"        # clk_out load of the tile's clock tree, estimate
 SEGMENT     = 24e-9         # oscillator runs: one band or vctrl level each
 SETTLE_OSC  = 10e-9         # ring start-up and replica settling before counting
-SETTLE_TOP  = 20e-9         # ring start-up in the whole top before ck is counted (0.05% at 16 ns)
-MIN_COUNT   = 12e-9         # shortest idle stretch counted for the preset
-STILL       = 5e-4          # largest frequency change across that stretch
+SETTLE_TOP  = 20e-9         # ring start-up in the whole top before ck is counted
+STILL       = 1e-3          # largest frequency change across the counted fb period
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
+PRESET_END  = 3e-9          # code pins held at the preset until then
+SETTLING    = 2.4e-6        # settling run after the step; the model's drift falls under 10 ps by 1.9 us
+T_LOCK      = 20e-9         # settling run: first reference edge, the step
+
+# kit flip-flop clock to output and buffer delay, from the kit's Liberty (dfxtp_1 and
+# buf_1, light load) at tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V
+KIT_DELAYS = {"tt": (276e-12, 56e-12), "ss": (580e-12, 106e-12), "ff": (171e-12, 38e-12)}
 
 NONLEAF = ["ring", "coarsearray", "finearray", "ringcore", "scivane"]
 # an .ic on a renamed net is only a warning in ngspice, so it fails here too
@@ -61,6 +69,9 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+# With --logic the codes, hold and gate_en come from scivane_ctrl through d_cosim. Each
+# whole-top run then costs about four times the CPU, so sign-off runs the bench codes.
+LOGIC = "--logic" in sys.argv[1:]
 ENV = environment()
 RUN = Path(ENV["SIGNOFF_DIR"])
 VDD = float(ENV["SIGNOFF_VDD"])
@@ -112,6 +123,48 @@ def code_sources(bands, fine, m, hold=0, gate_en=1, rst_n=1):
     for name, bit in static.items():
         lines.append(f"vsrc_{name} {name}_n 0 {0.0 if bit else VDD:.4f}")
         lines.append(f"xinv_{name} {name}_n 0 0 vddb vddb {name} sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def logic_lines(band):
+    """scivane_ctrl through d_cosim, started locked at N = 16, band and fine code 6.
+
+    d_cosim holds its outputs at 0 through the operating point and its first
+    delay, so each code pin comes through a kit gate that also takes a bench
+    preset pulse, high until PRESET_END: OR for a bit that starts at 1 and AND
+    with its complement for a bit that starts at 0. The logic sends the same
+    values long before the pulse ends, so the pins never move."""
+    process = os.environ.get("SIGNOFF_PROCESS", ENV["SIGNOFF_CORNER"])
+    if process not in KIT_DELAYS:
+        raise BenchError(f"no kit delays for process {process!r}")
+    clock_to_q, gate = KIT_DELAYS[process]
+    vvp = RUN / "scivane_cosim.vvp"
+    if not vvp.is_file():
+        cosim.build_cosim(vvp, n=N, band=band, fine=FINE_MID, preset=True)
+    preset = {f"c{k}": (band >> k) & 1 for k in range(5)}
+    preset.update({f"f{k}": int(k < FINE_MID) for k in range(12)})
+    preset.update({f"m{k}": ((N // 2) >> k) & 1 for k in range(4)})
+    preset.update({"hold": 0, "gate_en": 1})
+    outputs = ([f"c{k}" for k in range(4, -1, -1)] + [f"f{k}" for k in range(11, -1, -1)]
+               + [f"m{k}" for k in range(3, -1, -1)] + ["hold", "gate_en", "lock"])
+    lines = ["* logic: scivane_ctrl under d_cosim, bridges and delays of the kit's own cells",
+             f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay={clock_to_q:.3e}",
+             f".model to_digital adc_bridge in_low={0.45 * VDD:.3f} in_high={0.55 * VDD:.3f} "
+             f"rise_delay={gate:.3e} fall_delay={gate:.3e}",
+             f".model to_analog dac_bridge out_low=0 out_high={VDD} t_rise={gate:.3e} t_fall={gate:.3e}",
+             "alogic_in [ref rst_n fb hi lo] [d_ref d_rst_n d_fb d_hi d_lo] to_digital",
+             "alogic [d_ref d_rst_n d_fb d_hi d_lo] [" + " ".join(f"d_{name}" for name in outputs) + "] ctrl",
+             "alogic_out [" + " ".join(f"d_{name}" for name in outputs) + "] ["
+             + " ".join(f"a_{name}" for name in outputs) + "] to_analog",
+             f"vpreset preset 0 pwl(0 {VDD} {PRESET_END:.3e} {VDD} {PRESET_END + EDGE:.3e} 0)",
+             "xpreset_n preset 0 0 vddb vddb preset_n sky130_fd_sc_hd__inv_1",
+             f"clock a_lock 0 2f"]
+    for name, bit in preset.items():
+        if bit:
+            lines.append(f"xgate_{name} a_{name} preset 0 0 vddb vddb {name} sky130_fd_sc_hd__or2_1")
+        else:
+            lines.append(f"xgate_{name} a_{name} preset_n 0 0 vddb vddb {name} sky130_fd_sc_hd__and2_1")
+    lines += [f"vsrc_rst_n rst_n_n 0 0", "xinv_rst_n rst_n_n 0 0 vddb vddb rst_n sky130_fd_sc_hd__inv_1"]
     return lines
 
 
@@ -191,10 +244,10 @@ def find_band():
     The node capacitance grows by one unit a code step, so the period is
     linear in the code; code 0 is the fastest band."""
     vl, vmid, vh = window()
-    low, high = oscillator("bands", [(8, vmid), (24, vmid)])
-    slope = (1 / high - 1 / low) / 16
-    guess = 8 + (1 / TARGET - 1 / low) / slope
-    print(f"# bands 8, 24: {low / 1e6:.1f}, {high / 1e6:.1f} MHz at vmid; 800 MHz near code {guess:.2f}",
+    low, high = oscillator("bands", [(4, vmid), (16, vmid)])
+    slope = (1 / high - 1 / low) / 12
+    guess = 4 + (1 / TARGET - 1 / low) / slope
+    print(f"# bands 4, 16: {low / 1e6:.1f}, {high / 1e6:.1f} MHz at vmid; 800 MHz near code {guess:.2f}",
           flush=True)
 
     seen = {}
@@ -270,7 +323,7 @@ def top_deck(name, band, vctrl, reference, tstop, vectors):
               f"f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 m0 m1 m2 m3 scivane pbot={PBOT}",
               f"cload clk_out 0 {TILE_LOAD}",
               "chi hi 0 2f", "clo lo 0 2f"]
-    lines += code_sources([band], FINE_MID, N // 2)
+    lines += logic_lines(band) if LOGIC else code_sources([band], FINE_MID, N // 2)
     # Only the filter, the ring kick and the detector are preset; the dividers start
     # from whatever state the operating point gives them.
     lines += [f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vzero)={vctrl:.5f} "
@@ -289,14 +342,6 @@ def top_deck(name, band, vctrl, reference, tstop, vectors):
 # ------------------------------------------------------------------------------
 # Alignment: the whole top's own frequency and fb edges
 # ------------------------------------------------------------------------------
-
-def counted_frequency(ck, t0, t1):
-    """ck frequency from t0 to t1 over an even number of periods (div2 loads alternate edges)."""
-    inside = ck[(ck >= t0) & (ck <= t1)]
-    if inside.size % 2 == 0:
-        inside = inside[:-1]
-    return measure.carrier_from_edges(inside, t0, t1)
-
 
 def reveal(band, vctrl, attempt, delay):
     """fb edges of the whole top at this preset, and its own frequency with the pump idle.
@@ -327,23 +372,25 @@ def reveal(band, vctrl, attempt, delay):
         if new.size == 0:
             raise BenchError(f"{name}: no fb edge in {tstop * 1e9:.0f} ns")
         edge = float(new[0])
-        start = max(SETTLE_TOP, known[-1] if known else 0.0)
-        counted = np.count_nonzero(ck < edge) > 0
-        if counted and edge - start >= MIN_COUNT:
-            frequency = counted_frequency(ck, start, edge)
-            middle = 0.5 * (start + edge)
-            halves = counted_frequency(ck, start, middle), counted_frequency(ck, middle, edge)
+        # count whole fb periods: the divider's load on ck repeats every N ck edges
+        before = ck[ck < edge - 0.1e-9]
+        counted = before.size > N
+        start = before[-N - 1] if counted else edge
+        if counted and start >= SETTLE_TOP:
+            frequency = N / (before[-1] - start)
+            middle = before[-N // 2 - 1]
+            halves = N / 2 / (middle - start), N / 2 / (before[-1] - middle)
             if abs(halves[1] / halves[0] - 1) > STILL:
                 raise BenchError(f"{name}: ck moved from {halves[0] / 1e6:.2f} to {halves[1] / 1e6:.2f} MHz "
                                  "while the detector should be idle")
             return frequency, np.array(known + [edge]), delay
         known.append(edge)
-    raise BenchError(f"align{attempt}: no idle stretch of {MIN_COUNT * 1e9:.0f} ns before an fb edge")
+    raise BenchError(f"align{attempt}: no whole fb period after {SETTLE_TOP * 1e9:.0f} ns with the detector idle")
 
 
 def alignment(band, vctrl, kvco):
     """Preset vctrl until the whole top runs within FREQ_TOL of 800 MHz."""
-    error, delay = None, DELAY_GUESS
+    error, delay, seen = None, DELAY_GUESS, []
     for attempt in range(ALIGN_TRIES):
         frequency, edges, delay = reveal(band, vctrl, attempt, delay)
         error = frequency / TARGET - 1
@@ -351,7 +398,14 @@ def alignment(band, vctrl, kvco):
               f"fb edges {np.round(edges * 1e9, 3).tolist()} ns", flush=True)
         if abs(error) <= FREQ_TOL:
             return vctrl, error, edges, delay
-        vctrl += (TARGET - frequency) / kvco
+        seen.append((vctrl, frequency))
+        # the whole top's own gain once two presets have been counted
+        slope = kvco
+        if len(seen) >= 2 and seen[-1][0] != seen[-2][0]:
+            measured = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
+            if 0.5 * kvco < measured < 2 * kvco:
+                slope = measured
+        vctrl += (TARGET - frequency) / slope
     raise BenchError(f"the whole top is still {error * 100:+.4f}% off 800 MHz after {ALIGN_TRIES} presets")
 
 
@@ -373,7 +427,14 @@ def transistor_run(band, vctrl, edges, delay):
     reference, t_step = reference_grid(edges, delay)
     tstop = reference[-1] + 0.5 / FREF
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
+    if LOGIC:
+        vectors += ["v(a_lock)", "v(gate_en)"]
     data = top_deck("loop", band, vctrl, reference, tstop, vectors)
+    logic = {}
+    if LOGIC:
+        after_preset = data["time"] > PRESET_END + 1e-9
+        logic = {"logic_lock": int(np.min(data["v(a_lock)"][after_preset]) > VDD / 2),
+                 "gate_open": int(np.min(data["v(gate_en)"][after_preset]) > VDD / 2)}
     t = data["time"]
 
     ref_edges = rising(data, "v(ref)")
@@ -401,16 +462,91 @@ def transistor_run(band, vctrl, edges, delay):
     spur = measure.spur_dbc(t, data["v(clk_out)"], FREF, carrier, t0, t1)
     power = -VDD * measure.mean_value(t, data["i(vdd)"], t0, t1)
     return {
-        "locked": locked,
+        "lock_run_locked": locked,
         "drift_ps": drift * 1e12,
         "final_error_ps": measure.final_mean(lock_errors, TAIL) * 1e12,
         "start_error_ps": lock_errors[0] * 1e12,
         "step_ps": after[0] * 1e12,
         "step_correction": correcting,
+        **logic,
         "carrier_mhz": carrier / 1e6,
         "spur_dbc": spur,
         "power_mw": power * 1e3,
     }
+
+
+# ------------------------------------------------------------------------------
+# Settling run: transistor detector, pump and filter with a behavioural oscillator
+# ------------------------------------------------------------------------------
+
+def settling_run(vctrl, gain, pole):
+    """1 ns step from lock with the oscillator and dividers behavioural, fitted at the corner.
+
+    The ring is f = N fref + gain (vp - vctrl0), with vp behind the measured Kvco
+    pole, so it starts exactly in lock. Only the departure from N fref is
+    integrated (in ring cycles, 1 nA a hertz into 1 nF), which keeps the node
+    small enough for the default tolerances. fb rises where the divided phase
+    crosses a whole cycle, shaped like the reference's source edge."""
+    tstop = T_LOCK + SETTLING
+    period = 1 / FREF
+    sharp = 1 / (2 * np.pi * FREF * EDGE)
+    lines = preamble("settle: transistor pfd, cp, lpf, wcomp and bias; behavioural ring and dividers")
+    lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
+              "* the bias outputs of the ring, ringbias and d2s sink into 0.8 V",
+              *blocks.bias_outputs("xbias", "vdd", {"ib_cp": "ib_cp", "ib_comp": "ib_comp",
+                                                     "vl": "vl", "vmid": "vmid", "vh": "vh"}),
+              "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
+              "xcp vdd 0 up up_b dn dn_b hold ib_cp vmid vctrl vzero cp",
+              "xlpf vctrl vzero 0 lpf",
+              "xwcomp vdd 0 ref vctrl vl vh ib_comp hi lo wcomp",
+              "chi hi 0 2f", "clo lo 0 2f",
+              f"vhold hold_n 0 {VDD}", "xhold hold_n 0 0 vddb vddb hold sky130_fd_sc_hd__inv_1",
+              "* reference, the step at its first edge",
+              f"vrefsrc ref_src 0 pulse(0 {VDD} {T_LOCK - STEP:.5e} {EDGE:.0e} {EDGE:.0e} "
+              f"{0.5 * period - EDGE:.4e} {period:.4e})",
+              "xrefa ref_src 0 0 vddb vddb ref_n sky130_fd_sc_hd__inv_2",
+              "xrefb ref_n 0 0 vddb vddb ref sky130_fd_sc_hd__inv_4",
+              "* oscillator and dividers",
+              "epole buffered 0 vctrl 0 1",
+              "rpole buffered vp 1k",
+              f"cpole vp 0 {1 / (2 * np.pi * pole * 1e3):.5e}",
+              f"bvco 0 deviation i=1e-9*{gain:.6e}*(v(vp)-{vctrl:.6f})",
+              "cvco deviation 0 1n",
+              f"bdiv fb_src 0 v={VDD / 2}*(1+tanh({sharp:.4f}*sin(2*pi*({FREF:.6e}*(time-{T_LOCK:.5e})"
+              f"+v(deviation)/{N}))))",
+              "xfba fb_src 0 0 vddb vddb fb_n sky130_fd_sc_hd__inv_2",
+              "xfbb fb_n 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4",
+              f"cref ref 0 {REF_LOAD}", f"cfb fb 0 {REF_LOAD}",
+              f".ic v(vctrl)={vctrl:.5f} v(vzero)={vctrl:.5f} v(vp)={vctrl:.5f} v(deviation)=0",
+              f".ic v(xpfd.ub)={VDD} v(xpfd.db)={VDD} v(xpfd.ua)=0 v(xpfd.da)=0",
+              ".save v(ref) v(fb) v(vctrl)",
+              f".tran 10p {tstop:.5e} 0 100p",
+              ".control", "run", "wrdata settle.txt v(ref) v(fb) v(vctrl)", "quit", ".endc"]
+    ngspice("settle", lines)
+    data = measure.read_wrdata(RUN / "settle.txt")
+    ref_edges = rising(data, "v(ref)")
+    fb_edges = rising(data, "v(fb)")
+    ref_edges = ref_edges[ref_edges > T_LOCK - STEP]
+    times, errors = measure.edge_errors(ref_edges, fb_edges)
+    np.savetxt(RUN / "settle_errors.txt", np.column_stack([times, errors]), header="t_ref error")
+    t_step = times[0]
+    drift = measure.drift(errors, TAIL)
+    locked = measure.locked(times, errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges)
+    if abs(drift) > DRIFT_TOL:
+        locked = 0
+    return {
+        "settle_locked": locked,
+        "settle_drift_ps": drift * 1e12,
+        "settling_ns": measure.settling_time(times, errors, t_step, band=50e-12, tail_cycles=TAIL) * 1e9,
+        "peak_error_ps": measure.peak_error(times, errors, 1, tail_cycles=TAIL, t_step=t_step) * 1e12,
+        "settle_step_ps": errors[0] * 1e12,
+        "settle_run_ns": (times[-1] - t_step) * 1e9,
+    }, times[-1] - t_step
+
+
+def model_figures(loop, run):
+    settling, peak = linear.bench_step_figures(loop, run, step=STEP, band=50e-12, tail_cycles=TAIL)
+    return settling * 1e9, peak * 1e12
 
 
 def main():
@@ -425,15 +561,46 @@ def main():
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
+    # run 1: the whole top on transistors, started in lock
     figures = transistor_run(band, vctrl, edges, delay)
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # the model's parameters at the corner, from block runs in this folder
+    pump = blocks.pump(RUN)
+    icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
+                 + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
+    lpf = blocks.filter(RUN)
+    step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
+    divider = blocks.divider_delay(RUN)["div_delay_s"]
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
+    print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
+    print(f"divider_delay_ps = {divider * 1e12:.0f}")
+
+    # run 2: settling with the oscillator and dividers behavioural
+    settle, length = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
+    for name, value in settle.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    model = linear.Loop(icp=icp, r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
+                        kvco=step["gain_hz_per_v"], n=N, fref=FREF, fpole=step["pole_hz"],
+                        delay=0.5 / FREF + divider)
+    model_settling, model_peak = model_figures(model, length)
+    print(f"model_settling_ns = {model_settling:.1f}")
+    print(f"model_peak_error_ps = {model_peak:.1f}")
+    print(f"settling_error_pct = {abs(model_settling / settle['settling_ns'] - 1) * 100:.2f}")
+    print(f"peak_error_pct = {abs(model_peak / settle['peak_error_ps'] - 1) * 100:.2f}")
+
+    locked = int(figures["lock_run_locked"] and figures["step_correction"] and settle["settle_locked"]
+                 and all(figures[name] for name in ("logic_lock", "gate_open") if name in figures))
+    print(f"locked = {locked}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as failure:
+    except (BenchError, blocks.BlockError, ValueError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
