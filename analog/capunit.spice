@@ -23,12 +23,13 @@ cbotn  botn  vss  {pbot*cu}
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* Two fingers with a shared drain. W = 3 um gives the on unit a Q at 1.3 GHz of
-* 13.8 at tt, 7.7 at ss (125 C) and 23.6 at ff, and the off drain and keeper
-* add j = 0.07 (ss) to 0.19 (ff) of Cu at 1 GHz. An off unit keeps
-* q = (p + j)/(1 + p + j) of Cu, 0.24 at pbot = 0.2 and tt. A wider switch
-* buys Q at ss only with more j, which the range cannot spare. wsw is kept as
-* a parameter for the finecap bench's comparison.
+* Two fingers with a shared drain. W = 3 um gives the on unit a Q at 1.3 GHz
+* near 7.5 at ss (125 C), 14 at tt and 22 at ff, and the off drain and keeper
+* add j = 0.07 (ss) to 0.17 (ff) of Cu at 1 GHz. An off unit keeps
+* q = (p + j)/(1 + p + j) of Cu, 0.24 at pbot = 0.2 and tt. A 4 um switch
+* reaches Q 10 at ss but adds to j at every corner and narrows the window
+* that the fine driver's ramp must cross at ff. wsw is kept as a parameter
+* for the finecap bench's comparison.
 xswp  botp  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
 + ad={0.145*wsw}  as={0.29*wsw}  pd={wsw+0.58}  ps={2*wsw+1.16}
 xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2

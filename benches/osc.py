@@ -31,7 +31,7 @@ WINDOW     = {"vl": 0.65, "vmid": 0.90, "vh": 1.15}   # at 1.8 V, ratiometric
 TILE_LOAD  = "200f"             # clk_out load of the tile's clock tree, estimate
 
 START      = 10e-9              # ring start-up and bias settling
-SETTLE_V   = 10e-9              # after a vctrl step (replica loop near 100 MHz)
+SETTLE_V   = 30e-9              # after a vctrl step: the ring takes 20 ns to within 0.5%
 SETTLE_B   = 2e-9               # after a band step (driver edge), and SETTLE_T periods
 SETTLE_T   = 1.2
 SETTLE_OFF = 2.5e-9             # more for each doubling of the units switched off, at tt
