@@ -305,7 +305,7 @@ pending or unmet stands in ``signoff/pending``.
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
-     - 70.78 (unmet)
+     - 67.70 (unmet)
      - 78.94 (unmet)
      - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
@@ -319,21 +319,21 @@ pending or unmet stands in ``signoff/pending``.
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
-     - 2.461
+     - 2.422
      - 2.550
      - 2.261
      - ``model`` at each corner (model)
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
-     - 3.015
+     - 3.118
      - 2.982
      - 3.983
      - ``model`` at each corner (model)
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
-     - 0.880
+     - 0.873
      - 0.907
      - 1.109
      - ``model`` at each corner (model)
@@ -445,7 +445,7 @@ pending or unmet stands in ``signoff/pending``.
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
-     - 70.78 (unmet)
+     - 67.70 (unmet)
      - 78.94 (unmet)
      - 65.95 (unmet)
      - ``model`` at each corner (model estimate)
@@ -454,12 +454,15 @@ Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
 no corners.
 
-Where a row is pending, the best figures so far come from runs of earlier
-states of the design and are given with their runs in the sections below:
-the closed loop of the first design (section Closed transistor loop) and the
-supply rejection before the last ring changes (section Supply rejection
-bench). The model figures are those of the blocks as merged at 01:47 UTC. The
-stock OpenROAD flow has not been run on the logic.
+The model's tt figures are from the design as merged at 02:34 UTC, and its ss
+and ff figures from the blocks as merged at 01:47 UTC, before the last
+revision of the ring bias, delay cell and capacitor unit (section
+Phase-domain model). Where a row is pending, the best figures so far come
+from runs of earlier states of the design and are given with their runs in
+the sections below: the closed loop of the first design (section Closed
+transistor loop) and the supply rejection before the last ring changes
+(section Supply rejection bench). The stock OpenROAD flow has not been run on
+the logic.
 
 Closed transistor loop
 ======================
@@ -543,8 +546,8 @@ The bench's figures at tt, ss and ff for the design as it stands are
 pending.
 
 The filter zero was left where it was (R 16 kohm, C1 60 pF, C2 1.5 pF).
-``scivane/linear.py`` with the measured Kvco (457 MHz/V at tt), its 80 MHz
-pole, Icp 20 uA and R 16 kohm shows that the bandwidth and peaking rows would
+``scivane/linear.py`` with the Kvco measured on the earlier ring bias
+(457 MHz/V at tt, with an 80 MHz pole), Icp 20 uA and R 16 kohm shows that the bandwidth and peaking rows would
 allow C1 30 pF and C2 1 pF (bandwidth 1.88 to 2.64 MHz, peaking at most
 1.64 dB over Kvco +-15%, model), but the run does not shorten. After the
 1 ns step the error undershoots by about the zero-to-crossover ratio times
@@ -1256,9 +1259,8 @@ The parameters below are those that the ``model`` bench measured and wrote to
 ``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``),
 with the blocks as merged at 01:47 UTC (revised pump with its hold buffer,
 ring bias, delay cell, fine array with its bypass, and the TSPC divider, with
-the arrays of 33.6 fF).
-``tests/cases/params_model_tt.json`` is the ``params.json`` of the tt run,
-copied unchanged.
+the arrays of 33.6 fF). The tt corner on the design as merged later is given
+after the figures.
 
 .. list-table::
    :header-rows: 1
@@ -1418,7 +1420,8 @@ row with 0.4% to spare. With the earlier ring bias and pump it was 4.52 MHz,
 over the row.
 
 Every change of N relocks at every corner, the longest in 9.188, 9.187 and
-9.188 us at tt, ss and ff. With the
+9.188 us at tt, ss and ff, and no change of N reports a sequence miss at any
+corner. With the
 earlier pump (hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never
 relocked at ss and four at ff, and many that relocked at tt reported the
 sequence miss "gate opened before the phase error last entered 100 ps". With
@@ -1464,16 +1467,17 @@ The open-loop ring alone, from the kicks and the 12 bias points, is
 -92.5 dBc/Hz at 1 MHz at tt, -87.6 dBc/Hz at ss and -95.3 dBc/Hz at ff
 (estimate).
 
-The jitter row is missed by about five times, worst at ss (78.94 ps). The ring bias's vctrl-referred
-noise gives 65.7 to 70.2 ps of it, and without that source the estimate would
-be about 8.7 ps at tt. The attempts so far were analysis on one-off copies of
-the earlier ring bias's noise deck, with no design change: the source was
-located in the vbp path; the load amplifier's devices enlarged 16 times in
-area changed it by under 1%; and an ideal sink in place of the replica tail
-cut it 3.7 times in amplitude, which would have brought the earlier ring
-bias's 66.2 ps to about 18 ps. In the full bench the estimate changed once,
-from 69.1 to 66.8 ps at tt on the earlier ring bias, when the ring's flicker
-conversion was corrected. The row stays open until the replica is resized.
+The jitter row is missed by about five times, worst at ss (78.94 ps). The
+ring bias's vctrl-referred noise gives 65.7 to 77.3 ps of it, and without
+that source the estimate would be about 8.7 ps at tt. The attempts so far were
+analysis on one-off copies of the earlier ring bias's noise deck, with no
+design change. The source was located in the vbp path. The load amplifier's
+devices enlarged 16 times in area changed it by under 1%. An ideal sink in
+place of the replica tail cut it 3.7 times in amplitude, which would have
+brought the earlier ring bias's 66.2 ps to about 18 ps. In the full bench the
+estimate changed once, from 69.1 to 66.8 ps at tt on the earlier ring bias,
+when the ring's flicker conversion was corrected. The row stays open until
+the replica is resized.
 
 The fault ``fault_pump_ratio`` (``tests/faults/pump_mirror_ratio.patch``)
 draws the pump's sink mirror and its copy into the pfet diode at twice the
@@ -1482,6 +1486,53 @@ scratch copy, ``signoff sim signoff/scivane.toml model --corner tt`` gave a
 pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
 and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
 peaking fail at tt. Only tt was run with the patch.
+
+The tt corner on the latest design
+----------------------------------
+
+The design as merged at 02:34 UTC (ring bias, delay cell, capacitor unit of
+36.1 fF and fine array revised again) was run at tt only, with
+``signoff sim signoff/scivane.toml model --corner tt``. It gave the figures
+below. The ss and ff corners have not been rerun on this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - tt
+     - Limit
+   * - model.bw_min_mhz
+     - 2.422
+     - at least 1 MHz
+   * - model.bw_max_mhz
+     - 3.118
+     - at most 4 MHz
+   * - model.peaking_max_db
+     - 0.873
+     - at most 2 dB
+   * - model.relock_us
+     - 9.188
+     - at most 10 us
+   * - model.jitter_rms_ps (estimate, of which ring 9.44 ps and ring bias
+       67.01 ps)
+     - 67.70
+     - at most 14 ps (stretch 10)
+   * - Kvco pole (MHz)
+     - 20.1
+     - at least 20 MHz
+   * - step gain against the law's gain (band 7, MHz/V)
+     - 481 against 480
+     -
+   * - largest residual of the tuning law
+     - 0.35%
+     -
+   * - cpu_s
+     - 522
+     - 300 s planned
+
+``tests/cases/params_model_tt.json`` is the ``params.json`` of this run,
+copied unchanged, and ``doc/phase_noise.png`` is drawn from the same run.
 
 Behavioural loop
 ================
@@ -2540,17 +2591,133 @@ now sits near 17 MHz. It takes six periods at the end of each level, and it
 prints the gain below and above vmid of the frequency and of the ring core's
 supply current. The bias currents are the bench's own ideal sources.
 
-The bench's figures at tt, ss and ff for the revised blocks are pending.
+The results are listed below, for band 8, fine mid code and pbot 0.2 with
+ideal bias currents, each from ``signoff sim signoff/scivane.toml ring
+--corner C`` (the crossing adds ``--at temp=-40``), with the arrays of
+33.6 fF. The low and high gains are taken over vl to vmid and vmid to vh.
 
-With the revised blocks, after the arrays of 33.6 fF and the new buffer were
-merged, band 8 runs at 806 MHz at vmid at tt (``ring`` bench), and ringbias
-and the ring core draw 5.62 mW there, over the 5.5 mW of the ring and replica
-budget because of the cascode gates, the folded V-to-I's dummy branch and the
-ring's own current. The relative gain in band 8 is 0.61 /V at tt, 0.49 /V at
-ss and 0.77 /V at ff with ideal bias currents. The 2 pF on vbp moved the Kvco
-pole from 68 to 80 MHz down to 16.7 to 23.5 MHz over the corners, and the
-replica loop to 43 to 61 MHz with 81 to 89 degrees of margin (``kvco_step``).
-The model takes the pole from its own step deck at each corner.
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - ring_f_vl_mhz
+     - 680.5
+     - pending
+     - 816.8
+     - 652.4
+   * - ring_f_vmid_mhz
+     - 806.4
+     - pending
+     - 1034.7
+     - 741.0
+   * - ring_f_vh_mhz
+     - 925.5
+     - pending
+     - 1233.2
+     - 824.4
+   * - ring_kvco_low_per_v
+     - 0.624
+     - pending
+     - 0.802
+     - 0.503
+   * - ring_kvco_high_per_v
+     - 0.591
+     - pending
+     - 0.731
+     - 0.474
+   * - ring_itail_low_per_v
+     - 0.888
+     - pending
+     - 1.055
+     - 0.777
+   * - ring_itail_high_per_v
+     - 0.897
+     - pending
+     - 1.070
+     - 0.801
+   * - ring_swing_v (o3p pp at vmid)
+     - 0.202
+     - pending
+     - 0.174
+     - 0.237
+   * - ring_power_mw (ringbias and core)
+     - 5.62
+     - pending
+     - 5.84
+     - 5.55
+   * - ring_stage_gain (smallest of vl, vmid, vh)
+     - 3.24
+     - pending
+     - 3.10
+     - 3.90
+   * - ring_cpu_s
+     - 151
+     - pending
+     - 148
+     - 147
+
+At the crossing the tail current's relative gain is now 0.78 /V below vmid
+and 0.80 /V above (the review found 1.38 and 0.96), and the frequency gain
+0.50 and 0.47 /V. An operating-point run of ringbias and the ring core at the
+crossing, which the project does not keep, put the V-to-I sources at 65 mV at
+vl (sinks in weak inversion, saturated) and vbp at 292, 219 and 148 mV at vl,
+vmid and vh, with the replica's low level 15 mV above its reference at all
+three, so the replica loop keeps control across the window.
+
+The ``kvco_step`` bench (band 8 at vmid, +50 mV step) gave the figures below
+with the earlier arrays of 30 fF, in the runs
+``signoff sim signoff/scivane.toml kvco_step --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - kvco_step_f_mhz
+     - 878.3
+     - 685.6
+     - 1125.9
+     - 809.1
+   * - kvco_step_rel_per_v
+     - 0.602
+     - 0.501
+     - 0.754
+     - 0.489
+   * - kvco_pole_mhz
+     - 20.2
+     - 16.7
+     - 22.5
+     - 23.5
+   * - replica_bw_mhz
+     - 46.3
+     - 43.0
+     - 45.8
+     - 61.4
+   * - replica_pm_deg
+     - 86.9
+     - 81.6
+     - 89.3
+     - 81.4
+
+The replica loop keeps at least 20 MHz and 60 degrees at every corner and at
+the crossing. Its bandwidth fell from 104 to 126 MHz to these values because
+the 2 pF on vbp now sets its pole, and the Kvco pole with it.
+
+Ringbias and the ring core draw 5.62 mW at tt, over the 5.5 mW of the ring
+and replica budget because of the cascode gates (4 x 7 uA), the folded
+V-to-I's 50 uA dummy branch and the ring's own current at 806 MHz. Supply
+rejection was put ahead of it, and the power row (12 mW) is not at risk. The
+model takes the Kvco pole from its own step deck at each corner (section
+Phase-domain model).
 
 At ss, 1.71 V and -40 C, with 1.4 um load fingers, vbp sat at 35 mV at vh and
 the frequency rose only 0.27 /V above vmid against 0.43 /V below. With 1.8 um
@@ -2705,77 +2872,127 @@ three node pairs for code bits c0 to c4. The fine array (``finearray``) holds
 coarse unit step. A code bit at 1 switches its units on, which adds
 capacitance and lowers the frequency.
 
-The arrays were revised for the range at ss and ff and for the fine slew at
-every corner. The unit is now 33.6 fF, and the fine driver gained a bypass of
-its shaping, driven by the ring core's ``fast`` port while the hold is
-asserted, with diode paths and a PMOS hold capacitor. The ``finecap`` bench
-runs the bypass on and off and compares a 4 um switch. The revised arrays' figures are pending.
-
-An off unit's keeper (a 0.42/1 um PMOS with its source on vdd) ties the
-bottom plate to vdd through a resistance comparable to the plate's own
-impedance at the ring frequency, so the off units' capacitance, and the
-frequency, depend on the keeper's Vsg, which is vdd. In an experiment deck
-with the earlier arrays, moving the keepers to a quiet supply changed the
-ring core's remaining supply path by about 126 MHz/V of vector (estimate),
-more than the ring's whole 60 MHz/V budget, and a 0.42/10 um keeper moved
-band 8 from 809 to 562 MHz. A keeper much weaker than the plate's impedance,
-or one whose resistance does not follow vdd, would remove that path. The
-keeper has not been changed.
-
-The subsections below describe the earlier arrays (30 fF unit, fine driver
-with no bypass), and their figures are those of that design, from the
-schematic at the typical corner (tt, 1.8 V, 27 C) in the run
-``signoff sim signoff/scivane.toml finecap --corner tt``. They no longer hold
-for the design as it stands.
+Every figure in this section is from the schematic, made by the command named
+beside it. CPU times were taken while five to eight other simulations shared
+the machine.
 
 Unit cell
 ---------
 
 Each node of a pair carries a MIM capacitor (``sky130_fd_pr__cap_mim_m3_1``,
-3.72 um square, 30.0 fF). The top plate is on the ring node and the bottom
-plate on an NMOS switch to VSS, gated by ``en``. A weak PMOS keeper, gated by
-the same ``en``, pulls an off bottom plate to VDD, so that the switch junction
-never forward-biases while the ring node swings.
+4.1 um square, 36.1 fF nominal) whose top plate is on the ring node and whose
+bottom plate goes through an NMOS switch (3/0.15 um, two fingers with a shared
+drain) to VSS. A PMOS keeper (0.42/1 um), gated by the same enable, pulls an
+off bottom plate to VDD, so the switch junction never forward-biases. The
+kit's MIM model has no bottom-plate parasitic, so the cell adds ``pbot`` times
+the unit from each bottom plate to VSS, an estimate within the 0.05 to 0.2 of
+the unit that "Lecture 130: Voltage-Controlled Oscillators" (section
+Capacitor Errors, Parasitics) gives. The arrays pass ``pbot`` down (default
+0.2).
 
-::
+An off unit keeps q = (p + j)/(1 + p + j) of its capacitance, where p is the
+bottom-plate fraction and j the share that the off switch's drain, its overlap
+and the keeper's channel add. The on unit's quality factor is set by the
+switch's on-resistance. The table below gives both for the chosen 3 um switch
+and for a 4 um switch, from the ``finecap`` bench (the unit at 1 GHz and
+1.3 GHz, ``wsw`` altered to 4 for the last three columns). The series
+resistance is 1/(2 pi f C Q) at 1.3 GHz. The rows marked 33.6 fF are from the
+runs before the last unit change, on a unit of 3.95 um.
 
-      p (ring node)                     n (ring node)
-        |                                 |
-      =====  MIM 30 fF                  =====  MIM 30 fF
-        |                                 |
-      botp --+-- keeper PMOS --- vdd    botn --+-- keeper PMOS --- vdd
-        |    |   0.42/1, gate en          |    |   0.42/1, gate en
-        |  pbot*Cu (estimate)             |  pbot*Cu (estimate)
-        |    |                            |    |
-      switch NMOS 3/0.15, gate en       switch NMOS 3/0.15, gate en
-        |                                 |
-       vss                               vss
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 9 10 9 9 9 12 10
 
-The kit's MIM model has no bottom-plate parasitic. The cell therefore adds a
-capacitor of ``pbot`` times the unit from each bottom plate to VSS, commented
-as an estimate. "Lecture 130: Voltage-Controlled Oscillators" (section
-Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the desired capacitance, and
-the arrays pass ``pbot`` down (default 0.2) so that both ends can be run.
+   * - Unit
+     - Corner
+     - Cu on, 1 GHz (fF)
+     - Q on, 1.3 GHz
+     - series R (ohm)
+     - q, pbot 0.2
+     - q, pbot 0.05
+     - Q on, 4 um
+     - series R, 4 um (ohm)
+     - q, 4 um, pbot 0.2
+   * - 36.1 fF
+     - ff
+     - 30.68
+     - 21.9
+     - 182
+     - 0.272
+     - 0.167
+     - 29.5
+     - 135
+     - 0.279
+   * - 36.1 fF
+     - ss
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - 33.6 fF
+     - tt
+     - 33.48
+     - 13.8
+     - 264
+     - 0.242
+     - 0.145
+     - 18.7
+     - 195
+     - 0.249
+   * - 33.6 fF
+     - ss
+     - 38.74
+     - 7.7
+     - 411
+     - 0.214
+     - 0.124
+     - 10.5
+     - 302
+     - 0.220
+   * - 33.6 fF
+     - ff
+     - 28.51
+     - 23.6
+     - 182
+     - 0.278
+     - 0.176
+     - 31.7
+     - 136
+     - 0.286
 
-The switch width sets the on unit's quality factor against the junction and
-overlap capacitance that it leaves on an off plate. An off unit keeps
-q = (p + j)/(1 + p + j) of the unit, where p is the bottom-plate fraction and
-j the fraction added by the off switch and keeper. The sizes were chosen as
-follows.
+The runs are ``signoff sim signoff/scivane.toml finecap --corner ff`` on the
+36.1 fF cell (finecap_cpu_s 156), the same command at ss on that cell
+(figures pending), and the same command at tt, ss and ff on the 33.6 fF cell
+(finecap_cpu_s 124, 128 and 125).
 
-========================  ================  ===================================
-Device                    Size (W/L, um)    Reason
-========================  ================  ===================================
-MIM                       3.72 x 3.72       Cu of 30 fF per node
-switch NMOS               3 / 0.15, nf 2    on-unit Q of 15.5 at 1.3 GHz, j 0.13
-keeper PMOS               0.42 / 1          smallest channel load, loss as an
-                                            on unit
-========================  ================  ===================================
+The 3 um switch is kept. A 4 um switch lifts the on unit's Q at ss above 10,
+but it raises q at every corner, which costs the highest band about 1% at ss.
+In design-time admittance runs that no bench keeps it also narrowed the fine
+unit's gate window at ff from 0.71-0.85 V to 0.68-0.80 V, which the fine
+driver's 1 us at ff cannot spare. A Q of 7 to 8 at ss is enough here, because
+the ring's own triode loads are far lossier than the unit's switch. The
+keeper's length trades its channel capacitance against loss. L = 0.5 and
+L = 2 um both gave a larger q at ff (0.308 and 0.307 against 0.278, 30 fF
+unit, design-time runs), so L = 1 um stays.
 
-A 4 um switch gives Q 21 and j 0.15 at 1.3 GHz, and a keeper of L = 4 raises j
-to 0.27, because its inverted channel hangs on the off plate. These two
-comparisons come from design-time admittance sweeps that the bench does not
-keep.
+The keeper makes j depend on temperature. It is weak when hot, so j is 0.07 at
+ss, and strong when cold, so j is 0.17 to 0.19 at ff. The highest band, which
+has the most off units, is therefore helped at ss, where its range is
+tightest.
+
+The keeper also ties an off bottom plate to vdd through a resistance
+comparable to the plate's own impedance at the ring frequency, so the off
+units' capacitance, and the frequency, depend on the keeper's Vsg, which is
+vdd. In an experiment deck with the earlier arrays, moving the keepers to a
+quiet supply changed the ring core's remaining supply path by about
+126 MHz/V of vector (estimate), more than the ring's whole 60 MHz/V budget,
+and a 0.42/10 um keeper moved band 8 from 809 to 562 MHz. A keeper much weaker
+than the plate's impedance, or one whose resistance does not follow vdd,
+would remove that path. The keeper is unchanged.
 
 Coarse array
 ------------
@@ -2799,110 +3016,201 @@ The coarse array also carries an estimated 8 fF of trunk wiring on each ring
 node, and the fine array 2 fF. These estimates cover the arrays' own wiring
 only.
 
-Fine array and its slow driver
-------------------------------
+Fine array drivers and the hold bypass
+--------------------------------------
 
 A fine unit's capacitance changes only while its switch gate crosses a narrow
-window, about 0.70 to 0.90 V at tt as seen at 1 GHz. The keeper and switch
-fight near 0.6 V, where the capacitance first dips by about 1 fF before it
-rises. Each fine unit therefore has its own driver (``finedriver``), and the
-driver is shaped so that the capacitance, not the gate voltage, takes at least
-1 us from 10 to 90% of its change.
+window, 0.70 to 0.91 V at tt, 0.68 to 0.98 V at ss and 0.71 to 0.86 V at ff,
+seen at 1 GHz. Each of the twelve units has its own driver (``finedriver``),
+shaped so that the capacitance, not the gate, takes at least 1 us from 10 to
+90% of its change, and so that the change reaches 90% within 3 us of the code
+edge at every corner.
 
-The driver splits the output inverter into a pull-up PMOS and a pull-down NMOS,
-each driving the gate through its own ``sky130_fd_pr__res_xhigh_po`` resistor.
-A MIM capacitor across each resistor kicks the gate on its own edge only,
-because the opposite side floats and follows the gate. The rising kick lands
-just below the window and the falling kick just above it, and the RC then
-crosses the window at about 0.2 V/us.
+The driver splits its output into a pull-up PMOS (node u) and a pull-down
+NMOS (node w). A MIM capacitor from each of u and w to the gate kicks the gate
+on its own edge only, because the other node floats and follows the gate. The
+gate then ramps through the window along a path of a diode and an xhigh-poly
+resistor. A plain RC cannot do this at every corner. The poly and MIM make it
+1.7 times slower at ss than at ff (both follow the corner's sheet value, and
+ngspice gave the xhigh poly no temperature change), while the window is about
+twice as wide at ss. Three parts take up the difference. The diode in each
+path drops more when cold, which slows the gate at ff. The hold capacitor is a
+PMOS gate (W 20, L 10 um, gate on the switch gate, body at VDD), which holds
+less charge when hot, so the rising kick lands higher at ss (0.67 V) than at
+ff (0.60 V). The falling kick lands near where the PMOS inverts, 1.06 V at ss
+and 1.25 V at ff, above the window in both. A 17 Mohm xhigh-poly resistor
+beside each diode path takes the gate to the rail in the end, where the diode
+alone would leave it a few hundred millivolts short and lower the on unit's Q.
 
-================  ===================  =================================
-Element           Value                Reason
-================  ===================  =================================
-pull-up resistor  3.0 Mohm (441 um)    rising tau 5.9 us with 2.0 pF
-pull-down         1.9 Mohm (282 um)    falling tau 4.7 us with 2.5 pF
-rising kick       0.55 pF              gate to 0.52 V after the edge
-falling kick      1.03 pF              gate to 1.03 V after the edge
-hold capacitor    1.4 pF               sets the RC with the kicks
-================  ===================  =================================
+The elements of the driver are listed below.
 
-A static code draws no current. The gate then rests on a rail through the
-resistor, where the switch is fully on or fully off and the capacitance hardly
-moves with the gate voltage.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
 
-Measured figures
-----------------
+   * - Element
+     - Value
+     - Reason
+   * - rising path
+     - PMOS diode 10/0.5 um and 0.90 Mohm
+     - ramp through the window, slower when cold
+   * - falling path
+     - NMOS diode 10/0.5 um and 2.2 Mohm
+     - as above, falling
+   * - final resistors
+     - 17 Mohm each (xhigh poly, 2500 um)
+     - gate to the rail after the ramp
+   * - rising kick
+     - 0.81 pF MIM
+     - gate to about 0.6 V, below the window
+   * - falling kick
+     - 0.32 pF MIM
+     - gate to 1.06 to 1.25 V, above the window
+   * - hold capacitor
+     - PMOS gate 20/10 um (about 1.7 pF inverted)
+     - charge falls when hot
+   * - bypass switches
+     - PMOS 0.84/0.15 from u, NMOS 0.42/0.15 from w
+     - gate straight to u or w while fast is high
 
-The ``finecap`` bench holds each measured node at 1.5 V with a 20 mV sine at
-1 GHz through a 0 V sense source. It reads the capacitance from the in-phase
-part of the current, low-passed by two 5 ns poles, and checks the probe on a
-known 30 fF capacitor (30.04 fF in transient, 30.00 fF small-signal). One unit
-steps from 0 to 1 and a second from 1 to 0, each wired as in ``finearray`` and
-each started from its settled operating point. The code edges come through
-``sky130_fd_sc_hd__inv_1``. The settled values come from the small-signal
-admittance at 1 GHz, the quality factors at 1.3 GHz. The unit at
-``pbot`` = 0.05 is the same cell after ``alterparam``.
+While ``fast`` is high (the analog top ties it to ``hold``), a PMOS switch from
+u and an NMOS switch from w drive the gate directly, so a fine move settles in
+under 0.05 us. One inverter in ``finearray`` makes ``fastb`` for all twelve
+drivers. A static code draws no current, because each path ends on the rail
+that its own side drives.
 
-The results of the run are listed below (tt, schematic, 89 s CPU).
+Fine driver figures
+-------------------
 
-=================================  ============  ===========================
-Figure                             Value         Note
-=================================  ============  ===========================
-finecap_cu_on_ff                   29.86 fF      unit on, pbot 0.2
-finecap_cu_off_ff                  7.48 fF       unit off, pbot 0.2
-finecap_q                          0.251         off share, pbot 0.2
-finecap_cu_off_p005_ff             4.68 fF       unit off, pbot 0.05
-finecap_q_p005                     0.157         off share, pbot 0.05
-finecap_quality_on_1g3             15.5          on unit
-finecap_quality_off_1g3            3.9           off unit (keeper loss)
-finecap_step_up_ff                 22.33 fF      at 5.5 to 6 us
-finecap_step_down_ff               22.66 fF      at 5.5 to 6 us
-finecap_gate_after_kick_up_v       0.52 V        100 ns after the edge
-finecap_gate_after_kick_down_v     1.03 V        100 ns after the edge
-finecap_rise_10_90_us              1.16 us       at least 1 us required
-finecap_fall_10_90_us              1.20 us       at least 1 us required
-finecap_delay_up_us                2.28 us       code edge to 90%
-finecap_delay_down_us              2.07 us       code edge to 90%
-finecap_delay_settle_us            2.28 us       worst direction, aim 3 us
-finecap_cpu_s                      89 s
-=================================  ============  ===========================
+The ``finecap`` bench holds each measured node at 1.5 V with a 20 mV, 1 GHz
+sine through a 0 V sense source and reads the capacitance from the in-phase
+current through two 5 ns low-pass poles, checked on a known 30 fF capacitor
+(within 2%). One unit steps on and one off at 0.2 us through kit inverters,
+once with the bypass off and once with it on. The runs are
+``signoff sim signoff/scivane.toml finecap --corner tt|ss|ff``.
 
-From q, the off switch and keeper add j = 0.135 of the unit at 1 GHz. The
-off capacitance rises at lower frequencies, because the keeper's channel
-resistance (tens of kilohms) then shunts the bottom plate toward VDD. At
-100 MHz an off unit reads about 19.5 fF, so the bench measures at 1 GHz.
+The table below gives the final driver (36.1 fF unit, two-switch bypass) at
+ff and ss, and the same driver on the 33.6 fF unit with the first,
+four-transistor bypass at tt, ss and ff. The slow paths were the same.
 
-Node capacitance of the arrays
-------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 22
 
-The array load on one ring node follows from the unit values above by
-arithmetic, with the fine array at mid code (two units on and two off a node)
-and the 10 fF trunk estimate. It has not been simulated as a whole array.
+   * - Figure
+     - ff, final
+     - ss, final
+     - tt, 33.6 fF
+     - ss, 33.6 fF
+     - ff, 33.6 fF
+     - Limit
+   * - slow drive, 10-90% of the change, rising (us)
+     - 1.09
+     - pending
+     - 1.58
+     - 2.32
+     - 1.04
+     - at least 1
+   * - slow drive, 10-90% of the change, falling (us)
+     - 1.07
+     - pending
+     - 1.48
+     - 2.18
+     - 1.05
+     - at least 1
+   * - slow drive, code edge to 90%, rising (us)
+     - 1.93
+     - pending
+     - 2.21
+     - 2.53
+     - 1.86
+     - at most 3
+   * - slow drive, code edge to 90%, falling (us)
+     - 2.26
+     - pending
+     - 2.41
+     - 2.63
+     - 2.28
+     - at most 3
+   * - bypass on, code edge to 90%, rising (us)
+     - 0.043
+     - pending
+     - 0.041
+     - 0.045
+     - 0.041
+     - at most 0.3
+   * - bypass on, code edge to 90%, falling (us)
+     - 0.035
+     - pending
+     - 0.034
+     - 0.036
+     - 0.033
+     - at most 0.3
+   * - gate after the rising kick (V)
+     - 0.599
+     - pending
+     - 0.623
+     - 0.669
+     - 0.599
+     - below the window
+   * - gate after the falling kick (V)
+     - 1.252
+     - pending
+     - 1.136
+     - 1.056
+     - 1.251
+     - above the window
+   * - 30 fF probe check in transient (fF)
+     - 30.16
+     - pending
+     - 30.16
+     - 30.16
+     - 30.16
+     - within 2%
 
-========================  ===============  ================
-Band                      pbot 0.2         pbot 0.05
-========================  ===============  ================
-highest (code 0)          317 fF           224 fF
-lowest (code 31)          1010 fF          1005 fF
-========================  ===============  ================
-
-With the planned fixed load of 60 fF a node, the ratio of lowest to highest
-band capacitance is 2.84 at pbot 0.2 and 3.75 at pbot 0.05. The range plan
-needs at least 3.4 at pbot 0.2, so the range is not met at that end.
-
+With the first plain-RC driver on the 30 fF unit the same bench gave 3.98 us
+(rising) and 2.57 us (falling) from code edge to 90% at ss, and with the RC
+shortened for ss, 0.90 and 0.94 us from 10 to 90% at ff.
 
 Oscillator bench
 ================
 
-The ``osc`` bench (``benches/osc.py``) replaces the ``tuning`` bench in CI,
-and the tuning plot stays a make target. It starts the loaded ring core
-(bias, ringbias, ring core, d2s, div2 and cgate, with clk_out loaded as in
-the loop) once for each group of bands, steps the band and vctrl from vl
-through vmid to vh with the fine array at mid code and a bottom-plate
-fraction of 0.2, and then runs the four highest bands again at 0.05 and the
-end bands at fine codes 0 and 12. It prints ``osc.f_low_mhz``,
-``osc.f_high_mhz`` and ``osc.overlap_min_pct`` by the definitions of
-architecture section 8, and its CPU time.
+The ``osc`` bench (``benches/osc.py``, a command bench) replaces the
+``tuning`` bench in CI, and the tuning sweep stays a make target. It runs
+bias, ringbias and the ring core loaded as in the loop: d2s on o3p and o3n,
+div2 and cgate on ck, and 200 fF on clk_out. Band codes come from sources
+through kit inverters, the fine array sits at mid code with ``fast`` low, and
+vctrl is a source stepped between vl, vmid and vh (0.65, 0.90 and 1.15 V at
+1.8 V, ratiometric to the supply as the bias block makes them).
+
+To keep to one start-up per group of bands, each deck sweeps its bands up at
+vl, down at vmid and up again at vh, so vctrl steps only twice. Four decks
+cover bands 0-4, 5-10, 11-19 and 20-31 at pbot 0.2, so each deck's time step
+(a twentieth of its fastest period) fits its own bands. A fifth deck runs
+bands 0 to 3 at pbot 0.05, and two short decks run bands 31 and 0 at vmid with
+the fine code at 0 and at 12. Each band step waits 2 ns and 1.2 periods, plus
+2.5 ns (scaled by the corner's speed) for each doubling of the units it
+switches off, because an off unit's bottom plate rises through its keeper over
+several nanoseconds and the frequency follows it. A vctrl step waits for the
+ring to settle after it.
+
+The frequency of each point is taken from the rising zero crossings of
+o3p - o3n over one whole period, and clk_out must give the same frequency
+within 3% over the same window, so a buffer that drops or adds edges fails the
+bench. The bench fails when a window holds too few edges after one rerun with
+longer windows, when the period just before a window and the one in it differ
+by more than 1.5% (not settled), or when any ngspice run or measurement fails.
+It writes ``osc.csv`` (every point) and ``osc_bands.csv`` (each band's
+frequencies, relative gain (f_vh - f_vl)/f_vmid/(vh - vl), gain in MHz/V, and
+the fine step (f12/f0)^(1/12) - 1 at bands 0 and 31) in its run folder. It
+prints the figures of architecture section 8 with the gain range, the fine
+steps, the largest settling drift, the time points of all runs and its CPU
+time. The figure code has known-answer tests in ``tests/test_osc.py``.
+
+The time step makes a frequency read up to 0.5% low at the fastest band of
+each deck (band 0 at vh read 1314.2 MHz at a twentieth of a period against
+1320.6 MHz at a fortieth, tt), which errs on the safe side for the highest
+frequency.
 
 The bench's figures at tt, ss and ff are pending.
 
@@ -3117,7 +3425,8 @@ ck        output     CMOS clock, high while inp is above inn
 The d2s testbench runs bias, ringbias, the ring and the coarse array, with
 the twelve fine units at mid code, into d2s, with div2 and an open cgate on
 ck and 200 fF on clk_out as in the loop. It reads the ck duty at 800 and
-400 MHz (bands as in the duty bench). The same deck drives a second d2s,
+400 MHz (bands as in the duty bench, but bands 15 and 31 at ff for the runs
+below). The same deck drives a second d2s,
 loaded by its own div2 and cgate, with sines of the ring's swing in band 0 at
 vmid with pbot 0.05 (0.16 V pp at tt, 0.09 V at ss, 0.18 V at ff), centred
 0.2 V below vdd behind 500 ohm and stepped every 4 ns from 1.6 to 3.4 GHz.
@@ -3125,7 +3434,8 @@ The toggle limit is the highest step up to which ck rises through 90% and
 falls through 10% of vdd once for every input period. The runs are
 ``signoff sim signoff/scivane.toml d2s --corner tt|ss|ff``.
 
-The d2s figures are listed below.
+The d2s figures, from the design with the 33.6 fF array unit, on which the
+ring ran 3 to 5% faster than with the 36.1 fF unit, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -3292,7 +3602,8 @@ staying above vdd/2 for 40% of a period.
 Duty bench
 ----------
 
-The duty testbench (``benches/duty.sp``, post script
+The duty figures below are from the design with the 36.1 fF array unit. The
+duty testbench (``benches/duty.sp``, post script
 ``benches/duty_measure.py``) runs bias, ringbias, the ring and the coarse
 array into d2s, div2 and an open cgate with 200 fF on clk_out. The twelve
 fine units are instanced with their gates at the levels that their drivers
@@ -3324,8 +3635,8 @@ chosen by it. They were read from this deck's own runs and are listed below.
      - band 2, vmid
      - band 15, vmid
    * - ff (1.89 V)
-     - band 15, vmid
-     - band 31, vl
+     - band 14, vmid
+     - band 29, vl
 
 The figures over 20 fixed-seed mismatch samples, from the runs
 ``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20``, are
@@ -3381,19 +3692,20 @@ average of 4 to 11 on the eight cores, against the 10 s a sample aimed for.
 A nominal tt run on a quieter machine took 14.8 s, of which about 3.5 s went
 to reading and expanding the netlist and about 2 s to the operating point.
 
-With no mismatch the deck gives 48.98 to 50.35% at tt (794.7 and 399.6 MHz),
-50.23 to 51.84% at ss (806.2 and 396.6 MHz) and 47.95 to 48.76% at ff
-(787.4 and 415.9 MHz), in the runs
+With no mismatch the deck gives 48.91 to 49.86% at tt (787.8 and 395.5 MHz),
+50.57 to 51.73% at ss (800.5 and 391.4 MHz) and 48.23 to 48.92% at ff
+(798.5 and 413.5 MHz), in the runs
 ``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 0``.
 
 The budget of d2s and cgate at 800 MHz and tt is 1.5 mW. The nominal tt run
-gives 475 uW for d2s and 799 uW for cgate at 795 MHz, and the bias block
-spends 180 uW on ib_buf, so the two blocks take 1.45 mW.
+gives 479.6 uW for d2s and 796.2 uW for cgate at 787.8 MHz, and the bias
+block spends 180 uW on ib_buf, so the two blocks take 1.46 mW.
 
 The fault ``fault_d2s_duty`` (``tests/faults/d2s_driver_width.patch``) puts
 the ck driver PMOS of d2s at 0.42 um in place of 2.4 um. Applied to a copy of
 the project, ``signoff sim signoff/scivane.toml duty --corner tt --samples 0``
-there gave 20.77 to 37.30%, so duty_low catches it.
+there, with the 33.6 fF arrays, gave 20.77 to 37.30%, so duty_low catches
+it.
 
 Feedback dividers (div2, divn)
 ==============================
@@ -3889,22 +4201,27 @@ The kit's MIM capacitor is a bare capacitor with no bottom-plate parasitic, so
 ``capunit`` adds one of pbot times the unit on each bottom plate, and every
 bench holds the range at pbot 0.2 and 0.05, the ends that "Lecture 130:
 Voltage-Controlled Oscillators" (section Capacitor Errors, Parasitics) gives.
-The switch is an nfet_01v8 whose on-resistance sets the on unit's Q and whose
-drain junction, with the keeper, sets the share of an off unit that remains,
-the Q and parasitic trade-off of section Digitally Varied Capacitances of the
-same lecture. A wider switch raises Q but also the junction share. The weak
-keeper holds an off bottom plate at VDD. Standard-threshold switches were
-chosen because the off junction, not the on-resistance, limits the band
-ratio.
 
-In the earlier unit (30 fF, 3/0.15 um switch in two fingers, 0.42/1 um
-keeper) the switch's on-resistance of about 260 ohm gave the on unit a Q of
-15.5 at 1.3 GHz, and an off unit kept 0.251 of its capacitance at pbot 0.2
-(0.157 at 0.05), in the run ``signoff sim signoff/scivane.toml finecap
---corner tt``. Its band capacitance ratio at pbot 0.2 was 2.84 with the
-planned fixed load, short of the 3.4 that the slow and fast corners need
-(DR3). The revised unit of 33.6 fF was sized for the range at ss and ff, and
-the ``finecap`` bench compares a 4 um switch. The revised arrays' figures are pending.
+The switch is a 3/0.15 um nfet_01v8 in two fingers. Its on-resistance sets
+the on unit's Q, and its drain junction, with the keeper, sets the share of
+an off unit that remains, the Q and parasitic trade-off of section Digitally
+Varied Capacitances of the same lecture. On the 36.1 fF unit at ff the switch
+gives a series resistance of 182 ohm and a Q of 21.9 at 1.3 GHz, and an off
+unit keeps 0.272 of its capacitance at pbot 0.2 and 0.167 at 0.05. On the
+33.6 fF unit the Q was 13.8 at tt and 7.7 at ss (``finecap`` runs, section
+Capacitor arrays). A 4 um switch lifts the Q at ss above 10 but raises the
+off share at every corner, which the range cannot spare. The off junction,
+not the on-resistance, limits the band ratio, so standard-threshold switches
+of 3 um were kept. The keeper is a 0.42/1 um pfet, whose
+channel makes the off share depend on temperature (j of 0.07 at ss and 0.17
+to 0.19 at ff).
+
+The kit's xhigh poly shows no temperature dependence in ngspice. An operating
+point at ss (125 C) gave exactly 1.15 times the tt resistance and at ff
+(-40 C) 0.85 times, although the model card lists a tc1 near -2.5e-3/K, so a
+design that counted on that coefficient would be wrong in simulation. The
+fine driver therefore takes up its corner spread with diodes and a PMOS hold
+capacitor instead.
 
 Low-threshold NMOS is used only where the slow corner needs the speed: the
 ring pair, the V-to-I pair, div2 and the pump's hold switch.
