@@ -6,7 +6,11 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 .include analog/ring.spice
 .include analog/coarsearray.spice
 .option num_threads=1
-.options method=trap
+.options method=trap gminsteps=0
+
+* gminsteps=0 goes straight to source stepping. ck sits at mid-rail in the
+* operating point, with div2 and cgate in between states, and gmin stepping
+* took 1800 Newton iterations there against 770.
 
 * ------------------------------------------------------------------------------
 * Band and control voltage for each frequency
@@ -18,8 +22,8 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * little above vmid to bring bands 8 and 26 to the two frequencies.
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 2 : fast ? 15 : 8}
-.param band_lo = {slow ? 15 : fast ? 31 : 26}
+.param band_hi = {slow ? 2 : fast ? 14 : 8}
+.param band_lo = {slow ? 15 : fast ? 29 : 26}
 .param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.96}
 .param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 1.0}
 

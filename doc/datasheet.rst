@@ -22,13 +22,18 @@ band, Kvco / N = fref / (I0 Rdeg) does not depend on N, and the loop bandwidth
 fref (Icp / I0)(R / Rdeg) / (2 pi) is a mirror ratio times a ratio of two
 ``res_high_po`` resistors.
 
-Every block is a hand-written SPICE subcircuit in ``analog/``, and
-``analog/scivane.spice`` wires them. The control logic (band search, drift
-tracking, lock detection and registers) is not built yet. Until it is, the
-benches drive the band, fine and divider codes from sources through kit
-inverters.
+Every analog block is a hand-written SPICE subcircuit in ``analog/``, and
+``analog/scivane.spice`` wires them into the analog top. The control logic
+``scivane_ctrl`` (band search, drift tracking, lock and loss-of-lock detection
+and the registers) is synthesisable SystemVerilog in ``rtl/`` (section
+Control logic). It drives the analog top's band, fine and divider codes, the
+hold and the gate enable, and it reads fb and the window comparator's flags.
+In the loop bench it runs in Icarus through ngspice's d_cosim and drives the
+code pins through kit gates.
 
-The analog top has the ports listed below.
+The ring core has one more port than the plan gives it, ``fast``, which the
+analog top ties to ``hold``, so the fine drivers bypass their shaping while
+the hold is asserted. The analog top has the ports listed below.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +62,8 @@ The analog top has the ports listed below.
      - divide ratio M = N / 2, 4 to 8, binary
    * - hold
      - input
-     - drives vctrl and the filter zero node to vmid
+     - drives vctrl and the filter zero node to vmid, and the ring core's
+       ``fast`` port (bypass of the fine drivers' shaping)
    * - gate_en
      - input
      - opens the output clock gate (synchronised to the output clock)
@@ -71,104 +77,500 @@ The analog top has the ports listed below.
      - output
      - vctrl above vh or below vl, decided on the falling reference edge
 
-Results at the typical corner
-=============================
+Pins of the IP
+==============
 
-The figures below are from the schematic (junction areas and estimated wire
-loads, no extraction) at tt, 1.8 V and 27 C. Each names the run that made it.
-Figures of the behavioural loop come from the behavioural model. Nothing here
-has been run at ss or ff unless a section says so.
+The IP is the analog top and ``scivane_ctrl`` joined by the code, hold, gate
+and flag nets, and its register bus is synchronous to the reference. The IP's
+own pins are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 18 16 30
+   :widths: 24 12 64
 
-   * - Figure
-     - Value
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply (1.71 to 1.89 V) and ground
+   * - ref
+     - input
+     - 50 MHz reference, CMOS; clocks the logic
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released to the logic through two
+       reference flip-flops
+   * - reg_addr[2:0]
+     - input
+     - register address, taken on the rising reference edge
+   * - reg_wdata[7:0]
+     - input
+     - write data, taken on the rising reference edge
+   * - reg_we
+     - input
+     - write enable, taken on the rising reference edge
+   * - reg_rdata[7:0]
+     - output
+     - read data, registered on the rising edge after the address
+   * - clk_out
+     - output
+     - gated output clock, 400 to 800 MHz, low until lock
+   * - lock
+     - output
+     - loop locked and output gate open
+
+The port ``ref`` is a SystemVerilog keyword, so the RTL names it as the
+escaped identifier ``\ref``.
+
+Registers
+=========
+
+The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 18 60
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0
+     - N
+     - read, write
+     - divide ratio, even 8 to 16, 8 after reset. Any other value is refused,
+       flags a refused write and leaves N and the loop unchanged. A legal
+       write restarts the relock, even with the same value.
+   * - 1
+     - CTRL
+     - read, write
+     - bit 0 override (band and fine codes from registers 2 and 3, no
+       search), bit 1 restart (a write of 1 restarts the relock and reads
+       back 0). Other bits must be 0.
+   * - 2
+     - BAND
+     - read, write in override
+     - reads the band code in use. A write in override sets the coarse code,
+       0 to 31, and restarts the relock.
+   * - 3
+     - FINE
+     - read, write in override
+     - reads the fine code in use, 0 to 12. A write in override sets it and
+       restarts the relock.
+   * - 4
+     - STATUS
+     - read
+     - bit 0 lock, bit 1 loss of lock (sticky, cleared on read), bit 2 search
+       failure, bit 3 refused write (sticky, cleared on read), bit 4 busy
+
+A write to BAND or FINE outside override, a value out of range, and a write
+to STATUS or to addresses 5 to 7 are refused writes too. A cycle in which
+reg_addr is 4 and reg_we is low is a read of STATUS. The sticky bits clear on
+the edge that returns them, so a bit set in that same cycle is kept.
+
+Control sequence
+================
+
+The sequence below runs after reset, and from its third step after every
+legal write of N, a restart, or a code written in override. Times are in
+reference cycles of 20 ns, and the values are parameters of ``scivane_ctrl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Step
+     - Cycles
+     - Action
+   * - 1 bias
+     - 250 (5 us)
+     - after reset only: hold asserted, gate closed, band 16, fine 6, N 8
+   * - 2 ring check
+     - windows of 28
+     - after reset only: two windows in a row with nonzero counts within one
+       of each other. After 16 windows without, search failure is raised.
+   * - 3 gate
+     - 1
+     - gate_en and lock cleared, codes unchanged
+   * - 4 preset
+     - 25 (0.5 us)
+     - hold asserted, fine code 6, M = N / 2
+   * - 5 search
+     - 6 or 7 windows of 30
+     - five trial windows from band 16, each 2 cycles after the code change
+       and 28 long; a window on band 0 when every trial was slow; the nearer
+       of bands k and k + 1, and a final window on it
+   * - 6 fine
+     - 15 (0.3 us)
+     - fine code set to 6 plus the units that the last count calls for,
+       under the hold
+   * - 7 settling wait
+     - 220 (4.4 us)
+     - hold released; the two lock windows end with the wait
+   * - 8 lock
+     -
+     - lock and gate_en are set if both lock windows matched and wcomp flags
+       neither rail
+   * - 9 acquisition
+     - up to 250 (5 us)
+     - otherwise windows continue, and two matched windows with no rail flag
+       give lock. The time-out counts from the end of the wait.
+
+The fb-domain count is Gray-coded and captured on the falling reference edge,
+half a period from any fb edge in lock, and a window of W = 28 cycles matches
+when its count is within one of W. The ring check takes two counts within one
+of each other as equal, because a ring whose count per window lies between
+two integers alternates between them.
+
+The search keeps a trial bit when the count is W or more, or when the count
+fell as the search moved to a faster band, because a divider that drops edges
+reads a fast band as slow. Code k is then the last kept trial and k + 1 the
+last rejected one, so both counts are known, unless every trial was slow and
+band 0 gets one window of its own. An end band is kept whatever the count
+says. The fine preset is 6 + round((count - W) u(band) / 16), within 0 to 12,
+where u(band) is the fine units per count in sixteenths from each band's fine
+step at tt (27 at band 0 to 67 at band 31).
+
+If two windows match while one rail is flagged, in the settling wait or in
+acquisition, the fine array steps one unit toward the centre (hi steps to
+fewer units) and nothing more is decided for 200 cycles (4 us).
+
+While locked, drift tracking acts on a rail flag present on 4 consecutive
+compares. The fine array then steps one unit toward the centre, with the
+shaped drive because the hold is low, and wcomp is ignored for 200 cycles. A
+step past code 0 or 12 is not made.
+
+Loss of lock is raised when a window is two or more from W, or when the
+running total of window errors since lock reaches two either way. Two
+mismatched windows in a row need no rule of their own, because a mismatch is
+already an error of two. On loss of lock, lock and gate_en clear on the same
+edge with every code and the hold unchanged, and acquisition restarts two
+cycles later. An acquisition time-out reruns the search once, and a second
+raises search failure. The gate then stays closed and the hold asserted until
+N is written or the IP is reset.
+
+Results at every corner
+=======================
+
+The table below gives every row of the specification at the typical, slow
+and fast corners. tt is 1.8 V and 27 C, ss is 1.71 V and 125 C with
+resistors and capacitors high, and ff is 1.89 V and -40 C with resistors and
+capacitors low. The 23 binding rows come first and the 2 stretch rows last.
+Every transistor figure is from the schematic with junction areas and
+estimated wire loads, nothing extracted. Model figures come from the
+phase-domain model, and the jitter is an estimate. A cell marked pending has
+no figure yet from a run of the design as it now stands, and a row that is
+pending or unmet stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 17 10 12 12 12 22
+
+   * - Row
+     - Figure
      - Limit
+     - tt
+     - ss
+     - ff
      - Run
-   * - closed loop locked after a 1 ns step (``loop.locked``)
-     - 1
-     - 1
-     - ``signoff sim signoff/scivane.toml loop --corner tt``
-   * - reference spur at 800 MHz (``loop.spur_dbc``)
-     - -54.4 dBc
-     - -32 dBc
-     - same run
-   * - power at 800 MHz (``loop.power_mw``)
-     - 7.437 mW
-     - 12 mW
-     - same run
-   * - settling to 50 ps, transistors
-     - 282.2 ns
-     - (model comparison pending)
-     - same run
-   * - CPU time of the loop bench
-     - 559 s
-     - 25 min
-     - same run
-   * - lowest band at vl, highest band at vh
-     - 286.6, 1415 MHz
-     - at most 400, at least 800 MHz
-     - ``signoff sim signoff/scivane.toml tuning --corner tt``
-   * - smallest band overlap
-     - 60.8 %
+   * - range_low
+     - osc.f_low_mhz
+     - at most 400 MHz
+     - pending
+     - pending
+     - pending
+     - ``osc`` at each corner (schematic)
+   * - range_high
+     - osc.f_high_mhz
+     - at least 800 MHz
+     - pending
+     - pending
+     - pending
+     - ``osc`` at each corner (schematic)
+   * - band_overlap
+     - osc.overlap_min_pct
      - at least 10 %
-     - same run
-   * - relative gain over the bands
-     - 0.501 to 0.656 /V
-     - 0.6 /V planned
-     - same run
-   * - replica loop bandwidth, phase margin
-     - 126 MHz, 70.2 deg
-     - at least 20 MHz, 60 deg
-     - ``signoff sim signoff/scivane.toml kvco_step --corner tt``
-   * - closed-loop bandwidth, peaking (behavioural, Kvco +-15%, 8 MHz pole)
-     - 2.09 to 3.18 MHz, 1.08 dB
-     - 1 to 4 MHz, 2 dB
-     - ``python3 benches/behave.py`` (model)
-   * - output duty at 400 and 800 MHz, no mismatch
-     - 50.6 %, 51.4 %
-     - 45 to 55 %
-     - ``signoff sim signoff/scivane.toml cgate --corner tt``
+     - pending
+     - pending
+     - pending
+     - ``osc`` at each corner (schematic)
+   * - supply_jitter
+     - psr.tie_pp_ps
+     - at most 25 ps pp
+     - pending
+     - pending
+     - pending
+     - ``psr`` at each corner (schematic)
+   * - jitter
+     - model.jitter_rms_ps
+     - at most 14 ps rms
+     - 67.70 (unmet)
+     - 78.94 (unmet)
+     - 65.95 (unmet)
+     - ``model`` at each corner (model estimate)
+   * - relock
+     - model.relock_us
+     - at most 10 us
+     - 9.188
+     - 9.187
+     - 9.188
+     - ``model`` at each corner (model)
+   * - bandwidth_low
+     - model.bw_min_mhz
+     - at least 1 MHz
+     - 2.422
+     - 2.550
+     - 2.261
+     - ``model`` at each corner (model)
+   * - bandwidth_high
+     - model.bw_max_mhz
+     - at most 4 MHz
+     - 3.118
+     - 2.982
+     - 3.983
+     - ``model`` at each corner (model)
+   * - peaking
+     - model.peaking_max_db
+     - at most 2 dB
+     - 0.873
+     - 0.907
+     - 1.109
+     - ``model`` at each corner (model)
+   * - duty_low
+     - duty.duty_min_pct
+     - at least 45 %
+     - 47.45
+     - 48.64
+     - 46.77
+     - ``duty --samples 20`` at each corner (schematic)
+   * - duty_high
+     - duty.duty_max_pct
+     - at most 55 %
+     - 51.52
+     - 52.87
+     - 50.37
+     - ``duty --samples 20`` at each corner (schematic)
+   * - lock_typical
+     - loop.locked
+     - 1
+     - pending
+     - not judged
+     - not judged
+     - ``loop`` at tt (schematic)
+   * - lock
+     - loop.locked
+     - 1
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (schematic)
+   * - ref_spur
+     - loop.spur_dbc
+     - at most -32 dBc
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (schematic)
+   * - power
+     - loop.power_mw
+     - at most 12 mW
+     - pending
+     - not judged
+     - not judged
+     - ``loop`` at tt (schematic)
+   * - model_settling
+     - loop.settling_error_pct
+     - at most 20 %
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (model against the settling run)
+   * - model_peak_phase
+     - loop.peak_error_pct
+     - at most 20 %
+     - pending
+     - pending
+     - pending
+     - ``loop`` at each corner (model against the settling run)
+   * - logic_bench
+     - logic.failures
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - ``logic`` (model plant, tt parameters)
+   * - logic_cases
+     - logic.cases
+     - at least 20
+     - 65
+     - no corner
+     - no corner
+     - ``logic`` (model plant, tt parameters)
+   * - logic_reset
+     - logic.unknown_outputs
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - ``logic`` (Icarus)
+   * - flow_slack_slow
+     - flow.slack_slow_ns
+     - at least 0 ns
+     - not run
+     - no corner
+     - no corner
+     - ``flow`` (stock OpenROAD flow)
+   * - flow_slack_fast
+     - flow.slack_fast_ns
+     - at least 0 ns
+     - not run
+     - no corner
+     - no corner
+     - ``flow`` (stock OpenROAD flow)
+   * - flow_routing
+     - flow.violations
+     - 0
+     - not run
+     - no corner
+     - no corner
+     - ``flow`` (stock OpenROAD flow)
+   * - supply_jitter_stretch
+     - psr.tie_pp_ps
+     - at most 15 ps pp (stretch)
+     - pending
+     - pending
+     - pending
+     - ``psr`` at each corner (schematic)
+   * - jitter_stretch
+     - model.jitter_rms_ps
+     - at most 10 ps rms (stretch)
+     - 67.70 (unmet)
+     - 78.94 (unmet)
+     - 65.95 (unmet)
+     - ``model`` at each corner (model estimate)
+
+Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
+logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
+no corners.
+
+The model's tt figures are from the design as merged at 02:34 UTC, and its ss
+and ff figures from the blocks as merged at 01:47 UTC, before the last
+revision of the ring bias, delay cell and capacitor unit (section
+Phase-domain model). Where a row is pending, the best figures so far come
+from runs of earlier states of the design and are given with their runs in
+the sections below: the closed loop of the first design (section Closed
+transistor loop) and the supply rejection before the last ring changes
+(section Supply rejection bench). The stock OpenROAD flow has not been run on
+the logic.
 
 Closed transistor loop
 ======================
 
 The ``loop`` bench (``benches/loop.py``) runs every analog block as
-transistors at the corner that sign-off gives it. It works in three steps.
+transistors, with the control logic in the loop through d_cosim, at the
+corner that sign-off gives it. A closed transistor loop that settles under
+the 10 ps drift bound needs about 1.9 us after the 1 ns step (model, with the
+filter as built), and the whole top costs 0.6 to 1.5 s of CPU a simulated
+nanosecond, so one run would take 20 to 50 minutes a corner. The bench
+therefore uses the specification's two-run form, and every figure it prints
+names its run. It works in the steps below.
 
-1. Band. Short runs of bias, ringbias and the ring core, loaded by d2s, div2
-   and cgate, with vctrl held at vmid, find by binary search the band whose
-   frequency at vmid is nearest 800 MHz. One more run of that band at vl, vmid
-   and vh gives the control voltage for exactly 800 MHz by a quadratic fit.
-2. Alignment. A 55 ns run of the whole analog top with the reference held low
-   gives the time of fb's first rising edge. The phase detector starts reset
-   and the divider in state 8 (set by ``.ic`` on their nets), so no fb edge
-   comes before it.
-3. Loop. The whole analog top at N = 16, the preset band, fine code 6 and the
-   preset vctrl, with the reference's first rising edge 1 ns ahead of that fb
-   edge and every edge after it on the same grid. The run lasts until 0.5 us
-   after the step plus 22 reference cycles.
+1. Band. Two oscillator runs (bias, ringbias and the ring core loaded by d2s,
+   div2 and cgate) give the ring frequency of bands 4 and 16 at vmid. The
+   period is linear in the band code, so they give the band for 800 MHz. One
+   more run checks that band and its neighbour at vmid, and one gives the
+   chosen band at vl and vh. A quadratic through the three points gives the
+   first preset of vctrl and the gain Kvco.
+2. Alignment. Whole-top runs that differ only in the times of the
+   reference's edges find the preset at which the whole top runs within
+   0.02% of 800 MHz. The dividers start from whatever state the operating
+   point leaves them in, and any change of the deck can change that state, so
+   each preset is run until its own fb edges are known. A run holds the
+   reference low until the first fb edge it has not yet seen, and the next
+   run puts a reference edge on it. ck is counted over one whole fb period
+   (16 ck periods, which repeats the dividers' load pattern) that ends on an
+   unanswered fb edge and starts at least 15 ns after the ring's start, while
+   the detector is idle. The preset is then moved by the frequency error over
+   the gain until the count is within 0.02%. Nothing is preset inside the
+   dividers. The detector starts reset and not armed (an ``.ic`` on its own
+   set and precharge nodes).
+3. Run 1, transistors. The whole top at N = 16 with the last preset. The
+   reference has one edge on each start-up fb edge, then the 50 MHz grid from
+   the first whole fb period for 21 cycles, then the grid 1 ns earlier for 10
+   cycles (the step). The logic, built by ``scivane.cosim.build_cosim`` and
+   started locked at N = 16, the band and fine code 6, drives every code pin,
+   hold and gate_en through kit gates. The 20 cycles before the step give
+   ``lock_run_locked`` (every edge error within 100 ps, one fb edge a cycle,
+   drift of the errors' fitted line at most 10 ps), the static offset
+   (``final_error_ps``), ``spur_dbc``, ``carrier_mhz`` (clk_out edge count)
+   and ``power_mw``. The 10 cycles after the step give ``step_correction``
+   (1 when the first error is over 0.5 ns and each of the next nine is
+   smaller). ``logic_lock`` and ``gate_open`` are 1 when the logic's lock and
+   the gate_en pin stay high through the run.
+4. Block runs for the model, in the same run folder (``benches/blocks.py``):
+   pump currents, filter R, C1 and C2, Kvco and its pole at the loop's band
+   and preset, and the divider delay.
+5. Run 2, settling. Transistor bias, detector, pump, filter and window
+   comparator, with the ring and dividers behavioural (f = 800 MHz + Kvco
+   (vp - vctrl0) behind the measured Kvco pole, divided by 16). It starts in
+   lock, the first reference edge comes 1 ns early, and it runs 2.4 us after
+   the step. It gives ``settling_ns``, ``peak_error_ps`` and
+   ``settle_drift_ps`` by the definitions of architecture section 8.
+6. Comparison. ``scivane/linear.py`` with the block runs' values and the same
+   1 ns step from lock, sampled at the reference edges over the same run
+   length and read by the same code, gives ``model_settling_ns`` and
+   ``model_peak_error_ps``. ``settling_error_pct`` and ``peak_error_pct`` are
+   their distances from run 2 as a share of run 2's.
 
-The reference comes from a pulse source with 100 ps edges through two kit
-inverters, and clk_out drives an estimated 200 fF tile clock load. The codes
-come from sources through kit inverters on a separate bench supply, so the
-power figure holds only the IP's own supply. The bench exits non-zero when
-any ngspice run fails or any figure cannot be measured, and prints the figures
-of architecture section 8: the reference-to-fb edge errors give ``locked``
-(every error of the last 20 cycles within 100 ps, one fb edge each cycle),
-``settling_ns`` and ``peak_error_ps``; a Blackman-Harris windowed FFT of
-clk_out over the last 20 cycles gives ``spur_dbc``; the mean supply current
-over the same cycles gives ``power_mw``. ``cpu_s`` is the CPU time of the
-bench and all its ngspice runs. The measurement code is ``scivane/measure.py``,
-with its tests in ``tests/test_measure.py``.
+``locked`` is 1 only when run 1's lock window, its step correction, the
+logic's lock and gate, and run 2's settling (within 100 ps, and 10 ps of drift
+in its last 20 cycles) all pass. ``cpu_s`` is the CPU time of the bench and
+all its ngspice runs.
 
-The whole sign-off run (``signoff run signoff/scivane.toml``, as CI runs it)
-gave the figures below at tt, ss and ff, in that order. The loop is designed
-for tt only so far. At ss it holds 800 MHz, but the last 20 edge errors
-average more than the 100 ps of the lock figure, a static phase offset whose
-cause is not yet found, so ``lock`` at every corner stays pending.
+The logic in the transistor loop is built (``python3 benches/loop.py
+--logic``, with kit-cell bridges and delays, and the preset pulse through kit
+or2 and and2 gates), but it has not run to the end. With d_cosim in the deck
+each whole-top run took about four times the CPU (the 72 ns alignment run
+took about 4 minutes against 1 minute at tt), so the 0.66 us run would take
+40 minutes or more. ``logic_lock`` and ``gate_open`` are therefore not
+printed, and the transistor loop's lock with the logic stays pending.
+
+The spur is the windowed transform of clk_out at the exact carrier, from the
+edge count, and at the carrier plus and minus 50 MHz, not the nearest FFT bin.
+The measurement code is ``scivane/measure.py`` (``carrier_from_edges``,
+``tone_amplitude``, ``spur_dbc``, ``drift``), with known-answer tests in
+``tests/test_measure.py``.
+
+The bench's figures at tt, ss and ff for the design as it stands are
+pending.
+
+The filter zero was left where it was (R 16 kohm, C1 60 pF, C2 1.5 pF).
+``scivane/linear.py`` with the Kvco measured on the earlier ring bias
+(457 MHz/V at tt, with an 80 MHz pole), Icp 20 uA and R 16 kohm shows that the bandwidth and peaking rows would
+allow C1 30 pF and C2 1 pF (bandwidth 1.88 to 2.64 MHz, peaking at most
+1.64 dB over Kvco +-15%, model), but the run does not shorten. After the
+1 ns step the error undershoots by about the zero-to-crossover ratio times
+the step and then decays with the zero's time constant, so a higher zero
+gives a shorter but larger tail. Settling to 50 ps goes from 1039 ns (C1
+60 pF) to 908 ns (30 pF), settling to 100 ps from 178 ns to 484 ns, and the
+time after which the last 20 errors stay within 100 ps and drift less than
+10 ps stays at 1.7 to 1.9 us (model). These figures come from one-off
+scripts over ``linear.settling_time``, ``linear.bandwidth_hz``,
+``linear.peaking_db`` and ``linear.step_error`` that the project does not
+keep.
+
+Earlier design
+--------------
+
+The figures below are those of the first transistor loop, before the
+detector, pump, ring bias, arrays and dividers were revised and before the
+logic was in the loop. They come from the whole sign-off run of that design
+(``signoff run signoff/scivane.toml``), at tt, ss and ff in that order, with
+vctrl preset from oscillator-alone runs, a run of 0.5 us after the step, and
+the carrier from an FFT bin. They no longer describe the design, and the
+first loop's review (design review, section Review of the first transistor
+loop) gives what was wrong with the bench that made them.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +588,6 @@ cause is not yet found, so ``lock`` at every corner stays pending.
    * - ``vctrl_preset (V)``
      - 0.8935 / 0.8747 / 0.9473
      - control voltage preset for 800 MHz
-   * - ``ref_delay_ps``
-     - 124.5 / 145.9 / 109.5
-     - reference buffers, measured in the alignment run
-   * - ``step_ps``
-     - 1003.1 / 1007.5 / 1000.3
-     - first edge error, fb late
    * - ``settling_ns``
      - 282.2 / 405.7 / 255.4
      - until the error last leaves 50 ps of its final mean
@@ -200,10 +596,7 @@ cause is not yet found, so ``lock`` at every corner stays pending.
      - largest excursion past the final mean, opposite to the step
    * - ``final_error_ps``
      - -10.3 / 102.3 / -32.8
-     - mean of the last 20 edge errors
-   * - ``carrier_mhz``
-     - 800.00 / 800.00 / 800.00
-     - clk_out carrier over the last 20 cycles
+     - mean of the last 20 edge errors, still drifting at ss
    * - ``spur_dbc``
      - -54.4 / -58.7 / -61.2
      - larger reference sideband of clk_out
@@ -216,29 +609,930 @@ cause is not yet found, so ``lock`` at every corner stays pending.
 
 .. image:: lock.png
 
-The transistor loop settles without the overshoot that the behavioural loop
-shows. With its oscillator fitted to the tt block benches (f0 802.9 MHz at
-vmid and Kvco 454 MHz/V from the loop bench's own tuning run, replica pole
-80 MHz from ``kvco_step``), the run ``python3 benches/behave.py --param
-f0=802.9Meg --param kvco=454Meg --param fpole=80Meg`` gives a closed-loop
-bandwidth of 2.23 MHz (1.83 to 2.84 MHz with Kvco +-15%), peaking of
-0.83 dB, 65.6 degrees of phase margin, and a peak error of 88.6 ps after the
-step, against 6.4 ps on transistors. The likely cause is the preset. The loop
-settles with vctrl about 3 mV above the value that the oscillator-alone runs
-give for 800 MHz (0.17% in frequency), so the transistor loop also answers a
-small frequency step whose ramp cancels most of the overshoot. The
-comparison of model and transistors (``loop.settling_error_pct`` and
-``loop.peak_error_pct``) waits for the model and for a preset taken from the
-whole top, and is pending.
+The plot shows the edge error of that earlier run at tt.
 
-The maximum time step is 40 ps, a 31st of the 800 MHz period. Against 20 ps it
-moved a ring-core frequency by 0.25% and halved the CPU time. The loop deck
-has about 1,000 transistors, and each simulated nanosecond costs about 1 s of
-CPU, so the bench is sized by its run length. The three corners run side by
-side. The run at ff is the longest, and it took between 16 and 28 minutes of
-CPU depending on what else the machine ran, so the bench's time-out is set to
-40 minutes.
+Control logic
+=============
 
+Design
+------
+
+The control logic ``scivane_ctrl`` is synthesisable SystemVerilog in
+``rtl/``, one module a file. Everything runs on the 50 MHz reference except
+the fb counter. The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Module
+     - File
+     - Function
+   * - scivane_ctrl
+     - rtl/scivane_ctrl.sv
+     - top: reset release, wcomp flag registers, thermometer fine code
+   * - scivane_fbcount
+     - rtl/scivane_fbcount.sv
+     - 8-bit Gray counter clocked by fb, captured on the falling reference
+       edge, then a rising-edge stage and Gray to binary
+   * - scivane_window
+     - rtl/scivane_window.sv
+     - fb edges counted over back-to-back windows of W = 28 reference cycles
+   * - scivane_regs
+     - rtl/scivane_regs.sv
+     - register bus, registers 0 to 4
+   * - scivane_seq
+     - rtl/scivane_seq.sv
+     - start-up and relock sequencer, acquisition time-out, retry and search
+       failure
+   * - scivane_search
+     - rtl/scivane_search.sv
+     - binary band search, choice of the nearer bracketing band, fine preset
+       from the count at vmid
+   * - scivane_lockdet
+     - rtl/scivane_lockdet.sv
+     - acquisition and lock detection: two matched windows, rail rule
+   * - scivane_lossdet
+     - rtl/scivane_lossdet.sv
+     - loss of lock from the window error and its running total
+   * - scivane_drift
+     - rtl/scivane_drift.sv
+     - drift tracking of the fine array while locked
+
+In lock fb's rising edges line up with the reference's rising edges, so the
+fb-domain Gray count is captured on the falling reference edge and resolves
+for another half period before the rising-edge stage. The registers and the
+sequence are given in sections Registers and Control sequence.
+
+The logic bench synthesises the RTL with Yosys (``read_slang rtl/*.sv --top
+scivane_ctrl; synth -top scivane_ctrl -flatten; check -assert; stat`` with
+TMPDIR=/tmp) and fails when that fails. In the run of the logic bench below it
+gave 1800 generic cells, 233 of them flip-flops, and ``check`` found nothing.
+Verilator ``--lint-only -Wall`` reports nothing. The stock OpenROAD flow has
+not been run on the logic, so the flow rows are pending.
+
+Ports
+-----
+
+The ports of ``scivane_ctrl`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - input
+     - 50 MHz reference, clocks the logic
+   * - rst_n
+     - input
+     - asynchronous reset, released to the logic through two reference
+       flip-flops
+   * - fb
+     - input
+     - divided clock, counted in its own domain
+   * - hi, lo
+     - input
+     - wcomp flags, decided on the falling reference edge, registered on the
+       rising edge
+   * - reg_addr[2:0], reg_wdata[7:0], reg_we
+     - input
+     - register bus, taken on the rising reference edge
+   * - reg_rdata[7:0]
+     - output
+     - read data, registered on the rising edge after the address
+   * - band[4:0]
+     - output
+     - coarse code, binary, 0 the fastest band
+   * - fine[11:0]
+     - output
+     - fine code, thermometer (code k turns f0 to f(k-1) on), mid code 6
+   * - m[3:0]
+     - output
+     - divider ratio M = N / 2
+   * - hold
+     - output
+     - drives vctrl and the filter zero node to vmid, and selects the fast
+       fine drive
+   * - gate_en
+     - output
+     - opens the output clock gate
+   * - lock
+     - output
+     - lock
+
+Relock
+------
+
+The plan's relock budget is 0.5 us of hold, 3.7 us of search, 0.3 us of fine
+move and 4.4 us of settling wait. The logic bench's 40 changes of N relock in
+9.183 to 9.188 us (model, tt parameters of the logic bench), within the 10 us
+of the specification. The relock at each corner with the corner's measured
+parameters is the model bench's (section Phase-domain model).
+
+Logic bench
+-----------
+
+The logic bench (``benches/logic.py``, bench ``logic``) runs scivane_ctrl in
+Icarus 13 under cocotb 2.1.0 (``tests/logic/ctrl_tb.sv``,
+``tests/logic/bench_logic.py``) with the event-driven loop as its plant
+(``tests/logic/harness.py``). Each reference cycle the bench drives ref,
+reads the logic's outputs, runs the plant for the period and delivers fb's
+edges and wcomp's flags at their times. Cases that start in lock load the
+sequencer through the testbench (``preset_req``) with the plant already
+locked at the same codes. Every case checks every output for x or z on every
+cycle after reset. The bench prints ``failures`` (cases with any miss),
+``cases``, ``unknown_outputs`` (output ports seen unknown, summed over
+cycles) and ``cpu_s``, and it exits non-zero when Icarus or cocotb cannot run
+or the results cannot be read.
+
+The run ``signoff sim signoff/scivane.toml logic`` (model plant, tt
+parameters) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - failures
+     - 0
+     - cases with any miss
+   * - cases
+     - 65
+     - the 40 changes of N count one case each
+   * - unknown_outputs
+     - 0
+     - every output, every cycle after reset
+   * - relock_max_us
+     - 9.188
+     - largest relock over the changes of N
+   * - synth_cells
+     - 1800
+     - Yosys generic cells
+   * - cpu_s
+     - 22.0
+     - bench with synthesis
+
+The cases and their results in that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Case
+     - Checks
+     - Result
+   * - reset
+     - outputs known from the first cycle with the logic's state unknown
+       before reset; a cold start locks at N = 8
+     - pass, lock 15.46 us after reset
+   * - n_A_to_B_fine_F (40)
+     - from lock at A with the fine code at F (0 or 12, the ring scaled so
+       that the loop locked there), write B. The gate closes on the next
+       edge, hold and fine 6 follow on the one after, and M = B / 2 from then
+       on. No gate before lock, no code move with the gate open, the gate
+       opens after the phase error's last entry into 100 ps, the last 20
+       phase errors lie within 100 ps, the ring is within 0.2% of B fref, and
+       the relock is within 10 us.
+     - pass, relock 9.183 to 9.188 us
+   * - no_band
+     - ring scaled to 0.45 (band 0 at vmid 568 MHz, out of reach of
+       800 MHz), write 16: the gate never opens and search failure is
+       raised; a write of 8 then relocks and clears it
+     - pass, failure 27.72 us after the write
+   * - ring_never_starts
+     - no fb edge after reset: search failure, gate closed, no lock
+     - pass, failure 14.1 us after reset
+   * - ring_starts_late
+     - ring silent for 3 us after reset, then lock
+     - pass
+   * - divider_unused_state
+     - first fb edge after 2.7 N ring cycles, off the grid; lock
+     - pass
+   * - illegal_writes
+     - N = 12 in lock; writes of 0, 7, 9, 17 and 255 each flagged, the flag
+       cleared on read, N reads 12, and lock, gate and codes unchanged
+     - pass
+   * - restart_bit
+     - N = 12 in lock: a CTRL write with bit 2 is refused and changes
+       nothing; a write of restart relocks at 12 and CTRL reads back 0
+     - pass, relock 9.185 us
+   * - override_codes
+     - register codes lock with no search, BAND and FINE read back, STATUS
+       shows lock and not busy; band 8 codes that are slow end in search
+       failure with the gate closed; override off and a write relock
+     - pass
+   * - write_during_search
+     - write 14, 80 cycles into a search for 10
+     - pass, relock 9.185 us
+   * - write_during_acquisition
+     - write 8, 100 cycles into the settling wait of 16
+     - pass, relock 9.187 us
+   * - two_writes_one_cycle_apart
+     - 12 then 16 on consecutive edges: one relock to 16
+     - pass, 9.203 us from the first write
+   * - reset_during_search
+     - reset 80 cycles into a search: outputs known, a fresh start-up locks
+       at N = 8
+     - pass
+   * - dr1_reference_step
+     - N = 16 in lock: fb at the logic skewed -1, 0, +1.5 and +3 ns, a 1 ns
+       reference step each way and one fine unit over 1.5 us raise no loss
+       of lock, and the Gray count is captured at least 5 ns from any change
+       of it; a slip of about four cycles (pump off, ring +25% for 15
+       cycles) raises loss of lock
+     - pass, capture margin 7.0 ns
+   * - dr2_drift_n16, dr2_drift_n8
+     - wcomp flagging hi on 2 compares moves nothing; locked with vctrl
+       50 mV under vh, the ring slows by 9.5% over 150 us (-40 to 125 C at an
+       estimated -0.06%/K): lock holds, and every fine move is one unit
+       toward fewer units, at least 4 us apart
+     - pass, fine 6 to 1 (N = 16), 6 to 0 (N = 8)
+   * - dr2_drift_n16_cooling
+     - as above from 50 mV over vl, the ring speeding up by the same ratio:
+       every move one unit toward more units
+     - pass, fine 6 to 10
+   * - rail_in_acquisition
+     - 8 to 16, the ring moved at the hold release so that the loop settles
+       20 mV over vh: the counts match with hi flagged, the fine code steps
+       once toward fewer units, and lock comes with vctrl under vh and no
+       search rerun
+     - pass, lock 8.9 us after the release
+   * - divider_drops_edges
+     - ring at 0.95, divider dropping every other edge above 900 MHz, 8 to
+       16: the trial of band 4 reads fewer counts than band 8 and is taken as
+       too fast, and the loop locks at 800 MHz in band 7
+     - pass, band 7, 9.183 us
+   * - dr4_end_band_slow
+     - every band scaled so that band 0 at vmid is 5% under 800 MHz; N from
+       8 to 16 locks in band 0 with the fine code below 6
+     - pass, band 0, fine 4, 9.183 us
+   * - dr4_end_band_fast
+     - band 31 at vmid 5% over 400 MHz; N from 16 to 8 locks in band 31 with
+       the fine code above 6
+     - pass, band 31, fine 10, 9.188 us
+   * - dr4_end_band_slow_20
+     - as dr4_end_band_slow with band 0 20% under 800 MHz at vmid, still
+       within reach of fine code 0 and the window
+     - pass, band 0, fine 0, 9.183 us
+   * - r1_loss_gate
+     - slip in lock at N = 12: gate_en clears with every code and the hold
+       unchanged, stays low until relock and opens with lock; loss of lock
+       in STATUS, cleared on read
+     - pass
+   * - r3_frequency_error
+     - pump off and ring +2%: caught by the running total, with no window
+       off by two
+     - pass, 1.6 us
+   * - r4_l1_settling_wait
+     - 8 to 16: lock at least 220 cycles after the release, the gate opening
+       after the phase error's last entry into 100 ps; then a slip 30 cycles
+       before the end of the wait of a relock to 12: lock after the wait
+       with no search rerun, more than 5 us after the release
+     - pass, lock 5.54 us after the release
+   * - l4_alternate_drift
+     - N alternates 16, 8 eight times while the ring slows 3% before each
+       write (22% in all): each write relocks from mid code under the hold
+     - pass, fine at lock 8, 6, 6, 6, 6, 6, 6, 3
+
+Only one divider start state is modelled. No case puts the target 10.5%
+from the nearest band (DR7), because at tt the largest band step is 6.4% and
+no target lies that far.
+
+The fault ``fault_logic`` (``tests/faults/logic_capture_edge.patch``)
+captures the Gray count on the rising reference edge. Applied to a scratch
+copy and run with ``python3 benches/logic.py``, it gave failures = 1
+(dr1_reference_step, count captured 0.00 ns from an fb edge) with every other
+case passing. It has not yet been run by ``signoff run``.
+
+The logic in the transistor loop
+--------------------------------
+
+``benches/cosim/scivane_cosim.sv`` wraps scivane_ctrl for ngspice's d_cosim
+with Icarus (``simulation="ivlng"``, timescale 1 ns / 1 ps), with one input
+vector in_vec[4:0] = {ref, rst_n, fb, hi, lo} and one output vector
+out_vec[23:0] = {band[4:0], fine[11:0], m[3:0], hold, gate_en, lock}. In the
+d_cosim instance the nodes are listed most significant bit first, as below.
+
+.. code-block:: text
+
+   actrl [dref drstn dfb dhi dlo]
+   +     [b4 b3 b2 b1 b0 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 m3 m2 m1 m0 dhold dgate dlock] ctrl
+   .model ctrl d_cosim simulation="ivlng" sim_args=["scivane_cosim.vvp"]
+
+The register bus is tied idle. An adc_bridge passes unknown between in_low
+and in_high, and Icarus counts 0 to x and x to 1 as two rising edges, so the
+wrapper takes only a known 1 as high.
+
+d_cosim starts every output at 0 and sends the co-simulator's values after
+its ``delay`` parameter (1 ns by default, at least 1 ps), and only on a
+change. The deck's operating point and its first ``delay`` therefore see
+every code at 0, whatever the preset. A deck must set ``delay`` on the
+d_cosim model and either start with ``uic`` and ``.ic`` on the code nets or
+hold the code nets at the preset until the first values arrive.
+
+With PRESET = 1 the wrapper starts the controller locked at PRESET_N,
+PRESET_BAND and PRESET_FINE. A 1 ps internal reset clears every flip-flop,
+the sequencer is loaded as locked with gate_en high and hold low, the outputs
+hold these values from time 0, and the count window restarts on the fourth
+reference edge, so the first window counts W. The deck must hold rst_n high
+from time 0. The .vvp is built by
+``python3 -m scivane.cosim build OUT.vvp --n 16 --band 8 --fine 6``, which
+prints and runs the iverilog command (``scivane.cosim.build_cosim()`` does the
+same from Python).
+
+``python3 -m scivane.cosim check`` builds it and runs
+``benches/cosim/check.sp`` in build/cosim: a 50 MHz reference and fb pulses on
+the same grid for 2 us, then fb stops. In ngspice 45 it read gate_en 0 at
+0.5 ns and 1 at 1.5 ns (d_cosim's 1 ns delay), band 01000, fine code 6, M = 8,
+hold 0, gate_en 1 and lock 1 at 1.9 us, and gate_en 0 and lock 0 at 2.9 us,
+after fb stopped.
+
+Event-driven loop model
+=======================
+
+``scivane/plant.py`` advances the charge-pump loop in reference-cycle events,
+and it is the plant of the logic bench and of the model's relock. At each
+rising reference edge it takes the logic's codes. Between detector events the
+pump current is constant and the filter (R, C1, C2) follows its exact
+solution. The ring phase advances in sub-steps of at most 0.5 ns through the
+Kvco pole (exact for the static frequency of the sub-step), and a sub-step
+that crosses an fb edge is integrated again to the crossing.
+
+The static frequency is ``params.frequency`` (the band's quadratic through
+vl, vmid and vh, scaled by (1 + fine_step_rel) a unit), and the pump currents
+are ``params.pump_current``, switched by a tri-state detector with no reset
+pulse. The pump gives no current past 0.45 or 1.35 V. fb comes every N ring
+cycles plus the divider delay, and a new N is loaded at the terminal count.
+The hold pulls vctrl and the zero node to vmid with one time constant,
+hold_settle_s / ln(25), because the quoted time runs from 0.25 V away to
+10 mV. The effective fine code follows the code with time constant
+fine_fast_s / ln 10 while the hold is asserted and fine_slow_s / ln 10
+otherwise, a first-order stand-in for the shaped driver that is right at
+90%. wcomp compares vctrl at the falling edge. The first clk_out edge comes on
+the third ring edge after gate_en rises (the gate's two flip-flops and
+latch). A divider clocked past ``divider_max_hz`` (infinite unless a case
+sets it) drops every other edge, so a band past its reach reads slow.
+
+The plant parameters of the logic bench are in ``tests/cases/params_tt.json``,
+generated by ``python3 tests/logic/params_tt.py`` from tt figures of the
+earlier design (schematic) typed in from this datasheet. They are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Entry
+     - Value
+     - Source
+   * - vdd, fref_hz, vl, vmid, vh
+     - 1.8 V, 50 MHz, 0.65, 0.90, 1.15 V
+     - architecture section 2
+   * - bands_hz, band 8
+     - 680.9, 804.6, 910.7 MHz
+     - ``ring`` bench, earlier ring
+   * - bands_hz, band 0 at vh
+     - 1415 MHz
+     - ``tuning`` bench, earlier ring
+   * - bands_hz, band 31 at vl
+     - 286.6 MHz
+     - ``tuning`` bench, earlier ring
+   * - bands_hz, other bands
+     - constructed (below)
+     -
+   * - fine_step_rel
+     - -0.328 times the step to the next band (band 31: -0.86%)
+     - ``tuning`` bench, fine step ratio and fine range
+   * - fine_slow_s
+     - 2.28 us
+     - ``finecap`` bench, earlier fine driver
+   * - fine_fast_s
+     - 0.3 us
+     - not measured: the bound of architecture section 3
+   * - kvco_pole_hz
+     - 80.2 MHz
+     - ``kvco_step`` bench, earlier ring bias
+   * - icp_up_a at vl, vmid, vh
+     - 19.806, 19.80, 19.744 uA
+     - ``cp`` bench, earlier pump, interpolated to vl and vh
+   * - icp_dn_a at vl, vmid, vh
+     - 19.881, 20.07, 20.092 uA
+     - same
+   * - r_ohm, c1_f, c2_f
+     - 16.01 kohm, 60.04 pF, 1.526 pF
+     - ``cp`` bench, loop filter
+   * - div_delay_s
+     - 278 ps
+     - ``divn`` bench, earlier divn alone (div2's delay not included)
+   * - hold_settle_s
+     - 2.50 us
+     - ``cp`` bench, earlier hold
+   * - bias_start_s
+     - 2.48 us
+     - ``bias`` bench
+
+Only three points of the band table were measured, so the other bands are
+constructed. The relative gain runs linearly from 0.525 /V (band 0) to
+0.656 /V (band 31), and every band has band 8's curvature relative to its
+gain. 1/f at vmid is a cubic in the band code through bands 0, 8 and 31 and
+through the band 30 to 31 step of 2.62% that the fine range and fine ratio
+give. The band 0 to 1 step is then 6.37%, against the 6.6% measured. The
+model bench's measured tt parameters (section Phase-domain model) can
+replace this file, and the fine preset table in ``rtl/scivane_search.sv``,
+taken from the same tt steps, must then be checked against the new fine
+steps.
+
+The tests of the plant (``tests/test_plant.py``, ``tests/test_plant_cosim.py``)
+cover an open-loop count after a 5% frequency step, the divider's ratio change
+at the terminal count, the tuning law against ``params.frequency``, the hold
+and fine slew against their quoted times, a 1 ns reference step (sign of the
+first error, settling within 100 ps, final frequency), the pump's charge for a
+2 ns lead, garbled parameters, codes out of range, time running back, the
+relock figure in both orders, the results reader on garbled and short input,
+the failed flag of ``relock_times``, and that ``params_tt.json`` equals its
+generator's output.
+
+Phase-domain model
+==================
+
+Model bench
+-----------
+
+The loop model of a corner is built by the ``model`` bench
+(``benches/model.py``, a command bench with every leaf block in ``cell``). It
+runs short ngspice decks of the blocks at the corner (``benches/blocks.py``),
+fits the ring's tuning law, writes the corner's parameters to
+``params.json`` in its run folder, and then evaluates the linear loop
+(``scivane/linear.py``), the noise estimate (``scivane/noise.py``) and the
+relock with the logic in the loop (``scivane/cosim.py`` around
+``scivane/plant.py``). Every deck runs with one thread, and the bench exits
+non-zero when any ngspice run reports an error or a failed measurement, or
+when a measurement cannot be made.
+
+Each block deck takes its bias currents and window voltages from its own
+instance of the bias block, so a slip in a bias mirror shows in every figure
+that depends on it. The block decks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Deck
+     - Blocks
+     - What it gives
+   * - bias
+     - bias, diode loads
+     - vl, vmid, vh at the operating point; start-up from a 1 us supply ramp
+       to every output current within 1%
+   * - pump
+     - bias, cp, lpf, kit inverters
+     - up and down currents from a DC sweep of vctrl, read at vl, vmid, vh
+   * - filter
+     - lpf
+     - impedance from 1 kHz to 1 GHz; C2 from the top of the sweep, R and C1
+       from the R-C1 branch at 1 MHz; the network must match the sweep within
+       2%
+   * - hold
+     - bias, cp, lpf
+     - hold asserted with vctrl and vzero starting at vl and at vh; the later
+       of the two nodes' last entry within 10 mV of vmid
+   * - divider
+     - div2, divn at M = 8
+     - ck rising edge to fb rising edge at 800 MHz, traced through q
+   * - unitcap, fine
+     - capunit, finearray
+     - the unit's 1 GHz capacitance against its switch gate, and the gates of
+       four units after code edges with fast low and then high; code edge to
+       90% of the capacitance change
+   * - ring_bNN_fFF
+     - bias, ringbias, ring core, d2s
+     - ck frequency of band NN at fine code FF and vctrl at vl, vmid, vh,
+       each from its own operating point; mean of the last periods, which
+       must agree within 0.2% between their halves
+   * - kvco_bNN
+     - as above
+     - +50 mV vctrl step: frequency before, gain, and the pole as the inverse
+       Elmore delay of the frequency step
+   * - kicks_bNN
+     - as above
+     - 20 charge kicks of 5 fC into o1p and out of o1n, five periods apart,
+       in one transient
+   * - ringnoise, fmnoise, pumpnoise, filternoise, gate, gatenoise, pfd
+     - see Noise estimate
+     - noise at the bias points, the detector's reset overlap
+
+Tuning law
+----------
+
+Bands 0, 8, 16, 24 and 31 are run at vl, vmid and vh with the fine array
+at mid code, and the band nearest 800 MHz once more at fine code 0 at vmid. A band holds ``band`` coarse units on each node pair, and one fine unit
+sits on one pair, so in units switched on the load is x = band + w (fine - 6)
+with w near a third. The ring's period at each window level is fitted as a
+quadratic in x, T(x) = a + b x + c x^2. The linear term is the node
+capacitance of f = I / (k Vsw C). The small quadratic term is there because
+the swing at speed grows with the period. With the earlier ring bias a
+straight line left up to 5% between six measured bands at tt, and the
+quadratic 0.45%. In the runs below the quadratic misses the five measured
+bands by at most 0.35% at tt, 0.48% at ss and 0.24% at ff, with two degrees
+of freedom left at each level. The gain of the Kvco step deck, run on a band
+that the law only interpolates, agrees with the law's gain within 1% at tt
+and ff and 2.1% at ss. The fine weight w comes from the fine run, and each
+band's fine step is T(x) / T(x + w) - 1. The 32 bands at vl, vmid and vh and
+the 32 fine steps are the ``bands_hz`` and ``fine_step_rel`` entries of
+``params.json``, and ``params.frequency`` takes a quadratic in vctrl through
+a band's three points, so every band has its own gain.
+
+Linear loop
+-----------
+
+The open-loop gain is G(s) = (Icp / 2 pi) Z(s) Kvco(s) / N times the delay
+e^(-s Td). Z(s) is the filter (R in series with C1, C2 across both),
+Kvco(s) = 2 pi Kvco / (s (1 + s / wp)) with the pole wp from the vctrl step,
+and Td is half a reference period plus the divider's delay. The step is run
+in the band that N = 16 selects, and its pole is used for every band,
+because the replica loop does not see the arrays. The closed-loop
+phase transfer is N G / (1 + G). For every even N from 8 to 16 the bench
+takes the band that N selects (the band whose frequency at vmid with the fine
+array at mid code is nearest N x 50 MHz), and Kvco and the pump current (mean
+of up and down) at vl and at vh. ``model.bw_min_mhz`` and ``model.bw_max_mhz``
+are the smallest and largest -3 dB bandwidth of \|H\| / N over those ten
+loops, and ``model.peaking_max_db`` is the largest peaking.
+
+Noise estimate
+--------------
+
+The phase noise is an estimate at 800 MHz (N = 16, its band, vctrl for
+800 MHz), from ``.noise`` at bias points and the ring's impulse sensitivity.
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so no figure here is a measured or simulated jitter. The noise
+decks use the Sparse solver, because KLU has no noise analysis. The sources
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Source
+     - How it is estimated
+     - Shaped by
+   * - ring
+     - ``.noise`` of one delay cell held at 12 bias points of an unkicked
+       cycle (its vbn and vbp held at their operating values), the
+       differential short-circuit current (ip - in) / 2, and the impulse
+       sensitivity h from the kicks. L(f) = 3 [mean(h^2 S_white) +
+       mean(h sqrt(S - S_white))^2] / (2 (2 pi f)^2)
+     - 1 / (1 + G)
+   * - ring bias
+     - ``.noise`` of the ring bias with one stage balanced at the ring's
+       common-mode levels; the noise of the stage's load current, referred
+       to vctrl through the same path as vctrl
+     - Kvco(s) / (1 + G)
+   * - filter resistor
+     - ``.noise`` of the filter, open-circuit voltage at vctrl
+     - Kvco(s) / (1 + G)
+   * - pump
+     - ``.noise`` of the pump with up and down both on at vmid, ib_cp from
+       the bias block, times the detector's reset overlap over the reference
+       period
+     - Z(s) Kvco(s) / (1 + G)
+   * - dividers and detector
+     - six gate edges on fb, each a kit inverter's output noise at its trip
+       point, above half the inverse of its edge time, over its output slope
+     - N G / (1 + G)
+   * - reference
+     - the two reference buffer edges, as above; the external reference's own
+       noise is not included
+     - N G / (1 + G)
+
+``model.jitter_rms_ps`` is twice the single-sideband phase noise integrated
+from 10 kHz to 25 MHz, as time at 800 MHz. The ring bias deck counts one
+stage's own load noise as if all three stages shared it, which overstates
+that part threefold in power, but with the earlier ring bias the stage's own
+part was 1.9% of the deck's noise in amplitude at 100 kHz. The divider,
+detector and reference gates are represented by a kit inverter at its trip
+point, because their dynamic nodes have no operating point of their own.
+``benches/plot_noise.py`` draws
+the phase noise by source from a run's ``model.json`` into
+``doc/phase_noise.png``.
+
+.. image:: phase_noise.png
+
+The plot is a model estimate, and it names on its face the run that made it.
+
+The ring bias's noise referred to vctrl sets the jitter estimate. With the
+earlier ring bias the ``fmnoise`` deck of the tt model run gave 10.1 uV/rtHz
+at 1 kHz, 1.47 uV/rtHz at 100 kHz and 0.33 uV/rtHz at 10 MHz, an estimate.
+Holding vbn or vbp in turn with a noiseless source showed that almost all of
+it reaches the stage through vbp (the stage's load-current noise fell from
+7.9e-10 to 1.5e-11 A/rtHz at 100 kHz with vbp held). The replica's small short devices (tail
+6/0.3 um, load finger 1.4/0.15 um, switch 2.2/0.15 um) set the swing's
+flicker, and through the replica loop every stage's load resistance follows
+it. In a one-off copy of the deck, an ideal 100 uA sink in place of the
+replica tail cut that noise 3.7 times in amplitude, while a larger load
+amplifier changed it by under 1%. Larger and longer replica devices, with the
+ring tails matched to them, are the fix. The replica was sized at 1/9 of a
+stage for power. The revised ring bias keeps the same replica, and its noise
+was not located again.
+
+Relock
+------
+
+The bench calls ``relock_times(params, workdir)`` with the corner's
+parameters: the RTL in Icarus around the event-driven plant, the 20 changes
+of N from fine codes 0 and 12. The figure is the largest relock by the
+definition of architecture section 8 (write of N to the later of the first
+clk_out edge after the gate opens and the phase error's last entry into
+100 ps). A change that never relocks has no time, so the bench then prints
+no relock figure and the row fails as not measured. The bench prints every
+change's time or miss either way.
+
+Parameters at each corner
+-------------------------
+
+The parameters below are those that the ``model`` bench measured and wrote to
+``params.json`` (schematic, pbot 0.2) in the runs
+``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``),
+with the blocks as merged at 01:47 UTC (revised pump with its hold buffer,
+ring bias, delay cell, fine array with its bypass, and the TSPC divider, with
+the arrays of 33.6 fF). The tt corner on the design as merged later is given
+after the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - vl, vmid, vh (V)
+     - 0.650, 0.900, 1.150
+     - 0.618, 0.855, 1.092
+     - 0.682, 0.945, 1.208
+   * - pump up current at vl, vmid, vh (uA)
+     - 19.82, 19.81, 19.78
+     - 15.83, 15.82, 15.79
+     - 24.81, 24.79, 24.76
+   * - pump down current at vl, vmid, vh (uA)
+     - 19.93, 20.08, 20.11
+     - 15.84, 15.95, 15.97
+     - 25.00, 25.23, 25.29
+   * - R, C1, C2
+     - 16.01 kohm, 60.04 pF, 1.526 pF
+     - 19.18 kohm, 67.36 pF, 1.711 pF
+     - 13.37 kohm, 53.11 pF, 1.350 pF
+   * - Kvco pole, from the +50 mV step (MHz)
+     - 17.5
+     - 11.3
+     - 24.4
+   * - gain of the step against the law's gain (MHz/V)
+     - 476 against 472 (band 7)
+     - 483 against 493 (band 2)
+     - 460 against 459 (band 15)
+   * - divider delay, ck to fb (ps)
+     - 381
+     - 502
+     - 303
+   * - hold, to 10 mV of vmid on vctrl and vzero (us)
+     - 0.207
+     - 0.330
+     - 0.132
+   * - fine slew, code edge to 90%, shaped and bypassed (us)
+     - 2.55, 0.009
+     - 2.77, 0.014
+     - 2.34, 0.007
+   * - bias start-up after the supply ramp (us)
+     - 2.48
+     - 3.39
+     - 1.80
+   * - fastest band at vh, slowest band at vl (MHz, law)
+     - 1393, 271.9
+     - 1064, 190.4
+     - 1826, 388.2
+   * - fine unit weight, fine step of band 8
+     - 0.344, -1.69%
+     - 0.322, -1.69%
+     - 0.337, -1.53%
+   * - largest residual of the tuning law on the measured bands
+     - 0.35%
+     - 0.48%
+     - 0.24%
+
+The measured bands at tt give the frequencies below (MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Band
+     - vl
+     - vmid
+     - vh
+   * - 0
+     - 1057.7
+     - 1226.4
+     - 1390.0
+   * - 8
+     - 654.7
+     - 769.3
+     - 881.5
+   * - 16
+     - 453.8
+     - 539.2
+     - 622.2
+   * - 24
+     - 337.9
+     - 405.0
+     - 470.2
+   * - 31
+     - 272.1
+     - 328.1
+     - 382.6
+   * - 7 at fine code 0
+     -
+     - 901.8
+     -
+
+The revised ring bias puts the Kvco pole at 17.5 MHz at tt, 11.3 MHz at ss
+and 24.4 MHz at ff (80.7 MHz at tt with the earlier ring bias), so at tt and
+ss it is under the 20 MHz that architecture section 2 asks of it. The model
+carries the measured pole, and its bandwidth and peaking rows are met with
+it.
+
+Figures at each corner
+----------------------
+
+The model's figures of the rows at each corner, from the runs of the
+parameters above, are listed below. The jitter is an estimate. ``cpu_s`` is
+the CPU time of the bench and all its runs, and it moves with the machine's
+load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - model.bw_min_mhz
+     - 2.461
+     - 2.550
+     - 2.261
+     - at least 1 MHz
+   * - model.bw_max_mhz
+     - 3.015
+     - 2.982
+     - 3.983
+     - at most 4 MHz
+   * - model.peaking_max_db
+     - 0.880
+     - 0.907
+     - 1.109
+     - at most 2 dB
+   * - model.relock_us
+     - 9.188
+     - 9.187
+     - 9.188
+     - at most 10 us
+   * - model.jitter_rms_ps (estimate)
+     - 70.78
+     - 78.94
+     - 65.95
+     - at most 14 ps (stretch 10)
+   * - cpu_s
+     - 462
+     - 419
+     - 556
+     - 300 s planned
+
+At tt the ten loops run from 2.460 MHz (N = 16, band 7, vh, Kvco 460 MHz/V)
+to 3.015 MHz (N = 8, band 24, vl, Kvco 272 MHz/V), with peaking of 0.810 to
+0.880 dB and phase margins of 59.1 to 61.6 degrees. At ff the widest loop is
+N = 8 on band 31 at vl (Kvco 334 MHz/V, Icp 24.9 uA), just inside the 4 MHz
+row with 0.4% to spare. With the earlier ring bias and pump it was 4.52 MHz,
+over the row.
+
+Every change of N relocks at every corner, the longest in 9.188, 9.187 and
+9.188 us at tt, ss and ff, and no change of N reports a sequence miss at any
+corner. With the
+earlier pump (hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never
+relocked at ss and four at ff, and many that relocked at tt reported the
+sequence miss "gate opened before the phase error last entered 100 ps". With
+the pump's hold buffer those misses are gone at tt and ff.
+
+The jitter estimate by source is listed below in ps rms. The sources add in
+power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - ring (impulse sensitivity)
+     - 8.44
+     - 15.78
+     - 5.83
+   * - ring bias (vctrl-referred)
+     - 70.24
+     - 77.30
+     - 65.67
+   * - filter resistor
+     - 1.73
+     - 2.31
+     - 1.34
+   * - pump
+     - 1.16
+     - 1.58
+     - 0.91
+   * - dividers and detector
+     - 0.036
+     - 0.052
+     - 0.035
+   * - reference buffer
+     - 0.021
+     - 0.030
+     - 0.020
+
+The open-loop ring alone, from the kicks and the 12 bias points, is
+-92.5 dBc/Hz at 1 MHz at tt, -87.6 dBc/Hz at ss and -95.3 dBc/Hz at ff
+(estimate).
+
+The jitter row is missed by about five times, worst at ss (78.94 ps). The
+ring bias's vctrl-referred noise gives 65.7 to 77.3 ps of it, and without
+that source the estimate would be about 8.7 ps at tt. The attempts so far were
+analysis on one-off copies of the earlier ring bias's noise deck, with no
+design change. The source was located in the vbp path. The load amplifier's
+devices enlarged 16 times in area changed it by under 1%. An ideal sink in
+place of the replica tail cut it 3.7 times in amplitude, which would have
+brought the earlier ring bias's 66.2 ps to about 18 ps. In the full bench the
+estimate changed once, from 69.1 to 66.8 ps at tt on the earlier ring bias,
+when the ring's flicker conversion was corrected. The row stays open until
+the replica is resized.
+
+The fault ``fault_pump_ratio`` (``tests/faults/pump_mirror_ratio.patch``)
+draws the pump's sink mirror and its copy into the pfet diode at twice the
+diode's width, so both pump currents are twice the bias current. Applied to a
+scratch copy, ``signoff sim signoff/scivane.toml model --corner tt`` gave a
+pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
+and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
+peaking fail at tt. Only tt was run with the patch.
+
+The tt corner on the latest design
+----------------------------------
+
+The design as merged at 02:34 UTC (ring bias, delay cell, capacitor unit of
+36.1 fF and fine array revised again) was run at tt only, with
+``signoff sim signoff/scivane.toml model --corner tt``. It gave the figures
+below. The ss and ff corners have not been rerun on this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - tt
+     - Limit
+   * - model.bw_min_mhz
+     - 2.422
+     - at least 1 MHz
+   * - model.bw_max_mhz
+     - 3.118
+     - at most 4 MHz
+   * - model.peaking_max_db
+     - 0.873
+     - at most 2 dB
+   * - model.relock_us
+     - 9.188
+     - at most 10 us
+   * - model.jitter_rms_ps (estimate, of which ring 9.44 ps and ring bias
+       67.01 ps)
+     - 67.70
+     - at most 14 ps (stretch 10)
+   * - Kvco pole (MHz)
+     - 20.1
+     - at least 20 MHz
+   * - step gain against the law's gain (band 7, MHz/V)
+     - 481 against 480
+     -
+   * - largest residual of the tuning law
+     - 0.35%
+     -
+   * - cpu_s
+     - 522
+     - 300 s planned
+
+``tests/cases/params_model_tt.json`` is the ``params.json`` of this run,
+copied unchanged, and ``doc/phase_noise.png`` is drawn from the same run.
 
 Behavioural loop
 ================
@@ -655,6 +1949,12 @@ filters vmid itself before its V-to-I.
 
 The bench took 4.9 s of CPU time (bias_cpu_s) in its last run.
 
+The model bench's own bias deck (section Phase-domain model) gave start-up
+times after a 1 us supply ramp of 2.48, 3.39 and 1.80 us at tt, ss and ff,
+and window voltages of 0.618, 0.855 and 1.092 V at ss and 0.682, 0.945 and
+1.208 V at ff, in the runs ``signoff sim signoff/scivane.toml model --corner
+tt|ss|ff``.
+
 
 Phase detector, charge pump and loop filter
 ===========================================
@@ -683,7 +1983,16 @@ switch together. up is driven from ub through an always-on transmission gate
 and one inverter, up_b from the state inverter's output uq through one
 inverter. The gate stands in for the delay of the state inverter, and a weak
 cross-coupled inverter pair between up and up_b pulls the remaining edges
-together (5 ps at tt).
+together.
+
+The ref and fb inputs each pass through two equal inverters (0.64/1.26 um,
+then 1.26/2.52 um, nfet/pfet), so the flip-flops see equal edges whatever
+drives the pins. The divider's fb edge is slower than a buffered reference,
+and the equal stages remove that difference. Each pump switch pair is driven
+make-before-break, because both switches of a pair sit near threshold where
+their gates cross. up and up_b (pfet gates) fall through a 2 um nfet and rise
+through a 1 um pfet, and dn and dn_b (nfet gates) rise through a 6 um pfet and
+fall through a 0.42 um nfet.
 
 .. code-block:: text
 
@@ -733,8 +2042,11 @@ The block has the ports listed below.
 1.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the schematic at the typical corner (tt, 1.8 V)
-in the run ``signoff sim signoff/scivane.toml pfd --corner tt``. Both clocks
+The figures below are those of the earlier detector, before the input
+buffers and the make-before-break drive, and they no longer hold. The revised
+detector's figures at tt, ss and ff are pending. The figures came from the
+schematic at the typical corner (tt, 1.8 V) in the run
+``signoff sim signoff/scivane.toml pfd --corner tt``. Both clocks
 are 50 MHz pulses through two kit inverters (sky130_fd_sc_hd__inv_1) each,
 and every detector drives a real pump and filter. Edges are read at half the
 supply in the fourth reference cycle. No other corner has been run, so the
@@ -797,11 +2109,18 @@ sink by dn and dn_b in the same way. While a side is off, its current flows
 through the dummy node, so the source and sink never leave saturation. Two
 followers in parallel hold the dummy node at vctrl. An nfet-input follower
 covers the top of the range and a pfet-input follower the bottom, where the
-nfet tail has no headroom. Each follower has a tail of one unit (20 uA). A
-1 pF MIM on the dummy node sets the dominant pole.
+nfet tail has no headroom. Near either rail only one follower works, and it
+must still carry the whole pump current that the dummy branch takes while only
+one side is on, so each follower's tail takes two units (40 uA). A 1 pF MIM on
+the dummy node sets the dominant pole.
 
-Two transmission gates connect vctrl and vzero to vmid while hold is high. They
-are 0.5 um long to cut the leakage onto the filter while hold is low.
+While hold is asserted a follower of vmid (eight units, 160 uA) drives vctrl
+and the R-C1 node through 16/0.15 um low-threshold nfet and 32/0.15 um pfet
+switches. Its tail is cut while hold is low, so it draws nothing in lock.
+vmid comes from a 10 kohm divider, which through the earlier switches held the
+hold settling to 2.5 us. Both switches sit near threshold with their sources
+at vmid, so they are wide and short, and the nfet is low-threshold for the
+slow and cold corner.
 
 .. code-block:: text
 
@@ -824,11 +2143,12 @@ are 0.5 um long to cut the leakage onto the filter while hold is low.
        vss                        vss
 
    followers   vctrl in, dmy out and fed back:
-               nfet pair 10/1, pfet mirror 8/1, nfet tail 16/4 (gate ib)
-               pfet pair 16/1, nfet mirror 4/1, pfet tail 64/4 (gate pg)
+               nfet pair 10/1, pfet mirror 8/1, nfet tail of two units
+               pfet pair 16/1, nfet mirror 4/1, pfet tail of two units
                1 pF MIM from dmy to vss
-   hold        vctrl -- TG (nfet 4/0.5, pfet 8/0.5) -- vmid
-               vzero -- TG (nfet 4/0.5, pfet 8/0.5) -- vmid
+   hold        vmid -- follower (eight units, on only while hold) -- vhb
+               vctrl -- TG (nfet lvt 16/0.15, pfet 32/0.15) -- vhb
+               vzero -- TG (nfet lvt 16/0.15, pfet 32/0.15) -- vhb
                hold_b from an inverter (pfet 1/0.15, nfet 0.5/0.15)
 
 The steering switches are 2/0.15 um on both sides, so the pfet and nfet carry
@@ -871,8 +2191,11 @@ The block has the ports listed below.
 2.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the schematic at the typical corner (tt, 1.8 V)
-in the run ``signoff sim signoff/scivane.toml cp --corner tt``. The static
+The figures below are those of the earlier pump, with one-unit followers,
+equal switch drive and the hold through transmission gates from vmid, and they
+no longer hold. The revised pump's figures at tt, ss and ff are pending. The figures came from the schematic at the typical corner
+(tt, 1.8 V) in the run ``signoff sim signoff/scivane.toml cp --corner tt``.
+The static
 currents come from a DC sweep of vctrl with up or dn held on by kit inverters,
 and the charge per cycle from a pfd, driven at zero offset by the same clocks
 as its bench, into a pump whose vctrl is held by a voltage source. vmid is
@@ -958,11 +2281,9 @@ the 1.8 V supply. The sink and its switch do not see vdd, so 0.45 V is the
 same case at either supply. The followers do see the supply, and this figure
 does not cover them.
 
-The net charge of 0.70 fC a cycle is worth a static phase offset of about
-35 ps at 20 uA. The dummy node follows vctrl within 8 mV whenever both sides
-are off, as they are in lock between reset pulses. With one side held on, the
-followers carry the full 20 uA and the dummy node moves by up to 0.3 V, but
-the source and sink stay saturated across the window.
+The earlier pump's net charge of 0.70 fC a cycle is worth a static phase
+offset of about 35 ps at 20 uA. Its dummy node followed vctrl within 8 mV
+whenever both sides were off, and moved by up to 0.3 V with one side held on.
 
 Loop filter (lpf)
 -----------------
@@ -1017,7 +2338,9 @@ The values below are fitted to the schematic's impedance at the typical corner
 in the run ``signoff sim signoff/scivane.toml cp --corner tt``. C2 is the
 shunt admittance at 1 GHz, and R and C1 are the rest of the impedance at
 100 kHz. C2 includes the 20 fF wire estimate and the resistor's parasitic
-capacitance at its vctrl end.
+capacitance at its vctrl end. The filter is unchanged, and the model bench's
+filter deck gives the same values at tt and 19.18 kohm, 67.36 pF and
+1.711 pF at ss (section Phase-domain model).
 
 .. list-table::
    :header-rows: 1
@@ -1051,18 +2374,10 @@ The following is not yet shown for these blocks.
 
    * - Item
      - State
-   * - reset pulse of 150 to 400 ps over corners
-     - only tt has been run (237.5 ps)
-   * - pump compliance at a 1.71 V supply
-     - only the source side is estimated, by the headroom figure at 1.8 V.
-       The followers at 1.71 V have not been run.
-   * - net charge a cycle at zero offset
-     - 0.70 fC at vmid, not trimmed
-   * - dummy node with one side held on
-     - moves by up to 0.3 V from vctrl at tt
+   * - revised detector and pump at tt, ss and ff
+     - pending
    * - mismatch samples
      - none run
-
 
 Ring oscillator and its bias
 ============================
@@ -1073,25 +2388,25 @@ of a stage, Vsw the swing that the replica bias holds and C the node load. The
 control voltage adds (vctrl - vmid) / Rdeg to a fixed current I0, and every
 stage tail is a fixed mirror ratio of that sum, so the relative gain
 (df/f)/dvctrl is set by I0 Rdeg, a ratio of two ``res_high_po`` resistors once
-the bias takes I0 from one. The band and fine arrays (``ringcore``) change C,
-and the gain stays within +-13% over the bands (section 5).
+the bias takes I0 from one. The band and fine arrays (``ringcore``) change C.
 
-Every figure below is from the schematic at the typical corner (tt, 1.8 V,
-27 C), made by the bench named beside it with
-``signoff sim signoff/scivane.toml BENCH --corner tt``, except section 7,
-which gives the ``ring`` and ``kvco_step`` benches at ss and ff. The
-``tuning`` bench has been run at tt only.
+The ring bias and the delay cell were revised for supply rejection and for
+the slow and cold crossing (design review, V2 and V3). Every figure in this
+section is from the schematic, and each names its run. Figures marked
+estimate come from experiment decks at 50 time steps a ring cycle over one
+tone period, which the project does not keep, and only rank the paths.
 
 Delay cell
 ----------
 
-Each stage is an NMOS pair with PMOS triode loads (gate ``vbp``) and an NMOS
-tail (gate ``vbn``). A triode-load pair gains only about (gm/Id)(Vsw/2), which
-stays under 3 at any pair width that keeps the node load near 60 fF, so a
-cross-coupled NMOS pair with its own tail takes 4/18 of the stage current. Its
-negative conductance is about half the loads', so the stage gains 3.7 without
-latching. Fully switched, the cross pair carries no current from the high
-side, and the replica's on side sees the whole tail current.
+Each stage is an NMOS pair with PMOS triode loads (gate ``vbp``) and a
+cascoded NMOS tail (gate ``vbn``). A triode-load pair gains only about
+(gm/Id)(Vsw/2), which stays under 3 at any pair width that keeps the node load
+near 60 fF, so a cross-coupled NMOS pair with its own tail takes 4/18 of the
+stage current. Its negative conductance is about half the loads', so the stage
+gains more than 3 without latching. Fully switched, the cross pair carries no
+current from the high side, and the replica's on side sees the whole tail
+current.
 
 ::
 
@@ -1105,100 +2420,158 @@ side, and the replica's on side sees the whole tail current.
                 |      gate outp, gate outn  |
                 +-- tail       tailx --------+
                      |           |
+        vbc -------[M7c]       [M8c]-------- vbc     cascodes
+                     |           |
         vbn --------[M7]        [M8]-------- vbn
                      |           |
         vss ---------+-----------+
 
 M1 and M2 form the input pair (drains outn and outp). M3 (drain outn, gate
 outp) and M4 (drain outp, gate outn) form the cross-coupled pair on their own
-tail M8.
+tail M8. Each cell makes its own cascode gate vbc, as ringbias does (below).
+The cell ports are unchanged. The sizes and their reasons are listed below.
 
-The sizes and their reasons are listed below.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 54
 
-======  ============================  ==========================================
-Device  Size (W/L um, fingers)        Reason
-======  ============================  ==========================================
-M1, M2  nfet lvt 16/0.15, 4           gm/Id sets the gain; the gate is most of
-                                      the fixed node load
-M3, M4  nfet lvt 4/0.15, 2            negative conductance near half the loads'
-M5, M6  pfet 12.6/0.15, 9 x 1.4 um    1.4 um fingers, so the replica load is
-                                      one finger (1/9)
-M7      nfet 42/0.3, 14 x 3 um        14 tail units of 50 uA at vmid
-M8      nfet 12/0.3, 4 x 3 um         4 tail units for the cross pair
-======  ============================  ==========================================
+   * - Device
+     - Size (W/L um, fingers)
+     - Reason
+   * - M1, M2
+     - nfet lvt 16/0.15, 4
+     - gm/Id sets the gain; the gate is most of the fixed node load
+   * - M3, M4
+     - nfet lvt 4/0.15, 2
+     - negative conductance near half the loads'
+   * - M5, M6
+     - pfet 16.2/0.15, 9 x 1.8 um
+     - at 1.4 um a finger the loads needed vbp below the amplifier's floor at
+       vh at ss, 1.71 V and -40 C; the replica load is one finger
+   * - M7
+     - nfet 42/0.3, 14 x 3 um
+     - 14 tail units
+   * - M8
+     - nfet 12/0.3, 4 x 3 um
+     - 4 tail units for the cross pair
+   * - M7c, M8c
+     - nfet 42/0.15 and 12/0.15
+     - tail cascodes, against the tails' output resistance under the
+       VDD-referenced common mode and their overlap into vbn
 
-The tails use twice the minimum length. The loads do not: at 0.3 um they need
-twice the width for the same resistance. In design-time runs of a ring with
-lumped loads and ideal tails, which no bench keeps, the fixed node load rose
-from 58 to 81-93 fF and the ratio of the frequencies at 258 fF and 1002 fF of
-load fell from 3.36 to 3.12. Each output net carries a 10 fF wire estimate.
+The tails use twice the minimum length. The loads do not, because at 0.3 um
+they need twice the width for the same resistance. Each output net carries a
+10 fF wire estimate.
 
 Ring bias
 ---------
 
 ``ringbias`` holds the V-to-I, the tail gate ``vbn``, the swing reference and
-the replica loop that sets ``vbp``.
+the replica loop that sets ``vbp``. The supply ripple reached the ring's
+frequency through the paths listed below, found with a 25 MHz AC run of the
+bias chain and with ripple runs that put the tone on one block's supply or
+held one node ideal (estimates, band 8 at tt, with the earlier arrays and
+buffer).
 
-::
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
 
-   vmid -[215k]- vmidf (2 pF)           ib_swing (50 uA) -> M9 diode
-                                         M10: 50 uA through 11k from vdd
-   ib_ring (100 uA) -> M1 diode            -> vref = vdd - Vsw
-   M2, M5: I0 = 25 uA each               M11: 50 uA amplifier tail
+   * - Path
+     - Kvdd (estimate)
+     - Fix
+   * - vbp followed vdd to 0.776 at -9 degrees, so the loads' Vsg carried 24%
+       of the ripple
+     - ring core 1,806 and ring bias 1,458 MHz/V of nearly opposite phase,
+       about 400 MHz/V left
+     - replica tail cascoded, 2 pF vbp and 4 pF vref decoupling to vdd, long
+       wide amplifier sink
+   * - the earlier V-to-I's PMOS mirror: the supply's displacement current
+       into the 55 fF that its diode node carried to vss and to vbn,
+       mirrored 1:4
+     - vbn ripple 0.042 V/V, 129 MHz/V with vbp ideal
+     - V-to-I folded, no vdd-referenced node in the control path (vbn ripple
+       0.009 V/V)
+   * - tail output resistance against the vdd-referenced common mode (ring
+       and replica)
+     - vbp 0.905 with a real against 0.985 with an ideal replica tail
+     - tails cascoded (replica, vbn diode and every stage)
+   * - tail drain-gate overlap into vbn
+     - vbn ripple doubled when the tails were made 0.6 um long
+     - removed by the cascodes
+   * - core paths with vbp and the tails ideal (junctions, array keepers)
+     - 120 MHz/V, of which about 126 MHz/V of vector from the arrays'
+       keepers
+     - not in these blocks (section Capacitor arrays)
 
-   vctrl -|[M3]  srca -[Rdeg 42.2k]- srcb  [M4]|- vmidf
-           |                                 |
-          M6 diode (I)                      M23 dummy diode
-           |
-          M7 (x4) -> 100 uA -> M8 diode = vbn (0.5 pF to vss)
+The block is built as follows.
 
-   replica: M12 (1 load finger, gate vbp) - vrep - M13 (gate vdd) - M14 (vbn)
-   OTA M15..M22: vref, vrep in, vbp out (0.5 pF to vdd)
+* V-to-I. A source-degenerated pair of low-threshold NMOS (120/0.5 um) in weak
+  inversion, each source on a 50 uA sink mirrored from the ib_swing diode
+  (80/1 um, weak inversion, saturated near 4 kT/q), with Rdeg of 16.3 kohm.
+  The vctrl side drains into an NMOS diode from vdd, which holds its drain
+  near vbn and out of triode at vh at 1.71 V and -40 C.
+* Folded tail reference. ib_ring (100 uA, the cascoded source of bias) feeds
+  vbn, and the vmid side of the pair takes I0 - dI from it, so the vbn diode
+  (one cascoded tail unit) carries 50 uA + dI. Each stage tail has 18 units
+  (0.9 mA at vmid). vbn has 0.5 pF to vss. The port ib_ring is the vbn net
+  inside the block (joined by a 0 V source), so the bias block's ib_ring
+  output sits near 0.86 V, inside its 1.36 V compliance.
+* Cascodes. Every tail, the replica tail and the vbn diode have an NMOS
+  cascode at L = 0.15 um. Each stage, and ringbias, makes its own cascode gate
+  vbc (about 1.4 V at tt) from a long PMOS on vbp and 0.35 Mohm of
+  ``res_xhigh_po`` from vdd into a diode, with 0.5 pF to vss. The resistor
+  starts it, because with vbp high and vbc at 0 the replica loop would hold
+  both there.
+* Swing reference. ib_swing is mirrored 1:1 into 11 kohm from vdd, with 4 pF
+  to vdd, so vref follows vdd to 0.987 at 25 MHz (0.961 before).
+* Load amplifier. A current-mirror OTA drives ``vbp`` so that the replica's
+  low level equals vref. Its output sink is 16/1 um (Vdsat near 0.1 V), and
+  2 pF from vbp to vdd is the loop's dominant pole. The replica is one 1.8 um
+  load finger.
 
-The V-to-I is a source-degenerated pair of wide low-threshold NMOS in weak
-inversion, so that at vctrl = vl its sources sit only about 0.15 V above VSS
-and still leave room for the 25 uA sinks. A dummy diode gives M4 the drain
-voltage of M3, which removed a 10 mV offset from DIBL (design-time operating
-point). M3's drain current,
-I0 + (vctrl - vmid)/(Rdeg + 2/gm), is mirrored 1:4 into the ``vbn`` diode,
-which has two tail units, and every stage tail has 18 units. The vmid input is
-filtered by 215 kohm and 2 pF (corner near 370 kHz).
+The sizes and their reasons are listed below.
 
-Rdeg was set from the measured frequency, not from I0 Rdeg = 1.667 V. Over the
-ring's partial swing the triode loads' resistance falls more slowly than 1/I,
-so the frequency rises only about 0.75 times as fast as the tail current
-(design-time estimate). Rdeg + 2/gm of about 46 kohm gives 0.60 /V averaged
-over the 32 bands at ``pbot`` 0.2 (section 5).
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
 
-The swing reference is ``ib_swing`` mirrored 1:1 into 11 kohm returned to VDD.
-The replica is one ninth of a stage's on side: one load finger, the two on
-devices merged (2.2 um) with the gate at VDD, and two tail units. A
-current-mirror OTA at 25 uA a side drives ``vbp`` so that the replica's low
-level equals ``vref``. Its output reaches within 0.15 V of VSS, which a
-five-transistor amplifier could not. The input pair runs near strong
-inversion, so the tail current buys slew rate (about 80 mV/ns) without pushing
-the loop past 130 MHz. ``vbp`` is decoupled to VDD and ``vbn`` to VSS by
-0.5 pF MIM each.
-
-======  ==================================  ====================================
-Device  Size                                Reason
-======  ==================================  ====================================
-M1      nfet 160/1, 4 x 40 um               ib_ring diode, weak inversion
-M2, M5  nfet 40/1                           I0 = 25 uA, Vdsat near 0.1 V
-M3, M4  nfet lvt 60/0.5, 6                  low Vgs for headroom, 2/gm 3.7 kohm
-Rdeg    res_high_po 0.69 x 88.48 um         42.2 kohm, set from the measured gain
-M6, 23  pfet 20/0.3, 4                      M3 load and its dummy
-M7      pfet 80/0.3, 16                     1:4 to 100 uA
-M8      nfet 6/0.3, 2 tail units            vbn diode
-M9-11   nfet 10/1, 5                        50 uA each
-Rsw     res_high_po 0.69 x 22.24 um         11 kohm, Vsw = 0.55 V
-M12     pfet 1.4/0.15                       one load finger
-M13     nfet lvt 2.2/0.15                   both on devices of a stage, /9
-M14     nfet 6/0.3, 2 tail units            100 uA, 1/9 of a stage
-M15,16  nfet 2/0.5                          OTA pair, near strong inversion
-M17-20  pfet 8/0.5, 2                       OTA mirrors
-M21,22  nfet 4/0.5, 2                       OTA output sink
-======  ==================================  ====================================
+   * - Device
+     - Size (W/L um, fingers)
+     - Reason
+   * - xm3, xm4 pair
+     - nfet lvt 120/0.5, 12
+     - weak inversion, low Vgs, so the sources clear the sinks at vl
+   * - xm2, xm5 sinks, xm9 to xm11
+     - nfet 80/1, 8
+     - 50 uA in weak inversion, saturated at 65 mV
+   * - xm23 dummy drain
+     - nfet lvt 10/0.5, diode from vdd
+     - drain of xm3 near vbn
+   * - Rdeg
+     - res_high_po 0.69 x 34.2
+     - 16.3 kohm, 0.6 /V at tt
+   * - xm8, xm8c vbn diode
+     - nfet 3/0.3 under 3/0.15
+     - one tail unit, cascoded like the tails
+   * - xm14, xm24 replica tail
+     - nfet 6/0.3 under 6/0.15
+     - two units, 100 uA
+   * - xm25, xm26, xr4 cascode gate
+     - pfet 0.42/0.5, nfet 0.42/3, 0.35 Mohm
+     - vbc near 1.4 V, 0.5 pF to vss
+   * - xm12 replica load
+     - pfet 1.8/0.15
+     - one load finger
+   * - xm21, xm22 amplifier sink
+     - nfet 16/1, 4
+     - Vdsat near 0.1 V, small output conductance
+   * - xc3
+     - MIM 44.5 x 44.5
+     - 4 pF, vref to vdd
+   * - xc4
+     - MIM 31.5 x 31.5
+     - 2 pF, vbp to vdd, the loop's dominant pole
 
 Ring and ring core
 ------------------
@@ -1210,6 +2583,166 @@ passes ``pbot`` (default 0.2) to both. Decks include ``ring.spice``,
 
 Ring at 800 MHz
 ---------------
+
+The ``ring`` bench runs ``ringbias`` and ``ringcore`` in band 8 with the fine
+array at mid code and ``pbot`` 0.2, loads o3p and o3n with ``d2s``, and holds
+vctrl at vl, vmid and vh for 40 ns each in one start-up, because the Kvco pole
+now sits near 17 MHz. It takes six periods at the end of each level, and it
+prints the gain below and above vmid of the frequency and of the ring core's
+supply current. The bias currents are the bench's own ideal sources.
+
+The results are listed below, for band 8, fine mid code and pbot 0.2 with
+ideal bias currents, each from ``signoff sim signoff/scivane.toml ring
+--corner C`` (the crossing adds ``--at temp=-40``), with the arrays of
+33.6 fF. The low and high gains are taken over vl to vmid and vmid to vh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - ring_f_vl_mhz
+     - 680.5
+     - pending
+     - 816.8
+     - 652.4
+   * - ring_f_vmid_mhz
+     - 806.4
+     - pending
+     - 1034.7
+     - 741.0
+   * - ring_f_vh_mhz
+     - 925.5
+     - pending
+     - 1233.2
+     - 824.4
+   * - ring_kvco_low_per_v
+     - 0.624
+     - pending
+     - 0.802
+     - 0.503
+   * - ring_kvco_high_per_v
+     - 0.591
+     - pending
+     - 0.731
+     - 0.474
+   * - ring_itail_low_per_v
+     - 0.888
+     - pending
+     - 1.055
+     - 0.777
+   * - ring_itail_high_per_v
+     - 0.897
+     - pending
+     - 1.070
+     - 0.801
+   * - ring_swing_v (o3p pp at vmid)
+     - 0.202
+     - pending
+     - 0.174
+     - 0.237
+   * - ring_power_mw (ringbias and core)
+     - 5.62
+     - pending
+     - 5.84
+     - 5.55
+   * - ring_stage_gain (smallest of vl, vmid, vh)
+     - 3.24
+     - pending
+     - 3.10
+     - 3.90
+   * - ring_cpu_s
+     - 151
+     - pending
+     - 148
+     - 147
+
+At the crossing the tail current's relative gain is now 0.78 /V below vmid
+and 0.80 /V above (the review found 1.38 and 0.96), and the frequency gain
+0.50 and 0.47 /V. An operating-point run of ringbias and the ring core at the
+crossing, which the project does not keep, put the V-to-I sources at 65 mV at
+vl (sinks in weak inversion, saturated) and vbp at 292, 219 and 148 mV at vl,
+vmid and vh, with the replica's low level 15 mV above its reference at all
+three, so the replica loop keeps control across the window.
+
+The ``kvco_step`` bench (band 8 at vmid, +50 mV step) gave the figures below
+with the earlier arrays of 30 fF, in the runs
+``signoff sim signoff/scivane.toml kvco_step --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - kvco_step_f_mhz
+     - 878.3
+     - 685.6
+     - 1125.9
+     - 809.1
+   * - kvco_step_rel_per_v
+     - 0.602
+     - 0.501
+     - 0.754
+     - 0.489
+   * - kvco_pole_mhz
+     - 20.2
+     - 16.7
+     - 22.5
+     - 23.5
+   * - replica_bw_mhz
+     - 46.3
+     - 43.0
+     - 45.8
+     - 61.4
+   * - replica_pm_deg
+     - 86.9
+     - 81.6
+     - 89.3
+     - 81.4
+
+The replica loop keeps at least 20 MHz and 60 degrees at every corner and at
+the crossing. Its bandwidth fell from 104 to 126 MHz to these values because
+the 2 pF on vbp now sets its pole, and the Kvco pole with it.
+
+Ringbias and the ring core draw 5.62 mW at tt, over the 5.5 mW of the ring
+and replica budget because of the cascode gates (4 x 7 uA), the folded
+V-to-I's 50 uA dummy branch and the ring's own current at 806 MHz. Supply
+rejection was put ahead of it, and the power row (12 mW) is not at risk. The
+model takes the Kvco pole from its own step deck at each corner (section
+Phase-domain model).
+
+At ss, 1.71 V and -40 C, with 1.4 um load fingers, vbp sat at 35 mV at vh and
+the frequency rose only 0.27 /V above vmid against 0.43 /V below. With 1.8 um
+fingers vbp sits at 148 mV at vh at that crossing (operating point of
+``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``).
+
+The ring's node swing at speed is 0.14 to 0.31 V, not the 0.55 V of the plan.
+It was not restored, and the jitter and supply rejection are measured at the
+swing there is (``psr`` bench, ``swing_v``).
+
+Earlier design
+--------------
+
+The subsections below give the figures of the earlier ring bias (PMOS-mirror
+V-to-I with Rdeg 42.2 kohm, uncascoded tails, 0.5 pF on vbp) and delay cell
+(1.4 um load fingers), with the earlier arrays. Each was made on the schematic
+at tt by the bench named beside it with
+``signoff sim signoff/scivane.toml BENCH --corner tt``, except the
+subsection Other corners, which gives the ``ring`` and ``kvco_step`` benches
+at ss and ff. The ``tuning`` bench was run at tt only, and it is now a make
+target outside CI, replaced in CI by the ``osc`` bench. These figures no
+longer hold.
+
+Ring at 800 MHz, earlier design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``ring`` bench runs ``ringbias`` and ``ringcore`` in band 8 with the fine
 array at mid code and ``pbot`` 0.2, loads o3p and o3n with ``d2s`` (its clock
@@ -1238,7 +2771,7 @@ work from that swing. The bias currents are the bench's own sources and are
 not in the power figure.
 
 Band tuning (DR3)
------------------
+~~~~~~~~~~~~~~~~~
 
 The ``tuning`` bench (``benches/tuning.py``) starts the ring core once for each
 band with vctrl stepped vl, vmid, vh, the fine array at mid code and ``d2s`` on
@@ -1280,7 +2813,7 @@ of the simulated time. The CPU figure was taken with other simulations running
 on the same machine.
 
 Kvco(s) and the replica loop (DR8)
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``kvco_step`` bench holds the ring core in band 8 at vmid, steps vctrl by
 50 mV with a 100 ps edge and measures the frequency of every period. The
@@ -1307,7 +2840,7 @@ of the ``tuning`` deck for band 8, the frequency was within 0.1% of its final
 value 10 ns after a 0.25 V step.
 
 Other corners
--------------
+~~~~~~~~~~~~~
 
 The ``ring`` and ``kvco_step`` benches were also run at ss (1.71 V, 125 C) and
 ff (1.89 V, -40 C), band 8 in both, with the results listed below. The benches
@@ -1329,16 +2862,6 @@ replica_bw_mhz        103.9       126.2       122.1
 replica_pm_deg        69.2        70.2        73.9
 ====================  ==========  ==========  ==========
 
-Open items
-----------
-
-The tuning bench's CPU time (1499 s) is over the 10 minutes of DR10. The
-relative gain varies +-13% over the bands. The ring's node swing at speed is
-0.18 to 0.31 V, not 0.55 V. The ``tuning`` bench has been run at tt only, and
-the arrays, ``d2s`` and the bias currents are first versions or bench
-stand-ins.
-
-
 Capacitor arrays
 ================
 
@@ -1349,59 +2872,127 @@ three node pairs for code bits c0 to c4. The fine array (``finearray``) holds
 coarse unit step. A code bit at 1 switches its units on, which adds
 capacitance and lowers the frequency.
 
-Every figure below is from the schematic at the typical corner (tt, 1.8 V,
-27 C), made by the ``finecap`` bench
-(``signoff sim signoff/scivane.toml finecap --corner tt``). No other corner has
-been run.
+Every figure in this section is from the schematic, made by the command named
+beside it. CPU times were taken while five to eight other simulations shared
+the machine.
 
 Unit cell
 ---------
 
 Each node of a pair carries a MIM capacitor (``sky130_fd_pr__cap_mim_m3_1``,
-3.72 um square, 30.0 fF). The top plate is on the ring node and the bottom
-plate on an NMOS switch to VSS, gated by ``en``. A weak PMOS keeper, gated by
-the same ``en``, pulls an off bottom plate to VDD, so that the switch junction
-never forward-biases while the ring node swings.
+4.1 um square, 36.1 fF nominal) whose top plate is on the ring node and whose
+bottom plate goes through an NMOS switch (3/0.15 um, two fingers with a shared
+drain) to VSS. A PMOS keeper (0.42/1 um), gated by the same enable, pulls an
+off bottom plate to VDD, so the switch junction never forward-biases. The
+kit's MIM model has no bottom-plate parasitic, so the cell adds ``pbot`` times
+the unit from each bottom plate to VSS, an estimate within the 0.05 to 0.2 of
+the unit that "Lecture 130: Voltage-Controlled Oscillators" (section
+Capacitor Errors, Parasitics) gives. The arrays pass ``pbot`` down (default
+0.2).
 
-::
+An off unit keeps q = (p + j)/(1 + p + j) of its capacitance, where p is the
+bottom-plate fraction and j the share that the off switch's drain, its overlap
+and the keeper's channel add. The on unit's quality factor is set by the
+switch's on-resistance. The table below gives both for the chosen 3 um switch
+and for a 4 um switch, from the ``finecap`` bench (the unit at 1 GHz and
+1.3 GHz, ``wsw`` altered to 4 for the last three columns). The series
+resistance is 1/(2 pi f C Q) at 1.3 GHz. The rows marked 33.6 fF are from the
+runs before the last unit change, on a unit of 3.95 um.
 
-      p (ring node)                     n (ring node)
-        |                                 |
-      =====  MIM 30 fF                  =====  MIM 30 fF
-        |                                 |
-      botp --+-- keeper PMOS --- vdd    botn --+-- keeper PMOS --- vdd
-        |    |   0.42/1, gate en          |    |   0.42/1, gate en
-        |  pbot*Cu (estimate)             |  pbot*Cu (estimate)
-        |    |                            |    |
-      switch NMOS 3/0.15, gate en       switch NMOS 3/0.15, gate en
-        |                                 |
-       vss                               vss
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 9 10 9 9 9 12 10
 
-The kit's MIM model has no bottom-plate parasitic. The cell therefore adds a
-capacitor of ``pbot`` times the unit from each bottom plate to VSS, commented
-as an estimate. "Lecture 130: Voltage-Controlled Oscillators" (section
-Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the desired capacitance, and
-the arrays pass ``pbot`` down (default 0.2) so that both ends can be run.
+   * - Unit
+     - Corner
+     - Cu on, 1 GHz (fF)
+     - Q on, 1.3 GHz
+     - series R (ohm)
+     - q, pbot 0.2
+     - q, pbot 0.05
+     - Q on, 4 um
+     - series R, 4 um (ohm)
+     - q, 4 um, pbot 0.2
+   * - 36.1 fF
+     - ff
+     - 30.68
+     - 21.9
+     - 182
+     - 0.272
+     - 0.167
+     - 29.5
+     - 135
+     - 0.279
+   * - 36.1 fF
+     - ss
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - 33.6 fF
+     - tt
+     - 33.48
+     - 13.8
+     - 264
+     - 0.242
+     - 0.145
+     - 18.7
+     - 195
+     - 0.249
+   * - 33.6 fF
+     - ss
+     - 38.74
+     - 7.7
+     - 411
+     - 0.214
+     - 0.124
+     - 10.5
+     - 302
+     - 0.220
+   * - 33.6 fF
+     - ff
+     - 28.51
+     - 23.6
+     - 182
+     - 0.278
+     - 0.176
+     - 31.7
+     - 136
+     - 0.286
 
-The switch width sets the on unit's quality factor against the junction and
-overlap capacitance that it leaves on an off plate. An off unit keeps
-q = (p + j)/(1 + p + j) of the unit, where p is the bottom-plate fraction and
-j the fraction added by the off switch and keeper. The sizes were chosen as
-follows.
+The runs are ``signoff sim signoff/scivane.toml finecap --corner ff`` on the
+36.1 fF cell (finecap_cpu_s 156), the same command at ss on that cell
+(figures pending), and the same command at tt, ss and ff on the 33.6 fF cell
+(finecap_cpu_s 124, 128 and 125).
 
-========================  ================  ===================================
-Device                    Size (W/L, um)    Reason
-========================  ================  ===================================
-MIM                       3.72 x 3.72       Cu of 30 fF per node
-switch NMOS               3 / 0.15, nf 2    on-unit Q of 15.5 at 1.3 GHz, j 0.13
-keeper PMOS               0.42 / 1          smallest channel load, loss as an
-                                            on unit
-========================  ================  ===================================
+The 3 um switch is kept. A 4 um switch lifts the on unit's Q at ss above 10,
+but it raises q at every corner, which costs the highest band about 1% at ss.
+In design-time admittance runs that no bench keeps it also narrowed the fine
+unit's gate window at ff from 0.71-0.85 V to 0.68-0.80 V, which the fine
+driver's 1 us at ff cannot spare. A Q of 7 to 8 at ss is enough here, because
+the ring's own triode loads are far lossier than the unit's switch. The
+keeper's length trades its channel capacitance against loss. L = 0.5 and
+L = 2 um both gave a larger q at ff (0.308 and 0.307 against 0.278, 30 fF
+unit, design-time runs), so L = 1 um stays.
 
-A 4 um switch gives Q 21 and j 0.15 at 1.3 GHz, and a keeper of L = 4 raises j
-to 0.27, because its inverted channel hangs on the off plate. These two
-comparisons come from design-time admittance sweeps that the bench does not
-keep.
+The keeper makes j depend on temperature. It is weak when hot, so j is 0.07 at
+ss, and strong when cold, so j is 0.17 to 0.19 at ff. The highest band, which
+has the most off units, is therefore helped at ss, where its range is
+tightest.
+
+The keeper also ties an off bottom plate to vdd through a resistance
+comparable to the plate's own impedance at the ring frequency, so the off
+units' capacitance, and the frequency, depend on the keeper's Vsg, which is
+vdd. In an experiment deck with the earlier arrays, moving the keepers to a
+quiet supply changed the ring core's remaining supply path by about
+126 MHz/V of vector (estimate), more than the ring's whole 60 MHz/V budget,
+and a 0.42/10 um keeper moved band 8 from 809 to 562 MHz. A keeper much weaker
+than the plate's impedance, or one whose resistance does not follow vdd,
+would remove that path. The keeper is unchanged.
 
 Coarse array
 ------------
@@ -1425,100 +3016,344 @@ The coarse array also carries an estimated 8 fF of trunk wiring on each ring
 node, and the fine array 2 fF. These estimates cover the arrays' own wiring
 only.
 
-Fine array and its slow driver
-------------------------------
+Fine array drivers and the hold bypass
+--------------------------------------
 
 A fine unit's capacitance changes only while its switch gate crosses a narrow
-window, about 0.70 to 0.90 V at tt as seen at 1 GHz. The keeper and switch
-fight near 0.6 V, where the capacitance first dips by about 1 fF before it
-rises. Each fine unit therefore has its own driver (``finedriver``), and the
-driver is shaped so that the capacitance, not the gate voltage, takes at least
-1 us from 10 to 90% of its change.
+window, 0.70 to 0.91 V at tt, 0.68 to 0.98 V at ss and 0.71 to 0.86 V at ff,
+seen at 1 GHz. Each of the twelve units has its own driver (``finedriver``),
+shaped so that the capacitance, not the gate, takes at least 1 us from 10 to
+90% of its change, and so that the change reaches 90% within 3 us of the code
+edge at every corner.
 
-The driver splits the output inverter into a pull-up PMOS and a pull-down NMOS,
-each driving the gate through its own ``sky130_fd_pr__res_xhigh_po`` resistor.
-A MIM capacitor across each resistor kicks the gate on its own edge only,
-because the opposite side floats and follows the gate. The rising kick lands
-just below the window and the falling kick just above it, and the RC then
-crosses the window at about 0.2 V/us.
+The driver splits its output into a pull-up PMOS (node u) and a pull-down
+NMOS (node w). A MIM capacitor from each of u and w to the gate kicks the gate
+on its own edge only, because the other node floats and follows the gate. The
+gate then ramps through the window along a path of a diode and an xhigh-poly
+resistor. A plain RC cannot do this at every corner. The poly and MIM make it
+1.7 times slower at ss than at ff (both follow the corner's sheet value, and
+ngspice gave the xhigh poly no temperature change), while the window is about
+twice as wide at ss. Three parts take up the difference. The diode in each
+path drops more when cold, which slows the gate at ff. The hold capacitor is a
+PMOS gate (W 20, L 10 um, gate on the switch gate, body at VDD), which holds
+less charge when hot, so the rising kick lands higher at ss (0.67 V) than at
+ff (0.60 V). The falling kick lands near where the PMOS inverts, 1.06 V at ss
+and 1.25 V at ff, above the window in both. A 17 Mohm xhigh-poly resistor
+beside each diode path takes the gate to the rail in the end, where the diode
+alone would leave it a few hundred millivolts short and lower the on unit's Q.
 
-================  ===================  =================================
-Element           Value                Reason
-================  ===================  =================================
-pull-up resistor  3.0 Mohm (441 um)    rising tau 5.9 us with 2.0 pF
-pull-down         1.9 Mohm (282 um)    falling tau 4.7 us with 2.5 pF
-rising kick       0.55 pF              gate to 0.52 V after the edge
-falling kick      1.03 pF              gate to 1.03 V after the edge
-hold capacitor    1.4 pF               sets the RC with the kicks
-================  ===================  =================================
+The elements of the driver are listed below.
 
-A static code draws no current. The gate then rests on a rail through the
-resistor, where the switch is fully on or fully off and the capacitance hardly
-moves with the gate voltage.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
 
-Measured figures
-----------------
+   * - Element
+     - Value
+     - Reason
+   * - rising path
+     - PMOS diode 10/0.5 um and 0.90 Mohm
+     - ramp through the window, slower when cold
+   * - falling path
+     - NMOS diode 10/0.5 um and 2.2 Mohm
+     - as above, falling
+   * - final resistors
+     - 17 Mohm each (xhigh poly, 2500 um)
+     - gate to the rail after the ramp
+   * - rising kick
+     - 0.81 pF MIM
+     - gate to about 0.6 V, below the window
+   * - falling kick
+     - 0.32 pF MIM
+     - gate to 1.06 to 1.25 V, above the window
+   * - hold capacitor
+     - PMOS gate 20/10 um (about 1.7 pF inverted)
+     - charge falls when hot
+   * - bypass switches
+     - PMOS 0.84/0.15 from u, NMOS 0.42/0.15 from w
+     - gate straight to u or w while fast is high
 
-The ``finecap`` bench holds each measured node at 1.5 V with a 20 mV sine at
-1 GHz through a 0 V sense source. It reads the capacitance from the in-phase
-part of the current, low-passed by two 5 ns poles, and checks the probe on a
-known 30 fF capacitor (30.04 fF in transient, 30.00 fF small-signal). One unit
-steps from 0 to 1 and a second from 1 to 0, each wired as in ``finearray`` and
-each started from its settled operating point. The code edges come through
-``sky130_fd_sc_hd__inv_1``. The settled values come from the small-signal
-admittance at 1 GHz, the quality factors at 1.3 GHz. The unit at
-``pbot`` = 0.05 is the same cell after ``alterparam``.
+While ``fast`` is high (the analog top ties it to ``hold``), a PMOS switch from
+u and an NMOS switch from w drive the gate directly, so a fine move settles in
+under 0.05 us. One inverter in ``finearray`` makes ``fastb`` for all twelve
+drivers. A static code draws no current, because each path ends on the rail
+that its own side drives.
 
-The results of the run are listed below (tt, schematic, 89 s CPU).
+Fine driver figures
+-------------------
 
-=================================  ============  ===========================
-Figure                             Value         Note
-=================================  ============  ===========================
-finecap_cu_on_ff                   29.86 fF      unit on, pbot 0.2
-finecap_cu_off_ff                  7.48 fF       unit off, pbot 0.2
-finecap_q                          0.251         off share, pbot 0.2
-finecap_cu_off_p005_ff             4.68 fF       unit off, pbot 0.05
-finecap_q_p005                     0.157         off share, pbot 0.05
-finecap_quality_on_1g3             15.5          on unit
-finecap_quality_off_1g3            3.9           off unit (keeper loss)
-finecap_step_up_ff                 22.33 fF      at 5.5 to 6 us
-finecap_step_down_ff               22.66 fF      at 5.5 to 6 us
-finecap_gate_after_kick_up_v       0.52 V        100 ns after the edge
-finecap_gate_after_kick_down_v     1.03 V        100 ns after the edge
-finecap_rise_10_90_us              1.16 us       at least 1 us required
-finecap_fall_10_90_us              1.20 us       at least 1 us required
-finecap_delay_up_us                2.28 us       code edge to 90%
-finecap_delay_down_us              2.07 us       code edge to 90%
-finecap_delay_settle_us            2.28 us       worst direction, aim 3 us
-finecap_cpu_s                      89 s
-=================================  ============  ===========================
+The ``finecap`` bench holds each measured node at 1.5 V with a 20 mV, 1 GHz
+sine through a 0 V sense source and reads the capacitance from the in-phase
+current through two 5 ns low-pass poles, checked on a known 30 fF capacitor
+(within 2%). One unit steps on and one off at 0.2 us through kit inverters,
+once with the bypass off and once with it on. The runs are
+``signoff sim signoff/scivane.toml finecap --corner tt|ss|ff``.
 
-From q, the off switch and keeper add j = 0.135 of the unit at 1 GHz. The
-off capacitance rises at lower frequencies, because the keeper's channel
-resistance (tens of kilohms) then shunts the bottom plate toward VDD. At
-100 MHz an off unit reads about 19.5 fF, so the bench measures at 1 GHz.
+The table below gives the final driver (36.1 fF unit, two-switch bypass) at
+ff and ss, and the same driver on the 33.6 fF unit with the first,
+four-transistor bypass at tt, ss and ff. The slow paths were the same.
 
-Node capacitance of the arrays
-------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 22
 
-The array load on one ring node follows from the unit values above by
-arithmetic, with the fine array at mid code (two units on and two off a node)
-and the 10 fF trunk estimate. It has not been simulated as a whole array.
+   * - Figure
+     - ff, final
+     - ss, final
+     - tt, 33.6 fF
+     - ss, 33.6 fF
+     - ff, 33.6 fF
+     - Limit
+   * - slow drive, 10-90% of the change, rising (us)
+     - 1.09
+     - pending
+     - 1.58
+     - 2.32
+     - 1.04
+     - at least 1
+   * - slow drive, 10-90% of the change, falling (us)
+     - 1.07
+     - pending
+     - 1.48
+     - 2.18
+     - 1.05
+     - at least 1
+   * - slow drive, code edge to 90%, rising (us)
+     - 1.93
+     - pending
+     - 2.21
+     - 2.53
+     - 1.86
+     - at most 3
+   * - slow drive, code edge to 90%, falling (us)
+     - 2.26
+     - pending
+     - 2.41
+     - 2.63
+     - 2.28
+     - at most 3
+   * - bypass on, code edge to 90%, rising (us)
+     - 0.043
+     - pending
+     - 0.041
+     - 0.045
+     - 0.041
+     - at most 0.3
+   * - bypass on, code edge to 90%, falling (us)
+     - 0.035
+     - pending
+     - 0.034
+     - 0.036
+     - 0.033
+     - at most 0.3
+   * - gate after the rising kick (V)
+     - 0.599
+     - pending
+     - 0.623
+     - 0.669
+     - 0.599
+     - below the window
+   * - gate after the falling kick (V)
+     - 1.252
+     - pending
+     - 1.136
+     - 1.056
+     - 1.251
+     - above the window
+   * - 30 fF probe check in transient (fF)
+     - 30.16
+     - pending
+     - 30.16
+     - 30.16
+     - 30.16
+     - within 2%
 
-========================  ===============  ================
-Band                      pbot 0.2         pbot 0.05
-========================  ===============  ================
-highest (code 0)          317 fF           224 fF
-lowest (code 31)          1010 fF          1005 fF
-========================  ===============  ================
+With the first plain-RC driver on the 30 fF unit the same bench gave 3.98 us
+(rising) and 2.57 us (falling) from code edge to 90% at ss, and with the RC
+shortened for ss, 0.90 and 0.94 us from 10 to 90% at ff.
 
-With the planned fixed load of 60 fF a node, the ratio of lowest to highest
-band capacitance is 2.84 at pbot 0.2 and 3.75 at pbot 0.05. The range plan
-needs at least 3.4 at pbot 0.2, so the range is not met at that end.
+Oscillator bench
+================
 
+The ``osc`` bench (``benches/osc.py``, a command bench) replaces the
+``tuning`` bench in CI, and the tuning sweep stays a make target. It runs
+bias, ringbias and the ring core loaded as in the loop: d2s on o3p and o3n,
+div2 and cgate on ck, and 200 fF on clk_out. Band codes come from sources
+through kit inverters, the fine array sits at mid code with ``fast`` low, and
+vctrl is a source stepped between vl, vmid and vh (0.65, 0.90 and 1.15 V at
+1.8 V, ratiometric to the supply as the bias block makes them).
+
+To keep to one start-up per group of bands, each deck sweeps its bands up at
+vl, down at vmid and up again at vh, so vctrl steps only twice. Four decks
+cover bands 0-4, 5-10, 11-19 and 20-31 at pbot 0.2, so each deck's time step
+(a twentieth of its fastest period) fits its own bands. A fifth deck runs
+bands 0 to 3 at pbot 0.05, and two short decks run bands 31 and 0 at vmid with
+the fine code at 0 and at 12. Each band step waits 2 ns and 1.2 periods, plus
+2.5 ns (scaled by the corner's speed) for each doubling of the units it
+switches off, because an off unit's bottom plate rises through its keeper over
+several nanoseconds and the frequency follows it. A vctrl step waits for the
+ring to settle after it.
+
+The frequency of each point is taken from the rising zero crossings of
+o3p - o3n over one whole period, and clk_out must give the same frequency
+within 3% over the same window, so a buffer that drops or adds edges fails the
+bench. The bench fails when a window holds too few edges after one rerun with
+longer windows, when the period just before a window and the one in it differ
+by more than 1.5% (not settled), or when any ngspice run or measurement fails.
+It writes ``osc.csv`` (every point) and ``osc_bands.csv`` (each band's
+frequencies, relative gain (f_vh - f_vl)/f_vmid/(vh - vl), gain in MHz/V, and
+the fine step (f12/f0)^(1/12) - 1 at bands 0 and 31) in its run folder. It
+prints the figures of architecture section 8 with the gain range, the fine
+steps, the largest settling drift, the time points of all runs and its CPU
+time. The figure code has known-answer tests in ``tests/test_osc.py``.
+
+The time step makes a frequency read up to 0.5% low at the fastest band of
+each deck (band 0 at vh read 1314.2 MHz at a twentieth of a period against
+1320.6 MHz at a fortieth, tt), which errs on the safe side for the highest
+frequency.
+
+The bench's figures at tt, ss and ff are pending.
+
+Supply rejection bench
+======================
+
+The ``psr`` bench (``benches/psr.py``, a command bench) runs bias, ringbias,
+the ring core, d2s, cgate, div2 and divn as the analog top wires them, with
+the top's wire loads, clk_out into 200 fF, and the pump's and comparator's
+bias inputs into diodes of their own size. It works in three steps.
+
+1. Band. One run at vmid steps the band code through bands 0, 4, 8, 12, 17
+   and 24 (9 ns each). The node load is linear in the code, so the period is
+   interpolated and the band nearest 800 MHz is chosen.
+2. Control voltage. One run of that band with vctrl at vl, vmid and vh (26 ns
+   each, 18 ns to settle, because the Kvco pole sits near 17 MHz) gives the
+   vctrl for 800 MHz by a quadratic fit. A band whose window misses 800 MHz
+   moves the choice by one band.
+3. Ripple. The same circuit with a 20 mV pp, 25 MHz sine on the supply of
+   every block, vctrl from a quiet source through 10 Mohm and the loop filter
+   itself (``lpf``, so vctrl sees the filter's impedance at the tone), at 200
+   time steps a ring cycle (6.25 ps), for 25 ns of settling and four tone
+   periods.
+
+The codes come from bench sources through 1 kohm. ``tie_pp_ps`` is the peak
+to peak of the clk_out rising-edge times, at half the instantaneous supply,
+less their least-squares line over exactly four tone periods, as architecture
+section 8 defines it. The run fails when its frequency is outside 1% of
+800 MHz. A first miss moves vctrl once by the measured error over the fitted
+gain and reruns. The bench exits non-zero when any run fails or any figure
+cannot be measured. The timing code is ``scivane/psr.py``, tested in
+``tests/test_psr.py`` with a cosine phase modulation of known amplitude, a
+modulation on the rising edges only, a rippled threshold, a frequency offset,
+a sine window whose line takes part of it, and missing, garbled, short and
+mismatched inputs, which must fail.
+
+``python3 benches/psr.py --split`` (or ``PSR_SPLIT=1``) runs the ripple step
+once more for each supply domain alone (bias, ring bias, ring core, and the
+buffer of d2s, div2, divn and cgate) and prints ``split_<domain>_ps``. It is
+not run in CI.
+
+The bench prints the figures listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - band, vctrl_v
+     - band and control voltage for 800 MHz
+   * - frequency_mhz
+     - clk_out frequency over the four tone periods
+   * - tie_pp_ps
+     - added time-interval error, peak to peak
+   * - swing_v
+     - o3p peak to peak over the same window
+   * - vctrl_ripple_mv, vbp_ripple_mv
+     - peak-to-peak ripple of vctrl and vbp
+   * - ring_power_mw
+     - mean supply power of ringbias and the ring core
+   * - cpu_s
+     - CPU time of the bench and all its ngspice runs
+
+The bench's figures at tt, ss and ff, and the split by supply domain, are
+pending.
+
+The bench took 456 s of CPU at tt before the last merge of the arrays and
+buffer and 698 s after it, with the machine's load near 5, against the
+6 minutes planned. The ripple run alone took 213 s on a quieter machine and
+367 to 543 s loaded. The 200 steps a cycle over 25 ns and four tone periods
+fix its length.
+
+The attempts on supply rejection are listed below. Kvdd is the equivalent
+supply sensitivity, from a fit of the edge times to a line and a 25 MHz sine.
+Estimate rows come from experiment decks at 50 time steps a cycle over one
+tone period, band 8 or 9 at tt, with the earlier arrays and buffer. Bench rows
+come from ``signoff sim signoff/scivane.toml psr --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 0
+     - none (first-cut design)
+     - bench 75.29 ps at tt (68.92 ps with a 40 ns settling window);
+       estimate: ring core alone 1,806 MHz/V, ring bias alone 1,458 MHz/V of
+       opposite phase, buffer 65 MHz/V, bias 4 MHz/V
+   * - 1
+     - tails 0.6 um long, width doubled
+     - estimate 371 MHz/V for ring core and bias together, no change from
+       about 364
+   * - 2
+     - 2 pF from vbp to vdd, then also the amplifier sink 16/1 um
+     - estimate 355 and 360 MHz/V: vbp still followed vdd only to 0.77, so
+       the loop, not the decoupling, set it
+   * - 3
+     - V-to-I folded (no PMOS mirror), 2 pF on vref and on vbp, amplifier
+       sink 16/1 um
+     - estimate 211 MHz/V, vbn ripple 0.042 to 0.009 V/V, vbp following vdd
+       to 0.95
+   * - 4
+     - attempt 3 with 0.6 um tails; with 3 pF on vbn
+     - estimate 247 MHz/V (tail overlap into vbn doubled), 213 MHz/V
+   * - 5
+     - attempt 3, 4 pF on vref, every tail cascoded with a local gate bias
+     - estimate 147.5 MHz/V (the same as with ideal tails); bench 26.62 ps
+       at tt (band 9)
+   * - 6
+     - attempt 5 with a cascoded vref sink
+     - AC: vbp followed vdd to 0.961 against 0.975, dropped
+   * - 7
+     - attempt 5, loads 1.8 um a finger, pair 120/0.5 um, sinks 80/1 um (for
+       V3), with the arrays of 33.6 fF and the new d2s and cgate
+     - bench figure pending
+
+In the estimate split of attempt 5 (band 9, tt, Kvdd and phase of the edge
+error) every block together gave 133.6 MHz/V at 86 degrees, bias, ring bias
+and ring core together 132.2 at 58, the bias alone 11.0, the ring bias alone
+1,587 at -104, the ring core alone 1,698 at 75 (the load path, which the two
+cancel) and the buffer alone 71.8 at 160. With vbp held ideally on vdd the
+ring part is 97 MHz/V, so vbp's remaining error (it follows vdd to 0.973) is
+worth about 35 MHz/V. With vbp ideal and the ring core alone, 100 MHz/V
+remain. Moving the arrays' keepers to a quiet supply turns that vector into
+91 MHz/V at -32 degrees, a difference of about 126 MHz/V, so the off units'
+keepers are a path of their own. The buffer's 71.8 MHz/V is over its 30 MHz/V
+budget, and its phase (160 degrees) partly cancels the ring's (58 degrees) at
+tt, which need not hold at other corners or after extraction. These shares
+are estimates, and the ``--split`` mode has not yet been run at 200 steps a
+cycle.
 
 Clock buffer and output gate
 ============================
+
+Every figure in this section is from the schematic (junction areas and
+estimated wire loads, nothing extracted). A corner is tt (1.8 V, 27 C), ss
+(1.71 V, 125 C, resistors and capacitors high) or ff (1.89 V, -40 C,
+resistors and capacitors low). CPU times were taken while other simulations
+shared the machine, so they vary by up to a factor of 1.5 between runs of the
+same deck.
 
 Clock buffer (d2s)
 ------------------
@@ -1526,17 +3361,24 @@ Clock buffer (d2s)
 1.1 Design
 ~~~~~~~~~~
 
-The d2s block turns the ring's last node pair (o3p, o3n) into the CMOS clock ck
-that feeds div2 and cgate. An NMOS pair with 4.9 kohm poly loads and a 100 uA
-tail amplifies the 0.55 V ring swing. The tail current is a 1:1 copy of ib_buf,
-which is taken into a diode-connected NMOS. Each amplifier output is coupled
-through a 53 fF MIM capacitor into an inverter that a 260 kohm feedback
-resistor holds at its own trip point. Because of this coupling the duty does
-not depend on the offset of the pair or on where the trip point sits at a given
-corner. Both outputs drive identical inverter chains, and a weak cross-coupled
-pair between the second inverters keeps the two chains complementary. The
-chain on the inverting side ends in the ck driver, and the other chain ends in
-a dummy of the same size, so both second inverters see the same load.
+The d2s block turns the ring's last node pair (o3p, o3n) into the CMOS clock
+ck that feeds div2 and cgate. An NMOS pair (2/0.15 um) with 4.9 kohm poly
+loads and a 100 uA tail, a 1:1 copy of ib_buf, amplifies the ring's swing.
+Each output is coupled through a 53 fF MIM capacitor into an inverter that a
+130 kohm feedback resistor (``res_xhigh_po``) holds at its own trip point, so
+the pair's offset never reaches the duty. The two chains end in identical
+second inverters joined by a weak cross-coupled pair. Chain b drives ck and
+chain a drives an equal dummy, so both second inverters see the same load.
+
+Two changes were made for the ring's real swing, which is 0.16 to 0.30 V at
+400 and 800 MHz rather than the 0.55 V of the plan. The feedback resistor was
+halved from 260 kohm, so the duty settles within 0.3% about 10 ns after the
+ring starts (260 kohm took twice as long, and 65 kohm left the duty wandering
+by 0.4%, in one-off decks of the ring core in band 10 at tt, with the earlier
+ring bias and arrays). The first and second inverters were doubled in width (first
+1.68/3.36 um, second 1.2/2.4 um, NMOS/PMOS), because each first inverter's
+trip point sets its chain's duty and its mismatch was the largest term of the
+duty spread.
 
 .. code-block:: text
 
@@ -1549,15 +3391,15 @@ a dummy of the same size, so both second inverters see the same load.
      inp ----| 2/0.15                  2/0.15 |---- inn
                   +-----------+------------+
                               |
-     ib_buf --+-- 4/0.5 diode  4/0.5 tail (100 uA)
+     ib_buf --+-- diode       tail (100 uA, 1:1 copy)
               |               |
              vss             vss
 
-     amp_p --||-- gate_a --[0.84/1.68]-- edge_a --[0.6/1.2]-- sharp_a --[1.2/2.4]-- dummy
-            53 fF    |______260 kohm______|                      |
-                                                        cross-coupled 0.42/0.42
-     amp_n --||-- gate_b --[0.84/1.68]-- edge_b --[0.6/1.2]-- sharp_b --[1.2/2.4]-- ck
-            53 fF    |______260 kohm______|
+     amp_p --||-- gate_a --[1.68/3.36]-- edge_a --[1.2/2.4]-- sharp_a --[driver]-- dummy
+            53 fF    |______130 kohm______|                    |
+                                                      cross-coupled pair
+     amp_n --||-- gate_b --[1.68/3.36]-- edge_b --[1.2/2.4]-- sharp_b --[driver]-- ck
+            53 fF    |______130 kohm______|
 
 Inverters are given as NMOS/PMOS width in um, all at 0.15 um length.
 
@@ -1571,7 +3413,7 @@ Port      Direction  Function
 ========  =========  ===============================================
 vdd       supply     1.8 V
 vss       supply     ground
-inp       input      ring node o3p, vdd - 0.55 V to vdd
+inp       input      ring node o3p
 inn       input      ring node o3n, complement of inp
 ib_buf    input      100 uA sourced into the pin by the bias block
 ck        output     CMOS clock, high while inp is above inn
@@ -1580,30 +3422,100 @@ ck        output     CMOS clock, high while inp is above inn
 1.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the d2s testbench run at tt (1.8 V, 27 C) on the
-schematic with estimated wire loads (``signoff sim signoff/scivane.toml d2s
---corner tt``). The testbench drives inp and inn with anti-phase trapezoids
-between 1.25 and 1.8 V through 1.5 kohm, with 100 fF on each input, and loads
-ck with 10 fF in place of div2 and with an open cgate driving 200 fF.
+The d2s testbench runs bias, ringbias, the ring and the coarse array, with
+the twelve fine units at mid code, into d2s, with div2 and an open cgate on
+ck and 200 fF on clk_out as in the loop. It reads the ck duty at 800 and
+400 MHz (bands as in the duty bench, but bands 15 and 31 at ff for the runs
+below). The same deck drives a second d2s,
+loaded by its own div2 and cgate, with sines of the ring's swing in band 0 at
+vmid with pbot 0.05 (0.16 V pp at tt, 0.09 V at ss, 0.18 V at ff), centred
+0.2 V below vdd behind 500 ohm and stepped every 4 ns from 1.6 to 3.4 GHz.
+The toggle limit is the highest step up to which ck rises through 90% and
+falls through 10% of vdd once for every input period. The runs are
+``signoff sim signoff/scivane.toml d2s --corner tt|ss|ff``.
 
-=====================================  ========  ==========================================
-Figure                                 Value     Note
-=====================================  ========  ==========================================
-duty of ck at 200 MHz                  49.93 %   at vdd/2, mean of 20 periods
-duty of ck at 400 MHz                  50.08 %   at vdd/2, mean of 20 periods
-duty of ck at 800 MHz                  50.36 %   at vdd/2, mean of 20 periods
-highest toggling frequency             2.4 GHz   of 0.2, 0.4, 0.8, 1.6, 2.0, 2.4, 3.0 GHz
-input capacitance                      2.2 fF    at 800 MHz, inputs balanced at 1.525 V
-supply power at 800 MHz                372 uW    d2s vdd pin
-bias current power                     180 uW    vdd times the 100 uA of ib_buf, computed
-simulation CPU time                    68 s      whole testbench
-=====================================  ========  ==========================================
+The d2s figures, from the design with the 33.6 fF array unit, on which the
+ring ran 3 to 5% faster than with the 36.1 fF unit, are listed below.
 
-A frequency counts as toggling when ck rises through 90% and falls through 10%
-of vdd once for every input period over 20 periods, and the limit is the
-highest frequency up to which every tested one toggles. At 3.0 GHz ck stays
-high. The 200 MHz point checks that the AC coupling holds below the lowest
-band.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring frequency, high and low window (MHz)
+     - 796.7, 399.7
+     - 808.3, 396.6
+     - 787.7, 416.2
+   * - ring swing at o3p, high and low window (V pp)
+     - 0.231, 0.304
+     - 0.159, 0.225
+     - 0.267, 0.303
+   * - ck duty, smallest to largest period (%)
+     - 49.27 to 50.53
+     - 50.25 to 51.75
+     - 48.57 to 49.09
+   * - toggle limit (GHz)
+     - 2.6
+     - 1.8
+     - 3.2
+   * - required toggle, 1.2 times band 0 at vmid (GHz)
+     - 2.20
+     - 1.66
+     - 2.92
+   * - d2s supply power at 800 MHz (uW)
+     - 474.7
+     - 417.7
+     - 611.2
+   * - ib_buf power, vdd times 100 uA (uW)
+     - 180
+     - 171
+     - 189
+   * - input capacitance at 800 MHz, inputs at vdd - 0.2 V (fF)
+     - 2.14
+     - 2.07
+     - 2.21
+   * - CPU (s)
+     - 82.4
+     - 63.4
+     - 92.9
+
+The toggle limit is met at every corner against band 0 at vmid. Against
+band 0 at vh (2.40, 1.75 and 3.24 GHz) it is met at tt and ss but not at ff,
+where the next step (3.4 GHz) failed.
+
+A one-off deck of bias, ringbias, the ring core at band 0 and pbot 0.05,
+d2s, div2 and an open cgate (not kept in the project, vctrl at vmid for
+14 ns and then at vh) gave the fastest ring frequencies below. The
+requirement is 1.2 times the frequency at vmid, where the band search holds
+vctrl, and at least 1.6 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 24 20
+
+   * - Corner
+     - band 0 at vmid
+     - band 0 at vh
+     - o3p at vmid
+     - required toggle
+   * - tt
+     - 1837 MHz
+     - 2001 MHz
+     - 1.511 to 1.677 V
+     - 2.20 GHz
+   * - ss
+     - 1384 MHz
+     - 1455 MHz
+     - 1.462 to 1.552 V
+     - 1.66 GHz
+   * - ff
+     - 2434 MHz
+     - 2697 MHz
+     - 1.590 to 1.775 V
+     - 2.92 GHz
 
 Output clock gate (cgate)
 -------------------------
@@ -1611,8 +3523,8 @@ Output clock gate (cgate)
 2.1 Design
 ~~~~~~~~~~
 
-The cgate block holds clk_out low until the enable from the reference domain is
-high, and it opens and closes only on whole ck pulses. The enable is
+The cgate block holds clk_out low until the enable from the reference domain
+is high, and it opens and closes only on whole ck pulses. The enable is
 synchronised by two TSPC flip-flops that capture on the falling edge of ck
 through a local inverted clock (ckb). Their output then passes a static latch
 that is transparent while ck is low, and a NAND2 of the latch output and ck
@@ -1624,13 +3536,21 @@ on the inverted output node and an NMOS in its pull-down stack. The latch takes
 the 0 at the next low phase of ck, so a pulse that is already high when reset
 arrives is completed and never cut short.
 
+The output taper has a constant fanout of about 3.6 from the first inverter
+to the 200 fF tile load (0.84/1.68, 3/6, then 10/20 um), and the NAND2
+pull-ups are 1.5 um, so the NAND2's rise-to-fall skew matches that of the
+inverters. With the earlier taper (last stage at a fanout of about 9) and
+1.0 um pull-ups, clk_out ran 3.7% above ck at ss and 800 MHz. Now clk_out
+lies within 0.4% of ck at tt, ss and ff (one-off decks of the ring core with
+d2s and cgate, with the earlier ring bias and arrays).
+
 .. code-block:: text
 
      en --->[TSPC]--->[TSPC]---> sqb --->[latch, open while ck low]---> gated --+
               ^  ^      ^  ^                  ^                                |
             ckb  rst_n ckb rst_n            ck, ckb                  ck --->[NAND2]
                                                                                |
-     ck --->[0.6/1.2]---> ckb                         clk_out <---[4/9.6]<---[2.5/5]<---[0.84/1.68]
+     ck --->[0.6/1.2]---> ckb                         clk_out <---[10/20]<---[3/6]<---[0.84/1.68]
 
 2.2 Ports
 ~~~~~~~~~
@@ -1651,38 +3571,141 @@ clk_out   output     gated clock, low while en or rst_n is low
 2.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the cgate testbench run at tt (1.8 V, 27 C) on the
-schematic with estimated wire loads (``signoff sim signoff/scivane.toml cgate
---corner tt``). In that testbench d2s, driven as in section 1.3, clocks cgate.
-The enable comes from a kit inverter, and after one long open window it toggles
-16 times at edges spaced 9.37 periods apart, so the edges fall at spread
-phases of ck. One rst_n pulse of 8.3 periods arrives while the gate is open.
+The cgate testbench is unchanged. It drives d2s with 0.55 V trapezoids, and
+d2s clocks cgate.
+The enable comes from a kit inverter, and after one long open window it
+toggles 16 times at edges spaced 9.37 periods apart, so the edges fall at
+spread phases of ck. One rst_n pulse of 8.3 periods arrives while the gate is
+open. The run ``signoff sim signoff/scivane.toml cgate --corner tt`` gave the
+figures below.
 
-=====================================  ========  ==========================================
-Figure                                 Value     Note
-=====================================  ========  ==========================================
-duty of clk_out at 400 MHz             50.57 %   at vdd/2, mean of 20 periods
-duty of clk_out at 800 MHz             51.37 %   at vdd/2, mean of 20 periods
-runt pulses                            0         72 pulses at 400 MHz, 74 at 800 MHz
-latency, rising en to first clk_out    1.62 to   ck periods, over 9 rising edges at each
-                                       2.55      frequency
-low while in reset                     1         from 1.5 periods after rst_n falls
-supply power at 800 MHz                712 uW    cgate vdd pin with 200 fF load, open
-simulation CPU time                    49 s      whole testbench
-=====================================  ========  ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - clk_out duty at 800 and 400 MHz
+     - 48.86 %, 49.23 %
+   * - runt pulses
+     - 0 (75 pulses at 800 MHz, 72 at 400 MHz)
+   * - latency from rising en to the first clk_out edge
+     - 1.58 to 2.49 ck periods
+   * - low while in reset
+     - 1
+   * - supply power at 800 MHz, 200 fF load, open
+     - 802 uW
 
 A runt is any rise of clk_out through 10% of vdd that does not start a pulse
-staying above vdd/2 for 40% of a period. At 800 MHz d2s and cgate together
-draw 1.08 mW from their own supply pins, and 1.26 mW with the ib_buf current.
+staying above vdd/2 for 40% of a period.
 
-Verification status
--------------------
+Duty bench
+----------
 
-Only the typical corner has been simulated. The slow and fast corners, the
-supply range and mismatch samples have not been run for either block, and the
-duty at those conditions is not yet known. The div2 input is represented by a
-10 fF capacitor because div2 was not designed when these figures were taken.
+The duty figures below are from the design with the 36.1 fF array unit. The
+duty testbench (``benches/duty.sp``, post script
+``benches/duty_measure.py``) runs bias, ringbias, the ring and the coarse
+array into d2s, div2 and an open cgate with 200 fF on clk_out. The twelve
+fine units are instanced with their gates at the levels that their drivers
+settle to (units 0 to 5 on), because the drivers hold those gates over
+microseconds and doubled the time of every Newton iteration. At tt with the
+bands of the time, the whole ring core gave 48.81 to 49.70% at 758.5 and
+365.5 MHz, and the settled units 48.75 to 49.72% at 758.4 and 365.4 MHz. One
+transient runs the high band from the operating point and switches the band
+code and control voltage to the low band at 15 ns. The post script takes each
+period's high time over period at vdd/2, for three periods from 10 ns and
+three from 20 ns, and fails the run when a window's frequency is more than
+20% from 800 or 400 MHz. Mismatch in the bias block's reference moves the
+ring by up to 10% between samples.
 
+A plain deck sees its corner only through the supply, so the bands are
+chosen by it. They were read from this deck's own runs and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 800 MHz window
+     - 400 MHz window
+   * - tt (1.8 V)
+     - band 8, vctrl 0.96 V
+     - band 26, vctrl 1.0 V
+   * - ss (1.71 V)
+     - band 2, vmid
+     - band 15, vmid
+   * - ff (1.89 V)
+     - band 14, vmid
+     - band 29, vl
+
+The figures over 20 fixed-seed mismatch samples, from the runs
+``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20``, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - duty.duty_min_pct, smallest of 20 samples (%)
+     - 47.45
+     - 48.64
+     - 46.77
+   * - duty.duty_max_pct, largest of 20 samples (%)
+     - 51.52
+     - 52.87
+     - 50.37
+   * - duty_min_pct over the samples (%)
+     - 47.45 to 49.85
+     - 48.64 to 51.79
+     - 46.77 to 49.23
+   * - duty_max_pct over the samples (%)
+     - 48.13 to 51.52
+     - 49.62 to 52.87
+     - 47.46 to 50.37
+   * - ring frequency, 800 MHz window (MHz)
+     - 729.4 to 858.6
+     - 741.1 to 879.2
+     - 709.8 to 857.7
+   * - ring frequency, 400 MHz window (MHz)
+     - 365.5 to 433.2
+     - 362.9 to 432.2
+     - 341.7 to 462.7
+   * - d2s power at 800 MHz (uW)
+     - 447.1 to 497.9
+     - 391.3 to 443.3
+     - 577.9 to 641.3
+   * - cgate power at 800 MHz (uW)
+     - 732.7 to 864.2
+     - 681.9 to 811.2
+     - 782.5 to 944.0
+   * - CPU a sample (s)
+     - 18.2 to 31.0
+     - 16.5 to 42.2
+     - 20.9 to 26.6
+
+Both duty rows are met at every corner. The CPU times were taken with a load
+average of 4 to 11 on the eight cores, against the 10 s a sample aimed for.
+A nominal tt run on a quieter machine took 14.8 s, of which about 3.5 s went
+to reading and expanding the netlist and about 2 s to the operating point.
+
+With no mismatch the deck gives 48.91 to 49.86% at tt (787.8 and 395.5 MHz),
+50.57 to 51.73% at ss (800.5 and 391.4 MHz) and 48.23 to 48.92% at ff
+(798.5 and 413.5 MHz), in the runs
+``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 0``.
+
+The budget of d2s and cgate at 800 MHz and tt is 1.5 mW. The nominal tt run
+gives 479.6 uW for d2s and 796.2 uW for cgate at 787.8 MHz, and the bias
+block spends 180 uW on ib_buf, so the two blocks take 1.46 mW.
+
+The fault ``fault_d2s_duty`` (``tests/faults/d2s_driver_width.patch``) puts
+the ck driver PMOS of d2s at 0.42 um in place of 2.4 um. Applied to a copy of
+the project, ``signoff sim signoff/scivane.toml duty --corner tt --samples 0``
+there, with the 33.6 fF arrays, gave 20.77 to 37.30%, so duty_low catches
+it.
 
 Feedback dividers (div2, divn)
 ==============================
@@ -1703,23 +3726,20 @@ low-threshold (sky130_fd_pr__nfet_01v8_lvt), because the slow corner needs the
 speed at 1.2 times the fastest band. The output inverter uses the standard
 NMOS.
 
-The divn block is a four-bit synchronous down counter of static master-slave
-flip-flops with transmission gates. It counts M, M-1 and so on down to 1, and
-in state 1 it loads the ratio word m3..m0 (m0 the LSB) at the next clock edge.
-The ratio word is therefore read only at the terminal count, and a change of M
-takes effect after the current count ends. The unused states (0 and 9 to 15)
-count down into the sequence, so there is no lock-up state, and state 1 is
-reached within 15 clock cycles from any state. The decrement and the load select are made of
-NOR2, NAND2 and AOI22 gates. Each flip-flop stores the complement of the next
-state, so the AOI22 that selects between the ratio word and the decrement
-needs no output inverter. The terminal count is retimed by a fifth flip-flop
-on the same clock and buffered onto fb. The rising edge of fb therefore
-follows a ck edge by a fixed clock-to-output delay, and fb stays high for one
-input cycle. A two-inverter clock buffer at the ck input drives the 20 clock
-gates, so div2 sees one inverter as its load.
-
-Static flip-flops were chosen for divn because they keep their state at any
-clock rate, including a silent ring, and they count correctly at 800 MHz.
+The divn block is a programmable counter of six TSPC flip-flops (the
+nine-transistor flip-flop of div2, with standard-threshold NMOS) and static
+gates, as the specification asks. It counts M, M-1 and so on down to 1 and
+loads m3..m0 (m0 the LSB) in state 1. Each flip-flop inverts, so the gate
+that forms the next state gives the flip-flop's input and the flip-flop's
+output is the true state bit. Because s - 1 is 0 in state 1, the next state
+is s - 1 with m added in the terminal state, one AOI222 level after the
+borrow. The terminal count is registered from state 2 in its own flip-flop,
+so it is ready at the start of state 1. A second flip-flop on the same input
+is the retimed output and drives fb through two inverters, so fb's load never
+slows the count. The ratio word is read only in state 1, so a change of M
+takes effect at the end of a count. The states 0 and 9 to 15 count down into
+the sequence, so from any state the counter reaches state 1 within 15 input
+cycles, and no preset is needed.
 
 The circuits are shown below.
 
@@ -1739,17 +3759,17 @@ The circuits are shown below.
           |              |                   |
          vss            vss                 vss
 
-   divn (down counter with load, retimed output)
+   divn (TSPC down counter with load, registered terminal count, retimed output)
 
-   ck --> inv --> inv --> ckp, ckb (to all flip-flops)
+   ck --> clock buffer (two inverters) --> all flip-flops
 
-   s3..s0 --+--> state = 1 ? ------------------ tc --+--> DFF --> inv --> fb
-            |                                        |
-            +--> s - 1 (NOR2, AOI22) --+             |
-                                       v             v
-              m3..m0 ----------> AOI22 select (tc: load m, else s - 1)
-                                       |
-                                       +--> DFF x4 --> s3..s0
+   s3..s0 --+--> s - 1 (NOR2, NOR3) --+
+            |                         v
+            |      m3..m0 ------> AOI222 (s - 1, plus m in state 1) --> TSPC x4 --> s3..s0
+            |
+            +--> state = 2 ? --+--> TSPC (terminal count) --> load select in state 1
+                               |
+                               +--> TSPC (retimed output) --> inv --> inv --> fb
 
 Ports
 -----
@@ -1827,18 +3847,27 @@ following table (W in um).
    * - div2 output inverter
      - 1.68 / 0.84
      - drives divn's clock buffer and the wire
-   * - divn transmission gates, master and slave inverters
-     - 0.42 to 1.26
-     - smallest devices, slave output inverter doubled to drive the logic
+   * - divn TSPC input PMOS pair, input NMOS
+     - 1.26, 0.42
+     - two in series charge the input node; one device
+   * - divn TSPC precharge PMOS, evaluating NMOS
+     - 0.84
+     - stacks of two
+   * - divn TSPC output stage
+     - 1.68 P, 1.26 N
+     - drives a state line into five gates
+   * - divn AOI222
+     - 2.52 P, 0.84 N
+     - three PMOS groups in series
+   * - divn NOR2, NOR3
+     - 1.68 / 2.52 P, 0.42 N
+     - series PMOS widened
    * - divn clock buffer
-     - 1.68 / 0.84, then 2.52 / 1.26
-     - 20 clock gates with a fanout near 4
-   * - divn NOR2, NAND2, AOI22
-     - 1.68 / 0.42, 0.84 / 0.84, 1.68 / 0.84
-     - series devices widened, no speed-up needed at 800 MHz
-   * - divn fb inverter
-     - 1.68 / 0.84
-     - about 10 fF of PFD and logic input
+     - 0.84/1.68, then 1.68/3.36
+     - 24 clock gates
+   * - divn fb inverters
+     - 0.42/0.84, then 0.84/1.68
+     - about 10 fF on fb
 
 Every device carries junction areas for 0.29 um of diffusion, and every
 internal net carries an estimated wire load of 0.1 to 3 fF.
@@ -1846,86 +3875,93 @@ internal net carries an estimated wire load of 0.1 to 3 fF.
 Measured performance
 --------------------
 
-The figures below are from the schematic at tt (1.8 V, 27 C), from the
-testbenches div2 and divn run with ``signoff sim signoff/scivane.toml BENCH
---corner tt``. The clocks come from a pulse source with 60 ps edges through
-two sky130_fd_sc_hd__inv_2 cells. In the div2 testbench, div2 drives divn
-set to M = 8. In both testbenches, fb carries 10 fF. No other corner has been
-run yet.
-
-The div2 figures are listed in the following table.
+The figures below are from the schematic. The divn testbench drives nine
+copies through two kit inverters with 10 fF on fb: M = 4 to 8 from the
+operating point, a change of M from 8 to 4 after 36 input cycles, and starts
+in the unused states 0 (M = 8) and 15 (M = 4) and in state 9 with both
+terminal flip-flops set (M = 6). Each input frequency gets one run, and the
+ratio is taken from 18 input cycles on as input edges between the first and
+last fb edge, with every period equal. The runs stop at the first frequency
+where a case does not divide exactly. The runs
+``signoff sim signoff/scivane.toml divn --corner tt|ss|ff`` gave the figures
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 46 18 18 18
 
    * - Figure
-     - Value
-     - Condition
+     - tt
+     - ss
+     - ff
+   * - every case exact up to (GHz at divn's input)
+     - 2.8, the highest tested
+     - 2.0 (a case failed at 2.4)
+     - 2.8, the highest tested
+   * - required, half of 1.2 times band 0 at vmid (GHz)
+     - 1.10
+     - 0.83
+     - 1.46
+   * - ratios M = 4 to 8, change of M, unused start states
+     - exact
+     - exact
+     - exact
+   * - fb delay from divn's ck edge (ps)
+     - 320
+     - 430
+     - 243
+   * - divn power, 400 MHz input, M = 8 (uW)
+     - 152.7
+     - 142.7
+     - 166.1
+   * - CPU (s)
+     - 516
+     - 359
+     - 667
+
+The div2 testbench steps to 3.6 GHz, with divn at M = 8 as its load. The
+runs ``signoff sim signoff/scivane.toml div2 --corner tt|ss|ff`` gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
    * - div2_toggle_ghz
-     - 2.8
-     - highest clock tested (0.8, 1.6, 2.0, 2.4 and 2.8 GHz), every q
-       period two ck periods over 20 ck cycles after start
-   * - div2_ok_1g6
-     - 1
-     - 1.6 GHz
-   * - div2_ok_start_high
-     - 1
-     - 1.6 GHz, clock high at the DC operating point
-   * - div2_ok_0g25
-     - 1
-     - 250 MHz, below the lowest band, so the dynamic nodes hold for 2 ns
-   * - div2_power_800_uw
-     - 31.8 uW
-     - ck at 800 MHz, div2 alone
-   * - div2_cpu_s
-     - 28 s
-     - seven transient runs
+     - 3.6, the highest tested
+     - 3.6
+     - 3.6
+   * - required, 1.2 times band 0 at vmid (GHz)
+     - 2.20
+     - 1.66
+     - 2.92
+   * - starts with ck high, and at 250 MHz
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - div2 power at 800 MHz (uW)
+     - 31.7
+     - 29.5
+     - 33.4
+   * - CPU (s)
+     - 23.6
+     - 23.8
+     - 25.8
 
-div2 starts toggling from the DC operating point with the clock held low and
-with it held high, and q swings from rail to rail at every tested frequency.
-
-The divn figures are listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Figure
-     - Value
-     - Condition
-   * - divn_ratio_m4 .. divn_ratio_m8
-     - 4, 5, 6, 7, 8
-     - 400 MHz input, input edges per fb edge between the first and last
-       fb edge after 45 ns, every single period equal
-   * - divn_ratio_0g8_m4 .. divn_ratio_0g8_m8
-     - 4, 5, 6, 7, 8
-     - 800 MHz input, as above after 45 ns
-   * - divn_ok_0g8
-     - 1
-     - 800 MHz input, all five ratios exact
-   * - divn_change_ok
-     - 1
-     - M from 8 to 4 at 101.3 ns, 400 MHz: periods 8, 8, 8, then 4 only,
-       with no odd period
-   * - divn_fb_delay_ps
-     - 278 ps
-     - divn's ck rising edge to fb rising edge, 400 MHz, M = 8
-   * - divn_power_uw
-     - 121 uW
-     - 400 MHz, M = 8, with the 10 fF load
-   * - divn_cpu_s
-     - 353 s
-     - two transient runs
+Both dividers toggle above the requirement at every corner. The dividers'
+budget at 800 MHz and tt is 1.2 mW, and div2 and divn take 184 uW (31.7 +
+152.7).
 
 Limitations
 -----------
 
-Only the typical corner has been run. The toggle range of divn above 800 MHz
-and the case of a ratio word that changes within a setup time of the loading
-edge have not been simulated. Such a change can load a mixed word and give
-one period of up to 16 input cycles before the new ratio holds.
-
+A ratio word that changes within a setup time of the loading edge has not
+been simulated. The logic changes m only under the hold, after the gate has
+closed.
 
 Window comparator (wcomp)
 =========================
@@ -2158,26 +4194,6 @@ the systematic offset of the schematic and does not include device mismatch.
 The decision delay near metastability at the slow corner is also not yet known.
 
 
-Control logic
-=============
-
-The logic ``scivane_ctrl`` is not built yet. When it is, it must keep the
-rules below, which come from the design review and are listed with their
-cases in the design review document.
-
-* Loss of lock clears lock and closes the output gate before the hold or any
-  code changes, and the gate reopens only after relock.
-* While locked, the difference between fb and reference edges is kept running
-  across windows instead of being restarted with each window, and loss of lock
-  is raised when it has moved by two. A lasting frequency error of 2% then
-  raises it.
-* Lock is declared, and the gate opened, only after the phase error has last
-  entered 100 ps. The relock time runs to the later of the first clk_out edge
-  and that entry.
-* The wait for the fine array's slew before a search is the measured longest
-  time from a code change to settled capacitance at the corner, not a fixed
-  1.2 us. The ``finecap`` bench measured 2.28 us at tt.
-
 SKY130 adaptation
 =================
 
@@ -2185,26 +4201,36 @@ The kit's MIM capacitor is a bare capacitor with no bottom-plate parasitic, so
 ``capunit`` adds one of pbot times the unit on each bottom plate, and every
 bench holds the range at pbot 0.2 and 0.05, the ends that "Lecture 130:
 Voltage-Controlled Oscillators" (section Capacitor Errors, Parasitics) gives.
-The switch is a 3/0.15 um nfet_01v8 (two fingers): its on-resistance of about
-260 ohm gives the on unit a Q of 15.5 at 1.3 GHz, and its drain junction and
-the keeper leave an off unit 0.251 of its capacitance at pbot 0.2 (0.157 at
-0.05), against the Q and parasitic trade-off of section Digitally Varied
-Capacitances of the same lecture. A wider switch raises Q but also the
-junction share. The weak keeper that holds an off bottom plate at VDD is a
-0.42/1 um pfet. Standard-threshold switches were chosen because the off
-junction, not the on-resistance, limits the band ratio. Low-threshold NMOS is
-used only in the ring pair, the V-to-I pair and div2.
 
-At pbot 0.2 the capacitance ratio of the lowest and highest band is 2.84 with
-the planned fixed load, short of the 3.4 that the slow and fast corners need
-(DR3). The typical corner covers 287 MHz to 1.42 GHz, but the range at ss and
-ff has not been run and is expected to fall short until the off share is
-reduced.
+The switch is a 3/0.15 um nfet_01v8 in two fingers. Its on-resistance sets
+the on unit's Q, and its drain junction, with the keeper, sets the share of
+an off unit that remains, the Q and parasitic trade-off of section Digitally
+Varied Capacitances of the same lecture. On the 36.1 fF unit at ff the switch
+gives a series resistance of 182 ohm and a Q of 21.9 at 1.3 GHz, and an off
+unit keeps 0.272 of its capacitance at pbot 0.2 and 0.167 at 0.05. On the
+33.6 fF unit the Q was 13.8 at tt and 7.7 at ss (``finecap`` runs, section
+Capacitor arrays). A 4 um switch lifts the Q at ss above 10 but raises the
+off share at every corner, which the range cannot spare. The off junction,
+not the on-resistance, limits the band ratio, so standard-threshold switches
+of 3 um were kept. The keeper is a 0.42/1 um pfet, whose
+channel makes the off share depend on temperature (j of 0.07 at ss and 0.17
+to 0.19 at ff).
 
+The kit's xhigh poly shows no temperature dependence in ngspice. An operating
+point at ss (125 C) gave exactly 1.15 times the tt resistance and at ff
+(-40 C) 0.85 times, although the model card lists a tc1 near -2.5e-3/K, so a
+design that counted on that coefficient would be wrong in simulation. The
+fine driver therefore takes up its corner spread with diodes and a PMOS hold
+capacitor instead.
+
+Low-threshold NMOS is used only where the slow corner needs the speed: the
+ring pair, the V-to-I pair, div2 and the pump's hold switch.
 Sign-off status
 ===============
 
 ``signoff run signoff/scivane.toml`` judges every row of the specification at
-tt, ss and ff. The rows ``lock_typical`` and ``power`` are met at tt. Every
-other row, bench, cell and fault not yet built is listed with its reason in
-``signoff/pending``, and only ``SIGNOFF PASS`` is signed off.
+tt, ss and ff, and section Results at every corner gives each row's figures.
+Every row, bench, cell and fault not yet met or built is listed with its best
+figure and its reason in ``signoff/pending``, and only ``SIGNOFF PASS`` is
+signed off. The ring core is not drawn yet, so every figure in this datasheet
+is from the schematic or the model, and none is from an extracted layout.
