@@ -2,8 +2,11 @@
 
 Every figure below is from the schematic (junction areas and estimated wire
 loads, nothing extracted), made in the buffer worktree by the command named
-beside it, after main was merged at 01:40 UTC (osc arrays with the 33.6 fF
-unit, the new fine drivers, the folded ring bias). A corner is tt (1.8 V,
+beside it. The duty figures (section 1.3) are from the design of main as
+merged at 02:40 UTC (36.1 fF array unit). The d2s figures and the band 0
+frequencies (section 1.1) are from main as merged at 01:40 UTC (33.6 fF
+unit, the new fine drivers, the folded ring bias), so the ring there ran
+3 to 5% faster. A corner is tt (1.8 V,
 27 C), ss (1.71 V, 125 C, res and cap high) or ff (1.89 V, -40 C, res and cap
 low). The figures behind the design choices (sections 1.1, 1.2 and 3) come
 from one-off decks and bench runs before that merge, and say so. CPU times
@@ -34,7 +37,7 @@ duty spread (section 3).
 The d2s testbench runs bias, ringbias, the ring and the coarse array, with
 the twelve fine units at mid code, into d2s, with div2 and an open cgate on
 ck and 200 fF on clk_out as in the loop. It reads the ck duty at 800 and
-400 MHz (bands in section 1.3). The same deck drives a second d2s, loaded by
+400 MHz (bands in section 1.3, but bands 15 and 31 at ff for these runs). The same deck drives a second d2s, loaded by
 its own div2 and cgate, with sines of the ring's swing in band 0 at vmid with
 pbot 0.05 (0.16 V pp at tt, 0.09 V at ss, 0.18 V at ff), centred 0.2 V below
 vdd behind 500 ohm, stepped every 4 ns from 1.6 to 3.4 GHz. The toggle limit
@@ -103,8 +106,7 @@ gates at the levels their drivers settle to (units 0 to 5 on), because the
 drivers hold those gates over microseconds and doubled the time of every
 Newton iteration. At tt with the bands of the time, the whole ring core gave
 48.81 to 49.70% at 758.5 and 365.5 MHz, and the settled units 48.75 to
-49.72% at 758.4 and 365.4 MHz. One
-transient runs the high band from the operating point and switches the band
+49.72% at 758.4 and 365.4 MHz. One transient runs the high band from the operating point and switches the band
 code and control voltage to the low band at 15 ns. The post script takes
 each period's high time over period at vdd/2, for three periods from 10 ns
 and three from 20 ns, and fails the run when a window's frequency is more
@@ -118,43 +120,44 @@ chosen by it. They were read from this deck's own runs.
 |---|---|---|
 | tt (1.8 V) | band 8, vctrl 0.96 V | band 26, vctrl 1.0 V |
 | ss (1.71 V) | band 2, vmid | band 15, vmid |
-| ff (1.89 V) | band 15, vmid | band 31, vl |
+| ff (1.89 V) | band 14, vmid | band 29, vl |
 
 The figures over 20 fixed-seed mismatch samples are listed below. Runs:
 `signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| duty.duty_min_pct, smallest of 20 samples (%) | 47.45 | 48.64 | 46.77 |
-| duty.duty_max_pct, largest of 20 samples (%) | 51.52 | 52.87 | 50.37 |
-| duty_min_pct over the samples, from to (%) | 47.45 to 49.85 | 48.64 to 51.79 | 46.77 to 49.23 |
-| duty_max_pct over the samples, from to (%) | 48.13 to 51.52 | 49.62 to 52.87 | 47.46 to 50.37 |
-| ring frequency, 800 MHz window (MHz) | 729.4 to 858.6 | 741.1 to 879.2 | 709.8 to 857.7 |
-| ring frequency, 400 MHz window (MHz) | 365.5 to 433.2 | 362.9 to 432.2 | 341.7 to 462.7 |
-| d2s power at 800 MHz (uW) | 447.1 to 497.9 | 391.3 to 443.3 | 577.9 to 641.3 |
-| cgate power at 800 MHz (uW) | 732.7 to 864.2 | 681.9 to 811.2 | 782.5 to 944.0 |
-| CPU a sample (s) | 18.2 to 31.0 | 16.5 to 42.2 | 20.9 to 26.6 |
+| duty.duty_min_pct, smallest of 20 samples (%) | 47.52 | 48.78 | 46.7 |
+| duty.duty_max_pct, largest of 20 samples (%) | 51.92 | 53.68 | 50.39 |
+| duty_min_pct over the samples (%) | 47.52 to 49.98 | 48.78 to 51.86 | 46.7 to 49.42 |
+| duty_max_pct over the samples (%) | 48.39 to 51.92 | 49.37 to 53.68 | 47.6 to 50.39 |
+| ring frequency, 800 MHz window (MHz) | 720.7 to 844.2 | 737.4 to 855.1 | 714.9 to 869.8 |
+| ring frequency, 400 MHz window (MHz) | 352.9 to 425.4 | 358.2 to 421.3 | 337.1 to 457.6 |
+| d2s power at 800 MHz (uW) | 447.7 to 501 | 394.9 to 501.7 | 582.2 to 653 |
+| cgate power at 800 MHz (uW) | 726.7 to 850.6 | 678.7 to 826.8 | 787.8 to 959 |
+| CPU a sample (s) | 17.24 to 27.13 | 18.55 to 37.09 | 22.52 to 29.62 |
 
 Both rows are met at every corner. The CPU times were taken with a load
-average of 4 to 11 on the eight cores. A nominal tt run on a quieter machine
-took 14.8 s, of which ngspice's own accounting of earlier runs puts about
+average of 3 to 11 on the eight cores. Runs with no mismatch and a load average near 2 took 14.3 s at tt,
+13.1 s at ss and 18.7 s at ff. A nominal tt run (main as merged at
+01:40 UTC) took 14.8 s, of which ngspice's own accounting of earlier runs puts about
 3.5 s in reading and expanding the netlist and about 2 s in the operating
 point.
 
+With no mismatch the deck gives 48.91 to 49.86% at tt (787.8 and 395.5 MHz),
+50.57 to 51.73% at ss (800.5, 391.4 MHz) and 48.23 to 48.92% at ff (798.5,
+413.5 MHz) (`--samples 0`).
+
 The fault fault_d2s_duty (`tests/faults/d2s_driver_width.patch`, the ck
 driver PMOS of d2s at 0.42 um for 2.4 um) was applied to a copy of the
-project and the deck run there with no mismatch: 20.77 to 37.30% at tt
-(`signoff sim signoff/scivane.toml duty --corner tt --samples 0` in the
-copy), so duty_low catches it. An earlier version of the deck gave 22.2 to
-39.5% at ss, where clk_out dropped pulses.
-
-With no mismatch the deck gives 48.98 to 50.35% at tt (794.7 and 399.6 MHz),
-50.23 to 51.84% at ss (806.2, 396.6 MHz) and 47.95 to 48.76% at ff (787.4,
-415.9 MHz) (`--samples 0`).
+project and the deck run there with no mismatch, on main as merged at
+01:40 UTC: 20.77 to 37.30% at tt (`signoff sim signoff/scivane.toml duty
+--corner tt --samples 0` in the copy), so duty_low catches it. An earlier
+version of the deck gave 22.2 to 39.5% at ss, where clk_out dropped pulses.
 
 The budget of d2s and cgate at 800 MHz and tt is 1.5 mW. The nominal tt run
-gives 475 uW for d2s and 799 uW for cgate at 795 MHz, and the bias block
-spends 180 uW on ib_buf, so the two blocks take 1.45 mW.
+gives 479.6 uW for d2s and 796.2 uW for cgate at 787.8 MHz, and the bias
+block spends 180 uW on ib_buf, so the two blocks take 1.46 mW.
 
 ### 1.4 Dividers
 
@@ -269,10 +272,10 @@ gates (section 1.3).
 
 The rows below are for signoff/pending. The rows scivane:spec:duty_low,
 scivane:spec:duty_high, duty, fault_d2s_duty and divn_toggle can be removed:
-the duty rows are met at tt, ss and ff over 20 samples, the bench and the
+the duty rows are met at tt, ss and ff over 20 samples (46.70 to 53.68%), the bench and the
 fault are built, and divn divides exactly up to 2.8 GHz at tt (1.10 GHz
 needed).
 
 | Key | Reason, best figure, attempts |
 |---|---|
-| duty_cpu | The duty bench aims at 10 s of CPU a sample for both frequencies, with 20 s as the ceiling. Best figure: 14.8 s at tt with no mismatch; the 20-sample runs gave 18 to 31 s at tt, 16 to 42 s at ss and 21 to 27 s at ff with other simulations on the machine. Attempts: (1) 50 ps steps in place of 30 ps, 10.0 s but one period's duty moved by 0.7%, so not kept; (2) windows of three periods, 32 ns in place of 38 ns, kept; (3) the fine array's drivers left out, units at their settled gates, which halved the time of each Newton iteration with the same figures, kept; (4) ngspice's bypass option, about 20% faster but the duty moved by 0.27%, not kept; (5) the operating point by source stepping (gminsteps=0), 770 Newton iterations in place of 1800 with the same figures within 0.3%, kept. |
+| duty_cpu | The duty bench aims at 10 s of CPU a sample for both frequencies, with 20 s as the ceiling. Best figures, with no mismatch and a load average near 2 at 03:05 UTC: 14.3 s at tt, 13.1 s at ss and 18.7 s at ff; the final 20-sample runs gave 17.2 to 27.1 s at tt, 18.6 to 37.1 s at ss and 22.5 to 29.6 s at ff with other simulations on the machine (load average 3 to 11 on eight cores), so the 20 s ceiling is passed under load. The duty rows and fault_d2s_duty's rerun of duty_low at three corners take about 120 samples, 30 to 50 minutes of CI CPU at these figures. Attempts: (1) 50 ps steps in place of 30 ps, 10.0 s but one period's duty moved by 0.7%, so not kept; (2) windows of three periods, 32 ns in place of 38 ns, kept; (3) the fine array's drivers left out, units at their settled gates, which halved the time of each Newton iteration with the same figures, kept; (4) ngspice's bypass option, about 20% faster but the duty moved by 0.27%, not kept; (5) the operating point by source stepping (gminsteps=0), 770 Newton iterations in place of 1800 with the same figures within 0.3%, kept. |
