@@ -126,9 +126,15 @@ def noise_estimate(run, values):
     carrier = parameters.frequency(values, band, parameters.FINE_MID, vctrl)
     loop = linear.loop_at(values, CARRIER_N, band, vctrl)
 
-    kick = blocks.kicks(run, band, vctrl, carrier)
-    if kick["floor_s"] > 0.05 * float(np.max(np.abs(kick["isf_rad_per_c"]))) * kick["charge_c"] \
-            * kick["period_s"] / (2 * math.pi):
+    # A ring whose bias loops recover slowly is kicked again twice as far apart.
+    for spacing in (5, 10):
+        kick = blocks.kicks(run, band, vctrl, carrier, spacing=spacing)
+        largest = float(np.max(np.abs(kick["isf_rad_per_c"]))) * kick["charge_c"] * kick["period_s"] / (2 * math.pi)
+        if kick["floor_s"] <= 0.05 * largest:
+            break
+        print(f"# kicks {spacing} periods apart: edge drift {kick['floor_s'] * 1e12:.3f} ps, over 5% of "
+              f"the largest shift ({largest * 1e12:.2f} ps)", flush=True)
+    else:
         raise ModelError(f"kick run: edge drift {kick['floor_s'] * 1e12:.3f} ps is over 5% of the shifts")
     f_ring, s_ring = blocks.ring_noise(run, vctrl, kick["bias_points"])
     points = np.array(kick["bias_points"])
