@@ -188,7 +188,18 @@ signoff/scivane.toml model --corner tt` at commit 229538a. It gave
 bw_min_mhz 2.422, bw_max_mhz 3.118, peaking_max_db 0.873, relock_us 9.188,
 jitter_rms_ps 67.70 (estimate; ring 9.44 ps, ring bias 67.01 ps) and cpu_s
 522, with a Kvco pole of 20.1 MHz, a step gain of 481 against the law's
-480 MHz/V (band 7) and a tuning-law residual of 0.35%. The ss and ff corners were not rerun on this merge.
+480 MHz/V (band 7) and a tuning-law residual of 0.35%.
+
+The same merge at ff (`--corner ff`, commit 229538a) gave bw_min_mhz 2.556,
+bw_max_mhz 4.290, peaking_max_db 1.031, relock_us 9.188, jitter_rms_ps 64.07
+(estimate; ring bias 63.75 ps) and cpu_s 479, with a Kvco pole of 27.7 MHz.
+The bandwidth row fails there: N = 8 keeps band 31, which now reaches
+368.0 MHz at vl, and its gain at vl (358 MHz/V, Icp 24.9 uA) gives 4.290 MHz.
+At ss on this merge the first run failed its own kick check (edge drift
+4.235 ps, over 5% of the shifts): after each kick the period recovered by
+only about a third a period, with the slow pole of the ring bias, so five
+periods did not settle it. The bench now kicks again ten periods apart when
+five fail (commit 3d1610c). SS_LATEST
 
 ## 2. Findings for other blocks
 
@@ -212,8 +223,10 @@ jitter_rms_ps 67.70 (estimate; ring 9.44 ps, ring bias 67.01 ps) and cpu_s
   ff, against the 20 MHz that architecture section 2 asks; the one merged at
   02:34 gives 20.1 MHz at tt (ss and ff not rerun).
 - Bandwidth at ff (osc, ringbias). At ff N = 8 keeps band 31, whose gain at vl
-  gives 3.983 MHz, just inside the 4 MHz row (before the merge, with the first
-  ring bias, it was 4.52 MHz and failed).
+  sets the widest loop: 4.52 MHz with the first ring bias (fails), 3.983 MHz
+  with the ring bias merged at 01:47 (met by 0.4%) and 4.290 MHz with the one
+  merged at 02:34 (fails, section 1.8). The relative gain at vl is higher
+  there than in the N = 16 band, and the row has no margin for it.
 - Relock (logic, cp). With the parameters of section 1.6 every change of N
   relocks at tt, ss and ff, the longest in 9.188 us. Before the merge (first pump,
   hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never relocked at
@@ -277,7 +290,13 @@ are in section 2.
   bench the estimate changed once, from 69.1 to 66.8 ps at tt on the first
   ring bias, when the ring's flicker conversion was corrected (section 3).
   Open until the replica is resized.
-- `scivane:spec:bandwidth_low`, `bandwidth_high`, `peaking`: met at every corner in these runs (bandwidth 2.261 to 3.983 MHz, peaking at most 1.109 dB); the ff bandwidth has 0.4% to spare, so these rows stay close to their limit at ff.
+- `scivane:spec:bandwidth_low` and `peaking`: met at every corner run
+  (bandwidth at least 2.261 MHz, peaking at most 1.109 dB).
+- `scivane:spec:bandwidth_high`: met at tt and ss; at ff 3.983 MHz with the
+  ring bias merged at 01:47 and 4.290 MHz with the one merged at 02:34 (best
+  figure 3.983 MHz, N = 8 on band 31 at vl). No attempt was made in this
+  block: the model is not tuned, and the figure follows the ring bias's gain
+  at vl and the slowest band's reach at ff (osc, ringbias).
 - `scivane:spec:relock`: met at every corner in these runs (9.188, 9.187 and 9.188 us at tt, ss and ff); it was not met before the merge of the revised pump (section 2).
 - Rows that can leave `signoff/pending` once this branch is merged: `model`
   (the bench is built), `fault_pump_ratio` (built, section 5) and
