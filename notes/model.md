@@ -196,8 +196,8 @@ bw_max_mhz 4.290, peaking_max_db 1.031, relock_us 9.188, jitter_rms_ps 64.07
 The bandwidth row fails there: N = 8 keeps band 31, which now reaches
 368.0 MHz at vl, and its gain at vl (358 MHz/V, Icp 24.9 uA) gives 4.290 MHz.
 At ss on this merge the first run failed its own kick check (edge drift
-4.235 ps, over 5% of the shifts): after each kick the period recovered by
-only about a third a period, with the slow pole of the ring bias, so five
+4.235 ps, over 5% of the shifts): after each kick the period's deviation fell
+by only about a third a period, with the slow pole of the ring bias, so five
 periods did not settle it. The bench now kicks again ten periods apart when
 five fail (commit 3d1610c). SS_LATEST
 
@@ -221,7 +221,7 @@ five fail (commit 3d1610c). SS_LATEST
 - Kvco pole (ringbias). The ring bias merged at 01:47 put the oscillator's
   pole at 17.5 MHz at tt (80.7 MHz before), 11.3 MHz at ss and 24.4 MHz at
   ff, against the 20 MHz that architecture section 2 asks; the one merged at
-  02:34 gives 20.1 MHz at tt (ss and ff not rerun).
+  02:34 gives 20.1 MHz at tt and 27.7 MHz at ff.
 - Bandwidth at ff (osc, ringbias). At ff N = 8 keeps band 31, whose gain at vl
   sets the widest loop: 4.52 MHz with the first ring bias (fails), 3.983 MHz
   with the ring bias merged at 01:47 (met by 0.4%) and 4.290 MHz with the one
