@@ -73,7 +73,41 @@ The measurement code is `scivane/measure.py` (`carrier_from_edges`,
 `tone_amplitude`, `spur_dbc`, `drift`), with known-answer tests in
 `tests/test_measure.py`.
 
-FIGURES_TABLE
+The bench ran at tt in this session (`signoff sim signoff/scivane.toml loop
+--corner tt`, schematic, commit 48773d5 with the main of 02:00 merged). It was
+not run at ss or ff (section 5). Its figures are listed below, each with its run.
+
+| Figure | tt | Run |
+|---|---|---|
+| `band` | 6 | oscillator runs |
+| `kvco_mhz_per_v` (fit at the first preset) | 466.4 | oscillator runs |
+| `vctrl_preset` | 0.86325 V | alignment (2 presets, 4 whole-top runs) |
+| `start_frequency_error_pct` | -0.0144 | alignment |
+| `ref_delay_ps` | 124.4 | alignment |
+| `lock_run_locked` | 1 | run 1, transistors |
+| `drift_ps` (last 20 errors before the step) | -3.42 | run 1 |
+| `final_error_ps` (static offset) | -0.32 | run 1 |
+| `start_error_ps` | -3.34 | run 1 |
+| `step_ps`, `step_correction` | 998.9, 1 | run 1 |
+| `carrier_mhz` (clk_out edge count) | 800.011 | run 1 |
+| `spur_dbc` | -50.66 | run 1 |
+| `power_mw` | 7.542 | run 1 |
+| `icp_ua`, `kvco_step_mhz_per_v`, `kvco_pole_mhz`, `divider_delay_ps` | 19.937, 444.8, 84.2, 381 | block runs |
+| `settle_locked`, `settle_drift_ps` | 1, -1.26 | run 2, behavioural ring and dividers |
+| `settling_ns` | 1039.0 | run 2 |
+| `peak_error_ps` | 102.8 | run 2 |
+| `model_settling_ns`, `model_peak_error_ps` | 870.6, 86.7 | model |
+| `settling_error_pct` (limit 20) | 16.21 | model against run 2 |
+| `peak_error_pct` (limit 20) | 15.72 | model against run 2 |
+| `locked` | 1 | runs 1 and 2 |
+| `cpu_s` | 1883 | whole bench, load average 4 to 9 on 8 cores |
+
+Sign-off read every loop row met at tt on the schematic: lock_typical, lock,
+ref_spur (-50.66 dBc), power (7.542 mW), model_settling (16.21%) and
+model_peak_phase (15.72%). Before these repairs the same bench read a static
+offset of -10.3 ps (tt) and 102.3 ps (ss, unfinished acquisition), and the
+first repaired run at tt, with the old detector drive, drifted -24.6 ps over
+its lock window toward the pump's offset (locked 0).
 
 ## 2. Datasheet text: detector and pump
 
@@ -87,7 +121,34 @@ hold is asserted a follower of vmid (eight units, 160 uA, cut while hold is
 low) drives vctrl and the R-C1 node through 16/0.15 um low-threshold nfet and
 32/0.15 um pfet switches.
 
-PUMP_TABLE
+The pump and detector benches gave the figures below (schematic). Each column
+is one run of `signoff sim signoff/scivane.toml cp --corner C` (ss cold:
+`--corner ss --at temp=-40`, 1.71 V, run once outside CI). The hold is the
+later of the two filters' (started at vl and at vh) last exit from 10 mV about
+vmid, on either node, after hold rises; the limit is 0.5 us.
+
+| Figure | tt | ss | ff | ss, -40 C |
+|---|---|---|---|---|
+| `cp_hold_settle_us` | 0.207 | 0.295 | 0.155 | 0.337 |
+| `cp_hold_offset_mv` (1.8 us after hold) | 2.73 | 1.88 | 3.05 | 4.21 |
+| `cp_qnet_fc` at vl, vmid, vh (zero offset) | 0.044, 0.051, 0.067 | 0.338, 0.229, 0.040 | -0.291, -0.162, 0.195 | -0.152, -0.096, -0.280 |
+| `cp_dummy_mv_up_vl`, `_up_vh` | -115.0, -92.4 | -117.6, -107.0 | -100.9, -78.0 | -250.0, -104.3 |
+| `cp_power_uw` (detector and pump, 50 MHz) | 138.0 | 129.2 | 147.5 | 120.4 |
+| `cp_cpu_s` | 89 | 83 | 104 | 87 |
+
+Before these changes the tt run gave a hold of 2.498 us, a net charge of
+0.298, 0.703 and 0.981 fC at vl, vmid and vh, and a dummy offset of -181.5 and
+-300.7 mV (`signoff sim signoff/scivane.toml cp --corner tt` on the landed
+design, this session). The net charge was also swept over the driver sizes
+in a one-off deck (not kept) at every corner; the chosen drive gave the
+smallest worst case at vmid over tt, ss, ff and ss at -40 C.
+
+`signoff sim signoff/scivane.toml pfd --corner tt` gave a reset overlap of
+193.5 ps, up and down widths of 1173.4 and 289.2 ps with fb 1 ns late, an
+output skew of 71.2 ps (the make-before-break drive, by design) and an up share
+of 0.945 with fb 20% slow. At ss and -40 C (`--corner ss --at temp=-40`) the
+bench now starts reset and gave 296.0 ps, 1275.6 and 421.9 ps, 89.5 ps and
+0.921. The pfd bench was not run at ss or ff in this session.
 
 ## 3. Design-review rows
 
@@ -139,7 +200,7 @@ These rows belong in signoff/pending (best figure and attempts made):
 |---|---|
 | loop_corners | loop bench (two-run form) run at tt only in this session; ss and ff were not run for lack of time (one ngspice run at a time, about 30 minutes a corner under the machine's load) |
 | loop_logic | the logic in the transistor loop through d_cosim is built (`python3 benches/loop.py --logic`, kit-cell bridges and delays, preset pulse through or2/and2 kit gates) but not run to the end: each whole-top run took about four times the CPU with d_cosim in the deck (align0a, 72 ns: about 4 min against 1 min at tt), so the 0.66 us run would take 40 minutes or more; logic_lock and gate_open are therefore not printed. Attempts: 1 (tt, stopped in the alignment runs) |
-| loop_cpu | V8: the bench's CPU at tt is CPU_TT s under the machine's load this session, over the aimed 10 minutes a corner; the time-out was raised to MINUTES minutes to keep the CPU under a third of it. Attempts: shorter band search (4 oscillator runs), whole-fb-period counting, 31 transistor cycles, two-run form |
+| loop_cpu | V8: the bench's CPU at tt is 1,883 s under the machine's load this session, over the aimed 10 minutes a corner; the time-out was raised to 100 minutes to keep the CPU under a third of it. Attempts: shorter band search (4 oscillator runs), whole-fb-period counting, 31 transistor cycles, two-run form |
 | crossing_hold_sscold | cp bench at ss, 1.71 V, -40 C: see section 2 (run once outside CI) |
 
 ## 6. Filter zero
