@@ -432,32 +432,41 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
     """ck frequency of one band at each vctrl level, each from its own operating point.
 
     The run is one deck with one transient a level. The frequency is the mean of the last
-    six periods, and the last three may differ from the three before by at most 0.2%, so
-    a ring still settling from its start fails the run."""
+    four periods, and the last two may differ from the two before by at most 0.2%. A ring
+    still settling from its start is run again twice as long, and fails if it still moves."""
     # vh runs about 15% above vmid; a rough guess gets more margin than a measured hint
     guess = frequency or guess_frequency(band)
     margin = 1.15 if frequency else 1.3
-    stop = 8e-9 + 7 * margin / guess
     tmax = 1 / (36 * margin * guess)
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
-    lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
-    lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
-    lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)"]
-    for index, level in enumerate(levels):
-        lines += [f"alter vctl dc = {level:.5f}",
-                  f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
-                  "let vd = v(o3p) - v(o3n)",
-                  f"wrdata {name}_{index}.txt vd"]
-    lines.append(".endc")
-    simulate(run, name, lines)
-    result = []
-    for index, level in enumerate(levels):
-        data = table(Path(run) / f"{name}_{index}.txt")
-        edges, _ = periods(data["time"], data["vd"], 2e-9)
-        result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}"))
-        if float(np.max(data["vd"][data["time"] > 2e-9])) < 0.05:
-            raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
-    return result
+    for length in (1, 2):
+        stop = length * (6e-9 + 5.5 * margin / guess)
+        lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
+        lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
+        lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)"]
+        for index, level in enumerate(levels):
+            lines += [f"alter vctl dc = {level:.5f}",
+                      f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+                      "let vd = v(o3p) - v(o3n)",
+                      f"wrdata {name}_{index}.txt vd"]
+        lines.append(".endc")
+        simulate(run, name, lines)
+        try:
+            result = []
+            for index, level in enumerate(levels):
+                data = table(Path(run) / f"{name}_{index}.txt")
+                if float(np.max(data["vd"][data["time"] > 2e-9])) < 0.05:
+                    raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
+                edges, _ = periods(data["time"], data["vd"], 2e-9)
+                result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}", count=4))
+            return result
+        except RingUnsettled:
+            if length == 2:
+                raise
+
+
+class RingUnsettled(BlockError):
+    pass
 
 
 def settled_frequency(edges, what, count=6, drift=0.002):
@@ -471,7 +480,7 @@ def settled_frequency(edges, what, count=6, drift=0.002):
     early = half / (last[half] - last[0])
     late = (count - half) / (last[-1] - last[half])
     if abs(late / early - 1) > drift:
-        raise BlockError(f"{what}: frequency still moving ({early / 1e6:.1f} then {late / 1e6:.1f} MHz)")
+        raise RingUnsettled(f"{what}: frequency still moving ({early / 1e6:.1f} then {late / 1e6:.1f} MHz)")
     return float(count / (last[-1] - last[0]))
 
 
@@ -479,26 +488,37 @@ def kvco_step(run, band, vctrl, fine=FINE_MID, frequency=None):
     """Gain and pole of the oscillator from a +50 mV vctrl step at vctrl.
 
     The pole is the inverse Elmore delay of the normalised frequency step, each period's
-    frequency placed at the period's middle; the gain is the settled change over 50 mV."""
-    vdd = corner()["vdd"]
+    frequency placed at the period's middle; the gain is the settled change over 50 mV,
+    from the last 10 ns of the run. A step still moving there is run again four times as
+    long after the step, and fails if it still moves."""
     guess = frequency or guess_frequency(band)
-    tmax = 1 / (40 * 1.3 * guess)
-    t_step, stop = 18e-9, 40e-9
-    name = f"kvco_b{band:02d}"
-    lines = preamble(f"{name}: vctrl step in band {band}", oscillator=True)
-    source = [f"vctls vsrc 0 pwl(0 {vctrl:.5f} {t_step:.4e} {vctrl:.5f} "
-              f"{t_step + 100e-12:.4e} {vctrl + KICK_STEP:.5f})",
-              "rctl vsrc vctrl 50"]
-    lines += oscillator(band, fine, source)
-    lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)",
-              f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
-              "let vd = v(o3p) - v(o3n)",
-              f"wrdata {name}.txt vd", ".endc"]
-    simulate(run, name, lines)
-    data = table(Path(run) / f"{name}.txt")
-    edges, _ = periods(data["time"], data["vd"], 4e-9)
-    return step_figures(edges, t_step + 50e-12, (10e-9, t_step - 0.5e-9), (t_step + 12e-9, stop),
-                        KICK_STEP)
+    tmax = 1 / (36 * 1.3 * guess)
+    t_step = 18e-9
+    for after in (38e-9, 152e-9):
+        stop = t_step + after
+        name = f"kvco_b{band:02d}"
+        lines = preamble(f"{name}: vctrl step in band {band}", oscillator=True)
+        source = [f"vctls vsrc 0 pwl(0 {vctrl:.5f} {t_step:.4e} {vctrl:.5f} "
+                  f"{t_step + 100e-12:.4e} {vctrl + KICK_STEP:.5f})",
+                  "rctl vsrc vctrl 50"]
+        lines += oscillator(band, fine, source)
+        lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)",
+                  f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+                  "let vd = v(o3p) - v(o3n)",
+                  f"wrdata {name}.txt vd", ".endc"]
+        simulate(run, name, lines)
+        data = table(Path(run) / f"{name}.txt")
+        edges, _ = periods(data["time"], data["vd"], 4e-9)
+        try:
+            return step_figures(edges, t_step + 50e-12, (10e-9, t_step - 0.5e-9), (stop - 10e-9, stop),
+                                KICK_STEP)
+        except StepUnsettled:
+            continue
+    raise BlockError(f"{name}: frequency still moving {after * 1e9:.0f} ns after the vctrl step")
+
+
+class StepUnsettled(BlockError):
+    pass
 
 
 def step_figures(edges, t_step, before, after, dv):
@@ -513,6 +533,10 @@ def step_figures(edges, t_step, before, after, dv):
     f0, f1 = float(np.mean(freq[early])), float(np.mean(freq[late]))
     if abs(f1 - f0) < 1e-4 * f0:
         raise BlockError("vctrl step: the frequency did not move")
+    # the two halves of the settled window must agree within 3% of the step
+    halves = np.array_split(freq[late], 2)
+    if abs(np.mean(halves[1]) - np.mean(halves[0])) > 0.03 * abs(f1 - f0):
+        raise StepUnsettled("vctrl step: the frequency is still moving in the settled window")
     y = (freq - f0) / (f1 - f0)
     keep = middle > t_step - 2e-9
     tm, ym = middle[keep], y[keep]
