@@ -260,8 +260,9 @@ capacitors low. The 23 binding rows come first and the 2 stretch rows last.
 Every transistor figure is from the schematic with junction areas and
 estimated wire loads, nothing extracted. Model figures come from the
 phase-domain model, and the jitter is an estimate. A cell marked pending has
-no figure yet from a run of the design as it now stands, and a row that is
-pending or unmet stands in ``signoff/pending``.
+no figure yet from a run of the design as it now stands, a cell marked not
+run has no run at that corner, and a row that is pending or unmet stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +299,9 @@ pending or unmet stands in ``signoff/pending``.
    * - supply_jitter
      - psr.tie_pp_ps
      - at most 25 ps pp
-     - pending
-     - pending
-     - pending
+     - 21.13
+     - 23.35
+     - 13.72
      - ``psr`` at each corner (schematic)
    * - jitter
      - model.jitter_rms_ps
@@ -340,58 +341,58 @@ pending or unmet stands in ``signoff/pending``.
    * - duty_low
      - duty.duty_min_pct
      - at least 45 %
-     - 47.45
-     - 48.64
-     - 46.77
+     - 47.52
+     - 48.78
+     - 46.70
      - ``duty --samples 20`` at each corner (schematic)
    * - duty_high
      - duty.duty_max_pct
      - at most 55 %
-     - 51.52
-     - 52.87
-     - 50.37
+     - 51.92
+     - 53.68
+     - 50.39
      - ``duty --samples 20`` at each corner (schematic)
    * - lock_typical
      - loop.locked
      - 1
-     - pending
+     - 1
      - not judged
      - not judged
      - ``loop`` at tt (schematic)
    * - lock
      - loop.locked
      - 1
-     - pending
-     - pending
-     - pending
+     - 1
+     - not run
+     - not run
      - ``loop`` at each corner (schematic)
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - pending
-     - pending
-     - pending
+     - -50.66
+     - not run
+     - not run
      - ``loop`` at each corner (schematic)
    * - power
      - loop.power_mw
      - at most 12 mW
-     - pending
+     - 7.542
      - not judged
      - not judged
      - ``loop`` at tt (schematic)
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
-     - pending
-     - pending
-     - pending
+     - 16.21
+     - not run
+     - not run
      - ``loop`` at each corner (model against the settling run)
    * - model_peak_phase
      - loop.peak_error_pct
      - at most 20 %
-     - pending
-     - pending
-     - pending
+     - 15.72
+     - not run
+     - not run
      - ``loop`` at each corner (model against the settling run)
    * - logic_bench
      - logic.failures
@@ -438,9 +439,9 @@ pending or unmet stands in ``signoff/pending``.
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
-     - pending
-     - pending
-     - pending
+     - 21.13 (unmet)
+     - 23.35 (unmet)
+     - 13.72
      - ``psr`` at each corner (schematic)
    * - jitter_stretch
      - model.jitter_rms_ps
@@ -498,16 +499,18 @@ names its run. It works in the steps below.
 3. Run 1, transistors. The whole top at N = 16 with the last preset. The
    reference has one edge on each start-up fb edge, then the 50 MHz grid from
    the first whole fb period for 21 cycles, then the grid 1 ns earlier for 10
-   cycles (the step). The logic, built by ``scivane.cosim.build_cosim`` and
-   started locked at N = 16, the band and fine code 6, drives every code pin,
-   hold and gate_en through kit gates. The 20 cycles before the step give
+   cycles (the step). In sign-off the codes, hold and gate_en come from
+   bench sources through kit gates. With ``--logic`` they come from the
+   logic, built by ``scivane.cosim.build_cosim`` and started locked at
+   N = 16, the band and fine code 6, through kit gates. The 20 cycles before
+   the step give
    ``lock_run_locked`` (every edge error within 100 ps, one fb edge a cycle,
    drift of the errors' fitted line at most 10 ps), the static offset
    (``final_error_ps``), ``spur_dbc``, ``carrier_mhz`` (clk_out edge count)
    and ``power_mw``. The 10 cycles after the step give ``step_correction``
    (1 when the first error is over 0.5 ns and each of the next nine is
-   smaller). ``logic_lock`` and ``gate_open`` are 1 when the logic's lock and
-   the gate_en pin stay high through the run.
+   smaller). With ``--logic``, ``logic_lock`` and ``gate_open`` are 1 when
+   the logic's lock and the gate_en pin stay high through the run.
 4. Block runs for the model, in the same run folder (``benches/blocks.py``):
    pump currents, filter R, C1 and C2, Kvco and its pole at the loop's band
    and preset, and the divider delay.
@@ -524,7 +527,7 @@ names its run. It works in the steps below.
    their distances from run 2 as a share of run 2's.
 
 ``locked`` is 1 only when run 1's lock window, its step correction, the
-logic's lock and gate, and run 2's settling (within 100 ps, and 10 ps of drift
+logic's lock and gate where the logic runs, and run 2's settling (within 100 ps, and 10 ps of drift
 in its last 20 cycles) all pass. ``cpu_s`` is the CPU time of the bench and
 all its ngspice runs.
 
@@ -533,8 +536,9 @@ The logic in the transistor loop is built (``python3 benches/loop.py
 or2 and and2 gates), but it has not run to the end. With d_cosim in the deck
 each whole-top run took about four times the CPU (the 72 ns alignment run
 took about 4 minutes against 1 minute at tt), so the 0.66 us run would take
-40 minutes or more. ``logic_lock`` and ``gate_open`` are therefore not
-printed, and the transistor loop's lock with the logic stays pending.
+40 minutes or more. Sign-off therefore runs the bench codes, ``logic_lock``
+and ``gate_open`` are not printed, and the transistor loop with the logic
+stays pending.
 
 The spur is the windowed transform of clk_out at the exact carrier, from the
 edge count, and at the carrier plus and minus 50 MHz, not the nearest FFT bin.
@@ -542,8 +546,97 @@ The measurement code is ``scivane/measure.py`` (``carrier_from_edges``,
 ``tone_amplitude``, ``spur_dbc``, ``drift``), with known-answer tests in
 ``tests/test_measure.py``.
 
-The bench's figures at tt, ss and ff for the design as it stands are
-pending.
+The bench ran at tt (``signoff sim signoff/scivane.toml loop --corner tt``,
+schematic, with the design as merged at 02:00 UTC). It has not been run at ss
+or ff, because a corner takes about 30 minutes of CPU under the machine's
+load and only one ngspice run went at a time. Its figures are listed below,
+each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 22 28
+
+   * - Figure
+     - tt
+     - Run
+   * - ``band``
+     - 6
+     - oscillator runs
+   * - ``kvco_mhz_per_v`` (fit at the first preset)
+     - 466.4
+     - oscillator runs
+   * - ``vctrl_preset``
+     - 0.86325 V
+     - alignment (2 presets, 4 whole-top runs)
+   * - ``start_frequency_error_pct``
+     - -0.0144
+     - alignment
+   * - ``ref_delay_ps``
+     - 124.4
+     - alignment
+   * - ``lock_run_locked``
+     - 1
+     - run 1, transistors
+   * - ``drift_ps`` (last 20 errors before the step)
+     - -3.42
+     - run 1
+   * - ``final_error_ps`` (static offset)
+     - -0.32
+     - run 1
+   * - ``start_error_ps``
+     - -3.34
+     - run 1
+   * - ``step_ps``, ``step_correction``
+     - 998.9, 1
+     - run 1
+   * - ``carrier_mhz`` (clk_out edge count)
+     - 800.011
+     - run 1
+   * - ``spur_dbc``
+     - -50.66
+     - run 1
+   * - ``power_mw``
+     - 7.542
+     - run 1
+   * - ``icp_ua``, ``kvco_step_mhz_per_v``, ``kvco_pole_mhz``,
+       ``divider_delay_ps``
+     - 19.937, 444.8, 84.2, 381
+     - block runs
+   * - ``settle_locked``, ``settle_drift_ps``
+     - 1, -1.26
+     - run 2, behavioural ring and dividers
+   * - ``settling_ns``
+     - 1039.0
+     - run 2
+   * - ``peak_error_ps``
+     - 102.8
+     - run 2
+   * - ``model_settling_ns``, ``model_peak_error_ps``
+     - 870.6, 86.7
+     - model
+   * - ``settling_error_pct`` (limit 20)
+     - 16.21
+     - model against run 2
+   * - ``peak_error_pct`` (limit 20)
+     - 15.72
+     - model against run 2
+   * - ``locked``
+     - 1
+     - runs 1 and 2
+   * - ``cpu_s``
+     - 1883
+     - whole bench, load average 4 to 9 on 8 cores
+
+Every loop row is met at tt on the schematic: lock_typical, lock, ref_spur
+(-50.66 dBc), power (7.542 mW), model_settling (16.21%) and model_peak_phase
+(15.72%). Before these repairs the same bench read a static offset of
+-10.3 ps at tt and 102.3 ps at ss (unfinished acquisition), and the first
+repaired run at tt, with the earlier detector drive, drifted -24.6 ps over its
+lock window toward the pump's offset (locked 0).
+
+The bench's CPU at tt, 1,883 s under the machine's load, is over the
+10 minutes a corner aimed for, so its time-out was raised to 100 minutes to
+keep the CPU under a third of it.
 
 The filter zero was left where it was (R 16 kohm, C1 60 pF, C2 1.5 pF).
 ``scivane/linear.py`` with the Kvco measured on the earlier ring bias
@@ -2042,9 +2135,44 @@ The block has the ports listed below.
 1.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
+The revised detector gave the figures below (schematic) in the runs
+``signoff sim signoff/scivane.toml pfd --corner tt`` and, once outside CI,
+``--corner ss --at temp=-40`` (1.71 V, -40 C), where the bench now starts
+every detector reset. The output skew is that of the make-before-break
+drive, by design. The pfd bench has not been run at ss or ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss, -40 C
+     - Bench name
+   * - up and dn both high, zero offset (ps)
+     - 193.5
+     - 296.0
+     - pfd_reset_ps
+   * - up width, fb 1 ns behind ref (ps)
+     - 1173.4
+     - 1275.6
+     - pfd_up_ps
+   * - dn width, fb 1 ns behind ref (ps)
+     - 289.2
+     - 421.9
+     - pfd_dn_ps
+   * - output skew (ps)
+     - 71.2
+     - 89.5
+     - pfd_skew_ps
+   * - up share with fb 20% slow
+     - 0.945
+     - 0.921
+     - pfd_fdet_up_share
+
 The figures below are those of the earlier detector, before the input
-buffers and the make-before-break drive, and they no longer hold. The revised
-detector's figures at tt, ss and ff are pending. The figures came from the
+buffers and the make-before-break drive, and they no longer hold. They came
+from the
 schematic at the typical corner (tt, 1.8 V) in the run
 ``signoff sim signoff/scivane.toml pfd --corner tt``. Both clocks
 are 50 MHz pulses through two kit inverters (sky130_fd_sc_hd__inv_1) each,
@@ -2191,10 +2319,64 @@ The block has the ports listed below.
 2.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
+The revised pump gave the figures below (schematic). Each column is one run
+of ``signoff sim signoff/scivane.toml cp --corner C``, and the column ss,
+-40 C is ``--corner ss --at temp=-40`` at 1.71 V, run once outside CI. The
+hold is the later of the two filters' (started at vl and at vh) last exit
+from 10 mV about vmid, on either node, after hold rises, and its limit is
+0.5 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+   * - cp_hold_settle_us
+     - 0.207
+     - 0.295
+     - 0.155
+     - 0.337
+   * - cp_hold_offset_mv (1.8 us after hold)
+     - 2.73
+     - 1.88
+     - 3.05
+     - 4.21
+   * - cp_qnet_fc at vl, vmid, vh (zero offset)
+     - 0.044, 0.051, 0.067
+     - 0.338, 0.229, 0.040
+     - -0.291, -0.162, 0.195
+     - -0.152, -0.096, -0.280
+   * - cp_dummy_mv_up_vl, cp_dummy_mv_up_vh
+     - -115.0, -92.4
+     - -117.6, -107.0
+     - -100.9, -78.0
+     - -250.0, -104.3
+   * - cp_power_uw (detector and pump, 50 MHz)
+     - 138.0
+     - 129.2
+     - 147.5
+     - 120.4
+   * - cp_cpu_s
+     - 89
+     - 83
+     - 104
+     - 87
+
+Before these changes the tt run gave a hold of 2.498 us, a net charge of
+0.298, 0.703 and 0.981 fC at vl, vmid and vh, and a dummy offset of -181.5
+and -300.7 mV. The net charge was also swept over the driver sizes in a
+one-off deck, which the project does not keep, at every corner, and the
+chosen drive gave the smallest worst case at vmid over tt, ss, ff and ss at
+-40 C.
+
 The figures below are those of the earlier pump, with one-unit followers,
 equal switch drive and the hold through transmission gates from vmid, and they
-no longer hold. The revised pump's figures at tt, ss and ff are pending. The figures came from the schematic at the typical corner
-(tt, 1.8 V) in the run ``signoff sim signoff/scivane.toml cp --corner tt``.
+no longer hold. They came from the schematic at the typical corner (tt,
+1.8 V) in the run ``signoff sim signoff/scivane.toml cp --corner tt``.
 The static
 currents come from a DC sweep of vctrl with up or dn held on by kit inverters,
 and the charge per cycle from a pfd, driven at zero offset by the same clocks
@@ -2374,8 +2556,8 @@ The following is not yet shown for these blocks.
 
    * - Item
      - State
-   * - revised detector and pump at tt, ss and ff
-     - pending
+   * - detector at ss and ff
+     - the pfd bench has been run at tt and at ss, 1.71 V and -40 C only
    * - mismatch samples
      - none run
 
@@ -2607,57 +2789,57 @@ ideal bias currents, each from ``signoff sim signoff/scivane.toml ring
      - ss, 1.71 V, -40 C
    * - ring_f_vl_mhz
      - 680.5
-     - pending
+     - 552.7
      - 816.8
      - 652.4
    * - ring_f_vmid_mhz
      - 806.4
-     - pending
+     - 628.3
      - 1034.7
      - 741.0
    * - ring_f_vh_mhz
      - 925.5
-     - pending
+     - 703.1
      - 1233.2
      - 824.4
    * - ring_kvco_low_per_v
      - 0.624
-     - pending
+     - 0.507
      - 0.802
      - 0.503
    * - ring_kvco_high_per_v
      - 0.591
-     - pending
+     - 0.502
      - 0.731
      - 0.474
    * - ring_itail_low_per_v
      - 0.888
-     - pending
+     - 0.734
      - 1.055
      - 0.777
    * - ring_itail_high_per_v
      - 0.897
-     - pending
+     - 0.739
      - 1.070
      - 0.801
    * - ring_swing_v (o3p pp at vmid)
      - 0.202
-     - pending
+     - 0.215
      - 0.174
      - 0.237
    * - ring_power_mw (ringbias and core)
      - 5.62
-     - pending
+     - 5.38
      - 5.84
      - 5.55
    * - ring_stage_gain (smallest of vl, vmid, vh)
      - 3.24
-     - pending
+     - 3.08
      - 3.10
      - 3.90
    * - ring_cpu_s
      - 151
-     - pending
+     - 132
      - 148
      - 147
 
@@ -2724,9 +2906,36 @@ the frequency rose only 0.27 /V above vmid against 0.43 /V below. With 1.8 um
 fingers vbp sits at 148 mV at vh at that crossing (operating point of
 ``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``).
 
-The ring's node swing at speed is 0.14 to 0.31 V, not the 0.55 V of the plan.
-It was not restored, and the jitter and supply rejection are measured at the
-swing there is (``psr`` bench, ``swing_v``).
+The ring's node swing at speed is not the 0.55 V of the plan. The replica
+holds the DC swing, and at speed the nodes settle only part of the way. The
+swing was not restored, and the supply rejection is measured at the swing
+there is. The table below gives the o3p swing (single-ended peak to peak, the
+differential swing into d2s being twice it) with vctrl at vmid in the band
+nearest each frequency. The 800 MHz figures are the ``psr`` bench's
+``swing_v`` in its ripple run, and the 400 MHz figures come from one-off decks
+of the same circuit with a quiet supply at 100 steps a cycle, which the
+project does not keep. At ff no band reaches 400 MHz at vmid, and band 31
+runs at 491 MHz there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 32
+
+   * - Corner
+     - about 400 MHz
+     - 800 MHz
+   * - tt
+     - 0.268 V (band 26, 398.6 MHz)
+     - 0.222 V (band 8)
+   * - ss
+     - 0.185 V (band 16, 404.1 MHz)
+     - 0.138 V (band 3)
+   * - ff
+     - 0.303 V (band 31, 491.2 MHz)
+     - 0.278 V (band 17)
+
+The phase noise at this swing is the model's estimate (section Phase-domain
+model).
 
 Earlier design
 --------------
@@ -3275,12 +3484,69 @@ The bench prints the figures listed below.
    * - cpu_s
      - CPU time of the bench and all its ngspice runs
 
-The bench's figures at tt, ss and ff, and the split by supply domain, are
-pending.
+The bench gave the figures below with the revised ring bias and delay cell,
+the arrays of 33.6 fF and the revised buffer, each from
+``signoff sim signoff/scivane.toml psr --corner C``. At ss the first ripple
+run ran at 811.1 MHz, because the vctrl runs take 50 steps a cycle against
+200 in the ripple run, so the bench moved vctrl once from 0.9034 to 0.8789 V
+and reran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band
+     - 8
+     - 3
+     - 17
+   * - vctrl_v
+     - 0.8928
+     - 0.8789 (after one correction)
+     - 1.0280
+   * - frequency_mhz
+     - 800.65
+     - 799.22
+     - 799.91
+   * - tie_pp_ps (limit 25, stretch 15)
+     - 21.13
+     - 23.35
+     - 13.72
+   * - swing_v (o3p pp)
+     - 0.222
+     - 0.138
+     - 0.278
+   * - vctrl_ripple_mv
+     - 0.360
+     - 0.312
+     - 0.420
+   * - vbp_ripple_mv (supply 20 mV pp)
+     - 20.01
+     - 20.04
+     - 19.78
+   * - ring_power_mw
+     - 5.582
+     - 4.383
+     - 7.816
+   * - cpu_s
+     - 698
+     - 1377 (two ripple runs)
+     - 835
+
+The row supply_jitter is met at every corner, and the stretch row of 15 ps
+only at ff. The margin for extraction is small at ss (1.65 ps) and tt
+(3.9 ps). An extracted ring runs slower, with more node capacitance to vss,
+so the figures must be run again on the extracted core. The buffer alone
+(about 72 MHz/V, estimate) and the arrays' keepers (about 126 MHz/V of vector,
+estimate) are each larger than what the stretch row leaves. The CPU times
+were taken with the machine's load average between 4 and 5.
 
 The bench took 456 s of CPU at tt before the last merge of the arrays and
 buffer and 698 s after it, with the machine's load near 5, against the
-6 minutes planned. The ripple run alone took 213 s on a quieter machine and
+6 minutes planned, and its time-out is 40 minutes. The ripple run alone took 213 s on a quieter machine and
 367 to 543 s loaded. The 200 steps a cycle over 25 ns and four tone periods
 fix its length.
 
@@ -3328,7 +3594,7 @@ come from ``signoff sim signoff/scivane.toml psr --corner tt``.
    * - 7
      - attempt 5, loads 1.8 um a finger, pair 120/0.5 um, sinks 80/1 um (for
        V3), with the arrays of 33.6 fF and the new d2s and cgate
-     - bench figure pending
+     - bench 21.13 ps at tt, 23.35 at ss and 13.72 at ff
 
 In the estimate split of attempt 5 (band 9, tt, Kvdd and phase of the edge
 error) every block together gave 133.6 MHz/V at 86 degrees, bias, ring bias
@@ -3651,46 +3917,48 @@ listed below.
      - ss
      - ff
    * - duty.duty_min_pct, smallest of 20 samples (%)
-     - 47.45
-     - 48.64
-     - 46.77
+     - 47.52
+     - 48.78
+     - 46.70
    * - duty.duty_max_pct, largest of 20 samples (%)
-     - 51.52
-     - 52.87
-     - 50.37
+     - 51.92
+     - 53.68
+     - 50.39
    * - duty_min_pct over the samples (%)
-     - 47.45 to 49.85
-     - 48.64 to 51.79
-     - 46.77 to 49.23
+     - 47.52 to 49.98
+     - 48.78 to 51.86
+     - 46.70 to 49.42
    * - duty_max_pct over the samples (%)
-     - 48.13 to 51.52
-     - 49.62 to 52.87
-     - 47.46 to 50.37
+     - 48.39 to 51.92
+     - 49.37 to 53.68
+     - 47.60 to 50.39
    * - ring frequency, 800 MHz window (MHz)
-     - 729.4 to 858.6
-     - 741.1 to 879.2
-     - 709.8 to 857.7
+     - 720.7 to 844.2
+     - 737.4 to 855.1
+     - 714.9 to 869.8
    * - ring frequency, 400 MHz window (MHz)
-     - 365.5 to 433.2
-     - 362.9 to 432.2
-     - 341.7 to 462.7
+     - 352.9 to 425.4
+     - 358.2 to 421.3
+     - 337.1 to 457.6
    * - d2s power at 800 MHz (uW)
-     - 447.1 to 497.9
-     - 391.3 to 443.3
-     - 577.9 to 641.3
+     - 447.7 to 501.0
+     - 394.9 to 501.7
+     - 582.2 to 653.0
    * - cgate power at 800 MHz (uW)
-     - 732.7 to 864.2
-     - 681.9 to 811.2
-     - 782.5 to 944.0
+     - 726.7 to 850.6
+     - 678.7 to 826.8
+     - 787.8 to 959.0
    * - CPU a sample (s)
-     - 18.2 to 31.0
-     - 16.5 to 42.2
-     - 20.9 to 26.6
+     - 17.24 to 27.13
+     - 18.55 to 37.09
+     - 22.52 to 29.62
 
 Both duty rows are met at every corner. The CPU times were taken with a load
-average of 4 to 11 on the eight cores, against the 10 s a sample aimed for.
-A nominal tt run on a quieter machine took 14.8 s, of which about 3.5 s went
-to reading and expanding the netlist and about 2 s to the operating point.
+average of 3 to 11 on the eight cores, against the 10 s a sample aimed for
+and the 20 s ceiling. Runs with no mismatch and a load average near 2 took
+14.3 s at tt, 13.1 s at ss and 18.7 s at ff. The duty rows and the duty
+fault's rerun of duty_low at three corners take about 120 samples, 30 to
+50 minutes of CI CPU at these figures.
 
 With no mismatch the deck gives 48.91 to 49.86% at tt (787.8 and 395.5 MHz),
 50.57 to 51.73% at ss (800.5 and 391.4 MHz) and 48.23 to 48.92% at ff

@@ -43,7 +43,8 @@ from the phase-domain model.
        1 ns reference step each way and one fine unit raise no loss of lock,
        with the count captured 7.0 ns from any change of it, and a slip of
        several cycles raises it. The transistor loop with the logic through
-       d_cosim (``loop`` at tt, ss and ff) is pending.
+       d_cosim (``loop --logic``) is built but has not run to the end, so it
+       is pending.
    * - DR2
      - Drift tracking steps on every flagged compare while the fine switch
        gate is still below threshold, so the code runs away and the loop
@@ -157,10 +158,13 @@ from the phase-domain model.
        ``model`` 462, 419 and 556 s at tt, ss and ff, over the 300 s planned, on a
        machine with a load of 4 to 11. ``psr`` took 698 s at tt with a load
        near 5, over its 6 minutes. The ``tuning`` bench (1499 s at tt) is now
-       a make target, replaced in CI by ``osc``. ``duty`` took 16.5 to 42.2 s
-       a sample over the corners under load, against 10 s aimed for, and
-       14.8 s for a nominal tt run on a quieter machine. The CPU times of
-       ``osc`` and ``loop`` at each corner are pending.
+       a make target, replaced in CI by ``osc``. ``duty`` took 17.2 to 37.1 s
+       a sample over the corners under load, against 10 s aimed for and a
+       20 s ceiling, and 13.1 to 18.7 s with no mismatch on a quieter
+       machine. The CPU times of
+       ``loop`` took 1,883 s at tt under load (time-out raised to 100
+       minutes). The CPU times of ``osc`` and of ``loop`` at ss and ff are
+       pending.
 
 Findings of the second review
 =============================
@@ -265,10 +269,10 @@ was fixed. No requirement was eased.
      - The RTL waits 0.5 us under the hold and counts the lock windows in the
        last 56 cycles of the wait; relock 9.188 us at most (model, tt, with a
        hold settling of 2.5 us in the plant). With the pump's hold follower
-       the ``model`` bench's hold deck brings vctrl and vzero within 10 mV of
-       vmid in 0.207, 0.330 and 0.132 us at tt, ss and ff, against 3.51
-       and 4.31 us at tt and ss with the earlier hold. ``cp`` at each corner
-       is pending.
+       ``cp`` brings both filter nodes within 10 mV of vmid in 0.207, 0.295
+       and 0.155 us at tt, ss and ff and 0.337 us at ss, 1.71 V and -40 C,
+       and the ``model`` bench's hold deck gives 0.207, 0.330 and 0.132 us,
+       against 2.5 us (``cp``, tt) with the earlier hold.
    * - L3
      - ss, top band kept as an end band. Fine 6 to 0 after the hold release
        puts the target 12.5% below vmid, vctrl settles at vl after 7.1 us,
@@ -327,8 +331,9 @@ shows its repair.
        CPU a ns. The filter zero was not moved, because a higher zero gives a
        shorter but larger tail and no shorter run (datasheet, section Closed
        transistor loop).
-     - ``loop`` at tt, ss and ff (start frequency error, drift,
-       settle_drift_ps, carrier_mhz): pending.
+     - ``loop`` at tt: start frequency error -0.0144%, drift of the last 20
+       errors -3.42 ps, static offset -0.32 ps, carrier 800.011 MHz from edge
+       counts, settling run drift -1.26 ps, locked 1. ss and ff not run.
    * - V2
      - Supply rejection about 2.5 times its limit: 62 ps pp at tt, a Kvdd of
        about 394 MHz/V. The ring core alone gave 286 ps pp and the ring bias
@@ -339,11 +344,11 @@ shows its repair.
        decoupled to vdd, long amplifier sink), and the V-to-I folded so that
        no vdd-referenced node carries the control current. Seven attempts
        are recorded in the datasheet (section Supply rejection bench).
-     - ``psr`` at tt, ss and ff, and ``python3 benches/psr.py --split``:
-       pending for the design as it stands. Before the V3 changes and the
-       merge of the revised arrays and buffer, the bench gave 26.62 ps at tt
-       (attempt 5, band 9), over the 25 ps row, from 75.29 ps for the first
-       design. The split has not been run at 200 steps a cycle.
+     - ``psr`` at tt, ss and ff: 21.13, 23.35 and 13.72 ps pp, met at every
+       corner (75.29 ps at tt for the first design), with 3.9 and 1.65 ps of
+       margin for extraction at tt and ss. The stretch row of 15 ps is met at
+       ff only. ``python3 benches/psr.py --split`` has not been run at 200
+       steps a cycle, and the shares by supply domain are estimates.
    * - V3
      - At ss, 1.71 V and -40 C the V-to-I sink sat at the edge of triode at
        vl, the tail current's relative gain was 1.38 /V below vmid and
@@ -373,8 +378,8 @@ shows its repair.
        drive. The unit's Q is now given as measured (near 7.5 at ss, 14 at
        tt and 22 at ff); a 4 um switch would reach 10.5 at ss but raises the
        off share.
-     - ``cp`` at tt, ss and ff (hold from vl and vh, both nodes) and at ss,
-       1.71 V and -40 C outside CI: pending. ``finecap`` with the bypass off
+     - ``cp`` (hold from vl and vh, both nodes): 0.207, 0.295 and 0.155 us
+       at tt, ss and ff, and 0.337 us at ss, 1.71 V and -40 C outside CI. ``finecap`` with the bypass off
        and on: code edge to 90% at most 2.63 us (ss, 33.6 fF cell) and
        2.26 us (ff, final cell) with the bypass off, at most 0.045 us with it
        on, and the final cell at ss pending. The ``model`` bench's decks give a
@@ -390,13 +395,14 @@ shows its repair.
      - The d2s and duty benches run the ring itself. d2s's feedback resistor
        was halved and its inverters doubled, and cgate's taper was set to a
        constant fanout with matched NAND2 pull-ups, so the duty holds at the
-       swing there is.
-     - ``duty`` at tt, ss and ff with 20 samples: 47.45 to 51.52%, 48.64 to
-       52.87% and 46.77 to 50.37%, both rows met. ``d2s`` at tt, ss and ff:
+       swing there is. The swing was not restored, because the replica holds
+       the DC swing and at speed the nodes settle only part of the way.
+     - ``duty`` at tt, ss and ff with 20 samples: 47.52 to 51.92%, 48.78 to
+       53.68% and 46.70 to 50.39%, both rows met. ``d2s`` at tt, ss and ff:
        ck duty 49.27 to 50.53%, 50.25 to 51.75% and 48.57 to 49.09% on the
-       ring's own swing (0.159 to 0.304 V pp). The swing was not restored, so the jitter and
-       supply rejection are measured at the swing there is (``psr`` bench
-       ``swing_v``, pending with V2).
+       ring's own swing (0.159 to 0.304 V pp). ``psr`` measures the supply
+       rejection at the swing there is (``swing_v`` 0.222, 0.138 and
+       0.278 V pp at tt, ss and ff).
    * - V6
      - divn was built of static flip-flops, not the TSPC counter of the
        specification, and its ``.ic`` preset was lost at once, so the first
@@ -411,7 +417,8 @@ shows its repair.
        starts in states 0, 15 and 9, exact up to 2.8, 2.0 and 2.8 GHz
        against 1.10, 0.83 and 1.46 GHz required. ``div2`` toggles at
        3.6 GHz, the highest tested, at every corner. The loop bench's
-       alignment at each corner: pending.
+       alignment at tt reached -0.0144% in 2 presets and 4 whole-top runs,
+       with ss and ff not run.
    * - V7
      - ref and fb reached the detector with 58 and 99 ps edges; the pump put
        +0.70 fC a cycle into the filter at zero offset (tt); the dummy node
@@ -422,8 +429,11 @@ shows its repair.
        of both switch pairs (both switches of a pair were off for 35 to
        55 ps on each edge); dummy buffer followers at two units; the pfd
        bench starts every detector reset by ``.ic`` on its set nodes.
-     - ``cp`` and ``pfd`` at tt, ss and ff, and the loop bench's static
-       offset (``final_error_ps``) at each corner: pending.
+     - ``cp`` at tt, ss, ff and ss at -40 C: net charge at zero offset
+       within -0.291 to +0.338 fC over vl to vh, dummy node 78 to 250 mV
+       below vctrl with up on. ``pfd`` at tt and ss at -40 C: reset overlap
+       193.5 and 296.0 ps, the bench starting reset. ``loop`` at tt: static
+       offset -0.32 ps. pfd at ss and ff and the loop at ss and ff not run.
    * - V8
      - The loop bench used up to 2,068 s of CPU against a 2,400 s time-out,
        and on a busy machine the loop at ff passed its time-out.
@@ -431,4 +441,6 @@ shows its repair.
      - The two-run form; a shorter band search (four oscillator runs); the
        transistor run holds 31 reference cycles after its start-up; every
        bench prints its CPU time.
-     - ``loop`` ``cpu_s`` at tt, ss and ff: pending.
+     - ``loop`` ``cpu_s`` 1,883 s at tt under a load of 4 to 9, over the
+       10 minutes aimed for. The time-out was raised to 100 minutes to keep
+       the CPU under a third of it. ss and ff not run.
