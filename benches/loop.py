@@ -244,10 +244,11 @@ def find_band():
     The node capacitance grows by one unit a code step, so the period is
     linear in the code; code 0 is the fastest band."""
     vl, vmid, vh = window()
-    low, high = oscillator("bands", [(4, vmid), (16, vmid)])
-    slope = (1 / high - 1 / low) / 12
-    guess = 4 + (1 / TARGET - 1 / low) / slope
-    print(f"# bands 4, 16: {low / 1e6:.1f}, {high / 1e6:.1f} MHz at vmid; 800 MHz near code {guess:.2f}",
+    # both codes stay above 500 MHz at ss, so each segment counts enough edges
+    low, high = oscillator("bands", [(2, vmid), (12, vmid)])
+    slope = (1 / high - 1 / low) / 10
+    guess = 2 + (1 / TARGET - 1 / low) / slope
+    print(f"# bands 2, 12: {low / 1e6:.1f}, {high / 1e6:.1f} MHz at vmid; 800 MHz near code {guess:.2f}",
           flush=True)
 
     seen = {}

@@ -198,7 +198,7 @@ These rows belong in signoff/pending (best figure and attempts made):
 
 | Key | Reason |
 |---|---|
-| loop_corners | loop bench (two-run form) run at tt only in this session; ss and ff were not run for lack of time (one ngspice run at a time, about 30 minutes a corner under the machine's load) |
+| loop_corners | loop bench (two-run form) run to the end at tt only in this session. Its one start at ss failed in the band step (`bands: ck gave 5 edges in segment 1`: band 16 runs near 400 MHz at ss, too slow for the 14 ns count); the probe codes are now 2 and 12, and the band step alone then gave band 2 at ss (686.4, 801.5, 859.3 MHz at vl, vmid, vh, first preset 0.8509 V; a one-off call of `find_band()` in the ss run folder). ss and ff were not rerun for lack of time (one ngspice run at a time, about 30 minutes a corner under the machine's load). Attempts: ss 1, ff 0 |
 | loop_logic | the logic in the transistor loop through d_cosim is built (`python3 benches/loop.py --logic`, kit-cell bridges and delays, preset pulse through or2/and2 kit gates) but not run to the end: each whole-top run took about four times the CPU with d_cosim in the deck (align0a, 72 ns: about 4 min against 1 min at tt), so the 0.66 us run would take 40 minutes or more; logic_lock and gate_open are therefore not printed. Attempts: 1 (tt, stopped in the alignment runs) |
 | loop_cpu | V8: the bench's CPU at tt is 1,883 s under the machine's load this session, over the aimed 10 minutes a corner; the time-out was raised to 100 minutes to keep the CPU under a third of it. Attempts: shorter band search (4 oscillator runs), whole-fb-period counting, 31 transistor cycles, two-run form |
 | crossing_hold_sscold | cp bench at ss, 1.71 V, -40 C: see section 2 (run once outside CI) |
