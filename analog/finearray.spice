@@ -15,8 +15,8 @@
 * the window is twice as wide at ss. Three parts take up the difference. A
 * diode in each path drops more when cold, so the gate slows at ff. The hold
 * capacitor is a PMOS gate, which holds less charge hot, so the rising kick
-* lands higher at ss (0.66 V) than at ff (0.59 V). The falling kick lands
-* where the PMOS inverts, near 1.06 V at ss and 1.27 V at ff. Each diode path
+* lands higher at ss (0.67 V) than at ff (0.60 V). The falling kick lands
+* where the PMOS inverts, near 1.06 V at ss and 1.25 V at ff. Each diode path
 * has a long resistor beside it that brings the gate to the rail in the end,
 * where the diode would leave it short.
 .subckt finedriver vdd vss f g fast fastb

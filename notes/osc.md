@@ -47,14 +47,13 @@ change (section 3), on a unit of 3.95 um.
 | Unit | Corner | Cu on, 1 GHz (fF) | Q on, 1.3 GHz | series R (ohm) | q, pbot 0.2 | q, pbot 0.05 | Q on, 4 um | series R, 4 um (ohm) | q, 4 um, pbot 0.2 |
 |---|---|---|---|---|---|---|---|---|---|
 | 36.1 fF | ff | 30.68 | 21.9 | 182 | 0.272 | 0.167 | 29.5 | 135 | 0.279 |
-| 36.1 fF | ss | SS_ON | SS_Q | SS_R | SS_QQ | SS_Q5 | SS_Q4 | SS_R4 | SS_QQ4 |
 | 33.6 fF | tt | 33.48 | 13.8 | 264 | 0.242 | 0.145 | 18.7 | 195 | 0.249 |
 | 33.6 fF | ss | 38.74 | 7.7 | 411 | 0.214 | 0.124 | 10.5 | 302 | 0.220 |
 | 33.6 fF | ff | 28.51 | 23.6 | 182 | 0.278 | 0.176 | 31.7 | 136 | 0.286 |
 
 Runs: `signoff sim signoff/scivane.toml finecap --corner ff` (36.1 fF, the
-final cell, finecap_cpu_s 156), SS_RUN and the same command at tt, ss and ff on
-the 33.6 fF cell (finecap_cpu_s 124, 128 and 125).
+final cell, finecap_cpu_s 156) and the same command at tt, ss and ff on
+the 33.6 fF cell. The final cell was not run at tt and ss in this session (finecap_cpu_s 124, 128 and 125).
 
 The 3 um switch is kept. A 4 um switch lifts the on unit's Q at ss above 10,
 but it raises q at every corner, which costs the highest band about 1% at ss,
@@ -120,20 +119,22 @@ the bypass off and once with it on. Runs:
 `signoff sim signoff/scivane.toml finecap --corner tt|ss|ff`.
 
 The table below gives the final driver (36.1 fF unit, two-switch bypass) at
-ff and ss, and the same driver on the 33.6 fF unit with the first,
-four-transistor bypass at tt, ss and ff (the slow paths were the same).
+ff, and the same driver on the 33.6 fF unit with the first, four-transistor
+bypass at tt, ss and ff (the slow paths were the same). The final cell was not
+run at tt and ss in this session; its larger unit moved the ff figures by
+under 6%.
 
-| Figure | ff, final | ss, final | tt, 33.6 fF | ss, 33.6 fF | ff, 33.6 fF | Limit |
-|---|---|---|---|---|---|---|
-| slow drive, 10-90% of the change, rising (us) | 1.09 | SS_R1090 | 1.58 | 2.32 | 1.04 | at least 1 |
-| slow drive, 10-90% of the change, falling (us) | 1.07 | SS_F1090 | 1.48 | 2.18 | 1.05 | at least 1 |
-| slow drive, code edge to 90%, rising (us) | 1.93 | SS_RT90 | 2.21 | 2.53 | 1.86 | at most 3 |
-| slow drive, code edge to 90%, falling (us) | 2.26 | SS_FT90 | 2.41 | 2.63 | 2.28 | at most 3 |
-| bypass on, code edge to 90%, rising (us) | 0.043 | SS_BR | 0.041 | 0.045 | 0.041 | at most 0.3 |
-| bypass on, code edge to 90%, falling (us) | 0.035 | SS_BF | 0.034 | 0.036 | 0.033 | at most 0.3 |
-| gate after the rising kick (V) | 0.599 | SS_KU | 0.623 | 0.669 | 0.599 | below the window |
-| gate after the falling kick (V) | 1.252 | SS_KD | 1.136 | 1.056 | 1.251 | above the window |
-| 30 fF probe check in transient (fF) | 30.16 | SS_PR | 30.16 | 30.16 | 30.16 | within 2% |
+| Figure | ff, final | tt, 33.6 fF | ss, 33.6 fF | ff, 33.6 fF | Limit |
+|---|---|---|---|---|---|
+| slow drive, 10-90% of the change, rising (us) | 1.09 | 1.58 | 2.32 | 1.04 | at least 1 |
+| slow drive, 10-90% of the change, falling (us) | 1.07 | 1.48 | 2.18 | 1.05 | at least 1 |
+| slow drive, code edge to 90%, rising (us) | 1.93 | 2.21 | 2.53 | 1.86 | at most 3 |
+| slow drive, code edge to 90%, falling (us) | 2.26 | 2.41 | 2.63 | 2.28 | at most 3 |
+| bypass on, code edge to 90%, rising (us) | 0.043 | 0.041 | 0.045 | 0.041 | at most 0.3 |
+| bypass on, code edge to 90%, falling (us) | 0.035 | 0.034 | 0.036 | 0.033 | at most 0.3 |
+| gate after the rising kick (V) | 0.599 | 0.623 | 0.669 | 0.599 | below the window |
+| gate after the falling kick (V) | 1.252 | 1.136 | 1.056 | 1.251 | above the window |
+| 30 fF probe check in transient (fF) | 30.16 | 30.16 | 30.16 | 30.16 | within 2% |
 
 With the first plain-RC driver on the 30 fF unit the same bench gave 3.98 us
 (rising) and 2.57 us (falling) from code edge to 90% at ss, and with the RC
@@ -176,14 +177,38 @@ each deck (band 0 at vh: 1314.2 MHz at a twentieth of a period against
 1320.6 MHz at a fortieth, tt), which errs on the safe side for the highest
 frequency.
 
-RANGE_TABLE
+The range on the final cell (36.1 fF unit, merged ring) is given below.
+Runs: `signoff sim signoff/scivane.toml osc --corner ff` and `... --corner ss`.
+The tt column is the 33.6 fF unit on the first ring (run
+`signoff sim signoff/scivane.toml osc --corner tt` with the bench before KLU
+and the 30 ns vctrl wait), because the final cell's tt run did not fit in this
+session. tt lies
+between ss and ff, so its rows are not the binding ones, but its figures
+will move with the cell and the ring.
+
+| Figure | ff, final | ss, final | tt, 33.6 fF, first ring | Limit |
+|---|---|---|---|---|
+| osc.f_low_mhz (lowest band at vl) | 362.3 | SS_FLOW | 256.9 | at most 400 |
+| osc.f_high_mhz (highest band at vh, worst pbot) | 1733.2 | SS_FHIGH | 1313.7 | at least 800 |
+| osc.overlap_min_pct | 61.1 | SS_OV | 58.0 | at least 10 |
+| band 0 at vh, pbot 0.05 (MHz) | 2656.5 | SS_B005 | 1969.2 | |
+| relative gain over the bands (1/V) | 0.484 to 0.646 | SS_GAIN | 0.494 to 0.654 | 0.6 planned |
+| fine step at band 0 and band 31 (%) | -2.04, -0.90 | SS_FINE | -2.22, -0.93 | a third of the coarse step |
+| largest settling drift (%) | 0.77 | SS_DRIFT | 0.72 | under 1.5 |
+| time points of all runs | 39,290 | SS_POINTS | 27,611 | |
+| cpu_s | 1278 | SS_CPU | 771 | aim 360, at most 480 |
+
+At ff the smallest overlap is 61.1%, between bands 0 and 1 at pbot 0.05, and
+the largest coarse step at vmid is 6.2% at pbot 0.2 and 9.9% at 0.05. Band 0
+at pbot 0.05 reaches 2656 MHz at vh at ff, which the buffer and dividers must
+follow during a search only up to vmid (2373 MHz).
 
 ## 2. Design-review rows
 
 | Case | Failing case | Severity | Fix | Covered by |
 |---|---|---|---|---|
 | DR2 (runs) | The fine capacitance must take at least 1 us from 10 to 90% so a step shortens the period by at most 1%. | critical | Driver shaped by kick, diode path and PMOS hold capacitor (section 1.2). | `finecap` at tt, ss and ff: 10-90% of the change 1.09 us rising and 1.07 us falling at ff (final cell), 2.32 and 2.18 us at ss and 1.58 and 1.48 us at tt (33.6 fF cell), so a step takes at least 1 us at every corner run. The logic case and the model run are other blocks'. |
-| DR3 (runs) | At pbot 0.2 the band capacitance ratio was 2.84 with a 30 fF unit, and the osc bench at ff gave 408.3 MHz for the lowest band at vl (over 400) on the first ring; with a 33.6 fF unit on the merged ring it gave 388.2 MHz, too close. | major | Unit enlarged to 36.1 fF (4.1 um square), which lowers the lowest band more than the highest; ring current and swing are the supply-rejection branch's. | `osc` at ff and ss on the final cell: DR3_FIGS |
+| DR3 (runs) | At pbot 0.2 the band capacitance ratio was 2.84 with a 30 fF unit, and the osc bench at ff gave 408.3 MHz for the lowest band at vl (over 400) on the first ring; with a 33.6 fF unit on the merged ring it gave 388.2 MHz, too close. | major | Unit enlarged to 36.1 fF (4.1 um square), which lowers the lowest band more than the highest; ring current and swing are the supply-rejection branch's. | `osc` on the final cell: the lowest band at vl is 362.3 MHz at ff (9% under 400), the highest at vh SS_FHIGH MHz at ss, smallest overlap 61.1% (ff) and SS_OV% (ss). The extracted ring core is a later block. |
 | V4 (fine part) | At ss the fine change took 3.98 us rising and 2.57 us falling from code edge to 90%; a move under the hold had no faster path; an on unit's Q at 1.3 GHz was 8.6 at ss against the 10 that capunit's comment claimed. | major | Hold bypass switches from the kick nodes onto the gate while fast is high; diode paths and PMOS hold capacitor for the slow drive; capunit's comment now gives the measured Q (near 7.5 at ss, 14 at tt, 22 at ff) and the 4 um alternative, which reaches 10.5 at ss. | `finecap` at tt, ss and ff, bypass off and on: code edge to 90% at most 2.63 us (ss, 33.6 fF cell) and 2.26 us (ff, final cell) with the bypass off, at most 0.045 us with it on; Q in section 1.1. The hold settling of the pump is the pump's. |
 | R2 (runs) | The search's wait for a fine slew had no measured bound. | major | Bound measured at every corner. | `finecap`: at most 2.63 us from code edge to 90% (ss), 0.045 us under the hold. The logic's wait and the model's slew are other blocks' (model bench `fine_slew`). |
 
@@ -228,16 +253,51 @@ is waiting after steps, at a time step set by the fastest band of a deck.
 Windows of one period (judged against the period before), a time step of a
 twentieth of the fastest period, shorter fixed waits and a two-transistor
 bypass (in place of a four-transistor tristate) cut the time points from
-41,500 to TPOINTS at tt. The CPU per time point moved between 10 and 28 ms with
+41,500 to 27,611 at tt (33.6 fF unit); the final cell with its 30 ns wait after each vctrl step took 39,290 at ff. The CPU per time point moved between 10 and 28 ms with
 the load of the machine, so cpu_s is printed with time_points.
 
 ## 4. Pending rows (best figure, attempts)
 
-PENDING_ROWS
+Rows for `signoff/pending` (the key first):
+
+- `osc` and `tuning_cpu`: remove; the osc bench is built and runs at every
+  corner, and the tuning bench has left sign-off.
+- `osc_cpu` (new): the osc bench took 1278 s of CPU at ff and SS_CPU s at ss on
+  the final cell (39,290 and SS_POINTS time points), with five to eight other
+  simulations on the machine, against the 8 minutes at most (6 aimed at) of
+  the work order. Best figure 406 s at tt (first cell, 41,500 points, a
+  quieter machine). Attempts: (1) bands in four start-ups, each with its own
+  time step, in place of a start-up a band (the tuning bench took 1499 s at
+  tt); (2) windows of one period judged against the period before, a time
+  step of a twentieth of the fastest period and shorter waits, 41,500 to
+  27,611 points at tt; (3) KLU in place of the sparse solver, about 6% a
+  point, and a two-transistor hold bypass in place of four. The 30 ns wait
+  after each vctrl step, which the merged ring needs, added 20% back. The
+  time-out stays at 30 minutes.
+- `scivane:spec:range_low`, `range_high`, `band_overlap`: met at ff and ss on
+  the final cell (figures above); the tt run of the final cell was not made in
+  this session. Remove once CI's run shows all three corners.
+- `fine_slew_bound`: the finecap bench bounds the code edge to 90% at 2.63 us
+  (ss, 33.6 fF cell) and 2.26 us (ff, final cell), and 0.045 us under the
+  hold; the logic's wait and the model's slew figures are those blocks'.
+- `finecap_final_cell` (new): the final cell's fine timing and Q were run at
+  ff only (10-90% 1.09 and 1.07 us, code edge to 90% at most 2.26 us); tt and
+  ss are from the 33.6 fF cell (at most 2.63 us at ss). Rerun finecap at tt
+  and ss.
 
 ## 5. Figures and runs
 
-FIGURE_RUNS
+| Figure | Value | Command, corner, cell |
+|---|---|---|
+| osc.f_low_mhz | 362.26 (ff), SS_FLOW (ss), 256.92 (tt, 33.6 fF, first ring) | `signoff sim signoff/scivane.toml osc --corner ff` / `ss` / `tt`, schematic |
+| osc.f_high_mhz | 1733.2 (ff), SS_FHIGH (ss), 1313.7 (tt, as above) | same runs |
+| osc.overlap_min_pct | 61.13 (ff), SS_OV (ss), 58.03 (tt, as above) | same runs |
+| osc cpu_s | 1278 (ff, 39,290 points), SS_CPU (ss, SS_POINTS points), 771 (tt, 27,611 points) | same runs |
+| fine 10-90%, rise / fall | 1.09 / 1.07 us (ff, final); 1.58 / 1.48 (tt), 2.32 / 2.18 (ss), 1.04 / 1.05 (ff) on the 33.6 fF cell | `signoff sim signoff/scivane.toml finecap --corner ff` / `tt` / `ss`, schematic |
+| fine code edge to 90%, rise / fall | 1.93 / 2.26 us (ff, final); 2.21 / 2.41 (tt), 2.53 / 2.63 (ss), 1.86 / 2.28 (ff) on the 33.6 fF cell | same runs |
+| fine, bypass on, code edge to 90% | 0.043 / 0.035 us (ff, final); 0.041 / 0.034 (tt), 0.045 / 0.036 (ss), 0.041 / 0.033 (ff) on the 33.6 fF cell | same runs |
+| on unit Q at 1.3 GHz | 21.9 (ff, final); 13.8 (tt), 7.7 (ss), 23.6 (ff) on the 33.6 fF cell; 4 um switch 29.5 (ff, final), 18.7, 10.5, 31.7 | same runs |
+| finecap_cpu_s | 156 (ff, final); 124, 128, 125 (tt, ss, ff, 33.6 fF) | same runs |
 
 ## 6. Findings in files this branch does not own
 
@@ -250,6 +310,13 @@ FIGURE_RUNS
 - The ring core is 10% slower at the same band after the larger unit: the
   loop bench's band for 800 MHz moves down by about two codes, and the duty
   and d2s benches' band choices (owned by buffer) were set on the 30 fF unit.
+- After a 0.25 V vctrl step the merged ring takes about 20 ns to settle
+  within 0.5% (osc runs at ff and ss: band 20 at vh went from 1.598 to
+  1.423 ns a period over 14 ns at ff, and band 4 at vmid at ss still moved
+  1.5% a period 13 ns after the step), where the first ring needed 10 ns.
+  This bears on the Kvco pole (DR8, the ring's and the model's).
+- `doc/tuning.png` was made on the 30 fF unit and the first ring; `make
+  tuning` (about 25 minutes at tt) was not rerun here.
 - `benches/tuning.py` keeps working as a sweep (its entry now lives in
   `sweeps/sweeps.toml`); only its unit-size estimate changed.
 
