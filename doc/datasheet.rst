@@ -118,7 +118,7 @@ own pins are listed below.
      - gated output clock, 400 to 800 MHz, low until lock
    * - lock
      - output
-     - loop locked and output gate open
+     - loop locked
 
 The port ``ref`` is a SystemVerilog keyword, so the RTL names it as the
 escaped identifier ``\ref``.
