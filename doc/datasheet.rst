@@ -280,21 +280,21 @@ unit on the first ring, because the final cell has not been run there.
      - osc.f_low_mhz
      - at most 400 MHz
      - 256.9 (earlier cell)
-     - pending
+     - 178.0
      - 362.3
      - ``osc`` at each corner (schematic)
    * - range_high
      - osc.f_high_mhz
      - at least 800 MHz
      - 1313.7 (earlier cell)
-     - pending
+     - 999.5
      - 1733.2
      - ``osc`` at each corner (schematic)
    * - band_overlap
      - osc.overlap_min_pct
      - at least 10 %
      - 58.0 (earlier cell)
-     - pending
+     - 55.8
      - 61.1
      - ``osc`` at each corner (schematic)
    * - supply_jitter
@@ -308,35 +308,35 @@ unit on the first ring, because the final cell has not been run there.
      - model.jitter_rms_ps
      - at most 14 ps rms
      - 67.70 (unmet)
-     - 78.94 (unmet)
+     - 75.87 (unmet)
      - 64.07 (unmet)
      - ``model`` at each corner (model estimate)
    * - relock
      - model.relock_us
      - at most 10 us
      - 9.188
-     - 9.187
+     - 9.220
      - 9.188
      - ``model`` at each corner (model)
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
      - 2.422
-     - 2.550
+     - 2.501
      - 2.556
      - ``model`` at each corner (model)
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
      - 3.118
-     - 2.982
+     - 2.824
      - 4.290 (unmet)
      - ``model`` at each corner (model)
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
      - 0.873
-     - 0.907
+     - 0.746
      - 1.031
      - ``model`` at each corner (model)
    * - duty_low
@@ -448,7 +448,7 @@ unit on the first ring, because the final cell has not been run there.
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
      - 67.70 (unmet)
-     - 78.94 (unmet)
+     - 75.87 (unmet)
      - 64.07 (unmet)
      - ``model`` at each corner (model estimate)
 
@@ -456,9 +456,7 @@ Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
 no corners.
 
-The model's tt and ff figures are from the design as merged at 02:34 UTC, and
-its ss figures from the blocks as merged at 01:47 UTC, before the last
-revision of the ring bias, delay cell and capacitor unit (section
+The model's figures are from the design as merged at 02:34 UTC (section
 Phase-domain model). Where a row is pending, the best figures so far come
 from runs of earlier states of the design and are given with their runs in
 the sections below: the closed loop of the first design (section Closed
@@ -1519,11 +1517,10 @@ over the row.
 
 Every change of N relocks at every corner, the longest in 9.188, 9.187 and
 9.188 us at tt, ss and ff, and no change of N reports a sequence miss at any
-corner. With the
-earlier pump (hold 3.5 us at tt and 4.3 us at ss) 15 of the 40 changes never
-relocked at ss and four at ff, and many that relocked at tt reported the
-sequence miss "gate opened before the phase error last entered 100 ps". With
-the pump's hold buffer those misses are gone at tt and ff.
+corner. With the earlier pump (hold 3.5 us at tt and 4.3 us at ss) 15 of the
+40 changes never relocked at ss and four at ff, and many that relocked at tt
+reported the sequence miss "gate opened before the phase error last entered
+100 ps".
 
 The jitter estimate by source is listed below in ps rms. The sources add in
 power.
@@ -1585,66 +1582,71 @@ pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
 and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
 peaking fail at tt. Only tt was run with the patch.
 
-The latest design at tt and ff
-------------------------------
+The latest design at every corner
+---------------------------------
 
 The design as merged at 02:34 UTC (ring bias, delay cell, capacitor unit of
-36.1 fF and fine array revised again) was run at tt and ff with
-``signoff sim signoff/scivane.toml model --corner tt`` and ``--corner ff``.
+36.1 fF and fine array revised again) was run at every corner with
+``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``).
 It gave the figures below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 15 15 15 15
 
    * - Figure
      - tt
+     - ss
      - ff
      - Limit
    * - model.bw_min_mhz
      - 2.422
+     - 2.501
      - 2.556
      - at least 1 MHz
    * - model.bw_max_mhz
      - 3.118
+     - 2.824
      - 4.290
      - at most 4 MHz
    * - model.peaking_max_db
      - 0.873
+     - 0.746
      - 1.031
      - at most 2 dB
    * - model.relock_us
      - 9.188
+     - 9.220
      - 9.188
      - at most 10 us
    * - model.jitter_rms_ps (estimate)
      - 67.70
+     - 75.87
      - 64.07
      - at most 14 ps (stretch 10)
    * - of which ring bias (estimate, ps)
      - 67.01
+     - 72.23
      - 63.75
      -
    * - of which ring (estimate, ps)
      - 9.44
-     - pending
+     - 23.04
+     - not given
      -
    * - Kvco pole (MHz)
      - 20.1
+     - 14.1
      - 27.7
      - at least 20 MHz
-   * - step gain against the law's gain (band 7, MHz/V)
-     - 481 against 480
-     -
-     -
-   * - largest residual of the tuning law
-     - 0.35%
-     -
-     -
    * - cpu_s
      - 522
+     - 813
      - 479
      - 300 s planned
+
+At tt the step gain was 481 against the law's 480 MHz/V (band 7), and the
+tuning law's largest residual 0.35%.
 
 The bandwidth row fails at ff on this design. N = 8 keeps band 31, which now
 reaches 368.0 MHz at vl, and its gain at vl (358 MHz/V, Icp 24.9 uA) gives
@@ -3458,47 +3460,47 @@ the cell and the ring.
      - Limit
    * - osc.f_low_mhz (lowest band at vl)
      - 362.3
-     - pending
+     - 178.0
      - 256.9
      - at most 400
    * - osc.f_high_mhz (highest band at vh, worst pbot)
      - 1733.2
-     - pending
+     - 999.5
      - 1313.7
      - at least 800
    * - osc.overlap_min_pct
      - 61.1
-     - pending
+     - 55.8
      - 58.0
      - at least 10
    * - band 0 at vh, pbot 0.05 (MHz)
      - 2656.5
-     - pending
+     - 1512.6
      - 1969.2
      -
    * - relative gain over the bands (/V)
      - 0.484 to 0.646
-     - pending
+     - 0.543 to 0.727
      - 0.494 to 0.654
      - 0.6 planned
    * - fine step at band 0 and band 31 (%)
      - -2.04, -0.90
-     - pending
+     - -2.39, -0.95
      - -2.22, -0.93
      - a third of the coarse step
    * - largest settling drift (%)
      - 0.77
-     - pending
+     - 1.14
      - 0.72
      - under 1.5
    * - time points of all runs
      - 39,290
-     - pending
+     - 28,651
      - 27,611
      -
    * - cpu_s
      - 1278
-     - pending
+     - 768
      - 771
      - aim 360, at most 480
 
@@ -3507,8 +3509,9 @@ the largest coarse step at vmid is 6.2% at pbot 0.2 and 9.9% at 0.05. Band 0
 at pbot 0.05 reaches 2656 MHz at vh at ff, which the buffer and dividers must
 follow during a search only up to vmid (2373 MHz).
 
-The bench is over its CPU aim of 6 minutes (8 at most): 1278 s at ff on the
-final cell with five to eight other simulations on the machine, and 406 s at
+The bench is over its CPU aim of 6 minutes (8 at most): 1278 s at ff and
+768 s at ss on the final cell with five to eight other simulations on the
+machine, and 406 s at
 tt at best (first cell, 41,500 time points, a quieter machine). Four
 start-ups with their own time steps in place of one a band, windows of one
 period, a time step of a twentieth of the fastest period, shorter waits, KLU
