@@ -1460,8 +1460,8 @@ ss it is under the 20 MHz that architecture section 2 asks of it. The model
 carries the measured pole, and its bandwidth and peaking rows are met with
 it.
 
-Figures at each corner
-----------------------
+Figures with the blocks of 01:47 UTC
+------------------------------------
 
 The model's figures of the rows at each corner, from the runs of the
 parameters above, are listed below. The jitter is an estimate. ``cpu_s`` is

@@ -70,8 +70,8 @@ from the phase-domain model.
      - Window of +-15%, array sized from C_top and C_bot at p = 0.2
        (Cu about half of Cf), I0 about 0.9 mA a stage.
      - ``osc`` on the final cell (36.1 fF unit): the lowest band at vl is
-       362.3 MHz at ff (9% under 400 MHz), the highest band at vh 1733.2 MHz
-       at ff, and the smallest overlap 61.1% at ff; ss pending. At tt the
+       362.3 MHz at ff (9% under 400 MHz), the highest band at vh 999.5 MHz
+       at ss, and the smallest overlap 61.1% at ff and 55.8% at ss. At tt the
        33.6 fF unit on the first ring gave 256.9 to 1313.7 MHz and 58.0%,
        and the final cell has not been run there. The ``osc`` bench at ff
        gave 408.3 MHz for the lowest band on the first ring with a 30 fF
@@ -111,7 +111,7 @@ from the phase-domain model.
        stays flagged with matching counts.
      - ``logic`` bench: the 40 changes of N from fine codes 0 and 12, and
        rail_in_acquisition. ``model.relock_us`` from both end codes: 9.188,
-       9.187 and 9.188 us at tt, ss and ff.
+       9.220 and 9.188 us at tt, ss and ff.
    * - DR7
      - Five decisions in 3 us leave 22-cycle windows and a kept band up to
        10% off, so vctrl settles past vh.
@@ -119,7 +119,7 @@ from the phase-domain model.
      - Windows of at least 24 cycles; relock budget restated.
      - Windows of 28 cycles in the RTL. No logic bench case puts the target
        10.5% from the nearest band, because at tt the largest band step is
-       6.4% and no target lies that far. ``model.relock_us`` 9.188, 9.187 and
+       6.4% and no target lies that far. ``model.relock_us`` 9.188, 9.220 and
        9.188 us at tt, ss and ff.
    * - DR8
      - The replica loop is a pole of Kvco(s) inside the PLL loop; below
@@ -128,27 +128,23 @@ from the phase-domain model.
      - Replica loop bandwidth at least 20 MHz with 60 degrees of margin;
        Kvco(s) from a vctrl step bench.
      - The ``model`` bench measures the Kvco pole at each corner and carries
-       it into the model: 17.5, 11.3 and 24.4 MHz at tt, ss and ff with the
-       revised ring bias, so at tt and ss the pole is under the 20 MHz of the
-       plan (unmet), with the blocks as merged at 01:47 UTC. On the design
-       as merged at 02:34 UTC the pole is 20.1 MHz at tt and 27.7 MHz at ff,
-       with ss pending. ``model.peaking_max_db`` with vctrl at vl and vh, with the
-       measured pole, is 0.880, 0.907 and 1.109 dB at tt, ss and ff, and
-       0.873 and 1.031 dB at tt and ff on the later design. The ``kvco_step`` bench gives a
-       replica loop of 43 to 61 MHz with 81 to 89 degrees over the corners
-       run.
+       it into the model: 20.1, 14.1 and 27.7 MHz at tt, ss and ff on the
+       design as merged at 02:34 UTC, so at ss the pole is under the 20 MHz
+       of the plan (unmet). ``model.peaking_max_db`` with vctrl at vl and vh,
+       with the measured pole, is 0.873, 0.746 and 1.031 dB at tt, ss and ff.
+       The ``kvco_step`` bench gives a replica loop of 43 to 61 MHz with 81
+       to 89 degrees over the corners run.
    * - DR9
      - The bandwidth targets left out C2 and the sampling delay.
      - minor
      - Targets restated with both; C2 is C1/40.
      - The ``model`` bench's linear loop includes C2, the half-period delay
-       with the divider's delay, and the measured Kvco pole, over every N:
-       2.461 to 3.015 MHz at tt, 2.550 to 2.982 MHz at ss and 2.261 to
-       3.983 MHz at ff, peaking at most 0.880, 0.907 and 1.109 dB (model). The widest loop is N = 8
-       on band 31 at vl at ff, just inside the 4 MHz row, where the earlier
-       ring bias and pump gave 4.52 MHz. On the design as merged at
-       02:34 UTC the same loop gives 4.290 MHz at ff, unmet, and 2.422 to
-       3.118 MHz at tt (ss pending).
+       with the divider's delay, and the measured Kvco pole, over every N. On
+       the design as merged at 02:34 UTC it gives 2.422 to 3.118 MHz at tt,
+       2.501 to 2.824 MHz at ss and 2.556 to 4.290 MHz at ff, with peaking
+       at most 0.873, 0.746 and 1.031 dB (model). The widest loop, N = 8 on
+       band 31 at vl at ff, misses the 4 MHz row. It gave 4.52 MHz with the
+       first ring bias and 3.983 MHz with the blocks of 01:47 UTC.
    * - DR10
      - The osc and loop benches' CPU time was under-estimated.
      - major
@@ -157,7 +153,7 @@ from the phase-domain model.
        and every bench prints its CPU time.
      - ``logic`` 22.0 s; ``divn`` 516, 359 and 667 s, ``div2`` 23.6, 23.8
        and 25.8 s, and ``d2s`` 82.4, 63.4 and 92.9 s at tt, ss and ff;
-       ``model`` 462, 419 and 556 s at tt, ss and ff, over the 300 s planned, on a
+       ``model`` 522, 813 and 479 s at tt, ss and ff, over the 300 s planned, on a
        machine with a load of 4 to 11. ``psr`` took 698 s at tt with a load
        near 5, over its 6 minutes. The ``tuning`` bench (1499 s at tt) is now
        a make target, replaced in CI by ``osc``. ``duty`` took 17.2 to 37.1 s
@@ -230,7 +226,7 @@ plan, and the logic keeps each rule (datasheet, section Control sequence).
        gate opens after the phase error's last entry into 100 ps). The
        relock is measured by this definition (``scivane.plant.relock_time``,
        used by ``scivane.cosim.relock_times`` for ``model.relock_us``): 9.188,
-       9.187 and 9.188 us at tt, ss and ff.
+       9.220 and 9.188 us at tt, ss and ff.
 
 Review of the revised logic
 ===========================
