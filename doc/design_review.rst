@@ -199,7 +199,7 @@ plan, and the logic keeps each rule (datasheet, section Control sequence).
        with the shaping bypassed.
      - The logic moves the fine code to mid under the hold and starts the
        search 0.5 us after the write, with no wait for a slow slew. The
-       ``model`` bench's fine deck, from code edge to 90%, gives 2.55 us
+       ``model`` bench's fine deck (blocks of 01:47 UTC), from code edge to 90%, gives 2.55 us
        shaped and 0.009 us bypassed at tt, 2.77 and 0.014 us at ss, and 2.34
        and 0.007 us at ff, within the 3 us and 0.3 us bounds. ``finecap``
        gives at most 2.63 us from code edge to 90% with the bypass off (ss,
@@ -269,7 +269,7 @@ was fixed. No requirement was eased.
        hold settling of 2.5 us in the plant). With the pump's hold follower
        ``cp`` brings both filter nodes within 10 mV of vmid in 0.207, 0.295
        and 0.155 us at tt, ss and ff and 0.337 us at ss, 1.71 V and -40 C,
-       and the ``model`` bench's hold deck gives 0.207, 0.330 and 0.132 us,
+       and the ``model`` bench's hold deck (blocks of 01:47 UTC) gives 0.207, 0.330 and 0.132 us,
        against 2.5 us (``cp``, tt) with the earlier hold.
    * - L3
      - ss, top band kept as an end band. Fine 6 to 0 after the hold release
@@ -282,7 +282,7 @@ was fixed. No requirement was eased.
      - The fine preset under the hold in the RTL, and ``logic`` bench cases
        dr4_end_band_slow, dr4_end_band_fast and dr4_end_band_slow_20 (lock in
        the end band at fine 4, 10 and 0). The ring core's ``fast`` port is
-       tied to hold in the analog top. The ``model`` bench's fine deck gives
+       tied to hold in the analog top. The ``model`` bench's fine deck (blocks of 01:47 UTC) gives
        0.009 us bypassed against 2.55 us shaped at tt, 0.014 against 2.77 us
        at ss, and 0.007 against 2.34 us at ff. ``finecap`` gives at most
        0.045 us with the bypass on against at most 2.63 us off, over the
@@ -381,7 +381,7 @@ shows its repair.
        at tt, ss and ff, and 0.337 us at ss, 1.71 V and -40 C outside CI. ``finecap`` with the bypass off
        and on: code edge to 90% at most 2.63 us (ss, 33.6 fF cell) and
        2.26 us (ff, final cell) with the bypass off, at most 0.045 us with it
-       on, and the final cell at ss pending. The ``model`` bench's decks give a
+       on, and the final cell at ss pending. The ``model`` bench's decks (blocks of 01:47 UTC) give a
        hold of 0.207, 0.330 and 0.132 us and a fine slew of 2.55, 2.77 and
        2.34 us shaped and 0.009, 0.014 and 0.007 us bypassed at tt, ss and
        ff.
