@@ -816,6 +816,13 @@ jitter figure here is an estimate.
        longer to recover.
      - Kicks five periods apart (0.75 ps of drift at ss, 2.5% of the
        shifts). The bench still fails over 5%.
+   * - On the latest ring bias the ss run failed its own kick check again
+       (edge drift 4.235 ps, over 5% of the shifts).
+     - After each kick the period's deviation fell by only about a third a
+       period, with the slow pole of the ring bias, so five periods did not
+       settle it.
+     - The bench kicks again ten periods apart when five fail (edge drift
+       0.75 ps at ss then). The second kick run took about 190 s of CPU.
    * - The deck check failed good runs.
      - It matched the ngspice echo of a deck title that contained the word
        "error", and at ff the divider's operating point reported a failed
