@@ -3047,6 +3047,8 @@ tuning_cpu_s               1499 s     at most 600 s (DR10): not met
 
 .. image:: tuning.png
 
+The plot shows the 30 fF unit on the first ring, and the ``tuning`` sweep
+(``make tuning``, about 25 minutes at tt) has not been run on the final cell.
 The largest step at ``pbot`` 0.2 is 6.6% (band 0 to 1). The relative gain
 falls steadily from 0.656 /V in band 31 to 0.525 /V in band 0 at ``pbot`` 0.2
 (mean 0.60 /V) and to 0.501 /V at 0.05, so it is the same in every band only to
