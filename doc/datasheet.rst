@@ -456,13 +456,15 @@ Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
 no corners.
 
-The model's figures are from the design as merged at 02:34 UTC (section
-Phase-domain model). Where a row is pending, the best figures so far come
-from runs of earlier states of the design and are given with their runs in
-the sections below: the closed loop of the first design (section Closed
-transistor loop) and the supply rejection before the last ring changes
-(section Supply rejection bench). The stock OpenROAD flow has not been run on
-the logic.
+Each figure comes from a run of the design as it stood when the run was made,
+and the section of each bench names that state. The osc figures at ss and ff
+and the duty figures are on the final array unit of 36.1 fF, and the osc
+figures at tt marked earlier cell are on the 33.6 fF unit with the first ring.
+The psr figures ran with the 33.6 fF unit, the loop figures on the design as
+merged at 02:00 UTC, and the model figures on the design as merged at
+02:34 UTC. The loop bench has been run to the end at tt only, and the stock
+OpenROAD flow has not been run on the logic. A whole sign-off run of the final
+design gives every row at once and replaces these figures.
 
 Closed transistor loop
 ======================
