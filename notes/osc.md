@@ -188,15 +188,15 @@ will move with the cell and the ring.
 
 | Figure | ff, final | ss, final | tt, 33.6 fF, first ring | Limit |
 |---|---|---|---|---|
-| osc.f_low_mhz (lowest band at vl) | 362.3 | SS_FLOW | 256.9 | at most 400 |
-| osc.f_high_mhz (highest band at vh, worst pbot) | 1733.2 | SS_FHIGH | 1313.7 | at least 800 |
-| osc.overlap_min_pct | 61.1 | SS_OV | 58.0 | at least 10 |
-| band 0 at vh, pbot 0.05 (MHz) | 2656.5 | SS_B005 | 1969.2 | |
-| relative gain over the bands (1/V) | 0.484 to 0.646 | SS_GAIN | 0.494 to 0.654 | 0.6 planned |
-| fine step at band 0 and band 31 (%) | -2.04, -0.90 | SS_FINE | -2.22, -0.93 | a third of the coarse step |
-| largest settling drift (%) | 0.77 | SS_DRIFT | 0.72 | under 1.5 |
-| time points of all runs | 39,290 | SS_POINTS | 27,611 | |
-| cpu_s | 1278 | SS_CPU | 771 | aim 360, at most 480 |
+| osc.f_low_mhz (lowest band at vl) | 362.3 | 178.0 | 256.9 | at most 400 |
+| osc.f_high_mhz (highest band at vh, worst pbot) | 1733.2 | 999.5 | 1313.7 | at least 800 |
+| osc.overlap_min_pct | 61.1 | 55.8 | 58.0 | at least 10 |
+| band 0 at vh, pbot 0.05 (MHz) | 2656.5 | 1512.6 | 1969.2 | |
+| relative gain over the bands (1/V) | 0.484 to 0.646 | 0.543 to 0.727 | 0.494 to 0.654 | 0.6 planned |
+| fine step at band 0 and band 31 (%) | -2.04, -0.90 | -2.39, -0.95 | -2.22, -0.93 | a third of the coarse step |
+| largest settling drift (%) | 0.77 | 1.14 | 0.72 | under 1.5 |
+| time points of all runs | 39,290 | 28,651 | 27,611 | |
+| cpu_s | 1278 | 768 | 771 | aim 360, at most 480 |
 
 At ff the smallest overlap is 61.1%, between bands 0 and 1 at pbot 0.05, and
 the largest coarse step at vmid is 6.2% at pbot 0.2 and 9.9% at 0.05. Band 0
@@ -208,7 +208,7 @@ follow during a search only up to vmid (2373 MHz).
 | Case | Failing case | Severity | Fix | Covered by |
 |---|---|---|---|---|
 | DR2 (runs) | The fine capacitance must take at least 1 us from 10 to 90% so a step shortens the period by at most 1%. | critical | Driver shaped by kick, diode path and PMOS hold capacitor (section 1.2). | `finecap` at tt, ss and ff: 10-90% of the change 1.09 us rising and 1.07 us falling at ff (final cell), 2.32 and 2.18 us at ss and 1.58 and 1.48 us at tt (33.6 fF cell), so a step takes at least 1 us at every corner run. The logic case and the model run are other blocks'. |
-| DR3 (runs) | At pbot 0.2 the band capacitance ratio was 2.84 with a 30 fF unit, and the osc bench at ff gave 408.3 MHz for the lowest band at vl (over 400) on the first ring; with a 33.6 fF unit on the merged ring it gave 388.2 MHz, too close. | major | Unit enlarged to 36.1 fF (4.1 um square), which lowers the lowest band more than the highest; ring current and swing are the supply-rejection branch's. | `osc` on the final cell: the lowest band at vl is 362.3 MHz at ff (9% under 400), the highest at vh SS_FHIGH MHz at ss, smallest overlap 61.1% (ff) and SS_OV% (ss). The extracted ring core is a later block. |
+| DR3 (runs) | At pbot 0.2 the band capacitance ratio was 2.84 with a 30 fF unit, and the osc bench at ff gave 408.3 MHz for the lowest band at vl (over 400) on the first ring; with a 33.6 fF unit on the merged ring it gave 388.2 MHz, too close. | major | Unit enlarged to 36.1 fF (4.1 um square), which lowers the lowest band more than the highest; ring current and swing are the supply-rejection branch's. | `osc` on the final cell: the lowest band at vl is 362.3 MHz at ff (9% under 400), the highest at vh 999.5 MHz at ss, smallest overlap 61.1% (ff) and 55.8% (ss). The extracted ring core is a later block. |
 | V4 (fine part) | At ss the fine change took 3.98 us rising and 2.57 us falling from code edge to 90%; a move under the hold had no faster path; an on unit's Q at 1.3 GHz was 8.6 at ss against the 10 that capunit's comment claimed. | major | Hold bypass switches from the kick nodes onto the gate while fast is high; diode paths and PMOS hold capacitor for the slow drive; capunit's comment now gives the measured Q (near 7.5 at ss, 14 at tt, 22 at ff) and the 4 um alternative, which reaches 10.5 at ss. | `finecap` at tt, ss and ff, bypass off and on: code edge to 90% at most 2.63 us (ss, 33.6 fF cell) and 2.26 us (ff, final cell) with the bypass off, at most 0.045 us with it on; Q in section 1.1. The hold settling of the pump is the pump's. |
 | R2 (runs) | The search's wait for a fine slew had no measured bound. | major | Bound measured at every corner. | `finecap`: at most 2.63 us from code edge to 90% (ss), 0.045 us under the hold. The logic's wait and the model's slew are other blocks' (model bench `fine_slew`). |
 
@@ -262,8 +262,8 @@ Rows for `signoff/pending` (the key first):
 
 - `osc` and `tuning_cpu`: remove; the osc bench is built and runs at every
   corner, and the tuning bench has left sign-off.
-- `osc_cpu` (new): the osc bench took 1278 s of CPU at ff and SS_CPU s at ss on
-  the final cell (39,290 and SS_POINTS time points), with five to eight other
+- `osc_cpu` (new): the osc bench took 1278 s of CPU at ff and 768 s at ss on
+  the final cell (39,290 and 28,651 time points), with five to eight other
   simulations on the machine, against the 8 minutes at most (6 aimed at) of
   the work order. Best figure 406 s at tt (first cell, 41,500 points, a
   quieter machine). Attempts: (1) bands in four start-ups, each with its own
@@ -289,10 +289,10 @@ Rows for `signoff/pending` (the key first):
 
 | Figure | Value | Command, corner, cell |
 |---|---|---|
-| osc.f_low_mhz | 362.26 (ff), SS_FLOW (ss), 256.92 (tt, 33.6 fF, first ring) | `signoff sim signoff/scivane.toml osc --corner ff` / `ss` / `tt`, schematic |
-| osc.f_high_mhz | 1733.2 (ff), SS_FHIGH (ss), 1313.7 (tt, as above) | same runs |
-| osc.overlap_min_pct | 61.13 (ff), SS_OV (ss), 58.03 (tt, as above) | same runs |
-| osc cpu_s | 1278 (ff, 39,290 points), SS_CPU (ss, SS_POINTS points), 771 (tt, 27,611 points) | same runs |
+| osc.f_low_mhz | 362.26 (ff), 178.0 (ss), 256.92 (tt, 33.6 fF, first ring) | `signoff sim signoff/scivane.toml osc --corner ff` / `ss` / `tt`, schematic |
+| osc.f_high_mhz | 1733.2 (ff), 999.5 (ss), 1313.7 (tt, as above) | same runs |
+| osc.overlap_min_pct | 61.13 (ff), 55.8 (ss), 58.03 (tt, as above) | same runs |
+| osc cpu_s | 1278 (ff, 39,290 points), 768 (ss, 28,651 points), 771 (tt, 27,611 points) | same runs |
 | fine 10-90%, rise / fall | 1.09 / 1.07 us (ff, final); 1.58 / 1.48 (tt), 2.32 / 2.18 (ss), 1.04 / 1.05 (ff) on the 33.6 fF cell | `signoff sim signoff/scivane.toml finecap --corner ff` / `tt` / `ss`, schematic |
 | fine code edge to 90%, rise / fall | 1.93 / 2.26 us (ff, final); 2.21 / 2.41 (tt), 2.53 / 2.63 (ss), 1.86 / 2.28 (ff) on the 33.6 fF cell | same runs |
 | fine, bypass on, code edge to 90% | 0.043 / 0.035 us (ff, final); 0.041 / 0.034 (tt), 0.045 / 0.036 (ss), 0.041 / 0.033 (ff) on the 33.6 fF cell | same runs |
