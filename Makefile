@@ -95,5 +95,7 @@ clean:
 # Plots (generated, committed with their generators)
 # ------------------------------------------------------------------------------
 
+# from the run folders of `make loop` and `signoff sim $(CONFIG) model --corner tt`
 plots: $(STAMP)
 	$(PYTHON) benches/plot_lock.py
+	$(PYTHON) benches/plot_noise.py

@@ -5,7 +5,9 @@ banded three-stage differential ring multiplies a 50 MHz reference by an even N
 from 8 to 16 and delivers 400 to 800 MHz from one 1.8 V supply. The ring is
 tuned three ways: a 5-bit binary MIM array selects one of 32 bands, a 12-unit
 thermometer MIM array tracks drift, and the control voltage trims the tail
-current within a band.
+current within a band. The control logic `scivane_ctrl` (SystemVerilog, run by
+the reference) holds the start-up sequencer, the band search, lock and
+loss-of-lock detection, drift tracking and the register bus.
 
 The tail current is I0 + (vctrl - vmid) / Rdeg, and the pump current is a fixed
 mirror ratio of I0. The loop bandwidth is therefore a mirror ratio times the
@@ -13,78 +15,82 @@ ratio of two high-resistance poly resistors (R / Rdeg), and tracks neither N,
 band, process, supply nor temperature.
 
 ```
- ref --+------------------------------------------------------------+
-       |                                                            |
-       v     up/dn          vctrl                   o1..o3          |
-     [pfd] ------> [cp] ----+----> [ringbias] ---> [ringcore] --+   |
-       ^                    |       vbn, vbp      ring, coarse  |   |
-       |                  [lpf]                   5b, fine 12u  |   |
-       |                    +----> [wcomp] --> hi, lo           |   |
-       |                                                        v   v
-     fb <-- [divn /4..8] <-- [div2] <--+-- ck -- [d2s] <-- o3p, o3n
+ ref --+-------------------------------------------------------------+
+       |                                                             |
+       v     up/dn          vctrl                   o1..o3           |
+     [pfd] ------> [cp] ----+----> [ringbias] ---> [ringcore] --+    |
+       ^            ^ hold  |       vbn, vbp      coarse 5b,    |    |
+       |            |     [lpf]                   fine 12u      |    |
+       |            |       +----> [wcomp] -- hi, lo --+        |    |
+       |            |                                  v        v    |
+     fb <-- [divn /4..8] <-- [div2] <--+      [scivane_ctrl] <--+----+
+                                       |      band, fine, m, hold, gate_en
+                                       +-- ck -- [d2s] <-- o3p, o3n
                                        |
                                        +--> [cgate] --> clk_out
  [bias]: every current, vl, vmid, vh
 ```
 
 The feedback is taken from the CMOS clock ahead of the clock gate, so gating
-the output never opens the loop. The control logic (band search, drift
-tracking, lock detection and registers) is not built yet; until it is, the
-benches drive the band, fine and divider codes from sources through kit
-inverters.
+the output never opens the loop. While the hold is asserted the fine array's
+drivers bypass their shaping, so a fine move under the hold settles in well
+under 0.3 us.
 
 ## Results
 
-The table below gives the figures of this version. Schematic figures are from
-transistor netlists with junction areas and estimated wire loads (nothing is
-extracted yet); model figures are from the behavioural loop. The
-[datasheet](doc/datasheet.rst) gives every block's figures and the runs that
-made them, [doc/design_review.rst](doc/design_review.rst) the review of the
-plan, and [doc/failures.rst](doc/failures.rst) the design failures.
+The table below gives every row of the specification at the three sign-off
+corners (tt 1.8 V 27 C; ss 1.71 V 125 C with resistors and capacitors high; ff
+1.89 V -40 C with both low). Transistor figures are from the schematic
+(junction areas and estimated wire loads; nothing is extracted yet), model
+figures from the phase-domain model with block parameters measured at the same
+corner. Every figure comes from the sign-off run `signoff run
+signoff/scivane.toml` named in the [datasheet](doc/datasheet.rst), which gives
+each block's figures and runs. Jitter is an estimate from .noise and
+impulse-sensitivity runs, not a measurement.
 
-| Figure | Value | Limit | Source and run |
-|---|---|---|---|
-| closed loop locked after a 1 ns step, N = 16 | 1 at tt, 1 at ff, 0 at ss | 1 | schematic, `signoff run signoff/scivane.toml` (bench `loop`) |
-| reference spur at 800 MHz | -54.4 dBc at tt (-58.7 ss, -61.2 ff) | -32 dBc | schematic, same run |
-| power at 800 MHz | 7.437 mW at tt | 12 mW | schematic, same run |
-| settling to 50 ps after the step | 282.2 ns at tt | model agreement pending | schematic, same run |
-| CPU time of the loop bench | 559 s at tt | 25 min | same run |
-| lowest and highest band | 286.6 MHz at vl, 1415 MHz at vh, tt | 400, 800 MHz | schematic, `signoff sim signoff/scivane.toml tuning --corner tt` |
-| smallest band overlap | 60.8 % at tt | 10 % | schematic, same run |
-| replica loop bandwidth | 126 MHz, 70 deg at tt | 20 MHz, 60 deg | schematic, `signoff sim signoff/scivane.toml kvco_step --corner tt` |
-| closed-loop bandwidth, peaking (Kvco +-15%) | 2.09 to 3.18 MHz, 1.08 dB | 1 to 4 MHz, 2 dB | model, `python3 benches/behave.py` |
-| output duty at 400 and 800 MHz | 50.6 %, 51.4 % at tt, no mismatch | 45 to 55 % | schematic, `signoff sim signoff/scivane.toml cgate --corner tt` |
+RESULTS_TABLE
 
 The sign-off run ends in SIGNOFF OPEN: every row that fails is on
-`signoff/pending` with its reason. The rows met are `lock_typical`,
-`ref_spur` and `power`. The logic, the phase-domain model, the supply,
-duty and oscillator benches at every corner, the faults and the ring-core
-layout are not built yet.
+`signoff/pending` with its best figure and the attempts made.
+[doc/design_review.rst](doc/design_review.rst) gives the review of the plan
+and of the first transistor loop, and [doc/failures.rst](doc/failures.rst) the
+design failures. The ring core is not drawn yet, so no figure here is from an
+extracted layout.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit per block, and `scivane.spice`, the analog top |
-| `benches/` | ngspice testbenches of each block, the behavioural loop and the closed transistor loop (`loop.py`) |
-| `scivane/` | measurement code (`measure.py`) and the linear phase-domain loop model (`linear.py`) |
+| `rtl/` | `scivane_ctrl` and its modules in SystemVerilog |
+| `benches/` | ngspice testbenches of each block, the osc, psr, duty, model and loop benches, the logic bench's driver, the d_cosim wrapper (`benches/cosim/`) |
+| `scivane/` | measurement code, the loop parameters and tuning law, the linear and event-driven phase-domain models, the noise estimate, the co-simulation driver |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the model; test inputs in `tests/cases/` |
+| `sweeps/` | a configuration of sweeps and crossing corners outside sign-off |
+| `tests/` | unit tests, the cocotb logic bench (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
 | `doc/` | datasheet, design review, design failures and plots |
 
 ## Use
 
-The project needs ngspice 45, Python 3.11, the SKY130 kit under `$PDK_ROOT`
-(`sky130A`) and `signoff`, the sign-off command installed on the design
-machines. Only a run whose last line reads `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means every failure is on `signoff/pending`.
+The project needs ngspice 45 (with its ivlng co-simulation library), Icarus
+Verilog 13, Yosys, Python 3.11, the SKY130 kit under `$PDK_ROOT` (`sky130A`)
+and `signoff`, the sign-off command installed on the design machines. The
+Python packages (NumPy, SciPy, Matplotlib, cocotb, pytest) are pinned in
+`requirements.txt`. Only a run whose last line reads `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the pinned Python packages, then runs the closed transistor loop at the typical corner and prints its figures |
-| `make check` | runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make benches` | runs every block testbench at the typical corner (`CORNER=ss` for another) |
-| `make tuning` | ring-core tuning curves of all 32 bands (`doc/tuning.png`) |
+| `make check` | the test command: runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the unit tests alone (`python3 -m pytest -q`) |
+| `make benches` | every block testbench at the typical corner (`CORNER=ss` for another) |
+| `make logic` | the logic bench around the event-driven model |
+| `make cosim-check` | the d_cosim wrapper of the logic in a small ngspice deck |
+| `make tuning` | ring-core tuning curves of all 32 bands (`doc/tuning.png`), outside sign-off |
+| `make -j8 crossings` | each block bench at the crossings of the specification's ranges, outside sign-off |
 | `make behave` | the behavioural loop and its linear AC deck |
+| `make plots` | the lock transient and phase-noise plots from the tt loop and model runs |
 
-CI (`.ci/run`) installs the pinned packages and calls `make check`.
+CI (`.ci/run`) checks the tools, installs the pinned packages and calls
+`make check`.
