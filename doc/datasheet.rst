@@ -1582,7 +1582,9 @@ diode's width, so both pump currents are twice the bias current. Applied to a
 scratch copy, ``signoff sim signoff/scivane.toml model --corner tt`` gave a
 pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
 and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
-peaking fail at tt. Only tt was run with the patch.
+peaking fail at tt. Only tt was run with the patch by hand. Because
+bandwidth_high already misses at ff on the clean design, the sign-off entry
+judges the fault on the peaking row, which passes clean at every corner.
 
 The latest design at every corner
 ---------------------------------
