@@ -38,6 +38,7 @@ SETTLE_OFF = 2.5e-9             # more for each doubling of the units switched o
 PERIODS    = 1                  # whole periods in every window
 SLACK      = 1.3                # window against the estimated period, first try
 RETRY      = 2.0                # window against the estimated period, second try
+LINGER     = 3.0                # start-up and band-step waits against the first try, second try
 STEPS      = 20                 # largest time step against the fastest period of a run
 DRIFT_MAX  = 0.015              # last period before a window against the window, unsettled above this
 FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
@@ -59,6 +60,10 @@ POINTS = []                     # time points of every run, for the CPU figure
 
 
 class BenchError(Exception):
+    pass
+
+
+class Unsettled(BenchError):
     pass
 
 
@@ -146,7 +151,7 @@ def period_estimate(band, pbot, level, speed):
     return (offset + slope * band + curve * band * band) * 1e-9 / (speed * LEVEL_RATE[level])
 
 
-def schedule(bands, levels, pbot, speed, slack=SLACK):
+def schedule(bands, levels, pbot, speed, slack=SLACK, linger=1.0):
     """Segments (band, level, start, measure from, end) of one start-up: the
     bands are swept up at the first level, down at the next, and so on, so
     vctrl steps only between levels."""
@@ -157,12 +162,12 @@ def schedule(bands, levels, pbot, speed, slack=SLACK):
         order = bands if index % 2 == 0 else bands[::-1]
         for position, band in enumerate(order):
             if index == 0 and position == 0:
-                settle = START
+                settle = linger * START
             elif position == 0:
                 settle = SETTLE_V
             else:
-                settle = (SETTLE_B + SETTLE_T * period_estimate(band, pbot, level, speed)
-                          + SETTLE_OFF * np.log2(1 + units_off(previous, band)) / speed)
+                settle = linger * (SETTLE_B + SETTLE_T * period_estimate(band, pbot, level, speed)
+                                   + SETTLE_OFF * np.log2(1 + units_off(previous, band)) / speed)
             previous = band
             window = slack * (PERIODS + 1) * period_estimate(band, pbot, level, speed)
             segments.append((band, level, t, t + settle, t + settle + window))
@@ -302,9 +307,9 @@ def sweep(run, env, name, pbot, fine, bands, levels):
         segments = schedule(list(bands), list(levels), pbot, speed)
         data = ngspice(run, name, deck(name, env, pbot, fine, segments, fastest / STEPS))
         return frequencies(data, segments, vdd, name)
-    except ShortWindow as error:
-        print(f"# {error}; run again with longer windows", flush=True)
-    segments = schedule(list(bands), list(levels), pbot, speed, RETRY)
+    except (ShortWindow, Unsettled) as error:
+        print(f"# {error}; run again with longer windows and band-step waits", flush=True)
+    segments = schedule(list(bands), list(levels), pbot, speed, RETRY, LINGER)
     data = ngspice(run, name, deck(name, env, pbot, fine, segments, fastest / STEPS))
     return frequencies(data, segments, vdd, name)
 
@@ -328,8 +333,8 @@ def frequencies(data, segments, vdd, name="run"):
             raise BenchError(f"{name}, band {band} at {level}: clk_out at {f_clock / 1e6:.1f} MHz "
                              f"does not follow the ring at {f_ring / 1e6:.1f} MHz")
         if abs(drift) > DRIFT_MAX:
-            raise BenchError(f"{name}, band {band} at {level}: period moved {100 * drift:.1f}% "
-                             "within its window (not settled)")
+            raise Unsettled(f"{name}, band {band} at {level}: period moved {100 * drift:.1f}% "
+                            "within its window (not settled)")
         results[(band, level)] = (f_ring, drift)
     return results
 

@@ -257,13 +257,16 @@ The table below gives every row of the specification at the typical, slow
 and fast corners. tt is 1.8 V and 27 C, ss is 1.71 V and 125 C with
 resistors and capacitors high, and ff is 1.89 V and -40 C with resistors and
 capacitors low. The 23 binding rows come first and the 2 stretch rows last.
-Every transistor figure is from the schematic with junction areas and
-estimated wire loads, nothing extracted. Model figures come from the
-phase-domain model, and the jitter is an estimate. A cell marked pending has
-no figure yet from a run of the design as it now stands, a cell marked not
-run has no run at that corner, and a row that is pending or unmet stands in
-``signoff/pending``. A cell marked earlier cell is from the 33.6 fF array
-unit on the first ring, because the final cell has not been run there.
+Every figure is from one sign-off run, ``signoff run signoff/scivane.toml``
+under ``.ci/run`` in a clean clone of commit 93b8fd2. Transistor figures are
+from the schematic with junction areas and estimated wire loads, nothing
+extracted. Model figures come from the phase-domain model with block
+parameters measured in the same run, and the jitter is an estimate. The osc
+bench failed at ss in that run, and again on the present bench code (``signoff
+sim signoff/scivane.toml osc --corner ss``), because band 0 at a bottom-plate
+fraction of 0.05 gives no ring edge at vl. Every row that misses stands in
+``signoff/pending`` with its best figure. The sections below give earlier
+figures of each block with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -279,178 +282,178 @@ unit on the first ring, because the final cell has not been run there.
    * - range_low
      - osc.f_low_mhz
      - at most 400 MHz
-     - 256.9 (earlier cell)
-     - 178.0
-     - 362.3
-     - ``osc`` at each corner (schematic)
+     - 264.06
+     - bench failed (band 0 at pbot 0.05 does not start at vl)
+     - 367.89
+     - schematic, osc bench
    * - range_high
      - osc.f_high_mhz
      - at least 800 MHz
-     - 1313.7 (earlier cell)
-     - 999.5
-     - 1733.2
-     - ``osc`` at each corner (schematic)
+     - 1375.09
+     - bench failed
+     - 1807.87
+     - schematic, osc bench
    * - band_overlap
      - osc.overlap_min_pct
      - at least 10 %
-     - 58.0 (earlier cell)
-     - 55.8
-     - 61.1
-     - ``osc`` at each corner (schematic)
+     - 59.48
+     - bench failed
+     - 64.87
+     - schematic, osc bench
    * - supply_jitter
      - psr.tie_pp_ps
      - at most 25 ps pp
-     - 21.13
-     - 23.35
-     - 13.72
-     - ``psr`` at each corner (schematic)
+     - 22.35
+     - 24.13
+     - 16.40
+     - schematic, psr bench
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
-     - 67.70 (unmet)
-     - 75.87 (unmet)
-     - 64.07 (unmet)
-     - ``model`` at each corner (model estimate)
+     - 67.70 (estimate)
+     - 75.87 (estimate)
+     - 64.07 (estimate)
+     - model estimate
    * - relock
      - model.relock_us
      - at most 10 us
      - 9.188
      - 9.220
      - 9.188
-     - ``model`` at each corner (model)
+     - model, logic in Icarus
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
      - 2.422
      - 2.501
      - 2.556
-     - ``model`` at each corner (model)
+     - model
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
      - 3.118
      - 2.824
-     - 4.290 (unmet)
-     - ``model`` at each corner (model)
+     - 4.290
+     - model
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
      - 0.873
      - 0.746
      - 1.031
-     - ``model`` at each corner (model)
+     - model
    * - duty_low
      - duty.duty_min_pct
-     - at least 45 %
+     - at least 45 %, 20 samples
      - 47.52
      - 48.78
      - 46.70
-     - ``duty --samples 20`` at each corner (schematic)
+     - schematic, duty bench
    * - duty_high
      - duty.duty_max_pct
-     - at most 55 %
+     - at most 55 %, 20 samples
      - 51.92
      - 53.68
      - 50.39
-     - ``duty --samples 20`` at each corner (schematic)
+     - schematic, duty bench
    * - lock_typical
      - loop.locked
-     - 1
-     - 1
-     - not judged
-     - not judged
-     - ``loop`` at tt (schematic)
+     - 1 at tt
+     - 0 (drift -11.7 ps)
+     - tt only
+     - tt only
+     - schematic, loop bench (two-run form)
    * - lock
      - loop.locked
      - 1
+     - 0 (drift -11.7 ps)
+     - 0 (drift -12.0 ps)
      - 1
-     - not run
-     - not run
-     - ``loop`` at each corner (schematic)
+     - schematic, loop bench (two-run form)
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - -50.66
-     - not run
-     - not run
-     - ``loop`` at each corner (schematic)
+     - -49.10
+     - -70.28
+     - -61.28
+     - schematic, loop bench transistor run
    * - power
      - loop.power_mw
-     - at most 12 mW
-     - 7.542
-     - not judged
-     - not judged
-     - ``loop`` at tt (schematic)
+     - at most 12 mW at tt
+     - 7.975
+     - tt only
+     - tt only
+     - schematic, loop bench transistor run
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
-     - 16.21
-     - not run
-     - not run
-     - ``loop`` at each corner (model against the settling run)
+     - 35.32
+     - 54.45
+     - 26.28
+     - model against the settling run
    * - model_peak_phase
      - loop.peak_error_pct
      - at most 20 %
-     - 15.72
-     - not run
-     - not run
-     - ``loop`` at each corner (model against the settling run)
+     - 17.22
+     - 24.48
+     - 28.04
+     - model against the settling run
    * - logic_bench
      - logic.failures
      - 0
      - 0
      - no corner
      - no corner
-     - ``logic`` (model plant, tt parameters)
+     - logic bench, model plant
    * - logic_cases
      - logic.cases
      - at least 20
      - 65
      - no corner
      - no corner
-     - ``logic`` (model plant, tt parameters)
+     - logic bench
    * - logic_reset
      - logic.unknown_outputs
      - 0
      - 0
      - no corner
      - no corner
-     - ``logic`` (Icarus)
+     - logic bench in Icarus
    * - flow_slack_slow
      - flow.slack_slow_ns
      - at least 0 ns
-     - not run
-     - no corner
-     - no corner
-     - ``flow`` (stock OpenROAD flow)
+     - not built
+     - -
+     - -
+     - stock flow
    * - flow_slack_fast
      - flow.slack_fast_ns
      - at least 0 ns
-     - not run
-     - no corner
-     - no corner
-     - ``flow`` (stock OpenROAD flow)
+     - not built
+     - -
+     - -
+     - stock flow
    * - flow_routing
      - flow.violations
      - 0
-     - not run
-     - no corner
-     - no corner
-     - ``flow`` (stock OpenROAD flow)
+     - not built
+     - -
+     - -
+     - stock flow
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
-     - 21.13 (unmet)
-     - 23.35 (unmet)
-     - 13.72
-     - ``psr`` at each corner (schematic)
+     - 22.35
+     - 24.13
+     - 16.40
+     - schematic, psr bench
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
-     - 67.70 (unmet)
-     - 75.87 (unmet)
-     - 64.07 (unmet)
-     - ``model`` at each corner (model estimate)
+     - 67.70 (estimate)
+     - 75.87 (estimate)
+     - 64.07 (estimate)
+     - model estimate
 
 Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has

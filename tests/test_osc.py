@@ -231,8 +231,8 @@ def test_short_window_is_run_once_more_then_fails(monkeypatch, tmp_path):
 
     def fake_ngspice(run, name, text):
         calls.append(name)
-        slack = osc.SLACK if len(calls) == 1 else osc.RETRY
-        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, slack)
+        retry = {} if len(calls) == 1 else {"slack": osc.RETRY, "linger": osc.LINGER}
+        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, **retry)
         # twice the estimated period: too slow for the first windows only
         periods = [2.0 * osc.period_estimate(band, 0.2, "vl", 1.0) for band, *_ in segments]
         return waveform(segments, [1 / p for p in periods])
@@ -253,3 +253,35 @@ def test_short_window_is_run_once_more_then_fails(monkeypatch, tmp_path):
     with pytest.raises(osc.ShortWindow):
         osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
     assert len(calls) == 2
+
+
+def test_unsettled_window_is_run_once_more_with_longer_waits(monkeypatch, tmp_path):
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+    calls = []
+
+    def fake_ngspice(run, name, text):
+        calls.append(name)
+        retry = {} if len(calls) == 1 else {"slack": osc.RETRY, "linger": osc.LINGER}
+        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, **retry)
+        # on the first try band 1's window starts before its frequency has moved
+        data = waveform(segments, [1.0e9, 0.9e9])
+        if len(calls) == 1:
+            band1 = segments[1]
+            late = band1[3] + 0.5 * (band1[4] - band1[3])
+            data = waveform([segments[0], (1, "vl", band1[2], late, late), (1, "vl", late, late, band1[4])],
+                            [1.0e9, 1.0e9, 0.9e9])
+        return data
+
+    monkeypatch.setattr(osc, "ngspice", fake_ngspice)
+    monkeypatch.setattr(osc, "deck", lambda *args: "")
+    got = osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
+    assert len(calls) == 2
+    assert got[(1, "vl")][0] == pytest.approx(0.9e9, rel=1e-3)
+
+
+def test_band_step_waits_scale_on_the_second_try():
+    first = osc.schedule([0, 1], ["vl"], 0.2, 1.0)
+    second = osc.schedule([0, 1], ["vl"], 0.2, 1.0, osc.RETRY, osc.LINGER)
+    assert second[1][3] - second[1][2] == pytest.approx(osc.LINGER * (first[1][3] - first[1][2]))
+    assert second[0][3] - second[0][2] == pytest.approx(osc.LINGER * osc.START)
+    assert first[0][3] - first[0][2] == pytest.approx(osc.START)

@@ -43,12 +43,39 @@ corners (tt 1.8 V 27 C; ss 1.71 V 125 C with resistors and capacitors high; ff
 1.89 V -40 C with both low). Transistor figures are from the schematic
 (junction areas and estimated wire loads; nothing is extracted yet), model
 figures from the phase-domain model with block parameters measured at the same
-corner. Every figure comes from the sign-off run `signoff run
-signoff/scivane.toml` named in the [datasheet](doc/datasheet.rst), which gives
-each block's figures and runs. Jitter is an estimate from .noise and
+corner. Every figure comes from one sign-off run, `signoff run signoff/scivane.toml`
+in a clean clone under `.ci/run` (commit 93b8fd2), except the osc bench at ss,
+whose failure stands as run again on the present bench code. The
+[datasheet](doc/datasheet.rst) gives each block's figures and runs. Jitter is an estimate from .noise and
 impulse-sensitivity runs, not a measurement.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| range_low | `osc.f_low_mhz` | at most 400 MHz | 264.06 | bench failed (band 0 at pbot 0.05 does not start at vl) | 367.89 | schematic, osc bench |
+| range_high | `osc.f_high_mhz` | at least 800 MHz | 1375.09 | bench failed | 1807.87 | schematic, osc bench |
+| band_overlap | `osc.overlap_min_pct` | at least 10 % | 59.48 | bench failed | 64.87 | schematic, osc bench |
+| supply_jitter | `psr.tie_pp_ps` | at most 25 ps pp | 22.35 | 24.13 | 16.40 | schematic, psr bench |
+| jitter | `model.jitter_rms_ps` | at most 14 ps rms | 67.70 (estimate) | 75.87 (estimate) | 64.07 (estimate) | model estimate |
+| relock | `model.relock_us` | at most 10 us | 9.188 | 9.220 | 9.188 | model, logic in Icarus |
+| bandwidth_low | `model.bw_min_mhz` | at least 1 MHz | 2.422 | 2.501 | 2.556 | model |
+| bandwidth_high | `model.bw_max_mhz` | at most 4 MHz | 3.118 | 2.824 | 4.290 | model |
+| peaking | `model.peaking_max_db` | at most 2 dB | 0.873 | 0.746 | 1.031 | model |
+| duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.52 | 48.78 | 46.70 | schematic, duty bench |
+| duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 51.92 | 53.68 | 50.39 | schematic, duty bench |
+| lock_typical | `loop.locked` | 1 at tt | 0 (drift -11.7 ps) | tt only | tt only | schematic, loop bench (two-run form) |
+| lock | `loop.locked` | 1 | 0 (drift -11.7 ps) | 0 (drift -12.0 ps) | 1 | schematic, loop bench (two-run form) |
+| ref_spur | `loop.spur_dbc` | at most -32 dBc | -49.10 | -70.28 | -61.28 | schematic, loop bench transistor run |
+| power | `loop.power_mw` | at most 12 mW at tt | 7.975 | tt only | tt only | schematic, loop bench transistor run |
+| model_settling | `loop.settling_error_pct` | at most 20 % | 35.32 | 54.45 | 26.28 | model against the settling run |
+| model_peak_phase | `loop.peak_error_pct` | at most 20 % | 17.22 | 24.48 | 28.04 | model against the settling run |
+| logic_bench | `logic.failures` | 0 | 0 | no corner | no corner | logic bench, model plant |
+| logic_cases | `logic.cases` | at least 20 | 65 | no corner | no corner | logic bench |
+| logic_reset | `logic.unknown_outputs` | 0 | 0 | no corner | no corner | logic bench in Icarus |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | not built |  |  | stock flow |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | not built |  |  | stock flow |
+| flow_routing | `flow.violations` | 0 | not built |  |  | stock flow |
+| supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 22.35 | 24.13 | 16.40 | schematic, psr bench |
+| jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 67.70 (estimate) | 75.87 (estimate) | 64.07 (estimate) | model estimate |
 
 The sign-off run ends in SIGNOFF OPEN: every row that fails is on
 `signoff/pending` with its best figure and the attempts made.
