@@ -708,6 +708,11 @@ loop) gives what was wrong with the bench that made them.
      - 559 / 503 / 976
      - bench and all its ngspice runs
 
+The plot below is drawn by ``python3 benches/plot_lock.py --run FOLDER``
+from the tt transistor run of the sign-off run of commit 93b8fd2 (two-run
+form, schematic): 20 reference cycles from the preset, then the 1 ns step and
+ten cycles of its correction.
+
 .. image:: lock.png
 
 The plot shows the edge error of that earlier run at tt.
