@@ -225,14 +225,19 @@ def test_band_steps_that_clear_units_wait_longer():
     assert waits[2] == pytest.approx(osc.SETTLE_B + 3 * osc.SETTLE_OFF)
 
 
+def try_schedule(attempt):
+    """Segments of bands 0 and 1 at vl as sweep lays them out on its first or second try."""
+    retry = {} if attempt == 1 else {"slack": osc.RETRY, "linger": osc.LINGER}
+    return osc.schedule([0, 1], ["vl"], 0.2, 1.0, **retry)
+
+
 def test_short_window_is_run_once_more_then_fails(monkeypatch, tmp_path):
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
     calls = []
 
     def fake_ngspice(run, name, text):
         calls.append(name)
-        retry = {} if len(calls) == 1 else {"slack": osc.RETRY, "linger": osc.LINGER}
-        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, **retry)
+        segments = try_schedule(len(calls))
         # twice the estimated period: too slow for the first windows only
         periods = [2.0 * osc.period_estimate(band, 0.2, "vl", 1.0) for band, *_ in segments]
         return waveform(segments, [1 / p for p in periods])
@@ -261,8 +266,7 @@ def test_unsettled_window_is_run_once_more_with_longer_waits(monkeypatch, tmp_pa
 
     def fake_ngspice(run, name, text):
         calls.append(name)
-        retry = {} if len(calls) == 1 else {"slack": osc.RETRY, "linger": osc.LINGER}
-        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, **retry)
+        segments = try_schedule(len(calls))
         # on the first try band 1's window starts before its frequency has moved
         data = waveform(segments, [1.0e9, 0.9e9])
         if len(calls) == 1:
@@ -277,6 +281,10 @@ def test_unsettled_window_is_run_once_more_with_longer_waits(monkeypatch, tmp_pa
     got = osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
     assert len(calls) == 2
     assert got[(1, "vl")][0] == pytest.approx(0.9e9, rel=1e-3)
+
+    calls.clear()
+    with pytest.raises(osc.Unsettled):
+        osc.frequencies(fake_ngspice(None, "p020_b00", ""), try_schedule(1), 1.8)
 
 
 def test_band_step_waits_scale_on_the_second_try():
