@@ -841,3 +841,45 @@ jitter figure here is an estimate.
        four measured periods and a coarser pump sweep. The CPU time moves
        with the machine's load: the same tt run took 221 s with a load near
        5 and 444 s with a load near 11 on the 8 cores.
+
+Sign-off run of the merged design: failures
+===========================================
+
+The failures below were found in the clean-clone sign-off run of commit
+93b8fd2 (schematic and model) and in one ``signoff sim`` run after it. The
+table gives each failure, its cause and its fix or its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``loop.locked`` read 0 at tt and ss, while every lock-run error lay
+       within 100 ps.
+     - The last 20 errors drifted -11.7 ps (tt) and -12.0 ps (ss) against
+       the 10 ps drift bound. The revised ring bias moved the Kvco pole from
+       about 84 to 20 MHz (14 MHz at ss), and the loop is still pulling in
+       after its preset.
+     - Open, listed in ``signoff/pending``. A longer lock run or a preset
+       from the settled transistor loop is the next attempt.
+   * - The osc bench stopped at ss on band 24 at vl (period moved 1.6% in
+       its window).
+     - The band-step wait was too short for the off units' bottom plates at
+       ss, where the keepers are weak.
+     - A deck that is unsettled or short is run once more with three times
+       the start-up and band-step waits. That rerun then stopped on band 0
+       at a bottom-plate fraction of 0.05, which gave no ring edge at vl
+       within 30 ns, so the range rows at ss stay open.
+   * - The pump-ratio fault was refused by sign-off.
+     - Its entry named bandwidth_high, which already misses at ff on the
+       clean design, so no item could go from pass to fail.
+     - The entry names the peaking row, which passes clean at every corner
+       and read 3.18 dB with the fault at tt.
+   * - The buffer fault was not counted as caught.
+     - With the slip, clk_out drops edges at some ss samples, and the duty
+       post script stops on a period with no falling edge instead of
+       reporting a low duty.
+     - Open, listed in ``signoff/pending``. The post script should report a
+       missing edge as a duty outside the rows.
