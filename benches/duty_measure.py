@@ -14,28 +14,41 @@ from scivane import measure  # noqa: E402
 
 # A ring frequency further than this from its target means the deck picked
 # the wrong band, so the run fails rather than report a duty at another
-# frequency. clk_out is not checked against it: a clk_out that drops pulses
-# must read as a wrong duty, not as a run that cannot be judged.
+# frequency. clk_out is judged over the ring's own periods: a clk_out that
+# drops pulses or sticks must read as a wrong duty, not as a run that cannot
+# be judged.
 FREQUENCY_TOL = 0.20
 
 
-def period_duties(t, v, level, t0, periods):
-    """High time over period of each of the first periods after t0, and their mean frequency."""
-    hysteresis = 0.1 * level
-    rises = measure.crossings(t, v, level, "rise", hysteresis)
-    falls = measure.crossings(t, v, level, "fall", hysteresis)
-    rises = rises[rises >= t0]
-    if rises.size < periods + 1:
-        raise ValueError(f"{rises.size} rising edges after {t0:g} s, {periods + 1} needed")
+def high_fraction(t, v, level, start, end):
+    """Share of [start, end] that v spends above level, v taken as piecewise linear."""
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    above = np.interp(times, t, v) - level
+    step = np.diff(times)
+    first, second = above[:-1], above[1:]
+    crossing = (first >= 0) != (second >= 0)
+    share = np.where(crossing, np.maximum(first, second) / np.where(crossing, np.abs(first) + np.abs(second), 1.0),
+                     (first >= 0).astype(float))
+    return float(np.sum(share * step) / (end - start))
 
-    duties = []
-    for start, end in zip(rises[:periods], rises[1:periods + 1]):
-        inside = falls[(falls > start) & (falls < end)]
-        if inside.size != 1:
-            raise ValueError(f"{inside.size} falling edges in the period from {start:g} s")
-        duties.append((inside[0] - start) / (end - start))
-    frequency = periods / (rises[periods] - rises[0])
-    return np.array(duties), float(frequency), float(rises[0]), float(rises[periods])
+
+def period_duties(t, v, level, t0, periods, period):
+    """High share of each of periods ring periods, from clk_out's first rise after t0.
+
+    A clock that is periodic with the ring spends the same share of any window
+    one period long above the level, so the window's phase does not matter.
+    A dropped or runt pulse, or a stuck output, reads as the share it really
+    holds (0 or 100% for a period without an edge) instead of stopping the run."""
+    rises = measure.crossings(t, v, level, "rise", 0.1 * level)
+    rises = rises[(rises >= t0) & (rises < t0 + period)]
+    start = float(rises[0]) if rises.size else float(t0)
+    end = start + periods * period
+    if end > t[-1]:
+        raise ValueError(f"the run ends at {t[-1]:g} s, before {periods} periods from {start:g} s")
+    edges = start + period * np.arange(periods + 1)
+    duties = np.array([high_fraction(t, v, level, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    return duties, start, end
 
 
 def read_windows(path):
@@ -76,7 +89,7 @@ def figures(data, windows):
         frequency = ring_frequency(t, differential, t0, periods)
         if abs(frequency / target - 1) > FREQUENCY_TOL:
             raise ValueError(f"the ring runs at {frequency / 1e6:.1f} MHz in the window for {target / 1e6:.0f} MHz")
-        duties, _, start, end = period_duties(t, data["v(clk_out)"], vdd / 2, t0, periods)
+        duties, start, end = period_duties(t, data["v(clk_out)"], vdd / 2, t0, periods, 1 / frequency)
         lowest = min(lowest, 100 * duties.min())
         highest = max(highest, 100 * duties.max())
         results[f"duty_f_{target / 1e6:.0f}_mhz"] = frequency / 1e6

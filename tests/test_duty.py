@@ -60,16 +60,24 @@ def two_rates(high_duty, low_duty):
 
 def test_duty_of_a_known_clock():
     t, v = pulses([(800e6, 0.30, 10e-9)])
-    duties, frequency, start, end = duty_measure.period_duties(t, v, 0.9, 2e-9, 4)
+    duties, start, end = duty_measure.period_duties(t, v, 0.9, 2e-9, 4, 1 / 800e6)
     assert duties == pytest.approx([0.30] * 4, abs=2e-4)
-    assert frequency == pytest.approx(800e6, rel=1e-4)
-    assert end - start == pytest.approx(4 / 800e6, rel=1e-4)
+    assert start == pytest.approx(100e-12 + 2 / 800e6, abs=1e-13)
+    assert end - start == pytest.approx(4 / 800e6, rel=1e-9)
 
 
 def test_inverted_clock_reads_the_complement():
     t, v = pulses([(800e6, 0.30, 10e-9)])
-    duties, _, _, _ = duty_measure.period_duties(t, 1.8 - v, 0.9, 2e-9, 4)
+    duties, _, _ = duty_measure.period_duties(t, 1.8 - v, 0.9, 2e-9, 4, 1 / 800e6)
     assert duties == pytest.approx([0.70] * 4, abs=2e-4)
+
+
+def test_high_share_of_a_ramp():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.8, 1.8, 0.0])
+    assert duty_measure.high_fraction(t, v, 0.9, 0.0, 3.0) == pytest.approx(2.0 / 3.0)
+    assert duty_measure.high_fraction(t, v, 0.9, 0.25, 0.75) == pytest.approx(0.5)
+    assert duty_measure.high_fraction(t, v, 0.9, 2.5, 3.0) == pytest.approx(0.0)
 
 
 def test_smallest_and_largest_in_both_orders():
@@ -95,23 +103,33 @@ def test_power_from_the_supply_currents_of_the_first_window():
 
 def test_too_few_periods_fail():
     t, v = pulses([(800e6, 0.5, 3e-9)])
-    with pytest.raises(ValueError, match="rising edges"):
-        duty_measure.period_duties(t, v, 0.9, 0.0, 8)
+    with pytest.raises(ValueError, match="run ends"):
+        duty_measure.period_duties(t, v, 0.9, 0.0, 8, 1 / 800e6)
 
 
-def test_a_stuck_output_fails():
+def test_a_stuck_output_reads_as_no_duty_or_all_duty():
     t, ring = two_rates(0.5, 0.5)
-    with pytest.raises(ValueError, match="rising edges"):
-        duty_measure.figures(data(t, np.zeros_like(t), ring=ring), WINDOWS)
+    low = duty_measure.figures(data(t, np.zeros_like(t), ring=ring), WINDOWS)
+    assert low["duty_min_pct"] == 0.0 and low["duty_max_pct"] == 0.0
+    high = duty_measure.figures(data(t, np.full_like(t, 1.8), ring=ring), WINDOWS)
+    assert high["duty_min_pct"] == 100.0 and high["duty_max_pct"] == 100.0
 
 
-def test_a_dropped_pulse_reads_as_a_low_duty():
+def test_a_dropped_pulse_reads_as_an_empty_period():
     t, ring = two_rates(0.5, 0.5)
     t_half, v_half = pulses([(400e6, 0.25, 12.5e-9)])
     halved = np.interp(t, t_half, v_half, right=0.0)
     result = duty_measure.figures(data(t, halved, ring=ring), WINDOWS[:1])
-    assert result["duty_min_pct"] == pytest.approx(25.0, abs=0.05)
+    assert result["duty_min_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["duty_max_pct"] == pytest.approx(50.0, abs=0.05)
     assert result["duty_f_800_mhz"] == pytest.approx(800.0, rel=1e-3)
+
+
+def test_a_runt_pulse_under_the_level_reads_as_an_empty_period():
+    t, v = pulses([(800e6, 0.5, 10e-9)])
+    runt = np.where((t > 100e-12 + 3 / 800e6) & (t < 100e-12 + 4 / 800e6), np.minimum(v, 0.8), v)
+    duties, _, _ = duty_measure.period_duties(t, runt, 0.9, 2e-9, 4, 1 / 800e6)
+    assert duties == pytest.approx([0.5, 0.0, 0.5, 0.5], abs=2e-4)
 
 
 def test_wrong_ring_frequency_fails():
