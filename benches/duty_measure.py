@@ -14,9 +14,8 @@ from scivane import measure  # noqa: E402
 
 # A ring frequency further than this from its target means the deck picked
 # the wrong band, so the run fails rather than report a duty at another
-# frequency. clk_out is judged over the ring's own periods: a clk_out that
-# drops pulses or sticks must read as a wrong duty, not as a run that cannot
-# be judged.
+# frequency. clk_out is not checked against it: a clk_out that drops pulses
+# or sticks must read as a wrong duty, not as a run that cannot be judged.
 FREQUENCY_TOL = 0.20
 
 
@@ -34,21 +33,29 @@ def high_fraction(t, v, level, start, end):
 
 
 def period_duties(t, v, level, t0, periods, period):
-    """High share of each of periods ring periods, from clk_out's first rise after t0.
+    """High share of each clk_out period from its first rise after t0, spanning periods ring periods.
 
-    A clock that is periodic with the ring spends the same share of any window
-    one period long above the level, so the window's phase does not matter.
-    A dropped or runt pulse, or a stuck output, reads as the share it really
-    holds (0 or 100% for a period without an edge) instead of stopping the run."""
+    Each span between rises is judged by the time it spends above the level,
+    so a runt pulse or a second edge inside it still gives a figure, and a
+    span of two ring periods (a dropped pulse) reads as half its duty. A
+    clock that stops rising is judged from its last rise (or from t0) over
+    the ring periods left, so a stuck output reads 0 or 100%."""
     rises = measure.crossings(t, v, level, "rise", 0.1 * level)
-    rises = rises[(rises >= t0) & (rises < t0 + period)]
-    start = float(rises[0]) if rises.size else float(t0)
-    end = start + periods * period
-    if end > t[-1]:
-        raise ValueError(f"the run ends at {t[-1]:g} s, before {periods} periods from {start:g} s")
-    edges = start + period * np.arange(periods + 1)
+    rises = rises[(rises >= t0) & (rises < t0 + 2 * (periods + 1) * period)]
+    edges = [float(rises[0])] if rises.size and rises[0] < t0 + period else [float(t0)]
+    for rise in rises:
+        if edges[-1] - edges[0] > (periods - 0.5) * period:
+            break
+        if rise > edges[-1]:
+            edges.append(float(rise))
+    covered = round((edges[-1] - edges[0]) / period)
+    if covered < periods:
+        edges.append(edges[-1] + (periods - covered) * period)
+    if edges[-1] > t[-1]:
+        raise ValueError(f"the run ends at {t[-1]:g} s, before {periods} periods from {edges[0]:g} s")
+
     duties = np.array([high_fraction(t, v, level, a, b) for a, b in zip(edges[:-1], edges[1:])])
-    return duties, start, end
+    return duties, edges[0], edges[-1]
 
 
 def read_windows(path):

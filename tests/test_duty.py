@@ -115,21 +115,37 @@ def test_a_stuck_output_reads_as_no_duty_or_all_duty():
     assert high["duty_min_pct"] == 100.0 and high["duty_max_pct"] == 100.0
 
 
-def test_a_dropped_pulse_reads_as_an_empty_period():
+def test_a_dropped_pulse_reads_as_a_low_duty():
     t, ring = two_rates(0.5, 0.5)
     t_half, v_half = pulses([(400e6, 0.25, 12.5e-9)])
     halved = np.interp(t, t_half, v_half, right=0.0)
     result = duty_measure.figures(data(t, halved, ring=ring), WINDOWS[:1])
-    assert result["duty_min_pct"] == pytest.approx(0.0, abs=0.05)
-    assert result["duty_max_pct"] == pytest.approx(50.0, abs=0.05)
+    assert result["duty_min_pct"] == pytest.approx(25.0, abs=0.05)
+    assert result["duty_max_pct"] == pytest.approx(25.0, abs=0.05)
     assert result["duty_f_800_mhz"] == pytest.approx(800.0, rel=1e-3)
 
 
-def test_a_runt_pulse_under_the_level_reads_as_an_empty_period():
+def test_a_runt_pulse_under_the_level_merges_two_periods():
     t, v = pulses([(800e6, 0.5, 10e-9)])
-    runt = np.where((t > 100e-12 + 3 / 800e6) & (t < 100e-12 + 4 / 800e6), np.minimum(v, 0.8), v)
-    duties, _, _ = duty_measure.period_duties(t, runt, 0.9, 2e-9, 4, 1 / 800e6)
-    assert duties == pytest.approx([0.5, 0.0, 0.5, 0.5], abs=2e-4)
+    period = 1 / 800e6
+    runt = np.where((t > 100e-12 + 2.9 * period) & (t < 100e-12 + 3.9 * period), np.minimum(v, 0.8), v)
+    duties, start, end = duty_measure.period_duties(t, runt, 0.9, 2e-9, 4, period)
+    assert duties == pytest.approx([0.25, 0.5, 0.5], abs=2e-4)
+    assert end - start == pytest.approx(4 * period, rel=1e-6)
+
+
+def test_a_clock_that_stops_is_judged_over_the_periods_left():
+    t, v = pulses([(800e6, 0.5, 10e-9)])
+    period = 1 / 800e6
+    low = np.where(t > 100e-12 + 3.75 * period, 0.0, v)
+    duties, start, end = duty_measure.period_duties(t, low, 0.9, 2e-9, 4, period)
+    assert duties == pytest.approx([0.5, 0.5 / 3], abs=2e-4)
+    assert end - start == pytest.approx(4 * period, rel=1e-6)
+
+    # the step to the stuck level is a last rise
+    high = np.where(t > 100e-12 + 3.75 * period, 1.8, v)
+    duties, start, end = duty_measure.period_duties(t, high, 0.9, 2e-9, 4, period)
+    assert duties == pytest.approx([0.5, 0.5 / 0.75, 1.0], abs=2e-4)
 
 
 def test_wrong_ring_frequency_fails():
