@@ -881,5 +881,10 @@ table gives each failure, its cause and its fix or its state.
      - With the slip, clk_out drops edges at some ss samples, and the duty
        post script stops on a period with no falling edge instead of
        reporting a low duty.
-     - Open, listed in ``signoff/pending``. The post script should report a
-       missing edge as a duty outside the rows.
+     - Each span between clk_out rises is now judged by the time it spends
+       above half the supply, and a clock that stops rising is judged from
+       its last rise over the ring periods left, so a runt, a dropped pulse
+       or a stuck output reads as a duty (0% for a stuck-low output). The
+       fault run at ss on a patched copy then read 0 to 12.8% (duty_low
+       missed at all 20 samples), and the clean bench at tt still reads
+       47.52 to 51.92%, as in the sign-off run.
