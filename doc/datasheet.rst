@@ -3992,10 +3992,13 @@ microseconds and doubled the time of every Newton iteration. At tt with the
 bands of the time, the whole ring core gave 48.81 to 49.70% at 758.5 and
 365.5 MHz, and the settled units 48.75 to 49.72% at 758.4 and 365.4 MHz. One
 transient runs the high band from the operating point and switches the band
-code and control voltage to the low band at 15 ns. The post script takes each
-period's high time over period at vdd/2, for three periods from 10 ns and
-three from 20 ns, and fails the run when a window's frequency is more than
-20% from 800 or 400 MHz. Mismatch in the bias block's reference moves the
+code and control voltage to the low band at 15 ns. The post script takes,
+for three ring periods from 10 ns and three from 20 ns, the share of each
+span between clk_out rises that clk_out spends above vdd/2, and fails the
+run when a window's ring frequency is more than 20% from 800 or 400 MHz. A
+runt or dropped pulse reads as a span of two periods with one pulse, and a
+clock that stops rising is judged from its last rise over the periods left,
+so a stuck output reads as 0 or 100% and fails the rows. Mismatch in the bias block's reference moves the
 ring by up to 10% between samples.
 
 A plain deck sees its corner only through the supply, so the bands are
