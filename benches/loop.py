@@ -30,10 +30,11 @@ FINE_MID    = 6             # f0..f5 on
 PBOT        = 0.2
 LOCK_TOL    = 100e-12
 DRIFT_TOL   = 10e-12        # change of the last 20 edge errors' fitted line
+LEAD        = 5             # locked reference cycles before those judged
 TAIL        = 20            # locked reference cycles judged before the step
 STEP_CYCLES = 10            # transistor cycles after the step
-FREQ_TOL    = 2e-4          # preset frequency error of the whole top
-ALIGN_TRIES = 5
+FREQ_TOL    = 1e-4          # preset frequency error of the whole top, at most 5 ps of drift
+ALIGN_TRIES = 6
 TMAX        = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
 REF_LOAD    = "10f"         # pfd and wcomp reference inputs and wire, estimate
 TILE_LOAD   = "200f"        # clk_out load of the tile's clock tree, estimate
@@ -46,6 +47,8 @@ EDGE        = 100e-12       # bench source edges
 PRESET_END  = 3e-9          # code pins held at the preset until then
 SETTLING    = 2.4e-6        # settling run after the step; the model's drift falls under 10 ps by 1.9 us
 T_LOCK      = 20e-9         # settling run: first reference edge, the step
+GAIN_ERRORS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # detector gain over the lock band
+GAIN_CYCLES = 4             # cycles at each error, the last two measured
 
 # kit flip-flop clock to output and buffer delay, from the kit's Liberty (dfxtp_1 and
 # buf_1, light load) at tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V
@@ -414,18 +417,22 @@ def alignment(band, vctrl, kvco):
 # Closed loop on transistors: started in lock, then the step
 # ------------------------------------------------------------------------------
 
-def reference_grid(edges, delay):
+def reference_grid(edges, delay, offset=0.0):
     """Reference edges (source times): one on each fb edge up to the first counted one, the grid
-    from there, and the step after TAIL + 1 locked cycles."""
-    anchor = edges[-1]
-    start = list(edges[:-1] - delay)
-    locked = [anchor - delay + k / FREF for k in range(0, TAIL + 2)]
-    stepped = [anchor - delay - STEP + k / FREF for k in range(TAIL + 2, TAIL + 2 + STEP_CYCLES)]
-    return start + locked + stepped, anchor - delay + (TAIL + 2) / FREF - STEP
+    from there, and the step after LEAD + TAIL + 1 locked cycles.
+
+    Each edge comes offset ahead of its fb edge, so the loop starts at the
+    detector's own static error rather than at zero."""
+    cycles = LEAD + TAIL + 2
+    first = edges[-1] - delay - offset
+    start = list(edges[:-1] - delay - offset)
+    locked = [first + k / FREF for k in range(0, cycles)]
+    stepped = [first - STEP + k / FREF for k in range(cycles, cycles + STEP_CYCLES)]
+    return start + locked + stepped, first + cycles / FREF - STEP
 
 
-def transistor_run(band, vctrl, edges, delay):
-    reference, t_step = reference_grid(edges, delay)
+def transistor_run(band, vctrl, edges, delay, offset):
+    reference, t_step = reference_grid(edges, delay, offset)
     tstop = reference[-1] + 0.5 / FREF
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
     if LOGIC:
@@ -477,6 +484,66 @@ def transistor_run(band, vctrl, edges, delay):
 
 
 # ------------------------------------------------------------------------------
+# Detector and pump gain at the preset
+# ------------------------------------------------------------------------------
+
+def source_pwl(edges):
+    points = ["0 0"]
+    for start in edges:
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {VDD}",
+                   f"{start + 0.5 / FREF - EDGE:.6e} {VDD}", f"{start + 0.5 / FREF:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def detector_gain(vctrl):
+    """Charge a cycle into vctrl, held at the preset, against the edge error over the lock band.
+
+    The pump's short pulses deliver more than its static current a second of
+    error (about 23 against 20 uA at tt), and the loop's tail runs on them, so
+    the model takes this slope. The error at zero charge is the loop's static
+    error."""
+    period = 1 / FREF
+    ref_times, fb_times = [], []
+    for index, error in enumerate(np.repeat(GAIN_ERRORS, GAIN_CYCLES)):
+        ref_times.append(T_LOCK + index * period)
+        fb_times.append(T_LOCK + index * period + error)
+    tstop = ref_times[-1] + period
+    lines = preamble("gain: transistor pfd, cp and wcomp into vctrl held at the preset")
+    lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
+              *blocks.bias_outputs("xbias", "vdd", {"ib_cp": "ib_cp", "ib_comp": "ib_comp",
+                                                     "vl": "vl", "vmid": "vmid", "vh": "vh"}),
+              "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
+              "xcp vdd 0 up up_b dn dn_b hold ib_cp vmid pumped vzero cp",
+              "xwcomp vdd 0 ref pumped vl vh ib_comp hi lo wcomp",
+              "chi hi 0 2f", "clo lo 0 2f",
+              "vcharge pumped vctrl 0", f"vhold_vctrl vctrl 0 {vctrl:.5f}", "xlpf vctrl vzero 0 lpf",
+              f"vhold hold_n 0 {VDD}", "xhold hold_n 0 0 vddb vddb hold sky130_fd_sc_hd__inv_1",
+              f"vrefsrc ref_src 0 {source_pwl(ref_times)}",
+              "xrefa ref_src 0 0 vddb vddb ref_n sky130_fd_sc_hd__inv_2",
+              "xrefb ref_n 0 0 vddb vddb ref sky130_fd_sc_hd__inv_4",
+              f"vfbsrc fb_src 0 {source_pwl(fb_times)}",
+              "xfba fb_src 0 0 vddb vddb fb_n sky130_fd_sc_hd__inv_2",
+              "xfbb fb_n 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4",
+              f"cref ref 0 {REF_LOAD}", f"cfb fb 0 {REF_LOAD}",
+              f".ic v(xpfd.ub)={VDD} v(xpfd.db)={VDD} v(xpfd.ua)=0 v(xpfd.da)=0",
+              ".option reltol=1e-5",
+              ".save v(ref) v(fb) i(vcharge)",
+              f".tran 10p {tstop:.5e} 0 50p",
+              ".control", "run", "wrdata gain.txt v(ref) v(fb) i(vcharge)", "quit", ".endc"]
+    ngspice("gain", lines)
+    data = measure.read_wrdata(RUN / "gain.txt")
+    ref_edges = rising(data, "v(ref)")
+    times, errors = measure.edge_errors(ref_edges, rising(data, "v(fb)"))
+    if times.size != len(ref_times):
+        raise BenchError(f"gain: {times.size} reference edges against {len(ref_times)} sent")
+    charges = np.array([measure.mean_value(data["time"], data["i(vcharge)"], edge - 0.1 * period,
+                                           edge + 0.9 * period) * period for edge in times])
+    measured = (np.arange(times.size) % GAIN_CYCLES) >= GAIN_CYCLES - 2
+    gain, static = measure.detector_gain(errors[measured], charges[measured])
+    return gain, static
+
+
+# ------------------------------------------------------------------------------
 # Settling run: transistor detector, pump and filter with a behavioural oscillator
 # ------------------------------------------------------------------------------
 
@@ -485,9 +552,12 @@ def settling_run(vctrl, gain, pole):
 
     The ring is f = N fref + gain (vp - vctrl0), with vp behind the measured Kvco
     pole, so it starts exactly in lock. Only the departure from N fref is
-    integrated (in ring cycles, 1 nA a hertz into 1 nF), which keeps the node
-    small enough for the default tolerances. fb rises where the divided phase
-    crosses a whole cycle, shaped like the reference's source edge."""
+    integrated (in ring cycles, 1 nA a hertz into 1 nF). fb rises where the
+    divided phase crosses a whole cycle, shaped like the reference's source edge.
+
+    At the default reltol of 1e-3 the error wandered by 10 to 20 ps over tens
+    of cycles and the tail read 1243 ns of settling at tt, against 697 ns at
+    1e-5 and 700 ns at 1e-6, so the deck runs at 1e-5."""
     tstop = T_LOCK + SETTLING
     period = 1 / FREF
     sharp = 1 / (2 * np.pi * FREF * EDGE)
@@ -519,6 +589,7 @@ def settling_run(vctrl, gain, pole):
               "xfbb fb_n 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4",
               f"cref ref 0 {REF_LOAD}", f"cfb fb 0 {REF_LOAD}",
               f".ic v(vctrl)={vctrl:.5f} v(vzero)={vctrl:.5f} v(vp)={vctrl:.5f} v(deviation)=0",
+              ".option reltol=1e-5",
               f".ic v(xpfd.ub)={VDD} v(xpfd.db)={VDD} v(xpfd.ua)=0 v(xpfd.da)=0",
               ".save v(ref) v(fb) v(vctrl)",
               f".tran 10p {tstop:.5e} 0 100p",
@@ -545,8 +616,8 @@ def settling_run(vctrl, gain, pole):
     }, times[-1] - t_step
 
 
-def model_figures(loop, run):
-    settling, peak = linear.bench_step_figures(loop, run, step=STEP, band=50e-12, tail_cycles=TAIL)
+def model_figures(loop, run, step=STEP):
+    settling, peak = linear.bench_step_figures(loop, run, step=step, band=50e-12, tail_cycles=TAIL)
     return settling * 1e9, peak * 1e12
 
 
@@ -562,32 +633,37 @@ def main():
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
-    # run 1: the whole top on transistors, started in lock
-    figures = transistor_run(band, vctrl, edges, delay)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
     # the model's parameters at the corner, from block runs in this folder
     pump = blocks.pump(RUN)
     icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
                  + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
+    gain, static = detector_gain(vctrl)
     lpf = blocks.filter(RUN)
     step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
     divider = blocks.divider_delay(RUN)["div_delay_s"]
     print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"detector_gain_ua = {gain * 1e6:.3f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
     print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
     print(f"divider_delay_ps = {divider * 1e12:.0f}")
+
+    # run 1: the whole top on transistors, started in lock at the static error
+    figures = transistor_run(band, vctrl, edges, delay, static)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
     # run 2: settling with the oscillator and dividers behavioural
     settle, length = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
     for name, value in settle.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
-    model = linear.Loop(icp=icp, r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
+    # The pump's charge arrives as a pulse at each reference edge, not held over the
+    # period, so only the divider's delay stands in the loop; run 2 starts from its own first error.
+    model = linear.Loop(icp=gain, r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
                         kvco=step["gain_hz_per_v"], n=N, fref=FREF, fpole=step["pole_hz"],
-                        delay=0.5 / FREF + divider)
-    model_settling, model_peak = model_figures(model, length)
+                        delay=divider)
+    model_settling, model_peak = model_figures(model, length, settle["settle_step_ps"] * 1e-12)
     print(f"model_settling_ns = {model_settling:.1f}")
     print(f"model_peak_error_ps = {model_peak:.1f}")
     print(f"settling_error_pct = {abs(model_settling / settle['settling_ns'] - 1) * 100:.2f}")

@@ -186,6 +186,24 @@ def peak_error(times, errors, step_sign, tail_cycles=20, t_step=None):
     return float(max(0.0, excursion.max()))
 
 
+def detector_gain(errors, charges):
+    """Least-squares line of the charge a cycle against the edge error.
+
+    Returns its slope (A) and the error at which the charge is zero (s)."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1:
+        raise ValueError("errors and charges differ in shape")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("errors and charges must be finite")
+    if np.unique(np.round(errors * 1e15)).size < 3:
+        raise ValueError("need at least three distinct errors")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise ValueError(f"charge falls as the error grows (slope {slope:g} A)")
+    return float(slope), float(-intercept / slope)
+
+
 # ------------------------------------------------------------------------------
 # Spectrum and power
 # ------------------------------------------------------------------------------

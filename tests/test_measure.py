@@ -172,6 +172,30 @@ def test_mean_value_on_an_uneven_grid():
     assert measure.mean_value(t, 2 * y, 0.0, 1e-6) == pytest.approx(10e-3, rel=1e-3)
 
 
+def test_detector_gain_of_a_known_pump():
+    # 23 uA a second of error and 0.11 fC a cycle down, so zero charge at +4.78 ps
+    errors = np.array([-100e-12, -50e-12, 0.0, 50e-12, 100e-12, 100e-12])
+    charges = 23e-6 * errors - 0.11e-15
+    gain, static = measure.detector_gain(errors, charges)
+    assert gain == pytest.approx(23e-6, rel=1e-9)
+    assert static == pytest.approx(0.11e-15 / 23e-6, rel=1e-9)
+    assert measure.detector_gain(errors[::-1], charges[::-1]) == pytest.approx((gain, static), rel=1e-9)
+    assert measure.detector_gain(errors, 2 * charges)[0] == pytest.approx(46e-6, rel=1e-9)
+    assert measure.detector_gain(errors, charges + 0.22e-15)[1] == pytest.approx(-static, rel=1e-9)
+
+
+def test_detector_gain_refuses():
+    errors = np.array([-50e-12, 0.0, 50e-12])
+    with pytest.raises(ValueError):
+        measure.detector_gain(errors, -20e-6 * errors)
+    with pytest.raises(ValueError):
+        measure.detector_gain([0.0, 0.0, 50e-12], [0.0, 0.0, 1e-15])
+    with pytest.raises(ValueError):
+        measure.detector_gain(errors, [0.0, 1e-15])
+    with pytest.raises(ValueError):
+        measure.detector_gain(errors, [0.0, math.nan, 1e-15])
+
+
 # ------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------
