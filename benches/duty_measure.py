@@ -35,14 +35,18 @@ def high_fraction(t, v, level, start, end):
 def period_duties(t, v, level, t0, periods, period):
     """High share of each clk_out period from its first rise after t0, spanning periods ring periods.
 
+    A ring that is still starting at t0 gives its first clk_out rise late, and
+    the spans start there.
+
     Each span between rises is judged by the time it spends above the level,
     so a runt pulse or a second edge inside it still gives a figure, and a
     span of two ring periods (a dropped pulse) reads as half its duty. A
     clock that stops rising is judged from its last rise (or from t0) over
     the ring periods left, so a stuck output reads 0 or 100%."""
     rises = measure.crossings(t, v, level, "rise", 0.1 * level)
-    rises = rises[(rises >= t0) & (rises < t0 + 2 * (periods + 1) * period)]
-    edges = [float(rises[0])] if rises.size and rises[0] < t0 + period else [float(t0)]
+    rises = rises[rises >= t0]
+    edges = [float(rises[0])] if rises.size else [float(t0)]
+    rises = rises[rises < edges[0] + 2 * (periods + 1) * period]
     for rise in rises:
         if edges[-1] - edges[0] > (periods - 0.5) * period:
             break

@@ -885,6 +885,9 @@ table gives each failure, its cause and its fix or its state.
        above half the supply, and a clock that stops rising is judged from
        its last rise over the ring periods left, so a runt, a dropped pulse
        or a stuck output reads as a duty (0% for a stuck-low output). The
-       fault run at ss on a patched copy then read 0 to 12.8% (duty_low
-       missed at all 20 samples), and the clean bench at tt still reads
-       47.52 to 51.92%, as in the sign-off run.
+       spans start at the first clk_out rise after the window opens, because
+       at ss one clean sample's ring was still starting at 10 ns and a span
+       from the window's start read 28.16%. Read again from the runs'
+       own data, the fault at ss gives a lowest duty of 1.13%, and the clean
+       bench gives 47.52 to 51.92% at tt, 48.78 to 53.68% at ss and 46.70 to
+       50.39% at ff, as in the sign-off run.

@@ -171,3 +171,12 @@ def test_window_file_as_the_deck_writes_it(tmp_path):
     path = tmp_path / "duty_windows.txt"
     path.write_text("window 800e6 10e-9 3\nwindow 400e6 2.0E-08 3\n")
     assert duty_measure.read_windows(path) == [(800e6, 10e-9, 3), (400e6, 20e-9, 3)]
+
+
+def test_a_late_start_is_judged_from_the_first_rise():
+    t, v = pulses([(800e6, 0.5, 10e-9)])
+    period = 1 / 800e6
+    late = np.where(t < 100e-12 + 3.9 * period, 0.0, v)
+    duties, start, end = duty_measure.period_duties(t, late, 0.9, 2e-9, 3, period)
+    assert duties == pytest.approx([0.5, 0.5, 0.5], abs=2e-4)
+    assert start == pytest.approx(100e-12 + 4 * period, abs=1e-13)
