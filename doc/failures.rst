@@ -891,3 +891,88 @@ table gives each failure, its cause and its fix or its state.
        own data, the fault at ss gives a lowest duty of 1.13%, and the clean
        bench gives 47.52 to 51.92% at tt, 48.78 to 53.68% at ss and 46.70 to
        50.39% at ff, as in the sign-off run.
+
+Second round on the merged design: failures and attempts
+========================================================
+
+The runs below are ``signoff sim`` runs of single benches at one corner on
+the design of commit 41e450a (schematic, nothing extracted), with the change
+named in each row. Jitter figures are model estimates. The table gives each
+failure or attempt, its cause and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure or attempt
+     - Cause
+     - Fix or state
+   * - Lock run drift over 10 ps at tt and ss.
+     - The lock run started at zero phase error, while the detector and
+       pump settle at a static error of their own (-0.02 ps at tt, -4.61 ps
+       at ss), and a 2e-4 frequency preset alone is worth up to about 10 ps
+       of drift in the window (linear model).
+     - The lock run starts at the static error from a detector and pump
+       deck, with five lead cycles and a 1e-4 preset. Drift -2.00 ps at tt
+       and -5.85 ps at ss, locked 1 at both. Presetting from the settling
+       run's final mean was dropped, because that run is still moving at
+       2.4 us.
+   * - Model settling 35 to 54% from the settling run, peak 17 to 28%.
+     - Three causes. The settling run at reltol 1e-3 wandered 10 to 20 ps
+       (settling 1242 ns at 1e-3, 697 ns at 1e-5, 700 ns at 1e-6 at tt).
+       The pump's charge on short pulses rises 23.1 uA a second of error
+       at tt and 19.2 at ss, against the static 19.9 and 15.9 uA. The
+       charge arrives as a pulse at the reference edge, so the half-period
+       delay over-stated the peak (899 against 788 ps at cycle 2).
+     - Settling run at reltol 1e-5, the model takes the detector gain from
+       the pump deck and the divider delay alone. 2.29 and 0.48% at tt,
+       4.66 and 6.32% at ss. The tolerance fix alone left 20.9 and 20.4%,
+       and the detector gain with the half-period delay 27 to 36% on the
+       peak. The model bench still uses the static pump current and the
+       half-period delay.
+   * - osc bench at ss: band 0 at pbot 0.05 does not start at vl.
+     - The off units' keepers load the ring. Band 0 has every unit off and
+       a light plate swings most. The operating point is sound (stage
+       current 0.59 mA, dc stage gain 3.19), and the ring decays under
+       1 mV within 20 ns. With the keepers as 1 Gohm it swings 0.47 V pp.
+     - Attempts: 100 kohm and then 50 kohm of xhigh poly (w 0.35, l 18)
+       between each keeper and its plate. With 50 kohm the osc rows are met
+       at ss (185.38 MHz, 977.63 MHz, 59.83%) and tt (262.13 MHz, 1278.9 MHz,
+       61.14%), the psr bench reads 16.54 ps at ss, the ring gain rises
+       about 8% and the plates rise more slowly after a band step. osc at
+       ff and the loop and model benches were not run on it, so it is not
+       in the design.
+   * - Jitter estimate 64 to 76 ps against 14.
+     - A device breakdown from 10 kHz to 3 MHz gives the vbn diode 51%,
+       the replica tail 26%, the ib_swing diode 10% and the V-to-I sink 5%
+       of the ring bias's share.
+     - Seven attempts at tt (scratch noise deck that reproduces the bench's
+       ring-bias share): replica doubled 63.4 ps; replica tail as stacks of
+       four 3/0.3 units 59.3 ps (ratio drifts 0.84 to 0.94 with corner);
+       replica tail 12/0.6 dropped (current ratio 1.29 to 1.56); every tail
+       unit 6/0.6 52.0 ps; an RC filter on the ib_swing mirror 56 to 84 ps
+       (the resistor's noise dominates); tails, vbn diode and replica tail
+       at L 0.9 44.2 ps with the Kvco pole down 21%, rejected; the same at
+       L 0.6 50.7 ps at tt, 61.97 ps at ss in the model bench with the pole
+       at 14.21 MHz. The last was not confirmed on psr or at ff, so it is
+       not in the design.
+   * - bandwidth_high 4.29 MHz at ff.
+     - The loop gain is highest at N = 8 on band 31 at vl, and Icp with R
+       set a crossover that varies 1.8 times over corners and N.
+     - Four attempts (model): R lowered at 20 uA pushed peaking over 2 dB
+       (3.1 dB at 8 kohm, 40 pF); 10 uA with 23 kohm gave 1.67 to 2.90 MHz
+       and 1.41 dB; 10 uA, 24 kohm, 45 pF lengthened the slow tail; 10 uA,
+       24 kohm, 40 pF gave 1.768 to 2.238 MHz at tt and 1.883 to 3.050 MHz
+       at ff in the model bench, with the pump fault still caught (2.58 dB
+       at tt). It raises the jitter estimate to 85 ps at tt, needs a longer
+       settling run in the loop bench, and was not run at ss or in the loop
+       bench, so it is not in the design.
+   * - Crossing runs.
+     - Listed in the crossings table in this folder. The ring loses gain at
+       ff, 1.71 V, 125 C and at ss devices with low passives, d2s stops
+       toggling at ss, -40 C, and the ring bias's swing control fails at ff
+       devices with high passives.
+     - Open, listed in ``signoff/pending``. A d2s mend (two tail copies,
+       low-threshold first inverters, an extra ck pull-up) toggled at
+       2.2 GHz at ss, -40 C but raised the buffer's power by about 220 uW
+       and was not run over mismatch, so it is not in the design.
