@@ -490,7 +490,7 @@ names its run. It works in the steps below.
    first preset of vctrl and the gain Kvco.
 2. Alignment. Whole-top runs that differ only in the times of the
    reference's edges find the preset at which the whole top runs within
-   0.02% of 800 MHz. The dividers start from whatever state the operating
+   0.01% of 800 MHz. The dividers start from whatever state the operating
    point leaves them in, and any change of the deck can change that state, so
    each preset is run until its own fb edges are known. A run holds the
    reference low until the first fb edge it has not yet seen, and the next
@@ -498,13 +498,16 @@ names its run. It works in the steps below.
    (16 ck periods, which repeats the dividers' load pattern) that ends on an
    unanswered fb edge and starts at least 15 ns after the ring's start, while
    the detector is idle. The preset is then moved by the frequency error over
-   the gain until the count is within 0.02%. Nothing is preset inside the
+   the gain until the count is within 0.01%. Nothing is preset inside the
    dividers. The detector starts reset and not armed (an ``.ic`` on its own
    set and precharge nodes).
 3. Run 1, transistors. The whole top at N = 16 with the last preset. The
    reference has one edge on each start-up fb edge, then the 50 MHz grid from
-   the first whole fb period for 21 cycles, then the grid 1 ns earlier for 10
-   cycles (the step). In sign-off the codes, hold and gate_en come from
+   the first whole fb period, placed at the detector's own static error, for
+   five lead cycles and the 20 judged ones, then the grid 1 ns earlier for 10
+   cycles (the step). Started at zero error, the loop pulled in by more
+   than the drift bound in the window, because the detector and pump settle
+   at a static error of their own. In sign-off the codes, hold and gate_en come from
    bench sources through kit gates. With ``--logic`` they come from the
    logic, built by ``scivane.cosim.build_cosim`` and started locked at
    N = 16, the band and fine code 6, through kit gates. The 20 cycles before
@@ -518,15 +521,22 @@ names its run. It works in the steps below.
    the logic's lock and the gate_en pin stay high through the run.
 4. Block runs for the model, in the same run folder (``benches/blocks.py``):
    pump currents, filter R, C1 and C2, Kvco and its pole at the loop's band
-   and preset, and the divider delay.
+   and preset, and the divider delay. A detector and pump deck (detector,
+   pump and comparator into vctrl held at the preset, errors of -100 to
+   +100 ps) gives the static error and the detector gain, the slope of the
+   charge a cycle against the error (``detector_gain_ua``, 23.10 uA at tt
+   against 19.95 uA of static pump current).
 5. Run 2, settling. Transistor bias, detector, pump, filter and window
    comparator, with the ring and dividers behavioural (f = 800 MHz + Kvco
    (vp - vctrl0) behind the measured Kvco pole, divided by 16). It starts in
    lock, the first reference edge comes 1 ns early, and it runs 2.4 us after
-   the step. It gives ``settling_ns``, ``peak_error_ps`` and
+   the step at reltol 1e-5 (at the default 1e-3 its error wandered 10 to
+   20 ps and its settling read 1242 against 697 ns). It gives ``settling_ns``, ``peak_error_ps`` and
    ``settle_drift_ps`` by the definitions of architecture section 8.
-6. Comparison. ``scivane/linear.py`` with the block runs' values and the same
-   1 ns step from lock, sampled at the reference edges over the same run
+6. Comparison. ``scivane/linear.py`` with the block runs' values, the
+   detector gain in place of the static pump current and the divider delay
+   as the loop's only delay (the pump's charge arrives as a pulse at the
+   reference edge), run from run 2's own first error over the same run
    length and read by the same code, gives ``model_settling_ns`` and
    ``model_peak_error_ps``. ``settling_error_pct`` and ``peak_error_pct`` are
    their distances from run 2 as a share of run 2's.
