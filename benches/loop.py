@@ -487,6 +487,29 @@ def transistor_run(band, vctrl, edges, delay, offset):
 # Detector and pump gain at the preset
 # ------------------------------------------------------------------------------
 
+def front_end(pumped):
+    """Supplies, bias, detector, pump into pumped, filter on vctrl, window comparator and hold."""
+    return [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
+            "* the bias outputs of the ring, ringbias and d2s sink into 0.8 V",
+            *blocks.bias_outputs("xbias", "vdd", {"ib_cp": "ib_cp", "ib_comp": "ib_comp",
+                                                   "vl": "vl", "vmid": "vmid", "vh": "vh"}),
+            "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
+            f"xcp vdd 0 up up_b dn dn_b hold ib_cp vmid {pumped} vzero cp",
+            "xlpf vctrl vzero 0 lpf",
+            f"xwcomp vdd 0 ref {pumped} vl vh ib_comp hi lo wcomp",
+            "chi hi 0 2f", "clo lo 0 2f",
+            f"vhold hold_n 0 {VDD}", "xhold hold_n 0 0 vddb vddb hold sky130_fd_sc_hd__inv_1"]
+
+
+def edge_buffer(name):
+    """Kit inverters from name_src to name, as the reference's own buffers."""
+    return [f"x{name}a {name}_src 0 0 vddb vddb {name}_n sky130_fd_sc_hd__inv_2",
+            f"x{name}b {name}_n 0 0 vddb vddb {name} sky130_fd_sc_hd__inv_4"]
+
+
+DETECTOR_LOADS = [f"cref ref 0 {REF_LOAD}", f"cfb fb 0 {REF_LOAD}"]
+DETECTOR_RESET = f".ic v(xpfd.ub)={VDD} v(xpfd.db)={VDD} v(xpfd.ua)=0 v(xpfd.da)=0"
+
 def source_pwl(edges):
     points = ["0 0"]
     for start in edges:
@@ -509,23 +532,11 @@ def detector_gain(vctrl):
         fb_times.append(T_LOCK + index * period + error)
     tstop = ref_times[-1] + period
     lines = preamble("gain: transistor pfd, cp and wcomp into vctrl held at the preset")
-    lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
-              *blocks.bias_outputs("xbias", "vdd", {"ib_cp": "ib_cp", "ib_comp": "ib_comp",
-                                                     "vl": "vl", "vmid": "vmid", "vh": "vh"}),
-              "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
-              "xcp vdd 0 up up_b dn dn_b hold ib_cp vmid pumped vzero cp",
-              "xwcomp vdd 0 ref pumped vl vh ib_comp hi lo wcomp",
-              "chi hi 0 2f", "clo lo 0 2f",
-              "vcharge pumped vctrl 0", f"vhold_vctrl vctrl 0 {vctrl:.5f}", "xlpf vctrl vzero 0 lpf",
-              f"vhold hold_n 0 {VDD}", "xhold hold_n 0 0 vddb vddb hold sky130_fd_sc_hd__inv_1",
-              f"vrefsrc ref_src 0 {source_pwl(ref_times)}",
-              "xrefa ref_src 0 0 vddb vddb ref_n sky130_fd_sc_hd__inv_2",
-              "xrefb ref_n 0 0 vddb vddb ref sky130_fd_sc_hd__inv_4",
-              f"vfbsrc fb_src 0 {source_pwl(fb_times)}",
-              "xfba fb_src 0 0 vddb vddb fb_n sky130_fd_sc_hd__inv_2",
-              "xfbb fb_n 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4",
-              f"cref ref 0 {REF_LOAD}", f"cfb fb 0 {REF_LOAD}",
-              f".ic v(xpfd.ub)={VDD} v(xpfd.db)={VDD} v(xpfd.ua)=0 v(xpfd.da)=0",
+    lines += [*front_end("pumped"),
+              "vcharge pumped vctrl 0", f"vhold_vctrl vctrl 0 {vctrl:.5f}",
+              f"vrefsrc ref_src 0 {source_pwl(ref_times)}", *edge_buffer("ref"),
+              f"vfbsrc fb_src 0 {source_pwl(fb_times)}", *edge_buffer("fb"),
+              *DETECTOR_LOADS, DETECTOR_RESET,
               ".option reltol=1e-5",
               ".save v(ref) v(fb) i(vcharge)",
               f".tran 10p {tstop:.5e} 0 50p",
@@ -562,21 +573,11 @@ def settling_run(vctrl, gain, pole):
     period = 1 / FREF
     sharp = 1 / (2 * np.pi * FREF * EDGE)
     lines = preamble("settle: transistor pfd, cp, lpf, wcomp and bias; behavioural ring and dividers")
-    lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
-              "* the bias outputs of the ring, ringbias and d2s sink into 0.8 V",
-              *blocks.bias_outputs("xbias", "vdd", {"ib_cp": "ib_cp", "ib_comp": "ib_comp",
-                                                     "vl": "vl", "vmid": "vmid", "vh": "vh"}),
-              "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
-              "xcp vdd 0 up up_b dn dn_b hold ib_cp vmid vctrl vzero cp",
-              "xlpf vctrl vzero 0 lpf",
-              "xwcomp vdd 0 ref vctrl vl vh ib_comp hi lo wcomp",
-              "chi hi 0 2f", "clo lo 0 2f",
-              f"vhold hold_n 0 {VDD}", "xhold hold_n 0 0 vddb vddb hold sky130_fd_sc_hd__inv_1",
+    lines += [*front_end("vctrl"),
               "* reference, the step at its first edge",
               f"vrefsrc ref_src 0 pulse(0 {VDD} {T_LOCK - STEP:.5e} {EDGE:.0e} {EDGE:.0e} "
               f"{0.5 * period - EDGE:.4e} {period:.4e})",
-              "xrefa ref_src 0 0 vddb vddb ref_n sky130_fd_sc_hd__inv_2",
-              "xrefb ref_n 0 0 vddb vddb ref sky130_fd_sc_hd__inv_4",
+              *edge_buffer("ref"),
               "* oscillator and dividers",
               "epole buffered 0 vctrl 0 1",
               "rpole buffered vp 1k",
@@ -585,12 +586,11 @@ def settling_run(vctrl, gain, pole):
               "cvco deviation 0 1n",
               f"bdiv fb_src 0 v={VDD / 2}*(1+tanh({sharp:.4f}*sin(2*pi*({FREF:.6e}*(time-{T_LOCK:.5e})"
               f"+v(deviation)/{N}))))",
-              "xfba fb_src 0 0 vddb vddb fb_n sky130_fd_sc_hd__inv_2",
-              "xfbb fb_n 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4",
-              f"cref ref 0 {REF_LOAD}", f"cfb fb 0 {REF_LOAD}",
+              *edge_buffer("fb"),
+              *DETECTOR_LOADS,
               f".ic v(vctrl)={vctrl:.5f} v(vzero)={vctrl:.5f} v(vp)={vctrl:.5f} v(deviation)=0",
               ".option reltol=1e-5",
-              f".ic v(xpfd.ub)={VDD} v(xpfd.db)={VDD} v(xpfd.ua)=0 v(xpfd.da)=0",
+              DETECTOR_RESET,
               ".save v(ref) v(fb) v(vctrl)",
               f".tran 10p {tstop:.5e} 0 100p",
               ".control", "run", "wrdata settle.txt v(ref) v(fb) v(vctrl)", "quit", ".endc"]
