@@ -265,8 +265,12 @@ parameters measured in the same run, and the jitter is an estimate. The osc
 bench failed at ss in that run, and again on the present bench code (``signoff
 sim signoff/scivane.toml osc --corner ss``), because band 0 at a bottom-plate
 fraction of 0.05 gives no ring edge at vl. Every row that misses stands in
-``signoff/pending`` with its best figure. The sections below give earlier
-figures of each block with the runs that made them.
+``signoff/pending`` with its best figure. The loop rows (lock_typical, lock,
+ref_spur, power, model_settling, model_peak_phase) are the exception: they
+come from one ``signoff sim signoff/scivane.toml loop --corner C`` run of the
+revised loop bench at each corner (commit 523a7cb, same circuits, schematic
+and model), and the whole CI has not been run on that bench. The sections
+below give earlier figures of each block with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -359,45 +363,45 @@ figures of each block with the runs that made them.
    * - lock_typical
      - loop.locked
      - 1 at tt
-     - 0 (drift -11.7 ps)
+     - 1 (drift -2.00 ps)
      - tt only
      - tt only
-     - schematic, loop bench (two-run form)
+     - schematic, loop bench at 523a7cb
    * - lock
      - loop.locked
      - 1
-     - 0 (drift -11.7 ps)
-     - 0 (drift -12.0 ps)
-     - 1
-     - schematic, loop bench (two-run form)
+     - 1 (drift -2.00 ps)
+     - 1 (drift -5.85 ps)
+     - 1 (drift 0.57 ps)
+     - schematic, loop bench at 523a7cb
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - -49.10
-     - -70.28
-     - -61.28
-     - schematic, loop bench transistor run
+     - -48.79
+     - -73.12
+     - -63.98
+     - schematic, loop bench at 523a7cb, transistor run
    * - power
      - loop.power_mw
      - at most 12 mW at tt
      - 7.975
      - tt only
      - tt only
-     - schematic, loop bench transistor run
+     - schematic, loop bench at 523a7cb, transistor run
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
-     - 35.32
-     - 54.45
-     - 26.28
-     - model against the settling run
+     - 2.29
+     - 4.66
+     - 2.62
+     - model against the settling run, loop bench at 523a7cb
    * - model_peak_phase
      - loop.peak_error_pct
      - at most 20 %
-     - 17.22
-     - 24.48
-     - 28.04
-     - model against the settling run
+     - 0.48
+     - 6.32
+     - 0.19
+     - model against the settling run, loop bench at 523a7cb
    * - logic_bench
      - logic.failures
      - 0

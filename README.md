@@ -45,7 +45,10 @@ corners (tt 1.8 V 27 C; ss 1.71 V 125 C with resistors and capacitors high; ff
 figures from the phase-domain model with block parameters measured at the same
 corner. Every figure comes from one sign-off run, `signoff run signoff/scivane.toml`
 in a clean clone under `.ci/run` (commit 93b8fd2), except the osc bench at ss,
-whose failure stands as run again on the present bench code. The
+whose failure stands as run again on the present bench code, and the loop
+rows, which come from one `signoff sim` run of the revised loop bench at each
+corner (commit 523a7cb, same circuits). The whole CI has not been run on the
+revised loop bench. The
 [datasheet](doc/datasheet.rst) gives each block's figures and runs. Jitter is an estimate from .noise and
 impulse-sensitivity runs, not a measurement.
 
@@ -62,12 +65,12 @@ impulse-sensitivity runs, not a measurement.
 | peaking | `model.peaking_max_db` | at most 2 dB | 0.873 | 0.746 | 1.031 | model |
 | duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.52 | 48.78 | 46.70 | schematic, duty bench |
 | duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 51.92 | 53.68 | 50.39 | schematic, duty bench |
-| lock_typical | `loop.locked` | 1 at tt | 0 (drift -11.7 ps) | tt only | tt only | schematic, loop bench (two-run form) |
-| lock | `loop.locked` | 1 | 0 (drift -11.7 ps) | 0 (drift -12.0 ps) | 1 | schematic, loop bench (two-run form) |
-| ref_spur | `loop.spur_dbc` | at most -32 dBc | -49.10 | -70.28 | -61.28 | schematic, loop bench transistor run |
-| power | `loop.power_mw` | at most 12 mW at tt | 7.975 | tt only | tt only | schematic, loop bench transistor run |
-| model_settling | `loop.settling_error_pct` | at most 20 % | 35.32 | 54.45 | 26.28 | model against the settling run |
-| model_peak_phase | `loop.peak_error_pct` | at most 20 % | 17.22 | 24.48 | 28.04 | model against the settling run |
+| lock_typical | `loop.locked` | 1 at tt | 1 (drift -2.00 ps) | tt only | tt only | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
+| lock | `loop.locked` | 1 | 1 (drift -2.00 ps) | 1 (drift -5.85 ps) | 1 (drift 0.57 ps) | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
+| ref_spur | `loop.spur_dbc` | at most -32 dBc | -48.79 | -73.12 | -63.98 | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
+| power | `loop.power_mw` | at most 12 mW at tt | 7.975 | tt only | tt only | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
+| model_settling | `loop.settling_error_pct` | at most 20 % | 2.29 | 4.66 | 2.62 | model against the settling run, loop bench at 523a7cb |
+| model_peak_phase | `loop.peak_error_pct` | at most 20 % | 0.48 | 6.32 | 0.19 | model against the settling run, loop bench at 523a7cb |
 | logic_bench | `logic.failures` | 0 | 0 | no corner | no corner | logic bench, model plant |
 | logic_cases | `logic.cases` | at least 20 | 65 | no corner | no corner | logic bench |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 | no corner | no corner | logic bench in Icarus |
