@@ -409,7 +409,9 @@ def oscillator(band, fine, vctrl_source):
               f"cck ck 0 {CK_LOAD}"]
     lines += [f"vc{bit} c{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
     lines += [f"vf{unit} f{unit} 0 {vdd if unit < fine else 0}" for unit in range(12)]
-    lines += [f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}", ".options method=trap"]
+    # The default dynamic gmin stepping fails on this operating point before true gmin
+    # stepping finds it; source stepping lands on the same point in half the iterations.
+    lines += [f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}", ".options method=trap gminsteps=0 klu"]
     return lines
 
 
@@ -428,18 +430,22 @@ def periods(t, vd, start):
     return edges, (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
-    """ck frequency of one band at each vctrl level, each from its own operating point.
+def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None, lengths=(1, 2)):
+    """ck frequency of one band at each vctrl level, each from its own operating point, and
+    the run length (1 or 2) it came from.
 
     The run is one deck with one transient a level. The frequency is the mean of the last
     four periods, and the last two may differ from the two before by at most 0.2%. A ring
-    still settling from its start is run again twice as long, and fails if it still moves."""
+    still settling from its start is run again twice as long, and fails if it still moves.
+    lengths (2,) starts at the doubled run."""
+    if not lengths or any(length not in (1, 2) for length in lengths):
+        raise BlockError(f"ring run lengths must be 1 or 2, got {lengths}")
     # vh runs about 15% above vmid; a rough guess gets more margin than a measured hint
     guess = frequency or guess_frequency(band)
     margin = 1.15 if frequency else 1.3
     tmax = 1 / (36 * margin * guess)
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
-    for length in (1, 2):
+    for length in lengths:
         stop = length * (6e-9 + 5.5 * margin / guess)
         lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
         lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
@@ -459,9 +465,9 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None):
                     raise BlockError(f"{name}: ring not oscillating at vctrl {level:.3f}")
                 edges, _ = periods(data["time"], data["vd"], 2e-9)
                 result.append(settled_frequency(edges, f"{name} at vctrl {level:.3f}", count=4))
-            return result
+            return result, length
         except RingUnsettled:
-            if length == 2:
+            if length == lengths[-1]:
                 raise
 
 

@@ -42,6 +42,7 @@ def cpu_seconds():
 def tuning(run, window):
     """Measured bands and the fitted law; the fine weight from the band nearest 800 MHz."""
     measured = {}
+    lengths = (1, 2)
     for band in MEASURED:
         # hints for the run length: the slowest band runs at 0.26 to 0.30 of the fastest at every
         # corner, and the others lie between measured bands
@@ -52,21 +53,26 @@ def tuning(run, window):
             known = sorted(measured)
             periods = [1 / measured[b][1] for b in known]
             hint = 1 / float(np.interp(band, known, periods))
-        measured[band] = blocks.ring(run, band, window, frequency=hint)
+        measured[band], length = blocks.ring(run, band, window, frequency=hint, lengths=lengths)
         print(f"# band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in measured[band])
-              + " MHz at vl, vmid, vh", flush=True)
+              + " MHz at vl, vmid, vh" + (" (doubled run)" if length == 2 else ""), flush=True)
+        # vl settles slowest in every band, so once one band needs the doubled run the
+        # others start there rather than repeat the short run first
+        if length == 2:
+            lengths = (2,)
 
     rough = parameters.fit_tuning(measured)
     near = min(range(parameters.BANDS), key=lambda b: abs(rough["bands_hz"][b][1] - CARRIER_N * FREF))
     fine = {}
     for code in (0,):
         hint = rough["bands_hz"][near][1] * (1 + rough["fine_step_rel"][near]) ** (code - parameters.FINE_MID)
-        fine[code] = blocks.ring(run, near, [window[1]], fine=code, frequency=hint)[0]
+        fine[code] = blocks.ring(run, near, [window[1]], fine=code, frequency=hint)[0][0]
         print(f"# band {near}, fine {code}: {fine[code] / 1e6:.1f} MHz at vmid", flush=True)
     law = parameters.fit_tuning(measured, near, fine)
     law["measured"] = {str(band): values for band, values in measured.items()}
     law["fine_band"] = near
     law["fine_measured"] = {str(code): value for code, value in fine.items()}
+    law["doubled_runs"] = lengths == (2,)
     return law
 
 
@@ -120,14 +126,21 @@ def carrier_vctrl(values, band):
 # Noise estimate at 800 MHz
 # ------------------------------------------------------------------------------
 
-def noise_estimate(run, values):
+def kick_spacings(law):
+    """Kick spacings (periods) to try in turn.
+
+    A ring whose bias loops recover slowly is kicked again twice as far apart. The band runs
+    see the same slow recovery, so a ring that needed their doubled run starts at 10."""
+    return (10,) if law["doubled_runs"] else (5, 10)
+
+
+def noise_estimate(run, values, law):
     band = parameters.select_band(values, CARRIER_N)
     vctrl = carrier_vctrl(values, band)
     carrier = parameters.frequency(values, band, parameters.FINE_MID, vctrl)
     loop = linear.loop_at(values, CARRIER_N, band, vctrl)
 
-    # A ring whose bias loops recover slowly is kicked again twice as far apart.
-    for spacing in (5, 10):
+    for spacing in kick_spacings(law):
         kick = blocks.kicks(run, band, vctrl, carrier, spacing=spacing)
         largest = float(np.max(np.abs(kick["isf_rad_per_c"]))) * kick["charge_c"] * kick["period_s"] / (2 * math.pi)
         if kick["floor_s"] <= 0.05 * largest:
@@ -219,7 +232,7 @@ def main():
               f"peaking {row['peaking_db']:.3f} dB, margin {row['pm_deg']:.1f} deg", flush=True)
     figures = linear.bandwidth_figures(rows)
 
-    estimate = noise_estimate(run, values)
+    estimate = noise_estimate(run, values, law)
     for name, value in estimate["jitter_by_source_s"].items():
         print(f"# jitter estimate from {name}: {value * 1e12:.3f} ps rms", flush=True)
 

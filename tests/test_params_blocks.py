@@ -201,3 +201,80 @@ def test_step_still_moving_in_its_window_raises():
     edges = stepped_edges(pole=10e6)
     with pytest.raises(blocks.StepUnsettled):
         blocks.step_figures(edges, 14e-9, (6e-9, 13.5e-9), (26e-9, 36e-9), 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Ring runs and their doubled length
+# ------------------------------------------------------------------------------
+
+def ring_corner(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def fake_ring_simulator(monkeypatch, settled_stop):
+    """Stand-in for ngspice: each level's output is a sine at 1 GHz + (vctrl - 0.9) * 400 MHz/V,
+    steady in a run reaching settled_stop and rising 1% a period in a shorter one."""
+    stops = []
+
+    def simulate(run, name, lines):
+        level = stop = None
+        for line in lines:
+            words = line.split()
+            if line.startswith("alter vctl"):
+                level = float(words[-1])
+            elif line.startswith("tran"):
+                stop = float(words[2])
+                stops.append(stop)
+            elif line.startswith("wrdata"):
+                f = 1e9 + (level - 0.9) * 400e6
+                t = np.arange(0, stop, 1 / (60 * f))
+                rate = f * (1 + (0.0 if stop >= settled_stop else 0.01) * f * t)
+                phase = 2 * np.pi * np.cumsum(rate) / (60 * f)
+                rows = "\n".join(f"{a:.9e} {b:.6e}" for a, b in zip(t, 0.3 * np.sin(phase)))
+                (pathlib.Path(run) / words[1]).write_text(" time vd\n" + rows + "\n")
+        return ""
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    return stops
+
+
+def test_ring_settled_in_the_short_run(monkeypatch, tmp_path):
+    ring_corner(monkeypatch, tmp_path)
+    stops = fake_ring_simulator(monkeypatch, settled_stop=0.0)
+    result, length = blocks.ring(tmp_path, 8, [1.15, 0.65], frequency=1e9)
+    assert length == 1 and len(stops) == 2
+    assert result == pytest.approx([1.1e9, 0.9e9], rel=2e-4)
+
+
+def test_ring_doubled_when_the_short_run_drifts(monkeypatch, tmp_path):
+    ring_corner(monkeypatch, tmp_path)
+    stops = fake_ring_simulator(monkeypatch, settled_stop=20e-9)
+    result, length = blocks.ring(tmp_path, 8, [0.65, 1.15], frequency=1e9)
+    assert length == 2 and len(stops) == 4
+    assert stops[2] == pytest.approx(2 * stops[0]) and stops[2] > 20e-9 > stops[0]
+    assert result == pytest.approx([0.9e9, 1.1e9], rel=2e-4)
+
+
+def test_ring_starts_at_the_doubled_run(monkeypatch, tmp_path):
+    ring_corner(monkeypatch, tmp_path)
+    stops = fake_ring_simulator(monkeypatch, settled_stop=20e-9)
+    result, length = blocks.ring(tmp_path, 8, [0.9], frequency=1e9, lengths=(2,))
+    assert length == 2 and len(stops) == 1 and stops[0] > 20e-9
+    assert result == pytest.approx([1e9], rel=2e-4)
+
+
+def test_ring_that_never_settles_or_bad_lengths_raise(monkeypatch, tmp_path):
+    ring_corner(monkeypatch, tmp_path)
+    fake_ring_simulator(monkeypatch, settled_stop=1.0)
+    with pytest.raises(blocks.RingUnsettled):
+        blocks.ring(tmp_path, 8, [0.9], frequency=1e9)
+    with pytest.raises(blocks.RingUnsettled):
+        blocks.ring(tmp_path, 8, [0.9], frequency=1e9, lengths=(2,))
+    for lengths in ((), (3,), (1, 4)):
+        with pytest.raises(blocks.BlockError):
+            blocks.ring(tmp_path, 8, [0.9], frequency=1e9, lengths=lengths)
