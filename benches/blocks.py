@@ -29,6 +29,11 @@ NONLEAF = ("ring", "coarsearray", "finearray", "ringcore")
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|could not find|"
                       r"unknown subckt|aborted|non-existent|failed|no such vector).*$")
 
+# source stepping that completed, with no other stepping or failure inside
+STEPPED = re.compile(r"(?is)note: starting source stepping"
+                     r"(?:(?!note: starting source stepping|source stepping failed).)*?"
+                     r"note: source stepping completed")
+
 
 # CPU seconds of each deck's ngspice run, by deck name
 CPU = {}
@@ -95,14 +100,23 @@ def simulate(run, name, lines):
     CPU[name] = CPU.get(name, 0.0) + _children_cpu() - started
     text = result.stdout + result.stderr
     (run / f"{name}.log").write_text(text)
-    # A failed gmin stepping is followed by the next method; only its own failure counts.
-    failing = [match.group(0).strip() for match in FAILURES.finditer(text)
-               if not match.group(0).lstrip().startswith("Circuit:")
-               and not re.search(r"(?i)warning: dynamic gmin stepping failed", match.group(0))]
+    failing = solver_failures(text)
     if result.returncode != 0 or failing:
         detail = failing[0] if failing else f"exit {result.returncode}"
         raise BlockError(f"{name}: ngspice failed ({detail}); see {run / (name + '.log')}")
     return text
+
+
+def solver_failures(text):
+    """Failure lines of an ngspice log.
+
+    A failed gmin stepping is followed by the next method; only its own failure counts.
+    Source stepping starts with every supply at zero, where d2s's gate nodes float, so a
+    singular matrix inside a stepping that then completes is not a failure."""
+    text = STEPPED.sub(lambda block: re.sub(r"(?im)^.*singular matrix.*$", "", block.group(0)), text)
+    return [match.group(0).strip() for match in FAILURES.finditer(text)
+            if not match.group(0).lstrip().startswith("Circuit:")
+            and not re.search(r"(?i)warning: dynamic gmin stepping failed", match.group(0))]
 
 
 def table(path):

@@ -278,3 +278,22 @@ def test_ring_that_never_settles_or_bad_lengths_raise(monkeypatch, tmp_path):
     for lengths in ((), (3,), (1, 4)):
         with pytest.raises(blocks.BlockError):
             blocks.ring(tmp_path, 8, [0.9], frequency=1e9, lengths=lengths)
+
+
+# ------------------------------------------------------------------------------
+# ngspice log failures
+# ------------------------------------------------------------------------------
+
+def test_solver_failures_inside_and_outside_source_stepping():
+    completed = ("Note: Starting source stepping\nWarning: singular matrix:  check node xd2s.gate_b\n\n"
+                 "Note: Source stepping completed\n")
+    assert blocks.solver_failures("No. of Data Rows : 682\n" + completed) == []
+    assert blocks.solver_failures("Note: Starting dynamic gmin stepping\n"
+                                  "Warning: Dynamic gmin stepping failed\n") == []
+    # a failed stepping, a singular matrix in the transient or a later stepping's failure all count
+    failed = ("Note: Starting source stepping\nWarning: singular matrix:  check node a\n"
+              "Warning: source stepping failed\n")
+    assert blocks.solver_failures(failed)
+    assert blocks.solver_failures(failed + completed)
+    assert blocks.solver_failures(completed + "Warning: singular matrix:  check node b\n")
+    assert blocks.solver_failures(completed + "doAnalyses: TRAN:  Timestep too small\n")
