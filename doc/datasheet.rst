@@ -1233,18 +1233,54 @@ that depends on it. The block decks are listed below.
      - bias, ringbias, ring core, d2s
      - ck frequency of band NN at fine code FF and vctrl at vl, vmid, vh,
        each from its own operating point; mean of the last periods, which
-       must agree within 0.2% between their halves
+       must agree within 0.2% between their halves, else the deck is run
+       again twice as long; once a band needs that, the later bands start
+       at the doubled length
    * - kvco_bNN
      - as above
      - +50 mV vctrl step: frequency before, gain, and the pole as the inverse
        Elmore delay of the frequency step
    * - kicks_bNN
      - as above
-     - 20 charge kicks of 5 fC into o1p and out of o1n, five periods apart,
-       in one transient
+     - 20 charge kicks of 5 fC into o1p and out of o1n in one transient,
+       five periods apart, or ten when the edges still drift by more than 5%
+       of the largest shift or the band runs needed the doubled length
    * - ringnoise, fmnoise, pumpnoise, filternoise, gate, gatenoise, pfd
      - see Noise estimate
      - noise at the bias points, the detector's reset overlap
+
+The oscillator decks (ring, kvco and kicks) find their operating point by
+source stepping and solve with KLU. The default dynamic gmin stepping fails
+on the ring's operating point before true gmin stepping completes it, and
+source stepping reaches the same point in under half the Newton iterations.
+The band 8 deck at tt took 32 s in a bench run with the defaults and 18 s in
+a scratch run with the two changes, and its three frequencies moved by at most
+3 ppm. At the first step of source stepping the supplies are zero and d2s's
+gate nodes float, so ngspice warns of a singular matrix there. The bench
+accepts that warning only inside a stepping that then completes.
+
+With these changes, and with the doubled ring length and the ten-period kicks
+taken at once where the band runs need them, the bench's CPU (``cpu_s``, in
+seconds) fell as listed below. Both rows come from model bench runs at each
+corner on a machine shared with other simulations. Every row figure moved by
+less than 0.03%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - before
+     - 301
+     - 548
+     - 357
+   * - after
+     - 232
+     - 306
+     - 265
 
 Tuning law
 ----------
