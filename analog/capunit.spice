@@ -5,7 +5,7 @@
 * pbot is the estimated bottom-plate parasitic as a fraction of the unit. The
 * kit MIM model has none, and "Lecture 130: Voltage-Controlled Oscillators"
 * (section Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the unit.
-.subckt capunit vdd vss p n en pbot=0.2 wsw=3
+.subckt capunit vdd vss p n en enb pbot=0.2 wsw=3 lkeep=0.15
 
 * ------------------------------------------------------------------------------
 * Unit capacitors
@@ -38,12 +38,19 @@ xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
 * ------------------------------------------------------------------------------
 * Off-state keepers
 * ------------------------------------------------------------------------------
-* The keeper's channel hangs on the off plate, and L trades its gate
-* capacitance (j) against loss. L = 1 costs about 60 kohm of parallel loss
-* per off unit at 1.3 GHz, as much as an on unit. L = 4 would raise j to 0.27.
-xkpp  botp  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1  w=0.42
+* An NMOS follower from vdd, gate on enb, lifts the off plate to about
+* vdd - Vtn (1.0 to 1.2 V with body effect) and then lets it go: once the
+* plate's low points sit at that level the follower is in weak inversion,
+* its resistance is megohms and it loses next to nothing at 1 GHz. A PMOS
+* keeper with its channel on would hang tens of kohm on every off plate,
+* near the worst value against the plate's own capacitance, and stop band 0
+* at ss. The follower's source sees only its overlap and junction, so j
+* falls. With enb low (unit on) it is off, so no unit draws static current.
+* lkeep = 1 on the fine units keeps the follower weaker than the switch
+* while the slow gate crosses its window.
+xkpp  vdd  enb  botp  vss  sky130_fd_pr__nfet_01v8  l={lkeep}  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
-xkpn  botn  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1  w=0.42
+xkpn  vdd  enb  botn  vss  sky130_fd_pr__nfet_01v8  l={lkeep}  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -52,5 +59,6 @@ xkpn  botn  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1  w=0.42
 cwbotp  botp  vss  0.3f
 cwbotn  botn  vss  0.3f
 cwen    en    vss  0.5f
+cwenb   enb   vss  0.5f
 
 .ends capunit

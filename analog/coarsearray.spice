@@ -63,114 +63,114 @@ cwo3n  o3n  vss  8f
 * ------------------------------------------------------------------------------
 * Bit 0, 1 unit a pair
 * ------------------------------------------------------------------------------
-xb0_o1_00  vdd  vss  o1p  o1n  en0  capunit  pbot={pbot}
-xb0_o2_00  vdd  vss  o2p  o2n  en0  capunit  pbot={pbot}
-xb0_o3_00  vdd  vss  o3p  o3n  en0  capunit  pbot={pbot}
+xb0_o1_00  vdd  vss  o1p  o1n  en0  cb0  capunit  pbot={pbot}
+xb0_o2_00  vdd  vss  o2p  o2n  en0  cb0  capunit  pbot={pbot}
+xb0_o3_00  vdd  vss  o3p  o3n  en0  cb0  capunit  pbot={pbot}
 
 * ------------------------------------------------------------------------------
 * Bit 1, 2 units a pair
 * ------------------------------------------------------------------------------
-xb1_o1_00  vdd  vss  o1p  o1n  en1  capunit  pbot={pbot}
-xb1_o1_01  vdd  vss  o1p  o1n  en1  capunit  pbot={pbot}
-xb1_o2_00  vdd  vss  o2p  o2n  en1  capunit  pbot={pbot}
-xb1_o2_01  vdd  vss  o2p  o2n  en1  capunit  pbot={pbot}
-xb1_o3_00  vdd  vss  o3p  o3n  en1  capunit  pbot={pbot}
-xb1_o3_01  vdd  vss  o3p  o3n  en1  capunit  pbot={pbot}
+xb1_o1_00  vdd  vss  o1p  o1n  en1  cb1  capunit  pbot={pbot}
+xb1_o1_01  vdd  vss  o1p  o1n  en1  cb1  capunit  pbot={pbot}
+xb1_o2_00  vdd  vss  o2p  o2n  en1  cb1  capunit  pbot={pbot}
+xb1_o2_01  vdd  vss  o2p  o2n  en1  cb1  capunit  pbot={pbot}
+xb1_o3_00  vdd  vss  o3p  o3n  en1  cb1  capunit  pbot={pbot}
+xb1_o3_01  vdd  vss  o3p  o3n  en1  cb1  capunit  pbot={pbot}
 
 * ------------------------------------------------------------------------------
 * Bit 2, 4 units a pair
 * ------------------------------------------------------------------------------
-xb2_o1_00  vdd  vss  o1p  o1n  en2  capunit  pbot={pbot}
-xb2_o1_01  vdd  vss  o1p  o1n  en2  capunit  pbot={pbot}
-xb2_o1_02  vdd  vss  o1p  o1n  en2  capunit  pbot={pbot}
-xb2_o1_03  vdd  vss  o1p  o1n  en2  capunit  pbot={pbot}
-xb2_o2_00  vdd  vss  o2p  o2n  en2  capunit  pbot={pbot}
-xb2_o2_01  vdd  vss  o2p  o2n  en2  capunit  pbot={pbot}
-xb2_o2_02  vdd  vss  o2p  o2n  en2  capunit  pbot={pbot}
-xb2_o2_03  vdd  vss  o2p  o2n  en2  capunit  pbot={pbot}
-xb2_o3_00  vdd  vss  o3p  o3n  en2  capunit  pbot={pbot}
-xb2_o3_01  vdd  vss  o3p  o3n  en2  capunit  pbot={pbot}
-xb2_o3_02  vdd  vss  o3p  o3n  en2  capunit  pbot={pbot}
-xb2_o3_03  vdd  vss  o3p  o3n  en2  capunit  pbot={pbot}
+xb2_o1_00  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
+xb2_o1_01  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
+xb2_o1_02  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
+xb2_o1_03  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
+xb2_o2_00  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
+xb2_o2_01  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
+xb2_o2_02  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
+xb2_o2_03  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
+xb2_o3_00  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
+xb2_o3_01  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
+xb2_o3_02  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
+xb2_o3_03  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
 
 * ------------------------------------------------------------------------------
 * Bit 3, 8 units a pair
 * ------------------------------------------------------------------------------
-xb3_o1_00  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o1_01  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o1_02  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o1_03  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o1_04  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o1_05  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o1_06  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o1_07  vdd  vss  o1p  o1n  en3  capunit  pbot={pbot}
-xb3_o2_00  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o2_01  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o2_02  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o2_03  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o2_04  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o2_05  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o2_06  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o2_07  vdd  vss  o2p  o2n  en3  capunit  pbot={pbot}
-xb3_o3_00  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
-xb3_o3_01  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
-xb3_o3_02  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
-xb3_o3_03  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
-xb3_o3_04  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
-xb3_o3_05  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
-xb3_o3_06  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
-xb3_o3_07  vdd  vss  o3p  o3n  en3  capunit  pbot={pbot}
+xb3_o1_00  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_01  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_02  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_03  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_04  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_05  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_06  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_07  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_00  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_01  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_02  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_03  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_04  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_05  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_06  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o2_07  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_00  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_01  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_02  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_03  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_04  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_05  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_06  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o3_07  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
 
 * ------------------------------------------------------------------------------
 * Bit 4, 16 units a pair
 * ------------------------------------------------------------------------------
-xb4_o1_00  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_01  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_02  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_03  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_04  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_05  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_06  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_07  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_08  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_09  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_10  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_11  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_12  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_13  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_14  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o1_15  vdd  vss  o1p  o1n  en4  capunit  pbot={pbot}
-xb4_o2_00  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_01  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_02  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_03  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_04  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_05  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_06  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_07  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_08  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_09  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_10  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_11  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_12  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_13  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_14  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o2_15  vdd  vss  o2p  o2n  en4  capunit  pbot={pbot}
-xb4_o3_00  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_01  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_02  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_03  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_04  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_05  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_06  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_07  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_08  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_09  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_10  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_11  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_12  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_13  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_14  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
-xb4_o3_15  vdd  vss  o3p  o3n  en4  capunit  pbot={pbot}
+xb4_o1_00  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_01  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_02  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_03  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_04  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_05  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_06  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_07  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_08  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_09  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_10  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_11  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_12  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_13  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_14  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_15  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_00  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_01  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_02  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_03  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_04  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_05  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_06  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_07  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_08  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_09  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_10  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_11  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_12  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_13  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_14  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o2_15  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_00  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_01  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_02  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_03  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_04  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_05  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_06  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_07  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_08  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_09  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_10  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_11  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_12  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_13  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_14  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o3_15  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
 
 .ends coarsearray

@@ -19,7 +19,7 @@
 * where the PMOS inverts, near 1.06 V at ss and 1.25 V at ff. Each diode path
 * has a long resistor beside it that brings the gate to the rail in the end,
 * where the diode would leave it short.
-.subckt finedriver vdd vss f g fast fastb
+.subckt finedriver vdd vss f g fb fast fastb
 xna   fb  f   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xpa   fb  f   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 
@@ -70,30 +70,30 @@ xfpa  fastb  fast  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  
 cwfast   fast   vss  2f
 cwfastb  fastb  vss  6f
 
-xdrv0   vdd  vss  f0   g0  fast  fastb   finedriver
-xu0     vdd  vss  o1p  o1n  g0   capunit  pbot={pbot}
-xdrv1   vdd  vss  f1   g1  fast  fastb   finedriver
-xu1     vdd  vss  o2p  o2n  g1   capunit  pbot={pbot}
-xdrv2   vdd  vss  f2   g2  fast  fastb   finedriver
-xu2     vdd  vss  o3p  o3n  g2   capunit  pbot={pbot}
-xdrv3   vdd  vss  f3   g3  fast  fastb   finedriver
-xu3     vdd  vss  o1p  o1n  g3   capunit  pbot={pbot}
-xdrv4   vdd  vss  f4   g4  fast  fastb   finedriver
-xu4     vdd  vss  o2p  o2n  g4   capunit  pbot={pbot}
-xdrv5   vdd  vss  f5   g5  fast  fastb   finedriver
-xu5     vdd  vss  o3p  o3n  g5   capunit  pbot={pbot}
-xdrv6   vdd  vss  f6   g6  fast  fastb   finedriver
-xu6     vdd  vss  o1p  o1n  g6   capunit  pbot={pbot}
-xdrv7   vdd  vss  f7   g7  fast  fastb   finedriver
-xu7     vdd  vss  o2p  o2n  g7   capunit  pbot={pbot}
-xdrv8   vdd  vss  f8   g8  fast  fastb   finedriver
-xu8     vdd  vss  o3p  o3n  g8   capunit  pbot={pbot}
-xdrv9   vdd  vss  f9   g9  fast  fastb   finedriver
-xu9     vdd  vss  o1p  o1n  g9   capunit  pbot={pbot}
-xdrv10  vdd  vss  f10  g10  fast  fastb  finedriver
-xu10    vdd  vss  o2p  o2n  g10  capunit  pbot={pbot}
-xdrv11  vdd  vss  f11  g11  fast  fastb  finedriver
-xu11    vdd  vss  o3p  o3n  g11  capunit  pbot={pbot}
+xdrv0   vdd  vss  f0   g0  gb0  fast  fastb   finedriver
+xu0     vdd  vss  o1p  o1n  g0   gb0  capunit  pbot={pbot}  lkeep=1
+xdrv1   vdd  vss  f1   g1  gb1  fast  fastb   finedriver
+xu1     vdd  vss  o2p  o2n  g1   gb1  capunit  pbot={pbot}  lkeep=1
+xdrv2   vdd  vss  f2   g2  gb2  fast  fastb   finedriver
+xu2     vdd  vss  o3p  o3n  g2   gb2  capunit  pbot={pbot}  lkeep=1
+xdrv3   vdd  vss  f3   g3  gb3  fast  fastb   finedriver
+xu3     vdd  vss  o1p  o1n  g3   gb3  capunit  pbot={pbot}  lkeep=1
+xdrv4   vdd  vss  f4   g4  gb4  fast  fastb   finedriver
+xu4     vdd  vss  o2p  o2n  g4   gb4  capunit  pbot={pbot}  lkeep=1
+xdrv5   vdd  vss  f5   g5  gb5  fast  fastb   finedriver
+xu5     vdd  vss  o3p  o3n  g5   gb5  capunit  pbot={pbot}  lkeep=1
+xdrv6   vdd  vss  f6   g6  gb6  fast  fastb   finedriver
+xu6     vdd  vss  o1p  o1n  g6   gb6  capunit  pbot={pbot}  lkeep=1
+xdrv7   vdd  vss  f7   g7  gb7  fast  fastb   finedriver
+xu7     vdd  vss  o2p  o2n  g7   gb7  capunit  pbot={pbot}  lkeep=1
+xdrv8   vdd  vss  f8   g8  gb8  fast  fastb   finedriver
+xu8     vdd  vss  o3p  o3n  g8   gb8  capunit  pbot={pbot}  lkeep=1
+xdrv9   vdd  vss  f9   g9  gb9  fast  fastb   finedriver
+xu9     vdd  vss  o1p  o1n  g9   gb9  capunit  pbot={pbot}  lkeep=1
+xdrv10  vdd  vss  f10  g10  gb10  fast  fastb  finedriver
+xu10    vdd  vss  o2p  o2n  g10  gb10  capunit  pbot={pbot}  lkeep=1
+xdrv11  vdd  vss  f11  g11  gb11  fast  fastb  finedriver
+xu11    vdd  vss  o3p  o3n  g11  gb11  capunit  pbot={pbot}  lkeep=1
 
 * array trunk on each ring node, estimated
 cwo1p  o1p  vss  2f

@@ -31,15 +31,15 @@ xfdn    fup    0  0  vdd  vdd  fdn    sky130_fd_sc_hd__inv_1
 xfastb   vdd  0    fastb_off  finefast
 xfastbh  vdd  vdd  fastb_on   finefast
 
-xdrvup  vdd  0  fup  gup  0    fastb_off  finedriver
-xunitup vdd  0  pup  ncm  gup  capunit  pbot={pb}  wsw={ws}
-xdrvdn  vdd  0  fdn  gdn  0    fastb_off  finedriver
-xunitdn vdd  0  pdn  ncm  gdn  capunit  pbot={pb}  wsw={ws}
+xdrvup  vdd  0  fup  gup  gbup  0    fastb_off  finedriver
+xunitup vdd  0  pup  ncm  gup  gbup  capunit  pbot={pb}  wsw={ws}  lkeep=1
+xdrvdn  vdd  0  fdn  gdn  gbdn  0    fastb_off  finedriver
+xunitdn vdd  0  pdn  ncm  gdn  gbdn  capunit  pbot={pb}  wsw={ws}  lkeep=1
 
-xdrvuph  vdd  0  fup  guph  vdd  fastb_on  finedriver
-xunituph vdd  0  puph ncm   guph capunit  pbot={pb}  wsw={ws}
-xdrvdnh  vdd  0  fdn  gdnh  vdd  fastb_on  finedriver
-xunitdnh vdd  0  pdnh ncm   gdnh capunit  pbot={pb}  wsw={ws}
+xdrvuph  vdd  0  fup  guph  gbuph  vdd  fastb_on  finedriver
+xunituph vdd  0  puph ncm   guph  gbuph capunit  pbot={pb}  wsw={ws}  lkeep=1
+xdrvdnh  vdd  0  fdn  gdnh  gbdnh  vdd  fastb_on  finedriver
+xunitdnh vdd  0  pdnh ncm   gdnh  gbdnh capunit  pbot={pb}  wsw={ws}  lkeep=1
 
 * the array's own bypass enable inverter
 .subckt finefast vdd fast fastb
