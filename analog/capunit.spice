@@ -25,8 +25,8 @@ cbotn  botn  vss  {pbot*cu}
 * ------------------------------------------------------------------------------
 * Two fingers with a shared drain. W = 3 um gives the on unit a Q at 1.3 GHz
 * near 7.5 at ss (125 C), 14 at tt and 22 at ff, and the off drain and keeper
-* add j = 0.07 (ss) to 0.17 (ff) of Cu at 1 GHz. An off unit keeps
-* q = (p + j)/(1 + p + j) of Cu, 0.24 at pbot = 0.2 and tt. A 4 um switch
+* add j = 0.03 (ss) to 0.10 (ff) of Cu at 1 GHz. An off unit keeps
+* q = (p + j)/(1 + p + j) of Cu, 0.21 at pbot = 0.2 and tt. A 4 um switch
 * reaches Q 10 at ss but adds to j at every corner and narrows the window
 * that the fine driver's ramp must cross at ff. wsw is kept as a parameter
 * for the finecap bench's comparison.
@@ -38,16 +38,16 @@ xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
 * ------------------------------------------------------------------------------
 * Off-state keepers
 * ------------------------------------------------------------------------------
-* An NMOS follower from vdd, gate on enb, lifts the off plate to about
-* vdd - Vtn (1.0 to 1.2 V with body effect) and then lets it go: once the
-* plate's low points sit at that level the follower is in weak inversion,
-* its resistance is megohms and it loses next to nothing at 1 GHz. A PMOS
-* keeper with its channel on would hang tens of kohm on every off plate,
-* near the worst value against the plate's own capacitance, and stop band 0
-* at ss. The follower's source sees only its overlap and junction, so j
-* falls. With enb low (unit on) it is off, so no unit draws static current.
-* lkeep = 1 on the fine units keeps the follower weaker than the switch
-* while the slow gate crosses its window.
+* An NMOS follower from vdd, gated by enb, lifts an off plate to about 0.9 V
+* within 5 ns at ss, and then lets it creep toward vdd - Vtn (1.24 V at ss and
+* 1.42 V at ff, static). It catches only the plate's low points, so with the
+* ring running it rests in weak inversion at megohms and the off unit's Q at
+* 1.3 GHz is over 3000. A PMOS keeper gated by en puts about 60 kohm on the
+* plate, near the worst value against the plate's own capacitance: the off
+* unit's Q falls to 1 to 6 and band 0 does not start at ss. With enb low the
+* follower is off, and a unit draws under 0.2 nA either way. The fine units
+* take lkeep = 1, so that the follower stays weaker than the switch while the
+* slow gate crosses its window.
 xkpp  vdd  enb  botp  vss  sky130_fd_pr__nfet_01v8  l={lkeep}  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
 xkpn  vdd  enb  botn  vss  sky130_fd_pr__nfet_01v8  l={lkeep}  w=0.42

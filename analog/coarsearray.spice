@@ -10,8 +10,9 @@
 * Code drivers
 * ------------------------------------------------------------------------------
 * Two inverters a bit keep the code input near 2.5 fF. The output stage grows
-* with the gate load, an estimated 17 fF a unit (two 3 um switches and two
-* keepers), and every enable edge takes 1.3 ns or less at tt.
+* with the load of the two 3 um switches a unit, and the keepers hang on cb,
+* about 1 fF a unit. At ss cb4 rises in 0.95 ns and en4 in 0.88 ns (10 to
+* 90%, scratch deck).
 xdn0a  cb0   c0    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xdp0a  cb0   c0    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xdn0b  en0   cb0   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42

@@ -20,6 +20,8 @@
 * has a long resistor beside it that brings the gate to the rail in the end,
 * where the diode would leave it short.
 .subckt finedriver vdd vss f g fb fast fastb
+
+* code inverter, whose output fb also gates the unit's keepers
 xna   fb  f   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xpa   fb  f   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 

@@ -556,18 +556,20 @@ def unit_capacitance(run, points=25):
     """Capacitance of one unit at 1 GHz against its switch gate voltage (fF-level table).
 
     The gate moves over microseconds, so the unit's capacitance follows it quasi-statically;
-    a 1 GHz probe is needed because the off unit's keeper shorts its bottom plate at low
-    frequency."""
+    a 1 GHz probe is needed because the off unit's keeper holds its bottom plate at low
+    frequency. The keeper gate is set to the complement of the switch gate, the static
+    state at either end of the sweep."""
     vdd = corner()["vdd"]
     node = vdd - 0.2
     lines = preamble("unit capacitance against gate voltage")
     lines += [f"vdd vdd 0 {vdd}",
-              f"vp p 0 dc {node:.4f} ac 1", f"vn n 0 {node:.4f}", "ven en 0 0",
-              f"xunit vdd 0 p n en capunit pbot={PBOT}",
+              f"vp p 0 dc {node:.4f} ac 1", f"vn n 0 {node:.4f}", "ven en 0 0", f"venb enb 0 {vdd}",
+              f"xunit vdd 0 p n en enb capunit pbot={PBOT} lkeep=1",
               ".control", "set num_threads=1"]
     for k in range(points):
         gate = vdd * k / (points - 1)
         lines += [f"alter ven dc = {gate:.5f}",
+                  f"alter venb dc = {vdd - gate:.5f}",
                   "ac lin 1 1e9 1e9",
                   "let cap = -imag(i(vp)) / (2 * pi * 1e9)",
                   f'echo "cap_{k} = $&cap"']

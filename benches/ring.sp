@@ -91,9 +91,12 @@ tran 10p 120n 0 20p
 let vd = v(o3p) - v(o3n)
 let vsup = v(vdd)[0]
 
-* six periods at the end of each vctrl segment
-meas tran tl1 when vd=0 rise=1 td=27n
-meas tran tl7 when vd=0 rise=7 td=27n
+* six periods at the end of each vctrl segment. The vl window opens 3 ns
+* earlier, because the ring starts there from its operating point with no
+* vctrl step to settle from, and six periods of band 8 at ss (near 457 MHz)
+* would otherwise run past 40 ns.
+meas tran tl1 when vd=0 rise=1 td=24n
+meas tran tl7 when vd=0 rise=7 td=24n
 meas tran tm1 when vd=0 rise=1 td=67n
 meas tran tm7 when vd=0 rise=7 td=67n
 meas tran th1 when vd=0 rise=1 td=107n

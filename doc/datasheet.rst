@@ -3158,8 +3158,9 @@ Unit cell
 Each node of a pair carries a MIM capacitor (``sky130_fd_pr__cap_mim_m3_1``,
 4.1 um square, 36.1 fF nominal) whose top plate is on the ring node and whose
 bottom plate goes through an NMOS switch (3/0.15 um, two fingers with a shared
-drain) to VSS. A PMOS keeper (0.42/1 um), gated by the same enable, pulls an
-off bottom plate to VDD, so the switch junction never forward-biases. The
+drain) to VSS. An NMOS follower from VDD (0.42/0.15 um, 0.42/1 um in the fine
+array), gated by the enable's complement (``enb``), lifts an off bottom plate
+toward VDD less a threshold, so the switch junction never forward-biases. The
 kit's MIM model has no bottom-plate parasitic, so the cell adds ``pbot`` times
 the unit from each bottom plate to VSS, an estimate within the 0.05 to 0.2 of
 the unit that "Lecture 130: Voltage-Controlled Oscillators" (section
@@ -3173,7 +3174,9 @@ switch's on-resistance. The table below gives both for the chosen 3 um switch
 and for a 4 um switch, from the ``finecap`` bench (the unit at 1 GHz and
 1.3 GHz, ``wsw`` altered to 4 for the last three columns). The series
 resistance is 1/(2 pi f C Q) at 1.3 GHz. The rows marked 33.6 fF are from the
-runs before the last unit change, on a unit of 3.95 um.
+runs before the last unit change, on a unit of 3.95 um. Every row was made
+with the earlier PMOS keeper (0.42/1 um, gated by the enable), and the
+off-unit columns do not hold for the follower.
 
 .. list-table::
    :header-rows: 1
@@ -3240,32 +3243,96 @@ but it raises q at every corner, which costs the highest band about 1% at ss.
 In design-time admittance runs that no bench keeps it also narrowed the fine
 unit's gate window at ff from 0.71-0.85 V to 0.68-0.80 V, which the fine
 driver's 1 us at ff cannot spare. A Q of 7 to 8 at ss is enough here, because
-the ring's own triode loads are far lossier than the unit's switch. The
-keeper's length trades its channel capacitance against loss. L = 0.5 and
-L = 2 um both gave a larger q at ff (0.308 and 0.307 against 0.278, 30 fF
-unit, design-time runs), so L = 1 um stays.
+the ring's own triode loads are far lossier than the unit's switch.
 
-The keeper makes j depend on temperature. It is weak when hot, so j is 0.07 at
-ss, and strong when cold, so j is 0.17 to 0.19 at ff. The highest band, which
-has the most off units, is therefore helped at ss, where its range is
-tightest.
+The earlier PMOS keeper, with its channel on, put about 60 kohm on every off
+plate, close to the plate's own impedance at the ring frequency, which is the
+value of most loss. An off unit's Q at 1.3 GHz was 1 to 6, and at pbot 0.05
+band 0 did not start at ss. The follower lifts the plate to about 0.9 V
+within 5 ns at ss and then lets it creep toward VDD less a threshold. It
+catches only the plate's low points, so with the ring running it rests in
+weak inversion at megohms. Its source adds only an overlap and a junction to
+the plate, and with ``enb`` low it is off, so a unit draws under 0.2 nA in
+either state. The table below compares the two keepers at 1 GHz (q, j) and
+1.3 GHz (Q of the off unit), from an AC deck of the unit alone with the ring
+node at VDD - 0.2 V (not kept as a bench).
 
-The keeper also ties an off bottom plate to vdd through a resistance
-comparable to the plate's own impedance at the ring frequency, so the off
-units' capacitance, and the frequency, depend on the keeper's Vsg, which is
-vdd. In an experiment deck with the earlier arrays, moving the keepers to a
-quiet supply changed the ring core's remaining supply path by about
-126 MHz/V of vector (estimate), more than the ring's whole 60 MHz/V budget,
-and a 0.42/10 um keeper moved band 8 from 809 to 562 MHz. A keeper much weaker
-than the plate's impedance, or one whose resistance does not follow vdd,
-would remove that path. The keeper is unchanged.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 12 12 12 14 14
+
+   * - Corner
+     - Keeper
+     - q, pbot 0.2
+     - q, pbot 0.05
+     - j, pbot 0.2
+     - Q off, 1.3 GHz
+     - Plate at rest (V)
+     - Unit current (nA)
+   * - tt
+     - PMOS 0.42/1
+     - 0.237
+     - 0.138
+     - 0.110
+     - 2 to 4
+     - 1.80
+     - 0.01
+   * - tt
+     - follower
+     - 0.206
+     - 0.098
+     - 0.059
+     - 5800 to 15700
+     - 1.37
+     - 0.01
+   * - ss
+     - PMOS 0.42/1
+     - 0.211
+     - 0.119
+     - 0.067
+     - 3 to 6
+     - 1.71
+     - 0.13
+   * - ss
+     - follower
+     - 0.186
+     - 0.089
+     - 0.029
+     - 4000 to 10300
+     - 1.24
+     - 0.13
+   * - ff
+     - PMOS 0.42/1
+     - 0.265
+     - 0.159
+     - 0.161
+     - 1 to 3
+     - 1.89
+     - 0.01
+   * - ff
+     - follower
+     - 0.230
+     - 0.109
+     - 0.099
+     - 7000 to 19700
+     - 1.42
+     - 0.01
+
+Without the keepers' loss the ring swings wider and runs slower in every
+band. In the ``ring`` bench (band 8) vmid fell from 763.6 to 669.3 MHz at tt
+and vl from 523.5 to 456.5 MHz at ss, and the swing rose from 0.20 to 0.29 V
+at tt. The PMOS keeper also made the off units' capacitance follow VDD through
+its Vsg (about 126 MHz/V of vector in an earlier experiment deck, estimate).
+The follower's resistance does not follow VDD that way, but the ``psr`` bench
+has not been run on it.
 
 Coarse array
 ------------
 
 Each code bit drives its enable line through two inverters. The first is
-minimum size, so a code input loads its driver by about 2.5 fF. The second
-grows with the gate load, an estimated 17 fF a unit.
+minimum size, so a code input loads its driver by about 2.5 fF, and its
+output (``cb``) also drives the units' keeper gates, about 1 fF a unit. The
+second grows with the switch gates.
 
 =====  ===========  ============================  =========================
 Bit    Units, all   Output stage NMOS / PMOS W    Enable line wire estimate
@@ -4611,9 +4678,8 @@ unit keeps 0.272 of its capacitance at pbot 0.2 and 0.167 at 0.05. On the
 Capacitor arrays). A 4 um switch lifts the Q at ss above 10 but raises the
 off share at every corner, which the range cannot spare. The off junction,
 not the on-resistance, limits the band ratio, so standard-threshold switches
-of 3 um were kept. The keeper is a 0.42/1 um pfet, whose
-channel makes the off share depend on temperature (j of 0.07 at ss and 0.17
-to 0.19 at ff).
+of 3 um were kept. The keeper is an NMOS follower gated by ``enb``, whose
+source adds j of 0.03 at ss to 0.10 at ff (section Capacitor arrays).
 
 The kit's xhigh poly shows no temperature dependence in ngspice. An operating
 point at ss (125 C) gave exactly 1.15 times the tt resistance and at ff
