@@ -5,7 +5,7 @@
 * pbot is the estimated bottom-plate parasitic as a fraction of the unit. The
 * kit MIM model has none, and "Lecture 130: Voltage-Controlled Oscillators"
 * (section Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the unit.
-.subckt capunit vdd vss p n en enb pbot=0.2 wsw=3 lkeep=0.15
+.subckt capunit vdd vss p n en enb pbot=0.2 wsw=3
 
 * ------------------------------------------------------------------------------
 * Unit capacitors
@@ -45,12 +45,12 @@ xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
 * 1.3 GHz is over 3000. A PMOS keeper gated by en puts about 60 kohm on the
 * plate, near the worst value against the plate's own capacitance: the off
 * unit's Q falls to 1 to 6 and band 0 does not start at ss. With enb low the
-* follower is off, and a unit draws under 0.2 nA either way. The fine units
-* take lkeep = 1, so that the follower stays weaker than the switch while the
-* slow gate crosses its window.
-xkpp  vdd  enb  botp  vss  sky130_fd_pr__nfet_01v8  l={lkeep}  w=0.42
+* follower is off, and a unit draws under 0.2 nA either way. enb must not
+* rise before the switch is off (the fine drivers take care of it), because
+* the follower sources over 200 uA into an on switch.
+xkpp  vdd  enb  botp  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
-xkpn  vdd  enb  botn  vss  sky130_fd_pr__nfet_01v8  l={lkeep}  w=0.42
+xkpn  vdd  enb  botn  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------

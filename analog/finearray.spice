@@ -3,6 +3,20 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Keeper gate
+* ------------------------------------------------------------------------------
+* An inverter on the switch gate that flips near 0.6 V, below every corner's
+* window, so the unit's follower turns on only once the switch is off and
+* turns off again before the switch conducts. The window then stays within
+* 25 mV of the one in the driver notes below. The long PMOS keeps the crowbar
+* current near 2 uA while the gate ramps.
+.subckt finekeep vdd vss g gb
+xkn  gb  g  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xkp  gb  g  vdd  vdd  sky130_fd_pr__pfet_01v8  l=4     w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
+cwgb  gb  vss  0.5f
+.ends finekeep
+
+* ------------------------------------------------------------------------------
 * Slow driver
 * ------------------------------------------------------------------------------
 * The switch changes the unit's capacitance only while its gate crosses a
@@ -19,9 +33,7 @@
 * where the PMOS inverts, near 1.06 V at ss and 1.25 V at ff. Each diode path
 * has a long resistor beside it that brings the gate to the rail in the end,
 * where the diode would leave it short.
-.subckt finedriver vdd vss f g fb fast fastb
-
-* code inverter, whose output fb also gates the unit's keepers
+.subckt finedriver vdd vss f g gb fast fastb
 xna   fb  f   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xpa   fb  f   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 
@@ -50,6 +62,9 @@ xcg   vdd g    vdd  vdd  sky130_fd_pr__pfet_01v8  l=10    w=20    nf=2  ad=2.9  
 xbpu  g   fastb  u    vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xbpd  g   fast   w    vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
+* keeper gate
+xkeep  vdd  vss  g  gb  finekeep
+
 * wire loads, estimated
 cwfb  fb  vss  0.5f
 cwu   u   vss  1f
@@ -73,29 +88,29 @@ cwfast   fast   vss  2f
 cwfastb  fastb  vss  6f
 
 xdrv0   vdd  vss  f0   g0  gb0  fast  fastb   finedriver
-xu0     vdd  vss  o1p  o1n  g0   gb0  capunit  pbot={pbot}  lkeep=1
+xu0     vdd  vss  o1p  o1n  g0   gb0  capunit  pbot={pbot}
 xdrv1   vdd  vss  f1   g1  gb1  fast  fastb   finedriver
-xu1     vdd  vss  o2p  o2n  g1   gb1  capunit  pbot={pbot}  lkeep=1
+xu1     vdd  vss  o2p  o2n  g1   gb1  capunit  pbot={pbot}
 xdrv2   vdd  vss  f2   g2  gb2  fast  fastb   finedriver
-xu2     vdd  vss  o3p  o3n  g2   gb2  capunit  pbot={pbot}  lkeep=1
+xu2     vdd  vss  o3p  o3n  g2   gb2  capunit  pbot={pbot}
 xdrv3   vdd  vss  f3   g3  gb3  fast  fastb   finedriver
-xu3     vdd  vss  o1p  o1n  g3   gb3  capunit  pbot={pbot}  lkeep=1
+xu3     vdd  vss  o1p  o1n  g3   gb3  capunit  pbot={pbot}
 xdrv4   vdd  vss  f4   g4  gb4  fast  fastb   finedriver
-xu4     vdd  vss  o2p  o2n  g4   gb4  capunit  pbot={pbot}  lkeep=1
+xu4     vdd  vss  o2p  o2n  g4   gb4  capunit  pbot={pbot}
 xdrv5   vdd  vss  f5   g5  gb5  fast  fastb   finedriver
-xu5     vdd  vss  o3p  o3n  g5   gb5  capunit  pbot={pbot}  lkeep=1
+xu5     vdd  vss  o3p  o3n  g5   gb5  capunit  pbot={pbot}
 xdrv6   vdd  vss  f6   g6  gb6  fast  fastb   finedriver
-xu6     vdd  vss  o1p  o1n  g6   gb6  capunit  pbot={pbot}  lkeep=1
+xu6     vdd  vss  o1p  o1n  g6   gb6  capunit  pbot={pbot}
 xdrv7   vdd  vss  f7   g7  gb7  fast  fastb   finedriver
-xu7     vdd  vss  o2p  o2n  g7   gb7  capunit  pbot={pbot}  lkeep=1
+xu7     vdd  vss  o2p  o2n  g7   gb7  capunit  pbot={pbot}
 xdrv8   vdd  vss  f8   g8  gb8  fast  fastb   finedriver
-xu8     vdd  vss  o3p  o3n  g8   gb8  capunit  pbot={pbot}  lkeep=1
+xu8     vdd  vss  o3p  o3n  g8   gb8  capunit  pbot={pbot}
 xdrv9   vdd  vss  f9   g9  gb9  fast  fastb   finedriver
-xu9     vdd  vss  o1p  o1n  g9   gb9  capunit  pbot={pbot}  lkeep=1
+xu9     vdd  vss  o1p  o1n  g9   gb9  capunit  pbot={pbot}
 xdrv10  vdd  vss  f10  g10  gb10  fast  fastb  finedriver
-xu10    vdd  vss  o2p  o2n  g10  gb10  capunit  pbot={pbot}  lkeep=1
+xu10    vdd  vss  o2p  o2n  g10  gb10  capunit  pbot={pbot}
 xdrv11  vdd  vss  f11  g11  gb11  fast  fastb  finedriver
-xu11    vdd  vss  o3p  o3n  g11  gb11  capunit  pbot={pbot}  lkeep=1
+xu11    vdd  vss  o3p  o3n  g11  gb11  capunit  pbot={pbot}
 
 * array trunk on each ring node, estimated
 cwo1p  o1p  vss  2f

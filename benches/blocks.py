@@ -557,19 +557,18 @@ def unit_capacitance(run, points=25):
 
     The gate moves over microseconds, so the unit's capacitance follows it quasi-statically;
     a 1 GHz probe is needed because the off unit's keeper holds its bottom plate at low
-    frequency. The keeper gate is set to the complement of the switch gate, the static
-    state at either end of the sweep."""
+    frequency. The keeper gate comes from the fine driver's own inverter on the switch gate."""
     vdd = corner()["vdd"]
     node = vdd - 0.2
-    lines = preamble("unit capacitance against gate voltage")
+    lines = preamble("unit capacitance against gate voltage", oscillator=True)
     lines += [f"vdd vdd 0 {vdd}",
-              f"vp p 0 dc {node:.4f} ac 1", f"vn n 0 {node:.4f}", "ven en 0 0", f"venb enb 0 {vdd}",
-              f"xunit vdd 0 p n en enb capunit pbot={PBOT} lkeep=1",
+              f"vp p 0 dc {node:.4f} ac 1", f"vn n 0 {node:.4f}", "ven en 0 0",
+              "xgate vdd 0 en enb finekeep",
+              f"xunit vdd 0 p n en enb capunit pbot={PBOT}",
               ".control", "set num_threads=1"]
     for k in range(points):
         gate = vdd * k / (points - 1)
         lines += [f"alter ven dc = {gate:.5f}",
-                  f"alter venb dc = {vdd - gate:.5f}",
                   "ac lin 1 1e9 1e9",
                   "let cap = -imag(i(vp)) / (2 * pi * 1e9)",
                   f'echo "cap_{k} = $&cap"']

@@ -56,18 +56,18 @@ xcoarse vdd 0 o1p o1n o2p o2n o3p o3n c0 c1 c2 c3 c4 coarsearray pbot=0.2
 * levels that the drivers settle to (units 0 to 5 on). The drivers only hold
 * those gates, and they doubled the time of every Newton iteration, so they
 * are left out. The units sit on the pairs and trunk loads of finearray.
-xu0  vdd 0 o1p o1n vdd 0   capunit pbot=0.2 lkeep=1
-xu1  vdd 0 o2p o2n vdd 0   capunit pbot=0.2 lkeep=1
-xu2  vdd 0 o3p o3n vdd 0   capunit pbot=0.2 lkeep=1
-xu3  vdd 0 o1p o1n vdd 0   capunit pbot=0.2 lkeep=1
-xu4  vdd 0 o2p o2n vdd 0   capunit pbot=0.2 lkeep=1
-xu5  vdd 0 o3p o3n vdd 0   capunit pbot=0.2 lkeep=1
-xu6  vdd 0 o1p o1n 0   vdd capunit pbot=0.2 lkeep=1
-xu7  vdd 0 o2p o2n 0   vdd capunit pbot=0.2 lkeep=1
-xu8  vdd 0 o3p o3n 0   vdd capunit pbot=0.2 lkeep=1
-xu9  vdd 0 o1p o1n 0   vdd capunit pbot=0.2 lkeep=1
-xu10 vdd 0 o2p o2n 0   vdd capunit pbot=0.2 lkeep=1
-xu11 vdd 0 o3p o3n 0   vdd capunit pbot=0.2 lkeep=1
+xu0  vdd 0 o1p o1n vdd 0   capunit pbot=0.2
+xu1  vdd 0 o2p o2n vdd 0   capunit pbot=0.2
+xu2  vdd 0 o3p o3n vdd 0   capunit pbot=0.2
+xu3  vdd 0 o1p o1n vdd 0   capunit pbot=0.2
+xu4  vdd 0 o2p o2n vdd 0   capunit pbot=0.2
+xu5  vdd 0 o3p o3n vdd 0   capunit pbot=0.2
+xu6  vdd 0 o1p o1n 0   vdd capunit pbot=0.2
+xu7  vdd 0 o2p o2n 0   vdd capunit pbot=0.2
+xu8  vdd 0 o3p o3n 0   vdd capunit pbot=0.2
+xu9  vdd 0 o1p o1n 0   vdd capunit pbot=0.2
+xu10 vdd 0 o2p o2n 0   vdd capunit pbot=0.2
+xu11 vdd 0 o3p o3n 0   vdd capunit pbot=0.2
 cfo1p o1p 0 2f
 cfo1n o1n 0 2f
 cfo2p o2p 0 2f

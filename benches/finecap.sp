@@ -32,14 +32,14 @@ xfastb   vdd  0    fastb_off  finefast
 xfastbh  vdd  vdd  fastb_on   finefast
 
 xdrvup  vdd  0  fup  gup  gbup  0    fastb_off  finedriver
-xunitup vdd  0  pup  ncm  gup  gbup  capunit  pbot={pb}  wsw={ws}  lkeep=1
+xunitup vdd  0  pup  ncm  gup  gbup  capunit  pbot={pb}  wsw={ws}
 xdrvdn  vdd  0  fdn  gdn  gbdn  0    fastb_off  finedriver
-xunitdn vdd  0  pdn  ncm  gdn  gbdn  capunit  pbot={pb}  wsw={ws}  lkeep=1
+xunitdn vdd  0  pdn  ncm  gdn  gbdn  capunit  pbot={pb}  wsw={ws}
 
 xdrvuph  vdd  0  fup  guph  gbuph  vdd  fastb_on  finedriver
-xunituph vdd  0  puph ncm   guph  gbuph capunit  pbot={pb}  wsw={ws}  lkeep=1
+xunituph vdd  0  puph ncm   guph  gbuph capunit  pbot={pb}  wsw={ws}
 xdrvdnh  vdd  0  fdn  gdnh  gbdnh  vdd  fastb_on  finedriver
-xunitdnh vdd  0  pdnh ncm   gdnh  gbdnh capunit  pbot={pb}  wsw={ws}  lkeep=1
+xunitdnh vdd  0  pdnh ncm   gdnh  gbdnh capunit  pbot={pb}  wsw={ws}
 
 * the array's own bypass enable inverter
 .subckt finefast vdd fast fastb
