@@ -45,9 +45,9 @@ xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
 * 1.3 GHz is over 3000. A PMOS keeper gated by en puts about 60 kohm on the
 * plate, near the worst value against the plate's own capacitance: the off
 * unit's Q falls to 1 to 6 and band 0 does not start at ss. With enb low the
-* follower is off, and a unit draws under 0.2 nA either way. enb must not
-* rise before the switch is off (the fine drivers take care of it), because
-* the follower sources over 200 uA into an on switch.
+* follower is off, and a unit draws under 0.2 nA either way. While both are
+* on, the follower sources over 200 uA into the switch, so enb may lead the
+* switch's turn-off by a gate delay but not by a slow ramp.
 xkpp  vdd  enb  botp  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
 xkpn  vdd  enb  botn  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42

@@ -12,7 +12,10 @@
 * Two inverters a bit keep the code input near 2.5 fF. The output stage grows
 * with the load of the two 3 um switches a unit, and the keepers hang on cb,
 * about 1 fF a unit. At ss cb4 rises in 0.95 ns and en4 in 0.88 ns (10 to
-* 90%, scratch deck).
+* 90%, scratch deck). cb leads en by one inverter, so the followers lift the
+* plates of a bit that switches off within about 1 ns. Bit 4 then draws
+* 6.4 mA peak from vdd at ss (0.73 mA with PMOS keepers on en), for about the
+* same charge, 7.7 pC against 8.8 pC.
 xdn0a  cb0   c0    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xdp0a  cb0   c0    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xdn0b  en0   cb0   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42

@@ -3158,9 +3158,12 @@ Unit cell
 Each node of a pair carries a MIM capacitor (``sky130_fd_pr__cap_mim_m3_1``,
 4.1 um square, 36.1 fF nominal) whose top plate is on the ring node and whose
 bottom plate goes through an NMOS switch (3/0.15 um, two fingers with a shared
-drain) to VSS. An NMOS follower from VDD (0.42/0.15 um, 0.42/1 um in the fine
-array), gated by the enable's complement (``enb``), lifts an off bottom plate
-toward VDD less a threshold, so the switch junction never forward-biases. The
+drain) to VSS. An NMOS follower from VDD (0.42/0.15 um), gated by the
+enable's complement (``enb``), lifts an off bottom plate toward VDD less a
+threshold, so the switch junction never forward-biases. The coarse array
+takes ``enb`` from the first inverter of each bit's driver, and each fine
+driver from an inverter on the switch gate that flips near 0.6 V (section
+Fine array drivers and the hold bypass). The
 kit's MIM model has no bottom-plate parasitic, so the cell adds ``pbot`` times
 the unit from each bottom plate to VSS, an estimate within the 0.05 to 0.2 of
 the unit that "Lecture 130: Voltage-Controlled Oscillators" (section
@@ -3358,6 +3361,16 @@ seen at 1 GHz. Each of the twelve units has its own driver (``finedriver``),
 shaped so that the capacitance, not the gate, takes at least 1 us from 10 to
 90% of its change, and so that the change reaches 90% within 3 us of the code
 edge at every corner.
+
+The unit's keeper gate comes from an inverter on the switch gate (NMOS
+0.84/0.15 um, PMOS 0.42/4 um) that flips at 0.56 to 0.62 V, below every
+corner's window, so the follower is on only while the switch is off. Gated by
+the code's own complement, the follower would source 60 to 180 uA into the
+fading switch and lift the window's foot by 50 to 90 mV in the falling
+direction. With the inverter the window at 1 GHz is 0.68 to 0.91 V at tt,
+0.66 to 0.99 V at ss and 0.69 to 0.87 V at ff, and a unit draws at most 2.3 uA
+while its gate ramps (AC deck of one unit and the inverter, not kept as a
+bench).
 
 The driver splits its output into a pull-up PMOS (node u) and a pull-down
 NMOS (node w). A MIM capacitor from each of u and w to the gate kicks the gate

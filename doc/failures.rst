@@ -939,9 +939,34 @@ failure or attempt, its cause and its state.
        between each keeper and its plate. With 50 kohm the osc rows are met
        at ss (185.38 MHz, 977.63 MHz, 59.83%) and tt (262.13 MHz, 1278.9 MHz,
        61.14%), the psr bench reads 16.54 ps at ss, the ring gain rises
-       about 8% and the plates rise more slowly after a band step. osc at
-       ff and the loop and model benches were not run on it, so it is not
-       in the design.
+       about 8% and the plates rise more slowly after a band step. The kit's
+       poly model made every run with the ring about 2.5 times slower (ring
+       bench at tt 193 s of CPU against 77 s, and 76 s with a plain 48 kohm
+       resistor), so it was not taken. No keeper at all (scratch start-up
+       deck, band 0 at pbot 0.05, ss): the ring starts (976 MHz at vl), but
+       the off plates rest at -0.26 to -0.05 V, where the switch junction
+       forward-biases, so it was dropped. PMOS keeper replaced by an NMOS
+       follower from vdd gated by the enable's complement (cb, and fb in the
+       fine drivers, 0.42/1 um there): osc met at ss (184.55 MHz, 925.98 MHz,
+       61.32%, cpu_s 440) and tt (260.98 MHz, 1218.5 MHz, 62.98%, cpu_s 478).
+       Gated by fb, though, the fine follower sourced 60 to 180 uA into the
+       fading switch for the whole slow ramp and moved the window's foot up
+       by 50 to 90 mV (AC deck of one unit).
+
+       Fix: the same follower, 0.42/0.15 um in every unit, and each fine
+       driver takes the keeper gate from an inverter on the switch gate
+       (NMOS 0.84/0.15, PMOS 0.42/4) that flips at 0.56 to 0.62 V, below the
+       window. The off unit's Q at 1.3 GHz rises from 1 to 6 to over 3000
+       (AC deck of the unit alone). osc at ss: 184.62 MHz, 926.9 MHz, 61.18%
+       (cpu_s 513); at tt: OSCTT. Every band runs about 12% slower (ring
+       bench, band 8 at vmid and tt, 669.7 MHz against 763.6 MHz), because
+       the keepers' loss no longer narrows the swing, so the ring bench's vl
+       window opens at 24 ns. The ring deck takes the same 6021 time points
+       at tt as before (18193 against 18159 iterations). Its CPU time
+       follows the machine's load more than the design: side by side,
+       46.5 s against 48.2 s for the previous design (load near 4.5) and
+       86.7 s against 85.6 s (load near 9). osc at ff and the psr, finecap,
+       duty, d2s, loop and model benches were not run on it.
    * - Jitter estimate 64 to 76 ps against 14.
      - A device breakdown from 10 kHz to 3 MHz gives the vbn diode 51%,
        the replica tail 26%, the ib_swing diode 10% and the V-to-I sink 5%
