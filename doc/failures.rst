@@ -957,16 +957,25 @@ failure or attempt, its cause and its state.
        driver takes the keeper gate from an inverter on the switch gate
        (NMOS 0.84/0.15, PMOS 0.42/4) that flips at 0.56 to 0.62 V, below the
        window. The off unit's Q at 1.3 GHz rises from 1 to 6 to over 3000
-       (AC deck of the unit alone). osc at ss: 184.62 MHz, 926.9 MHz, 61.18%
-       (cpu_s 513); at tt: OSCTT. Every band runs about 12% slower (ring
+       (AC deck of the unit alone). On the design of commit 8285665, osc at
+       ss gives 184.62 MHz, 926.9 MHz and 61.18% (cpu_s 513, 30,395 time
+       points) and at tt 261.01 MHz, 1219.3 MHz and 62.97% (cpu_s 543,
+       31,697 time points), with the largest settling drift 0.98% and 1.07%.
+       The ring bench reads a stage gain of 3.085 at ss and 3.239 at tt, as
+       before, since its gain stage carries no array. Every band runs about 12% slower (ring
        bench, band 8 at vmid and tt, 669.7 MHz against 763.6 MHz), because
        the keepers' loss no longer narrows the swing, so the ring bench's vl
-       window opens at 24 ns. The ring deck takes the same 6021 time points
-       at tt as before (18193 against 18159 iterations). Its CPU time
-       follows the machine's load more than the design: side by side,
-       46.5 s against 48.2 s for the previous design (load near 4.5) and
-       86.7 s against 85.6 s (load near 9). osc at ff and the psr, finecap,
-       duty, d2s, loop and model benches were not run on it.
+       window opens at 24 ns. The highest band at vh and pbot 0.2 reaches
+       1219.3 MHz at tt, under the 1.33 GHz of the typical schematic span in
+       the architecture's ring targets, so the margin for extraction at the
+       top of the range is smaller; that target is open. The ring deck takes
+       the same 6021 time points as before at tt and ss (18193 against 18159
+       iterations at tt, 19209 against 19418 at ss). Its CPU time follows
+       the machine's load more than the design: side by side, 46.5 s against
+       48.2 s for the previous design at tt (load near 4.5), 86.7 s against
+       85.6 s at tt and 91.5 s against 81.1 s at ss (load 7 to 9). osc at ff
+       and the psr, finecap, duty, d2s, loop and model benches were not run
+       on it.
    * - Jitter estimate 64 to 76 ps against 14.
      - A device breakdown from 10 kHz to 3 MHz gives the vbn diode 51%,
        the replica tail 26%, the ib_swing diode 10% and the V-to-I sink 5%
