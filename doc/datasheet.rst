@@ -3322,12 +3322,18 @@ node at VDD - 0.2 V (not kept as a bench).
      - 0.01
 
 Without the keepers' loss the ring swings wider and runs slower in every
-band. In the ``ring`` bench (band 8) vmid fell from 763.6 to 669.3 MHz at tt
-and vl from 523.5 to 456.5 MHz at ss, and the swing rose from 0.20 to 0.29 V
+band. In the ``ring`` bench (band 8) vmid fell from 763.6 to 669.7 MHz at tt
+and vl from 523.5 to 456.9 MHz at ss, and the swing rose from 0.20 to 0.29 V
 at tt. The PMOS keeper also made the off units' capacitance follow VDD through
 its Vsg (about 126 MHz/V of vector in an earlier experiment deck, estimate).
 The follower's resistance does not follow VDD that way, but the ``psr`` bench
 has not been run on it.
+
+With the follower, ``signoff sim signoff/scivane.toml osc`` gives 184.62 MHz,
+926.9 MHz and 61.18% at ss and 261.01 MHz, 1219.3 MHz and 62.97% at tt
+(range_low, range_high, band_overlap). The table in section Oscillator bench
+is from the PMOS keeper. The highest band at tt is now under the 1.33 GHz of
+the typical schematic span, which leaves less margin for extraction at ss.
 
 Coarse array
 ------------
