@@ -976,6 +976,20 @@ failure or attempt, its cause and its state.
        85.6 s at tt and 91.5 s against 81.1 s at ss (load 7 to 9). osc at ff
        and the psr, finecap, duty, d2s, loop and model benches were not run
        on it.
+
+       Open: a large step that switches units off is rougher than before.
+       In a scratch deck at ss (pbot 0.2, vmid, band 31 to band 0) the ring
+       stops for 5 to 10 ns while the plates pass through 0 to 0.8 V, where
+       the off switch still conducts on the plate's low points, and then
+       restarts. Its frequency is 844 MHz 20 ns after the step and 806 MHz
+       55 ns after it, still creeping as the plates rise. The PMOS keepers
+       dipped to 0.14 V pp there without stopping and settled to 923 MHz
+       within 30 ns. The osc bench's one-band steps settle (largest drift
+       1.07%). A slower lift, with each bit's keeper gate from an inverter
+       on the enable (PMOS 0.42/1), stopped the ring for 20 ns in the same
+       deck and was dropped. In a deck of the coarse array alone at ss, bit 4
+       switching off draws 6.4 mA peak from vdd (0.73 mA with the PMOS
+       keepers) for 7.7 pC (8.8 pC), because cb leads en by one inverter.
    * - Jitter estimate 64 to 76 ps against 14.
      - A device breakdown from 10 kHz to 3 MHz gives the vbn diode 51%,
        the replica tail 26%, the ib_swing diode 10% and the V-to-I sink 5%
