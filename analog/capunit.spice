@@ -5,7 +5,7 @@
 * pbot is the estimated bottom-plate parasitic as a fraction of the unit. The
 * kit MIM model has none, and "Lecture 130: Voltage-Controlled Oscillators"
 * (section Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the unit.
-.subckt capunit vdd vss p n en pbot=0.2 wsw=3
+.subckt capunit vdd vss p n en enb pbot=0.2 wsw=3
 
 * ------------------------------------------------------------------------------
 * Unit capacitors
@@ -25,8 +25,8 @@ cbotn  botn  vss  {pbot*cu}
 * ------------------------------------------------------------------------------
 * Two fingers with a shared drain. W = 3 um gives the on unit a Q at 1.3 GHz
 * near 7.5 at ss (125 C), 14 at tt and 22 at ff, and the off drain and keeper
-* add j = 0.07 (ss) to 0.17 (ff) of Cu at 1 GHz. An off unit keeps
-* q = (p + j)/(1 + p + j) of Cu, 0.24 at pbot = 0.2 and tt. A 4 um switch
+* add j = 0.03 (ss) to 0.10 (ff) of Cu at 1 GHz. An off unit keeps
+* q = (p + j)/(1 + p + j) of Cu, 0.21 at pbot = 0.2 and tt. A 4 um switch
 * reaches Q 10 at ss but adds to j at every corner and narrows the window
 * that the fine driver's ramp must cross at ff. wsw is kept as a parameter
 * for the finecap bench's comparison.
@@ -38,12 +38,19 @@ xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
 * ------------------------------------------------------------------------------
 * Off-state keepers
 * ------------------------------------------------------------------------------
-* The keeper's channel hangs on the off plate, and L trades its gate
-* capacitance (j) against loss. L = 1 costs about 60 kohm of parallel loss
-* per off unit at 1.3 GHz, as much as an on unit. L = 4 would raise j to 0.27.
-xkpp  botp  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1  w=0.42
+* An NMOS follower from vdd, gated by enb, lifts an off plate to about 0.9 V
+* within 5 ns at ss, and then lets it creep toward vdd - Vtn (1.24 V at ss and
+* 1.42 V at ff, static). It catches only the plate's low points, so with the
+* ring running it rests in weak inversion at megohms and the off unit's Q at
+* 1.3 GHz is over 3000. A PMOS keeper gated by en puts about 60 kohm on the
+* plate, near the worst value against the plate's own capacitance: the off
+* unit's Q falls to 1 to 6 and band 0 does not start at ss. With enb low the
+* follower is off, and a unit draws under 0.2 nA either way. While both are
+* on, the follower sources over 200 uA into the switch, so enb may lead the
+* switch's turn-off by a gate delay but not by a slow ramp.
+xkpp  vdd  enb  botp  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
-xkpn  botn  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1  w=0.42
+xkpn  vdd  enb  botn  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -52,5 +59,6 @@ xkpn  botn  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1  w=0.42
 cwbotp  botp  vss  0.3f
 cwbotn  botn  vss  0.3f
 cwen    en    vss  0.5f
+cwenb   enb   vss  0.5f
 
 .ends capunit

@@ -576,14 +576,15 @@ def unit_capacitance(run, points=25):
     """Capacitance of one unit at 1 GHz against its switch gate voltage (fF-level table).
 
     The gate moves over microseconds, so the unit's capacitance follows it quasi-statically;
-    a 1 GHz probe is needed because the off unit's keeper shorts its bottom plate at low
-    frequency."""
+    a 1 GHz probe is needed because the off unit's keeper holds its bottom plate at low
+    frequency. The keeper gate comes from the fine driver's own inverter on the switch gate."""
     vdd = corner()["vdd"]
     node = vdd - 0.2
-    lines = preamble("unit capacitance against gate voltage")
+    lines = preamble("unit capacitance against gate voltage", oscillator=True)
     lines += [f"vdd vdd 0 {vdd}",
               f"vp p 0 dc {node:.4f} ac 1", f"vn n 0 {node:.4f}", "ven en 0 0",
-              f"xunit vdd 0 p n en capunit pbot={PBOT}",
+              "xgate vdd 0 en enb finekeep",
+              f"xunit vdd 0 p n en enb capunit pbot={PBOT}",
               ".control", "set num_threads=1"]
     for k in range(points):
         gate = vdd * k / (points - 1)
