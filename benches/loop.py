@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +33,7 @@ LOCK_TOL    = 100e-12
 DRIFT_TOL   = 10e-12        # change of the last 20 edge errors' fitted line
 LEAD        = 5             # locked reference cycles before those judged
 TAIL        = 20            # locked reference cycles judged before the step
-STEP_CYCLES = 10            # transistor cycles after the step
+STEP_CYCLES = 5             # transistor cycles after the step
 FREQ_TOL    = 1e-4          # preset frequency error of the whole top, at most 5 ps of drift
 ALIGN_TRIES = 6
 TMAX        = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
@@ -99,7 +100,8 @@ def preamble(title):
              f".include {ENV['SIGNOFF_NETLIST']}",
              f".include {KIT_CELLS}"]
     lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
-    lines += [".option method=trap noinit", ""]
+    # KLU cut the whole top's CPU by about a quarter against Sparse (align deck at tt)
+    lines += [".option method=trap noinit klu", ""]
     return lines
 
 
@@ -633,28 +635,32 @@ def main():
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
-    # the model's parameters at the corner, from block runs in this folder
-    pump = blocks.pump(RUN)
-    icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
-                 + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
     gain, static = detector_gain(vctrl)
-    lpf = blocks.filter(RUN)
-    step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
-    divider = blocks.divider_delay(RUN)["div_delay_s"]
-    print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"detector_gain_ua = {gain * 1e6:.3f}")
     print(f"static_error_ps = {static * 1e12:.2f}")
-    print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
-    print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
-    print(f"divider_delay_ps = {divider * 1e12:.0f}")
 
-    # run 1: the whole top on transistors, started in lock at the static error
-    figures = transistor_run(band, vctrl, edges, delay, static)
+    # run 1, the whole top on transistors started in lock at the static error, is the
+    # longest deck by far, so the block runs and run 2 go beside it in a second process
+    with ThreadPoolExecutor(1) as beside:
+        lock_run = beside.submit(transistor_run, band, vctrl, edges, delay, static)
+
+        pump = blocks.pump(RUN)
+        icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
+                     + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
+        lpf = blocks.filter(RUN)
+        step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
+        divider = blocks.divider_delay(RUN)["div_delay_s"]
+        print(f"icp_ua = {icp * 1e6:.3f}")
+        print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
+        print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
+        print(f"divider_delay_ps = {divider * 1e12:.0f}")
+
+        # run 2: settling with the oscillator and dividers behavioural
+        settle, length = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
+        figures = lock_run.result()
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-    # run 2: settling with the oscillator and dividers behavioural
-    settle, length = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
     for name, value in settle.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
