@@ -502,13 +502,16 @@ names its run. It works in the steps below.
    (16 ck periods, which repeats the dividers' load pattern) that ends on an
    unanswered fb edge and starts at least 15 ns after the ring's start, while
    the detector is idle. The preset is then moved by the frequency error over
-   the gain until the count is within 0.01%. Nothing is preset inside the
+   the gain until the count is within 0.01%. A new preset seldom changes the
+   dividers' start state, so its first run puts reference edges on the last
+   preset's answered fb edges; if any of them moved by more than 100 ps, the
+   runs start again from a silent reference. Nothing is preset inside the
    dividers. The detector starts reset and not armed (an ``.ic`` on its own
    set and precharge nodes).
 3. Run 1, transistors. The whole top at N = 16 with the last preset. The
    reference has one edge on each start-up fb edge, then the 50 MHz grid from
    the first whole fb period, placed at the detector's own static error, for
-   five lead cycles and the 20 judged ones, then the grid 1 ns earlier for 10
+   five lead cycles and the 20 judged ones, then the grid 1 ns earlier for 5
    cycles (the step). Started at zero error, the loop pulled in by more
    than the drift bound in the window, because the detector and pump settle
    at a static error of their own. In sign-off the codes, hold and gate_en come from
@@ -519,19 +522,21 @@ names its run. It works in the steps below.
    ``lock_run_locked`` (every edge error within 100 ps, one fb edge a cycle,
    drift of the errors' fitted line at most 10 ps), the static offset
    (``final_error_ps``), ``spur_dbc``, ``carrier_mhz`` (clk_out edge count)
-   and ``power_mw``. The 10 cycles after the step give ``step_correction``
-   (1 when the first error is over 0.5 ns and each of the next nine is
+   and ``power_mw``. The 5 cycles after the step give ``step_correction``
+   (1 when the first error is over 0.5 ns and each of the next three is
    smaller). With ``--logic``, ``logic_lock`` and ``gate_open`` are 1 when
    the logic's lock and the gate_en pin stay high through the run.
-4. Block runs for the model, in the same run folder (``benches/blocks.py``):
+4. Block runs for the model, in the same run folder (``benches/blocks.py``),
+   in a second process beside run 1, which is the longest deck by far:
    pump currents, filter R, C1 and C2, Kvco and its pole at the loop's band
    and preset, and the divider delay. A detector and pump deck (detector,
    pump and comparator into vctrl held at the preset, errors of -100 to
-   +100 ps) gives the static error and the detector gain, the slope of the
+   +100 ps), run before run 1 because run 1 starts at its static error,
+   gives the static error and the detector gain, the slope of the
    charge a cycle against the error (``detector_gain_ua``, 23.10 uA at tt
    against 19.95 uA of static pump current).
-5. Run 2, settling. Transistor bias, detector, pump, filter and window
-   comparator, with the ring and dividers behavioural (f = 800 MHz + Kvco
+5. Run 2, settling, also beside run 1. Transistor bias, detector, pump,
+   filter and window comparator, with the ring and dividers behavioural (f = 800 MHz + Kvco
    (vp - vctrl0) behind the measured Kvco pole, divided by 16). It starts in
    lock, the first reference edge comes 1 ns early, and it runs 2.4 us after
    the step at reltol 1e-5 (at the default 1e-3 its error wandered 10 to
