@@ -36,7 +36,6 @@ TAIL        = 20            # locked reference cycles judged before the step
 STEP_CYCLES = 5             # transistor cycles after the step
 FREQ_TOL    = 1e-4          # preset frequency error of the whole top, at most 5 ps of drift
 ALIGN_TRIES = 6
-HINT_TOL    = 100e-12       # largest move of a known fb edge between presets, at most 2 fC of pump charge
 TMAX        = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
 REF_LOAD    = "10f"         # pfd and wcomp reference inputs and wire, estimate
 TILE_LOAD   = "200f"        # clk_out load of the tile's clock tree, estimate
@@ -350,7 +349,7 @@ def top_deck(name, band, vctrl, reference, tstop, vectors):
 # Alignment: the whole top's own frequency and fb edges
 # ------------------------------------------------------------------------------
 
-def reveal(band, vctrl, attempt, delay, hint=()):
+def reveal(band, vctrl, attempt, delay):
     """fb edges of the whole top at this preset, and its own frequency with the pump idle.
 
     The dividers start from whatever state the operating point leaves them in,
@@ -358,27 +357,15 @@ def reveal(band, vctrl, attempt, delay, hint=()):
     each preset gets its own runs, which differ only in the reference's edges: a
     run holds the reference low until the first fb edge it has not yet seen, and
     the next run puts a reference edge on that fb edge. ck is counted from the
-    ring's settling to the first unanswered fb edge, while the detector is idle.
-
-    hint holds the answered fb edges of the last preset. A new preset that left
-    the dividers' start state alone moves them by tens of picoseconds, so the
-    first run answers them at once; if any moved by more than HINT_TOL, the
-    state changed and the runs start again from a silent reference."""
+    ring's settling to the first unanswered fb edge, while the detector is idle."""
     vectors = ["v(fb)", "v(xdut.ck)", "v(probe)"]
-    known, used = list(hint), delay
+    known, used = [], delay
     for step in range(4):
-        name = f"align{attempt}{('hijk' if hint else 'abcd')[step]}"
+        name = f"align{attempt}{'abcd'[step]}"
         # an unused divider state can count down for up to 2 N ck edges before the first fb edge
         tstop = (known[-1] if known else 0.0) + 3.6 / FREF
         data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors)
         fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
-        if hint and step == 0:
-            answered = fb[fb < hint[-1] + HINT_TOL]
-            if answered.size != len(hint) or np.any(np.abs(answered - np.array(hint)) > HINT_TOL):
-                print(f"# {name}: fb edges moved from {np.round(np.array(hint) * 1e9, 3).tolist()} ns, "
-                      "so the dividers started elsewhere", flush=True)
-                return reveal(band, vctrl, attempt, delay)
-            known = [float(edge) for edge in answered]
         ck = rising(data, "v(xdut.ck)")
         probe = rising(data, "v(probe)")
         if probe.size == 0 or ck.size < 2 * N:
@@ -409,9 +396,9 @@ def reveal(band, vctrl, attempt, delay, hint=()):
 
 def alignment(band, vctrl, kvco):
     """Preset vctrl until the whole top runs within FREQ_TOL of 800 MHz."""
-    error, delay, seen, edges = None, DELAY_GUESS, [], np.array([])
+    error, delay, seen = None, DELAY_GUESS, []
     for attempt in range(ALIGN_TRIES):
-        frequency, edges, delay = reveal(band, vctrl, attempt, delay, tuple(edges[:-1]))
+        frequency, edges, delay = reveal(band, vctrl, attempt, delay)
         error = frequency / TARGET - 1
         print(f"# align{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e6:.4f} MHz ({error * 100:+.4f}%), "
               f"fb edges {np.round(edges * 1e9, 3).tolist()} ns", flush=True)
