@@ -502,10 +502,7 @@ names its run. It works in the steps below.
    (16 ck periods, which repeats the dividers' load pattern) that ends on an
    unanswered fb edge and starts at least 15 ns after the ring's start, while
    the detector is idle. The preset is then moved by the frequency error over
-   the gain until the count is within 0.01%. A new preset seldom changes the
-   dividers' start state, so its first run puts reference edges on the last
-   preset's answered fb edges; if any of them moved by more than 100 ps, the
-   runs start again from a silent reference. Nothing is preset inside the
+   the gain until the count is within 0.01%. Nothing is preset inside the
    dividers. The detector starts reset and not armed (an ``.ic`` on its own
    set and precharge nodes).
 3. Run 1, transistors. The whole top at N = 16 with the last preset. The
