@@ -42,6 +42,7 @@ TILE_LOAD   = "200f"        # clk_out load of the tile's clock tree, estimate
 SEGMENT     = 24e-9         # oscillator runs: one band or vctrl level each
 SETTLE_OSC  = 10e-9         # ring start-up and replica settling before counting
 SETTLE_TOP  = 20e-9         # ring start-up in the whole top before ck is counted
+PROBE_SEEN  = 6e-9          # the reference buffer copy's first edge is in by then
 STILL       = 1e-3          # largest frequency change across the counted fb period
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
@@ -308,8 +309,10 @@ def reference_pwl(edges, stop):
     return "pwl(" + " ".join(points) + ")"
 
 
-def top_deck(name, band, vctrl, reference, tstop, vectors):
-    """The whole analog top, with the reference source rising at each of the times in reference."""
+def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
+    """The whole analog top, with the reference source rising at each of the times in reference.
+
+    With stop_after, the run ends at the first fb rising edge past that time."""
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}")
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
@@ -335,10 +338,16 @@ def top_deck(name, band, vctrl, reference, tstop, vectors):
     lines += [f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vzero)={vctrl:.5f} "
               f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}",
               # detector reset and not armed, so an fb that starts high sets nothing
-              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD} v(xdut.xpfd.ua)=0 v(xdut.xpfd.da)=0",
-              f".save {' '.join(vectors)}",
+              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD} v(xdut.xpfd.ua)=0 v(xdut.xpfd.da)=0"]
+    saved, stop = list(vectors), []
+    if stop_after is not None:
+        # high only on a rising fb edge, so an fb already high at stop_after is let pass
+        lines.append(f"bstop fb_rose 0 v=u(v(fb)-{VDD / 2})*u(ddt(v(fb))-1e8)*u(time-{stop_after:.5e})")
+        saved.append("v(fb_rose)")
+        stop = ["stop when v(fb_rose) > 0.5"]
+    lines += [f".save {' '.join(saved)}",
               f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
-              ".control", "run",
+              ".control", *stop, "run",
               f"wrdata {name}.txt {' '.join(vectors)}",
               "quit", ".endc"]
     ngspice(name, lines)
@@ -362,13 +371,15 @@ def reveal(band, vctrl, attempt, delay):
     known, used = [], delay
     for step in range(4):
         name = f"align{attempt}{'abcd'[step]}"
-        # an unused divider state can count down for up to 2 N ck edges before the first fb edge
+        # an unused divider state can count down for up to 2 N ck edges before the first fb edge;
+        # the run ends on the first unanswered fb edge, after the probe's first edge
         tstop = (known[-1] if known else 0.0) + 3.6 / FREF
-        data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors)
+        after = known[-1] + 1e-9 if known else PROBE_SEEN
+        data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors, after)
         fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
         ck = rising(data, "v(xdut.ck)")
         probe = rising(data, "v(probe)")
-        if probe.size == 0 or ck.size < 2 * N:
+        if probe.size == 0 or ck.size < 2:
             raise BenchError(f"{name}: the reference buffer copy or ck gave too few edges")
         delay = float(probe[0] - 5e-9)
         if known and abs(delay - used) > 2e-12:
