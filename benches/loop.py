@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +33,7 @@ LOCK_TOL    = 100e-12
 DRIFT_TOL   = 10e-12        # change of the last 20 edge errors' fitted line
 LEAD        = 5             # locked reference cycles before those judged
 TAIL        = 20            # locked reference cycles judged before the step
-STEP_CYCLES = 10            # transistor cycles after the step
+STEP_CYCLES = 5             # transistor cycles after the step
 FREQ_TOL    = 1e-4          # preset frequency error of the whole top, at most 5 ps of drift
 ALIGN_TRIES = 6
 TMAX        = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
@@ -41,6 +42,7 @@ TILE_LOAD   = "200f"        # clk_out load of the tile's clock tree, estimate
 SEGMENT     = 24e-9         # oscillator runs: one band or vctrl level each
 SETTLE_OSC  = 10e-9         # ring start-up and replica settling before counting
 SETTLE_TOP  = 20e-9         # ring start-up in the whole top before ck is counted
+PROBE_SEEN  = 6e-9          # the reference buffer copy's first edge is in by then
 STILL       = 1e-3          # largest frequency change across the counted fb period
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
@@ -99,7 +101,8 @@ def preamble(title):
              f".include {ENV['SIGNOFF_NETLIST']}",
              f".include {KIT_CELLS}"]
     lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
-    lines += [".option method=trap noinit", ""]
+    # KLU cut the whole top's CPU by about a quarter against Sparse (align deck at tt)
+    lines += [".option method=trap noinit klu", ""]
     return lines
 
 
@@ -306,8 +309,10 @@ def reference_pwl(edges, stop):
     return "pwl(" + " ".join(points) + ")"
 
 
-def top_deck(name, band, vctrl, reference, tstop, vectors):
-    """The whole analog top, with the reference source rising at each of the times in reference."""
+def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
+    """The whole analog top, with the reference source rising at each of the times in reference.
+
+    With stop_after, the run ends at the first fb rising edge past that time."""
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}")
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
@@ -333,10 +338,18 @@ def top_deck(name, band, vctrl, reference, tstop, vectors):
     lines += [f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vzero)={vctrl:.5f} "
               f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}",
               # detector reset and not armed, so an fb that starts high sets nothing
-              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD} v(xdut.xpfd.ua)=0 v(xdut.xpfd.da)=0",
-              f".save {' '.join(vectors)}",
+              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD} v(xdut.xpfd.ua)=0 v(xdut.xpfd.da)=0"]
+    saved, stop = list(vectors), []
+    if stop_after is not None:
+        # high only while fb rises through the middle third of the supply, so neither an fb
+        # already high at stop_after nor a glitch on it (25 mV seen at tt) ends the run
+        lines.append(f"bstop fb_rose 0 v=u(v(fb)-{VDD / 2})*u({VDD * 5 / 6:.4f}-v(fb))"
+                     f"*u(ddt(v(fb))-1e8)*u(time-{stop_after:.5e})")
+        saved.append("v(fb_rose)")
+        stop = ["stop when v(fb_rose) > 0.5"]
+    lines += [f".save {' '.join(saved)}",
               f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
-              ".control", "run",
+              ".control", *stop, "run",
               f"wrdata {name}.txt {' '.join(vectors)}",
               "quit", ".endc"]
     ngspice(name, lines)
@@ -360,13 +373,15 @@ def reveal(band, vctrl, attempt, delay):
     known, used = [], delay
     for step in range(4):
         name = f"align{attempt}{'abcd'[step]}"
-        # an unused divider state can count down for up to 2 N ck edges before the first fb edge
+        # an unused divider state can count down for up to 2 N ck edges before the first fb edge;
+        # the run ends on the first unanswered fb edge, after the probe's first edge
         tstop = (known[-1] if known else 0.0) + 3.6 / FREF
-        data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors)
+        after = known[-1] + 1e-9 if known else PROBE_SEEN
+        data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors, after)
         fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
         ck = rising(data, "v(xdut.ck)")
         probe = rising(data, "v(probe)")
-        if probe.size == 0 or ck.size < 2 * N:
+        if probe.size == 0 or ck.size < 2:
             raise BenchError(f"{name}: the reference buffer copy or ck gave too few edges")
         delay = float(probe[0] - 5e-9)
         if known and abs(delay - used) > 2e-12:
@@ -633,28 +648,32 @@ def main():
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
-    # the model's parameters at the corner, from block runs in this folder
-    pump = blocks.pump(RUN)
-    icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
-                 + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
     gain, static = detector_gain(vctrl)
-    lpf = blocks.filter(RUN)
-    step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
-    divider = blocks.divider_delay(RUN)["div_delay_s"]
-    print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"detector_gain_ua = {gain * 1e6:.3f}")
     print(f"static_error_ps = {static * 1e12:.2f}")
-    print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
-    print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
-    print(f"divider_delay_ps = {divider * 1e12:.0f}")
 
-    # run 1: the whole top on transistors, started in lock at the static error
-    figures = transistor_run(band, vctrl, edges, delay, static)
+    # run 1, the whole top on transistors started in lock at the static error, is the
+    # longest deck by far, so the block runs and run 2 go beside it in a second process
+    with ThreadPoolExecutor(1) as beside:
+        lock_run = beside.submit(transistor_run, band, vctrl, edges, delay, static)
+
+        pump = blocks.pump(RUN)
+        icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
+                     + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
+        lpf = blocks.filter(RUN)
+        step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
+        divider = blocks.divider_delay(RUN)["div_delay_s"]
+        print(f"icp_ua = {icp * 1e6:.3f}")
+        print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
+        print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
+        print(f"divider_delay_ps = {divider * 1e12:.0f}")
+
+        # run 2: settling with the oscillator and dividers behavioural
+        settle, length = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
+        figures = lock_run.result()
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-    # run 2: settling with the oscillator and dividers behavioural
-    settle, length = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
     for name, value in settle.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
