@@ -1024,3 +1024,68 @@ failure or attempt, its cause and its state.
        low-threshold first inverters, an extra ck pull-up) toggled at
        2.2 GHz at ss, -40 C but raised the buffer's power by about 220 uW
        and was not run over mismatch, so it is not in the design.
+
+Simulation time
+===============
+
+The whole CI run of the last landed design took 7121 s against its
+120-minute ceiling. Sign-off starts the rows' runs in the order of the
+specification, so the three loop runs, the longest by far, start only once
+the osc, psr, model and duty runs have been handed out, and the planted
+faults run after every other check, two cores each, with the pump fault
+rerunning the model bench at three corners. The runs below are ``signoff
+sim`` runs at tt unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure or attempt
+     - Cause
+     - Fix or state
+   * - Loop bench 1539 s of CPU at tt (3400 to 3700 s a corner under the
+       sign-off run's load).
+     - Alignment 554 s (six whole-top runs of 72 to 98 ns, each simulated
+       to its full length though only the part before the first unanswered
+       fb edge is read), run 1 717 s for 786 ns, run 2 101 s after it,
+       band search 130 s.
+     - KLU for every loop deck (the 72 ns alignment deck went from 76 to
+       55 s, same load, same ck edges, the dividers starting in another
+       state), five cycles after the step in place of ten, the block runs
+       and run 2 beside run 1 in a second process, and each alignment run
+       ended by ngspice's ``stop when`` on its first unanswered fb edge.
+   * - A new preset's first alignment run placed on the last preset's fb
+       edges (saving one run a preset).
+     - The edges had moved by 25 to 55 ps. The pump's charge for that error
+       lands on C2 first, and its ripple moved the count by 0.03% (799.828
+       against 800.084 MHz at the same preset), three times the 0.01%
+       preset tolerance.
+     - Dropped. Each preset's edges are found from a silent reference.
+   * - The alignment stop ended runs on fb's falling edge (tt, twice).
+     - fb is a 2.4 ns pulse. The stop first tested fb over half the supply
+       with a rising ddt(), then within the middle third of the supply; fb
+       ends its pulse with a bump and a fall, and the trapezoidal derivative
+       rings to a positive value on the falling step.
+     - The stop tests fb over half the supply while a 1 ns low-pass copy of
+       fb is under a quarter of it, which only a rise after fb's long low
+       phase passes.
+   * - Larger time step (TMAX 100 ps in place of 40 ps) and device bypass.
+     - 100 ps cut the alignment deck's CPU by 14% but moved the ck frequency
+       by 0.6% and the dividers' start. With ``bypass=1`` the ring did not
+       start.
+     - Not taken.
+   * - Model bench 301, 548 and 357 s at tt, ss and ff.
+     - Each ring deck's operating point failed ngspice's first method before
+       the second converged (about 1,800 wasted Newton iterations a deck),
+       and at ss every band ran its short run, failed the drift check and
+       ran again, as did the kick run.
+     - Source stepping and KLU for the ring, Kvco and kick decks, and the
+       long run at once after one band has needed it: 232, 306 and 265 s,
+       every figure within 0.03%.
+   * - 50 kohm of xhigh poly between each keeper and its plate (the first
+       fix of band 0 at ss).
+     - The kit's poly resistor is a nonlinear behavioural resistor, and
+       258 of them in the ring cost 2.5 times the CPU (ring bench 193 s
+       against 77 s); a linear 48 kohm resistor in its place cost 76 s.
+     - Not taken; the follower keeper (second-round table) starts band 0
+       at ss with no CPU cost.
