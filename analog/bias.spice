@@ -100,10 +100,10 @@ xrref       vrref   vss     vss     sky130_fd_pr__res_high_po w=1 l=275.8
 * Current outputs
 * ------------------------------------------------------------------------------
 
-* ib_cp, 2 units
-xmcp        xcp     pgate   vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2
+* ib_cp, 1 unit. Two units put the loop bandwidth over 4 MHz at ff.
+xmcp        xcp     pgate   vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xccp        ib_cp   vcas    xcp     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2
+xccp        ib_cp   vcas    xcp     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ib_ring, 10 units

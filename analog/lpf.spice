@@ -5,21 +5,24 @@
 .subckt lpf vctrl vzero vss
 
 * ------------------------------------------------------------------------------
-* Zero resistor, 16 kohm
+* Zero resistor, 24 kohm
 * ------------------------------------------------------------------------------
 * One strip 1.41 um wide keeps the head resistance small against the body. The
 * length allows for 221 ohm of head and the -0.26% tc1 shift from 30 C to 25 C.
-xr1     vctrl  vzero  vss    sky130_fd_pr__res_high_po  w=1.41  l=68.3
+* With 16 kohm at 20 uA the bandwidth reached 4.29 MHz at ff (N = 8, band 31 at
+* vl), so R rose to hold the damping at the halved pump current.
+xr1     vctrl  vzero  vss    sky130_fd_pr__res_high_po  w=1.41  l=103.0
 
 * ------------------------------------------------------------------------------
-* C1, 60 pF
+* C1, 40 pF
 * ------------------------------------------------------------------------------
-* Both MIM layers over the same 16 plates of 30.47 um (14,860 um2). The shared
+* Both MIM layers over the same 16 plates of 24.84 um (9,870 um2). At 45 pF the
+* slow tail of the settling lengthened for no gain in peaking. The shared
 * metal4 plate is vzero, so metal3 and metal5 (the outer plates) sit on vss and
 * shield it from the substrate. The kit names its metal4-metal5 MIM model
 * sky130_fd_pr__cap_mim_m3_2.
-xc1a    vzero  vss           sky130_fd_pr__cap_mim_m3_1  w=30.47  l=30.47  m=16
-xc1b    vzero  vss           sky130_fd_pr__cap_mim_m3_2  w=30.47  l=30.47  m=16
+xc1a    vzero  vss           sky130_fd_pr__cap_mim_m3_1  w=24.84  l=24.84  m=16
+xc1b    vzero  vss           sky130_fd_pr__cap_mim_m3_2  w=24.84  l=24.84  m=16
 
 * ------------------------------------------------------------------------------
 * C2, 1.5 pF
