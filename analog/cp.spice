@@ -38,8 +38,9 @@ xm9     dmy    dn_b   ns     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15       ad
 * alone let dmy fall to 0.04 V at vl with up on). Near either rail only one
 * pair works, and it must still source or sink the whole pump current that the
 * dummy branch takes while only one side is on, so each tail is two units
-* (40 uA). One unit left dmy 0.30 to 0.47 V below vctrl at vh with up on, and
-* the switch nodes then shared that step with vctrl on every edge.
+* (20 uA, twice Icp). A tail equal to Icp left dmy 0.30 to 0.47 V below vctrl
+* at vh with up on, and the switch nodes then shared that step with vctrl on
+* every edge.
 xm10    ntail  ib     vss    vss  sky130_fd_pr__nfet_01v8  w=32  l=4  nf=8  ad=4.64  as=4.64  pd=36.64  ps=36.64
 xm11    ax     vctrl  ntail  vss  sky130_fd_pr__nfet_01v8  w=10  l=1  nf=2  ad=1.45  as=1.45  pd=11.16  ps=11.16
 xm12    dmy    dmy    ntail  vss  sky130_fd_pr__nfet_01v8  w=10  l=1  nf=2  ad=1.45  as=1.45  pd=11.16  ps=11.16
@@ -59,7 +60,7 @@ xc1     dmy    vss           sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 * Hold buffer, vmid to vhb, biased only while hold is asserted
 * ------------------------------------------------------------------------------
 * vmid comes from a 10 kohm divider, and with C1 on it the hold took 2.5 us to
-* reach 10 mV. The follower slews C1 at up to its 160 uA tail (eight units) and
+* reach 10 mV. The follower slews C1 at up to its 80 uA tail (eight units) and
 * then settles through about 1 kohm, and vmid sees one gate. The wide load
 * mirror sits at about vmid across its diode, which keeps the systematic
 * offset to a few mV. The tail is cut while hold is low, so the buffer draws
