@@ -10,9 +10,9 @@ Scivane behavioural loop, 1 ns reference phase step at N = 16
 .param f0     = 800Meg
 .param kvco   = 480Meg
 .param fpole  = 8Meg
-.param icp    = 20u
-.param r      = 16k
-.param c1     = 60p
+.param icp    = 10u
+.param r      = 24k
+.param c1     = 40p
 .param c2     = 1.5p
 .param n      = 16
 .param treset = 250p

@@ -7,9 +7,9 @@ Scivane behavioural loop, linear phase-domain transfer
 * Loop values
 * ------------------------------------------------------------------------------
 
-.param icp    = 20u
-.param r      = 16k
-.param c1     = 60p
+.param icp    = 10u
+.param r      = 24k
+.param c1     = 40p
 .param c2     = 1.5p
 .param kvco   = 480Meg
 .param n      = 16

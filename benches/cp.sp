@@ -27,19 +27,19 @@ vsw     sw     0      {vcen}
 xcpu    vdd 0 hi lo lo hi lo ibu vmu cu vzu  cp
 xlpfu   cu vzu 0  lpf
 vmu     cu     sw     0
-iibu    vdd    ibu    20u
+iibu    vdd    ibu    10u
 rvmu    vmsrc  vmu    10k
 
 xcpd    vdd 0 lo hi hi lo lo ibd vmd cd vzd  cp
 xlpfd   cd vzd 0  lpf
 vmd     sw     cd     0
-iibd    vdd    ibd    20u
+iibd    vdd    ibd    10u
 rvmd    vmsrc  vmd    10k
 
 xcpo    vdd 0 lo hi lo hi lo ibo vmo co vzo  cp
 xlpfo   co vzo 0  lpf
 vmo     co     sw     0
-iibo    vdd    ibo    20u
+iibo    vdd    ibo    10u
 rvmo    vmsrc  vmo    10k
 
 * ------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ xpfdl   vdd 0 ref fb upl upbl dnl dnbl  pfd
 xcpl    vdd 0 upl upbl dnl dnbl lo ibl vml cl vzl  cp
 xlpfl   cl vzl 0  lpf
 vml     cl     vlsrc  0
-iibl    vdd    ibl    20u
+iibl    vdd    ibl    10u
 rvml    vmsrc  vml    10k
 
 xpfdm   vdd 0 ref fb upm upbm dnm dnbm  pfd
@@ -65,14 +65,14 @@ xcpm    vddm 0 upm upbm dnm dnbm lo ibm vmm cm vzm  cp
 xlpfm   cm vzm 0  lpf
 vmm     cm     vmsrc  0
 vpm     vdd    vddm   0
-iibm    vdd    ibm    20u
+iibm    vdd    ibm    10u
 rvmm    vmsrc  vmm    10k
 
 xpfdh   vdd 0 ref fb uph upbh dnh dnbh  pfd
 xcph    vdd 0 uph upbh dnh dnbh lo ibh vmh ch vzh  cp
 xlpfh   ch vzh 0  lpf
 vmh     ch     vhsrc  0
-iibh    vdd    ibh    20u
+iibh    vdd    ibh    10u
 rvmh    vmsrc  vmh    10k
 
 * ------------------------------------------------------------------------------
@@ -83,12 +83,12 @@ xih     hs   0 0 vdd vdd hold  sky130_fd_sc_hd__inv_1
 
 xcpk    vdd 0 lo hi lo hi hold ibk vmk ck vzk  cp
 xlpfk   ck vzk 0  lpf
-iibk    vdd    ibk    20u
+iibk    vdd    ibk    10u
 rvmk    vmsrc  vmk    10k
 
 xcpj    vdd 0 lo hi lo hi hold ibj vmj cj vzj  cp
 xlpfj   cj vzj 0  lpf
-iibj    vdd    ibj    20u
+iibj    vdd    ibj    10u
 rvmj    vmsrc  vmj    10k
 .ic v(ck)={vlow} v(vzk)={vlow} v(cj)={vhigh} v(vzj)={vhigh}
 
@@ -176,7 +176,7 @@ echo "cp_leak_na_signed_vh = $&leakh"
 * ------------------------------------------------------------------------------
 * Filter values from the impedance
 * ------------------------------------------------------------------------------
-* C2 from the admittance at 1 GHz, where the R-C1 branch is 16 kohm. R and C1
+* C2 from the admittance at 1 GHz, where the R-C1 branch is 24 kohm. R and C1
 * from what is left at 100 kHz once C2 is taken out.
 ac lin 1 1e9 1e9
 let c2fit = imag(1/v(zn))/(2*pi*1e9)

@@ -42,17 +42,17 @@ xif2b   fi2  0 0 vdd vdd fb2  sky130_fd_sc_hd__inv_1
 xpfd1   vdd 0 ref1 fb1 up1 upb1 dn1 dnb1  pfd
 xcp1    vdd 0 up1 upb1 dn1 dnb1 0 ib1 vmid vctrl vz1  cp
 xlpf1   vctrl vz1 0  lpf
-iib1    vdd    ib1    20u
+iib1    vdd    ib1    10u
 
 xpfd0   vdd 0 ref0 fb0 up0 upb0 dn0 dnb0  pfd
 xcp0    vdd 0 up0 upb0 dn0 dnb0 0 ib0 vmid vctrl vz0  cp
 xlpf0   vctrl vz0 0  lpf
-iib0    vdd    ib0    20u
+iib0    vdd    ib0    10u
 
 xpfd2   vdd 0 ref2 fb2 up2 upb2 dn2 dnb2  pfd
 xcp2    vdd 0 up2 upb2 dn2 dnb2 0 ib2 vmid vctrl vz2  cp
 xlpf2   vctrl vz2 0  lpf
-iib2    vdd    ib2    20u
+iib2    vdd    ib2    10u
 
 * Every detector starts reset. Left to the operating point, a latch could
 * settle half-set at ss and -40 C and hold its detector stuck.

@@ -1711,7 +1711,7 @@ The transient deck ``benches/behave.sp`` contains the following blocks.
   The divider takes that phase over N.
 * The phase-frequency detector has two latches. Each is set by a 100 ps pulse on its clock's rising edge and cleared
   by the AND of both outputs delayed by the reset time.
-* The charge pump is an ideal pair of 20 uA currents steered by the detector.
+* The charge pump is an ideal pair of currents (icp) steered by the detector.
 * The loop filter is R in series with C1 from vctrl to ground, with C2 from vctrl to ground.
 
 The loop starts in lock. The control voltage is preset to the value that gives exactly N fref, and the divider's
@@ -1737,7 +1737,8 @@ Parameters
 
 The block parameters are ``.param`` lines at the top of both decks, so that they can be fitted to the block benches at
 each corner. ``benches/behave.py --param NAME=VALUE`` runs a copy of the decks with one or more of them replaced. The
-values below are the loop values of the architecture.
+values below are the design's loop values. The architecture gave Icp 20 uA, R 16 kohm and C1 60 pF, and every
+figure in the rest of this section comes from the decks with those values, which have not been run with these.
 
 ========== ========= ====================================================
 Parameter  Value     Meaning
@@ -1745,9 +1746,9 @@ Parameter  Value     Meaning
 f0         800 MHz   oscillator frequency at vmid (0.9 V)
 kvco       480 MHz/V oscillator gain, so Kvco / N = 30 MHz/V
 fpole      8 MHz     replica pole of Kvco(s)
-icp        20 uA     pump current
-r          16 kohm   filter resistor
-c1         60 pF     integrating capacitor
+icp        10 uA     pump current
+r          24 kohm   filter resistor
+c1         40 pF     integrating capacitor
 c2         1.5 pF    ripple capacitor
 n          16        divide ratio
 treset     250 ps    detector reset delay (both outputs high for 253 ps)
@@ -1899,7 +1900,7 @@ current into a diode-connected NMOS to vss in the consumer.
      - 1.8 V supply and ground
    * - ib_cp
      - output
-     - 20 uA (2 units) to the charge pump
+     - 10 uA (1 unit) to the charge pump
    * - ib_ring
      - output
      - 100 uA (10 units) to ringbias, the fixed V-to-I current
@@ -2290,7 +2291,7 @@ Charge pump (cp)
 ~~~~~~~~~~
 
 The cp block is a current-steering pump with a unity-gain dummy branch. The
-bias current ib (20 uA, sourced into the pin) enters a diode-connected nfet.
+bias current ib (10 uA, sourced into the pin) enters a diode-connected nfet.
 One copy of that device is the sink, and another feeds a diode-connected pfet
 whose copy is the source. Every mirror device is the same unit, so the pump
 current is 1:1 with ib and the loop bandwidth keeps its fixed ratio to the ring
@@ -2304,10 +2305,10 @@ followers in parallel hold the dummy node at vctrl. An nfet-input follower
 covers the top of the range and a pfet-input follower the bottom, where the
 nfet tail has no headroom. Near either rail only one follower works, and it
 must still carry the whole pump current that the dummy branch takes while only
-one side is on, so each follower's tail takes two units (40 uA). A 1 pF MIM on
+one side is on, so each follower's tail takes two units (20 uA). A 1 pF MIM on
 the dummy node sets the dominant pole.
 
-While hold is asserted a follower of vmid (eight units, 160 uA) drives vctrl
+While hold is asserted a follower of vmid (eight units, 80 uA) drives vctrl
 and the R-C1 node through 16/0.15 um low-threshold nfet and 32/0.15 um pfet
 switches. Its tail is cut while hold is low, so it draws nothing in lock.
 vmid comes from a 10 kohm divider, which through the earlier switches held the
@@ -2370,7 +2371,7 @@ The block has the ports listed below.
      - 1 connects vctrl and vzero to vmid
    * - ib
      - input
-     - 20 uA sourced by the bias block (pin at 0.74 V)
+     - 10 uA sourced by the bias block
    * - vmid
      - input
      - hold voltage from the bias block
@@ -2539,21 +2540,21 @@ Loop filter (lpf)
 ~~~~~~~~~~
 
 The lpf block is the series RC with a shunt capacitor of the type-II loop. R
-is one ``sky130_fd_pr__res_high_po`` strip, 1.41 um wide and 68.3 um long,
+is one ``sky130_fd_pr__res_high_po`` strip, 1.41 um wide and 103.0 um long,
 whose length includes the 221 ohm head resistance. C1 stacks
 ``sky130_fd_pr__cap_mim_m3_1`` (metal3 to metal4) and
 ``sky130_fd_pr__cap_mim_m3_2`` (metal4 to metal5, the kit's second MIM) over
-the same 16 plates of 30.47 um, about 14,860 um2. The shared metal4 plate is
+the same 16 plates of 24.84 um, about 9,870 um2. The shared metal4 plate is
 vzero and the outer plates are vss, so the vzero plate is shielded from the
 substrate. C2 is one ``sky130_fd_pr__cap_mim_m3_1`` of 27.24 um with its
 metal3 plate on vss.
 
 .. code-block:: text
 
-   vctrl --+-- R 16 kohm (res_high_po 1.41/68.3, body to vss) --+-- vzero
+   vctrl --+-- R 24 kohm (res_high_po 1.41/103.0, body to vss) -+-- vzero
            |                                                     |
-          C2 1.5 pF (mim_m3_1 27.24 x 27.24)       C1 60 pF (mim_m3_1 and mim_m3_2,
-           |                                        16 x 30.47 x 30.47 each)
+          C2 1.5 pF (mim_m3_1 27.24 x 27.24)       C1 40 pF (mim_m3_1 and mim_m3_2,
+           |                                        16 x 24.84 x 24.84 each)
           vss                                                   vss
 
 3.2 Ports

@@ -41,9 +41,9 @@ FIXED = {
     "kvco_pole_hz":  80.2e6,                 # kvco_pole_mhz
     "icp_up_a":      None,
     "icp_dn_a":      None,
-    "r_ohm":         16.01e3,                # lpf_r_kohm
-    "c1_f":          60.04e-12,              # lpf_c1_pf
-    "c2_f":          1.526e-12,              # lpf_c2_pf
+    "r_ohm":         24.00e3,                # lpf_r_kohm
+    "c1_f":          40.01e-12,              # lpf_c1_pf
+    "c2_f":          1.528e-12,              # lpf_c2_pf
     "div_delay_s":   278e-12,                # divn_fb_delay_ps
     "hold_settle_s": 2.50e-6,                # cp_hold_settle_us
     "bias_start_s":  2.48e-6,                # bias_startup_us
@@ -51,8 +51,8 @@ FIXED = {
 
 # pump currents at 0.45, 0.90 and 1.35 V (cp bench), interpolated to vl and vh
 PUMP_VOLTS = (0.45, 0.90, 1.35)
-PUMP_UP_A  = (19.81e-6, 19.80e-6, 19.70e-6)
-PUMP_DN_A  = (19.73e-6, 20.07e-6, 20.11e-6)
+PUMP_UP_A  = (9.960e-6, 9.954e-6, 9.911e-6)
+PUMP_DN_A  = (9.880e-6, 10.080e-6, 10.113e-6)
 
 
 def window_shape():
