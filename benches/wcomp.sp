@@ -61,13 +61,13 @@ vctl  vcs   0 pwl(
 + 4980n 0.45            5080n 0.45
 + 5081n {vlnom-12m}     5180n {vlnom-12m}     6140n {vlnom+12m}
 + )
-rfil  vcs   vctrl 16k
+rfil  vcs   vctrl 24k
 cfil  vctrl 0 1.5p
 vkick vctrl vctrlw 0
 
 * copy of the node for the kickback known answer
 vcal  cals  0 0.9
-rcal  cals  calp 16k
+rcal  cals  calp 24k
 ccalf calp  0 1.5p
 vkcal calp  calw 0
 ccal  calw  refl 0.1f

@@ -673,7 +673,8 @@ time after which the last 20 errors stay within 100 ps and drift less than
 10 ps stays at 1.7 to 1.9 us (model). These figures come from one-off
 scripts over ``linear.settling_time``, ``linear.bandwidth_hz``,
 ``linear.peaking_db`` and ``linear.step_error`` that the project does not
-keep.
+keep. The loop values were later changed to Icp 10 uA, R 24 kohm and C1 40 pF
+(section Phase-domain model), and this bench has not been run on them.
 
 Earlier design
 --------------
@@ -1604,9 +1605,9 @@ diode's width, so both pump currents are twice the bias current. Applied to a
 scratch copy, ``signoff sim signoff/scivane.toml model --corner tt`` gave a
 pump current of 39.6 uA (19.9 uA clean), ``bw_max_mhz`` 5.772 (3.015 clean)
 and ``peaking_max_db`` 3.175 (0.880 clean), so the rows bandwidth_high and
-peaking fail at tt. Only tt was run with the patch by hand. Because
-bandwidth_high already misses at ff on the clean design, the sign-off entry
-judges the fault on the peaking row, which passes clean at every corner.
+peaking fail at tt. Only tt was run with the patch by hand. These
+figures are of the earlier loop values (section Loop values Icp 10 uA, R 24
+kohm, C1 40 pF gives the present ones).
 
 The latest design at every corner
 ---------------------------------
@@ -1687,10 +1688,101 @@ At ss on this design the first run failed its own kick check (edge drift
 4.235 ps, over 5% of the shifts). After each kick the period's deviation fell
 by only about a third a period, with the slow pole of the ring bias, so five
 periods did not settle it. The bench now kicks again ten periods apart when
-five fail. pending_LATEST
+five fail.
 
 ``tests/cases/params_model_tt.json`` is the ``params.json`` of the tt run,
 copied unchanged, and ``doc/phase_noise.png`` is drawn from the same run.
+
+Loop values Icp 10 uA, R 24 kohm, C1 40 pF
+------------------------------------------
+
+To bring the widest loop under 4 MHz the pump current was halved (ib_cp is one
+unit of the bias block), R raised to 24 kohm and C1 lowered to 40 pF, with C2
+kept at 1.5 pF. The crossover falls by about a third and the zero moves with
+it, so the peaking stays near 1 dB. The design of commit 5e11c45 (schematic)
+was run with ``signoff sim signoff/scivane.toml model --corner C`` at each
+corner and gave the figures below. The jitter is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - model.bw_min_mhz
+     - 1.768
+     - 1.803
+     - 1.883
+     - at least 1 MHz
+   * - model.bw_max_mhz
+     - 2.238
+     - 2.030
+     - 3.050
+     - at most 4 MHz
+   * - model.peaking_max_db
+     - 1.137
+     - 0.963
+     - 1.332
+     - at most 2 dB
+   * - model.relock_us
+     - 9.188
+     - 9.480
+     - 9.188
+     - at most 10 us
+   * - model.jitter_rms_ps (estimate)
+     - 84.98
+     - 94.49
+     - 80.51
+     - at most 14 ps (stretch 10)
+   * - of which ring bias (estimate, ps)
+     - 84.23
+     - 90.59
+     - 80.16
+     -
+   * - of which ring (estimate, ps)
+     - 10.92
+     - 26.62
+     - 7.11
+     -
+   * - up and down current at vmid (uA)
+     - 9.97, 10.09
+     - 7.97, 8.01
+     - 12.46, 12.68
+     -
+   * - Kvco pole (MHz)
+     - 20.1
+     - 14.1
+     - 27.7
+     - at least 20 MHz
+   * - cpu_s
+     - 292
+     - 513
+     - 354
+     - 300 s planned
+
+The widest loop is still N = 8 on band 31 at vl at ff, now 3.050 MHz with
+1.074 dB, and the largest peaking is 1.332 dB at ff (N = 16, band 14, vh). The
+jitter estimate rises by 16 to 19 ps at every corner, because the ring bias's
+vctrl-referred noise, which sets it, is suppressed by the loop only inside its
+bandwidth. At ss four of the 40 changes of N report the sequence miss "gate
+opened before the phase error last entered 100 ps" (one on the earlier loop
+values), and the longest relock is 9.480 us.
+
+With the pump fault applied to a scratch copy, the tt run gave a pump current
+of 19.9 uA, ``bw_max_mhz`` 4.294 and ``peaking_max_db`` 2.584, so the rows
+bandwidth_high and peaking fail at tt. The sign-off entry judges the fault on
+the peaking row, which passes clean at every corner. Only tt was run with the
+patch.
+
+The loop bench has not been run on these values. Its settling run ends 2.4 us
+after the step, where the last 20 errors of the linear model at tt (N = 16,
+band 7, detector gain 11.6 uA scaled from the earlier 23.10 against 19.94 uA)
+still drift by 6.3 ps, against 4.4 ps with the earlier values. A run of
+2.8 us brings the drift back to 3.9 ps (model, one-off script over
+``linear.step_error`` and ``measure.drift``, not kept).
 
 Behavioural loop
 ================
@@ -1737,8 +1829,8 @@ Parameters
 
 The block parameters are ``.param`` lines at the top of both decks, so that they can be fitted to the block benches at
 each corner. ``benches/behave.py --param NAME=VALUE`` runs a copy of the decks with one or more of them replaced. The
-values below are the design's loop values. The architecture gave Icp 20 uA, R 16 kohm and C1 60 pF, and every
-figure in the rest of this section comes from the decks with those values, which have not been run with these.
+values below are the design's loop values. The architecture gave Icp 20 uA, R 16 kohm and C1 60 pF, and the figures
+in the rest of this section come from the decks with those values.
 
 ========== ========= ====================================================
 Parameter  Value     Meaning
@@ -1758,6 +1850,11 @@ tmax       25 ps     largest time step (transient only)
 
 The transient needs ``reltol=1e-4``. A copy of the deck at ``reltol=1e-5`` and runs at tmax 5 ps and 100 ps moved
 the settling by at most 3 ns and the peak error by at most 2 ps.
+
+With the values above, one run of ``python3 benches/behave.py`` gave behave_bw_mhz 1.985 (1.531 to 2.310 over Kvco
++-15% and both poles), behave_peaking_max_db 1.311 and behave_pm_min_deg 54.24, and in the transient a settling of
+1237.5 ns, a peak error of 137.3 ps and a final error of -2.17 ps (locked 1). At Kvco -15% the loop is narrower than
+the planned 1.9 to 3.2 MHz, which is a plan figure and not a row of the specification.
 
 Small-signal figures
 --------------------
@@ -2205,7 +2302,9 @@ The revised detector gave the figures below (schematic) in the runs
 ``signoff sim signoff/scivane.toml pfd --corner tt`` and, once outside CI,
 ``--corner ss --at temp=-40`` (1.71 V, -40 C), where the bench now starts
 every detector reset. The output skew is that of the make-before-break
-drive, by design. The pfd bench has not been run at ss or ff.
+drive, by design. The pfd bench has not been run at ss or ff. With the pump
+at 10 uA the tt run gave 193.9, 1173.8, 289.1 and 71.1 ps and an up share of
+0.945, within 0.4 ps of the column below.
 
 .. list-table::
    :header-rows: 1
@@ -2385,7 +2484,86 @@ The block has the ports listed below.
 2.3 Measured figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The revised pump gave the figures below (schematic). Each column is one run
+At Icp 10 uA (ib one unit of the bias block) the pump gave the figures below
+at tt in the run ``signoff sim signoff/scivane.toml cp --corner tt``
+(schematic, ideal 10 uA sources on ib). ss and ff have not been run at this
+current. The hold and the net charge are measured as in the tables that
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 10 26
+
+   * - Figure
+     - tt
+     - Unit
+     - Bench name
+   * - up and down current at vmid
+     - 9.954, 10.080
+     - uA
+     - cp_iup_ua_vmid, cp_idn_ua_vmid
+   * - up and down current at vl
+     - 9.958, 9.981
+     - uA
+     - cp_iup_ua_vl, cp_idn_ua_vl
+   * - up and down current at vh
+     - 9.938, 10.106
+     - uA
+     - cp_iup_ua_vh, cp_idn_ua_vh
+   * - up and down current at 0.45 V
+     - 9.960, 9.880
+     - uA
+     - cp_iup_ua_045, cp_idn_ua_045
+   * - up and down current at 1.35 V
+     - 9.911, 10.113
+     - uA
+     - cp_iup_ua_135, cp_idn_ua_135
+   * - up current with 0.36 V from vctrl to vdd
+     - 9.888
+     - uA
+     - cp_iup_ua_headroom_171
+   * - worst up-down mismatch, vl to vh
+     - 1.66
+     - %
+     - cp_match_pct_max
+   * - net charge a cycle at vl, vmid, vh (zero offset)
+     - -0.137, -0.152, 0.015
+     - fC
+     - cp_qnet_fc_vl, cp_qnet_fc, cp_qnet_fc_vh
+   * - dummy node less vctrl, up on, at vl and at vh
+     - -66.3, -70.7
+     - mV
+     - cp_dummy_mv_up_vl, cp_dummy_mv_up_vh
+   * - dummy node less vctrl, down on, at vl and at vh
+     - +60.7, +58.4
+     - mV
+     - cp_dummy_mv_dn_vl, cp_dummy_mv_dn_vh
+   * - dummy node less vctrl, both off, at vl and at vh
+     - +0.2, -6.1
+     - mV
+     - cp_dummy_mv_off_vl, cp_dummy_mv_off_vh
+   * - leakage onto vctrl at vl and at vh (signed, + into vctrl)
+     - +0.0015, -0.0015
+     - nA
+     - cp_leak_na_signed_vl, cp_leak_na_signed_vh
+   * - hold: 40 pF from vl and vh to within 10 mV of vmid
+     - 0.221
+     - us
+     - cp_hold_settle_us
+   * - hold offset 1.8 us after hold
+     - 2.12
+     - mV
+     - cp_hold_offset_mv
+   * - detector and pump power at 50 MHz
+     - 71.6
+     - uW
+     - cp_power_uw
+   * - run time (see 1.3)
+     - 86
+     - s
+     - cp_cpu_s
+
+At 20 uA the revised pump gave the figures below (schematic). Each column is one run
 of ``signoff sim signoff/scivane.toml cp --corner C``, and the column ss,
 -40 C is ``--corner ss --at temp=-40`` at 1.71 V, run once outside CI. The
 hold is the later of the two filters' (started at vl and at vh) last exit
@@ -2586,30 +2764,41 @@ The values below are fitted to the schematic's impedance at the typical corner
 in the run ``signoff sim signoff/scivane.toml cp --corner tt``. C2 is the
 shunt admittance at 1 GHz, and R and C1 are the rest of the impedance at
 100 kHz. C2 includes the 20 fF wire estimate and the resistor's parasitic
-capacitance at its vctrl end. The filter is unchanged, and the model bench's
-filter deck gives the same values at tt and 19.18 kohm, 67.36 pF and
-1.711 pF at ss (section Phase-domain model).
+capacitance at its vctrl end. The model bench's filter deck gives the values
+of the table below at each corner (``signoff sim signoff/scivane.toml model
+--corner C``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 12 10 32
+   :widths: 30 12 12 12 10 24
 
    * - Figure
-     - Value
+     - tt (cp)
+     - ss (model)
+     - ff (model)
      - Unit
      - Bench name
    * - R
-     - 16.01
+     - 24.00
+     - 28.76
+     - 20.04
      - kohm
      - lpf_r_kohm
    * - C1
-     - 60.04
+     - 40.01
+     - 44.94
+     - 35.34
      - pF
      - lpf_c1_pf
    * - C2
-     - 1.526
+     - 1.528
+     - 1.714
+     - 1.352
      - pF
      - lpf_c2_pf
+
+The earlier filter (R 16 kohm on a strip 68.3 um long, C1 60 pF on plates of
+30.47 um) read 16.01 kohm, 60.04 pF and 1.526 pF at tt.
 
 Open items
 ----------
@@ -4503,7 +4692,10 @@ Performance
 The figures below come from the schematic, with estimated wire loads, at the
 typical corner (tt, 1.8 V, 27 C). Every figure in the table, and the gains and
 operating points in section 3, were made by one run of the wcomp testbench
-(``signoff sim signoff/scivane.toml wcomp --corner tt``).
+(``signoff sim signoff/scivane.toml wcomp --corner tt``) with vctrl through
+24 kohm, as the filter now has. Through the earlier 16 kohm the same bench
+read trips 0.16 to 0.17 mV off the window voltages, a net kickback of
+0.0074 fC and a decision delay of 0.54 ns.
 
 .. list-table::
    :header-rows: 1
@@ -4513,16 +4705,16 @@ operating points in section 3, were made by one run of the wcomp testbench
      - Value
      - Condition
    * - high-side trip, vctrl rising
-     - 1.15016 V
+     - 1.15036 V
      - vh = 1.15000 V at the pin
    * - high-side trip, vctrl falling
-     - 1.14984 V
+     - 1.14964 V
      - vh = 1.15000 V at the pin
    * - low-side trip, vctrl falling
-     - 0.64984 V
+     - 0.64964 V
      - vl = 0.65000 V at the pin
    * - low-side trip, vctrl rising
-     - 0.65017 V
+     - 0.65037 V
      - vl = 0.65000 V at the pin
    * - preamplifier gain, high side
      - 3.53
@@ -4537,16 +4729,16 @@ operating points in section 3, were made by one run of the wcomp testbench
      - 0.44 V
      - vctrl at vl
    * - trip error, worst of four (offset)
-     - 0.17 mV
+     - 0.37 mV
      - ramp step 0.5 mV a cycle
    * - decision delay after ref falls
-     - 0.54 ns
+     - 0.5 ns
      - 0.2 mV overdrive, high side
    * - kickback into vctrl, peak in a cycle
      - 0.031 fC
      - worst of six holds, limit 0.5 fC
    * - kickback into vctrl, net in a cycle
-     - 0.0074 fC
+     - 0.030 fC
      - includes the node's settling
    * - kickback known answer (0.18 fC expected)
      - 0.184 fC
@@ -4564,7 +4756,7 @@ operating points in section 3, were made by one run of the wcomp testbench
      - 88.5 uW
      - bias current counted at vdd
    * - testbench CPU time
-     - 149 s
+     - 94 s
      - one ngspice thread
 
 Testbench
@@ -4572,7 +4764,7 @@ Testbench
 
 The testbench drives ref from a 50 MHz pulse through a sky130_fd_sc_hd__inv_1,
 vl and vh from sources through 10 kohm, and ib_comp from a PMOS mirror. The
-control voltage comes from a source through 16 kohm with 1.5 pF on the node. It
+control voltage comes from a source through 24 kohm with 1.5 pF on the node. It
 holds 3 mV either side of each threshold and on it, then ramps through vh and
 vl in both directions at 0.5 mV a reference cycle. Each output loads a
 sky130_fd_sc_hd__dfxtp_1 clocked on the rising reference edge, as in the logic.

@@ -964,9 +964,19 @@ failure or attempt, its cause and its state.
        and 1.41 dB; 10 uA, 24 kohm, 45 pF lengthened the slow tail; 10 uA,
        24 kohm, 40 pF gave 1.768 to 2.238 MHz at tt and 1.883 to 3.050 MHz
        at ff in the model bench, with the pump fault still caught (2.58 dB
-       at tt). It raises the jitter estimate to 85 ps at tt, needs a longer
-       settling run in the loop bench, and was not run at ss or in the loop
-       bench, so it is not in the design.
+       at tt). It raises the jitter estimate to 85 ps at tt and needs a
+       longer settling run in the loop bench.
+       Fifth attempt, the same values taken into the design (ib_cp one unit,
+       R strip 103.0 um, C1 plates 24.84 um) with every bench and parameter
+       file that states them (commit 5e11c45). The model bench gave 1.768 to
+       2.238 MHz and 1.137 dB at tt, 1.803 to 2.030 MHz and 0.963 dB at ss,
+       and 1.883 to 3.050 MHz and 1.332 dB at ff, so bandwidth_high is met.
+       The pump fault still fails the peaking row (2.584 dB and 4.294 MHz
+       at tt). The jitter estimate rises to 84.98, 94.49 and 80.51 ps
+       (model), and at ss four changes of N relock with the gate open
+       before the phase error settles (longest 9.480 us). The loop bench
+       has not been run on it, and its settling run would need about
+       2.8 us (model, drift of the last 20 errors 3.9 ps).
    * - Crossing runs.
      - Listed in the crossings table in this folder. The ring loses gain at
        ff, 1.71 V, 125 C and at ss devices with low passives, d2s stops

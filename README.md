@@ -80,6 +80,20 @@ impulse-sensitivity runs, not a measurement.
 | supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 22.35 | 24.13 | 16.40 | schematic, psr bench |
 | jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 67.70 (estimate) | 75.87 (estimate) | 64.07 (estimate) | model estimate |
 
+The model rows above are of the earlier loop values (Icp 20 uA, R 16 kohm,
+C1 60 pF). The loop now runs at Icp 10 uA, R 24 kohm and C1 40 pF, and one
+`signoff sim signoff/scivane.toml model --corner C` run a corner (commit
+5e11c45) gave the figures below. The loop bench has not been run on these
+values.
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| jitter (estimate) | 84.98 | 94.49 | 80.51 |
+| relock | 9.188 | 9.480 | 9.188 |
+| bandwidth_low | 1.768 | 1.803 | 1.883 |
+| bandwidth_high | 2.238 | 2.030 | 3.050 |
+| peaking | 1.137 | 0.963 | 1.332 |
+
 The sign-off run ends in SIGNOFF OPEN: every row that fails is on
 `signoff/pending` with its best figure and the attempts made.
 [doc/design_review.rst](doc/design_review.rst) gives the review of the plan
