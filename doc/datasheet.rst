@@ -870,7 +870,9 @@ cycles) and ``cpu_s``, and it exits non-zero when Icarus or cocotb cannot run
 or the results cannot be read.
 
 The run ``signoff sim signoff/scivane.toml logic`` (model plant, tt
-parameters) gave the figures below.
+parameters) gave the figures below. It was run again with the pump current and
+filter of Icp 10 uA, R 24 kohm and C1 40 pF in the parameters, and gave the
+same figures (CPU 23.5 s).
 
 .. list-table::
    :header-rows: 1
@@ -1139,14 +1141,14 @@ below.
      - 80.2 MHz
      - ``kvco_step`` bench, earlier ring bias
    * - icp_up_a at vl, vmid, vh
-     - 19.806, 19.80, 19.744 uA
-     - ``cp`` bench, earlier pump, interpolated to vl and vh
+     - 9.957, 9.954, 9.930 uA
+     - ``cp`` bench at Icp 10 uA, interpolated to vl and vh
    * - icp_dn_a at vl, vmid, vh
-     - 19.881, 20.07, 20.092 uA
+     - 9.969, 10.080, 10.098 uA
      - same
    * - r_ohm, c1_f, c2_f
-     - 16.01 kohm, 60.04 pF, 1.526 pF
-     - ``cp`` bench, loop filter
+     - 24.00 kohm, 40.01 pF, 1.528 pF
+     - ``cp`` bench, loop filter of 24 kohm and 40 pF
    * - div_delay_s
      - 278 ps
      - ``divn`` bench, earlier divn alone (div2's delay not included)
