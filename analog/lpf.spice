@@ -16,10 +16,10 @@ xr1     vctrl  vzero  vss    sky130_fd_pr__res_high_po  w=1.41  l=103.0
 * ------------------------------------------------------------------------------
 * C1, 40 pF
 * ------------------------------------------------------------------------------
-* Both MIM layers over the same 16 plates of 24.84 um (9,870 um2). At 45 pF the
-* slow tail of the settling lengthened for no gain in peaking. The shared
-* metal4 plate is vzero, so metal3 and metal5 (the outer plates) sit on vss and
-* shield it from the substrate. The kit names its metal4-metal5 MIM model
+* Both MIM layers over the same 16 plates of 24.84 um (9,870 um2). 45 pF
+* lengthened the slow tail of the settling. The shared metal4 plate is vzero,
+* so metal3 and metal5 (the outer plates) sit on vss and shield it from the
+* substrate. The kit names its metal4-metal5 MIM model
 * sky130_fd_pr__cap_mim_m3_2.
 xc1a    vzero  vss           sky130_fd_pr__cap_mim_m3_1  w=24.84  l=24.84  m=16
 xc1b    vzero  vss           sky130_fd_pr__cap_mim_m3_2  w=24.84  l=24.84  m=16
