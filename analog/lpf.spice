@@ -10,7 +10,7 @@
 * One strip 1.41 um wide keeps the head resistance small against the body. The
 * length allows for 221 ohm of head and the -0.26% tc1 shift from 30 C to 25 C.
 * With 16 kohm at 20 uA the bandwidth reached 4.29 MHz at ff (N = 8, band 31 at
-* vl), so R rose to hold the damping at the halved pump current.
+* vl). R rose with the halved pump current to keep the peaking near 1 dB.
 xr1     vctrl  vzero  vss    sky130_fd_pr__res_high_po  w=1.41  l=103.0
 
 * ------------------------------------------------------------------------------
