@@ -2487,83 +2487,102 @@ The block has the ports listed below.
 ~~~~~~~~~~~~~~~~~~~~
 
 At Icp 10 uA (ib one unit of the bias block) the pump gave the figures below
-at tt in the run ``signoff sim signoff/scivane.toml cp --corner tt``
-(schematic, ideal 10 uA sources on ib). ss and ff have not been run at this
-current. The hold and the net charge are measured as in the tables that
-follow.
+in the runs ``signoff sim signoff/scivane.toml cp --corner C`` (schematic,
+ideal 10 uA sources on ib). The hold and the net charge are measured as in the
+tables that follow. The ff run exits 1, because at its 1.89 V supply the
+headroom point (vctrl at 1.53 V) lies outside the 0.40 to 1.50 V sweep, and
+its other figures are read from the run's log. The ss, -40 C case has not been
+run at this current.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 10 26
+   :widths: 40 15 15 15 15
 
    * - Figure
      - tt
+     - ss
+     - ff
      - Unit
-     - Bench name
    * - up and down current at vmid
      - 9.954, 10.080
+     - 9.991, 10.054
+     - 9.942, 10.120
      - uA
-     - cp_iup_ua_vmid, cp_idn_ua_vmid
    * - up and down current at vl
      - 9.958, 9.981
+     - 9.996, 9.977
+     - 9.946, 9.989
      - uA
-     - cp_iup_ua_vl, cp_idn_ua_vl
    * - up and down current at vh
      - 9.938, 10.106
+     - 9.970, 10.072
+     - 9.928, 10.165
      - uA
-     - cp_iup_ua_vh, cp_idn_ua_vh
    * - up and down current at 0.45 V
      - 9.960, 9.880
+     - 9.998, 9.899
+     - 9.949, 9.853
      - uA
-     - cp_iup_ua_045, cp_idn_ua_045
    * - up and down current at 1.35 V
      - 9.911, 10.113
+     - 9.914, 10.078
+     - 9.912, 10.172
      - uA
-     - cp_iup_ua_135, cp_idn_ua_135
    * - up current with 0.36 V from vctrl to vdd
      - 9.888
+     - 9.914
+     - outside the sweep
      - uA
-     - cp_iup_ua_headroom_171
    * - worst up-down mismatch, vl to vh
      - 1.66
+     - 1.01
+     - 2.35
      - %
-     - cp_match_pct_max
    * - net charge a cycle at vl, vmid, vh (zero offset)
      - -0.137, -0.152, 0.015
+     - 0.067, 0.015, 0.016
+     - -0.414, -0.376, 0.067
      - fC
-     - cp_qnet_fc_vl, cp_qnet_fc, cp_qnet_fc_vh
    * - dummy node less vctrl, up on, at vl and at vh
      - -66.3, -70.7
+     - -71.3, -81.8
+     - -57.0, -62.4
      - mV
-     - cp_dummy_mv_up_vl, cp_dummy_mv_up_vh
    * - dummy node less vctrl, down on, at vl and at vh
      - +60.7, +58.4
+     - +65.5, +71.4
+     - +52.8, +49.6
      - mV
-     - cp_dummy_mv_dn_vl, cp_dummy_mv_dn_vh
    * - dummy node less vctrl, both off, at vl and at vh
      - +0.2, -6.1
+     - +1.0, -5.3
+     - -0.1, -6.4
      - mV
-     - cp_dummy_mv_off_vl, cp_dummy_mv_off_vh
    * - leakage onto vctrl at vl and at vh (signed, + into vctrl)
      - +0.0015, -0.0015
+     - -0.0536, -0.0564
+     - +0.0017, -0.0016
      - nA
-     - cp_leak_na_signed_vl, cp_leak_na_signed_vh
-   * - hold: 40 pF from vl and vh to within 10 mV of vmid
+   * - hold, filter from vl and vh to within 10 mV of vmid
      - 0.221
+     - 0.291
+     - 0.177
      - us
-     - cp_hold_settle_us
    * - hold offset 1.8 us after hold
      - 2.12
+     - 1.19
+     - 2.57
      - mV
-     - cp_hold_offset_mv
    * - detector and pump power at 50 MHz
      - 71.6
+     - 71.7
+     - 74.5
      - uW
-     - cp_power_uw
    * - run time (see 1.3)
      - 86
+     - 57
+     - 76
      - s
-     - cp_cpu_s
 
 At 20 uA the revised pump gave the figures below (schematic). Each column is one run
 of ``signoff sim signoff/scivane.toml cp --corner C``, and the column ss,
@@ -3862,6 +3881,11 @@ so the figures must be run again on the extracted core. The buffer alone
 (about 72 MHz/V, estimate) and the arrays' keepers (about 126 MHz/V of vector,
 estimate) are each larger than what the stretch row leaves. The CPU times
 were taken with the machine's load average between 4 and 5.
+
+With the filter of 24 kohm and 40 pF and ib_cp at one unit, ``signoff sim
+signoff/scivane.toml psr --corner tt`` (and ``ss``) gave tie_pp_ps 22.28 at tt
+and 24.12 at ss (22.35 and 24.13 in the sign-off run), so the filter change
+moves the row by under 0.1 ps. ff was not run on it.
 
 The bench took 456 s of CPU at tt before the last merge of the arrays and
 buffer and 698 s after it, with the machine's load near 5, against the
