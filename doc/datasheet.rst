@@ -3883,9 +3883,9 @@ estimate) are each larger than what the stretch row leaves. The CPU times
 were taken with the machine's load average between 4 and 5.
 
 With the filter of 24 kohm and 40 pF and ib_cp at one unit, ``signoff sim
-signoff/scivane.toml psr --corner tt`` (and ``ss``) gave tie_pp_ps 22.28 at tt
-and 24.12 at ss (22.35 and 24.13 in the sign-off run), so the filter change
-moves the row by under 0.1 ps. ff was not run on it.
+signoff/scivane.toml psr --corner C`` gave tie_pp_ps 22.28 at tt, 24.12 at ss
+and 16.33 at ff (22.35, 24.13 and 16.40 in the sign-off run), so the filter
+change moves the row by under 0.1 ps.
 
 The bench took 456 s of CPU at tt before the last merge of the arrays and
 buffer and 698 s after it, with the machine's load near 5, against the
