@@ -17,15 +17,16 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * ------------------------------------------------------------------------------
 
 * The deck sees its corner only through the supply (1.71 V ss, 1.8 V tt,
-* 1.89 V ff). The bands come from this deck's own runs at vmid, and the
-* lowest band needs vl at ff to come down to 400 MHz. At tt vctrl sits a
-* little above vmid to bring bands 8 and 26 to the two frequencies.
+* 1.89 V ff). The bands come from the model bench's tuning runs of the
+* follower-keeper ring (800 MHz: band 0 at vmid at ss, band 4 a little
+* under vmid at tt, band 11 at vmid at ff; 400 MHz: band 12 at vmid at ss,
+* band 22 at vmid at tt, band 27 at vl at ff).
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 2 : fast ? 14 : 8}
-.param band_lo = {slow ? 15 : fast ? 29 : 26}
-.param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.96}
-.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 1.0}
+.param band_hi = {slow ? 0 : fast ? 11 : 4}
+.param band_lo = {slow ? 12 : fast ? 27 : 22}
+.param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.87}
+.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 0.9}
 
 * 800 MHz until the switch, then 400 MHz
 .param tswitch = 15n
