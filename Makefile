@@ -82,7 +82,8 @@ crossings: $(CROSSING_LOGS)
 
 build/crossings/%.log: | $(STAMP) tools
 	@mkdir -p build/crossings
-	$(SIGNOFF) sim $(SWEEPS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@.tmp 2>&1; \
+	$(SIGNOFF) sim $(SWEEPS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossings/$* > $@.tmp 2>&1; \
 	  echo "exit $$?" >> $@.tmp; mv $@.tmp $@
 
 behave: $(STAMP)
