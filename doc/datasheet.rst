@@ -4337,8 +4337,8 @@ staying above vdd/2 for 40% of a period.
 Duty bench
 ----------
 
-The duty figures below are from the design with the 36.1 fF array unit. The
-duty testbench (``benches/duty.sp``, post script
+The duty figures below are from the design with the 36.1 fF array unit and
+the follower keeper. The duty testbench (``benches/duty.sp``, post script
 ``benches/duty_measure.py``) runs bias, ringbias, the ring and the coarse
 array into d2s, div2 and an open cgate with 200 fF on clk_out. The twelve
 fine units are instanced with their gates at the levels that their drivers
@@ -4357,7 +4357,8 @@ so a stuck output reads as 0 or 100% and fails the rows. Mismatch in the bias bl
 ring by up to 10% between samples.
 
 A plain deck sees its corner only through the supply, so the bands are
-chosen by it. They were read from this deck's own runs and are listed below.
+chosen by it. They were read from the model bench's tuning runs of the
+follower-keeper ring at each corner and are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -4367,18 +4368,18 @@ chosen by it. They were read from this deck's own runs and are listed below.
      - 800 MHz window
      - 400 MHz window
    * - tt (1.8 V)
-     - band 8, vctrl 0.96 V
-     - band 26, vctrl 1.0 V
+     - band 4, vctrl 0.87 V
+     - band 22, vmid
    * - ss (1.71 V)
-     - band 2, vmid
-     - band 15, vmid
+     - band 0, vmid
+     - band 12, vmid
    * - ff (1.89 V)
-     - band 14, vmid
-     - band 29, vl
+     - band 11, vmid
+     - band 27, vl
 
-The figures over 20 fixed-seed mismatch samples, from the runs
-``signoff sim signoff/scivane.toml duty --corner tt|ss|ff --samples 20``, are
-listed below.
+The figures over 20 fixed-seed mismatch samples, from one run
+``signoff sim -j 3 signoff/scivane.toml duty --corner ss,ff,tt`` on the
+merged design (schematic), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -4389,48 +4390,49 @@ listed below.
      - ss
      - ff
    * - duty.duty_min_pct, smallest of 20 samples (%)
-     - 47.52
-     - 48.78
-     - 46.70
+     - 47.32
+     - 46.11
+     - 46.51
    * - duty.duty_max_pct, largest of 20 samples (%)
-     - 51.92
-     - 53.68
-     - 50.39
+     - 51.06
+     - 52.10
+     - 50.25
    * - duty_min_pct over the samples (%)
-     - 47.52 to 49.98
-     - 48.78 to 51.86
-     - 46.70 to 49.42
+     - 47.32 to 49.77
+     - 46.11 to 51.21
+     - 46.51 to 49.32
    * - duty_max_pct over the samples (%)
-     - 48.39 to 51.92
-     - 49.37 to 53.68
-     - 47.60 to 50.39
+     - 47.99 to 51.06
+     - 49.24 to 52.10
+     - 47.63 to 50.25
    * - ring frequency, 800 MHz window (MHz)
-     - 720.7 to 844.2
-     - 737.4 to 855.1
-     - 714.9 to 869.8
+     - 718.2 to 868.9
+     - 728.4 to 864.0
+     - 710.0 to 882.2
    * - ring frequency, 400 MHz window (MHz)
-     - 352.9 to 425.4
-     - 358.2 to 421.3
-     - 337.1 to 457.6
+     - 350.6 to 431.5
+     - 366.3 to 437.4
+     - 345.2 to 466.8
    * - d2s power at 800 MHz (uW)
-     - 447.7 to 501.0
-     - 394.9 to 501.7
-     - 582.2 to 653.0
+     - 438.3 to 491.1
+     - 377.8 to 421.4
+     - 572.0 to 639.7
    * - cgate power at 800 MHz (uW)
-     - 726.7 to 850.6
-     - 678.7 to 826.8
-     - 787.8 to 959.0
+     - 724.1 to 873.5
+     - 668.7 to 794.5
+     - 783.6 to 975.1
    * - CPU a sample (s)
-     - 17.24 to 27.13
-     - 18.55 to 37.09
-     - 22.52 to 29.62
+     - 8.95 to 11.01
+     - 8.75 to 9.76
+     - 9.71 to 12.57
 
 Both duty rows are met at every corner. The CPU times were taken with a load
-average of 3 to 11 on the eight cores, against the 10 s a sample aimed for
-and the 20 s ceiling. Runs with no mismatch and a load average near 2 took
-14.3 s at tt, 13.1 s at ss and 18.7 s at ff. The duty rows and the duty
-fault's rerun of duty_low at three corners take about 120 samples, 30 to
-50 minutes of CI CPU at these figures.
+average of 4 to 9 on the eight cores, against the 10 s a sample aimed for
+and the 20 s ceiling. With the PMOS keeper and the earlier bands the same
+bench took 17 to 37 s a sample under load.
+
+The figures with no mismatch below come from the PMOS-keeper design and
+were not rerun.
 
 With no mismatch the deck gives 48.91 to 49.86% at tt (787.8 and 395.5 MHz),
 50.57 to 51.73% at ss (800.5 and 391.4 MHz) and 48.23 to 48.92% at ff
