@@ -93,7 +93,7 @@ def cpu_seconds():
 # ngspice
 # ------------------------------------------------------------------------------
 
-def preamble(title):
+def preamble(title, klu=True):
     if not KIT_CELLS.is_file():
         raise BenchError(f"kit cells not found at {KIT_CELLS} (is PDK_ROOT set?)")
     lines = [f"* {title}",
@@ -101,8 +101,7 @@ def preamble(title):
              f".include {ENV['SIGNOFF_NETLIST']}",
              f".include {KIT_CELLS}"]
     lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
-    # KLU cut the whole top's CPU by about a quarter against Sparse (align deck at tt)
-    lines += [".option method=trap noinit klu", ""]
+    lines += [f".option method=trap noinit{' klu' * klu}", ""]
     return lines
 
 
@@ -313,7 +312,9 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
     """The whole analog top, with the reference source rising at each of the times in reference.
 
     With stop_after, the run ends at the first fb rising edge past that time."""
-    lines = preamble(f"{name}: closed loop at N = {N}, band {band}")
+    # KLU cut the whole top's CPU by about a quarter, but at ss its operating point failed
+    # gmin and source stepping and hung in the transient operating point; Sparse converges
+    lines = preamble(f"{name}: closed loop at N = {N}, band {band}", klu=False)
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
               f"vprobe probe_src 0 pulse(0 {VDD} 5n {EDGE:.0e} {EDGE:.0e} 10n 20n)",
