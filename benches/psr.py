@@ -33,9 +33,10 @@ M_CODE       = 8             # N = 16
 PBOT         = 0.2
 TILE_LOAD    = "200f"        # clk_out load of the tile's clock tree, estimate
 
-# bands visited at vmid before the one nearest TARGET is chosen
-SCAN_BANDS   = [0, 4, 8, 12, 17, 24]
-SCAN_SEGMENT = 9e-9
+# bands visited at vmid before the one nearest TARGET is chosen; 800 MHz lies
+# in bands 0 (ss) to 11 (ff), and band 24 at ss (268 MHz) gave too few edges
+SCAN_BANDS   = [0, 4, 8, 12, 16]
+SCAN_SEGMENT = 12e-9
 SCAN_SETTLE  = 3e-9
 TUNE_SEGMENT = 26e-9         # the replica loop and the Kvco pole (17 MHz) settle
 TUNE_SETTLE  = 18e-9
