@@ -3894,8 +3894,8 @@ the ring core, d2s, cgate, div2 and divn as the analog top wires them, with
 the top's wire loads, clk_out into 200 fF, and the pump's and comparator's
 bias inputs into diodes of their own size. It works in three steps.
 
-1. Band. One run at vmid steps the band code through bands 0, 4, 8, 12, 17
-   and 24 (9 ns each). The node load is linear in the code, so the period is
+1. Band. One run at vmid steps the band code through bands 0, 4, 8, 12 and
+   16 (12 ns each, so the slowest holds three ring periods at ss). The node load is linear in the code, so the period is
    interpolated and the band nearest 800 MHz is chosen.
 2. Control voltage. One run of that band with vctrl at vl, vmid and vh (26 ns
    each, 18 ns to settle, because the Kvco pole sits near 17 MHz) gives the
