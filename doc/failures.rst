@@ -1064,6 +1064,15 @@ sim`` runs at tt unless named otherwise.
        state), five cycles after the step in place of ten, the block runs
        and run 2 beside run 1 in a second process, and each alignment run
        ended by ngspice's ``stop when`` on its first unanswered fb edge.
+   * - Whole-top alignment run at ss hung for over 11 minutes (follower
+       keeper, KLU).
+     - Under KLU the operating point failed dynamic and true gmin stepping
+       and source stepping (singular matrix at the d2s feedback node), and
+       ngspice fell back to a transient operating point that had not
+       finished. With Sparse the same deck converged in true gmin stepping
+       and ran in 44 s.
+     - The whole-top decks run on Sparse again; the oscillator, gain and
+       settling decks keep KLU.
    * - A new preset's first alignment run placed on the last preset's fb
        edges (saving one run a preset).
      - The edges had moved by 25 to 55 ps. The pump's charge for that error
@@ -1099,3 +1108,10 @@ sim`` runs at tt unless named otherwise.
        against 77 s); a linear 48 kohm resistor in its place cost 76 s.
      - Not taken; the follower keeper (second-round table) starts band 0
        at ss with no CPU cost.
+   * - psr bench at ss failed in its band scan on the follower keeper ("ck
+       gave 1 edges in segment 5").
+     - The keeper made every band about 12% slower, and band 24 at ss
+       (268 MHz at vmid) held under two periods in the 6 ns counted of its
+       9 ns segment.
+     - The scan visits bands 0, 4, 8, 12 and 16 (800 MHz lies in bands 0 to
+       11 over the corners) in 12 ns segments.
