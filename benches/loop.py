@@ -315,6 +315,10 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
     # KLU cut the whole top's CPU by about a quarter, but at ss its operating point failed
     # gmin and source stepping and hung in the transient operating point; Sparse converges
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}", klu=False)
+    # at ss some presets left the operating point to a transient operating point that
+    # hung (singular at d2s's self-biased first inverter in source stepping); 1 Tohm on
+    # every node, 1.8 pA at most, lets gmin stepping converge
+    lines += [".option rshunt=1e12", ""]
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
               f"vprobe probe_src 0 pulse(0 {VDD} 5n {EDGE:.0e} {EDGE:.0e} 10n 20n)",
