@@ -1072,7 +1072,12 @@ sim`` runs at tt unless named otherwise.
        finished. With Sparse the same deck converged in true gmin stepping
        and ran in 44 s.
      - The whole-top decks run on Sparse again; the oscillator, gain and
-       settling decks keep KLU.
+       settling decks keep KLU. On Sparse the third preset at ss (0.85485 V)
+       hung the same way (singular at the d2s first inverter's gate in
+       source stepping). Increasing the Newton limit, gmin 1e-10 or a short
+       transient operating point did not help; a 1 Gohm or 1 Tohm shunt on
+       every node (``rshunt``) let dynamic gmin stepping converge, and the
+       whole-top decks take 1 Tohm (1.8 pA at most a node).
    * - A new preset's first alignment run placed on the last preset's fb
        edges (saving one run a preset).
      - The edges had moved by 25 to 55 ps. The pump's charge for that error
