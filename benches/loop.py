@@ -344,14 +344,16 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
               f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}",
               # detector reset and not armed, so an fb that starts high sets nothing
               f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD} v(xdut.xpfd.ua)=0 v(xdut.xpfd.da)=0"]
+    # fb over half the supply while a 1 ns low-pass copy of it is still low: a rising
+    # edge after fb's long low phase. fb's 2.4 ns pulse ends with a bump and a fall that
+    # a ddt() test in the window took for a rise, because the trapezoidal derivative rings.
+    # Every whole-top deck holds this circuit, so all reach one operating point and the
+    # dividers start alike; a deck without it started them elsewhere.
+    lines += ["bstopcopy fb_copy 0 v=v(fb)", "rstop fb_copy fb_slow 1k", "cstop fb_slow 0 1p",
+              f"bstop fb_rose 0 v=u(v(fb)-{VDD / 2})*u({VDD / 4:.4f}-v(fb_slow))"
+              f"*u(time-{tstop if stop_after is None else stop_after:.5e})"]
     saved, stop = list(vectors), []
     if stop_after is not None:
-        # fb over half the supply while a 1 ns low-pass copy of it is still low: a rising
-        # edge after fb's long low phase. fb's 2.4 ns pulse ends with a bump and a fall that
-        # a ddt() test in the window took for a rise, because the trapezoidal derivative rings.
-        lines += ["bstopcopy fb_copy 0 v=v(fb)", "rstop fb_copy fb_slow 1k", "cstop fb_slow 0 1p",
-                  f"bstop fb_rose 0 v=u(v(fb)-{VDD / 2})*u({VDD / 4:.4f}-v(fb_slow))"
-                  f"*u(time-{stop_after:.5e})"]
         saved.append("v(fb_rose)")
         stop = ["stop when v(fb_rose) > 0.5"]
     lines += [f".save {' '.join(saved)}",
