@@ -497,8 +497,13 @@ names its run. It works in the steps below.
    0.01% of 800 MHz. The dividers start from whatever state the operating
    point leaves them in, and any change of the deck can change that state, so
    each preset is run until its own fb edges are known. A run holds the
-   reference low until the first fb edge it has not yet seen, and the next
-   run puts a reference edge on it. ck is counted over one whole fb period
+   reference low until the first fb edge it has not yet seen, where ngspice
+   stops it (``stop when`` on fb rising while a 1 ns low-pass copy of fb is
+   still low), and the next run puts a reference edge on it. Every whole-top
+   deck holds that stop circuit, the lock run with its stop time at the run's
+   end, so all reach the same operating point. The whole-top decks use the
+   Sparse solver and 1 Tohm on every node, because at ss their operating point
+   otherwise hung in ngspice's transient operating point. ck is counted over one whole fb period
    (16 ck periods, which repeats the dividers' load pattern) that ends on an
    unanswered fb edge and starts at least 15 ns after the ring's start, while
    the detector is idle. The preset is then moved by the frequency error over

@@ -1078,6 +1078,13 @@ sim`` runs at tt unless named otherwise.
        transient operating point did not help; a 1 Gohm or 1 Tohm shunt on
        every node (``rshunt``) let dynamic gmin stepping converge, and the
        whole-top decks take 1 Tohm (1.8 pA at most a node).
+   * - Lock run not locked at tt and ss after the shunts were added (start
+       errors of 250 ps and one fb period).
+     - The lock deck lacked the alignment decks' stop circuit, and with the
+       shunts its operating point left the dividers in another state, so
+       the reference grid from the alignment runs missed its fb edges.
+     - Every whole-top deck holds the stop circuit; the lock run sets its
+       stop time at the run's end.
    * - A new preset's first alignment run placed on the last preset's fb
        edges (saving one run a preset).
      - The edges had moved by 25 to 55 ps. The pump's charge for that error
