@@ -257,20 +257,15 @@ The table below gives every row of the specification at the typical, slow
 and fast corners. tt is 1.8 V and 27 C, ss is 1.71 V and 125 C with
 resistors and capacitors high, and ff is 1.89 V and -40 C with resistors and
 capacitors low. The 23 binding rows come first and the 2 stretch rows last.
-Every figure is from one sign-off run, ``signoff run signoff/scivane.toml``
-under ``.ci/run`` in a clean clone of commit 93b8fd2. Transistor figures are
-from the schematic with junction areas and estimated wire loads, nothing
-extracted. Model figures come from the phase-domain model with block
-parameters measured in the same run, and the jitter is an estimate. The osc
-bench failed at ss in that run, and again on the present bench code (``signoff
-sim signoff/scivane.toml osc --corner ss``), because band 0 at a bottom-plate
-fraction of 0.05 gives no ring edge at vl. Every row that misses stands in
-``signoff/pending`` with its best figure. The loop rows (lock_typical, lock,
-ref_spur, power, model_settling, model_peak_phase) are the exception: they
-come from one ``signoff sim signoff/scivane.toml loop --corner C`` run of the
-revised loop bench at each corner (commit 523a7cb, same circuits, schematic
-and model), and the whole CI has not been run on that bench. The sections
-below give earlier figures of each block with the runs that made them.
+Each figure comes from one ``signoff sim signoff/scivane.toml BENCH --corner
+C`` run of its bench on the merged design of this round (follower keeper,
+Icp 10 uA, R 24 kohm, C1 40 pF), the duty rows over 20 mismatch samples a
+corner. Transistor figures are from the schematic with junction areas and
+estimated wire loads, nothing extracted. Model figures come from the
+phase-domain model with block parameters measured in the same run, and the
+jitter is an estimate. Every row that misses stands in ``signoff/pending``
+with its best figure. The sections below give earlier figures of each block
+with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -286,122 +281,122 @@ below give earlier figures of each block with the runs that made them.
    * - range_low
      - osc.f_low_mhz
      - at most 400 MHz
-     - 264.06
-     - bench failed (band 0 at pbot 0.05 does not start at vl)
-     - 367.89
+     - 261.00
+     - 184.62
+     - 363.49
      - schematic, osc bench
    * - range_high
      - osc.f_high_mhz
      - at least 800 MHz
-     - 1375.09
-     - bench failed
-     - 1807.87
+     - 1219.32
+     - 927.04
+     - 1600.26
      - schematic, osc bench
    * - band_overlap
      - osc.overlap_min_pct
      - at least 10 %
-     - 59.48
-     - bench failed
-     - 64.87
+     - 62.97
+     - 61.16
+     - 67.51
      - schematic, osc bench
    * - supply_jitter
      - psr.tie_pp_ps
      - at most 25 ps pp
-     - 22.35
-     - 24.13
-     - 16.40
+     - 5.56
+     - 22.86
+     - 12.62
      - schematic, psr bench
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
-     - 67.70 (estimate)
-     - 75.87 (estimate)
-     - 64.07 (estimate)
+     - 88.39 (estimate)
+     - 97.25 (estimate)
+     - 83.26 (estimate)
      - model estimate
    * - relock
      - model.relock_us
      - at most 10 us
      - 9.188
-     - 9.220
+     - 9.840
      - 9.188
      - model, logic in Icarus
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
-     - 2.422
-     - 2.501
-     - 2.556
+     - 2.039
+     - 2.113
+     - 2.072
      - model
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
-     - 3.118
-     - 2.824
-     - 4.290
+     - 2.367
+     - 2.249
+     - 3.033
      - model
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
-     - 0.873
-     - 0.746
-     - 1.031
+     - 1.061
+     - 0.996
+     - 1.268
      - model
    * - duty_low
      - duty.duty_min_pct
      - at least 45 %, 20 samples
-     - 47.52
-     - 48.78
-     - 46.70
+     - 47.32
+     - 46.11
+     - 46.51
      - schematic, duty bench
    * - duty_high
      - duty.duty_max_pct
      - at most 55 %, 20 samples
-     - 51.92
-     - 53.68
-     - 50.39
+     - 51.06
+     - 52.10
+     - 50.25
      - schematic, duty bench
    * - lock_typical
      - loop.locked
      - 1 at tt
-     - 1 (drift -2.00 ps)
+     - 1 (drift 0.99 ps)
      - tt only
      - tt only
-     - schematic, loop bench at 523a7cb
+     - schematic, loop bench, one `signoff sim` run a corner
    * - lock
      - loop.locked
      - 1
-     - 1 (drift -2.00 ps)
-     - 1 (drift -5.85 ps)
-     - 1 (drift 0.57 ps)
-     - schematic, loop bench at 523a7cb
+     - 1 (drift 0.99 ps)
+     - 1 (drift -2.99 ps)
+     - 0 (drift 29.71 ps)
+     - schematic, loop bench, one `signoff sim` run a corner
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - -48.79
-     - -73.12
-     - -63.98
-     - schematic, loop bench at 523a7cb, transistor run
+     - -57.04
+     - -69.33
+     - -75.39
+     - schematic, loop bench, one `signoff sim` run a corner
    * - power
      - loop.power_mw
      - at most 12 mW at tt
-     - 7.975
+     - 7.721
      - tt only
      - tt only
-     - schematic, loop bench at 523a7cb, transistor run
+     - schematic, loop bench, one `signoff sim` run a corner
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
-     - 2.29
-     - 4.66
-     - 2.62
-     - model against the settling run, loop bench at 523a7cb
+     - 5.63
+     - 4.82
+     - 5.90
+     - model against the settling run, loop bench
    * - model_peak_phase
      - loop.peak_error_pct
      - at most 20 %
-     - 0.48
-     - 6.32
-     - 0.19
-     - model against the settling run, loop bench at 523a7cb
+     - 3.24
+     - 8.69
+     - 3.43
+     - model against the settling run, loop bench
    * - logic_bench
      - logic.failures
      - 0
@@ -427,51 +422,48 @@ below give earlier figures of each block with the runs that made them.
      - flow.slack_slow_ns
      - at least 0 ns
      - not built
-     - -
-     - -
+     - 
+     - 
      - stock flow
    * - flow_slack_fast
      - flow.slack_fast_ns
      - at least 0 ns
      - not built
-     - -
-     - -
+     - 
+     - 
      - stock flow
    * - flow_routing
      - flow.violations
      - 0
      - not built
-     - -
-     - -
+     - 
+     - 
      - stock flow
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
-     - 22.35
-     - 24.13
-     - 16.40
+     - 5.56
+     - 22.86
+     - 12.62
      - schematic, psr bench
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
-     - 67.70 (estimate)
-     - 75.87 (estimate)
-     - 64.07 (estimate)
+     - 88.39 (estimate)
+     - 97.25 (estimate)
+     - 83.26 (estimate)
      - model estimate
 
 Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
 no corners.
 
-Each figure comes from a run of the design as it stood when the run was made,
-and the section of each bench names that state. The osc figures at ss and ff
-and the duty figures are on the final array unit of 36.1 fF, and the osc
-figures at tt marked earlier cell are on the 33.6 fF unit with the first ring.
-The psr figures ran with the 33.6 fF unit, the loop figures on the design as
-merged at 02:00 UTC, and the model figures on the design as merged at
-02:34 UTC. The loop bench has been run to the end at tt only, and the stock
-OpenROAD flow has not been run on the logic. A whole sign-off run of the final
-design gives every row at once and replaces these figures.
+The loop rows at ff miss: run 1 drifts 29.71 ps over its last 20 cycles
+against the 10 ps bound (final error 46.39 ps against the detector deck's
+24.97 ps), so ``locked`` is 0 there, while the settling run and the model's
+agreement pass. The narrower loop settles more slowly from a start away from
+its true static error, and the reason the detector deck reads low at ff is
+open. The stock OpenROAD flow has not been run on the logic.
 
 Closed transistor loop
 ======================

@@ -43,59 +43,43 @@ corners (tt 1.8 V 27 C; ss 1.71 V 125 C with resistors and capacitors high; ff
 1.89 V -40 C with both low). Transistor figures are from the schematic
 (junction areas and estimated wire loads; nothing is extracted yet), model
 figures from the phase-domain model with block parameters measured at the same
-corner. Every figure comes from one sign-off run, `signoff run signoff/scivane.toml`
-in a clean clone under `.ci/run` (commit 93b8fd2), except the osc bench at ss,
-whose failure stands as run again on the present bench code, and the loop
-rows, which come from one `signoff sim` run of the revised loop bench at each
-corner (commit 523a7cb, same circuits). The whole CI has not been run on the
-revised loop bench. The
-[datasheet](doc/datasheet.rst) gives each block's figures and runs. Jitter is an estimate from .noise and
-impulse-sensitivity runs, not a measurement.
+corner. Each figure comes from one `signoff sim signoff/scivane.toml BENCH
+--corner C` run of its bench on the merged design of this round (the follower
+keeper, Icp 10 uA, R 24 kohm, C1 40 pF), duty over 20 mismatch samples a
+corner. The [datasheet](doc/datasheet.rst) gives each block's figures and runs.
+Jitter is an estimate from .noise and impulse-sensitivity runs, not a
+measurement.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | `osc.f_low_mhz` | at most 400 MHz | 264.06 | bench failed (band 0 at pbot 0.05 does not start at vl) | 367.89 | schematic, osc bench |
-| range_high | `osc.f_high_mhz` | at least 800 MHz | 1375.09 | bench failed | 1807.87 | schematic, osc bench |
-| band_overlap | `osc.overlap_min_pct` | at least 10 % | 59.48 | bench failed | 64.87 | schematic, osc bench |
-| supply_jitter | `psr.tie_pp_ps` | at most 25 ps pp | 22.35 | 24.13 | 16.40 | schematic, psr bench |
-| jitter | `model.jitter_rms_ps` | at most 14 ps rms | 67.70 (estimate) | 75.87 (estimate) | 64.07 (estimate) | model estimate |
-| relock | `model.relock_us` | at most 10 us | 9.188 | 9.220 | 9.188 | model, logic in Icarus |
-| bandwidth_low | `model.bw_min_mhz` | at least 1 MHz | 2.422 | 2.501 | 2.556 | model |
-| bandwidth_high | `model.bw_max_mhz` | at most 4 MHz | 3.118 | 2.824 | 4.290 | model |
-| peaking | `model.peaking_max_db` | at most 2 dB | 0.873 | 0.746 | 1.031 | model |
-| duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.52 | 48.78 | 46.70 | schematic, duty bench |
-| duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 51.92 | 53.68 | 50.39 | schematic, duty bench |
-| lock_typical | `loop.locked` | 1 at tt | 1 (drift -2.00 ps) | tt only | tt only | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
-| lock | `loop.locked` | 1 | 1 (drift -2.00 ps) | 1 (drift -5.85 ps) | 1 (drift 0.57 ps) | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
-| ref_spur | `loop.spur_dbc` | at most -32 dBc | -48.79 | -73.12 | -63.98 | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
-| power | `loop.power_mw` | at most 12 mW at tt | 7.975 | tt only | tt only | schematic, loop bench at 523a7cb, one `signoff sim` run a corner |
-| model_settling | `loop.settling_error_pct` | at most 20 % | 2.29 | 4.66 | 2.62 | model against the settling run, loop bench at 523a7cb |
-| model_peak_phase | `loop.peak_error_pct` | at most 20 % | 0.48 | 6.32 | 0.19 | model against the settling run, loop bench at 523a7cb |
+| range_low | `osc.f_low_mhz` | at most 400 MHz | 261.00 | 184.62 | 363.49 | schematic, osc bench |
+| range_high | `osc.f_high_mhz` | at least 800 MHz | 1219.32 | 927.04 | 1600.26 | schematic, osc bench |
+| band_overlap | `osc.overlap_min_pct` | at least 10 % | 62.97 | 61.16 | 67.51 | schematic, osc bench |
+| supply_jitter | `psr.tie_pp_ps` | at most 25 ps pp | 5.56 | 22.86 | 12.62 | schematic, psr bench |
+| jitter | `model.jitter_rms_ps` | at most 14 ps rms | 88.39 (estimate) | 97.25 (estimate) | 83.26 (estimate) | model estimate |
+| relock | `model.relock_us` | at most 10 us | 9.188 | 9.840 | 9.188 | model, logic in Icarus |
+| bandwidth_low | `model.bw_min_mhz` | at least 1 MHz | 2.039 | 2.113 | 2.072 | model |
+| bandwidth_high | `model.bw_max_mhz` | at most 4 MHz | 2.367 | 2.249 | 3.033 | model |
+| peaking | `model.peaking_max_db` | at most 2 dB | 1.061 | 0.996 | 1.268 | model |
+| duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.32 | 46.11 | 46.51 | schematic, duty bench |
+| duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 51.06 | 52.10 | 50.25 | schematic, duty bench |
+| lock_typical | `loop.locked` | 1 at tt | 1 (drift 0.99 ps) | tt only | tt only | schematic, loop bench, one `signoff sim` run a corner |
+| lock | `loop.locked` | 1 | 1 (drift 0.99 ps) | 1 (drift -2.99 ps) | 0 (drift 29.71 ps) | schematic, loop bench, one `signoff sim` run a corner |
+| ref_spur | `loop.spur_dbc` | at most -32 dBc | -57.04 | -69.33 | -75.39 | schematic, loop bench, one `signoff sim` run a corner |
+| power | `loop.power_mw` | at most 12 mW at tt | 7.721 | tt only | tt only | schematic, loop bench, one `signoff sim` run a corner |
+| model_settling | `loop.settling_error_pct` | at most 20 % | 5.63 | 4.82 | 5.90 | model against the settling run, loop bench |
+| model_peak_phase | `loop.peak_error_pct` | at most 20 % | 3.24 | 8.69 | 3.43 | model against the settling run, loop bench |
 | logic_bench | `logic.failures` | 0 | 0 | no corner | no corner | logic bench, model plant |
 | logic_cases | `logic.cases` | at least 20 | 65 | no corner | no corner | logic bench |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 | no corner | no corner | logic bench in Icarus |
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | not built |  |  | stock flow |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | not built |  |  | stock flow |
 | flow_routing | `flow.violations` | 0 | not built |  |  | stock flow |
-| supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 22.35 | 24.13 | 16.40 | schematic, psr bench |
-| jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 67.70 (estimate) | 75.87 (estimate) | 64.07 (estimate) | model estimate |
+| supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 5.56 | 22.86 | 12.62 | schematic, psr bench |
+| jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 88.39 (estimate) | 97.25 (estimate) | 83.26 (estimate) | model estimate |
 
-The model rows above are of the earlier loop values (Icp 20 uA, R 16 kohm,
-C1 60 pF). The loop now runs at Icp 10 uA, R 24 kohm and C1 40 pF, and one
-`signoff sim signoff/scivane.toml model --corner C` run a corner (commit
-5e11c45) gave the figures below. The loop bench has not been run on these
-values.
-
-| Row | tt | ss | ff |
-|---|---|---|---|
-| jitter (estimate) | 84.98 | 94.49 | 80.51 |
-| relock | 9.188 | 9.480 | 9.188 |
-| bandwidth_low | 1.768 | 1.803 | 1.883 |
-| bandwidth_high | 2.238 | 2.030 | 3.050 |
-| peaking | 1.137 | 0.963 | 1.332 |
-
-The sign-off run ends in SIGNOFF OPEN: every row that fails is on
-`signoff/pending` with its best figure and the attempts made.
+Sign-off ends in SIGNOFF OPEN: every row that fails (jitter, lock at ff and the
+flow rows) is on `signoff/pending` with its best figure and the attempts made.
 [doc/design_review.rst](doc/design_review.rst) gives the review of the plan
 and of the first transistor loop, and [doc/failures.rst](doc/failures.rst) the
 design failures. The ring core is not drawn yet, so no figure here is from an
