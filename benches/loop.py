@@ -312,12 +312,11 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
     """The whole analog top, with the reference source rising at each of the times in reference.
 
     With stop_after, the run ends at the first fb rising edge past that time."""
-    # KLU cut the whole top's CPU by about a quarter, but at ss its operating point failed
-    # gmin and source stepping and hung in the transient operating point; Sparse converges
+    # At ss the operating point failed gmin and source stepping (singular at d2s's
+    # self-biased first inverter) and hung in ngspice's transient operating point, under
+    # KLU and at some presets under Sparse. Sparse with 1 Tohm on every node (1.8 pA at
+    # most) converges in gmin stepping.
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}", klu=False)
-    # at ss some presets left the operating point to a transient operating point that
-    # hung (singular at d2s's self-biased first inverter in source stepping); 1 Tohm on
-    # every node, 1.8 pA at most, lets gmin stepping converge
     lines += [".option rshunt=1e12", ""]
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
