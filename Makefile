@@ -12,7 +12,7 @@ BLOCKS  := bias pfd cp ring kvco_step finecap d2s cgate div2 divn wcomp
 CROSSED := ss_cold ff_hot_low ss_passive_low ff_passive_high
 STAMP   := build/.requirements
 
-.PHONY: all requirements tools loop check test signoff pending benches logic cosim-check \
+.PHONY: all requirements tools loop loop-logic check test signoff pending benches logic cosim-check \
         tuning crossings behave plots clean
 
 # ------------------------------------------------------------------------------
@@ -66,6 +66,10 @@ benches: $(STAMP) tools
 
 logic: $(STAMP) tools
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the loop bench with scivane_ctrl under d_cosim driving the codes, hold and gate
+loop-logic: $(STAMP) tools
+	$(SIGNOFF) sim $(SWEEPS) loop_logic --corner $(CORNER) --out build/loop_logic_$(CORNER)
 
 cosim-check: $(STAMP) tools
 	$(PYTHON) -m scivane.cosim check
