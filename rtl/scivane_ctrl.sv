@@ -188,10 +188,12 @@ module scivane_ctrl #(
         .loss      (loss)
     );
 
-    scivane_drift #(.RAIL_RUN(RAIL_RUN), .RAIL_HOLDOFF(RAIL_HOLDOFF)) u_drift (
+    scivane_drift #(.W(W), .RAIL_RUN(RAIL_RUN), .RAIL_HOLDOFF(RAIL_HOLDOFF)) u_drift (
         .clk       (clk),
         .rst_n     (rst_ref_n),
         .enable    (drift_enable),
+        .win_done  (win_done),
+        .win_count (win_count),
         .hi        (hi_q),
         .lo        (lo_q),
         .fine      (fine_code),

@@ -11,8 +11,7 @@ module scivane_seq #(
     parameter int HOLD_CYCLES   = 25,
     parameter int FAST_CYCLES   = 15,
     parameter int SETTLE_CYCLES = 220,
-    parameter int ACQ_CYCLES    = 250,
-    parameter int LOST_CYCLES   = 2
+    parameter int ACQ_CYCLES    = 250
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -61,7 +60,7 @@ module scivane_seq #(
 
     typedef enum logic [3:0] {
         S_BIAS, S_START, S_GATE, S_PRESET, S_SEARCH, S_FINE,
-        S_SETTLE, S_ACQUIRE, S_LOCKED, S_LOST, S_FAIL
+        S_SETTLE, S_ACQUIRE, S_LOCKED, S_FAIL
     } state_t;
 
     // The two lock windows end with the settling wait. The 3 cycles cover the
@@ -75,6 +74,8 @@ module scivane_seq #(
     logic       started;
     logic       retried;
     logic       settled_ok;
+    logic       override_last;
+    logic       override_left;
     logic       relock_request;
     logic       count_steady;
     logic       step_up;
@@ -84,7 +85,9 @@ module scivane_seq #(
     // Requests and steps
     // ------------------------------------------------------------------------
 
-    assign relock_request = n_write || restart || (override && override_write);
+    // leaving override searches again, as a write of N does
+    assign override_left  = override_last && !override;
+    assign relock_request = n_write || restart || override_left || (override && override_write);
 
     assign count_steady = win_count != '0 && last_count != '0
                        && (win_count - last_count <= 8'd1 || last_count - win_count <= 8'd1);
@@ -111,6 +114,7 @@ module scivane_seq #(
             started       <= 1'b0;
             retried       <= 1'b0;
             settled_ok    <= 1'b0;
+            override_last <= 1'b0;
             win_restart   <= 1'b0;
             search_start  <= 1'b0;
             lockdet_clear <= 1'b0;
@@ -123,6 +127,7 @@ module scivane_seq #(
             search_fail   <= 1'b0;
             loss_event    <= 1'b0;
         end else begin
+            override_last <= override;
             win_restart   <= 1'b0;
             search_start  <= 1'b0;
             lockdet_clear <= 1'b0;
@@ -249,28 +254,21 @@ module scivane_seq #(
                     end
                 end
 
-                // loss of lock closes the gate before anything else moves
+                // Loss of lock closes the gate before anything else moves, and
+                // the loop goes through the whole settling wait again, since
+                // the windows can match while the phase is still pulling in.
                 S_LOCKED: begin
                     if (loss) begin
                         gate_en    <= 1'b0;
                         lock       <= 1'b0;
                         loss_event <= 1'b1;
                         timer      <= '0;
-                        state      <= S_LOST;
+                        settled_ok <= 1'b0;
+                        state      <= S_SETTLE;
                     end else if (step_up && fine != 4'd12) begin
                         fine <= fine + 1'b1;
                     end else if (step_down && fine != 4'd0) begin
                         fine <= fine - 1'b1;
-                    end
-                end
-
-                S_LOST: begin
-                    timer <= timer + 1'b1;
-                    if (timer == 9'(LOST_CYCLES - 1)) begin
-                        timer         <= '0;
-                        win_restart   <= 1'b1;
-                        lockdet_clear <= 1'b1;
-                        state         <= S_ACQUIRE;
                     end
                 end
 
@@ -283,7 +281,8 @@ module scivane_seq #(
                 default: state <= S_FAIL;
             endcase
 
-            // a write of N, a restart or an override code restarts the relock
+            // a write of N, a restart, an override code or leaving override
+            // restarts the relock
             if (relock_request && state != S_BIAS) begin
                 gate_en     <= 1'b0;
                 lock        <= 1'b0;
