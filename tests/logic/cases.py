@@ -8,8 +8,9 @@ import cocotb
 from cocotb.triggers import Edge
 from cocotb.utils import get_sim_time
 
-from harness import (ADDR_BAND, ADDR_CTRL, ADDR_FINE, ADDR_N, ADDR_STATUS, RELOCK_LIMIT_S,
-                     SETTLE_CYCLES, STATUS_BUSY, STATUS_FAIL, STATUS_LOCK, STATUS_LOSS,
+from checks import codes_held
+from harness import (ACQ_CYCLES, ADDR_BAND, ADDR_CTRL, ADDR_FINE, ADDR_N, ADDR_STATUS,
+                     RELOCK_LIMIT_S, SETTLE_CYCLES, STATUS_BUSY, STATUS_FAIL, STATUS_LOCK, STATUS_LOSS,
                      STATUS_REFUSED, Loop, locked_vctrl, nearest_band)
 from scivane import params as loop_params
 from scivane.cosim import RELOCK_MISS
@@ -20,6 +21,9 @@ RELOCK_WAIT  = 1250      # cycles allowed from a write to lock (25 us)
 AFTER_LOCK   = 100       # cycles run after lock, for the phase error's last entry
 COLD_WAIT    = 2000      # cycles allowed from reset to lock (40 us)
 TEMPCO       = -0.0006   # ring frequency per kelvin, an estimate (no temperature run yet)
+WINDOW       = 28        # count window of scivane_ctrl, in reference cycles
+STOP_PS      = 1000000   # reference stop, 1 us
+STOP_POINTS  = (0, 9, 18, 27)
 
 
 class Result:
@@ -553,10 +557,8 @@ async def case_r1(dut, params):
     lost = await loop.run_until(lambda c: c.lock == 0, 200)
     if not result.check(lost is not None, "no loss of lock"):
         return result, loop
-    previous = loop.cycles[lost.index - 1]
     result.check(lost.gate_en == 0, "gate open at loss of lock")
-    result.check((lost.band, lost.fine, lost.m, lost.hold) == (previous.band, previous.fine, previous.m, previous.hold),
-                 "codes moved with the loss of lock")
+    result.check(codes_held(loop.cycles, lost.index - 1, lost.index), "codes moved with the loss of lock")
     record = await loop.run_until(lambda c: c.lock == 1, RELOCK_WAIT)
     if result.check(record is not None, "no relock"):
         after = [c for c in loop.cycles if lost.index <= c.index < record.index]
@@ -580,9 +582,7 @@ async def case_r3(dut, params):
     lost = await loop.run_until(lambda c: c.lock == 0, 400)
     if result.check(lost is not None, "2% error not caught"):
         result.figures["caught_us"] = round((lost.index - start) * 0.02, 2)
-        previous = loop.cycles[lost.index - 1]
-        result.check((lost.band, lost.fine, lost.hold) == (previous.band, previous.fine, previous.hold),
-                     "codes moved with the loss of lock")
+        result.check(codes_held(loop.cycles, lost.index - 1, lost.index), "codes moved with the loss of lock")
         result.check(lost.gate_en == 0, "gate open at loss of lock")
     return result, loop
 
@@ -649,6 +649,120 @@ async def case_l4(dut, params):
     return result, loop
 
 
+def phase_error_at(loop, t_ref):
+    """Phase error at the reference edge t_ref."""
+    refs, errors = loop.plant.ref_times, loop.plant.phase_errors()
+    return errors[refs.index(t_ref)]
+
+
+async def case_l5(dut, params, point):
+    """In lock at N = 12 the reference stops for 1 us after the edge at which the
+    count window reads cycle point. No code moves before the loss of lock, the
+    gate is closed at the loss, and it reopens only after the whole settling wait
+    with the phase error within 100 ps."""
+    result = Result(f"l5_reference_stop_{point}")
+    loop = await locked_loop(dut, params, 12)
+    await loop.run(2 * WINDOW)
+    window = dut.u_ctrl.u_window.cycle
+    await loop.run_until(lambda c: int(window.value) == (point - 1) % WINDOW, WINDOW)
+
+    # the edge after this one is the last before the stop
+    loop.ref_offset_ps += STOP_PS
+    stop = await loop.cycle()
+    result.check(int(window.value) == point, f"stop at window cycle {int(window.value)}")
+    lost = await loop.run_until(lambda c: c.lock == 0, 3 * WINDOW)
+    if not result.check(lost is not None, "no loss of lock after the stop"):
+        return result, loop
+    result.figures["loss_after_stop_cycles"] = lost.index - stop.index
+    result.check(lost.gate_en == 0, "gate open at loss of lock")
+    result.check(codes_held(loop.cycles, stop.index, lost.index),
+                 "a code moved between the stop and the loss of lock")
+
+    opened = await loop.run_until(lambda c: c.gate_en == 1, RELOCK_WAIT)
+    if not result.check(opened is not None, "gate never reopened"):
+        return result, loop
+    await loop.run(AFTER_LOCK)
+    result.check(opened.lock == 1, "gate reopened without lock")
+    result.check(opened.index - lost.index >= SETTLE_CYCLES,
+                 f"gate reopened {opened.index - lost.index} cycles after the loss, within the settling wait")
+    error = phase_error_at(loop, opened.t)
+    result.figures["reopen_error_ps"] = round(error * 1e12, 1)
+    result.figures["reopen_after_loss_us"] = round((opened.t - lost.t) * 1e6, 2)
+    result.check(abs(error) <= 100e-12, f"phase error {error * 1e12:.0f} ps when the gate reopened")
+    entry = last_entry(loop, stop.t)
+    result.check(entry is not None and entry <= opened.t,
+                 "gate reopened before the phase error last entered 100 ps")
+    good, worst = final_errors_ok(loop)
+    result.check(good, f"phase error {worst * 1e12:.0f} ps after relock")
+    status = await loop.read(ADDR_STATUS)
+    result.check(bool(status & STATUS_LOSS), "loss of lock not in status")
+    return result, loop
+
+
+async def case_l5_persists(dut, params):
+    """The ring jumps 25% fast in lock, past the window's reach: after the loss,
+    the settling wait and the acquisition time-out the search reruns, and the
+    loop relocks in another band."""
+    result = Result("l5_loss_persists")
+    loop = await locked_loop(dut, params, 12)
+    band = loop.cycles[-1].band
+    loop.plant.scale *= 1.25
+    lost = await loop.run_until(lambda c: c.lock == 0, 3 * WINDOW)
+    if not result.check(lost is not None, "no loss of lock"):
+        return result, loop
+    result.check(lost.gate_en == 0, "gate open at loss of lock")
+    opened = await loop.run_until(lambda c: c.gate_en == 1, RELOCK_WAIT + SETTLE_CYCLES + ACQ_CYCLES)
+    if not result.check(opened is not None, "no relock"):
+        return result, loop
+    await loop.run(AFTER_LOCK)
+    rerun = next((c for c in loop.cycles if c.index > lost.index and c.hold == 1), None)
+    if result.check(rerun is not None, "no search rerun"):
+        result.figures["rerun_after_loss_us"] = round((rerun.t - lost.t) * 1e6, 2)
+        result.check(rerun.index - lost.index >= SETTLE_CYCLES + ACQ_CYCLES,
+                     "search rerun before the settling wait and the time-out")
+    result.check(opened.lock == 1, "gate reopened without lock")
+    result.check(opened.band != band, f"relocked in the old band {band}")
+    result.check(gate_closed_first(loop, lost.index), "a code moved with the gate open")
+    error = phase_error_at(loop, opened.t)
+    result.figures["reopen_error_ps"] = round(error * 1e12, 1)
+    result.check(abs(error) <= 100e-12, f"phase error {error * 1e12:.0f} ps when the gate reopened")
+    good, worst = final_errors_ok(loop)
+    result.check(good, f"phase error {worst * 1e12:.0f} ps after relock")
+    return result, loop
+
+
+async def case_l8(dut, params, after_failure):
+    """Codes written in override, then N, then override left: a search and
+    relock within the relock row, timed from the write that leaves override."""
+    result = Result("l8_leave_override" + ("_after_failure" if after_failure else ""))
+    loop = await locked_loop(dut, params, 16)
+    band = nearest_band(params, 12)
+    loop.write(ADDR_CTRL, 1)
+    # a band 8 steps slow of the target cannot lock, and ends in search failure
+    loop.write(ADDR_BAND, min(31, band + 8) if after_failure else band + 1)
+    loop.write(ADDR_FINE, 9)
+    await loop.run(3)
+    await write_n(loop, 12)
+    if after_failure:
+        await loop.run_until(lambda c: c.fail == 1, 1500)
+        await loop.run(20)
+        status = await loop.read(ADDR_STATUS)
+        result.check(bool(status & STATUS_FAIL), "no search failure on a wrong band")
+    else:
+        await loop.run(100)
+        result.check(loop.cycles[-1].lock == 0, "locked before override was left")
+
+    loop.write(ADDR_CTRL, 0)
+    record = await loop.cycle()
+    opened = await relock(loop, result, 12, record.t, record.index)
+    if opened is not None:
+        searched = [c for c in loop.cycles if c.index > record.index and c.hold == 1]
+        result.check(len(searched) > 0, "no search after override was left")
+        status = await loop.read(ADDR_STATUS)
+        result.check(not status & STATUS_FAIL, "search failure not cleared by leaving override")
+    return result, loop
+
+
 # ------------------------------------------------------------------------------
 # Lists
 # ------------------------------------------------------------------------------
@@ -685,5 +799,11 @@ def all_cases():
         ("r3_frequency_error", case_r3, ()),
         ("r4_l1_settling_wait", case_r4_l1, ()),
         ("l4_alternate_drift", case_l4, ()),
+    ]
+    cases += [(f"l5_reference_stop_{point}", case_l5, (point,)) for point in STOP_POINTS]
+    cases += [
+        ("l5_loss_persists", case_l5_persists, ()),
+        ("l8_leave_override", case_l8, (False,)),
+        ("l8_leave_override_after_failure", case_l8, (True,)),
     ]
     return cases

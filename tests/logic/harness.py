@@ -22,8 +22,9 @@ OUTPUTS = ("reg_rdata", "band", "fine", "m", "hold", "gate_en", "lock")
 ADDR_N, ADDR_CTRL, ADDR_BAND, ADDR_FINE, ADDR_STATUS = range(5)
 STATUS_LOCK, STATUS_LOSS, STATUS_FAIL, STATUS_REFUSED, STATUS_BUSY = (1 << k for k in range(5))
 
-# settling wait of scivane_ctrl, in reference cycles
+# settling wait and acquisition time-out of scivane_ctrl, in reference cycles
 SETTLE_CYCLES  = 220
+ACQ_CYCLES     = 250
 
 # relock limit of the specification
 RELOCK_LIMIT_S = 10e-6
