@@ -60,7 +60,7 @@ module scivane_seq #(
 
     typedef enum logic [3:0] {
         S_BIAS, S_START, S_GATE, S_PRESET, S_SEARCH, S_FINE,
-        S_SETTLE, S_ACQUIRE, S_LOCKED, S_FAIL
+        S_SETTLE, S_ACQUIRE, S_LOCKED, S_LOST, S_FAIL
     } state_t;
 
     // The two lock windows end with the settling wait. The 3 cycles cover the
@@ -78,6 +78,7 @@ module scivane_seq #(
     logic       override_left;
     logic       relock_request;
     logic       count_steady;
+    logic       count_match;
     logic       step_up;
     logic       step_down;
 
@@ -91,6 +92,7 @@ module scivane_seq #(
 
     assign count_steady = win_count != '0 && last_count != '0
                        && (win_count - last_count <= 8'd1 || last_count - win_count <= 8'd1);
+    assign count_match  = win_count >= 8'(W - 1) && win_count <= 8'(W + 1);
 
     assign step_up   = (state == S_LOCKED) ? drift_step_up   : acq_step_up;
     assign step_down = (state == S_LOCKED) ? drift_step_down : acq_step_down;
@@ -254,21 +256,39 @@ module scivane_seq #(
                     end
                 end
 
-                // Loss of lock closes the gate before anything else moves, and
-                // the loop goes through the whole settling wait again, since
-                // the windows can match while the phase is still pulling in.
+                // loss of lock closes the gate before anything else moves
                 S_LOCKED: begin
                     if (loss) begin
                         gate_en    <= 1'b0;
                         lock       <= 1'b0;
                         loss_event <= 1'b1;
                         timer      <= '0;
-                        settled_ok <= 1'b0;
-                        state      <= S_SETTLE;
+                        state      <= S_LOST;
                     end else if (step_up && fine != 4'd12) begin
                         fine <= fine + 1'b1;
                     end else if (step_down && fine != 4'd0) begin
                         fine <= fine - 1'b1;
+                    end
+                end
+
+                // The settling wait starts once a window matches. Loss is seen
+                // up to a window after the disturbance, and a wait started at
+                // once can end with the phase error still over 100 ps.
+                S_LOST: begin
+                    timer <= timer + 1'b1;
+                    if (win_done && count_match) begin
+                        timer      <= '0;
+                        settled_ok <= 1'b0;
+                        state      <= S_SETTLE;
+                    end else if (timer == 9'(ACQ_CYCLES - 1)) begin
+                        timer <= '0;
+                        if (!retried) begin
+                            retried <= 1'b1;
+                            state   <= S_GATE;
+                        end else begin
+                            search_fail <= 1'b1;
+                            state       <= S_FAIL;
+                        end
                     end
                 end
 

@@ -23,7 +23,7 @@ COLD_WAIT    = 2000      # cycles allowed from reset to lock (40 us)
 TEMPCO       = -0.0006   # ring frequency per kelvin, an estimate (no temperature run yet)
 WINDOW       = 28        # count window of scivane_ctrl, in reference cycles
 STOP_PS      = 1000000   # reference stop, 1 us
-STOP_POINTS  = (0, 9, 18, 27)
+STOP_POINTS  = range(WINDOW)
 
 
 class Result:
@@ -699,14 +699,16 @@ async def case_l5(dut, params, point):
     return result, loop
 
 
-async def case_l5_persists(dut, params):
-    """The ring jumps 25% fast in lock, past the window's reach: after the loss,
-    the settling wait and the acquisition time-out the search reruns, and the
-    loop relocks in another band."""
-    result = Result("l5_loss_persists")
+async def case_l5_persists(dut, params, factor):
+    """The ring jumps fast in lock, past the window's reach. At 1.25 the loop
+    settles under vl, where the counts match with lo flagged and the search
+    reruns after the settling wait and the acquisition time-out; at 1.6 no
+    window matches and the search reruns after the time-out from the loss.
+    The loop then relocks in another band."""
+    result = Result(f"l5_loss_persists_{round(factor * 100)}")
     loop = await locked_loop(dut, params, 12)
     band = loop.cycles[-1].band
-    loop.plant.scale *= 1.25
+    loop.plant.scale *= factor
     lost = await loop.run_until(lambda c: c.lock == 0, 3 * WINDOW)
     if not result.check(lost is not None, "no loss of lock"):
         return result, loop
@@ -718,8 +720,7 @@ async def case_l5_persists(dut, params):
     rerun = next((c for c in loop.cycles if c.index > lost.index and c.hold == 1), None)
     if result.check(rerun is not None, "no search rerun"):
         result.figures["rerun_after_loss_us"] = round((rerun.t - lost.t) * 1e6, 2)
-        result.check(rerun.index - lost.index >= SETTLE_CYCLES + ACQ_CYCLES,
-                     "search rerun before the settling wait and the time-out")
+        result.check(rerun.index - lost.index >= ACQ_CYCLES, "search rerun before the time-out")
     result.check(opened.lock == 1, "gate reopened without lock")
     result.check(opened.band != band, f"relocked in the old band {band}")
     result.check(gate_closed_first(loop, lost.index), "a code moved with the gate open")
@@ -802,7 +803,8 @@ def all_cases():
     ]
     cases += [(f"l5_reference_stop_{point}", case_l5, (point,)) for point in STOP_POINTS]
     cases += [
-        ("l5_loss_persists", case_l5_persists, ()),
+        ("l5_loss_persists_125", case_l5_persists, (1.25,)),
+        ("l5_loss_persists_160", case_l5_persists, (1.6,)),
         ("l8_leave_override", case_l8, (False,)),
         ("l8_leave_override_after_failure", case_l8, (True,)),
     ]
