@@ -147,7 +147,8 @@ The registers are listed below.
      - read, write
      - bit 0 override (band and fine codes from registers 2 and 3, no
        search), bit 1 restart (a write of 1 restarts the relock and reads
-       back 0). Other bits must be 0.
+       back 0). Leaving override restarts the relock with a search, as a
+       write of N does. Other bits must be 0.
    * - 2
      - BAND
      - read, write in override
@@ -173,7 +174,8 @@ Control sequence
 ================
 
 The sequence below runs after reset, and from its third step after every
-legal write of N, a restart, or a code written in override. Times are in
+legal write of N, a restart, a code written in override, or leaving
+override. Times are in
 reference cycles of 20 ns, and the values are parameters of ``scivane_ctrl``.
 
 .. list-table::
@@ -237,18 +239,25 @@ acquisition, the fine array steps one unit toward the centre (hi steps to
 fewer units) and nothing more is decided for 200 cycles (4 us).
 
 While locked, drift tracking acts on a rail flag present on 4 consecutive
-compares. The fine array then steps one unit toward the centre, with the
-shaped drive because the hold is low, and wcomp is ignored for 200 cycles. A
-step past code 0 or 12 is not made.
+compares. The fine array then steps one unit toward the centre at the end of
+that count window, and only if the window matched, with the shaped drive
+because the hold is low. wcomp is then ignored for 200 cycles. A step past
+code 0 or 12 is not made, and a reference that stops or slips never moves a
+code before loss of lock is raised.
 
 Loss of lock is raised when a window is two or more from W, or when the
 running total of window errors since lock reaches two either way. Two
 mismatched windows in a row need no rule of their own, because a mismatch is
 already an error of two. On loss of lock, lock and gate_en clear on the same
-edge with every code and the hold unchanged, and acquisition restarts two
-cycles later. An acquisition time-out reruns the search once, and a second
-raises search failure. The gate then stays closed and the hold asserted until
-N is written or the IP is reset.
+edge with every code and the hold unchanged. The windows go on, and the
+settling wait of step 7 (220 cycles, with the two lock windows in its last
+56) starts at the end of the first window that matches, followed by steps 8
+and 9. The wait starts there rather than at the loss because the loss is
+seen 5 to 32 cycles after the disturbance, and a wait started at once could
+end with the phase still pulling in. If no window matches within 250 cycles
+(5 us) of the loss, or acquisition times out, the search reruns once, and a
+second time-out raises search failure. The gate then stays closed and the
+hold asserted until N is written or the IP is reset.
 
 Results at every corner
 =======================
@@ -787,7 +796,7 @@ sequence are given in sections Registers and Control sequence.
 The logic bench synthesises the RTL with Yosys (``read_slang rtl/*.sv --top
 scivane_ctrl; synth -top scivane_ctrl -flatten; check -assert; stat`` with
 TMPDIR=/tmp) and fails when that fails. In the run of the logic bench below it
-gave 1800 generic cells, 233 of them flip-flops, and ``check`` found nothing.
+gave 1831 generic cells, and ``check`` found nothing.
 Verilator ``--lint-only -Wall`` reports nothing. The stock OpenROAD flow has
 not been run on the logic, so the flow rows are pending.
 
@@ -868,10 +877,10 @@ cycle after reset. The bench prints ``failures`` (cases with any miss),
 cycles) and ``cpu_s``, and it exits non-zero when Icarus or cocotb cannot run
 or the results cannot be read.
 
-The run ``signoff sim signoff/scivane.toml logic`` (model plant, tt
-parameters) gave the figures below. It was run again with the pump current and
-filter of Icp 10 uA, R 24 kohm and C1 40 pF in the parameters, and gave the
-same figures (CPU 23.5 s).
+The run ``signoff sim signoff/scivane.toml logic`` on commit 96f4fff (model
+plant, tt parameters with Icp 10 uA, R 24 kohm and C1 40 pF) gave the figures
+below. The 65 cases that were there before gave the same figures as on the
+logic before it (commit a8bbe1b).
 
 .. list-table::
    :header-rows: 1
@@ -884,8 +893,8 @@ same figures (CPU 23.5 s).
      - 0
      - cases with any miss
    * - cases
-     - 65
-     - the 40 changes of N count one case each
+     - 97
+     - the 40 changes of N and the 28 reference stops count one case each
    * - unknown_outputs
      - 0
      - every output, every cycle after reset
@@ -893,10 +902,10 @@ same figures (CPU 23.5 s).
      - 9.188
      - largest relock over the changes of N
    * - synth_cells
-     - 1800
+     - 1831
      - Yosys generic cells
    * - cpu_s
-     - 22.0
+     - 31.9
      - bench with synthesis
 
 The cases and their results in that run are listed below.
@@ -1003,8 +1012,9 @@ The cases and their results in that run are listed below.
      - pass, band 0, fine 0, 9.183 us
    * - r1_loss_gate
      - slip in lock at N = 12: gate_en clears with every code and the hold
-       unchanged, stays low until relock and opens with lock; loss of lock
-       in STATUS, cleared on read
+       unchanged (the record of the cycle before the loss found by its own
+       cycle number), stays low until relock and opens with lock; loss of
+       lock in STATUS, cleared on read
      - pass
    * - r3_frequency_error
      - pump off and ring +2%: caught by the running total, with no window
@@ -1020,16 +1030,37 @@ The cases and their results in that run are listed below.
      - N alternates 16, 8 eight times while the ring slows 3% before each
        write (22% in all): each write relocks from mid code under the hold
      - pass, fine at lock 8, 6, 6, 6, 6, 6, 6, 3
+   * - l5_reference_stop_0 to _27 (28)
+     - locked at N = 12, the reference stops for 1 us starting at each cycle
+       of the count window: no code moves between the stop and the loss, the
+       gate is closed at the loss and reopens only with lock, at least 220
+       cycles after the loss, with the phase error within 100 ps and after
+       its last entry into 100 ps; the last 20 errors within 100 ps; loss of
+       lock in STATUS
+     - pass, loss 5 to 32 cycles after the stop, gate reopened 4.96 to
+       5.52 us after the loss at 27.5 to 54.3 ps
+   * - l5_loss_persists_125, l5_loss_persists_160
+     - a loss of lock that lasts (the ring moved to 1.25 and 1.60 of its
+       frequency): the search reruns, and the loop relocks in another band
+     - pass, search rerun 9.96 and 5.02 us after the loss
+   * - l8_leave_override, l8_leave_override_after_failure
+     - codes written in override, N written, override left (also from a
+       search failure): the loop relocks with a search
+     - pass, relock 8.605 and 9.185 us
 
 Only one divider start state is modelled. No case puts the target 10.5%
 from the nearest band (DR7), because at tt the largest band step is 6.4% and
 no target lies that far.
 
+The code checks of r1_loss_gate and r3_frequency_error are tested on their
+own (``tests/test_logic_checks.py``) with planted records in which a code
+moves, which must fail.
+
 The fault ``fault_logic`` (``tests/faults/logic_capture_edge.patch``)
 captures the Gray count on the rising reference edge. Applied to a scratch
-copy and run with ``python3 benches/logic.py``, it gave failures = 1
+copy of commit 96f4fff and run with the logic bench, it gave failures = 1
 (dr1_reference_step, count captured 0.00 ns from an fb edge) with every other
-case passing. It has not yet been run by ``signoff run``.
+case passing.
 
 The logic in the transistor loop
 --------------------------------
