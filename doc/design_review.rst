@@ -443,3 +443,69 @@ shows its repair.
      - ``loop`` ``cpu_s`` 1,883 s at tt under a load of 4 to 9, over the
        10 minutes aimed for. The time-out was raised to 100 minutes to keep
        the CPU under a third of it. ss and ff not run.
+
+Review of the logic's sequences
+===============================
+
+Sequences that the logic bench did not cover were run on a copy of it around
+the same model: a reference that stops for 1 us in lock, a reference 3% off
+for 2 us, a write of N during a loss of lock, override entered and left, the
+sticky status bit against the read edge, a rewrite of the current N, a
+one-cycle reset and ten writes 3 us apart. The cases below were found, and
+section 5 of the plan was made explicit where it was silent. Each covering
+run is ``signoff sim signoff/scivane.toml logic`` on commit 96f4fff (model
+plant, tt parameters).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - Locked at N = 12, the reference stopped for 1 us: loss of lock was
+       raised with the gate closed, but the sequencer went straight to
+       acquisition and reopened the gate 1.22 us after the loss, at 3.9 to
+       6.0 ns of phase error.
+     - major
+     - After a loss of lock the count windows go on until one matches, and
+       the full settling wait (220 cycles, lock windows in its last 56)
+       starts there. No match within 5 us, or an acquisition time-out,
+       reruns the search. A wait started at the loss itself was tried first
+       and reopened the gate at 101.8 to 112.5 ps for stops 21 to 25 cycles
+       into the window.
+     - ``logic`` cases l5_reference_stop_0 to _27 (the stop at every cycle
+       of the window): the gate reopens 4.96 to 5.52 us after the loss at
+       27.5 to 54.3 ps. l5_loss_persists_125 and _160: the search reruns and
+       the loop relocks in another band. On the logic before the fix every
+       stop case missed.
+   * - L6
+     - The r1 and r3 cases took the cycle before the loss as
+       ``cycles[index - 1]``, which after the harness's reset is the loss
+       cycle itself, so their code checks could never fail.
+     - major
+     - Records are found by their own cycle number
+       (``tests/logic/checks.py``), and r1 and r3 use that.
+     - ``tests/test_logic_checks.py``: planted records in which a code
+       moves must fail, and do. r1_loss_gate and r3_frequency_error pass.
+   * - L7
+     - After the reference stopped, the fine code stepped 6 to 7 with lock
+       still 1 and the gate open, six cycles before the window ended and
+       raised the loss.
+     - minor
+     - A drift step is made only at the end of a count window that matched.
+     - The l5_reference_stop cases check that no code moves between the
+       stop and the loss (all 28 missed before the fix). The dr2 drift cases
+       give the same fine moves as before.
+   * - L8
+     - Codes written in override, then N, then override left: the loop
+       waited 18.8 us for the acquisition time-out and the search rerun, or
+       stayed in search failure until N was written again.
+     - minor
+     - Leaving override restarts the relock with a search, as a write of N
+       does (register 1).
+     - ``logic`` cases l8_leave_override and
+       l8_leave_override_after_failure: relock in 8.605 and 9.185 us.
