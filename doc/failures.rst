@@ -1127,3 +1127,36 @@ sim`` runs at tt unless named otherwise.
        9 ns segment.
      - The scan visits bands 0, 4, 8, 12 and 16 (800 MHz lies in bands 0 to
        11 over the corners) in 12 ns segments.
+
+
+Benches and logic after the corner review: failures and attempts
+================================================================
+
+The failures below were met while the loop and psr benches were made to
+judge what their rows say and the logic was repaired after a loss of lock.
+Each names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After a loss of lock the settling wait started at the loss (commit
+       1404ce9). The logic bench's reference stops 21 to 25 cycles into the
+       count window reopened the gate at 101.8 to 112.5 ps of phase error;
+       stops at cycles 0, 9, 18 and 27 passed at 58.5 to 94.4 ps.
+     - Those stops raise the loss only 5 to 9 cycles after the reference
+       stops. A 1 us stop pulls vctrl down for the whole microsecond, and
+       the 220-cycle wait is sized for the search's largest error, not for
+       that.
+     - The windows go on after the loss and the wait starts at the end of
+       the first window that matches (commit 96f4fff). The case runs at all
+       28 stop points, worst 54.3 ps.
+   * - The new sequencer with the earlier drift module reopened the gate at
+       114 to 172 ps in the reference-stop cases.
+     - Drift tracking stepped the fine code on a rail flag raised by the
+       stopped reference, before the loss, so the loop relocked from a
+       moved code.
+     - A drift step is made only at the end of a window that matched.
