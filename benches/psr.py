@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,10 @@ FINE_MID     = 6
 M_CODE       = 8             # N = 16
 PBOT         = 0.2
 TILE_LOAD    = "200f"        # clk_out load of the tile's clock tree, estimate
+WINDOW_END   = 5e-9          # edges averaged at each end for the quiet run's drift
+DECK_TIMEOUT = 1800          # wall seconds for the decks run side by side
+VECTORS      = ["v(clk_out)", "v(vdd_buffer)", "v(o3p)", "v(o3n)", "v(vctrl)", "v(vbp)",
+                "i(vsup_core)", "i(vsup_ringbias)"]
 
 # bands visited at vmid before the one nearest TARGET is chosen; 800 MHz lies
 # in bands 0 (ss) to 11 (ff), and band 24 at ss (268 MHz) gave too few edges
@@ -78,24 +83,48 @@ class Bench:
         return self.vdd * 0.65 / 1.8, self.vdd * 0.90 / 1.8, self.vdd * 1.15 / 1.8
 
     def ngspice(self, name, lines):
-        """Write and run one deck in the run folder; raise on any failure."""
-        deck = self.run / f"{name}.sp"
-        deck.write_text("\n".join(lines + [".end", ""]))
-        start = cpu_seconds()
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run, capture_output=True,
-                                    text=True, timeout=1800)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice timed out") from None
-        text = result.stdout + result.stderr
-        log = self.run / f"{name}.log"
-        log.write_text(text)
-        failing = [match.group(0).strip() for match in FAILURES.finditer(text)]
-        if result.returncode != 0 or failing:
-            detail = failing[0] if failing else f"exit {result.returncode}"
-            raise BenchError(f"{name}: ngspice failed ({detail}); see {log}")
-        print(f"# {name}: {cpu_seconds() - start:.0f} s of CPU", flush=True)
-        return measure.read_wrdata(self.run / f"{name}.txt")
+        return self.ngspice_together({name: lines})[name]
+
+    def ngspice_together(self, decks):
+        """Write the decks and run them side by side, one process each; raise on any failure."""
+        processes = {}
+        for name, lines in decks.items():
+            (self.run / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
+            log = open(self.run / f"{name}.log", "w")
+            processes[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.run,
+                                                stdout=log, stderr=subprocess.STDOUT), log)
+
+        deadline = time.monotonic() + DECK_TIMEOUT
+        pending = dict(processes)
+        usage = {}
+        while pending:
+            for name, (process, log) in list(pending.items()):
+                pid, status, rusage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    process.returncode = os.waitstatus_to_exitcode(status)
+                    usage[name] = rusage.ru_utime + rusage.ru_stime
+                    log.close()
+                    del pending[name]
+            if pending and time.monotonic() > deadline:
+                for process, log in pending.values():
+                    process.kill()
+                    process.wait()
+                    log.close()
+                raise BenchError(f"{', '.join(pending)}: ngspice timed out")
+            if pending:
+                time.sleep(0.5)
+
+        results = {}
+        for name, (process, _) in processes.items():
+            log = self.run / f"{name}.log"
+            text = log.read_text()
+            failing = [match.group(0).strip() for match in FAILURES.finditer(text)]
+            if process.returncode != 0 or failing:
+                detail = failing[0] if failing else f"exit {process.returncode}"
+                raise BenchError(f"{name}: ngspice failed ({detail}); see {log}")
+            print(f"# {name}: {usage[name]:.0f} s of CPU", flush=True)
+            results[name] = measure.read_wrdata(self.run / f"{name}.txt")
+        return results
 
     # --------------------------------------------------------------------------
     # Circuit
@@ -133,13 +162,13 @@ class Bench:
             lines.append(f"rsrc_{name} {name}_src {name} 1k")
         return lines
 
-    def supplies(self, rippled):
-        """One source a domain; those in rippled carry the tone."""
+    def supplies(self, rippled, ripple_pp=RIPPLE_PP):
+        """One source a domain; those in rippled carry the tone, of ripple_pp."""
         lines = []
         for domain in DOMAINS:
             if domain in rippled:
                 lines.append(f"vsup_{domain} vdd_{domain} 0 dc {self.vdd} "
-                             f"sin({self.vdd} {RIPPLE_PP / 2} {TONE:.6e} 0 0 0)")
+                             f"sin({self.vdd} {ripple_pp / 2:g} {TONE:.6e} 0 0 0)")
             else:
                 lines.append(f"vsup_{domain} vdd_{domain} 0 dc {self.vdd}")
         return lines
@@ -234,10 +263,10 @@ class Bench:
     # Ripple run
     # --------------------------------------------------------------------------
 
-    def ripple(self, name, band, vctrl, rippled):
-        """Supply tone on the rippled domains; vctrl from a quiet source through the filter."""
-        lines = self.preamble(f"{name}: supply tone on {', '.join(rippled) or 'nothing'}")
-        lines += self.supplies(rippled)
+    def ripple(self, name, band, vctrl, rippled, ripple_pp=RIPPLE_PP):
+        """Deck with the tone on the rippled domains; vctrl from a quiet source through the filter."""
+        lines = self.preamble(f"{name}: supply tone of {ripple_pp * 1e3:g} mV pp on {', '.join(rippled)}")
+        lines += self.supplies(rippled, ripple_pp)
         lines += self.circuit()
         # 10 Mohm holds the DC level and is a thousand times the filter's
         # impedance at the tone, so vctrl sees the filter alone there.
@@ -245,25 +274,53 @@ class Bench:
                   "xlpf vctrl vzero 0 lpf", "cw_vzero vzero 0 5f"]
         lines += self.codes([band], 1.0)
         tstop = SETTLE + TONE_PERIODS / TONE + 3 / TARGET
-        vectors = ["v(clk_out)", "v(vdd_buffer)", "v(o3p)", "v(o3n)", "v(vctrl)", "v(vbp)",
-                   "i(vsup_core)", "i(vsup_ringbias)"]
-        lines += [f".save {' '.join(vectors)}",
+        lines += [f".save {' '.join(VECTORS)}",
                   f".tran 10p {tstop:.5e} 0 {1 / (STEPS * TARGET):.4e}",
-                  ".control", "run", f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc"]
-        data = self.ngspice(name, lines)
+                  ".control", "run", f"wrdata {name}.txt {' '.join(VECTORS)}", "quit", ".endc"]
+        return lines
 
+    def edges(self, data):
+        """Rising edges of clk_out and of the ring's last node pair."""
         t = data["time"]
-        edges = psr.rising_edges(t, data["v(clk_out)"], data["v(vdd_buffer)"])
-        tie_pp, frequency, count = psr.tie_pp(edges, SETTLE, TONE, TONE_PERIODS)
+        return {"clk_out": psr.rising_edges(t, data["v(clk_out)"], data["v(vdd_buffer)"]),
+                "ring": psr.differential_edges(t, data["v(o3p)"], data["v(o3n)"])}
+
+    def quiet_figures(self, data):
+        """The quiet run's frequency, swing, power and own errors."""
+        t = data["time"]
         t1 = SETTLE + TONE_PERIODS / TONE
+        edges = self.edges(data)
+        own, frequency, count = psr.tie_pp(edges["clk_out"], SETTLE, TONE, TONE_PERIODS)
+        ring_own, ring_frequency, _ = psr.tie_pp(edges["ring"], SETTLE, TONE, TONE_PERIODS)
+        if abs(ring_frequency / frequency - 1) > 1e-4:
+            raise BenchError(f"the ring runs at {ring_frequency / 1e6:.2f} MHz and clk_out at "
+                             f"{frequency / 1e6:.2f} MHz")
+        period_pp, alternation = psr.period_jitter(edges["clk_out"], SETTLE, t1)
         inside = (t >= SETTLE) & (t <= t1)
-        swing = data["v(o3p)"][inside].max() - data["v(o3p)"][inside].min()
+        first = edges["ring"][edges["ring"] >= SETTLE][0]
+        last = edges["ring"][edges["ring"] <= t1][-1]
+        drift = (np.mean(np.diff(edges["ring"][(edges["ring"] >= last - WINDOW_END) &
+                                               (edges["ring"] <= last)])) -
+                 np.mean(np.diff(edges["ring"][(edges["ring"] >= first) &
+                                               (edges["ring"] <= first + WINDOW_END)])))
         power = -self.vdd * (measure.mean_value(t, data["i(vsup_core)"], SETTLE, t1) +
                              measure.mean_value(t, data["i(vsup_ringbias)"], SETTLE, t1))
-        vctrl_pp = np.ptp(data["v(vctrl)"][inside])
-        vbp_pp = np.ptp(data["v(vbp)"][inside])
-        return {"tie_pp": tie_pp, "frequency": frequency, "edges": count, "swing": swing,
-                "power": power, "vctrl_pp": vctrl_pp, "vbp_pp": vbp_pp}
+        return {"frequency": frequency, "edges": count, "own": own, "ring_own": ring_own,
+                "period_pp": period_pp, "alternation": alternation,
+                "drift": -drift * frequency ** 2,
+                "swing": np.ptp(data["v(o3p)"][inside]), "power": power}
+
+    def added(self, data, quiet):
+        """Added error of clk_out and of the ring against the quiet run."""
+        edges = self.edges(data)
+        still = self.edges(quiet)
+        clk_out, _, _, count = psr.added_error(edges["clk_out"], still["clk_out"], SETTLE, TONE,
+                                               TONE_PERIODS)
+        ring, _, _, _ = psr.added_error(edges["ring"], still["ring"], SETTLE, TONE, TONE_PERIODS)
+        t = data["time"]
+        inside = (t >= SETTLE) & (t <= SETTLE + TONE_PERIODS / TONE)
+        return {"clk_out": clk_out, "ring": ring, "edges": count,
+                "vctrl_pp": np.ptp(data["v(vctrl)"][inside]), "vbp_pp": np.ptp(data["v(vbp)"][inside])}
 
 
 # ------------------------------------------------------------------------------
@@ -280,32 +337,52 @@ def main(split):
     band, vctrl, gain, _ = bench.band_and_vctrl()
     print(f"# band {band}, vctrl {vctrl:.4f} V from the fit", flush=True)
 
-    result = bench.ripple("ripple", band, vctrl, tuple(DOMAINS))
-    error = result["frequency"] / TARGET - 1
-    if abs(error) > TOLERANCE:
-        vctrl -= error * TARGET / gain
-        print(f"# {result['frequency'] / 1e6:.2f} MHz, vctrl moved to {vctrl:.4f} V", flush=True)
-        result = bench.ripple("ripple2", band, vctrl, tuple(DOMAINS))
-        error = result["frequency"] / TARGET - 1
-        if abs(error) > TOLERANCE:
-            raise BenchError(f"the ripple run runs at {result['frequency'] / 1e6:.2f} MHz, "
+    # the tone run and its quiet control share deck and operating point, and
+    # the sine starts at its DC value, so they part only as the tone acts
+    every = tuple(DOMAINS)
+    for attempt in ("", "2"):
+        runs = bench.ngspice_together({f"ripple{attempt}": bench.ripple(f"ripple{attempt}", band, vctrl, every),
+                                       f"quiet{attempt}": bench.ripple(f"quiet{attempt}", band, vctrl, every, 0.0)})
+        tone, quiet = runs[f"ripple{attempt}"], runs[f"quiet{attempt}"]
+        still = bench.quiet_figures(quiet)
+        error = still["frequency"] / TARGET - 1
+        if abs(error) <= TOLERANCE:
+            break
+        if attempt:
+            raise BenchError(f"the quiet run runs at {still['frequency'] / 1e6:.2f} MHz, "
                              f"outside {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz")
+        vctrl -= error * TARGET / gain
+        print(f"# {still['frequency'] / 1e6:.2f} MHz, vctrl moved to {vctrl:.4f} V", flush=True)
+    result = bench.added(tone, quiet)
 
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
-    print(f"frequency_mhz = {result['frequency'] / 1e6:.2f}")
+    print(f"frequency_mhz = {still['frequency'] / 1e6:.2f}")
+    print(f"drift_mhz = {still['drift'] / 1e6:.3f}")
     print(f"edges = {result['edges']}")
-    print(f"swing_v = {result['swing']:.3f}")
+    print(f"swing_v = {still['swing']:.3f}")
     print(f"vctrl_ripple_mv = {result['vctrl_pp'] * 1e3:.3f}")
     print(f"vbp_ripple_mv = {result['vbp_pp'] * 1e3:.2f}")
-    print(f"ring_power_mw = {result['power'] * 1e3:.3f}")
-    print(f"tie_pp_ps = {result['tie_pp'] * 1e12:.2f}")
+    print(f"ring_power_mw = {still['power'] * 1e3:.3f}")
+    print(f"quiet_tie_pp_ps = {still['own'] * 1e12:.2f}")
+    print(f"quiet_ring_tie_pp_ps = {still['ring_own'] * 1e12:.2f}")
+    print(f"quiet_period_pp_ps = {still['period_pp'] * 1e12:.2f}")
+    print(f"quiet_alternation_ps = {still['alternation'] * 1e12:.2f}")
+    print(f"ring_tie_pp_ps = {result['ring'] * 1e12:.2f}")
+    print(f"tie_pp_ps = {result['clk_out'] * 1e12:.2f}")
 
     if split:
-        for domain, label in DOMAINS.items():
-            share = bench.ripple(f"split_{domain}", band, vctrl, (domain,))
-            print(f"# tone on {label} alone: {share['tie_pp'] * 1e12:.2f} ps pp", flush=True)
-            print(f"split_{domain}_ps = {share['tie_pp'] * 1e12:.2f}")
+        names = [f"split_{domain}" for domain in DOMAINS]
+        decks = {name: bench.ripple(name, band, vctrl, (domain,)) for name, domain in zip(names, DOMAINS)}
+        for group in (names[:2], names[2:]):
+            runs = bench.ngspice_together({name: decks[name] for name in group})
+            for name in group:
+                share = bench.added(runs[name], quiet)
+                domain = name.removeprefix("split_")
+                print(f"# tone on {DOMAINS[domain]} alone: {share['clk_out'] * 1e12:.2f} ps pp "
+                      f"at clk_out, {share['ring'] * 1e12:.2f} at the ring", flush=True)
+                print(f"{name}_ps = {share['clk_out'] * 1e12:.2f}")
+                print(f"{name}_ring_ps = {share['ring'] * 1e12:.2f}")
 
     print(f"cpu_s = {cpu_seconds():.0f}")
 

@@ -74,3 +74,87 @@ def tie_pp(edges, t_start, tone_hz, tone_periods=4):
         raise ValueError("the edges end before the last tone period does")
     residual, period = tie(edges, t_start, t_stop)
     return float(residual.max() - residual.min()), 1.0 / period, int(residual.size)
+
+
+# ------------------------------------------------------------------------------
+# Added error against a quiet run
+# ------------------------------------------------------------------------------
+
+def differential_edges(t, p, n, hysteresis=0.05):
+    """Rising crossings of p - n through zero."""
+    p = np.asarray(p, dtype=float)
+    n = np.asarray(n, dtype=float)
+    if p.shape != n.shape:
+        raise ValueError("the two nodes differ in length")
+    return measure.crossings(t, p - n, 0.0, "rise", hysteresis=hysteresis)
+
+
+def paired(edges, quiet, t_start, t_stop):
+    """Edges of the two runs inside the window, one to one.
+
+    Both runs start from the same state, so the k-th edge of one is the k-th
+    of the other from the start. Every pair must lie within a quarter period,
+    and no other edge of the run may fall among them."""
+    edges = _checked(edges)
+    quiet = _checked(quiet)
+    if not t_stop > t_start:
+        raise ValueError("the window must end after it starts")
+    inside = quiet[(quiet >= t_start) & (quiet <= t_stop)]
+    if inside.size < 8:
+        raise ValueError(f"{inside.size} quiet edges in the window, too few for an added error")
+    if edges.size < inside.size:
+        raise ValueError("the run has fewer edges than the quiet run has in the window")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+
+    first = int(np.count_nonzero(quiet < t_start))
+    if int(np.argmin(np.abs(edges - inside[0]))) != first:
+        raise ValueError("an edge missing or extra in one run before the window")
+    if first + inside.size > edges.size:
+        raise ValueError("the run's edges end before the quiet run's window does")
+    matched = edges[first:first + inside.size]
+    if np.any(np.abs(matched - inside) > 0.25 * period):
+        raise ValueError("an edge missing or extra in one run: pairs lie apart by more than a quarter period")
+    among = np.count_nonzero((edges > inside[0] - 0.5 * period) & (edges < inside[-1] + 0.5 * period))
+    if among != inside.size:
+        raise ValueError(f"an edge missing or extra in one run: {among} edges against {inside.size} quiet")
+    return matched, inside
+
+
+def added_error(edges, quiet, t_start, tone_hz, tone_periods=4):
+    """Edge-by-edge difference from the quiet run less its least-squares line.
+
+    Returns (pp in s, the residuals in s, the quiet run's mean frequency in
+    Hz, edge count)."""
+    if tone_hz <= 0:
+        raise ValueError("the tone frequency must be positive")
+    if tone_periods < 4:
+        raise ValueError("the error is taken over at least four tone periods")
+    t_stop = t_start + tone_periods / tone_hz
+    for record in (edges, quiet):
+        record = _checked(record)
+        if record.size == 0 or record[-1] < t_stop:
+            raise ValueError("the edges end before the last tone period does")
+
+    _, period = tie(quiet, t_start, t_stop)
+    matched, inside = paired(edges, quiet, t_start, t_stop)
+    difference = matched - inside
+    slope, offset = np.polyfit(inside, difference, 1)
+    residual = difference - (offset + slope * inside)
+    return float(residual.max() - residual.min()), residual, 1.0 / period, int(residual.size)
+
+
+# ------------------------------------------------------------------------------
+# The quiet run's own error
+# ------------------------------------------------------------------------------
+
+def period_jitter(edges, t_start, t_stop):
+    """Peak-to-peak period and edge alternation inside the window.
+
+    The alternation is the mean time-interval error of odd edges less that
+    of even edges, unsigned, since which edge comes first is arbitrary."""
+    residual, _ = tie(edges, t_start, t_stop)
+    edges = _checked(edges)
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    periods = np.diff(inside)
+    alternation = abs(residual[1::2].mean() - residual[0::2].mean())
+    return float(periods.max() - periods.min()), float(alternation)

@@ -102,6 +102,95 @@ def test_larger_modulation_gives_larger_error_in_both_orders():
 
 
 # ------------------------------------------------------------------------------
+# Added error against a quiet run
+# ------------------------------------------------------------------------------
+
+def drifting(cycles=180, alternation=1.5e-12):
+    """A quiet run whose frequency falls from 808.4 to 807.9 MHz over 200 ns,
+    with odd edges late by the alternation."""
+    start, end = 808.4e6, 807.9e6
+    edges = [0.0]
+    for index in range(1, cycles):
+        frequency = start + (end - start) * edges[-1] / 200e-9
+        edges.append(edges[-1] + 1 / frequency)
+    edges = np.array(edges) + 2 / F0
+    return edges + alternation * (np.arange(cycles) % 2)
+
+
+def with_tone(quiet, amplitude):
+    """The quiet run's edges moved by amplitude cos(2 pi TONE (t - 100 ns))."""
+    return quiet + amplitude * np.cos(2 * np.pi * TONE * (quiet - 100e-9))
+
+
+def test_added_error_is_the_tone_alone():
+    quiet = drifting()
+    tone = with_tone(quiet, 4e-12)
+    pp, residual, frequency, count = psr.added_error(tone, quiet, 20e-9, TONE)
+    assert pp == pytest.approx(8e-12, rel=0.01)
+    assert frequency == pytest.approx(808.15e6, rel=2e-4)
+    assert count >= 4 * 800e6 / TONE
+
+    # the quiet run alone reads its drift and alternation as error
+    own, _, _ = psr.tie_pp(quiet, 20e-9, TONE)
+    assert own > 10e-12
+
+
+def test_added_error_is_the_tone_run_less_the_quiet():
+    quiet = drifting()
+    tone = with_tone(quiet, 4e-12)
+    _, residual, _, _ = psr.added_error(tone, quiet, 20e-9, TONE)
+    middle = int(np.argmin(np.abs(quiet[(quiet >= 20e-9) & (quiet <= 180e-9)] - 100e-9)))
+    assert residual[middle] == pytest.approx(4e-12, abs=0.1e-12)
+    _, swapped, _, _ = psr.added_error(quiet, tone, 20e-9, TONE)
+    assert swapped[middle] == pytest.approx(-4e-12, abs=0.1e-12)
+
+
+def test_identical_runs_add_nothing():
+    quiet = drifting()
+    pp, _, _, _ = psr.added_error(quiet.copy(), quiet, 20e-9, TONE)
+    assert pp == 0.0
+
+
+def test_larger_tone_gives_larger_added_error_in_both_orders():
+    quiet = drifting()
+    small, _, _, _ = psr.added_error(with_tone(quiet, 2e-12), quiet, 20e-9, TONE)
+    large, _, _, _ = psr.added_error(with_tone(quiet, 6e-12), quiet, 20e-9, TONE)
+    assert large == pytest.approx(3 * small, rel=0.01)
+    assert small == pytest.approx(4e-12, rel=0.01)
+
+
+def test_offset_and_frequency_step_between_runs_are_no_error():
+    quiet = drifting()
+    tone = quiet * (1 + 1e-3) + 7e-12
+    pp, _, _, _ = psr.added_error(tone, quiet, 20e-9, TONE)
+    assert pp < 1e-15
+
+
+def test_ring_pair_crossing_rejects_common_mode():
+    rises = (np.arange(150) + 2) / F0 + 3e-12 * np.cos(2 * np.pi * TONE * np.arange(150) / F0)
+    t = np.arange(0.0, 190e-9, 2e-12)
+    phase = np.interp(t, rises, np.arange(rises.size))
+    common = 1.5 + 0.05 * np.sin(2 * np.pi * TONE * t)
+    swing = 0.15 * np.sin(2 * np.pi * phase)
+    edges = psr.differential_edges(t, common + swing, common - swing)
+    inside = edges[(edges > 5e-9) & (edges < 180e-9)]
+    expected = rises[(rises > 5e-9) & (rises < 180e-9)]
+    assert inside.size == expected.size
+    assert inside == pytest.approx(expected, abs=0.2e-12)
+
+
+def test_alternation_and_period_jitter():
+    ideal = (np.arange(180) + 2) / F0
+    for shift in (2e-12, -2e-12):
+        edges = ideal + shift * (np.arange(180) % 2)
+        period_pp, alternation = psr.period_jitter(edges, 20e-9, 180e-9)
+        assert period_pp == pytest.approx(4e-12, rel=0.01)
+        assert alternation == pytest.approx(2e-12, rel=0.01)
+    period_pp, alternation = psr.period_jitter(ideal, 20e-9, 180e-9)
+    assert period_pp < 1e-15 and alternation < 1e-15
+
+
+# ------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------
 
@@ -145,3 +234,37 @@ def test_supply_of_wrong_length_fails():
         psr.rising_edges(t, v, supply[:-1])
     with pytest.raises(ValueError, match="not positive"):
         psr.rising_edges(t, v, np.zeros_like(supply))
+
+
+def test_edge_missing_or_extra_in_one_run_fails():
+    quiet = drifting()
+    tone = with_tone(quiet, 4e-12)
+    inside = int(np.searchsorted(quiet, 100e-9))
+    early = int(np.searchsorted(quiet, 10e-9))
+    extra = np.sort(np.append(tone, tone[inside] + 0.5 / F0))
+    for broken in (np.delete(tone, inside), np.delete(tone, early), extra):
+        with pytest.raises(ValueError, match="missing or extra"):
+            psr.added_error(broken, quiet, 20e-9, TONE)
+    with pytest.raises(ValueError, match="missing or extra"):
+        psr.added_error(tone, np.delete(quiet, inside), 20e-9, TONE)
+
+
+def test_short_or_garbled_runs_fail():
+    quiet = drifting()
+    tone = with_tone(quiet, 4e-12)
+    with pytest.raises(ValueError, match="end before"):
+        psr.added_error(tone[:120], quiet, 20e-9, TONE)
+    with pytest.raises(ValueError, match="end before"):
+        psr.added_error(tone, quiet[:120], 20e-9, TONE)
+    with pytest.raises(ValueError):
+        psr.added_error(np.array([]), quiet, 20e-9, TONE)
+    broken = tone.copy()
+    broken[70] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        psr.added_error(broken, quiet, 20e-9, TONE)
+    with pytest.raises(ValueError, match="rise strictly"):
+        psr.added_error(tone, quiet[::-1], 20e-9, TONE)
+    with pytest.raises(ValueError, match="four tone periods"):
+        psr.added_error(tone, quiet, 20e-9, TONE, tone_periods=3)
+    with pytest.raises(ValueError, match="differ in length"):
+        psr.differential_edges(np.arange(10.0), np.zeros(10), np.zeros(9))
