@@ -23,7 +23,7 @@ from scivane import measure, psr  # noqa: E402
 
 TARGET       = 800e6
 TOLERANCE    = 0.01          # frequency of the run against TARGET
-TONE         = 25e6
+TONE         = float(os.environ.get("PSR_TONE_MHZ", "25")) * 1e6   # 25 MHz in sign-off
 RIPPLE_PP    = 20e-3
 TONE_PERIODS = 4
 SETTLE       = 25e-9         # ring start-up, replica loop and buffer bias
@@ -359,6 +359,7 @@ def main(split):
         print(f"# {still['frequency'] / 1e6:.2f} MHz, vctrl moved to {vctrl:.4f} V", flush=True)
     result = bench.added(tone, quiet)
 
+    print(f"tone_mhz = {TONE / 1e6:g}")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"frequency_mhz = {still['frequency'] / 1e6:.2f}")
