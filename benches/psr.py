@@ -301,17 +301,14 @@ class Bench:
                              f"{frequency / 1e6:.2f} MHz")
         period_pp, alternation = psr.period_jitter(edges["clk_out"], SETTLE, t1)
         inside = (t >= SETTLE) & (t <= t1)
-        first = edges["ring"][edges["ring"] >= SETTLE][0]
-        last = edges["ring"][edges["ring"] <= t1][-1]
-        drift = (np.mean(np.diff(edges["ring"][(edges["ring"] >= last - WINDOW_END) &
-                                               (edges["ring"] <= last)])) -
-                 np.mean(np.diff(edges["ring"][(edges["ring"] >= first) &
-                                               (edges["ring"] <= first + WINDOW_END)])))
+        ring = edges["ring"][(edges["ring"] >= SETTLE) & (edges["ring"] <= t1)]
+        early = np.diff(ring[ring <= ring[0] + WINDOW_END]).mean()
+        late = np.diff(ring[ring >= ring[-1] - WINDOW_END]).mean()
         power = -self.vdd * (measure.mean_value(t, data["i(vsup_core)"], SETTLE, t1) +
                              measure.mean_value(t, data["i(vsup_ringbias)"], SETTLE, t1))
         return {"frequency": frequency, "edges": count, "own": own, "ring_own": ring_own,
                 "period_pp": period_pp, "alternation": alternation,
-                "drift": -drift * frequency ** 2,
+                "drift": 1 / late - 1 / early,
                 "swing": np.ptp(data["v(o3p)"][inside]), "power": power}
 
     def added(self, data, quiet):
