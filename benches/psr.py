@@ -267,7 +267,7 @@ class Bench:
     # Ripple run
     # --------------------------------------------------------------------------
 
-    def ripple(self, name, band, vctrl, rippled, ripple_pp=RIPPLE_PP):
+    def ripple(self, name, band, vctrl, rippled, ripple_pp=RIPPLE_PP, steps=STEPS, periods=TONE_PERIODS):
         """Deck with the tone on the rippled domains; vctrl from a quiet source through the filter."""
         lines = self.preamble(f"{name}: supply tone of {ripple_pp * 1e3:g} mV pp on {', '.join(rippled)}")
         lines += self.supplies(rippled, ripple_pp)
@@ -277,11 +277,24 @@ class Bench:
         lines += [f"vquiet vquiet 0 {vctrl:.5f}", "rquiet vquiet vctrl 10meg",
                   "xlpf vctrl vzero 0 lpf", "cw_vzero vzero 0 5f"]
         lines += self.codes([band], 1.0)
-        tstop = SETTLE + TONE_PERIODS / TONE + 3 / TARGET
+        tstop = SETTLE + periods / TONE + 3 / TARGET
         lines += [f".save {' '.join(VECTORS)}",
-                  f".tran 10p {tstop:.5e} 0 {1 / (STEPS * TARGET):.4e}",
+                  f".tran 10p {tstop:.5e} 0 {1 / (steps * TARGET):.4e}",
                   ".control", "run", f"wrdata {name}.txt {' '.join(VECTORS)}", "quit", ".endc"]
         return lines
+
+    def trim(self, band, vctrl, gain):
+        """vctrl for TARGET from one tone period of the quiet ripple deck at 50 steps a cycle.
+
+        The tuning runs read a few cycles after each vctrl step, and at ss
+        they put the ripple deck 1% fast, at the edge of its tolerance."""
+        data = self.ngspice("trim", self.ripple("trim", band, vctrl, tuple(DOMAINS), 0.0,
+                                                steps=SCAN_STEPS, periods=1))
+        edges = psr.rising_edges(data["time"], data["v(clk_out)"], data["v(vdd_buffer)"])
+        _, period = psr.tie(edges, SETTLE, SETTLE + 1 / TONE)
+        moved = vctrl - (1 / period - TARGET) / gain
+        print(f"# {1 / (period * 1e6):.2f} MHz in the trim run, vctrl moved to {moved:.4f} V", flush=True)
+        return moved
 
     def edges(self, data):
         """Rising edges of clk_out and of the ring's last node pair."""
@@ -337,6 +350,7 @@ def main(split):
     bench = Bench(environment())
     band, vctrl, gain, _ = bench.band_and_vctrl()
     print(f"# band {band}, vctrl {vctrl:.4f} V from the fit", flush=True)
+    vctrl = bench.trim(band, vctrl, gain)
 
     # the tone run and its quiet control share deck and operating point, and
     # the sine starts at its DC value, so they part only as the tone acts
