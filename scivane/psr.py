@@ -93,7 +93,7 @@ def paired(edges, quiet, t_start, t_stop):
     """Edges of the two runs inside the window, one to one.
 
     Both runs start from the same state, so the k-th edge of one is the k-th
-    of the other from the start. Every pair must lie within a quarter period,
+    of the other from the start. Every pair must lie within half a period,
     and no other edge of the run may fall among them."""
     edges = _checked(edges)
     quiet = _checked(quiet)
@@ -112,8 +112,8 @@ def paired(edges, quiet, t_start, t_stop):
     if first + inside.size > edges.size:
         raise ValueError("the run's edges end before the quiet run's window does")
     matched = edges[first:first + inside.size]
-    if np.any(np.abs(matched - inside) > 0.25 * period):
-        raise ValueError("an edge missing or extra in one run: pairs lie apart by more than a quarter period")
+    if np.any(np.abs(matched - inside) > 0.5 * period):
+        raise ValueError("an edge missing or extra in one run: pairs lie apart by more than half a period")
     among = np.count_nonzero((edges > inside[0] - 0.5 * period) & (edges < inside[-1] + 0.5 * period))
     if among != inside.size:
         raise ValueError(f"an edge missing or extra in one run: {among} edges against {inside.size} quiet")

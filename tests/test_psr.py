@@ -159,6 +159,12 @@ def test_larger_tone_gives_larger_added_error_in_both_orders():
     assert small == pytest.approx(4e-12, rel=0.01)
 
 
+def test_swing_of_four_tenths_of_a_period_is_measured():
+    quiet = drifting()
+    pp, _, _, _ = psr.added_error(with_tone(quiet, 0.4 / 808e6 / 2), quiet, 20e-9, TONE)
+    assert pp == pytest.approx(0.4 / 808e6, rel=0.01)
+
+
 def test_offset_and_frequency_step_between_runs_are_no_error():
     quiet = drifting()
     tone = quiet * (1 + 1e-3) + 7e-12
