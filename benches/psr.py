@@ -388,6 +388,9 @@ def main(split):
     print(f"tie_pp_ps = {result['clk_out'] * 1e12:.2f}")
 
     if split:
+        # The ring bias alone and the core alone each read about 450 ps at
+        # tt and nearly cancel: the load gate follows the ring bias's supply
+        # and the loads sit on the core's, so only their sum is physical.
         names = [f"split_{domain}" for domain in DOMAINS]
         decks = {name: bench.ripple(name, band, vctrl, (domain,)) for name, domain in zip(names, DOMAINS)}
         for group in (names[:2], names[2:]):
