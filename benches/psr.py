@@ -331,9 +331,10 @@ class Bench:
         clk_out, _, _, count = psr.added_error(edges["clk_out"], still["clk_out"], SETTLE, TONE,
                                                TONE_PERIODS)
         ring, _, _, _ = psr.added_error(edges["ring"], still["ring"], SETTLE, TONE, TONE_PERIODS)
+        own, _, _ = psr.tie_pp(edges["clk_out"], SETTLE, TONE, TONE_PERIODS)
         t = data["time"]
         inside = (t >= SETTLE) & (t <= SETTLE + TONE_PERIODS / TONE)
-        return {"clk_out": clk_out, "ring": ring, "edges": count,
+        return {"clk_out": clk_out, "ring": ring, "own": own, "edges": count,
                 "vctrl_pp": np.ptp(data["v(vctrl)"][inside]), "vbp_pp": np.ptp(data["v(vbp)"][inside])}
 
 
@@ -380,6 +381,7 @@ def main(split):
     print(f"vctrl_ripple_mv = {result['vctrl_pp'] * 1e3:.3f}")
     print(f"vbp_ripple_mv = {result['vbp_pp'] * 1e3:.2f}")
     print(f"ring_power_mw = {still['power'] * 1e3:.3f}")
+    print(f"tone_tie_pp_ps = {result['own'] * 1e12:.2f}")
     print(f"quiet_tie_pp_ps = {still['own'] * 1e12:.2f}")
     print(f"quiet_ring_tie_pp_ps = {still['ring_own'] * 1e12:.2f}")
     print(f"quiet_period_pp_ps = {still['period_pp'] * 1e12:.2f}")
