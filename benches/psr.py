@@ -27,7 +27,7 @@ TONE         = float(os.environ.get("PSR_TONE_MHZ", "25")) * 1e6   # 25 MHz in s
 RIPPLE_PP    = 20e-3
 TONE_PERIODS = 4
 SETTLE       = 25e-9         # ring start-up, replica loop and buffer bias
-STEPS        = 100           # time steps a ring cycle in the ripple runs
+STEPS        = 200           # time steps a ring cycle in the ripple runs
 SCAN_STEPS   = 50            # and in the band and vctrl runs
 FINE_MID     = 6
 M_CODE       = 8             # N = 16
@@ -45,10 +45,6 @@ SCAN_SEGMENT = 12e-9
 SCAN_SETTLE  = 3e-9
 TUNE_SEGMENT = 26e-9         # the replica loop and the Kvco pole (17 MHz) settle
 TUNE_SETTLE  = 18e-9
-
-# The ripple runs take 100 steps a cycle rather than the 200 used for jitter,
-# to halve their CPU: at tt the added error moved by 0.06 ps at clk_out and
-# 0.01 ps at the ring between the two.
 
 # supply domains; the contribution split puts the tone on one at a time
 DOMAINS = {"bias": "bias", "ringbias": "ring bias", "core": "ring core",
