@@ -6,8 +6,10 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -30,11 +32,11 @@ STEP        = 1e-9          # reference edges come this much earlier from the st
 FINE_MID    = 6             # f0..f5 on
 PBOT        = 0.2
 LOCK_TOL    = 100e-12
-DRIFT_TOL   = 10e-12        # change of the last 20 edge errors' fitted line
+MOVE_TOL    = 10e-12        # movement still to come of the last 20 edge errors, against R C1
 LEAD        = 5             # locked reference cycles before those judged
 TAIL        = 20            # locked reference cycles judged before the step
 STEP_CYCLES = 5             # transistor cycles after the step
-FREQ_TOL    = 1e-4          # preset frequency error of the whole top, at most 5 ps of drift
+FREQ_TOL    = 1e-4          # preset frequency error of the whole top
 ALIGN_TRIES = 6
 TMAX        = 40e-12        # 1/31 of the 800 MHz period; 0.25% on frequency against 20 ps
 REF_LOAD    = "10f"         # pfd and wcomp reference inputs and wire, estimate
@@ -47,7 +49,7 @@ STILL       = 1e-3          # largest frequency change across the counted fb per
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
 PRESET_END  = 3e-9          # code pins held at the preset until then
-SETTLING    = 2.8e-6        # settling run after the step; the linear model's last 20 errors drift 3.9 ps at tt
+SETTLING    = 3.6e-6        # settling run after the step; the linear model's last 20 errors have 3 to 4 ps to go
 T_LOCK      = 20e-9         # settling run: first reference edge, the step
 GAIN_ERRORS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # detector gain over the lock band
 GAIN_CYCLES = 4             # cycles at each error, the last two measured
@@ -55,6 +57,14 @@ GAIN_CYCLES = 4             # cycles at each error, the last two measured
 # kit flip-flop clock to output and buffer delay, from the kit's Liberty (dfxtp_1 and
 # buf_1, light load) at tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V
 KIT_DELAYS = {"tt": (276e-12, 56e-12), "ss": (580e-12, 106e-12), "ff": (171e-12, 38e-12)}
+
+# Expected ngspice CPU, seconds a simulated nanosecond, about the largest seen over the
+# corners; a deck is stopped at CPU_MARGIN times its expected CPU
+CPU_RATES  = {"top": 1.5, "oscillator": 1.0, "small": 0.06}
+CPU_START  = 120            # the whole top's one operating-point search
+CPU_LOGIC  = 4              # d_cosim in a whole-top deck
+CPU_MARGIN = 4
+CPU_FLOOR  = 60
 
 NONLEAF = ["ring", "coarsearray", "finearray", "ringcore", "scivane"]
 # an .ic on a renamed net is only a warning in ngspice, so it fails here too
@@ -173,21 +183,44 @@ def logic_lines(band):
     return lines
 
 
-def ngspice(name, lines):
-    """Write and run one deck in the run folder; raise on any failure."""
+def ngspice(name, lines, cpu):
+    """Write and run one deck in the run folder, its log written as it runs; raise on any failure.
+
+    cpu is the deck's expected CPU time. ngspice is stopped at CPU_MARGIN times
+    it (kernel CPU limit), or at three times that in wall time."""
+    for tool in ("prlimit", "stdbuf", "ngspice"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{name}: {tool} not found")
     deck = RUN / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
     log = RUN / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True,
-                                text=True, timeout=3600)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    log.write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
+    limit = int(max(CPU_FLOOR, CPU_MARGIN * cpu))
+    command = ["prlimit", f"--cpu={limit}:{limit + 10}", "stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name]
+    started = time.monotonic()
+    with open(log, "w") as out:
+        process = subprocess.Popen(command, cwd=RUN, stdout=out, stderr=subprocess.STDOUT)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - started > 3 * limit:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise BenchError(f"{name}: ngspice ran {3 * limit} s of wall time; see {log}")
+            time.sleep(0.2)
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    used = usage.ru_utime + usage.ru_stime
+    print(f"# {name}: {used:.0f} s of CPU, limit {limit} s", flush=True)
+    if code < 0 and used >= limit - 1:
+        raise BenchError(f"{name}: ngspice stopped at its CPU limit of {limit} s; see {log}")
+    if code < 0:
+        raise BenchError(f"{name}: ngspice ended on signal {-code}; see {log}")
+    text = log.read_text()
     failing = [match.group(0).strip() for match in FAILURES.finditer(text)]
-    if result.returncode != 0 or failing:
-        detail = failing[0] if failing else f"exit {result.returncode}"
+    if code != 0 or failing:
+        detail = failing[0] if failing else f"exit {code}"
         raise BenchError(f"{name}: ngspice failed ({detail}); see {log}")
     return text
 
@@ -231,7 +264,7 @@ def oscillator(name, segments):
               ".save v(ck)",
               f".tran 10p {len(segments) * SEGMENT:.4e} 0 {TMAX:.1e}",
               ".control", "run", f"wrdata {name}.txt v(ck)", "quit", ".endc"]
-    ngspice(name, lines)
+    ngspice(name, lines, CPU_RATES["oscillator"] * len(segments) * SEGMENT * 1e9)
     edges = rising(measure.read_wrdata(RUN / f"{name}.txt"), "v(ck)")
     frequencies = []
     for index in range(len(segments)):
@@ -308,15 +341,9 @@ def reference_pwl(edges, stop):
     return "pwl(" + " ".join(points) + ")"
 
 
-def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
-    """The whole analog top, with the reference source rising at each of the times in reference.
-
-    With stop_after, the run ends at the first fb rising edge past that time."""
-    # At ss the operating point failed gmin and source stepping (singular at d2s's
-    # self-biased first inverter) and hung in ngspice's transient operating point, under
-    # KLU and at some presets under Sparse. Sparse with 1 Tohm on every node (1.8 pA at
-    # most) converges in gmin stepping.
-    lines = preamble(f"{name}: closed loop at N = {N}, band {band}", klu=False)
+def top_circuit(name, band, reference, tstop, stop_after, klu):
+    """The whole analog top, with the reference source rising at each of the times in reference."""
+    lines = preamble(f"{name}: closed loop at N = {N}, band {band}", klu=klu)
     lines += [".option rshunt=1e12", ""]
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
@@ -337,20 +364,58 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
               f"cload clk_out 0 {TILE_LOAD}",
               "chi hi 0 2f", "clo lo 0 2f"]
     lines += logic_lines(band) if LOGIC else code_sources([band], FINE_MID, N // 2)
-    # Only the filter, the ring kick and the detector are preset; the dividers start
-    # from whatever state the operating point gives them.
-    lines += [f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vzero)={vctrl:.5f} "
-              f"v(xdut.o1p)={VDD} v(xdut.o1n)={VDD - 0.5}",
-              # detector reset and not armed, so an fb that starts high sets nothing
-              f".ic v(xdut.xpfd.ub)={VDD} v(xdut.xpfd.db)={VDD} v(xdut.xpfd.ua)=0 v(xdut.xpfd.da)=0"]
     # fb over half the supply while a 1 ns low-pass copy of it is still low: a rising
     # edge after fb's long low phase. fb's 2.4 ns pulse ends with a bump and a fall that
     # a ddt() test in the window took for a rise, because the trapezoidal derivative rings.
-    # Every whole-top deck holds this circuit, so all reach one operating point and the
-    # dividers start alike; a deck without it started them elsewhere.
     lines += ["bstopcopy fb_copy 0 v=v(fb)", "rstop fb_copy fb_slow 1k", "cstop fb_slow 0 1p",
               f"bstop fb_rose 0 v=u(v(fb)-{VDD / 2})*u({VDD / 4:.4f}-v(fb_slow))"
               f"*u(time-{tstop if stop_after is None else stop_after:.5e})"]
+    return lines
+
+
+def presets(vctrl):
+    """Filter at the preset, the ring kicked, the detector reset and not armed (so an fb that
+    starts high sets nothing)."""
+    return {"xdut.vctrl": vctrl, "xdut.vzero": vctrl, "xdut.o1p": VDD, "xdut.o1n": VDD - 0.5,
+            "xdut.xpfd.ub": VDD, "xdut.xpfd.db": VDD, "xdut.xpfd.ua": 0.0, "xdut.xpfd.da": 0.0}
+
+
+def initial_conditions(values):
+    names = sorted(values)
+    return [".ic " + " ".join(f"v({name})={values[name]:.9g}" for name in names[start:start + 8])
+            for start in range(0, len(names), 8)]
+
+
+def start_state(band, vctrl):
+    """Every node voltage of the whole top at its operating point, at the first preset.
+
+    This deck holds the one operating-point search of the whole top. At ss that
+    search failed gmin and source stepping (singular at d2s's self-biased first
+    inverter) and hung in ngspice's transient operating point under KLU, and at
+    some presets under Sparse; Sparse with 1 Tohm on every node (1.8 pA at most)
+    converged in gmin stepping at the first preset of every corner, so this deck
+    runs that way. Every later whole-top deck pins each node to this state, so
+    its operating point needs no search, and its dividers start in this state
+    whatever the preset."""
+    lines = top_circuit("start", band, [], 1e-9, None, klu=False)
+    lines += initial_conditions(presets(vctrl))
+    lines += [".control", "set filetype=ascii", "tran 1p 1p", "write start.raw", "quit", ".endc"]
+    ngspice("start", lines, CPU_START * (CPU_LOGIC if LOGIC else 1))
+    state = {name[2:-1]: value for name, kind, value in measure.raw_first_point(RUN / "start.raw")
+             if kind == "voltage" and name.startswith("v(") and "#" not in name}
+    for name in presets(vctrl):
+        if name not in state:
+            raise BenchError(f"start: node {name} missing from the operating point")
+    return state
+
+
+def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None):
+    """The whole top from the start state with the filter at vctrl; with stop_after, the run
+    ends at the first fb rising edge past that time."""
+    lines = top_circuit(name, band, reference, tstop, stop_after, klu=True)
+    preset = presets(vctrl)
+    lines += initial_conditions({node: value for node, value in state.items() if node not in preset})
+    lines += initial_conditions(preset)
     saved, stop = list(vectors), []
     if stop_after is not None:
         saved.append("v(fb_rose)")
@@ -360,7 +425,7 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
               ".control", *stop, "run",
               f"wrdata {name}.txt {' '.join(vectors)}",
               "quit", ".endc"]
-    ngspice(name, lines)
+    ngspice(name, lines, CPU_RATES["top"] * (CPU_LOGIC if LOGIC else 1) * tstop * 1e9)
     return measure.read_wrdata(RUN / f"{name}.txt")
 
 
@@ -368,15 +433,15 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, stop_after=None):
 # Alignment: the whole top's own frequency and fb edges
 # ------------------------------------------------------------------------------
 
-def reveal(band, vctrl, attempt, delay):
+def reveal(band, vctrl, attempt, delay, state):
     """fb edges of the whole top at this preset, and its own frequency with the pump idle.
 
-    The dividers start from whatever state the operating point leaves them in,
-    and any change to the deck, the preset included, can change that state. So
-    each preset gets its own runs, which differ only in the reference's edges: a
-    run holds the reference low until the first fb edge it has not yet seen, and
-    the next run puts a reference edge on that fb edge. ck is counted from the
-    ring's settling to the first unanswered fb edge, while the detector is idle."""
+    Every run starts from the start state, so the runs of one preset differ
+    only in the reference's edges and follow one path up to the first edge in
+    which they differ. A run holds the reference low until the first fb edge it
+    has not yet seen, and the next run puts a reference edge on that fb edge.
+    ck is counted from the ring's settling to the first unanswered fb edge,
+    while the detector is idle."""
     vectors = ["v(fb)", "v(xdut.ck)", "v(probe)"]
     known, used = [], delay
     for step in range(4):
@@ -385,7 +450,7 @@ def reveal(band, vctrl, attempt, delay):
         # the run ends on the first unanswered fb edge, after the probe's first edge
         tstop = (known[-1] if known else 0.0) + 3.6 / FREF
         after = known[-1] + 1e-9 if known else PROBE_SEEN
-        data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors, after)
+        data = top_deck(name, band, vctrl, [edge - delay for edge in known], tstop, vectors, state, after)
         fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
         ck = rising(data, "v(xdut.ck)")
         probe = rising(data, "v(probe)")
@@ -415,16 +480,14 @@ def reveal(band, vctrl, attempt, delay):
     raise BenchError(f"align{attempt}: no whole fb period after {SETTLE_TOP * 1e9:.0f} ns with the detector idle")
 
 
-def alignment(band, vctrl, kvco):
-    """Preset vctrl until the whole top runs within FREQ_TOL of 800 MHz."""
-    error, delay, seen = None, DELAY_GUESS, []
+def alignment(band, vctrl, kvco, state):
+    """Preset vctrl until the whole top runs within FREQ_TOL of 800 MHz; also the gain used."""
+    error, delay, seen, slope = None, DELAY_GUESS, [], kvco
     for attempt in range(ALIGN_TRIES):
-        frequency, edges, delay = reveal(band, vctrl, attempt, delay)
+        frequency, edges, delay = reveal(band, vctrl, attempt, delay, state)
         error = frequency / TARGET - 1
         print(f"# align{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e6:.4f} MHz ({error * 100:+.4f}%), "
               f"fb edges {np.round(edges * 1e9, 3).tolist()} ns", flush=True)
-        if abs(error) <= FREQ_TOL:
-            return vctrl, error, edges, delay
         seen.append((vctrl, frequency))
         # the whole top's own gain once two presets have been counted
         slope = kvco
@@ -432,6 +495,8 @@ def alignment(band, vctrl, kvco):
             measured = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
             if 0.5 * kvco < measured < 2 * kvco:
                 slope = measured
+        if abs(error) <= FREQ_TOL:
+            return vctrl, error, edges, delay, slope
         vctrl += (TARGET - frequency) / slope
     raise BenchError(f"the whole top is still {error * 100:+.4f}% off 800 MHz after {ALIGN_TRIES} presets")
 
@@ -445,7 +510,7 @@ def reference_grid(edges, delay, offset=0.0):
     from there, and the step after LEAD + TAIL + 1 locked cycles.
 
     Each edge comes offset ahead of its fb edge, so the loop starts at the
-    detector's own static error rather than at zero."""
+    static error that the settling run reaches rather than at zero."""
     cycles = LEAD + TAIL + 2
     first = edges[-1] - delay - offset
     start = list(edges[:-1] - delay - offset)
@@ -454,13 +519,13 @@ def reference_grid(edges, delay, offset=0.0):
     return start + locked + stepped, first + cycles / FREF - STEP
 
 
-def transistor_run(band, vctrl, edges, delay, offset):
+def transistor_run(band, vctrl, edges, delay, offset, state, tau):
     reference, t_step = reference_grid(edges, delay, offset)
     tstop = reference[-1] + 0.5 / FREF
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
     if LOGIC:
         vectors += ["v(a_lock)", "v(gate_en)"]
-    data = top_deck("loop", band, vctrl, reference, tstop, vectors)
+    data = top_deck("loop", band, vctrl, reference, tstop, vectors, state)
     logic = {}
     if LOGIC:
         after_preset = data["time"] > PRESET_END + 1e-9
@@ -477,33 +542,36 @@ def transistor_run(band, vctrl, edges, delay, offset):
     if np.count_nonzero(before) < TAIL + 1 or np.count_nonzero(~before) < STEP_CYCLES - 1:
         raise BenchError("the run holds too few reference edges around the step")
     lock_times, lock_errors = times[before], errors[before]
-    locked = measure.locked(lock_times, lock_errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges)
-    drift = measure.drift(lock_errors, TAIL)
-    if abs(drift) > DRIFT_TOL:
-        locked = 0
+    locked = measure.locked(lock_times, lock_errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges,
+                            tau=tau, movement=MOVE_TOL)
+    level, remaining = measure.slow_tail(lock_times, lock_errors, tau, TAIL)
 
     # the detector must answer the step with up pulses that pull fb back in
     after = errors[~before]
     correcting = int(after[0] > 0.5 * STEP and np.all(np.diff(after[:STEP_CYCLES - 1]) < 0))
 
-    t1 = lock_times[-1]
-    t0 = t1 - TAIL / FREF
-    clk_edges = rising(data, "v(clk_out)")
-    carrier = measure.carrier_from_edges(clk_edges, t0, t1)
-    spur = measure.spur_dbc(t, data["v(clk_out)"], FREF, carrier, t0, t1)
-    power = -VDD * measure.mean_value(t, data["i(vdd)"], t0, t1)
-    return {
+    figures = {
         "lock_run_locked": locked,
-        "drift_ps": drift * 1e12,
+        "remaining_ps": remaining * 1e12,
+        "level_ps": level * 1e12,
         "final_error_ps": measure.final_mean(lock_errors, TAIL) * 1e12,
         "start_error_ps": lock_errors[0] * 1e12,
         "step_ps": after[0] * 1e12,
         "step_correction": correcting,
         **logic,
-        "carrier_mhz": carrier / 1e6,
-        "spur_dbc": spur,
-        "power_mw": power * 1e3,
     }
+    if not (locked and correcting):
+        return figures
+
+    # spur and power from the locked window only
+    t1 = lock_times[-1]
+    t0 = t1 - TAIL / FREF
+    clk_edges = rising(data, "v(clk_out)")
+    carrier = measure.carrier_from_edges(clk_edges, t0, t1)
+    figures["carrier_mhz"] = carrier / 1e6
+    figures["spur_dbc"] = measure.spur_dbc(t, data["v(clk_out)"], FREF, carrier, t0, t1)
+    figures["power_mw"] = -VDD * measure.mean_value(t, data["i(vdd)"], t0, t1) * 1e3
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -546,8 +614,8 @@ def detector_gain(vctrl):
 
     The pump's short pulses deliver more than its static current a second of
     error (about 23 against 20 uA at tt), and the loop's tail runs on them, so
-    the model takes this slope. The error at zero charge is the loop's static
-    error."""
+    the model takes this slope. The error at zero charge is the detector's own
+    static error, printed beside the one the settling run reaches."""
     period = 1 / FREF
     ref_times, fb_times = [], []
     for index, error in enumerate(np.repeat(GAIN_ERRORS, GAIN_CYCLES)):
@@ -564,7 +632,7 @@ def detector_gain(vctrl):
               ".save v(ref) v(fb) i(vcharge)",
               f".tran 10p {tstop:.5e} 0 50p",
               ".control", "run", "wrdata gain.txt v(ref) v(fb) i(vcharge)", "quit", ".endc"]
-    ngspice("gain", lines)
+    ngspice("gain", lines, CPU_RATES["small"] * tstop * 1e9)
     data = measure.read_wrdata(RUN / "gain.txt")
     ref_edges = rising(data, "v(ref)")
     times, errors = measure.edge_errors(ref_edges, rising(data, "v(fb)"))
@@ -617,21 +685,25 @@ def settling_run(vctrl, gain, pole):
               ".save v(ref) v(fb) v(vctrl)",
               f".tran 10p {tstop:.5e} 0 100p",
               ".control", "run", "wrdata settle.txt v(ref) v(fb) v(vctrl)", "quit", ".endc"]
-    ngspice("settle", lines)
+    ngspice("settle", lines, CPU_RATES["small"] * tstop * 1e9)
     data = measure.read_wrdata(RUN / "settle.txt")
     ref_edges = rising(data, "v(ref)")
     fb_edges = rising(data, "v(fb)")
     ref_edges = ref_edges[ref_edges > T_LOCK - STEP]
     times, errors = measure.edge_errors(ref_edges, fb_edges)
     np.savetxt(RUN / "settle_errors.txt", np.column_stack([times, errors]), header="t_ref error")
+    return times, errors, fb_edges
+
+
+def settling_figures(times, errors, fb_edges, tau):
     t_step = times[0]
-    drift = measure.drift(errors, TAIL)
-    locked = measure.locked(times, errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges)
-    if abs(drift) > DRIFT_TOL:
-        locked = 0
+    locked = measure.locked(times, errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges,
+                            tau=tau, movement=MOVE_TOL)
+    level, remaining = measure.slow_tail(times, errors, tau, TAIL)
     return {
         "settle_locked": locked,
-        "settle_drift_ps": drift * 1e12,
+        "settle_remaining_ps": remaining * 1e12,
+        "settle_level_ps": level * 1e12,
         "settling_ns": measure.settling_time(times, errors, t_step, band=50e-12, tail_cycles=TAIL) * 1e9,
         "peak_error_ps": measure.peak_error(times, errors, 1, tail_cycles=TAIL, t_step=t_step) * 1e12,
         "settle_step_ps": errors[0] * 1e12,
@@ -644,6 +716,22 @@ def model_figures(loop, run, step=STEP):
     return settling * 1e9, peak * 1e12
 
 
+def block_runs(vctrl):
+    """Detector gain and static error, pump, filter and divider delay at the preset."""
+    gain, static = detector_gain(vctrl)
+    pump = blocks.pump(RUN)
+    icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
+                 + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
+    return {"gain": gain, "static": static, "icp": icp, "lpf": blocks.filter(RUN),
+            "divider": blocks.divider_delay(RUN)["div_delay_s"]}
+
+
+def show(figures, skipped=()):
+    for name, value in figures.items():
+        if name not in skipped:
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     spiceinit()
     band, vctrl, fit = find_band()
@@ -651,53 +739,51 @@ def main():
     print(f"band = {band}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
-    vctrl, error, edges, delay = alignment(band, vctrl, kvco)
+    state = start_state(band, vctrl)
+    print(f"# start: {len(state)} node voltages at the operating point, vctrl {vctrl:.5f} V", flush=True)
+    vctrl, error, edges, delay, slope = alignment(band, vctrl, kvco, state)
     print(f"vctrl_preset = {vctrl:.5f}")
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
-    gain, static = detector_gain(vctrl)
-    print(f"detector_gain_ua = {gain * 1e6:.3f}")
-    print(f"static_error_ps = {static * 1e12:.2f}")
-
-    # run 1, the whole top on transistors started in lock at the static error, is the
-    # longest deck by far, so the block runs and run 2 go beside it in a second process
+    # run 2 gives run 1 its start, so the block runs go beside run 2 and run 1 comes last
     with ThreadPoolExecutor(1) as beside:
-        lock_run = beside.submit(transistor_run, band, vctrl, edges, delay, static)
-
-        pump = blocks.pump(RUN)
-        icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
-                     + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
-        lpf = blocks.filter(RUN)
+        side = beside.submit(block_runs, vctrl)
         step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
-        divider = blocks.divider_delay(RUN)["div_delay_s"]
-        print(f"icp_ua = {icp * 1e6:.3f}")
-        print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
-        print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
-        print(f"divider_delay_ps = {divider * 1e12:.0f}")
+        record = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
+        side = side.result()
+    lpf, tau = side["lpf"], side["lpf"]["r_ohm"] * side["lpf"]["c1_f"]
+    print(f"detector_gain_ua = {side['gain'] * 1e6:.3f}")
+    print(f"static_error_ps = {side['static'] * 1e12:.2f}")
+    print(f"icp_ua = {side['icp'] * 1e6:.3f}")
+    print(f"rc1_ns = {tau * 1e9:.1f}")
+    print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
+    print(f"kvco_pole_mhz = {step['pole_hz'] / 1e6:.1f}")
+    print(f"divider_delay_ps = {side['divider'] * 1e12:.0f}")
+    settle, length = settling_figures(*record, tau)
+    show(settle)
 
-        # run 2: settling with the oscillator and dividers behavioural
-        settle, length = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
-        figures = lock_run.result()
+    # Run 1 starts at run 2's static error. Its filter is moved by the preset's own
+    # frequency error, which would otherwise start the slow R C1 mode (over 10 ps at 0.01%).
+    vctrl_run = vctrl - error * TARGET / slope
+    print(f"vctrl_lock_run = {vctrl_run:.6f}")
+    figures = transistor_run(band, vctrl_run, edges, delay, settle["settle_level_ps"] * 1e-12, state, tau)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for name, value in settle.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    locked = int(figures["lock_run_locked"] and figures["step_correction"] and settle["settle_locked"]
+                 and all(figures[name] for name in ("logic_lock", "gate_open") if name in figures))
+    # a run judged unlocked prints no spur and no power, so those rows read as not measured
+    show(figures, () if locked else ("carrier_mhz", "spur_dbc", "power_mw"))
 
     # The pump's charge arrives as a pulse at each reference edge, not held over the
     # period, so only the divider's delay stands in the loop; run 2 starts from its own first error.
-    model = linear.Loop(icp=gain, r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
+    model = linear.Loop(icp=side["gain"], r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
                         kvco=step["gain_hz_per_v"], n=N, fref=FREF, fpole=step["pole_hz"],
-                        delay=divider)
+                        delay=side["divider"])
     model_settling, model_peak = model_figures(model, length, settle["settle_step_ps"] * 1e-12)
     print(f"model_settling_ns = {model_settling:.1f}")
     print(f"model_peak_error_ps = {model_peak:.1f}")
     print(f"settling_error_pct = {abs(model_settling / settle['settling_ns'] - 1) * 100:.2f}")
     print(f"peak_error_pct = {abs(model_peak / settle['peak_error_ps'] - 1) * 100:.2f}")
-
-    locked = int(figures["lock_run_locked"] and figures["step_correction"] and settle["settle_locked"]
-                 and all(figures[name] for name in ("logic_lock", "gate_open") if name in figures))
     print(f"locked = {locked}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 

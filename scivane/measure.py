@@ -46,6 +46,42 @@ def read_wrdata(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def raw_first_point(path):
+    """(name, kind, value) of every vector at the first point of an ngspice ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such raw file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not an ASCII raw file (header incomplete)") from None
+    if count < 2 or values - start - 1 != count:
+        raise ValueError(f"{path}: {values - start - 1} variables listed against {count} announced")
+
+    vectors = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != str(len(vectors)):
+            raise ValueError(f"{path}: unparsed variable line {line!r}")
+        vectors.append((fields[1], fields[2]))
+    if vectors[0] != ("time", "time"):
+        raise ValueError(f"{path}: the first vector is not time")
+
+    rows = lines[values:values + count]
+    if len(rows) < count or rows[0].split()[:1] != ["0"]:
+        raise ValueError(f"{path}: the first point is incomplete")
+    try:
+        numbers = [float(rows[0].split()[1])] + [float(row) for row in rows[1:]]
+    except (ValueError, IndexError):
+        raise ValueError(f"{path}: unparsed value in the first point") from None
+    if not all(math.isfinite(number) for number in numbers):
+        raise ValueError(f"{path}: a value of the first point is not finite")
+    return [(name, kind, number) for (name, kind), number in zip(vectors, numbers)]
+
+
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
@@ -112,12 +148,15 @@ def edge_errors(t_ref, t_fb):
 # Lock, settling and peak error
 # ------------------------------------------------------------------------------
 
-def locked(times, errors, period, cycles=20, tol=100e-12, t_fb=None):
-    """1 when each of the last cycles errors is within tol and, given t_fb, fb has one edge a cycle."""
+def locked(times, errors, period, cycles=20, tol=100e-12, t_fb=None, tau=None, movement=10e-12):
+    """1 when each of the last cycles errors is within tol, given t_fb fb has one edge a cycle, and
+    given tau the movement still to come (slow_tail) is within movement."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or times.size < cycles:
         raise ValueError(f"need at least {cycles} reference edges with errors")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ValueError("times or errors hold a value that is not finite")
     if period <= 0:
         raise ValueError("the reference period must be positive")
     if np.any(np.abs(errors[-cycles:]) > tol):
@@ -128,6 +167,8 @@ def locked(times, errors, period, cycles=20, tol=100e-12, t_fb=None):
             inside = np.count_nonzero((t_fb >= edge - period / 2) & (t_fb < edge + period / 2))
             if inside != 1:
                 return 0
+    if tau is not None and abs(slow_tail(times, errors, tau, cycles)[1]) > movement:
+        return 0
     return 1
 
 
@@ -138,14 +179,30 @@ def final_mean(errors, tail_cycles=20):
     return float(np.mean(errors[-tail_cycles:]))
 
 
-def drift(errors, cycles=20):
-    """Change of the least-squares line through the last cycles errors, from its first point to its last."""
+def slow_tail(times, errors, tau, cycles=20):
+    """Least-squares fit of the last cycles errors to a level plus one exponential of time constant tau.
+
+    Returns the level (s) and the movement still to come, the fitted error at
+    the last edge less the level (s, signed)."""
+    times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if cycles < 3 or errors.size < cycles:
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise ValueError("times and errors must be equal one-dimensional arrays")
+    if cycles < 3 or times.size < cycles:
         raise ValueError(f"need at least {max(cycles, 3)} errors")
-    tail = errors[-cycles:]
-    slope = np.polyfit(np.arange(cycles), tail, 1)[0]
-    return float(slope * (cycles - 1))
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ValueError("times or errors hold a value that is not finite")
+    if not (math.isfinite(tau) and tau > 0):
+        raise ValueError(f"the time constant must be positive, not {tau!r}")
+    times, errors = times[-cycles:], errors[-cycles:]
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("edge times must rise strictly")
+    decay = np.exp((times[-1] - times) / tau)
+    if decay[0] - 1 < 1e-3:
+        raise ValueError("the window is too short against the time constant to see any movement")
+    basis = np.column_stack([np.ones(cycles), decay])
+    (level, remaining), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    return float(level), float(remaining)
 
 
 def settling_time(times, errors, t_step, band=50e-12, tail_cycles=20):

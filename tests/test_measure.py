@@ -156,13 +156,60 @@ def test_carrier_from_edge_counts():
         measure.carrier_from_edges(rising, 10e-9, 12e-9)
 
 
-def test_drift_of_a_ramp_and_its_sign():
-    errors = np.concatenate([np.full(30, 50e-12), 2e-12 * np.arange(20)])
-    assert measure.drift(errors, 20) == pytest.approx(38e-12, rel=1e-6)
-    assert measure.drift(-errors, 20) == pytest.approx(-38e-12, rel=1e-6)
-    assert measure.drift(np.full(25, -70e-12), 20) == pytest.approx(0.0, abs=1e-18)
+def test_slow_tail_of_an_exponential():
+    # 40 ps static error, 30 ps more at the first edge, decaying with R C1 = 0.96 us
+    tau = 0.96e-6
+    times = 20e-9 * np.arange(45)
+    errors = 40e-12 + 30e-12 * np.exp(-times / tau)
+    level, remaining = measure.slow_tail(times, errors, tau)
+    assert level == pytest.approx(40e-12, rel=1e-6)
+    assert remaining == pytest.approx(30e-12 * math.exp(-44 * 20e-9 / tau), rel=1e-6)
+    assert measure.slow_tail(times, -errors, tau) == pytest.approx((-level, -remaining), rel=1e-6)
+    assert measure.slow_tail(times, 40e-12 + 60e-12 * np.exp(-times / tau), tau)[1] == pytest.approx(
+        2 * remaining, rel=1e-6)
+
+
+def lock_record(offset, tau, static=25e-12, cycles=25, ripple=0.0):
+    """Errors of a loop that starts offset from its static error and decays with tau."""
+    times = 20e-9 * np.arange(cycles)
+    errors = static + offset * np.exp(-times / tau) + ripple * (-1.0) ** np.arange(cycles)
+    return times, errors
+
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_lock_judged_against_the_slow_time_constant(offset):
+    tau = 0.96e-6
+    times, errors = lock_record(offset, tau)
+    # within 100 ps and moving 10 ps over the window, so the window alone passes it
+    assert measure.locked(times, errors, 20e-9) == 1
+    assert measure.locked(times, errors, 20e-9, tau=tau) == 0
+    # the loop's own slow mode, a little faster than R C1, reads unlocked as well
+    times, errors = lock_record(offset, 0.85 * tau)
+    assert measure.locked(times, errors, 20e-9, tau=tau) == 0
+    # started 2 ps off, with 0.5 ps of alternation, it is locked
+    times, errors = lock_record(offset / 15, tau, ripple=0.5e-12)
+    assert measure.locked(times, errors, 20e-9, tau=tau) == 1
+
+
+def test_slow_tail_refuses():
+    tau = 0.96e-6
+    times, errors = lock_record(30e-12, tau)
     with pytest.raises(ValueError):
-        measure.drift(np.zeros(10), 20)
+        measure.slow_tail(times[:10], errors[:10], tau)
+    with pytest.raises(ValueError):
+        measure.slow_tail(times, errors[:-1], tau)
+    with pytest.raises(ValueError):
+        measure.slow_tail(times, np.where(np.arange(25) == 20, math.nan, errors), tau)
+    with pytest.raises(ValueError):
+        measure.slow_tail(times[::-1], errors, tau)
+    with pytest.raises(ValueError):
+        measure.slow_tail(times, errors, 0.0)
+    with pytest.raises(ValueError):
+        measure.slow_tail(times, errors, 1.0)
+    with pytest.raises(ValueError):
+        measure.locked(times[:10], errors[:10], 20e-9, tau=tau)
+    with pytest.raises(ValueError):
+        measure.locked(times, np.where(np.arange(25) == 20, math.nan, errors), 20e-9)
 
 
 def test_mean_value_on_an_uneven_grid():
@@ -210,6 +257,20 @@ def test_read_wrdata_case():
 def test_read_wrdata_refuses(name):
     with pytest.raises(ValueError):
         measure.read_wrdata(CASES / name)
+
+
+def test_raw_first_point_case():
+    vectors = measure.raw_first_point(CASES / "raw_good.raw")
+    assert [name for name, _, _ in vectors] == ["time", "v(in)", "v(out)", "v(out2)", "v(vdd)", "i(vdd)", "i(vin)"]
+    assert vectors[2] == ("v(out)", "voltage", pytest.approx(1.390909090909091))
+    assert vectors[5] == ("i(vdd)", "current", pytest.approx(-5.454545454545454e-4))
+
+
+@pytest.mark.parametrize("name", ["raw_garbled.raw", "raw_short.raw", "raw_no_count.raw", "raw_missing.raw",
+                                  "wrdata_good.txt"])
+def test_raw_first_point_refuses(name):
+    with pytest.raises(ValueError):
+        measure.raw_first_point(CASES / name)
 
 
 def test_refuses_bad_arrays():
