@@ -260,13 +260,13 @@ def test_read_wrdata_refuses(name):
 
 
 def test_raw_first_point_case():
-    vectors = measure.raw_first_point(CASES / "raw_good.raw")
+    vectors = measure.raw_first_point(CASES / "raw_good.txt")
     assert [name for name, _, _ in vectors] == ["time", "v(in)", "v(out)", "v(out2)", "v(vdd)", "i(vdd)", "i(vin)"]
     assert vectors[2] == ("v(out)", "voltage", pytest.approx(1.390909090909091))
     assert vectors[5] == ("i(vdd)", "current", pytest.approx(-5.454545454545454e-4))
 
 
-@pytest.mark.parametrize("name", ["raw_garbled.raw", "raw_short.raw", "raw_no_count.raw", "raw_missing.raw",
+@pytest.mark.parametrize("name", ["raw_garbled.txt", "raw_short.txt", "raw_no_count.txt", "raw_missing.txt",
                                   "wrdata_good.txt"])
 def test_raw_first_point_refuses(name):
     with pytest.raises(ValueError):
