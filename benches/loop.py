@@ -45,7 +45,7 @@ SEGMENT     = 24e-9         # oscillator runs: one band or vctrl level each
 SETTLE_OSC  = 10e-9         # ring start-up and replica settling before counting
 SETTLE_TOP  = 20e-9         # ring start-up in the whole top before ck is counted
 PROBE_SEEN  = 6e-9          # the reference buffer copy's first edge is in by then
-STILL       = 1e-3          # largest frequency change across the counted fb period
+STILL       = 1e-3          # largest frequency change between two counted fb periods
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
 PRESET_END  = 3e-9          # code pins held at the preset until then
@@ -434,14 +434,20 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=Non
 # ------------------------------------------------------------------------------
 
 def reveal(band, vctrl, attempt, delay, state):
-    """fb edges of the whole top at this preset, and its own frequency with the pump idle.
+    """fb edges of the whole top at this preset, and its own frequency.
 
     Every run starts from the start state, so the runs of one preset differ
     only in the reference's edges and follow one path up to the first edge in
     which they differ. A run holds the reference low until the first fb edge it
     has not yet seen, and the next run puts a reference edge on that fb edge.
-    ck is counted from the ring's settling to the first unanswered fb edge,
-    while the detector is idle."""
+    ck is counted over the whole fb period that ends on the first unanswered
+    fb edge, once the ring has settled. Like a locked period, it holds at most
+    one detector event, on its first edge.
+
+    At ff the ring's frequency fell 0.06% from 17 to 27 ns and then held within
+    0.01%, and the count within one fb period moves with the divider's load
+    (ck periods of 793 to 804 MHz at the fb edges), so each count spans a whole
+    fb period and the ring is still if two of them agree."""
     vectors = ["v(fb)", "v(xdut.ck)", "v(probe)"]
     known, used = [], delay
     for step in range(4):
@@ -464,20 +470,19 @@ def reveal(band, vctrl, attempt, delay, state):
         if new.size == 0:
             raise BenchError(f"{name}: no fb edge in {tstop * 1e9:.0f} ns")
         edge = float(new[0])
-        # count whole fb periods: the divider's load on ck repeats every N ck edges
+        # count whole fb periods: the divider's load on ck repeats every N ck edges, so a
+        # window of N ck periods is checked against the one N / 2 ck periods earlier
         before = ck[ck < edge - 0.1e-9]
-        counted = before.size > N
-        start = before[-N - 1] if counted else edge
-        if counted and start >= SETTLE_TOP:
-            frequency = N / (before[-1] - start)
-            middle = before[-N // 2 - 1]
-            halves = N / 2 / (middle - start), N / 2 / (before[-1] - middle)
-            if abs(halves[1] / halves[0] - 1) > STILL:
-                raise BenchError(f"{name}: ck moved from {halves[0] / 1e6:.2f} to {halves[1] / 1e6:.2f} MHz "
-                                 "while the detector should be idle")
+        counted = before.size > N + N // 2
+        if counted and before[-N - N // 2 - 1] >= SETTLE_TOP:
+            frequency = N / (before[-1] - before[-N - 1])
+            earlier = N / (before[-N // 2 - 1] - before[-N - N // 2 - 1])
+            if abs(frequency / earlier - 1) > STILL:
+                raise BenchError(f"{name}: ck moved from {earlier / 1e6:.2f} to {frequency / 1e6:.2f} MHz "
+                                 "in half an fb period")
             return frequency, np.array(known + [edge]), delay
         known.append(edge)
-    raise BenchError(f"align{attempt}: no whole fb period after {SETTLE_TOP * 1e9:.0f} ns with the detector idle")
+    raise BenchError(f"align{attempt}: no two whole fb periods after {SETTLE_TOP * 1e9:.0f} ns")
 
 
 def alignment(band, vctrl, kvco, state):
