@@ -49,6 +49,9 @@ STILL       = 1e-3          # largest frequency change between two counted fb pe
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
 PRESET_END  = 3e-9          # code pins held at the preset until then
+WARM_CYCLES = 12          # warm run: reference cycles with the filter held, before run 1
+WARM_COUNT  = 4           # fb periods counted at the warm run's end
+WARM_GRID   = 2e-9        # time grid of the warm run's saved node voltages
 SETTLING    = 3.6e-6        # settling run after the step; the linear model's last 20 errors have 3 to 4 ps to go
 T_LOCK      = 20e-9         # settling run: first reference edge, the step
 GAIN_ERRORS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # detector gain over the lock band
@@ -341,9 +344,12 @@ def reference_pwl(edges, stop):
     return "pwl(" + " ".join(points) + ")"
 
 
-def top_circuit(name, band, reference, tstop, stop_after, klu):
-    """The whole analog top, with the reference source rising at each of the times in reference."""
+def top_circuit(name, band, reference, tstop, stop_after, klu, held=None):
+    """The whole analog top, with the reference source rising at each of the times in reference;
+    with held, vctrl and the R-C1 node are held there by bench sources."""
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}", klu=klu)
+    if held is not None:
+        lines += [f"vheld_ctrl xdut.vctrl 0 {held:.6f}", f"vheld_zero xdut.vzero 0 {held:.6f}"]
     lines += [".option rshunt=1e12", ""]
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
@@ -373,11 +379,19 @@ def top_circuit(name, band, reference, tstop, stop_after, klu):
     return lines
 
 
-def presets(vctrl):
+def presets(vctrl, kick=True):
     """Filter at the preset, the ring kicked, the detector reset and not armed (so an fb that
     starts high sets nothing)."""
-    return {"xdut.vctrl": vctrl, "xdut.vzero": vctrl, "xdut.o1p": VDD, "xdut.o1n": VDD - 0.5,
-            "xdut.xpfd.ub": VDD, "xdut.xpfd.db": VDD, "xdut.xpfd.ua": 0.0, "xdut.xpfd.da": 0.0}
+    values = {"xdut.vctrl": vctrl, "xdut.vzero": vctrl,
+              "xdut.xpfd.ub": VDD, "xdut.xpfd.db": VDD, "xdut.xpfd.ua": 0.0, "xdut.xpfd.da": 0.0}
+    if kick:
+        values.update({"xdut.o1p": VDD, "xdut.o1n": VDD - 0.5})
+    return values
+
+
+def node_voltages(vectors, point):
+    return {name[2:-1]: float(value) for (name, kind), value in zip(vectors, point)
+            if kind == "voltage" and name.startswith("v(") and "#" not in name}
 
 
 def initial_conditions(values):
@@ -401,29 +415,33 @@ def start_state(band, vctrl):
     lines += initial_conditions(presets(vctrl))
     lines += [".control", "set filetype=ascii", "tran 1p 1p", "write start.raw", "quit", ".endc"]
     ngspice("start", lines, CPU_START * (CPU_LOGIC if LOGIC else 1))
-    state = {name[2:-1]: value for name, kind, value in measure.raw_first_point(RUN / "start.raw")
-             if kind == "voltage" and name.startswith("v(") and "#" not in name}
+    vectors, points = measure.raw_points(RUN / "start.raw")
+    state = node_voltages(vectors, points[0])
     for name in presets(vctrl):
         if name not in state:
             raise BenchError(f"start: node {name} missing from the operating point")
     return state
 
 
-def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None):
-    """The whole top from the start state with the filter at vctrl; with stop_after, the run
-    ends at the first fb rising edge past that time."""
-    lines = top_circuit(name, band, reference, tstop, stop_after, klu=True)
-    preset = presets(vctrl)
+def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None, kick=True, held=False):
+    """The whole top from a saved state with the filter at vctrl; with stop_after, the run ends at
+    the first fb rising edge past that time; with held, the run also writes every node voltage
+    on a WARM_GRID time grid."""
+    lines = top_circuit(name, band, reference, tstop, stop_after, klu=True, held=vctrl if held else None)
+    preset = presets(vctrl, kick)
     lines += initial_conditions({node: value for node, value in state.items() if node not in preset})
     lines += initial_conditions(preset)
-    saved, stop = list(vectors), []
+    saved, stop, keep = list(vectors), [], []
     if stop_after is not None:
         saved.append("v(fb_rose)")
         stop = ["stop when v(fb_rose) > 0.5"]
-    lines += [f".save {' '.join(saved)}",
-              f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
+    if held:
+        saved += [f"v({node})" for node in sorted(state) if f"v({node})" not in saved]
+        keep = ["set filetype=ascii", "linearize", f"write {name}.raw"]
+    lines += [f".save {' '.join(saved[start:start + 8])}" for start in range(0, len(saved), 8)]
+    lines += [f".tran {WARM_GRID if held else 10e-12:.1e} {tstop:.5e} 0 {TMAX:.1e}",
               ".control", *stop, "run",
-              f"wrdata {name}.txt {' '.join(vectors)}",
+              f"wrdata {name}.txt {' '.join(vectors)}", *keep,
               "quit", ".endc"]
     ngspice(name, lines, CPU_RATES["top"] * (CPU_LOGIC if LOGIC else 1) * tstop * 1e9)
     return measure.read_wrdata(RUN / f"{name}.txt")
@@ -510,27 +528,55 @@ def alignment(band, vctrl, kvco, state):
 # Closed loop on transistors: started in lock, then the step
 # ------------------------------------------------------------------------------
 
-def reference_grid(edges, delay, offset=0.0):
-    """Reference edges (source times): one on each fb edge up to the first counted one, the grid
-    from there, and the step after LEAD + TAIL + 1 locked cycles.
+def warm_run(band, vctrl, edges, delay, offset, state):
+    """The whole top with vctrl and the R-C1 node held, locked to the reference for WARM_CYCLES,
+    from the start state; its node voltages at the end, the end time, fb's last edge, and fb's
+    period over the last WARM_COUNT periods and the WARM_COUNT before them.
+
+    Started from the operating point, the ring settles for over 200 ns (the cascode gate of
+    the replica and of the vbn diode rose 1.5 mV in 240 ns at ss), and the closed loop took
+    that for a frequency error and pulled 70 ps off its static error. Run 1 starts from this
+    run's end instead, and the run ends between reference edges, with the detector idle."""
+    first = edges[-1] - delay - offset
+    reference = list(edges[:-1] - delay - offset) + [first + k / FREF for k in range(WARM_CYCLES)]
+    tstop = first + (WARM_CYCLES - 0.5) / FREF
+    data = top_deck("warm", band, vctrl, reference, tstop, ["v(ref)", "v(fb)"], state, held=True)
+    vectors, points = measure.raw_points(RUN / "warm.raw")
+    end = float(points[-1, 0])
+    fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
+    fb = fb[fb < end - 1e-9]
+    if fb.size < 2 * WARM_COUNT + 1 or end < tstop - WARM_GRID:
+        raise BenchError(f"warm: {fb.size} fb edges up to {end * 1e9:.1f} ns, too few to count")
+    period = (fb[-1] - fb[-1 - WARM_COUNT]) / WARM_COUNT
+    earlier = (fb[-1 - WARM_COUNT] - fb[-1 - 2 * WARM_COUNT]) / WARM_COUNT
+    return node_voltages(vectors, points[-1]), end, float(fb[-1]), period, earlier
+
+
+def reference_grid(following, delay, offset):
+    """Reference edges (source times): the grid from the fb edge at following, LEAD + TAIL + 2
+    locked cycles, then the step.
 
     Each edge comes offset ahead of its fb edge, so the loop starts at the
     static error that the settling run reaches rather than at zero."""
     cycles = LEAD + TAIL + 2
-    first = edges[-1] - delay - offset
-    start = list(edges[:-1] - delay - offset)
+    first = following - delay - offset
     locked = [first + k / FREF for k in range(0, cycles)]
     stepped = [first - STEP + k / FREF for k in range(cycles, cycles + STEP_CYCLES)]
-    return start + locked + stepped, first + cycles / FREF - STEP
+    return locked + stepped, first + cycles / FREF - STEP
 
 
-def transistor_run(band, vctrl, edges, delay, offset, state, tau):
-    reference, t_step = reference_grid(edges, delay, offset)
+def transistor_run(band, vctrl, warm, delay, offset, tau):
+    """Run 1 from the warm run's end, its reference grid on the warm run's next fb edge."""
+    state, end, last, period, _ = warm
+    following = last + period - end
+    while following < 2e-9:
+        following += period
+    reference, t_step = reference_grid(following, delay, offset)
     tstop = reference[-1] + 0.5 / FREF
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
     if LOGIC:
         vectors += ["v(a_lock)", "v(gate_en)"]
-    data = top_deck("loop", band, vctrl, reference, tstop, vectors, state)
+    data = top_deck("loop", band, vctrl, reference, tstop, vectors, state, kick=False)
     logic = {}
     if LOGIC:
         after_preset = data["time"] > PRESET_END + 1e-9
@@ -722,13 +768,11 @@ def model_figures(loop, run, step=STEP):
 
 
 def block_runs(vctrl):
-    """Detector gain and static error, pump, filter and divider delay at the preset."""
-    gain, static = detector_gain(vctrl)
+    """Pump, filter and divider delay at the preset."""
     pump = blocks.pump(RUN)
     icp = 0.5 * (np.interp(vctrl, pump["window_v"], pump["icp_up_a"])
                  + np.interp(vctrl, pump["window_v"], pump["icp_dn_a"]))
-    return {"gain": gain, "static": static, "icp": icp, "lpf": blocks.filter(RUN),
-            "divider": blocks.divider_delay(RUN)["div_delay_s"]}
+    return {"icp": icp, "lpf": blocks.filter(RUN), "divider": blocks.divider_delay(RUN)["div_delay_s"]}
 
 
 def show(figures, skipped=()):
@@ -751,15 +795,21 @@ def main():
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
-    # run 2 gives run 1 its start, so the block runs go beside run 2 and run 1 comes last
+    # Run 1 starts at run 2's static error from the warm run's end, so the warm run and run 2,
+    # with the block runs, go in two processes and run 1 comes last. The warm run holds the
+    # filter at the preset moved by the count's own error, and run 1 moves it again by the
+    # warm run's, which would otherwise start the slow R C1 mode (over 10 ps at 0.01%).
+    gain, static = detector_gain(vctrl)
+    vctrl_warm = vctrl - error * TARGET / slope
     with ThreadPoolExecutor(1) as beside:
-        side = beside.submit(block_runs, vctrl)
+        warm = beside.submit(warm_run, band, vctrl_warm, edges, delay, static, state)
         step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
         record = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
-        side = side.result()
+        side = block_runs(vctrl)
+        warm = warm.result()
     lpf, tau = side["lpf"], side["lpf"]["r_ohm"] * side["lpf"]["c1_f"]
-    print(f"detector_gain_ua = {side['gain'] * 1e6:.3f}")
-    print(f"static_error_ps = {side['static'] * 1e12:.2f}")
+    print(f"detector_gain_ua = {gain * 1e6:.3f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"icp_ua = {side['icp'] * 1e6:.3f}")
     print(f"rc1_ns = {tau * 1e9:.1f}")
     print(f"kvco_step_mhz_per_v = {step['gain_hz_per_v'] / 1e6:.1f}")
@@ -768,11 +818,13 @@ def main():
     settle, length = settling_figures(*record, tau)
     show(settle)
 
-    # Run 1 starts at run 2's static error. Its filter is moved by the preset's own
-    # frequency error, which would otherwise start the slow R C1 mode (over 10 ps at 0.01%).
-    vctrl_run = vctrl - error * TARGET / slope
+    warm_error = 1 / (warm[3] * FREF) - 1
+    vctrl_run = vctrl_warm - warm_error * TARGET / slope
+    print(f"vctrl_warm = {vctrl_warm:.6f}")
+    print(f"warm_frequency_error_pct = {warm_error * 100:.4f}")
+    print(f"warm_change_pct = {(warm[4] / warm[3] - 1) * 100:.4f}")
     print(f"vctrl_lock_run = {vctrl_run:.6f}")
-    figures = transistor_run(band, vctrl_run, edges, delay, settle["settle_level_ps"] * 1e-12, state, tau)
+    figures = transistor_run(band, vctrl_run, warm, delay, settle["settle_level_ps"] * 1e-12, tau)
 
     locked = int(figures["lock_run_locked"] and figures["step_correction"] and settle["settle_locked"]
                  and all(figures[name] for name in ("logic_lock", "gate_open") if name in figures))
@@ -781,7 +833,7 @@ def main():
 
     # The pump's charge arrives as a pulse at each reference edge, not held over the
     # period, so only the divider's delay stands in the loop; run 2 starts from its own first error.
-    model = linear.Loop(icp=side["gain"], r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
+    model = linear.Loop(icp=gain, r=lpf["r_ohm"], c1=lpf["c1_f"], c2=lpf["c2_f"],
                         kvco=step["gain_hz_per_v"], n=N, fref=FREF, fpole=step["pole_hz"],
                         delay=side["divider"])
     model_settling, model_peak = model_figures(model, length, settle["settle_step_ps"] * 1e-12)

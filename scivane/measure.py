@@ -46,19 +46,20 @@ def read_wrdata(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def raw_first_point(path):
-    """(name, kind, value) of every vector at the first point of an ngspice ASCII raw file."""
+def raw_points(path):
+    """[(name, kind)] of an ngspice ASCII raw file of real vectors, and its points (one row a point)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such raw file")
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         values = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise ValueError(f"{path}: not an ASCII raw file (header incomplete)") from None
-    if count < 2 or values - start - 1 != count:
+    if count < 2 or points < 1 or values - start - 1 != count:
         raise ValueError(f"{path}: {values - start - 1} variables listed against {count} announced")
 
     vectors = []
@@ -70,16 +71,21 @@ def raw_first_point(path):
     if vectors[0] != ("time", "time"):
         raise ValueError(f"{path}: the first vector is not time")
 
-    rows = lines[values:values + count]
-    if len(rows) < count or rows[0].split()[:1] != ["0"]:
-        raise ValueError(f"{path}: the first point is incomplete")
+    fields = " ".join(lines[values:]).split()
+    if len(fields) != points * (count + 1):
+        raise ValueError(f"{path}: {len(fields)} fields against {points} points of {count} vectors")
+    table = np.array(fields, dtype=object).reshape(points, count + 1)
+    if list(table[:, 0]) != [str(index) for index in range(points)]:
+        raise ValueError(f"{path}: points out of order")
     try:
-        numbers = [float(rows[0].split()[1])] + [float(row) for row in rows[1:]]
-    except (ValueError, IndexError):
-        raise ValueError(f"{path}: unparsed value in the first point") from None
-    if not all(math.isfinite(number) for number in numbers):
-        raise ValueError(f"{path}: a value of the first point is not finite")
-    return [(name, kind, number) for (name, kind), number in zip(vectors, numbers)]
+        data = table[:, 1:].astype(float)
+    except ValueError:
+        raise ValueError(f"{path}: unparsed value") from None
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return vectors, data
 
 
 # ------------------------------------------------------------------------------

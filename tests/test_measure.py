@@ -259,18 +259,21 @@ def test_read_wrdata_refuses(name):
         measure.read_wrdata(CASES / name)
 
 
-def test_raw_first_point_case():
-    vectors = measure.raw_first_point(CASES / "raw_good.txt")
-    assert [name for name, _, _ in vectors] == ["time", "v(in)", "v(out)", "v(out2)", "v(vdd)", "i(vdd)", "i(vin)"]
-    assert vectors[2] == ("v(out)", "voltage", pytest.approx(1.390909090909091))
-    assert vectors[5] == ("i(vdd)", "current", pytest.approx(-5.454545454545454e-4))
+def test_raw_points_case():
+    vectors, data = measure.raw_points(CASES / "raw_good.txt")
+    assert vectors == [("time", "time"), ("v(in)", "voltage"), ("v(out)", "voltage"), ("v(out2)", "voltage"),
+                       ("v(vdd)", "voltage"), ("i(vdd)", "current"), ("i(vin)", "current")]
+    assert data.shape == (2, 7)
+    assert data[0, 2] == pytest.approx(1.390909090909091)
+    assert data[-1, 0] == pytest.approx(2e-16)
+    assert data[-1, 5] == pytest.approx(-5.454545454545460e-4)
 
 
 @pytest.mark.parametrize("name", ["raw_garbled.txt", "raw_short.txt", "raw_no_count.txt", "raw_missing.txt",
                                   "wrdata_good.txt"])
-def test_raw_first_point_refuses(name):
+def test_raw_points_refuses(name):
     with pytest.raises(ValueError):
-        measure.raw_first_point(CASES / name)
+        measure.raw_points(CASES / name)
 
 
 def test_refuses_bad_arrays():
