@@ -49,9 +49,9 @@ STILL       = 1e-3          # largest frequency change between two counted fb pe
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
 PRESET_END  = 3e-9          # code pins held at the preset until then
-WARM_CYCLES = 12          # warm run: reference cycles with the filter held, before run 1
-WARM_COUNT  = 4           # fb periods counted at the warm run's end
-WARM_GRID   = 2e-9        # time grid of the warm run's saved node voltages
+WARM_CYCLES = 16            # warm run: locked reference cycles before run 1
+WARM_COUNT  = 4             # edge errors fitted at the warm run's end
+WARM_GRID   = 2e-9          # time grid of the warm run's saved node voltages
 SETTLING    = 3.6e-6        # settling run after the step; the linear model's last 20 errors have 3 to 4 ps to go
 T_LOCK      = 20e-9         # settling run: first reference edge, the step
 GAIN_ERRORS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # detector gain over the lock band
@@ -344,12 +344,9 @@ def reference_pwl(edges, stop):
     return "pwl(" + " ".join(points) + ")"
 
 
-def top_circuit(name, band, reference, tstop, stop_after, klu, held=None):
-    """The whole analog top, with the reference source rising at each of the times in reference;
-    with held, vctrl and the R-C1 node are held there by bench sources."""
+def top_circuit(name, band, reference, tstop, stop_after, klu):
+    """The whole analog top, with the reference source rising at each of the times in reference."""
     lines = preamble(f"{name}: closed loop at N = {N}, band {band}", klu=klu)
-    if held is not None:
-        lines += [f"vheld_ctrl xdut.vctrl 0 {held:.6f}", f"vheld_zero xdut.vzero 0 {held:.6f}"]
     lines += [".option rshunt=1e12", ""]
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "* copy of the reference buffers, for their delay at this corner",
@@ -423,11 +420,11 @@ def start_state(band, vctrl):
     return state
 
 
-def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None, kick=True, held=False):
+def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None, kick=True, keep=False):
     """The whole top from a saved state with the filter at vctrl; with stop_after, the run ends at
-    the first fb rising edge past that time; with held, the run also writes every node voltage
+    the first fb rising edge past that time; with keep, the run also writes every node voltage
     on a WARM_GRID time grid."""
-    lines = top_circuit(name, band, reference, tstop, stop_after, klu=True, held=vctrl if held else None)
+    lines = top_circuit(name, band, reference, tstop, stop_after, klu=True)
     preset = presets(vctrl, kick)
     lines += initial_conditions({node: value for node, value in state.items() if node not in preset})
     lines += initial_conditions(preset)
@@ -435,11 +432,11 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=Non
     if stop_after is not None:
         saved.append("v(fb_rose)")
         stop = ["stop when v(fb_rose) > 0.5"]
-    if held:
+    if keep:
         saved += [f"v({node})" for node in sorted(state) if f"v({node})" not in saved]
         keep = ["set filetype=ascii", "linearize", f"write {name}.raw"]
     lines += [f".save {' '.join(saved[start:start + 8])}" for start in range(0, len(saved), 8)]
-    lines += [f".tran {WARM_GRID if held else 10e-12:.1e} {tstop:.5e} 0 {TMAX:.1e}",
+    lines += [f".tran {WARM_GRID if keep else 10e-12:.1e} {tstop:.5e} 0 {TMAX:.1e}",
               ".control", *stop, "run",
               f"wrdata {name}.txt {' '.join(vectors)}", *keep,
               "quit", ".endc"]
@@ -529,27 +526,46 @@ def alignment(band, vctrl, kvco, state):
 # ------------------------------------------------------------------------------
 
 def warm_run(band, vctrl, edges, delay, offset, state):
-    """The whole top with vctrl and the R-C1 node held, locked to the reference for WARM_CYCLES,
-    from the start state; its node voltages at the end, the end time, fb's last edge, and fb's
-    period over the last WARM_COUNT periods and the WARM_COUNT before them.
+    """The closed loop from the start state, locked to the reference for WARM_CYCLES; its node
+    voltages at the end and what the restart needs.
 
     Started from the operating point, the ring settles for over 200 ns (the cascode gate of
-    the replica and of the vbn diode rose 1.5 mV in 240 ns at ss), and the closed loop took
-    that for a frequency error and pulled 70 ps off its static error. Run 1 starts from this
-    run's end instead, and the run ends between reference edges, with the detector idle."""
+    the replica and of the vbn diode rose 1.5 mV in 240 ns at ss), and the loop took that
+    for a frequency error and pulled 70 ps off its static error. Run 1 starts from this run's
+    end instead, which comes between reference edges, with the detector idle."""
     first = edges[-1] - delay - offset
     reference = list(edges[:-1] - delay - offset) + [first + k / FREF for k in range(WARM_CYCLES)]
     tstop = first + (WARM_CYCLES - 0.5) / FREF
-    data = top_deck("warm", band, vctrl, reference, tstop, ["v(ref)", "v(fb)"], state, held=True)
-    vectors, points = measure.raw_points(RUN / "warm.raw")
+    vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vzero)"]
+    data = top_deck("warm", band, vctrl, reference, tstop, vectors, state, keep=True)
+    names, points = measure.raw_points(RUN / "warm.raw")
     end = float(points[-1, 0])
+    if end < tstop - WARM_GRID:
+        raise BenchError(f"warm: the saved node voltages end at {end * 1e9:.1f} ns")
+    times, errors = measure.edge_errors(rising(data, "v(ref)"), rising(data, "v(fb)"))
     fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
-    fb = fb[fb < end - 1e-9]
-    if fb.size < 2 * WARM_COUNT + 1 or end < tstop - WARM_GRID:
-        raise BenchError(f"warm: {fb.size} fb edges up to {end * 1e9:.1f} ns, too few to count")
-    period = (fb[-1] - fb[-1 - WARM_COUNT]) / WARM_COUNT
-    earlier = (fb[-1 - WARM_COUNT] - fb[-1 - 2 * WARM_COUNT]) / WARM_COUNT
-    return node_voltages(vectors, points[-1]), end, float(fb[-1]), period, earlier
+    if times.size < WARM_CYCLES or fb[-1] > end:
+        raise BenchError(f"warm: {times.size} reference edges, or an fb edge after the saved end")
+    np.savetxt(RUN / "warm_errors.txt", np.column_stack([times, errors]), header="t_ref error")
+    # the last whole reference period, and the error fitted there
+    slope, error = np.polyfit(np.arange(WARM_COUNT), errors[-WARM_COUNT:], 1)
+    level = {name: measure.mean_value(data["time"], data[name], times[-2], times[-1]) for name in vectors[2:]}
+    return {"state": node_voltages(names, points[-1]), "end": end, "fb": float(fb[-1]),
+            "period": float(fb[-1] - fb[-1 - WARM_COUNT]) / WARM_COUNT,
+            "error": float(error + slope * (WARM_COUNT - 2)), "drift": float(slope),
+            "vctrl": level["v(xdut.vctrl)"], "vzero": level["v(xdut.vzero)"]}
+
+
+def restart(warm, gain, resistance, slope):
+    """Filter voltage and edge error that hold run 1 at rest from the warm run's end.
+
+    A lasting error e - e0 puts gain (e - e0) fref through R, so vctrl's mean stands
+    above the R-C1 node by that times R; the error the pump settles to is
+    e0 = e - (vctrl - vzero) / (gain fref R). Both nodes start at vctrl's mean, moved by the
+    frequency error that the errors' drift still shows, and the grid puts fb at e0."""
+    static = warm["error"] - (warm["vctrl"] - warm["vzero"]) / (gain * FREF * resistance)
+    frequency_error = -warm["drift"] * FREF
+    return warm["vctrl"] - frequency_error * TARGET / slope, static
 
 
 def reference_grid(following, delay, offset):
@@ -567,8 +583,8 @@ def reference_grid(following, delay, offset):
 
 def transistor_run(band, vctrl, warm, delay, offset, tau):
     """Run 1 from the warm run's end, its reference grid on the warm run's next fb edge."""
-    state, end, last, period, _ = warm
-    following = last + period - end
+    state, end, period = warm["state"], warm["end"], warm["period"]
+    following = warm["fb"] + period - end
     while following < 2e-9:
         following += period
     reference, t_step = reference_grid(following, delay, offset)
@@ -795,14 +811,10 @@ def main():
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
-    # Run 1 starts at run 2's static error from the warm run's end, so the warm run and run 2,
-    # with the block runs, go in two processes and run 1 comes last. The warm run holds the
-    # filter at the preset moved by the count's own error, and run 1 moves it again by the
-    # warm run's, which would otherwise start the slow R C1 mode (over 10 ps at 0.01%).
+    # The warm run and run 2, with the block runs, go in two processes; run 1 comes last.
     gain, static = detector_gain(vctrl)
-    vctrl_warm = vctrl - error * TARGET / slope
     with ThreadPoolExecutor(1) as beside:
-        warm = beside.submit(warm_run, band, vctrl_warm, edges, delay, static, state)
+        warm = beside.submit(warm_run, band, vctrl - error * TARGET / slope, edges, delay, static, state)
         step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
         record = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
         side = block_runs(vctrl)
@@ -818,13 +830,14 @@ def main():
     settle, length = settling_figures(*record, tau)
     show(settle)
 
-    warm_error = 1 / (warm[3] * FREF) - 1
-    vctrl_run = vctrl_warm - warm_error * TARGET / slope
-    print(f"vctrl_warm = {vctrl_warm:.6f}")
-    print(f"warm_frequency_error_pct = {warm_error * 100:.4f}")
-    print(f"warm_change_pct = {(warm[4] / warm[3] - 1) * 100:.4f}")
+    vctrl_run, start = restart(warm, gain, lpf["r_ohm"], slope)
+    print(f"warm_error_ps = {warm['error'] * 1e12:.2f}")
+    print(f"warm_drift_ps = {warm['drift'] * 1e12:.3f}")
+    print(f"warm_vctrl_mv = {(warm['vctrl'] - vctrl) * 1e3:.3f}")
+    print(f"warm_vzero_mv = {(warm['vzero'] - vctrl) * 1e3:.3f}")
+    print(f"warm_static_error_ps = {start * 1e12:.2f}")
     print(f"vctrl_lock_run = {vctrl_run:.6f}")
-    figures = transistor_run(band, vctrl_run, warm, delay, settle["settle_level_ps"] * 1e-12, tau)
+    figures = transistor_run(band, vctrl_run, warm, delay, start, tau)
 
     locked = int(figures["lock_run_locked"] and figures["step_correction"] and settle["settle_locked"]
                  and all(figures[name] for name in ("logic_lock", "gate_open") if name in figures))
