@@ -428,17 +428,17 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=Non
     preset = presets(vctrl, kick)
     lines += initial_conditions({node: value for node, value in state.items() if node not in preset})
     lines += initial_conditions(preset)
-    saved, stop, keep = list(vectors), [], []
+    saved, stop, write = list(vectors), [], []
     if stop_after is not None:
         saved.append("v(fb_rose)")
         stop = ["stop when v(fb_rose) > 0.5"]
     if keep:
         saved += [f"v({node})" for node in sorted(state) if f"v({node})" not in saved]
-        keep = ["set filetype=ascii", "linearize", f"write {name}.raw"]
+        write = ["set filetype=ascii", "linearize", f"write {name}.raw"]
     lines += [f".save {' '.join(saved[start:start + 8])}" for start in range(0, len(saved), 8)]
     lines += [f".tran {WARM_GRID if keep else 10e-12:.1e} {tstop:.5e} 0 {TMAX:.1e}",
               ".control", *stop, "run",
-              f"wrdata {name}.txt {' '.join(vectors)}", *keep,
+              f"wrdata {name}.txt {' '.join(vectors)}", *write,
               "quit", ".endc"]
     ngspice(name, lines, CPU_RATES["top"] * (CPU_LOGIC if LOGIC else 1) * tstop * 1e9)
     return measure.read_wrdata(RUN / f"{name}.txt")
@@ -535,13 +535,14 @@ def warm_run(band, vctrl, edges, delay, offset, state):
     end instead, which comes between reference edges, with the detector idle."""
     first = edges[-1] - delay - offset
     reference = list(edges[:-1] - delay - offset) + [first + k / FREF for k in range(WARM_CYCLES)]
-    tstop = first + (WARM_CYCLES - 0.5) / FREF
+    tstop = np.ceil((first + (WARM_CYCLES - 0.4) / FREF) / WARM_GRID) * WARM_GRID
     vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vzero)"]
     data = top_deck("warm", band, vctrl, reference, tstop, vectors, state, keep=True)
     names, points = measure.raw_points(RUN / "warm.raw")
     end = float(points[-1, 0])
-    if end < tstop - WARM_GRID:
-        raise BenchError(f"warm: the saved node voltages end at {end * 1e9:.1f} ns")
+    # a grid point past the run's end would be extrapolated
+    if not tstop - WARM_GRID - 1e-12 < end <= tstop + 1e-12:
+        raise BenchError(f"warm: the saved node voltages end at {end * 1e9:.3f} ns, the run at {tstop * 1e9:.3f} ns")
     times, errors = measure.edge_errors(rising(data, "v(ref)"), rising(data, "v(fb)"))
     fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
     if times.size < WARM_CYCLES or fb[-1] > end:
@@ -572,8 +573,8 @@ def reference_grid(following, delay, offset):
     """Reference edges (source times): the grid from the fb edge at following, LEAD + TAIL + 2
     locked cycles, then the step.
 
-    Each edge comes offset ahead of its fb edge, so the loop starts at the
-    static error that the settling run reaches rather than at zero."""
+    Each edge comes offset ahead of its fb edge, so the loop starts at its
+    static error rather than at zero."""
     cycles = LEAD + TAIL + 2
     first = following - delay - offset
     locked = [first + k / FREF for k in range(0, cycles)]
