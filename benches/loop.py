@@ -51,7 +51,6 @@ EDGE        = 100e-12       # bench source edges
 PRESET_END  = 3e-9          # code pins held at the preset until then
 WARM_CYCLES = 16            # warm run: locked reference cycles before run 1
 WARM_COUNT  = 4             # edge errors fitted at the warm run's end
-WARM_GRID   = 2e-9          # time grid of the warm run's saved node voltages
 SETTLING    = 3.6e-6        # settling run after the step; the linear model's last 20 errors have 3 to 4 ps to go
 T_LOCK      = 20e-9         # settling run: first reference edge, the step
 GAIN_ERRORS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # detector gain over the lock band
@@ -422,8 +421,11 @@ def start_state(band, vctrl):
 
 def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None, kick=True, keep=False):
     """The whole top from a saved state with the filter at vctrl; with stop_after, the run ends at
-    the first fb rising edge past that time; with keep, the run also writes every node voltage
-    on a WARM_GRID time grid."""
+    the first fb rising edge past that time; with keep, the run also prints every node voltage
+    at its last point.
+
+    Every deck runs on one output step: with a 2 ns step the warm run's first fb edge came
+    four ck periods before the alignment runs' at tt."""
     lines = top_circuit(name, band, reference, tstop, stop_after, klu=True)
     preset = presets(vctrl, kick)
     lines += initial_conditions({node: value for node, value in state.items() if node not in preset})
@@ -433,10 +435,13 @@ def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=Non
         saved.append("v(fb_rose)")
         stop = ["stop when v(fb_rose) > 0.5"]
     if keep:
-        saved += [f"v({node})" for node in sorted(state) if f"v({node})" not in saved]
-        write = ["set filetype=ascii", "linearize", f"write {name}.raw"]
+        kept = [f"v({node})" for node in sorted(state)]
+        saved += [vector for vector in kept if vector not in saved]
+        write = ["set numdgt=10", "let n = length(time) - 1", f"print time[n] > {name}_end.txt"]
+        write += [f"print {' '.join(vector + '[n]' for vector in kept[start:start + 8])} >> {name}_end.txt"
+                  for start in range(0, len(kept), 8)]
     lines += [f".save {' '.join(saved[start:start + 8])}" for start in range(0, len(saved), 8)]
-    lines += [f".tran {WARM_GRID if keep else 10e-12:.1e} {tstop:.5e} 0 {TMAX:.1e}",
+    lines += [f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
               ".control", *stop, "run",
               f"wrdata {name}.txt {' '.join(vectors)}", *write,
               "quit", ".endc"]
@@ -535,14 +540,14 @@ def warm_run(band, vctrl, edges, delay, offset, state):
     end instead, which comes between reference edges, with the detector idle."""
     first = edges[-1] - delay - offset
     reference = list(edges[:-1] - delay - offset) + [first + k / FREF for k in range(WARM_CYCLES)]
-    tstop = np.ceil((first + (WARM_CYCLES - 0.4) / FREF) / WARM_GRID) * WARM_GRID
+    tstop = first + (WARM_CYCLES - 0.4) / FREF
     vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vzero)"]
     data = top_deck("warm", band, vctrl, reference, tstop, vectors, state, keep=True)
-    names, points = measure.raw_points(RUN / "warm.raw")
-    end = float(points[-1, 0])
-    # a grid point past the run's end would be extrapolated
-    if not tstop - WARM_GRID - 1e-12 < end <= tstop + 1e-12:
-        raise BenchError(f"warm: the saved node voltages end at {end * 1e9:.3f} ns, the run at {tstop * 1e9:.3f} ns")
+    printed = measure.read_printed(RUN / "warm_end.txt", ["time"] + [f"v({node})" for node in state])
+    end = printed.pop("time")
+    if abs(end - tstop) > 2e-12:
+        raise BenchError(f"warm: the last point is at {end * 1e9:.3f} ns, the run's end at {tstop * 1e9:.3f} ns")
+    end_state = {name[2:-1]: value for name, value in printed.items()}
     times, errors = measure.edge_errors(rising(data, "v(ref)"), rising(data, "v(fb)"))
     fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
     if times.size < WARM_CYCLES or fb[-1] > end:
@@ -551,7 +556,7 @@ def warm_run(band, vctrl, edges, delay, offset, state):
     # the last whole reference period, and the error fitted there
     slope, error = np.polyfit(np.arange(WARM_COUNT), errors[-WARM_COUNT:], 1)
     level = {name: measure.mean_value(data["time"], data[name], times[-2], times[-1]) for name in vectors[2:]}
-    return {"state": node_voltages(names, points[-1]), "end": end, "fb": float(fb[-1]),
+    return {"state": end_state, "end": end, "fb": float(fb[-1]),
             "period": float(fb[-1] - fb[-1 - WARM_COUNT]) / WARM_COUNT,
             "error": float(error + slope * (WARM_COUNT - 2)), "drift": float(slope),
             "vctrl": level["v(xdut.vctrl)"], "vzero": level["v(xdut.vzero)"]}

@@ -46,6 +46,32 @@ def read_wrdata(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def read_printed(path, names):
+    """Values of ngspice print lines 'name[index] = value', one for each of names and no other."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such print file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=" or "[" not in fields[0]:
+            raise ValueError(f"{path}:{number}: unparsed line {line!r}")
+        name = fields[0][:fields[0].rindex("[")]
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed value {fields[2]!r}") from None
+        if name in values or not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} repeated or not finite")
+        values[name] = value
+    if set(values) != set(names):
+        missing = sorted(set(names) - set(values))[:3]
+        raise ValueError(f"{path}: {len(values)} values against {len(names)} names (missing {missing})")
+    return values
+
+
 def raw_points(path):
     """[(name, kind)] of an ngspice ASCII raw file of real vectors, and its points (one row a point)."""
     path = Path(path)

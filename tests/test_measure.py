@@ -276,6 +276,22 @@ def test_raw_points_refuses(name):
         measure.raw_points(CASES / name)
 
 
+PRINTED = ["time", "v(in)", "v(out)"]
+
+
+def test_read_printed_case():
+    values = measure.read_printed(CASES / "printed_good.txt", PRINTED)
+    assert values == {"time": pytest.approx(2.2e-8), "v(in)": pytest.approx(1.0), "v(out)": pytest.approx(0.6319379)}
+
+
+@pytest.mark.parametrize("name", ["printed_garbled.txt", "printed_short.txt", "printed_missing.txt", "wrdata_good.txt"])
+def test_read_printed_refuses(name):
+    with pytest.raises(ValueError):
+        measure.read_printed(CASES / name, PRINTED)
+    with pytest.raises(ValueError):
+        measure.read_printed(CASES / "printed_good.txt", PRINTED[:2])
+
+
 def test_refuses_bad_arrays():
     with pytest.raises(ValueError):
         measure.crossings([0.0, 1.0], [0.0], 0.5, "rise")
