@@ -403,10 +403,10 @@ def start_state(band, vctrl):
     search failed gmin and source stepping (singular at d2s's self-biased first
     inverter) and hung in ngspice's transient operating point under KLU, and at
     some presets under Sparse; Sparse with 1 Tohm on every node (1.8 pA at most)
-    converged in gmin stepping at the first preset of every corner, so this deck
-    runs that way. Every later whole-top deck pins each node to this state, so
-    its operating point needs no search, and its dividers start in this state
-    whatever the preset."""
+    converged in true gmin stepping at the first preset at tt, ss and ff, so this
+    deck runs that way. The alignment and warm runs pin every node to this state,
+    and run 1 to the warm run's end, so no later operating point needs a search,
+    and the dividers start alike whatever the preset."""
     lines = top_circuit("start", band, [], 1e-9, None, klu=False)
     lines += initial_conditions(presets(vctrl))
     lines += [".control", "set filetype=ascii", "tran 1p 1p", "write start.raw", "quit", ".endc"]
