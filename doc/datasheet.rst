@@ -3920,67 +3920,55 @@ Supply rejection bench
 The ``psr`` bench (``benches/psr.py``, a command bench) runs bias, ringbias,
 the ring core, d2s, cgate, div2 and divn as the analog top wires them, with
 the top's wire loads, clk_out into 200 fF, and the pump's and comparator's
-bias inputs into diodes of their own size. It works in three steps.
+bias inputs into diodes of their own size. It works in the steps below.
 
 1. Band. One run at vmid steps the band code through bands 0, 4, 8, 12 and
-   16 (12 ns each, so the slowest holds three ring periods at ss). The node load is linear in the code, so the period is
-   interpolated and the band nearest 800 MHz is chosen.
+   16 (12 ns each, so the slowest holds three ring periods at ss). The node
+   load is linear in the code, so the period is interpolated and the band
+   nearest 800 MHz is chosen.
 2. Control voltage. One run of that band with vctrl at vl, vmid and vh (26 ns
    each, 18 ns to settle, because the Kvco pole sits near 17 MHz) gives the
    vctrl for 800 MHz by a quadratic fit. A band whose window misses 800 MHz
    moves the choice by one band.
-3. Ripple. The same circuit with a 20 mV pp, 25 MHz sine on the supply of
-   every block, vctrl from a quiet source through 10 Mohm and the loop filter
-   itself (``lpf``, so vctrl sees the filter's impedance at the tone), at 200
-   time steps a ring cycle (6.25 ps), for 25 ns of settling and four tone
-   periods.
+3. Trim. One tone period of the ripple deck with a quiet supply, at 50 steps
+   a cycle, moves vctrl by its frequency error over the fitted gain. The
+   tuning runs read a few cycles after each vctrl step, and at ss they left
+   the ripple deck about 1% fast.
+4. Tone and quiet runs. The same deck twice, side by side in two ngspice
+   processes: once with a 20 mV pp, 25 MHz sine on the supply of every block,
+   and once with the sine at zero amplitude. vctrl comes from a quiet source
+   through 10 Mohm and the loop filter itself (``lpf``, so vctrl sees the
+   filter's impedance at the tone). Both run at 200 time steps a ring cycle
+   (6.25 ps) for 25 ns of settling and four tone periods. The sine starts at
+   its DC value, so both decks reach the same operating point and part only
+   as the tone acts. The quiet run must lie within 1% of 800 MHz, and a first
+   miss moves vctrl once and runs both again.
 
-The codes come from bench sources through 1 kohm. ``tie_pp_ps`` is the peak
-to peak of the clk_out rising-edge times, at half the instantaneous supply,
-less their least-squares line over exactly four tone periods, as architecture
-section 8 defines it. The run fails when its frequency is outside 1% of
-800 MHz. A first miss moves vctrl once by the measured error over the fitted
-gain and reruns. The bench exits non-zero when any run fails or any figure
-cannot be measured. The timing code is ``scivane/psr.py``, tested in
-``tests/test_psr.py`` with a cosine phase modulation of known amplitude, a
-modulation on the rising edges only, a rippled threshold, a frequency offset,
-a sine window whose line takes part of it, and missing, garbled, short and
-mismatched inputs, which must fail.
+``tie_pp_ps`` is the added error of architecture section 8. The k-th clk_out
+rising edge of the tone run (at half the instantaneous supply) less the k-th
+of the quiet run, less the least-squares line of that difference, is taken
+peak to peak over four tone periods from the end of the settling. The ring's
+own drift and the buffer's alternation of successive edges (div2's load on
+ck) are the same in both runs and cancel. ``ring_tie_pp_ps`` is the same
+figure from the crossings of o3p and o3n, so the ring core is judged on its
+own. The quiet run's own errors are printed beside them: its time-interval
+error at clk_out and at the ring, its period jitter peak to peak, and the
+alternation of successive periods. ``tone_tie_pp_ps`` is the tone run's own
+error, which is what the figure meant before the quiet control was added. A
+missing or extra edge in either run fails the bench. The timing code is
+``scivane/psr.py`` (``added_error``, ``differential_edges``,
+``period_jitter``), tested in ``tests/test_psr.py`` with two records that
+share a drift and an alternation, one of them modulated by a cosine of known
+amplitude, and with missing, extra, garbled and short inputs, which must
+fail.
 
-``python3 benches/psr.py --split`` (or ``PSR_SPLIT=1``) runs the ripple step
-once more for each supply domain alone (bias, ring bias, ring core, and the
-buffer of d2s, div2, divn and cgate) and prints ``split_<domain>_ps``. It is
-not run in CI.
+``PSR_TONE_MHZ`` sets another tone frequency for a sweep. ``python3
+benches/psr.py --split`` (or ``PSR_SPLIT=1``) runs the tone once more on each
+supply domain alone and prints each one's added error against the same quiet
+run. Neither is run in CI.
 
-The bench prints the figures listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 66
-
-   * - Figure
-     - Meaning
-   * - band, vctrl_v
-     - band and control voltage for 800 MHz
-   * - frequency_mhz
-     - clk_out frequency over the four tone periods
-   * - tie_pp_ps
-     - added time-interval error, peak to peak
-   * - swing_v
-     - o3p peak to peak over the same window
-   * - vctrl_ripple_mv, vbp_ripple_mv
-     - peak-to-peak ripple of vctrl and vbp
-   * - ring_power_mw
-     - mean supply power of ringbias and the ring core
-   * - cpu_s
-     - CPU time of the bench and all its ngspice runs
-
-The bench gave the figures below with the revised ring bias and delay cell,
-the arrays of 33.6 fF and the revised buffer, each from
-``signoff sim signoff/scivane.toml psr --corner C``. At ss the first ripple
-run ran at 811.1 MHz, because the vctrl runs take 50 steps a cycle against
-200 in the ripple run, so the bench moved vctrl once from 0.9034 to 0.8789 V
-and reran.
+The bench gave the figures below, each from ``signoff sim
+signoff/scivane.toml psr --corner C`` on commit 6d86c9c (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -3991,60 +3979,115 @@ and reran.
      - ss
      - ff
    * - band
-     - 8
-     - 3
-     - 17
+     - 4
+     - 0
+     - 11
    * - vctrl_v
-     - 0.8928
-     - 0.8789 (after one correction)
-     - 1.0280
-   * - frequency_mhz
-     - 800.65
-     - 799.22
-     - 799.91
-   * - tie_pp_ps (limit 25, stretch 15)
-     - 21.13
-     - 23.35
-     - 13.72
+     - 0.8664
+     - 0.8520
+     - 0.9375
+   * - frequency_mhz (quiet run)
+     - 800.95
+     - 800.39
+     - 800.93
+   * - drift_mhz (quiet run, across the window)
+     - -0.130
+     - -0.546
+     - -0.383
+   * - tie_pp_ps (added, clk_out; limit 25, stretch 15)
+     - 1.32
+     - 9.36
+     - 12.49
+   * - ring_tie_pp_ps (added, o3p and o3n)
+     - 10.64
+     - 4.42
+     - 15.00
+   * - tone_tie_pp_ps (the tone run's own error)
+     - 5.58
+     - 22.84
+     - 12.62
+   * - quiet_tie_pp_ps
+     - 6.05
+     - 17.58
+     - 11.47
+   * - quiet_ring_tie_pp_ps
+     - 3.25
+     - 14.53
+     - 9.44
+   * - quiet_period_pp_ps
+     - 6.09
+     - 8.07
+     - 5.53
+   * - quiet_alternation_ps
+     - 2.92
+     - 3.56
+     - 2.42
    * - swing_v (o3p pp)
-     - 0.222
-     - 0.138
-     - 0.278
+     - 0.286
+     - 0.258
+     - 0.306
    * - vctrl_ripple_mv
-     - 0.360
-     - 0.312
-     - 0.420
+     - 0.363
+     - 0.311
+     - 0.425
    * - vbp_ripple_mv (supply 20 mV pp)
-     - 20.01
-     - 20.04
-     - 19.78
+     - 20.03
+     - 20.07
+     - 19.82
    * - ring_power_mw
-     - 5.582
-     - 4.383
-     - 7.816
+     - 5.456
+     - 4.283
+     - 7.266
    * - cpu_s
+     - 684
+     - 653
      - 698
-     - 1377 (two ripple runs)
-     - 835
 
-The row supply_jitter is met at every corner, and the stretch row of 15 ps
-only at ff. The margin for extraction is small at ss (1.65 ps) and tt
-(3.9 ps). An extracted ring runs slower, with more node capacitance to vss,
-so the figures must be run again on the extracted core. The buffer alone
-(about 72 MHz/V, estimate) and the arrays' keepers (about 126 MHz/V of vector,
-estimate) are each larger than what the stretch row leaves. The CPU times
-were taken with the machine's load average between 4 and 5.
+The row supply_jitter and its 15 ps stretch are met at every corner. The
+figure at tt is still a cancellation, because the ring's part (o3p and o3n)
+is larger than clk_out's and the buffer's delay moves against it at 25 MHz.
+With the tone at 50 MHz (``PSR_TONE_MHZ=50``, 100 steps a cycle, commit
+4bad01d) the added error was 5.79 ps at clk_out and 5.63 ps at the ring at tt,
+and 9.61 and 10.24 ps at ss. The ring's equivalent gain (an estimate from
+pp times pi fm f0 over the tone amplitude) is about 67 MHz/V at 25 MHz and
+71 MHz/V at 50 MHz at tt, and 28 and 129 MHz/V at ss. An extracted ring runs
+slower with more node capacitance, so these figures must be run again on the
+extracted core, on the ring's part as well as on clk_out's.
 
-With the filter of 24 kohm and 40 pF and ib_cp at one unit, ``signoff sim
-signoff/scivane.toml psr --corner C`` gave tie_pp_ps 22.28 at tt, 24.12 at ss
-and 16.33 at ff (22.35, 24.13 and 16.40 in the sign-off run), so the filter
-change moves the row by under 0.1 ps.
+The tone-removed control also explains the figures of the earlier bench,
+which took the tone run's own error: at ss 17.6 ps of its 22.8 ps was the
+ring's own drift over the window (quiet run, drift -0.54 MHz), and at tt
+about 2.9 ps was the buffer's edge alternation.
 
-The bench took 456 s of CPU at tt before the last merge of the arrays and
-buffer and 698 s after it, with the machine's load near 5, against the
-6 minutes planned, and its time-out is 40 minutes. The ripple run alone took 213 s on a quieter machine and
-367 to 543 s loaded. The 200 steps a cycle over 25 ns and four tone periods
-fix its length.
+The split at tt (``PSR_SPLIT=1``, 100 steps a cycle, commit fec509c) gave the
+added error below for the tone on one supply domain at a time, at clk_out and
+at the ring. The ring bias alone and the ring core alone each read about
+450 ps and nearly cancel, because the load gate follows the ring bias's
+supply while the loads sit on the core's, so only their sum is physical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Tone on
+     - clk_out (ps pp)
+     - ring (ps pp)
+   * - bias
+     - 3.22
+     - 2.99
+   * - ring bias alone
+     - 457.83
+     - 458.10
+   * - ring core alone
+     - 449.91
+     - 449.88
+   * - buffer (d2s, div2, divn, cgate)
+     - 10.96
+     - 0.02
+
+The buffer alone gives about 69 MHz/V equivalent (estimate), over the
+30 MHz/V that the supply budget gives it, and at tt its phase cancels most
+of the ring's part at clk_out.
 
 The attempts on supply rejection are listed below. Kvdd is the equivalent
 supply sensitivity, from a fit of the edge times to a line and a 25 MHz sine.
@@ -4104,8 +4147,8 @@ remain. Moving the arrays' keepers to a quiet supply turns that vector into
 keepers are a path of their own. The buffer's 71.8 MHz/V is over its 30 MHz/V
 budget, and its phase (160 degrees) partly cancels the ring's (58 degrees) at
 tt, which need not hold at other corners or after extraction. These shares
-are estimates, and the ``--split`` mode has not yet been run at 200 steps a
-cycle.
+are estimates from those experiment decks. The ``--split`` run above takes
+the added error against the quiet run.
 
 Clock buffer and output gate
 ============================
