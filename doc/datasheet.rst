@@ -478,211 +478,228 @@ Closed transistor loop
 ======================
 
 The ``loop`` bench (``benches/loop.py``) runs every analog block as
-transistors, with the control logic in the loop through d_cosim, at the
-corner that sign-off gives it. A closed transistor loop that settles under
-the 10 ps drift bound needs about 1.9 us after the 1 ns step (model, with the
-filter as built), and the whole top costs 0.6 to 1.5 s of CPU a simulated
-nanosecond, so one run would take 20 to 50 minutes a corner. The bench
-therefore uses the specification's two-run form, and every figure it prints
-names its run. It works in the steps below.
+transistors at the corner that sign-off gives it. The closed loop needs about
+2 us after the 1 ns step to settle within the lock bound (model, at the
+corner's R C1 of 0.71 to 1.29 us), and the whole top costs about 1.5 s of CPU
+a simulated nanosecond, so one run to the end would take about 50 minutes a
+corner. The bench therefore uses the specification's two-run form, and every
+figure it prints names its run. It works in the steps below.
 
-1. Band. Two oscillator runs (bias, ringbias and the ring core loaded by d2s,
-   div2 and cgate) give the ring frequency of bands 2 and 12 at vmid, both
-   above 500 MHz at ss, so each count holds enough edges. The period is
-   linear in the band code, so they give the band for 800 MHz. One
+1. Band. Oscillator runs (bias, ringbias and the ring core loaded by d2s,
+   div2 and cgate) give the ring frequency of bands 2 and 12 at vmid. The
+   period is linear in the band code, so they give the band for 800 MHz. One
    more run checks that band and its neighbour at vmid, and one gives the
    chosen band at vl and vh. A quadratic through the three points gives the
    first preset of vctrl and the gain Kvco.
-2. Alignment. Whole-top runs that differ only in the times of the
-   reference's edges find the preset at which the whole top runs within
-   0.01% of 800 MHz. The dividers start from whatever state the operating
-   point leaves them in, and any change of the deck can change that state, so
-   each preset is run until its own fb edges are known. A run holds the
-   reference low until the first fb edge it has not yet seen, where ngspice
-   stops it (``stop when`` on fb rising while a 1 ns low-pass copy of fb is
-   still low), and the next run puts a reference edge on it. Every whole-top
-   deck holds that stop circuit, the lock run with its stop time at the run's
-   end, so all reach the same operating point. The whole-top decks use the
-   Sparse solver and 1 Tohm on every node, because at ss their operating point
-   otherwise hung in ngspice's transient operating point. ck is counted over one whole fb period
+2. Start state. One whole-top deck at the first preset finds the operating
+   point (Sparse solver, 1 Tohm on every node, because at ss that point
+   otherwise hung in ngspice's transient operating point) and writes every
+   node voltage. Every later whole-top deck sets every node to a saved state
+   by ``.ic``, with the filter at its own preset, and runs on KLU, so no
+   other deck searches for an operating point and the dividers start alike
+   in every deck.
+3. Alignment. Whole-top runs from the start state, differing only in the
+   times of the reference's edges, find the preset at which the whole top
+   runs within 0.01% of 800 MHz. A run holds the reference low until the
+   first fb edge it has not yet seen, where ngspice stops it (``stop when``
+   on fb rising while a 1 ns low-pass copy of fb is still low), and the next
+   run puts a reference edge on it. ck is counted over one whole fb period
    (16 ck periods, which repeats the dividers' load pattern) that ends on an
-   unanswered fb edge and starts at least 15 ns after the ring's start, while
-   the detector is idle. The preset is then moved by the frequency error over
-   the gain until the count is within 0.01%. Nothing is preset inside the
-   dividers. The detector starts reset and not armed (an ``.ic`` on its own
-   set and precharge nodes).
-3. Run 1, transistors. The whole top at N = 16 with the last preset. The
-   reference has one edge on each start-up fb edge, then the 50 MHz grid from
-   the first whole fb period, placed at the detector's own static error, for
-   five lead cycles and the 20 judged ones, then the grid 1 ns earlier for 5
-   cycles (the step). Started at zero error, the loop pulled in by more
-   than the drift bound in the window, because the detector and pump settle
-   at a static error of their own. In sign-off the codes, hold and gate_en come from
-   bench sources through kit gates. With ``--logic`` they come from the
-   logic, built by ``scivane.cosim.build_cosim`` and started locked at
-   N = 16, the band and fine code 6, through kit gates. The 20 cycles before
-   the step give
-   ``lock_run_locked`` (every edge error within 100 ps, one fb edge a cycle,
-   drift of the errors' fitted line at most 10 ps), the static offset
-   (``final_error_ps``), ``spur_dbc``, ``carrier_mhz`` (clk_out edge count)
-   and ``power_mw``. The 5 cycles after the step give ``step_correction``
-   (1 when the first error is over 0.5 ns and each of the next three is
-   smaller). With ``--logic``, ``logic_lock`` and ``gate_open`` are 1 when
-   the logic's lock and the gate_en pin stay high through the run.
-4. Block runs for the model, in the same run folder (``benches/blocks.py``),
-   in a second process beside run 1, which is the longest deck by far:
-   pump currents, filter R, C1 and C2, Kvco and its pole at the loop's band
-   and preset, and the divider delay. A detector and pump deck (detector,
-   pump and comparator into vctrl held at the preset, errors of -100 to
-   +100 ps), run before run 1 because run 1 starts at its static error,
-   gives the static error and the detector gain, the slope of the
-   charge a cycle against the error (``detector_gain_ua``, 23.10 uA at tt
-   against 19.95 uA of static pump current).
-5. Run 2, settling, also beside run 1. Transistor bias, detector, pump,
-   filter and window comparator, with the ring and dividers behavioural (f = 800 MHz + Kvco
-   (vp - vctrl0) behind the measured Kvco pole, divided by 16). It starts in
-   lock, the first reference edge comes 1 ns early, and it runs 2.8 us after
-   the step at reltol 1e-5 (at the default 1e-3 its error wandered 10 to
-   20 ps and its settling read 1242 against 697 ns). It gives ``settling_ns``, ``peak_error_ps`` and
-   ``settle_drift_ps`` by the definitions of architecture section 8.
-6. Comparison. ``scivane/linear.py`` with the block runs' values, the
+   unanswered fb edge, and is checked against the whole fb period half a
+   period earlier. The preset is then moved by the frequency error over the
+   gain.
+4. Warm run. From the start state the closed loop runs 16 locked reference
+   cycles at the detector's static error (from a detector and pump deck,
+   errors of -100 to +100 ps). Its node voltages at the end are saved. Started
+   straight from the operating point, the ring bias settles for over 200 ns
+   (the replica's cascode gate rose 1.5 mV in 240 ns at ss), and the loop
+   took that for a frequency error and pulled 70 ps off its rest.
+5. Run 1, transistors. The whole top at N = 16 restarts from the warm run's
+   end. vctrl and the R-C1 node start at vctrl's mean over the warm run's last
+   period, moved by the frequency error that its last errors' drift still
+   shows, and the reference grid puts fb at the loop's own rest error,
+   e0 = e - (vctrl - vzero) / (gain fref R), where e is the warm run's last
+   error and gain the detector's charge a second of error. The grid runs five
+   lead cycles and the 20 judged ones, then comes 1 ns earlier for 5 cycles
+   (the step). In sign-off the codes, hold and gate_en come from bench
+   sources through kit gates. With ``--logic`` they come from the logic
+   through d_cosim (section The logic in the transistor loop).
+6. Block runs and run 2, beside the warm run in a second process: pump
+   currents, filter R, C1 and C2, Kvco and its pole at the loop's band and
+   preset, and the divider delay; then the settling run with transistor bias,
+   detector, pump, filter and window comparator and a behavioural ring and
+   dividers (f = 800 MHz + Kvco (vp - vctrl0) behind the measured Kvco pole,
+   divided by 16), started in lock with the first reference edge 1 ns early,
+   3.6 us after the step at reltol 1e-5.
+7. Comparison. ``scivane/linear.py`` with the block runs' values, the
    detector gain in place of the static pump current and the divider delay
-   as the loop's only delay (the pump's charge arrives as a pulse at the
-   reference edge), run from run 2's own first error over the same run
-   length and read by the same code, gives ``model_settling_ns`` and
+   as the loop's only delay, run from run 2's own first error over the same
+   run length and read by the same code, gives ``model_settling_ns`` and
    ``model_peak_error_ps``. ``settling_error_pct`` and ``peak_error_pct`` are
    their distances from run 2 as a share of run 2's.
 
-``locked`` is 1 only when run 1's lock window, its step correction, the
-logic's lock and gate where the logic runs, and run 2's settling (within 100 ps, and 10 ps of drift
-in its last 20 cycles) all pass. ``cpu_s`` is the CPU time of the bench and
-all its ngspice runs.
-
-The logic in the transistor loop is built (``python3 benches/loop.py
---logic``, with kit-cell bridges and delays, and the preset pulse through kit
-or2 and and2 gates), but it has not run to the end. With d_cosim in the deck
-each whole-top run took about four times the CPU (the 72 ns alignment run
-took about 4 minutes against 1 minute at tt), so the 0.66 us run would take
-40 minutes or more. Sign-off therefore runs the bench codes, ``logic_lock``
-and ``gate_open`` are not printed, and the transistor loop with the logic
-stays pending.
+Lock is judged as architecture section 8 defines it (``measure.locked``).
+Every edge error of the last 20 cycles before the step must lie within
+100 ps, fb must have one edge a cycle, and the movement still to come must be
+within 10 ps. That movement comes from a least-squares fit of the 20 errors
+to a level plus one exponential with the loop's slowest time constant, R C1
+from the filter's block run at the corner (``measure.slow_tail``), and is the
+fitted last error less the level. A record that starts 30 ps from its level
+and decays with R C1 reads 0 in ``tests/test_measure.py``. ``step_correction``
+is 1 when the first error after the step is over 0.5 ns and each of the next
+three is smaller. ``locked`` is 1 only when run 1's lock, its step correction,
+the logic's lock and gate where the logic runs, and run 2's lock all hold.
+A run judged unlocked prints no ``spur_dbc``, ``power_mw`` or
+``carrier_mhz``, so those rows fail as not measured.
 
 The spur is the windowed transform of clk_out at the exact carrier, from the
-edge count, and at the carrier plus and minus 50 MHz, not the nearest FFT bin.
-The measurement code is ``scivane/measure.py`` (``carrier_from_edges``,
-``tone_amplitude``, ``spur_dbc``, ``drift``), with known-answer tests in
-``tests/test_measure.py``.
+edge count, and at the carrier plus and minus 50 MHz, over the 20 judged
+cycles. Power is the mean supply power over the same cycles.
 
-The bench ran to the end at tt (``signoff sim signoff/scivane.toml loop
---corner tt``, schematic, with the design as merged at 02:00 UTC and the band
-probes then at codes 4 and 16). Its one start at ss failed in the band step,
-and the band step alone, run again with the probes at codes 2 and 12, gave
-band 2 at ss (686.4, 801.5 and 859.3 MHz at vl, vmid and vh, first preset
-0.8509 V). ss and ff have not been run to the end, because a corner takes
-about 30 minutes of CPU under the machine's load and only one ngspice run went
-at a time. The figures at tt are listed below, each with its run.
+Each ngspice deck writes its log into the run folder as it runs, and is
+stopped at four times its expected CPU (about 1.5 s a simulated nanosecond
+for the whole top, 120 s for the start deck's operating point) by a kernel
+CPU limit, or at three times that in wall time. ``cpu_s`` is the CPU time of
+the bench and all its ngspice runs.
+
+The bench gave the figures below, each from ``signoff sim
+signoff/scivane.toml loop --corner C`` on commit 738e1ed (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 22 28
+   :widths: 34 16 16 16 18
 
    * - Figure
      - tt
+     - ss
+     - ff
      - Run
-   * - ``band``
-     - 6
+   * - ``band``, ``kvco_mhz_per_v``
+     - 4, 540.5
+     - 0, 456.6
+     - 11, 567.2
      - oscillator runs
-   * - ``kvco_mhz_per_v`` (fit at the first preset)
-     - 466.4
-     - oscillator runs
-   * - ``vctrl_preset``
-     - 0.86325 V
-     - alignment (2 presets, 4 whole-top runs)
+   * - ``vctrl_preset`` (V)
+     - 0.86891
+     - 0.85471
+     - 0.93915
+     - alignment
    * - ``start_frequency_error_pct``
-     - -0.0144
+     - -0.0024
+     - -0.0028
+     - 0.0003
      - alignment
-   * - ``ref_delay_ps``
-     - 124.4
-     - alignment
+   * - ``static_error_ps``, ``detector_gain_ua``
+     - 18.18, 11.786
+     - 6.15, 9.904
+     - 24.99, 14.376
+     - detector and pump deck
+   * - ``icp_ua``, ``rc1_ns``
+     - 10.022, 960.1
+     - 7.989, 1292.5
+     - 12.571, 708.1
+     - block runs
+   * - ``kvco_step_mhz_per_v``, ``kvco_pole_mhz``
+     - 559.7, 20.6
+     - 547.5, 14.0
+     - 558.0, 27.8
+     - block runs
+   * - ``divider_delay_ps``
+     - 381
+     - 502
+     - 303
+     - block runs
+   * - ``warm_error_ps``, ``warm_static_error_ps``
+     - 23.04, 0.16
+     - 70.26, -8.09
+     - 76.59, 21.67
+     - warm run
    * - ``lock_run_locked``
      - 1
+     - 1
+     - 1
      - run 1, transistors
-   * - ``drift_ps`` (last 20 errors before the step)
-     - -3.42
+   * - ``remaining_ps`` (limit 10), ``level_ps``
+     - -0.63, -4.05
+     - 8.41, -35.09
+     - -3.18, -13.45
      - run 1
-   * - ``final_error_ps`` (static offset)
-     - -0.32
-     - run 1
-   * - ``start_error_ps``
-     - -3.34
+   * - ``start_error_ps``, ``final_error_ps``
+     - 3.17, -4.82
+     - -6.79, -25.32
+     - 21.03, -17.66
      - run 1
    * - ``step_ps``, ``step_correction``
-     - 998.9, 1
+     - 1003.24, 1
+     - 975.462, 1
+     - 989.215, 1
      - run 1
-   * - ``carrier_mhz`` (clk_out edge count)
-     - 800.011
+   * - ``carrier_mhz``
+     - 800.01
+     - 800.021
+     - 800.031
      - run 1
-   * - ``spur_dbc``
-     - -50.66
+   * - ``spur_dbc`` (limit -32)
+     - -55.26
+     - -55.64
+     - -55.29
      - run 1
-   * - ``power_mw``
-     - 7.542
+   * - ``power_mw`` (limit 12 at tt)
+     - 7.72114
+     - 6.21757
+     - 10.0059
      - run 1
-   * - ``icp_ua``, ``kvco_step_mhz_per_v``, ``kvco_pole_mhz``,
-       ``divider_delay_ps``
-     - 19.937, 444.8, 84.2, 381
-     - block runs
-   * - ``settle_locked``, ``settle_drift_ps``
-     - 1, -1.26
+   * - ``settle_locked``, ``settle_remaining_ps``
+     - 1, -2.29
+     - 1, -5.26
+     - 1, -0.66
      - run 2, behavioural ring and dividers
-   * - ``settling_ns``
-     - 1039.0
+   * - ``settle_level_ps``
+     - 18.20
+     - 6.80
+     - 24.41
      - run 2
-   * - ``peak_error_ps``
-     - 102.8
+   * - ``settling_ns``, ``peak_error_ps``
+     - 822.413, 108.169
+     - 625.455, 128.473
+     - 851.24, 110.473
      - run 2
    * - ``model_settling_ns``, ``model_peak_error_ps``
-     - 870.6, 86.7
+     - 868.1, 112.0
+     - 608.4, 138.9
+     - 901.5, 114.2
      - model
    * - ``settling_error_pct`` (limit 20)
-     - 16.21
+     - 5.56
+     - 2.72
+     - 5.91
      - model against run 2
    * - ``peak_error_pct`` (limit 20)
-     - 15.72
+     - 3.56
+     - 8.11
+     - 3.39
      - model against run 2
    * - ``locked``
      - 1
+     - 1
+     - 1
      - runs 1 and 2
    * - ``cpu_s``
-     - 1883
-     - whole bench, load average 4 to 9 on 8 cores
+     - 1542
+     - 864
+     - 2162
+     - whole bench
 
-Every loop row is met at tt on the schematic: lock_typical, lock, ref_spur
-(-50.66 dBc), power (7.542 mW), model_settling (16.21%) and model_peak_phase
-(15.72%). Before these repairs the same bench read a static offset of
--10.3 ps at tt and 102.3 ps at ss (unfinished acquisition), and the first
-repaired run at tt, with the earlier detector drive, drifted -24.6 ps over its
-lock window toward the pump's offset (locked 0).
+Every loop row is met at tt, ss and ff on the schematic: lock_typical, lock,
+ref_spur, power at tt, model_settling and model_peak_phase. The remaining
+movement at ss, 8.41 ps against the 10 ps bound, leaves little room. The
+wall times were 22.5, 12.5 and 32.5 minutes with the three corners run
+beside other benches.
 
-The bench's CPU at tt, 1,883 s under the machine's load, is over the
-10 minutes a corner aimed for, so its time-out was raised to 100 minutes to
-keep the CPU under a third of it.
-
-The filter zero was left where it was (R 16 kohm, C1 60 pF, C2 1.5 pF).
-``scivane/linear.py`` with the Kvco measured on the earlier ring bias
-(457 MHz/V at tt, with an 80 MHz pole), Icp 20 uA and R 16 kohm shows that the bandwidth and peaking rows would
-allow C1 30 pF and C2 1 pF (bandwidth 1.88 to 2.64 MHz, peaking at most
-1.64 dB over Kvco +-15%, model), but the run does not shorten. After the
-1 ns step the error undershoots by about the zero-to-crossover ratio times
-the step and then decays with the zero's time constant, so a higher zero
-gives a shorter but larger tail. Settling to 50 ps goes from 1039 ns (C1
-60 pF) to 908 ns (30 pF), settling to 100 ps from 178 ns to 484 ns, and the
-time after which the last 20 errors stay within 100 ps and drift less than
-10 ps stays at 1.7 to 1.9 us (model). These figures come from one-off
-scripts over ``linear.settling_time``, ``linear.bandwidth_hz``,
-``linear.peaking_db`` and ``linear.step_error`` that the project does not
-keep. The loop values were later changed to Icp 10 uA, R 24 kohm and C1 40 pF
-(section Phase-domain model), and this bench has not been run on them.
+Run 1 does not start at run 2's static error. At ff the whole top rests at
+66.6 ps (a run started cold from the operating point, commit 396536f) against
+run 2's 24.4 ps, so run 2's level is not the whole top's, and it is printed
+as ``settle_level_ps`` only. The warm run gives the whole top's own rest.
 
 Earlier design
 --------------
