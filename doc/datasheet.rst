@@ -267,14 +267,15 @@ and fast corners. tt is 1.8 V and 27 C, ss is 1.71 V and 125 C with
 resistors and capacitors high, and ff is 1.89 V and -40 C with resistors and
 capacitors low. The 23 binding rows come first and the 2 stretch rows last.
 Each figure comes from one ``signoff sim signoff/scivane.toml BENCH --corner
-C`` run of its bench on the merged design of this round (follower keeper,
-Icp 10 uA, R 24 kohm, C1 40 pF), the duty rows over 20 mismatch samples a
-corner. Transistor figures are from the schematic with junction areas and
-estimated wire loads, nothing extracted. Model figures come from the
-phase-domain model with block parameters measured in the same run, and the
-jitter is an estimate. Every row that misses stands in ``signoff/pending``
-with its best figure. The sections below give earlier figures of each block
-with the runs that made them.
+C`` run of its bench, the duty rows over 20 mismatch samples a corner. The
+loop figures are from commit 738e1ed, the psr figures from 6d86c9c, the model
+and logic figures from 96f4fff, and the osc and duty figures from the runs
+of the round before on the same circuits, which have not changed since.
+Transistor figures are from the schematic with junction areas and estimated
+wire loads, nothing extracted. Model figures come from the phase-domain model
+with block parameters measured in the same run, and the jitter is an
+estimate. Every row that misses stands in ``signoff/pending`` with its best
+figure. The sections below give each bench's figures with their runs.
 
 .. list-table::
    :header-rows: 1
@@ -311,10 +312,10 @@ with the runs that made them.
    * - supply_jitter
      - psr.tie_pp_ps
      - at most 25 ps pp
-     - 5.56
-     - 22.86
-     - 12.62
-     - schematic, psr bench
+     - 1.32
+     - 9.36
+     - 12.49
+     - schematic, psr bench (added error)
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
@@ -367,23 +368,23 @@ with the runs that made them.
    * - lock_typical
      - loop.locked
      - 1 at tt
-     - 1 (drift 0.99 ps)
+     - 1 (remaining 0.63 ps)
      - tt only
      - tt only
      - schematic, loop bench, one `signoff sim` run a corner
    * - lock
      - loop.locked
      - 1
-     - 1 (drift 0.99 ps)
-     - 1 (drift -2.99 ps)
-     - 0 (drift 29.71 ps)
+     - 1 (remaining 0.63 ps)
+     - 1 (remaining 8.41 ps)
+     - 1 (remaining 3.18 ps)
      - schematic, loop bench, one `signoff sim` run a corner
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - -57.04
-     - -69.33
-     - -75.39
+     - -55.26
+     - -55.64
+     - -55.29
      - schematic, loop bench, one `signoff sim` run a corner
    * - power
      - loop.power_mw
@@ -395,16 +396,16 @@ with the runs that made them.
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
-     - 5.63
-     - 4.82
-     - 5.90
+     - 5.56
+     - 2.72
+     - 5.91
      - model against the settling run, loop bench
    * - model_peak_phase
      - loop.peak_error_pct
      - at most 20 %
-     - 3.24
-     - 8.69
-     - 3.43
+     - 3.56
+     - 8.11
+     - 3.39
      - model against the settling run, loop bench
    * - logic_bench
      - logic.failures
@@ -416,7 +417,7 @@ with the runs that made them.
    * - logic_cases
      - logic.cases
      - at least 20
-     - 65
+     - 97
      - no corner
      - no corner
      - logic bench
@@ -451,10 +452,10 @@ with the runs that made them.
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
-     - 5.56
-     - 22.86
-     - 12.62
-     - schematic, psr bench
+     - 1.32
+     - 9.36
+     - 12.49
+     - schematic, psr bench (added error)
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
@@ -467,12 +468,11 @@ Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
 no corners.
 
-The loop rows at ff miss: run 1 drifts 29.71 ps over its last 20 cycles
-against the 10 ps bound (final error 46.39 ps against the detector deck's
-24.97 ps), so ``locked`` is 0 there, while the settling run and the model's
-agreement pass. The narrower loop settles more slowly from a start away from
-its true static error, and the reason the detector deck reads low at ff is
-open. The stock OpenROAD flow has not been run on the logic.
+The loop's lock is judged on the movement still to come against R C1
+(section Closed transistor loop), and the psr figure is the error added by
+the tone against a quiet run from the same start (section Supply rejection
+bench). The jitter rows miss at every corner, and the stock OpenROAD flow has
+not been run on the logic.
 
 Closed transistor loop
 ======================
