@@ -444,6 +444,86 @@ shows its repair.
        10 minutes aimed for. The time-out was raised to 100 minutes to keep
        the CPU under a third of it. ss and ff not run.
 
+Review of the design at three corners
+=====================================
+
+The design was read against its own runs at tt, ss and ff: its netlists, the
+loop, model, psr and osc benches, the pending list, and operating points of
+the ring bias and ring at the crossings. The cases below are those that the
+benches' judgement answers. W1 to W3 and W6 change the ring core and its
+bias, and are not yet repaired (they stand in ``signoff/pending``). Each
+covering run is ``signoff sim signoff/scivane.toml BENCH --corner C`` on the
+commit named (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W4
+     - The loop bench at ff read locked = 0 (drift 29.7 ps over its last 20
+       cycles), yet printed spur_dbc -75.39 dBc, which the README and
+       datasheet listed as met.
+     - major
+     - A run judged unlocked prints no ``spur_dbc``, ``power_mw`` or
+       ``carrier_mhz``, so those rows fail as not measured. The documents
+       give the figures of locked runs only.
+     - ``loop`` at ss on commit 2a7a52c, judged unlocked, printed neither,
+       and sign-off read ref_spur and power as not measured. ``loop`` at tt,
+       ss and ff on 738e1ed: locked at every corner, spur -55.26, -55.64 and
+       -55.29 dBc.
+   * - W5
+     - Lock was judged on 20 cycles after 5 lead cycles with a 10 ps drift
+       bound, while R C1 is 0.96 us (48 reference cycles) at tt, so a loop
+       30 ps from its static error passed. The ff run started 21 ps from its
+       own static error.
+     - major
+     - The last 20 errors are fitted to a level plus one exponential with
+       the corner's measured R C1, and the movement still to come must be
+       within 10 ps (``measure.slow_tail``). Run 1 restarts from a warm
+       closed-loop run at the loop's own rest error and filter voltage, and
+       run 2 lasts 3.6 us. Run 2's static error was not used, because at ff
+       the whole top rests at 66.6 ps against run 2's 24.4 ps.
+     - ``tests/test_measure.py``: records 30 ps off decaying with R C1
+       (either sign) and with 0.85 R C1 read 0, a settled record reads 1.
+       ``loop`` on 738e1ed: remaining movement -0.63, 8.41 and -3.18 ps at
+       tt, ss and ff, locked at every corner. The ss run on 2a7a52c,
+       started cold at the detector's static error, read 39.80 ps (unlocked).
+   * - W7
+     - The psr bench with the tone removed read 17.58 ps at ss and 6.05 ps
+       at tt. At ss the ring was still drifting across the window, and at tt
+       about 2.9 ps was the alternation of successive clk_out edges. At tt
+       the ring's response and the buffer's delay nearly cancelled at 25 MHz
+       (5.56 ps), and at 50 MHz the bench read 8.88 ps.
+     - major
+     - ``psr.tie_pp_ps`` is the added error: the tone run's clk_out edges
+       less those of the same deck with a quiet supply from the same start,
+       less their line. The ring's part, from o3p and o3n, is printed beside
+       it, with the quiet run's own error, period jitter and alternation.
+       The drift and the alternation are common to both runs and cancel.
+     - ``tests/test_psr.py`` (a known modulation under a shared drift and
+       alternation, a missing or extra edge must fail). ``psr`` on 6d86c9c:
+       1.32, 9.36 and 12.49 ps at clk_out, 10.64, 4.42 and 15.00 ps at the
+       ring, at tt, ss and ff. At 50 MHz (commit 4bad01d, 100 steps a cycle)
+       5.79 ps at tt and 9.61 ps at ss. The tt figure is still a
+       cancellation, which the ring's part shows.
+   * - W8
+     - A loop-bench deck at ss (band 12, vctrl preset 0.836 V) failed gmin
+       and source stepping and ran 32 CPU-minutes in the transient operating
+       point with no output, while the bench waited for a one-hour time-out
+       and kept no log.
+     - minor
+     - One operating-point search a corner, in a start deck bounded at
+       480 s of CPU. Every other whole-top deck sets every node to a saved
+       state by ``.ic`` and runs on KLU. Each deck writes its log as it runs
+       and is stopped at four times its expected CPU.
+     - ``loop`` at tt, ss and ff on 738e1ed: the start deck converged in
+       true gmin stepping at every corner, and no other deck searched.
+
 Review of the logic's sequences
 ===============================
 
