@@ -1160,3 +1160,55 @@ Each names the run that showed it.
        stopped reference, before the loss, so the loop relocked from a
        moved code.
      - A drift step is made only at the end of a window that matched.
+   * - Loop bench at ff (commit 2a7a52c): "align0b: ck moved from 798.10 to
+       799.05 MHz while the detector should be idle".
+     - The two halves of one fb period hold different parts of the
+       dividers' load pattern on ck (ck periods of 793 to 804 MHz around the
+       fb edges), so comparing them read a steady ring as moving.
+     - The count over a whole fb period is checked against the whole fb
+       period half a period earlier (commit 396536f).
+   * - Loop bench at ss (commit 2a7a52c): locked 0, movement still to come
+       39.80 ps. Run 1 started at the detector's static error (2.5 ps) and
+       its error reached 71 ps.
+     - Started from the operating point, the ring bias settles for over
+       200 ns (the replica's cascode gate rose 1.5 mV in 240 ns), and the
+       loop took that for a frequency error.
+     - A warm closed-loop run comes first, and run 1 restarts from its end.
+   * - Loop bench at ff, started cold (commit 396536f): locked, but the
+       whole top rested at 66.6 ps against run 2's static error of 24.4 ps.
+     - Run 2's behavioural ring and dividers do not give the whole top's
+       own rest error.
+     - Run 1 is placed at the warm run's own rest error, not run 2's.
+   * - Loop bench at ss with the warm run's filter held (commit a9c6d12):
+       locked 0, 42.19 ps still to come.
+     - The held ring ran about 1e-4 off the free loop's frequency, so the
+       released loop pulled in during the judged window.
+     - The warm run closes the loop (commit 09a2799).
+   * - Loop bench at ss and ff (commit 09a2799): "warm.raw: no such raw
+       file".
+     - A variable name clash in the bench left the warm run's state unsaved.
+     - The warm run writes its node voltages to a print file of its own
+       (commit 5153cca).
+   * - Loop bench at tt (commit 5153cca): warm errors from -4989 ps, run 1
+       at -142 ps, unlocked.
+     - The warm deck's 2 ns output step moved the dividers' first fb edge
+       5 ns earlier than in the alignment decks.
+     - Every whole-top deck uses the same output step (commit 738e1ed).
+   * - psr bench at ss (commit 0d1bdc3): 807.82 MHz, and 808.02 MHz in a
+       rerun at 200 steps a cycle, at the edge of the 1% tolerance.
+     - The tuning runs read a few cycles after each vctrl step.
+     - A one-tone-period quiet run of the ripple deck trims vctrl first
+       (commit 185385f): 800.39 MHz at ss.
+   * - psr split at tt (commit 185385f): "pairs lie apart by more than a
+       quarter period".
+     - The tone on the ring bias alone moves clk_out by up to 445 ps, more
+       than the 312 ps bound on a pair of edges.
+     - The bound is half a period (commit fec509c). The index and count
+       checks still catch a lost edge.
+   * - psr bench with the quiet control at 200 steps a cycle (commit
+       3936de7): 971 s of CPU at tt, with about twice that projected at ss.
+     - The quiet run doubles the simulation.
+     - The two decks run side by side, and at 100 steps a cycle the added
+       error moved by 0.06 ps at tt and 0.03 ps at ss. The bench was kept at
+       200 steps, the count used for jitter, at 653 to 698 s a corner with
+       the corners run three at a time (commit 6d86c9c).
