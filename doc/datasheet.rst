@@ -1122,6 +1122,50 @@ the same grid for 2 us, then fb stops. In ngspice 45 it read gate_en 0 at
 hold 0, gate_en 1 and lock 1 at 1.9 us, and gate_en 0 and lock 0 at 2.9 us,
 after fb stopped.
 
+``make loop-logic CORNER=tt`` runs the loop bench (section Closed transistor
+loop) with ``--logic``: the codes, hold and gate_en come from scivane_ctrl
+under d_cosim, started locked at N = 16 in the bench's band at fine code 6,
+through kit gates with the kit's own delays (dfxtp_1 clock to output and
+buf_1 from the kit's Liberty), and a preset pulse through kit or2 and and2
+gates holds the code pins until the logic's first values arrive. Each
+whole-top deck then takes about four times the CPU, so the run stays outside
+sign-off. It ran to the end at tt twice with the loop bench of the round
+before (cold start of run 1 at the detector's static error), once on the
+logic before the loss-of-lock repair (commit a8bbe1b) and once after it
+(commit f1c0058), and both gave the figures below (schematic). The logic's
+lock and the gate stayed high through the run, the 1 ns step included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - tt
+     - Note
+   * - ``locked``, ``lock_run_locked``, ``step_correction``
+     - 1, 1, 1
+     - run 1 and run 2
+   * - ``logic_lock``, ``gate_open``
+     - 1, 1
+     - lock and gate_en high from the preset to the run's end
+   * - ``drift_ps``, ``final_error_ps``
+     - -4.03, 18.85
+     - last 20 cycles before the step
+   * - ``step_ps``
+     - 1014.46
+     - first error after the step
+   * - ``spur_dbc``, ``power_mw``
+     - -73.46, 7.704
+     - run 1
+   * - ``settling_error_pct``, ``peak_error_pct``
+     - 5.84, 3.40
+     - model against run 2
+   * - ``cpu_s``
+     - 2361 and 2636
+     - whole bench, the two runs
+
+ss and ff have not been run with the logic in the loop.
+
 Event-driven loop model
 =======================
 
