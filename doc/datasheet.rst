@@ -1127,13 +1127,12 @@ loop) with ``--logic``: the codes, hold and gate_en come from scivane_ctrl
 under d_cosim, started locked at N = 16 in the bench's band at fine code 6,
 through kit gates with the kit's own delays (dfxtp_1 clock to output and
 buf_1 from the kit's Liberty), and a preset pulse through kit or2 and and2
-gates holds the code pins until the logic's first values arrive. Each
-whole-top deck then takes about four times the CPU, so the run stays outside
-sign-off. It ran to the end at tt twice with the loop bench of the round
-before (cold start of run 1 at the detector's static error), once on the
-logic before the loss-of-lock repair (commit a8bbe1b) and once after it
-(commit f1c0058), and both gave the figures below (schematic). The logic's
-lock and the gate stayed high through the run, the 1 ns step included.
+gates holds the code pins until the logic's first values arrive. The logic
+runs in the warm run and in run 1. Each whole-top deck then takes about four
+times the CPU, so the run stays outside sign-off. On commit 55806f9 (the
+loop bench and the logic as they stand) it ran to the end at tt and gave the
+figures below (schematic). The logic's lock and the gate stayed high through
+run 1, the 1 ns step included.
 
 .. list-table::
    :header-rows: 1
@@ -1144,25 +1143,35 @@ lock and the gate stayed high through the run, the 1 ns step included.
      - Note
    * - ``locked``, ``lock_run_locked``, ``step_correction``
      - 1, 1, 1
-     - run 1 and run 2
+     - runs 1 and 2
    * - ``logic_lock``, ``gate_open``
      - 1, 1
      - lock and gate_en high from the preset to the run's end
-   * - ``drift_ps``, ``final_error_ps``
-     - -4.03, 18.85
-     - last 20 cycles before the step
+   * - ``remaining_ps``, ``level_ps``
+     - 3.93, -10.44
+     - last 20 cycles before the step, against R C1
+   * - ``start_error_ps``, ``final_error_ps``
+     - 1.81, -5.62
+     - run 1
    * - ``step_ps``
-     - 1014.46
+     - 993.66
      - first error after the step
    * - ``spur_dbc``, ``power_mw``
-     - -73.46, 7.704
+     - -70.19, 7.704
      - run 1
    * - ``settling_error_pct``, ``peak_error_pct``
-     - 5.84, 3.40
+     - 6.24, 3.86
      - model against run 2
    * - ``cpu_s``
-     - 2361 and 2636
-     - whole bench, the two runs
+     - 2342
+     - whole bench
+
+Two earlier runs at tt with the loop bench of the round before (run 1
+started cold at the detector's static error, lock judged by a 10 ps drift
+bound), on the logic before the loss-of-lock repair (commit a8bbe1b) and
+after it (commit f1c0058), gave the same figures as each other: locked 1,
+logic_lock 1, gate_open 1, drift -4.03 ps, spur -73.46 dBc, 2361 and 2636 s
+of CPU.
 
 ss and ff have not been run with the logic in the loop.
 
