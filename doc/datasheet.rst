@@ -478,11 +478,11 @@ Closed transistor loop
 ======================
 
 The ``loop`` bench (``benches/loop.py``) runs every analog block as
-transistors at the corner that sign-off gives it. The closed loop needs about
-2 us after the 1 ns step to settle within the lock bound (model, at the
-corner's R C1 of 0.71 to 1.29 us), and the whole top costs about 1.5 s of CPU
-a simulated nanosecond, so one run to the end would take about 50 minutes a
-corner. The bench therefore uses the specification's two-run form, and every
+transistors at the corner that sign-off gives it. The settling run needs
+3.6 us after the 1 ns step before its last 20 errors come within the lock
+bound (at the corner's R C1 of 0.71 to 1.29 us), and the whole top costs up to
+about 1.5 s of CPU a simulated nanosecond, so a transistor run of that length
+would take about 90 minutes a corner. The bench therefore uses the specification's two-run form, and every
 figure it prints names its run. It works in the steps below.
 
 1. Band. Oscillator runs (bias, ringbias and the ring core loaded by d2s,
@@ -1920,8 +1920,10 @@ errors of the linear model at tt (N = 16, band 7, detector gain 11.6 uA
 scaled from the earlier 23.10 against 19.94 uA) still drift by 6.3 ps with
 these values, against 4.4 ps with the earlier ones, and a run of 2.8 us
 brings the drift back to 3.9 ps (model, one-off script over
-``linear.step_error`` and ``measure.drift``, not kept). The settling run now
-lasts 2.8 us.
+``linear.step_error`` and ``measure.drift``, not kept). Once lock was judged on
+the movement still to come against R C1, 2.8 us left the last 20 errors 7 to
+10 ps from their level (model estimate), and the settling run now lasts
+3.6 us (section Closed transistor loop).
 
 Behavioural loop
 ================

@@ -43,8 +43,9 @@ from the phase-domain model.
        1 ns reference step each way and one fine unit raise no loss of lock,
        with the count captured 7.0 ns from any change of it, and a slip of
        several cycles raises it. The transistor loop with the logic through
-       d_cosim (``loop --logic``) is built but has not run to the end, so it
-       is pending.
+       d_cosim (``make loop-logic``) ran to the end at tt on commit 55806f9,
+       locked with the logic's lock and the gate held through the 1 ns step.
+       It runs outside sign-off, and ss and ff are pending.
    * - DR2
      - Drift tracking steps on every flagged compare while the fine switch
        gate is still below threshold, so the code runs away and the loop
