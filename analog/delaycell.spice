@@ -2,7 +2,7 @@
 * delaycell.spice -- differential ring stage
 * ==============================================================================
 
-.subckt delaycell vdd vss inp inn outp outn vbn vbp
+.subckt delaycell vdd vss inp inn outp outn vbf vbn vbp
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -36,10 +36,18 @@ xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=9 ad=2.61 as=2.
 * ------------------------------------------------------------------------------
 * Tails
 * ------------------------------------------------------------------------------
-* 3 um / 0.3 um unit fingers at 50 uA each, matched to the vbn diode in ringbias:
-* 14 units for the input pair and 4 for the cross pair (0.9 mA at vmid).
-xm7 tailc  vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 nf=14 ad=6.09 as=6.96 pd=46.1 ps=52.6
-xm8 tailxc vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
+* Each tail is split into a fixed part on vbf, the filtered reference, and a
+* control part on vbn from the V-to-I. The fixed part (12 of 18 units at vmid)
+* carries no control-path noise; the control part carries the whole tuning
+* range. Relative flicker noise of a strong-inversion source goes as
+* 1 / (I L^2), so both parts run at L = 2 um, the replica's length too.
+* Fixed unit 20/2 (Vdsat near 0.19 V at 50 uA); control unit 5/2, narrower so
+* that vbn's gate load stays small for the Kvco pole (Vdsat near 0.38 V).
+* Input-pair tail: 9 fixed and 5 control units; cross-pair tail: 3 and 1.
+xm7  tailc  vbf vss vss sky130_fd_pr__nfet_01v8 w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+xm7c tailc  vbn vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm8  tailxc vbf vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xm8c tailxc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Cascodes: the pair's source follows the ring's common mode, which the loads
 * tie to vdd. Without them the tails' output conductance and their drain-gate
@@ -52,7 +60,7 @@ xm10 tailx vbc tailxc vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.
 * resistor starts it: with vbp high and vbc at 0 the replica loop would hold
 * both there. The 0.5 pF keeps the tail-node ripple off vbc.
 xm11 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm12 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm12 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr1  vdd vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
 xc1  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

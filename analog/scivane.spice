@@ -21,8 +21,8 @@ xwcomp  vdd vss ref vctrl vl vh ib_comp hi lo wcomp
 * ------------------------------------------------------------------------------
 * Oscillator
 * ------------------------------------------------------------------------------
-xrbias  vdd vss vctrl vmid ib_ring ib_swing vbn vbp ringbias
-xcore   vdd vss vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 hold
+xrbias  vdd vss vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
+xcore   vdd vss vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 hold
 +       o1p o1n o2p o2n o3p o3n ringcore pbot={pbot}
 
 * ------------------------------------------------------------------------------
@@ -52,6 +52,7 @@ cw_dn      dn       vss 2f
 cw_dnb     dn_b     vss 2f
 cw_vctrl   vctrl    vss 10f
 cw_vzero   vzero    vss 5f
+cw_vbf     vbf      vss 10f
 cw_vbn     vbn      vss 10f
 cw_vbp     vbp      vss 10f
 cw_o3p     o3p      vss 3f

@@ -416,8 +416,8 @@ def oscillator(band, fine, vctrl_source):
     lines += bias_outputs("xbias", "vddb", {"ib_ring": "ib_ring", "ib_swing": "ib_swing",
                                             "ib_buf": "ib_buf", "vmid": "vmid"})
     lines += vctrl_source
-    lines += ["xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
-              "xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
+    lines += ["xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
+              "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
               + f" 0 o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
               "xd2s vdd 0 o3p o3n ib_buf ck d2s",
               f"cck ck 0 {CK_LOAD}"]
@@ -771,22 +771,22 @@ def noise_table(run, name):
 def ring_noise(run, vctrl, bias_points):
     """Differential short-circuit noise current (A^2/Hz) of one stage at each bias point.
 
-    The stage's vbn and vbp are held at their operating values, so the ring bias's own
+    The stage's vbf, vbn and vbp are held at their operating values, so the ring bias's own
     noise is left to the frequency-modulation deck."""
     vdd = corner()["vdd"]
     lines = preamble("ring stage noise at the cycle's bias points")
     lines += [f"vdd vdd 0 {vdd}"]
     lines += bias_outputs("xbias", "vdd", {"ib_ring": "ib_ring", "ib_swing": "ib_swing", "vmid": "vmid"})
     lines += [f"vctl vctrl 0 {vctrl:.5f}",
-              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
-              "vbns cbn 0 0.5", "vbps cbp 0 0.5",
+              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
+              "vbfs cbf 0 0.5", "vbns cbn 0 0.5", "vbps cbp 0 0.5",
               "vip inp 0 dc 1.5 ac 1", "vin inn 0 1.5", "vop outp 0 1.5", "von outn 0 1.5",
-              "xcell vdd 0 inp inn outp outn cbn cbp delaycell",
+              "xcell vdd 0 inp inn outp outn cbf cbn cbp delaycell",
               "* differential current (ip - in) / 2 as a voltage",
               "hdp ndp 0 vop 0.5", "hdm ndm ndp von -0.5",
               ".options sparse", ".control", "set num_threads=1",
-              "op", "let bn = v(vbn)", "let bp = v(vbp)",
-              "alter vbns dc = $&bn", "alter vbps dc = $&bp"]
+              "op", "let bf = v(vbf)", "let bn = v(vbn)", "let bp = v(vbp)",
+              "alter vbfs dc = $&bf", "alter vbns dc = $&bn", "alter vbps dc = $&bp"]
     for j, (vinp, vinn, voutp, voutn) in enumerate(bias_points):
         lines += [f"alter vip dc = {vinp:.5f}", f"alter vin dc = {vinn:.5f}",
                   f"alter vop dc = {voutp:.5f}", f"alter von dc = {voutn:.5f}",
@@ -814,10 +814,10 @@ def fm_noise(run, vctrl, common_in, common_out):
     lines += [f"vdd vdd 0 {vdd}", f"vddc vddc 0 {vdd}"]
     lines += bias_outputs("xbias", "vdd", {"ib_ring": "ib_ring", "ib_swing": "ib_swing", "vmid": "vmid"})
     lines += [f"vctl vctrl 0 dc {vctrl:.5f} ac 1",
-              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
+              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
               f"vip inp 0 {common_in:.5f}", f"vin inn 0 {common_in:.5f}",
               f"vop outp 0 {common_out:.5f}", f"von outn 0 {common_out:.5f}",
-              "xcell vddc 0 inp inn outp outn vbn vbp delaycell",
+              "xcell vddc 0 inp inn outp outn vbf vbn vbp delaycell",
               "hload nload 0 vddc 1",
               ".options sparse", ".control", "set num_threads=1",
               f"noise v(nload) vctl {NOISE_SWEEP}",

@@ -36,8 +36,8 @@ vsweep vddw  0 {vdd}
 * ------------------------------------------------------------------------------
 
 xbias  vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias
-xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
-xring  vdd 0 vbn vbp o1p o1n o2p o2n o3p o3n ring
+xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
+xring  vdd 0 vbf vbn vbp o1p o1n o2p o2n o3p o3n ring
 xcoarse vdd 0 o1p o1n o2p o2n o3p o3n c0 c1 c2 c3 c4 coarsearray pbot=0.2
 
 * The fine array at mid code, as its twelve units with their gates at the

@@ -49,8 +49,8 @@ vf9  f9  0 0
 vf10 f10 0 0
 vf11 f11 0 0
 
-xbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
-xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
+xbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
+xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
 + o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
 
 * ring load: d2s, its clock into div2, cgate and wire (estimate)

@@ -250,8 +250,8 @@ def oscillator(name, segments):
     lines = preamble(f"{name}: ring core, bands {bands}")
     lines += [f"vdd vdd 0 {VDD}", f"vddb vddb 0 {VDD}",
               "xbias vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
-              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
-              "xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 "
+              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
+              "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 "
               f"0 o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
               "xd2s vdd 0 o3p o3n ib_buf ck d2s",
               "xdiv2 vdd 0 ck q div2",

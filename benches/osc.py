@@ -242,8 +242,8 @@ def deck(name, env, pbot, fine, segments, tmax):
     lines += [".option method=trap noinit klu", "",
               f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}",
               "xbias vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
-              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
-              "xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
+              "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
+              "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
               + f" 0 o1p o1n o2p o2n o3p o3n ringcore pbot={pbot}",
               "xd2s vdd 0 o3p o3n ib_buf ck d2s",
               "xdiv2 vdd 0 ck q div2",

@@ -177,8 +177,8 @@ class Bench:
         """Bias, ring bias, ring core, d2s, div2, divn and cgate as the top wires them."""
         return [
             "xbias vdd_bias 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
-            "xrbias vdd_ringbias 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
-            "xcore vdd_core 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0 "
+            "xrbias vdd_ringbias 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
+            "xcore vdd_core 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0 "
             f"o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
             "xd2s vdd_buffer 0 o3p o3n ib_buf ck d2s",
             "xgate vdd_buffer 0 rst_n ck gate_en clk_out cgate",
@@ -192,7 +192,7 @@ class Bench:
             "cw_ibcp ib_cp 0 5f", "cw_ibring ib_ring 0 5f", "cw_ibswing ib_swing 0 5f",
             "cw_ibcomp ib_comp 0 5f", "cw_ibbuf ib_buf 0 5f", "cw_vl vl 0 5f",
             "cw_vmid vmid 0 10f", "cw_vh vh 0 5f", "cw_vctrl vctrl 0 10f",
-            "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f", "cw_o3p o3p 0 3f", "cw_o3n o3n 0 3f",
+            "cw_vbf vbf 0 10f", "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f", "cw_o3p o3p 0 3f", "cw_o3n o3n 0 3f",
             "cw_ck ck 0 8f", "cw_q q 0 3f", "cw_fb fb 0 5f",
             f".ic v(o1p)={self.vdd} v(o1n)={self.vdd - 0.5}",
         ]

@@ -34,8 +34,8 @@ rctl vctrl_src vctrl 1k
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias
-xcore vddc 0 vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
+xbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
+xcore vddc 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
 + o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
 
 * band 8, the band nearest 800 MHz at vmid, with the fine array at mid code
@@ -72,11 +72,11 @@ vdd2  vdd2  0 {vdd}
 iring2  vddb ib_ring2  100u
 iswing2 vddb ib_swing2 50u
 vctl2 vctrl2 0 {0.5*vdd}
-xbias2 vdd2 0 vctrl2 vmid ib_ring2 ib_swing2 vbn2 vbp2 ringbias
+xbias2 vdd2 0 vctrl2 vmid ib_ring2 ib_swing2 vbf2 vbn2 vbp2 ringbias
 ecm  gcm 0 o1p 0 1
 vgd  ginp gcm dc 0 ac 0.5
 egn  ginn gcm ginp gcm -1
-xgain vdd2 0 ginp ginn goutp goutn vbn2 vbp2 delaycell
+xgain vdd2 0 ginp ginn goutp goutn vbf2 vbn2 vbp2 delaycell
 
 * Start from an unbalanced first stage so the ring runs at once
 .ic v(o1p)={vdd} v(o1n)={vdd-0.5}

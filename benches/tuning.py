@@ -236,8 +236,8 @@ def write_deck(path, band, pbot, fine_on, levels, vdd, header, netlist):
     for unit, value in enumerate(fine):
         lines.append("vf%d f%d 0 %g" % (unit, unit, value * vdd))
     lines += [
-        "xbias vdd 0 vctrl vmid ib_ring ib_swing vbn vbp ringbias",
-        "xcore vdd 0 vbn vbp c0 c1 c2 c3 c4 " + " ".join("f%d" % u for u in range(12))
+        "xbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
+        "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 " + " ".join("f%d" % u for u in range(12))
         + " 0 o1p o1n o2p o2n o3p o3n ringcore pbot=%g" % pbot,
         "xd2s vddo 0 o3p o3n ib_buf ck d2s",
         "* div2 clock input, cgate and wire (estimate)",
