@@ -28,6 +28,25 @@ xdcomp   dcomp1  dcomp1  0 0 sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd
 xdbuf    dbuf1   dbuf1   0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
+* Ring bias start-up copy
+* ------------------------------------------------------------------------------
+
+* A second bias block on the same 1 us ramp feeds a ring bias, so the figures
+* above keep their diode loads. Three stages load vbf, vbn and vbp as the ring
+* does, each held in one state (input at the supply, other input on its own
+* low output) so that nothing oscillates. vctrl sits on vmid, as the hold
+* puts it.
+vdd5     vdd5  0 dc {vdd} pwl(0 0 1u {vdd})
+xrstart  vdd5  0 cp5 ring5 swing5 comp5 buf5 vl5 vmid5 vh5 bias
+vscp5    cp5   0 0.8
+vscomp5  comp5 0 0.8
+vsbuf5   buf5  0 0.8
+xrbias   vdd5  0 vmid5 vmid5 ring5 swing5 vbf5 vbn5 vbp5 ringbias
+xstage1  vdd5  0 vdd5 s1n s1p s1n vbf5 vbn5 vbp5 delaycell
+xstage2  vdd5  0 vdd5 s2n s2p s2n vbf5 vbn5 vbp5 delaycell
+xstage3  vdd5  0 vdd5 s3n s3p s3n vbf5 vbn5 vbp5 delaycell
+
+* ------------------------------------------------------------------------------
 * Loop step copy
 * ------------------------------------------------------------------------------
 
@@ -103,6 +122,12 @@ let bias_vrref_v      = v(xdut.vrref)
 let bias_optail_v     = v(xdut.tail)
 let bias_kick_v       = v(xdut.kick)
 print bias_pgate_v bias_vcas_v bias_mirror_vsd_v bias_vrref_v bias_optail_v bias_kick_v
+let bias_vbf_v  = v(vbf5)
+let bias_vbn_v  = v(vbn5)
+let bias_vbp_v  = v(vbp5)
+let bias_vbc_v  = v(xstage1.vbc)
+let bias_por_v  = v(xrbias.por)
+print bias_vbf_v bias_vbn_v bias_vbp_v bias_vbc_v bias_por_v
 
 * compliance against the diode-loaded value
 let bias_cp_at_0v4_pct    = (i(vlcp2)/icp - 1)*100
@@ -118,7 +143,11 @@ let bias_buf_at_1v0_pct   = (i(vhbuf3)/ibuf - 1)*100
 print bias_cp_at_0v4_pct bias_ring_at_0v4_pct bias_swing_at_0v4_pct bias_comp_at_0v4_pct bias_buf_at_0v4_pct
 print bias_cp_at_1v0_pct bias_ring_at_1v0_pct bias_swing_at_1v0_pct bias_comp_at_1v0_pct bias_buf_at_1v0_pct
 
-* highest ib_ring output voltage within 1% of the diode-loaded current
+* highest ib_ring output voltage within 1% of the diode-loaded current. The
+* start-up copy's supply is off here: every point of this sweep needs gmin
+* stepping at ss and -40 C, which with the copy takes about a minute of CPU. The
+* transient ramps it from its own source.
+alter vdd5 dc = 0
 dc vhring3 0.4 1.6 0.02
 let within = abs(i(vhring3)/op1.iring - 1) le 0.01
 let bias_ring_vmax_v = vecmax(v(ring3)*within)
@@ -160,6 +189,30 @@ let bias_startup_us = (vecmax(time*(outside gt 0)) - 1u)*1e6
 let bias_startup_settled = 1 - (outside[last] gt 0)
 let bias_startup_peak_ring_ua = vecmax(i(vsring1))*1e6
 print bias_startup_us bias_startup_settled bias_startup_peak_ring_ua
+
+* Ring bias settled: vbf, vbn and vbp within 1 mV of their operating points
+* (1 mV on vbf is 0.8 to 1.3% of the fixed tail current), and the stage's
+* cascode gate within 5 mV, which moves no tail current. Times count from the
+* end of the supply ramp, as the sequencer's bias wait does after reset. The
+* filter's source (the ib_swing diode) is timed too, since vbf cannot settle
+* before it.
+let away = abs(v(vbf5) - op1.bias_vbf_v) gt 1m
+let bias_vbf_settle_us = (vecmax(time*away) - 1u)*1e6
+let away = abs(v(vbn5) - op1.bias_vbn_v) gt 1m
+let bias_vbn_settle_us = (vecmax(time*away) - 1u)*1e6
+let away = abs(v(vbp5) - op1.bias_vbp_v) gt 1m
+let bias_vbp_settle_us = (vecmax(time*away) - 1u)*1e6
+let away = abs(v(xstage1.vbc) - op1.bias_vbc_v) gt 5m
+let bias_vbc_settle_us = (vecmax(time*away) - 1u)*1e6
+let ends = (abs(v(vbf5)[last] - op1.bias_vbf_v) le 1m) + (abs(v(vbn5)[last] - op1.bias_vbn_v) le 1m)
+let ends = ends + (abs(v(vbp5)[last] - op1.bias_vbp_v) le 1m) + (abs(v(xstage1.vbc)[last] - op1.bias_vbc_v) le 5m)
+let bias_ringbias_settled = ends eq 4
+let away = abs(v(swing5) - op1.bias_vbf_v) gt 1m
+let bias_vbf_source_settle_us = (vecmax(time*away) - 1u)*1e6
+let above = time*(v(xrbias.por) gt v(vbf5))
+let bias_por_below_vbf_us = (vecmax(above) - 1u)*1e6
+print bias_vbf_settle_us bias_vbn_settle_us bias_vbp_settle_us bias_vbc_settle_us
+print bias_ringbias_settled bias_vbf_source_settle_us bias_por_below_vbf_us
 
 * loop step: final change, overshoot beyond it and 1% settling
 let after   = time gt 12u
