@@ -8,7 +8,7 @@ CONFIG  := signoff/scivane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEPS  := sweeps/sweeps.toml
 CORNER  ?= tt
-BLOCKS  := bias pfd cp ring kvco_step finecap d2s cgate div2 divn wcomp
+BLOCKS  := bias pfd cp ring kvco_step resistors replica finecap d2s cgate div2 divn wcomp
 CROSSED := ss_cold ff_hot_low ss_passive_low ff_passive_high
 STAMP   := build/.requirements
 

@@ -47,6 +47,26 @@ xstage2  vdd5  0 vdd5 s2n s2p s2n vbf5 vbn5 vbp5 delaycell
 xstage3  vdd5  0 vdd5 s3n s3p s3n vbf5 vbn5 vbp5 delaycell
 
 * ------------------------------------------------------------------------------
+* Cascode gate start-up copy
+* ------------------------------------------------------------------------------
+
+* The same ring bias and stages on a steady supply, the transient started with
+* every cascode gate at vss and the load gate at the supply. With vbp high the
+* PMOS feeds of vbc are off, so only the poly resistors lift vbc until the
+* replica loop pulls vbp down. The flat pwl keeps the transient's supply when
+* the dc sweep below switches the copy off.
+vdd6     vdd6  0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+xcstart  vdd6  0 cp6 ring6 swing6 comp6 buf6 vl6 vmid6 vh6 bias
+vscp6    cp6   0 0.8
+vscomp6  comp6 0 0.8
+vsbuf6   buf6  0 0.8
+xcbias   vdd6  0 vmid6 vmid6 ring6 swing6 vbf6 vbn6 vbp6 ringbias
+xcstage1 vdd6  0 vdd6 c1n c1p c1n vbf6 vbn6 vbp6 delaycell
+xcstage2 vdd6  0 vdd6 c2n c2p c2n vbf6 vbn6 vbp6 delaycell
+xcstage3 vdd6  0 vdd6 c3n c3p c3n vbf6 vbn6 vbp6 delaycell
+.ic v(vbp6)={vdd} v(xcbias.vbc)=0 v(xcstage1.vbc)=0 v(xcstage2.vbc)=0 v(xcstage3.vbc)=0
+
+* ------------------------------------------------------------------------------
 * Loop step copy
 * ------------------------------------------------------------------------------
 
@@ -126,8 +146,9 @@ let bias_vbf_v  = v(vbf5)
 let bias_vbn_v  = v(vbn5)
 let bias_vbp_v  = v(vbp5)
 let bias_vbc_v  = v(xstage1.vbc)
+let bias_vbc_rb_v = v(xrbias.vbc)
 let bias_por_v  = v(xrbias.por)
-print bias_vbf_v bias_vbn_v bias_vbp_v bias_vbc_v bias_por_v
+print bias_vbf_v bias_vbn_v bias_vbp_v bias_vbc_v bias_vbc_rb_v bias_por_v
 
 * compliance against the diode-loaded value
 let bias_cp_at_0v4_pct    = (i(vlcp2)/icp - 1)*100
@@ -146,8 +167,10 @@ print bias_cp_at_1v0_pct bias_ring_at_1v0_pct bias_swing_at_1v0_pct bias_comp_at
 * highest ib_ring output voltage within 1% of the diode-loaded current. The
 * start-up copy's supply is off here: every point of this sweep needs gmin
 * stepping at ss and -40 C, which with the copy takes about a minute of CPU. The
-* transient ramps it from its own source.
+* transient ramps it from its own source, and the steady copy is switched off
+* with it.
 alter vdd5 dc = 0
+alter vdd6 dc = 0
 dc vhring3 0.4 1.6 0.02
 let within = abs(i(vhring3)/op1.iring - 1) le 0.01
 let bias_ring_vmax_v = vecmax(v(ring3)*within)
@@ -213,6 +236,22 @@ let above = time*(v(xrbias.por) gt v(vbf5))
 let bias_por_below_vbf_us = (vecmax(above) - 1u)*1e6
 print bias_vbf_settle_us bias_vbn_settle_us bias_vbp_settle_us bias_vbc_settle_us
 print bias_ringbias_settled bias_vbf_source_settle_us bias_por_below_vbf_us
+
+* cascode gates from vss: the stage's and the ring bias's own within 5 mV, and
+* vbp within 1 mV, from the start of the transient. A gate that never reaches
+* 90% reads a time above one second.
+let away = abs(v(xcstage1.vbc) - op1.bias_vbc_v) gt 5m
+let bias_vbc_from_0_us = vecmax(time*away)*1e6
+let away = abs(v(xcbias.vbc) - op1.bias_vbc_rb_v) gt 5m
+let bias_vbc_rb_from_0_us = vecmax(time*away)*1e6
+let away = abs(v(vbp6) - op1.bias_vbp_v) gt 1m
+let bias_vbp_from_high_us = vecmax(time*away)*1e6
+let ends = (abs(v(xcstage1.vbc)[last] - op1.bias_vbc_v) le 5m) + (abs(v(xcbias.vbc)[last] - op1.bias_vbc_rb_v) le 5m)
+let bias_vbc_from_0_settled = ends eq 2
+let below = v(xcstage1.vbc) lt 0.9*op1.bias_vbc_v
+let bias_vbc_from_0_90pct_us = vecmin(time + below)*1e6
+print bias_vbc_from_0_us bias_vbc_rb_from_0_us bias_vbp_from_high_us bias_vbc_from_0_settled
+print bias_vbc_from_0_90pct_us
 
 * loop step: final change, overshoot beyond it and 1% settling
 let after   = time gt 12u
