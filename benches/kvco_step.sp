@@ -146,7 +146,8 @@ echo "kvco_pole_mhz = $&kvco_pole_mhz"
 * vbp/vbn = -(gm_tail/gm_load) T/(1+T) with both gm at the replica's own
 * operating point. Normalised to its 1 kHz value it is G = T/(1+T), and
 * T = G/(1-G). The normalisation takes T at 1 kHz as 1e6; the true value of
-* some tens moves the crossover and the phase margin by under 3% and 2 degrees.
+* a few hundred moves the crossover and the phase margin by about 3% and 2
+* degrees.
 ac dec 40 1k 3g
 let h = v(vbp) / v(vbn)
 let g = h / h[0] * (1 - 1e-6)
@@ -157,6 +158,11 @@ meas ac fcross when tmag=1 fall=1
 meas ac phcross find tph at=fcross
 let replica_bw_mhz = fcross / 1e6
 let replica_pm_deg = 180 + phcross
+
+* Where |G| rises above its 1 kHz value (a low-frequency peak in T), 1 - G
+* turns negative and the unwrapped phase of T starts at +90 rather than -90
+* degrees, so the margin is wrapped into [-180, 180).
+let replica_pm_deg = replica_pm_deg - 360 * floor((replica_pm_deg + 180) / 360)
 echo "replica_bw_mhz = $&replica_bw_mhz"
 echo "replica_pm_deg = $&replica_pm_deg"
 
