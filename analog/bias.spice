@@ -106,10 +106,20 @@ xmcp        xcp     pgate   vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=1
 xccp        ib_cp   vcas    xcp     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ib_ring, 10 units
-xmring      xring   pgate   vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=10
+* ib_ring, 20 units, on a filtered copy of the mirror gate
+* ib_ring sets the ring's control current with no filter of its own, so the
+* master's noise is filtered here: 0.97 Mohm and 1.6 pF to vdd put the corner
+* near 0.1 MHz, under a tenth of the loop bandwidth. The native bypass
+* shorts the resistor for about 3 us after power-up, while por is high.
+xrpgr       pgate   pgr     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xcpgr       pgr     vdd             sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcpor       vdd     por             sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xrpor       por     vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=540
+xmbpg       pgate   por     pgr     vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmring      xring   pgr     vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=20
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcring      ib_ring vcas    xring   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=10
+xcring      ib_ring vcas    xring   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ib_swing, 5 units
@@ -155,6 +165,8 @@ cwnbias     nbias   vss     3f
 cwtail      tail    vss     3f
 cwoa        oa      vss     3f
 cwgate      pgate   vss     10f
+cwpgr       pgr     vss     5f
+cwpor       por     vss     2f
 cwkick      kick    vss     3f
 cwcas       vcas    vss     10f
 cwmaster    xmaster vss     3f

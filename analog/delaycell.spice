@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 * Low-threshold, minimum length, 4 um fingers: gm/Id sets the stage gain, and
 * the gate is most of the fixed node load.
-xm1 outn inp  tail  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xm2 outp inn  tail  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xm1 outn inp  tail  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xm2 outp inn  tail  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pair
@@ -20,8 +20,8 @@ xm2 outp inn  tail  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=
 * negative conductance of about half the load's, so the stage reaches its gain
 * without a wider input pair. Fully switched it carries no current from the high
 * side, so the replica's on side still sees the whole tail current.
-xm3 outn outp tailx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xm4 outp outn tailx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm3 outn outp tailx vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm4 outp outn tailx vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * ------------------------------------------------------------------------------
 * Triode loads
@@ -30,37 +30,37 @@ xm4 outp outn tailx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1
 * At 1.4 um the loads needed vbp below the amplifier's floor at vh at ss,
 * 1.71 V and -40 C. Minimum length: at 0.3 um the drain load doubles and the
 * band ratio falls short.
-xm5 outn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=9 ad=2.61 as=2.61 pd=21.7 ps=21.7
-xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=16.2 l=0.15 nf=9 ad=2.61 as=2.61 pd=21.7 ps=21.7
+xm5 outn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 nf=9 ad=4.06 as=4.06 pd=30.9 ps=30.9
+xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 nf=9 ad=4.06 as=4.06 pd=30.9 ps=30.9
 
 * ------------------------------------------------------------------------------
 * Tails
 * ------------------------------------------------------------------------------
 * Each tail is split into a fixed part on vbf, the filtered reference, and a
-* control part on vbn from the V-to-I. The fixed part (12 of 18 units at vmid)
+* control part on vbn from the V-to-I. The fixed part (13 of 20 units at vmid)
 * carries no control-path noise; the control part carries the whole tuning
 * range. Relative flicker noise of a strong-inversion source goes as
 * 1 / (I L^2), so both parts run at L = 2 um, the replica's length too.
 * Fixed unit 20/2 (Vdsat near 0.19 V at 50 uA); control unit 5/2, narrower so
 * that vbn's gate load stays small for the Kvco pole (Vdsat near 0.38 V).
-* Input-pair tail: 9 fixed and 5 control units; cross-pair tail: 3 and 1.
-xm7  tailc  vbf vss vss sky130_fd_pr__nfet_01v8 w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9
-xm7c tailc  vbn vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xm8  tailxc vbf vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
-xm8c tailxc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Input-pair tail: 10 fixed and 6 control units; cross-pair tail: 3 and 1.
+xm7  tailc  vbf vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48
+xm7c tailc  vbn vss vss sky130_fd_pr__nfet_01v8 w=26.25 l=1.5 nf=7 ad=4.35 as=4.35 pd=32.32 ps=32.32
+xm8  tailxc vbf vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=4 ad=23.2 as=34.8 pd=161.16 ps=241.74
+xm8c tailxc vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
 
 * Cascodes: the pair's source follows the ring's common mode, which the loads
 * tie to vdd. Without them the tails' output conductance and their drain-gate
 * overlap put the supply ripple on the tail current and on vbn.
-xm9  tail  vbc tailc  vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14 ad=6.09 as=6.96 pd=46.1 ps=52.6
-xm10 tailx vbc tailxc vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
+xm9  tail  vbc tailc  vss sky130_fd_pr__nfet_01v8 w=51 l=0.15 nf=17 ad=7.83 as=7.83 pd=59.22 ps=59.22
+xm10 tailx vbc tailxc vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 
 * Cascode gate, local to the stage: a long PMOS on vbp and 0.35 Mohm from vdd
 * feed a long narrow diode, so vbc sits near 1.4 V referred to vss. The
 * resistor starts it: with vbp high and vbc at 0 the replica loop would hold
 * both there. The 0.5 pF keeps the tail-node ripple off vbc.
 xm11 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm12 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm12 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr1  vdd vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
 xc1  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

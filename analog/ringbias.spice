@@ -27,29 +27,30 @@ xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * the V-to-I sinks and the swing sink, about 10 pF with the 2 pF MIM. The
 * corner, near 0.15 MHz, is under a tenth of the lowest loop bandwidth, so the
 * loop suppresses the diode's and the resistor's noise that passes it.
-xmfd ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmfd ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrf  ib_swing vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf  vbf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Start-up bypass: at power-up the 1 pF from vdd lifts por with the supply,
 * and the bypass shorts the filter resistor until 4 Mohm drains por, about
 * 2 us after the supply is up. At rest por sits at vss and the bypass is off.
-xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrpor por vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
-xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Degenerated V-to-I
 * ------------------------------------------------------------------------------
-* I0 = 50 uA a side from 40/4 sinks on vbf (the fixed unit's current density
-* at twice its length). I(xm4) = I0 - (vctrl - vmid) / (Rdeg + 2/gm). Native
+* I0 = 50 uA a side from sinks on vbf, each two 40/2 in series: the fixed
+* unit's own devices, so their current tracks the tails over corners, at
+* twice its length for noise. I(xm4) = I0 - (vctrl - vmid) / (Rdeg + 2/gm). Native
 * input devices keep Vgs near 0.1 V, so the sources stay well above the sinks'
 * saturation voltage at vl at ss, 1.71 V, -40 C.
-xm2 srca  vbf   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xm5 srcb  vbf   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xm2 srca  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+xm5 srcb  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 xm3 ndum  vctrl srca vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xm4 vbn   vmidf srcb vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-xr2 srca  srcb  vss  sky130_fd_pr__res_high_po w=0.69 l=12.2
+xr2 srca  srcb  vss  sky130_fd_pr__res_high_po w=0.69 l=3.3
 
 * Dummy drain load: an NMOS diode from vdd puts xm3's drain near xm4's.
 xm23 vdd vdd ndum vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -62,8 +63,8 @@ xm23 vdd vdd ndum vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9
 * control units and the replica 2. No vdd-referenced node carries the control
 * current. The diode is cascoded like the tails, so its drain sits where
 * theirs do.
-xm8  nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm8c vbn vbc nbc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm8  nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm8c vbn vbc nbc vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * ib_ring and vbn are one net
 vjoin ib_ring vbn 0
@@ -71,12 +72,13 @@ vjoin ib_ring vbn 0
 * ------------------------------------------------------------------------------
 * Swing reference vdd - Vsw
 * ------------------------------------------------------------------------------
-* 50 uA from an 80/8 sink on vbf into 11 kohm returned to vdd, so the
-* reference follows the supply. The sink is long because its relative noise is
-* the swing's. The 4 pF to vdd holds vref on the supply at 25 MHz against the
+* 50 uA from a sink on vbf into R3 returned to vdd, so the reference follows
+* the supply. The sink's relative noise is the swing's, so it is four 80/2 in
+* series (80/8), the fixed unit's own device, whose current tracks the tails. The 4 pF to vdd holds vref on the supply at 25 MHz against the
 * sink's drain capacitance.
-xm10 vref vbf vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xr3  vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=18.37
+xm10  vref vbf sw1 vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+xm10b sw1  vbf vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+xr3  vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=29.0
 xc3  vref vdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 
 * ------------------------------------------------------------------------------
@@ -85,15 +87,15 @@ xc3  vref vdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 * The ring's own lengths, a third of its widths: three load fingers (1.8 um),
 * a third of the stage's two on devices (20/3 um) with the gate at vdd, and a
 * third of its tail units (4 fixed, 2 control) with a third of its cascodes.
-xm12 vrep vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=3 ad=1.566 as=1.566 pd=11.46 ps=11.46
-xm13 vrep vdd rtail  vss sky130_fd_pr__nfet_01v8_lvt w=6.66 l=0.15 nf=2 ad=0.966 as=1.931 pd=7.24 ps=14.48
-xm24 rtail  vbc rtailc vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
-xm14 rtailc vbf vss  vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xm14c rtailc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm12 vrep vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=3 ad=1.624 as=1.624 pd=12.36 ps=12.36
+xm13 vrep vdd rtail  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm24 rtail  vbc rtailc vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=6 ad=3.335 as=4.447 pd=24.74 ps=32.99
+xm14 rtailc vbf vss  vss sky130_fd_pr__nfet_01v8 w=186.67 l=4 nf=8 ad=27.067 as=33.834 pd=188.99 ps=236.24
+xm14c rtailc vbn vss vss sky130_fd_pr__nfet_01v8 w=11.25 l=1.5 nf=3 ad=2.175 as=2.175 pd=16.16 ps=16.16
 
 * Cascode gate of the replica and the vbn diode, as in each stage
 xm25 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm26 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm26 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr4  vdd vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
 xc5  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
@@ -105,9 +107,9 @@ xc5  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the swing's noise, so the input pair and loads are long. The output sink is
 * long and wide (Vdsat near 0.1 V), so vbp can sit low without the sink's
 * conductance to vss pulling it off the supply.
-xm11 otail vbf vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm11 otail vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm17 na1  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm18 na2  na2  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm19 na3  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -117,7 +119,7 @@ xm22 vbp  na3  vss   vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 p
 
 * Load gate decoupled to vdd (2 pF), so supply ripple above the loop bandwidth
 * keeps the loads' gate-source voltage; it also sets the loop's dominant pole.
-xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ------------------------------------------------------------------------------
 * Wire load (estimates)
