@@ -13,7 +13,7 @@ CROSSED := ss_cold ff_hot_low ss_passive_low ff_passive_high
 STAMP   := build/.requirements
 
 .PHONY: all requirements tools loop loop-logic check test signoff pending benches logic cosim-check \
-        tuning crossings behave plots clean
+        tuning noise-split crossings behave plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: the closed transistor loop at the typical corner
@@ -76,6 +76,11 @@ cosim-check: $(STAMP) tools
 
 tuning: $(STAMP) tools
 	$(SIGNOFF) sim $(SWEEPS) tuning --corner $(CORNER)
+
+# the ring bias part of the jitter estimate by device, without the whole model bench
+noise-split: $(STAMP) tools
+	$(SIGNOFF) sim $(SWEEPS) noise_split --corner $(CORNER) --out build/noise_split_$(CORNER)
+	@cat build/noise_split_$(CORNER)/spec/noise_split/$(CORNER)/command.log
 
 # each block's shortest bench at the crossings of the specification's ranges;
 # make -j8 crossings runs eight at a time

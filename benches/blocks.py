@@ -489,6 +489,37 @@ class RingUnsettled(BlockError):
     pass
 
 
+def ring_common(run, band, vctrl, frequency, points=12):
+    """ck frequency at vctrl, and the first stage's mean input and output levels over its
+    last cycle, sampled at `points` phases as the kick run samples them.
+
+    The run is ring()'s, with the stage's nodes saved; a ring still settling is run again
+    twice as long, and fails if it still moves."""
+    tmax = 1 / (36 * 1.15 * frequency)
+    name = f"ring_b{band:02d}_common"
+    for length in (1, 2):
+        stop = length * (6e-9 + 5.5 * 1.15 / frequency)
+        lines = preamble(f"{name}: ring core, band {band}, stage levels", oscillator=True)
+        lines += oscillator(band, FINE_MID, [f"vctl vctrl 0 {vctrl:.5f}"])
+        lines += [".control", "set num_threads=1", "save v(o1p) v(o1n) v(o3p) v(o3n)",
+                  f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
+                  f"wrdata {name}.txt v(o1p) v(o1n) v(o3p) v(o3n)", ".endc"]
+        simulate(run, name, lines)
+        data = table(Path(run) / f"{name}.txt")
+        t = data["time"]
+        edges, _ = periods(t, data["v(o1p)"] - data["v(o1n)"], 2e-9)
+        try:
+            measured = settled_frequency(edges, f"{name} at vctrl {vctrl:.3f}", count=4)
+        except RingUnsettled:
+            if length == 2:
+                raise
+            continue
+        grid = edges[-2] + (edges[-1] - edges[-2]) * np.arange(points) / points
+        level = {pin: float(np.mean(np.interp(grid, t, data[f"v({pin})"]))) for pin in ("o3n", "o3p", "o1p", "o1n")}
+        return {"f_hz": measured, "common_in_v": 0.5 * (level["o3n"] + level["o3p"]),
+                "common_out_v": 0.5 * (level["o1p"] + level["o1n"])}
+
+
 def settled_frequency(edges, what, count=6, drift=0.002):
     """Mean frequency of the last `count` periods; the later half may not differ from the
     earlier half by more than `drift`."""
@@ -768,6 +799,41 @@ def noise_table(run, name):
     return f, data[[key for key in data if key != list(data)[0]][0]] ** 2
 
 
+def device_noise(path, tolerance=1e-3):
+    """Frequencies, the input-referred total (V^2/Hz) and each device's part of it, by
+    instance, from a noise run's noise1 plot written whole (a points-per-summary run).
+
+    ngspice names a device's output noise onoise.DEVICE or onoise_DEVICE, and each of its
+    generators that name plus .GENERATOR or _GENERATOR; only the devices are kept. Every
+    device of the project's blocks is a kit subcircuit, so DEVICE is a type letter, the
+    instance path and the kit's own element (a resistor has several), and the parts are
+    summed by instance path. The devices must add up to onoise_spectrum."""
+    data = table(path)
+    names = list(data)
+    for key in ("onoise_spectrum", "inoise_spectrum"):
+        if key not in data:
+            raise BlockError(f"{path}: no {key}")
+    f = data[names[0]]
+    vectors = {name for name in names if re.match(r"onoise[._]", name) and name != "onoise_spectrum"}
+    devices = [name for name in sorted(vectors)
+               if not any(sep in name and name.rsplit(sep, 1)[0] in vectors for sep in "._")]
+    if not devices:
+        raise BlockError(f"{path}: no device noise (was the noise run given points per summary?)")
+
+    total = data["onoise_spectrum"] ** 2
+    parts = {}
+    for name in devices:
+        path_parts = name[len("onoise."):].split(".")
+        instance = ".".join(path_parts[1:-1]) if len(path_parts) >= 3 else ".".join(path_parts)
+        parts[instance] = parts.get(instance, 0.0) + data[name] ** 2
+    summed = sum(parts.values())
+    if np.any(total <= 0) or np.max(np.abs(summed / total - 1)) > tolerance:
+        raise BlockError(f"{path}: the devices do not add up to the total output noise")
+
+    referred = data["inoise_spectrum"] ** 2 / total
+    return f, data["inoise_spectrum"] ** 2, {instance: level * referred for instance, level in parts.items()}
+
+
 def ring_noise(run, vctrl, bias_points):
     """Differential short-circuit noise current (A^2/Hz) of one stage at each bias point.
 
@@ -805,7 +871,8 @@ def ring_noise(run, vctrl, bias_points):
 
 def fm_noise(run, vctrl, common_in, common_out):
     """Noise of the ring bias referred to vctrl (V^2/Hz), read as the noise of one stage's load
-    current with the stage balanced at the ring's common-mode levels.
+    current with the stage balanced at the ring's common-mode levels, and each device's part
+    of it by instance.
 
     The replica holds the swing, so a stage's delay goes with its load resistance, and a load
     current at fixed voltage moves the frequency as vctrl does through the same path."""
@@ -820,10 +887,10 @@ def fm_noise(run, vctrl, common_in, common_out):
               "xcell vddc 0 inp inn outp outn vbf vbn vbp delaycell",
               "hload nload 0 vddc 1",
               ".options sparse", ".control", "set num_threads=1",
-              f"noise v(nload) vctl {NOISE_SWEEP}",
-              "setplot noise1", "wrdata fmnoise.txt inoise_spectrum", ".endc"]
+              f"noise v(nload) vctl {NOISE_SWEEP} 1",
+              "setplot noise1", "wrdata fmnoise.txt all", ".endc"]
     simulate(run, "fmnoise", lines)
-    return noise_table(run, "fmnoise")
+    return device_noise(Path(run) / "fmnoise.txt")
 
 
 def pump_noise(run, vmid):

@@ -34,13 +34,15 @@ def main():
         sys.exit("plot_noise: no offsets in the run")
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    parts = estimate["jitter_by_source_s"]
     for name, level in estimate["sources"].items():
-        axes.semilogx(f, 10 * np.log10(np.asarray(level)), linewidth=1.0, label=name)
+        axes.semilogx(f, 10 * np.log10(np.asarray(level)), linewidth=1.0,
+                      label="%s, %.2f ps" % (name, parts[name] * 1e12))
     axes.semilogx(f, 10 * np.log10(np.asarray(estimate["total"])), color="black", linewidth=1.2, linestyle="--",
                   label="total, %.1f ps rms" % (estimate["jitter_rms_s"] * 1e12))
     axes.set_xlabel("offset from %.0f MHz (Hz)" % (estimate["carrier_hz"] / 1e6))
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Phase noise by source: model estimate, not a measurement", fontsize=9)
+    axes.set_title("Phase noise by source: model estimate from schematic blocks", fontsize=9)
     axes.text(0.01, 0.01, "run: " + args.label, transform=axes.transAxes, fontsize=6.5, va="bottom")
     axes.set_xlim(f[0], f[-1])
     axes.set_ylim(-170, -40)
