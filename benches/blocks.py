@@ -800,14 +800,15 @@ def noise_table(run, name):
 
 
 def device_noise(path, tolerance=1e-3):
-    """Frequencies, the input-referred total (V^2/Hz) and each device's part of it, by
-    instance, from a noise run's noise1 plot written whole (a points-per-summary run).
+    """Frequencies, the input-referred total (V^2/Hz), and each device's part of it and the
+    flicker within that part, by instance, from a noise run's noise1 plot written whole (a
+    points-per-summary run).
 
     ngspice names a device's output noise onoise.DEVICE or onoise_DEVICE, and each of its
-    generators that name plus .GENERATOR or _GENERATOR; only the devices are kept. Every
-    device of the project's blocks is a kit subcircuit, so DEVICE is a type letter, the
-    instance path and the kit's own element (a resistor has several), and the parts are
-    summed by instance path. The devices must add up to onoise_spectrum."""
+    generators that name plus .GENERATOR or _GENERATOR (flicker is 1overf). Every device of
+    the project's blocks is a kit subcircuit, so DEVICE is a type letter, the instance path
+    and the kit's own element (a resistor has several), and the parts are summed by instance
+    path. The devices must add up to onoise_spectrum."""
     data = table(path)
     names = list(data)
     for key in ("onoise_spectrum", "inoise_spectrum"):
@@ -815,23 +816,36 @@ def device_noise(path, tolerance=1e-3):
             raise BlockError(f"{path}: no {key}")
     f = data[names[0]]
     vectors = {name for name in names if re.match(r"onoise[._]", name) and name != "onoise_spectrum"}
-    devices = [name for name in sorted(vectors)
-               if not any(sep in name and name.rsplit(sep, 1)[0] in vectors for sep in "._")]
+    generators = {}
+    for name in vectors:
+        for sep in "._":
+            parent, _, generator = name.rpartition(sep)
+            if parent in vectors:
+                generators[name] = (parent, generator)
+    devices = sorted(vectors - set(generators))
     if not devices:
         raise BlockError(f"{path}: no device noise (was the noise run given points per summary?)")
 
+    def instance(device):
+        pieces = device[len("onoise."):].split(".")
+        return ".".join(pieces[1:-1]) if len(pieces) >= 3 else ".".join(pieces)
+
     total = data["onoise_spectrum"] ** 2
     parts = {}
+    flicker = {}
     for name in devices:
-        path_parts = name[len("onoise."):].split(".")
-        instance = ".".join(path_parts[1:-1]) if len(path_parts) >= 3 else ".".join(path_parts)
-        parts[instance] = parts.get(instance, 0.0) + data[name] ** 2
+        parts[instance(name)] = parts.get(instance(name), 0.0) + data[name] ** 2
+        flicker.setdefault(instance(name), np.zeros(f.size))
+    for name, (parent, generator) in generators.items():
+        if generator == "1overf":
+            flicker[instance(parent)] = flicker[instance(parent)] + data[name] ** 2
     summed = sum(parts.values())
     if np.any(total <= 0) or np.max(np.abs(summed / total - 1)) > tolerance:
         raise BlockError(f"{path}: the devices do not add up to the total output noise")
 
     referred = data["inoise_spectrum"] ** 2 / total
-    return f, data["inoise_spectrum"] ** 2, {instance: level * referred for instance, level in parts.items()}
+    return (f, data["inoise_spectrum"] ** 2, {key: level * referred for key, level in parts.items()},
+            {key: level * referred for key, level in flicker.items()})
 
 
 def ring_noise(run, vctrl, bias_points):

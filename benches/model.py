@@ -153,7 +153,7 @@ def noise_estimate(run, values, law):
     points = np.array(kick["bias_points"])
     common_in = float(np.mean(points[:, :2]))
     common_out = float(np.mean(points[:, 2:]))
-    f_fm, s_fm, s_devices = blocks.fm_noise(run, vctrl, common_in, common_out)
+    f_fm, s_fm, s_devices, s_flicker = blocks.fm_noise(run, vctrl, common_in, common_out)
     f_pump, s_pump = blocks.pump_noise(run, values["vmid"])
     f_lpf, s_lpf = blocks.filter_noise(run)
     reset = blocks.pfd_reset(run)
@@ -178,10 +178,12 @@ def noise_estimate(run, values, law):
     jitter = noise.jitter_rms(f, total, carrier)
     parts = {name: noise.jitter_rms(f, level, carrier) for name, level in shaped.items()}
     devices = noise.split(loop, f, carrier, "vctrl", f_fm, s_devices, parts["ring bias"])
+    flicker = noise.parts_jitter(loop, f, carrier, "vctrl", f_fm, s_flicker)
     return {"band": band, "vctrl": vctrl, "carrier_hz": carrier, "offsets_hz": f.tolist(),
             "sources": {name: level.tolist() for name, level in shaped.items()},
             "total": total.tolist(), "jitter_rms_s": jitter,
             "jitter_by_source_s": parts, "ring_bias_by_device_s": devices,
+            "ring_bias_flicker_by_device_s": flicker,
             "common_in_v": common_in, "common_out_v": common_out,
             "isf_phase": kick["phase"].tolist(),
             "isf_rad_per_c": kick["isf_rad_per_c"].tolist(), "kick_floor_s": kick["floor_s"],
@@ -190,11 +192,13 @@ def noise_estimate(run, values, law):
                 f_ring, ring_open, f))))}
 
 
-def write_devices(path, devices, whole):
-    """The ring bias part by device, largest first: jitter and share of the whole part's power."""
+def write_devices(path, devices, flicker, whole):
+    """The ring bias part by device, largest first: jitter, share of the whole part's power
+    and the jitter of the device's flicker alone."""
     rows = sorted(devices.items(), key=lambda item: -item[1])
-    lines = ["device,ps_rms,share"]
-    lines += [f"{name},{value * 1e12:.4f},{(value / whole) ** 2:.4f}" for name, value in rows]
+    lines = ["device,ps_rms,share,flicker_ps_rms"]
+    lines += [f"{name},{value * 1e12:.4f},{(value / whole) ** 2:.4f},{flicker[name] * 1e12:.4f}"
+              for name, value in rows]
     Path(path).write_text("\n".join(lines) + "\n")
     return rows
 
@@ -248,10 +252,11 @@ def main():
     for name, value in estimate["jitter_by_source_s"].items():
         print(f"# jitter estimate from {name}: {value * 1e12:.3f} ps rms", flush=True)
     whole = estimate["jitter_by_source_s"]["ring bias"]
-    rows = write_devices(run / "noise_by_device.csv", estimate["ring_bias_by_device_s"], whole)
+    flicker = estimate["ring_bias_flicker_by_device_s"]
+    rows = write_devices(run / "noise_by_device.csv", estimate["ring_bias_by_device_s"], flicker, whole)
     for name, value in rows[:5]:
-        print(f"# ring bias part from {name}: {value * 1e12:.3f} ps rms, "
-              f"{100 * (value / whole) ** 2:.1f}% of its power", flush=True)
+        print(f"# ring bias part from {name}: {value * 1e12:.3f} ps rms ({flicker[name] * 1e12:.3f} of it "
+              f"flicker), {100 * (value / whole) ** 2:.1f}% of its power", flush=True)
 
     result = relock(run, values)
     if result is None:

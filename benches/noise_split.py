@@ -90,26 +90,28 @@ def main():
     print(f"# stage levels {levels['common_in_v']:.4f} V in, {levels['common_out_v']:.4f} V out, from one "
           f"unkicked ring run at {levels['f_hz'] / 1e6:.1f} MHz (the model bench takes them from its kick run)",
           flush=True)
-    f_fm, s_fm, s_devices = blocks.fm_noise(run, vctrl, levels["common_in_v"], levels["common_out_v"])
+    f_fm, s_fm, s_devices, s_flicker = blocks.fm_noise(run, vctrl, levels["common_in_v"], levels["common_out_v"])
 
     loop = linear.loop_at(values, model.CARRIER_N, band, vctrl)
     f = model.OFFSETS
     level = noise.shaped(loop, f, {"ring bias": ("vctrl", noise.resample(f_fm, s_fm, f))})["ring bias"]
     whole = noise.jitter_rms(f, level, carrier)
     devices = noise.split(loop, f, carrier, "vctrl", f_fm, s_devices, whole)
-    rows = model.write_devices(run / "noise_by_device.csv", devices, whole)
+    flicker = noise.parts_jitter(loop, f, carrier, "vctrl", f_fm, s_flicker)
+    rows = model.write_devices(run / "noise_by_device.csv", devices, flicker, whole)
     (run / "noise_split.json").write_text(json.dumps(
         {"band": band, "walked_hz": walked, "bands_hz": frequencies, "vctrl": vctrl, "carrier_hz": carrier,
          "kvco_pole_hz": step["pole_hz"], "levels": levels, "ring_bias_s": whole,
-         "ring_bias_by_device_s": devices}, indent=1, default=float) + "\n")
+         "ring_bias_by_device_s": devices, "ring_bias_flicker_by_device_s": flicker},
+        indent=1, default=float) + "\n")
 
     print(f"# ring bias part, 10 kHz to 25 MHz at {carrier / 1e6:.1f} MHz (an estimate): "
           f"{whole * 1e12:.3f} ps rms, by device in noise_by_device.csv", flush=True)
-    print(f"# {'device':24s} {'ps rms':>8s} {'share':>7s}")
+    print(f"# {'device':24s} {'ps rms':>8s} {'share':>7s} {'flicker':>8s}")
     for name, value in rows:
         if (value / whole) ** 2 < 1e-3:
             break
-        print(f"# {name:24s} {value * 1e12:8.3f} {100 * (value / whole) ** 2:6.1f}%")
+        print(f"# {name:24s} {value * 1e12:8.3f} {100 * (value / whole) ** 2:6.1f}% {flicker[name] * 1e12:8.3f}")
     print("# cpu by deck: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in blocks.CPU.items()))
     print(f"ring_bias_ps = {whole * 1e12:.4f}")
     print(f"cpu_s = {model.cpu_seconds():.0f}")

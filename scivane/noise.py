@@ -146,18 +146,25 @@ def shaped(loop, f, sources):
     return result
 
 
-def split(loop, f, carrier, kind, f_data, parts, whole, tolerance=0.02):
+def parts_jitter(loop, f, carrier, kind, f_data, parts):
     """Integrated jitter (s rms) of each part of one source, each shaped exactly as the whole.
 
-    parts maps a name to its density on f_data, in the units of kind, and whole is the
-    jitter of the whole source. The parts' jitter adds in power, and must add up to the
-    whole within tolerance (of its power), or one is missing or garbled."""
-    if not parts:
-        raise NoiseError("no parts to split the source into")
+    parts maps a name to its density on f_data, in the units of kind."""
     result = {}
     for name, density in parts.items():
         level = shaped(loop, f, {name: (kind, resample(f_data, density, f, name))})[name]
         result[name] = jitter_rms(f, level, carrier)
+    return result
+
+
+def split(loop, f, carrier, kind, f_data, parts, whole, tolerance=0.02):
+    """parts_jitter() of parts that make up a whole source, whose jitter is whole.
+
+    The parts' jitter adds in power, and must add up to the whole within tolerance (of its
+    power), or one is missing or garbled."""
+    if not parts:
+        raise NoiseError("no parts to split the source into")
+    result = parts_jitter(loop, f, carrier, kind, f_data, parts)
     power = sum(value ** 2 for value in result.values())
     if not whole > 0 or abs(power / whole ** 2 - 1) > tolerance:
         raise NoiseError(f"the parts add up to {math.sqrt(power) * 1e12:.3f} ps rms, "

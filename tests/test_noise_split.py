@@ -36,7 +36,7 @@ def load(name):
 # ------------------------------------------------------------------------------
 
 def test_devices_are_kept_by_instance_and_referred_to_the_input():
-    f, total, parts = blocks.device_noise(CASES / "noise_devices_good.txt")
+    f, total, parts, slow = blocks.device_noise(CASES / "noise_devices_good.txt")
     assert f.tolist() == [1e3, 1e4, 1e5, 1e6]
     assert sorted(parts) == ["xa.xm1", "xa.xr1"]
     # output noise over a gain of 2: a quarter of the power, the resistor's two pieces summed
@@ -45,6 +45,8 @@ def test_devices_are_kept_by_instance_and_referred_to_the_input():
     assert parts["xa.xm1"] == pytest.approx(thermal + flicker, rel=1e-6)
     assert parts["xa.xr1"] == pytest.approx(np.full(4, (1.2e-9 ** 2 + 0.5e-9 ** 2) / 4), rel=1e-6)
     assert parts["xa.xm1"] + parts["xa.xr1"] == pytest.approx(total, rel=1e-6)
+    assert slow["xa.xm1"] == pytest.approx(flicker, rel=1e-6)
+    assert not np.any(slow["xa.xr1"])
 
 
 @pytest.mark.parametrize("case", ["noise_devices_missing.txt", "noise_devices_no_summary.txt",
@@ -138,13 +140,14 @@ def test_no_parts_fail():
                                             ({"a": 4e-12, "b": 3e-12}, ["a", "b"])])
 def test_device_table_is_largest_first_with_power_shares(tmp_path, devices, order):
     model = load("model")
-    model.write_devices(tmp_path / "split.csv", devices, 5e-12)
+    model.write_devices(tmp_path / "split.csv", devices, {"a": 1e-12, "b": 2e-12}, 5e-12)
     lines = (tmp_path / "split.csv").read_text().splitlines()
-    assert lines[0] == "device,ps_rms,share"
+    assert lines[0] == "device,ps_rms,share,flicker_ps_rms"
     rows = [line.split(",") for line in lines[1:]]
     assert [row[0] for row in rows] == order
     assert [float(row[1]) for row in rows] == [4.0, 3.0]
     assert [float(row[2]) for row in rows] == [0.64, 0.36]
+    assert [float(row[3]) for row in rows] == [{"a": 1.0, "b": 2.0}[name] for name in order]
 
 
 @pytest.mark.parametrize("start", [0, 31])
