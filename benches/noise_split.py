@@ -23,24 +23,30 @@ from scivane import linear, noise, params as parameters  # noqa: E402
 # ------------------------------------------------------------------------------
 
 def nearest_band(run, vmid, target):
-    """The band whose frequency at vmid is nearest the target, walked to from the rough guess,
-    and every band measured on the way."""
-    band = min(range(parameters.BANDS), key=lambda b: abs(blocks.guess_frequency(b) - target))
+    """The band whose frequency at vmid is nearest the target, and every band measured.
+
+    The rough guess, scaled by one measured band, picks where to start; from there the walk
+    runs toward the target until two neighbours bracket it."""
     measured = {}
-    hint = None
-    direction = None
+
+    def measure(band, hint):
+        if band not in measured:
+            measured[band] = blocks.ring(run, band, [vmid], frequency=hint)[0][0]
+
+    first = min(range(parameters.BANDS), key=lambda b: abs(blocks.guess_frequency(b) - target))
+    measure(first, None)
+    scale = measured[first] / blocks.guess_frequency(first)
+    band = min(range(parameters.BANDS), key=lambda b: abs(scale * blocks.guess_frequency(b) - target))
     for _ in range(parameters.BANDS):
-        measured[band] = blocks.ring(run, band, [vmid], frequency=hint)[0][0]
+        measure(band, scale * blocks.guess_frequency(band))
         # a higher band switches more units on, so it is slower
-        step = 1 if measured[band] > target else -1
-        if direction is not None and step != direction:
+        neighbour = band + (1 if measured[band] > target else -1)
+        if not 0 <= neighbour < parameters.BANDS:
             break
-        following = band + step
-        if not 0 <= following < parameters.BANDS:
+        measure(neighbour, scale * blocks.guess_frequency(neighbour))
+        if (measured[neighbour] > target) != (measured[band] > target):
             break
-        direction = step
-        hint = measured[band] * blocks.guess_frequency(following) / blocks.guess_frequency(band)
-        band = following
+        band = neighbour
     return min(measured, key=lambda b: abs(measured[b] - target)), measured
 
 

@@ -150,20 +150,31 @@ def test_device_table_is_largest_first_with_power_shares(tmp_path, devices, orde
     assert [float(row[3]) for row in rows] == [{"a": 1.0, "b": 2.0}[name] for name in order]
 
 
-@pytest.mark.parametrize("start", [0, 31])
-def test_band_walk_finds_the_nearest_from_either_side(monkeypatch, start):
-    split = load("noise_split")
-    calls = []
-
+def fake_ring(calls):
     def ring(run, band, levels, fine=6, frequency=None, tag=None, lengths=(1, 2)):
         calls.append(band)
         return [1 / (0.8e-9 + 0.07e-9 * band)], 1
+    return ring
 
-    monkeypatch.setattr(split.blocks, "ring", ring)
+
+@pytest.mark.parametrize("start, last", [(0, 7), (31, 6)])
+def test_band_walk_finds_the_nearest_from_either_side(monkeypatch, start, last):
+    split = load("noise_split")
+    calls = []
+    monkeypatch.setattr(split.blocks, "ring", fake_ring(calls))
     monkeypatch.setattr(split.blocks, "guess_frequency", lambda band: 800e6 if band == start else 1.0)
     band, measured = split.nearest_band(".", 0.9, 800e6)
     frequencies = {b: 1 / (0.8e-9 + 0.07e-9 * b) for b in range(32)}
     assert band == min(frequencies, key=lambda b: abs(frequencies[b] - 800e6)) == 6
     assert set(measured) == set(calls) and len(calls) == len(set(calls))
     # the walk stops at the first band past the target
-    assert calls[-1] == (7 if start == 0 else 6)
+    assert calls[-1] == last
+
+
+def test_band_walk_starts_from_the_scaled_guess(monkeypatch):
+    split = load("noise_split")
+    calls = []
+    monkeypatch.setattr(split.blocks, "ring", fake_ring(calls))
+    monkeypatch.setattr(split.blocks, "guess_frequency", lambda band: 0.8 / (0.8e-9 + 0.07e-9 * band))
+    band, _ = split.nearest_band(".", 0.9, 800e6)
+    assert band == 6 and calls == [3, 6, 7]
