@@ -56,7 +56,7 @@ def one_band(window, band, frequencies, pump, lpf, divider):
             "fref_hz": model.FREF, "bands_hz": {band: frequencies}, "fine_step_rel": {band: 0.0},
             "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],
             "r_ohm": lpf["r_ohm"], "c1_f": lpf["c1_f"], "c2_f": lpf["c2_f"],
-            "div_delay_s": divider["div_delay_s"], "kvco_pole_hz": 1.0}
+            "div_delay_s": divider["div_delay_s"]}
 
 
 # ------------------------------------------------------------------------------
