@@ -117,9 +117,9 @@ xcpor       vdd     por             sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrpor       por     vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=540
 xmbpg       pgate   por     pgr     vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmring      xring   pgr     vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=20
+xmring      xring   pgr     vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=30
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcring      ib_ring vcas    xring   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=20
+xcring      ib_ring vcas    xring   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=30
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ib_swing, 5 units

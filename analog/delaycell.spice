@@ -44,15 +44,15 @@ xm6 outp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 nf=9 ad=4.06 as=4.
 * Fixed unit 20/2 (Vdsat near 0.19 V at 50 uA); control unit 5/2, narrower so
 * that vbn's gate load stays small for the Kvco pole (Vdsat near 0.38 V).
 * Input-pair tail: 10 fixed and 6 control units; cross-pair tail: 3 and 1.
-xm7  tailc  vbf vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48
+xm7  tailc  vbf vss vss sky130_fd_pr__nfet_01v8 w=176 l=4 nf=11 ad=27.84 as=27.84 pd=195.48 ps=195.48
 xm7c tailc  vbn vss vss sky130_fd_pr__nfet_01v8 w=26.25 l=1.5 nf=7 ad=4.35 as=4.35 pd=32.32 ps=32.32
-xm8  tailxc vbf vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=4 ad=23.2 as=34.8 pd=161.16 ps=241.74
+xm8  tailxc vbf vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xm8c tailxc vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
 
 * Cascodes: the pair's source follows the ring's common mode, which the loads
 * tie to vdd. Without them the tails' output conductance and their drain-gate
 * overlap put the supply ripple on the tail current and on vbn.
-xm9  tail  vbc tailc  vss sky130_fd_pr__nfet_01v8 w=51 l=0.15 nf=17 ad=7.83 as=7.83 pd=59.22 ps=59.22
+xm9  tail  vbc tailc  vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
 xm10 tailx vbc tailxc vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 
 * Cascode gate, local to the stage: a long PMOS on vbp and 0.35 Mohm from vdd

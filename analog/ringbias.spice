@@ -17,7 +17,7 @@
 * 215 kohm and 2 pF, corner near 370 kHz: ripple on vmid moves the frequency
 * exactly as vctrl does.
 xr1 vmid vmidf vss sky130_fd_pr__res_high_po w=0.35 l=215
-xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * ------------------------------------------------------------------------------
 * Filtered reference vbf
@@ -27,7 +27,7 @@ xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * the V-to-I sinks and the swing sink, about 10 pF with the 2 pF MIM. The
 * corner, near 0.15 MHz, is under a tenth of the lowest loop bandwidth, so the
 * loop suppresses the diode's and the resistor's noise that passes it.
-xmfd ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmfd ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrf  ib_swing vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf  vbf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -46,11 +46,11 @@ xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as
 * twice its length for noise. I(xm4) = I0 - (vctrl - vmid) / (Rdeg + 2/gm). Native
 * input devices keep Vgs near 0.1 V, so the sources stay well above the sinks'
 * saturation voltage at vl at ss, 1.71 V, -40 C.
-xm2 srca  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
-xm5 srcb  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+xm2 srca  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+xm5 srcb  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
 xm3 ndum  vctrl srca vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xm4 vbn   vmidf srcb vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-xr2 srca  srcb  vss  sky130_fd_pr__res_high_po w=0.69 l=3.3
+xr2 srca  srcb  vss  sky130_fd_pr__res_high_po w=0.69 l=2.2
 
 * Dummy drain load: an NMOS diode from vdd puts xm3's drain near xm4's.
 xm23 vdd vdd ndum vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -63,8 +63,8 @@ xm23 vdd vdd ndum vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9
 * control units and the replica 2. No vdd-referenced node carries the control
 * current. The diode is cascoded like the tails, so its drain sits where
 * theirs do.
-xm8  nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm8c vbn vbc nbc vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm8  nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=3 nf=3 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xm8c vbn vbc nbc vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * ib_ring and vbn are one net
 vjoin ib_ring vbn 0
@@ -76,8 +76,8 @@ vjoin ib_ring vbn 0
 * the supply. The sink's relative noise is the swing's, so it is four 80/2 in
 * series (80/8), the fixed unit's own device, whose current tracks the tails. The 4 pF to vdd holds vref on the supply at 25 MHz against the
 * sink's drain capacitance.
-xm10  vref vbf sw1 vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
-xm10b sw1  vbf vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+xm10  vref vbf sw1 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xm10b sw1  vbf vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xr3  vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=29.0
 xc3  vref vdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 
@@ -89,8 +89,8 @@ xc3  vref vdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 * third of its tail units (4 fixed, 2 control) with a third of its cascodes.
 xm12 vrep vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=3 ad=1.624 as=1.624 pd=12.36 ps=12.36
 xm13 vrep vdd rtail  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm24 rtail  vbc rtailc vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=6 ad=3.335 as=4.447 pd=24.74 ps=32.99
-xm14 rtailc vbf vss  vss sky130_fd_pr__nfet_01v8 w=186.67 l=4 nf=8 ad=27.067 as=33.834 pd=188.99 ps=236.24
+xm24 rtail  vbc rtailc vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xm14 rtailc vbf vss  vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74
 xm14c rtailc vbn vss vss sky130_fd_pr__nfet_01v8 w=11.25 l=1.5 nf=3 ad=2.175 as=2.175 pd=16.16 ps=16.16
 
 * Cascode gate of the replica and the vbn diode, as in each stage
@@ -107,9 +107,9 @@ xc5  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the swing's noise, so the input pair and loads are long. The output sink is
 * long and wide (Vdsat near 0.1 V), so vbp can sit low without the sink's
 * conductance to vss pulling it off the supply.
-xm11 otail vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm11 otail vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm17 na1  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm18 na2  na2  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm19 na3  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -16,7 +16,7 @@ kvco step bench -- Kvco(s) from a vctrl step, replica loop gain
 vdd  vdd  0 {vdd}
 vddb vddb 0 {vdd}
 vddo vddo 0 {vdd}
-iring  vddb ib_ring  200u
+iring  vddb ib_ring  300u
 iswing vddb ib_swing 50u
 ibuf   vddb ib_buf   100u
 

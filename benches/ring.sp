@@ -18,7 +18,7 @@ ring bench -- ringbias and ring core in band 8, vctrl stepped vl, vmid, vh
 vdd  vdd  0 {vdd}
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
-iring  vddb ib_ring  200u
+iring  vddb ib_ring  300u
 iswing vddb ib_swing 50u
 
 * vmid through the 10 kohm source impedance of bias
@@ -69,7 +69,7 @@ cck  ck 0 25f
 * Its inputs sit at the ring's balanced DC level (copied from o1p); the small
 * signal gain there is the largest slope of the stage's transfer curve.
 vdd2  vdd2  0 {vdd}
-iring2  vddb ib_ring2  200u
+iring2  vddb ib_ring2  300u
 iswing2 vddb ib_swing2 50u
 vctl2 vctrl2 0 {0.5*vdd}
 xbias2 vdd2 0 vctrl2 vmid ib_ring2 ib_swing2 vbf2 vbn2 vbp2 ringbias

@@ -223,7 +223,7 @@ def write_deck(path, band, pbot, fine_on, levels, vdd, header, netlist):
         "vdd  vdd  0 %g" % vdd,
         "vddb vddb 0 %g" % vdd,
         "vddo vddo 0 %g" % vdd,
-        "iring  vddb ib_ring  200u",
+        "iring  vddb ib_ring  300u",
         "iswing vddb ib_swing 50u",
         "ibuf   vddb ib_buf   100u",
         "vmids vmid_src 0 %g" % (0.5 * vdd),
