@@ -48,12 +48,10 @@ xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as
 * saturation voltage at vl at ss, 1.71 V, -40 C.
 xm2 srca  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
 xm5 srcb  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
-xm3 ndum  vctrl srca vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xm3 vdd   vctrl srca vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xm4 vbn   vmidf srcb vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xr2 srca  srcb  vss  sky130_fd_pr__res_high_po w=0.69 l=2.2
 
-* Dummy drain load: an NMOS diode from vdd puts xm3's drain near xm4's.
-xm23 vdd vdd ndum vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ------------------------------------------------------------------------------
 * Control gate vbn
@@ -127,7 +125,6 @@ xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 cw1  vmidf vss 5f
 cw2  srca  vss 5f
 cw3  srcb  vss 5f
-cw14 ndum  vss 5f
 cw5  vbn   vss 20f
 cw18 vbf   vss 20f
 cw6  vref  vss 3f
