@@ -106,7 +106,7 @@ xmcp        xcp     pgate   vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=1
 xccp        ib_cp   vcas    xcp     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ib_ring, 20 units, on a filtered copy of the mirror gate
+* ib_ring, 30 units, on a filtered copy of the mirror gate
 * ib_ring sets the ring's control current with no filter of its own, so the
 * master's noise is filtered here: 0.97 Mohm and 1.6 pF to vdd put the corner
 * near 0.1 MHz, under a tenth of the loop bandwidth. The native bypass

@@ -5,13 +5,15 @@
 .subckt lpf vctrl vzero vss
 
 * ------------------------------------------------------------------------------
-* Zero resistor, 24 kohm
+* Zero resistor, 23 kohm
 * ------------------------------------------------------------------------------
 * One strip 1.41 um wide keeps the head resistance small against the body. The
 * length allows for 221 ohm of head and the -0.26% tc1 shift from 30 C to 25 C.
 * With 16 kohm at 20 uA the bandwidth reached 4.29 MHz at ff (N = 8, band 31 at
-* vl). R rose with the halved pump current to keep the peaking near 1 dB.
-xr1     vctrl  vzero  vss    sky130_fd_pr__res_high_po  w=1.41  l=103.0
+* vl). R rose with the halved pump current to keep the peaking near 1 dB, and
+* came back to 23 kohm to hold the ff bandwidth under 4 MHz on the ring's
+* present gain.
+xr1     vctrl  vzero  vss    sky130_fd_pr__res_high_po  w=1.41  l=98.65
 
 * ------------------------------------------------------------------------------
 * C1, 40 pF

@@ -4,36 +4,36 @@
 
 .subckt ringbias vdd vss vctrl vmid ib_ring ib_swing vbf vbn vbp
 
-* In f = I / (k Vsw C) a relative noise on the tail current or on the swing
-* is the same relative noise on the frequency. A strong-inversion source's
-* relative flicker noise goes as 1 / (I L^2), so every standing current the
-* frequency depends on runs long, and all of them (fixed tails, swing
-* reference, V-to-I) hang on one filtered gate vbf: a noise of the shared
-* reference then moves I and Vsw alike and cancels in I / Vsw.
+* In f = I / (k Vsw C) a relative noise on a tail current or on the swing is
+* the same relative noise on the frequency. A strong-inversion source's
+* relative flicker noise goes as 1 / (I L^2) and its thermal noise as
+* (gm/I) / I, so the standing currents run long and at a large Vdsat, and
+* all of them (fixed tails, swing sink, V-to-I sinks) hang on one filtered
+* gate vbf: a noise of the shared reference moves I and Vsw alike.
 
 * ------------------------------------------------------------------------------
 * vmid filter
 * ------------------------------------------------------------------------------
-* 215 kohm and 2 pF, corner near 370 kHz: ripple on vmid moves the frequency
-* exactly as vctrl does.
+* 215 kohm and 8 pF, corner near 90 kHz. Ripple on vmid moves the frequency
+* exactly as vctrl does, and the resistor's noise that passes goes as kT/C.
 xr1 vmid vmidf vss sky130_fd_pr__res_high_po w=0.35 l=215
 xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * ------------------------------------------------------------------------------
 * Filtered reference vbf
 * ------------------------------------------------------------------------------
-* ib_swing (50 uA) into one fixed tail unit (20/2) as a diode, then 100 kohm
-* into vbf, whose load is the gates of every fixed tail (ring and replica),
-* the V-to-I sinks and the swing sink, about 10 pF with the 2 pF MIM. The
-* corner, near 0.15 MHz, is under a tenth of the lowest loop bandwidth, so the
-* loop suppresses the diode's and the resistor's noise that passes it.
+* ib_swing (50 uA) into one fixed tail unit (16/4) as a diode, then 100 kohm
+* into vbf, whose load is the fixed tails' gates (ring and replica), the
+* sinks and the 2 pF MIM, about 17 pF. The corner, under 0.1 MHz, is below a
+* tenth of the lowest loop bandwidth.
 xmfd ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrf  ib_swing vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf  vbf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* Start-up bypass: at power-up the 1 pF from vdd lifts por with the supply,
-* and the bypass shorts the filter resistor until 4 Mohm drains por, about
-* 2 us after the supply is up. At rest por sits at vss and the bypass is off.
+* Start-up bypass: the 1.9 pF from vdd lifts por with the supply, and the
+* native device shorts the filter resistor until 4 Mohm drains por, some
+* microseconds after the bias current arrives. At rest por sits at vss and
+* the bypass is off. An ordinary NMOS turned off before ib_swing arrived.
 xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrpor por vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
 xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,26 +41,26 @@ xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as
 * ------------------------------------------------------------------------------
 * Degenerated V-to-I
 * ------------------------------------------------------------------------------
-* I0 = 50 uA a side from sinks on vbf, each two 40/2 in series: the fixed
-* unit's own devices, so their current tracks the tails over corners, at
-* twice its length for noise. I(xm4) = I0 - (vctrl - vmid) / (Rdeg + 2/gm). Native
-* input devices keep Vgs near 0.1 V, so the sources stay well above the sinks'
-* saturation voltage at vl at ss, 1.71 V, -40 C.
+* I0 = 150 uA a side from 48/4 sinks on vbf (the fixed unit's own length).
+* Native inputs keep Vgs near 0.15 V, so the sources stay far above the
+* sinks' saturation voltage at vl at ss, 1.71 V, -40 C. The vctrl side drains
+* straight into vdd: a diode load there put it in triode at vh at ss and
+* halved the gain. Rdeg is set from the measured gain.
 xm2 srca  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
 xm5 srcb  vbf   vss   vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
 xm3 vdd   vctrl srca vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xm4 vbn   vmidf srcb vss sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xr2 srca  srcb  vss  sky130_fd_pr__res_high_po w=0.69 l=2.2
 
-
 * ------------------------------------------------------------------------------
 * Control gate vbn
 * ------------------------------------------------------------------------------
-* Folded: ib_ring (100 uA, a cascoded source from bias) less I(xm4) flows into
-* the vbn diode, 50 uA at vmid, one control unit (5/2); each stage has 6
-* control units and the replica 2. No vdd-referenced node carries the control
-* current. The diode is cascoded like the tails, so its drain sits where
-* theirs do.
+* Folded: ib_ring (300 uA, a filtered, cascoded source from bias) less I(xm4)
+* flows into the vbn diode, about 150 uA at vmid, three control units; each
+* stage has nine control units and the replica three. The diode is 7.5/3 a
+* unit, the control tails 3.75/1.5: the diode's length is for its noise, the
+* tails' for the Kvco pole, which their gate load on vbn sets. No
+* vdd-referenced node carries the control current.
 xm8  nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=3 nf=3 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xm8c vbn vbc nbc vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
@@ -70,10 +70,9 @@ vjoin ib_ring vbn 0
 * ------------------------------------------------------------------------------
 * Swing reference vdd - Vsw
 * ------------------------------------------------------------------------------
-* 50 uA from a sink on vbf into R3 returned to vdd, so the reference follows
-* the supply. The sink's relative noise is the swing's, so it is four 80/2 in
-* series (80/8), the fixed unit's own device, whose current tracks the tails. The 4 pF to vdd holds vref on the supply at 25 MHz against the
-* sink's drain capacitance.
+* A sink on vbf (two 32/4 in series, the fixed unit's length) into R3
+* returned to vdd, so the reference follows the supply; Vsw is near 0.65 V at
+* tt. The 4 pF to vdd holds vref on the supply at 25 MHz.
 xm10  vref vbf sw1 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xm10b sw1  vbf vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xr3  vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=29.0
@@ -82,9 +81,9 @@ xc3  vref vdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 * ------------------------------------------------------------------------------
 * Replica half-cell (a third of a stage, on side)
 * ------------------------------------------------------------------------------
-* The ring's own lengths, a third of its widths: three load fingers (1.8 um),
-* a third of the stage's two on devices (20/3 um) with the gate at vdd, and a
-* third of its tail units (4 fixed, 2 control) with a third of its cascodes.
+* The ring's own lengths at a third of its widths: three load fingers, a
+* third of the stage's two on devices (24/3 um) with the gate at vdd, a third
+* of its fixed and control tails and of its cascodes.
 xm12 vrep vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=3 ad=1.624 as=1.624 pd=12.36 ps=12.36
 xm13 vrep vdd rtail  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm24 rtail  vbc rtailc vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
@@ -101,9 +100,8 @@ xc5  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * Load amplifier
 * ------------------------------------------------------------------------------
 * Current-mirror OTA, 25 uA a side from a fixed unit on vbf, output vbp. It
-* drives vbp up when the replica low level sits above vref. Its input noise is
-* the swing's noise, so the input pair and loads are long. The output sink is
-* long and wide (Vdsat near 0.1 V), so vbp can sit low without the sink's
+* drives vbp up when the replica low level sits above vref. The output sink
+* is long and wide (Vdsat near 0.1 V), so vbp can sit low without the sink's
 * conductance to vss pulling it off the supply.
 xm11 otail vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
@@ -115,8 +113,10 @@ xm20 vbp  na2  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 
 xm21 na3  na3  vss   vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm22 vbp  na3  vss   vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* Load gate decoupled to vdd (2 pF), so supply ripple above the loop bandwidth
-* keeps the loads' gate-source voltage; it also sets the loop's dominant pole.
+* Load gate decoupled to vdd. The 5 pF is the replica loop's dominant pole,
+* set for 60 degrees with the replica at a third of a stage, and keeps the
+* loads' gate-source voltage through a supply ripple above the loop's
+* bandwidth.
 xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ------------------------------------------------------------------------------

@@ -129,9 +129,10 @@ def carrier_vctrl(values, band):
 def kick_spacings(law):
     """Kick spacings (periods) to try in turn.
 
-    A ring whose bias loops recover slowly is kicked again twice as far apart. The band runs
-    see the same slow recovery, so a ring that needed their doubled run starts at 10."""
-    return (10,) if law["doubled_runs"] else (5, 10)
+    A ring whose bias loops recover slowly is kicked again twice as far apart, and once more
+    at twice that. The band runs see the same slow recovery, so a ring that needed their
+    doubled run starts at 10."""
+    return (10, 20) if law["doubled_runs"] else (5, 10, 20)
 
 
 def noise_estimate(run, values, law):

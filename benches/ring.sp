@@ -137,6 +137,13 @@ meas tran idd avg i(vdd) from=67n to=80n
 meas tran iddc avg i(vddc) from=67n to=80n
 let ring_power_mw = -(idd + iddc) * vsup * 1e3
 
+* the ring's share of the supply budget: ring bias, ring core, and the two
+* bias currents that feed the ring bias (ideal sources here, at their values)
+meas tran iddh avg i(vdd) from=107n to=120n
+meas tran iddch avg i(vddc) from=107n to=120n
+let ring_share_vmid_mw = (-(idd + iddc) + 300e-6 + 50e-6) * vsup * 1e3
+let ring_share_vh_mw = (-(iddh + iddch) + 300e-6 + 50e-6) * vsup * 1e3
+
 echo "ring_f_vl_mhz = $&ring_f_vl_mhz"
 echo "ring_f_vmid_mhz = $&ring_f_vmid_mhz"
 echo "ring_f_vh_mhz = $&ring_f_vh_mhz"
@@ -148,6 +155,8 @@ echo "ring_itail_high_per_v = $&ring_itail_high_per_v"
 echo "ring_swing_v = $&ring_swing_v"
 echo "ring_low_level_v = $&ring_low_level_v"
 echo "ring_power_mw = $&ring_power_mw"
+echo "ring_share_vmid_mw = $&ring_share_vmid_mw"
+echo "ring_share_vh_mw = $&ring_share_vh_mw"
 
 * stage gain at 1 kHz at vl, vmid and vh; the smallest is printed. Each ac
 * run opens a new plot, so values are carried in variables.

@@ -48,7 +48,7 @@ def test_bands_start_at_the_doubled_run_once_one_needs_it(monkeypatch, slow_band
     fine = [call for call in calls if call[1] != 6]
     assert len(fine) == 1 and fine[0][2] == (1, 2)
     assert law["doubled_runs"] is bool(slow_bands)
-    assert model.kick_spacings(law) == ((10,) if slow_bands else (5, 10))
+    assert model.kick_spacings(law) == ((10, 20) if slow_bands else (5, 10, 20))
 
 
 def test_kick_spacings_need_the_band_runs():
