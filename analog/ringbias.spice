@@ -104,8 +104,8 @@ xc5  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * is long and wide (Vdsat near 0.1 V), so vbp can sit low without the sink's
 * conductance to vss pulling it off the supply.
 xm11 otail vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xm17 na1  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm18 na2  na2  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm19 na3  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -113,11 +113,12 @@ xm20 vbp  na2  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 
 xm21 na3  na3  vss   vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm22 vbp  na3  vss   vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* Load gate decoupled to vdd. The 5 pF is the replica loop's dominant pole,
-* set for 60 degrees with the replica at a third of a stage, and keeps the
-* loads' gate-source voltage through a supply ripple above the loop's
-* bandwidth.
-xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Load gate decoupled to vdd. The 5 pF is the replica loop's dominant pole
+* and keeps the loads' gate-source voltage through a supply ripple. The
+* series resistor puts a zero near 80 MHz: without it the margin fell to
+* 51 degrees at ss, 1.71 V, -40 C, and more capacitance slowed the Kvco pole.
+xc4 vbz vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xr5 vbp vbz sky130_fd_pr__res_generic_po w=0.33 l=2.7
 
 * ------------------------------------------------------------------------------
 * Wire load (estimates)
@@ -138,5 +139,6 @@ cw10 na1   vss 2f
 cw11 na2   vss 2f
 cw12 na3   vss 2f
 cw13 vbp   vss 20f
+cw19 vbz   vss 5f
 
 .ends
