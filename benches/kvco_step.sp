@@ -1,6 +1,6 @@
 kvco step bench -- Kvco(s) from a vctrl step, replica loop gain
 * ==============================================================================
-* kvco_step.sp -- frequency step response and replica loop margin
+* kvco_step.sp -- Kvco step and replica loop margin, vmid and vl
 * ==============================================================================
 
 .include analog/ring.spice
@@ -26,7 +26,8 @@ rmid  vmid_src vmid 10k
 * vctrl: vmid, then +50 mV with a 100 ps edge at 30 ns; ac 1 for the loop gain
 vctl vctrl_src 0 dc {0.5*vdd} ac 1
 + pwl(0 {0.5*vdd} 30n {0.5*vdd} 30.1n {0.5*vdd+0.05})
-rctl vctrl_src vctrl 50
+vshift vctrl_at vctrl_src 0
+rctl vctrl_at vctrl 50
 
 * ------------------------------------------------------------------------------
 * Ring core in band 8 (near 800 MHz at vmid), fine array at mid code
@@ -60,25 +61,45 @@ cck  ck 0 25f
 .ic v(o1p)={vdd} v(o1n)={vdd-0.5}
 
 * ------------------------------------------------------------------------------
-* Step response
+* Step response and replica loop gain, at vmid and then at vl
 * ------------------------------------------------------------------------------
 .control
 save v(o3p) v(o3n) v(vbp) v(vbn)
+let vsup = @vdd[dc]
+let vl_shift = -0.25 / 1.8 * vsup
+let t_step = 30.05e-9
+let t_stop = 75e-9
+set sfx = ""
+
+repeat 2
+
 tran 10p 75n 0 20p
 let vd = v(o3p) - v(o3n)
-let t_step = 30.05e-9
 
-* number of rising crossings after 5 ns that the run holds
-meas tran tfirst when vd=0 rise=1 td=5n
-meas tran tten when vd=0 rise=11 td=5n
+* period from ten periods after 5 ns, all before the step
+meas tran tfirst{$sfx} when vd=0 rise=1 td=5n
+meas tran tten{$sfx} when vd=0 rise=11 td=5n
+let tfirst = tfirst{$sfx}
+let tten = tten{$sfx}
+if tten > t_step
+  let window_overrun = no_such_vector
+end
 let period = (tten - tfirst) / 10
-let ncross = floor((75e-9 - tfirst) / period) - 1
+let ncross = floor((t_stop - tfirst) / period) - 1
 
 * frequency of every period, placed at the period's middle
+* A failed measure leaves tk as it was, so a crossing that does not follow the
+* previous one voids the run.
 let tcross = vector(ncross)
+let tk = 0
+let tlast = 0
 let k = 1
 while k le ncross
   meas tran tk when vd=0 rise=$&k td=5n > /dev/null
+  if tk le tlast
+    let crossing_missing = no_such_vector
+  end
+  let tlast = tk
   let tcross[k - 1] = tk
   let k = k + 1
 end
@@ -108,6 +129,9 @@ while k lt ncross - 1
   end
   let k = k + 1
 end
+if (f0n lt 3) or (f1n lt 3)
+  let too_few_periods = no_such_vector
+end
 let f_before = f0sum / f0n
 let f_after = f1sum / f1n
 
@@ -135,13 +159,10 @@ let tau = tau + (tprev - t_step)
 let kvco_pole_mhz = 1 / (2 * pi * tau) / 1e6
 let kvco_step_f_mhz = f_before / 1e6
 let kvco_step_rel_per_v = (f_after - f_before) / f_before / 0.05
-echo "kvco_step_f_mhz = $&kvco_step_f_mhz"
-echo "kvco_step_rel_per_v = $&kvco_step_rel_per_v"
-echo "kvco_pole_mhz = $&kvco_pole_mhz"
+echo "kvco_step_f{$sfx}_mhz = $&kvco_step_f_mhz"
+echo "kvco_step_rel{$sfx}_per_v = $&kvco_step_rel_per_v"
+echo "kvco_pole{$sfx}_mhz = $&kvco_pole_mhz"
 
-* ------------------------------------------------------------------------------
-* Replica loop gain
-* ------------------------------------------------------------------------------
 * vbn sets the replica's tail current and vbp closes the loop, so
 * vbp/vbn = -(gm_tail/gm_load) T/(1+T) with both gm at the replica's own
 * operating point. Normalised to its 1 kHz value it is G = T/(1+T), and
@@ -154,17 +175,23 @@ let g = h / h[0] * (1 - 1e-6)
 let tloop = g / (1 - g)
 let tmag = mag(tloop)
 let tph = cph(tloop) * 180 / pi
-meas ac fcross when tmag=1 fall=1
-meas ac phcross find tph at=fcross
-let replica_bw_mhz = fcross / 1e6
-let replica_pm_deg = 180 + phcross
+meas ac fcross{$sfx} when tmag=1 fall=1
+meas ac phcross{$sfx} find tph at=fcross{$sfx}
+let replica_bw_mhz = fcross{$sfx} / 1e6
+let replica_pm_deg = 180 + phcross{$sfx}
 
 * Where |G| rises above its 1 kHz value (a low-frequency peak in T), 1 - G
 * turns negative and the unwrapped phase of T starts at +90 rather than -90
 * degrees, so the margin is wrapped into [-180, 180).
 let replica_pm_deg = replica_pm_deg - 360 * floor((replica_pm_deg + 180) / 360)
-echo "replica_bw_mhz = $&replica_bw_mhz"
-echo "replica_pm_deg = $&replica_pm_deg"
+echo "replica_bw{$sfx}_mhz = $&replica_bw_mhz"
+echo "replica_pm{$sfx}_deg = $&replica_pm_deg"
+
+* vl: vctrl 0.25/1.8 of vdd lower, the same +50 mV step
+alter @vshift[dc] = $&vl_shift
+set sfx = "_vl"
+
+end
 
 * CPU time of this ngspice process (utime + stime of the parent of the shell)
 shell python3 -c "import os;s=open('/proc/'+str(os.getppid())+'/stat').read().split();s=s if 'ngspice' in s[1] else open('/proc/'+s[3]+'/stat').read().split();print('kvco_step_cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),2))"
