@@ -712,7 +712,10 @@ def kicks(run, band, vctrl, frequency, count=20, spacing=5, charge=5e-15, points
     period = 1 / frequency
     tmax = period / 40
     width = 20e-12
-    t_first = 6e-9 + 12 * period
+    # the ring's period still creeps about 0.1% for the first 100 ns after its start at ff
+    # (the line through the early edges then read 1.2 ps of drift a period), so the kicks
+    # wait for it
+    t_first = 106e-9 + 12 * period
     t_fit = t_first - 6.5 * period
     times = [t_first + k * (spacing + 1 / count) * period for k in range(count)]
     stop = times[-1] + (spacing + 0.5) * period
