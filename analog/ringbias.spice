@@ -16,8 +16,11 @@
 * ------------------------------------------------------------------------------
 * 215 kohm and 8 pF, corner near 90 kHz. Ripple on vmid moves the frequency
 * exactly as vctrl does, and the resistor's noise that passes goes as kT/C.
+* The native bypass shorts the resistor at power-up while por is high; with
+* the filter alone vbn took 8 to 14 us to come within 1 mV.
 xr1 vmid vmidf vss sky130_fd_pr__res_high_po w=0.35 l=215
 xc1 vmidf vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xmbypm vmid por vmidf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Filtered reference vbf
@@ -31,11 +34,11 @@ xrf  ib_swing vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf  vbf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Start-up bypass: the 1.9 pF from vdd lifts por with the supply, and the
-* native device shorts the filter resistor until 4 Mohm drains por, some
+* native device shorts the filter resistor until 8 Mohm drains por, some
 * microseconds after the bias current arrives. At rest por sits at vss and
 * the bypass is off. An ordinary NMOS turned off before ib_swing arrived.
 xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrpor por vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+xrpor por vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1080
 xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------

@@ -17,16 +17,17 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * ------------------------------------------------------------------------------
 
 * The deck sees its corner only through the supply (1.71 V ss, 1.8 V tt,
-* 1.89 V ff). The bands come from the model bench's tuning runs of the
-* follower-keeper ring (800 MHz: band 0 at vmid at ss, band 4 a little
-* under vmid at tt, band 11 at vmid at ff; 400 MHz: band 12 at vmid at ss,
-* band 22 at vmid at tt, band 27 at vl at ff).
+* 1.89 V ff). The bands come from the model bench's tuning runs and the psr
+* bench's band search on the split-tail ring (800 MHz: band 2 near vmid at
+* ss, band 7 a little over vmid at tt, band 12 near vmid at ff; 400 MHz:
+* band 16 at vmid at ss, band 26 at vmid at tt, band 31 between vl and vmid
+* at ff).
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 0 : fast ? 11 : 4}
-.param band_lo = {slow ? 12 : fast ? 27 : 22}
-.param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.87}
-.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 0.9}
+.param band_hi = {slow ? 2 : fast ? 12 : 7}
+.param band_lo = {slow ? 16 : fast ? 31 : 26}
+.param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.93}
+.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.412*vdd : 0.9}
 
 * 800 MHz until the switch, then 400 MHz
 .param tswitch = 15n
