@@ -107,8 +107,8 @@ xc5  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * is long and wide (Vdsat near 0.1 V), so vbp can sit low without the sink's
 * conductance to vss pulling it off the supply.
 xm11 otail vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm15 na1  vref otail vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xm16 na2  vrep otail vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xm17 na1  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm18 na2  na2  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm19 na3  na1  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
