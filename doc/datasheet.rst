@@ -263,19 +263,21 @@ Results at every corner
 =======================
 
 The table below gives every row of the specification at the typical, slow
-and fast corners. tt is 1.8 V and 27 C, ss is 1.71 V and 125 C with
-resistors and capacitors high, and ff is 1.89 V and -40 C with resistors and
-capacitors low. The 23 binding rows come first and the 2 stretch rows last.
-Each figure comes from one ``signoff sim signoff/scivane.toml BENCH --corner
-C`` run of its bench, the duty rows over 20 mismatch samples a corner. The
-loop figures are from commit 738e1ed, the psr figures from 6d86c9c, the model
-and logic figures from 96f4fff, and the osc and duty figures from the runs
-of the round before on the same circuits, which have not changed since.
-Transistor figures are from the schematic with junction areas and estimated
-wire loads, nothing extracted. Model figures come from the phase-domain model
-with block parameters measured in the same run, and the jitter is an
-estimate. Every row that misses stands in ``signoff/pending`` with its best
-figure. The sections below give each bench's figures with their runs.
+and fast corners, and after it the project's own rows. tt is 1.8 V and 27 C,
+ss is 1.71 V and 125 C with resistors and capacitors high, and ff is 1.89 V
+and -40 C with resistors and capacitors low. The 23 binding rows come first
+and the 2 stretch rows last. Each figure comes from one ``signoff sim
+signoff/scivane.toml BENCH --corner C`` run of its bench on the split-tail
+ring core, the duty rows over 20 mismatch samples a corner. The loop, psr,
+model and replica figures are from commit 66fa322, the osc figures from
+25168b1 and the duty figures from 23e37a8, whose netlists differ from 66fa322
+only in the replica amplifier's input pair and the start-up bypasses (off once
+the bias is up), and the logic figures from 96f4fff. Transistor figures are
+from the schematic with junction areas and estimated wire loads, nothing
+extracted. Model figures come from the phase-domain model with block
+parameters measured in the same run, and the jitter is an estimate. Every row
+that misses stands in ``signoff/pending`` with its best figure. The sections
+below give each bench's figures with their runs.
 
 .. list-table::
    :header-rows: 1
@@ -291,121 +293,121 @@ figure. The sections below give each bench's figures with their runs.
    * - range_low
      - osc.f_low_mhz
      - at most 400 MHz
-     - 261.00
-     - 184.62
-     - 363.49
+     - 286.79
+     - 218.31
+     - 357.14
      - schematic, osc bench
    * - range_high
      - osc.f_high_mhz
      - at least 800 MHz
-     - 1219.32
-     - 927.04
-     - 1600.26
+     - 1346.5
+     - 1052.1
+     - 1693.5
      - schematic, osc bench
    * - band_overlap
      - osc.overlap_min_pct
      - at least 10 %
-     - 62.97
-     - 61.16
-     - 67.51
+     - 65.83
+     - 61.11
+     - 72.37
      - schematic, osc bench
    * - supply_jitter
      - psr.tie_pp_ps
      - at most 25 ps pp
-     - 1.32
-     - 9.36
-     - 12.49
+     - 5.66
+     - 8.41
+     - 12.18
      - schematic, psr bench (added error)
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
-     - 88.39 (estimate)
-     - 97.25 (estimate)
-     - 83.26 (estimate)
+     - 13.21 (estimate)
+     - 16.65 (estimate)
+     - 11.92 (estimate)
      - model estimate
    * - relock
      - model.relock_us
      - at most 10 us
      - 9.188
-     - 9.840
+     - 9.420
      - 9.188
      - model, logic in Icarus
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
-     - 2.039
-     - 2.113
-     - 2.072
+     - 1.917
+     - 1.804
+     - 2.349
      - model
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
-     - 2.367
-     - 2.249
-     - 3.033
+     - 2.541
+     - 2.100
+     - 3.883
      - model
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
-     - 1.061
-     - 0.996
-     - 1.268
+     - 1.103
+     - 0.954
+     - 1.212
      - model
    * - duty_low
      - duty.duty_min_pct
      - at least 45 %, 20 samples
-     - 47.32
-     - 46.11
-     - 46.51
+     - 47.79
+     - 48.23
+     - 46.78
      - schematic, duty bench
    * - duty_high
      - duty.duty_max_pct
      - at most 55 %, 20 samples
-     - 51.06
-     - 52.10
-     - 50.25
+     - 50.84
+     - 52.47
+     - 49.82
      - schematic, duty bench
    * - lock_typical
      - loop.locked
      - 1 at tt
-     - 1 (remaining 0.63 ps)
+     - 1 (remaining -2.63 ps)
      - tt only
      - tt only
      - schematic, loop bench, one `signoff sim` run a corner
    * - lock
      - loop.locked
      - 1
-     - 1 (remaining 0.63 ps)
-     - 1 (remaining 8.41 ps)
-     - 1 (remaining 3.18 ps)
+     - 1 (remaining -2.63 ps)
+     - 0 (remaining 15.26 ps)
+     - 1 (remaining 7.85 ps)
      - schematic, loop bench, one `signoff sim` run a corner
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - -55.26
-     - -55.64
-     - -55.29
+     - -53.33
+     - not measured
+     - -61.65
      - schematic, loop bench, one `signoff sim` run a corner
    * - power
      - loop.power_mw
      - at most 12 mW at tt
-     - 7.721
+     - 10.503
      - tt only
      - tt only
      - schematic, loop bench, one `signoff sim` run a corner
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
-     - 5.56
-     - 2.72
-     - 5.91
+     - 4.12
+     - 4.21
+     - 7.81
      - model against the settling run, loop bench
    * - model_peak_phase
      - loop.peak_error_pct
      - at most 20 %
-     - 3.56
-     - 8.11
-     - 3.39
+     - 1.25
+     - 4.72
+     - 3.48
      - model against the settling run, loop bench
    * - logic_bench
      - logic.failures
@@ -452,17 +454,53 @@ figure. The sections below give each bench's figures with their runs.
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
-     - 1.32
-     - 9.36
-     - 12.49
+     - 5.66
+     - 8.41
+     - 12.18
      - schematic, psr bench (added error)
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
-     - 88.39 (estimate)
-     - 97.25 (estimate)
-     - 83.26 (estimate)
+     - 13.21 (estimate)
+     - 16.65 (estimate)
+     - 11.92 (estimate)
      - model estimate
+
+The project adds three rows of its own, on the ``replica`` bench, which
+runs each corner with its crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 17 10 12 12 12 22
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - replica_vbp
+     - replica.vbp_min_v
+     - at least 0.25 V
+     - 0.471
+     - 0.279
+     - 0.467
+     - schematic, replica bench, with the crossing
+   * - replica_error
+     - replica.replica_error_max_mv
+     - at most 20 mV
+     - 2.16
+     - 4.74
+     - 2.40
+     - schematic, replica bench, with the crossing
+   * - replica_sink_margin
+     - replica.sink_margin_min_mv
+     - at least 50 mV
+     - 133.9
+     - 89.6
+     - 68.3
+     - schematic, replica bench, with the crossing
 
 Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
 logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
@@ -471,8 +509,9 @@ no corners.
 The loop's lock is judged on the movement still to come against R C1
 (section Closed transistor loop), and the psr figure is the error added by
 the tone against a quiet run from the same start (section Supply rejection
-bench). The jitter rows miss at every corner, and the stock OpenROAD flow has
-not been run on the logic.
+bench). The jitter row misses at ss, lock and the reference spur are not met
+at ss (section Closed transistor loop), and the stock OpenROAD flow has not
+been run on the logic.
 
 Closed transistor loop
 ======================
@@ -563,7 +602,12 @@ CPU limit, or at three times that in wall time. ``cpu_s`` is the CPU time of
 the bench and all its ngspice runs.
 
 The bench gave the figures below, each from ``signoff sim
-signoff/scivane.toml loop --corner C`` on commit 738e1ed (schematic).
+signoff/scivane.toml loop --corner C`` (schematic) on commit 66fa322 at tt and
+ff, and on 25168b1 at ss, whose netlists differ only in the replica
+amplifier's input pair and the start-up bypasses. The ss run on 66fa322 did
+not align: its presets alternated between +0.018% and -0.020% around 800 MHz
+against the bench's 0.01%, so the bench now takes the nearest preset when it
+lies within the 0.02% start in lock that the bench is defined with.
 
 .. list-table::
    :header-rows: 1
@@ -575,34 +619,34 @@ signoff/scivane.toml loop --corner C`` on commit 738e1ed (schematic).
      - ff
      - Run
    * - ``band``, ``kvco_mhz_per_v``
-     - 4, 540.5
-     - 0, 456.6
-     - 11, 567.2
+     - 7, 433.2
+     - 2, 383.4
+     - 12, 662.4
      - oscillator runs
    * - ``vctrl_preset`` (V)
-     - 0.86891
-     - 0.85471
-     - 0.93915
+     - 0.93537
+     - 0.85089
+     - 0.93454
      - alignment
    * - ``start_frequency_error_pct``
-     - -0.0024
-     - -0.0028
-     - 0.0003
+     - -0.0031
+     - 0.0037
+     - 0.0066
      - alignment
    * - ``static_error_ps``, ``detector_gain_ua``
-     - 18.18, 11.786
-     - 6.15, 9.904
-     - 24.99, 14.376
+     - 9.89, 11.846
+     - 6.49, 9.9
+     - 25.68, 14.378
      - detector and pump deck
    * - ``icp_ua``, ``rc1_ns``
-     - 10.022, 960.1
-     - 7.989, 1292.5
-     - 12.571, 708.1
+     - 10.028, 920.0
+     - 7.989, 1238.5
+     - 12.570, 678.6
      - block runs
    * - ``kvco_step_mhz_per_v``, ``kvco_pole_mhz``
-     - 559.7, 20.6
-     - 547.5, 14.0
-     - 558.0, 27.8
+     - 562.0, 26.2
+     - 540.9, 18.9
+     - 695.6, 33.6
      - block runs
    * - ``divider_delay_ps``
      - 381
@@ -610,91 +654,93 @@ signoff/scivane.toml loop --corner C`` on commit 738e1ed (schematic).
      - 303
      - block runs
    * - ``warm_error_ps``, ``warm_static_error_ps``
-     - 23.04, 0.16
-     - 70.26, -8.09
-     - 76.59, 21.67
+     - -10.50, -8.30
+     - 3.28, -19.41
+     - 60.26, 15.05
      - warm run
    * - ``lock_run_locked``
      - 1
-     - 1
+     - 0
      - 1
      - run 1, transistors
    * - ``remaining_ps`` (limit 10), ``level_ps``
-     - -0.63, -4.05
-     - 8.41, -35.09
-     - -3.18, -13.45
+     - -2.6307, -10.3549
+     - 15.2636, -37.5767
+     - 7.85412, -0.0755466
      - run 1
    * - ``start_error_ps``, ``final_error_ps``
-     - 3.17, -4.82
-     - -6.79, -25.32
-     - 21.03, -17.66
+     - -8.40789, -13.6145
+     - -19.1776, -19.7052
+     - 37.2854, 10.4673
      - run 1
    * - ``step_ps``, ``step_correction``
-     - 1003.24, 1
-     - 975.462, 1
-     - 989.215, 1
+     - 994.034, 1
+     - 984.898, 1
+     - 1011.24, 1
      - run 1
    * - ``carrier_mhz``
-     - 800.01
-     - 800.021
-     - 800.031
+     - 800.001
+     - not printed
+     - 800.001
      - run 1
    * - ``spur_dbc`` (limit -32)
-     - -55.26
-     - -55.64
-     - -55.29
+     - -53.3311
+     - not printed
+     - -61.6461
      - run 1
    * - ``power_mw`` (limit 12 at tt)
-     - 7.72114
-     - 6.21757
-     - 10.0059
+     - 10.5029
+     - not printed
+     - 13.1083
      - run 1
    * - ``settle_locked``, ``settle_remaining_ps``
-     - 1, -2.29
-     - 1, -5.26
-     - 1, -0.66
+     - 1, -2.03495
+     - 1, -4.99474
+     - 1, -0.517969
      - run 2, behavioural ring and dividers
    * - ``settle_level_ps``
-     - 18.20
-     - 6.80
-     - 24.41
+     - 10.0431
+     - 7.01991
+     - 25.0845
      - run 2
    * - ``settling_ns``, ``peak_error_ps``
-     - 822.413, 108.169
-     - 625.455, 128.473
-     - 851.24, 110.473
+     - 884.391, 105.898
+     - 757.568, 113.017
+     - 703.103, 105.476
      - run 2
    * - ``model_settling_ns``, ``model_peak_error_ps``
-     - 868.1, 112.0
-     - 608.4, 138.9
-     - 901.5, 114.2
+     - 920.9, 107.2
+     - 789.5, 118.3
+     - 758.0, 109.1
      - model
    * - ``settling_error_pct`` (limit 20)
-     - 5.56
-     - 2.72
-     - 5.91
+     - 4.12
+     - 4.21
+     - 7.81
      - model against run 2
    * - ``peak_error_pct`` (limit 20)
-     - 3.56
-     - 8.11
-     - 3.39
+     - 1.25
+     - 4.72
+     - 3.48
      - model against run 2
    * - ``locked``
      - 1
-     - 1
+     - 0
      - 1
      - runs 1 and 2
    * - ``cpu_s``
-     - 1542
-     - 864
-     - 2162
+     - 1523
+     - 1261
+     - 2206
      - whole bench
 
-Every loop row is met at tt, ss and ff on the schematic: lock_typical, lock,
-ref_spur, power at tt, model_settling and model_peak_phase. The remaining
-movement at ss, 8.41 ps against the 10 ps bound, leaves little room. The
-wall times were 22.5, 12.5 and 32.5 minutes with the three corners run
-beside other benches.
+At tt and ff every loop row is met. At ss run 1 is judged unlocked: its last
+20 errors wander between -17.0 and -22.0 ps after a restart at -19.18 ps, and
+the fit with R C1 extrapolates a movement of 15.26 ps still to come, over the
+10 ps bound, so the run prints no spur and no power and the lock and ref_spur
+rows stand in ``signoff/pending``. The settling run at ss is locked and the
+model agrees with it within 4.21% and 4.72%. The logic in the loop at tt is in
+section The logic in the transistor loop.
 
 Run 1 does not start at run 2's static error. At ff the whole top rests at
 66.6 ps (a run started cold from the operating point, commit 396536f) against
@@ -1750,10 +1796,10 @@ kohm, C1 40 pF gives the present ones).
 The latest design at every corner
 ---------------------------------
 
-The design as merged at 02:34 UTC (ring bias, delay cell, capacitor unit of
-36.1 fF and fine array revised again) was run at every corner with
-``signoff sim signoff/scivane.toml model --corner tt`` (and ``ss``, ``ff``).
-It gave the figures below.
+The split-tail ring core and its quiet bias, with the loop filter at 23 kohm,
+were run at every corner with ``signoff sim signoff/scivane.toml model
+--corner tt`` (and ``ss``, ``ff``) on commit 66fa322. They gave the figures
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1765,71 +1811,75 @@ It gave the figures below.
      - ff
      - Limit
    * - model.bw_min_mhz
-     - 2.422
-     - 2.501
-     - 2.556
+     - 1.917
+     - 1.8039
+     - 2.3493
      - at least 1 MHz
    * - model.bw_max_mhz
-     - 3.118
-     - 2.824
-     - 4.290
+     - 2.5405
+     - 2.0997
+     - 3.8834
      - at most 4 MHz
    * - model.peaking_max_db
-     - 0.873
-     - 0.746
-     - 1.031
+     - 1.1025
+     - 0.9543
+     - 1.2123
      - at most 2 dB
    * - model.relock_us
      - 9.188
-     - 9.220
+     - 9.42
      - 9.188
      - at most 10 us
    * - model.jitter_rms_ps (estimate)
-     - 67.70
-     - 75.87
-     - 64.07
+     - 13.213
+     - 16.653
+     - 11.922
      - at most 14 ps (stretch 10)
-   * - of which ring bias (estimate, ps)
-     - 67.01
-     - 72.23
-     - 63.75
-     -
    * - of which ring (estimate, ps)
-     - 9.44
-     - 23.04
-     - not given
+     - 6.652
+     - 10.359
+     - 5.032
      -
-   * - Kvco pole (MHz)
-     - 20.1
-     - 14.1
-     - 27.7
-     - at least 20 MHz
+   * - of which ring bias (estimate, ps)
+     - 10.959
+     - 12.440
+     - 10.458
+     -
+   * - of which filter resistor (estimate, ps)
+     - 2.708
+     - 3.286
+     - 2.320
+     -
+   * - of which pump (estimate, ps)
+     - 1.705
+     - 2.110
+     - 1.434
+     -
+   * - of which dividers and pfd (estimate, ps)
+     - 0.034
+     - 0.045
+     - 0.037
+     -
+   * - of which reference (estimate, ps)
+     - 0.020
+     - 0.026
+     - 0.021
+     -
    * - cpu_s
-     - 522
-     - 813
-     - 479
-     - 300 s planned
+     - 354
+     - 348
+     - 441
+     - 900 s, a third of the time-out
 
-At tt the step gain was 481 against the law's 480 MHz/V (band 7), and the
-tuning law's largest residual 0.35%.
-
-The bandwidth row fails at ff on this design. N = 8 keeps band 31, which now
-reaches 368.0 MHz at vl, and its gain at vl (358 MHz/V, Icp 24.9 uA) gives
-4.290 MHz. The widest loop has been N = 8 on band 31 at vl at ff in every
-version: 4.52 MHz with the first ring bias (unmet), 3.983 MHz with the ring
-bias of 01:47 (met by 0.4%) and 4.290 MHz now. The relative gain at vl is
-higher there than in the N = 16 band, and the row has no margin for it. The
-model is not tuned to meet it, and the figure follows the ring bias's gain at
-vl and the slowest band's reach at ff.
-
-At ss on this design the first run failed its own kick check (edge drift
-4.235 ps, over 5% of the shifts). After each kick the period's deviation fell
-by only about a third a period, with the slow pole of the ring bias, so five
-periods did not settle it. The bench now kicks again ten periods apart when
-five fail.
-
-``tests/cases/params_model_tt.json`` is the ``params.json`` of the tt run,
-copied unchanged, and ``doc/phase_noise.png`` is drawn from the same run.
+The jitter row is met at tt and ff and missed at ss, where the ring's own
+noise and the ring bias's both rise. The ring bias's part at ss is led by the
+replica's control tail (5.31 ps), fixed tail (5.06 ps) and load (5.03 ps). The
+bandwidth now spreads from 1.80 MHz at ss to 3.88 MHz at ff. At ff the kick
+run starts 100 ns after the ring does, because the ring's period still creeps
+about 0.1% over its first 100 ns and a line through the early edges read that
+as 1.2 ps of drift a period. ``doc/phase_noise.png`` is drawn from the tt run.
+``tests/cases/params_model_tt.json`` is the ``params.json`` of an earlier tt
+run, kept as the parameter tests' input.
 
 Loop values Icp 10 uA, R 24 kohm, C1 40 pF
 ------------------------------------------
@@ -2108,6 +2158,14 @@ does not move with vdd at DC. The reference filter, an 8 pF MIM from the
 mirror gate to vdd and a cascode gate that follows vdd keep a 25 MHz supply
 ripple out of the currents.
 
+ib_ring (30 units, 300 uA) feeds the ring bias's control path with no filter
+of its own, so its mirror takes the gate through 0.97 Mohm of
+``res_xhigh_po`` with 1.6 pF to vdd (corner near 0.1 MHz). A native NMOS
+shorts that resistor after power-up while a power-on node (1.9 pF from vdd,
+8 Mohm to vss) stands high. Without the filter the master's noise reached the
+control path unfiltered and set 17.2 of the ring bias's 23.6 ps at tt on the
+first split-tail design (model estimate).
+
 The window voltages come from a 13:5:5:13 divider of 40 kohm across the
 supply, so they are fixed ratios of vdd and vmid sees 10 kohm. Each tap has
 1 pF of local decoupling for comparator kickback and hold charge. The
@@ -2230,7 +2288,12 @@ output is loaded by a diode-connected NMOS sized for its current (W/L 2/1 at
 20 uA up to 10/1 at 100 uA, about 0.87 V), and compliance is read against
 copies of the block with every output held at 0.4 V or 1.0 V. The schematic
 carries estimated wire loads on every internal net. No other corner and no
-mismatch sample has been run.
+mismatch sample has been run. The table is from the round before the
+split-tail ring core, when ib_cp was two units and ib_ring ten. On commit
+66fa322 the same bench gives ib_cp 10.01 uA, ib_ring 299.7 uA, ib_swing
+50.01 uA, ib_comp 20.00 uA and ib_buf 100.02 uA at tt (ib_cp / ib_ring
+0.0334); the ring bias's start-up from the same run is in section Ring
+oscillator and its bias.
 
 .. list-table::
    :header-rows: 1
@@ -2878,8 +2941,10 @@ Loop filter (lpf)
 ~~~~~~~~~~
 
 The lpf block is the series RC with a shunt capacitor of the type-II loop. R
-is one ``sky130_fd_pr__res_high_po`` strip, 1.41 um wide and 103.0 um long,
-whose length includes the 221 ohm head resistance. C1 stacks
+is one ``sky130_fd_pr__res_high_po`` strip, 1.41 um wide and 98.65 um long
+(23 kohm), whose length includes the 221 ohm head resistance. It came down
+from 24 kohm to hold the widest loop at ff under 4 MHz on the split-tail
+ring's gain (model bench, commit 3363af0: 4.036 MHz at N = 8, band 31 at vl). C1 stacks
 ``sky130_fd_pr__cap_mim_m3_1`` (metal3 to metal4) and
 ``sky130_fd_pr__cap_mim_m3_2`` (metal4 to metal5, the kit's second MIM) over
 the same 16 plates of 24.84 um, about 9,870 um2. The shared metal4 plate is
@@ -2889,7 +2954,7 @@ metal3 plate on vss.
 
 .. code-block:: text
 
-   vctrl --+-- R 24 kohm (res_high_po 1.41/103.0, body to vss) -+-- vzero
+   vctrl --+-- R 23 kohm (res_high_po 1.41/98.65, body to vss) -+-- vzero
            |                                                     |
           C2 1.5 pF (mim_m3_1 27.24 x 27.24)       C1 40 pF (mim_m3_1 and mim_m3_2,
            |                                        16 x 24.84 x 24.84 each)
@@ -2981,28 +3046,28 @@ Ring oscillator and its bias
 
 The oscillator is a three-stage differential ring (``ring``) biased by
 ``ringbias``. Its frequency is f = I / (k Vsw C), where I is the tail current
-of a stage, Vsw the swing that the replica bias holds and C the node load. The
-control voltage adds (vctrl - vmid) / Rdeg to a fixed current I0, and every
-stage tail is a fixed mirror ratio of that sum, so the relative gain
-(df/f)/dvctrl is set by I0 Rdeg, a ratio of two ``res_high_po`` resistors once
-the bias takes I0 from one. The band and fine arrays (``ringcore``) change C.
+of a stage, Vsw the swing that the replica bias holds and C the node load. A
+relative noise on I or on Vsw is the same relative noise on the frequency, so
+the bias is built to be quiet as well as supply-proof. Each tail is split
+into a fixed part on ``vbf``, a gate filtered to vss, and a control part on
+``vbn`` from the V-to-I. Every standing current the frequency depends on (the
+fixed tails, the swing reference and the V-to-I's sinks) hangs on ``vbf``, and
+the fold current that feeds ``vbn`` comes from a filtered copy of the bias
+block's mirror gate. The band and fine arrays (``ringcore``) change C.
 
-The ring bias and the delay cell were revised for supply rejection and for
-the slow and cold crossing (design review, V2 and V3). Every figure in this
-section is from the schematic, and each names its run. Figures marked
-estimate come from experiment decks at 50 time steps a ring cycle over one
-tone period, which the project does not keep, and only rank the paths.
+Every figure in this section is from the schematic with junction areas and
+estimated wire loads, and each names its run, ``signoff sim
+signoff/scivane.toml BENCH --corner C`` on commit 66fa322 unless another
+is named. Noise figures are model estimates.
 
 Delay cell
 ----------
 
 Each stage is an NMOS pair with PMOS triode loads (gate ``vbp``) and a
-cascoded NMOS tail (gate ``vbn``). A triode-load pair gains only about
-(gm/Id)(Vsw/2), which stays under 3 at any pair width that keeps the node load
-near 60 fF, so a cross-coupled NMOS pair with its own tail takes 4/18 of the
-stage current. Its negative conductance is about half the loads', so the stage
-gains more than 3 without latching. Fully switched, the cross pair carries no
-current from the high side, and the replica's on side sees the whole tail
+cascoded NMOS tail. A cross-coupled NMOS pair on its own tail takes a quarter
+of the stage current and adds a negative conductance, so the stage gains more
+than 3 and switches further at speed. Fully switched, the cross pair carries
+no current from the high side, and the replica's on side sees the whole tail
 current.
 
 ::
@@ -3014,19 +3079,23 @@ current.
         outn ---+----+               +----+--- outp
                 |     \             /     |
         inp ---[M1]    [M3]-x-[M4]        [M2]--- inn
-                |      gate outp, gate outn  |
+                |                            |
                 +-- tail       tailx --------+
                      |           |
-        vbc -------[M7c]       [M8c]-------- vbc     cascodes
+        vbc -------[M9]        [M10]-------- vbc     cascodes
                      |           |
-        vbn --------[M7]        [M8]-------- vbn
-                     |           |
-        vss ---------+-----------+
+                   tailc       tailxc
+                   |    |      |    |
+        vbf ----[M7]  [M7c]  [M8]  [M8c]---- vbn     fixed and control tails
+                   |    |      |    |
+        vss -------+----+------+----+
 
-M1 and M2 form the input pair (drains outn and outp). M3 (drain outn, gate
-outp) and M4 (drain outp, gate outn) form the cross-coupled pair on their own
-tail M8. Each cell makes its own cascode gate vbc, as ringbias does (below).
-The cell ports are unchanged. The sizes and their reasons are listed below.
+Each tail has a fixed part on ``vbf`` (15 of the stage's 24 units, about
+60% of the current at vmid) and a control part on ``vbn`` (9 units), which
+carries the whole tuning range. The frequency follows the tail current only
+as about I^0.7, so the control part must move the stage current by about 28%
+over the window; at the 70% of the plan it would fall to 7% of itself at vl.
+The sizes and their reasons are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -3036,457 +3105,353 @@ The cell ports are unchanged. The sizes and their reasons are listed below.
      - Size (W/L um, fingers)
      - Reason
    * - M1, M2
-     - nfet lvt 16/0.15, 4
+     - nfet lvt 18/0.15, 4
      - gm/Id sets the gain; the gate is most of the fixed node load
    * - M3, M4
-     - nfet lvt 4/0.15, 2
-     - negative conductance near half the loads'
+     - nfet lvt 6/0.15, 2
+     - cross pair on 6 of the 24 units
    * - M5, M6
-     - pfet 16.2/0.15, 9 x 1.8 um
-     - at 1.4 um a finger the loads needed vbp below the amplifier's floor at
-       vh at ss, 1.71 V and -40 C; the replica load is one finger
-   * - M7
-     - nfet 42/0.3, 14 x 3 um
-     - 14 tail units
-   * - M8
-     - nfet 12/0.3, 4 x 3 um
-     - 4 tail units for the cross pair
+     - pfet 25.2/0.15, 9 x 2.8 um
+     - vbp at least 0.25 V at vh at ss, 1.71 V, -40 C; the replica load is
+       three fingers
+   * - M7, M8
+     - nfet 176/4 and 64/4, 11 and 4 units of 16/4
+     - fixed tails: long for flicker noise, Vdsat near 0.28 V for thermal
+       noise
    * - M7c, M8c
-     - nfet 42/0.15 and 12/0.15
+     - nfet 26.25/1.5 and 7.5/1.5, 7 and 2 units of 3.75/1.5
+     - control tails: short, because their gate load on vbn sets the Kvco
+       pole
+   * - M9, M10
+     - nfet 54/0.15 and 18/0.15
      - tail cascodes, against the tails' output resistance under the
-       VDD-referenced common mode and their overlap into vbn
+       vdd-referenced common mode
+   * - cascode gate
+     - pfet 0.42/0.5, nfet diode 0.42/8, 0.97 Mohm, 0.5 pF
+     - vbc near 1.45 V, local to the stage
 
-The tails use twice the minimum length. The loads do not, because at 0.3 um
-they need twice the width for the same resistance. Each output net carries a
-10 fF wire estimate.
+Each output net carries a 10 fF wire estimate.
 
 Ring bias
 ---------
 
-``ringbias`` holds the V-to-I, the tail gate ``vbn``, the swing reference and
-the replica loop that sets ``vbp``. The supply ripple reached the ring's
-frequency through the paths listed below, found with a 25 MHz AC run of the
-bias chain and with ripple runs that put the tone on one block's supply or
-held one node ideal (estimates, band 8 at tt, with the earlier arrays and
-buffer).
+``ringbias`` holds the filtered reference, the V-to-I, the control gate
+``vbn``, the swing reference and the replica loop that sets ``vbp``.
+
+* Filtered reference. ib_swing (50 uA) flows into one fixed unit as a diode,
+  and 100 kohm into ``vbf``, whose load is about 24 pF (the fixed tails'
+  gates, the sinks and a 2 pF MIM), sets a corner of 0.15 to 0.16 MHz at tt,
+  ss and ff (an ac run of the ring bias with the ring core, which the project
+  does not keep), under a
+  tenth of the lowest loop bandwidth. A native NMOS shorts the resistor while
+  a power-on node (1.9 pF from vdd, 4 Mohm to vss) stands high.
+* V-to-I. Native NMOS inputs (120/0.9 um, Vgs near 0.15 V) on 150 uA sinks
+  (48/4 um on vbf), with Rdeg of res_high_po 0.69 by 2.2 um, set from the
+  measured gain. The vctrl side drains into vdd, and
+  the vmid side (vmid through 215 kohm and 8 pF) takes I0 - dI from vbn.
+* Control gate. ib_ring (300 uA from bias, filtered there) less the V-to-I's
+  current flows into the vbn diode (three units of 7.5/3 um, cascoded), about
+  150 uA at vmid. Each stage has nine control units and the replica three.
+* Swing reference. A sink on vbf (two 32/4 um in series) into R3 from vdd,
+  with 4 pF from vref to vdd. Vsw is 0.666 V at tt (replica bench).
+* Replica and amplifier. The replica is a third of a stage at the ring's own
+  lengths: three load fingers, 8/0.15 um of on device with its gate at vdd,
+  and a third of the stage's fixed and control tails and cascodes. A
+  current-mirror OTA (36/1 um input pair, 25 uA a side) drives vbp so that
+  the replica's low level equals vref. 5 pF from vbp to vdd, in series with
+  about 0.4 kohm of generic poly (an estimate from its sheet resistance) for
+  a zero near 80 MHz, is the loop's dominant pole.
+
+The bias block's ib_ring output, 30 units, takes its mirror gate through
+0.97 Mohm with 1.6 pF to vdd (corner near 0.1 MHz), with a native bypass at
+power-up. Without it the bias reference's noise reached vbn unfiltered and
+gave 17.2 of the 23.6 ps of the ring bias's part at tt on the first split-tail
+design.
+
+Replica range
+-------------
+
+The ``replica`` bench runs operating points of the bias block, ring bias and
+a three-stage ring with vctrl at vl, vmid and vh, at the corner and, at ss and
+ff, also at its crossing (ss at 1.71 V and -40 C, ff at 1.71 V and 125 C). It
+prints the lowest load gate voltage, the largest replica error and the
+smallest margin of any bias sink above its saturation voltage, and three
+rows of the project's configuration hold them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 36 30
+   :widths: 34 16 16 16 18
 
-   * - Path
-     - Kvdd (estimate)
-     - Fix
-   * - vbp followed vdd to 0.776 at -9 degrees, so the loads' Vsg carried 24%
-       of the ripple
-     - ring core 1,806 and ring bias 1,458 MHz/V of nearly opposite phase,
-       about 400 MHz/V left
-     - replica tail cascoded, 2 pF vbp and 4 pF vref decoupling to vdd, long
-       wide amplifier sink
-   * - the earlier V-to-I's PMOS mirror: the supply's displacement current
-       into the 55 fF that its diode node carried to vss and to vbn,
-       mirrored 1:4
-     - vbn ripple 0.042 V/V, 129 MHz/V with vbp ideal
-     - V-to-I folded, no vdd-referenced node in the control path (vbn ripple
-       0.009 V/V)
-   * - tail output resistance against the vdd-referenced common mode (ring
-       and replica)
-     - vbp 0.905 with a real against 0.985 with an ideal replica tail
-     - tails cascoded (replica, vbn diode and every stage)
-   * - tail drain-gate overlap into vbn
-     - vbn ripple doubled when the tails were made 0.6 um long
-     - removed by the cascodes
-   * - core paths with vbp and the tails ideal (junctions, array keepers)
-     - 120 MHz/V, of which about 126 MHz/V of vector from the arrays'
-       keepers
-     - not in these blocks (section Capacitor arrays)
+   * - Figure
+     - tt
+     - ss (with 1.71 V, -40 C)
+     - ff (with 1.71 V, 125 C)
+     - Row
+   * - vbp_min_v
+     - 0.471
+     - 0.279
+     - 0.467
+     - at least 0.25 V
+   * - replica_error_max_mv
+     - 2.16
+     - 4.74
+     - 2.40
+     - at most 20 mV
+   * - sink_margin_min_mv
+     - 133.9
+     - 89.6
+     - 68.3
+     - at least 50 mV
 
-The block is built as follows.
+At ss the lowest vbp is set at 1.71 V and -40 C with vctrl at vh, and the
+replica error there too. The smallest sink margin is the amplifier's tail at
+tt and at ff, 1.71 V, 125 C, and the vbn diode at ss, each with vctrl at vh. The bench takes about 2 s of CPU a corner.
 
-* V-to-I. A source-degenerated pair of low-threshold NMOS (120/0.5 um) in weak
-  inversion, each source on a 50 uA sink mirrored from the ib_swing diode
-  (80/1 um, weak inversion, saturated near 4 kT/q), with Rdeg of 16.3 kohm.
-  The vctrl side drains into an NMOS diode from vdd, which holds its drain
-  near vbn and out of triode at vh at 1.71 V and -40 C.
-* Folded tail reference. ib_ring (100 uA, the cascoded source of bias) feeds
-  vbn, and the vmid side of the pair takes I0 - dI from it, so the vbn diode
-  (one cascoded tail unit) carries 50 uA + dI. Each stage tail has 18 units
-  (0.9 mA at vmid). vbn has 0.5 pF to vss. The port ib_ring is the vbn net
-  inside the block (joined by a 0 V source), so the bias block's ib_ring
-  output sits near 0.86 V, inside its 1.36 V compliance.
-* Cascodes. Every tail, the replica tail and the vbn diode have an NMOS
-  cascode at L = 0.15 um. Each stage, and ringbias, makes its own cascode gate
-  vbc (about 1.4 V at tt) from a long PMOS on vbp and 0.35 Mohm of
-  ``res_xhigh_po`` from vdd into a diode, with 0.5 pF to vss. The resistor
-  starts it, because with vbp high and vbc at 0 the replica loop would hold
-  both there.
-* Swing reference. ib_swing is mirrored 1:1 into 11 kohm from vdd, with 4 pF
-  to vdd, so vref follows vdd to 0.987 at 25 MHz (0.961 before).
-* Load amplifier. A current-mirror OTA drives ``vbp`` so that the replica's
-  low level equals vref. Its output sink is 16/1 um (Vdsat near 0.1 V), and
-  2 pF from vbp to vdd is the loop's dominant pole. The replica is one 1.8 um
-  load finger.
+Start-up and step response
+--------------------------
 
-The sizes and their reasons are listed below.
+The ``bias`` bench starts a second bias block from a 1 us supply ramp and
+feeds a ring bias and three held stages from it. The times below run from
+the end of the ramp until vbf, vbn and vbp stay within 1 mV of their final
+values and the stage's vbc within 5 mV. The sequencer's bias wait is about
+5 us. Its cascode-gate copy starts every vbc at 0 V with vbp at the supply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 30 44
+   :widths: 28 18 18 18 18
+
+   * - us after the ramp
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - vbf, 1 mV
+     - 2.40
+     - 3.52
+     - 2.13
+     - 3.37
+   * - vbn, 1 mV
+     - 2.90
+     - 4.14
+     - 1.97
+     - 3.68
+   * - vbp, 1 mV
+     - 2.92
+     - 4.09
+     - 2.03
+     - 3.63
+   * - stage vbc, 5 mV
+     - 2.41
+     - 3.26
+     - 1.72
+     - 3.14
+   * - vbc from 0 V, 90%
+     - 0.41
+     - 0.56
+     - 0.28
+     - 0.57
+   * - vbc from 0 V, 5 mV
+     - 13.23
+     - 11.32
+     - 13.10
+     - 14.92
+
+The ``kvco_step`` bench steps vctrl by 50 mV in band 8 and reads the Kvco
+pole from the Elmore delay of the frequency's response, and the replica
+loop's gain from an ac run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 1.71 V, -40 C
+   * - kvco_step_f_mhz (band 8, vmid)
+     - 746.7
+     - 616.0
+     - 920.6
+     - 654.9
+   * - kvco_pole_mhz (vmid)
+     - 26.20
+     - 21.80
+     - 26.79
+     - 30.86
+   * - kvco_pole_vl_mhz (vl)
+     - 24.74
+     - 21.43
+     - 24.93
+     - 28.60
+   * - replica_bw_mhz (vmid)
+     - 104.8
+     - 105.8
+     - 66.1
+     - 185.9
+   * - replica_pm_deg (vmid)
+     - 89.1
+     - 82.3
+     - 86.8
+     - 63.8
+   * - replica_bw_vl_mhz (vl)
+     - 110.3
+     - 113.7
+     - 70.6
+     - 182.1
+   * - replica_pm_vl_deg (vl)
+     - 83.4
+     - 75.2
+     - 82.4
+     - 60.9
+   * - kvco_step_rel_per_v (vmid)
+     - 0.740
+     - 0.592
+     - 0.936
+     - 0.727
+   * - kvco_step_rel_vl_per_v (vl)
+     - 0.938
+     - 0.713
+     - 1.237
+     - 0.940
+
+Noise of the ring bias
+----------------------
+
+The model bench keeps each device's part of the ring bias's noise, shaped by
+the loop as the whole is (``noise_by_device.csv`` in its run folder). The
+largest parts at tt are listed below (model estimate, commit 66fa322).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16 28
 
    * - Device
-     - Size (W/L um, fingers)
-     - Reason
-   * - xm3, xm4 pair
-     - nfet lvt 120/0.5, 12
-     - weak inversion, low Vgs, so the sources clear the sinks at vl
-   * - xm2, xm5 sinks, xm9 to xm11
-     - nfet 80/1, 8
-     - 50 uA in weak inversion, saturated at 65 mV
-   * - xm23 dummy drain
-     - nfet lvt 10/0.5, diode from vdd
-     - drain of xm3 near vbn
-   * - Rdeg
-     - res_high_po 0.69 x 34.2
-     - 16.3 kohm, 0.6 /V at tt
-   * - xm8, xm8c vbn diode
-     - nfet 3/0.3 under 3/0.15
-     - one tail unit, cascoded like the tails
-   * - xm14, xm24 replica tail
-     - nfet 6/0.3 under 6/0.15
-     - two units, 100 uA
-   * - xm25, xm26, xr4 cascode gate
-     - pfet 0.42/0.5, nfet 0.42/3, 0.35 Mohm
-     - vbc near 1.4 V, 0.5 pF to vss
-   * - xm12 replica load
-     - pfet 1.8/0.15
-     - one load finger
-   * - xm21, xm22 amplifier sink
-     - nfet 16/1, 4
-     - Vdsat near 0.1 V, small output conductance
-   * - xc3
-     - MIM 44.5 x 44.5
-     - 4 pF, vref to vdd
-   * - xc4
-     - MIM 31.5 x 31.5
-     - 2 pF, vbp to vdd, the loop's dominant pole
+     - ps rms
+     - share
+     - of it flicker (ps)
+     - Role
+   * - xrbias.xm14c
+     - 4.98
+     - 20.6%
+     - 4.40
+     - replica control tail
+   * - xrbias.xm12
+     - 4.54
+     - 17.2%
+     - 3.63
+     - replica load
+   * - xrbias.xm14
+     - 4.33
+     - 15.6%
+     - 2.46
+     - replica fixed tail
+   * - xrbias.xm8
+     - 3.08
+     - 7.9%
+     - 2.25
+     - vbn diode
+   * - xbias.xmring
+     - 2.66
+     - 5.9%
+     - 0.59
+     - ib_ring mirror (bias)
+   * - xrbias.xm10
+     - 2.64
+     - 5.8%
+     - 1.34
+     - swing sink, upper
+   * - xrbias.xm5
+     - 2.50
+     - 5.2%
+     - 1.44
+     - V-to-I sink, vmid side
+   * - xrbias.xm10b
+     - 2.27
+     - 4.3%
+     - 0.55
+     - swing sink, lower
+   * - xcell.xm5
+     - 1.68
+     - 2.4%
+     - 0.76
+     - stage load
+   * - xcell.xm6
+     - 1.68
+     - 2.4%
+     - 0.76
+     - stage load
+
+The replica's tails and load set about half of the part. A noise on the
+replica's current moves vbp and so the load of every stage alike, and the
+replica keeps the ring's own device lengths, so only its size, a third of a
+stage, limits it.
 
 Ring and ring core
 ------------------
 
 ``ring`` connects three cells with the crossed return from the third stage.
-``ringcore`` adds ``coarsearray`` and ``finearray`` on the three node pairs and
-passes ``pbot`` (default 0.2) to both. Decks include ``ring.spice``,
-``coarsearray.spice``, ``finearray.spice`` and ``ringcore.spice`` by path.
-
-Ring at 800 MHz
----------------
+``ringcore`` adds ``coarsearray`` and ``finearray`` on the three node pairs
+and passes ``pbot`` (default 0.2) to both. Its ports are vdd, vss, vbf, vbn,
+vbp, c0 to c4, f0 to f11, fast and the six ring nodes. Decks include
+``ring.spice``, ``coarsearray.spice``, ``finearray.spice`` and
+``ringcore.spice`` by path.
 
 The ``ring`` bench runs ``ringbias`` and ``ringcore`` in band 8 with the fine
 array at mid code and ``pbot`` 0.2, loads o3p and o3n with ``d2s``, and holds
-vctrl at vl, vmid and vh for 40 ns each in one start-up, because the Kvco pole
-now sits near 17 MHz. It takes six periods at the end of each level, and it
-prints the gain below and above vmid of the frequency and of the ring core's
-supply current. The bias currents are the bench's own ideal sources.
-
-The results are listed below, for band 8, fine mid code and pbot 0.2 with
-ideal bias currents, each from ``signoff sim signoff/scivane.toml ring
---corner C`` (the crossing adds ``--at temp=-40``), with the arrays of
-33.6 fF. The low and high gains are taken over vl to vmid and vmid to vh.
+vctrl at vl, vmid and vh for 40 ns each. The bias currents are the bench's
+own ideal sources, at their nominal values.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss
      - ff
-     - ss, 1.71 V, -40 C
    * - ring_f_vl_mhz
-     - 680.5
-     - 552.7
-     - 816.8
-     - 652.4
+     - 602.2
+     - 522.8
+     - 685.2
    * - ring_f_vmid_mhz
-     - 806.4
-     - 628.3
-     - 1034.7
-     - 741.0
+     - 744.8
+     - 612.9
+     - 919.3
    * - ring_f_vh_mhz
-     - 925.5
-     - 703.1
-     - 1233.2
-     - 824.4
-   * - ring_kvco_low_per_v
-     - 0.624
-     - 0.507
-     - 0.802
-     - 0.503
-   * - ring_kvco_high_per_v
-     - 0.591
-     - 0.502
-     - 0.731
-     - 0.474
-   * - ring_itail_low_per_v
-     - 0.888
-     - 0.734
-     - 1.055
-     - 0.777
-   * - ring_itail_high_per_v
-     - 0.897
-     - 0.739
-     - 1.070
-     - 0.801
-   * - ring_swing_v (o3p pp at vmid)
-     - 0.202
-     - 0.215
-     - 0.174
-     - 0.237
-   * - ring_power_mw (ringbias and core)
-     - 5.62
-     - 5.38
-     - 5.84
-     - 5.55
-   * - ring_stage_gain (smallest of vl, vmid, vh)
-     - 3.24
-     - 3.08
-     - 3.10
-     - 3.90
-   * - ring_cpu_s
-     - 151
-     - 132
-     - 148
-     - 147
-
-At the crossing the tail current's relative gain is now 0.78 /V below vmid
-and 0.80 /V above (the review found 1.38 and 0.96), and the frequency gain
-0.50 and 0.47 /V. An operating-point run of ringbias and the ring core at the
-crossing, which the project does not keep, put the V-to-I sources at 65 mV at
-vl (sinks in weak inversion, saturated) and vbp at 292, 219 and 148 mV at vl,
-vmid and vh, with the replica's low level 15 mV above its reference at all
-three, so the replica loop keeps control across the window.
-
-The ``kvco_step`` bench (band 8 at vmid, +50 mV step) gave the figures below
-with the earlier arrays of 30 fF, in the runs
-``signoff sim signoff/scivane.toml kvco_step --corner C``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 16 16 16
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - ss, 1.71 V, -40 C
-   * - kvco_step_f_mhz
-     - 878.3
-     - 685.6
-     - 1125.9
-     - 809.1
-   * - kvco_step_rel_per_v
+     - 873.6
+     - 697.9
+     - 1118.7
+   * - ring_kvco_rel_per_v
+     - 0.729
      - 0.602
-     - 0.501
-     - 0.754
-     - 0.489
-   * - kvco_pole_mhz
-     - 20.2
-     - 16.7
-     - 22.5
-     - 23.5
-   * - replica_bw_mhz
-     - 46.3
-     - 43.0
-     - 45.8
-     - 61.4
-   * - replica_pm_deg
-     - 86.9
-     - 81.6
-     - 89.3
-     - 81.4
+     - 0.898
+   * - ring_swing_v (o3p pp at vmid)
+     - 0.311
+     - 0.319
+     - 0.287
+   * - ring_stage_gain (smallest of vl, vmid, vh)
+     - 3.59
+     - 3.23
+     - 3.61
+   * - ring_share_vmid_mw
+     - 8.28
+     - 7.84
+     - 8.67
+   * - ring_share_vh_mw
+     - 9.88
+     - 9.06
+     - 10.67
 
-The replica loop keeps at least 20 MHz and 60 degrees at every corner and at
-the crossing. Its bandwidth fell from 104 to 126 MHz to these values because
-the 2 pF on vbp now sets its pole, and the Kvco pole with it.
+The ring's share of the power budget, ring bias and ring core with the two
+bias currents that feed the ring bias, is 8.28 mW at vmid and
+9.88 mW at vh at tt, against 6.5 and 7.2 mW in the budget. The whole
+loop draws 10.5029 mW at 800 MHz at tt (section Closed transistor
+loop), within the 12 mW row.
 
-Ringbias and the ring core draw 5.62 mW at tt, over the 5.5 mW of the ring
-and replica budget because of the cascode gates (4 x 7 uA), the folded
-V-to-I's 50 uA dummy branch and the ring's own current at 806 MHz. Supply
-rejection was put ahead of it, and the power row (12 mW) is not at risk. The
-model takes the Kvco pole from its own step deck at each corner (section
-Phase-domain model).
-
-At ss, 1.71 V and -40 C, with 1.4 um load fingers, vbp sat at 35 mV at vh and
-the frequency rose only 0.27 /V above vmid against 0.43 /V below. With 1.8 um
-fingers vbp sits at 148 mV at vh at that crossing (operating point of
-``signoff sim signoff/scivane.toml ring --corner ss --at temp=-40``).
-
-The ring's node swing at speed is not the 0.55 V of the plan. The replica
-holds the DC swing, and at speed the nodes settle only part of the way. The
-swing was not restored, and the supply rejection is measured at the swing
-there is. The table below gives the o3p swing (single-ended peak to peak, the
-differential swing into d2s being twice it) with vctrl at vmid in the band
-nearest each frequency. The 800 MHz figures are the ``psr`` bench's
-``swing_v`` in its ripple run, and the 400 MHz figures come from one-off decks
-of the same circuit with a quiet supply at 100 steps a cycle, which the
-project does not keep. At ff no band reaches 400 MHz at vmid, and band 31
-runs at 491 MHz there.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 52 32
-
-   * - Corner
-     - about 400 MHz
-     - 800 MHz
-   * - tt
-     - 0.268 V (band 26, 398.6 MHz)
-     - 0.222 V (band 8)
-   * - ss
-     - 0.185 V (band 16, 404.1 MHz)
-     - 0.138 V (band 3)
-   * - ff
-     - 0.303 V (band 31, 491.2 MHz)
-     - 0.278 V (band 17)
-
-The phase noise at this swing is the model's estimate (section Phase-domain
-model).
-
-Earlier design
---------------
-
-The subsections below give the figures of the earlier ring bias (PMOS-mirror
-V-to-I with Rdeg 42.2 kohm, uncascoded tails, 0.5 pF on vbp) and delay cell
-(1.4 um load fingers), with the earlier arrays. Each was made on the schematic
-at tt by the bench named beside it with
-``signoff sim signoff/scivane.toml BENCH --corner tt``, except the
-subsection Other corners, which gives the ``ring`` and ``kvco_step`` benches
-at ss and ff. The ``tuning`` bench was run at tt only, and it is now a make
-target outside CI, replaced in CI by the ``osc`` bench. These figures no
-longer hold.
-
-Ring at 800 MHz, earlier design
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ``ring`` bench runs ``ringbias`` and ``ringcore`` in band 8 with the fine
-array at mid code and ``pbot`` 0.2, loads o3p and o3n with ``d2s`` (its clock
-with an estimated 25 fF), and steps vctrl from vl to vmid to vh in one
-start-up. Each frequency is taken over eight periods. The stage gain comes
-from a fourth cell on its own bias copy, at the ring's balanced DC level, at
-each window voltage. The results are listed below (CPU 73 s).
-
-====================  ===========  ==============================================
-Figure                Value        Note
-====================  ===========  ==============================================
-ring_f_vl_mhz         680.9 MHz    vctrl = 0.65 V
-ring_f_vmid_mhz       804.6 MHz    vctrl = 0.90 V
-ring_f_vh_mhz         910.7 MHz    vctrl = 1.15 V
-ring_kvco_rel_per_v   0.571 /V     (f_vh - f_vl) / f_vmid / 0.5 V
-ring_swing_v          0.220 V      single-ended peak to peak, o3p at vmid
-ring_low_level_v      1.488 V      lowest o3p at vmid
-ring_power_mw         5.34 mW      ringbias and ring core from vdd, at vmid
-ring_stage_gain       3.68         smallest of vl, vmid, vh
-====================  ===========  ==============================================
-
-The replica holds the DC low level at VDD - 0.55 V, but at speed the ring's
-nodes settle only part of the way, so a node swings 0.22 V peak to peak
-(1.49 to 1.71 V) in band 8 and 0.18 to 0.31 V over the bands. ``d2s`` must
-work from that swing. The bias currents are the bench's own sources and are
-not in the power figure.
-
-Band tuning (DR3)
-~~~~~~~~~~~~~~~~~
-
-The ``tuning`` bench (``benches/tuning.py``) starts the ring core once for each
-band with vctrl stepped vl, vmid, vh, the fine array at mid code and ``d2s`` on
-o3p and o3n. It runs all 32 bands at ``pbot`` 0.2, the four highest again at
-0.05, and the lowest band at fine codes 0 and 12. Each frequency is taken
-over three periods, 10 ns after each step. It writes its points to
-``tuning.csv`` in its run folder and ``doc/tuning.png`` (generated by
-``benches/tuning.py``). Its figures are listed below.
-
-=========================  =========  ==========================================
-Figure                     Value      Target (schematic, tt)
-=========================  =========  ==========================================
-tuning_f_low_mhz           286.6 MHz  at most 290 MHz (band 31 at vl)
-tuning_f_high_mhz          1415 MHz   at least 1330 MHz (band 0 at vh, pbot 0.2)
-tuning_overlap_min_pct     60.8 %     at least 10 %
-tuning_step_max_pct        9.89 %     7 to 13 % (band 0 to 1, pbot 0.05)
-tuning_kvco_rel_min        0.501 /V   band 0, pbot 0.05
-tuning_kvco_rel_max        0.656 /V   band 31
-tuning_fine_range_min_pct  5.26 %     at least 5 % each way (band 31)
-tuning_fine_step_ratio     0.328      one third of the band 30-31 step
-tuning_band_800            8          band nearest 800 MHz at vmid
-tuning_vctrl_800_v         0.890 V    vctrl for 800 MHz in band 8
-tuning_cpu_s               1499 s     at most 600 s (DR10): not met
-=========================  =========  ==========================================
-
-.. image:: tuning.png
-
-The plot shows the 30 fF unit on the first ring, and the ``tuning`` sweep
-(``make tuning``, about 25 minutes at tt) has not been run on the final cell.
-The largest step at ``pbot`` 0.2 is 6.6% (band 0 to 1). The relative gain
-falls steadily from 0.656 /V in band 31 to 0.525 /V in band 0 at ``pbot`` 0.2
-(mean 0.60 /V) and to 0.501 /V at 0.05, so it is the same in every band only to
-within +-13% of 0.58 /V. A light node load makes the frequency less sensitive to the tail
-current. The highest band reaches 2.06 GHz at vh with ``pbot`` 0.05 (1.85 GHz at
-vmid), which the buffer and dividers must follow during the band search.
-
-The bench took 1499 s of CPU at tt, against 10 minutes. A band takes 20 to
-67 s of wall time. The arrays' 500 transistors cost most of the 10 to 16 ms a time step
-(design-time estimate), and the two 10 ns waits after the vctrl steps are most
-of the simulated time. The CPU figure was taken with other simulations running
-on the same machine.
-
-Kvco(s) and the replica loop (DR8)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ``kvco_step`` bench holds the ring core in band 8 at vmid, steps vctrl by
-50 mV with a 100 ps edge and measures the frequency of every period. The
-equivalent pole is 1/(2 pi tau), with tau the Elmore delay of the normalised
-frequency step. The per-period average is centred on each sample, so it adds
-no delay of its own. The replica loop gain comes from the same circuit in
-.ac: vbp/vbn is -(gm_tail/gm_load) T/(1+T), so normalised to 1 kHz it gives
-G = T/(1+T) and T = G/(1-G). The results are listed below (CPU 62 s).
-
-====================  ===========  =========================================
-Figure                Value        Target
-====================  ===========  =========================================
-kvco_step_f_mhz       804.7 MHz    band 8 at vmid
-kvco_step_rel_per_v   0.545 /V     small-signal, +50 mV at vmid
-kvco_pole_mhz         80.2 MHz     model input; 8 MHz assumed in the plan
-replica_bw_mhz        126 MHz      at least 20 MHz
-replica_pm_deg        70.2 deg     at least 60 deg
-====================  ===========  =========================================
-
-Right after a step the frequency first moves the wrong way. The tail current
-rises at once while the loads' resistance has not yet moved, and the larger
-swing slows the ring. The replica loop then lowers vbp. In a design-time run
-of the ``tuning`` deck for band 8, the frequency was within 0.1% of its final
-value 10 ns after a 0.25 V step.
-
-Other corners
-~~~~~~~~~~~~~
-
-The ``ring`` and ``kvco_step`` benches were also run at ss (1.71 V, 125 C) and
-ff (1.89 V, -40 C), band 8 in both, with the results listed below. The benches
-feed ib_ring and ib_swing from fixed ideal sources, so the corner spread of
-Rdeg and of the swing resistor is not cancelled by the bias current as it
-will be in the loop. The relative gain's spread here is therefore wider than
-the loop will see.
-
-====================  ==========  ==========  ==========
-Figure                ss          tt          ff
-====================  ==========  ==========  ==========
-ring_f_vmid_mhz       621.2       804.6       1056.5
-ring_kvco_rel_per_v   0.483       0.571       0.696
-ring_swing_v          0.247       0.220       0.184
-ring_power_mw         5.12        5.34        5.61
-ring_stage_gain       3.54        3.68        3.42
-kvco_pole_mhz         72.6        80.2        67.7
-replica_bw_mhz        103.9       126.2       122.1
-replica_pm_deg        69.2        70.2        73.9
-====================  ==========  ==========  ==========
+The swing at 800 MHz, single-ended peak to peak at o3p, is the ``psr``
+bench's ``swing_v``: 0.311, 0.256, 0.363 V at tt, ss and ff. The earlier ring core and
+bias, and the attempts that led here, are in the failure notes.
 
 Capacitor arrays
 ================
@@ -4040,7 +4005,8 @@ supply domain alone and prints each one's added error against the same quiet
 run. Neither is run in CI.
 
 The bench gave the figures below, each from ``signoff sim
-signoff/scivane.toml psr --corner C`` on commit 6d86c9c (schematic).
+signoff/scivane.toml psr --corner C`` on commit 66fa322 (schematic, split-tail
+ring core).
 
 .. list-table::
    :header-rows: 1
@@ -4051,74 +4017,74 @@ signoff/scivane.toml psr --corner C`` on commit 6d86c9c (schematic).
      - ss
      - ff
    * - band
-     - 4
-     - 0
-     - 11
+     - 7
+     - 2
+     - 12
    * - vctrl_v
-     - 0.8664
-     - 0.8520
-     - 0.9375
+     - 0.9326
+     - 0.8464
+     - 0.9332
    * - frequency_mhz (quiet run)
-     - 800.95
-     - 800.39
-     - 800.93
+     - 800.75
+     - 799.68
+     - 800.72
    * - drift_mhz (quiet run, across the window)
-     - -0.130
-     - -0.546
-     - -0.383
+     - -0.004
+     - -0.082
+     - -0.493
    * - tie_pp_ps (added, clk_out; limit 25, stretch 15)
-     - 1.32
-     - 9.36
-     - 12.49
+     - 5.66
+     - 8.41
+     - 12.18
    * - ring_tie_pp_ps (added, o3p and o3n)
-     - 10.64
-     - 4.42
-     - 15.00
+     - 12.86
+     - 14.99
+     - 16.61
    * - tone_tie_pp_ps (the tone run's own error)
-     - 5.58
-     - 22.84
-     - 12.62
+     - 8.52
+     - 13.47
+     - 19.19
    * - quiet_tie_pp_ps
-     - 6.05
-     - 17.58
-     - 11.47
+     - 3.35
+     - 5.72
+     - 14.18
    * - quiet_ring_tie_pp_ps
-     - 3.25
-     - 14.53
-     - 9.44
+     - 0.43
+     - 2.13
+     - 12.23
    * - quiet_period_pp_ps
-     - 6.09
-     - 8.07
-     - 5.53
+     - 5.91
+     - 7.36
+     - 5.76
    * - quiet_alternation_ps
-     - 2.92
-     - 3.56
-     - 2.42
+     - 2.93
+     - 3.59
+     - 2.41
    * - swing_v (o3p pp)
-     - 0.286
-     - 0.258
-     - 0.306
-   * - vctrl_ripple_mv
-     - 0.363
      - 0.311
-     - 0.425
+     - 0.256
+     - 0.363
+   * - vctrl_ripple_mv
+     - 0.464
+     - 0.397
+     - 0.53
    * - vbp_ripple_mv (supply 20 mV pp)
-     - 20.03
-     - 20.07
-     - 19.82
+     - 19.57
+     - 19.55
+     - 19.61
    * - ring_power_mw
-     - 5.456
-     - 4.283
-     - 7.266
+     - 7.878
+     - 5.771
+     - 9.902
    * - cpu_s
-     - 684
-     - 653
-     - 698
+     - 1202
+     - 1138
+     - 1336
 
-The row supply_jitter and its 15 ps stretch are met at every corner. The
-figure at tt is still a cancellation, because the ring's part (o3p and o3n)
-is larger than clk_out's and the buffer's delay moves against it at 25 MHz.
-With the tone at 50 MHz (``PSR_TONE_MHZ=50``, 100 steps a cycle, commit
+The row supply_jitter is met at every corner, and its 15 ps stretch too. The
+ring's own part (o3p and o3n) is larger than clk_out's at every corner, so the
+buffer's delay still moves against it at 25 MHz. The figures that follow in
+this section, up to the attempts, are from the earlier ring core. With the tone at 50 MHz (``PSR_TONE_MHZ=50``, 100 steps a cycle, commit
 4bad01d) the added error was 5.79 ps at clk_out and 5.63 ps at the ring at tt,
 and 9.61 and 10.24 ps at ss. The ring's equivalent gain (an estimate from
 pp times pi fm f0 over the tone amplitude) is about 67 MHz/V at 25 MHz and

@@ -1212,3 +1212,155 @@ Each names the run that showed it.
        error moved by 0.06 ps at tt and 0.03 ps at ss. The bench was kept at
        200 steps, the count used for jitter, at 653 to 698 s a corner with
        the corners run three at a time (commit 6d86c9c).
+
+The ring core made ready to draw: failures and attempts
+========================================================
+
+The review of the design at three corners found the ring core not ready to
+be drawn (design review, W1 to W3 and W6). Its tails, bias and replica were
+rebuilt as the ring bias and delay cell sections of the datasheet describe.
+The runs below are schematic runs, ``signoff sim`` of one bench at one
+corner on the commit named, or scratch decks of the bias block, ring bias
+and ring core at one band and vctrl (band 0 at vh at ss for the highest
+band, band 31 at vl at ff for the lowest, 40 ns from the operating point)
+that the project does not keep. Jitter figures are model estimates.
+
+Earlier ring core and bias
+--------------------------
+
+Each stage tail was 18 units of 3/0.3 um at 50 uA, all on vbn. vbn came
+from one 3/0.3 um diode carrying ib_ring (100 uA) less the V-to-I's current,
+a 50 uA difference of two larger currents. The V-to-I used low-threshold
+NMOS (120/0.5 um) on 80/1 um weak-inversion sinks mirrored from the ib_swing
+diode, with Rdeg of 16.3 kohm and a diode-connected dummy drain load on the
+vctrl side. The swing reference was ib_swing mirrored 1:1 into 11 kohm. The
+replica was a ninth of a stage: one 1.8 um load finger, 20/9 um of on device
+and a 6/0.3 um tail. The loads were nine 1.8 um fingers, the cross pair took
+4 of the 18 units, and vbp had 2 pF to vdd. On that design the osc bench
+gave 927 MHz for the highest band at vh at ss, the model bench a jitter
+estimate of 88.4, 97.3 and 83.3 ps at tt, ss and ff, and an operating point
+at ss, 1.71 V and -40 C put vbp at 27 mV at vh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure or attempt
+     - Cause
+     - Fix or state
+   * - First split-tail design (commit dc54d90): band 8 at vmid ran at
+       566 MHz at tt in the ring bench, and the replica sat 72 mV under its
+       reference once the swing resistor was cut for 0.55 V.
+     - The swing sink (80/8 um on vbf) carried 60.6 uA against the 50 uA of
+       its 20/2 um diode, so Vsw was 0.67 V. The amplifier's 8/2 um PMOS
+       loads sat at a threshold of 1.03 V and put its input pair in triode.
+       The control tails sat 2 mV under saturation, with vbc near 1.2 V.
+     - Every sink on vbf is built from the fixed unit's own devices (in
+       series where it must be longer), so their currents track the tails
+       over corners (41.5 to 44.2 uA over the corners against 50 uA). The
+       amplifier's loads went back to 8/0.5 um, and the cascode-gate diodes
+       became 0.42/8 um.
+   * - A fixed share of 70% (12 of 18 units).
+     - The frequency follows the tail current only as about I^0.7 (tail
+       current gain 0.89 /V against 0.6 /V of frequency at tt), so the
+       control part must carry about 28% of the stage current over the
+       window, and at vl it would fall to about 7% of its own value at vmid.
+     - The fixed part is 15 of 24 units, about 60% of the current at vmid,
+       and the control part still holds about 40% of its value at vl.
+   * - Speed and swing at ss (scratch decks). Attempts: 20 units with a 25%
+       cross pair, 932 MHz at the top and 0.247 V; a 50% fixed share with
+       the V-to-I at 150 uA, 1013 MHz and 0.201 V; a 35% cross pair,
+       803 MHz and 0.270 V; Vsw 0.6 V, 971 MHz and 0.231 V; 23 units with a
+       27% cross pair and Vsw 0.65 V, 1027 MHz and 0.255 V.
+     - The swing at speed at ss hardly depends on the band (0.244 V at
+       688 MHz in band 3 and 0.247 V at 932 MHz in band 0), so only the
+       stage's own switching (cross pair, Vsw) raises it, and each costs
+       speed that current must buy back. Wider load fingers, which vbp's
+       range needs, cut the swing too, because a triode load at a smaller
+       overdrive bends more over the swing.
+     - 24 units with a 25% cross pair, 2.8 um load fingers and Vsw near
+       0.67 V at tt (osc and psr figures in the datasheet).
+   * - vbp 0.236 V at ss, 1.71 V, -40 C at vh (replica bench, commit
+       3233288), with 1.8 um load fingers.
+     - PMOS loads too weak for the largest current at the cold slow
+       crossing.
+     - 2.8 um fingers: vbp 0.279 V at least at ss and its crossing (replica
+       bench, commit b4d873e).
+   * - Replica loop phase margin 4 to 32 degrees, crossover 106 to 144 MHz
+       (kvco_step at tt, ss, ff and ss at 1.71 V and -40 C, commit 9474cd7).
+     - The replica three times larger tripled the loop gain into the same
+       2 pF, and the amplifier's 40/1 um input pair put a second pole at
+       vrep.
+     - 5 pF on vbp and a 30/1 um input pair: 56 to 71 degrees at 49 to
+       75 MHz. An input pair of 20/1 um with 6 pF gave 64 degrees at ss cold
+       but a Kvco pole of 12.8 to 15.8 MHz.
+   * - vbf came within 1 mV of its final value 9 to 13 us after the supply
+       ramp (bias bench, commit 05af5f8), beyond the 5 us bias wait.
+     - The ordinary NMOS bypass conducted only while por stood a threshold
+       above vbf, and turned off before the bias current arrived.
+     - A native bypass with 1.9 pF on por: 1.9 to 3.7 us on a scratch copy
+       at every corner and crossing.
+   * - Ring bias part of the jitter estimate 23.6 ps at tt (model bench,
+       commit dc54d90), 17.2 ps of it from the bias block.
+     - ib_ring, the fold current that feeds the vbn diode, came straight
+       from the bias block's mirror with no filter, so the master's noise
+       reached the control path.
+     - ib_ring's mirror takes a filtered copy of the mirror gate (0.97 Mohm,
+       1.6 pF to vdd, native bypass at power-up): the bias block's part fell
+       under 1 ps.
+   * - Ring bias part 12.3 to 12.5 ps at tt after the filter (noise-split,
+       commits 9474cd7 and 27d9314). Attempts: fixed units at 4 um, the vbf
+       devices at a larger Vdsat (thermal noise goes as (gm/I)/I), the vbn
+       diode at 3 um and 150 uA, 8 pF on the vmid filter.
+     - The replica's tails and load (xm14c, xm14, xm12) set about half of
+       it: a noise on the replica's current moves vbp and so the load of
+       every stage alike, and the replica keeps the ring's device lengths.
+     - Open. A replica of half a stage would take about 0.2 mA more for
+       about 0.6 ps at ss (estimate); it was not built.
+   * - bandwidth_low 0.53 MHz at ss (model bench, commit 27d9314), with the
+       gain at vh a quarter of that at vl.
+     - The V-to-I's vctrl side drained into a diode from vdd, which put it
+       in triode at vh at ss and halved the V-to-I's gain there.
+     - The vctrl side drains into vdd (commit 3363af0): 1.89 to 2.19 MHz
+       at ss.
+   * - bandwidth_high 4.036 MHz at ff (model bench, commit 3363af0), N = 8,
+       band 31 at vl.
+     - The native V-to-I's gain rises from ss to ff more than the
+       resistor ratio alone would give.
+     - The loop filter resistor at 23 kohm (commit b4d873e).
+   * - Model bench at ff (commit 3363af0): kick run edge drift 1.204 ps,
+       over 5% of the largest shift (22.57 ps).
+     - Not the filtered gates: with 1 nF added on vbf or on vbc the drift
+       read 1.398 and 1.205 ps (scratch copies of the kick deck).
+     - The bench kicks 20 periods apart when 10 is not enough (commit
+       b4d873e).
+   * - Bias bench (commit 23e37a8 less its last changes): vbn and vbp came
+       within 1 mV of their final values only 8 to 14.5 us after the supply
+       ramp, and vbf 6.9 us after it at ss, 1.71 V, -40 C, against the
+       5 us bias wait.
+     - The vmid filter (215 kohm, 8 pF, 1.7 us) had no bypass, and the
+       power-on node let the native bypasses go before the bias current had
+       settled at the cold slow crossing.
+     - A native bypass on the vmid filter and 8 Mohm on each power-on node
+       (commit 23e37a8). The settling times are in the datasheet.
+   * - Duty bench at ss (commit 25168b1): 2 of 20 samples failed, the ring
+       running at 485.5 MHz in the window for 400 MHz.
+     - The bench's bands were those of the earlier ring core.
+     - Bands and control voltages from this round's model and psr runs
+       (commit 23e37a8).
+   * - replica_sink_margin 46.2 mV at ff, 1.71 V, 125 C (replica bench,
+       commit 23e37a8), on the amplifier's tail.
+     - The 24/1 um input pair, chosen for the replica loop's margin, needs
+       more gate voltage and leaves the tail less room.
+     - A 36/1 um pair: 68.3 mV there, and with the zero the loop keeps 60.9
+       degrees at vl at ss, 1.71 V, -40 C (commit 66fa322).
+   * - Loop bench at ss judged unlocked (commit 25168b1, remaining movement
+       15.26 ps against 10).
+     - Run 1's last 20 errors wander between -17.0 and -22.0 ps after a
+       restart at -19.18 ps, and the fit with R C1 extrapolates the
+       wander. Not found: a copy with the ring bias's slow filters cut to
+       about 1 us (40 kohm on vbf, 4 pF on vmid, 0.55 Mohm on the mirror
+       gate) read 14.06 ps, and 1 nF added on vbf, vbc, the vmid filter or
+       the mirror gate did not change the ring's own early period creep in
+       the model's kick run at ff.
+     - Open, in ``signoff/pending``.
