@@ -113,8 +113,8 @@ xccp        ib_cp   vcas    xcp     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1
 * shorts the resistor for about 3 us after power-up, while por is high.
 xrpgr       pgate   pgr     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=131
 xcpgr       pgr     vdd             sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcpor       vdd     por             sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrpor       por     vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=1080
+xcpor       vdd     por             sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xrpor       por     vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=540
 xmbpg       pgate   por     pgr     vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmring      xring   pgr     vdd     vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=30

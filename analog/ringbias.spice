@@ -33,12 +33,12 @@ xmfd ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=
 xrf  ib_swing vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf  vbf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* Start-up bypass: the 1.9 pF from vdd lifts por with the supply, and the
-* native device shorts the filter resistor until 8 Mohm drains por, some
+* Start-up bypass: the 3.9 pF from vdd lifts por with the supply, and the
+* native device shorts the filter resistor until 4 Mohm drains por, some
 * microseconds after the bias current arrives. At rest por sits at vss and
 * the bypass is off. An ordinary NMOS turned off before ib_swing arrived.
-xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrpor por vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1080
+xcpor vdd por sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xrpor por vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
 xmbyp ib_swing por vbf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------

@@ -29,8 +29,9 @@ NONLEAF = ("ring", "coarsearray", "finearray", "ringcore")
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|could not find|"
                       r"unknown subckt|aborted|non-existent|failed|no such vector).*$")
 
-# source stepping that completed, with no other stepping or failure inside
-STEPPED = re.compile(r"(?is)note: starting source stepping"
+# source stepping that completed, with no other stepping or failure inside, and the
+# singular-matrix warning with which a failed gmin stepping handed over to it
+STEPPED = re.compile(r"(?ims)(?:^[^\n]*singular matrix[^\n]*\n\s*)?note: starting source stepping"
                      r"(?:(?!note: starting source stepping|source stepping failed).)*?"
                      r"note: source stepping completed")
 
@@ -110,9 +111,10 @@ def simulate(run, name, lines):
 def solver_failures(text):
     """Failure lines of an ngspice log.
 
-    A failed gmin stepping is followed by the next method; only its own failure counts.
-    Source stepping starts with every supply at zero, where d2s's gate nodes float, so a
-    singular matrix inside a stepping that then completes is not a failure."""
+    A failed gmin stepping is followed by the next method; only its own failure counts, and
+    the singular-matrix warning it ends with just before a source stepping that completes is
+    not one. Source stepping starts with every supply at zero, where d2s's gate nodes float,
+    so a singular matrix inside a stepping that then completes is not a failure."""
     text = STEPPED.sub(lambda block: re.sub(r"(?im)^.*singular matrix.*$", "", block.group(0)), text)
     return [match.group(0).strip() for match in FAILURES.finditer(text)
             if not match.group(0).lstrip().startswith("Circuit:")

@@ -2161,8 +2161,8 @@ ripple out of the currents.
 ib_ring (30 units, 300 uA) feeds the ring bias's control path with no filter
 of its own, so its mirror takes the gate through 0.97 Mohm of
 ``res_xhigh_po`` with 1.6 pF to vdd (corner near 0.1 MHz). A native NMOS
-shorts that resistor after power-up while a power-on node (1.9 pF from vdd,
-8 Mohm to vss) stands high. Without the filter the master's noise reached the
+shorts that resistor after power-up while a power-on node (3.9 pF from vdd,
+4 Mohm to vss) stands high. Without the filter the master's noise reached the
 control path unfiltered and set 17.2 of the ring bias's 23.6 ps at tt on the
 first split-tail design (model estimate).
 
@@ -3144,7 +3144,7 @@ Ring bias
   ss and ff (an ac run of the ring bias with the ring core, which the project
   does not keep), under a
   tenth of the lowest loop bandwidth. A native NMOS shorts the resistor while
-  a power-on node (1.9 pF from vdd, 4 Mohm to vss) stands high.
+  a power-on node (3.9 pF from vdd, 4 Mohm to vss) stands high.
 * V-to-I. Native NMOS inputs (120/0.9 um, Vgs near 0.15 V) on 150 uA sinks
   (48/4 um on vbf), with Rdeg of res_high_po 0.69 by 2.2 um, set from the
   measured gain. The vctrl side drains into vdd, and

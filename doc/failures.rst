@@ -1341,8 +1341,11 @@ at ss, 1.71 V and -40 C put vbp at 27 mV at vh.
      - The vmid filter (215 kohm, 8 pF, 1.7 us) had no bypass, and the
        power-on node let the native bypasses go before the bias current had
        settled at the cold slow crossing.
-     - A native bypass on the vmid filter and 8 Mohm on each power-on node
-       (commit 23e37a8). The settling times are in the datasheet.
+     - A native bypass on the vmid filter and a power-on time constant of
+       15 us (commit 23e37a8, 8 Mohm and 1.9 pF). 8 Mohm of xhigh poly left the
+       loop bench's ss operating point with a singular-matrix warning at the
+       power-on node, so the same time constant is 4 Mohm and 3.9 pF. The
+       settling times are in the datasheet.
    * - Duty bench at ss (commit 25168b1): 2 of 20 samples failed, the ring
        running at 485.5 MHz in the window for 400 MHz.
      - The bench's bands were those of the earlier ring core.

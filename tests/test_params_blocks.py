@@ -297,3 +297,8 @@ def test_solver_failures_inside_and_outside_source_stepping():
     assert blocks.solver_failures(failed + completed)
     assert blocks.solver_failures(completed + "Warning: singular matrix:  check node b\n")
     assert blocks.solver_failures(completed + "doAnalyses: TRAN:  Timestep too small\n")
+    # the warning with which gmin stepping hands over counts only if the source stepping fails
+    handover = "Warning: singular matrix:  check node xbias.por\n\n"
+    assert blocks.solver_failures("No. of Data Rows : 2112\n" + handover + completed) == []
+    assert blocks.solver_failures(handover + failed)
+    assert blocks.solver_failures(handover + "Note: Simulation executed\n" + completed)
