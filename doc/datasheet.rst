@@ -3256,6 +3256,13 @@ values and the stage's vbc within 5 mV. The sequencer's bias wait is about
      - 13.10
      - 14.92
 
+The bias rows come from the netlists of commit 333a7ec, whose power-on nodes
+hold the same 15 us time constant with 4 Mohm and 3.9 pF. Started from 0 V
+with vbp at the supply, the stages' cascode gates reach 90% within 0.6 us but
+take 11 to 15 us to come within 5 mV, because their 0.42/8 um diodes carry
+about 1 uA; a cascode gate a few millivolts off moves no tail current that
+the benches can see.
+
 The ``kvco_step`` bench steps vctrl by 50 mV in band 8 and reads the Kvco
 pole from the Elmore delay of the frequency's response, and the replica
 loop's gain from an ac run.
