@@ -110,7 +110,8 @@ xccp        ib_cp   vcas    xcp     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1
 * ib_ring sets the ring's control current with no filter of its own, so the
 * master's noise is filtered here: 0.97 Mohm and 1.6 pF to vdd put the corner
 * near 0.1 MHz, under a tenth of the loop bandwidth. The native bypass
-* shorts the resistor for about 3 us after power-up, while por is high.
+* shorts the resistor after power-up while por is high (3.9 pF from vdd,
+* 4 Mohm to vss).
 xrpgr       pgate   pgr     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=131
 xcpgr       pgr     vdd             sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcpor       vdd     por             sky130_fd_pr__cap_mim_m3_1 w=44 l=44

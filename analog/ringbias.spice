@@ -27,8 +27,8 @@ xmbypm vmid por vmidf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=
 * ------------------------------------------------------------------------------
 * ib_swing (50 uA) into one fixed tail unit (16/4) as a diode, then 100 kohm
 * into vbf, whose load is the fixed tails' gates (ring and replica), the
-* sinks and the 2 pF MIM, about 17 pF. The corner, under 0.1 MHz, is below a
-* tenth of the lowest loop bandwidth.
+* sinks and the 2 pF MIM, about 24 pF. The corner, near 0.15 MHz at every
+* corner, is below a tenth of the lowest loop bandwidth (1.8 MHz).
 xmfd ib_swing ib_swing vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrf  ib_swing vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf  vbf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -74,7 +74,7 @@ vjoin ib_ring vbn 0
 * Swing reference vdd - Vsw
 * ------------------------------------------------------------------------------
 * A sink on vbf (two 32/4 in series, the fixed unit's length) into R3
-* returned to vdd, so the reference follows the supply; Vsw is near 0.65 V at
+* returned to vdd, so the reference follows the supply; Vsw is near 0.67 V at
 * tt. The 4 pF to vdd holds vref on the supply at 25 MHz.
 xm10  vref vbf sw1 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xm10b sw1  vbf vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
