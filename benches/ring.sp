@@ -93,8 +93,8 @@ let vsup = v(vdd)[0]
 
 * six periods at the end of each vctrl segment. The vl window opens 3 ns
 * earlier, because the ring starts there from its operating point with no
-* vctrl step to settle from, and six periods of band 8 at ss (near 457 MHz)
-* would otherwise run past 40 ns.
+* vctrl step to settle from, and six periods of band 8 at ss (near 460 MHz on
+* an earlier core, 523 MHz now) would otherwise run past 40 ns.
 meas tran tl1 when vd=0 rise=1 td=24n
 meas tran tl7 when vd=0 rise=7 td=24n
 meas tran tm1 when vd=0 rise=1 td=67n

@@ -268,8 +268,9 @@ ss is 1.71 V and 125 C with resistors and capacitors high, and ff is 1.89 V
 and -40 C with resistors and capacitors low. The 23 binding rows come first
 and the 2 stretch rows last. Each figure comes from one ``signoff sim
 signoff/scivane.toml BENCH --corner C`` run of its bench on the split-tail
-ring core, the duty rows over 20 mismatch samples a corner. The loop, psr,
-model and replica figures are from commit 66fa322, the osc figures from
+ring core, the duty rows over 20 mismatch samples a corner. The loop figures
+at tt and ff and the psr, model and replica figures are from commit 66fa322,
+the loop figures at ss from 25168b1, the osc figures from
 25168b1 and the duty figures from 23e37a8, whose netlists differ from 66fa322
 only in the replica amplifier's input pair and the start-up bypasses (off once
 the bias is up), and the logic figures from 96f4fff. Transistor figures are

@@ -46,7 +46,8 @@ nothing is extracted yet), model figures from the phase-domain model with
 block parameters measured at the same corner. Each figure comes from one
 `signoff sim signoff/scivane.toml BENCH --corner C` run of its bench on the
 split-tail ring core and its quiet bias, duty over 20 mismatch samples a
-corner: the loop, psr, model, replica rows from commit 66fa322, the osc rows
+corner: the loop rows at tt and ff and the psr, model, replica rows from
+commit 66fa322, the loop rows at ss from 25168b1, the osc rows
 from 25168b1 and the duty rows from 23e37a8 (their netlists differ from
 66fa322 only in the replica amplifier's input pair and the start-up bypasses,
 which are off once the bias is up), and the logic rows from 96f4fff. The loop
