@@ -2,23 +2,18 @@
 * capunit.spice -- switched MIM array unit
 * ==============================================================================
 
-* pbot is the estimated bottom-plate parasitic as a fraction of the unit. The
-* kit MIM model has none, and "Lecture 130: Voltage-Controlled Oscillators"
-* (section Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the unit.
-.subckt capunit vdd vss p n en enb pbot=0.2 wsw=3
+* The kit MIM model has no bottom-plate parasitic; the drawn unit's comes
+* from extraction. "Lecture 130: Voltage-Controlled Oscillators" (section
+* Capacitor Errors, Parasitics) gives 0.05 to 0.2 of the unit.
+.subckt capunit vdd vss p n en enb
 
 * ------------------------------------------------------------------------------
 * Unit capacitors
 * ------------------------------------------------------------------------------
 * 4.1 um square: 2 fF/um2 * (4.1 + 0.15)^2 = 36.1 fF per node. The unit is
 * sized against the ring's fixed load for the band range at ss and ff.
-.param cu = {2e-15*(4.1+0.15)*(4.1+0.15)}
 xcp  p  botp  sky130_fd_pr__cap_mim_m3_1  w=4.1  l=4.1
 xcn  n  botn  sky130_fd_pr__cap_mim_m3_1  w=4.1  l=4.1
-
-* bottom-plate parasitic, estimated
-cbotp  botp  vss  {pbot*cu}
-cbotn  botn  vss  {pbot*cu}
 
 * ------------------------------------------------------------------------------
 * Switches
@@ -28,12 +23,11 @@ cbotn  botn  vss  {pbot*cu}
 * add j = 0.03 (ss) to 0.10 (ff) of Cu at 1 GHz. An off unit keeps
 * q = (p + j)/(1 + p + j) of Cu, 0.21 at pbot = 0.2 and tt. A 4 um switch
 * reaches Q 10 at ss but adds to j at every corner and narrows the window
-* that the fine driver's ramp must cross at ff. wsw is kept as a parameter
-* for the finecap bench's comparison.
-xswp  botp  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
-+ ad={0.145*wsw}  as={0.29*wsw}  pd={wsw+0.58}  ps={2*wsw+1.16}
-xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w={wsw}  nf=2
-+ ad={0.145*wsw}  as={0.29*wsw}  pd={wsw+0.58}  ps={2*wsw+1.16}
+* that the fine driver's ramp must cross at ff.
+xswp  botp  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=3  nf=2
++ ad=0.435  as=0.87  pd=3.58  ps=7.16
+xswn  botn  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=3  nf=2
++ ad=0.435  as=0.87  pd=3.58  ps=7.16
 
 * ------------------------------------------------------------------------------
 * Off-state keepers
@@ -52,13 +46,5 @@ xkpp  vdd  enb  botp  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
 xkpn  vdd  enb  botn  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 + ad=0.122  as=0.122  pd=1.42  ps=1.42
-
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-cwbotp  botp  vss  0.3f
-cwbotn  botn  vss  0.3f
-cwen    en    vss  0.5f
-cwenb   enb   vss  0.5f
 
 .ends capunit

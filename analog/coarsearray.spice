@@ -4,7 +4,7 @@
 
 * A code bit at 1 switches its units on (more capacitance, lower frequency).
 * Bit k holds 2^k units on each of the three node pairs.
-.subckt coarsearray vdd vss o1p o1n o2p o2n o3p o3n c0 c1 c2 c3 c4 pbot=0.2
+.subckt coarsearray vdd vss o1p o1n o2p o2n o3p o3n c0 c1 c2 c3 c4
 
 * ------------------------------------------------------------------------------
 * Code drivers
@@ -42,139 +42,116 @@ xdn4b  en4   cb4   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=4  ad=1.16  as=1
 xdp4b  en4   cb4   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=8  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-* Driver nodes 0.5 fF, enable lines 0.8 fF for each unit they reach, and the
-* array trunk on each ring node about 100 um of metal 4 (8 fF). The ring node
-* estimate here covers the coarse array only.
-cwcb0  cb0  vss  0.5f
-cwcb1  cb1  vss  0.5f
-cwcb2  cb2  vss  0.5f
-cwcb3  cb3  vss  0.5f
-cwcb4  cb4  vss  0.5f
-cwen0  en0  vss  2.4f
-cwen1  en1  vss  4.8f
-cwen2  en2  vss  9.6f
-cwen3  en3  vss  19.2f
-cwen4  en4  vss  38.4f
-cwo1p  o1p  vss  8f
-cwo1n  o1n  vss  8f
-cwo2p  o2p  vss  8f
-cwo2n  o2n  vss  8f
-cwo3p  o3p  vss  8f
-cwo3n  o3n  vss  8f
-
-* ------------------------------------------------------------------------------
 * Bit 0, 1 unit a pair
 * ------------------------------------------------------------------------------
-xb0_o1_00  vdd  vss  o1p  o1n  en0  cb0  capunit  pbot={pbot}
-xb0_o2_00  vdd  vss  o2p  o2n  en0  cb0  capunit  pbot={pbot}
-xb0_o3_00  vdd  vss  o3p  o3n  en0  cb0  capunit  pbot={pbot}
+xb0_o1_00  vdd  vss  o1p  o1n  en0  cb0  capunit
+xb0_o2_00  vdd  vss  o2p  o2n  en0  cb0  capunit
+xb0_o3_00  vdd  vss  o3p  o3n  en0  cb0  capunit
 
 * ------------------------------------------------------------------------------
 * Bit 1, 2 units a pair
 * ------------------------------------------------------------------------------
-xb1_o1_00  vdd  vss  o1p  o1n  en1  cb1  capunit  pbot={pbot}
-xb1_o1_01  vdd  vss  o1p  o1n  en1  cb1  capunit  pbot={pbot}
-xb1_o2_00  vdd  vss  o2p  o2n  en1  cb1  capunit  pbot={pbot}
-xb1_o2_01  vdd  vss  o2p  o2n  en1  cb1  capunit  pbot={pbot}
-xb1_o3_00  vdd  vss  o3p  o3n  en1  cb1  capunit  pbot={pbot}
-xb1_o3_01  vdd  vss  o3p  o3n  en1  cb1  capunit  pbot={pbot}
+xb1_o1_00  vdd  vss  o1p  o1n  en1  cb1  capunit
+xb1_o1_01  vdd  vss  o1p  o1n  en1  cb1  capunit
+xb1_o2_00  vdd  vss  o2p  o2n  en1  cb1  capunit
+xb1_o2_01  vdd  vss  o2p  o2n  en1  cb1  capunit
+xb1_o3_00  vdd  vss  o3p  o3n  en1  cb1  capunit
+xb1_o3_01  vdd  vss  o3p  o3n  en1  cb1  capunit
 
 * ------------------------------------------------------------------------------
 * Bit 2, 4 units a pair
 * ------------------------------------------------------------------------------
-xb2_o1_00  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
-xb2_o1_01  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
-xb2_o1_02  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
-xb2_o1_03  vdd  vss  o1p  o1n  en2  cb2  capunit  pbot={pbot}
-xb2_o2_00  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
-xb2_o2_01  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
-xb2_o2_02  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
-xb2_o2_03  vdd  vss  o2p  o2n  en2  cb2  capunit  pbot={pbot}
-xb2_o3_00  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
-xb2_o3_01  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
-xb2_o3_02  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
-xb2_o3_03  vdd  vss  o3p  o3n  en2  cb2  capunit  pbot={pbot}
+xb2_o1_00  vdd  vss  o1p  o1n  en2  cb2  capunit
+xb2_o1_01  vdd  vss  o1p  o1n  en2  cb2  capunit
+xb2_o1_02  vdd  vss  o1p  o1n  en2  cb2  capunit
+xb2_o1_03  vdd  vss  o1p  o1n  en2  cb2  capunit
+xb2_o2_00  vdd  vss  o2p  o2n  en2  cb2  capunit
+xb2_o2_01  vdd  vss  o2p  o2n  en2  cb2  capunit
+xb2_o2_02  vdd  vss  o2p  o2n  en2  cb2  capunit
+xb2_o2_03  vdd  vss  o2p  o2n  en2  cb2  capunit
+xb2_o3_00  vdd  vss  o3p  o3n  en2  cb2  capunit
+xb2_o3_01  vdd  vss  o3p  o3n  en2  cb2  capunit
+xb2_o3_02  vdd  vss  o3p  o3n  en2  cb2  capunit
+xb2_o3_03  vdd  vss  o3p  o3n  en2  cb2  capunit
 
 * ------------------------------------------------------------------------------
 * Bit 3, 8 units a pair
 * ------------------------------------------------------------------------------
-xb3_o1_00  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o1_01  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o1_02  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o1_03  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o1_04  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o1_05  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o1_06  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o1_07  vdd  vss  o1p  o1n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_00  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_01  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_02  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_03  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_04  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_05  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_06  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o2_07  vdd  vss  o2p  o2n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_00  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_01  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_02  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_03  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_04  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_05  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_06  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
-xb3_o3_07  vdd  vss  o3p  o3n  en3  cb3  capunit  pbot={pbot}
+xb3_o1_00  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o1_01  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o1_02  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o1_03  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o1_04  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o1_05  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o1_06  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o1_07  vdd  vss  o1p  o1n  en3  cb3  capunit
+xb3_o2_00  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o2_01  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o2_02  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o2_03  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o2_04  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o2_05  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o2_06  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o2_07  vdd  vss  o2p  o2n  en3  cb3  capunit
+xb3_o3_00  vdd  vss  o3p  o3n  en3  cb3  capunit
+xb3_o3_01  vdd  vss  o3p  o3n  en3  cb3  capunit
+xb3_o3_02  vdd  vss  o3p  o3n  en3  cb3  capunit
+xb3_o3_03  vdd  vss  o3p  o3n  en3  cb3  capunit
+xb3_o3_04  vdd  vss  o3p  o3n  en3  cb3  capunit
+xb3_o3_05  vdd  vss  o3p  o3n  en3  cb3  capunit
+xb3_o3_06  vdd  vss  o3p  o3n  en3  cb3  capunit
+xb3_o3_07  vdd  vss  o3p  o3n  en3  cb3  capunit
 
 * ------------------------------------------------------------------------------
 * Bit 4, 16 units a pair
 * ------------------------------------------------------------------------------
-xb4_o1_00  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_01  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_02  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_03  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_04  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_05  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_06  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_07  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_08  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_09  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_10  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_11  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_12  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_13  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_14  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o1_15  vdd  vss  o1p  o1n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_00  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_01  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_02  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_03  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_04  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_05  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_06  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_07  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_08  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_09  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_10  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_11  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_12  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_13  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_14  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o2_15  vdd  vss  o2p  o2n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_00  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_01  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_02  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_03  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_04  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_05  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_06  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_07  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_08  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_09  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_10  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_11  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_12  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_13  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_14  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
-xb4_o3_15  vdd  vss  o3p  o3n  en4  cb4  capunit  pbot={pbot}
+xb4_o1_00  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_01  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_02  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_03  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_04  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_05  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_06  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_07  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_08  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_09  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_10  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_11  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_12  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_13  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_14  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o1_15  vdd  vss  o1p  o1n  en4  cb4  capunit
+xb4_o2_00  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_01  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_02  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_03  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_04  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_05  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_06  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_07  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_08  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_09  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_10  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_11  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_12  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_13  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_14  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o2_15  vdd  vss  o2p  o2n  en4  cb4  capunit
+xb4_o3_00  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_01  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_02  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_03  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_04  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_05  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_06  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_07  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_08  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_09  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_10  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_11  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_12  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_13  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_14  vdd  vss  o3p  o3n  en4  cb4  capunit
+xb4_o3_15  vdd  vss  o3p  o3n  en4  cb4  capunit
 
 .ends coarsearray

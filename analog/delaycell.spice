@@ -59,16 +59,4 @@ xm12 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.4
 xr1  vdd vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
 xc1  vbc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* ------------------------------------------------------------------------------
-* Wire load (estimates)
-* ------------------------------------------------------------------------------
-* Output nets include the route to the next stage and to the array taps.
-cw1 outp  vss 10f
-cw2 outn  vss 10f
-cw3 tail  vss 3f
-cw4 tailx vss 2f
-cw5 tailc  vss 2f
-cw6 tailxc vss 1f
-cw7 vbc    vss 2f
-
 .ends

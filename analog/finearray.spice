@@ -13,7 +13,6 @@
 .subckt finekeep vdd vss g gb
 xkn  gb  g  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xkp  gb  g  vdd  vdd  sky130_fd_pr__pfet_01v8  l=4     w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
-cwgb  gb  vss  0.5f
 .ends finekeep
 
 * ------------------------------------------------------------------------------
@@ -65,13 +64,6 @@ xbpd  g   fast   w    vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as
 * keeper gate
 xkeep  vdd  vss  g  gb  finekeep
 
-* wire loads, estimated
-cwfb  fb  vss  0.5f
-cwu   u   vss  1f
-cww   w   vss  1f
-cwg   g   vss  2f
-cwx   x   vss  1f
-cwy   y   vss  1f
 .ends finedriver
 
 * ------------------------------------------------------------------------------
@@ -79,45 +71,35 @@ cwy   y   vss  1f
 * ------------------------------------------------------------------------------
 * Unit i sits on pair (i mod 3) + 1, so one fine step is a third of a coarse
 * unit step.
-.subckt finearray vdd vss o1p o1n o2p o2n o3p o3n f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 fast pbot=0.2
+.subckt finearray vdd vss o1p o1n o2p o2n o3p o3n f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 fast
 
 * hold bypass enable, shared by the twelve drivers
 xfna  fastb  fast  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xfpa  fastb  fast  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
-cwfast   fast   vss  2f
-cwfastb  fastb  vss  6f
 
 xdrv0   vdd  vss  f0   g0  gb0  fast  fastb   finedriver
-xu0     vdd  vss  o1p  o1n  g0   gb0  capunit  pbot={pbot}
+xu0     vdd  vss  o1p  o1n  g0   gb0  capunit
 xdrv1   vdd  vss  f1   g1  gb1  fast  fastb   finedriver
-xu1     vdd  vss  o2p  o2n  g1   gb1  capunit  pbot={pbot}
+xu1     vdd  vss  o2p  o2n  g1   gb1  capunit
 xdrv2   vdd  vss  f2   g2  gb2  fast  fastb   finedriver
-xu2     vdd  vss  o3p  o3n  g2   gb2  capunit  pbot={pbot}
+xu2     vdd  vss  o3p  o3n  g2   gb2  capunit
 xdrv3   vdd  vss  f3   g3  gb3  fast  fastb   finedriver
-xu3     vdd  vss  o1p  o1n  g3   gb3  capunit  pbot={pbot}
+xu3     vdd  vss  o1p  o1n  g3   gb3  capunit
 xdrv4   vdd  vss  f4   g4  gb4  fast  fastb   finedriver
-xu4     vdd  vss  o2p  o2n  g4   gb4  capunit  pbot={pbot}
+xu4     vdd  vss  o2p  o2n  g4   gb4  capunit
 xdrv5   vdd  vss  f5   g5  gb5  fast  fastb   finedriver
-xu5     vdd  vss  o3p  o3n  g5   gb5  capunit  pbot={pbot}
+xu5     vdd  vss  o3p  o3n  g5   gb5  capunit
 xdrv6   vdd  vss  f6   g6  gb6  fast  fastb   finedriver
-xu6     vdd  vss  o1p  o1n  g6   gb6  capunit  pbot={pbot}
+xu6     vdd  vss  o1p  o1n  g6   gb6  capunit
 xdrv7   vdd  vss  f7   g7  gb7  fast  fastb   finedriver
-xu7     vdd  vss  o2p  o2n  g7   gb7  capunit  pbot={pbot}
+xu7     vdd  vss  o2p  o2n  g7   gb7  capunit
 xdrv8   vdd  vss  f8   g8  gb8  fast  fastb   finedriver
-xu8     vdd  vss  o3p  o3n  g8   gb8  capunit  pbot={pbot}
+xu8     vdd  vss  o3p  o3n  g8   gb8  capunit
 xdrv9   vdd  vss  f9   g9  gb9  fast  fastb   finedriver
-xu9     vdd  vss  o1p  o1n  g9   gb9  capunit  pbot={pbot}
+xu9     vdd  vss  o1p  o1n  g9   gb9  capunit
 xdrv10  vdd  vss  f10  g10  gb10  fast  fastb  finedriver
-xu10    vdd  vss  o2p  o2n  g10  gb10  capunit  pbot={pbot}
+xu10    vdd  vss  o2p  o2n  g10  gb10  capunit
 xdrv11  vdd  vss  f11  g11  gb11  fast  fastb  finedriver
-xu11    vdd  vss  o3p  o3n  g11  gb11  capunit  pbot={pbot}
-
-* array trunk on each ring node, estimated
-cwo1p  o1p  vss  2f
-cwo1n  o1n  vss  2f
-cwo2p  o2p  vss  2f
-cwo2n  o2n  vss  2f
-cwo3p  o3p  vss  2f
-cwo3n  o3n  vss  2f
+xu11    vdd  vss  o3p  o3n  g11  gb11  capunit
 
 .ends finearray
