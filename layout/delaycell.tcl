@@ -138,6 +138,8 @@ proc rc::gatelink {d bars side} {
 # ------------------------------------------------------------------------------
 
 proc rc::draw_delaycell {} {
+    variable stagepins
+    if {[info exists stagepins]} { return $stagepins }
     load rc_stage
     select top cell
     snap internal
@@ -403,5 +405,6 @@ proc rc::draw_delaycell {} {
     foreach n {inp inn outn outp} { rc::pin $n metal3 {*}[dict get $pins $n] }
 
     save rc_stage
+    set stagepins $pins
     return $pins
 }
