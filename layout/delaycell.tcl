@@ -333,6 +333,8 @@ proc rc::draw_delaycell {} {
     rc::v1 52.5 28.05
     rc::rect metal2 52.27 28.05 52.73 31.0
 
+    # Ten 12.86 um segments: the extraction adds the nine bends, and the total
+    # then reads 131 um as in the schematic.
     set res [rc::dev xr1 res_xhigh_po_0p35 5.34 35.22 l 12.86 nx 10 snake 1]
     lassign [lsort -real -index 0 [dict get $res term]] hvdd hvbc
     rc::mcon $hvdd
