@@ -2,17 +2,20 @@
 # Makefile -- Scivane build, benches and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/scivane.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SWEEPS  := sweeps/sweeps.toml
-CORNER  ?= tt
-BLOCKS  := bias pfd cp ring kvco_step resistors replica finecap d2s cgate div2 divn wcomp
-CROSSED := ss_cold ff_hot_low ss_passive_low ff_passive_high
-STAMP   := build/.requirements
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/scivane.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SWEEPS     := sweeps/sweeps.toml
+CORNER     ?= tt
+BLOCKS     := bias pfd cp ring kvco_step resistors replica finecap d2s cgate div2 divn wcomp
+CROSSED    := ss_cold ff_hot_low ss_passive_low ff_passive_high
+STAMP      := build/.requirements
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout/ringcore.mag
 
-.PHONY: all requirements tools loop loop-logic check test signoff pending benches logic cosim-check \
+.PHONY: all requirements tools layout loop loop-logic check test signoff pending benches logic cosim-check \
         tuning noise-split crossings behave plots clean
 
 # ------------------------------------------------------------------------------
@@ -28,13 +31,25 @@ $(STAMP): requirements.txt
 requirements: $(STAMP)
 
 tools:
-	@for tool in ngspice iverilog vvp yosys $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice iverilog vvp yosys magic netgen klayout $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
 
-loop: $(STAMP) tools
+loop: $(STAMP) tools $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Ring core layout, drawn from the kit's device generators
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+# the script writes ringcore.mag last, so a failed run leaves none
+$(LAYOUT): layout/*.tcl | tools
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ringcore.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -f $@ || { tail -20 build/layout/magic.log; echo "layout: ringcore.mag not written" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -45,7 +60,7 @@ check: test signoff pending
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: $(STAMP) tools
+signoff: $(STAMP) tools $(LAYOUT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -59,7 +74,7 @@ pending:
 # Block benches and sweeps (results recorded in doc/datasheet.rst)
 # ------------------------------------------------------------------------------
 
-benches: $(STAMP) tools
+benches: $(STAMP) tools $(LAYOUT)
 	@for bench in $(BLOCKS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -106,6 +121,7 @@ clean:
 # ------------------------------------------------------------------------------
 
 # from the run folders of `make loop` and `signoff sim $(CONFIG) model --corner tt`
-plots: $(STAMP)
+plots: $(STAMP) $(LAYOUT)
 	$(PYTHON) benches/plot_lock.py
 	$(PYTHON) benches/plot_noise.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ringcore.gds doc/ringcore_layout.png
