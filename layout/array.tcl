@@ -38,20 +38,31 @@ namespace eval rc::array {
     variable bitDx    7.8
 }
 
-proc rc::array::box {layer x y hw hh} {
+proc rc::array::centred {layer x y hw hh} {
     rc::rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
 }
 
 proc rc::array::via1 {x y} {
-    box metal1 $x $y 0.2 0.2
-    box metal2 $x $y 0.2 0.2
-    box via1   $x $y 0.13 0.13
+    centred metal1 $x $y 0.2 0.2
+    centred metal2 $x $y 0.2 0.2
+    centred via1   $x $y 0.13 0.13
 }
 
 proc rc::array::via2 {x y} {
-    box metal2 $x $y 0.23 0.23
-    box metal3 $x $y 0.25 0.25
-    box via2   $x $y 0.16 0.16
+    centred metal2 $x $y 0.23 0.23
+    centred metal3 $x $y 0.25 0.25
+    centred via2   $x $y 0.16 0.16
+}
+
+# port rectangles rounded to the 5 nm grid
+proc rc::array::tidy {ports} {
+    set out [dict create]
+    dict for {name r} $ports {
+        set rounded {}
+        foreach v $r { lappend rounded [format %.3f $v] }
+        dict set out $name $rounded
+    }
+    return $out
 }
 
 # metal1 line up to metal3 at height y: via1 at x1, via2 at x2
@@ -74,8 +85,8 @@ proc rc::array::padfill {pad dir} {
 # ------------------------------------------------------------------------------
 # Inverter
 # ------------------------------------------------------------------------------
-# nfet above the code lines, pfet above the gate row; returns the drain
-# column's x and the top of the pfet drain
+# The nfet sits above the code lines and the pfet above the gate row. Returns
+# the x of the drain column and its top.
 proc rc::array::inverter {name x wn wp} {
     variable nBot
     variable pBot
@@ -93,10 +104,10 @@ proc rc::array::inverter {name x wn wp} {
     lassign [dict get $p sd] ps pd
     rc::rect metal1 [expr {$x - 1.55}] [expr {$cyn - 0.15}] [expr {[lindex $ns 2] + 0.03}] [expr {$cyn + 0.15}]
     rc::rect metal1 [expr {$x - 1.55}] [lindex $vssRail 1] [expr {$x - 1.25}] [expr {$cyn + 0.15}]
-    box viali [expr {$x - 0.79}] $cyn 0.085 0.085
+    centred viali [expr {$x - 0.79}] $cyn 0.085 0.085
     rc::rect metal1 [expr {$x - 1.55}] [expr {$cyp - 0.15}] [expr {[lindex $ps 2] + 0.03}] [expr {$cyp + 0.15}]
     rc::rect metal1 [expr {$x - 1.55}] [expr {$cyp - 0.15}] [expr {$x - 1.25}] [lindex $vddRail 0]
-    box viali [expr {$x - 0.79}] $cyp 0.085 0.085
+    centred viali [expr {$x - 0.79}] $cyp 0.085 0.085
 
     # drains
     set top [expr {$cyp + 1.0}]
@@ -218,7 +229,8 @@ proc rc::draw_array {} {
         lassign [dict get $d in] ix iy
         rc::rect metal3 [expr {$ix - 0.2}] $y [expr {$ix + 0.2}] $iy
         rc::array::via2 $ix $y
-        rc::pin c$k metal2 0 [expr {$y - 0.15}] $ix [expr {$y + 0.15}]
+        rc::rect metal2 0 [expr {$y - 0.15}] $ix [expr {$y + 0.15}]
+        rc::pin c$k metal2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
         dict set ports c$k [list 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]]
 
         foreach name {cb en} j [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
@@ -312,7 +324,7 @@ proc rc::draw_array {} {
             set last [lindex $plates end]
             rc::rect metal5 [expr {$tx - 1.0}] 0 [expr {$tx + 1.0}] [lindex $last 3]
             foreach pl $plates {
-                rc::array::box via4 $tx [rc::cy $pl] 0.6 1.5
+                rc::array::centred via4 $tx [rc::cy $pl] 0.6 1.5
             }
             set name o[expr {$c + 1}]$side
             rc::pin $name metal5 [expr {$tx - 1.0}] 0 [expr {$tx + 1.0}] 2.0
@@ -321,5 +333,5 @@ proc rc::draw_array {} {
     }
 
     save rc_array
-    return $ports
+    return [rc::array::tidy $ports]
 }

@@ -105,7 +105,6 @@ proc rc::unit::half {side} {
     # switch sources to vss
     lassign [dict get $switch sd] s0 d1 s2
     set tapY [expr {$dy - 1.535}]
-    set x0 [expr {[lindex $s0 0] - 0.03}]
     put metal1 [expr {$sx - 0.9}] [expr {$dy - 0.75}] [expr {[lindex $s0 2] + 0.03}] [expr {$dy - 0.45}]
     put metal1 [expr {$sx - 0.9}] 0 [expr {$sx - 0.62}] [expr {$dy - 0.45}]
     put metal1 [expr {[lindex $s2 0] - 0.03}] 0 [expr {[lindex $s2 2] + 0.03}] [expr {$dy - 0.6}]
@@ -159,7 +158,7 @@ proc rc::unit::half {side} {
 # ------------------------------------------------------------------------------
 # Unit cell
 # ------------------------------------------------------------------------------
-# Returns the port rectangles and the top plate contacts (p, n) in the cell.
+# Returns the port rectangles in the cell, p and n on the top plate contacts.
 proc rc::draw_capunit {} {
     variable ::rc::unit::mirror
     set w $::rc::unit::width
