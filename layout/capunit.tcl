@@ -96,9 +96,7 @@ proc rc::unit::half {side} {
     set switch [place xsw$side nfet_01v8 $sx $dy w 1.5 l 0.15 nf 2]
     set keeper [place xkp$side nfet_01v8 $kx $dy w 0.42 l 0.15 nf 1]
 
-    set vssTop [lindex $vss 1]
     set cbMid  [expr {([lindex $cb 0] + [lindex $cb 1]) / 2.0}]
-    set enTop  [lindex $en 1]
     set vddBot [lindex $vdd 0]
     set plate  [expr {$my - 2.25}]
 
