@@ -87,7 +87,6 @@ proc rc::unit::half {side} {
     variable dy
     variable mx
     variable my
-    variable vss
     variable cb
     variable en
     variable vdd
