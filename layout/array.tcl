@@ -16,9 +16,16 @@ namespace eval rc::array {
         4 {0.42 0.84 4    8}
     }
 
-    # columns and channels (um)
-    variable col0     13.0
-    variable colPitch 21.0
+    # Each node-pair column stands over its ring stage, n trunk left of p,
+    # with the trunks on the x of the ring's node pins. The units are mirrored
+    # for it.
+    variable width      273.6
+    variable pairX0     62.5
+    variable stagePitch 90.2
+    variable trunkGap   6.0
+    variable trunkW     2.0
+
+    # channels (um)
     variable busX0    1.2
     variable pitch    0.8
 
@@ -165,9 +172,10 @@ proc rc::array::driver {bit x} {
 # Array cell
 # ------------------------------------------------------------------------------
 proc rc::draw_array {} {
-    namespace upvar ::rc::array order order col0 col0 colPitch colPitch \
-        busX0 busX0 pitch pitch vssRail vssRail codeY0 codeY0 vddRail vddRail \
-        trackY0 trackY0 rowY0 rowY0 drvX0 drvX0 bitDx bitDx
+    namespace upvar ::rc::array order order width width pairX0 pairX0 \
+        stagePitch stagePitch busX0 busX0 pitch pitch vssRail vssRail \
+        codeY0 codeY0 vddRail vddRail trackY0 trackY0 rowY0 rowY0 \
+        drvX0 drvX0 bitDx bitDx
 
     set unit [rc::draw_capunit]
     set uw $::rc::unit::width
@@ -177,14 +185,24 @@ proc rc::draw_array {} {
     set ports [dict create]
 
     # x plan
-    set vssL {9.0 10.2}
-    set vddL {10.8 12.0}
+    set axes {}
     set colX {}
-    for {set c 0} {$c < 3} {incr c} { lappend colX [expr {$col0 + $c * $colPitch}] }
-    set right [expr {$col0 + 3 * $colPitch}]
-    set vddR [list [expr {$right + 0.4}] [expr {$right + 1.6}]]
-    set vssR [list [expr {$right + 2.2}] [expr {$right + 3.4}]]
-    set width [expr {$right + 4.0}]
+    for {set c 0} {$c < 3} {incr c} {
+        set axis [expr {$pairX0 + $c * $stagePitch}]
+        lappend axes $axis
+        lappend colX [expr {$axis - $uw / 2.0}]
+    }
+
+    # supply straps: one pair left of the drivers, one in each gap, one at the right edge
+    set straps [list {9.0 10.2} vss {10.8 12.0} vdd]
+    for {set c 0} {$c < 2} {incr c} {
+        set mid [expr {([lindex $colX $c] + $uw + [lindex $colX [expr {$c + 1}]]) / 2.0}]
+        lappend straps [list [expr {$mid - 2.6}] [expr {$mid - 0.6}]] vdd
+        lappend straps [list [expr {$mid + 0.6}] [expr {$mid + 2.6}]] vss
+    }
+    set edge [expr {$width - 0.8}]
+    lappend straps [list [expr {$edge - 5.2}] [expr {$edge - 3.2}]] vdd
+    lappend straps [list [expr {$edge - 2.0}] $edge] vss
 
     # y plan
     set nrows [llength $order]
@@ -194,14 +212,12 @@ proc rc::draw_array {} {
     set height [lindex $vssTop 1]
 
     # rails
-    foreach {name r} [list vss $vssRail vdd $vddRail vdd $vddTop vss $vssTop] {
+    foreach {name key r} [list vss vss $vssRail vdd vdd $vddRail vdd vdd_top $vddTop vss vss_top $vssTop] {
         rc::pin $name metal1 0 [lindex $r 0] $width [lindex $r 1]
+        dict set ports $key [list 0 [lindex $r 0] $width [lindex $r 1]]
     }
-    dict set ports vss [list 0 [lindex $vssRail 0] $width [lindex $vssRail 1]]
-    dict set ports vdd [list 0 [lindex $vddRail 0] $width [lindex $vddRail 1]]
 
-    # supply straps
-    set straps [list $vssL vss $vddL vdd $vddR vdd $vssR vss]
+    # straps to the rails
     foreach {s net} $straps {
         lassign $s x1 x2
         rc::rect metal3 $x1 [lindex $vssRail 0] $x2 $height
@@ -256,22 +272,25 @@ proc rc::draw_array {} {
         set y0 [expr {$rowY0 + $r * $uh}]
         for {set c 0} {$c < 3} {incr c} {
             set x0 [lindex $colX $c]
-            getcell rc_unit child 0 0 parent [format %.3fum $x0] [format %.3fum $y0]
+            getcell rc_unit h child [format %.3fum $uw] 0 parent [format %.3fum $x0] [format %.3fum $y0]
             identify u${r}_$c
             select clear
             foreach side {p n} {
                 lassign [dict get $unit $side] a b e f
-                dict lappend top $c$side [list [expr {$x0 + $a}] [expr {$y0 + $b}] [expr {$x0 + $e}] [expr {$y0 + $f}]]
+                dict lappend top $c$side [list [expr {$x0 + $uw - $e}] [expr {$y0 + $b}] [expr {$x0 + $uw - $a}] [expr {$y0 + $f}]]
             }
         }
 
         # supplies across the row
-        foreach {name left rgt} [list vss $vssL $vssR vdd $vddL $vddR] {
+        foreach name {vss vdd} {
             lassign [dict get $unit $name] a b e f
-            rc::rect metal1 [lindex $left 0] [expr {$y0 + $b}] [lindex $rgt 1] [expr {$y0 + $f}]
             set ym [expr {$y0 + ($b + $f) / 2.0}]
-            rc::array::stack [expr {[lindex $left 0] + 0.3}] [expr {[lindex $left 1] - 0.3}] $ym
-            rc::array::stack [expr {[lindex $rgt 1] - 0.3}] [expr {[lindex $rgt 0] + 0.3}] $ym
+            rc::rect metal1 [lindex $straps 0 0] [expr {$y0 + $b}] $edge [expr {$y0 + $f}]
+            foreach {s net} $straps {
+                if {$net eq $name} {
+                    rc::array::stack [expr {[lindex $s 0] + 0.3}] [expr {[lindex $s 1] - 0.3}] $ym
+                }
+            }
         }
 
         if {$bit ne "f"} {
@@ -317,18 +336,26 @@ proc rc::draw_array {} {
     # ------------------------------------------------------------------------
     # Ring node trunks
     # ------------------------------------------------------------------------
+    # The trunks sit off the top plate contacts' centres. Each via4 is moved
+    # towards its contact's centre, because Magic flags the sliver of contact
+    # left between the via and the contact's edge when under 0.32 um.
+    set hw [expr {$::rc::array::trunkW / 2.0}]
     for {set c 0} {$c < 3} {incr c} {
-        foreach side {p n} {
-            set plates [dict get $top $c$side]
-            set tx [rc::cx [lindex $plates 0]]
-            set last [lindex $plates end]
-            rc::rect metal5 [expr {$tx - 1.0}] 0 [expr {$tx + 1.0}] [lindex $last 3]
-            foreach pl $plates {
-                rc::array::centred via4 $tx [rc::cy $pl] 0.6 1.5
-            }
+        foreach side {n p} sign {-1 1} {
             set name o[expr {$c + 1}]$side
-            rc::pin $name metal5 [expr {$tx - 1.0}] 0 [expr {$tx + 1.0}] 2.0
-            dict set ports $name [list [expr {$tx - 1.0}] 0 [expr {$tx + 1.0}] 2.0]
+            set plates [dict get $top $c$side]
+            set tx [expr {[lindex $axes $c] + $sign * $::rc::array::trunkGap / 2.0}]
+            set last [lindex $plates end]
+            rc::rect metal5 [expr {$tx - $hw}] 0 [expr {$tx + $hw}] [lindex $last 3]
+            set vx [expr {$tx + $sign * ($hw - 0.8)}]
+            foreach pl $plates {
+                if {$vx - 0.6 < [lindex $pl 0] || $vx + 0.6 > [lindex $pl 2]} {
+                    error "array: trunk $name at $tx misses its top plate"
+                }
+                rc::array::centred via4 $vx [rc::cy $pl] 0.6 1.5
+            }
+            rc::pin $name metal5 [expr {$tx - $hw}] 0 [expr {$tx + $hw}] 2.0
+            dict set ports $name [list [expr {$tx - $hw}] 0 [expr {$tx + $hw}] 2.0]
         }
     }
 
