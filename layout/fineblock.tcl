@@ -150,5 +150,5 @@ proc rc::draw_fineblock {} {
     }
 
     save rc_fine
-    return $ports
+    dict map {name rect} $ports { lmap v $rect { format %.3f $v } }
 }

@@ -8,7 +8,7 @@
 
 namespace eval rc {
     variable fd
-    variable reach
+    variable fd_reach
 }
 
 # ------------------------------------------------------------------------------
@@ -59,20 +59,20 @@ proc rc::fd_track_y {chan net} {
 # met2 from a terminal via at (x, y) to the track of NET in channel CHAN
 proc rc::fd_stub {chan net x y {side -1} {via y}} {
     variable fd
-    variable reach
+    variable fd_reach
     set ty [rc::fd_track_y $chan $net]
     if {$via ne "none"} { rc::fd_via1 $x $y $side $via }
     rc::fd_via1 $x $ty $side x
     rc::rect metal2 [expr {$x-0.13}] $y [expr {$x+0.13}] $ty
     dict lappend fd m2 [list [expr {$x-0.16}] [expr {min($y,$ty)-0.16}] \
                              [expr {$x+0.16}] [expr {max($y,$ty)+0.16}]]
-    dict lappend reach "$chan $net" $x
+    dict lappend fd_reach "$chan $net" $x
 }
 
 # a met2 column joining the tracks of NET in every channel of CHANS
 proc rc::fd_riser {net chans {xmin 0.8} {xmax 44.8}} {
     variable fd
-    variable reach
+    variable fd_reach
     set ys {}
     foreach chan $chans { lappend ys [rc::fd_track_y $chan $net] }
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.13}]
@@ -93,7 +93,7 @@ proc rc::fd_riser {net chans {xmin 0.8} {xmax 44.8}} {
     dict lappend fd m2 [list [expr {$x-0.16}] [expr {$y1-0.03}] [expr {$x+0.16}] [expr {$y2+0.03}]]
     foreach chan $chans {
         rc::fd_via1 $x [rc::fd_track_y $chan $net] -1 x
-        dict lappend reach "$chan $net" $x
+        dict lappend fd_reach "$chan $net" $x
     }
 }
 
@@ -156,24 +156,26 @@ proc rc::fd_head {d i chan net} {
 
 proc rc::draw_finedriver {} {
     variable fd
-    variable reach
+    variable fd_reach
 
     # sizes
+    # Segments are drawn slightly under length/N because the extractor adds
+    # the heads and bends. These give 131.9, 2499.1 and 328.0 um extracted.
     set width  49.5
     set pitch  0.6
-    lassign [rc::fd_half res_xhigh_po_0p35 l 65.335 nx 2 snake 1] rxu_w rxu_h
-    lassign [rc::fd_half res_xhigh_po_0p35 l 124.815 nx 20 snake 1] rxf_w rxf_h
-    lassign [rc::fd_half res_xhigh_po_0p35 l 81.6 nx 4 snake 1]  rxd_w rxd_h
-    lassign [rc::fd_half pfet_01v8 w 10 l 0.5 nf 1]              rowa_w rowa_h
-    lassign [rc::fd_half pfet_01v8 w 0.84 l 0.15 nf 1]           rowb_w rowb_h
-    lassign [rc::fd_half cap_mim_m3_1 w 20 l 20]                 ku_w ku_h
-    lassign [rc::fd_half cap_mim_m3_1 w 12.5 l 12.5]             kd_w kd_h
+    lassign [rc::fd_half res_xhigh_po_0p35 l 65.29  nx 2  snake 1] rxu_w  rxu_h
+    lassign [rc::fd_half res_xhigh_po_0p35 l 124.77 nx 20 snake 1] rxf_w  rxf_h
+    lassign [rc::fd_half res_xhigh_po_0p35 l 81.6   nx 4  snake 1] rxd_w  rxd_h
+    lassign [rc::fd_half pfet_01v8 w 10 l 0.5 nf 1]                rowa_w rowa_h
+    lassign [rc::fd_half pfet_01v8 w 0.84 l 0.15 nf 1]             rowb_w rowb_h
+    lassign [rc::fd_half cap_mim_m3_1 w 20 l 20]                   ku_w   ku_h
+    lassign [rc::fd_half cap_mim_m3_1 w 12.5 l 12.5]               kd_w   kd_h
 
     rc::fd_clear rc_fdrv
 
     # channel tracks, bottom to top
     set fd [dict create m2 {}]
-    set reach [dict create]
+    set fd_reach [dict create]
     set y 5.2
     foreach net {fb u w g gb} {
         dict set fd tracks bot $net $y
@@ -200,8 +202,10 @@ proc rc::draw_finedriver {} {
     # resistors, bottoms aligned, heads down
     set x 0.5
     set res {}
-    foreach {name l nx hw hh} [list xru 65.335 2 $rxu_w $rxu_h xrfu 124.815 20 $rxf_w $rxf_h \
-                                    xrfd 124.815 20 $rxf_w $rxf_h xrd 81.6 4 $rxd_w $rxd_h] {
+    foreach {name l nx hw hh} [list xru  65.29  2  $rxu_w $rxu_h \
+                                    xrfu 124.77 20 $rxf_w $rxf_h \
+                                    xrfd 124.77 20 $rxf_w $rxf_h \
+                                    xrd  81.6   4  $rxd_w $rxd_h] {
         dict set res $name [rc::dev $name res_xhigh_po_0p35 [expr {$x + $hw}] [expr {$res_y + $hh}] \
                                 l $l nx $nx snake 1]
         set x [expr {$x + 2*$hw + 0.6}]
@@ -214,7 +218,7 @@ proc rc::draw_finedriver {} {
         rc::rect viali {*}$low
     }
     rc::rect metal1 0.3 $rail_r 45.2 [expr {$res_y + 0.41}]
-    
+
     # heads
     rc::fd_head [dict get $res xru]  0 r x
     rc::fd_head [dict get $res xru]  1 r g
@@ -292,13 +296,13 @@ proc rc::draw_finedriver {} {
     foreach {chan net} {ab f bot g bot gb} {
         set ty [rc::fd_track_y $chan $net]
         rc::fd_via1 45.65 $ty -1 x
-        dict lappend reach "$chan $net" 45.78
+        dict lappend fd_reach "$chan $net" 45.78
         rc::pin $net metal2 45.5 [expr {$ty-0.2}] 49.0 [expr {$ty+0.2}]
         dict set ports $net [list 45.5 [expr {$ty-0.2}] 49.0 [expr {$ty+0.2}]]
     }
 
     # tracks across the reach of their stubs; rails and fast lines span the cell
-    dict for {key xs} $reach {
+    dict for {key xs} $fd_reach {
         lassign $key chan net
         if {[lsearch {fast fastb} $net] >= 0} { continue }
         if {$chan ne "ab" && $net eq "vss"} { continue }
