@@ -6,6 +6,10 @@ bias testbench: currents, compliance, window voltages, start-up, supply ripple
 .option num_threads=1
 .options method=trap
 
+* The start-up copies load the ring bias with single stages of the drawn
+* ring core, so this bench simulates the stage's schematic.
+.include analog/delaycell.spice
+
 * ------------------------------------------------------------------------------
 * Block under test, each output into a consumer-like diode
 * ------------------------------------------------------------------------------

@@ -16,14 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from scivane import measure  # noqa: E402
 
-PBOT       = 0.2            # bottom-plate fraction of the loop runs
 FINE_MID   = 6
 KICK_STEP  = 0.05           # vctrl step of the Kvco pole deck (V)
 CK_LOAD    = "25f"          # div2 clock input, cgate and wire (estimate)
 FB_LOAD    = "10f"          # pfd and logic inputs on fb (estimate)
 GATE_LOAD  = "10f"          # one kit gate driving its next stage (estimate)
-
-NONLEAF = ("ring", "coarsearray", "finearray", "ringcore")
 
 # ngspice prints a failed measure, a missing net or a solver failure on lines like these
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|could not find|"
@@ -72,13 +69,15 @@ def kit_cells():
     return path
 
 
-def preamble(title, cells=False, oscillator=False):
+def preamble(title, cells=False, schematic=()):
+    """Header, cells and kit cells. schematic names pieces of the ring core's schematic
+    (analog/NAME.spice) that the netlist of the drawn core does not hold; where the
+    netlist is the schematic, ngspice keeps its first copy and ignores this one."""
     env = corner()
     lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
     if cells:
         lines.append(f".include {kit_cells()}")
-    if oscillator:
-        lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
+    lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in schematic]
     return lines
 
 
@@ -420,7 +419,7 @@ def oscillator(band, fine, vctrl_source):
     lines += vctrl_source
     lines += ["xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
               "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
-              + f" 0 o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
+              + " 0 o1p o1n o2p o2n o3p o3n ringcore",
               "xd2s vdd 0 o3p o3n ib_buf ck d2s",
               f"cck ck 0 {CK_LOAD}"]
     lines += [f"vc{bit} c{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
@@ -463,7 +462,7 @@ def ring(run, band, levels, fine=FINE_MID, frequency=None, tag=None, lengths=(1,
     name = tag or f"ring_b{band:02d}_f{fine:02d}"
     for length in lengths:
         stop = length * (6e-9 + 5.5 * margin / guess)
-        lines = preamble(f"{name}: ring core, band {band}, fine {fine}", oscillator=True)
+        lines = preamble(f"{name}: ring core, band {band}, fine {fine}")
         lines += oscillator(band, fine, [f"vctl vctrl 0 {levels[0]:.5f}"])
         lines += [".control", "set num_threads=1", "save v(o3p) v(o3n)"]
         for index, level in enumerate(levels):
@@ -501,7 +500,7 @@ def ring_common(run, band, vctrl, frequency, points=12):
     name = f"ring_b{band:02d}_common"
     for length in (1, 2):
         stop = length * (6e-9 + 5.5 * 1.15 / frequency)
-        lines = preamble(f"{name}: ring core, band {band}, stage levels", oscillator=True)
+        lines = preamble(f"{name}: ring core, band {band}, stage levels")
         lines += oscillator(band, FINE_MID, [f"vctl vctrl 0 {vctrl:.5f}"])
         lines += [".control", "set num_threads=1", "save v(o1p) v(o1n) v(o3p) v(o3n)",
                   f"tran {tmax / 2:.4e} {stop:.4e} 0 {tmax:.4e}",
@@ -550,7 +549,7 @@ def kvco_step(run, band, vctrl, fine=FINE_MID, frequency=None):
     for after in (38e-9, 152e-9):
         stop = t_step + after
         name = f"kvco_b{band:02d}"
-        lines = preamble(f"{name}: vctrl step in band {band}", oscillator=True)
+        lines = preamble(f"{name}: vctrl step in band {band}")
         source = [f"vctls vsrc 0 pwl(0 {vctrl:.5f} {t_step:.4e} {vctrl:.5f} "
                   f"{t_step + 100e-12:.4e} {vctrl + KICK_STEP:.5f})",
                   "rctl vsrc vctrl 50"]
@@ -610,14 +609,15 @@ def unit_capacitance(run, points=25):
 
     The gate moves over microseconds, so the unit's capacitance follows it quasi-statically;
     a 1 GHz probe is needed because the off unit's keeper holds its bottom plate at low
-    frequency. The keeper gate comes from the fine driver's own inverter on the switch gate."""
+    frequency. The keeper gate comes from the fine driver's own inverter on the switch gate.
+    The unit and the keeper inverter are simulated from their schematics."""
     vdd = corner()["vdd"]
     node = vdd - 0.2
-    lines = preamble("unit capacitance against gate voltage", oscillator=True)
+    lines = preamble("unit capacitance against gate voltage", schematic=("capunit", "finearray"))
     lines += [f"vdd vdd 0 {vdd}",
               f"vp p 0 dc {node:.4f} ac 1", f"vn n 0 {node:.4f}", "ven en 0 0",
               "xgate vdd 0 en enb finekeep",
-              f"xunit vdd 0 p n en enb capunit pbot={PBOT}",
+              "xunit vdd 0 p n en enb capunit",
               ".control", "set num_threads=1"]
     for k in range(points):
         gate = vdd * k / (points - 1)
@@ -639,12 +639,14 @@ def fine_slew(run):
     """Code edge to 90% of a unit's capacitance change, shaped drive and hold bypass.
 
     Units 6 (on) and 5 (off) move from mid code with fast low; units 7 and 4 move
-    after fast is raised. The worst of each pair is the figure."""
+    after fast is raised. The worst of each pair is the figure. The fine array is simulated
+    from its schematic."""
     vdd = corner()["vdd"]
     gates, caps = unit_capacitance(run)
     t_slow, t_fast, t_bypass, stop = 0.2e-6, 6.2e-6, 6.0e-6, 12e-6
     node = vdd - 0.2
-    lines = preamble("fine array: code edges, shaped and bypassed", cells=True, oscillator=True)
+    lines = preamble("fine array: code edges, shaped and bypassed", cells=True,
+                     schematic=("capunit", "finearray"))
     lines += [f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}"]
     lines += [f"v{pin} {pin} 0 {node:.4f}" for pin in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")]
     edges = {6: (t_slow, 1), 5: (t_slow, 0), 7: (t_fast, 1), 4: (t_fast, 0), "fast": (t_bypass, 1)}
@@ -661,7 +663,7 @@ def fine_slew(run):
         lines += [f"vs{pin} s{pin} 0 {source}",
                   f"xi{pin} s{pin} 0 0 vddb vddb {pin} sky130_fd_sc_hd__inv_1"]
     lines += ["xfa vdd 0 o1p o1n o2p o2n o3p o3n " + " ".join(f"f{k}" for k in range(12))
-              + f" fast finearray pbot={PBOT}",
+              + " fast finearray",
               ".options method=trap", ".control", "set num_threads=1",
               f"tran 2n {stop:.4e} 0 10n",
               "wrdata fine.txt v(xfa.g4) v(xfa.g5) v(xfa.g6) v(xfa.g7)", ".endc"]
@@ -726,7 +728,7 @@ def kicks(run, band, vctrl, frequency, count=20, spacing=5, charge=5e-15, points
     for when in times:
         pulses += [f"{when:.5e} 0", f"{when + width / 2:.5e} {peak:.4e}", f"{when + width:.5e} 0"]
     name = f"kicks_b{band:02d}"
-    lines = preamble(f"{name}: charge kicks into o1p and out of o1n", oscillator=True)
+    lines = preamble(f"{name}: charge kicks into o1p and out of o1n")
     lines += oscillator(band, FINE_MID, [f"vctl vctrl 0 {vctrl:.5f}"])
     lines += [f"ikick o1n o1p pwl({' '.join(pulses)})",
               ".control", "set num_threads=1", "save v(o1p) v(o1n) v(o3p) v(o3n)",
@@ -857,9 +859,9 @@ def ring_noise(run, vctrl, bias_points):
     """Differential short-circuit noise current (A^2/Hz) of one stage at each bias point.
 
     The stage's vbf, vbn and vbp are held at their operating values, so the ring bias's own
-    noise is left to the frequency-modulation deck."""
+    noise is left to the frequency-modulation deck. The stage is simulated from its schematic."""
     vdd = corner()["vdd"]
-    lines = preamble("ring stage noise at the cycle's bias points")
+    lines = preamble("ring stage noise at the cycle's bias points", schematic=("delaycell",))
     lines += [f"vdd vdd 0 {vdd}"]
     lines += bias_outputs("xbias", "vdd", {"ib_ring": "ib_ring", "ib_swing": "ib_swing", "vmid": "vmid"})
     lines += [f"vctl vctrl 0 {vctrl:.5f}",
@@ -894,9 +896,10 @@ def fm_noise(run, vctrl, common_in, common_out):
     of it by instance.
 
     The replica holds the swing, so a stage's delay goes with its load resistance, and a load
-    current at fixed voltage moves the frequency as vctrl does through the same path."""
+    current at fixed voltage moves the frequency as vctrl does through the same path. The
+    stage is simulated from its schematic."""
     vdd = corner()["vdd"]
-    lines = preamble("ring bias noise referred to vctrl")
+    lines = preamble("ring bias noise referred to vctrl", schematic=("delaycell",))
     lines += [f"vdd vdd 0 {vdd}", f"vddc vddc 0 {vdd}"]
     lines += bias_outputs("xbias", "vdd", {"ib_ring": "ib_ring", "ib_swing": "ib_swing", "vmid": "vmid"})
     lines += [f"vctl vctrl 0 dc {vctrl:.5f} ac 1",

@@ -4,13 +4,15 @@ finecap -- fine unit capacitance, off share and slew
 * ==============================================================================
 .option num_threads=1
 .options method=trap
+
+* The unit and its driver are pieces of the drawn ring core, so this bench
+* simulates their schematics.
+.include analog/capunit.spice
 .include analog/finearray.spice
 
 .param fm   = 1e9
 .param amp  = 0.02
 .param vcm  = 1.5
-.param pb   = 0.2
-.param ws   = 3
 
 vdd  vdd  0  {vdd}
 
@@ -32,14 +34,14 @@ xfastb   vdd  0    fastb_off  finefast
 xfastbh  vdd  vdd  fastb_on   finefast
 
 xdrvup  vdd  0  fup  gup  gbup  0    fastb_off  finedriver
-xunitup vdd  0  pup  ncm  gup  gbup  capunit  pbot={pb}  wsw={ws}
+xunitup vdd  0  pup  ncm  gup  gbup  capunit
 xdrvdn  vdd  0  fdn  gdn  gbdn  0    fastb_off  finedriver
-xunitdn vdd  0  pdn  ncm  gdn  gbdn  capunit  pbot={pb}  wsw={ws}
+xunitdn vdd  0  pdn  ncm  gdn  gbdn  capunit
 
 xdrvuph  vdd  0  fup  guph  gbuph  vdd  fastb_on  finedriver
-xunituph vdd  0  puph ncm   guph  gbuph capunit  pbot={pb}  wsw={ws}
+xunituph vdd  0  puph ncm   guph  gbuph capunit
 xdrvdnh  vdd  0  fdn  gdnh  gbdnh  vdd  fastb_on  finedriver
-xunitdnh vdd  0  pdnh ncm   gdnh  gbdnh capunit  pbot={pb}  wsw={ws}
+xunitdnh vdd  0  pdnh ncm   gdnh  gbdnh capunit
 
 * the array's own bypass enable inverter
 .subckt finefast vdd fast fastb
@@ -167,34 +169,6 @@ end
 echo "finecap_fast_up_us = $&fast_up_us"
 echo "finecap_fast_down_us = $&fast_dn_us"
 echo "finecap_fast_settle_us = $&fast_us"
-
-* the same unit at the low bottom-plate fraction, settled on and off as a
-* coarse unit is
-alterparam pb = 0.05
-reset
-op
-ac lin 1 1e9 1e9
-let con5  = imag(i(v.xprobedn.vsen))/(2*pi*1e9)*1e15
-let coff5 = imag(i(v.xprobeup.vsen))/(2*pi*1e9)*1e15
-let q5 = coff5/con5
-echo "finecap_cu_on_p005_ff = $&con5"
-echo "finecap_cu_off_p005_ff = $&coff5"
-echo "finecap_q_p005 = $&q5"
-
-* a 4 um switch, for the quality against the off share
-alterparam pb = 0.2
-alterparam ws = 4
-reset
-op
-ac lin 1 1e9 1e9
-let con4  = imag(i(v.xprobedn.vsen))/(2*pi*1e9)*1e15
-let coff4 = imag(i(v.xprobeup.vsen))/(2*pi*1e9)*1e15
-let q4 = coff4/con4
-echo "finecap_q_w4 = $&q4"
-ac lin 1 1.3e9 1.3e9
-let yon4 = i(v.xprobedn.vsen)
-let quality4 = imag(yon4)/real(yon4)
-echo "finecap_quality_on_1g3_w4 = $&quality4"
 
 * user and system clock ticks of this ngspice process, 100 a second
 set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )

@@ -30,7 +30,6 @@ N           = 16
 TARGET      = N * FREF
 STEP        = 1e-9          # reference edges come this much earlier from the step on
 FINE_MID    = 6             # f0..f5 on
-PBOT        = 0.2
 LOCK_TOL    = 100e-12
 MOVE_TOL    = 10e-12        # movement still to come of the last 20 edge errors, against R C1
 LEAD        = 5             # locked reference cycles before those judged
@@ -69,7 +68,6 @@ CPU_LOGIC  = 4              # d_cosim in a whole-top deck
 CPU_MARGIN = 4
 CPU_FLOOR  = 60
 
-NONLEAF = ["ring", "coarsearray", "finearray", "ringcore", "scivane"]
 # an .ic on a renamed net is only a warning in ngspice, so it fails here too
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
                       r"could not find|unknown subckt|aborted|non-existent node).*$")
@@ -113,7 +111,7 @@ def preamble(title, klu=True):
              f".include {ENV['SIGNOFF_HEADER']}",
              f".include {ENV['SIGNOFF_NETLIST']}",
              f".include {KIT_CELLS}"]
-    lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
+    lines.append(f".include {ROOT / 'analog' / 'scivane.spice'}")
     lines += [f".option method=trap noinit{' klu' * klu}", ""]
     return lines
 
@@ -253,7 +251,7 @@ def oscillator(name, segments):
               "xbias vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
               "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
               "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 "
-              f"0 o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
+              "0 o1p o1n o2p o2n o3p o3n ringcore",
               "xd2s vdd 0 o3p o3n ib_buf ck d2s",
               "xdiv2 vdd 0 ck q div2",
               "xgate vdd 0 rst_n ck gate_en clk_out cgate",
@@ -363,7 +361,7 @@ def top_circuit(name, band, reference, tstop, stop_after, klu):
               "xfbb fb_n 0 0 vddb vddb fb_copy sky130_fd_sc_hd__inv_4",
               f"cfb fb_copy 0 {REF_LOAD}"]
     lines += ["xdut vdd 0 ref rst_n clk_out fb hi lo hold gate_en c0 c1 c2 c3 c4 "
-              f"f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 m0 m1 m2 m3 scivane pbot={PBOT}",
+              "f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 m0 m1 m2 m3 scivane",
               f"cload clk_out 0 {TILE_LOAD}",
               "chi hi 0 2f", "clo lo 0 2f"]
     lines += logic_lines(band) if LOGIC else code_sources([band], FINE_MID, N // 2)

@@ -25,7 +25,6 @@ BANDS      = 32
 GROUPS     = ((0, 5), (5, 11), (11, 20), (20, 32))   # one start-up each, sized by its fastest band
 FINE_MID   = 6
 FINE_BANDS = (31, 0)            # bands run again at fine codes 0 and 12
-TOP_BANDS  = 4                  # bands run again at the low bottom-plate fraction
 LEVELS     = ("vl", "vmid", "vh")
 WINDOW     = {"vl": 0.65, "vmid": 0.90, "vh": 1.15}   # at 1.8 V, ratiometric
 TILE_LOAD  = "200f"             # clk_out load of the tile's clock tree, estimate
@@ -43,15 +42,16 @@ STEPS      = 20                 # largest time step against the fastest period o
 DRIFT_MAX  = 0.015              # last period before a window against the window, unsettled above this
 FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
 
-# Estimated tt period (ns) at vmid against band code, a quadratic fitted to
-# an earlier run of this bench, with the frequency at vl and vh against vmid
-# and the speed of each corner. They set only the window lengths and the time
-# step. A window that holds too few edges is run once more, longer.
-PERIOD_NS  = {0.2: (0.90, 0.0646, 0.00055), 0.05: (0.597, 0.0656, 0.0)}
-LEVEL_RATE = {"vl": 0.82, "vmid": 1.0, "vh": 1.12}
+# Estimated tt period (ns) at vmid against band code, a quadratic through
+# bands 0, 20 and 31 of the schematic core with no wire loads, with the
+# frequency at vl and vh against vmid and the speed of each corner. They set
+# only the window lengths and the time step. The extracted core runs slower,
+# so its windows hold more periods and its step is finer than the estimate
+# needs. A window that holds too few edges is run once more, longer.
+PERIOD_NS  = (0.383, 0.0731, 0.000076)
+LEVEL_RATE = {"vl": 0.82, "vmid": 1.0, "vh": 1.16}
 SPEED      = {"tt": 1.0, "ss": 0.74, "ff": 1.38}
 
-NONLEAF = ["ring", "coarsearray", "finearray", "ringcore"]
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
                       r"could not find|unknown subckt|aborted|non-existent node).*$")
 
@@ -101,39 +101,18 @@ def fine_step_rel(f_none, f_all, units=12):
     return (f_all / f_none) ** (1.0 / units) - 1.0
 
 
-def by_fraction(points):
-    """{(pbot, band): point} to {pbot: {band: point}}, each a run of bands from 0."""
-    runs = {}
-    for (pbot, band), point in points.items():
+def figures(points):
+    """Range and overlap of architecture section 8 from {band: point}, which
+    must hold every band at every level."""
+    if sorted(points) != list(range(BANDS)):
+        raise ValueError(f"bands {sorted(points)} are not all {BANDS}")
+    for band, point in points.items():
         missing = [level for level in LEVELS if not np.isfinite(point.get(level, np.nan))]
         if missing:
-            raise ValueError(f"pbot {pbot:g} band {band}: no frequency at {', '.join(missing)}")
-        runs.setdefault(pbot, {})[band] = point
-    for pbot, bands in runs.items():
-        codes = sorted(bands)
-        if len(codes) < 2 or codes != list(range(len(codes))):
-            raise ValueError(f"pbot {pbot:g}: bands {codes} are not a run from 0")
-    return runs
-
-
-def figures(points):
-    """Range and overlap of architecture section 8.
-
-    f_low is the lowest frequency of a run that holds every band, the worst
-    (highest) over such runs; f_high is the highest of a run that holds band
-    0, the worst (lowest) over the runs; overlap is the smallest over every
-    adjacent pair of every run."""
-    runs = by_fraction(points)
-    full = [bands for bands in runs.values() if len(bands) == BANDS]
-    if not full:
-        raise ValueError("no run holds all 32 bands")
-    lowest = [min(min(p["vl"], p["vh"]) for p in bands.values()) for bands in full]
-    highest = [max(max(p["vl"], p["vh"]) for p in bands.values()) for bands in runs.values()]
-    overlaps = [overlap_pct(bands[b], bands[b + 1]) for bands in runs.values()
-                for b in range(len(bands) - 1)]
-    return {"f_low_mhz": max(lowest) / 1e6,
-            "f_high_mhz": min(highest) / 1e6,
-            "overlap_min_pct": min(overlaps)}
+            raise ValueError(f"band {band}: no frequency at {', '.join(missing)}")
+    return {"f_low_mhz": min(min(p["vl"], p["vh"]) for p in points.values()) / 1e6,
+            "f_high_mhz": max(max(p["vl"], p["vh"]) for p in points.values()) / 1e6,
+            "overlap_min_pct": min(overlap_pct(points[b], points[b + 1]) for b in range(BANDS - 1))}
 
 
 # ------------------------------------------------------------------------------
@@ -146,12 +125,12 @@ def units_off(before, after):
     return sum(1 << bit for bit in range(5) if (before >> bit) & 1 and not (after >> bit) & 1)
 
 
-def period_estimate(band, pbot, level, speed):
-    offset, slope, curve = PERIOD_NS[pbot]
+def period_estimate(band, level, speed):
+    offset, slope, curve = PERIOD_NS
     return (offset + slope * band + curve * band * band) * 1e-9 / (speed * LEVEL_RATE[level])
 
 
-def schedule(bands, levels, pbot, speed, slack=SLACK, linger=1.0):
+def schedule(bands, levels, speed, slack=SLACK, linger=1.0):
     """Segments (band, level, start, measure from, end) of one start-up: the
     bands are swept up at the first level, down at the next, and so on, so
     vctrl steps only between levels."""
@@ -166,10 +145,10 @@ def schedule(bands, levels, pbot, speed, slack=SLACK, linger=1.0):
             elif position == 0:
                 settle = SETTLE_V
             else:
-                settle = linger * (SETTLE_B + SETTLE_T * period_estimate(band, pbot, level, speed)
+                settle = linger * (SETTLE_B + SETTLE_T * period_estimate(band, level, speed)
                                    + SETTLE_OFF * np.log2(1 + units_off(previous, band)) / speed)
             previous = band
-            window = slack * (PERIODS + 1) * period_estimate(band, pbot, level, speed)
+            window = slack * (PERIODS + 1) * period_estimate(band, level, speed)
             segments.append((band, level, t, t + settle, t + settle + window))
             t += settle + window
     return segments
@@ -231,20 +210,19 @@ def pwl_bits(segments, vdd):
     return lines
 
 
-def deck(name, env, pbot, fine, segments, tmax):
+def deck(name, env, fine, segments, tmax):
     vdd = float(env["SIGNOFF_VDD"])
     volts = {level: WINDOW[level] * vdd / 1.8 for level in LEVELS}
-    lines = [f"* {name}: ring core over bands and vctrl, pbot {pbot:g}, fine {fine}",
+    lines = [f"* {name}: ring core over bands and vctrl, fine {fine}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {kit_cells()}"]
-    lines += [f".include {ROOT / 'analog' / (cell + '.spice')}" for cell in NONLEAF]
     lines += [".option method=trap noinit klu", "",
               f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}",
               "xbias vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
               "xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
               "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 " + " ".join(f"f{k}" for k in range(12))
-              + f" 0 o1p o1n o2p o2n o3p o3n ringcore pbot={pbot}",
+              + " 0 o1p o1n o2p o2n o3p o3n ringcore",
               "xd2s vdd 0 o3p o3n ib_buf ck d2s",
               "xdiv2 vdd 0 ck q div2",
               "xgate vdd 0 rst_n ck gate_en clk_out cgate",
@@ -298,19 +276,19 @@ def ngspice(run, name, text):
     return data
 
 
-def sweep(run, env, name, pbot, fine, bands, levels):
+def sweep(run, env, name, fine, bands, levels):
     """One start-up over bands and levels; {(band, level): (frequency, drift)}."""
     vdd = float(env["SIGNOFF_VDD"])
     speed = SPEED.get(env["SIGNOFF_CORNER"], 1.0)
-    fastest = min(period_estimate(band, pbot, level, speed) for band in bands for level in levels)
+    fastest = min(period_estimate(band, level, speed) for band in bands for level in levels)
     try:
-        segments = schedule(list(bands), list(levels), pbot, speed)
-        data = ngspice(run, name, deck(name, env, pbot, fine, segments, fastest / STEPS))
+        segments = schedule(list(bands), list(levels), speed)
+        data = ngspice(run, name, deck(name, env, fine, segments, fastest / STEPS))
         return frequencies(data, segments, vdd, name)
     except (ShortWindow, Unsettled) as error:
         print(f"# {error}; run again with longer windows and band-step waits", flush=True)
-    segments = schedule(list(bands), list(levels), pbot, speed, RETRY, LINGER)
-    data = ngspice(run, name, deck(name, env, pbot, fine, segments, fastest / STEPS))
+    segments = schedule(list(bands), list(levels), speed, RETRY, LINGER)
+    data = ngspice(run, name, deck(name, env, fine, segments, fastest / STEPS))
     return frequencies(data, segments, vdd, name)
 
 
@@ -357,39 +335,38 @@ def main():
                                     "set wr_singlescale\nset wr_vecnames\n")
 
     measured = {}
-    runs = [(0.2, f"p020_b{first:02d}", range(first, last)) for first, last in GROUPS]
-    runs.append((0.05, "p005_b00", range(TOP_BANDS)))
-    for pbot, name, bands in runs:
-        for (band, level), value in sweep(run, env, name, pbot, FINE_MID, bands, LEVELS).items():
-            measured[(pbot, band, FINE_MID, level)] = value
+    for first, last in GROUPS:
+        for (band, level), value in sweep(run, env, f"b{first:02d}", FINE_MID, range(first, last),
+                                          LEVELS).items():
+            measured[(band, FINE_MID, level)] = value
     for fine in (0, 12):
-        for (band, level), value in sweep(run, env, f"fine{fine:02d}", 0.2, fine, FINE_BANDS,
+        for (band, level), value in sweep(run, env, f"fine{fine:02d}", fine, FINE_BANDS,
                                           ("vmid",)).items():
-            measured[(0.2, band, fine, level)] = value
+            measured[(band, fine, level)] = value
 
     points = {}
-    for (pbot, band, fine, level), (frequency, _) in measured.items():
+    for (band, fine, level), (frequency, _) in measured.items():
         if fine == FINE_MID:
-            points.setdefault((pbot, band), {})[level] = frequency
+            points.setdefault(band, {})[level] = frequency
     results = figures(points)
-    gains = {key: gain_rel(point, volts) for key, point in points.items()}
-    steps = {band: fine_step_rel(measured[(0.2, band, 0, "vmid")][0], measured[(0.2, band, 12, "vmid")][0])
+    gains = {band: gain_rel(point, volts) for band, point in points.items()}
+    steps = {band: fine_step_rel(measured[(band, 0, "vmid")][0], measured[(band, 12, "vmid")][0])
              for band in FINE_BANDS}
 
     with open(run / "osc.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pbot", "band", "fine", "vctrl_v", "f_mhz", "drift_pct"])
-        for (pbot, band, fine, level), (frequency, drift) in sorted(measured.items()):
-            writer.writerow([pbot, band, fine, f"{volts[level]:.4f}", f"{frequency / 1e6:.4f}",
+        writer.writerow(["band", "fine", "vctrl_v", "f_mhz", "drift_pct"])
+        for (band, fine, level), (frequency, drift) in sorted(measured.items()):
+            writer.writerow([band, fine, f"{volts[level]:.4f}", f"{frequency / 1e6:.4f}",
                              f"{100 * drift:.3f}"])
     with open(run / "osc_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pbot", "band", "f_vl_mhz", "f_vmid_mhz", "f_vh_mhz", "gain_rel_per_v",
+        writer.writerow(["band", "f_vl_mhz", "f_vmid_mhz", "f_vh_mhz", "gain_rel_per_v",
                          "gain_mhz_per_v", "fine_step_rel"])
-        for (pbot, band), point in sorted(points.items()):
-            step = steps.get(band) if pbot == 0.2 else None
-            writer.writerow([pbot, band] + [f"{point[level] / 1e6:.4f}" for level in LEVELS]
-                            + [f"{gains[(pbot, band)]:.4f}",
+        for band, point in sorted(points.items()):
+            step = steps.get(band)
+            writer.writerow([band] + [f"{point[level] / 1e6:.4f}" for level in LEVELS]
+                            + [f"{gains[band]:.4f}",
                                f"{band_span(point) / (volts['vh'] - volts['vl']) / 1e6:.2f}",
                                "" if step is None else f"{step:.5f}"])
 

@@ -31,7 +31,6 @@ STEPS        = 200           # time steps a ring cycle in the ripple runs
 SCAN_STEPS   = 50            # and in the band and vctrl runs
 FINE_MID     = 6
 M_CODE       = 8             # N = 16
-PBOT         = 0.2
 TILE_LOAD    = "200f"        # clk_out load of the tile's clock tree, estimate
 WINDOW_END   = 5e-9          # edges averaged at each end for the quiet run's drift
 DECK_TIMEOUT = 1800          # wall seconds for the decks run side by side
@@ -50,7 +49,6 @@ TUNE_SETTLE  = 18e-9
 DOMAINS = {"bias": "bias", "ringbias": "ring bias", "core": "ring core",
            "buffer": "d2s, div2, divn and cgate"}
 
-NONLEAF = ["ring", "coarsearray", "finearray", "ringcore"]
 FAILURES = re.compile(r"(?im)^.*(error|fatal|timestep too small|singular matrix|"
                       r"could not find|unknown subckt|aborted|non-existent node).*$")
 
@@ -134,7 +132,6 @@ class Bench:
         lines = [f"* {title}",
                  f".include {self.env['SIGNOFF_HEADER']}",
                  f".include {self.env['SIGNOFF_NETLIST']}"]
-        lines += [f".include {ROOT / 'analog' / (name + '.spice')}" for name in NONLEAF]
         return lines + [".option method=trap klu", ""]
 
     def codes(self, bands, segment):
@@ -179,7 +176,7 @@ class Bench:
             "xbias vdd_bias 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias",
             "xrbias vdd_ringbias 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
             "xcore vdd_core 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0 "
-            f"o1p o1n o2p o2n o3p o3n ringcore pbot={PBOT}",
+            "o1p o1n o2p o2n o3p o3n ringcore",
             "xd2s vdd_buffer 0 o3p o3n ib_buf ck d2s",
             "xgate vdd_buffer 0 rst_n ck gate_en clk_out cgate",
             "xdiv2 vdd_buffer 0 ck q div2",

@@ -14,7 +14,7 @@ ROOT = os.getcwd()
 
 VL, VMID, VH = 0.65, 0.90, 1.15          # window at 1.8 V, scaled with vdd
 CU_FF = 36.1                             # array unit
-Q_OFF = {0.2: 0.24, 0.05: 0.14}          # share of an off unit that remains
+Q_OFF = 0.06                             # share of an off unit that remains
 FINE_MID = 6
 
 # Estimate of the vmid period against the array load (ns against fF), fitted
@@ -59,26 +59,16 @@ def kvco_rel(point, vdd):
 
 
 def figures(points, vdd):
-    """points: {(pbot, band): point}. Every pbot run must hold a run of
-    consecutive bands starting at band 0."""
-    by_pbot = {}
-    for (pbot, band), point in points.items():
-        by_pbot.setdefault(pbot, {})[band] = point
-    overlaps, steps, gains = [], [], []
-    for pbot, bands in by_pbot.items():
-        codes = sorted(bands)
-        if codes != list(range(len(codes))) or len(codes) < 2:
-            raise ValueError("pbot %g: bands %s are not 0..n" % (pbot, codes))
-        for band in codes[:-1]:
-            overlaps.append(overlap_pct(bands[band], bands[band + 1]))
-            steps.append(step_pct(bands[band], bands[band + 1]))
-        gains += [kvco_rel(bands[band], vdd) for band in codes]
-    highest = [bands[0]["f_vh"] for bands in by_pbot.values()]
-    lowest_band = max(max(bands) for bands in by_pbot.values())
-    lowest = [bands[lowest_band]["f_vl"] for bands in by_pbot.values() if lowest_band in bands]
+    """points: {band: point}, a run of consecutive bands starting at band 0."""
+    codes = sorted(points)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise ValueError("bands %s are not 0..n" % codes)
+    overlaps = [overlap_pct(points[band], points[band + 1]) for band in codes[:-1]]
+    steps = [step_pct(points[band], points[band + 1]) for band in codes[:-1]]
+    gains = [kvco_rel(points[band], vdd) for band in codes]
     return {
-        "tuning_f_low_mhz": max(lowest) / 1e6,
-        "tuning_f_high_mhz": min(highest) / 1e6,
+        "tuning_f_low_mhz": min(point["f_vl"] for point in points.values()) / 1e6,
+        "tuning_f_high_mhz": max(point["f_vh"] for point in points.values()) / 1e6,
         "tuning_overlap_min_pct": min(overlaps),
         "tuning_step_max_pct": max(steps),
         "tuning_kvco_rel_min": min(gains),
@@ -129,21 +119,19 @@ def self_test():
     # relative gain: 15% each way over 0.5 V at 1.8 V is 0.6 /V
     assert abs(kvco_rel(pt(85, 100, 115), 1.8) - 0.6) < 1e-9
     # worst picks, unequal values in both orders
-    for order in ((0.2, 0.05), (0.05, 0.2)):
-        points = {}
-        for pbot in order:
-            top = 1000 if pbot == 0.2 else 1100
-            points[(pbot, 0)] = pt(top * 0.85, top, top * 1.15)
-            points[(pbot, 1)] = pt(top * 0.8, top * 0.9, top)
-        got = figures(points, 1.8)
-        assert abs(got["tuning_f_high_mhz"] - 1150e-6) < 1e-9
+    ladders = (((pt(850, 1000, 1150), pt(790, 900, 1160), pt(700, 850, 990)), 1160, 700),
+               ((pt(850, 1000, 1200), pt(690, 950, 1100), pt(700, 855, 1000)), 1200, 690))
+    for ladder, high, low in ladders:
+        got = figures(dict(enumerate(ladder)), 1.8)
+        assert abs(got["tuning_f_high_mhz"] - high * 1e-6) < 1e-9
+        assert abs(got["tuning_f_low_mhz"] - low * 1e-6) < 1e-9
         assert abs(got["tuning_step_max_pct"] - 100 * (1 / 0.9 - 1)) < 1e-9
     # vctrl for a target: linear band, 100 at vmid
     v = vctrl_for(pt(90, 100, 110), 105, 1.8)
     assert abs(v - 1.025) < 1e-6
     assert vctrl_for(pt(90, 100, 110), 120, 1.8) is None
     # missing band or missing measurement must fail
-    for bad in ({(0.2, 0): pt(1, 2, 3), (0.2, 2): pt(1, 2, 3)}, {(0.2, 0): pt(1, 2, 3)}):
+    for bad in ({0: pt(1, 2, 3), 2: pt(1, 2, 3)}, {0: pt(1, 2, 3)}):
         try:
             figures(bad, 1.8)
         except ValueError:
@@ -166,9 +154,9 @@ def self_test():
 # Decks
 # ------------------------------------------------------------------------------
 
-def estimate_f(band, pbot, fine_on=FINE_MID):
+def estimate_f(band, fine_on=FINE_MID):
     """vmid frequency estimate; fine units alternate over the three pairs."""
-    q = Q_OFF[pbot]
+    q = Q_OFF
     fine_here = fine_on / 3.0
     units_on = band + fine_here
     units_off = (31 - band) + (4 - fine_here)
@@ -177,10 +165,10 @@ def estimate_f(band, pbot, fine_on=FINE_MID):
     return 1e9 / (a * c_ff * c_ff + b * c_ff + c)
 
 
-def schedule(band, pbot, fine_on, levels, speed=1.0):
+def schedule(band, fine_on, levels, speed=1.0):
     """Segment start, window start and end times (s) for the vctrl levels, and
     the largest time step."""
-    f_mid = estimate_f(band, pbot, fine_on) * speed
+    f_mid = estimate_f(band, fine_on) * speed
     segments = []
     t = 0.0
     for index, level in enumerate(levels):
@@ -195,9 +183,9 @@ def schedule(band, pbot, fine_on, levels, speed=1.0):
     return segments, 1.0 / (STEPS_PER_PERIOD * f_fast)
 
 
-def write_deck(path, band, pbot, fine_on, levels, vdd, header, netlist):
+def write_deck(path, band, fine_on, levels, vdd, header, netlist):
     speed = CORNER_SPEED.get(os.environ.get("SIGNOFF_CORNER", "tt"), 1.0)
-    segments, tmax = schedule(band, pbot, fine_on, levels, speed)
+    segments, tmax = schedule(band, fine_on, levels, speed)
     codes = [(band >> bit) & 1 for bit in range(5)]
     fine = [1 if unit < fine_on else 0 for unit in range(12)]
     pwl = []
@@ -211,12 +199,10 @@ def write_deck(path, band, pbot, fine_on, levels, vdd, header, netlist):
         pwl_last = value
     stop = segments[-1][3]
     lines = [
-        "tuning band %d pbot %g fine %d" % (band, pbot, fine_on),
+        "tuning band %d fine %d" % (band, fine_on),
         ".include %s" % header,
         ".include %s" % netlist,
     ]
-    for name in ("ring", "coarsearray", "finearray", "ringcore"):
-        lines.append(".include %s" % os.path.join(ROOT, "analog", name + ".spice"))
     lines += [
         ".option num_threads=1",
         ".options method=trap",
@@ -238,7 +224,7 @@ def write_deck(path, band, pbot, fine_on, levels, vdd, header, netlist):
     lines += [
         "xbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
         "xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 " + " ".join("f%d" % u for u in range(12))
-        + " 0 o1p o1n o2p o2n o3p o3n ringcore pbot=%g" % pbot,
+        + " 0 o1p o1n o2p o2n o3p o3n ringcore",
         "xd2s vddo 0 o3p o3n ib_buf ck d2s",
         "* div2 clock input, cgate and wire (estimate)",
         "cck ck 0 25f",
@@ -295,10 +281,10 @@ def run_deck(path):
     return text
 
 
-def simulate(workdir, band, pbot, fine_on, levels, vdd, header, netlist):
-    name = "band%02d_p%03d_f%02d" % (band, round(pbot * 100), fine_on)
+def simulate(workdir, band, fine_on, levels, vdd, header, netlist):
+    name = "band%02d_f%02d" % (band, fine_on)
     path = os.path.join(workdir, name + ".sp")
-    segments = write_deck(path, band, pbot, fine_on, levels, vdd, header, netlist)
+    segments = write_deck(path, band, fine_on, levels, vdd, header, netlist)
     tags = ["s%d" % i for i in range(len(levels))]
     measured = parse_log(run_deck(path), tags)
     freqs = {}
@@ -323,15 +309,12 @@ def plot(points, path):
     import matplotlib.ticker
 
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    styles = {0.2: "-", 0.05: "--"}
     colours = {"f_vl": "tab:blue", "f_vmid": "tab:green", "f_vh": "tab:red"}
     labels = {"f_vl": "vl", "f_vmid": "vmid", "f_vh": "vh"}
-    for pbot in sorted({key[0] for key in points}, reverse=True):
-        bands = sorted(band for (p, band) in points if p == pbot)
-        for key in ("f_vl", "f_vmid", "f_vh"):
-            axes.plot(bands, [points[(pbot, b)][key] / 1e6 for b in bands], styles[pbot],
-                      color=colours[key], marker="." if pbot == 0.2 else "x",
-                      label="%s, pbot %g" % (labels[key], pbot))
+    bands = sorted(points)
+    for key in ("f_vl", "f_vmid", "f_vh"):
+        axes.plot(bands, [points[b][key] / 1e6 for b in bands], "-", color=colours[key], marker=".",
+                  label=labels[key])
     axes.axhline(800, color="grey", linewidth=0.6)
     axes.axhline(400, color="grey", linewidth=0.6)
     axes.set_xlabel("band code")
@@ -339,9 +322,9 @@ def plot(points, path):
     axes.set_yscale("log")
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axes.set_yticks([300, 400, 500, 600, 800, 1000, 1500, 2000])
+    axes.set_yticks([300, 400, 500, 600, 800, 1000, 1500, 2000, 3000])
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -362,44 +345,43 @@ def main():
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     started = time.time()
-    runs = [(0.2, band) for band in range(32)] + [(0.05, band) for band in range(4)]
     points = {}
     rows = []
-    for pbot, band in runs:
-        freqs = simulate(workdir, band, pbot, FINE_MID, (VL, VMID, VH), vdd, header, netlist)
+    for band in range(32):
+        freqs = simulate(workdir, band, FINE_MID, (VL, VMID, VH), vdd, header, netlist)
         point = {"f_vl": freqs[VL][0], "f_vmid": freqs[VMID][0], "f_vh": freqs[VH][0]}
-        points[(pbot, band)] = point
+        points[band] = point
         for level in (VL, VMID, VH):
-            rows.append([pbot, band, FINE_MID, "%.3f" % (level * vdd / 1.8),
+            rows.append([band, FINE_MID, "%.3f" % (level * vdd / 1.8),
                          "%.4f" % (freqs[level][0] / 1e6), "%.4f" % freqs[level][1]])
 
     # fine array at both ends, lowest band, vmid only
     fine = {}
     for fine_on in (0, 12):
-        freqs = simulate(workdir, 31, 0.2, fine_on, (VMID,), vdd, header, netlist)
+        freqs = simulate(workdir, 31, fine_on, (VMID,), vdd, header, netlist)
         fine[fine_on] = freqs[VMID][0]
-        rows.append([0.2, 31, fine_on, "%.3f" % (VMID * vdd / 1.8),
+        rows.append([31, fine_on, "%.3f" % (VMID * vdd / 1.8),
                      "%.4f" % (freqs[VMID][0] / 1e6), "%.4f" % freqs[VMID][1]])
 
     results = figures(points, vdd)
-    mid = points[(0.2, 31)]["f_vmid"]
+    mid = points[31]["f_vmid"]
     results["tuning_fine_range_min_pct"] = 100.0 * min(fine[0] / mid - 1.0, 1.0 - fine[12] / mid)
     fine_step = (fine[0] / fine[12]) ** (1.0 / 12) - 1.0
-    coarse_step = points[(0.2, 30)]["f_vmid"] / points[(0.2, 31)]["f_vmid"] - 1.0
+    coarse_step = points[30]["f_vmid"] / points[31]["f_vmid"] - 1.0
     results["tuning_fine_step_ratio"] = fine_step / coarse_step
 
     # band and vctrl for 800 MHz at vmid
     target = 800e6
-    nearest = min(range(32), key=lambda b: abs(points[(0.2, b)]["f_vmid"] - target))
+    nearest = min(range(32), key=lambda b: abs(points[b]["f_vmid"] - target))
     results["tuning_band_800"] = nearest
-    vctrl = vctrl_for(points[(0.2, nearest)], target, vdd)
+    vctrl = vctrl_for(points[nearest], target, vdd)
     if vctrl is None:
         raise RuntimeError("band %d does not reach 800 MHz within the window" % nearest)
     results["tuning_vctrl_800_v"] = vctrl
 
     with open(os.path.join(workdir, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pbot", "band", "fine_on", "vctrl_v", "f_mhz", "swing_v"])
+        writer.writerow(["band", "fine_on", "vctrl_v", "f_mhz", "swing_v"])
         writer.writerows(rows)
     png = os.path.join(ROOT, "doc", "tuning.png") if corner == "tt" else os.path.join(workdir, "tuning.png")
     plot(points, png)

@@ -72,50 +72,57 @@ def test_fine_step_is_per_unit_and_negative_for_more_units():
 # Range and overlap figures
 # ------------------------------------------------------------------------------
 
-def fractions(order):
-    runs = {0.2: ladder(1000e6, 0.95, 32), 0.05: ladder(1200e6, 0.93, 4)}
-    return {(pbot, band): p for pbot in order for band, p in runs[pbot].items()}
-
-
-@pytest.mark.parametrize("order", [(0.2, 0.05), (0.05, 0.2)])
-def test_figures_pick_the_worst_in_either_order(order):
-    got = osc.figures(fractions(order))
-    assert got["f_high_mhz"] == pytest.approx(1150.0)            # the 0.2 run's top, not 0.05's
-    assert got["f_low_mhz"] == pytest.approx(850.0 * 0.95 ** 31)
-    # the 0.05 run overlaps least: (1.15 * 0.93 - 0.85) / (0.30) of the larger span
-    assert got["overlap_min_pct"] == pytest.approx(100 * (1.15 * 0.93 - 0.85) / 0.30)
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_lowest_is_the_worst_of_two_full_runs(order):
-    slow = {(0.2, b): p for b, p in ladder(1000e6, 0.95, 32).items()}
-    fast = {(0.1, b): p for b, p in ladder(1100e6, 0.95, 32).items()}
-    runs = [slow, fast]
-    points = {**runs[order[0]], **runs[order[1]]}
-    got = osc.figures(points)
-    assert got["f_low_mhz"] == pytest.approx(935.0 * 0.95 ** 31)
+def test_figures_of_a_known_ladder():
+    got = osc.figures(ladder(1000e6, 0.95, 32))
     assert got["f_high_mhz"] == pytest.approx(1150.0)
+    assert got["f_low_mhz"] == pytest.approx(850.0 * 0.95 ** 31)
+    # adjacent bands 5% apart, each +-15% about its vmid
+    assert got["overlap_min_pct"] == pytest.approx(100 * (1.15 * 0.95 - 0.85) / 0.30)
+
+
+@pytest.mark.parametrize("where", [0, 30])
+def test_figures_pick_the_extremes_wherever_they_lie(where):
+    points = ladder(1000e6, 0.95, 32)
+    other = 30 if where == 0 else 0
+    # a band that runs past band 0 at vh, and one that runs below band 31 at vl
+    points[where] = dict(points[where], vh=1300e6)
+    points[other + 1] = dict(points[other + 1], vl=100e6)
+    got = osc.figures(points)
+    assert got["f_high_mhz"] == pytest.approx(1300.0)
+    assert got["f_low_mhz"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("pair", [(3, 4), (27, 28)])
+def test_overlap_is_the_smallest_pair(pair):
+    points = ladder(1000e6, 0.95, 32)
+    fast, slow = pair
+    # the slower band pushed down until it shares a tenth of its span
+    span = points[slow]["vh"] - points[slow]["vl"]
+    shift = points[slow]["vh"] - (points[fast]["vl"] + 0.1 * span)
+    points[slow] = {level: value - shift for level, value in points[slow].items()}
+    got = osc.figures(points)
+    larger = max(points[fast]["vh"] - points[fast]["vl"], span)
+    assert got["overlap_min_pct"] == pytest.approx(100 * 0.1 * span / larger)
 
 
 def test_missing_band_or_level_fails():
-    points = fractions((0.2, 0.05))
-    del points[(0.2, 17)]
+    points = ladder(1000e6, 0.95, 32)
+    del points[17]
     with pytest.raises(ValueError):
         osc.figures(points)
-    points = fractions((0.2, 0.05))
-    del points[(0.05, 2)]["vh"]
+    points = ladder(1000e6, 0.95, 32)
+    del points[2]["vh"]
     with pytest.raises(ValueError):
         osc.figures(points)
-    points = fractions((0.2, 0.05))
-    points[(0.2, 3)]["vl"] = float("nan")
+    points = ladder(1000e6, 0.95, 32)
+    points[3]["vl"] = float("nan")
     with pytest.raises(ValueError):
         osc.figures(points)
 
 
-def test_no_full_run_fails():
-    points = {(0.05, b): p for b, p in ladder(1200e6, 0.93, 4).items()}
+def test_partial_run_fails():
     with pytest.raises(ValueError):
-        osc.figures(points)
+        osc.figures(ladder(1200e6, 0.93, 4))
 
 
 # ------------------------------------------------------------------------------
@@ -153,16 +160,16 @@ def test_edges_out_of_order_fail():
 
 
 def test_schedule_alternates_and_steps_vctrl_only_between_levels():
-    segments = osc.schedule([0, 1, 2], list(osc.LEVELS), 0.2, 1.0)
+    segments = osc.schedule([0, 1, 2], list(osc.LEVELS), 1.0)
     assert [s[0] for s in segments] == [0, 1, 2, 2, 1, 0, 0, 1, 2]
     assert [s[1] for s in segments] == ["vl"] * 3 + ["vmid"] * 3 + ["vh"] * 3
     for before, after in zip(segments, segments[1:]):
         assert after[2] == pytest.approx(before[4])
     assert segments[0][3] - segments[0][2] == pytest.approx(osc.START)
     assert segments[3][3] - segments[3][2] == pytest.approx(osc.SETTLE_V)
-    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, 0.2, "vl", 1.0)
+    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, "vl", 1.0)
     assert segments[1][3] - segments[1][2] == pytest.approx(wait)
-    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, 0.2, "vmid", 1.0)
+    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, "vmid", 1.0)
     assert segments[4][3] - segments[4][2] == pytest.approx(wait + osc.SETTLE_OFF * math.log2(3))
 
 
@@ -183,29 +190,29 @@ def waveform(segments, frequencies, vdd=1.8, step=5e-12, drop=None):
 
 
 def test_frequencies_of_a_known_waveform():
-    segments = osc.schedule([0, 1], ["vl", "vh"], 0.2, 1.0)
-    known = [1.0e9, 0.9e9, 1.2e9, 1.3e9]
+    segments = osc.schedule([0, 1], ["vl", "vh"], 1.0)
+    known = [2.5e9, 2.25e9, 3.0e9, 3.25e9]
     got = osc.frequencies(waveform(segments, known), segments, 1.8)
     for (band, level, *_), frequency in zip(segments, known):
         assert got[(band, level)][0] == pytest.approx(frequency, rel=1e-3)
 
 
 def test_clock_that_stops_fails():
-    segments = osc.schedule([0, 1], ["vl", "vh"], 0.2, 1.0)
+    segments = osc.schedule([0, 1], ["vl", "vh"], 1.0)
     with pytest.raises(osc.BenchError):
-        osc.frequencies(waveform(segments, [1.0e9, 0.9e9, 1.2e9, 1.3e9], drop=2), segments, 1.8)
+        osc.frequencies(waveform(segments, [2.5e9, 2.25e9, 3.0e9, 3.25e9], drop=2), segments, 1.8)
 
 
 def test_missing_vector_fails():
-    segments = osc.schedule([0], ["vl"], 0.2, 1.0)
-    data = waveform(segments, [1.0e9])
+    segments = osc.schedule([0], ["vl"], 1.0)
+    data = waveform(segments, [2.5e9])
     del data["v(clk_out)"]
     with pytest.raises(osc.BenchError):
         osc.frequencies(data, segments, 1.8)
 
 
 def test_garbled_waveform_file_fails(tmp_path):
-    path = tmp_path / "p020_b00.txt"
+    path = tmp_path / "b00.txt"
     path.write_text("time v(o3p) v(o3n) v(clk_out)\n0 1.6 1.6 0\n1e-12 1.6 oops 0\n")
     with pytest.raises(ValueError):
         osc.measure.read_wrdata(path)
@@ -219,8 +226,8 @@ def test_units_off_counts_only_bits_cleared():
 
 
 def test_band_steps_that_clear_units_wait_longer():
-    segments = osc.schedule([6, 7, 8], ["vl"], 0.2, 1.0)
-    waits = [s[3] - s[2] - osc.SETTLE_T * osc.period_estimate(s[0], 0.2, "vl", 1.0) for s in segments]
+    segments = osc.schedule([6, 7, 8], ["vl"], 1.0)
+    waits = [s[3] - s[2] - osc.SETTLE_T * osc.period_estimate(s[0], "vl", 1.0) for s in segments]
     assert waits[1] == pytest.approx(osc.SETTLE_B)
     assert waits[2] == pytest.approx(osc.SETTLE_B + 3 * osc.SETTLE_OFF)
 
@@ -228,7 +235,7 @@ def test_band_steps_that_clear_units_wait_longer():
 def try_schedule(attempt):
     """Segments of bands 0 and 1 at vl as sweep lays them out on its first or second try."""
     retry = {} if attempt == 1 else {"slack": osc.RETRY, "linger": osc.LINGER}
-    return osc.schedule([0, 1], ["vl"], 0.2, 1.0, **retry)
+    return osc.schedule([0, 1], ["vl"], 1.0, **retry)
 
 
 def test_short_window_is_run_once_more_then_fails(monkeypatch, tmp_path):
@@ -239,24 +246,24 @@ def test_short_window_is_run_once_more_then_fails(monkeypatch, tmp_path):
         calls.append(name)
         segments = try_schedule(len(calls))
         # twice the estimated period: too slow for the first windows only
-        periods = [2.0 * osc.period_estimate(band, 0.2, "vl", 1.0) for band, *_ in segments]
+        periods = [2.0 * osc.period_estimate(band, "vl", 1.0) for band, *_ in segments]
         return waveform(segments, [1 / p for p in periods])
 
     monkeypatch.setattr(osc, "ngspice", fake_ngspice)
     monkeypatch.setattr(osc, "deck", lambda *args: "")
-    got = osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
+    got = osc.sweep(tmp_path, env, "b00", 6, [0, 1], ["vl"])
     assert len(calls) == 2
-    assert got[(1, "vl")][0] == pytest.approx(1 / (2.0 * osc.period_estimate(1, 0.2, "vl", 1.0)), rel=1e-3)
+    assert got[(1, "vl")][0] == pytest.approx(1 / (2.0 * osc.period_estimate(1, "vl", 1.0)), rel=1e-3)
 
     def slow_ngspice(run, name, text):
         calls.append(name)
-        segments = osc.schedule([0, 1], ["vl"], 0.2, 1.0, osc.SLACK)
+        segments = osc.schedule([0, 1], ["vl"], 1.0, osc.SLACK)
         return waveform(segments, [0.3e9, 0.3e9])
 
     calls.clear()
     monkeypatch.setattr(osc, "ngspice", slow_ngspice)
     with pytest.raises(osc.ShortWindow):
-        osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
+        osc.sweep(tmp_path, env, "b00", 6, [0, 1], ["vl"])
     assert len(calls) == 2
 
 
@@ -268,28 +275,28 @@ def test_unsettled_window_is_run_once_more_with_longer_waits(monkeypatch, tmp_pa
         calls.append(name)
         segments = try_schedule(len(calls))
         # on the first try band 1's window starts before its frequency has moved
-        data = waveform(segments, [1.0e9, 0.9e9])
+        data = waveform(segments, [2.5e9, 2.25e9])
         if len(calls) == 1:
             band1 = segments[1]
             late = band1[3] + 0.5 * (band1[4] - band1[3])
             data = waveform([segments[0], (1, "vl", band1[2], late, late), (1, "vl", late, late, band1[4])],
-                            [1.0e9, 1.0e9, 0.9e9])
+                            [2.5e9, 2.5e9, 2.25e9])
         return data
 
     monkeypatch.setattr(osc, "ngspice", fake_ngspice)
     monkeypatch.setattr(osc, "deck", lambda *args: "")
-    got = osc.sweep(tmp_path, env, "p020_b00", 0.2, 6, [0, 1], ["vl"])
+    got = osc.sweep(tmp_path, env, "b00", 6, [0, 1], ["vl"])
     assert len(calls) == 2
-    assert got[(1, "vl")][0] == pytest.approx(0.9e9, rel=1e-3)
+    assert got[(1, "vl")][0] == pytest.approx(2.25e9, rel=1e-3)
 
     calls.clear()
     with pytest.raises(osc.Unsettled):
-        osc.frequencies(fake_ngspice(None, "p020_b00", ""), try_schedule(1), 1.8)
+        osc.frequencies(fake_ngspice(None, "b00", ""), try_schedule(1), 1.8)
 
 
 def test_band_step_waits_scale_on_the_second_try():
-    first = osc.schedule([0, 1], ["vl"], 0.2, 1.0)
-    second = osc.schedule([0, 1], ["vl"], 0.2, 1.0, osc.RETRY, osc.LINGER)
+    first = osc.schedule([0, 1], ["vl"], 1.0)
+    second = osc.schedule([0, 1], ["vl"], 1.0, osc.RETRY, osc.LINGER)
     assert second[1][3] - second[1][2] == pytest.approx(osc.LINGER * (first[1][3] - first[1][2]))
     assert second[0][3] - second[0][2] == pytest.approx(osc.LINGER * osc.START)
     assert first[0][3] - first[0][2] == pytest.approx(osc.START)
