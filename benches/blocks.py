@@ -431,9 +431,11 @@ def oscillator(band, fine, vctrl_source):
 
 
 def guess_frequency(band):
-    """Rough ck frequency of a band at vmid, for run lengths and time steps only."""
+    """Rough ck frequency of a band at vmid, for run lengths and time steps only. The tt
+    period is that of the schematic core with no wire loads, the fastest the core runs, so
+    the step is never coarse; a slower core holds fewer periods in a run."""
     speed = {"ss": 0.75, "ff": 1.3}.get(os.environ.get("SIGNOFF_PROCESS", "tt"), 1.0)
-    return speed / (0.83e-9 + 0.070e-9 * band)
+    return speed / (0.383e-9 + 0.0731e-9 * band + 0.000076e-9 * band * band)
 
 
 def periods(t, vd, start):

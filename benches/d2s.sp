@@ -3,8 +3,6 @@ d2s testbench -- duty behind the ring, toggle limit, power and input capacitance
 * d2s.sp -- clock buffer on the ring core, and a copy swept past the ring
 * ==============================================================================
 
-.include analog/ring.spice
-.include analog/coarsearray.spice
 .option num_threads=1
 .options method=trap
 
@@ -14,10 +12,10 @@ d2s testbench -- duty behind the ring, toggle limit, power and input capacitance
 
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 2 : fast ? 14 : 8}
-.param band_lo = {slow ? 15 : fast ? 29 : 26}
-.param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.96}
-.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 1.0}
+.param band_hi = {slow ? 7 : fast ? 18 : 12}
+.param band_lo = {slow ? 20 : fast ? 31 : 28}
+.param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.93}
+.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 0.9}
 .param tswitch = 15n
 .param tstop   = 48n
 .csparam tswitch = {tswitch}
@@ -37,31 +35,8 @@ vsweep vddw  0 {vdd}
 
 xbias  vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias
 xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
-xring  vdd 0 vbf vbn vbp o1p o1n o2p o2n o3p o3n ring
-xcoarse vdd 0 o1p o1n o2p o2n o3p o3n c0 c1 c2 c3 c4 coarsearray pbot=0.2
-
-* The fine array at mid code, as its twelve units with their gates at the
-* levels that the drivers settle to (units 0 to 5 on). The drivers only hold
-* those gates, and they doubled the time of every Newton iteration, so they
-* are left out. The units sit on the pairs and trunk loads of finearray.
-xu0  vdd 0 o1p o1n vdd 0   capunit pbot=0.2
-xu1  vdd 0 o2p o2n vdd 0   capunit pbot=0.2
-xu2  vdd 0 o3p o3n vdd 0   capunit pbot=0.2
-xu3  vdd 0 o1p o1n vdd 0   capunit pbot=0.2
-xu4  vdd 0 o2p o2n vdd 0   capunit pbot=0.2
-xu5  vdd 0 o3p o3n vdd 0   capunit pbot=0.2
-xu6  vdd 0 o1p o1n 0   vdd capunit pbot=0.2
-xu7  vdd 0 o2p o2n 0   vdd capunit pbot=0.2
-xu8  vdd 0 o3p o3n 0   vdd capunit pbot=0.2
-xu9  vdd 0 o1p o1n 0   vdd capunit pbot=0.2
-xu10 vdd 0 o2p o2n 0   vdd capunit pbot=0.2
-xu11 vdd 0 o3p o3n 0   vdd capunit pbot=0.2
-cfo1p o1p 0 2f
-cfo1n o1n 0 2f
-cfo2p o2p 0 2f
-cfo2n o2n 0 2f
-cfo3p o3p 0 2f
-cfo3n o3n 0 2f
+xcore  vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
++ o1p o1n o2p o2n o3p o3n ringcore
 
 vctl  vctrl_src 0 pwl(0 {vc_hi} {tswitch} {vc_hi} {tswitch+0.1n} {vc_lo})
 rctl  vctrl_src vctrl 1k
@@ -97,8 +72,8 @@ cw_buf ib_buf 0 5f
 * Swept copy: sines of the ring's swing at its fastest band, past its range
 * ------------------------------------------------------------------------------
 
-* Each input swings as o3p does in band 0 at vmid with pbot 0.05 in the ring
-* core's own run at that corner (0.16 V at tt, 0.09 V at ss, 0.18 V at ff),
+* Each input swings as o3p does in band 0 at vmid in a run of the ring core
+* at that corner with the bottom-plate parasitic at 0.05 of the unit (0.16 V at tt, 0.09 V at ss, 0.18 V at ff),
 * centred 0.2 V below vdd, behind 500 ohm. The phase ramps at 1.2 GHz for
 * 8 ns, then for 4 ns at each step from 1.6 to 3.4 GHz, so the frequency
 * steps without a phase jump.

@@ -3,8 +3,6 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * duty.sp -- output duty of d2s and cgate driven by the ring core
 * ==============================================================================
 
-.include analog/ring.spice
-.include analog/coarsearray.spice
 .option num_threads=1
 .options method=trap gminsteps=0
 
@@ -17,17 +15,18 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * ------------------------------------------------------------------------------
 
 * The deck sees its corner only through the supply (1.71 V ss, 1.8 V tt,
-* 1.89 V ff). The bands come from the model bench's tuning runs and the psr
-* bench's band search on the split-tail ring (800 MHz: band 2 near vmid at
-* ss, band 7 a little over vmid at tt, band 12 near vmid at ff; 400 MHz:
-* band 16 at vmid at ss, band 26 at vmid at tt, band 31 between vl and vmid
-* at ff).
+* 1.89 V ff). The bands are those of the schematic core with no wire loads:
+* at tt from the osc bench's band table, at ss and ff scaled from it by the
+* corner's speed (800 MHz: band 7 at vmid at ss, band 12 a little over vmid
+* at tt, band 18 at vmid at ff; 400 MHz: band 20 at vmid at ss, band 28 at
+* vmid at tt, band 31 at vl at ff). The extracted core runs slower and needs
+* its own bands.
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 2 : fast ? 12 : 7}
-.param band_lo = {slow ? 16 : fast ? 31 : 26}
+.param band_hi = {slow ? 7 : fast ? 18 : 12}
+.param band_lo = {slow ? 20 : fast ? 31 : 28}
 .param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.93}
-.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.412*vdd : 0.9}
+.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 0.9}
 
 * 800 MHz until the switch, then 400 MHz
 .param tswitch = 15n
@@ -51,31 +50,8 @@ vgate vddg  0 {vdd}
 
 xbias  vdd 0 ib_cp ib_ring ib_swing ib_comp ib_buf vl vmid vh bias
 xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
-xring  vdd 0 vbf vbn vbp o1p o1n o2p o2n o3p o3n ring
-xcoarse vdd 0 o1p o1n o2p o2n o3p o3n c0 c1 c2 c3 c4 coarsearray pbot=0.2
-
-* The fine array at mid code, as its twelve units with their gates at the
-* levels that the drivers settle to (units 0 to 5 on). The drivers only hold
-* those gates, and they doubled the time of every Newton iteration, so they
-* are left out. The units sit on the pairs and trunk loads of finearray.
-xu0  vdd 0 o1p o1n vdd 0   capunit pbot=0.2
-xu1  vdd 0 o2p o2n vdd 0   capunit pbot=0.2
-xu2  vdd 0 o3p o3n vdd 0   capunit pbot=0.2
-xu3  vdd 0 o1p o1n vdd 0   capunit pbot=0.2
-xu4  vdd 0 o2p o2n vdd 0   capunit pbot=0.2
-xu5  vdd 0 o3p o3n vdd 0   capunit pbot=0.2
-xu6  vdd 0 o1p o1n 0   vdd capunit pbot=0.2
-xu7  vdd 0 o2p o2n 0   vdd capunit pbot=0.2
-xu8  vdd 0 o3p o3n 0   vdd capunit pbot=0.2
-xu9  vdd 0 o1p o1n 0   vdd capunit pbot=0.2
-xu10 vdd 0 o2p o2n 0   vdd capunit pbot=0.2
-xu11 vdd 0 o3p o3n 0   vdd capunit pbot=0.2
-cfo1p o1p 0 2f
-cfo1n o1n 0 2f
-cfo2p o2p 0 2f
-cfo2n o2n 0 2f
-cfo3p o3p 0 2f
-cfo3n o3n 0 2f
+xcore  vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
++ o1p o1n o2p o2n o3p o3n ringcore
 
 * control voltage through 1 kohm, stepped with the band
 vctl  vctrl_src 0 pwl(0 {vc_hi} {tswitch} {vc_hi} {tswitch+0.1n} {vc_lo})

@@ -3,10 +3,6 @@ kvco step bench -- Kvco(s) from a vctrl step, replica loop gain
 * kvco_step.sp -- Kvco step and replica loop margin, vmid and vl
 * ==============================================================================
 
-.include analog/ring.spice
-.include analog/coarsearray.spice
-.include analog/finearray.spice
-.include analog/ringcore.spice
 .option num_threads=1
 .options method=trap
 
@@ -52,7 +48,7 @@ vf11 f11 0 0
 
 xbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
 xcore vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
-+ o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
++ o1p o1n o2p o2n o3p o3n ringcore
 
 * ring load: d2s, its clock into div2, cgate and wire (estimate)
 xd2s vddo 0 o3p o3n ib_buf ck d2s

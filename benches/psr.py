@@ -38,8 +38,10 @@ VECTORS      = ["v(clk_out)", "v(vdd_buffer)", "v(o3p)", "v(o3n)", "v(vctrl)", "
                 "i(vsup_core)", "i(vsup_ringbias)"]
 
 # bands visited at vmid before the one nearest TARGET is chosen; 800 MHz lies
-# in bands 0 (ss) to 11 (ff), and band 24 at ss (268 MHz) gave too few edges
-SCAN_BANDS   = [0, 4, 8, 12, 16]
+# in bands 7 (ss) to 18 (ff) of the schematic core with no wire loads, lower
+# on the extracted core, and band 24 at ss (268 MHz on an earlier core) gave
+# too few edges
+SCAN_BANDS   = [0, 4, 8, 12, 16, 20]
 SCAN_SEGMENT = 12e-9
 SCAN_SETTLE  = 3e-9
 TUNE_SEGMENT = 26e-9         # the replica loop and the Kvco pole (17 MHz) settle

@@ -3,10 +3,9 @@ ring bench -- ringbias and ring core in band 8, vctrl stepped vl, vmid, vh
 * ring.sp -- ring frequency, gain, swing and power at three vctrl
 * ==============================================================================
 
-.include analog/ring.spice
-.include analog/coarsearray.spice
-.include analog/finearray.spice
-.include analog/ringcore.spice
+* The stage gain test below runs one stage of the drawn core alone, so it
+* simulates the stage's schematic.
+.include analog/delaycell.spice
 .option num_threads=1
 .options method=trap
 
@@ -36,7 +35,7 @@ rctl vctrl_src vctrl 1k
 * ------------------------------------------------------------------------------
 xbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
 xcore vddc 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
-+ o1p o1n o2p o2n o3p o3n ringcore pbot=0.2
++ o1p o1n o2p o2n o3p o3n ringcore
 
 * band 8 (745 MHz at vmid at tt on the split-tail core), fine array at mid code
 vc0 c0 0 0
