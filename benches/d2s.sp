@@ -73,10 +73,10 @@ cw_buf ib_buf 0 5f
 * ------------------------------------------------------------------------------
 
 * Each input swings as o3p does in band 0 at vmid in a run of the ring core
-* at that corner with the bottom-plate parasitic at 0.05 of the unit (0.16 V at tt, 0.09 V at ss, 0.18 V at ff),
-* centred 0.2 V below vdd, behind 500 ohm. The phase ramps at 1.2 GHz for
-* 8 ns, then for 4 ns at each step from 1.6 to 3.4 GHz, so the frequency
-* steps without a phase jump.
+* at that corner with the bottom-plate parasitic at 0.05 of the unit (0.16 V
+* at tt, 0.09 V at ss, 0.18 V at ff), centred 0.2 V below vdd, behind
+* 500 ohm. The phase ramps at 1.2 GHz for 8 ns, then for 4 ns at each step
+* from 1.6 to 3.4 GHz, so the frequency steps without a phase jump.
 .param swing = {slow ? 0.09 : fast ? 0.18 : 0.16}
 .param twopi = 6.283185307179586
 .param p0  = {twopi*1.2e9*8e-9}
