@@ -74,8 +74,14 @@ tran $&tmax $&tstop 0 $&tmax
 
 let vd = v(o3p) - v(o3n)
 
-* five periods from 25 ns and five from 35 ns; a ring that has stopped fails
-* these measures, and a ring still moving fails the settling test
+* five periods from 25 ns and five from 35 ns. A failed measure keeps the
+* value set before it, so a ring that has stopped reads -1 there.
+let ta1 = -1
+let ta6 = -1
+let tb1 = -1
+let tb6 = -1
+let tc1 = -1
+let tc6 = -1
 meas tran ta1 when vd=0 rise=1 td=25n
 meas tran ta6 when vd=0 rise=6 td=25n
 meas tran tb1 when vd=0 rise=1 td=35n
@@ -84,27 +90,38 @@ meas tran tc1 when v(clk_out)=$&vhalf rise=1 td=35n
 meas tran tc6 when v(clk_out)=$&vhalf rise=6 td=35n
 meas tran swing pp vd from=35n to=$&tstop
 
-let period = (tb6 - tb1) / 5
-let period_early = (ta6 - ta1) / 5
-let period_clock = (tc6 - tc1) / 5
-if tb6 > tstop
-  let window_overrun = no_such_vector
+* a stopped ring, a period still moving, a clock that does not follow or a
+* step coarser than 50 a cycle leaves the figure unprinted and voids the run
+let ok = (ta1 gt 0) and (ta6 gt ta1) and (tb1 gt 0) and (tb6 gt tb1) and (tc1 gt 0) and (tc6 gt tc1)
+if ok
+  let period = (tb6 - tb1) / 5
+  let period_early = (ta6 - ta1) / 5
+  let period_clock = (tc6 - tc1) / 5
+  if swing lt 0.2
+    echo "core: ring swing $&swing V"
+    let ok = 0
+  end
+  if abs(period_early / period - 1) gt 0.005
+    echo "core: period moved from $&period_early to $&period s"
+    let ok = 0
+  end
+  if abs(period_clock / period - 1) gt 0.03
+    echo "core: clk_out period $&period_clock s against the ring's $&period s"
+    let ok = 0
+  end
+  if period lt 50 * tmax
+    echo "core: period $&period s is under 50 time steps"
+    let ok = 0
+  end
+else
+  echo "core: the ring does not oscillate through the measured windows"
 end
-if swing < 0.2
-  let ring_stopped = no_such_vector
+if ok
+  let f_high_mhz = 1e-6 / period
+  echo "f_high_mhz = $&f_high_mhz"
+else
+  let ring_failed = no_such_vector
 end
-if abs(period_early / period - 1) > 0.005
-  let ring_unsettled = no_such_vector
-end
-if abs(period_clock / period - 1) > 0.03
-  let clock_not_following = no_such_vector
-end
-if period < 50 * tmax
-  let step_too_coarse = no_such_vector
-end
-
-let f_high_mhz = 1e-6 / period
-echo "f_high_mhz = $&f_high_mhz"
 
 * CPU time of this ngspice process (utime + stime of the parent of the shell)
 shell python3 -c "import os;s=open('/proc/'+str(os.getppid())+'/stat').read().split();s=s if 'ngspice' in s[1] else open('/proc/'+s[3]+'/stat').read().split();print('core_cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),2))"
