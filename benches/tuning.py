@@ -18,9 +18,10 @@ Q_OFF = 0.06                             # share of an off unit that remains
 FINE_MID = 6
 
 # Estimate of the vmid period against the array load (ns against fF), fitted
-# to earlier runs of this bench; it sets only the run length and time step, and
-# every window is checked against the measured crossings.
-PERIOD_FIT_NS = (8.36e-7, 1.838e-3, 0.168)
+# to bands 0, 10, 20 and 31 of the schematic core with no wire loads; it sets
+# only the run length and time step, and every window is checked against the
+# measured crossings.
+PERIOD_FIT_NS = (8.10e-8, 2.119e-3, 0.0751)
 
 # Band 8 at vmid against tt, from the ring bench at each corner
 CORNER_SPEED = {"ss": 0.77, "tt": 1.0, "ff": 1.31}
