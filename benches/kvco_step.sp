@@ -26,7 +26,7 @@ vshift vctrl_at vctrl_src 0
 rctl vctrl_at vctrl 50
 
 * ------------------------------------------------------------------------------
-* Ring core in band 8 (745 MHz at vmid at tt), fine array at mid code
+* Ring core in band 8 (1039 MHz at vmid at tt, schematic), fine array at mid code
 * ------------------------------------------------------------------------------
 vc0 c0 0 0
 vc1 c1 0 0

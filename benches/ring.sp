@@ -37,7 +37,8 @@ xbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
 xcore vddc 0 vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 0
 + o1p o1n o2p o2n o3p o3n ringcore
 
-* band 8 (745 MHz at vmid at tt on the split-tail core), fine array at mid code
+* band 8 (1036 MHz at vmid at tt on the schematic core with no wire loads),
+* fine array at mid code
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
