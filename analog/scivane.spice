@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt scivane vdd vss ref rst_n clk_out fb hi lo hold gate_en
-+ c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 m0 m1 m2 m3 pbot=0.2
++ c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 m0 m1 m2 m3
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -23,7 +23,7 @@ xwcomp  vdd vss ref vctrl vl vh ib_comp hi lo wcomp
 * ------------------------------------------------------------------------------
 xrbias  vdd vss vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
 xcore   vdd vss vbf vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 hold
-+       o1p o1n o2p o2n o3p o3n ringcore pbot={pbot}
++       o1p o1n o2p o2n o3p o3n ringcore
 
 * ------------------------------------------------------------------------------
 * Buffer, gate and dividers

@@ -42,13 +42,12 @@ STEPS      = 50                 # time steps a cycle of the fastest period of a 
 DRIFT_MAX  = 0.015              # last period before a window against the window, unsettled above this
 FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
 
-# Estimated tt period (ns) at vmid against band code, a quadratic through
-# bands 0, 20 and 31 of the schematic core with no wire loads, with the
-# frequency at vl and vh against vmid and the speed of each corner. They set
-# only the window lengths and the time step. The extracted core runs slower,
-# so its windows hold more periods and its step is finer than the estimate
-# needs. A window that holds too few edges is run once more, longer.
-PERIOD_NS  = (0.383, 0.0731, 0.000076)
+# Estimated tt period (ns) at vmid against band code, a quadratic with band 0
+# at the extracted core's speed and the slope of the earlier schematic core,
+# with the frequency at vl and vh against vmid and the speed of each corner.
+# They set only the window lengths and the time step. A window that holds too
+# few edges is run once more, longer.
+PERIOD_NS  = (0.95, 0.0646, 0.00055)
 LEVEL_RATE = {"vl": 0.82, "vmid": 1.0, "vh": 1.16}
 SPEED      = {"tt": 1.0, "ss": 0.74, "ff": 1.38}
 

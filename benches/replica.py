@@ -40,8 +40,13 @@ SINKS = {
     },
 }
 
-# instances in the deck: the ring bias, and the ring core's first stage
-PATHS = {"ringbias": "xrb", "delaycell": "xcore.xring.x1"}
+# instances in the deck: the ring bias, and the ring's first stage
+PATHS = {"ringbias": "xrb", "delaycell": "xring.x1"}
+
+# The extracted ring core renumbers its devices, so the stages' tails are read
+# from the ring's schematic. Operating points carry no capacitance, so the
+# schematic ring sits at the drawn ring's bias.
+RING = [ROOT / "analog" / "ring.spice", ROOT / "analog" / "delaycell.spice"]
 
 PINS = {"d": 1, "g": 2, "s": 3, "b": 4}
 
@@ -138,15 +143,14 @@ def deck(env, devices, vdd, temp):
     lines = [f"* replica: ring bias range at {vdd:g} V, {temp:g} C",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
+             *[f".include {path}" for path in RING],
              f".temp {temp:g}",
              f"vdd vdd 0 {vdd:g}",
              f"vctl vctrl 0 {WINDOW['vl'] * vdd:.6f}"]
     lines += blocks.bias_outputs("xb", "vdd", {"ib_ring": "ib_ring", "ib_swing": "ib_swing",
                                                "vmid": "vmid"})
     lines += ["xrb vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias",
-              "* band 0, fine array at mid code, hold bypass off",
-              "xcore vdd 0 vbf vbn vbp 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0",
-              "+ o1p o1n o2p o2n o3p o3n ringcore",
+              "xring vdd 0 vbf vbn vbp o1p o1n o2p o2n o3p o3n ring",
               ".control", "set num_threads=1"]
     for level, share in WINDOW.items():
         lines += [f"alter vctl dc = {share * vdd:.6f}", "op"]
@@ -233,7 +237,8 @@ def main():
         raise BenchError("missing " + ", ".join(missing))
     env = {name: os.environ[name] for name in names}
     run = Path(env["SIGNOFF_DIR"])
-    devices = sink_devices(Path(env["SIGNOFF_NETLIST"]).read_text())
+    devices = sink_devices("\n".join([Path(env["SIGNOFF_NETLIST"]).read_text()]
+                                      + [path.read_text() for path in RING]))
 
     runs = {}
     for tag, vdd, temp in conditions(env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
