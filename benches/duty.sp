@@ -15,18 +15,19 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * ------------------------------------------------------------------------------
 
 * The deck sees its corner only through the supply (1.71 V ss, 1.8 V tt,
-* 1.89 V ff). The bands are those of the schematic core with no wire loads:
-* at tt from the osc bench's band table, at ss and ff scaled from it by the
-* corner's speed (800 MHz: band 7 at vmid at ss, band 12 a little over vmid
-* at tt, band 18 at vmid at ff; 400 MHz: band 20 at vmid at ss, band 28 at
-* vmid at tt, band 31 at vl at ff). The extracted core runs slower and needs
-* its own bands.
+* 1.89 V ff). The bands are those of the earlier schematic core with
+* estimated wire loads (800 MHz: band 2 near vmid at ss, band 7 a little over
+* vmid at tt, band 12 near vmid at ff; 400 MHz: band 16, 26 and 31), moved
+* down by two bands at 800 MHz and one at 400 MHz for the extracted core,
+* which runs about 9% slower in band 0 and less in the lowest bands. At ff,
+* band 30 at 0.412 vdd ran at 343 MHz with the duty still moving (41.6 to
+* 52.6% over three periods), so 400 MHz is taken at vmid there.
 .param slow  = {vdd < 1.75}
 .param fast  = {vdd > 1.85}
-.param band_hi = {slow ? 7 : fast ? 18 : 12}
-.param band_lo = {slow ? 20 : fast ? 31 : 28}
+.param band_hi = {slow ? 0 : fast ? 10 : 5}
+.param band_lo = {slow ? 15 : fast ? 30 : 25}
 .param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.93}
-.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.65/1.8*vdd : 0.9}
+.param vc_lo   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.9}
 
 * 800 MHz until the switch, then 400 MHz
 .param tswitch = 15n

@@ -38,7 +38,7 @@ PERIODS    = 1                  # whole periods in every window
 SLACK      = 1.3                # window against the estimated period, first try
 RETRY      = 2.0                # window against the estimated period, second try
 LINGER     = 3.0                # start-up and band-step waits against the first try, second try
-STEPS      = 50                 # time steps a cycle of the fastest period of a run
+STEPS      = 20                 # time steps a cycle of the fastest period of a run (50 read band 0 0.7% higher)
 DRIFT_MAX  = 0.015              # last period before a window against the window, unsettled above this
 FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
 
