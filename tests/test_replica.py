@@ -52,7 +52,7 @@ def test_every_sink_is_found_with_its_ngspice_name():
     assert len(devices) == 12
     assert devices["ringbias.xm22"] == "m.xrb.xm22.msky130_fd_pr__nfet_01v8"
     assert devices["ringbias.xm8"] == "m.xrb.xm8.msky130_fd_pr__nfet_01v8"
-    assert devices["delaycell.xm8"] == "m.xcore.xring.x1.xm8.msky130_fd_pr__nfet_01v8"
+    assert devices["delaycell.xm8"] == "m.xring.x1.xm8.msky130_fd_pr__nfet_01v8"
 
 
 def test_a_missing_sink_fails():
