@@ -5056,26 +5056,166 @@ the systematic offset of the schematic and does not include device mismatch.
 The decision delay near metastability at the slow corner is also not yet known.
 
 
+Ring core layout
+================
+
+The ring core (ring, both capacitor arrays and the fine drivers) is the one
+drawn block. ``make layout`` draws it in Magic from the scripts in
+``layout/``, which place the kit's own device generators (MOSFETs, MIM
+capacitors and xhigh poly) and wire them by hand. No GDS is committed, and
+``doc/ringcore_layout.png`` is written from the built GDS by
+``layout/plot_layout.py`` (``make plots``).
+
+.. image:: ringcore_layout.png
+   :width: 45%
+
+The three delay cells sit in a row at the bottom, 90.2 um apart, inside a
+p-tap ring tied to vss. Each stage holds its tails in one row over the vss
+rail, the cascodes and the two pairs mirrored about the stage's centre line
+above them, the loads with their merged n-wells under the vdd rail, and its
+cascode-gate generator (xhigh poly snake, 16 um MIM, diode and PMOS) at the
+left. The ring nodes climb on metal 4 from a channel above the stages, where
+each pair's two wires are kept the same length by the heights of their
+tracks. Each node pair's array column stands directly over its own stage, so
+each node rises straight into a metal-5 trunk that runs over the column's top
+plates. A column holds the pair's 31 coarse units and 4 fine units, with the
+rows ordered 4, 3, 2, 1, 0, 1, 2, 3, 4 by bit so that every bit's centroid is
+at the column's centre, and the fine units at both ends. The five bit drivers
+and the code inputs are at the lower left, and each row's enable lines cross
+all three columns on metal 2. The twelve fine drivers stand above the array
+in two rows of six, each with its four xhigh snakes under its two kick
+capacitors, and their gate lines cross a channel of metal-2 tracks into the
+columns. Two metal-3 straps up the right side join every block's rails.
+
+The table below gives the layout's checks and size, from ``signoff run
+signoff/ringcore.toml`` (SIGNOFF PASS, with the core rows at tt, ss and ff
+and the layout fault caught, on commit f5ae4d2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Value
+   * - DRC, kit KLayout deck and Magic full rules
+     - no violation (density and antenna rules not run)
+   * - LVS (Magic and netgen against ``analog/ringcore.spice``)
+     - 904 devices and 29 ports match
+   * - Extraction
+     - capacitance only, 1324 devices and 3247 capacitors
+   * - Size
+     - 314.8 by 860.2 um, 0.27 mm2 (ringcore.area_um2 2.7074e5)
+   * - Layout fault ``fault_layout`` (the return from the third stage drawn uncrossed)
+     - caught by LVS
+
+The extracted capacitance on each ring node, besides its devices and MIM
+units, is 167 to 182 fF (``signoff extract signoff/ringcore.toml``, summed
+from the extracted netlist). Of that about 68 fF is coupling from the top
+plates and trunks to the units' bottom plates, 35 to 38 fF to vss, 20 to
+24 fF between the two nodes of a pair and 10 fF to vdd. The schematic had
+estimated 20 fF a node. The coupling within a pair counts twice in the
+differential mode, so it is the first thing to cut in a later layout (wider
+trunk spacing).
+
+The core's reach, ``core.f_high_mhz`` (fastest band at vh, fine array at mid
+code, biased by ``bias`` and ``ringbias`` and loaded by ``d2s``, ``div2`` and
+``cgate`` as in the loop), is given below from ``signoff sim`` runs of the
+``core`` bench on the extracted core of commit 8723766 against the
+``osc`` bench's f_high on the schematic with estimated wire loads (commit
+25168b1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - core.f_high_mhz, extracted (row core_reach, at least 800 MHz)
+     - 1229.6
+     - 967.8
+     - 1538.7
+   * - osc.f_high_mhz, schematic with estimated wire loads
+     - 1346.5
+     - 1052.1
+     - 1693.5
+   * - extracted against schematic
+     - 0.913
+     - 0.920
+     - 0.909
+
+Extraction slowed the top band by about 9%, less than the 20% that the
+schematic was centred for, because the drawn bottom plates carry less than
+the 0.2 of a unit that the schematic assumed (section SKY130 adaptation),
+which offsets most of the added node wiring.
+
 SKY130 adaptation
 =================
 
-The kit's MIM capacitor is a bare capacitor with no bottom-plate parasitic, so
-``capunit`` adds one of pbot times the unit on each bottom plate, and every
-bench holds the range at pbot 0.2 and 0.05, the ends that "Lecture 130:
-Voltage-Controlled Oscillators" (section Capacitor Errors, Parasitics) gives.
+The kit shaped the design in three places: the array switch, the MIM
+capacitor's bottom plate and the choice of low-threshold devices.
 
-The switch is a 3/0.15 um nfet_01v8 in two fingers. Its on-resistance sets
-the on unit's Q, and its drain junction, with the keeper, sets the share of
-an off unit that remains, the Q and parasitic trade-off of section Digitally
-Varied Capacitances of the same lecture. On the 36.1 fF unit at ff the switch
-gives a series resistance of 182 ohm and a Q of 21.9 at 1.3 GHz, and an off
-unit keeps 0.272 of its capacitance at pbot 0.2 and 0.167 at 0.05. On the
-33.6 fF unit the Q was 13.8 at tt and 7.7 at ss (``finecap`` runs, section
-Capacitor arrays). A 4 um switch lifts the Q at ss above 10 but raises the
-off share at every corner, which the range cannot spare. The off junction,
-not the on-resistance, limits the band ratio, so standard-threshold switches
-of 3 um were kept. The keeper is an NMOS follower gated by ``enb``, whose
-source adds j of 0.03 at ss to 0.10 at ff (section Capacitor arrays).
+The switch is a 3/0.15 um nfet_01v8 in two fingers with a shared drain. Its
+on-resistance sets an on unit's Q, and its drain junction, with the keeper,
+sets the share j of an off unit that remains, the trade-off of section
+Digitally Varied Capacitances of "Lecture 130: Voltage-Controlled
+Oscillators". The table below gives the unit's figures from the ``finecap``
+bench (schematic unit with no bottom-plate parasitic, at 1.3 GHz, near the
+top of the highest band at tt; commit 406600d), and the series resistance
+that the Q implies, R = 1 / (2 pi f C Q).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - unit on (fF)
+     - 35.98
+     - 41.56
+     - 30.69
+   * - unit off (fF)
+     - 1.69
+     - 1.87
+     - 1.55
+   * - off share with no bottom plate, j / (1 + j)
+     - 0.047
+     - 0.045
+     - 0.051
+   * - Q of the on unit at 1.3 GHz
+     - 12.9
+     - 7.1
+     - 21.9
+   * - series resistance of the on unit (ohm)
+     - 264
+     - 413
+     - 182
+
+A 4 um switch lifted the Q at ss above 10 but raised j at every corner
+(earlier runs, section Capacitor arrays), and the off share, not the
+on-resistance, limits the band ratio, so the 3 um standard-threshold switch
+was kept. The keeper is an NMOS follower gated by ``enb`` rather than a PMOS
+on ``en``, because a PMOS keeper's 60 kohm sits near the worst value against
+the plate's capacitance and pulls an off unit's Q down to 1 to 6.
+
+The kit's MIM model is a bare capacitor with no bottom-plate parasitic. The
+schematic carried an estimate of 0.2 of the unit (the top of the 0.05 to 0.2
+that "Lecture 130: Voltage-Controlled Oscillators", section Capacitor
+Errors, Parasitics, gives) and held the range at 0.05 as well. As drawn, each
+4.1 um unit's bottom plate, its metal-3 plate and the short drop to its
+switch, carries 4.0 fF to other nets in the extraction (1.9 fF to vss, 0.4 fF
+to vdd and 1.7 fF to the enable lines and neighbours), 0.11 of the 36.1 fF
+unit, and a further 2.2 fF of fringe from the top plate and trunk, which adds
+to the unit itself (``signoff extract signoff/ringcore.toml``, averaged over
+the 210 bottom plates). With j of about 0.05 at tt an off unit then keeps
+q = (p + j) / (1 + p + j) = 0.14 of its capacitance, against 0.21 at the
+schematic's 0.2. The 33 off units a node carries in the highest band add 33q
+units, so the top band gains about 83 fF of headroom a node, which offsets
+most of the 150 fF of node wiring that the schematic had not counted
+(section Ring core layout).
 
 The kit's xhigh poly shows no temperature dependence in ngspice. An operating
 point at ss (125 C) gave exactly 1.15 times the tt resistance and at ff
@@ -5085,7 +5225,10 @@ fine driver therefore takes up its corner spread with diodes and a PMOS hold
 capacitor instead.
 
 Low-threshold NMOS is used only where the slow corner needs the speed: the
-ring pair, the V-to-I pair, div2 and the pump's hold switch.
+ring's input and cross-coupled pairs, the V-to-I pair, div2 and the pump's
+hold switch. The switches, keepers, tails and cascodes are standard
+threshold, which keeps their leakage and junctions at the kit's nominal.
+
 Sign-off status
 ===============
 
@@ -5093,5 +5236,7 @@ Sign-off status
 tt, ss and ff, and section Results at every corner gives each row's figures.
 Every row, bench, cell and fault not yet met or built is listed with its best
 figure and its reason in ``signoff/pending``, and only ``SIGNOFF PASS`` is
-signed off. The ring core is not drawn yet, so every figure in this datasheet
-is from the schematic or the model, and none is from an extracted layout.
+signed off. The ring core is drawn, and the osc, psr, duty, model and loop
+benches simulate its extracted netlist at every corner; the other blocks are
+schematics with estimated wire loads. Section Results at every corner says
+which figure comes from which.
