@@ -1367,3 +1367,66 @@ at ss, 1.71 V and -40 C put vbp at 27 mV at vh.
        the mirror gate did not change the ring's own early period creep in
        the model's kick run at ff.
      - Open, in ``signoff/pending``.
+
+
+The ring core drawn: failures and fixes
+=======================================
+
+The failures below were met while the ring core was drawn in Magic, checked
+with ``signoff run`` (drc and lvs) on each block, and put back into the
+benches on its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS of the ring stage: the cascode-gate resistor extracted at
+       133.37 um against 131 um, over the 1% that LVS allows.
+     - The snake's segments were drawn N x L to the schematic's length, and
+       the extraction adds each bend's length.
+     - Segments of 12.86 um (ten of them), which extract at 131 um. 12.863 um,
+       off the 0.01 um grid, gave poly-resistor DRC errors. The fine driver's
+       resistors were set the same way (132 um had read 133.33 um).
+   * - Magic DRC of the array: 636 errors "MiM cap contact width < 0.32um"
+       (KLayout found none).
+     - Each trunk's via4 sat on the trunk's centre, off the top plate
+       contact's centre, and left a sliver of contact beside it.
+     - Each via4 moved 0.2 um towards its plate's centre, a strip of 0.52 um.
+   * - osc bench at tt on the schematic with the wire loads and bottom
+       plates removed: clk_out stopped at band 0, and no figure was printed.
+     - With no bottom-plate parasitic an off unit keeps only 0.047 of its
+       capacitance, and the top band ran near 3.0 GHz at vh, past the
+       buffer's 2.6 GHz toggle rate.
+     - None needed: the schematic without its estimates is no longer
+       simulated, and the extracted core reaches 1229.6 MHz at tt.
+   * - osc bench on the extracted core (tt): band 0 at vl held one edge in
+       its window, and its longer retry failed too.
+     - The windows were sized from a period fit of the schematic with no
+       wire loads, 2.5 times faster than the extracted core in band 0.
+     - A period estimate at the extracted core's band-0 speed with the
+       earlier schematic's slope, which overestimates the lower bands'
+       periods (longer windows, never too few edges).
+   * - replica bench on the extracted core: "subcircuit delaycell is not in
+       the netlist".
+     - The bench finds the stage tails by their schematic names, which the
+       flat extracted netlist renumbers.
+     - The deck adds the ring's schematic beside the extracted core and reads
+       the tails there. Operating points carry no capacitance, so the
+       schematic ring sits at the drawn ring's bias.
+   * - Loop bench on the extracted core: ngspice stopped with "Mismatch: 0
+       formal but 1 actual params".
+     - The analog top still passed the bottom-plate fraction to the ring
+       core, which no longer takes it.
+     - The parameter removed from ``analog/scivane.spice``.
+   * - Duty bench on the extracted core: the ring ran at 542.9 MHz in the
+       window for 800 MHz at tt; then, with new bands, at 343 MHz with the
+       duty moving from 41.6 to 52.6% over three periods in the 400 MHz
+       window at ff (band 30 at 0.412 vdd).
+     - The first bands were those of the schematic with no wire loads. At ff
+       the ring near vl had not settled 5 ns after a twenty-unit band step.
+     - Bands of the earlier schematic moved down two at 800 MHz and one at
+       400 MHz, and 400 MHz at ff taken at vmid: 446.4 MHz, duty 48.05 to
+       50.22% on the nominal sample (commit 9d59f16's deck).
