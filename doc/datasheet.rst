@@ -3399,16 +3399,17 @@ Ring and ring core
 ------------------
 
 ``ring`` connects three cells with the crossed return from the third stage.
-``ringcore`` adds ``coarsearray`` and ``finearray`` on the three node pairs
-and passes ``pbot`` (default 0.2) to both. Its ports are vdd, vss, vbf, vbn,
-vbp, c0 to c4, f0 to f11, fast and the six ring nodes. Decks include
-``ring.spice``, ``coarsearray.spice``, ``finearray.spice`` and
-``ringcore.spice`` by path.
+``ringcore`` adds ``coarsearray`` and ``finearray`` on the three node pairs.
+Its ports are vdd, vss, vbf, vbn, vbp, c0 to c4, f0 to f11, fast and the six
+ring nodes. It is the drawn block (section Ring core layout): sign-off
+simulates its extracted netlist, and its schematic, which carries no wire
+loads or bottom-plate estimates any more, is what LVS matches.
 
 The ``ring`` bench runs ``ringbias`` and ``ringcore`` in band 8 with the fine
-array at mid code and ``pbot`` 0.2, loads o3p and o3n with ``d2s``, and holds
-vctrl at vl, vmid and vh for 40 ns each. The bias currents are the bench's
-own ideal sources, at their nominal values.
+array at mid code, loads o3p and o3n with ``d2s``, and holds vctrl at vl,
+vmid and vh for 40 ns each. The bias currents are the bench's own ideal
+sources, at their nominal values. The table below is from the schematic
+before the core was drawn, with a bottom-plate estimate of 0.2 of a unit.
 
 .. list-table::
    :header-rows: 1
@@ -3471,9 +3472,11 @@ three node pairs for code bits c0 to c4. The fine array (``finearray``) holds
 coarse unit step. A code bit at 1 switches its units on, which adds
 capacitance and lowers the frequency.
 
-Every figure in this section is from the schematic, made by the command named
-beside it. CPU times were taken while five to eight other simulations shared
-the machine.
+Every figure in this section is from the schematic before the core was
+drawn, made by the command named beside it, with the bottom-plate estimate
+``pbot`` that the unit then carried. The drawn unit's bottom plate is given
+in section SKY130 adaptation. CPU times were taken while five to eight other
+simulations shared the machine.
 
 Unit cell
 ---------

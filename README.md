@@ -108,9 +108,10 @@ extracted layout.
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit per block, and `scivane.spice`, the analog top |
 | `rtl/` | `scivane_ctrl` and its modules in SystemVerilog |
+| `layout/` | the ring core's Magic scripts, which place the kit's device generators and wire them, and the layout picture's generator |
 | `benches/` | ngspice testbenches of each block, the osc, psr, duty, model and loop benches, the logic bench's driver, the d_cosim wrapper (`benches/cosim/`) |
 | `scivane/` | measurement code, the loop parameters and tuning law, the linear and event-driven phase-domain models, the noise estimate, the co-simulation driver |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`scivane.toml`, the whole clock generator; `ringcore.toml`, the drawn ring core), the locked limits and the pending list |
 | `sweeps/` | a configuration of sweeps and crossing corners outside sign-off |
 | `tests/` | unit tests, the cocotb logic bench (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
 | `doc/` | datasheet, design review, design failures and plots |
@@ -118,7 +119,8 @@ extracted layout.
 ## Use
 
 The project needs ngspice 45 (with its ivlng co-simulation library), Icarus
-Verilog 13, Yosys, Python 3.11, the SKY130 kit under `$PDK_ROOT` (`sky130A`)
+Verilog 13, Yosys, Magic, Netgen, KLayout (with its Python module, named by
+`$PYTHON_EXE`, for the layout picture), Python 3.11, the SKY130 kit under `$PDK_ROOT` (`sky130A`)
 and `signoff`, the sign-off command installed on the design machines. The
 Python packages (NumPy, SciPy, Matplotlib, cocotb, pytest) are pinned in
 `requirements.txt`. Only a run whose last line reads `SIGNOFF PASS` is signed
@@ -128,6 +130,7 @@ off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 |---|---|
 | `make` | installs the pinned Python packages, then runs the closed transistor loop at the typical corner and prints its figures |
 | `make check` | the test command: runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the ring core in Magic (`build/layout/ringcore.mag` and `.gds`); `make check` and the benches build it first |
 | `make test` | the unit tests alone (`python3 -m pytest -q`) |
 | `make benches` | every block testbench at the typical corner (`CORNER=ss` for another) |
 | `make logic` | the logic bench around the event-driven model |
@@ -137,7 +140,7 @@ off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 | `make tuning` | ring-core tuning curves of all 32 bands (`doc/tuning.png`), outside sign-off |
 | `make -j8 crossings` | each block bench at the crossings of the specification's ranges, outside sign-off |
 | `make behave` | the behavioural loop and its linear AC deck |
-| `make plots` | the lock transient and phase-noise plots from the tt loop and model runs |
+| `make plots` | the lock transient and phase-noise plots from the tt loop and model runs, and the layout picture |
 
 CI (`.ci/run`) checks the tools, installs the pinned packages and calls
 `make check`.
