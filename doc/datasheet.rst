@@ -5153,6 +5153,42 @@ schematic was centred for, because the drawn bottom plates carry less than
 the 0.2 of a unit that the schematic assumed (section SKY130 adaptation),
 which offsets most of the added node wiring.
 
+The loop's values were checked against the extracted core's measured gain.
+The table below compares band 8 at tt (``ring`` and ``kvco_step`` benches,
+commit 9d59f16's tree, against the schematic figures of commit 66fa322).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure (band 8, tt)
+     - extracted
+     - schematic
+   * - ring_f_vl_mhz / vmid / vh
+     - 536.7 / 663.6 / 777.8
+     - 602.2 / 744.8 / 873.6
+   * - ring_kvco_rel_per_v (Kvco over f)
+     - 0.727
+     - 0.729
+   * - kvco_pole_mhz at vmid / vl
+     - 25.6 / 24.1
+     - 24.74 at vl
+   * - replica loop phase margin at vmid / vl (degrees)
+     - 88.9 / 83.1
+     - 89.1 / 83.4
+   * - ring_share_vmid_mw / vh
+     - 8.28 / 9.89
+     - 8.28 / 9.88
+
+The extracted core runs about 11% slower in every band, but its gain
+relative to its frequency, which with the pump current sets the loop's
+bandwidth at a given N, is within 0.3% of the schematic's, and the Kvco pole
+stays above 20 MHz. The model bench, which measures every block on the
+extracted core at each corner, then gives bandwidths within 2% of the
+schematic's at tt (1.888 to 2.515 MHz against 1.917 to 2.541), so the pump
+current, R and C1 are kept. Each N lands in a lower band than on the
+schematic, which the band search finds by itself.
+
 SKY130 adaptation
 =================
 
