@@ -31,7 +31,7 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 
 * 800 MHz until the switch, then 400 MHz
 .param tswitch = 15n
-.param tstop   = 32n
+.param tstop   = 47n
 .param tmax    = 30p
 .csparam tswitch = {tswitch}
 .csparam tstop   = {tstop}
@@ -102,10 +102,13 @@ tran $&tmax $&tstop 0 $&tmax
 * Waveforms and windows for benches/duty_measure.py
 * ------------------------------------------------------------------------------
 
-* The coupling into d2s settles within 0.3% in about 10 ns from start-up and
-* 5 ns after the band switch, so each window of three periods starts there.
+* The coupling into d2s settles within 0.3% in about 10 ns from start-up.
+* After the twenty-unit band step the extracted core runs erratically for
+* about 15 ns (periods of 0.9 to 3.6 ns at tt, nominal sample) before it
+* holds its period within 0.1%, so the 400 MHz window starts 20 ns after
+* the switch.
 wrdata duty.txt v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
-let t0 = tswitch + 5e-9
+let t0 = tswitch + 20e-9
 echo "window 800e6 10e-9 3" > duty_windows.txt
 echo "window 400e6 $&t0 3" >> duty_windows.txt
 

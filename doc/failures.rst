@@ -1430,3 +1430,12 @@ benches on its extracted netlist.
      - Bands of the earlier schematic moved down two at 800 MHz and one at
        400 MHz, and 400 MHz at ff taken at vmid: 446.4 MHz, duty 48.05 to
        50.22% on the nominal sample (commit 9d59f16's deck).
+   * - Duty bench in the clean-clone CI run of 9d59f16 at tt: duty down to
+       38.4% over the mismatch samples, all in the 400 MHz window.
+     - After the twenty-unit band step the extracted core runs erratically
+       for about 15 ns (periods of 0.9 to 3.6 ns on the nominal sample), and
+       the window started 5 ns after the step. Settled, the period holds
+       within 0.1% and the duty is 49.4%.
+     - The 400 MHz window starts 20 ns after the step: 49.05 to 49.46% at tt
+       and 48.05 to 49.03% at ff on the nominal sample. The CI run was
+       stopped and started again.
