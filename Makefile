@@ -16,7 +16,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/ringcore.mag
 
 .PHONY: all requirements tools layout loop loop-logic check test signoff pending benches logic cosim-check \
-        tuning noise-split crossings behave plots clean
+        tuning noise-split supply-sweep crossings behave plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: the closed transistor loop at the typical corner
@@ -96,6 +96,12 @@ tuning: $(STAMP) tools
 noise-split: $(STAMP) tools
 	$(SIGNOFF) sim $(SWEEPS) noise_split --corner $(CORNER) --out build/noise_split_$(CORNER)
 	@cat build/noise_split_$(CORNER)/spec/noise_split/$(CORNER)/command.log
+
+# the psr bench's open-loop ring and buffer under 2, 10, 25 and 50 MHz tones
+# and a 50 mV step, on the extracted ring core
+supply-sweep: $(STAMP) tools $(LAYOUT)
+	$(SIGNOFF) sim $(SWEEPS) supply_sweep --corner $(CORNER) --out build/supply_sweep_$(CORNER)
+	@cat build/supply_sweep_$(CORNER)/spec/supply_sweep/$(CORNER)/command.log
 
 # each block's shortest bench at the crossings of the specification's ranges;
 # make -j8 crossings runs eight at a time

@@ -85,7 +85,7 @@ class Bench:
     def ngspice(self, name, lines):
         return self.ngspice_together({name: lines})[name]
 
-    def ngspice_together(self, decks):
+    def ngspice_together(self, decks, timeout=DECK_TIMEOUT):
         """Write the decks and run them side by side, one process each; raise on any failure."""
         processes = {}
         for name, lines in decks.items():
@@ -94,7 +94,7 @@ class Bench:
             processes[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.run,
                                                 stdout=log, stderr=subprocess.STDOUT), log)
 
-        deadline = time.monotonic() + DECK_TIMEOUT
+        deadline = time.monotonic() + timeout
         pending = dict(processes)
         usage = {}
         while pending:
@@ -161,13 +161,20 @@ class Bench:
             lines.append(f"rsrc_{name} {name}_src {name} 1k")
         return lines
 
-    def supplies(self, rippled, ripple_pp=RIPPLE_PP):
-        """One source a domain; those in rippled carry the tone, of ripple_pp."""
+    def supplies(self, rippled, ripple_pp=RIPPLE_PP, tone=TONE, step=None):
+        """One source a domain; those in rippled carry the tone, of ripple_pp.
+
+        With step = (start, size, rise) they carry a supply step in place of
+        the tone."""
         lines = []
         for domain in DOMAINS:
-            if domain in rippled:
+            if domain in rippled and step:
+                start, size, rise = step
                 lines.append(f"vsup_{domain} vdd_{domain} 0 dc {self.vdd} "
-                             f"sin({self.vdd} {ripple_pp / 2:g} {TONE:.6e} 0 0 0)")
+                             f"pwl(0 {self.vdd} {start:.5e} {self.vdd} {start + rise:.5e} {self.vdd + size:.4f})")
+            elif domain in rippled:
+                lines.append(f"vsup_{domain} vdd_{domain} 0 dc {self.vdd} "
+                             f"sin({self.vdd} {ripple_pp / 2:g} {tone:.6e} 0 0 0)")
             else:
                 lines.append(f"vsup_{domain} vdd_{domain} 0 dc {self.vdd}")
         return lines
@@ -262,17 +269,23 @@ class Bench:
     # Ripple run
     # --------------------------------------------------------------------------
 
-    def ripple(self, name, band, vctrl, rippled, ripple_pp=RIPPLE_PP, steps=STEPS, periods=TONE_PERIODS):
-        """Deck with the tone on the rippled domains; vctrl from a quiet source through the filter."""
-        lines = self.preamble(f"{name}: supply tone of {ripple_pp * 1e3:g} mV pp on {', '.join(rippled)}")
-        lines += self.supplies(rippled, ripple_pp)
+    def ripple(self, name, band, vctrl, rippled, ripple_pp=RIPPLE_PP, steps=STEPS, periods=TONE_PERIODS,
+               tone=TONE, step=None, tstop=None):
+        """Deck with the tone (or step) on the rippled domains; vctrl from a quiet source through the filter."""
+        if step:
+            title = f"{name}: supply step of {step[1] * 1e3:g} mV on {', '.join(rippled)}"
+        else:
+            title = f"{name}: supply tone of {ripple_pp * 1e3:g} mV pp on {', '.join(rippled)}"
+        lines = self.preamble(title)
+        lines += self.supplies(rippled, ripple_pp, tone, step)
         lines += self.circuit()
         # 10 Mohm holds the DC level and is a thousand times the filter's
         # impedance at the tone, so vctrl sees the filter alone there.
         lines += [f"vquiet vquiet 0 {vctrl:.5f}", "rquiet vquiet vctrl 10meg",
                   "xlpf vctrl vzero 0 lpf", "cw_vzero vzero 0 5f"]
         lines += self.codes([band], 1.0)
-        tstop = SETTLE + periods / TONE + 3 / TARGET
+        if tstop is None:
+            tstop = SETTLE + periods / tone + 3 / TARGET
         lines += [f".save {' '.join(VECTORS)}",
                   f".tran 10p {tstop:.5e} 0 {1 / (steps * TARGET):.4e}",
                   ".control", "run", f"wrdata {name}.txt {' '.join(VECTORS)}", "quit", ".endc"]
@@ -297,13 +310,13 @@ class Bench:
         return {"clk_out": psr.rising_edges(t, data["v(clk_out)"], data["v(vdd_buffer)"]),
                 "ring": psr.differential_edges(t, data["v(o3p)"], data["v(o3n)"])}
 
-    def quiet_figures(self, data):
+    def quiet_figures(self, data, tone=TONE):
         """The quiet run's frequency, swing, power and own errors."""
         t = data["time"]
-        t1 = SETTLE + TONE_PERIODS / TONE
+        t1 = SETTLE + TONE_PERIODS / tone
         edges = self.edges(data)
-        own, frequency, count = psr.tie_pp(edges["clk_out"], SETTLE, TONE, TONE_PERIODS)
-        ring_own, ring_frequency, _ = psr.tie_pp(edges["ring"], SETTLE, TONE, TONE_PERIODS)
+        own, frequency, count = psr.tie_pp(edges["clk_out"], SETTLE, tone, TONE_PERIODS)
+        ring_own, ring_frequency, _ = psr.tie_pp(edges["ring"], SETTLE, tone, TONE_PERIODS)
         if abs(ring_frequency / frequency - 1) > 1e-4:
             raise BenchError(f"the ring runs at {ring_frequency / 1e6:.2f} MHz and clk_out at "
                              f"{frequency / 1e6:.2f} MHz")
@@ -319,16 +332,16 @@ class Bench:
                 "drift": 1 / late - 1 / early,
                 "swing": np.ptp(data["v(o3p)"][inside]), "power": power}
 
-    def added(self, data, quiet):
+    def added(self, data, quiet, tone=TONE):
         """Added error of clk_out and of the ring against the quiet run."""
         edges = self.edges(data)
         still = self.edges(quiet)
-        clk_out, _, _, count = psr.added_error(edges["clk_out"], still["clk_out"], SETTLE, TONE,
+        clk_out, _, _, count = psr.added_error(edges["clk_out"], still["clk_out"], SETTLE, tone,
                                                TONE_PERIODS)
-        ring, _, _, _ = psr.added_error(edges["ring"], still["ring"], SETTLE, TONE, TONE_PERIODS)
-        own, _, _ = psr.tie_pp(edges["clk_out"], SETTLE, TONE, TONE_PERIODS)
+        ring, _, _, _ = psr.added_error(edges["ring"], still["ring"], SETTLE, tone, TONE_PERIODS)
+        own, _, _ = psr.tie_pp(edges["clk_out"], SETTLE, tone, TONE_PERIODS)
         t = data["time"]
-        inside = (t >= SETTLE) & (t <= SETTLE + TONE_PERIODS / TONE)
+        inside = (t >= SETTLE) & (t <= SETTLE + TONE_PERIODS / tone)
         return {"clk_out": clk_out, "ring": ring, "own": own, "edges": count,
                 "vctrl_pp": np.ptp(data["v(vctrl)"][inside]), "vbp_pp": np.ptp(data["v(vbp)"][inside])}
 

@@ -158,3 +158,50 @@ def period_jitter(edges, t_start, t_stop):
     periods = np.diff(inside)
     alternation = abs(residual[1::2].mean() - residual[0::2].mean())
     return float(periods.max() - periods.min()), float(alternation)
+
+
+# ------------------------------------------------------------------------------
+# Time error after a supply step
+# ------------------------------------------------------------------------------
+
+def step_error(edges, quiet, t_before, t_step, t_stop):
+    """Time error of a stepped run against the quiet run, edge by edge.
+
+    The difference is taken from its mean before the step. Returns a dict of
+    the peak error after the step (s, signed), the peak-to-peak error less its
+    least-squares line from the step to t_stop (s), the settled fractional
+    frequency shift from the slope over the last half of that window, the
+    shift over its third and last quarters, the difference's peak-to-peak before the
+    step (s) and the quiet run's mean frequency (Hz)."""
+    if not t_before < t_step < t_stop:
+        raise ValueError("the window must run from before the step to after it")
+    matched, inside = paired(edges, quiet, t_before, t_stop)
+    difference = matched - inside
+    before = inside < t_step
+    if np.count_nonzero(before) < 8:
+        raise ValueError("fewer than eight edges before the step")
+    after = ~before
+    if np.count_nonzero(after) < 16:
+        raise ValueError("fewer than sixteen edges after the step")
+
+    error = difference[after] - difference[before].mean()
+    times = inside[after]
+    slope, offset = np.polyfit(times, error, 1)
+    residual = error - (offset + slope * times)
+
+    # a slope s in the edge difference is a period (1 + s) times the quiet one
+    def shift(start, stop):
+        part = (times >= start) & (times <= stop)
+        if np.count_nonzero(part) < 8:
+            raise ValueError("fewer than eight edges in a part of the window")
+        rate = np.polyfit(times[part], error[part], 1)[0]
+        return float(1.0 / (1.0 + rate) - 1.0)
+
+    span = t_stop - t_step
+    return {"peak": float(error[np.argmax(np.abs(error))]),
+            "pp": float(residual.max() - residual.min()),
+            "shift": shift(t_step + 0.5 * span, t_stop),
+            "shift_third_quarter": shift(t_step + 0.5 * span, t_step + 0.75 * span),
+            "shift_last_quarter": shift(t_step + 0.75 * span, t_stop),
+            "before_pp": float(np.ptp(difference[before])),
+            "frequency": float((inside.size - 1) / (inside[-1] - inside[0]))}
