@@ -98,7 +98,8 @@ noise-split: $(STAMP) tools
 	@cat build/noise_split_$(CORNER)/spec/noise_split/$(CORNER)/command.log
 
 # the psr bench's open-loop ring and buffer under 2, 10, 25 and 50 MHz tones
-# and a 50 mV step, on the extracted ring core
+# and a 50 mV step, on the extracted ring core; SUPPLY_TONES_MHZ=10,25,50 leaves
+# out the two 2 us decks of the 2 MHz tone
 supply-sweep: $(STAMP) tools $(LAYOUT)
 	$(SIGNOFF) sim $(SWEEPS) supply_sweep --corner $(CORNER) --out build/supply_sweep_$(CORNER)
 	@cat build/supply_sweep_$(CORNER)/spec/supply_sweep/$(CORNER)/command.log

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import importlib.util
+import os
 import sys
 from pathlib import Path
 
@@ -20,15 +21,15 @@ BenchError = bench_module.BenchError
 # Sweep settings
 # ------------------------------------------------------------------------------
 
-TONES_MHZ     = [2, 10, 25, 50]
+# 2 MHz adds the two longest decks, 2 us each
+TONES_MHZ     = [float(tone) for tone in os.environ.get("SUPPLY_TONES_MHZ", "2,10,25,50").split(",")]
 STEP_SIZE     = 50e-3
 STEP_RISE     = 1e-9
 STEP_BEFORE   = 25e-9         # quiet edges ahead of the step, from SETTLE
 STEP_WINDOW   = 200e-9        # error and settled shift read over this
+STEP_NAME     = f"step{STEP_SIZE * 1e3:g}"
 SIGN_OFF_MHZ  = 25            # the quiet run's own figures, over the psr bench's window
-# the 2 MHz pair runs 2 us at 200 steps a cycle, about 40 min of CPU each
-SWEEP_TIMEOUT = 3 * 3600
-GROUPS        = [("quiet", "tone2"), ("tone10", "tone25"), ("step", "tone50")]
+SWEEP_TIMEOUT = 3 * 3600      # wall seconds for a pair of decks
 
 SETTLE = bench_module.SETTLE
 TARGET = bench_module.TARGET
@@ -39,28 +40,50 @@ def step_times():
     return start, start + STEP_WINDOW
 
 
+def lengths():
+    """Run length of each deck (s)."""
+    result = {tone_name(tone): SETTLE + bench_module.TONE_PERIODS / (tone * 1e6) + 3 / TARGET
+              for tone in TONES_MHZ}
+    result["step"] = step_times()[1] + 3 / TARGET
+    result["quiet"] = max(result.values())
+    return result
+
+
+def tone_name(tone):
+    return f"tone{tone:g}"
+
+
+def groups():
+    """Decks in pairs: the quiet run with the slowest tone, then the rest longest first."""
+    length = lengths()
+    slowest = tone_name(min(TONES_MHZ))
+    rest = sorted((name for name in length if name not in ("quiet", slowest)), key=length.get, reverse=True)
+    return [("quiet", slowest)] + [tuple(rest[index:index + 2]) for index in range(0, len(rest), 2)]
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
 def decks(bench, band, vctrl):
-    """Quiet run as long as the slowest tone's, one deck a tone, and the step deck."""
+    """Quiet run as long as the longest, one deck a tone, and the step deck."""
     every = tuple(bench_module.DOMAINS)
-    slowest = min(TONES_MHZ) * 1e6
-    result = {"quiet": bench.ripple("quiet", band, vctrl, every, 0.0, tone=slowest)}
+    result = {"quiet": bench.ripple("quiet", band, vctrl, every, 0.0, tone=min(TONES_MHZ) * 1e6,
+                                    tstop=lengths()["quiet"])}
     for tone in TONES_MHZ:
-        result[f"tone{tone}"] = bench.ripple(f"tone{tone}", band, vctrl, every, tone=tone * 1e6)
+        result[tone_name(tone)] = bench.ripple(tone_name(tone), band, vctrl, every, tone=tone * 1e6)
     start, stop = step_times()
     result["step"] = bench.ripple("step", band, vctrl, every, step=(start, STEP_SIZE, STEP_RISE),
-                                  tstop=stop + 3 / TARGET)
+                                  tstop=lengths()["step"])
     return result
 
 
 def run(bench, band, vctrl, gain):
     """All decks, two at a time, longest first; the quiet run may move vctrl once."""
+    pairs = groups()
     for attempt in ("", "2"):
         lines = decks(bench, band, vctrl)
-        results = bench.ngspice_together({name: lines[name] for name in GROUPS[0]}, SWEEP_TIMEOUT)
+        results = bench.ngspice_together({name: lines[name] for name in pairs[0]}, SWEEP_TIMEOUT)
         still = bench.quiet_figures(results["quiet"], tone=SIGN_OFF_MHZ * 1e6)
         error = still["frequency"] / TARGET - 1
         if abs(error) <= bench_module.TOLERANCE:
@@ -71,7 +94,7 @@ def run(bench, band, vctrl, gain):
         vctrl -= error * TARGET / gain
         print(f"# {still['frequency'] / 1e6:.2f} MHz, vctrl moved to {vctrl:.4f} V", flush=True)
 
-    for group in GROUPS[1:]:
+    for group in pairs[1:]:
         results.update(bench.ngspice_together({name: lines[name] for name in group}, SWEEP_TIMEOUT))
     return vctrl, still, results
 
@@ -95,11 +118,11 @@ def main():
 
     # tones, as the psr bench reads its own
     for tone in TONES_MHZ:
-        added = bench.added(results[f"tone{tone}"], quiet, tone=tone * 1e6)
-        print(f"# tone {tone} MHz: {added['edges']} edges, vctrl {added['vctrl_pp'] * 1e3:.3f} mV pp, "
+        added = bench.added(results[tone_name(tone)], quiet, tone=tone * 1e6)
+        print(f"# tone {tone:g} MHz: {added['edges']} edges, vctrl {added['vctrl_pp'] * 1e3:.3f} mV pp, "
               f"vbp {added['vbp_pp'] * 1e3:.2f} mV pp", flush=True)
-        print(f"tone{tone}_ring_tie_pp_ps = {added['ring'] * 1e12:.2f}")
-        print(f"tone{tone}_tie_pp_ps = {added['clk_out'] * 1e12:.2f}")
+        print(f"{tone_name(tone)}_ring_tie_pp_ps = {added['ring'] * 1e12:.2f}")
+        print(f"{tone_name(tone)}_tie_pp_ps = {added['clk_out'] * 1e12:.2f}")
 
     # step, against the same quiet run
     start, stop = step_times()
@@ -109,11 +132,11 @@ def main():
     print(f"# step: {step['before_pp'] * 1e12:.3f} ps pp against the quiet run before it; "
           f"shift {step['shift_third_quarter'] * 1e6:.0f} ppm over the third quarter of the window, "
           f"{step['shift_last_quarter'] * 1e6:.0f} over the last", flush=True)
-    print(f"step50_before_pp_ps = {step['before_pp'] * 1e12:.3f}")
-    print(f"step50_peak_error_ps = {step['peak'] * 1e12:.1f}")
-    print(f"step50_tie_pp_ps = {step['pp'] * 1e12:.2f}")
-    print(f"step50_shift_ppm = {step['shift'] * 1e6:.0f}")
-    print(f"step50_shift_mhz = {step['shift'] * step['frequency'] / 1e6:.3f}")
+    print(f"{STEP_NAME}_before_pp_ps = {step['before_pp'] * 1e12:.3f}")
+    print(f"{STEP_NAME}_peak_error_ps = {step['peak'] * 1e12:.1f}")
+    print(f"{STEP_NAME}_tie_pp_ps = {step['pp'] * 1e12:.2f}")
+    print(f"{STEP_NAME}_shift_ppm = {step['shift'] * 1e6:.0f}")
+    print(f"{STEP_NAME}_shift_mhz = {step['shift'] * step['frequency'] / 1e6:.3f}")
     print(f"cpu_s = {bench_module.cpu_seconds():.0f}")
 
 
