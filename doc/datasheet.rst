@@ -5189,6 +5189,50 @@ schematic's at tt (1.888 to 2.515 MHz against 1.917 to 2.541), so the pump
 current, R and C1 are kept. Each N lands in a lower band than on the
 schematic, which the band search finds by itself.
 
+Supply sweep on the extracted core
+----------------------------------
+
+``make supply-sweep`` (``benches/supply_sweep.py``, outside CI) puts tones of
+20 mV pp on every supply of the open-loop oscillator and buffer, set up as in
+the ``psr`` bench at 800 MHz, and a 50 mV supply step, and gives the error
+each adds at clk_out against a quiet run from the same start. The table
+below is its run at tt on the extracted core (commit 12b8b64, band 4,
+800.70 MHz, 4765 s of CPU). The 2 MHz tone, which needs about 105 minutes
+of CPU a deck, and the ss and ff corners were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Disturbance
+     - at clk_out
+     - at the ring
+   * - none (quiet run's own TIE, 25 MHz window)
+     - 7.51 ps pp
+     -
+   * - 10 MHz, 20 mV pp
+     - 20.90 ps pp
+     - 21.78 ps pp
+   * - 25 MHz, 20 mV pp (the psr row)
+     - 7.92 ps pp
+     - 9.64 ps pp
+   * - 50 MHz, 20 mV pp
+     - 4.00 ps pp
+     - 6.75 ps pp
+   * - 50 mV step in 1 ns, error about its trend 50 to 250 ns after
+     - 56.32 ps pp
+     -
+   * - 50 mV step, peak error and frequency shift
+     - -393.1 ps, +1424 ppm
+     -
+
+The open-loop error falls with the tone's frequency, as the phase
+integrates a frequency modulation. The step's frequency shift is not settled
+in the window: over 25 ns slices it falls from 2837 to 1053 ppm, while vbp
+follows the supply and vctrl's kick has decayed, so the slow part lies in
+the bias or the ring bias. In the closed loop the 2 to 4 MHz bandwidth
+removes most of these open-loop errors below 10 MHz.
+
 SKY130 adaptation
 =================
 
