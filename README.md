@@ -137,6 +137,7 @@ off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 | `make cosim-check` | the d_cosim wrapper of the logic in a small ngspice deck |
 | `make noise-split` | the ring bias's part of the jitter estimate by device at `CORNER` (default tt), outside sign-off |
 | `make loop-logic` | the loop bench with the logic under d_cosim driving the codes, hold and gate (`CORNER=tt`), outside sign-off |
+| `make supply-sweep` | the open-loop oscillator and buffer under 2, 10, 25 and 50 MHz supply tones and a 50 mV step at `CORNER`, outside sign-off (`SUPPLY_TONES_MHZ` picks tones) |
 | `make tuning` | ring-core tuning curves of all 32 bands (`doc/tuning.png`), outside sign-off |
 | `make -j8 crossings` | each block bench at the crossings of the specification's ranges, outside sign-off |
 | `make behave` | the behavioural loop and its linear AC deck |
