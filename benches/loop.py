@@ -504,6 +504,31 @@ def reveal(band, vctrl, attempt, delay, state):
     raise BenchError(f"align{attempt}: no two whole fb periods after {SETTLE_TOP * 1e9:.0f} ns")
 
 
+def next_preset(seen, kvco, target=TARGET):
+    """The next vctrl preset from the (vctrl, frequency) pairs counted so far, and the gain used.
+
+    The gain is the block runs' kvco until two presets have been counted, then the whole
+    top's own secant through the last two when it is positive and within a factor of 4 of
+    kvco: on the drawn core at ss the tuning curve bends near 800 MHz, and the whole top
+    ran at 2.5 times the block fit's slope there, so that a step on kvco alone overshot
+    and each preset missed further. Once presets lie on both sides of the target, the next
+    one stays inside the nearest pair that brackets it (halfway when the step leaves it)."""
+    vctrl, frequency = seen[-1]
+    slope = kvco
+    if len(seen) >= 2 and seen[-1][0] != seen[-2][0]:
+        measured = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
+        if 0.25 * kvco < measured < 4 * kvco:
+            slope = measured
+    proposal = vctrl + (target - frequency) / slope
+    below = [v for v, f in seen if f < target]
+    above = [v for v, f in seen if f > target]
+    if below and above:
+        low, high = max(below), min(above)
+        if low < high and not low < proposal < high:
+            proposal = 0.5 * (low + high)
+    return proposal, slope
+
+
 def alignment(band, vctrl, kvco, state):
     """Preset vctrl until the whole top runs within FREQ_TOL of 800 MHz; also the gain used.
 
@@ -518,17 +543,12 @@ def alignment(band, vctrl, kvco, state):
         print(f"# align{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e6:.4f} MHz ({error * 100:+.4f}%), "
               f"fb edges {np.round(edges * 1e9, 3).tolist()} ns", flush=True)
         seen.append((vctrl, frequency))
-        # the whole top's own gain once two presets have been counted
-        slope = kvco
-        if len(seen) >= 2 and seen[-1][0] != seen[-2][0]:
-            measured = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
-            if 0.5 * kvco < measured < 2 * kvco:
-                slope = measured
+        following, slope = next_preset(seen, kvco)
         if abs(error) <= FREQ_TOL:
             return vctrl, error, edges, delay, slope
         if best is None or abs(error) < abs(best[1]):
             best = (vctrl, error, edges, delay, slope)
-        vctrl += (TARGET - frequency) / slope
+        vctrl = following
     if best is not None and abs(best[1]) <= START_TOL:
         print(f"# align: no preset within {FREQ_TOL * 100:.2f}%; the nearest, {best[0]:.5f} V at "
               f"{best[1] * 100:+.4f}%, is within {START_TOL * 100:.2f}%", flush=True)
