@@ -3664,25 +3664,38 @@ the typical schematic span, which leaves less margin for extraction at ss.
 Coarse array
 ------------
 
-Each code bit drives its enable line through two inverters. The first is
-minimum size, so a code input loads its driver by about 2.5 fF, and its
-output (``cb``) also drives the units' keeper gates, about 1 fF a unit. The
-second grows with the switch gates.
+Each code bit drives its enable line (``en``) through two inverters. The
+first drives ``cb``, which carries the units' keeper gates, about 1 fF a unit,
+and the second the switch gates. As drawn, the two lines of a bit run side by
+side across every row of its units, and most of their load is wire: bit 4's
+``cb`` line carries 856.9 fF and its ``en`` line 773.6 fF, of which 369 fF lies
+between the two. A first stage at the minimum size let ``cb4`` fall in about
+8 ns, and the ring ran erratically for 15 ns after a band step (section "The
+ring core drawn: failures and fixes" of the failures document), so the first
+stage of bits 2 to 4 is sized for the drawn line. Bit 4's code input is then
+about 10 fF.
 
-=====  ===========  ============================  =========================
-Bit    Units, all   Output stage NMOS / PMOS W    Enable line wire estimate
-       pairs        (um, L 0.15)
-=====  ===========  ============================  =========================
-c0     3            0.42 / 0.84                   2.4 fF
-c1     6            0.42 / 0.84                   4.8 fF
-c2     12           1 / 2                         9.6 fF
-c3     24           2 / 4                         19.2 fF
-c4     48           4 / 8                         38.4 fF
-=====  ===========  ============================  =========================
+=====  ===========  ==============  ==============  ======================
+Bit    Units, all   First stage     Output stage    ``cb`` / ``en`` line,
+       pairs        NMOS / PMOS W   NMOS / PMOS W   extracted (fF)
+                    (um, L 0.15)    (um, L 0.15)
+=====  ===========  ==============  ==============  ======================
+c0     3            0.42 / 0.84     0.42 / 0.84     85.2 / 90.1
+c1     6            0.42 / 0.84     0.42 / 0.84     148.1 / 136.8
+c2     12           0.84 / 1.68     1 / 2           250.8 / 229.2
+c3     24           1 / 2           2 / 4           453.7 / 412.1
+c4     48           2 / 4           4 / 8           856.9 / 773.6
+=====  ===========  ==============  ==============  ======================
 
-The coarse array also carries an estimated 8 fF of trunk wiring on each ring
-node, and the fine array 2 fF. These estimates cover the arrays' own wiring
-only.
+Line loads from ``signoff extract signoff/ringcore.toml ringcore`` on commit
+0f34d62, each the sum of the extracted capacitances on the net. In a duty-bench
+deck at tt (band 5 to 25 at 15 ns, nominal sample), ``en4`` rises between 16.3
+and 18.5 ns, and the ring's period is within 0.3% of its settled 2.725 ns by
+26 ns.
+
+The schematic carries no wire loads: the benches simulate the extracted
+core, where each ring node carries 167 to 182 fF of drawn wiring (section
+Ring core layout).
 
 Fine array drivers and the hold bypass
 --------------------------------------

@@ -1439,3 +1439,30 @@ benches on its extracted netlist.
      - The 400 MHz window starts 20 ns after the step: 49.05 to 49.46% at tt
        and 48.05 to 49.03% at ff on the nominal sample. The CI run was
        stopped and started again.
+   * - Band steps on the extracted core: for about 15 ns after a
+       twenty-unit step the ring ran erratically (duty deck at tt, band 5
+       to 25: periods of 1.0 to 3.0 ns); the psr bench's band scan read
+       the bands out of order; the osc bench retried its band steps (2488 s
+       of CPU at tt); at ss the loop bench's presets read the whole top
+       17.3% below 800 MHz.
+     - The code drivers' first stage (0.42 um NMOS, 0.84 um PMOS) was sized
+       for the schematic's cb load of about 50 fF. As drawn, bit 4's cb line
+       carries 856 fF and its en line 774 fF (407 and 334 fF to vss, 369 fF
+       between the two lines, which run side by side across every row). cb4
+       fell in about 8 ns and en4 followed it, 5 ns late, so the units sat
+       half switched and starved the ring.
+     - The first stage of bits 2, 3 and 4 widened to 0.84/1.68, 1/2 and
+       2/4 um (commit 0f34d62). In the same deck en4 now rises between 16.3
+       and 18.5 ns after a step at 15 ns, and the period is within 0.3% of
+       its settled value 11 ns after the step (2.726 ns against 2.725 ns).
+   * - Loop bench at ss on the extracted core, after the driver fix: the
+       presets went 819.8, 770.0, 844.5, 732.7 and 895.4 MHz, each further
+       from 800 MHz.
+     - The block runs' tuning fit gave 215.7 MHz/V at the preset, and the
+       whole top ran at 542 MHz/V there, outside the factor of 2 within
+       which the bench took its own secant; each step on the block gain
+       overshot 1.5 times further.
+     - The secant through the last two presets is taken within a factor of
+       4 of the block gain, and once presets lie on both sides of 800 MHz
+       the next one stays inside the nearest bracketing pair
+       (``next_preset``, with tests in ``tests/test_loop_align.py``).
