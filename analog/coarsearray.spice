@@ -10,16 +10,19 @@
 * Code drivers
 * ------------------------------------------------------------------------------
 * Two inverters a bit. The output stage grows with the load of the two 3 um
-* switches a unit, and the first stage with the cb line: the keepers hang on
-* it at about 1 fF a unit, and the drawn lines add most of the load. Bit 4's
-* cb line carries 856 fF and its en line 774 fF as extracted (407 and 334 fF
-* to vss, 369 fF between the two, which run side by side across every row).
-* With a 0.42 um first stage, cb4 fell in about 8 ns and en4 followed it, so
-* for 8 ns after a band step the units sat half switched and the ring ran
-* erratically. The first stage of bits 2 to 4 is sized for the drawn line;
-* bit 4's code input is then about 10 fF. cb leads en by one inverter, so
-* the followers lift the plates of a bit that switches off first. Bit 4 draws
-* about 6 mA peak from vdd at ss while it switches.
+* switches a unit, and the first stage's NMOS with the cb line: the keepers
+* hang on it at about 1 fF a unit, and the drawn lines add most of the load.
+* Bit 4's cb line carries 857 fF and its en line 774 fF as extracted (407
+* and 334 fF to vss, 369 fF between the two, which run side by side across
+* every row). With a 0.42 um NMOS, cb4 fell in about 8 ns and en4 followed
+* it, so for 8 ns after a band step the units being switched on sat half on
+* and the ring ran erratically. The first stage's PMOS stays at 0.84 um: cb
+* rises over several ns, and the followers, whose gates are on cb, lift the
+* plates of a bit that switches off at that pace. With cb rising in about
+* 1 ns (a 4 um PMOS), the plates of all 31 units rose at once and the ring
+* stopped for 10 ns at ss after a step from band 31 to band 0. cb leads en
+* by one inverter, so en falls as cb passes mid-rail, before the plates
+* rise. Bit 4's code input is about 10 fF.
 xdn0a  cb0   c0    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xdp0a  cb0   c0    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xdn0b  en0   cb0   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
@@ -31,17 +34,17 @@ xdn1b  en1   cb1   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  
 xdp1b  en1   cb1   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 
 xdn2a  cb2   c2    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.84  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xdp2a  cb2   c2    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=1.68  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
+xdp2a  cb2   c2    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
 xdn2b  en2   cb2   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdp2b  en2   cb2   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=2  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 xdn3a  cb3   c3    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdp3a  cb3   c3    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=2  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdp3a  cb3   c3    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
 xdn3b  en3   cb3   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=2  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xdp3b  en3   cb3   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 xdn4a  cb4   c4    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=2  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xdp4a  cb4   c4    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xdp4a  cb4   c4    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
 xdn4b  en4   cb4   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xdp4b  en4   cb4   vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=8  ad=2.32  as=2.32  pd=16.58  ps=16.58
 

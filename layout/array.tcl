@@ -11,9 +11,9 @@ namespace eval rc::array {
     variable stages {
         0 {0.42 0.84 0.42 0.84}
         1 {0.42 0.84 0.42 0.84}
-        2 {0.84 1.68 1    2}
-        3 {1    2    2    4}
-        4 {2    4    4    8}
+        2 {0.84 0.84 1    2}
+        3 {1    0.84 2    4}
+        4 {2    0.84 4    8}
     }
 
     # Each node-pair column stands over its ring stage, n trunk left of p,
