@@ -3672,8 +3672,13 @@ side across every row of its units, and most of their load is wire: bit 4's
 between the two. A first stage at the minimum size let ``cb4`` fall in about
 8 ns, and the ring ran erratically for 15 ns after a band step (section "The
 ring core drawn: failures and fixes" of the failures document), so the first
-stage of bits 2 to 4 is sized for the drawn line. Bit 4's code input is then
-about 10 fF.
+stage's NMOS of bits 2 to 4 is sized for the drawn line and ``en`` rises
+within about 2 ns. Its PMOS stays at 0.84 um: ``cb`` rises over several ns,
+and the followers on ``cb`` lift the plates of a bit that switches off at
+that pace. With a 4 um PMOS the plates of all 31 units rose within about a
+nanosecond and the ring stopped for 10 ns at ss after a step from band 31 to
+band 0; at 0.84 um it runs through the same step and reaches its new period
+within 13 ns. Bit 4's code input is about 10 fF.
 
 =====  ===========  ==============  ==============  ======================
 Bit    Units, all   First stage     Output stage    ``cb`` / ``en`` line,
@@ -3682,16 +3687,19 @@ Bit    Units, all   First stage     Output stage    ``cb`` / ``en`` line,
 =====  ===========  ==============  ==============  ======================
 c0     3            0.42 / 0.84     0.42 / 0.84     85.2 / 90.1
 c1     6            0.42 / 0.84     0.42 / 0.84     148.1 / 136.8
-c2     12           0.84 / 1.68     1 / 2           250.8 / 229.2
-c3     24           1 / 2           2 / 4           453.7 / 412.1
-c4     48           2 / 4           4 / 8           856.9 / 773.6
+c2     12           0.84 / 0.84     1 / 2           250.8 / 229.2
+c3     24           1 / 0.84        2 / 4           453.7 / 412.1
+c4     48           2 / 0.84        4 / 8           856.9 / 773.6
 =====  ===========  ==============  ==============  ======================
 
 Line loads from ``signoff extract signoff/ringcore.toml ringcore`` on commit
-0f34d62, each the sum of the extracted capacitances on the net. In a duty-bench
-deck at tt (band 5 to 25 at 15 ns, nominal sample), ``en4`` rises between 16.3
-and 18.5 ns, and the ring's period is within 0.3% of its settled 2.725 ns by
-26 ns.
+0f34d62, each the sum of the extracted capacitances on the net. Scratch decks
+on the extracted core of c416473, taken from the benches' own decks: the
+duty deck at tt (nominal sample, band 5 to 25 at 15 ns) settles to a 2.647 ns
+period by 26 ns and then lengthens by 2.6% over the next 14 ns, as the
+plates of bit 2 creep; the osc bench's fine-code deck at ss (band 31 to 0
+at 22.2 ns, fine code 0, vmid) passes 3.69, 2.62, 2.13 and 1.57 ns periods
+and runs at 0.82 ns from 35 ns.
 
 The schematic carries no wire loads: the benches simulate the extracted
 core, where each ring node carries 167 to 182 fF of drawn wiring (section

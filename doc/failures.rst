@@ -1452,9 +1452,17 @@ benches on its extracted netlist.
        fell in about 8 ns and en4 followed it, 5 ns late, so the units sat
        half switched and starved the ring.
      - The first stage of bits 2, 3 and 4 widened to 0.84/1.68, 1/2 and
-       2/4 um (commit 0f34d62). In the same deck en4 now rises between 16.3
-       and 18.5 ns after a step at 15 ns, and the period is within 0.3% of
+       2/4 um (commit 0f34d62). In the same deck en4 then rose between 16.3
+       and 18.5 ns after a step at 15 ns, and the period was within 0.3% of
        its settled value 11 ns after the step (2.726 ns against 2.725 ns).
+       But at ss, after a step from band 31 to band 0 (osc bench, fine code
+       0), the followers lifted the plates of all 31 units within about a
+       nanosecond, the ring stopped for 10 ns and clk_out for 19 ns. The
+       PMOS went back to 0.84 um (commit c416473): cb falls fast, so the
+       units switched on are on within about 2 ns, and cb rises over several
+       ns, so the plates of the units switched off rise at that pace; the
+       same ss step now runs through 3.69, 2.62, 2.13 and 1.57 ns periods to
+       0.82 ns.
    * - Loop bench at ss on the extracted core, after the driver fix: the
        presets went 819.8, 770.0, 844.5, 732.7 and 895.4 MHz, each further
        from 800 MHz.
