@@ -60,10 +60,17 @@ check: test signoff pending
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
+# signoff starts its runs in the order of the rows, one a core: the three loop
+# runs, the longest (about an hour of CPU at ff on the extracted core), would
+# wait behind the osc, psr and model runs and the 60 duty samples. With one
+# and a half runs a core they start within about 15 minutes, and each ngspice
+# run still takes one thread (about 1 GB each).
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: $(STAMP) tools $(LAYOUT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 pending:
