@@ -547,7 +547,12 @@ figure it prints names its run. It works in the steps below.
    (16 ck periods, which repeats the dividers' load pattern) that ends on an
    unanswered fb edge, and is checked against the whole fb period half a
    period earlier. The preset is then moved by the frequency error over the
-   gain.
+   gain: the block runs' Kvco for the first move, then the whole top's own
+   secant through its last two presets (within a factor of 4 of Kvco), and
+   once presets lie on both sides of 800 MHz the next stays between the
+   nearest two. On the extracted core at ss the tuning curve bends near
+   800 MHz and the whole top ran at 542 MHz/V against the block fit's
+   215.7 MHz/V, so moves on Kvco alone overshot further each time.
 4. Warm run. From the start state the closed loop runs 16 locked reference
    cycles at the detector's static error (from a detector and pump deck,
    errors of -100 to +100 ps). Its node voltages at the end are saved. Started
