@@ -266,19 +266,18 @@ The table below gives every row of the specification at the typical, slow
 and fast corners, and after it the project's own rows. tt is 1.8 V and 27 C,
 ss is 1.71 V and 125 C with resistors and capacitors high, and ff is 1.89 V
 and -40 C with resistors and capacitors low. The 23 binding rows come first
-and the 2 stretch rows last. Each figure comes from one ``signoff sim
-signoff/scivane.toml BENCH --corner C`` run of its bench on the split-tail
-ring core, the duty rows over 20 mismatch samples a corner. The loop figures
-at tt and ff and the psr, model and replica figures are from commit 66fa322,
-the loop figures at ss from 25168b1, the osc figures from
-25168b1 and the duty figures from 23e37a8, whose netlists differ from 66fa322
-only in the replica amplifier's input pair and the start-up bypasses (off once
-the bias is up), and the logic figures from 96f4fff. Transistor figures are
-from the schematic with junction areas and estimated wire loads, nothing
-extracted. Model figures come from the phase-domain model with block
-parameters measured in the same run, and the jitter is an estimate. Every row
-that misses stands in ``signoff/pending`` with its best figure. The sections
-below give each bench's figures with their runs.
+and the 2 stretch rows last. The ring core is drawn, and every transistor
+figure simulates its extracted netlist (capacitance only) with the other
+blocks as schematics with junction areas. Unless the Run column says
+otherwise, each figure is from the clean-clone CI run of commit c2335c0,
+the duty rows over 20 mismatch samples a corner. In that run the osc bench at
+tt and ff passed its former 60-minute time-out and was stopped; those range
+figures come from ``signoff sim signoff/scivane.toml osc --corner C`` runs
+named in the Run column. Model figures come from the phase-domain model with
+block parameters measured on the same netlists at the same corner, and the
+jitter is an estimate. Every row that misses stands in ``signoff/pending``
+with its best figure. The sections below give each bench's figures with
+their runs.
 
 .. list-table::
    :header-rows: 1
@@ -503,16 +502,14 @@ runs each corner with its crossing.
      - 68.3
      - schematic, replica bench, with the crossing
 
-Each run is ``signoff sim signoff/scivane.toml BENCH --corner CORNER``. The
-logic figures are from ``signoff sim signoff/scivane.toml logic``, which has
-no corners.
+The logic figures are from the same CI run; the logic bench has no corners.
 
 The loop's lock is judged on the movement still to come against R C1
 (section Closed transistor loop), and the psr figure is the error added by
 the tone against a quiet run from the same start (section Supply rejection
-bench). The jitter row misses at ss, lock and the reference spur are not met
-at ss (section Closed transistor loop), and the stock OpenROAD flow has not
-been run on the logic.
+bench). The jitter row misses at ss, lock is not met at ss and no spur is
+printed there (section Closed transistor loop), and the stock OpenROAD flow
+has not been run on the logic.
 
 Closed transistor loop
 ======================
@@ -607,151 +604,120 @@ for the whole top, 120 s for the start deck's operating point) by a kernel
 CPU limit, or at three times that in wall time. ``cpu_s`` is the CPU time of
 the bench and all its ngspice runs.
 
-The bench gave the figures below, each from ``signoff sim
-signoff/scivane.toml loop --corner C`` (schematic) on commit 66fa322 at tt and
-ff, and on 25168b1 at ss, whose netlists differ only in the replica
-amplifier's input pair and the start-up bypasses. The ss run on 66fa322 did
-not align: its presets alternated between +0.018% and -0.020% around 800 MHz
-against the bench's 0.01%, so the bench now takes the nearest preset when it
-lies within the 0.02% start in lock that the bench is defined with.
+The bench gave the figures below on the extracted ring core, in the
+clean-clone CI run of commit c2335c0 (``signoff run signoff/scivane.toml`` at
+one and a half runs a core, so ``cpu_s`` is under load).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss
      - ff
-     - Run
-   * - ``band``, ``kvco_mhz_per_v``
-     - 7, 433.2
-     - 2, 383.4
-     - 12, 662.4
-     - oscillator runs
-   * - ``vctrl_preset`` (V)
-     - 0.93537
-     - 0.85089
-     - 0.93454
-     - alignment
-   * - ``start_frequency_error_pct``
-     - -0.0031
-     - 0.0037
-     - 0.0066
-     - alignment
-   * - ``static_error_ps``, ``detector_gain_ua``
-     - 9.89, 11.846
-     - 6.49, 9.9
-     - 25.68, 14.378
-     - detector and pump deck
-   * - ``icp_ua``, ``rc1_ns``
-     - 10.028, 920.0
-     - 7.989, 1238.5
-     - 12.570, 678.6
-     - block runs
-   * - ``kvco_step_mhz_per_v``, ``kvco_pole_mhz``
-     - 562.0, 26.2
-     - 540.9, 18.9
-     - 695.6, 33.6
-     - block runs
-   * - ``divider_delay_ps``
+   * - band
+     - 4
+     - 1
+     - 9
+   * - kvco_mhz_per_v (block fit)
+     - 533.7
+     - 215.8
+     - 651.3
+   * - vctrl_preset (V)
+     - 0.87640
+     - 0.90180
+     - 0.93870
+   * - start_frequency_error_pct
+     - 0.0040
+     - 0.0075
+     - -0.0022
+   * - detector_gain_ua / static_error_ps
+     - 11.790 / 17.60
+     - 9.980 / 1.34
+     - 14.375 / 25.07
+   * - icp_ua
+     - 10.023
+     - 7.989
+     - 12.571
+   * - rc1_ns
+     - 920.0
+     - 1238.5
+     - 678.6
+   * - kvco_step_mhz_per_v / kvco_pole_mhz
+     - 594.8 / 25.7
+     - 508.2 / 19.2
+     - 661.8 / 33.3
+   * - divider_delay_ps
      - 381
      - 502
      - 303
-     - block runs
-   * - ``warm_error_ps``, ``warm_static_error_ps``
-     - -10.50, -8.30
-     - 3.28, -19.41
-     - 60.26, 15.05
-     - warm run
-   * - ``lock_run_locked``
+   * - run 2: settle_locked / settle_remaining_ps
+     - 1 / -1.98
+     - 1 / -5.36
+     - 1 / -0.54
+   * - run 2: settling_ns / peak_error_ps
+     - 819.6 / 105.2
+     - 848.8 / 108.5
+     - 746.0 / 106.8
+   * - run 2: settle_level_ps
+     - 17.65
+     - 1.96
+     - 24.53
+   * - warm_static_error_ps (run 1's start)
+     - -5.07
+     - -23.31
+     - 8.05
+   * - run 1: lock_run_locked / remaining_ps
+     - 1 / 8.06
+     - 0 / 15.55
+     - 1 / -5.62
+   * - run 1: start / final error (ps)
+     - -3.89 / 16.59
+     - -21.27 / -22.69
+     - 20.04 / 0.32
+   * - step_correction
+     - 1
+     - 1
+     - 1
+   * - spur_dbc
+     - -61.94
+     - not printed
+     - -61.74
+   * - power_mw
+     - 10.12
+     - not printed
+     - 13.17
+   * - model_settling_ns / settling_error_pct
+     - 865.9 / 5.64
+     - 869.3 / 2.42
+     - 798.0 / 6.96
+   * - model_peak_error_ps / peak_error_pct
+     - 108.2 / 2.85
+     - 113.0 / 4.10
+     - 110.2 / 3.22
+   * - locked
      - 1
      - 0
      - 1
-     - run 1, transistors
-   * - ``remaining_ps`` (limit 10), ``level_ps``
-     - -2.6307, -10.3549
-     - 15.2636, -37.5767
-     - 7.85412, -0.0755466
-     - run 1
-   * - ``start_error_ps``, ``final_error_ps``
-     - -8.40789, -13.6145
-     - -19.1776, -19.7052
-     - 37.2854, 10.4673
-     - run 1
-   * - ``step_ps``, ``step_correction``
-     - 994.034, 1
-     - 984.898, 1
-     - 1011.24, 1
-     - run 1
-   * - ``carrier_mhz``
-     - 800.001
-     - not printed
-     - 800.001
-     - run 1
-   * - ``spur_dbc`` (limit -32)
-     - -53.3311
-     - not printed
-     - -61.6461
-     - run 1
-   * - ``power_mw`` (limit 12 at tt)
-     - 10.5029
-     - not printed
-     - 13.1083
-     - run 1
-   * - ``settle_locked``, ``settle_remaining_ps``
-     - 1, -2.03495
-     - 1, -4.99474
-     - 1, -0.517969
-     - run 2, behavioural ring and dividers
-   * - ``settle_level_ps``
-     - 10.0431
-     - 7.01991
-     - 25.0845
-     - run 2
-   * - ``settling_ns``, ``peak_error_ps``
-     - 884.391, 105.898
-     - 757.568, 113.017
-     - 703.103, 105.476
-     - run 2
-   * - ``model_settling_ns``, ``model_peak_error_ps``
-     - 920.9, 107.2
-     - 789.5, 118.3
-     - 758.0, 109.1
-     - model
-   * - ``settling_error_pct`` (limit 20)
-     - 4.12
-     - 4.21
-     - 7.81
-     - model against run 2
-   * - ``peak_error_pct`` (limit 20)
-     - 1.25
-     - 4.72
-     - 3.48
-     - model against run 2
-   * - ``locked``
-     - 1
-     - 0
-     - 1
-     - runs 1 and 2
-   * - ``cpu_s``
-     - 1523
-     - 1261
-     - 2206
-     - whole bench
+   * - cpu_s
+     - 2054
+     - 1804
+     - 2928
 
-At tt and ff every loop row is met. At ss run 1 is judged unlocked: its last
-20 errors wander between -17.0 and -22.0 ps after a restart at -19.18 ps, and
-the fit with R C1 extrapolates a movement of 15.26 ps still to come, over the
-10 ps bound, so the run prints no spur and no power and the lock and ref_spur
-rows stand in ``signoff/pending``. The settling run at ss is locked and the
-model agrees with it within 4.21% and 4.72%. The logic in the loop at tt is in
-section The logic in the transistor loop.
-
-Run 1 does not start at run 2's static error. At ff the whole top rests at
-66.6 ps (a run started cold from the operating point, commit 396536f) against
-run 2's 24.4 ps, so run 2's level is not the whole top's, and it is printed
-as ``settle_level_ps`` only. The warm run gives the whole top's own rest.
+At tt and ff every loop row is met. At ss run 1 is judged unlocked: it starts
+at -21.27 ps, ends at -22.69 ps, and the fit with R C1 extrapolates 15.55 ps
+still to come against the 10 ps bound, so the run prints no spur and no power
+and the lock and ref_spur rows stand in ``signoff/pending``. The settling run
+is locked at every corner, and the model agrees with it within 6.96% on
+settling and 4.10% on peak error. The judgement of run 1 is near its bound:
+single runs of commit 0f34d62, whose core differs only in a band step, read
+10.92 ps at tt and 31.60 ps at ff. Run 1 starts at the static error that the
+warm run estimates from the mean of vctrl less the R-C1 node, and a 1 ps
+error there is only 0.014 mV (at tt -5.07 ps, against 17.60 ps from the
+detector run and 17.65 ps where run 2 settles), so the start can sit tens of
+picoseconds off the whole top's rest. The logic in the loop at tt is in
+section The logic in the transistor loop (on the schematic core).
 
 Earlier design
 --------------

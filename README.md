@@ -40,17 +40,17 @@ under 0.3 us.
 
 The table below gives every row of the specification at the three sign-off
 corners (tt 1.8 V 27 C; ss 1.71 V 125 C with resistors and capacitors high; ff
-1.89 V -40 C with both low), and after it the project's own rows. Transistor
-figures are from the schematic (junction areas and estimated wire loads;
-nothing is extracted yet), model figures from the phase-domain model with
-block parameters measured at the same corner. Each figure comes from one
-`signoff sim signoff/scivane.toml BENCH --corner C` run of its bench on the
-split-tail ring core and its quiet bias, duty over 20 mismatch samples a
-corner: the loop rows at tt and ff and the psr, model, replica rows from
-commit 66fa322, the loop rows at ss from 25168b1, the osc rows
-from 25168b1 and the duty rows from 23e37a8 (their netlists differ from
-66fa322 only in the replica amplifier's input pair and the start-up bypasses,
-which are off once the bias is up), and the logic rows from 96f4fff. The loop
+1.89 V -40 C with both low), and after it the project's own rows. The ring
+core (ring, both capacitor arrays and the fine drivers) is drawn, and every
+transistor figure below simulates its extracted netlist (capacitance only);
+the other blocks are schematics with junction areas. Model figures come from
+the phase-domain model with block parameters measured on the same netlists at
+the same corner. Unless the Source column says otherwise, each figure is from
+the clean-clone CI run of commit c2335c0 (`.ci/run`, `signoff run
+signoff/scivane.toml` at one and a half runs a core), duty over 20 mismatch
+samples a corner. In that run the osc bench at tt and ff passed its former
+60-minute time-out and was stopped, so those range figures come from
+`signoff sim signoff/scivane.toml osc --corner C` runs of OSC_COMMIT. The loop
 judges lock by the movement still to come against R C1, and an unlocked run
 prints no spur or power. The psr figure is the error added by the tone
 against a quiet run from the same start. The [datasheet](doc/datasheet.rst)
@@ -59,39 +59,44 @@ impulse-sensitivity runs, not a measurement.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | `osc.f_low_mhz` | at most 400 MHz | 286.79 | 218.31 | 357.14 | schematic, osc bench |
-| range_high | `osc.f_high_mhz` | at least 800 MHz | 1346.5 | 1052.1 | 1693.5 | schematic, osc bench |
-| band_overlap | `osc.overlap_min_pct` | at least 10 % | 65.83 | 61.11 | 72.37 | schematic, osc bench |
-| supply_jitter | `psr.tie_pp_ps` | at most 25 ps pp | 5.66 | 8.41 | 12.18 | schematic, psr bench (added error) |
-| jitter | `model.jitter_rms_ps` | at most 14 ps rms | 13.21 (estimate) | 16.65 (estimate) | 11.92 (estimate) | model estimate |
-| relock | `model.relock_us` | at most 10 us | 9.188 | 9.420 | 9.188 | model, logic in Icarus |
-| bandwidth_low | `model.bw_min_mhz` | at least 1 MHz | 1.917 | 1.804 | 2.349 | model |
-| bandwidth_high | `model.bw_max_mhz` | at most 4 MHz | 2.541 | 2.100 | 3.883 | model |
-| peaking | `model.peaking_max_db` | at most 2 dB | 1.103 | 0.954 | 1.212 | model |
-| duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.79 | 48.23 | 46.78 | schematic, duty bench |
-| duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 50.84 | 52.47 | 49.82 | schematic, duty bench |
-| lock_typical | `loop.locked` | 1 at tt | 1 (remaining -2.63 ps) | tt only | tt only | schematic, loop bench, one `signoff sim` run a corner |
-| lock | `loop.locked` | 1 | 1 (remaining -2.63 ps) | 0 (remaining 15.26 ps) | 1 (remaining 7.85 ps) | schematic, loop bench, one `signoff sim` run a corner |
-| ref_spur | `loop.spur_dbc` | at most -32 dBc | -53.33 | not measured | -61.65 | schematic, loop bench, one `signoff sim` run a corner |
-| power | `loop.power_mw` | at most 12 mW at tt | 10.503 | tt only | tt only | schematic, loop bench, one `signoff sim` run a corner |
-| model_settling | `loop.settling_error_pct` | at most 20 % | 4.12 | 4.21 | 7.81 | model against the settling run, loop bench |
-| model_peak_phase | `loop.peak_error_pct` | at most 20 % | 1.25 | 4.72 | 3.48 | model against the settling run, loop bench |
+| range_low | `osc.f_low_mhz` | at most 400 MHz | OSC_TT_LOW | 193.85 | OSC_FF_LOW | extracted, osc bench |
+| range_high | `osc.f_high_mhz` | at least 800 MHz | OSC_TT_HIGH | 953.23 | OSC_FF_HIGH | extracted, osc bench |
+| band_overlap | `osc.overlap_min_pct` | at least 10 % | OSC_TT_OV | 74.86 | OSC_FF_OV | extracted, osc bench |
+| supply_jitter | `psr.tie_pp_ps` | at most 25 ps pp | 7.92 | 11.51 | 10.29 | extracted, psr bench (added error) |
+| jitter | `model.jitter_rms_ps` | at most 14 ps rms | 13.16 (estimate) | **16.43** (estimate) | 11.45 (estimate) | model estimate |
+| relock | `model.relock_us` | at most 10 us | 9.188 | 9.460 | 9.188 | model, logic in Icarus |
+| bandwidth_low | `model.bw_min_mhz` | at least 1 MHz | 1.888 | 1.743 | 2.233 | model |
+| bandwidth_high | `model.bw_max_mhz` | at most 4 MHz | 2.515 | 2.135 | 3.319 | model |
+| peaking | `model.peaking_max_db` | at most 2 dB | 1.112 | 0.970 | 1.243 | model |
+| duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.68 | 49.53 | 47.31 | extracted, duty bench |
+| duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 50.54 | 52.02 | 50.27 | extracted, duty bench |
+| lock_typical | `loop.locked` | 1 at tt | 1 (remaining 8.06 ps) | tt only | tt only | extracted, loop bench |
+| lock | `loop.locked` | 1 | 1 (remaining 8.06 ps) | **0** (remaining 15.55 ps) | 1 (remaining -5.62 ps) | extracted, loop bench |
+| ref_spur | `loop.spur_dbc` | at most -32 dBc | -61.94 | **not printed** (unlocked) | -61.74 | extracted, loop bench |
+| power | `loop.power_mw` | at most 12 mW at tt | 10.12 | tt only | tt only | extracted, loop bench |
+| model_settling | `loop.settling_error_pct` | at most 20 % | 5.64 | 2.42 | 6.96 | model against the settling run, loop bench |
+| model_peak_phase | `loop.peak_error_pct` | at most 20 % | 2.85 | 4.10 | 3.22 | model against the settling run, loop bench |
 | logic_bench | `logic.failures` | 0 | 0 | no corner | no corner | logic bench, model plant |
 | logic_cases | `logic.cases` | at least 20 | 97 | no corner | no corner | logic bench |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 | no corner | no corner | logic bench in Icarus |
-| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | not built |  |  | stock flow |
-| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | not built |  |  | stock flow |
-| flow_routing | `flow.violations` | 0 | not built |  |  | stock flow |
-| supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 5.66 | 8.41 | 12.18 | schematic, psr bench (added error) |
-| jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 13.21 (estimate) | 16.65 (estimate) | 11.92 (estimate) | model estimate |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | **not built** |  |  | stock flow |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | **not built** |  |  | stock flow |
+| flow_routing | `flow.violations` | 0 | **not built** |  |  | stock flow |
+| supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 7.92 | 11.51 | 10.29 | extracted, psr bench (added error) |
+| jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 13.16 (estimate) | 16.43 (estimate) | 11.45 (estimate) | model estimate |
+
+The drawn ring core alone is signed off by `signoff run signoff/ringcore.toml`
+(SIGNOFF PASS in the same CI run): DRC in the kit's KLayout deck and Magic's
+full rules, LVS (904 devices, 29 ports), and the row core_reach, the fastest
+band at vh on the extracted core, at least 800 MHz at every corner.
 
 The project's own rows, on the `replica` bench (each corner with its crossing):
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| replica_vbp | `replica.vbp_min_v` | at least 0.25 V | 0.471 | 0.279 | 0.467 | schematic, replica bench, with the crossing |
-| replica_error | `replica.replica_error_max_mv` | at most 20 mV | 2.16 | 4.74 | 2.40 | schematic, replica bench, with the crossing |
-| replica_sink_margin | `replica.sink_margin_min_mv` | at least 50 mV | 133.9 | 89.6 | 68.3 | schematic, replica bench, with the crossing |
+| replica_vbp | `replica.vbp_min_v` | at least 0.25 V | 0.471 | 0.279 | 0.467 | replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core) |
+| replica_error | `replica.replica_error_max_mv` | at most 20 mV | 2.16 | 4.74 | 2.40 | replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core) |
+| replica_sink_margin | `replica.sink_margin_min_mv` | at least 50 mV | 133.9 | 89.6 | 68.3 | replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core) |
 
 Sign-off ends in SIGNOFF OPEN: every row that fails (jitter and lock at ss,
 the spur at ss that an unlocked run does not print, and the flow rows) is on
@@ -99,8 +104,7 @@ the spur at ss that an unlocked run does not print, and the flow rows) is on
 [doc/design_review.rst](doc/design_review.rst) gives the reviews of the plan,
 of the first transistor loop, of the design at three corners, of the ring
 core before drawing and of the logic's sequences, and [doc/failures.rst](doc/failures.rst) the
-design failures. The ring core is not drawn yet, so no figure here is from an
-extracted layout.
+design failures.
 
 ## Layout of the repository
 
