@@ -5084,7 +5084,7 @@ columns. Two metal-3 straps up the right side join every block's rails.
 
 The table below gives the layout's checks and size, from ``signoff run
 signoff/ringcore.toml`` (SIGNOFF PASS, with the core rows at tt, ss and ff
-and the layout fault caught, on commit f5ae4d2).
+and the layout fault caught, in the clean-clone CI run of commit c2335c0).
 
 .. list-table::
    :header-rows: 1
@@ -5114,8 +5114,8 @@ trunk spacing).
 
 The core's reach, ``core.f_high_mhz`` (fastest band at vh, fine array at mid
 code, biased by ``bias`` and ``ringbias`` and loaded by ``d2s``, ``div2`` and
-``cgate`` as in the loop), is given below from ``signoff sim`` runs of the
-``core`` bench on the extracted core of commit 8723766 against the
+``cgate`` as in the loop), is given below from the ``core`` bench in the same CI run of c2335c0 (the
+same figures as ``signoff sim`` runs on the layout of commit 8723766), against the
 ``osc`` bench's f_high on the schematic with estimated wire loads (commit
 25168b1).
 
