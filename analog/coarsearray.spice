@@ -22,7 +22,7 @@
 * 1 ns (a 4 um PMOS), the plates of all 31 units rose at once and the ring
 * stopped for 10 ns at ss after a step from band 31 to band 0. cb leads en
 * by one inverter, so en falls as cb passes mid-rail, before the plates
-* rise. Bit 4's code input is about 10 fF.
+* rise. Bit 4's code input is about 5 fF (2.84 um of gate, estimate).
 xdn0a  cb0   c0    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xdp0a  cb0   c0    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xdn0b  en0   cb0   vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  ad=0.122  as=0.122  pd=1.42  ps=1.42

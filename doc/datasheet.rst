@@ -3649,7 +3649,7 @@ and the followers on ``cb`` lift the plates of a bit that switches off at
 that pace. With a 4 um PMOS the plates of all 31 units rose within about a
 nanosecond and the ring stopped for 10 ns at ss after a step from band 31 to
 band 0; at 0.84 um it runs through the same step and reaches its new period
-within 13 ns. Bit 4's code input is about 10 fF.
+within 13 ns. Bit 4's code input is about 5 fF (2.84 um of gate, an estimate).
 
 =====  ===========  ==============  ==============  ======================
 Bit    Units, all   First stage     Output stage    ``cb`` / ``en`` line,
