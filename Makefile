@@ -65,34 +65,16 @@ test: $(STAMP)
 # wait behind the osc, psr and model runs and the 60 duty samples, and each
 # fault gets the cores divided by the number of faults (its 60 duty samples
 # ran four at a time at 12). At nearly two runs a core the loops start within
-# about 20 minutes; each ngspice run still takes one thread and about 1 GB,
-# so at most about 19 GB are in use.
+# about 20 minutes. Each ngspice run still takes one thread and about 1 GB: at
+# the start the osc, psr (two decks each), model and duty runs hold about
+# 18 GB, so the configurations run one after the other.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 15 / 8 )))
 
-# The other configurations (the ring core's alone takes about five minutes)
-# run beside the clock generator's, each into its own log, printed once the
-# clock generator's, which prints as it goes, has ended.
-OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-
 signoff: $(STAMP) tools $(LAYOUT)
-	@mkdir -p build/logs && rm -f build/logs/signoff_*; \
-	for config in $(OTHER_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff_$$name.log 2>&1; \
-	    echo $$? > build/logs/signoff_$$name.status ) & \
-	done; \
-	echo "== signoff run $(CONFIG)"; \
-	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG); main=$$?; \
-	wait; \
-	failed=$$main; \
-	for config in $(OTHER_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
+	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  cat build/logs/signoff_$$name.log; \
-	  status=$$(cat build/logs/signoff_$$name.status 2>/dev/null || echo missing); \
-	  if [ "$$status" != 0 ]; then echo "signoff run $$config: exit $$status" >&2; failed=1; fi; \
-	done; \
-	exit $$failed
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	done
 
 pending:
 	@echo "== signoff/pending"
