@@ -67,7 +67,8 @@ test: $(STAMP)
 # ran four at a time at 12). At nearly two runs a core the loops start within
 # about 20 minutes. Each ngspice run still takes one thread and about 1 GB: at
 # the start the osc, psr (two decks each), model and duty runs hold about
-# 18 GB, so the configurations run one after the other.
+# 18 GB (an estimate from their sizes), so the configurations run one after
+# the other.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 15 / 8 )))
 
 signoff: $(STAMP) tools $(LAYOUT)
