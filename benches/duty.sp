@@ -31,7 +31,7 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 
 * 800 MHz until the switch, then 400 MHz
 .param tswitch = 15n
-.param tstop   = 47n
+.param tstop   = 39n
 .param tmax    = 30p
 .csparam tswitch = {tswitch}
 .csparam tstop   = {tstop}
@@ -103,12 +103,14 @@ tran $&tmax $&tstop 0 $&tmax
 * ------------------------------------------------------------------------------
 
 * The coupling into d2s settles within 0.3% in about 10 ns from start-up.
-* After the twenty-unit band step the extracted core runs erratically for
-* about 15 ns (periods of 0.9 to 3.6 ns at tt, nominal sample) before it
-* holds its period within 0.1%, so the 400 MHz window starts 20 ns after
-* the switch.
+* With the coarse drivers sized for the drawn lines, the ring is at its new
+* period about 11 ns after the band step (then creeping by 2.6% over 14 ns at
+* tt as the plates switched off rise), so the 400 MHz window starts 12 ns
+* after the switch. Against a start 20 ns after it, the nominal sample reads
+* 49.05 to 49.46% at tt (49.05 to 49.48), 50.4 to 50.85% at ss (50.5 to
+* 50.85) and 48.05 to 49.08% at ff (the same), at about 20% less CPU.
 wrdata duty.txt v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
-let t0 = tswitch + 20e-9
+let t0 = tswitch + 12e-9
 echo "window 800e6 10e-9 3" > duty_windows.txt
 echo "window 400e6 $&t0 3" >> duty_windows.txt
 

@@ -271,9 +271,10 @@ figure simulates its extracted netlist (capacitance only) with the other
 blocks as schematics with junction areas. Unless the Run column says
 otherwise, each figure is from the clean-clone CI run of commit c2335c0,
 the duty rows over 20 mismatch samples a corner. In that run the osc bench at
-tt and ff passed its former 60-minute time-out and was stopped; those range
-figures come from ``signoff sim signoff/scivane.toml osc --corner C`` runs
-named in the Run column. Model figures come from the phase-domain model with
+tt and ff passed its former 60-minute time-out and was stopped; the tt
+range figures come from a ``signoff sim signoff/scivane.toml osc --corner tt``
+run of commit c2335c0, and at ff the osc bench has no figure on this design
+yet. Model figures come from the phase-domain model with
 block parameters measured on the same netlists at the same corner, and the
 jitter is an estimate. Every row that misses stands in ``signoff/pending``
 with its best figure. The sections below give each bench's figures with

@@ -49,8 +49,10 @@ the same corner. Unless the Source column says otherwise, each figure is from
 the clean-clone CI run of commit c2335c0 (`.ci/run`, `signoff run
 signoff/scivane.toml` at one and a half runs a core), duty over 20 mismatch
 samples a corner. In that run the osc bench at tt and ff passed its former
-60-minute time-out and was stopped, so those range figures come from
-`signoff sim signoff/scivane.toml osc --corner C` runs of OSC_COMMIT. The loop
+60-minute time-out and was stopped, so the tt range figures come from
+a `signoff sim signoff/scivane.toml osc --corner tt` run of commit c2335c0; at ff the
+osc bench has no figure on this design yet (its later single run had not
+ended when these figures were written). The loop
 judges lock by the movement still to come against R C1, and an unlocked run
 prints no spur or power. The psr figure is the error added by the tone
 against a quiet run from the same start. The [datasheet](doc/datasheet.rst)
@@ -59,9 +61,9 @@ impulse-sensitivity runs, not a measurement.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | `osc.f_low_mhz` | at most 400 MHz | OSC_TT_LOW | 193.85 | OSC_FF_LOW | extracted, osc bench |
-| range_high | `osc.f_high_mhz` | at least 800 MHz | OSC_TT_HIGH | 953.23 | OSC_FF_HIGH | extracted, osc bench |
-| band_overlap | `osc.overlap_min_pct` | at least 10 % | OSC_TT_OV | 74.86 | OSC_FF_OV | extracted, osc bench |
+| range_low | `osc.f_low_mhz` | at most 400 MHz | 253.77 | 193.85 | not measured | extracted, osc bench |
+| range_high | `osc.f_high_mhz` | at least 800 MHz | 1213.81 | 953.23 | not measured | extracted, osc bench |
+| band_overlap | `osc.overlap_min_pct` | at least 10 % | 78.22 | 74.86 | not measured | extracted, osc bench |
 | supply_jitter | `psr.tie_pp_ps` | at most 25 ps pp | 7.92 | 11.51 | 10.29 | extracted, psr bench (added error) |
 | jitter | `model.jitter_rms_ps` | at most 14 ps rms | 13.16 (estimate) | **16.43** (estimate) | 11.45 (estimate) | model estimate |
 | relock | `model.relock_us` | at most 10 us | 9.188 | 9.460 | 9.188 | model, logic in Icarus |
