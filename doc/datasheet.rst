@@ -294,121 +294,121 @@ their runs.
    * - range_low
      - osc.f_low_mhz
      - at most 400 MHz
-     - 286.79
-     - 218.31
-     - 357.14
-     - schematic, osc bench
+     - 253.77
+     - 193.85
+     - not measured
+     - extracted, osc bench
    * - range_high
      - osc.f_high_mhz
      - at least 800 MHz
-     - 1346.5
-     - 1052.1
-     - 1693.5
-     - schematic, osc bench
+     - 1213.81
+     - 953.23
+     - not measured
+     - extracted, osc bench
    * - band_overlap
      - osc.overlap_min_pct
      - at least 10 %
-     - 65.83
-     - 61.11
-     - 72.37
-     - schematic, osc bench
+     - 78.22
+     - 74.86
+     - not measured
+     - extracted, osc bench
    * - supply_jitter
      - psr.tie_pp_ps
      - at most 25 ps pp
-     - 5.66
-     - 8.41
-     - 12.18
-     - schematic, psr bench (added error)
+     - 7.92
+     - 11.51
+     - 10.29
+     - extracted, psr bench (added error)
    * - jitter
      - model.jitter_rms_ps
      - at most 14 ps rms
-     - 13.21 (estimate)
-     - 16.65 (estimate)
-     - 11.92 (estimate)
+     - 13.16 (estimate)
+     - 16.43 (estimate)
+     - 11.45 (estimate)
      - model estimate
    * - relock
      - model.relock_us
      - at most 10 us
      - 9.188
-     - 9.420
+     - 9.460
      - 9.188
      - model, logic in Icarus
    * - bandwidth_low
      - model.bw_min_mhz
      - at least 1 MHz
-     - 1.917
-     - 1.804
-     - 2.349
+     - 1.888
+     - 1.743
+     - 2.233
      - model
    * - bandwidth_high
      - model.bw_max_mhz
      - at most 4 MHz
-     - 2.541
-     - 2.100
-     - 3.883
+     - 2.515
+     - 2.135
+     - 3.319
      - model
    * - peaking
      - model.peaking_max_db
      - at most 2 dB
-     - 1.103
-     - 0.954
-     - 1.212
+     - 1.112
+     - 0.970
+     - 1.243
      - model
    * - duty_low
      - duty.duty_min_pct
      - at least 45 %, 20 samples
-     - 47.79
-     - 48.23
-     - 46.78
-     - schematic, duty bench
+     - 47.68
+     - 49.53
+     - 47.31
+     - extracted, duty bench
    * - duty_high
      - duty.duty_max_pct
      - at most 55 %, 20 samples
-     - 50.84
-     - 52.47
-     - 49.82
-     - schematic, duty bench
+     - 50.54
+     - 52.02
+     - 50.27
+     - extracted, duty bench
    * - lock_typical
      - loop.locked
      - 1 at tt
-     - 1 (remaining -2.63 ps)
+     - 1 (remaining 8.06 ps)
      - tt only
      - tt only
-     - schematic, loop bench, one `signoff sim` run a corner
+     - extracted, loop bench
    * - lock
      - loop.locked
      - 1
-     - 1 (remaining -2.63 ps)
-     - 0 (remaining 15.26 ps)
-     - 1 (remaining 7.85 ps)
-     - schematic, loop bench, one `signoff sim` run a corner
+     - 1 (remaining 8.06 ps)
+     - 0 (remaining 15.55 ps)
+     - 1 (remaining -5.62 ps)
+     - extracted, loop bench
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - -53.33
-     - not measured
-     - -61.65
-     - schematic, loop bench, one `signoff sim` run a corner
+     - -61.94
+     - not printed (unlocked)
+     - -61.74
+     - extracted, loop bench
    * - power
      - loop.power_mw
      - at most 12 mW at tt
-     - 10.503
+     - 10.12
      - tt only
      - tt only
-     - schematic, loop bench, one `signoff sim` run a corner
+     - extracted, loop bench
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
-     - 4.12
-     - 4.21
-     - 7.81
+     - 5.64
+     - 2.42
+     - 6.96
      - model against the settling run, loop bench
    * - model_peak_phase
      - loop.peak_error_pct
      - at most 20 %
-     - 1.25
-     - 4.72
-     - 3.48
+     - 2.85
+     - 4.10
+     - 3.22
      - model against the settling run, loop bench
    * - logic_bench
      - logic.failures
@@ -435,36 +435,36 @@ their runs.
      - flow.slack_slow_ns
      - at least 0 ns
      - not built
-     - 
-     - 
+     -
+     -
      - stock flow
    * - flow_slack_fast
      - flow.slack_fast_ns
      - at least 0 ns
      - not built
-     - 
-     - 
+     -
+     -
      - stock flow
    * - flow_routing
      - flow.violations
      - 0
      - not built
-     - 
-     - 
+     -
+     -
      - stock flow
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
-     - 5.66
-     - 8.41
-     - 12.18
-     - schematic, psr bench (added error)
+     - 7.92
+     - 11.51
+     - 10.29
+     - extracted, psr bench (added error)
    * - jitter_stretch
      - model.jitter_rms_ps
      - at most 10 ps rms (stretch)
-     - 13.21 (estimate)
-     - 16.65 (estimate)
-     - 11.92 (estimate)
+     - 13.16 (estimate)
+     - 16.43 (estimate)
+     - 11.45 (estimate)
      - model estimate
 
 The project adds three rows of its own, on the ``replica`` bench, which
@@ -487,21 +487,21 @@ runs each corner with its crossing.
      - 0.471
      - 0.279
      - 0.467
-     - schematic, replica bench, with the crossing
+     - replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core)
    * - replica_error
      - replica.replica_error_max_mv
      - at most 20 mV
      - 2.16
      - 4.74
      - 2.40
-     - schematic, replica bench, with the crossing
+     - replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core)
    * - replica_sink_margin
      - replica.sink_margin_min_mv
      - at least 50 mV
      - 133.9
      - 89.6
      - 68.3
-     - schematic, replica bench, with the crossing
+     - replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core)
 
 The logic figures are from the same CI run; the logic bench has no corners.
 
