@@ -64,8 +64,9 @@ test: $(STAMP)
 # runs, the longest (about 50 minutes of CPU at ff on the extracted core), would
 # wait behind the osc, psr and model runs and the 60 duty samples, and each
 # fault gets the cores divided by the number of faults (its 60 duty samples
-# ran four at a time at 12). At nearly two runs a core the loops start within
-# about 20 minutes. Each ngspice run still takes one thread and about 1 GB: at
+# ran four at a time at 12). At nearly two runs a core the loops should start
+# within about 20 minutes (an estimate; no whole run yet at this setting). Each
+# ngspice run still takes one thread and about 1 GB: at
 # the start the osc, psr (two decks each), model and duty runs hold about
 # 18 GB (an estimate from their sizes), so the configurations run one after
 # the other.

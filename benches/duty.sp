@@ -107,8 +107,9 @@ tran $&tmax $&tstop 0 $&tmax
 * period about 11 ns after the band step (then creeping by 2.6% over 14 ns at
 * tt as the plates switched off rise), so the 400 MHz window starts 12 ns
 * after the switch. Against a start 20 ns after it, the nominal sample reads
-* 49.05 to 49.46% at tt (49.05 to 49.48), 50.4 to 50.85% at ss (50.5 to
-* 50.85) and 48.05 to 49.08% at ff (the same), at about 20% less CPU.
+* 49.05 to 49.46% at tt (49.05 to 49.48) on this deck, and 50.4 to 50.85% at
+* ss (50.5 to 50.85) and 48.05 to 49.08% at ff (the same) on a 36 ns deck with
+* the same window start; 62 s of CPU against 79 s at tt (single runs).
 wrdata duty.txt v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
 let t0 = tswitch + 12e-9
 echo "window 800e6 10e-9 3" > duty_windows.txt
