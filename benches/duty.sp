@@ -4,11 +4,13 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 * ==============================================================================
 
 .option num_threads=1
-.options method=trap gminsteps=0
+.options method=trap gminsteps=0 klu
 
 * gminsteps=0 goes straight to source stepping. ck sits at mid-rail in the
 * operating point, with div2 and cgate in between states, and gmin stepping
-* took 1800 Newton iterations there against 770.
+* took 1800 Newton iterations there against 770. KLU gives the same duty as
+* Sparse (49.05 to 49.46% at tt, nominal sample) in 64.5 s of CPU against
+* 81.1 s (single runs side by side).
 
 * ------------------------------------------------------------------------------
 * Band and control voltage for each frequency

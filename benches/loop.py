@@ -32,8 +32,8 @@ STEP        = 1e-9          # reference edges come this much earlier from the st
 FINE_MID    = 6             # f0..f5 on
 LOCK_TOL    = 100e-12
 MOVE_TOL    = 10e-12        # movement still to come of the last 20 edge errors, against R C1
-LEAD        = 5             # locked reference cycles before those judged
 TAIL        = 20            # locked reference cycles judged before the step
+LOCKED      = TAIL + 2      # transistor run: reference cycles on the grid before the step
 STEP_CYCLES = 5             # transistor cycles after the step
 FREQ_TOL    = 1e-4          # preset frequency error of the whole top
 START_TOL   = 2e-4          # the start in lock that the specification allows, within 0.02%
@@ -49,8 +49,6 @@ STILL       = 1e-3          # largest frequency change between two counted fb pe
 DELAY_GUESS = 130e-12       # reference buffers, until the first run measures them
 EDGE        = 100e-12       # bench source edges
 PRESET_END  = 3e-9          # code pins held at the preset until then
-WARM_CYCLES = 16            # warm run: locked reference cycles before run 1
-WARM_COUNT  = 4             # edge errors fitted at the warm run's end
 SETTLING    = 3.6e-6        # settling run after the step; the linear model's last 20 errors have 3 to 4 ps to go
 T_LOCK      = 20e-9         # settling run: first reference edge, the step
 GAIN_ERRORS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # detector gain over the lock band
@@ -403,9 +401,9 @@ def start_state(band, vctrl):
     inverter) and hung in ngspice's transient operating point under KLU, and at
     some presets under Sparse; Sparse with 1 Tohm on every node (1.8 pA at most)
     converged in true gmin stepping at the first preset at tt, ss and ff, so this
-    deck runs that way. The alignment and warm runs pin every node to this state,
-    and run 1 to the warm run's end, so no later operating point needs a search,
-    and the dividers start alike whatever the preset."""
+    deck runs that way. The alignment and transistor runs pin every node to this
+    state, so no later operating point needs a search, and the dividers start
+    alike whatever the preset."""
     lines = top_circuit("start", band, [], 1e-9, None, klu=False)
     lines += initial_conditions(presets(vctrl))
     lines += [".control", "set filetype=ascii", "tran 1p 1p", "write start.raw", "quit", ".endc"]
@@ -418,31 +416,24 @@ def start_state(band, vctrl):
     return state
 
 
-def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None, kick=True, keep=False):
+def top_deck(name, band, vctrl, reference, tstop, vectors, state, stop_after=None, kick=True):
     """The whole top from a saved state with the filter at vctrl; with stop_after, the run ends at
-    the first fb rising edge past that time; with keep, the run also prints every node voltage
-    at its last point.
+    the first fb rising edge past that time.
 
-    Every deck runs on one output step: with a 2 ns step the warm run's first fb edge came
+    Every deck runs on one output step: with a 2 ns step a whole-top run's first fb edge came
     four ck periods before the alignment runs' at tt."""
     lines = top_circuit(name, band, reference, tstop, stop_after, klu=True)
     preset = presets(vctrl, kick)
     lines += initial_conditions({node: value for node, value in state.items() if node not in preset})
     lines += initial_conditions(preset)
-    saved, stop, write = list(vectors), [], []
+    saved, stop = list(vectors), []
     if stop_after is not None:
         saved.append("v(fb_rose)")
         stop = ["stop when v(fb_rose) > 0.5"]
-    if keep:
-        kept = [f"v({node})" for node in sorted(state)]
-        saved += [vector for vector in kept if vector not in saved]
-        write = ["set numdgt=10", "let n = length(time) - 1", f"print time[n] > {name}_end.txt"]
-        write += [f"print {' '.join(vector + '[n]' for vector in kept[start:start + 8])} >> {name}_end.txt"
-                  for start in range(0, len(kept), 8)]
     lines += [f".save {' '.join(saved[start:start + 8])}" for start in range(0, len(saved), 8)]
     lines += [f".tran 10p {tstop:.5e} 0 {TMAX:.1e}",
               ".control", *stop, "run",
-              f"wrdata {name}.txt {' '.join(vectors)}", *write,
+              f"wrdata {name}.txt {' '.join(vectors)}",
               "quit", ".endc"]
     ngspice(name, lines, CPU_RATES["top"] * (CPU_LOGIC if LOGIC else 1) * tstop * 1e9)
     return measure.read_wrdata(RUN / f"{name}.txt")
@@ -559,76 +550,42 @@ def alignment(band, vctrl, kvco, state):
 # ------------------------------------------------------------------------------
 # Closed loop on transistors: started in lock, then the step
 # ------------------------------------------------------------------------------
+#
+# The two-run form of the specification's verification paragraph (architecture
+# section 7): on the extracted ring core one whole-top run to the end of the
+# settling takes hours, and the earlier transistor lock run with a warm run
+# before it took 2462 s of CPU at tt and 3669 s at ff (single runs of 0f34d62),
+# past 30 minutes a corner. The settling run (behavioural oscillator and
+# dividers fitted at the corner) carries the lock judgement of architecture
+# section 8 with its movement against R C1 and the model comparison; the
+# transistor run is started in lock, shows one fb edge each reference cycle
+# within 100 ps of its reference and a correction of the right sign after the
+# step, and gives the spur and power over its last 20 locked cycles.
 
-def warm_run(band, vctrl, edges, delay, offset, state):
-    """The closed loop from the start state, locked to the reference for WARM_CYCLES; its node
-    voltages at the end and what the restart needs.
+def reference_grid(edges, delay, offset, locked=LOCKED, step_cycles=STEP_CYCLES):
+    """Reference source edges: one on each fb edge that the alignment saw, offset ahead by the
+    static error, then the grid from the last of them for locked cycles, then the step.
 
-    Started from the operating point, the ring settles for over 200 ns (the cascode gate of
-    the replica and of the vbn diode rose 1.5 mV in 240 ns at ss), and the loop took that
-    for a frequency error and pulled 70 ps off its static error. Run 1 starts from this run's
-    end instead, which comes between reference edges, with the detector idle."""
-    first = edges[-1] - delay - offset
-    reference = list(edges[:-1] - delay - offset) + [first + k / FREF for k in range(WARM_CYCLES)]
-    tstop = first + (WARM_CYCLES - 0.4) / FREF
-    vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vzero)"]
-    data = top_deck("warm", band, vctrl, reference, tstop, vectors, state, keep=True)
-    printed = measure.read_printed(RUN / "warm_end.txt", ["time"] + [f"v({node})" for node in state])
-    end = printed.pop("time")
-    if abs(end - tstop) > 2e-12:
-        raise BenchError(f"warm: the last point is at {end * 1e9:.3f} ns, the run's end at {tstop * 1e9:.3f} ns")
-    end_state = {name[2:-1]: value for name, value in printed.items()}
-    times, errors = measure.edge_errors(rising(data, "v(ref)"), rising(data, "v(fb)"))
-    fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")
-    if times.size < WARM_CYCLES or fb[-1] > end:
-        raise BenchError(f"warm: {times.size} reference edges, or an fb edge after the saved end")
-    np.savetxt(RUN / "warm_errors.txt", np.column_stack([times, errors]), header="t_ref error")
-    # the last whole reference period, and the error fitted there
-    slope, error = np.polyfit(np.arange(WARM_COUNT), errors[-WARM_COUNT:], 1)
-    level = {name: measure.mean_value(data["time"], data[name], times[-2], times[-1]) for name in vectors[2:]}
-    return {"state": end_state, "end": end, "fb": float(fb[-1]),
-            "period": float(fb[-1] - fb[-1 - WARM_COUNT]) / WARM_COUNT,
-            "error": float(error + slope * (WARM_COUNT - 2)), "drift": float(slope),
-            "vctrl": level["v(xdut.vctrl)"], "vzero": level["v(xdut.vzero)"]}
+    Returns the edges and the time of the first stepped reference edge (at the source)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) <= 0):
+        raise BenchError("the alignment gave no fb edges, or edges out of order")
+    first = float(edges[-1]) - delay - offset
+    answered = list(edges[:-1] - delay - offset)
+    grid = [first + k / FREF for k in range(locked)]
+    stepped = [first - STEP + k / FREF for k in range(locked, locked + step_cycles)]
+    return answered + grid + stepped, first + locked / FREF - STEP
 
 
-def restart(warm, gain, resistance, slope):
-    """Filter voltage and edge error that hold run 1 at rest from the warm run's end.
-
-    A lasting error e - e0 puts gain (e - e0) fref through R, so vctrl's mean stands
-    above the R-C1 node by that times R; the error the pump settles to is
-    e0 = e - (vctrl - vzero) / (gain fref R). Both nodes start at vctrl's mean, moved by the
-    frequency error that the errors' drift still shows, and the grid puts fb at e0."""
-    static = warm["error"] - (warm["vctrl"] - warm["vzero"]) / (gain * FREF * resistance)
-    frequency_error = -warm["drift"] * FREF
-    return warm["vctrl"] - frequency_error * TARGET / slope, static
-
-
-def reference_grid(following, delay, offset):
-    """Reference edges (source times): the grid from the fb edge at following, LEAD + TAIL + 2
-    locked cycles, then the step.
-
-    Each edge comes offset ahead of its fb edge, so the loop starts at its
-    static error rather than at zero."""
-    cycles = LEAD + TAIL + 2
-    first = following - delay - offset
-    locked = [first + k / FREF for k in range(0, cycles)]
-    stepped = [first - STEP + k / FREF for k in range(cycles, cycles + STEP_CYCLES)]
-    return locked + stepped, first + cycles / FREF - STEP
-
-
-def transistor_run(band, vctrl, warm, delay, offset, tau):
-    """Run 1 from the warm run's end, its reference grid on the warm run's next fb edge."""
-    state, end, period = warm["state"], warm["end"], warm["period"]
-    following = warm["fb"] + period - end
-    while following < 2e-9:
-        following += period
-    reference, t_step = reference_grid(following, delay, offset)
+def transistor_run(band, vctrl, edges, delay, offset, state):
+    """The whole top from the start state, its reference on the alignment's fb edges, then
+    LOCKED cycles on the grid and the 1 ns step; edge errors and the figures of the run."""
+    reference, t_step = reference_grid(edges, delay, offset)
     tstop = reference[-1] + 0.5 / FREF
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vdd)"]
     if LOGIC:
         vectors += ["v(a_lock)", "v(gate_en)"]
-    data = top_deck("loop", band, vctrl, reference, tstop, vectors, state, kick=False)
+    data = top_deck("loop", band, vctrl, reference, tstop, vectors, state)
     logic = {}
     if LOGIC:
         after_preset = data["time"] > PRESET_END + 1e-9
@@ -640,31 +597,10 @@ def transistor_run(band, vctrl, warm, delay, offset, tau):
     fb_edges = rising(data, "v(fb)")
     times, errors = measure.edge_errors(ref_edges, fb_edges)
     np.savetxt(RUN / "edge_errors.txt", np.column_stack([times, errors]), header="t_ref error")
-
-    before = times < t_step
-    if np.count_nonzero(before) < TAIL + 1 or np.count_nonzero(~before) < STEP_CYCLES - 1:
-        raise BenchError("the run holds too few reference edges around the step")
-    lock_times, lock_errors = times[before], errors[before]
-    locked = measure.locked(lock_times, lock_errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges,
-                            tau=tau, movement=MOVE_TOL)
-    level, remaining = measure.slow_tail(lock_times, lock_errors, tau, TAIL)
-
-    # the detector must answer the step with up pulses that pull fb back in
-    after = errors[~before]
-    correcting = int(after[0] > 0.5 * STEP and np.all(np.diff(after[:STEP_CYCLES - 1]) < 0))
-
-    figures = {
-        "lock_run_locked": locked,
-        "remaining_ps": remaining * 1e12,
-        "level_ps": level * 1e12,
-        "final_error_ps": measure.final_mean(lock_errors, TAIL) * 1e12,
-        "start_error_ps": lock_errors[0] * 1e12,
-        "step_ps": after[0] * 1e12,
-        "step_correction": correcting,
-        **logic,
-    }
-    if not (locked and correcting):
-        return figures
+    figures, lock_times, lock_errors = lock_figures(times, errors, fb_edges, t_step)
+    figures.update(logic)
+    if not (figures["lock_run_locked"] and figures["step_correction"]):
+        return figures, lock_times, lock_errors
 
     # spur and power from the locked window only
     t1 = lock_times[-1]
@@ -674,7 +610,26 @@ def transistor_run(band, vctrl, warm, delay, offset, tau):
     figures["carrier_mhz"] = carrier / 1e6
     figures["spur_dbc"] = measure.spur_dbc(t, data["v(clk_out)"], FREF, carrier, t0, t1)
     figures["power_mw"] = -VDD * measure.mean_value(t, data["i(vdd)"], t0, t1) * 1e3
-    return figures
+    return figures, lock_times, lock_errors
+
+
+def lock_figures(times, errors, fb_edges, t_step):
+    """The transistor run's judgement: the last TAIL errors before the step within LOCK_TOL with
+    one fb edge each cycle, and the detector answering the step with up pulses that pull fb
+    back in (the errors after it start above half the step and fall)."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    before = times < t_step
+    if np.count_nonzero(before) < TAIL + 1 or np.count_nonzero(~before) < STEP_CYCLES - 1:
+        raise BenchError("the run holds too few reference edges around the step")
+    lock_times, lock_errors = times[before], errors[before]
+    locked = measure.locked(lock_times, lock_errors, 1 / FREF, cycles=TAIL, tol=LOCK_TOL, t_fb=fb_edges)
+    after = errors[~before]
+    correcting = int(after[0] > 0.5 * STEP and np.all(np.diff(after[:STEP_CYCLES - 1]) < 0))
+    return {"lock_run_locked": locked,
+            "final_error_ps": measure.final_mean(lock_errors, TAIL) * 1e12,
+            "start_error_ps": lock_errors[0] * 1e12,
+            "step_ps": after[0] * 1e12,
+            "step_correction": correcting}, lock_times, lock_errors
 
 
 # ------------------------------------------------------------------------------
@@ -847,14 +802,14 @@ def main():
     print(f"start_frequency_error_pct = {error * 100:.4f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
 
-    # The warm run and run 2, with the block runs, go in two processes; run 1 comes last.
+    # The transistor run goes in a second process beside the settling and block runs.
     gain, static = detector_gain(vctrl)
     with ThreadPoolExecutor(1) as beside:
-        warm = beside.submit(warm_run, band, vctrl - error * TARGET / slope, edges, delay, static, state)
+        run = beside.submit(transistor_run, band, vctrl - error * TARGET / slope, edges, delay, static, state)
         step = blocks.kvco_step(RUN, band, vctrl, frequency=TARGET)
         record = settling_run(vctrl, step["gain_hz_per_v"], step["pole_hz"])
         side = block_runs(vctrl)
-        warm = warm.result()
+        figures, lock_times, lock_errors = run.result()
     lpf, tau = side["lpf"], side["lpf"]["r_ohm"] * side["lpf"]["c1_f"]
     print(f"detector_gain_ua = {gain * 1e6:.3f}")
     print(f"static_error_ps = {static * 1e12:.2f}")
@@ -866,15 +821,10 @@ def main():
     settle, length = settling_figures(*record, tau)
     show(settle)
 
-    vctrl_run, start = restart(warm, gain, lpf["r_ohm"], slope)
-    print(f"warm_error_ps = {warm['error'] * 1e12:.2f}")
-    print(f"warm_drift_ps = {warm['drift'] * 1e12:.3f}")
-    print(f"warm_vctrl_mv = {(warm['vctrl'] - vctrl) * 1e3:.3f}")
-    print(f"warm_vzero_mv = {(warm['vzero'] - vctrl) * 1e3:.3f}")
-    print(f"warm_static_error_ps = {start * 1e12:.2f}")
-    print(f"vctrl_lock_run = {vctrl_run:.6f}")
-    figures = transistor_run(band, vctrl_run, warm, delay, start, tau)
-
+    # the transistor run's own movement against R C1, printed only: the settling run judges it
+    level, remaining = measure.slow_tail(lock_times, lock_errors, tau, TAIL)
+    figures["remaining_ps"] = remaining * 1e12
+    figures["level_ps"] = level * 1e12
     locked = int(figures["lock_run_locked"] and figures["step_correction"] and settle["settle_locked"]
                  and all(figures[name] for name in ("logic_lock", "gate_open") if name in figures))
     # a run judged unlocked prints no spur and no power, so those rows read as not measured

@@ -22,31 +22,35 @@ from scivane import measure  # noqa: E402
 # ------------------------------------------------------------------------------
 
 BANDS      = 32
-GROUPS     = ((0, 5), (5, 11), (11, 20), (20, 32))   # one start-up each, sized by its fastest band
+SEED_BAND  = 16                 # the operating point that every other run starts its search from
 FINE_MID   = 6
 FINE_BANDS = (31, 0)            # bands run again at fine codes 0 and 12
 LEVELS     = ("vl", "vmid", "vh")
 WINDOW     = {"vl": 0.65, "vmid": 0.90, "vh": 1.15}   # at 1.8 V, ratiometric
 TILE_LOAD  = "200f"             # clk_out load of the tile's clock tree, estimate
 
-START      = 10e-9              # ring start-up and bias settling
-SETTLE_V   = 30e-9              # after a vctrl step: the ring takes 20 ns to within 0.5%
-SETTLE_B   = 2e-9               # after a band step (driver edge), and SETTLE_T periods
-SETTLE_T   = 1.2
-SETTLE_OFF = 2.5e-9             # more for each doubling of the units switched off, at tt
+# Each band and level runs from its own operating point. There the plates of
+# the units switched off already sit where the keepers hold them, and the ring
+# is within 0.15% of its period after two periods (tt, bands 0 to 16 at vl and
+# vh; band 4 at vl read 1519.7 ps from 3 ns on and held within 0.1% over 30 ns,
+# scratch runs). After a band step in a running ring the plates switched off
+# rise over 15 ns and more (band 8 at vl crept 10% over 15 ns at tt), so the
+# bands are not stepped within a run.
+START_PERIODS = 3               # periods from the operating point before the window
+START_MIN  = 2e-9
 PERIODS    = 1                  # whole periods in every window
 SLACK      = 1.3                # window against the estimated period, first try
 RETRY      = 2.0                # window against the estimated period, second try
-LINGER     = 3.0                # start-up and band-step waits against the first try, second try
-STEPS      = 20                 # time steps a cycle of the fastest period of a run (50 read band 0 0.7% higher)
+LINGER     = 3.0                # start against the first try's, second try
+STEPS      = 20                 # time steps a cycle of the run's period (50 read band 0 0.7% higher)
 DRIFT_MAX  = 0.015              # last period before a window against the window, unsettled above this
 FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
 
 # Estimated tt period (ns) at vmid against band code, a quadratic with band 0
 # at the extracted core's speed and the slope of the earlier schematic core,
 # with the frequency at vl and vh against vmid and the speed of each corner.
-# They set only the window lengths and the time step. A window that holds too
-# few edges is run once more, longer.
+# They set only the start, the window length and the time step. A window that
+# holds too few edges, or reads unsettled, is run once more, longer.
 PERIOD_NS  = (0.95, 0.0646, 0.00055)
 LEVEL_RATE = {"vl": 0.82, "vmid": 1.0, "vh": 1.16}
 SPEED      = {"tt": 1.0, "ss": 0.74, "ff": 1.38}
@@ -118,39 +122,16 @@ def figures(points):
 # Windows and their frequencies
 # ------------------------------------------------------------------------------
 
-def units_off(before, after):
-    """Units a pair switched off by a band step. Their bottom plates rise
-    through the keepers over several ns, which the frequency follows."""
-    return sum(1 << bit for bit in range(5) if (before >> bit) & 1 and not (after >> bit) & 1)
-
-
 def period_estimate(band, level, speed):
     offset, slope, curve = PERIOD_NS
     return (offset + slope * band + curve * band * band) * 1e-9 / (speed * LEVEL_RATE[level])
 
 
-def schedule(bands, levels, speed, slack=SLACK, linger=1.0):
-    """Segments (band, level, start, measure from, end) of one start-up: the
-    bands are swept up at the first level, down at the next, and so on, so
-    vctrl steps only between levels."""
-    segments = []
-    t = 0.0
-    previous = None
-    for index, level in enumerate(levels):
-        order = bands if index % 2 == 0 else bands[::-1]
-        for position, band in enumerate(order):
-            if index == 0 and position == 0:
-                settle = linger * START
-            elif position == 0:
-                settle = SETTLE_V
-            else:
-                settle = linger * (SETTLE_B + SETTLE_T * period_estimate(band, level, speed)
-                                   + SETTLE_OFF * np.log2(1 + units_off(previous, band)) / speed)
-            previous = band
-            window = slack * (PERIODS + 1) * period_estimate(band, level, speed)
-            segments.append((band, level, t, t + settle, t + settle + window))
-            t += settle + window
-    return segments
+def segment(band, level, speed, slack=SLACK, linger=1.0):
+    """(band, level, 0, measure from, end) of one run from its own operating point."""
+    period = period_estimate(band, level, speed)
+    start = linger * max(START_MIN, START_PERIODS * period)
+    return (band, level, 0.0, start, start + slack * (PERIODS + 1) * period)
 
 
 def window_frequency(edges, t0, t1):
@@ -209,7 +190,9 @@ def pwl_bits(segments, vdd):
     return lines
 
 
-def deck(name, env, fine, segments, tmax):
+def deck(name, env, fine, segments, tmax, nodeset=None, seed=False):
+    """The ring core, its bias and buffer over the segments; nodeset guides the
+    operating-point search, and seed writes the operating point instead of a run."""
     vdd = float(env["SIGNOFF_VDD"])
     volts = {level: WINDOW[level] * vdd / 1.8 for level in LEVELS}
     lines = [f"* {name}: ring core over bands and vctrl, fine {fine}",
@@ -247,9 +230,16 @@ def deck(name, env, fine, segments, tmax):
         lines.append(f"vsrc_{net} {net}_n 0 {0.0 if bit else vdd:.4f}")
         lines.append(f"xinv_{net} {net}_n 0 0 vddb vddb {net} sky130_fd_sc_hd__inv_1")
 
+    lines.append(f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}")
+    names = sorted(nodeset or {})
+    lines += [".nodeset " + " ".join(f"v({node})={nodeset[node]:.6g}" for node in names[k:k + 8])
+              for k in range(0, len(names), 8)]
+    if seed:
+        lines += [".control", "set filetype=ascii", "tran 1p 1p", f"write {name}.raw", "quit", ".endc",
+                  ".end", ""]
+        return "\n".join(lines)
     stop = segments[-1][4]
-    lines += [f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}",
-              ".save v(o3p) v(o3n) v(clk_out)",
+    lines += [".save v(o3p) v(o3n) v(clk_out)",
               f".tran 10p {stop:.5e} 0 {tmax:.3e}",
               ".control", "run", f"wrdata {name}.txt v(o3p) v(o3n) v(clk_out)", "quit", ".endc",
               ".end", ""]
@@ -270,25 +260,39 @@ def ngspice(run, name, text):
     if result.returncode != 0 or failing:
         detail = failing[0] if failing else f"exit {result.returncode}"
         raise BenchError(f"{name}: ngspice failed ({detail}); see {run / (name + '.log')}")
+    if (run / f"{name}.raw").is_file():
+        return measure.raw_points(run / f"{name}.raw")
     data = measure.read_wrdata(run / f"{name}.txt")
     POINTS.append(data["time"].size)
     return data
 
 
-def sweep(run, env, name, fine, bands, levels):
-    """One start-up over bands and levels; {(band, level): (frequency, drift)}."""
+def seed_state(run, env):
+    """Node voltages at the operating point of band SEED_BAND at vmid, the ring kicked."""
+    segments = [segment(SEED_BAND, "vmid", 1.0)]
+    vectors, points = ngspice(run, "seed", deck("seed", env, FINE_MID, segments, 1e-12, seed=True))
+    state = {name[2:-1]: float(value) for (name, kind), value in zip(vectors, points[0])
+             if kind == "voltage" and name.startswith("v(") and "#" not in name}
+    for node in ("vctrl", "o3p", "o3n", "clk_out"):
+        if node not in state:
+            raise BenchError(f"seed: node {node} missing from the operating point")
+    return {node: value for node, value in state.items() if node not in ("o1p", "o1n")}
+
+
+def run_point(run, env, name, fine, band, level, state):
+    """(frequency, drift) of one band at one level, each run from its operating point."""
     vdd = float(env["SIGNOFF_VDD"])
     speed = SPEED.get(env["SIGNOFF_CORNER"], 1.0)
-    fastest = min(period_estimate(band, level, speed) for band in bands for level in levels)
+    tmax = period_estimate(band, level, speed) / STEPS
     try:
-        segments = schedule(list(bands), list(levels), speed)
-        data = ngspice(run, name, deck(name, env, fine, segments, fastest / STEPS))
-        return frequencies(data, segments, vdd, name)
+        segments = [segment(band, level, speed)]
+        data = ngspice(run, name, deck(name, env, fine, segments, tmax, state))
+        return frequencies(data, segments, vdd, name)[(band, level)]
     except (ShortWindow, Unsettled) as error:
-        print(f"# {error}; run again with longer windows and band-step waits", flush=True)
-    segments = schedule(list(bands), list(levels), speed, RETRY, LINGER)
-    data = ngspice(run, name, deck(name, env, fine, segments, fastest / STEPS))
-    return frequencies(data, segments, vdd, name)
+        print(f"# {error}; run again with a longer start and window", flush=True)
+    segments = [segment(band, level, speed, RETRY, LINGER)]
+    data = ngspice(run, name, deck(name, env, fine, segments, tmax, state))
+    return frequencies(data, segments, vdd, name)[(band, level)]
 
 
 def frequencies(data, segments, vdd, name="run"):
@@ -333,15 +337,16 @@ def main():
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
                                     "set wr_singlescale\nset wr_vecnames\n")
 
+    state = seed_state(run, env)
     measured = {}
-    for first, last in GROUPS:
-        for (band, level), value in sweep(run, env, f"b{first:02d}", FINE_MID, range(first, last),
-                                          LEVELS).items():
-            measured[(band, FINE_MID, level)] = value
+    for band in range(BANDS):
+        for level in LEVELS:
+            measured[(band, FINE_MID, level)] = run_point(run, env, f"b{band:02d}_{level}", FINE_MID,
+                                                      band, level, state)
     for fine in (0, 12):
-        for (band, level), value in sweep(run, env, f"fine{fine:02d}", fine, FINE_BANDS,
-                                          ("vmid",)).items():
-            measured[(band, fine, level)] = value
+        for band in FINE_BANDS:
+            measured[(band, fine, "vmid")] = run_point(run, env, f"b{band:02d}_fine{fine:02d}", fine,
+                                                   band, "vmid", state)
 
     points = {}
     for (band, fine, level), (frequency, _) in measured.items():

@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,3 +93,63 @@ def test_a_bracket_holds_the_next_preset_in_either_order(loop):
     assert vctrl == pytest.approx(0.85)
     vctrl, _ = loop.next_preset([(0.80, 790e6), (0.90, 812e6)], 200e6, TARGET)
     assert vctrl == pytest.approx(0.90 - 12e6 / 220e6)
+
+
+# ------------------------------------------------------------------------------
+# Reference grid and the transistor run's judgement
+# ------------------------------------------------------------------------------
+
+def test_reference_grid_answers_the_seen_edges_then_steps(loop):
+    fb = [21e-9, 41e-9, 61e-9]
+    delay, offset = 130e-12, 20e-12
+    edges, t_step = loop.reference_grid(fb, delay, offset, locked=3, step_cycles=2)
+    first = 61e-9 - delay - offset
+    expected = [21e-9 - 150e-12, 41e-9 - 150e-12, first, first + 20e-9, first + 40e-9,
+                first + 60e-9 - loop.STEP, first + 80e-9 - loop.STEP]
+    assert edges == pytest.approx(expected, abs=1e-15)
+    assert t_step == pytest.approx(first + 60e-9 - loop.STEP)
+    # the step comes earlier, by STEP and not by its double or its negative
+    assert edges[5] - edges[4] == pytest.approx(20e-9 - 1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.reference_grid([41e-9, 21e-9], delay, offset)
+    with pytest.raises(loop.BenchError):
+        loop.reference_grid([], delay, offset)
+
+
+def run_errors(loop, locked_error, after):
+    """Edge times and errors: TAIL + 2 cycles at locked_error, then the step's errors."""
+    period = 1 / loop.FREF
+    count = loop.TAIL + 2
+    times = [k * period for k in range(count + len(after))]
+    errors = [locked_error] * count + list(after)
+    fb = [t + e for t, e in zip(times, errors)]
+    return np.array(times), np.array(errors), np.array(fb), count * period - 0.5e-9
+
+
+
+def test_lock_figures_of_a_locked_run_that_corrects(loop):
+    times, errors, fb, t_step = run_errors(loop, 15e-12, [0.9e-9, 0.7e-9, 0.5e-9, 0.35e-9, 0.25e-9])
+    figures, lock_times, lock_errors = loop.lock_figures(times, errors, fb, t_step)
+    assert figures["lock_run_locked"] == 1 and figures["step_correction"] == 1
+    assert figures["final_error_ps"] == pytest.approx(15.0)
+    assert figures["step_ps"] == pytest.approx(900.0)
+    assert lock_errors.size == loop.TAIL + 2
+
+
+def test_lock_figures_catch_a_wrong_sign_an_error_and_a_missing_edge(loop):
+    # the step answered the wrong way: the error grows
+    times, errors, fb, t_step = run_errors(loop, 15e-12, [0.9e-9, 1.1e-9, 1.3e-9, 1.5e-9, 1.7e-9])
+    assert loop.lock_figures(times, errors, fb, t_step)[0]["step_correction"] == 0
+    # a step read with the opposite sign
+    times, errors, fb, t_step = run_errors(loop, 15e-12, [-0.9e-9, -0.7e-9, -0.5e-9, -0.35e-9, -0.25e-9])
+    assert loop.lock_figures(times, errors, fb, t_step)[0]["step_correction"] == 0
+    # one locked error past 100 ps
+    times, errors, fb, t_step = run_errors(loop, 15e-12, [0.9e-9, 0.7e-9, 0.5e-9, 0.35e-9, 0.25e-9])
+    errors[loop.TAIL] = 120e-12
+    assert loop.lock_figures(times, errors, fb, t_step)[0]["lock_run_locked"] == 0
+    # fb missing one edge inside the judged window
+    times, errors, fb, t_step = run_errors(loop, 15e-12, [0.9e-9, 0.7e-9, 0.5e-9, 0.35e-9, 0.25e-9])
+    assert loop.lock_figures(times, errors, np.delete(fb, loop.TAIL - 3), t_step)[0]["lock_run_locked"] == 0
+    # too few edges after the step
+    with pytest.raises(loop.BenchError):
+        loop.lock_figures(times[:-3], errors[:-3], fb[:-3], t_step)

@@ -159,18 +159,33 @@ def test_edges_out_of_order_fail():
         osc.window_frequency(np.array([1e-9, 3e-9, 2e-9, 4e-9]), 1.5e-9, 5e-9)
 
 
-def test_schedule_alternates_and_steps_vctrl_only_between_levels():
-    segments = osc.schedule([0, 1, 2], list(osc.LEVELS), 1.0)
-    assert [s[0] for s in segments] == [0, 1, 2, 2, 1, 0, 0, 1, 2]
-    assert [s[1] for s in segments] == ["vl"] * 3 + ["vmid"] * 3 + ["vh"] * 3
-    for before, after in zip(segments, segments[1:]):
-        assert after[2] == pytest.approx(before[4])
-    assert segments[0][3] - segments[0][2] == pytest.approx(osc.START)
-    assert segments[3][3] - segments[3][2] == pytest.approx(osc.SETTLE_V)
-    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, "vl", 1.0)
-    assert segments[1][3] - segments[1][2] == pytest.approx(wait)
-    wait = osc.SETTLE_B + osc.SETTLE_T * osc.period_estimate(1, "vmid", 1.0)
-    assert segments[4][3] - segments[4][2] == pytest.approx(wait + osc.SETTLE_OFF * math.log2(3))
+def test_segment_starts_after_three_periods_or_the_minimum():
+    period = osc.period_estimate(16, "vl", 1.0)
+    band, level, start, measure_from, end = osc.segment(16, "vl", 1.0)
+    assert (band, level, start) == (16, "vl", 0.0)
+    assert measure_from == pytest.approx(osc.START_PERIODS * period)
+    assert end - measure_from == pytest.approx(osc.SLACK * (osc.PERIODS + 1) * period)
+    # band 0 at vh at ff: three periods are under the minimum start
+    fast = osc.segment(0, "vh", osc.SPEED["ff"])
+    assert 3 * osc.period_estimate(0, "vh", osc.SPEED["ff"]) < osc.START_MIN
+    assert fast[3] == pytest.approx(osc.START_MIN)
+
+
+def test_second_try_lengthens_start_and_window():
+    first = osc.segment(5, "vmid", 1.0)
+    second = osc.segment(5, "vmid", 1.0, osc.RETRY, osc.LINGER)
+    assert second[3] == pytest.approx(osc.LINGER * first[3])
+    assert (second[4] - second[3]) / (first[4] - first[3]) == pytest.approx(osc.RETRY / osc.SLACK)
+
+
+def consecutive(pairs, speed=1.0):
+    """Segments laid one after another, for waveforms with several windows."""
+    segments, t = [], 0.0
+    for band, level in pairs:
+        _, _, _, start, end = osc.segment(band, level, speed)
+        segments.append((band, level, t, t + start, t + end))
+        t += end
+    return segments
 
 
 def waveform(segments, frequencies, vdd=1.8, step=5e-12, drop=None):
@@ -190,7 +205,7 @@ def waveform(segments, frequencies, vdd=1.8, step=5e-12, drop=None):
 
 
 def test_frequencies_of_a_known_waveform():
-    segments = osc.schedule([0, 1], ["vl", "vh"], 1.0)
+    segments = consecutive([(0, "vl"), (1, "vl"), (1, "vh"), (0, "vh")])
     known = [2.5e9, 2.25e9, 3.0e9, 3.25e9]
     got = osc.frequencies(waveform(segments, known), segments, 1.8)
     for (band, level, *_), frequency in zip(segments, known):
@@ -198,13 +213,13 @@ def test_frequencies_of_a_known_waveform():
 
 
 def test_clock_that_stops_fails():
-    segments = osc.schedule([0, 1], ["vl", "vh"], 1.0)
+    segments = consecutive([(0, "vl"), (1, "vl"), (1, "vh"), (0, "vh")])
     with pytest.raises(osc.BenchError):
         osc.frequencies(waveform(segments, [2.5e9, 2.25e9, 3.0e9, 3.25e9], drop=2), segments, 1.8)
 
 
 def test_missing_vector_fails():
-    segments = osc.schedule([0], ["vl"], 1.0)
+    segments = [osc.segment(0, "vl", 1.0)]
     data = waveform(segments, [2.5e9])
     del data["v(clk_out)"]
     with pytest.raises(osc.BenchError):
@@ -218,85 +233,84 @@ def test_garbled_waveform_file_fails(tmp_path):
         osc.measure.read_wrdata(path)
 
 
-def test_units_off_counts_only_bits_cleared():
-    assert osc.units_off(7, 8) == 7
-    assert osc.units_off(8, 7) == 8
-    assert osc.units_off(4, 5) == 0
-    assert osc.units_off(31, 0) == 31
+def try_segments(attempt, band=1):
+    """The one segment of band at vl as run_point lays it out on its first or second try."""
+    retry = () if attempt == 1 else (osc.RETRY, osc.LINGER)
+    return [osc.segment(band, "vl", 1.0, *retry)]
 
 
-def test_band_steps_that_clear_units_wait_longer():
-    segments = osc.schedule([6, 7, 8], ["vl"], 1.0)
-    waits = [s[3] - s[2] - osc.SETTLE_T * osc.period_estimate(s[0], "vl", 1.0) for s in segments]
-    assert waits[1] == pytest.approx(osc.SETTLE_B)
-    assert waits[2] == pytest.approx(osc.SETTLE_B + 3 * osc.SETTLE_OFF)
-
-
-def try_schedule(attempt):
-    """Segments of bands 0 and 1 at vl as sweep lays them out on its first or second try."""
-    retry = {} if attempt == 1 else {"slack": osc.RETRY, "linger": osc.LINGER}
-    return osc.schedule([0, 1], ["vl"], 1.0, **retry)
+ENV = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
 
 
 def test_short_window_is_run_once_more_then_fails(monkeypatch, tmp_path):
-    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
     calls = []
 
     def fake_ngspice(run, name, text):
         calls.append(name)
-        segments = try_schedule(len(calls))
-        # twice the estimated period: too slow for the first windows only
-        periods = [2.0 * osc.period_estimate(band, "vl", 1.0) for band, *_ in segments]
-        return waveform(segments, [1 / p for p in periods])
+        segments = try_segments(len(calls))
+        # twice the estimated period: too slow for the first window only
+        return waveform(segments, [1 / (2.0 * osc.period_estimate(1, "vl", 1.0))])
 
     monkeypatch.setattr(osc, "ngspice", fake_ngspice)
     monkeypatch.setattr(osc, "deck", lambda *args: "")
-    got = osc.sweep(tmp_path, env, "b00", 6, [0, 1], ["vl"])
+    got = osc.run_point(tmp_path, ENV, "b01_vl", 6, 1, "vl", {})
     assert len(calls) == 2
-    assert got[(1, "vl")][0] == pytest.approx(1 / (2.0 * osc.period_estimate(1, "vl", 1.0)), rel=1e-3)
+    assert got[0] == pytest.approx(1 / (2.0 * osc.period_estimate(1, "vl", 1.0)), rel=1e-3)
 
     def slow_ngspice(run, name, text):
         calls.append(name)
-        segments = osc.schedule([0, 1], ["vl"], 1.0, osc.SLACK)
-        return waveform(segments, [0.3e9, 0.3e9])
+        return waveform(try_segments(len(calls)), [0.1e9])
 
     calls.clear()
     monkeypatch.setattr(osc, "ngspice", slow_ngspice)
     with pytest.raises(osc.ShortWindow):
-        osc.sweep(tmp_path, env, "b00", 6, [0, 1], ["vl"])
+        osc.run_point(tmp_path, ENV, "b01_vl", 6, 1, "vl", {})
     assert len(calls) == 2
 
 
-def test_unsettled_window_is_run_once_more_with_longer_waits(monkeypatch, tmp_path):
-    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+def test_unsettled_window_is_run_once_more_with_a_longer_start(monkeypatch, tmp_path):
     calls = []
 
     def fake_ngspice(run, name, text):
         calls.append(name)
-        segments = try_schedule(len(calls))
-        # on the first try band 1's window starts before its frequency has moved
-        data = waveform(segments, [2.5e9, 2.25e9])
-        if len(calls) == 1:
-            band1 = segments[1]
-            late = band1[3] + 0.5 * (band1[4] - band1[3])
-            data = waveform([segments[0], (1, "vl", band1[2], late, late), (1, "vl", late, late, band1[4])],
-                            [2.5e9, 2.5e9, 2.25e9])
-        return data
+        band, level, start, measure_from, end = try_segments(len(calls))[0]
+        # the frequency settles just after the first try's window opens
+        late = osc.segment(1, "vl", 1.0)[3] + 0.5 * osc.period_estimate(1, "vl", 1.0)
+        return waveform([(1, "vl", 0.0, late, late), (1, "vl", late, late, end)], [2.5e9, 2.25e9])
 
     monkeypatch.setattr(osc, "ngspice", fake_ngspice)
     monkeypatch.setattr(osc, "deck", lambda *args: "")
-    got = osc.sweep(tmp_path, env, "b00", 6, [0, 1], ["vl"])
+    got = osc.run_point(tmp_path, ENV, "b01_vl", 6, 1, "vl", {})
     assert len(calls) == 2
-    assert got[(1, "vl")][0] == pytest.approx(2.25e9, rel=1e-3)
+    assert got[0] == pytest.approx(2.25e9, rel=1e-3)
 
     calls.clear()
     with pytest.raises(osc.Unsettled):
-        osc.frequencies(fake_ngspice(None, "b00", ""), try_schedule(1), 1.8)
+        osc.frequencies(fake_ngspice(None, "b01_vl", ""), try_segments(1), 1.8)
 
 
-def test_band_step_waits_scale_on_the_second_try():
-    first = osc.schedule([0, 1], ["vl"], 1.0)
-    second = osc.schedule([0, 1], ["vl"], 1.0, osc.RETRY, osc.LINGER)
-    assert second[1][3] - second[1][2] == pytest.approx(osc.LINGER * (first[1][3] - first[1][2]))
-    assert second[0][3] - second[0][2] == pytest.approx(osc.LINGER * osc.START)
-    assert first[0][3] - first[0][2] == pytest.approx(osc.START)
+def test_seed_state_drops_the_kicked_nodes_and_needs_the_ring(monkeypatch, tmp_path):
+    vectors = [("time", "time"), ("v(vctrl)", "voltage"), ("v(o3p)", "voltage"), ("v(o3n)", "voltage"),
+               ("v(clk_out)", "voltage"), ("v(o1p)", "voltage"), ("v(xcore.en4)", "voltage"),
+               ("i(vdd)", "current")]
+    values = [0.0, 0.9, 1.5, 1.4, 1.8, 1.8, 1.7, -1e-3]
+    monkeypatch.setattr(osc, "ngspice", lambda run, name, text: (vectors, [values]))
+    monkeypatch.setattr(osc, "deck", lambda *args, **kwargs: "")
+    state = osc.seed_state(tmp_path, ENV)
+    assert state == {"vctrl": 0.9, "o3p": 1.5, "o3n": 1.4, "clk_out": 1.8, "xcore.en4": 1.7}
+    monkeypatch.setattr(osc, "ngspice", lambda run, name, text: (vectors[:2], [values[:2]]))
+    with pytest.raises(osc.BenchError):
+        osc.seed_state(tmp_path, ENV)
+
+
+def test_deck_guides_the_search_only_where_asked():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_CORNER": "tt"}
+    segments = [osc.segment(3, "vl", 1.0)]
+    plain = osc.deck("b03_vl", env, 6, segments, 1e-11)
+    guided = osc.deck("b03_vl", env, 6, segments, 1e-11, {"vbn": 0.61, "xcore.en0": 1.8})
+    assert ".nodeset" not in plain
+    assert ".nodeset v(vbn)=0.61 v(xcore.en0)=1.8" in guided
+    # band 3 sets bits 0 and 1 (inverted at the sources)
+    assert "vsrc_c0 c0_n 0 pwl(0 0.0000)" in plain and "vsrc_c2 c2_n 0 pwl(0 1.8000)" in plain
+    assert "vctl vctrl 0 pwl(0 0.6500)" in plain
