@@ -8,9 +8,9 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 
 * gminsteps=0 goes straight to source stepping. ck sits at mid-rail in the
 * operating point, with div2 and cgate in between states, and gmin stepping
-* took 1800 Newton iterations there against 770. KLU gives the same duty as
+* took 1800 Newton iterations there against 770. KLU gave the same duty as
 * Sparse (49.05 to 49.46% at tt, nominal sample) in 64.5 s of CPU against
-* 81.1 s (single runs side by side).
+* 81.1 s (single runs side by side, on the former single-run deck).
 
 * ------------------------------------------------------------------------------
 * Band and control voltage for each frequency
@@ -31,12 +31,14 @@ duty testbench -- clk_out duty behind the ring at 800 and 400 MHz
 .param vc_hi   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.93}
 .param vc_lo   = {slow ? 0.5*vdd : fast ? 0.5*vdd : 0.9}
 
-* 800 MHz until the switch, then 400 MHz
-.param tswitch = 15n
-.param tstop   = 39n
-.param tmax    = 30p
-.csparam tswitch = {tswitch}
-.csparam tstop   = {tstop}
+* 800 MHz in the first run, 400 MHz in the second, each from its operating
+* point (alterparam and reset between them), so no band steps within a run
+* and no plates switched off creep in a window; stops and windows below
+.param band = {band_hi}
+.param vc   = {vc_hi}
+.param tmax = 30p
+.csparam band_lo = {band_lo}
+.csparam vc_lo   = {vc_lo}
 .csparam tmax    = {tmax}
 
 * ------------------------------------------------------------------------------
@@ -56,21 +58,16 @@ xrbias vdd 0 vctrl vmid ib_ring ib_swing vbf vbn vbp ringbias
 xcore  vdd 0 vbf vbn vbp c0 c1 c2 c3 c4 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
 + o1p o1n o2p o2n o3p o3n ringcore
 
-* control voltage through 1 kohm, stepped with the band
-vctl  vctrl_src 0 pwl(0 {vc_hi} {tswitch} {vc_hi} {tswitch+0.1n} {vc_lo})
+* control voltage through 1 kohm
+vctl  vctrl_src 0 {vc}
 rctl  vctrl_src vctrl 1k
 
-* band code bits, 100 ps edges at the switch
-.param hi0 = {floor(band_hi/1)%2}  lo0 = {floor(band_lo/1)%2}
-.param hi1 = {floor(band_hi/2)%2}  lo1 = {floor(band_lo/2)%2}
-.param hi2 = {floor(band_hi/4)%2}  lo2 = {floor(band_lo/4)%2}
-.param hi3 = {floor(band_hi/8)%2}  lo3 = {floor(band_lo/8)%2}
-.param hi4 = {floor(band_hi/16)%2} lo4 = {floor(band_lo/16)%2}
-vc0 c0 0 pwl(0 {vdd*hi0} {tswitch} {vdd*hi0} {tswitch+0.1n} {vdd*lo0})
-vc1 c1 0 pwl(0 {vdd*hi1} {tswitch} {vdd*hi1} {tswitch+0.1n} {vdd*lo1})
-vc2 c2 0 pwl(0 {vdd*hi2} {tswitch} {vdd*hi2} {tswitch+0.1n} {vdd*lo2})
-vc3 c3 0 pwl(0 {vdd*hi3} {tswitch} {vdd*hi3} {tswitch+0.1n} {vdd*lo3})
-vc4 c4 0 pwl(0 {vdd*hi4} {tswitch} {vdd*hi4} {tswitch+0.1n} {vdd*lo4})
+* band code bits
+vc0 c0 0 {vdd*(floor(band/1)%2)}
+vc1 c1 0 {vdd*(floor(band/2)%2)}
+vc2 c2 0 {vdd*(floor(band/4)%2)}
+vc3 c3 0 {vdd*(floor(band/8)%2)}
+vc4 c4 0 {vdd*(floor(band/16)%2)}
 
 * ------------------------------------------------------------------------------
 * Buffer, gate and their loads as in the loop
@@ -91,31 +88,43 @@ cw_ck  ck     0 8f
 cw_q   q      0 3f
 cw_buf ib_buf 0 5f
 
-.ic v(o1p)={vdd} v(o1n)={vdd-0.5}
+* The operating point is the ring's balanced one, where the d2s pair outputs
+* sit at the mean at which the running ring holds them, so its coupling
+* capacitors start charged as in the running ring. A 40 fC pulse into o1p
+* starts the ring. Against the former start from a kicked operating point
+* (the pair switched to one side, the coupling settling over 10 ns), the duty
+* at tt is within 0.1% of its settled value from 3 ns on at 800 and 400 MHz.
+ikick 0 o1p pulse(0 200u 0 20p 20p 200p)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
-tran $&tmax $&tstop 0 $&tmax
 
 * ------------------------------------------------------------------------------
-* Waveforms and windows for benches/duty_measure.py
+* Two runs and their windows, for benches/duty_measure.py
 * ------------------------------------------------------------------------------
 
-* The coupling into d2s settles within 0.3% in about 10 ns from start-up.
-* With the coarse drivers sized for the drawn lines, the ring is at its new
-* period about 11 ns after the band step (then creeping by 2.6% over 14 ns at
-* tt as the plates switched off rise), so the 400 MHz window starts 12 ns
-* after the switch. Against a start 20 ns after it, the nominal sample reads
-* 49.05 to 49.46% at tt (49.05 to 49.48) on this deck, and 50.4 to 50.85% at
-* ss (50.5 to 50.85) and 48.05 to 49.08% at ff (the same) on a 36 ns deck with
-* the same window start; 62 s of CPU against 79 s at tt (single runs).
-wrdata duty.txt v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
-let t0 = tswitch + 12e-9
-echo "window 800e6 10e-9 3" > duty_windows.txt
-echo "window 400e6 $&t0 3" >> duty_windows.txt
+* Each window holds three clk_out periods from its first rise after its start.
+* Nominal sample, windows started from 4 ns (800 MHz) and 6 ns (400 MHz) to
+* 14 and 20 ns in 20 and 30 ns runs (scratch runs): tt 49.03 to 49.27% and
+* 49.37 to 49.43%; ss 50.05 to 50.5% and 50.07 to 50.3%; ff 48.32 to 48.71%
+* and 49.01 to 49.26%; the windows used read within 0.12% of the later ones.
+* The former single run with the band step read 49.05 to 49.46% at tt, 50.4
+* to 50.85% at ss and 48.05 to 49.08% at ff, its 400 MHz window in the creep
+* after the step. 42.8, 36.8 and 45.7 s of CPU against 50.0, 42.3 and 48.0 s
+* (nominal runs, tt, ss, ff). The second run ends 4 periods of 320 MHz (the
+* frequency check's lowest) after its window starts.
+tran $&tmax 10n 0 $&tmax
+wrdata duty_800.txt v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
+alterparam band = $&band_lo
+alterparam vc = $&vc_lo
+reset
+tran $&tmax 18.5n 0 $&tmax
+wrdata duty_400.txt v(vdd) v(clk_out) v(o3p) v(o3n) i(vbuf) i(vgate)
+echo "window 800e6 4e-9 3 duty_800.txt" > duty_windows.txt
+echo "window 400e6 6e-9 3 duty_400.txt" >> duty_windows.txt
 
 * ------------------------------------------------------------------------------
 * CPU time

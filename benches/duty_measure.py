@@ -63,17 +63,18 @@ def period_duties(t, v, level, t0, periods, period):
 
 
 def read_windows(path):
-    """Lines of 'window TARGET_HZ T0_S PERIODS' written by the deck."""
+    """Lines of 'window TARGET_HZ T0_S PERIODS FILE' written by the deck, FILE
+    being the waveform of the window's run, in the same folder."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no window file")
     windows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if len(fields) != 4 or fields[0] != "window":
+        if len(fields) != 5 or fields[0] != "window" or "/" in fields[4]:
             raise ValueError(f"{path}:{number}: unparsed line {line!r}")
         try:
-            windows.append((float(fields[1]), float(fields[2]), int(fields[3])))
+            windows.append((float(fields[1]), float(fields[2]), int(fields[3]), fields[4]))
         except ValueError:
             raise ValueError(f"{path}:{number}: unparsed line {line!r}") from None
     if not windows:
@@ -112,13 +113,40 @@ def figures(data, windows):
     return results
 
 
+def combined(parts):
+    """The figures of the windows taken together, in window order: the
+    smallest and largest duty over all, each window's frequency, and the
+    powers of the first."""
+    if not parts:
+        raise ValueError("no windows")
+    result = {"duty_min_pct": min(part["duty_min_pct"] for part in parts),
+              "duty_max_pct": max(part["duty_max_pct"] for part in parts)}
+    for index, part in enumerate(parts):
+        for name, value in part.items():
+            if name.startswith("duty_f_"):
+                if name in result:
+                    raise ValueError(f"two windows give {name}")
+                result[name] = value
+            elif name.endswith("_power_uw") and index == 0:
+                result[name] = value
+    return result
+
+
+def window_figures(folder, windows):
+    """Figures of each window from its own run's waveform file."""
+    parts = []
+    for target, t0, periods, name in windows:
+        data = measure.read_wrdata(Path(folder) / name)
+        for vector in ("v(vdd)", "v(clk_out)", "v(o3p)", "v(o3n)", "i(vbuf)", "i(vgate)"):
+            if vector not in data:
+                raise ValueError(f"{name} has no {vector}")
+        parts.append(figures(data, [(target, t0, periods)]))
+    return combined(parts)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    data = measure.read_wrdata(folder / "duty.txt")
-    for name in ("v(vdd)", "v(clk_out)", "v(o3p)", "v(o3n)", "i(vbuf)", "i(vgate)"):
-        if name not in data:
-            raise ValueError(f"duty.txt has no {name}")
-    for name, value in figures(data, read_windows(folder / "duty_windows.txt")).items():
+    for name, value in window_figures(folder, read_windows(folder / "duty_windows.txt")).items():
         print(f"{name} = {value:.4g}")
 
 

@@ -37,7 +37,7 @@ TILE_LOAD  = "200f"             # clk_out load of the tile's clock tree, estimat
 # rise over 15 ns and more (band 8 at vl crept 10% over 15 ns at tt), so the
 # bands are not stepped within a run.
 START_PERIODS = 3               # periods from the operating point before the window
-START_MIN  = 2e-9
+START_MIN  = 3.5e-9             # clk_out's first edge: 2.1 ns at tt, 2.6 ns at ff (band 0 at vl)
 PERIODS    = 1                  # whole periods in every window
 SLACK      = 1.3                # window against the estimated period, first try
 RETRY      = 2.0                # window against the estimated period, second try
@@ -45,6 +45,15 @@ LINGER     = 3.0                # start against the first try's, second try
 STEPS      = 20                 # time steps a cycle of the run's period (50 read band 0 0.7% higher)
 DRIFT_MAX  = 0.015              # last period before a window against the window, unsettled above this
 FOLLOW_MAX = 0.03               # clk_out against ring frequency, over a window
+
+# The d2s pair outputs drive its coupling capacitors. In the kicked operating
+# point the pair is switched to one side, a full swing from the mean at which
+# the running ring holds them, and clk_out then settled over about 10 ns (band 0
+# at vl, tt: clock periods 1105 to 1150 ps against the ring's 1172 over the
+# first three). Held at their mean in the operating point, the capacitors start
+# charged as in the running ring (1157 to 1185 ps from the first period,
+# scratch runs side by side).
+COUPLED    = ("xd2s.amp_p", "xd2s.amp_n")
 
 # Estimated tt period (ns) at vmid against band code, a quadratic with band 0
 # at the extracted core's speed and the slope of the earlier schematic core,
@@ -230,8 +239,10 @@ def deck(name, env, fine, segments, tmax, nodeset=None, seed=False):
         lines.append(f"vsrc_{net} {net}_n 0 {0.0 if bit else vdd:.4f}")
         lines.append(f"xinv_{net} {net}_n 0 0 vddb vddb {net} sky130_fd_sc_hd__inv_1")
 
-    lines.append(f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}")
-    names = sorted(nodeset or {})
+    held = {node: nodeset[node] for node in COUPLED if node in (nodeset or {})}
+    lines.append(f".ic v(o1p)={vdd} v(o1n)={vdd - 0.5}"
+                 + "".join(f" v({node})={value:.6g}" for node, value in held.items()))
+    names = sorted(set(nodeset or {}) - set(held))
     lines += [".nodeset " + " ".join(f"v({node})={nodeset[node]:.6g}" for node in names[k:k + 8])
               for k in range(0, len(names), 8)]
     if seed:
@@ -268,14 +279,17 @@ def ngspice(run, name, text):
 
 
 def seed_state(run, env):
-    """Node voltages at the operating point of band SEED_BAND at vmid, the ring kicked."""
+    """Node voltages at the operating point of band SEED_BAND at vmid, the ring
+    kicked, with the d2s pair outputs at their mean (see COUPLED)."""
     segments = [segment(SEED_BAND, "vmid", 1.0)]
     vectors, points = ngspice(run, "seed", deck("seed", env, FINE_MID, segments, 1e-12, seed=True))
     state = {name[2:-1]: float(value) for (name, kind), value in zip(vectors, points[0])
              if kind == "voltage" and name.startswith("v(") and "#" not in name}
-    for node in ("vctrl", "o3p", "o3n", "clk_out"):
+    for node in ("vctrl", "o3p", "o3n", "clk_out") + COUPLED:
         if node not in state:
             raise BenchError(f"seed: node {node} missing from the operating point")
+    mean = sum(state[node] for node in COUPLED) / len(COUPLED)
+    state.update({node: mean for node in COUPLED})
     return {node: value for node, value in state.items() if node not in ("o1p", "o1n")}
 
 

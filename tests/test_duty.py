@@ -169,8 +169,54 @@ def test_missing_and_garbled_window_files_fail(tmp_path):
 
 def test_window_file_as_the_deck_writes_it(tmp_path):
     path = tmp_path / "duty_windows.txt"
-    path.write_text("window 800e6 10e-9 3\nwindow 400e6 2.0E-08 3\n")
-    assert duty_measure.read_windows(path) == [(800e6, 10e-9, 3), (400e6, 20e-9, 3)]
+    path.write_text("window 800e6 4e-9 3 duty_800.txt\nwindow 400e6 6.0E-09 3 duty_400.txt\n")
+    assert duty_measure.read_windows(path) == [(800e6, 4e-9, 3, "duty_800.txt"),
+                                               (400e6, 6e-9, 3, "duty_400.txt")]
+    # the former form with no waveform file, and a file outside the folder
+    path.write_text("window 800e6 10e-9 3\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        duty_measure.read_windows(path)
+    path.write_text("window 800e6 10e-9 3 ../duty.txt\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        duty_measure.read_windows(path)
+
+
+def write_wrdata(path, vectors):
+    names = ["time"] + [name for name in vectors if name != "time"]
+    rows = np.column_stack([vectors[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows))
+
+
+def test_each_window_from_its_own_run_in_both_orders(tmp_path):
+    for high, low in ((0.46, 0.53), (0.53, 0.46)):
+        t_hi, v_hi = pulses([(800e6, high, 10e-9)])
+        t_lo, v_lo = pulses([(400e6, low, 15e-9)])
+        write_wrdata(tmp_path / "duty_800.txt", data(t_hi, v_hi, ibuf=-100e-6))
+        write_wrdata(tmp_path / "duty_400.txt", data(t_lo, v_lo, ibuf=-300e-6))
+        windows = [(800e6, 2e-9, 3, "duty_800.txt"), (400e6, 4e-9, 3, "duty_400.txt")]
+        result = duty_measure.window_figures(tmp_path, windows)
+        assert result["duty_min_pct"] == pytest.approx(46.0, abs=0.05)
+        assert result["duty_max_pct"] == pytest.approx(53.0, abs=0.05)
+        assert result["duty_f_800_mhz"] == pytest.approx(800.0, rel=1e-3)
+        assert result["duty_f_400_mhz"] == pytest.approx(400.0, rel=1e-3)
+        # the power of the first window's run, 1.8 V at 100 uA
+        assert result["duty_d2s_power_uw"] == pytest.approx(180.0, rel=1e-6)
+    # a missing run and a run with no clk_out fail
+    with pytest.raises(ValueError, match="no such waveform"):
+        duty_measure.window_figures(tmp_path, [(800e6, 2e-9, 3, "none.txt")])
+    vectors = data(t_hi, v_hi)
+    del vectors["v(clk_out)"]
+    write_wrdata(tmp_path / "bare.txt", vectors)
+    with pytest.raises(ValueError, match="no v\\(clk_out\\)"):
+        duty_measure.window_figures(tmp_path, [(800e6, 2e-9, 3, "bare.txt")])
+
+
+def test_two_windows_at_one_frequency_fail():
+    part = {"duty_min_pct": 49.0, "duty_max_pct": 50.0, "duty_f_800_mhz": 800.0}
+    with pytest.raises(ValueError, match="two windows"):
+        duty_measure.combined([part, dict(part)])
+    with pytest.raises(ValueError, match="no windows"):
+        duty_measure.combined([])
 
 
 def test_a_late_start_is_judged_from_the_first_rise():

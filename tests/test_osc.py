@@ -292,12 +292,19 @@ def test_unsettled_window_is_run_once_more_with_a_longer_start(monkeypatch, tmp_
 def test_seed_state_drops_the_kicked_nodes_and_needs_the_ring(monkeypatch, tmp_path):
     vectors = [("time", "time"), ("v(vctrl)", "voltage"), ("v(o3p)", "voltage"), ("v(o3n)", "voltage"),
                ("v(clk_out)", "voltage"), ("v(o1p)", "voltage"), ("v(xcore.en4)", "voltage"),
-               ("i(vdd)", "current")]
-    values = [0.0, 0.9, 1.5, 1.4, 1.8, 1.8, 1.7, -1e-3]
+               ("v(xd2s.amp_p)", "voltage"), ("v(xd2s.amp_n)", "voltage"), ("i(vdd)", "current")]
+    values = [0.0, 0.9, 1.5, 1.4, 1.8, 1.8, 1.7, 1.8, 1.3, -1e-3]
     monkeypatch.setattr(osc, "ngspice", lambda run, name, text: (vectors, [values]))
     monkeypatch.setattr(osc, "deck", lambda *args, **kwargs: "")
     state = osc.seed_state(tmp_path, ENV)
-    assert state == {"vctrl": 0.9, "o3p": 1.5, "o3n": 1.4, "clk_out": 1.8, "xcore.en4": 1.7}
+    # the d2s pair outputs at their mean, 1.8 and 1.3 V read
+    assert state == {"vctrl": 0.9, "o3p": 1.5, "o3n": 1.4, "clk_out": 1.8, "xcore.en4": 1.7,
+                     "xd2s.amp_p": 1.55, "xd2s.amp_n": 1.55}
+    no_pair = [k for k, v in enumerate(vectors) if v[0] != "v(xd2s.amp_n)"]
+    monkeypatch.setattr(osc, "ngspice", lambda run, name, text: ([vectors[k] for k in no_pair],
+                                                                 [[values[k] for k in no_pair]]))
+    with pytest.raises(osc.BenchError):
+        osc.seed_state(tmp_path, ENV)
     monkeypatch.setattr(osc, "ngspice", lambda run, name, text: (vectors[:2], [values[:2]]))
     with pytest.raises(osc.BenchError):
         osc.seed_state(tmp_path, ENV)
@@ -310,6 +317,10 @@ def test_deck_guides_the_search_only_where_asked():
     plain = osc.deck("b03_vl", env, 6, segments, 1e-11)
     guided = osc.deck("b03_vl", env, 6, segments, 1e-11, {"vbn": 0.61, "xcore.en0": 1.8})
     assert ".nodeset" not in plain
+    held = osc.deck("b03_vl", env, 6, segments, 1e-11, {"vbn": 0.61, "xd2s.amp_p": 1.55,
+                                                        "xd2s.amp_n": 1.55})
+    assert ".ic v(o1p)=1.8 v(o1n)=1.3 v(xd2s.amp_p)=1.55 v(xd2s.amp_n)=1.55" in held
+    assert ".nodeset v(vbn)=0.61\n" in held
     assert ".nodeset v(vbn)=0.61 v(xcore.en0)=1.8" in guided
     # band 3 sets bits 0 and 1 (inverted at the sources)
     assert "vsrc_c0 c0_n 0 pwl(0 0.0000)" in plain and "vsrc_c2 c2_n 0 pwl(0 1.8000)" in plain
