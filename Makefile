@@ -60,16 +60,16 @@ check: test signoff pending
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
-# signoff starts its runs in the order of the rows, one a core: the three loop
-# runs, the longest (about 50 minutes of CPU at ff on the extracted core), would
-# wait behind the osc, psr and model runs and the 60 duty samples, and each
-# fault gets the cores divided by the number of faults (its 60 duty samples
-# ran four at a time at 12). At nearly two runs a core the loops should start
-# within about 20 minutes (an estimate; no whole run yet at this setting). Each
-# ngspice run still takes one thread and about 1 GB: at
-# the start the osc, psr (two decks each), model and duty runs hold about
-# 18 GB (an estimate from their sizes), so the configurations run one after
-# the other.
+# signoff starts its runs in the order of the rows, one a slot (seen with -j 2:
+# the osc runs start first though the loop bench is listed first): the three
+# loop runs, the longest (1557 to 2707 s of CPU a corner on the extracted core,
+# single runs), wait behind the osc, psr and model runs and the 60 duty
+# samples, and each fault gets the slots divided by the number of faults. At
+# nearly two runs a core the loop runs start sooner, and the duty fault's 60
+# samples run five at a time. Each ngspice run takes one thread and about
+# 1 GB: at the start the osc, psr (two decks each), model and duty runs hold
+# about 18 GB (an estimate from their sizes), so the configurations run one
+# after the other.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 15 / 8 )))
 
 signoff: $(STAMP) tools $(LAYOUT)

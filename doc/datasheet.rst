@@ -551,29 +551,32 @@ figure it prints names its run. It works in the steps below.
    nearest two. On the extracted core at ss the tuning curve bends near
    800 MHz and the whole top ran at 542 MHz/V against the block fit's
    215.7 MHz/V, so moves on Kvco alone overshot further each time.
-4. Warm run. From the start state the closed loop runs 16 locked reference
-   cycles at the detector's static error (from a detector and pump deck,
-   errors of -100 to +100 ps). Its node voltages at the end are saved. Started
-   straight from the operating point, the ring bias settles for over 200 ns
-   (the replica's cascode gate rose 1.5 mV in 240 ns at ss), and the loop
-   took that for a frequency error and pulled 70 ps off its rest.
-5. Run 1, transistors. The whole top at N = 16 restarts from the warm run's
-   end. vctrl and the R-C1 node start at vctrl's mean over the warm run's last
-   period, moved by the frequency error that its last errors' drift still
-   shows, and the reference grid puts fb at the loop's own rest error,
-   e0 = e - (vctrl - vzero) / (gain fref R), where e is the warm run's last
-   error and gain the detector's charge a second of error. The grid runs five
-   lead cycles and the 20 judged ones, then comes 1 ns earlier for 5 cycles
-   (the step). In sign-off the codes, hold and gate_en come from bench
-   sources through kit gates. With ``--logic`` they come from the logic
-   through d_cosim (section The logic in the transistor loop).
-6. Block runs and run 2, beside the warm run in a second process: pump
-   currents, filter R, C1 and C2, Kvco and its pole at the loop's band and
-   preset, and the divider delay; then the settling run with transistor bias,
-   detector, pump, filter and window comparator and a behavioural ring and
-   dividers (f = 800 MHz + Kvco (vp - vctrl0) behind the measured Kvco pole,
-   divided by 16), started in lock with the first reference edge 1 ns early,
-   3.6 us after the step at reltol 1e-5.
+4. Run 1, transistors, started in lock. The whole top at N = 16 starts from
+   the start state again, at the last preset moved by its remaining
+   frequency error over the secant slope. The reference puts an edge on
+   each fb edge that the alignment saw, less the reference buffers' delay
+   and the detector's static error (from a detector and pump deck, errors of
+   -100 to +100 ps), so the loop starts in lock, as the specification's
+   two-run form allows. The grid then runs 22 cycles (the 20 judged and two
+   before them), then comes 1 ns earlier for 5 cycles (the step). In
+   sign-off the codes, hold and gate_en come from bench sources through kit
+   gates. With ``--logic`` they come from the logic through d_cosim (section
+   The logic in the transistor loop). A warm run of 16 locked cycles before
+   run 1, which the former bench used to estimate the start, took a third of
+   the bench's CPU and still left the start tens of ps off its rest at ff
+   (failures document).
+5. Block runs and run 2, beside run 1 in a second process: pump currents,
+   filter R, C1 and C2, Kvco and its pole at the loop's band and preset, and
+   the divider delay; then the settling run with transistor bias, detector,
+   pump, filter and window comparator and a behavioural ring and dividers
+   (f = 800 MHz + Kvco (vp - vctrl0) behind the measured Kvco pole, divided
+   by 16), started in lock with the first reference edge 1 ns early, 3.6 us
+   after the step at reltol 1e-5.
+6. Run 1's own movement. Its 20 judged errors are fitted to a level plus one
+   exponential with R C1 (``measure.slow_tail``), and the movement still to
+   come (``remaining_ps``) and the level (``level_ps``) are printed. The
+   judged 0.4 us of run 1 are short against R C1 (0.71 to 1.29 us), so the
+   fit is printed only; run 2 judges the settling.
 7. Comparison. ``scivane/linear.py`` with the block runs' values, the
    detector gain in place of the static pump current and the divider delay
    as the loop's only delay, run from run 2's own first error over the same
@@ -581,13 +584,13 @@ figure it prints names its run. It works in the steps below.
    ``model_peak_error_ps``. ``settling_error_pct`` and ``peak_error_pct`` are
    their distances from run 2 as a share of run 2's.
 
-Lock is judged as architecture section 8 defines it (``measure.locked``).
-Every edge error of the last 20 cycles before the step must lie within
-100 ps, fb must have one edge a cycle, and the movement still to come must be
-within 10 ps. That movement comes from a least-squares fit of the 20 errors
-to a level plus one exponential with the loop's slowest time constant, R C1
-from the filter's block run at the corner (``measure.slow_tail``), and is the
-fitted last error less the level. A record that starts 30 ps from its level
+Lock is judged as architecture section 8 defines it (``measure.locked``), in
+the two-run form. In run 1 every edge error of the 20 cycles before the step
+must lie within 100 ps and fb must have one edge a cycle; in run 2 the
+movement still to come must be within 10 ps. That movement comes from a
+least-squares fit of the last 20 errors to a level plus one exponential with
+the loop's slowest time constant, R C1 from the filter's block run at the
+corner (``measure.slow_tail``), and is the fitted last error less the level. A record that starts 30 ps from its level
 and decays with R C1 reads 0 in ``tests/test_measure.py``. ``step_correction``
 is 1 when the first error after the step is over 0.5 ns and each of the next
 three is smaller. ``locked`` is 1 only when run 1's lock, its step correction,
@@ -1147,10 +1150,11 @@ under d_cosim, started locked at N = 16 in the bench's band at fine code 6,
 through kit gates with the kit's own delays (dfxtp_1 clock to output and
 buf_1 from the kit's Liberty), and a preset pulse through kit or2 and and2
 gates holds the code pins until the logic's first values arrive. The logic
-runs in the warm run and in run 1. Each whole-top deck then takes about four
-times the CPU, so the run stays outside sign-off. On commit 55806f9 (the
-loop bench and the logic as they stand) it ran to the end at tt and gave the
-figures below (schematic). The logic's lock and the gate stayed high through
+runs in run 1. Each whole-top deck then takes about four times the CPU, so
+the run stays outside sign-off. On commit 55806f9 (the logic as it stands,
+the loop bench in its former form with a warm run before run 1) it ran to
+the end at tt and gave the figures below (schematic); it has not been run on
+the present bench. The logic's lock and the gate stayed high through
 run 1, the 1 ns step included.
 
 .. list-table::

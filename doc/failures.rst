@@ -1474,3 +1474,68 @@ benches on its extracted netlist.
        4 of the block gain, and once presets lie on both sides of 800 MHz
        the next one stays inside the nearest bracketing pair
        (``next_preset``, with tests in ``tests/test_loop_align.py``).
+
+
+Sign-off time on the drawn core: failures and attempts
+======================================================
+
+The clean-clone CI run of commit c2335c0 took 106 minutes on 8 cores, and
+the landing CI run after it was stopped at its 7200 s. On the extracted ring
+core the osc, psr, duty and loop benches took about twice the CPU of the
+schematic. The runs below are ``signoff sim`` runs of one bench at one
+corner, several side by side on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure or attempt
+     - Cause
+     - Fix or state
+   * - osc bench 2425 to 3635 s of CPU a corner (c2335c0, 0f34d62).
+     - The bench stepped the bands within a run. After a step the plates
+       of the units switched off rise for 15 ns and more (band 8 at vl
+       crept 10% over 15 ns at tt), so windows read unsettled and their
+       groups ran again with doubled windows and tripled waits.
+     - Each band and level runs from its own operating point, found from a
+       ``.nodeset`` of the operating point at band 16 (commit 23fb784).
+       From there the ring is within 0.15% of its period after two periods.
+   * - That bench at tt stopped at its first point: "clk_out at 881.3 MHz
+       does not follow the ring at 853.3 MHz" (band 0 at vl).
+     - In the kicked operating point the d2s pair is switched to one side,
+       a full swing from the mean at which the running ring holds its
+       outputs, and its coupling capacitors then settled over about 10 ns:
+       clk_out's periods were 1105 to 1150 ps against the ring's 1172.
+     - The pair's outputs are held at their mean (from the seed operating
+       point) by ``.ic``, so the capacitors start charged as in the running
+       ring: 1157 to 1185 ps from the first period (scratch runs side by
+       side).
+   * - At ff the same bench ran every fast band twice: "no edge before
+       2.52 ns to judge settling by".
+     - clk_out's first edge comes 2.6 ns after the start at ff (2.1 ns at
+       tt), after a window start of 3 periods but at least 2 ns.
+     - Windows start at 3 periods but at least 3.5 ns.
+   * - Duty bench 74 s of CPU a sample in the CI run of c2335c0, 120
+       samples with the fault run; the 400 MHz window in the creep after
+       the band step.
+     - One 39 ns run from a kicked operating point: 10 ns for the d2s
+       coupling to settle, the band step, and 12 ns for the ring to reach
+       its new period.
+     - Two runs, 10 and 18.5 ns, each from its own operating point
+       (``alterparam`` and ``reset``), from the ring's balanced point with a
+       40 fC pulse to start it: 42.8, 36.8 and 45.7 s at tt, ss and ff
+       against 50.0, 42.3 and 48.0 s (nominal runs under the same load),
+       the duty settled from 3 ns on. The fault copy still reads 20.99,
+       0 and 29.17% at tt, ss and ff (nominal sample).
+   * - Loop bench 2462, 2203 and 3669 s at tt, ss and ff (0f34d62), the
+       warm run a third of it; at ss run 1 unlocked (15.55 ps still to come
+       against 10).
+     - The warm run of 16 locked cycles estimated run 1's start from the
+       mean of vctrl less the R-C1 node, where 1 ps of error is 0.014 mV,
+       so run 1 started tens of ps off the whole top's rest and its own
+       fit over 20 cycles, short against R C1, judged the movement.
+     - The two-run form of the specification (commit 23fb784): run 1 on
+       transistors starts in lock from the alignment's own fb edges less
+       the detector's static error, and is judged on its count, its
+       errors within 100 ps and the sign of its correction; run 2 judges
+       the settling. Run 1's own movement is printed only.
