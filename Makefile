@@ -15,7 +15,7 @@ STAMP      := build/.requirements
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/ringcore.mag
 
-.PHONY: all requirements tools layout loop loop-logic check test signoff pending benches logic cosim-check \
+.PHONY: all requirements tools layout loop loop-logic check test signoff pending benches logic flow cosim-check \
         tuning noise-split supply-sweep crossings behave plots clean
 
 # ------------------------------------------------------------------------------
@@ -31,10 +31,11 @@ $(STAMP): requirements.txt
 requirements: $(STAMP)
 
 tools:
-	@for tool in ngspice iverilog vvp yosys magic netgen klayout $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice iverilog vvp yosys magic netgen klayout openroad $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
+	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/Makefile" || { echo "missing flow: FLOW_HOME" >&2; exit 1; }
 
 loop: $(STAMP) tools $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
@@ -93,6 +94,10 @@ benches: $(STAMP) tools $(LAYOUT)
 
 logic: $(STAMP) tools
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# scivane_ctrl through the stock OpenROAD flow on sky130hd (flow/), into build/flow
+flow: tools
+	bash flow/run.sh build/flow
 
 # the loop bench with scivane_ctrl under d_cosim driving the codes, hold and gate
 loop-logic: $(STAMP) tools
