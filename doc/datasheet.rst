@@ -1198,6 +1198,62 @@ of CPU.
 
 ss and ff have not been run with the logic in the loop.
 
+The logic through the stock flow
+--------------------------------
+
+``flow/run.sh`` takes ``scivane_ctrl`` through the stock OpenROAD flow
+($FLOW_HOME) on sky130hd, into the folder it is given (``make flow`` uses
+build/flow; the ``flow`` bench its run folder). ``flow/config.mk`` reads the
+SystemVerilog through the slang front end built into Yosys, and sets the
+settings that sign-off's notes on closing give: CORNERS = slow fast with the
+kit's ss 1.60 V 100 C and ff 1.95 V -40 C Liberty (the kit has no 1.71 V or
+125 C view, so the slow corner lies below the specification's lowest supply
+and the fast one above its highest), a hold margin of 0.1 ns, and the repair
+after the clock tree in ``flow/post_cts.tcl`` with the SDC read again.
+``flow/scivane_ctrl.sdc`` sets the reference at 50 MHz and fb at 4 ns (the
+dividers must toggle at 1.2 times 1.6 GHz, 1.92 GHz, which is 240 MHz at fb
+at N = 8), a
+5% derate early and late, the Gray count's crossing from fb to the
+reference bounded to one fb period without clock latency and with no hold
+check, rst_n bounded the same way to 1 ns, hi and lo from the falling
+reference edge, and 30% of the period on the register bus and the code
+outputs. ``flow/corners.tcl`` runs in the flow's final session, after its
+extraction, and writes each corner's worst setup and hold slack over every
+path group to 6_corners.rpt, because the flow's own worst-slack report takes
+the worst over the corners.
+
+The ``flow`` bench (``benches/flow.py``) runs the flow and reads 6_corners.rpt
+and the detailed route's metrics (DRC errors and antenna-violating nets). A
+flow that stops, a missing report or an unparsed line fails the bench. In a
+``signoff sim signoff/scivane.toml flow`` run of commit a03e6ca (510 s of CPU,
+about 17 minutes on one core beside a sign-off run) it gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - 0.2797
+     - 0.7821
+   * - worst hold slack (ns)
+     - 0.3381
+     - 0.1290
+   * - flow.slack_slow_ns / flow.slack_fast_ns
+     - 0.2797
+     - 0.1290
+
+Routing ended with 0 DRC errors (907 after the first iteration, 0 after the
+seventh) and 0 antenna-violating nets, so ``flow.violations`` is 0. The
+routed logic holds 2,234 instances and 17,434 um2 of standard cells (the
+flow's final metrics, fill cells aside) on a 38,530 um2 die. The flow's own
+power report reads 2.25 mW, with its default activity and fb taken at the
+250 MHz of its constraint; in lock fb runs at 50 MHz, and the logic's power
+at its operating clocks against the 0.3 mW of the budget is not yet
+estimated (``signoff/pending``, logic_power).
+
 Event-driven loop model
 =======================
 
