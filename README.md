@@ -117,6 +117,7 @@ design failures.
 | `layout/` | the ring core's Magic scripts, which place the kit's device generators and wire them, and the layout picture's generator |
 | `benches/` | ngspice testbenches of each block, the osc, psr, duty, model and loop benches, the logic bench's driver, the d_cosim wrapper (`benches/cosim/`) |
 | `scivane/` | measurement code, the loop parameters and tuning law, the linear and event-driven phase-domain models, the noise estimate, the co-simulation driver |
+| `flow/` | the stock OpenROAD flow's config, SDC and hooks for `scivane_ctrl`, and `run.sh` |
 | `signoff/` | the sign-off configurations (`scivane.toml`, the whole clock generator; `ringcore.toml`, the drawn ring core), the locked limits and the pending list |
 | `sweeps/` | a configuration of sweeps and crossing corners outside sign-off |
 | `tests/` | unit tests, the cocotb logic bench (`tests/logic/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
@@ -140,6 +141,7 @@ off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 | `make test` | the unit tests alone (`python3 -m pytest -q`) |
 | `make benches` | every block testbench at the typical corner (`CORNER=ss` for another) |
 | `make logic` | the logic bench around the event-driven model |
+| `make flow` | `scivane_ctrl` through the stock OpenROAD flow on sky130hd (`flow/`), into `build/flow` |
 | `make cosim-check` | the d_cosim wrapper of the logic in a small ngspice deck |
 | `make noise-split` | the ring bias's part of the jitter estimate by device at `CORNER` (default tt), outside sign-off |
 | `make loop-logic` | the loop bench with the logic under d_cosim driving the codes, hold and gate (`CORNER=tt`), outside sign-off |
