@@ -35,8 +35,10 @@ def high_fraction(t, v, level, start, end):
 def period_duties(t, v, level, t0, periods, period):
     """High share of each clk_out period from its first rise after t0, spanning periods ring periods.
 
-    A ring that is still starting at t0 gives its first clk_out rise late, and
-    the spans start there.
+    The spans start at the first rise after t0, within one ring period of it.
+    A clk_out whose first rise comes later has dropped pulses from t0 on, and
+    the spans start at t0, so that gap reads as a span with little or no
+    high time.
 
     Each span between rises is judged by the time it spends above the level,
     so a runt pulse or a second edge inside it still gives a figure, and a
@@ -45,7 +47,7 @@ def period_duties(t, v, level, t0, periods, period):
     the ring periods left, so a stuck output reads 0 or 100%."""
     rises = measure.crossings(t, v, level, "rise", 0.1 * level)
     rises = rises[rises >= t0]
-    edges = [float(rises[0])] if rises.size else [float(t0)]
+    edges = [float(rises[0])] if rises.size and rises[0] <= t0 + period else [float(t0)]
     rises = rises[rises < edges[0] + 2 * (periods + 1) * period]
     for rise in rises:
         if edges[-1] - edges[0] > (periods - 0.5) * period:

@@ -1539,3 +1539,16 @@ corner, several side by side on 8 cores.
        the detector's static error, and is judged on its count, its
        errors within 100 ps and the sign of its correction; run 2 judges
        the settling. Run 1's own movement is printed only.
+   * - The clean-clone CI run of commit 77073c9 failed the
+       fault check of fault_d2s_duty: 3 of its 60 samples at ss gave no
+       duty ("the run ends at 1e-08 s, before 3 periods from 9.69e-09 s").
+     - With the driver fault at ss clk_out dropped pulses, and its first
+       rise after the window start came 4 to 5.7 ns late. The measurement
+       started its spans at that rise, which suited a ring still starting
+       at the window's start, and the 10 ns run ended before three periods
+       from it. An error is no catch.
+     - The spans start at the first rise only within one ring period of the
+       window's start, and at the start otherwise, so dropped pulses read as
+       a low span (the ring is settled by the window's start in both runs).
+       The three samples now read 0 to 1e-14% and the 60 clean samples of
+       the same run read as before.

@@ -219,10 +219,28 @@ def test_two_windows_at_one_frequency_fail():
         duty_measure.combined([])
 
 
-def test_a_late_start_is_judged_from_the_first_rise():
+def test_a_first_rise_over_a_period_late_is_judged_from_t0():
+    # stuck low for 4.6 periods after t0, then a 50% clock: the first span, t0 to
+    # the first rise, is all low, and the run ends before 3 periods from that rise
+    period = 1 / 800e6
+    t, v = pulses([(800e6, 0.5, 12e-9)])
+    late = np.where(t < 100e-12 + 4.6 * period, 0.0, v)
+    keep = t <= 2e-9 + 5.0 * period
+    duties, start, end = duty_measure.period_duties(t[keep], late[keep], 0.9, 2e-9, 3, period)
+    assert start == pytest.approx(2e-9)
+    assert duties[0] < 0.05
+    assert end <= t[keep][-1]
+
+
+def test_a_first_rise_within_a_period_starts_the_spans():
     t, v = pulses([(800e6, 0.5, 10e-9)])
     period = 1 / 800e6
     late = np.where(t < 100e-12 + 3.9 * period, 0.0, v)
-    duties, start, end = duty_measure.period_duties(t, late, 0.9, 2e-9, 3, period)
+    # t0 0.62 period before the first rise
+    duties, start, end = duty_measure.period_duties(t, late, 0.9, 4.2e-9, 3, period)
     assert duties == pytest.approx([0.5, 0.5, 0.5], abs=2e-4)
     assert start == pytest.approx(100e-12 + 4 * period, abs=1e-13)
+    # t0 2.4 periods before it: the pulses dropped since t0 read as low spans
+    duties, start, end = duty_measure.period_duties(t, late, 0.9, 2e-9, 3, period)
+    assert start == pytest.approx(2e-9)
+    assert duties.min() < 0.05
