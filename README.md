@@ -46,51 +46,51 @@ transistor figure below simulates its extracted netlist (capacitance only);
 the other blocks are schematics with junction areas. Model figures come from
 the phase-domain model with block parameters measured on the same netlists at
 the same corner. Unless the Source column says otherwise, each figure is from
-the clean-clone CI run of commit c2335c0 (`.ci/run`, `signoff run
-signoff/scivane.toml` at one and a half runs a core), duty over 20 mismatch
-samples a corner. In that run the osc bench at tt and ff passed its former
-60-minute time-out and was stopped, so the tt range figures come from
-a `signoff sim signoff/scivane.toml osc --corner tt` run of commit c2335c0; at ff the
-osc bench has no figure on this design yet (its later single run had not
-ended when these figures were written). The loop
-judges lock by the movement still to come against R C1, and an unlocked run
-prints no spur or power. The psr figure is the error added by the tone
-against a quiet run from the same start. The [datasheet](doc/datasheet.rst)
-gives each block's figures and runs. Jitter is an estimate from .noise and
-impulse-sensitivity runs, not a measurement.
+the clean-clone CI run of commit ffe1072 (`.ci/run`, `signoff run
+signoff/scivane.toml` at nearly two runs a core), duty over 20 mismatch
+samples a corner. The loop bench uses the specification's two-run form: run 1
+on transistors, started in lock, is judged on its count, its errors within
+100 ps and the sign of its correction after a 1 ns step, and run 2, the
+settling run with a behavioural oscillator fitted at the corner, on the
+movement still to come against R C1; an unlocked run prints no spur or power.
+The psr figure is the error added by the tone against a quiet run from the
+same start. The [datasheet](doc/datasheet.rst) gives each block's figures and
+runs. Jitter is an estimate from .noise and impulse-sensitivity runs, not a
+measurement.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | `osc.f_low_mhz` | at most 400 MHz | 253.77 | 193.85 | not measured | extracted, osc bench |
-| range_high | `osc.f_high_mhz` | at least 800 MHz | 1213.81 | 953.23 | not measured | extracted, osc bench |
-| band_overlap | `osc.overlap_min_pct` | at least 10 % | 78.22 | 74.86 | not measured | extracted, osc bench |
+| range_low | `osc.f_low_mhz` | at most 400 MHz | 252.39 | 192.86 | 314.09 | extracted, osc bench |
+| range_high | `osc.f_high_mhz` | at least 800 MHz | 1221.33 | 961.06 | 1533.81 | extracted, osc bench |
+| band_overlap | `osc.overlap_min_pct` | at least 10 % | 78.32 | 74.52 | 83.09 | extracted, osc bench |
 | supply_jitter | `psr.tie_pp_ps` | at most 25 ps pp | 7.92 | 11.51 | 10.29 | extracted, psr bench (added error) |
 | jitter | `model.jitter_rms_ps` | at most 14 ps rms | 13.16 (estimate) | **16.43** (estimate) | 11.45 (estimate) | model estimate |
 | relock | `model.relock_us` | at most 10 us | 9.188 | 9.460 | 9.188 | model, logic in Icarus |
 | bandwidth_low | `model.bw_min_mhz` | at least 1 MHz | 1.888 | 1.743 | 2.233 | model |
 | bandwidth_high | `model.bw_max_mhz` | at most 4 MHz | 2.515 | 2.135 | 3.319 | model |
 | peaking | `model.peaking_max_db` | at most 2 dB | 1.112 | 0.970 | 1.243 | model |
-| duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.68 | 49.53 | 47.31 | extracted, duty bench |
-| duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 50.54 | 52.02 | 50.27 | extracted, duty bench |
-| lock_typical | `loop.locked` | 1 at tt | 1 (remaining 8.06 ps) | tt only | tt only | extracted, loop bench |
-| lock | `loop.locked` | 1 | 1 (remaining 8.06 ps) | **0** (remaining 15.55 ps) | 1 (remaining -5.62 ps) | extracted, loop bench |
-| ref_spur | `loop.spur_dbc` | at most -32 dBc | -61.94 | **not printed** (unlocked) | -61.74 | extracted, loop bench |
-| power | `loop.power_mw` | at most 12 mW at tt | 10.12 | tt only | tt only | extracted, loop bench |
+| duty_low | `duty.duty_min_pct` | at least 45 %, 20 samples | 47.84 | 49.49 | 47.10 | extracted, duty bench |
+| duty_high | `duty.duty_max_pct` | at most 55 %, 20 samples | 50.51 | 51.88 | 50.21 | extracted, duty bench |
+| lock_typical | `loop.locked` | 1 at tt | 1 | tt only | tt only | extracted, loop bench (run 1 and run 2) |
+| lock | `loop.locked` | 1 | 1 (run 2 remaining -1.98 ps) | 1 (-5.36 ps) | 1 (-0.54 ps) | extracted, loop bench (run 1 and run 2) |
+| ref_spur | `loop.spur_dbc` | at most -32 dBc | -59.01 | -73.71 | -61.01 | extracted, loop bench (run 1) |
+| power | `loop.power_mw` | at most 12 mW at tt | 10.12 | tt only | tt only | extracted, loop bench (run 1) |
 | model_settling | `loop.settling_error_pct` | at most 20 % | 5.64 | 2.42 | 6.96 | model against the settling run, loop bench |
 | model_peak_phase | `loop.peak_error_pct` | at most 20 % | 2.85 | 4.10 | 3.22 | model against the settling run, loop bench |
 | logic_bench | `logic.failures` | 0 | 0 | no corner | no corner | logic bench, model plant |
 | logic_cases | `logic.cases` | at least 20 | 97 | no corner | no corner | logic bench |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 | no corner | no corner | logic bench in Icarus |
-| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | **not built** |  |  | stock flow |
-| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | **not built** |  |  | stock flow |
-| flow_routing | `flow.violations` | 0 | **not built** |  |  | stock flow |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.2797 at the flow's slow corner (setup; hold 0.3381) | no corner | no corner | stock flow, flow bench |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.1290 at the flow's fast corner (hold; setup 0.7821) | no corner | no corner | stock flow, flow bench |
+| flow_routing | `flow.violations` | 0 | 0 | no corner | no corner | stock flow, flow bench |
 | supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 7.92 | 11.51 | 10.29 | extracted, psr bench (added error) |
 | jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 13.16 (estimate) | 16.43 (estimate) | 11.45 (estimate) | model estimate |
 
 The drawn ring core alone is signed off by `signoff run signoff/ringcore.toml`
 (SIGNOFF PASS in the same CI run): DRC in the kit's KLayout deck and Magic's
 full rules, LVS (904 devices, 29 ports), and the row core_reach, the fastest
-band at vh on the extracted core, at least 800 MHz at every corner.
+band at vh on the extracted core, at least 800 MHz at every corner: 1229.64,
+967.79 and 1538.74 MHz at tt, ss and ff.
 
 The project's own rows, on the `replica` bench (each corner with its crossing):
 
@@ -100,8 +100,8 @@ The project's own rows, on the `replica` bench (each corner with its crossing):
 | replica_error | `replica.replica_error_max_mv` | at most 20 mV | 2.16 | 4.74 | 2.40 | replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core) |
 | replica_sink_margin | `replica.sink_margin_min_mv` | at least 50 mV | 133.9 | 89.6 | 68.3 | replica bench with the crossing (operating points; the stage tails read on the ring schematic beside the extracted core) |
 
-Sign-off ends in SIGNOFF OPEN: every row that fails (jitter and lock at ss,
-the spur at ss that an unlocked run does not print, and the flow rows) is on
+Sign-off ends in SIGNOFF OPEN: the one row that fails (jitter at ss, a model
+estimate) is on
 `signoff/pending` with its best figure and the attempts made.
 [doc/design_review.rst](doc/design_review.rst) gives the reviews of the plan,
 of the first transistor loop, of the design at three corners, of the ring
