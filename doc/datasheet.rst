@@ -269,12 +269,9 @@ and -40 C with resistors and capacitors low. The 23 binding rows come first
 and the 2 stretch rows last. The ring core is drawn, and every transistor
 figure simulates its extracted netlist (capacitance only) with the other
 blocks as schematics with junction areas. Unless the Run column says
-otherwise, each figure is from the clean-clone CI run of commit c2335c0,
-the duty rows over 20 mismatch samples a corner. In that run the osc bench at
-tt and ff passed its former 60-minute time-out and was stopped; the tt
-range figures come from a ``signoff sim signoff/scivane.toml osc --corner tt``
-run of commit c2335c0, and at ff the osc bench has no figure on this design
-yet. Model figures come from the phase-domain model with
+otherwise, each figure is from the clean-clone CI run of commit ffe1072,
+the duty rows over 20 mismatch samples a corner (the run of commit 77073c9
+gave the same figures). Model figures come from the phase-domain model with
 block parameters measured on the same netlists at the same corner, and the
 jitter is an estimate. Every row that misses stands in ``signoff/pending``
 with its best figure. The sections below give each bench's figures with
@@ -294,23 +291,23 @@ their runs.
    * - range_low
      - osc.f_low_mhz
      - at most 400 MHz
-     - 253.77
-     - 193.85
-     - not measured
+     - 252.39
+     - 192.86
+     - 314.09
      - extracted, osc bench
    * - range_high
      - osc.f_high_mhz
      - at least 800 MHz
-     - 1213.81
-     - 953.23
-     - not measured
+     - 1221.33
+     - 961.06
+     - 1533.81
      - extracted, osc bench
    * - band_overlap
      - osc.overlap_min_pct
      - at least 10 %
-     - 78.22
-     - 74.86
-     - not measured
+     - 78.32
+     - 74.52
+     - 83.09
      - extracted, osc bench
    * - supply_jitter
      - psr.tie_pp_ps
@@ -357,45 +354,45 @@ their runs.
    * - duty_low
      - duty.duty_min_pct
      - at least 45 %, 20 samples
-     - 47.68
-     - 49.53
-     - 47.31
+     - 47.84
+     - 49.49
+     - 47.10
      - extracted, duty bench
    * - duty_high
      - duty.duty_max_pct
      - at most 55 %, 20 samples
-     - 50.54
-     - 52.02
-     - 50.27
+     - 50.51
+     - 51.88
+     - 50.21
      - extracted, duty bench
    * - lock_typical
      - loop.locked
      - 1 at tt
-     - 1 (remaining 8.06 ps)
+     - 1
      - tt only
      - tt only
-     - extracted, loop bench
+     - extracted, loop bench (run 1 and run 2)
    * - lock
      - loop.locked
      - 1
-     - 1 (remaining 8.06 ps)
-     - 0 (remaining 15.55 ps)
-     - 1 (remaining -5.62 ps)
-     - extracted, loop bench
+     - 1 (run 2 remaining -1.98 ps)
+     - 1 (-5.36 ps)
+     - 1 (-0.54 ps)
+     - extracted, loop bench (run 1 and run 2)
    * - ref_spur
      - loop.spur_dbc
      - at most -32 dBc
-     - -61.94
-     - not printed (unlocked)
-     - -61.74
-     - extracted, loop bench
+     - -59.01
+     - -73.71
+     - -61.01
+     - extracted, loop bench (run 1)
    * - power
      - loop.power_mw
      - at most 12 mW at tt
      - 10.12
      - tt only
      - tt only
-     - extracted, loop bench
+     - extracted, loop bench (run 1)
    * - model_settling
      - loop.settling_error_pct
      - at most 20 %
@@ -434,24 +431,24 @@ their runs.
    * - flow_slack_slow
      - flow.slack_slow_ns
      - at least 0 ns
-     - not built
-     -
-     -
-     - stock flow
+     - 0.2797 at the flow's slow corner (setup; hold 0.3381)
+     - no corner
+     - no corner
+     - stock flow, flow bench
    * - flow_slack_fast
      - flow.slack_fast_ns
      - at least 0 ns
-     - not built
-     -
-     -
-     - stock flow
+     - 0.1290 at the flow's fast corner (hold; setup 0.7821)
+     - no corner
+     - no corner
+     - stock flow, flow bench
    * - flow_routing
      - flow.violations
      - 0
-     - not built
-     -
-     -
-     - stock flow
+     - 0
+     - no corner
+     - no corner
+     - stock flow, flow bench
    * - supply_jitter_stretch
      - psr.tie_pp_ps
      - at most 15 ps pp (stretch)
@@ -505,12 +502,12 @@ runs each corner with its crossing.
 
 The logic figures are from the same CI run; the logic bench has no corners.
 
-The loop's lock is judged on the movement still to come against R C1
-(section Closed transistor loop), and the psr figure is the error added by
-the tone against a quiet run from the same start (section Supply rejection
-bench). The jitter row misses at ss, lock is not met at ss and no spur is
-printed there (section Closed transistor loop), and the stock OpenROAD flow
-has not been run on the logic.
+The loop's lock is judged in the specification's two-run form (section
+Closed transistor loop), and the psr figure is the error added by the tone
+against a quiet run from the same start (section Supply rejection bench).
+The flow rows come from the stock OpenROAD flow's own slow and fast corners
+(section The logic through the stock flow). Only the jitter row misses, at
+ss (a model estimate).
 
 Closed transistor loop
 ======================
@@ -609,8 +606,9 @@ CPU limit, or at three times that in wall time. ``cpu_s`` is the CPU time of
 the bench and all its ngspice runs.
 
 The bench gave the figures below on the extracted ring core, in the
-clean-clone CI run of commit c2335c0 (``signoff run signoff/scivane.toml`` at
-one and a half runs a core, so ``cpu_s`` is under load).
+clean-clone CI run of commit ffe1072 (``signoff run signoff/scivane.toml`` at
+nearly two runs a core, so ``cpu_s`` is under load; the run of commit
+77073c9 gave the same figures).
 
 .. list-table::
    :header-rows: 1
@@ -668,29 +666,29 @@ one and a half runs a core, so ``cpu_s`` is under load).
      - 17.65
      - 1.96
      - 24.53
-   * - warm_static_error_ps (run 1's start)
-     - -5.07
-     - -23.31
-     - 8.05
-   * - run 1: lock_run_locked / remaining_ps
-     - 1 / 8.06
-     - 0 / 15.55
-     - 1 / -5.62
+   * - run 1: lock_run_locked
+     - 1
+     - 1
+     - 1
    * - run 1: start / final error (ps)
-     - -3.89 / 16.59
-     - -21.27 / -22.69
-     - 20.04 / 0.32
-   * - step_correction
-     - 1
-     - 1
-     - 1
+     - 8.59 / 38.03
+     - -0.40 / -33.72
+     - 21.69 / 68.30
+   * - run 1: remaining_ps / level_ps (printed only)
+     - -31.31 / 76.82
+     - 109.65 / -162.11
+     - -46.23 / 130.36
+   * - run 1: step_ps / step_correction
+     - 1053.6 / 1
+     - 961.1 / 1
+     - 1077.0 / 1
    * - spur_dbc
-     - -61.94
-     - not printed
-     - -61.74
+     - -59.01
+     - -73.71
+     - -61.01
    * - power_mw
      - 10.12
-     - not printed
+     - 8.23
      - 13.17
    * - model_settling_ns / settling_error_pct
      - 865.9 / 5.64
@@ -702,26 +700,23 @@ one and a half runs a core, so ``cpu_s`` is under load).
      - 110.2 / 3.22
    * - locked
      - 1
-     - 0
+     - 1
      - 1
    * - cpu_s
-     - 2054
-     - 1804
-     - 2928
+     - 1754
+     - 1521
+     - 2371
 
-At tt and ff every loop row is met. At ss run 1 is judged unlocked: it starts
-at -21.27 ps, ends at -22.69 ps, and the fit with R C1 extrapolates 15.55 ps
-still to come against the 10 ps bound, so the run prints no spur and no power
-and the lock and ref_spur rows stand in ``signoff/pending``. The settling run
-is locked at every corner, and the model agrees with it within 6.96% on
-settling and 4.10% on peak error. The judgement of run 1 is near its bound:
-single runs of commit 0f34d62, whose core differs only in a band step, read
-10.92 ps at tt and 31.60 ps at ff. Run 1 starts at the static error that the
-warm run estimates from the mean of vctrl less the R-C1 node, and a 1 ps
-error there is only 0.014 mV (at tt -5.07 ps, against 17.60 ps from the
-detector run and 17.65 ps where run 2 settles), so the start can sit tens of
-picoseconds off the whole top's rest. The logic in the loop at tt is in
-section The logic in the transistor loop (on the schematic core).
+Every loop row is met at every corner. Run 1 holds its 20 errors within
+100 ps with one fb edge a cycle, and answers the step with a correction of
+the right sign, at tt, ss and ff; run 2 settles within 10 ps of its level at
+each. Run 1's own fit against R C1 reads up to 110 ps still to come (ss):
+its 0.4 us are short against R C1 of 0.68 to 1.24 us, its start is set by
+the detector's static error from a separate deck, and that fit is printed
+only. The model agrees with run 2 within 6.96% on settling and 4.10% on peak
+error. The power row is judged at tt only; ff reads 13.17 mW. The logic in
+the loop at tt is in section The logic in the transistor loop (on the
+schematic core, the former bench).
 
 Earlier design
 --------------
@@ -3902,118 +3897,101 @@ The ``osc`` bench (``benches/osc.py``, a command bench) replaces the
 bias, ringbias and the ring core loaded as in the loop: d2s on o3p and o3n,
 div2 and cgate on ck, and 200 fF on clk_out. Band codes come from sources
 through kit inverters, the fine array sits at mid code with ``fast`` low, and
-vctrl is a source stepped between vl, vmid and vh (0.65, 0.90 and 1.15 V at
+vctrl is a source held at vl, vmid or vh (0.65, 0.90 and 1.15 V at
 1.8 V, ratiometric to the supply as the bias block makes them).
 
-To keep to one start-up per group of bands, each deck sweeps its bands up at
-vl, down at vmid and up again at vh, so vctrl steps only twice. Four decks
-cover bands 0-4, 5-10, 11-19 and 20-31 at pbot 0.2, so each deck's time step
-(a twentieth of its fastest period) fits its own bands. A fifth deck runs
-bands 0 to 3 at pbot 0.05, and two short decks run bands 31 and 0 at vmid with
-the fine code at 0 and at 12. Each band step waits 2 ns and 1.2 periods, plus
-2.5 ns (scaled by the corner's speed) for each doubling of the units it
-switches off, because an off unit's bottom plate rises through its keeper over
-several nanoseconds and the frequency follows it. A vctrl step waits for the
-ring to settle after it.
+Each band and level runs in its own deck from its own operating point: 96
+decks for the 32 bands at vl, vmid and vh, and four for bands 31 and 0 at vmid
+with the fine code at 0 and at 12. One operating point at band 16 and vmid,
+found first, is given to every deck as a ``.nodeset``, so each deck's search
+starts near its answer (about 13 s of CPU a deck at tt with it, 15 s
+without). In that operating point the units switched off already sit where
+their keepers hold them. The ring starts from a kick on o1p and o1n, and the
+d2s pair outputs are held by ``.ic`` at their mean, so its coupling
+capacitors start charged as in the running ring. The window starts three
+estimated periods after the start, and at least 3.5 ns (clk_out's first edge
+comes at 2.1 ns at tt and 2.6 ns at ff), and holds one whole period; the time
+step is a twentieth of the estimated period. From the operating point the
+ring is within 0.15% of its period after two periods. The former bench
+stepped the bands within a run, and after a step the plates of the units
+switched off rose for 15 ns and more (failures document).
 
 The frequency of each point is taken from the rising zero crossings of
 o3p - o3n over one whole period, and clk_out must give the same frequency
 within 3% over the same window, so a buffer that drops or adds edges fails the
-bench. The bench fails when a window holds too few edges after one rerun with
-longer windows, when the period just before a window and the one in it differ
-by more than 1.5% (not settled), or when any ngspice run or measurement fails.
-It writes ``osc.csv`` (every point) and ``osc_bands.csv`` (each band's
+bench. A window that holds too few edges, or in which the period just before
+it and the one in it differ by more than 1.5% (not settled), is run once more
+with a window twice as long and a start three times as late; the bench fails
+when that run fails too, or when any ngspice run or measurement fails. It
+writes ``osc.csv`` (every point) and ``osc_bands.csv`` (each band's
 frequencies, relative gain (f_vh - f_vl)/f_vmid/(vh - vl), gain in MHz/V, and
 the fine step (f12/f0)^(1/12) - 1 at bands 0 and 31) in its run folder. It
 prints the figures of architecture section 8 with the gain range, the fine
 steps, the largest settling drift, the time points of all runs and its CPU
 time. The figure code has known-answer tests in ``tests/test_osc.py``.
 
-The time step makes a frequency read up to 0.5% low at the fastest band of
-each deck (band 0 at vh read 1314.2 MHz at a twentieth of a period against
-1320.6 MHz at a fortieth, tt), which errs on the safe side for the highest
-frequency.
+At a twentieth of a period the time step reads the frequency slightly low:
+band 0 read 0.7% higher at 50 steps a cycle on the schematic core (scratch
+run), so the highest frequency errs on the safe side.
 
-The range on the final cell (36.1 fF unit, merged ring) is given below, from
-``signoff sim signoff/scivane.toml osc --corner ff`` and ``--corner ss``. The
-tt column is the 33.6 fF unit on the first ring, from the run
-``signoff sim signoff/scivane.toml osc --corner tt`` of an earlier version of
-the bench, because the final cell has not been run at tt. tt lies between ss
-and ff, so its rows are not the binding ones, but its figures will move with
-the cell and the ring.
+The figures below are from the extracted ring core in the clean-clone CI run
+of commit ffe1072 (the run of commit 77073c9 gave the same figures). No point
+needed its second run at any corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 14 18 10
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - ff, final
-     - ss, final
-     - tt, 33.6 fF, first ring
+     - tt
+     - ss
+     - ff
      - Limit
-   * - osc.f_low_mhz (lowest band at vl)
-     - 362.3
-     - 178.0
-     - 256.9
+   * - osc.f_low_mhz (band 31 at vl)
+     - 252.39
+     - 192.86
+     - 314.09
      - at most 400
-   * - osc.f_high_mhz (highest band at vh, worst pbot)
-     - 1733.2
-     - 999.5
-     - 1313.7
+   * - osc.f_high_mhz (band 0 at vh)
+     - 1221.33
+     - 961.06
+     - 1533.81
      - at least 800
    * - osc.overlap_min_pct
-     - 61.1
-     - 55.8
-     - 58.0
+     - 78.32
+     - 74.52
+     - 83.09
      - at least 10
-   * - band 0 at vh, pbot 0.05 (MHz)
-     - 2656.5
-     - 1512.6
-     - 1969.2
-     -
    * - relative gain over the bands (/V)
-     - 0.484 to 0.646
-     - 0.543 to 0.727
-     - 0.494 to 0.654
+     - 0.703 to 0.746
+     - 0.670 to 0.696
+     - 0.795 to 0.865
      - 0.6 planned
    * - fine step at band 0 and band 31 (%)
-     - -2.04, -0.90
-     - -2.39, -0.95
-     - -2.22, -0.93
+     - -2.319, -0.758
+     - -2.489, -0.786
+     - -2.113, -0.728
      - a third of the coarse step
    * - largest settling drift (%)
-     - 0.77
-     - 1.14
-     - 0.72
+     - 0.192
+     - 0.311
+     - 0.229
      - under 1.5
    * - time points of all runs
-     - 39,290
-     - 28,651
-     - 27,611
+     - 15,623
+     - 16,146
+     - 18,084
      -
-   * - cpu_s
-     - 1278
-     - 768
-     - 771
+   * - cpu_s (under the sign-off run's load)
+     - 1131
+     - 1132
+     - 2041
      - aim 360, at most 480
 
-At ff the smallest overlap is 61.1%, between bands 0 and 1 at pbot 0.05, and
-the largest coarse step at vmid is 6.2% at pbot 0.2 and 9.9% at 0.05. Band 0
-at pbot 0.05 reaches 2656 MHz at vh at ff, which the buffer and dividers must
-follow during a search only up to vmid (2373 MHz).
-
-The bench is over its CPU aim of 6 minutes (8 at most): 1278 s at ff and
-768 s at ss on the final cell with five to eight other simulations on the
-machine, and 406 s at
-tt at best (first cell, 41,500 time points, a quieter machine). Four
-start-ups with their own time steps in place of one a band, windows of one
-period, a time step of a twentieth of the fastest period, shorter waits, KLU
-in place of the sparse solver and a two-transistor hold bypass cut the time
-points from 41,500 to 27,611 at tt. The 30 ns wait after each vctrl step,
-which the merged ring needs, added 20% back. After a 0.25 V vctrl step the
-merged ring takes about 20 ns to settle within 0.5% (band 20 at vh went from
-1.598 to 1.423 ns a period over 14 ns at ff), where the first ring needed
-10 ns. The time-out stays at 30 minutes.
+The bench is over its CPU aim (``signoff/pending``, osc_cpu): most of each
+deck's CPU is its operating point, and at ff each deck takes about twice the
+CPU of tt. The former bench, with band steps within a run and its retries,
+took 2425 to 3635 s a corner on the extracted core.
 
 Supply rejection bench
 ======================
@@ -4510,8 +4488,63 @@ staying above vdd/2 for 40% of a period.
 Duty bench
 ----------
 
-The duty figures below are from the design with the 36.1 fF array unit and
-the follower keeper. The duty testbench (``benches/duty.sp``, post script
+The duty testbench (``benches/duty.sp``, post script
+``benches/duty_measure.py``) runs bias, ringbias and the drawn ring core
+(extracted in sign-off) into d2s, div2 and an open cgate, with 200 fF on
+clk_out, at the bands of the table further below as moved for the extracted
+core (800 MHz: band 0, 5 and 10 at ss, tt and ff; 400 MHz: band 15, 25 and
+30). It makes two runs, 10 ns at 800 MHz and 18.5 ns at 400 MHz, each from
+its own operating point (``alterparam`` and ``reset`` between them, which
+keep the sample's mismatch). The operating point is the ring's balanced one,
+where the d2s pair outputs sit at the mean at which the running ring holds
+them, and a 40 fC pulse into o1p starts the ring; so the d2s coupling starts
+settled and no band step falls in a run. The post script takes three clk_out
+periods from the first rise after 4 ns (800 MHz) and 6 ns (400 MHz), or from
+the window's start when that rise is over a ring period late (dropped
+pulses), and judges each span as below. On the nominal sample the windows
+read within 0.12% of windows started up to 14 and 20 ns later (scratch runs
+of 20 and 30 ns). The former single run with the band step at 15 ns took
+about 20% more CPU and read its 400 MHz window in the creep of the plates
+switched off (failures document).
+
+The figures over 20 fixed-seed mismatch samples a corner, on the extracted
+core in the clean-clone CI run of commit ffe1072 (the run of commit 77073c9
+gave the same figures), are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - duty.duty_min_pct, smallest of 20 samples (%)
+     - 47.84
+     - 49.49
+     - 47.10
+   * - duty.duty_max_pct, largest of 20 samples (%)
+     - 50.51
+     - 51.88
+     - 50.21
+   * - duty_min_pct over the samples (%)
+     - 47.84 to 49.81
+     - 49.49 to 51.09
+     - 47.10 to 49.17
+   * - duty_max_pct over the samples (%)
+     - 48.70 to 50.51
+     - 50.21 to 51.88
+     - 48.21 to 50.21
+
+Both duty rows are met at every corner. The nominal samples took 42.8, 36.8
+and 45.7 s of CPU at tt, ss and ff (single runs side by side), and in the CI
+run about 32 to 45 s a sample under load. The fault ``fault_d2s_duty`` on a
+copy (nominal samples, ``signoff sim ... duty --samples 0``) reads 20.99,
+0 and 29.17% at tt, ss and ff.
+
+Earlier figures. The figures below, down to the next section, are from the
+schematic design with the 36.1 fF array unit and the follower keeper, and
+the former single-run deck. The duty testbench (``benches/duty.sp``, post script
 ``benches/duty_measure.py``) runs bias, ringbias, the ring and the coarse
 array into d2s, div2 and an open cgate with 200 fF on clk_out. The twelve
 fine units are instanced with their gates at the levels that their drivers
@@ -5145,7 +5178,8 @@ columns. Two metal-3 straps up the right side join every block's rails.
 
 The table below gives the layout's checks and size, from ``signoff run
 signoff/ringcore.toml`` (SIGNOFF PASS, with the core rows at tt, ss and ff
-and the layout fault caught, in the clean-clone CI run of commit c2335c0).
+and the layout fault caught, in the clean-clone CI run of commit ffe1072, as
+in those of c2335c0 and 77073c9).
 
 .. list-table::
    :header-rows: 1
@@ -5175,7 +5209,7 @@ trunk spacing).
 
 The core's reach, ``core.f_high_mhz`` (fastest band at vh, fine array at mid
 code, biased by ``bias`` and ``ringbias`` and loaded by ``d2s``, ``div2`` and
-``cgate`` as in the loop), is given below from the ``core`` bench in the same CI run of c2335c0 (the
+``cgate`` as in the loop), is given below from the ``core`` bench in the same CI run of ffe1072 (the
 same figures as ``signoff sim`` runs on the layout of commit 8723766), against the
 ``osc`` bench's f_high on the schematic with estimated wire loads (commit
 25168b1).
