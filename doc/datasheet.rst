@@ -831,8 +831,8 @@ The logic bench synthesises the RTL with Yosys (``read_slang rtl/*.sv --top
 scivane_ctrl; synth -top scivane_ctrl -flatten; check -assert; stat`` with
 TMPDIR=/tmp) and fails when that fails. In the run of the logic bench below it
 gave 1831 generic cells, and ``check`` found nothing.
-Verilator ``--lint-only -Wall`` reports nothing. The stock OpenROAD flow has
-not been run on the logic, so the flow rows are pending.
+Verilator ``--lint-only -Wall`` reports nothing. The logic's run through the
+stock OpenROAD flow is in section The logic through the stock flow.
 
 Ports
 -----
