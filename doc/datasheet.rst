@@ -608,7 +608,7 @@ the bench and all its ngspice runs.
 The bench gave the figures below on the extracted ring core, in the
 clean-clone CI run of commit ffe1072 (``signoff run signoff/scivane.toml`` at
 nearly two runs a core, so ``cpu_s`` is under load; the run of commit
-77073c9 gave the same figures).
+77073c9 gave the same figures, with cpu_s 1754, 1521 and 2371 s).
 
 .. list-table::
    :header-rows: 1
@@ -703,9 +703,9 @@ nearly two runs a core, so ``cpu_s`` is under load; the run of commit
      - 1
      - 1
    * - cpu_s
-     - 1754
-     - 1521
-     - 2371
+     - 1615
+     - 1376
+     - 2157
 
 Every loop row is met at every corner. Run 1 holds its 20 errors within
 100 ps with one fb edge a cycle, and answers the step with a correction of
@@ -3935,7 +3935,7 @@ band 0 read 0.7% higher at 50 steps a cycle on the schematic core (scratch
 run), so the highest frequency errs on the safe side.
 
 The figures below are from the extracted ring core in the clean-clone CI run
-of commit ffe1072 (the run of commit 77073c9 gave the same figures). No point
+of commit ffe1072 (the run of commit 77073c9 gave the same figures but cpu_s, 1131, 1132 and 2041 s). No point
 needed its second run at any corner.
 
 .. list-table::
@@ -3983,9 +3983,9 @@ needed its second run at any corner.
      - 18,084
      -
    * - cpu_s (under the sign-off run's load)
-     - 1131
-     - 1132
-     - 2041
+     - 1042
+     - 1043
+     - 1866
      - aim 360, at most 480
 
 The bench is over its CPU aim (``signoff/pending``, osc_cpu): most of each
@@ -4538,7 +4538,7 @@ gave the same figures), are listed below.
 
 Both duty rows are met at every corner. The nominal samples took 42.8, 36.8
 and 45.7 s of CPU at tt, ss and ff (single runs side by side), and in the CI
-run about 32 to 45 s a sample under load. The fault ``fault_d2s_duty`` on a
+run of ffe1072 31 to 45 s a sample under load. The fault ``fault_d2s_duty`` on a
 copy (nominal samples, ``signoff sim ... duty --samples 0``) reads 20.99,
 0 and 29.17% at tt, ss and ff.
 
