@@ -93,7 +93,9 @@ cw_buf ib_buf 0 5f
 * capacitors start charged as in the running ring. A 40 fC pulse into o1p
 * starts the ring. Against the former start from a kicked operating point
 * (the pair switched to one side, the coupling settling over 10 ns), the duty
-* at tt is within 0.1% of its settled value from 3 ns on at 800 and 400 MHz.
+* at tt reads within 0.12% of its settled value in windows from 3 ns on at
+* 800 MHz and from 5 ns on at 400 MHz (at 3 ns the first 400 MHz period read
+* 48.95% against about 49.4%).
 ikick 0 o1p pulse(0 200u 0 20p 20p 200p)
 
 .control

@@ -713,7 +713,8 @@ the right sign, at tt, ss and ff; run 2 settles within 10 ps of its level at
 each. Run 1's own fit against R C1 reads up to 110 ps still to come (ss):
 its 0.4 us are short against R C1 of 0.68 to 1.24 us, its start is set by
 the detector's static error from a separate deck, and that fit is printed
-only. The model agrees with run 2 within 6.96% on settling and 4.10% on peak
+only; whether the transistor loop rests at run 2's level is not yet shown
+(``signoff/pending``, loop_run1_drift). The model agrees with run 2 within 6.96% on settling and 4.10% on peak
 error. The power row is judged at tt only; ff reads 13.17 mW. The logic in
 the loop at tt is in section The logic in the transistor loop (on the
 schematic core, the former bench).

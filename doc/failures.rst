@@ -1525,7 +1525,8 @@ corner, several side by side on 8 cores.
        (``alterparam`` and ``reset``), from the ring's balanced point with a
        40 fC pulse to start it: 42.8, 36.8 and 45.7 s at tt, ss and ff
        against 50.0, 42.3 and 48.0 s (nominal runs under the same load),
-       the duty settled from 3 ns on. The fault copy still reads 20.99,
+       the duty settled in windows from 3 ns on at 800 MHz and from 5 ns on
+       at 400 MHz (the windows start at 4 and 6 ns). The fault copy still reads 20.99,
        0 and 29.17% at tt, ss and ff (nominal sample).
    * - Loop bench 2462, 2203 and 3669 s at tt, ss and ff (0f34d62), the
        warm run a third of it; at ss run 1 unlocked (15.55 ps still to come
