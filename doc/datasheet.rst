@@ -17,10 +17,11 @@ tail current within a band.
 
 The tail current of every stage is I0 + (vctrl - vmid) / Rdeg, scaled by a
 mirror ratio, and the pump current Icp is a mirror ratio of I0 from the same
-bias reference. The relative gain (df/f)/dvctrl is then 1 / (I0 Rdeg) in every
-band, Kvco / N = fref / (I0 Rdeg) does not depend on N, and the loop bandwidth
-fref (Icp / I0)(R / Rdeg) / (2 pi) is a mirror ratio times a ratio of two
-``res_high_po`` resistors.
+bias reference, so Kvco / N, and with it the loop bandwidth, depends little on
+N or band. The relative gain (df/f)/dvctrl is 1 / (Itail Rdeg), Itail the
+tail current, which rises toward vl and moves with the corner, so the
+bandwidth spans 1.74 to 3.32 MHz over the corners, N and the control window
+(model, clean-clone CI run of ffe1072).
 
 Every analog block is a hand-written SPICE subcircuit in ``analog/``, and
 ``analog/scivane.spice`` wires them into the analog top. The control logic
@@ -1493,7 +1494,10 @@ because the replica loop does not see the arrays. The closed-loop
 phase transfer is N G / (1 + G). For every even N from 8 to 16 the bench
 takes the band that N selects (the band whose frequency at vmid with the fine
 array at mid code is nearest N x 50 MHz), and Kvco and the pump current (mean
-of up and down) at vl and at vh. ``model.bw_min_mhz`` and ``model.bw_max_mhz``
+of up and down) at vl and at vh. Kvco at vl and vh is the selected band's
+slope with the fine array at mid code, at a frequency other than N x 50 MHz,
+so these figures are not the bandwidth of a loop locked at vl or vh.
+``model.bw_min_mhz`` and ``model.bw_max_mhz``
 are the smallest and largest -3 dB bandwidth of \|H\| / N over those ten
 loops, and ``model.peaking_max_db`` is the largest peaking.
 
@@ -4000,7 +4004,10 @@ Supply rejection bench
 The ``psr`` bench (``benches/psr.py``, a command bench) runs bias, ringbias,
 the ring core, d2s, cgate, div2 and divn as the analog top wires them, with
 the top's wire loads, clk_out into 200 fF, and the pump's and comparator's
-bias inputs into diodes of their own size. It works in the steps below.
+bias inputs into diodes of their own size. vctrl carries the loop filter
+alone; the charge pump and the window comparator, which the analog top also
+connects to vctrl, are left off, and their supply coupling is not in these
+figures. It works in the steps below.
 
 1. Band. One run at vmid steps the band code through bands 0, 4, 8, 12 and
    16 (12 ns each, so the slowest holds three ring periods at ss). The node
@@ -4124,7 +4131,8 @@ ring core).
      - 1138
      - 1336
 
-The row supply_jitter is met at every corner, and its 15 ps stretch too. The
+The row supply_jitter is met at every corner on this bench, and its 15 ps
+stretch too. The
 ring's own part (o3p and o3n) is larger than clk_out's at every corner, so the
 buffer's delay still moves against it at 25 MHz. The figures that follow in
 this section, up to the attempts, are from the earlier ring core. With the tone at 50 MHz (``PSR_TONE_MHZ=50``, 100 steps a cycle, commit

@@ -656,3 +656,23 @@ plant, tt parameters).
        does (register 1).
      - ``logic`` cases l8_leave_override and
        l8_leave_override_after_failure: relock in 8.605 and 9.185 us.
+
+Review of the documents
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Bandwidth said corner-independent; vl and vh bandwidths read as
+       locked loops'; psr vctrl read as the top's.
+     - minor
+     - Gain 1/(Itail Rdeg); edge Kvco is the band's slope; psr leaves pump
+       and comparator off vctrl.
+     - CI run of ffe1072.

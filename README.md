@@ -10,9 +10,11 @@ the reference) holds the start-up sequencer, the band search, lock and
 loss-of-lock detection, drift tracking and the register bus.
 
 The tail current is I0 + (vctrl - vmid) / Rdeg, and the pump current is a fixed
-mirror ratio of I0. The loop bandwidth is therefore a mirror ratio times the
-ratio of two high-resistance poly resistors (R / Rdeg), and tracks neither N,
-band, process, supply nor temperature.
+mirror ratio of I0, so Kvco / N, and with it the loop bandwidth, depends little
+on N or band. The relative gain is 1 / (Itail Rdeg), Itail the tail current,
+which rises toward vl and moves with the corner, so the bandwidth spans 1.74
+to 3.32 MHz over the corners, N and the control window (model, clean-clone CI
+run of ffe1072).
 
 ```
  ref --+-------------------------------------------------------------+
@@ -85,6 +87,8 @@ measurement.
 | flow_routing | `flow.violations` | 0 | 0 | no corner | no corner | stock flow, flow bench |
 | supply_jitter_stretch | `psr.tie_pp_ps` | at most 15 ps pp (stretch) | 7.92 | 11.51 | 10.29 | extracted, psr bench (added error) |
 | jitter_stretch | `model.jitter_rms_ps` | at most 10 ps rms (stretch) | 13.16 (estimate) | 16.43 (estimate) | 11.45 (estimate) | model estimate |
+
+The psr figures leave the charge pump and window comparator off vctrl.
 
 The drawn ring core alone is signed off by `signoff run signoff/ringcore.toml`
 (SIGNOFF PASS in the same CI run): DRC in the kit's KLayout deck and Magic's
