@@ -18,10 +18,10 @@ tail current within a band.
 The tail current of every stage is I0 + (vctrl - vmid) / Rdeg, scaled by a
 mirror ratio, and the pump current Icp is a mirror ratio of I0 from the same
 bias reference, so Kvco / N, and with it the loop bandwidth, depends little on
-N or band. The relative gain (df/f)/dvctrl is 1 / (Itail Rdeg), Itail the
-tail current, which rises toward vl and moves with the corner, so the
-bandwidth spans 1.74 to 3.32 MHz over the corners, N and the control window
-(model, clean-clone CI run of ffe1072).
+N or band. The relative gain (df/f)/dvctrl is 1 / (Itail Rdeg), with
+Itail = I0 + (vctrl - vmid) / Rdeg before the mirror ratio; it rises toward vl
+and moves with the corner, so the bandwidth spans 1.74 to 3.32 MHz over the
+corners, N and the control window (model, clean-clone CI run of ffe1072).
 
 Every analog block is a hand-written SPICE subcircuit in ``analog/``, and
 ``analog/scivane.spice`` wires them into the analog top. The control logic
